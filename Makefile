@@ -1,0 +1,36 @@
+# Radtank build. `make netlists` writes every leaf's SPICE netlist into build/ from its schematic.
+SHELL := /bin/bash
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+.PHONY: netlists benches signoff check loop plots clean
+netlists: $(NETLISTS)
+
+build/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build $(HOME)/.xschem
+	$(XSCHEM) -o build $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has a missing symbol"; rm -f $@; exit 1; }
+
+# Every configuration in signoff/ (the locked limits files are included by them, not run alone).
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# The tests (CI's check): signoff run, whole, on each configuration; then the pending list.
+check: netlists
+	@rc=0; for c in $(CONFIGS); do \
+	  start=$$(date +%s); echo "== signoff run $$c"; \
+	  signoff run $$c || rc=1; \
+	  echo "== $$c took $$(( $$(date +%s) - start )) s"; \
+	done; \
+	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$rc
+signoff: check
+
+# The main job: the typical loop on transistors, and its plots.
+loop: netlists
+	signoff sim signoff/radtank.toml loop --corner tt
+	signoff sim signoff/radtank.toml vco --corner tt
+	python3 scripts/plots.py
+
+clean:
+	rm -rf build

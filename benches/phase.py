@@ -1,0 +1,77 @@
+"""Phase error of a loop run, from ngspice's binary raw file.
+
+The phase error of reference cycle k is t_fb(k) - t_ref(k): the mid-supply rising crossings of the
+divider's output and of the reference at the PFD's inputs, paired cycle by cycle (each fb edge with
+the nearest reference edge). Figures over the last 20 reference cycles:
+  lock_wander_ps  peak-to-peak phase error
+  lock_offset_ps  mean phase error
+  phi0_ps         the first measured phase error
+  settle_ns       time from the first fb edge to the last cycle whose error lies more than 10 ps from
+                  the final mean
+"""
+import numpy as np
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file (real transient data), by name."""
+    data = open(path, "rb").read()
+    head_end = data.index(b"Binary:\n") + len(b"Binary:\n")
+    head = data[:head_end].decode("latin-1").splitlines()
+    nvars = npoints = None
+    names = []
+    for i, line in enumerate(head):
+        if line.startswith("No. Variables:"):
+            nvars = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            npoints = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            for row in head[i + 1:i + 1 + nvars]:
+                names.append(row.split()[1].lower())
+    if nvars is None or npoints is None or len(names) != nvars:
+        raise ValueError(f"{path}: not a raw file this reader knows")
+    arr = np.frombuffer(data[head_end:head_end + 8 * nvars * npoints], dtype="<f8")
+    if arr.size != nvars * npoints:
+        raise ValueError(f"{path}: raw file cut short")
+    arr = arr.reshape(npoints, nvars)
+    out = {}
+    for k, name in enumerate(names):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        out[name] = arr[:, k]
+    return out
+
+
+def rising(t, v, level):
+    """Times where v rises through level, by linear interpolation."""
+    above = v >= level
+    idx = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def phase_errors(t, ref, fb, level, after=0.0):
+    """(times, errors) of each fb rising edge after `after` against the nearest reference edge."""
+    tr = rising(t, ref, level)
+    tf = rising(t, fb, level)
+    tf = tf[tf > after]
+    if len(tr) < 2 or len(tf) < 1:
+        raise ValueError("too few edges to measure a phase error")
+    k = np.searchsorted(tr, tf)
+    k = np.clip(k, 1, len(tr) - 1)
+    near = np.where(np.abs(tf - tr[k - 1]) < np.abs(tf - tr[k]), tr[k - 1], tr[k])
+    return tf, tf - near
+
+
+def figures(tf, err, last=20, band=10e-12):
+    if len(err) < last + 2:
+        raise ValueError(f"only {len(err)} fb edges; need more than {last}")
+    tail = err[-last:]
+    mean = float(tail.mean())
+    out = {
+        "lock_wander_ps": float(tail.max() - tail.min()) * 1e12,
+        "lock_offset_ps": mean * 1e12,
+        "phi0_ps": float(err[0]) * 1e12,
+    }
+    outside = np.nonzero(np.abs(err - mean) > band)[0]
+    out["settle_ns"] = float(tf[outside[-1]] - tf[0]) * 1e9 if len(outside) else 0.0
+    return out

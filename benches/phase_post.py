@@ -1,0 +1,18 @@
+"""Post script of the behavioural loop bench: its phase-error figures from the run's raw file.
+
+signoff starts it in the project's root after the deck has run in $SIGNOFF_DIR.
+"""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import phase  # noqa: E402
+
+run = Path(os.environ.get("SIGNOFF_DIR", "."))
+vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+v = phase.read_raw(run / "loop_behav.raw")
+tf, err = phase.phase_errors(v["time"], v["ref"], v["fb"], vdd / 2)
+(run / "phase_error.csv").write_text("t_s,err_s\n" + "".join(f"{a:.6e},{b:.6e}\n" for a, b in zip(tf, err)))
+for name, value in phase.figures(tf, err).items():
+    print(f"{name} = {value:.4g}")

@@ -1,0 +1,21 @@
+* Radtank coils: pi models with Q = 10, outside every drawn block (Radtank architecture, "Blocks").
+* Series L and R, R = 2*pi*f0*L/Q at the tank frequency f0; half the oxide capacitance at each end.
+* Parameters: l = differential inductance, f0 = tank frequency, cox = whole oxide capacitance.
+
+* Differential coil between p and n.
+.subckt coil_pi p n vss l=1n f0=7.8g q=10 cox=40f
+L1 p m {l}
+R1 m n {2*3.14159265*f0*l/q}
+C1 p vss {cox/2}
+C2 n vss {cox/2}
+.ends coil_pi
+
+* Centre-tapped differential coil: two halves of l/2 each, the tap ct between them.
+.subckt coil_ct_pi p n ct vss l=1n f0=3.9g q=10 cox=40f
+L1 p m1 {l/2}
+R1 m1 ct {3.14159265*f0*l/q}
+L2 ct m2 {l/2}
+R2 m2 n {3.14159265*f0*l/q}
+C1 p vss {cox/2}
+C2 n vss {cox/2}
+.ends coil_ct_pi
