@@ -1,0 +1,97 @@
+"""Figures of the Radtank oscillator bench (benches/vco.sp) from the table it writes.
+
+The deck writes vco_table.txt in the run's folder ($SIGNOFF_DIR): one row for each band 0..31 at
+vtune = 0.30 V, vdd/2 and vdd - 0.30 V, with the frequency, the single-ended tp amplitude and the
+core's supply current, the output buffer's differential peak-to-peak swing into 60 fF a side and
+its supply current (with the 100 uA vbn diode of the bench). This script checks that every point oscillated, leaves the table as
+vco_table.csv beside it and prints:
+
+  fmin_ghz        lowest band's lowest frequency over the window
+  fmax_ghz        highest band's highest frequency over the window
+  overlap_min     least, over adjacent band pairs, of the intersection of their spans over the
+                  window divided by the wider band's width
+  kvco_min_mhz_v  least and largest Kvco over all bands, from the two half-window slopes
+  kvco_max_mhz_v  (0.30 V to vdd/2, and vdd/2 to vdd - 0.30 V)
+  step_mhz        mean band step at vdd/2
+  centre_dev_max  largest |f(vdd/2) - span centre| over the span, over all bands
+  swing_v         least single-ended tp amplitude
+  vco_power_mw    core alone, mean over all points
+  buf_swing_vppd  least differential peak-to-peak swing at the buffer's output (60 fF a side)
+  buf_power_mw    output buffer with its vbn diode, mean over all points
+
+Usage: python3 benches/vco_post.py [RUN_DIR]   (default $SIGNOFF_DIR). Exits non-zero on any missing
+or failed point, so that no stale figure is printed.
+"""
+import csv
+import os
+import sys
+from pathlib import Path
+
+BANDS = 32
+
+
+def fail(msg):
+    sys.stderr.write(f"vco_post: {msg}\n")
+    sys.exit(1)
+
+
+def main():
+    run = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    table = run / "vco_table.txt"
+    if not table.exists():
+        fail(f"no table {table}")
+    rows = []
+    for line in table.read_text().splitlines()[1:]:
+        parts = line.split()
+        if len(parts) != 7:
+            fail(f"bad row: {line!r}")
+        b, vt, f, amp, ic, opp, ib = (float(x) for x in parts)
+        rows.append((int(round(b)), vt, f, amp, ic, opp, ib))
+    pts = {}
+    for b, vt, f, amp, ic, _, _ in rows:
+        pts.setdefault(b, []).append((vt, f, amp, ic))
+    if sorted(pts) != list(range(BANDS)) or any(len(p) != 3 for p in pts.values()):
+        fail(f"table incomplete: {len(rows)} rows")
+    for b, vt, f, amp, ic, _, _ in rows:
+        if not (f > 1e9 and amp > 0.01):
+            fail(f"band {b} at vtune {vt:.3f} V did not oscillate (f = {f:g} Hz, amplitude {amp:g} V)")
+
+    with open(run / "vco_table.csv", "w", newline="") as fh:
+        w = csv.writer(fh)
+        # SI units: V, Hz, V, A, V (peak-to-peak differential), A
+        w.writerow(["band", "vtune", "freq", "amp", "icore", "buf_vppd", "ibuf"])
+        for b, vt, f, amp, ic, opp, ib in rows:
+            w.writerow([b, f"{vt:.4f}", f"{f:.6e}", f"{amp:.4f}", f"{ic:.4e}", f"{opp:.4f}", f"{ib:.4e}"])
+
+    span, kv, mid, cdev = {}, [], {}, []
+    for b in range(BANDS):
+        p = sorted(pts[b])
+        (v0, f0, _, _), (v1, f1, _, _), (v2, f2, _, _) = p
+        lo, hi = min(f0, f1, f2), max(f0, f1, f2)
+        span[b] = (lo, hi)
+        mid[b] = f1
+        kv += [(f1 - f0) / (v1 - v0) / 1e6, (f2 - f1) / (v2 - v1) / 1e6]
+        cdev.append(abs(f1 - (lo + hi) / 2) / (hi - lo) if hi > lo else 1.0)
+    overlaps = []
+    for b in range(BANDS - 1):
+        (la, ha), (lb, hb) = span[b], span[b + 1]
+        wider = max(ha - la, hb - lb)
+        overlaps.append((min(ha, hb) - max(la, lb)) / wider if wider > 0 else 0.0)
+    vdd = 2 * sorted(pts[0])[1][0]
+    power = vdd * sum(r[4] for r in rows) / len(rows) * 1e3
+
+    print(f"fmin_ghz = {min(s[0] for s in span.values()) / 1e9:.4f}")
+    print(f"fmax_ghz = {max(s[1] for s in span.values()) / 1e9:.4f}")
+    print(f"overlap_min = {min(overlaps):.4f}")
+    print(f"kvco_min_mhz_v = {min(kv):.1f}")
+    print(f"kvco_max_mhz_v = {max(kv):.1f}")
+    print(f"step_mhz = {(mid[0] - mid[BANDS - 1]) / (BANDS - 1) / 1e6:.2f}")
+    print(f"centre_dev_max = {max(cdev):.3f}")
+    print(f"swing_v = {min(r[3] for r in rows):.4f}")
+    print(f"vco_power_mw = {power:.2f}")
+    print(f"buf_swing_vppd = {min(r[5] for r in rows):.4f}")
+    print(f"buf_power_mw = {vdd * sum(r[6] for r in rows) / len(rows) * 1e3:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,18 @@
+* Radtank injection-locked /2: the leaf ilfd_core on its own centre-tapped coil (Radtank
+* architecture, "Blocks"). Needs spice/coils.spice.
+* Ports: op on inj vb trim3 trim2 trim1 trim0 en vdd vss
+*   op, on   tank nodes, sitting at vdd (centre tap); about 0.25-0.49 V peak a side when locked
+*   inj      the oscillator's tp (AC-coupled inside the core to the tail gate)
+*   vb       tail bias: gate of the bias block's diode-connected NMOS w=1u l=0.13u at 100 uA
+*   trim3..0 4-bit binary trim, code up lowers the free-running frequency (bit on = cap in)
+*   en       1 runs the divider, 0 stops its tail
+.subckt ilfd op on inj vb trim3 trim2 trim1 trim0 en vdd vss
+xcore op on inj vb trim3 trim2 trim1 trim0 en vdd vss ilfd_core
+* l = 4.5 nH differential: with the core's 0.57-0.98 pF a side it spans 3.34-4.44 GHz at tt,
+* which keeps 3.54-4.25 GHz covered when MIM moves 10% at ss and ff. Its Rp = (wL)^2/R rises
+* as f^2 (1.4 kohm at the top); the core's 1.05 kohm shunt flattens that so one 1 mA tail
+* gives about 0.25-0.49 V peak a side locked, over all 16 codes and the corners.
+* f0 = 3.9 GHz sets the series R at the centre of the divider's band; cox = 40 fF is the oxide
+* capacitance of a ~4.5 nH top-metal octagon (~200 um), half at each end.
+xl op on vdd vss coil_ct_pi l=4.5n f0=3.9g q=10 cox=40f
+.ends ilfd

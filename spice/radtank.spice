@@ -1,0 +1,22 @@
+* Radtank analog top (Radtank architecture, "Loop" and "Blocks"): every analog block as transistors,
+* the coils as pi models. The logic's outputs (band, trim, pump code, enables, resets) are ports.
+* Needs spice/coils.spice, spice/vco.spice, spice/ilfd.spice, spice/cml_div2.spice, spice/divider.spice.
+.subckt radtank ref outp outn clk fb2 vlo vhi band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
++ icp1 icp0 cp_en pre pfd_rstb bias_en vco_en div_en div_rstb vdd vss
+* Reference receiver; ref/2 is the logic's clock (its divider is never reset, DR-L5).
+xrefbuf ref refb vdd vss refbuf
+xclk refb vdd clk clkb vdd vss tspc_div2
+* Phase detector, pump, filter and the window comparators on vctrl.
+xpfd refb fb pfd_rstb up upb dn dnb vdd vss pfd
+xcp up upb dn dnb cp_en pre icp1 icp0 vctrl ibias vdd vss cp
+xlpf vctrl vss lpf
+xvwin vctrl bias_en vlo vhi vdd vss vwin
+* Bias for the CML tails (vbn), the ILFD tail (vb) and the pump (ibias).
+xbias bias_en vbn vb ibias vdd vss bias
+* Oscillator with its coil, the output buffer to the serializer, and the divider chain on tp.
+xvco tp tn vctrl band4 band3 band2 band1 band0 vco_en vdd vss vco
+xbuf tp tn outp outn vbn vco_en vdd vss cml_buf
+xdiv tp vb trim3 trim2 trim1 trim0 div_en div_rstb fb vbn vdd vss divider
+* fb/2 clocks the logic's frequency counter.
+xfb2 fb vdd fb2 fb2b vdd vss tspc_div2
+.ends radtank

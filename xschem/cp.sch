@@ -1,0 +1,462 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cp: replica-biased current-steering charge pump. The NMOS sink (mirrored from the 50 uA that the bias block sources into
+ibias, 12 units = 0.6 mA at code 01) and the PMOS source (gate vbp) steer their currents either to vctrl (pumping) or to the
+dummy branch node dump. The amplifier (rail-to-rail symmetrical OTA, M46-M61) holds dump at vctrl by moving vbp, so the
+PMOS current equals the NMOS current at the very voltage that they meet when pumping: up and down match over the whole
+window. icp1 icp0 add sink segments (x0.75 + 0.25*icp0 + 0.5*icp1); vbp follows. en = 0 steers both currents to dump
+(hold; both vctrl switches reverse-biased off). pre = 1 ties vctrl to a vdd/2 divider (Thevenin ~3 kohm: a 35 pF filter from 0 V to 90% in 0.36 us at tt).} -400 -350 0 0 0.25 0.25 {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=up}
+C {ipin.sym} -400 50 0 0 {name=p2 lab=upb}
+C {ipin.sym} -400 100 0 0 {name=p3 lab=dn}
+C {ipin.sym} -400 150 0 0 {name=p4 lab=dnb}
+C {ipin.sym} -400 200 0 0 {name=p5 lab=en}
+C {ipin.sym} -400 250 0 0 {name=p6 lab=pre}
+C {ipin.sym} -400 300 0 0 {name=p7 lab=icp1}
+C {ipin.sym} -400 350 0 0 {name=p8 lab=icp0}
+C {iopin.sym} -400 400 0 0 {name=p9 lab=vctrl}
+C {iopin.sym} -400 450 0 0 {name=p10 lab=ibias}
+C {iopin.sym} -400 500 0 0 {name=p11 lab=vdd}
+C {iopin.sym} -400 550 0 0 {name=p12 lab=vss}
+T {sink: diode and mirror segments, unit 4u/0.5u = 50 uA} 0 -100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1d lab=ibias}
+C {lab_pin.sym} -20 0 0 0 {name=l1g lab=ibias}
+C {lab_pin.sym} 20 30 0 0 {name=l1s lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l1b lab=vss}
+T {diode for the bias block's 50 uA: Vov ~0.1 V keeps the sink saturated near 0.15 V} 40 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M2 l=0.5u w=36u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 -30 0 0 {name=l2d lab=sn}
+C {lab_pin.sym} 230 0 0 0 {name=l2g lab=ibias}
+C {lab_pin.sym} 270 30 0 0 {name=l2s lab=vss}
+C {lab_pin.sym} 270 0 0 0 {name=l2b lab=vss}
+T {base segment, 9 units: 0.45 mA (x0.75)} 290 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M3 l=0.5u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 0 {name=l3d lab=sn}
+C {lab_pin.sym} 480 0 0 0 {name=l3g lab=g0}
+C {lab_pin.sym} 520 30 0 0 {name=l3s lab=vss}
+C {lab_pin.sym} 520 0 0 0 {name=l3b lab=vss}
+T {icp0 segment, 3 units: +0.15 mA} 540 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=M4 l=0.5u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 -30 0 0 {name=l4d lab=sn}
+C {lab_pin.sym} 730 0 0 0 {name=l4g lab=g1}
+C {lab_pin.sym} 770 30 0 0 {name=l4s lab=vss}
+C {lab_pin.sym} 770 0 0 0 {name=l4b lab=vss}
+T {icp1 segment, 6 units: +0.3 mA} 790 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l5d lab=i0b}
+C {lab_pin.sym} 980 0 0 0 {name=l5g lab=icp0}
+C {lab_pin.sym} 1020 30 0 0 {name=l5s lab=vss}
+C {lab_pin.sym} 1020 0 0 0 {name=l5b lab=vss}
+T {icp0 inverter, static} 1040 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 0 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1270 -30 0 0 {name=l6s lab=vdd}
+C {lab_pin.sym} 1230 0 0 0 {name=l6g lab=icp0}
+C {lab_pin.sym} 1270 30 0 0 {name=l6d lab=i0b}
+C {lab_pin.sym} 1270 0 0 0 {name=l6b lab=vdd}
+T {icp0 inverter} 1290 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l7d lab=g0}
+C {lab_pin.sym} 1480 0 0 0 {name=l7g lab=icp0}
+C {lab_pin.sym} 1520 30 0 0 {name=l7s lab=ibias}
+C {lab_pin.sym} 1520 0 0 0 {name=l7b lab=vss}
+T {tg: g0 to the mirror gate (DC only, min size)} 1540 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 0 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 -30 0 0 {name=l8s lab=ibias}
+C {lab_pin.sym} 1730 0 0 0 {name=l8g lab=i0b}
+C {lab_pin.sym} 1770 30 0 0 {name=l8d lab=g0}
+C {lab_pin.sym} 1770 0 0 0 {name=l8b lab=vdd}
+T {tg pmos half} 1790 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 220 0 0 {name=l9d lab=g0}
+C {lab_pin.sym} -20 250 0 0 {name=l9g lab=i0b}
+C {lab_pin.sym} 20 280 0 0 {name=l9s lab=vss}
+C {lab_pin.sym} 20 250 0 0 {name=l9b lab=vss}
+T {holds g0 at vss when icp0 = 0} 40 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 250 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 220 0 0 {name=l10d lab=i1b}
+C {lab_pin.sym} 230 250 0 0 {name=l10g lab=icp1}
+C {lab_pin.sym} 270 280 0 0 {name=l10s lab=vss}
+C {lab_pin.sym} 270 250 0 0 {name=l10b lab=vss}
+T {icp1 inverter} 290 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 250 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 220 0 0 {name=l11s lab=vdd}
+C {lab_pin.sym} 480 250 0 0 {name=l11g lab=icp1}
+C {lab_pin.sym} 520 280 0 0 {name=l11d lab=i1b}
+C {lab_pin.sym} 520 250 0 0 {name=l11b lab=vdd}
+T {icp1 inverter} 540 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 250 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 220 0 0 {name=l12d lab=g1}
+C {lab_pin.sym} 730 250 0 0 {name=l12g lab=icp1}
+C {lab_pin.sym} 770 280 0 0 {name=l12s lab=ibias}
+C {lab_pin.sym} 770 250 0 0 {name=l12b lab=vss}
+T {tg: g1 to the mirror gate} 790 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 250 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 220 0 0 {name=l13s lab=ibias}
+C {lab_pin.sym} 980 250 0 0 {name=l13g lab=i1b}
+C {lab_pin.sym} 1020 280 0 0 {name=l13d lab=g1}
+C {lab_pin.sym} 1020 250 0 0 {name=l13b lab=vdd}
+T {tg pmos half} 1040 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 250 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 220 0 0 {name=l14d lab=g1}
+C {lab_pin.sym} 1230 250 0 0 {name=l14g lab=i1b}
+C {lab_pin.sym} 1270 280 0 0 {name=l14s lab=vss}
+C {lab_pin.sym} 1270 250 0 0 {name=l14b lab=vss}
+T {holds g1 at vss when icp1 = 0} 1290 200 0 0 0.2 0.2 {}
+T {source and steering switches} 1500 150 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 250 0 0 {name=M15 l=0.5u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 220 0 0 {name=l15s lab=vdd}
+C {lab_pin.sym} 1480 250 0 0 {name=l15g lab=vbp}
+C {lab_pin.sym} 1520 280 0 0 {name=l15d lab=sp}
+C {lab_pin.sym} 1520 250 0 0 {name=l15b lab=vdd}
+T {source: 0.9 mA at code 11 with Vsd ~0.2 V (window top at ss); L = 0.5u for output resistance; its gate is the amp's load} 1540 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 250 0 0 {name=M16 l=0.13u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 220 0 0 {name=l16s lab=sp}
+C {lab_pin.sym} 1730 250 0 0 {name=l16g lab=gu}
+C {lab_pin.sym} 1770 280 0 0 {name=l16d lab=vctrl}
+C {lab_pin.sym} 1770 250 0 0 {name=l16b lab=sp}
+T {up switch to vctrl: ~0.1 V drop at 0.6 mA; larger costs drive and injection. Own n-well on sp: no body effect, and the
+drain junction to vctrl sees only the switch drop in hold (well at vdd: 3.9 nA at 125 C)} 1790 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M17 l=0.13u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 0 {name=l17s lab=sp}
+C {lab_pin.sym} -20 500 0 0 {name=l17g lab=gud}
+C {lab_pin.sym} 20 530 0 0 {name=l17d lab=dump}
+C {lab_pin.sym} 20 500 0 0 {name=l17b lab=sp}
+T {up switch to dump: equal to M16 (same well on sp) so sp does not move when steering} 40 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 500 0 0 {name=M18 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 470 0 0 {name=l18d lab=vctrl}
+C {lab_pin.sym} 230 500 0 0 {name=l18g lab=gd}
+C {lab_pin.sym} 270 530 0 0 {name=l18s lab=sn}
+C {lab_pin.sym} 270 500 0 0 {name=l18b lab=vss}
+T {dn switch to vctrl: ~0.05-0.1 V drop at 0.6 mA} 290 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 500 0 0 {name=M19 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 470 0 0 {name=l19d lab=dump}
+C {lab_pin.sym} 480 500 0 0 {name=l19g lab=gdd}
+C {lab_pin.sym} 520 530 0 0 {name=l19s lab=sn}
+C {lab_pin.sym} 520 500 0 0 {name=l19b lab=vss}
+T {dn switch to dump: equal to M18} 540 450 0 0 0.2 0.2 {}
+T {switch drivers: gu = inv(nor(upb,enb)), gud = inv(nand(up,en)), gd = inv(nand(dn,en)), gdd = inv(nor(dnb,enb)).
+PMOS-pair drivers pull down hard and up weakly, NMOS-pair drivers the reverse: each pair makes before it breaks.} 750 400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 500 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 470 0 0 {name=l20d lab=enb}
+C {lab_pin.sym} 730 500 0 0 {name=l20g lab=en}
+C {lab_pin.sym} 770 530 0 0 {name=l20s lab=vss}
+C {lab_pin.sym} 770 500 0 0 {name=l20b lab=vss}
+T {en inverter, static} 790 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 500 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 470 0 0 {name=l21s lab=vdd}
+C {lab_pin.sym} 980 500 0 0 {name=l21g lab=en}
+C {lab_pin.sym} 1020 530 0 0 {name=l21d lab=enb}
+C {lab_pin.sym} 1020 500 0 0 {name=l21b lab=vdd}
+T {en inverter} 1040 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 500 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 470 0 0 {name=l22d lab=na1}
+C {lab_pin.sym} 1230 500 0 0 {name=l22g lab=upb}
+C {lab_pin.sym} 1270 530 0 0 {name=l22s lab=vss}
+C {lab_pin.sym} 1270 500 0 0 {name=l22b lab=vss}
+T {nor(upb,enb): drives one inverter} 1290 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 470 0 0 {name=l23d lab=na1}
+C {lab_pin.sym} 1480 500 0 0 {name=l23g lab=enb}
+C {lab_pin.sym} 1520 530 0 0 {name=l23s lab=vss}
+C {lab_pin.sym} 1520 500 0 0 {name=l23b lab=vss}
+T {nor(upb,enb)} 1540 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 500 0 0 {name=M24 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 470 0 0 {name=l24s lab=vdd}
+C {lab_pin.sym} 1730 500 0 0 {name=l24g lab=enb}
+C {lab_pin.sym} 1770 530 0 0 {name=l24d lab=nu1}
+C {lab_pin.sym} 1770 500 0 0 {name=l24b lab=vdd}
+T {nor pull-up, 2-stack: 2u} 1790 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=M25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 720 0 0 {name=l25s lab=nu1}
+C {lab_pin.sym} -20 750 0 0 {name=l25g lab=upb}
+C {lab_pin.sym} 20 780 0 0 {name=l25d lab=na1}
+C {lab_pin.sym} 20 750 0 0 {name=l25b lab=vdd}
+T {series with M24} 40 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 750 0 0 {name=M26 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 720 0 0 {name=l26d lab=gu}
+C {lab_pin.sym} 230 750 0 0 {name=l26g lab=na1}
+C {lab_pin.sym} 270 780 0 0 {name=l26s lab=vss}
+C {lab_pin.sym} 270 750 0 0 {name=l26b lab=vss}
+T {gu driver: strong fall (turn-on of M16, ~120 fF)} 290 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 750 0 0 {name=M27 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 720 0 0 {name=l27s lab=vdd}
+C {lab_pin.sym} 480 750 0 0 {name=l27g lab=na1}
+C {lab_pin.sym} 520 780 0 0 {name=l27d lab=gu}
+C {lab_pin.sym} 520 750 0 0 {name=l27b lab=vdd}
+T {weaker rise: make before break} 540 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 750 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 720 0 0 {name=l28d lab=na2}
+C {lab_pin.sym} 730 750 0 0 {name=l28g lab=up}
+C {lab_pin.sym} 770 780 0 0 {name=l28s lab=nu2}
+C {lab_pin.sym} 770 750 0 0 {name=l28b lab=vss}
+T {nand(up,en): 2-stack 1u} 790 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 750 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 720 0 0 {name=l29d lab=nu2}
+C {lab_pin.sym} 980 750 0 0 {name=l29g lab=en}
+C {lab_pin.sym} 1020 780 0 0 {name=l29s lab=vss}
+C {lab_pin.sym} 1020 750 0 0 {name=l29b lab=vss}
+T {series with M28} 1040 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 750 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1270 720 0 0 {name=l30s lab=vdd}
+C {lab_pin.sym} 1230 750 0 0 {name=l30g lab=up}
+C {lab_pin.sym} 1270 780 0 0 {name=l30d lab=na2}
+C {lab_pin.sym} 1270 750 0 0 {name=l30b lab=vdd}
+T {nand pull-up} 1290 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 750 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 720 0 0 {name=l31s lab=vdd}
+C {lab_pin.sym} 1480 750 0 0 {name=l31g lab=en}
+C {lab_pin.sym} 1520 780 0 0 {name=l31d lab=na2}
+C {lab_pin.sym} 1520 750 0 0 {name=l31b lab=vdd}
+T {nand pull-up} 1540 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 750 0 0 {name=M32 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 720 0 0 {name=l32d lab=gud}
+C {lab_pin.sym} 1730 750 0 0 {name=l32g lab=na2}
+C {lab_pin.sym} 1770 780 0 0 {name=l32s lab=vss}
+C {lab_pin.sym} 1770 750 0 0 {name=l32b lab=vss}
+T {gud driver: as M26} 1790 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M33 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l33s lab=vdd}
+C {lab_pin.sym} -20 1000 0 0 {name=l33g lab=na2}
+C {lab_pin.sym} 20 1030 0 0 {name=l33d lab=gud}
+C {lab_pin.sym} 20 1000 0 0 {name=l33b lab=vdd}
+T {as M27} 40 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 1000 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 970 0 0 {name=l34d lab=nb1}
+C {lab_pin.sym} 230 1000 0 0 {name=l34g lab=dn}
+C {lab_pin.sym} 270 1030 0 0 {name=l34s lab=nd1}
+C {lab_pin.sym} 270 1000 0 0 {name=l34b lab=vss}
+T {nand(dn,en): as M28} 290 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 970 0 0 {name=l35d lab=nd1}
+C {lab_pin.sym} 480 1000 0 0 {name=l35g lab=en}
+C {lab_pin.sym} 520 1030 0 0 {name=l35s lab=vss}
+C {lab_pin.sym} 520 1000 0 0 {name=l35b lab=vss}
+T {series with M34} 540 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 1000 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 770 970 0 0 {name=l36s lab=vdd}
+C {lab_pin.sym} 730 1000 0 0 {name=l36g lab=dn}
+C {lab_pin.sym} 770 1030 0 0 {name=l36d lab=nb1}
+C {lab_pin.sym} 770 1000 0 0 {name=l36b lab=vdd}
+T {nand pull-up} 790 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1000 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 970 0 0 {name=l37s lab=vdd}
+C {lab_pin.sym} 980 1000 0 0 {name=l37g lab=en}
+C {lab_pin.sym} 1020 1030 0 0 {name=l37d lab=nb1}
+C {lab_pin.sym} 1020 1000 0 0 {name=l37b lab=vdd}
+T {nand pull-up} 1040 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 1000 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 970 0 0 {name=l38d lab=gd}
+C {lab_pin.sym} 1230 1000 0 0 {name=l38g lab=nb1}
+C {lab_pin.sym} 1270 1030 0 0 {name=l38s lab=vss}
+C {lab_pin.sym} 1270 1000 0 0 {name=l38b lab=vss}
+T {gd driver: weak fall, make before break} 1290 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1000 0 0 {name=M39 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 970 0 0 {name=l39s lab=vdd}
+C {lab_pin.sym} 1480 1000 0 0 {name=l39g lab=nb1}
+C {lab_pin.sym} 1520 1030 0 0 {name=l39d lab=gd}
+C {lab_pin.sym} 1520 1000 0 0 {name=l39b lab=vdd}
+T {strong rise (turn-on of M18, ~40 fF)} 1540 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 1000 0 0 {name=M40 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 970 0 0 {name=l40d lab=nb2}
+C {lab_pin.sym} 1730 1000 0 0 {name=l40g lab=dnb}
+C {lab_pin.sym} 1770 1030 0 0 {name=l40s lab=vss}
+C {lab_pin.sym} 1770 1000 0 0 {name=l40b lab=vss}
+T {nor(dnb,enb): as M22} 1790 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=M41 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1220 0 0 {name=l41d lab=nb2}
+C {lab_pin.sym} -20 1250 0 0 {name=l41g lab=enb}
+C {lab_pin.sym} 20 1280 0 0 {name=l41s lab=vss}
+C {lab_pin.sym} 20 1250 0 0 {name=l41b lab=vss}
+T {nor(dnb,enb)} 40 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 1250 0 0 {name=M42 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 270 1220 0 0 {name=l42s lab=vdd}
+C {lab_pin.sym} 230 1250 0 0 {name=l42g lab=enb}
+C {lab_pin.sym} 270 1280 0 0 {name=l42d lab=nd2}
+C {lab_pin.sym} 270 1250 0 0 {name=l42b lab=vdd}
+T {nor pull-up, 2-stack} 290 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1250 0 0 {name=M43 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1220 0 0 {name=l43s lab=nd2}
+C {lab_pin.sym} 480 1250 0 0 {name=l43g lab=dnb}
+C {lab_pin.sym} 520 1280 0 0 {name=l43d lab=nb2}
+C {lab_pin.sym} 520 1250 0 0 {name=l43b lab=vdd}
+T {series with M42} 540 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 1250 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 1220 0 0 {name=l44d lab=gdd}
+C {lab_pin.sym} 730 1250 0 0 {name=l44g lab=nb2}
+C {lab_pin.sym} 770 1280 0 0 {name=l44s lab=vss}
+C {lab_pin.sym} 770 1250 0 0 {name=l44b lab=vss}
+T {gdd driver: as M38} 790 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1250 0 0 {name=M45 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1220 0 0 {name=l45s lab=vdd}
+C {lab_pin.sym} 980 1250 0 0 {name=l45g lab=nb2}
+C {lab_pin.sym} 1020 1280 0 0 {name=l45d lab=gdd}
+C {lab_pin.sym} 1020 1250 0 0 {name=l45b lab=vdd}
+T {as M39} 1040 1200 0 0 0.2 0.2 {}
+T {amplifier: dump (+) against vctrl (-) to vbp. NMOS pair works above ~0.55 V, PMOS pair below ~0.7 V; each pair's drains
+go into diodes, cross mirrors sum both into the two output mirrors, so the output swings freely at any common mode} 1250 1150 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 1250 0 0 {name=M46 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 1220 0 0 {name=l46d lab=ad1}
+C {lab_pin.sym} 1230 1250 0 0 {name=l46g lab=dump}
+C {lab_pin.sym} 1270 1280 0 0 {name=l46s lab=at}
+C {lab_pin.sym} 1270 1250 0 0 {name=l46b lab=vss}
+T {nmos pair: 1 um2, offset ~4 mV sigma; weak inversion at 6 uA for gm} 1290 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1250 0 0 {name=M47 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1220 0 0 {name=l47d lab=ad2}
+C {lab_pin.sym} 1480 1250 0 0 {name=l47g lab=vctrl}
+C {lab_pin.sym} 1520 1280 0 0 {name=l47s lab=at}
+C {lab_pin.sym} 1520 1250 0 0 {name=l47b lab=vss}
+T {nmos pair} 1540 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 1250 0 0 {name=M48 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 1220 0 0 {name=l48d lab=at}
+C {lab_pin.sym} 1730 1250 0 0 {name=l48g lab=ibias}
+C {lab_pin.sym} 1770 1280 0 0 {name=l48s lab=vss}
+C {lab_pin.sym} 1770 1250 0 0 {name=l48b lab=vss}
+T {nmos tail ~12 uA: W/L 2 against the diode's 8} 1790 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M49 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l49s lab=ap}
+C {lab_pin.sym} -20 1500 0 0 {name=l49g lab=dump}
+C {lab_pin.sym} 20 1530 0 0 {name=l49d lab=ae1}
+C {lab_pin.sym} 20 1500 0 0 {name=l49b lab=vdd}
+T {pmos pair: 2x nmos width for similar gm} 40 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 1500 0 0 {name=M50 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 270 1470 0 0 {name=l50s lab=ap}
+C {lab_pin.sym} 230 1500 0 0 {name=l50g lab=vctrl}
+C {lab_pin.sym} 270 1530 0 0 {name=l50d lab=ae2}
+C {lab_pin.sym} 270 1500 0 0 {name=l50b lab=vdd}
+T {pmos pair} 290 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1500 0 0 {name=M51 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1470 0 0 {name=l51s lab=vdd}
+C {lab_pin.sym} 480 1500 0 0 {name=l51g lab=pb}
+C {lab_pin.sym} 520 1530 0 0 {name=l51d lab=ap}
+C {lab_pin.sym} 520 1500 0 0 {name=l51b lab=vdd}
+T {pmos tail, mirrors M52} 540 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 1500 0 0 {name=M52 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 770 1470 0 0 {name=l52s lab=vdd}
+C {lab_pin.sym} 730 1500 0 0 {name=l52g lab=pb}
+C {lab_pin.sym} 770 1530 0 0 {name=l52d lab=pb}
+C {lab_pin.sym} 770 1500 0 0 {name=l52b lab=vdd}
+T {pmos bias diode} 790 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1500 0 0 {name=M53 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1470 0 0 {name=l53d lab=pb}
+C {lab_pin.sym} 980 1500 0 0 {name=l53g lab=ibias}
+C {lab_pin.sym} 1020 1530 0 0 {name=l53s lab=vss}
+C {lab_pin.sym} 1020 1500 0 0 {name=l53b lab=vss}
+T {~12 uA into the pmos diode, as M48} 1040 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 1500 0 0 {name=M54 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1270 1470 0 0 {name=l54s lab=vdd}
+C {lab_pin.sym} 1230 1500 0 0 {name=l54g lab=ad1}
+C {lab_pin.sym} 1270 1530 0 0 {name=l54d lab=ad1}
+C {lab_pin.sym} 1270 1500 0 0 {name=l54b lab=vdd}
+T {diode: L = 1u for mirror accuracy and gain} 1290 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1500 0 0 {name=M55 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1470 0 0 {name=l55s lab=vdd}
+C {lab_pin.sym} 1480 1500 0 0 {name=l55g lab=ad2}
+C {lab_pin.sym} 1520 1530 0 0 {name=l55d lab=ad2}
+C {lab_pin.sym} 1520 1500 0 0 {name=l55b lab=vdd}
+T {diode} 1540 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 1500 0 0 {name=M56 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 1470 0 0 {name=l56d lab=ae1}
+C {lab_pin.sym} 1730 1500 0 0 {name=l56g lab=ae1}
+C {lab_pin.sym} 1770 1530 0 0 {name=l56s lab=vss}
+C {lab_pin.sym} 1770 1500 0 0 {name=l56b lab=vss}
+T {diode} 1790 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1750 0 0 {name=M57 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1720 0 0 {name=l57d lab=ae2}
+C {lab_pin.sym} -20 1750 0 0 {name=l57g lab=ae2}
+C {lab_pin.sym} 20 1780 0 0 {name=l57s lab=vss}
+C {lab_pin.sym} 20 1750 0 0 {name=l57b lab=vss}
+T {diode} 40 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 1750 0 0 {name=M58 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 270 1720 0 0 {name=l58s lab=vdd}
+C {lab_pin.sym} 230 1750 0 0 {name=l58g lab=ad2}
+C {lab_pin.sym} 270 1780 0 0 {name=l58d lab=ae1}
+C {lab_pin.sym} 270 1750 0 0 {name=l58b lab=vdd}
+T {cross mirror: nmos pair's (-) side into the pull-down diode} 290 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1750 0 0 {name=M59 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1720 0 0 {name=l59d lab=ad1}
+C {lab_pin.sym} 480 1750 0 0 {name=l59g lab=ae2}
+C {lab_pin.sym} 520 1780 0 0 {name=l59s lab=vss}
+C {lab_pin.sym} 520 1750 0 0 {name=l59b lab=vss}
+T {cross mirror: pmos pair's (-) side into the pull-up diode} 540 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 1750 0 0 {name=M60 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 770 1720 0 0 {name=l60s lab=vdd}
+C {lab_pin.sym} 730 1750 0 0 {name=l60g lab=ad1}
+C {lab_pin.sym} 770 1780 0 0 {name=l60d lab=vbp}
+C {lab_pin.sym} 770 1750 0 0 {name=l60b lab=vdd}
+T {output pull-up} 790 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1750 0 0 {name=M61 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1720 0 0 {name=l61d lab=vbp}
+C {lab_pin.sym} 980 1750 0 0 {name=l61g lab=ae1}
+C {lab_pin.sym} 1020 1780 0 0 {name=l61s lab=vss}
+C {lab_pin.sym} 1020 1750 0 0 {name=l61b lab=vss}
+T {output pull-down} 1040 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1250 1750 0 0 {name=C1 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1250 1720 0 0 {name=l62a lab=vbp}
+C {lab_pin.sym} 1250 1780 0 0 {name=l62b lab=cz}
+T {Cc 4 pF: amp pole; with R1 a zero near 40 MHz under the ~100 MHz crossover set by C2} 1270 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 1750 0 0 {name=R1 w=1e-6 l=3.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 1720 0 0 {name=l63a lab=cz}
+C {lab_pin.sym} 1500 1780 0 0 {name=l63b lab=vdd}
+T {Rz ~1 kohm (3.9 sq)} 1520 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1750 1750 0 0 {name=C2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1750 1720 0 0 {name=l64a lab=dump}
+C {lab_pin.sym} 1750 1780 0 0 {name=l64b lab=vss}
+T {2 pF on dump: holds it at vctrl through the switch kicks of each pulse} 1770 1700 0 0 0.2 0.2 {}
+T {preset: pre = 1 connects a vdd/2 rppd divider to vctrl; pre = 0 opens the divider at both ends and the tg} 0 1900 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=R2 w=1e-6 l=23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1970 0 0 {name=l65a lab=pt}
+C {lab_pin.sym} 0 2030 0 0 {name=l65b lab=mid}
+T {6 kohm: divider Thevenin 3 kohm, 100 uA only while pre = 1} 20 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 250 2000 0 0 {name=R3 w=1e-6 l=23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 250 1970 0 0 {name=l66a lab=mid}
+C {lab_pin.sym} 250 2030 0 0 {name=l66b lab=pbt}
+T {as R2} 270 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2000 0 0 {name=M62 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1970 0 0 {name=l67d lab=preb}
+C {lab_pin.sym} 480 2000 0 0 {name=l67g lab=pre}
+C {lab_pin.sym} 520 2030 0 0 {name=l67s lab=vss}
+C {lab_pin.sym} 520 2000 0 0 {name=l67b lab=vss}
+T {pre inverter, static} 540 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 2000 0 0 {name=M63 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 770 1970 0 0 {name=l68s lab=vdd}
+C {lab_pin.sym} 730 2000 0 0 {name=l68g lab=pre}
+C {lab_pin.sym} 770 2030 0 0 {name=l68d lab=preb}
+C {lab_pin.sym} 770 2000 0 0 {name=l68b lab=vdd}
+T {pre inverter} 790 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2000 0 0 {name=M64 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1970 0 0 {name=l69s lab=vdd}
+C {lab_pin.sym} 980 2000 0 0 {name=l69g lab=preb}
+C {lab_pin.sym} 1020 2030 0 0 {name=l69d lab=pt}
+C {lab_pin.sym} 1020 2000 0 0 {name=l69b lab=vdd}
+T {top switch, ~100 ohm: small beside 6 kohm} 1040 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 2000 0 0 {name=M65 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 1970 0 0 {name=l70d lab=pbt}
+C {lab_pin.sym} 1230 2000 0 0 {name=l70g lab=pre}
+C {lab_pin.sym} 1270 2030 0 0 {name=l70s lab=vss}
+C {lab_pin.sym} 1270 2000 0 0 {name=l70b lab=vss}
+T {bottom switch, matched in resistance to M64} 1290 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2000 0 0 {name=M66 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1970 0 0 {name=l71d lab=vctrl}
+C {lab_pin.sym} 1480 2000 0 0 {name=l71g lab=pre}
+C {lab_pin.sym} 1520 2030 0 0 {name=l71s lab=mid}
+C {lab_pin.sym} 1520 2000 0 0 {name=l71b lab=vss}
+T {tg to vctrl: L = 0.3u against off-state leakage at 125 C} 1540 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 2000 0 0 {name=M67 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 1970 0 0 {name=l72s lab=mid}
+C {lab_pin.sym} 1730 2000 0 0 {name=l72g lab=preb}
+C {lab_pin.sym} 1770 2030 0 0 {name=l72d lab=vctrl}
+C {lab_pin.sym} 1770 2000 0 0 {name=l72b lab=mid}
+T {tg pmos half, n-well on mid: its drain junction to vctrl sees at most 0.3 V} 1790 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 2250 0 0 {name=R4 w=0.5e-6 l=190e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 2220 0 0 {name=l73a lab=vdd}
+C {lab_pin.sym} 500 2280 0 0 {name=l73b lab=mid}
+T {weak always-on divider, 100 kohm (380 sq), 6 uA: keeps mid at vdd/2 in hold so both tg halves stay reverse-biased off} 520 2200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 750 2250 0 0 {name=R5 w=0.5e-6 l=190e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 750 2220 0 0 {name=l74a lab=mid}
+C {lab_pin.sym} 750 2280 0 0 {name=l74b lab=vss}
+T {as R4} 770 2200 0 0 0.2 0.2 {}
