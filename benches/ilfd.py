@@ -115,7 +115,7 @@ def vco_group(pool, corner, bands):
         lines.append(f"""
 alter vtune dc = {vt}
 {''.join(f"alter vb{nm} dc = {vdd if (b >> (4 - i)) & 1 else 0}" + chr(10) for i, nm in enumerate(BAND))}
-tran 2.4p 3n 0 2.4p uic
+tran 2.4p 3n 0 2.4p
 meas tran t1 when vd=0 rise=2 from=1.2n
 meas tran t2 when vd=0 rise=12 from=1.2n
 meas tran vmax max v(tp) from=1.2n to=3n
@@ -346,25 +346,13 @@ def main():
     corner = rtsim.Corner()
     pool = Pool(corner)
     vdd = corner.vdd
-    if os.environ.get("RT_ILFD_IDEAL") and not corner.by_signoff:
-        # Development only, by hand: the architecture's band plan as a table (7.30-8.25 GHz at tt,
-        # 32 bands 30.6 MHz apart, code up lowers f, 66 MHz wide over the window; ss -3 %, ff +3 %)
-        # and a 0.45 V sine at tp. Never a sign-off figure.
-        print("ilfd bench: IDEAL oscillator table, development only", file=sys.stderr)
-        s = {"tt": 1.0, "ss": 0.97, "ff": 1.03}[corner.name]
-        vco = {}
-        for b in range(32):
-            fm = s * (8.25e9 - 33e6 - 30.6e6 * b)
-            for k, df in enumerate((-33e6, 0, 33e6)):
-                vco[(b, k)] = (fm + s * df, 0.45)
-    else:
-        if "vco_core" not in corner.cells or "cml_buf" not in corner.cells:
-            raise rtsim.SimError("the oscillator's leaves (vco_core, cml_buf) are not in the netlist")
-        # (a) oscillator: 32 bands x 3 points, 4 groups of 8 bands
-        groups = [list(range(i, i + 8)) for i in range(0, 32, 8)]
-        vco = {}
-        for part in pool.map(lambda g: vco_group(pool, corner, g), groups):
-            vco.update(part)
+    if "vco_core" not in corner.cells or "cml_buf" not in corner.cells:
+        raise rtsim.SimError("the oscillator's leaves (vco_core, cml_buf) are not in the netlist")
+    # (a) oscillator: 32 bands x 3 points, 4 groups of 8 bands
+    groups = [list(range(i, i + 8)) for i in range(0, 32, 8)]
+    vco = {}
+    for part in pool.map(lambda g: vco_group(pool, corner, g), groups):
+        vco.update(part)
     bands = {}
     for b in range(32):
         f = [vco[(b, k)][0] for k in range(3)]

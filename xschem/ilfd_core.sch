@@ -73,7 +73,7 @@ C {lab_pin.sym} -620 400 0 0 {name=l30 lab=en}
 C {lab_pin.sym} -580 430 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} -580 400 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CFP model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-T {fixed 0.34 pF a side: with the pair, load and coil it makes 0.57 pF at code 0, the top (4.44 GHz at tt, 4.30 at ss)} 360 -90 0 0 0.2 0.2 {}
+T {fixed 0.34 pF a side: with the pair, load and coil it makes 0.57 pF at code 0, the top (4.47 GHz at tt, 4.35 at ss)} 360 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -30 0 0 {name=l33 lab=op}
 C {lab_pin.sym} 400 30 0 0 {name=l34 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CFN model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
@@ -85,7 +85,7 @@ T {RF 1.05 kohm across the tank (no DC current: op = on = vdd): the coil's Rp go
 C {lab_pin.sym} 650 -30 0 0 {name=l37 lab=op}
 C {lab_pin.sym} 650 30 0 0 {name=l38 lab=on}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C0A model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
-T {trim LSB: 29 fF a side, about 24 fF more when on than off: 1.3-1.9% step} -90 660 0 0 0.2 0.2 {}
+T {trim LSB: 29 fF a side, about 24 fF more when on than off: 1.1-1.9% step (code 15 to code 0)} -90 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 570 0 0 {name=l39 lab=op}
 C {lab_pin.sym} 0 630 0 0 {name=l40 lab=x0}
 C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=C0B model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}

@@ -1,0 +1,330 @@
+# Radtank design notes
+
+Each design failure met on the way, with its symptom, cause and fix, block by block; then the loop's
+integration. A "scratch deck" is a deck run outside the benches while designing, with the kit's corner
+libraries at the named corner; such decks are not kept, and their figures are not sign-off figures.
+Figures from `signoff sim` name the bench and corner. Nothing here is a `signoff run` result.
+
+## Oscillator and output buffer (vco_core, cml_buf, spice/vco.spice, bench vco)
+
+- **rppd body on `sub!` gave a singular matrix.** Symptom: "singular matrix: check node
+  xvco.xcore.sub!" and failed gmin stepping in the first scratch transient (scratch deck, tt). Cause: in
+  an ngspice subcircuit `sub!` is a local, floating net, so the rppd's substrate terminal floats.
+  Fix: every rppd in these cells has `body=vss` (the substrate is vss). rtsim.py treats "singular"
+  in a log as a failed run, so other cells that keep `body=sub!` will trip it too.
+- **0.5 nH coil: 19.6 GHz with the bank out.** Symptom: first scratch run oscillated at 19.6 GHz
+  (scratch deck, tt, band 0). Cause: 0.5 nH needs 1.5-1.9 pF a side for 8.25-7.30 GHz; the devices give
+  0.26 pF, so most of the tank would have been fixed MIM. Fix: 1 nH (0.75-0.95 pF a side), which also
+  doubles Rp for the same current.
+- **Current-source tail: the core did not start.** Symptom: the kick decayed to 35 mV in 4 ns at
+  8.4 GHz (scratch deck, tt); the tail sat at 20-25 mV. Cause: at 1.2 V a complementary pair with
+  |VGS| + VGS = 1.2 V - Vtail leaves both halves in weak inversion (lv NMOS 21 uA/um, PMOS 13 uA/um at
+  0.6 V), so the tail is in triode and the pair's gm is only just above the tank loss. Fix: the tail
+  is a wide en switch (100u, 10 mV drop) and the pair's widths (40u/80u) set the current: 2.5-3.0 mA
+  at tt, swing about 0.6 V single-ended (supply-limited).
+- **DC-coupled CML buffer starved.** Symptom: buffer tail node at 37-55 mV, 35 mV out (scratch deck,
+  tt). Cause: the tank's 0.6 V common mode leaves no room for VGS of the pair plus the tail's VDS.
+  Fix: the inputs are AC-coupled (150 fF MIM) onto gates biased at 0.86 V by an en-switched rppd
+  divider: tail at 0.12 V DC, 1.08 Vppd into 60 fF at tt (signoff tt, `buf_swing_vppd`).
+- **Bank off-state Q of 3.6.** Symptom: AC of one unit cell: off C 3.1 fF at Q 3.6 with 10 kohm
+  plate-bias resistors (scratch deck, tt, 7.8 GHz). Cause: the resistor is comparable to the floating
+  plate's 1/wC. Fix: 52 kohm (rppd 0.5u x 100u): off Q 42, on Q 29.
+- **Off-state plate bias at vdd would overstress the switch.** Cause (by reasoning, not run):
+  with the plates pulled to vdd and about 0.5 V of coupled swing, |VGS| of the off switch reaches
+  1.7 V at ff. Fix: the bit inverters run from vm = 0.5 V, so off plates sit at 0.5 V (ff run by
+  hand: plate 0.15-0.90 V, switch VGS of -0.15 V or less).
+- **Binary bank not binary: overlap 0.17 at code 15 to 16.** Symptom: steps of 19-27 MHz inside
+  each power of two but 59 MHz at 15 to 16, 54 MHz at 7 to 8 (bench as a scratch deck, tt, `overlap_min` 0.169).
+  Cause: the plate-bias resistors were one per bit (m = 1), so their parasitic C made the LSB's off
+  capacitance relatively larger and its step about 0.75 of its weight. Fix: every part of bit k,
+  resistors included, is 2^k unit cells (m = 2^k): steps 22-36 MHz, overlap 0.61 (signoff tt).
+- **Kvco halved across the window with the varactor gate on the tank.** Symptom: band 0 slopes
+  306 MHz/V in the lower half and 152 MHz/V in the upper (scratch deck, tt). Cause: with the gate at the
+  tank's 0.6 V and S/D on vtune, the C-V step sits near vtune = 0.3 V. Fix: the varactor gate is
+  AC-coupled (67 fF) and biased at vbv = 0.87 vdd, which puts the step mid-window; size cut to
+  7u x 0.5u: 102-148 MHz/V over all bands and both halves (signoff tt).
+- **The bench printed meas results as figures.** Symptom: the signoff tt line listed t1, t2,
+  vmax, vmin, icore beside the figures. Cause: `meas` in .control echoes `name = value`. Fix: every
+  meas is redirected to /dev/null; only vco_post.py prints figures.
+- **A `uic` start reads the frequency 1% high.** Symptom: band 16 at vdd/2, tt: 7.797 GHz over
+  1.2-3 ns after `tran ... uic`, 7.775 at 3 ns, 7.736 at 10 ns, 7.717 GHz without uic (scratch deck, tt,
+  a scratch folder). Cause: with uic the bias nodes start at 0 V; vm charges about 1 pF of off-state bank
+  plates through the 20 uA ladder and the varactor gates sit behind 52 kohm, so the tank's
+  capacitance drifts for tens of ns. Fix in this bench: `.ic` on tp/tn without uic (the operating
+  point is solved with the kick held). Not fixed in the cell: benches that use uic with the
+  oscillator (benches/ilfd.py) read it wrong by about three band steps.
+
+## Injection-locked divider (ilfd_core, spice/ilfd.spice, bench ilfd)
+
+- **Tail current 1.8 mA instead of 1 mA (tt, free-running deck).** The tail gate sat at 0.96 V, not
+  at vb = 0.82 V. Cause: the enable pass device was an NMOS with its gate at vdd; it can't pass 0.82 V
+  (VGS 0.38 V, under threshold), so the gate floated at whatever the start-up left on CC. Fix: a PMOS
+  pass (MP) gated by enb; the tail now carries 0.96 mA DC at tt.
+- **Lowest trim codes don't oscillate (tt, L = 3.3 nH, pair 8u, then 16u).** Code 15 decayed from
+  its kick. Cause: the coil's Rp = (wL)^2/R falls as f^2 (its R is fixed at f0), the trim switches
+  add loss at the high codes, and the pair's gm (4.9 mS at 0.5 mA for 24u) was short of 2/Rp. Fix:
+  L = 4.5 nH and a wider pair (64u, 8 uA/um, higher gm/I).
+- **Locked swing 0.78 V peak at code 0 (tt, L = 4.5 nH, no shunt, 0.5 V injection).** Free-running
+  it was 0.47 V; injection through the tail raises the swing 1.6-2x, and the top code's Rp was twice
+  the bottom's. Cause: Rp ~ f^2 across a 1.33:1 trim range. Fix: RF = 1.15 kohm across the tank; Rp
+  then spans about 0.48-0.64 kohm, the locked swing 0.29-0.40 V at tt, and the lower Q widens the
+  lock range.
+- **Code 15 doesn't start at ss (pair 48u, unit switch 3u): amplitude 0.001 V.** Fix: pair 64u, unit
+  switch 4u (lower switch loss at the high codes); code 15 then free-runs at 0.087 V at ss.
+- **Lock edges read 0.3-0.5 % too wide (tt, chirp at 7.5 MHz/ns).** A 3x slower chirp gave an edge
+  0.3 % closer. Cause: a chirp crosses the edge before the output slips (Adler's bottleneck; the
+  overshoot grows as rate^(2/3)). Fix: every edge is chirped at two rates 3x apart and extrapolated to
+  zero rate; a few direct runs 0.4 % either side of an edge check it.
+- **Bench race (first full run, as a scratch deck).** All runs of a worker folder wrote `out.txt`, read after the
+  folder was handed to the next run. Fix: each run writes its own file, removed once read.
+- **A locked divider holds wider than it acquires (tt, real oscillator, 0.594 V at inj).** Trim 4
+  held lock down to 7.43 GHz in a chirp, but from free-running it didn't lock at 7.47 GHz, 0.4 %
+  inside that edge; the acquisition edge was at 7.488 GHz (scratch deck, direct runs of 80 ns). Cause:
+  hysteresis of the injection-locked tank (the swing, and with it the injection, is larger once
+  locked). At wake, and after each trim change in calibration, the divider must lock from
+  free-running. Fix: the bench bisects every edge by direct runs from free-running and uses that
+  range. The slow second chirp and its extrapolation were dropped.
+- **Top-code swing over the 0.45 V aim at ff (0.51 V at 0.72 V of injection, scratch deck).** A lower RF
+  (1.15 to 1.05 kohm) cut it by only 3 %: the locked swing is set mostly by the injected tail
+  current, not by Rp. Left as it is (every device within 1.65 V, worst 1.58 V on an off trim
+  switch). Reducing the injection (CC, or a cap at the tail gate) would cost lock range, which is
+  plentiful (5.4 % least, ss), but it would also change the network the oscillator's dummy copies.
+  Pending with the lead.
+
+Figures (signoff sim signoff/radtank.toml ilfd, schematic, RT_NPROC=2): margin_pct 5.046 (tt),
+3.335 (ss), 6.824 (ff); lock_pct_min 7.33 / 5.45 / 8.38; fr 3.361-4.468 (tt), 3.239-4.351 (ss),
+3.492-4.585 GHz (ff).
+
+## Divider chain below the ILFD (cml_latch, cml_div2, cml2cmos, tspc_div2, bench chain)
+
+### Figures
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| div16_lo (3.55 GHz in) | 1 | 1 | 1 |
+| div16_hi (4.25 GHz in) | 1 | 1 | 1 |
+| latency_ns (4.25 GHz) | 0.876 | 1.016 | 0.785 |
+| latency_lo_ns (3.55 GHz) | 0.986 | 1.126 | 0.895 |
+| duty_pct (cml2cmos, the worse of the two chains) | 51.3 | 51.9 | 50.8 |
+| chain_power_mw (4.25 GHz) | 5.42 | 4.33 | 6.28 |
+
+Scratch deck, tt, 4.25 GHz, split supplies: the four latches 4.63 mW (1.16 mW each), cml2cmos 0.74 mW,
+the first TSPC 0.03 mW, the second 0.02 mW. Scratch deck, ss at 0.2, 0.25 and 0.45 V a side and ff at 0.45 V
+a side: all divide by 16 at both frequencies. Scratch deck, tt, rstb release moved by 0, 59, 118 and
+176 ps (quarters of the 4.25 GHz period): the first output edge lands on the same input edge (latency
+0.72-0.90 ns, one input period apart at the wrap), so the chain's phase after release is fixed by the
+input edge the release falls after. Scratch deck, ff, 0.45 V a side: clock gate peaks 1.66 V above vss
+while the tail node stays at 0.18 V or above (|VGS| ≤ 1.48 V), data-pair sources at 0.44 V or above.
+The ILFD sees about 53 fF a side (scratch deck, tt, 4.25 GHz, from the source's rms current).
+
+### Design failures
+
+1. **CML latch did not regenerate (3-high stack, 8u pairs, AC-coupled clock).** Scratch deck, tt, one
+   cml_div2 at 4.25 GHz: after reset release qp and qn settled together near 1.05 V; no division,
+   not even at 1 GHz. Cause: sg13_lv_nmos carries only about 125 µA/µm at Vgs = 0.84 V (4u at
+   0.5 mA), and with the data pair's source at 0.4 V the body effect adds about 50 mV; the data pair,
+   clock pair and tail did not fit under 1.2 V, the tail sat at 0.1-0.14 V (triode), the current fell
+   to 0.6-0.75 mA and the hold loop's gain fell below 1. Fix: pairs 16u (later 24u) and a 520 Ω load.
+2. **AC-coupled clock: the second divider miscounted for about 15 ns after release.** Scratch deck, tt,
+   two cml_div2 at 4.25 GHz, clock pairs fed through 96 fF from a 20 kΩ bias: the second divider's
+   output periods ran 0.38/0.29/0.28 ns (not 0.94) and took about 15 ns to settle to ÷2; with the clock
+   on the tail gates (a 2-high latch tried on the way) it never settled. Cause: in reset the first
+   divider's outputs sit at a full differential DC level that the coupling removes; after release the
+   second divider's clock carries that step, decaying with 20 kΩ × 126 fF ≈ 2.5 ns, so its latches half
+   track and half hold and self-oscillate. A 2 kΩ bias loaded the first divider and was worse. Fix:
+   DC-coupled clock. The clock pair then works as two switches in triode: the tail node sits a
+   data-pair Vgs below the high data level, which cuts the off side; both dividers divide from the
+   first edge at every corner.
+3. **Second divider lost at ss with a 0.25 V clock (16u data and hold pairs).** Scratch deck, ss, 4.25 GHz,
+   0.25 V a side: the first divider divided, the second followed its clock (0.47 ns periods). Cause:
+   the first divider's smaller swing at ss leaves the second's off clock switch conducting (its source
+   is only a data-pair Vgs below the data level). Fix: data and hold pairs 24u (lower Vgs, so a higher
+   tail node); the chain then divides down to 0.2 V a side at ss.
+4. **Bench: div16_lo = 0 at ff with the right count.** signoff, ff: 80 input edges over 5 output
+   periods, flag 0. Cause: the count is mean × length of a 0/1 vector, 79.999…, compared with `eq`. Fix:
+   counts rounded with floor(x + 0.5).
+5. **Bench: measure lines read as figures.** signoff, tt: every `meas` result (`trel = …`) came out as a
+   figure. Cause: ngspice prints each measure as `name = value` on stdout. Fix: each `meas` is redirected
+   to chain_meas.log in the run folder; only the figures are echoed.
+
+### Open points
+
+- The ILFD stand-in is ideal; with the real ilfd_core the clock swing and common mode should be checked
+  against the latch's sensitivity (0.2 V a side worked at ss, scratch deck).
+- cml2cmos's duty cycle is taken on the real chain only (input from cml_div2); no mismatch run.
+- tspc_div2 was run in the loop chain only (1.06 GHz and 531 MHz in), not as the ref/2 (rstb tied
+  high, 247 MHz) or fb/2 instance; those are slower and use the same cell.
+- No noise or jitter figure for the chain yet.
+
+## PFD and charge pump (pfd, cp, bench pfdcp)
+
+### How the pump matches up and down
+
+The NMOS sink (a mirror of the 50 µA that the bias block sources into `ibias`, 12 units = 0.6 mA at
+code 01) and the PMOS source (gate `vbp`) each steer their current either into `vctrl` or into the
+dummy node `dump`. Between pulses, and whenever `en` = 0, both currents meet at `dump`; an amplifier
+holds `dump` at `vctrl` by moving `vbp`. The PMOS current therefore equals the NMOS current at the very
+voltage at which the two meet when they pump `vctrl`, whatever the mirror ratios and the output
+resistances: the currents match over the whole window, at every code. What is left is the amplifier's
+offset times the branches' output conductance, the switches' charge, and the skew between the up and
+down paths.
+
+The amplifier must work with its inputs anywhere from 0.30 V to vdd − 0.30 V, so it has an NMOS and a
+PMOS input pair whose drains go into diodes; two cross mirrors sum both pairs into the two output
+mirrors (a rail-to-rail symmetrical OTA), and its output swings freely at any input level.
+Compensation: 4 pF from `vbp` through 1 kΩ to vdd (a zero near 40 MHz), 2 pF on `dump`.
+
+### Design failures
+
+1. **Two 5-transistor OTAs with tied outputs as the amplifier.** Symptom (prototype, tt, op and
+   transient): at vctrl = 0.9 V `dump` sat 8–17 mV above vctrl, and the zero of net charge was at
+   −20 ps at that end of the window. Cause: the NMOS-input OTA's output can't go below about
+   Vcm − Vth (≈ 0.5 V), and `vbp` must sit near 0.55 V; the input device left saturation. Fix: the
+   symmetrical OTA above (input drains into diodes; the output is a pair of mirrors).
+2. **`dump` with only its wiring capacitance.** Symptom (prototype, tt): each pulse kicked `dump` up to
+   0.9 V (the dump-side switches' gate charge, with both dump switches off), and it had recovered only
+   to 0.56 V (vctrl 0.6 V) when the next pulse came; the charge sharing at each switching moved the
+   zero. Cause: `dump` floats during the pulse. Fix: 2 pF MIM on `dump`. This moves `dump`'s pole down
+   to where it crosses the amplifier's, so the compensation cap got a 1 kΩ series resistor (a lead
+   zero).
+3. **Gating NAND/NOR driving the 48–60 µm switch gates directly.** Symptom (prototype, tt waveform):
+   the PMOS switch gate fell only to 0.2 V by the end of the ~200 ps PFD pulse, and during each
+   crossing both switches of a pair were off, so `sp` jumped to 0.9 V and `sn` to 0.19 V and that
+   charge went into vctrl. Cause: 1–2 µm gates on ~120 fF, and crossings at mid-rail. Fix: each switch
+   gate is driven by an inverter from a small NAND/NOR. The PMOS pair's inverters pull down hard and
+   up weakly, the NMOS pair's the reverse, so each pair makes before it breaks.
+4. **PFD reset pulse longer than planned.** Symptom (prototype, tt): with 4 then 2 added inverters in
+   the reset path the up/dn overlap was 350 and 290 ps. Cause: the static flops' reset loop (nand,
+   nand, nor, with r driving eight gates) is already about 200 ps in this kit's lv devices. Fix: no
+   added delay. The overlap is about 210 ps at tt, above the architecture's 100–150 ps. It is still
+   longer than the pump's turn-on, and the static phase error stays small because the pump matches
+   (item below). Not fixed: a faster reset needs a dynamic (TSPC-style) flop, and that would not
+   hold through a long standby with rstb high.
+5. **Hold leakage 4.27 nA at ss (125 °C), limit 5 nA.** Symptom (`signoff sim ... pfdcp --corner ss
+   --samples 0`, before the fix): leak_na = 4.2745. Cause (scratch deck, device by device at ss): 3.9 nA is
+   the drain junction of the 48 µm PMOS switch to vctrl, reverse-biased by 0.84 V to an n-well at vdd;
+   it does not depend on the gate. The preset tap, floating at 1.06 V, added the tg's PMOS junction.
+   Fix: the steering PMOS pair sits in its own n-well on `sp` (no body effect either), a weak
+   always-on 2 × 100 kΩ divider holds the tap at vdd/2, and the tg's PMOS well sits on the tap. Same
+   run after the fix: leak_na = 1.6837.
+6. **Bench: negative offsets slipped a cycle.** Symptom (first prototype bench): toff = −1 ns gave
+   +3 pC a cycle. Cause: the first fb edge fell inside the 0.55 ns that rstb is low, so the PFD saw ref
+   leading by T − 1 ns. Fix: edges start at 2 ns, and the offsets are ±100 ps.
+7. **Bench: ngspice control vectors.** Symptom: "indexing a scalar" and vectors that vanished. Cause:
+   `vector(1)` is a scalar, and a `let` made while a transient's plot is current goes with that plot
+   at `destroy all`. Fix: results go into indexed vectors of length 2 or more, made in the const plot
+   before the first run.
+
+### Figures (first cut)
+
+All runs are `signoff sim signoff/radtank.toml pfdcp`, on the schematic, at code 01; the
+`--samples 0` runs are nominal.
+
+| corner | spe_ps nominal | spe_ps, 6 samples (min..max) | icp_lo / mid / hi µA, nominal | leak_na |
+|---|---|---|---|---|
+| tt | 8.41 | 5.57..12.05 | 683 / 753 / 747 | 0.030 |
+| ss | 9.18 | 4.98..12.11 | 688 / 780 / 707 | 1.68 (samples up to 1.70) |
+| ff | 4.69 (run before fix 5) | 4.94..13.33 | 640 / 717 / 727 (before fix 5) | 0.066 |
+
+Every sample meets the 30 ps static_phase_error row on the schematic. The least pump current over
+the samples is icp_min_ua = 606 µA (ff, a down current at the high end). One sample takes 50–60 s at ss.
+
+The currents are the incremental slopes dQ/dtoff between 0 and ±100 ps, which is the pump's gain in
+lock. They are above the 0.6 mA DC current because a wider pulse also moves the switching transients.
+Scratch deck, tt: the PFD draws 94 µW at 240 MHz; the pump draws 0.87 mW, without the 50 µA of the
+bias block; the preset takes a 35 pF filter from 0 V to 90% of vdd/2 in 0.36 µs and to 98.5% in
+1 µs.
+
+## Reference buffer, filter, window comparators, bias (refbuf, lpf, vwin, bias)
+
+- **bias: CTAT trim resistor killed the reference.** A resistor Rc was put from the beta multiplier's
+  gate node to vss, meant to add a Vgs/Rc term that would cancel the rise of the current at ss. Hand
+  sweep, tt/ss/ff: with Rc = 12–20 kOhm the loop fell into its zero-current state (0.006 µA at tt).
+  Where it did run (Rc = 30–40 kOhm), the spread got worse (ss +25%). Cause: the corners pair slow
+  process with 125 °C and fast with -40 °C, so the gate voltage of the strongly inverted device goes
+  up at ss (0.58 V tt, 0.68 V ss), not down, and Rc takes away the loop gain that the non-zero
+  solution needs. Fix: a plain beta multiplier (M2 = 4 × M1, 16u/1u, R1 in M2's source). Spread at
+  100 µA: ss +12%, ff -5% (see the `bias` bench).
+- **bias: first R1 gave 96 µA.** The first cut was R1 = 1.75 kOhm (l = 13.2u), from the square-law
+  estimate: `bias` bench as a scratch deck at tt gave ivbn 96.3 µA. Cause: the estimate ignores mobility
+  degradation and the PMOS mirror's Vds difference. Fix: I = 1/R² gave R1 = 1.69 kOhm (l = 12.8u):
+  99.97 µA at tt.
+- **bias bench: startup_ok passed without a start-up circuit.** With the start-up kick MS3 taken out
+  of the netlist, `startup_ok` was still 1 at tt and ff: coupling while vdd ramps starts the core.
+  Cause: a supply ramp does not test the zero-current state. Fix: the bench also drops en for 0.6 µs
+  and raises it again, and prints `restart_ok`. Without MS3 that gives 0 (tt, ff). With MS3 it gives
+  1 at tt, ss and ff, so the start-up is what makes it work.
+- **Benches: ngspice control syntax.** `<` and `&` in a `let` are read as shell redirection
+  ("ambiguous output redirect"), and a vector made with `let` is gone once the next analysis makes a
+  new plot ("no such variable"). Both voided figures on the first runs. Fix: use `lt`/`and`, and carry
+  values across analyses in `set` variables.
+- **lpf: the rppd model reads lower than the symbol's formula.** R1 with l = 16.302u (9.40 kOhm by the
+  symbol's formula) measured 9.368 kOhm at tt (0.1 V across it, hand deck). Fix: l = 16.36u, which
+  measures 9.398 kOhm.
+- **signoff sim: two at once lose a result.** Two `signoff sim` runs were made at the same time in this tree:
+  `vwin` at ss and at ff, then `bias` at tt and at ss. Each time one printed its figures and the
+  other printed nothing (vwin ff, bias tt). Run one after the other, both gave their figures. Run
+  `signoff sim` one at a time in a tree.
+
+## Loop integration (spice/radtank.spice, spice/divider.spice, benches loop_behav, swaps, loop)
+
+### Swap sequence at tt
+
+`make swaps` (benches/swaps.py, typical corner, from the same presets as the `loop` bench: band 15,
+vctrl 0.6724 V, trim 5, chain latency from the divider alone; the behavioural oscillator's gain is
+band 15's slope at the preset, 119.3 MHz/V; the behavioural pump is 0.6 mA). Each stage has one more
+group of blocks on transistors and runs 0.6 µs after the first fb edge (first set of runs, 0.6 µs;
+the `loop` bench itself now runs 0.5 µs):
+
+| stage | on transistors | phi0 (ps) | wander, last 20 cycles (ps) | mean offset (ps) | settle to 10 ps (ns) |
+|---|---|---|---|---|---|
+| S0 | none (all behavioural) | -480.0 | 5.92 | 16.45 | 426 |
+| S1 | + lpf, vwin | -481.1 | 5.93 | 16.42 | 426 |
+| S2 | + cp, bias | -480.0 | 2.54 | 30.17 | 356 |
+| S3 | + pfd, refbuf, ref/2 | -554.6 | 3.97 | 17.74 | 397 |
+| S4 | + divider chain, fb/2 (behavioural oscillator waveform) | -593.6 | 6.16 | 2.62 | 335 |
+| S5 | + vco_core, cml_buf: all transistors (the `loop` bench, first run below) | -448.0 | 3.13 | -6.83 | 343 |
+
+Lock held at every swap. The offsets in S0–S3 are mostly the loop's unfinished settling tail (the
+behavioural loop is still 16 ps from its final phase at 0.6 µs); S2's 30 ps is that tail plus the
+transistor pump's higher gain and offset; the all-transistor loop settles faster (the pump's gain in
+lock is about 750 µA at tt, not 600, and band 15's Kvco is 119 MHz/V).
+
+### Design failures met in integration
+
+- **Behavioural oscillator integrator ran away at the operating point.** Symptom: swap S0 stopped
+  with "timestep too small ... trouble with node vctrl" at 52 ns, and S1–S3 measured a first phase
+  error of -1666 ps (first swap runs at tt). Cause: without `uic` the operating point solves the
+  deviation integrator (1 F with 1e15 ohm) with a residual current, giving a deviation of 1.3e7
+  cycles. Fix: `.ic` holds the deviation at 0 while the operating point is solved.
+- **The lpf preset missed its node.** Symptom: "IC on non-existent node - x1.nz" in the first
+  all-transistor loop run (tt). Cause: the filter's inner node is inside the lpf instance
+  (x1.xlpf.nz). Fix: the loop bench names it through the instance; the run was not affected, since
+  the operating point with vctrl held puts C1's node at vctrl anyway.
+- **First loop runs too slow for CI.** Symptom: the first all-transistor run at tt took 45 minutes
+  (0.64 µs simulated at 2.5 ps steps, about 8.7 ms a step, sharing the machine with other runs).
+  Cause: about 450 device instances (287 MOSFETs, 38 rppd) evaluated every 2.5 ps; KLU gave no gain
+  (43 s against 45 s on a 8 ns piece), and looser tolerances cut iterations only 5%. Fix for now:
+  the settling run after the first fb edge is cut from 0.60 to 0.50 µs (the typical loop was within
+  10 ps after 343 ns). Still over the specification's 30 minutes a corner: see `docs/ci-times.md`.
+
+### The loop at the slow and fast corners (not in this issue's scope; rows pending)
+
+The `loop` bench run outside signoff at ss and ff (`RT_CORNER=ss python3 benches/loop.py`, likewise ff;
+the kit's corner libraries as signoff's header gives them; 0.5 µs after the first fb edge):
+
+| corner | band, trim, vctrl0 | phi0 (ps) | wander (ps) | offset (ps) | settle (ns) | power (mW) | run time |
+|---|---|---|---|---|---|---|---|
+| ss | 14, 4, 0.6077 V | -589.1 | 4.49 | -6.34 | 277 | 13.35 | about 40 min |
+| ff | 13, 7, 0.5260 V | -623.6 | 28.99 | 47.78 | 496 | 19.70 | 38.7 min |
+
+- **ff: the loop had not settled after 0.5 µs.** Symptom: phase error -624 ps at the first edge,
+  through zero at 230 ns, overshoot to +129 ps at 316 ns, still +34 ps at 0.54 µs; vctrl fell from
+  0.526 V to 0.147 V within 50 ns. Cause: at ff the pump's gain and the oscillator's gain are both
+  higher, and a 620 ps error puts a pulse of 0.6 mA or more through R and C2 every cycle (about 0.37 V
+  on C2 alone), so vctrl leaves the pump's window, the pump's currents part, and the loop slews
+  rather than settles; the latency probe (divider alone) also misplaced the first edge by 174 ps at
+  ff and 139 ps at ss, so phi0 came out larger than the 450 ps aimed at. Not fixed in this issue:
+  the slow and fast corners' lock is a later issue's (their rows stay pending); a release placed
+  from the whole deck's own latency, and a longer settling run, are the first two things to try.
+
