@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: netlists benches signoff check loop plots clean
+.PHONY: netlists signoff check loop swaps clean
 netlists: $(NETLISTS)
 
 build/%.spice: xschem/%.sch xschem/xschemrc
@@ -31,6 +31,10 @@ loop: netlists
 	signoff sim signoff/radtank.toml loop --corner tt
 	signoff sim signoff/radtank.toml vco --corner tt
 	python3 scripts/plots.py
+
+# The swap sequence at tt (behavioural blocks swapped for transistors one group at a time); not in CI.
+swaps: netlists
+	python3 benches/swaps.py
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 """Plot of the ilfd bench's tables: each band's span in the pump window against the lock range of the
 trim code the calibration rule picks for it (worst pick), at each corner run.
 
-    python3 benches/ilfd_plot.py OUT.png DIR_tt DIR_ss DIR_ff     (folders holding the bench's tables)
+    python3 benches/ilfd_plot.py OUT.png DIR_tt DIR_ss DIR_ff [--label "the run that made them"]
 """
 import sys
 from pathlib import Path
@@ -22,7 +22,13 @@ def read(d):
 
 
 def main():
-    out, dirs = sys.argv[1], sys.argv[2:]
+    args = sys.argv[1:]
+    label = ""
+    if "--label" in args:
+        k = args.index("--label")
+        label = args[k + 1]
+        del args[k:k + 2]
+    out, dirs = args[0], args[1:]
     fig, axs = plt.subplots(1, len(dirs), figsize=(3.6 * len(dirs), 3.2), sharey=True)
     axs = np.atleast_1d(axs)
     for ax, d in zip(axs, dirs):
@@ -38,6 +44,8 @@ def main():
         ax.set_xlabel("band")
         ax.grid(alpha=0.3)
     axs[0].set_ylabel("ILFD input (GHz)")
+    if label:
+        fig.suptitle(label, fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 

@@ -3,7 +3,8 @@
   docs/tuning_tt.png  every band's frequency against vctrl over the pump window (bench vco, tt)
   docs/lock_tt.png    the transistor loop's phase error per reference cycle and vctrl (bench loop, tt)
 
-Each plot names the run it was made from. Run: python3 scripts/plots.py
+Each plot names the run it was made from. Run: python3 scripts/plots.py [OUT], where OUT is a
+`signoff run` folder (build/signoff/radtank); by default the `signoff sim` folders of `make loop`.
 """
 import csv
 import sys
@@ -20,10 +21,22 @@ sys.path.insert(0, str(ROOT / "benches"))
 import phase  # noqa: E402
 
 SIM = ROOT / "build" / "signoff"
+RUN = Path(sys.argv[1]) if len(sys.argv) > 1 else None
+
+
+def folder(bench):
+    if RUN:
+        return RUN / "spec" / bench / "tt"
+    return SIM / f"radtank.sim.{bench}" / "spec" / bench / "tt"
+
+
+def made_by(bench):
+    return (f"signoff run signoff/radtank.toml, bench {bench}, tt" if RUN
+            else f"signoff sim signoff/radtank.toml {bench} --corner tt")
 
 
 def tuning(out):
-    run = SIM / "radtank.sim.vco" / "spec" / "vco" / "tt"
+    run = folder("vco")
     rows = list(csv.DictReader(open(run / "vco_table.csv")))
     bands = sorted({int(float(r["band"])) for r in rows})
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
@@ -33,22 +46,22 @@ def tuning(out):
     ax.axhspan(7.60, 7.90, color="0.9", zorder=0, label="output range 7.60-7.90 GHz")
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("frequency (GHz)")
-    ax.set_title("Oscillator bands 0 (top) to 31, tt\nsignoff sim signoff/radtank.toml vco --corner tt", fontsize=9)
+    ax.set_title("Oscillator bands 0 (top) to 31, tt\n" + made_by("vco"), fontsize=9)
     ax.legend(fontsize=8, loc="upper right")
     fig.tight_layout()
     fig.savefig(out)
 
 
 def lock(out):
-    run = SIM / "radtank.sim.loop" / "spec" / "loop" / "tt"
+    run = folder("loop")
     d = np.loadtxt(run / "phase_error.csv", delimiter=",", skiprows=1)
     v = phase.read_raw(run / "loop.raw")
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     a1.plot(d[:, 0] * 1e6, d[:, 1] * 1e12, ".-", ms=2, lw=0.6)
     a1.axhline(0, color="0.6", lw=0.5)
     a1.set_ylabel("phase error fb - ref (ps)")
-    a1.set_title("Transistor loop at tt, from presets (one reference cycle a point)\n"
-                 "signoff sim signoff/radtank.toml loop --corner tt", fontsize=9)
+    a1.set_title("Transistor loop at tt, from presets (one reference cycle a point)\n" + made_by("loop"),
+                 fontsize=9)
     a2.plot(v["time"] * 1e6, v["x1.vctrl"], lw=0.6)
     a2.set_ylabel("vctrl (V)")
     a2.set_xlabel("time (us)")

@@ -32,7 +32,30 @@ locked limits `signoff/radtank.limits.toml`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the first CI run of the whole loop: `.ci/run` on a clean clone, which runs
+`signoff run signoff/radtank.toml` (schematic netlists, no layout; verdict SIGNOFF OPEN). Bench and
+corner are named in each row; "met" is against the Radtank specification's limit.
+
+| row | limit | tt | ss | ff | bench | state |
+|---|---|---|---|---|---|---|
+| range_low (lowest band, lowest f) | ≤ 7.60 GHz | 7.2988 | 7.2322 | 7.3233 | vco | met |
+| range_high (highest band, highest f) | ≥ 7.90 GHz | 8.2431 | 8.2739 | 8.1415 | vco | met |
+| band_overlap | ≥ 0.333 | 0.607 | 0.544 | 0.648 | vco | met |
+| divider_margin (worst gate phase, and trim kept after a one-band correction) | ≥ 1 % | 4.806 | 2.708 | 6.294 | ilfd | met |
+| static_phase_error, 6 mismatch samples | ≤ 30 ps | 5.6–12.0 | 5.0–12.1 | 4.9–13.3 | pfdcp | met |
+| loop_lock (peak-to-peak, last 20 cycles) | ≤ 10 ps | 4.43 | 4.49 | 28.99 | loop | met at tt (project row loop_lock_typical) and ss; pending at ff |
+| loop_offset (mean, last 20 cycles) | ≤ 30 ps | -3.10 | -6.34 | 47.78 | loop | met at tt (loop_offset_typical) and ss; pending at ff |
+| power, whole transistor loop, CML output into 60 fF a side | ≤ 40 mW | 16.58 | (13.35) | (19.70) | loop | met (judged at tt) |
+| peaking, jitter, relock, cold start, model agreement | | | | | model | not built |
+| logic, reset, flow rows | | | | | logic, reset, flow | not built |
+
+The transistor loop at tt, from its presets (band 15, vctrl 0.6724 V, trim 5, all from block runs
+at tt): first measured phase error -448 ps, settled to within 10 ps in 294 ns; it took 33.7 minutes
+(the Radtank CI times). Oscillator at tt: Kvco 102–148 MHz/V over bands, 28.1 MHz mean band step,
+0.596 V least swing a side, 1.08 Vppd least at the buffer's output. Pump, nominal code, 6 mismatch samples at tt: 660–706 µA at the low end of the window and 720–781 µA at the high end (gain in lock, mean of up and down); hold leakage 0.03 nA.
+
+![Tuning curves at tt](docs/tuning_tt.png)
+![Lock transient at tt](docs/lock_tt.png)
 
 ## Tools
 
@@ -54,5 +77,7 @@ CI (`.ci/run`) installs what the project uses and runs `make check`.
 
 `signoff/pending` lists every row of the Radtank specification not yet met, with its best figure or
 the reason it isn't built, and the parts not built yet: the logic, the model, the layout and its
-configuration, and the four faults. The review table is `docs/review.md`; design failures and their
-fixes are in `docs/design-notes.md`; bench run times in `docs/ci-times.md`.
+configuration, and the four faults. The Radtank review table names the test or run that covers each
+design-review finding and its state; the Radtank design notes keep each design failure with its
+cause and fix; the Radtank CI times give each bench's run time. All three are in docs/, with the
+block datasheets of the oscillator and the divider.

@@ -283,7 +283,7 @@ the `loop` bench itself now runs 0.5 µs):
 | S2 | + cp, bias | -480.0 | 2.54 | 30.17 | 356 |
 | S3 | + pfd, refbuf, ref/2 | -554.6 | 3.97 | 17.74 | 397 |
 | S4 | + divider chain, fb/2 (behavioural oscillator waveform) | -593.6 | 6.16 | 2.62 | 335 |
-| S5 | + vco_core, cml_buf: all transistors (the `loop` bench, first run below) | -448.0 | 3.13 | -6.83 | 343 |
+| S5 | + vco_core, cml_buf: all transistors (the first all-transistor loop run, 0.6 µs) | -448.0 | 3.13 | -6.83 | 343 |
 
 Lock held at every swap. The offsets in S0–S3 are mostly the loop's unfinished settling tail (the
 behavioural loop is still 16 ps from its final phase at 0.6 µs); S2's 30 ps is that tail plus the
@@ -306,25 +306,32 @@ lock is about 750 µA at tt, not 600, and band 15's Kvco is 119 MHz/V).
   Cause: about 450 device instances (287 MOSFETs, 38 rppd) evaluated every 2.5 ps; KLU gave no gain
   (43 s against 45 s on a 8 ns piece), and looser tolerances cut iterations only 5%. Fix for now:
   the settling run after the first fb edge is cut from 0.60 to 0.50 µs (the typical loop was within
-  10 ps after 343 ns). Still over the specification's 30 minutes a corner: see `docs/ci-times.md`.
+  10 ps after 343 ns). Still over the specification's 30 minutes a corner: see the Radtank CI times.
 
-### The loop at the slow and fast corners (not in this issue's scope; rows pending)
+### The loop at every corner (first CI run)
 
-The `loop` bench run outside signoff at ss and ff (`RT_CORNER=ss python3 benches/loop.py`, likewise ff;
-the kit's corner libraries as signoff's header gives them; 0.5 µs after the first fb edge):
+The `loop` bench in the first CI run of the whole loop (`.ci/run` on a clean clone: `signoff run
+signoff/radtank.toml`; 0.5 µs after the first fb edge). The same bench run outside signoff
+(`RT_CORNER=ss python3 benches/loop.py`, likewise ff) gave the same ss and ff figures.
 
-| corner | band, trim, vctrl0 | phi0 (ps) | wander (ps) | offset (ps) | settle (ns) | power (mW) | run time |
+| corner | band, trim, vctrl0 | phi0 (ps) | wander (ps) | offset (ps) | settle (ns) | power (mW) | bench time |
 |---|---|---|---|---|---|---|---|
-| ss | 14, 4, 0.6077 V | -589.1 | 4.49 | -6.34 | 277 | 13.35 | about 40 min |
-| ff | 13, 7, 0.5260 V | -623.6 | 28.99 | 47.78 | 496 | 19.70 | 38.7 min |
+| tt | 15, 5, 0.6724 V | -448.5 | 4.43 | -3.10 | 294 | 16.58 | 33.7 min |
+| ss | 14, 4, 0.6077 V | -589.1 | 4.49 | -6.34 | 277 | 13.35 | 31.4 min |
+| ff | 13, 7, 0.5260 V | -623.6 | 28.99 | 47.78 | 496 | 19.70 | 32.4 min |
+
+The first all-transistor run at tt (before the ILFD's last change and with 0.6 µs of settling) gave
+-448.0 ps, 3.13 ps, -6.83 ps and 343 ns; it is the S5 row above.
 
 - **ff: the loop had not settled after 0.5 µs.** Symptom: phase error -624 ps at the first edge,
   through zero at 230 ns, overshoot to +129 ps at 316 ns, still +34 ps at 0.54 µs; vctrl fell from
-  0.526 V to 0.147 V within 50 ns. Cause: at ff the pump's gain and the oscillator's gain are both
-  higher, and a 620 ps error puts a pulse of 0.6 mA or more through R and C2 every cycle (about 0.37 V
-  on C2 alone), so vctrl leaves the pump's window, the pump's currents part, and the loop slews
-  rather than settles; the latency probe (divider alone) also misplaced the first edge by 174 ps at
-  ff and 139 ps at ss, so phi0 came out larger than the 450 ps aimed at. Not fixed in this issue:
+  0.526 V to 0.147 V within 50 ns. Cause, as read from the waveforms (not yet isolated by a run of
+  its own): the first error is 624 ps (448 ps at tt), so the first cycles' down pulses are 40% longer,
+  and they start from a preset of 0.526 V (0.672 V at tt); through R and C2 they pull vctrl well
+  below the pump's 0.30 V window, where the pump's currents part and the loop slews instead of
+  settling, overshoots to +129 ps and is still on its slow tail at the end of the run. The latency
+  probe (divider alone) also misplaced the first edge by 174 ps at ff and 139 ps at ss, which is why
+  phi0 came out larger than the 450 ps aimed at. Not fixed in this issue:
   the slow and fast corners' lock is a later issue's (their rows stay pending); a release placed
   from the whole deck's own latency, and a longer settling run, are the first two things to try.
 

@@ -1,8 +1,8 @@
 # Datasheet: injection-locked /2 (ilfd_core + coil, spice/ilfd.spice)
 
-First cut, schematic only. Figures from `signoff sim signoff/radtank.toml ilfd --corner C` (bench
-`benches/ilfd.py`, run with RT_NPROC=2, about 14 minutes a corner that way; at its own 4 processes
-about 7), unless a line says "by hand".
+First cut, schematic only. The figures table is from `signoff run signoff/radtank.toml` (the first
+CI run of the whole loop, bench `ilfd` at each corner, 14 minutes a corner with the machine shared);
+lines marked "scratch deck" come from decks run outside the benches while designing.
 
 ## Ports
 
@@ -16,7 +16,7 @@ about 7), unless a line says "by hand".
 - vb: the gate of the bias block's diode-connected sg13_lv_nmos w=1u l=0.13u at 100 uA (0.82 V at tt).
   The tail (10u) carries 0.96 mA DC at tt. No DC current flows out of vb.
 - trim3..0: binary; code up lowers the free-running frequency (bit on = MIM in).
-- en = 0: the PMOS pass opens the bias path and an NMOS grounds the tail gate. By hand at tt with
+- en = 0: the PMOS pass opens the bias path and an NMOS grounds the tail gate. In a scratch deck at tt with
   0.6 V at inj, op/on then move 3 mV and the core draws about 30 uA.
 
 ## Circuit and sizes
@@ -30,17 +30,17 @@ about 7), unless a line says "by hand".
 - Fixed MIM 15u x 15u a side. Trim: 4.4u x 4.4u MIM (29 fF) x 1, 2, 4, 8 a side. Each bit has a
   differential NMOS switch of 4u x 2^bit and two 0.3u pull-downs.
 
-## Figures (schematic, signoff sim)
+## Figures (schematic, signoff run)
 
 | figure | tt | ss | ff | unit |
 |---|---|---|---|---|
-| margin_pct (divider_margin, least of the next two) | 5.046 | 3.335 | 6.824 | % of input |
-| margin_cal_pct (trim chosen by the calibration rule, worst gate phase) | 5.445 | 3.754 | 7.184 | % |
-| margin_kept_pct (band +-1, trim kept) | 5.046 | 3.335 | 6.824 | % |
+| margin_pct (divider_margin, least of the next two) | 4.806 | 2.708 | 6.294 | % of input |
+| margin_cal_pct (trim chosen by the calibration rule, worst gate phase) | 5.215 | 3.150 | 6.663 | % |
+| margin_kept_pct (band +-1, trim kept) | 4.806 | 2.708 | 6.294 | % |
 | fr_lo_ghz (code 15, free-running) | 3.3609 | 3.2385 | 3.4917 | GHz |
 | fr_hi_ghz (code 0, free-running) | 4.468 | 4.3505 | 4.5846 | GHz |
-| lock_pct_min (smaller side of any code, from 2 f_free) | 7.329 | 5.448 | 8.379 | % |
-| swing_min_v (tp's least swing, used as the injection) | 0.594 | 0.498 | 0.660 | V |
+| lock_pct_min (smaller side of any code, from 2 f_free) | 7.327 | 5.566 | 8.379 | % |
+| swing_min_v (tp's least swing, used as the injection) | 0.597 | 0.512 | 0.661 | V |
 
 Free-running range: 3.54-4.25 GHz is covered at every corner. The step is 1.1-1.9 % from code 15 to
 code 0 (MIM share over a 1.33:1 range).
@@ -52,7 +52,7 @@ that happens at ff.
 Current (free-running, ILFD only, with the bench's 100 uA vb diode): 1.14-1.18 mA. Locked at about
 0.6 V of injection it is 1.4-1.7 mA, 1.7-2.0 mW, under the 3.5 mW budget.
 
-Swing and device voltages (by hand, /tmp script: locked at 2 f_free, steady state; top 3 devices):
+Swing and device voltages (scratch script: locked at 2 f_free, steady state; top 3 devices):
 
 | case | op/on swing, peak a side | worst device |
 |---|---|---|
@@ -76,5 +76,5 @@ See the docstring of `benches/ilfd.py`:
 4. The calibration rule with Adler's slip outside lock, W_c = 80; undecided codes are taken both ways
    and the worst is kept.
 5. Tables `ilfd_bands.txt` and `ilfd_codes.txt` go to the run folder. `benches/ilfd_plot.py` plots them:
-   `docs/ilfd_lock.png` plots tt and ff. The tt tables come from a run by hand (`RT_CORNER=tt python3
+   `docs/ilfd_lock.png` plots tt and ff. The tt tables come from a run in a scratch deck (`RT_CORNER=tt python3
    benches/ilfd.py`) that gave the same figures as the signoff run; the ff tables come from the signoff run.

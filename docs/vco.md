@@ -37,7 +37,7 @@ In-band Kvco: the two half-window slopes of a band differ by at most 1.19x (ss, 
 band 0 to band 31 Kvco falls by about 1.5x (f^3 and the varactor's share), which the per-band pump
 code is meant to take up.
 
-Device voltages (ff, by hand, steady state after the kick, bands 0 and 31, vtune 0.30 and 0.96 V):
+Device voltages (ff, scratch deck, steady state after the kick, bands 0 and 31, vtune 0.30 and 0.96 V):
 pair |VGD| up to 1.35 V, |VDS| up to 1.32 V, varactor |VGS| up to 1.07 V, bank switch VDS up to
 0.78 V and off-state VGS at most -0.15 V, buffer |VGD| up to 0.98 V: all within 1.65 V. The .ic kick
 of the bench overshoots beyond that in the first ns (a bench artefact; real start-up grows from noise).
