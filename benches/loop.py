@@ -33,7 +33,7 @@ VWIN = 0.30                # pump window: vctrl from 0.30 V to vdd - 0.30 V
 PHI_TARGET = -450e-12      # first fb edge this far ahead of a reference edge: the release lands
                            # anywhere in one ILFD period (256 ps), so |phi0| stays over 300 ps
 T_LOOP = 0.50e-6           # loop run after the first fb edge: the typical loop settled to within
-                           # 10 ps in 343 ns (first transistor run, docs/design-notes.md)
+                           # 10 ps in 343 ns (first transistor run; Radtank design notes, "Loop integration")
 LEVELS_ALL = ("coils", "vco", "ilfd", "cml_div2", "divider", "radtank")
 
 

@@ -10,7 +10,7 @@ The clock is DC-coupled: the ILFD's outputs (common mode vdd - 0.05 V, 0.3-0.45 
 previous latch's outputs (common mode about vdd - 0.23 V). The clock pair works as a pair of switches in
 triode; the off side is cut because the tail node sits a data-pair Vgs below the high data level.
 An AC-coupled clock was tried first and dropped: its baseline wanders for several ns after a reset
-release (see docs/design-notes.md). rstb = 0 pulls qp to about 0.25 V and leaves qn high, whatever
+release (Radtank design notes, "Divider chain below the ILFD"). rstb = 0 pulls qp to about 0.25 V and leaves qn high, whatever
 the clock does, so a chain released from reset starts in a known phase.} -400 -900 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=dp}
 C {ipin.sym} -400 -570 0 0 {name=p2 lab=dn}

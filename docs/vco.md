@@ -45,7 +45,7 @@ of the bench overshoots beyond that in the first ns (a bench artefact; real star
 ## Design
 
 - Complementary cross-coupled pair (NMOS 40u, PMOS 80u, l = 0.13u) with a 100u en switch as its
-  tail: at 1.2 V a current-source tail leaves the pair in weak inversion (see docs/notes/vco_core.md),
+  tail: at 1.2 V a current-source tail leaves the pair in weak inversion (Radtank design notes, "Oscillator and output buffer"),
   so the pair sets the current and the swing is supply-limited.
 - Coil 1 nH differential, Q = 10 at 7.8 GHz (R = 4.9 ohm), cox = 50 fF.
 - Varactors: sg13_lv_nmos rfmode=1, 7u x 0.5u, S/D on vtune, gate AC-coupled through 67 fF and
