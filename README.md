@@ -32,8 +32,9 @@ locked limits `signoff/radtank.limits.toml`.
 
 ## Results
 
-Every figure below is from the first CI run of the whole loop: `.ci/run` on a clean clone, which runs
-`signoff run signoff/radtank.toml` (schematic netlists, no layout; verdict SIGNOFF OPEN). Bench and
+Every figure below is from the CI runs of the whole loop: `.ci/run` on a clean clone, which runs
+`signoff run signoff/radtank.toml` (schematic netlists, no layout; verdict SIGNOFF OPEN), at commits
+d713913 and 472cb3e, which gave the same figures. Bench and
 corner are named in each row; "met" is against the Radtank specification's limit.
 
 | row | limit | tt | ss | ff | bench | state |
@@ -50,8 +51,8 @@ corner are named in each row; "met" is against the Radtank specification's limit
 | logic, reset, flow rows | | | | | logic, reset, flow | not built |
 
 The transistor loop at tt, from its presets (band 15, vctrl 0.6724 V, trim 5, all from block runs
-at tt): first measured phase error -448 ps, settled to within 10 ps in 294 ns; it took 33.7 minutes
-(the Radtank CI times). Oscillator at tt: Kvco 102–148 MHz/V over bands, 28.1 MHz mean band step,
+at tt): first measured phase error -448 ps, settled to within 10 ps in 294 ns; the bench took 23.3 and
+33.7 minutes in the two runs (the Radtank CI times). Oscillator at tt: Kvco 102–148 MHz/V over bands, 28.1 MHz mean band step,
 0.596 V least swing a side, 1.08 Vppd least at the buffer's output. Pump, nominal code, 6 mismatch samples at tt: 660–706 µA at the low end of the window and 720–781 µA at the high end (gain in lock, mean of up and down); hold leakage 0.03 nA.
 
 ![Tuning curves at tt](docs/tuning_tt.png)

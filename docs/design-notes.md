@@ -306,19 +306,21 @@ lock is about 750 µA at tt, not 600, and band 15's Kvco is 119 MHz/V).
   Cause: about 450 device instances (287 MOSFETs, 38 rppd) evaluated every 2.5 ps; KLU gave no gain
   (43 s against 45 s on a 8 ns piece), and looser tolerances cut iterations only 5%. Fix for now:
   the settling run after the first fb edge is cut from 0.60 to 0.50 µs (the typical loop was within
-  10 ps after 343 ns). Still over the specification's 30 minutes a corner: see the Radtank CI times.
+  10 ps after 343 ns). The bench then took 33.7 and 23.3 minutes at tt in two CI runs, at the
+  specification's 30 minutes a corner: see the Radtank CI times.
 
-### The loop at every corner (first CI run)
+### The loop at every corner (CI runs)
 
-The `loop` bench in the first CI run of the whole loop (`.ci/run` on a clean clone: `signoff run
-signoff/radtank.toml`; 0.5 µs after the first fb edge). The same bench run outside signoff
+The `loop` bench in the CI runs of the whole loop (`.ci/run` on a clean clone: `signoff run
+signoff/radtank.toml`, runs A and B of the Radtank CI times, same figures; 0.5 µs after the first fb
+edge; bench time A / B). The same bench run outside signoff
 (`RT_CORNER=ss python3 benches/loop.py`, likewise ff) gave the same ss and ff figures.
 
 | corner | band, trim, vctrl0 | phi0 (ps) | wander (ps) | offset (ps) | settle (ns) | power (mW) | bench time |
 |---|---|---|---|---|---|---|---|
-| tt | 15, 5, 0.6724 V | -448.5 | 4.43 | -3.10 | 294 | 16.58 | 33.7 min |
-| ss | 14, 4, 0.6077 V | -589.1 | 4.49 | -6.34 | 277 | 13.35 | 31.4 min |
-| ff | 13, 7, 0.5260 V | -623.6 | 28.99 | 47.78 | 496 | 19.70 | 32.4 min |
+| tt | 15, 5, 0.6724 V | -448.5 | 4.43 | -3.10 | 294 | 16.58 | 33.7 / 23.3 min |
+| ss | 14, 4, 0.6077 V | -589.1 | 4.49 | -6.34 | 277 | 13.35 | 31.4 / 22.2 min |
+| ff | 13, 7, 0.5260 V | -623.6 | 28.99 | 47.78 | 496 | 19.70 | 32.4 / 23.1 min |
 
 The first all-transistor run at tt (before the ILFD's last change and with 0.6 µs of settling) gave
 -448.0 ps, 3.13 ps, -6.83 ps and 343 ns; it is the S5 row above.
