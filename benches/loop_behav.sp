@@ -17,37 +17,16 @@ vref refs 0 pulse(0 {vdd} 1n 50p 50p {0.5/fref-50p} {1/fref})
 rref refs ref 50
 cref ref 0 20f
 
-* Oscillator deviation from 32*fref, in oscillator cycles: d(dev)/dt = kvco*(vctrl - v0).
-gdev 0 dev cur={kvco*(v(vctrl)-v0)}
-cdev dev 0 1
-rdev dev 0 1e15
-.ic v(dev)=0
-* Divider chain: fb phase in reference cycles, fref*(t - t0 - phi0) + dev/nd, with t0 the first
-* reference edge's mid-point; fb rises where it is a whole number.
-bfb fb 0 v={vdd/2*(1+tanh(40*sin(2*pi*(fref*(time-1.025n-phi0)+v(dev)/nd))))}
-
-* PFD: two rising-edge flip-flops with D high, reset by the AND of both after 120 ps.
-aref [ref fb] [dref dfb] adc1
-.model adc1 adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
-aone one pull1
-.model pull1 d_pullup(load=1e-15)
-aup one dref nset rst up upb ff1
-adn one dfb nset rst dn dnb ff1
-.model ff1 d_dff(clk_delay=20e-12 set_delay=20e-12 reset_delay=20e-12 rise_delay=1e-12 fall_delay=1e-12)
-azero nset pull0
-.model pull0 d_pulldown(load=1e-15)
-arst [up dn] rst and1
-.model and1 d_and(rise_delay=120e-12 fall_delay=20e-12)
-aout [up dn] [vup vdn] dac1
-.model dac1 dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20e-12 t_fall=20e-12)
-
-* Pump: up charges the filter, down discharges it.
-gcp 0 vctrl cur={icp*(v(vup)-v(vdn))}
-* Filter: R in series with C1, C2 in parallel.
-r1 vctrl vz {rz}
-cc1 vz 0 {c1}
-cc2 vctrl 0 {c2}
-.ic v(vctrl)={v0} v(vz)={v0}
+* Oscillator and divider chain in the phase domain, PFD, pump and filter: the behavioural blocks of
+* benches/behavioural.spice (the same ones the swap sequence uses). fb rises where
+* fref*(t - t0) + dev/nd is whole, t0 being the first reference edge's mid-point plus phi0.
+.include $ROOT/benches/behavioural.spice
+vdd vdd 0 {vdd}
+xosc vctrl fb 0 b_vcofb fref={fref} n={nd} kvco={kvco} v0={v0} t0={1.025n+phi0} vh={vdd}
+xpfd ref fb vdd up upb dn dnb vdd 0 b_pfd vh={vdd}
+xcp up upb dn dnb vdd 0 0 0 vctrl nib vdd 0 b_cp icp={icp} vh={vdd}
+xlpf vctrl 0 b_lpf rz={rz} c1={c1} c2={c2}
+.ic v(xosc.dev)=0 v(vctrl)={v0} v(xlpf.vz)={v0}
 
 .options method=trap
 .tran 1p 1.2u 0 2p uic
