@@ -30,11 +30,11 @@ signoff: check
 loop: netlists
 	signoff sim signoff/radtank.toml loop --corner tt
 	signoff sim signoff/radtank.toml vco --corner tt
-	python3 scripts/plots.py
+	python3 -m scripts.plots
 
 # The swap sequence at tt (behavioural blocks swapped for transistors one group at a time); not in CI.
 swaps: netlists
-	python3 benches/swaps.py
+	python3 -m benches.swaps
 
 clean:
 	rm -rf build

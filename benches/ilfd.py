@@ -41,8 +41,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import rtsim  # noqa: E402
+from benches import rtsim  # noqa: E402
 
 VWIN = 0.30          # pump window: vctrl from 0.30 V to vdd - 0.30 V
 WC = 80              # calibration window, count cycles (Radtank architecture)

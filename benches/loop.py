@@ -23,9 +23,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import phase  # noqa: E402
-import rtsim  # noqa: E402
+from benches import phase  # noqa: E402
+from benches import rtsim  # noqa: E402
 
 FREF = 242.1875e6          # mid reference (Radtank specification: 237.5 to 246.875 MHz)
 N = 32

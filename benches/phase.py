@@ -10,34 +10,20 @@ the nearest reference edge). Figures over the last 20 reference cycles:
                   the final mean
 """
 import numpy as np
+from spicelib import RawRead
 
 
 def read_raw(path):
-    """Vectors of an ngspice binary raw file (real transient data), by name."""
-    data = open(path, "rb").read()
-    head_end = data.index(b"Binary:\n") + len(b"Binary:\n")
-    head = data[:head_end].decode("latin-1").splitlines()
-    nvars = npoints = None
-    names = []
-    for i, line in enumerate(head):
-        if line.startswith("No. Variables:"):
-            nvars = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            npoints = int(line.split(":")[1])
-        elif line.startswith("Variables:"):
-            for row in head[i + 1:i + 1 + nvars]:
-                names.append(row.split()[1].lower())
-    if nvars is None or npoints is None or len(names) != nvars:
-        raise ValueError(f"{path}: not a raw file this reader knows")
-    arr = np.frombuffer(data[head_end:head_end + 8 * nvars * npoints], dtype="<f8")
-    if arr.size != nvars * npoints:
-        raise ValueError(f"{path}: raw file cut short")
-    arr = arr.reshape(npoints, nvars)
+    """Vectors of an ngspice raw file, by name (v(x) as x), read by spicelib's RawRead."""
+    raw = RawRead(str(path), dialect="ngspice", verbose=False)
     out = {}
-    for k, name in enumerate(names):
-        if name.startswith("v(") and name.endswith(")"):
-            name = name[2:-1]
-        out[name] = arr[:, k]
+    for name in raw.get_trace_names():
+        key = name.lower()
+        if key.startswith("v(") and key.endswith(")"):
+            key = key[2:-1]
+        out[key] = np.asarray(raw.get_trace(name).get_wave(), dtype=float)
+    if "time" not in out:
+        raise ValueError(f"{path}: no time vector")
     return out
 
 

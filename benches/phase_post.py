@@ -6,8 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import phase  # noqa: E402
+from benches import phase  # noqa: E402
 
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))

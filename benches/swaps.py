@@ -21,10 +21,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop as lp  # noqa: E402
-import phase  # noqa: E402
-import rtsim  # noqa: E402
+from benches import loop as lp  # noqa: E402
+from benches import phase  # noqa: E402
+from benches import rtsim  # noqa: E402
 
 STAGES = ["S0", "S1", "S2", "S3", "S4"]
 

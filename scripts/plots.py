@@ -1,7 +1,7 @@
-"""Radtank's plots, made from the runs that `make loop` leaves in build/ (docs/*.png, committed).
+"""Radtank's plots, made from the runs that `make loop` leaves in build/ (doc/*.png, committed).
 
-  docs/tuning_tt.png  every band's frequency against vctrl over the pump window (bench vco, tt)
-  docs/lock_tt.png    the transistor loop's phase error per reference cycle and vctrl (bench loop, tt)
+  doc/tuning_tt.png  every band's frequency against vctrl over the pump window (bench vco, tt)
+  doc/lock_tt.png    the transistor loop's phase error per reference cycle and vctrl (bench loop, tt)
 
 Each plot names the run it was made from. Run: python3 scripts/plots.py [OUT], where OUT is a
 `signoff run` folder (build/signoff/radtank); by default the `signoff sim` folders of `make loop`.
@@ -17,8 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import phase  # noqa: E402
+from benches import phase  # noqa: E402
 
 SIM = ROOT / "build" / "signoff"
 RUN = Path(sys.argv[1]) if len(sys.argv) > 1 else None

@@ -1,0 +1,134 @@
+"""Radtank block runs shared by the command benches and the model's fit.
+
+The one oscillator sweep and the bit sources: the oscillator (spice/vco.spice) with the loads it has
+in the loop, the real bias cell, the output buffer into the serializer's 60 fF a side and the real
+ILFD on tp, measured at any list of (band, vtune) points in one ngspice process a group.
+"""
+from concurrent.futures import ThreadPoolExecutor
+import copy
+import os
+import threading
+
+from benches import rtsim
+
+BAND = ["band4", "band3", "band2", "band1", "band0"]
+TRIM = ["trim3", "trim2", "trim1", "trim0"]
+ICP = ["icp1", "icp0"]
+NPROC = int(os.environ.get("RT_NPROC", "2"))   # ngspice runs at once in one bench, each in its own folder
+
+
+def bits(code, n):
+    """Binary digits of code, most significant first."""
+    return [(code >> (n - 1 - i)) & 1 for i in range(n)]
+
+
+def bitsrc(prefix, names, code, vdd):
+    """DC sources v<prefix><name> holding each bit of code at 0 or vdd."""
+    return "\n".join(f"v{prefix}{nm} {nm} 0 dc {vdd if b else 0}" for nm, b in zip(names, bits(code, len(names))))
+
+
+def alter_bits(prefix, names, code, vdd):
+    """.control lines that set the sources of bitsrc() to another code."""
+    return "".join(f"alter v{prefix}{nm} dc = {vdd if b else 0}\n" for nm, b in zip(names, bits(code, len(names))))
+
+
+class Pool:
+    """At most NPROC ngspice runs at once, each in its own subfolder of the corner's folder."""
+
+    def __init__(self, corner, nproc=NPROC):
+        self.slots = []
+        for i in range(nproc):
+            c = copy.copy(corner)
+            c.dir = corner.dir / f"w{i}"
+            c.dir.mkdir(parents=True, exist_ok=True)
+            (c.dir / ".spiceinit").write_text((corner.dir / ".spiceinit").read_text())
+            self.slots.append(c)
+        self.free = list(range(nproc))
+        self.lock = threading.Lock()
+        self.nproc = nproc
+
+    def run(self, name, body, levels, minutes=30):
+        with self.lock:
+            i = self.free.pop()
+        try:
+            c = self.slots[i]
+            return rtsim.run(c, name, body, levels=levels, minutes=minutes), c.dir
+        finally:
+            with self.lock:
+                self.free.append(i)
+
+    def map(self, fn, items):
+        with ThreadPoolExecutor(max_workers=self.nproc) as ex:
+            return list(ex.map(fn, items))
+
+
+OSC_LEVELS = ("coils", "vco", "ilfd")
+
+
+def oscillator_deck(vdd, trim=8):
+    """Oscillator with its loop loads: bias cell, cml_buf into 60 fF a side, the ILFD (trim) on tp."""
+    return f"""
+vdd vdd 0 dc {vdd}
+ven en 0 dc {vdd}
+vtune vtune 0 dc {vdd/2}
+{bitsrc('b', BAND, 0, vdd)}
+{bitsrc('t', TRIM, trim, vdd)}
+xbias en vbn vb ibias vdd 0 bias
+* ibias (the pump's reference) into a diode-like 1 kohm, as the pump's input would sink it.
+vibias ibias nib 0
+rib nib 0 1k
+xvco tp tn vtune band4 band3 band2 band1 band0 en vdd 0 vco
+xbuf tp tn outp outn vbn en vdd 0 cml_buf
+cop outp 0 60f
+con outn 0 60f
+xilfd op on tp vb trim3 trim2 trim1 trim0 en vdd 0 ilfd
+bd vd 0 v=v(tp)-v(tn)
+.ic v(tp)={vdd/2+0.2} v(tn)={vdd/2-0.2}
+.options method=trap
+"""
+
+
+def osc_measure(tag):
+    """.control lines for one point: 4.5 ns from the kick; frequency over rising crossings 3 to 19
+    after 1.5 ns (16 periods, to 4.2 ns at 7.0 GHz), single-ended tp amplitude over the last 1.5 ns;
+    one `ro:` line."""
+    return f"""tran 2.5p 4.5n 0 2.5p
+meas tran t1 when vd=0 rise=3 from=1.5n
+meas tran t2 when vd=0 rise=19 from=1.5n
+meas tran vmax max v(tp) from=3n to=4.5n
+meas tran vmin min v(tp) from=3n to=4.5n
+let f = 16/(t2-t1)
+let amp = (vmax-vmin)/2
+echo "ro: {tag} $&f $&amp"
+destroy all
+"""
+
+
+def osc_sweep(pool, corner, points, group=24, trim=8):
+    """Frequency and tp amplitude of the loaded oscillator at each (band, vtune) point.
+
+    Points run in groups of `group`, one ngspice process a group, side by side on the pool.
+    Returns {(band, vtune): (f_hz, amp_v)}; raises SimError if any point did not oscillate."""
+    vdd = corner.vdd
+    points = list(points)
+    groups = [points[i:i + group] for i in range(0, len(points), group)]
+
+    def one(k):
+        body = oscillator_deck(vdd, trim) + ".control\n"
+        for j, (b, vt) in enumerate(groups[k]):
+            body += alter_bits("b", BAND, b, vdd) + f"alter vtune dc = {vt}\n" + osc_measure(j)
+        body += ".endc\n"
+        text, _ = pool.run(f"osc_{k:02d}", body, OSC_LEVELS)
+        got = {}
+        for ln in text.splitlines():
+            if ln.startswith("ro:"):
+                _, j, f, a = ln.split()
+                got[groups[k][int(j)]] = (float(f), float(a))
+        if len(got) != len(groups[k]) or any(not (f > 1e9) for f, _ in got.values()):
+            raise rtsim.SimError(f"osc_{k:02d}: the oscillator did not oscillate at every point")
+        return got
+
+    out = {}
+    for part in pool.map(one, range(len(groups))):
+        out.update(part)
+    return out

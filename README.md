@@ -55,8 +55,8 @@ at tt): first measured phase error -448 ps, settled to within 10 ps in 294 ns; t
 33.7 minutes in the two runs (the Radtank CI times). Oscillator at tt: Kvco 102–148 MHz/V over bands, 28.1 MHz mean band step,
 0.596 V least swing a side, 1.08 Vppd least at the buffer's output. Pump, nominal code, 6 mismatch samples at tt: 660–706 µA at the low end of the window and 720–781 µA at the high end (gain in lock, mean of up and down); hold leakage 0.03 nA.
 
-![Tuning curves at tt](docs/tuning_tt.png)
-![Lock transient at tt](docs/lock_tt.png)
+![Tuning curves at tt](doc/tuning_tt.png)
+![Lock transient at tt](doc/lock_tt.png)
 
 ## Tools
 
@@ -68,7 +68,7 @@ failed stands on the pending list `signoff/pending`; SIGNOFF FAIL fails CI.
 ## Commands
 
 - Main job, the typical loop on transistors with its lock transient and tuning curves plotted
-  (`docs/lock_tt.png`, `docs/tuning_tt.png`): `make loop`
+  (`doc/lock_tt.png`, `doc/tuning_tt.png`): `make loop`
 - Tests, CI's check (builds every netlist from its schematic, runs `signoff run` whole on each
   configuration in `signoff/`, then prints `signoff/pending`): `make check`
 
@@ -80,5 +80,5 @@ CI (`.ci/run`) installs what the project uses and runs `make check`.
 the reason it isn't built, and the parts not built yet: the logic, the model, the layout and its
 configuration, and the four faults. The Radtank review table names the test or run that covers each
 design-review finding and its state; the Radtank design notes keep each design failure with its
-cause and fix; the Radtank CI times give each bench's run time. All three are in docs/, with the
+cause and fix; the Radtank CI times give each bench's run time. All three are in doc/, with the
 block datasheets of the oscillator and the divider.
