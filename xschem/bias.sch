@@ -140,3 +140,42 @@ C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=C2 model=cap_cmim w=25.4e-6 l=25.4e
 T {~0.97 pF on vb: the ILFD's injection reaches it only through its rppd} 640 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 570 0 0 {name=l81 lab=vb}
 C {lab_pin.sym} 600 630 0 0 {name=l82 lab=vss}
+T {Wire loads (Radtank architecture, "Wire loads"): every net longer than a device pitch carries a cap_cpara
+(model cparasitic, follows the cap corner) of 0.1 fF/um of Metal2-Metal3 at its estimated route, at least 0.5 fF;
+beside each: net, estimated length, load. Supplies are straps and carry none.} 2640 -560 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2640 -400 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2640 -430 0 0 {name=lw1 lab=en}
+C {lab_pin.sym} 2640 -370 0 0 {name=lw2 lab=vss}
+T {en: 10 um, edge; 1 fF} 2660 -410 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2640 -300 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2640 -330 0 0 {name=lw3 lab=enb}
+C {lab_pin.sym} 2640 -270 0 0 {name=lw4 lab=vss}
+T {enb: 20 um, inverter to four gates; 2 fF} 2660 -310 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2640 -200 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2640 -230 0 0 {name=lw5 lab=ibias}
+C {lab_pin.sym} 2640 -170 0 0 {name=lw6 lab=vss}
+T {ibias: 20 um, mirror output to the edge; 2 fF} 2660 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2640 -100 0 0 {name=CW4 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 2640 -130 0 0 {name=lw7 lab=ng}
+C {lab_pin.sym} 2640 -70 0 0 {name=lw8 lab=vss}
+T {ng: 15 um, core; 1.5 fF} 2660 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2640 0 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2640 -30 0 0 {name=lw9 lab=pbias}
+C {lab_pin.sym} 2640 30 0 0 {name=lw10 lab=vss}
+T {pbias: 30 um, PMOS mirror gates; 3 fF} 2660 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2640 100 0 0 {name=CW6 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2640 70 0 0 {name=lw11 lab=s2}
+C {lab_pin.sym} 2640 130 0 0 {name=lw12 lab=vss}
+T {s2: 5 um, core source to R1; 0.5 fF} 2660 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2640 200 0 0 {name=CW7 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2640 170 0 0 {name=lw13 lab=st}
+C {lab_pin.sym} 2640 230 0 0 {name=lw14 lab=vss}
+T {st: 5 um, start-up; 0.5 fF} 2660 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2640 300 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2640 270 0 0 {name=lw15 lab=vb}
+C {lab_pin.sym} 2640 330 0 0 {name=lw16 lab=vss}
+T {vb: 30 um, as vbn; 3 fF} 2660 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2640 400 0 0 {name=CW9 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2640 370 0 0 {name=lw17 lab=vbn}
+C {lab_pin.sym} 2640 430 0 0 {name=lw18 lab=vss}
+T {vbn: 30 um, mirror output, diode and 1 pF to the edge; 3 fF} 2660 390 0 0 0.15 0.15 {}

@@ -178,3 +178,62 @@ C {lab_pin.sym} 1520 1170 0 0 {name=l103 lab=bd}
 C {lab_pin.sym} 1480 1200 0 0 {name=l104 lab=b1}
 C {lab_pin.sym} 1520 1230 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 1520 1200 0 0 {name=l106 lab=vss}
+T {Wire loads (Radtank architecture, "Wire loads"): every net longer than a device pitch carries a cap_cpara
+(model cparasitic, follows the cap corner) of 0.1 fF/um of Metal2-Metal3 at its estimated route, at least 0.5 fF;
+beside each: net, estimated length, load. Supplies are straps and carry none.} 2140 -900 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 -740 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2140 -770 0 0 {name=lw1 lab=a1}
+C {lab_pin.sym} 2140 -710 0 0 {name=lw2 lab=vss}
+T {a1: 10 um, latch node and output inverter; 1 fF} 2160 -750 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 -640 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2140 -670 0 0 {name=lw3 lab=b1}
+C {lab_pin.sym} 2140 -610 0 0 {name=lw4 lab=vss}
+T {b1: 10 um, as a1; 1 fF} 2160 -650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 -540 0 0 {name=CW3 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2140 -570 0 0 {name=lw5 lab=bd}
+C {lab_pin.sym} 2140 -510 0 0 {name=lw6 lab=vss}
+T {bd: 5 um, dummy inverter output; 0.5 fF} 2160 -550 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 -440 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2140 -470 0 0 {name=lw7 lab=inn}
+C {lab_pin.sym} 2140 -410 0 0 {name=lw8 lab=vss}
+T {inn: 10 um, edge to the input pair; 1 fF} 2160 -450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 -340 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2140 -370 0 0 {name=lw9 lab=inp}
+C {lab_pin.sym} 2140 -310 0 0 {name=lw10 lab=vss}
+T {inp: 10 um, edge to the input pair; 1 fF} 2160 -350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 -240 0 0 {name=CW6 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 2140 -270 0 0 {name=lw11 lab=nb}
+C {lab_pin.sym} 2140 -210 0 0 {name=lw12 lab=vss}
+T {nb: 6 um, bias diode; 0.6 fF} 2160 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 -140 0 0 {name=CW7 model=cparasitic C=0.8f spiceprefix=X}
+C {lab_pin.sym} 2140 -170 0 0 {name=lw13 lab=oa}
+C {lab_pin.sym} 2140 -110 0 0 {name=lw14 lab=vss}
+T {oa: 8 um, stage output; 0.8 fF} 2160 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 -40 0 0 {name=CW8 model=cparasitic C=0.8f spiceprefix=X}
+C {lab_pin.sym} 2140 -70 0 0 {name=lw15 lab=ob}
+C {lab_pin.sym} 2140 -10 0 0 {name=lw16 lab=vss}
+T {ob: 8 um, stage output; 0.8 fF} 2160 -50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 60 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2140 30 0 0 {name=lw17 lab=out}
+C {lab_pin.sym} 2140 90 0 0 {name=lw18 lab=vss}
+T {out: 20 um, output to the edge (TSPC clock); 2 fF} 2160 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 160 0 0 {name=CW10 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 2140 130 0 0 {name=lw19 lab=s}
+C {lab_pin.sym} 2140 190 0 0 {name=lw20 lab=vss}
+T {s: 6 um, input pair sources; 0.6 fF} 2160 150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 260 0 0 {name=CW11 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2140 230 0 0 {name=lw21 lab=x1}
+C {lab_pin.sym} 2140 290 0 0 {name=lw22 lab=vss}
+T {x1: 10 um, diode and three mirror gates; 1 fF} 2160 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 360 0 0 {name=CW12 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2140 330 0 0 {name=lw23 lab=x2}
+C {lab_pin.sym} 2140 390 0 0 {name=lw24 lab=vss}
+T {x2: 10 um, as x1; 1 fF} 2160 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 460 0 0 {name=CW13 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 2140 430 0 0 {name=lw25 lab=y1}
+C {lab_pin.sym} 2140 490 0 0 {name=lw26 lab=vss}
+T {y1: 6 um, mirror; 0.6 fF} 2160 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 560 0 0 {name=CW14 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 2140 530 0 0 {name=lw27 lab=y2}
+C {lab_pin.sym} 2140 590 0 0 {name=lw28 lab=vss}
+T {y2: 6 um, mirror; 0.6 fF} 2160 550 0 0 0.15 0.15 {}

@@ -111,3 +111,58 @@ C {sg13g2_pr/rppd.sym} 800 100 0 0 {name=R2 w=4e-6 l=1.6e-6 model=rppd body=vss 
 C {lab_pin.sym} 800 70 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 800 130 0 0 {name=l52 lab=outp}
 T {as R1} 820 100 0 0 0.2 0.2 {}
+T {Wire loads (Radtank architecture, "Wire loads"): every net longer than a device pitch carries a cap_cpara
+(model cparasitic, follows the cap corner) of 0.1 fF/um of Metal2-Metal3 at its estimated route, at least 0.5 fF;
+beside each: net, estimated length, load. Supplies are straps and carry none.} 1770 -600 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1770 -440 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1770 -470 0 0 {name=lw1 lab=en}
+C {lab_pin.sym} 1770 -410 0 0 {name=lw2 lab=vss}
+T {en: 10 um, edge to the inverter and pass; 1 fF} 1790 -450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1770 -340 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1770 -370 0 0 {name=lw3 lab=enb}
+C {lab_pin.sym} 1770 -310 0 0 {name=lw4 lab=vss}
+T {enb: 10 um, inverter to two gates; 1 fF} 1790 -350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1770 -240 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1770 -270 0 0 {name=lw5 lab=gn}
+C {lab_pin.sym} 1770 -210 0 0 {name=lw6 lab=vss}
+T {gn: 10 um, as gp; 1 fF} 1790 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1770 -140 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1770 -170 0 0 {name=lw7 lab=gp}
+C {lab_pin.sym} 1770 -110 0 0 {name=lw8 lab=vss}
+T {gp: 10 um, coupling cap to the gate and bias resistor; 1 fF} 1790 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1770 -40 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1770 -70 0 0 {name=lw9 lab=inn}
+C {lab_pin.sym} 1770 -10 0 0 {name=lw10 lab=vss}
+T {inn: 10 um, edge to the coupling cap; 1 fF} 1790 -50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1770 60 0 0 {name=CW6 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1770 30 0 0 {name=lw11 lab=inp}
+C {lab_pin.sym} 1770 90 0 0 {name=lw12 lab=vss}
+T {inp: 10 um, edge to the coupling cap; 1 fF} 1790 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1770 160 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1770 130 0 0 {name=lw13 lab=outn}
+C {lab_pin.sym} 1770 190 0 0 {name=lw14 lab=vss}
+T {outn: 20 um, as outp; 2 fF} 1790 150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1770 260 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1770 230 0 0 {name=lw15 lab=outp}
+C {lab_pin.sym} 1770 290 0 0 {name=lw16 lab=vss}
+T {outp: 20 um, loads and drains to the cell edge (the serializer's 20 fF wire is the bench's); 2 fF} 1790 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1770 360 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1770 330 0 0 {name=lw17 lab=t}
+C {lab_pin.sym} 1770 390 0 0 {name=lw18 lab=vss}
+T {t: 20 um, pair sources to the tail; 2 fF} 1790 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1770 460 0 0 {name=CW10 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1770 430 0 0 {name=lw19 lab=vb1}
+C {lab_pin.sym} 1770 490 0 0 {name=lw20 lab=vss}
+T {vb1: 5 um, pass device to the divider; 0.5 fF} 1790 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1770 560 0 0 {name=CW11 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1770 530 0 0 {name=lw21 lab=vbn}
+C {lab_pin.sym} 1770 590 0 0 {name=lw22 lab=vss}
+T {vbn: 10 um, edge to the tail pass; 1 fF} 1790 550 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1770 660 0 0 {name=CW12 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1770 630 0 0 {name=lw23 lab=vg}
+C {lab_pin.sym} 1770 690 0 0 {name=lw24 lab=vss}
+T {vg: 10 um, tail gate; 1 fF} 1790 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1770 760 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1770 730 0 0 {name=lw25 lab=vgb}
+C {lab_pin.sym} 1770 790 0 0 {name=lw26 lab=vss}
+T {vgb: 20 um, bias divider to both gate resistors; 2 fF} 1790 750 0 0 0.15 0.15 {}

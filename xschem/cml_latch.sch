@@ -102,3 +102,54 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l45 lab=qn}
 C {lab_pin.sym} 1480 0 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 1520 30 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1520 0 0 0 {name=l48 lab=vss}
+T {Wire loads (Radtank architecture, "Wire loads"): every net longer than a device pitch carries a cap_cpara
+(model cparasitic, follows the cap corner) of 0.1 fF/um of Metal2-Metal3 at its estimated route, at least 0.5 fF;
+beside each: net, estimated length, load. Supplies are straps and carry none.} 2140 -900 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 -740 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2140 -770 0 0 {name=lw1 lab=ckn}
+C {lab_pin.sym} 2140 -710 0 0 {name=lw2 lab=vss}
+T {ckn: 10 um, clock gate; 1 fF} 2160 -750 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 -640 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2140 -670 0 0 {name=lw3 lab=ckp}
+C {lab_pin.sym} 2140 -610 0 0 {name=lw4 lab=vss}
+T {ckp: 10 um, clock gate; 1 fF} 2160 -650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 -540 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2140 -570 0 0 {name=lw5 lab=dn}
+C {lab_pin.sym} 2140 -510 0 0 {name=lw6 lab=vss}
+T {dn: 10 um, data gate; 1 fF} 2160 -550 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 -440 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2140 -470 0 0 {name=lw7 lab=dp}
+C {lab_pin.sym} 2140 -410 0 0 {name=lw8 lab=vss}
+T {dp: 10 um, data gate; 1 fF} 2160 -450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 -340 0 0 {name=CW5 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 2140 -370 0 0 {name=lw9 lab=qn}
+C {lab_pin.sym} 2140 -310 0 0 {name=lw10 lab=vss}
+T {qn: 40 um, as qp; 4 fF} 2160 -350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 -240 0 0 {name=CW6 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 2140 -270 0 0 {name=lw11 lab=qp}
+C {lab_pin.sym} 2140 -210 0 0 {name=lw12 lab=vss}
+T {qp: 40 um, load, pairs and reset device, with the run to the next latch or divider; 4 fF} 2160 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 -140 0 0 {name=CW7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2140 -170 0 0 {name=lw13 lab=rst}
+C {lab_pin.sym} 2140 -110 0 0 {name=lw14 lab=vss}
+T {rst: 10 um, inverter to the reset device; 1 fF} 2160 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 -40 0 0 {name=CW8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2140 -70 0 0 {name=lw15 lab=rstb}
+C {lab_pin.sym} 2140 -10 0 0 {name=lw16 lab=vss}
+T {rstb: 10 um, edge to the inverter; 1 fF} 2160 -50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 60 0 0 {name=CW9 model=cparasitic C=0.8f spiceprefix=X}
+C {lab_pin.sym} 2140 30 0 0 {name=lw17 lab=sd}
+C {lab_pin.sym} 2140 90 0 0 {name=lw18 lab=vss}
+T {sd: 8 um, data pair sources to the clock switch; 0.8 fF} 2160 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 160 0 0 {name=CW10 model=cparasitic C=0.8f spiceprefix=X}
+C {lab_pin.sym} 2140 130 0 0 {name=lw19 lab=sh}
+C {lab_pin.sym} 2140 190 0 0 {name=lw20 lab=vss}
+T {sh: 8 um, hold pair sources to the clock switch; 0.8 fF} 2160 150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 260 0 0 {name=CW11 model=cparasitic C=0.8f spiceprefix=X}
+C {lab_pin.sym} 2140 230 0 0 {name=lw21 lab=tail}
+C {lab_pin.sym} 2140 290 0 0 {name=lw22 lab=vss}
+T {tail: 8 um, clock pair to the tail; 0.8 fF} 2160 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 360 0 0 {name=CW12 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2140 330 0 0 {name=lw23 lab=vbn}
+C {lab_pin.sym} 2140 390 0 0 {name=lw24 lab=vss}
+T {vbn: 10 um, edge to the tail gate; 1 fF} 2160 350 0 0 0.15 0.15 {}

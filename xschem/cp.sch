@@ -460,3 +460,162 @@ C {sg13g2_pr/rppd.sym} 750 2250 0 0 {name=R5 w=0.5e-6 l=190e-6 model=rppd body=v
 C {lab_pin.sym} 750 2220 0 0 {name=l74a lab=mid}
 C {lab_pin.sym} 750 2280 0 0 {name=l74b lab=vss}
 T {as R4} 770 2200 0 0 0.2 0.2 {}
+T {Wire loads (Radtank architecture, "Wire loads"): every net longer than a device pitch carries a cap_cpara
+(model cparasitic, follows the cap corner) of 0.1 fF/um of Metal2-Metal3 at its estimated route, at least 0.5 fF;
+beside each: net, estimated length, load. Supplies are straps and carry none; nor do the nets inside series stacks, which are shared diffusion (nd1, nd2, nu1, nu2).} 2390 -350 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 -190 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2390 -220 0 0 {name=lw1 lab=ad1}
+C {lab_pin.sym} 2390 -160 0 0 {name=lw2 lab=vss}
+T {ad1: 10 um, amplifier; 1 fF} 2410 -200 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 -90 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2390 -120 0 0 {name=lw3 lab=ad2}
+C {lab_pin.sym} 2390 -60 0 0 {name=lw4 lab=vss}
+T {ad2: 10 um, amplifier; 1 fF} 2410 -100 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 10 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2390 -20 0 0 {name=lw5 lab=ae1}
+C {lab_pin.sym} 2390 40 0 0 {name=lw6 lab=vss}
+T {ae1: 10 um, amplifier; 1 fF} 2410 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 110 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2390 80 0 0 {name=lw7 lab=ae2}
+C {lab_pin.sym} 2390 140 0 0 {name=lw8 lab=vss}
+T {ae2: 10 um, amplifier; 1 fF} 2410 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 210 0 0 {name=CW5 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2390 180 0 0 {name=lw9 lab=ap}
+C {lab_pin.sym} 2390 240 0 0 {name=lw10 lab=vss}
+T {ap: 5 um, amplifier tail; 0.5 fF} 2410 200 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 310 0 0 {name=CW6 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2390 280 0 0 {name=lw11 lab=at}
+C {lab_pin.sym} 2390 340 0 0 {name=lw12 lab=vss}
+T {at: 5 um, amplifier tail; 0.5 fF} 2410 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 410 0 0 {name=CW7 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2390 380 0 0 {name=lw13 lab=cz}
+C {lab_pin.sym} 2390 440 0 0 {name=lw14 lab=vss}
+T {cz: 5 um, compensation; 0.5 fF} 2410 400 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 510 0 0 {name=CW8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2390 480 0 0 {name=lw15 lab=dn}
+C {lab_pin.sym} 2390 540 0 0 {name=lw16 lab=vss}
+T {dn: 10 um, edge; 1 fF} 2410 500 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 610 0 0 {name=CW9 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2390 580 0 0 {name=lw17 lab=dnb}
+C {lab_pin.sym} 2390 640 0 0 {name=lw18 lab=vss}
+T {dnb: 10 um, edge; 1 fF} 2410 600 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 710 0 0 {name=CW10 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2390 680 0 0 {name=lw19 lab=dump}
+C {lab_pin.sym} 2390 740 0 0 {name=lw20 lab=vss}
+T {dump: 30 um, dummy switches, amplifier input, 2 pF; 3 fF} 2410 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 810 0 0 {name=CW11 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2390 780 0 0 {name=lw21 lab=en}
+C {lab_pin.sym} 2390 840 0 0 {name=lw22 lab=vss}
+T {en: 30 um, edge to the gating of both switch pairs; 3 fF} 2410 800 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 910 0 0 {name=CW12 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2390 880 0 0 {name=lw23 lab=enb}
+C {lab_pin.sym} 2390 940 0 0 {name=lw24 lab=vss}
+T {enb: 30 um, as en; 3 fF} 2410 900 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 1010 0 0 {name=CW13 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2390 980 0 0 {name=lw25 lab=g0}
+C {lab_pin.sym} 2390 1040 0 0 {name=lw26 lab=vss}
+T {g0: 10 um, code-0 mirror gate; 1 fF} 2410 1000 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 1110 0 0 {name=CW14 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2390 1080 0 0 {name=lw27 lab=g1}
+C {lab_pin.sym} 2390 1140 0 0 {name=lw28 lab=vss}
+T {g1: 10 um, code-1 mirror gate; 1 fF} 2410 1100 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 1210 0 0 {name=CW15 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 2390 1180 0 0 {name=lw29 lab=gd}
+C {lab_pin.sym} 2390 1240 0 0 {name=lw30 lab=vss}
+T {gd: 15 um, driver to the 20u switch; 1.5 fF} 2410 1200 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 1310 0 0 {name=CW16 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 2390 1280 0 0 {name=lw31 lab=gdd}
+C {lab_pin.sym} 2390 1340 0 0 {name=lw32 lab=vss}
+T {gdd: 15 um, as gd; 1.5 fF} 2410 1300 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 1410 0 0 {name=CW17 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 2390 1380 0 0 {name=lw33 lab=gu}
+C {lab_pin.sym} 2390 1440 0 0 {name=lw34 lab=vss}
+T {gu: 15 um, driver to the 48u switch; 1.5 fF} 2410 1400 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 1510 0 0 {name=CW18 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 2390 1480 0 0 {name=lw35 lab=gud}
+C {lab_pin.sym} 2390 1540 0 0 {name=lw36 lab=vss}
+T {gud: 15 um, as gu; 1.5 fF} 2410 1500 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 1610 0 0 {name=CW19 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2390 1580 0 0 {name=lw37 lab=i0b}
+C {lab_pin.sym} 2390 1640 0 0 {name=lw38 lab=vss}
+T {i0b: 5 um, code inverter; 0.5 fF} 2410 1600 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 1710 0 0 {name=CW20 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2390 1680 0 0 {name=lw39 lab=i1b}
+C {lab_pin.sym} 2390 1740 0 0 {name=lw40 lab=vss}
+T {i1b: 5 um, code inverter; 0.5 fF} 2410 1700 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 1810 0 0 {name=CW21 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 2390 1780 0 0 {name=lw41 lab=ibias}
+C {lab_pin.sym} 2390 1840 0 0 {name=lw42 lab=vss}
+T {ibias: 60 um, edge to the sink mirror, code switches and amplifier tails; 6 fF} 2410 1800 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 1910 0 0 {name=CW22 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2390 1880 0 0 {name=lw43 lab=icp0}
+C {lab_pin.sym} 2390 1940 0 0 {name=lw44 lab=vss}
+T {icp0: 10 um, edge to the code switch; 1 fF} 2410 1900 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 2010 0 0 {name=CW23 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2390 1980 0 0 {name=lw45 lab=icp1}
+C {lab_pin.sym} 2390 2040 0 0 {name=lw46 lab=vss}
+T {icp1: 10 um, edge; 1 fF} 2410 2000 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 2110 0 0 {name=CW24 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2390 2080 0 0 {name=lw47 lab=mid}
+C {lab_pin.sym} 2390 2140 0 0 {name=lw48 lab=vss}
+T {mid: 20 um, preset tap, divider and pass gates; 2 fF} 2410 2100 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 2210 0 0 {name=CW25 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2390 2180 0 0 {name=lw49 lab=na1}
+C {lab_pin.sym} 2390 2240 0 0 {name=lw50 lab=vss}
+T {na1: 5 um, gating; 0.5 fF} 2410 2200 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 2310 0 0 {name=CW26 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2390 2280 0 0 {name=lw51 lab=na2}
+C {lab_pin.sym} 2390 2340 0 0 {name=lw52 lab=vss}
+T {na2: 5 um, gating; 0.5 fF} 2410 2300 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 2410 0 0 {name=CW27 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2390 2380 0 0 {name=lw53 lab=nb1}
+C {lab_pin.sym} 2390 2440 0 0 {name=lw54 lab=vss}
+T {nb1: 5 um, gating; 0.5 fF} 2410 2400 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 2510 0 0 {name=CW28 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2390 2480 0 0 {name=lw55 lab=nb2}
+C {lab_pin.sym} 2390 2540 0 0 {name=lw56 lab=vss}
+T {nb2: 5 um, gating; 0.5 fF} 2410 2500 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 2610 0 0 {name=CW29 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2390 2580 0 0 {name=lw57 lab=pb}
+C {lab_pin.sym} 2390 2640 0 0 {name=lw58 lab=vss}
+T {pb: 10 um, amplifier bias; 1 fF} 2410 2600 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 2710 0 0 {name=CW30 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2390 2680 0 0 {name=lw59 lab=pbt}
+C {lab_pin.sym} 2390 2740 0 0 {name=lw60 lab=vss}
+T {pbt: 5 um, preset pull-down; 0.5 fF} 2410 2700 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 2810 0 0 {name=CW31 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 2390 2780 0 0 {name=lw61 lab=pre}
+C {lab_pin.sym} 2390 2840 0 0 {name=lw62 lab=vss}
+T {pre: 15 um, edge to the preset; 1.5 fF} 2410 2800 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 2910 0 0 {name=CW32 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 2390 2880 0 0 {name=lw63 lab=preb}
+C {lab_pin.sym} 2390 2940 0 0 {name=lw64 lab=vss}
+T {preb: 15 um, preset; 1.5 fF} 2410 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 3010 0 0 {name=CW33 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2390 2980 0 0 {name=lw65 lab=pt}
+C {lab_pin.sym} 2390 3040 0 0 {name=lw66 lab=vss}
+T {pt: 5 um, preset pull-up; 0.5 fF} 2410 3000 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 3110 0 0 {name=CW34 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2390 3080 0 0 {name=lw67 lab=sn}
+C {lab_pin.sym} 2390 3140 0 0 {name=lw68 lab=vss}
+T {sn: 20 um, NMOS sinks to both switches; 2 fF} 2410 3100 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 3210 0 0 {name=CW35 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2390 3180 0 0 {name=lw69 lab=sp}
+C {lab_pin.sym} 2390 3240 0 0 {name=lw70 lab=vss}
+T {sp: 20 um, PMOS source to both switches; 2 fF} 2410 3200 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 3310 0 0 {name=CW36 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2390 3280 0 0 {name=lw71 lab=up}
+C {lab_pin.sym} 2390 3340 0 0 {name=lw72 lab=vss}
+T {up: 10 um, edge to the gating; 1 fF} 2410 3300 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 3410 0 0 {name=CW37 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2390 3380 0 0 {name=lw73 lab=upb}
+C {lab_pin.sym} 2390 3440 0 0 {name=lw74 lab=vss}
+T {upb: 10 um, edge; 1 fF} 2410 3400 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 3510 0 0 {name=CW38 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2390 3480 0 0 {name=lw75 lab=vbp}
+C {lab_pin.sym} 2390 3540 0 0 {name=lw76 lab=vss}
+T {vbp: 30 um, amplifier output, source gate and compensation; 3 fF} 2410 3500 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 3610 0 0 {name=CW39 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 2390 3580 0 0 {name=lw77 lab=vctrl}
+C {lab_pin.sym} 2390 3640 0 0 {name=lw78 lab=vss}
+T {vctrl: 40 um, switches, amplifier input and preset to the edge; 4 fF} 2410 3600 0 0 0.15 0.15 {}

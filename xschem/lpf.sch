@@ -23,3 +23,14 @@ C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=C2 model=cap_cmim w=25.4e-6 l=25.4e
 T {C2 = 1 unit = 0.972 pF (pole at 18 MHz: (C1+C2)/(2 pi R C1 C2))} 340 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 170 0 0 {name=l5 lab=vctrl}
 C {lab_pin.sym} 300 230 0 0 {name=l6 lab=vss}
+T {Wire loads (Radtank architecture, "Wire loads"): every net longer than a device pitch carries a cap_cpara
+(model cparasitic, follows the cap corner) of 0.1 fF/um of Metal2-Metal3 at its estimated route, at least 0.5 fF;
+beside each: net, estimated length, load. Supplies are straps and carry none.} 940 -560 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 940 -400 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 940 -430 0 0 {name=lw1 lab=nz}
+C {lab_pin.sym} 940 -370 0 0 {name=lw2 lab=vss}
+T {nz: 200 um, R1 along the 35-unit C1 array; 20 fF} 960 -410 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 940 -300 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 940 -330 0 0 {name=lw3 lab=vctrl}
+C {lab_pin.sym} 940 -270 0 0 {name=lw4 lab=vss}
+T {vctrl: 30 um, edge to R1 and C2; 3 fF} 960 -310 0 0 0.15 0.15 {}

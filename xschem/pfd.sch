@@ -383,3 +383,106 @@ C {lab_pin.sym} 730 1750 0 0 {name=l60g lab=i2}
 C {lab_pin.sym} 770 1780 0 0 {name=l60d lab=dnb}
 C {lab_pin.sym} 770 1750 0 0 {name=l60b lab=vdd}
 T {as M52} 790 1700 0 0 0.2 0.2 {}
+T {Wire loads (Radtank architecture, "Wire loads"): every net longer than a device pitch carries a cap_cpara
+(model cparasitic, follows the cap corner) of 0.1 fF/um of Metal2-Metal3 at its estimated route, at least 0.5 fF;
+beside each: net, estimated length, load. Supplies are straps and carry none; nor do the nets inside series stacks, which are shared diffusion (a1, b1, b3, c1, d1, d3, e1, g1).} 2390 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 -140 0 0 {name=CW1 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2390 -170 0 0 {name=lw1 lab=a2}
+C {lab_pin.sym} 2390 -110 0 0 {name=lw2 lab=vss}
+T {a2: 5 um, pull-up node; 0.5 fF} 2410 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 -40 0 0 {name=CW2 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2390 -70 0 0 {name=lw3 lab=b2}
+C {lab_pin.sym} 2390 -10 0 0 {name=lw4 lab=vss}
+T {b2: 5 um, pull-up node; 0.5 fF} 2410 -50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 60 0 0 {name=CW3 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2390 30 0 0 {name=lw5 lab=c2}
+C {lab_pin.sym} 2390 90 0 0 {name=lw6 lab=vss}
+T {c2: 5 um, pull-up node; 0.5 fF} 2410 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 160 0 0 {name=CW4 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2390 130 0 0 {name=lw7 lab=d2}
+C {lab_pin.sym} 2390 190 0 0 {name=lw8 lab=vss}
+T {d2: 5 um, pull-up node; 0.5 fF} 2410 150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 260 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2390 230 0 0 {name=lw9 lab=dn}
+C {lab_pin.sym} 2390 290 0 0 {name=lw10 lab=vss}
+T {dn: 20 um, as up; 2 fF} 2410 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 360 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2390 330 0 0 {name=lw11 lab=dnb}
+C {lab_pin.sym} 2390 390 0 0 {name=lw12 lab=vss}
+T {dnb: 20 um, as up; 2 fF} 2410 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 460 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2390 430 0 0 {name=lw13 lab=fb}
+C {lab_pin.sym} 2390 490 0 0 {name=lw14 lab=vss}
+T {fb: 20 um, edge to the down flip-flop; 2 fF} 2410 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 560 0 0 {name=CW8 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 2390 530 0 0 {name=lw15 lab=h1}
+C {lab_pin.sym} 2390 590 0 0 {name=lw16 lab=vss}
+T {h1: 6 um, up driver; 0.6 fF} 2410 550 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 660 0 0 {name=CW9 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 2390 630 0 0 {name=lw17 lab=h2}
+C {lab_pin.sym} 2390 690 0 0 {name=lw18 lab=vss}
+T {h2: 6 um, up driver; 0.6 fF} 2410 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 760 0 0 {name=CW10 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 2390 730 0 0 {name=lw19 lab=i1}
+C {lab_pin.sym} 2390 790 0 0 {name=lw20 lab=vss}
+T {i1: 6 um, dn driver; 0.6 fF} 2410 750 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 860 0 0 {name=CW11 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 2390 830 0 0 {name=lw21 lab=i2}
+C {lab_pin.sym} 2390 890 0 0 {name=lw22 lab=vss}
+T {i2: 6 um, dn driver; 0.6 fF} 2410 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 960 0 0 {name=CW12 model=cparasitic C=0.8f spiceprefix=X}
+C {lab_pin.sym} 2390 930 0 0 {name=lw23 lab=mbd}
+C {lab_pin.sym} 2390 990 0 0 {name=lw24 lab=vss}
+T {mbd: 8 um, flip-flop; 0.8 fF} 2410 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 1060 0 0 {name=CW13 model=cparasitic C=0.8f spiceprefix=X}
+C {lab_pin.sym} 2390 1030 0 0 {name=lw25 lab=mbu}
+C {lab_pin.sym} 2390 1090 0 0 {name=lw26 lab=vss}
+T {mbu: 8 um, flip-flop; 0.8 fF} 2410 1050 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 1160 0 0 {name=CW14 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2390 1130 0 0 {name=lw27 lab=md}
+C {lab_pin.sym} 2390 1190 0 0 {name=lw28 lab=vss}
+T {md: 10 um, master node; 1 fF} 2410 1150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 1260 0 0 {name=CW15 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2390 1230 0 0 {name=lw29 lab=mu}
+C {lab_pin.sym} 2390 1290 0 0 {name=lw30 lab=vss}
+T {mu: 10 um, master node; 1 fF} 2410 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 1360 0 0 {name=CW16 model=cparasitic C=0.8f spiceprefix=X}
+C {lab_pin.sym} 2390 1330 0 0 {name=lw31 lab=qbd}
+C {lab_pin.sym} 2390 1390 0 0 {name=lw32 lab=vss}
+T {qbd: 8 um, flip-flop; 0.8 fF} 2410 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 1460 0 0 {name=CW17 model=cparasitic C=0.8f spiceprefix=X}
+C {lab_pin.sym} 2390 1430 0 0 {name=lw33 lab=qbu}
+C {lab_pin.sym} 2390 1490 0 0 {name=lw34 lab=vss}
+T {qbu: 8 um, flip-flop; 0.8 fF} 2410 1450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 1560 0 0 {name=CW18 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2390 1530 0 0 {name=lw35 lab=qd}
+C {lab_pin.sym} 2390 1590 0 0 {name=lw36 lab=vss}
+T {qd: 20 um, flip-flop output; 2 fF} 2410 1550 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 1660 0 0 {name=CW19 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2390 1630 0 0 {name=lw37 lab=qu}
+C {lab_pin.sym} 2390 1690 0 0 {name=lw38 lab=vss}
+T {qu: 20 um, flip-flop output; 2 fF} 2410 1650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 1760 0 0 {name=CW20 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 2390 1730 0 0 {name=lw39 lab=r}
+C {lab_pin.sym} 2390 1790 0 0 {name=lw40 lab=vss}
+T {r: 40 um, reset line to both flip-flops; 4 fF} 2410 1750 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 1860 0 0 {name=CW21 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2390 1830 0 0 {name=lw41 lab=ref}
+C {lab_pin.sym} 2390 1890 0 0 {name=lw42 lab=vss}
+T {ref: 20 um, edge to the up flip-flop; 2 fF} 2410 1850 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 1960 0 0 {name=CW22 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 2390 1930 0 0 {name=lw43 lab=rstb}
+C {lab_pin.sym} 2390 1990 0 0 {name=lw44 lab=vss}
+T {rstb: 15 um, edge to the reset gate; 1.5 fF} 2410 1950 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 2060 0 0 {name=CW23 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2390 2030 0 0 {name=lw45 lab=up}
+C {lab_pin.sym} 2390 2090 0 0 {name=lw46 lab=vss}
+T {up: 20 um, driver to the edge (pump's gating); 2 fF} 2410 2050 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 2160 0 0 {name=CW24 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2390 2130 0 0 {name=lw47 lab=upb}
+C {lab_pin.sym} 2390 2190 0 0 {name=lw48 lab=vss}
+T {upb: 20 um, as up; 2 fF} 2410 2150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 2260 0 0 {name=CW25 model=cparasitic C=0.8f spiceprefix=X}
+C {lab_pin.sym} 2390 2230 0 0 {name=lw49 lab=x}
+C {lab_pin.sym} 2390 2290 0 0 {name=lw50 lab=vss}
+T {x: 8 um, reset AND; 0.8 fF} 2410 2250 0 0 0.15 0.15 {}

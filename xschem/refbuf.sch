@@ -36,3 +36,18 @@ C {lab_pin.sym} 320 270 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 280 300 0 0 {name=l14 lab=x}
 C {lab_pin.sym} 320 330 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 320 300 0 0 {name=l16 lab=vss}
+T {Wire loads (Radtank architecture, "Wire loads"): every net longer than a device pitch carries a cap_cpara
+(model cparasitic, follows the cap corner) of 0.1 fF/um of Metal2-Metal3 at its estimated route, at least 0.5 fF;
+beside each: net, estimated length, load. Supplies are straps and carry none.} 940 -560 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 940 -400 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 940 -430 0 0 {name=lw1 lab=in}
+C {lab_pin.sym} 940 -370 0 0 {name=lw2 lab=vss}
+T {in: 10 um, edge to the first inverter; 1 fF} 960 -410 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 940 -300 0 0 {name=CW2 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 940 -330 0 0 {name=lw3 lab=out}
+C {lab_pin.sym} 940 -270 0 0 {name=lw4 lab=vss}
+T {out: 15 um, to the edge; 1.5 fF} 960 -310 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 940 -200 0 0 {name=CW3 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 940 -230 0 0 {name=lw5 lab=x}
+C {lab_pin.sym} 940 -170 0 0 {name=lw6 lab=vss}
+T {x: 5 um, between the inverters; 0.5 fF} 960 -210 0 0 0.15 0.15 {}

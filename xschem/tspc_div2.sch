@@ -118,3 +118,34 @@ C {lab_pin.sym} 1820 270 0 0 {name=l65 lab=qb}
 C {lab_pin.sym} 1780 300 0 0 {name=l66 lab=q}
 C {lab_pin.sym} 1820 330 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 1820 300 0 0 {name=l68 lab=vss}
+T {Wire loads (Radtank architecture, "Wire loads"): every net longer than a device pitch carries a cap_cpara
+(model cparasitic, follows the cap corner) of 0.1 fF/um of Metal2-Metal3 at its estimated route, at least 0.5 fF;
+beside each: net, estimated length, load. Supplies are straps and carry none; nor do the nets inside series stacks, which are shared diffusion (r1, r3, x1, x2, x3).} 2440 -900 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2440 -740 0 0 {name=CW1 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 2440 -770 0 0 {name=lw1 lab=clk}
+C {lab_pin.sym} 2440 -710 0 0 {name=lw2 lab=vss}
+T {clk: 15 um, edge to four clock gates; 1.5 fF} 2460 -750 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2440 -640 0 0 {name=CW2 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 2440 -670 0 0 {name=lw3 lab=n1}
+C {lab_pin.sym} 2440 -610 0 0 {name=lw4 lab=vss}
+T {n1: 6 um, first stage; 0.6 fF} 2460 -650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2440 -540 0 0 {name=CW3 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 2440 -570 0 0 {name=lw5 lab=n2}
+C {lab_pin.sym} 2440 -510 0 0 {name=lw6 lab=vss}
+T {n2: 6 um, second stage; 0.6 fF} 2460 -550 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2440 -440 0 0 {name=CW4 model=cparasitic C=0.8f spiceprefix=X}
+C {lab_pin.sym} 2440 -470 0 0 {name=lw7 lab=o3}
+C {lab_pin.sym} 2440 -410 0 0 {name=lw8 lab=vss}
+T {o3: 8 um, third stage; 0.8 fF} 2460 -450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2440 -340 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2440 -370 0 0 {name=lw9 lab=q}
+C {lab_pin.sym} 2440 -310 0 0 {name=lw10 lab=vss}
+T {q: 10 um, output inverter to the edge; 1 fF} 2460 -350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2440 -240 0 0 {name=CW6 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2440 -270 0 0 {name=lw11 lab=qb}
+C {lab_pin.sym} 2440 -210 0 0 {name=lw12 lab=vss}
+T {qb: 5 um, complement output; 0.5 fF} 2460 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2440 -140 0 0 {name=CW7 model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 2440 -170 0 0 {name=lw13 lab=rstb}
+C {lab_pin.sym} 2440 -110 0 0 {name=lw14 lab=vss}
+T {rstb: 12 um, edge to four reset gates; 1.2 fF} 2460 -150 0 0 0.15 0.15 {}

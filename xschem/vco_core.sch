@@ -6,7 +6,7 @@ S {}
 E {}
 T {vco_core: complementary cross-coupled LC core of the Radtank oscillator (coil outside, spice/vco.spice).
 MOS varactors AC-coupled on vtune; 5-bit binary cap_cmim bank, code up lowers f; en = 0 opens the tail.
-Dummy of the ILFD injection input on tn keeps tp and tn loaded alike.} -800 -800 0 0 0.3 0.3 {}
+A copy of the ILFD's injection input and tail network on tn keeps tp and tn loaded alike.} -800 -800 0 0 0.3 0.3 {}
 C {iopin.sym} -800 -600 0 0 {name=p1 lab=tp}
 C {iopin.sym} -800 -560 0 0 {name=p2 lab=tn}
 C {ipin.sym} -800 -520 0 0 {name=p3 lab=vtune}
@@ -109,20 +109,68 @@ C {lab_pin.sym} 1300 70 0 0 {name=l47 lab=tp}
 C {lab_pin.sym} 1300 130 0 0 {name=l48 lab=tn}
 T {82 fF across the tank: sets band 0 at 8.16-8.24 GHz
 with the 1 nH coil} 1320 100 0 0 0.2 0.2 {}
+T {Dummy of the ILFD's injection input on tn (ilfd_core: CC, RB, MP, MD, MT and the pair's common source),
+so that tp, which drives the ILFD's tail through CC, and tn carry the same load. Its vb is a local copy of the
+bias cell's (a 1u/0.13u diode at about 100 uA); its drain sits on a 128u diode from vdd, which stands for the
+ILFD pair's two 64u sources at their DC level (op = on = vdd), so the dummy tail is in saturation as MT is.
+It draws about 1 mA (1.2 mW), the price of equal loads.} 1560 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -300 0 0 {name=CDM model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -330 0 0 {name=l49 lab=tn}
 C {lab_pin.sym} 1600 -270 0 0 {name=l50 lab=gdm}
-T {dummy of the ILFD injection cap on tp} 1620 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 -100 0 0 {name=RDM w=1e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {as the ILFD's CC: 6u x 6u, 54 fF} 1620 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 -100 0 0 {name=RDM w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -130 0 0 {name=l51 lab=gdm}
-C {lab_pin.sym} 1600 -70 0 0 {name=l52 lab=vm}
-T {5 kohm, as the ILFD's gate bias resistor; vm = 0.5 V as its vb} 1620 -100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 -70 0 0 {name=l52 lab=dvbs}
+T {as the ILFD's RB: 10.3 kohm} 1620 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=MDM l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 70 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 1620 70 0 0 {name=l53 lab=dsd}
 C {lab_pin.sym} 1580 100 0 0 {name=l54 lab=gdm}
 C {lab_pin.sym} 1620 130 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1620 100 0 0 {name=l56 lab=vss}
-T {dummy of the ILFD tail device, D and S at vss} 1640 110 0 0 0.2 0.2 {}
+T {as the ILFD's tail MT: 10u/0.13u ng 5, about 1 mA} 1640 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 100 0 0 {name=MDS l=0.13u w=128u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 70 0 0 {name=ldm1 lab=vdd}
+C {lab_pin.sym} 1880 100 0 0 {name=ldm2 lab=vdd}
+C {lab_pin.sym} 1920 130 0 0 {name=ldm3 lab=dsd}
+C {lab_pin.sym} 1920 100 0 0 {name=ldm4 lab=vss}
+T {the ILFD pair's two sources (2 x 64u/0.13u, gates at vdd): the tail's drain at s's DC level} 1940 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -100 0 0 {name=MDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -130 0 0 {name=ldm5 lab=dvb}
+C {lab_pin.sym} 1880 -100 0 0 {name=ldm6 lab=enb}
+C {lab_pin.sym} 1920 -70 0 0 {name=ldm7 lab=dvbs}
+C {lab_pin.sym} 1920 -100 0 0 {name=ldm8 lab=vdd}
+T {as the ILFD's MP (the enable pass of vb)} 1940 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -300 0 0 {name=MDD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -330 0 0 {name=ldm9 lab=gdm}
+C {lab_pin.sym} 1880 -300 0 0 {name=ldm10 lab=enb}
+C {lab_pin.sym} 1920 -270 0 0 {name=ldm11 lab=vss}
+C {lab_pin.sym} 1920 -300 0 0 {name=ldm12 lab=vss}
+T {as the ILFD's MD (grounds the gate when en = 0)} 1940 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2300 -300 0 0 {name=RDV w=1e-6 l=15.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2300 -330 0 0 {name=ldm13 lab=vdd}
+C {lab_pin.sym} 2300 -270 0 0 {name=ldm14 lab=dvb}
+T {4.1 kohm: about 90 uA into the diode, dvb 0.809 V at tt as vb 0.813 V; the dummy tail carries 1.00/0.77/1.29 mA at tt/ss/ff against MT's 1.02/1.08/1.01 mA (operating points, band 16, trim 8)} 2320 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -100 0 0 {name=MDV l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 -130 0 0 {name=ldm15 lab=dvb}
+C {lab_pin.sym} 2280 -100 0 0 {name=ldm16 lab=dvb}
+C {lab_pin.sym} 2320 -70 0 0 {name=ldm17 lab=vss}
+C {lab_pin.sym} 2320 -100 0 0 {name=ldm18 lab=vss}
+T {copy of the bias cell's vb diode (1u/0.13u)} 2340 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 100 0 0 {name=CDV model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 70 0 0 {name=ldm19 lab=dvb}
+C {lab_pin.sym} 2300 130 0 0 {name=ldm20 lab=vss}
+T {150 fF: holds dvb (the bias cell has 1 pF on vb; behind 10 kohm either is a short)} 2320 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -300 0 0 {name=MDIP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -330 0 0 {name=ldm21 lab=vdd}
+C {lab_pin.sym} 2580 -300 0 0 {name=ldm22 lab=en}
+C {lab_pin.sym} 2620 -270 0 0 {name=ldm23 lab=enb}
+C {lab_pin.sym} 2620 -300 0 0 {name=ldm24 lab=vdd}
+T {enable inverter of the dummy, as the ILFD's} 2640 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -100 0 0 {name=MDIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -130 0 0 {name=ldm25 lab=enb}
+C {lab_pin.sym} 2580 -100 0 0 {name=ldm26 lab=en}
+C {lab_pin.sym} 2620 -70 0 0 {name=ldm27 lab=vss}
+C {lab_pin.sym} 2620 -100 0 0 {name=ldm28 lab=vss}
 T {Bank: bit k is 2^k unit cells (m = 2^k on every part), unit = 2 x 10.5 fF MIM, a 4u switch,
 two 52 kohm rppd to bbk; bbk = vm when the bit is off (the floating plates sit at 0.5 V, the
 switch and junctions stay off and within 1.65 V), 0 when on. Unit step about 28 MHz at 7.8 GHz.} 0 300 0 0 0.25 0.25 {}
@@ -282,3 +330,142 @@ C {lab_pin.sym} 1820 1120 0 0 {name=l153 lab=bb4}
 C {lab_pin.sym} 1780 1150 0 0 {name=l154 lab=band4}
 C {lab_pin.sym} 1820 1180 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 1820 1150 0 0 {name=l156 lab=vss}
+T {Wire loads (Radtank architecture, "Wire loads"): every net longer than a device pitch carries a cap_cpara
+(model cparasitic, follows the cap corner) of 0.1 fF/um of Metal2-Metal3 at its estimated route, at least 0.5 fF;
+beside each: net, estimated length, load. Supplies are straps and carry none.} 3240 -800 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 -640 0 0 {name=CW1 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 3240 -670 0 0 {name=lw1 lab=a0}
+C {lab_pin.sym} 3240 -610 0 0 {name=lw2 lab=vss}
+T {a0: 5 um, bank plate, 5 um in each of 1 unit cells; 0.5 fF} 3260 -650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 -540 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3240 -570 0 0 {name=lw3 lab=a1}
+C {lab_pin.sym} 3240 -510 0 0 {name=lw4 lab=vss}
+T {a1: 10 um, bank plate, 5 um in each of 2 unit cells; 1 fF} 3260 -550 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 -440 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3240 -470 0 0 {name=lw5 lab=a2}
+C {lab_pin.sym} 3240 -410 0 0 {name=lw6 lab=vss}
+T {a2: 20 um, bank plate, 5 um in each of 4 unit cells; 2 fF} 3260 -450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 -340 0 0 {name=CW4 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 3240 -370 0 0 {name=lw7 lab=a3}
+C {lab_pin.sym} 3240 -310 0 0 {name=lw8 lab=vss}
+T {a3: 40 um, bank plate, 5 um in each of 8 unit cells; 4 fF} 3260 -350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 -240 0 0 {name=CW5 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 3240 -270 0 0 {name=lw9 lab=a4}
+C {lab_pin.sym} 3240 -210 0 0 {name=lw10 lab=vss}
+T {a4: 80 um, bank plate, 5 um in each of 16 unit cells; 8 fF} 3260 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 -140 0 0 {name=CW6 model=cparasitic C=2.6f spiceprefix=X}
+C {lab_pin.sym} 3240 -170 0 0 {name=lw11 lab=band0}
+C {lab_pin.sym} 3240 -110 0 0 {name=lw12 lab=vss}
+T {band0: 26 um, switch gates along 1 unit cells, from the edge; 2.6 fF} 3260 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 -40 0 0 {name=CW7 model=cparasitic C=3.2f spiceprefix=X}
+C {lab_pin.sym} 3240 -70 0 0 {name=lw13 lab=band1}
+C {lab_pin.sym} 3240 -10 0 0 {name=lw14 lab=vss}
+T {band1: 32 um, switch gates along 2 unit cells, from the edge; 3.2 fF} 3260 -50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 60 0 0 {name=CW8 model=cparasitic C=4.4f spiceprefix=X}
+C {lab_pin.sym} 3240 30 0 0 {name=lw15 lab=band2}
+C {lab_pin.sym} 3240 90 0 0 {name=lw16 lab=vss}
+T {band2: 44 um, switch gates along 4 unit cells, from the edge; 4.4 fF} 3260 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 160 0 0 {name=CW9 model=cparasitic C=6.8f spiceprefix=X}
+C {lab_pin.sym} 3240 130 0 0 {name=lw17 lab=band3}
+C {lab_pin.sym} 3240 190 0 0 {name=lw18 lab=vss}
+T {band3: 68 um, switch gates along 8 unit cells, from the edge; 6.8 fF} 3260 150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 260 0 0 {name=CW10 model=cparasitic C=11.6f spiceprefix=X}
+C {lab_pin.sym} 3240 230 0 0 {name=lw19 lab=band4}
+C {lab_pin.sym} 3240 290 0 0 {name=lw20 lab=vss}
+T {band4: 116 um, switch gates along 16 unit cells, from the edge; 11.6 fF} 3260 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 360 0 0 {name=CW11 model=cparasitic C=1.6f spiceprefix=X}
+C {lab_pin.sym} 3240 330 0 0 {name=lw21 lab=bb0}
+C {lab_pin.sym} 3240 390 0 0 {name=lw22 lab=vss}
+T {bb0: 16 um, plate-bias line along 1 unit cells; 1.6 fF} 3260 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 460 0 0 {name=CW12 model=cparasitic C=2.2f spiceprefix=X}
+C {lab_pin.sym} 3240 430 0 0 {name=lw23 lab=bb1}
+C {lab_pin.sym} 3240 490 0 0 {name=lw24 lab=vss}
+T {bb1: 22 um, plate-bias line along 2 unit cells; 2.2 fF} 3260 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 560 0 0 {name=CW13 model=cparasitic C=3.4f spiceprefix=X}
+C {lab_pin.sym} 3240 530 0 0 {name=lw25 lab=bb2}
+C {lab_pin.sym} 3240 590 0 0 {name=lw26 lab=vss}
+T {bb2: 34 um, plate-bias line along 4 unit cells; 3.4 fF} 3260 550 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 660 0 0 {name=CW14 model=cparasitic C=5.8f spiceprefix=X}
+C {lab_pin.sym} 3240 630 0 0 {name=lw27 lab=bb3}
+C {lab_pin.sym} 3240 690 0 0 {name=lw28 lab=vss}
+T {bb3: 58 um, plate-bias line along 8 unit cells; 5.8 fF} 3260 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 760 0 0 {name=CW15 model=cparasitic C=10.6f spiceprefix=X}
+C {lab_pin.sym} 3240 730 0 0 {name=lw29 lab=bb4}
+C {lab_pin.sym} 3240 790 0 0 {name=lw30 lab=vss}
+T {bb4: 106 um, plate-bias line along 16 unit cells; 10.6 fF} 3260 750 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 860 0 0 {name=CW16 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 3240 830 0 0 {name=lw31 lab=c0}
+C {lab_pin.sym} 3240 890 0 0 {name=lw32 lab=vss}
+T {c0: 5 um, bank plate, 5 um in each of 1 unit cells; 0.5 fF} 3260 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 960 0 0 {name=CW17 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3240 930 0 0 {name=lw33 lab=c1}
+C {lab_pin.sym} 3240 990 0 0 {name=lw34 lab=vss}
+T {c1: 10 um, bank plate, 5 um in each of 2 unit cells; 1 fF} 3260 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 1060 0 0 {name=CW18 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3240 1030 0 0 {name=lw35 lab=c2}
+C {lab_pin.sym} 3240 1090 0 0 {name=lw36 lab=vss}
+T {c2: 20 um, bank plate, 5 um in each of 4 unit cells; 2 fF} 3260 1050 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 1160 0 0 {name=CW19 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 3240 1130 0 0 {name=lw37 lab=c3}
+C {lab_pin.sym} 3240 1190 0 0 {name=lw38 lab=vss}
+T {c3: 40 um, bank plate, 5 um in each of 8 unit cells; 4 fF} 3260 1150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 1260 0 0 {name=CW20 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 3240 1230 0 0 {name=lw39 lab=c4}
+C {lab_pin.sym} 3240 1290 0 0 {name=lw40 lab=vss}
+T {c4: 80 um, bank plate, 5 um in each of 16 unit cells; 8 fF} 3260 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 1360 0 0 {name=CW21 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3240 1330 0 0 {name=lw41 lab=dsd}
+C {lab_pin.sym} 3240 1390 0 0 {name=lw42 lab=vss}
+T {dsd: 20 um, as the ILFD's s; 2 fF} 3260 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 1460 0 0 {name=CW22 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3240 1430 0 0 {name=lw43 lab=dvb}
+C {lab_pin.sym} 3240 1490 0 0 {name=lw44 lab=vss}
+T {dvb: 20 um, as the ILFD's vb run; 2 fF} 3260 1450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 1560 0 0 {name=CW23 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 3240 1530 0 0 {name=lw45 lab=dvbs}
+C {lab_pin.sym} 3240 1590 0 0 {name=lw46 lab=vss}
+T {dvbs: 5 um, as the ILFD's vbs; 0.5 fF} 3260 1550 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 1660 0 0 {name=CW24 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3240 1630 0 0 {name=lw47 lab=en}
+C {lab_pin.sym} 3240 1690 0 0 {name=lw48 lab=vss}
+T {en: 20 um, edge to the tail switch and dummy inverter; 2 fF} 3260 1650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 1760 0 0 {name=CW25 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 3240 1730 0 0 {name=lw49 lab=enb}
+C {lab_pin.sym} 3240 1790 0 0 {name=lw50 lab=vss}
+T {enb: 15 um, as the ILFD's enb; 1.5 fF} 3260 1750 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 1860 0 0 {name=CW26 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 3240 1830 0 0 {name=lw51 lab=gdm}
+C {lab_pin.sym} 3240 1890 0 0 {name=lw52 lab=vss}
+T {gdm: 15 um, dummy tail gate, as the ILFD's g; 1.5 fF} 3260 1850 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 1960 0 0 {name=CW27 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3240 1930 0 0 {name=lw53 lab=gv1}
+C {lab_pin.sym} 3240 1990 0 0 {name=lw54 lab=vss}
+T {gv1: 10 um, varactor gate; 1 fF} 3260 1950 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 2060 0 0 {name=CW28 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3240 2030 0 0 {name=lw55 lab=gv2}
+C {lab_pin.sym} 3240 2090 0 0 {name=lw56 lab=vss}
+T {gv2: 10 um, varactor gate; 1 fF} 3260 2050 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 2160 0 0 {name=CW29 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 3240 2130 0 0 {name=lw57 lab=tail}
+C {lab_pin.sym} 3240 2190 0 0 {name=lw58 lab=vss}
+T {tail: 40 um, pair sources to the tail switch; 4 fF} 3260 2150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 2260 0 0 {name=CW30 model=cparasitic C=18f spiceprefix=X}
+C {lab_pin.sym} 3240 2230 0 0 {name=lw59 lab=tn}
+C {lab_pin.sym} 3240 2290 0 0 {name=lw60 lab=vss}
+T {tn: 180 um, tank strap as tp, with the run to the dummy and the dummy's copy of the ILFD's 30 um inj route; 18 fF} 3260 2250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 2360 0 0 {name=CW31 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 3240 2330 0 0 {name=lw61 lab=tp}
+C {lab_pin.sym} 3240 2390 0 0 {name=lw62 lab=vss}
+T {tp: 150 um, tank strap over pair, varactor, bank and buffer taps, with the run to the ILFD's inj; 15 fF} 3260 2350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 2460 0 0 {name=CW32 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 3240 2430 0 0 {name=lw63 lab=vbv}
+C {lab_pin.sym} 3240 2490 0 0 {name=lw64 lab=vss}
+T {vbv: 60 um, ladder to both varactor bias resistors; 6 fF} 3260 2450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 2560 0 0 {name=CW33 model=cparasitic C=25f spiceprefix=X}
+C {lab_pin.sym} 3240 2530 0 0 {name=lw65 lab=vm}
+C {lab_pin.sym} 3240 2590 0 0 {name=lw66 lab=vss}
+T {vm: 250 um, along the five bank bits and the ladder; 25 fF} 3260 2550 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 2660 0 0 {name=CW34 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 3240 2630 0 0 {name=lw67 lab=vtune}
+C {lab_pin.sym} 3240 2690 0 0 {name=lw68 lab=vss}
+T {vtune: 60 um, cell edge to both varactors; 6 fF} 3260 2650 0 0 0.15 0.15 {}

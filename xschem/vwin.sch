@@ -230,3 +230,86 @@ C {lab_pin.sym} 2020 970 0 0 {name=l137 lab=vhi}
 C {lab_pin.sym} 1980 1000 0 0 {name=l138 lab=enb}
 C {lab_pin.sym} 2020 1030 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 2020 1000 0 0 {name=l140 lab=vss}
+T {Wire loads (Radtank architecture, "Wire loads"): every net longer than a device pitch carries a cap_cpara
+(model cparasitic, follows the cap corner) of 0.1 fF/um of Metal2-Metal3 at its estimated route, at least 0.5 fF;
+beside each: net, estimated length, load. Supplies are straps and carry none; nor do the nets inside series stacks, which are shared diffusion (nr, nx).} 2840 -620 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2840 -460 0 0 {name=CW1 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 2840 -490 0 0 {name=lw1 lab=a1}
+C {lab_pin.sym} 2840 -430 0 0 {name=lw2 lab=vss}
+T {a1: 6 um, comparator; 0.6 fF} 2860 -470 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2840 -360 0 0 {name=CW2 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 2840 -390 0 0 {name=lw3 lab=d1}
+C {lab_pin.sym} 2840 -330 0 0 {name=lw4 lab=vss}
+T {d1: 6 um, comparator; 0.6 fF} 2860 -370 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2840 -260 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2840 -290 0 0 {name=lw5 lab=en}
+C {lab_pin.sym} 2840 -230 0 0 {name=lw6 lab=vss}
+T {en: 30 um, edge to six gates; 3 fF} 2860 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2840 -160 0 0 {name=CW4 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 2840 -190 0 0 {name=lw7 lab=enb}
+C {lab_pin.sym} 2840 -130 0 0 {name=lw8 lab=vss}
+T {enb: 15 um, inverter; 1.5 fF} 2860 -170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2840 -60 0 0 {name=CW5 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 2840 -90 0 0 {name=lw9 lab=n1}
+C {lab_pin.sym} 2840 -30 0 0 {name=lw10 lab=vss}
+T {n1: 6 um, gate; 0.6 fF} 2860 -70 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2840 40 0 0 {name=CW6 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 2840 10 0 0 {name=lw11 lab=nb}
+C {lab_pin.sym} 2840 70 0 0 {name=lw12 lab=vss}
+T {nb: 15 um, bias line; 1.5 fF} 2860 30 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2840 140 0 0 {name=CW7 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 2840 110 0 0 {name=lw13 lab=o1}
+C {lab_pin.sym} 2840 170 0 0 {name=lw14 lab=vss}
+T {o1: 6 um, stage; 0.6 fF} 2860 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2840 240 0 0 {name=CW8 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 2840 210 0 0 {name=lw15 lab=o2}
+C {lab_pin.sym} 2840 270 0 0 {name=lw16 lab=vss}
+T {o2: 6 um, stage; 0.6 fF} 2860 230 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2840 340 0 0 {name=CW9 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 2840 310 0 0 {name=lw17 lab=o3}
+C {lab_pin.sym} 2840 370 0 0 {name=lw18 lab=vss}
+T {o3: 6 um, stage; 0.6 fF} 2860 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2840 440 0 0 {name=CW10 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 2840 410 0 0 {name=lw19 lab=o4}
+C {lab_pin.sym} 2840 470 0 0 {name=lw20 lab=vss}
+T {o4: 6 um, stage; 0.6 fF} 2860 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2840 540 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2840 510 0 0 {name=lw21 lab=pb}
+C {lab_pin.sym} 2840 570 0 0 {name=lw22 lab=vss}
+T {pb: 20 um, bias line; 2 fF} 2860 530 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2840 640 0 0 {name=CW12 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2840 610 0 0 {name=lw23 lab=rbb}
+C {lab_pin.sym} 2840 670 0 0 {name=lw24 lab=vss}
+T {rbb: 5 um, bias resistor to its switch; 0.5 fF} 2860 630 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2840 740 0 0 {name=CW13 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2840 710 0 0 {name=lw25 lab=sb}
+C {lab_pin.sym} 2840 770 0 0 {name=lw26 lab=vss}
+T {sb: 5 um, ladder to its switch; 0.5 fF} 2860 730 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2840 840 0 0 {name=CW14 model=cparasitic C=0.8f spiceprefix=X}
+C {lab_pin.sym} 2840 810 0 0 {name=lw27 lab=th}
+C {lab_pin.sym} 2840 870 0 0 {name=lw28 lab=vss}
+T {th: 8 um, comparator tail; 0.8 fF} 2860 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2840 940 0 0 {name=CW15 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 2840 910 0 0 {name=lw29 lab=thi}
+C {lab_pin.sym} 2840 970 0 0 {name=lw30 lab=vss}
+T {thi: 15 um, tap to the comparator; 1.5 fF} 2860 930 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2840 1040 0 0 {name=CW16 model=cparasitic C=0.8f spiceprefix=X}
+C {lab_pin.sym} 2840 1010 0 0 {name=lw31 lab=tl}
+C {lab_pin.sym} 2840 1070 0 0 {name=lw32 lab=vss}
+T {tl: 8 um, comparator tail; 0.8 fF} 2860 1030 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2840 1140 0 0 {name=CW17 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 2840 1110 0 0 {name=lw33 lab=tlo}
+C {lab_pin.sym} 2840 1170 0 0 {name=lw34 lab=vss}
+T {tlo: 15 um, tap to the comparator; 1.5 fF} 2860 1130 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2840 1240 0 0 {name=CW18 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2840 1210 0 0 {name=lw35 lab=vctrl}
+C {lab_pin.sym} 2840 1270 0 0 {name=lw36 lab=vss}
+T {vctrl: 20 um, edge to both comparators; 2 fF} 2860 1230 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2840 1340 0 0 {name=CW19 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 2840 1310 0 0 {name=lw37 lab=vhi}
+C {lab_pin.sym} 2840 1370 0 0 {name=lw38 lab=vss}
+T {vhi: 15 um, output; 1.5 fF} 2860 1330 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2840 1440 0 0 {name=CW20 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 2840 1410 0 0 {name=lw39 lab=vlo}
+C {lab_pin.sym} 2840 1470 0 0 {name=lw40 lab=vss}
+T {vlo: 15 um, output; 1.5 fF} 2860 1430 0 0 0.15 0.15 {}
