@@ -1,9 +1,11 @@
 * Radtank oscillator bench: every band 0..31 at vtune = 0.30 V, vdd/2 and vdd-0.30 V (the pump window),
 * frequency and tp amplitude from a short transient each; the table goes to vco_table.txt in the run's
-* folder and benches/vco_post.py makes the figures from it. Schematic; signoff supplies models, .temp
-* and {vdd}.
+* folder and benches/vco_post.py makes the figures from it. Then the supply pushing: band 16 at
+* vtune = vdd/2 with the core's supply at vdd +-2% (push.txt). Schematic; signoff supplies models,
+* .temp and {vdd}.
 .include $ROOT/spice/coils.spice
 .include $ROOT/spice/vco.spice
+.include $ROOT/spice/ilfd.spice
 
 * Supplies: the core alone on vddc (for its power), the output buffer on vddb.
 vddc vddc 0 {vdd}
@@ -18,25 +20,26 @@ vb0 band0 0 0
 
 xvco tp tn vtune band4 band3 band2 band1 band0 en vddc 0 vco
 
-* The real loads. Output buffer into the serializer's clock input (40 fF + 20 fF wire a side).
-* vbn: until the bias cell exists, an ideal 100 uA into a diode-connected sg13_lv_nmos w=2u l=0.5u
-* (the bias block's convention for vbn).
-ibn vddb vbn 100u
-xmbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+* The real loads (Radtank architecture, "Benches and figures"). Output buffer into the serializer's
+* clock input (40 fF + 20 fF wire a side), its vbn from the real bias cell; on tp the real ILFD
+* (spice/ilfd.spice, trim 8, vb from the same bias cell), as the oscillator sweep of the model and
+* loop benches has them. The bias cell and the ILFD run from their own supply vddl, so that the core's
+* and the buffer's powers are their own; ibias (the pump's reference) sinks into 1 kohm.
+vddl vddl 0 {vdd}
+xbias en vbn vb ibias vddl 0 bias
+vibias ibias nib 0
+rib nib 0 1k
 xbuf tp tn outp outn vbn en vddb 0 cml_buf
 cop outp 0 60f
 con outn 0 60f
-* Stand-in for the ILFD's injection input on tp (the ILFD's own netlist is not loaded here): a
-* cap_cmim 6u x 6u into the gate of an sg13_lv_nmos w=10u l=0.13u ng=5, gate biased at 0.5 V through
-* about 5 kohm of rppd, source at vss, drain at the ILFD's tail node (held at 0.3 V).
-xci tp gi cap_cmim w=6e-6 l=6e-6 m=1
-xmi vit gi 0 0 sg13_lv_nmos w=10u l=0.13u ng=5 m=1
-vit vit 0 0.3
-vgi vgib 0 0.5
-xri gi vgib 0 rppd w=1e-6 l=19e-6 m=1 b=0
+vt3 trim3 0 {vdd}
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+xilfd op on tp vb trim3 trim2 trim1 trim0 en vddl 0 ilfd
 
 * Columns of vco_table.txt: band, vtune, frequency, single-ended tp amplitude, core supply current,
-* buffer output peak-to-peak differential swing, buffer supply current (with its vbn diode).
+* buffer output peak-to-peak differential swing, buffer supply current.
 
 * Start-up kick: the tank starts 0.4 V apart (the operating point is solved with these held).
 .ic v(tp)=0.8 v(tn)=0.4
@@ -110,6 +113,42 @@ while b < 32
     let k = k + 1
   end
   let b = b + 1
+end
+* Supply pushing: band 16 (10000), vtune at vdd/2 of the nominal supply, the core's supply vddc at
+* vdd x 0.98 and x 1.02; 4.5 ns runs, frequency over 20 periods from 1.5 ns (to 4.3 ns at 7.2 GHz). Columns of push.txt:
+* vddc, frequency.
+alter vb4 dc = $&vddv
+alter vb3 dc = 0
+alter vb2 dc = 0
+alter vb1 dc = 0
+alter vb0 dc = 0
+let vt = vddv/2
+alter vtune dc = $&vt
+echo "vddc f_hz" > push.txt
+let ks = vector(2)
+let ks[0] = 0.98
+let ks[1] = 1.02
+let k = 0
+while k < 2
+  let vc = ks[k]*vddv
+  alter vddc dc = $&vc
+  save v(tp) v(tn)
+  tran 2.4p 4.5n 0 2.4p
+  let vd = v(tp) - v(tn)
+  let t1 = 0
+  let t2 = 0
+  meas tran t1 when vd=0 rise=1 from=1.5n > /dev/null
+  meas tran t2 when vd=0 rise=21 from=1.5n > /dev/null
+  if t2 > t1
+    let f = 20/(t2-t1)
+  else
+    let f = 0
+  end
+  echo "$&vc $&f" >> push.txt
+  set dp = $curplot
+  setplot const
+  destroy $dp
+  let k = k + 1
 end
 .endc
 .end

@@ -3,8 +3,9 @@
 The deck writes vco_table.txt in the run's folder ($SIGNOFF_DIR): one row for each band 0..31 at
 vtune = 0.30 V, vdd/2 and vdd - 0.30 V, with the frequency, the single-ended tp amplitude and the
 core's supply current, the output buffer's differential peak-to-peak swing into 60 fF a side and
-its supply current (with the 100 uA vbn diode of the bench). This script checks that every point oscillated, leaves the table as
-vco_table.csv beside it and prints:
+its supply current; and push.txt: band 16 at vtune = vdd/2 with the core's supply at vdd x 0.98 and
+x 1.02. This script checks that every point oscillated, leaves the table as vco_table.csv beside it
+and prints:
 
   fmin_ghz        lowest band's lowest frequency over the window
   fmax_ghz        highest band's highest frequency over the window
@@ -17,7 +18,8 @@ vco_table.csv beside it and prints:
   swing_v         least single-ended tp amplitude
   vco_power_mw    core alone, mean over all points
   buf_swing_vppd  least differential peak-to-peak swing at the buffer's output (60 fF a side)
-  buf_power_mw    output buffer with its vbn diode, mean over all points
+  buf_power_mw    output buffer, mean over all points (the bias cell is on the loads' supply)
+  pushing_mhz_v   supply pushing: frequency change per volt of the core's supply, band 16, vdd/2
 
 Usage: python3 benches/vco_post.py [RUN_DIR]   (default $SIGNOFF_DIR). Exits non-zero on any missing
 or failed point, so that no stale figure is printed.
@@ -91,6 +93,15 @@ def main():
     print(f"vco_power_mw = {power:.2f}")
     print(f"buf_swing_vppd = {min(r[5] for r in rows):.4f}")
     print(f"buf_power_mw = {vdd * sum(r[6] for r in rows) / len(rows) * 1e3:.2f}")
+
+    push = run / "push.txt"
+    if not push.exists():
+        fail(f"no table {push}")
+    pp = [tuple(float(x) for x in ln.split()) for ln in push.read_text().splitlines()[1:] if ln.strip()]
+    if len(pp) != 2 or any(len(r) != 2 or not r[1] > 1e9 for r in pp):
+        fail(f"supply pushing not measured: {pp}")
+    (v_lo, f_lo), (v_hi, f_hi) = sorted(pp)
+    print(f"pushing_mhz_v = {(f_hi - f_lo) / (v_hi - v_lo) / 1e6:.1f}")
 
 
 if __name__ == "__main__":
