@@ -1,300 +1,304 @@
 """Radtank divider bench (bench `ilfd`): the injection-locked /2 against the oscillator it divides.
 
 At the corner it is given, from fresh simulations only (no stored table):
-  (a) the oscillator (spice/vco.spice) with its loads (cml_buf into 60 fF a side, vbn from a diode
-      sg13_lv_nmos w=2u l=0.5u fed 100 uA, and the ILFD on tp at trim 8, vb from a diode w=1u l=0.13u
-      fed 100 uA): every band at vtune = 0.30 V, vdd/2 and vdd - 0.30 V (the pump window); its
-      frequency (the ILFD's input) and the single-ended swing at tp;
-  (b) the ILFD alone (spice/ilfd.spice, 20 fF a side standing in for the CML latch's clock inputs):
-      each trim code's free-running frequency, then its lock range, driven at tp's least swing over
-      all bands and window points (an ideal sine into inj: the swing measured in (a) with the ILFD
-      loading tp already in it). A chirp of the injection frequency, starting locked at twice the
-      free-running frequency and running outward until the output slips, gives the hold range; the
-      divider must also lock from free-running (at wake, after a trim change), which on these edges
-      is up to about 0.85 % narrower, so each edge is then bisected by direct runs from free-running
-      (4 steps over 1.25 % inside the chirp's edge, to 0.08 %). That acquisition range is the lock
-      range used below;
-  (c) the logic's calibration rule (Radtank architecture, "Calibration at the chosen band"): with
+  (a) the oscillator with its loop loads (benches/blocks.py, osc_sweep: bias cell, cml_buf into 60 fF a
+      side, the ILFD on tp at trim 8) at vtune = 0.30 V, vdd/2 and vdd - 0.30 V (the pump window), for
+      the bands 0, 1, 2, 4, 8, 16 (one bit each) and two check bands 15 and 31. The bank's bits add
+      capacitance, and 1/f^2 is linear in the tank's capacitance, so every other band follows from the
+      bit bands: 1/f(b)^2 = 1/f(0)^2 + sum over the bits k of b of (1/f(2^k)^2 - 1/f(0)^2), at each
+      vtune. The check bands are measured and compared (osc_fit_err_pct; over 0.1 % is an error).
+      swing_min_v is the least single-ended tp swing over the measured points (band 31 among them);
+  (b) the tank's source impedance at tp, for the injection (below): one more point, band 31 at vdd/2
+      with 1 kohm through 10 pF from tp to vss; the swing falls from a0 to a1, and the resistive part
+      of the tank's impedance at tp is R_th = 1 kohm * (a0/a1 - 1) (the oscillator's amplitude against
+      an in-phase load, 19-40 ohm over the corners: the core is supply-limited);
+  (c) the ILFD (spice/ilfd.spice) with its real loads and bias: op/on load the first CML divider
+      (spice/cml_div2.spice, rstb high) and the ILFD's vb and the divider's vbn are the bias cell's,
+      solved in one operating point at this corner and held by sources (the whole bias cell in every
+      ILFD run doubled its cost). inj is driven through the tank's impedance at tp: a Thevenin source,
+      the oscillator's sine at its least swing (swing_min_v; the sweep's swing already has the ILFD's
+      load in it), behind R_th in parallel with L_th = L/4 and C_th tuned to the input frequency. Why:
+      seen from tp alone, the differential tank (coil L = 1 nH, Cs a side) is Zd/4 + Zc/2; Zd/4 is a
+      parallel R, L/4, 2 Cs resonant at the oscillator's frequency (where the oscillator always runs),
+      its resistance the R_th of (b); Zc/2, the common-mode part (about 12 ohm of reactance), is left
+      out. The ILFD's own input (54 fF into the tail gate, about 1 kohm at 7.8 GHz) then lowers inj by
+      under 0.1 %;
+  (d) each trim code's free-running frequency: codes 0, 1, 2, 4, 8 are run (12 ns, no injection), the
+      others follow as in (a) (the trim bits add capacitance); code 15 is run as the check
+      (ilfd_fit_err_pct; over 0.3 % is an error);
+  (e) each code's lock range from free-running (as at wake and after each trim change in
+      calibration): direct runs of 16 ns at one input frequency from the kick, locked when the output's
+      phase against half the input's stays within 0.2 cycle over the last 8 ns. Both edges of every
+      code whose edge lies within 2 % of the bands' range is bracketed to 0.25 % of the input, and the
+      inner (locked) end is kept, so the edge is never read wider than it is. The first edge on each
+      side is found from 7.5 % in steps of 1 % and halved twice; each next code's edge is bracketed by
+      0.25 % around the trend of the last two measured codes' relative edges. Edges more than 2 %
+      outside the bands' range (beyond the 0.4 % in which a slipping code may still count right) can't
+      change a calibration: they are taken from the nearest measured code's relative edge and marked
+      "est" in the codes table; an edge on which a margin rests is then measured (from the nearest
+      measured code's relative edge, in steps of 1 %) and the calibration redone. (The earlier bench chirped every edge from lock and
+      bisected it to 0.08 % with 30 ns runs; the comparison is in the Radtank design notes, section
+      "Circuits after the first loop");
+  (f) the logic's calibration rule (Radtank architecture, "Calibration at the chosen band"): with
       vctrl at vdd/2 (pre = 1) the trim is swept from seed-4 to seed+4 (all 16 when the run reaches
       an end of the sweep), W_c = 80 count cycles; a code counts right when it is locked, fails when
       its slip makes the count >= 2 off, and may do either (gate phase) when its slip is under 2
       counts. The slip outside lock follows Adler: beat = sqrt((f - fc)^2 - dF^2) (fc, dF the lock
       range's centre and half-width), count error = W_c * beat / f. Every pass/fail choice of those
       undecided codes is tried, and both centres of an even run; the worst margin is kept;
-  (d) margins: for each band, min(f_lo - lock_lo, lock_hi - f_hi)/f * 100 of the chosen code over
+  (g) margins: for each band, min(f_lo - lock_lo, lock_hi - f_hi)/f * 100 of the chosen code over
       the band's span in the window; also the same code after a one-band correction (band +-1, trim
-      kept).
+      kept; Radtank design review, second review, case 3).
 Figures: margin_pct (least of the two cases), margin_cal_pct, margin_kept_pct, fr_lo_ghz, fr_hi_ghz
-(free-running output range over codes), lock_pct_min (least of the two half lock ranges of any code,
-measured from twice its free-running frequency, % of input), swing_min_v (tp's least swing).
-Tables go to the run's folder: ilfd_bands.txt, ilfd_codes.txt. Exits non-zero if any simulation fails
-or a figure can't be measured.
+(free-running output range over codes), lock_pct_min (least of the two half lock ranges of any
+measured code, from twice its free-running frequency, % of input), swing_min_v, rth_ohm,
+osc_fit_err_pct, ilfd_fit_err_pct, edges_measured. Tables go to the run's folder: ilfd_bands.txt,
+ilfd_codes.txt. Exits non-zero if any simulation fails or a figure can't be measured.
 """
-import copy
-import os
 import itertools
 import math
+import os
 import sys
-import threading
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
-from benches import rtsim  # noqa: E402
+from benches import blocks, rtsim
 
 VWIN = 0.30          # pump window: vctrl from 0.30 V to vdd - 0.30 V
 WC = 80              # calibration window, count cycles (Radtank architecture)
-NPROC = int(os.environ.get("RT_NPROC", "4"))   # at most 4 ngspice at once, each in its own folder
-SPAN = 0.10          # chirp from the free-running centre out to +-10 % of the input
-RATE1 = 1.2e16       # chirp rate, Hz/s (12 MHz/ns)
-T_LOCK = 8e-9        # injection held at the centre this long before the chirp starts
-CLOAD = "20f"        # stand-in for the CML latch's clock-input pair on op and on
+L_TANK = 1e-9        # the oscillator's coil, differential (spice/vco.spice)
+FIT_BANDS = [0, 1, 2, 4, 8, 16]
+CHECK_BANDS = [15, 31]
+FIT_CODES = [0, 1, 2, 4, 8]
+CHECK_CODE = 15
+T_FREE = 12e-9       # free-running run; frequency over its second half
+T_DIRECT = 16e-9     # direct run; locked when held over the last T_JUDGE
+T_JUDGE = 8e-9
+RES = 0.0025         # edge resolution, share of the input
+NEAR = 0.02          # edges within this share of the bands' range are measured
+R_FIRST = 0.075      # first guess of a relative lock edge (7.4-8.1 % at tt)
+LEVELS = ("coils", "ilfd", "cml_div2")
 
 
-def bitsrc(prefix, names, code, vdd):
-    n = len(names)
-    return "\n".join(f"v{prefix}{nm} {nm} 0 dc {vdd if (code >> (n - 1 - i)) & 1 else 0}"
-                     for i, nm in enumerate(names))
+# ---------------------------------------------------------------- (a), (b) oscillator
 
-
-BAND = ["band4", "band3", "band2", "band1", "band0"]
-TRIM = ["trim3", "trim2", "trim1", "trim0"]
-
-
-class Pool:
-    """At most NPROC ngspice runs at once, each in its own subfolder of the corner's folder."""
-
-    def __init__(self, corner):
-        self.slots = []
-        for i in range(NPROC):
-            c = copy.copy(corner)
-            c.dir = corner.dir / f"w{i}"
-            c.dir.mkdir(parents=True, exist_ok=True)
-            (c.dir / ".spiceinit").write_text((corner.dir / ".spiceinit").read_text())
-            self.slots.append(c)
-        self.free = list(range(NPROC))
-        self.lock = threading.Lock()
-
-    def run(self, name, body, levels):
-        with self.lock:
-            i = self.free.pop()
-        try:
-            c = self.slots[i]
-            text = rtsim.run(c, name, body, levels=levels)
-            return text, c.dir
-        finally:
-            with self.lock:
-                self.free.append(i)
-
-    def map(self, fn, items):
-        with ThreadPoolExecutor(max_workers=NPROC) as ex:
-            return list(ex.map(fn, items))
-
-
-def crossings(path, col=1):
-    """Rising zero crossings of one wrdata column (linear interpolation); the waveform is then removed."""
-    d = np.loadtxt(path)
-    os.remove(path)
-    t, v = d[:, 0], d[:, col]
-    i = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
-    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-
-
-# ---------------------------------------------------------------- (a) oscillator bands
-
-def vco_group(pool, corner, bands):
-    vdd = corner.vdd
-    runs = []
-    for b in bands:
-        for k, vt in enumerate((VWIN, vdd / 2, vdd - VWIN)):
-            runs.append((b, k, vt))
-    lines = []
-    for b, k, vt in runs:
-        lines.append(f"""
-alter vtune dc = {vt}
-{''.join(f"alter vb{nm} dc = {vdd if (b >> (4 - i)) & 1 else 0}" + chr(10) for i, nm in enumerate(BAND))}
-tran 2.4p 3n 0 2.4p
-meas tran t1 when vd=0 rise=2 from=1.2n
-meas tran t2 when vd=0 rise=12 from=1.2n
-meas tran vmax max v(tp) from=1.2n to=3n
-meas tran vmin min v(tp) from=1.2n to=3n
-let f = 10/(t2-t1)
-let amp = (vmax-vmin)/2
-echo "rv: {b} {k} $&f $&amp"
-destroy all
-""")
-    body = f"""
-* Oscillator with its loop loads: cml_buf into 60 fF a side, the ILFD on tp (trim 8).
-vdd vdd 0 dc {{vdd}}
-ven en 0 dc {{vdd}}
-vtune vtune 0 dc {vdd/2}
-{bitsrc('b', BAND, 0, vdd)}
-{bitsrc('t', TRIM, 8, vdd)}
-xvco tp tn vtune band4 band3 band2 band1 band0 en vdd 0 vco
-ibn vdd vbn 100u
-xmbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-xbuf tp tn outp outn vbn en vdd 0 cml_buf
-cop outp 0 60f
-con outn 0 60f
-ib vdd vb 100u
-xmb vb vb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xilfd op on tp vb trim3 trim2 trim1 trim0 en vdd 0 ilfd
-cl1 op 0 {CLOAD}
-cl2 on 0 {CLOAD}
-bd vd 0 v=v(tp)-v(tn)
-.ic v(tp)={vdd/2+0.2} v(tn)={vdd/2-0.2}
-.options method=trap
-.control
-set num_threads=1
-{''.join(lines)}
-.endc
-"""
-    name = f"vco_b{bands[0]:02d}"
-    text, _ = pool.run(name, body, ("coils", "vco", "ilfd"))
+def bit_fit(meas, codes, nbits):
+    """1/f^2 of every code from code 0 and the one-bit codes (capacitances add)."""
+    y0 = meas[0] ** -2
     out = {}
-    for ln in text.splitlines():
-        if ln.startswith("rv:"):
-            _, b, k, f, a = ln.split()
-            out[(int(b), int(k))] = (float(f), float(a))
-    if len(out) != len(runs) or any(not (f > 1e9) for f, _ in out.values()):
-        raise rtsim.SimError(f"{name}: oscillator frequency not measured in every run")
+    for c in codes:
+        y = y0 + sum((meas[1 << k] ** -2 - y0) for k in range(nbits) if (c >> k) & 1)
+        out[c] = y ** -0.5
     return out
 
 
-# ---------------------------------------------------------------- (b) ILFD per code
+def oscillator(pool, corner):
+    vdd = corner.vdd
+    vts = (VWIN, vdd / 2, vdd - VWIN)
+    pts = [(b, v) for b in FIT_BANDS + CHECK_BANDS for v in vts]
+    got = blocks.osc_sweep(pool, corner, pts, group=12)
+    bands, err = {}, 0.0
+    per_v = []
+    for v in vts:
+        fit = bit_fit({b: got[(b, v)][0] for b in FIT_BANDS}, range(32), 5)
+        err = max(err, max(abs(fit[b] / got[(b, v)][0] - 1) * 100 for b in CHECK_BANDS))
+        per_v.append(fit)
+    if err > 0.1:
+        raise rtsim.SimError(f"the bank's bit fit misses the check bands by {err:.3f} %")
+    for b in range(32):
+        f = [per_v[k][b] for k in range(3)]
+        bands[b] = dict(flo=min(f[0], f[2]), fhi=max(f[0], f[2]), fmid=f[1])
+    swing = min(a for _, a in got.values())
+    # (b) the tank's resistance at tp: band 31 at vdd/2 with 1 kohm through 10 pF on tp
+    body = (blocks.oscillator_deck(vdd).replace(".options", "rx tp xrx 1k\ncx xrx 0 10p\n.options")
+            + ".control\n" + blocks.alter_bits("b", blocks.BAND, 31, vdd) + f"alter vtune dc = {vdd/2}\n"
+            + blocks.osc_measure(0) + ".endc\n")
+    text, _ = pool.run("osc_rth", body, blocks.OSC_LEVELS)
+    a1 = [float(ln.split()[3]) for ln in text.splitlines() if ln.startswith("ro:")]
+    if len(a1) != 1 or not a1[0] > 0.05:
+        raise rtsim.SimError("osc_rth: the loaded oscillator's swing was not measured")
+    rth = 1e3 * (got[(31, vdd / 2)][1] / a1[0] - 1)
+    if not 1 < rth < 500:
+        raise rtsim.SimError(f"osc_rth: tank resistance at tp {rth:.1f} ohm is not plausible")
+    return bands, swing, rth, err
 
-def ilfd_body(corner, code, inj, tstop, out, save="v(op)-v(on)"):
+
+# ---------------------------------------------------------------- (c) the ILFD's deck
+
+def bias_point(pool, corner):
+    """vb and vbn of the real bias cell at this corner (one operating point)."""
+    vdd = corner.vdd
+    body = f"""
+vdd vdd 0 dc {vdd}
+ven en 0 dc {vdd}
+xbias en vbn vb ibias vdd 0 bias
+vibias ibias nib 0
+rib nib 0 1k
+.control
+op
+echo "rt: vb = $&v(vb)"
+echo "rt: vbn = $&v(vbn)"
+.endc
+"""
+    text, _ = pool.run("bias_op", body, ("coils",))
+    r = rtsim.results(text)
+    if not (0.3 < r.get("vb", 0) < vdd and 0.3 < r.get("vbn", 0) < vdd):
+        raise rtsim.SimError(f"bias_op: no bias point ({r})")
+    return r["vb"], r["vbn"]
+
+
+def thevenin(fin, amp, rth, dc):
+    """The oscillator at tp as a source: a sine at fin behind R_th || L/4 || C_th tuned to fin."""
+    lth = L_TANK / 4
+    cth = 1 / ((2 * math.pi * fin) ** 2 * lth)
+    return (f"vth th 0 sin({dc} {amp} {fin})\nrth th inj {rth}\nlth th inj {lth}\ncth th inj {cth}\n")
+
+
+def ilfd_deck(corner, code, bias, src, tstop, out):
+    vdd = corner.vdd
+    vb, vbn = bias
     return f"""
-* ILFD alone, trim {code}, injection into inj.
-vdd vdd 0 dc {{vdd}}
-ven en 0 dc {{vdd}}
-{bitsrc('t', TRIM, code, corner.vdd)}
-ib vdd vb 100u
-xmb vb vb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-{inj}
+* ILFD, trim {code}, op/on loading the first CML divider; vb, vbn at the bias cell's operating point.
+vdd vdd 0 dc {vdd}
+ven en 0 dc {vdd}
+{blocks.bitsrc('t', blocks.TRIM, code, vdd)}
+vvb vb 0 dc {vb}
+vvbn vbn 0 dc {vbn}
+{src}
 xilfd op on inj vb trim3 trim2 trim1 trim0 en vdd 0 ilfd
-cl1 op 0 {CLOAD}
-cl2 on 0 {CLOAD}
-.ic v(op)={corner.vdd+0.05} v(on)={corner.vdd-0.05}
+xdiv op on vdd d4p d4n vbn vdd 0 cml_div2
+.ic v(op)={vdd+0.05} v(on)={vdd-0.05}
 .options method=trap
 .control
-set num_threads=1
 set wr_singlescale
-tran 2.5p {tstop} 0 2.5p uic
-wrdata {out} {save}
-meas tran vmax max v(op) from={tstop*0.8} to={tstop}
-meas tran vmin min v(op) from={tstop*0.8} to={tstop}
-meas tran idd avg i(vdd) from={tstop*0.8} to={tstop}
-echo "rt: amp = $&vmax $&vmin"
+tran 2.5p {tstop} 0 2.5p
+wrdata {out} v(op)-v(on)
+meas tran vmax max v(op) from={tstop*0.6} to={tstop} > /dev/null
+meas tran vmin min v(op) from={tstop*0.6} to={tstop} > /dev/null
+meas tran idd avg i(vdd) from={tstop*0.6} to={tstop} > /dev/null
+let amp = (vmax-vmin)/2
 let ii = -idd
+echo "rt: amp = $&amp"
 echo "rt: idd = $&ii"
 .endc
 """
 
 
-def free_running(pool, corner, code):
-    tstop = 30e-9
-    name = f"fr_{code:02d}"
-    text, d = pool.run(name, ilfd_body(corner, code, "vinj inj 0 dc {vdd}", tstop, name + ".txt"),
-                       ("coils", "ilfd"))
-    tc = crossings(d / (name + ".txt"))
-    tc = tc[tc > 0.6 * tstop]
-    if len(tc) < 20:
-        raise rtsim.SimError(f"fr_{code:02d}: trim {code} does not oscillate free-running")
-    m = rtsim.results(text)
-    vmax = float(text.split("rt: amp =")[1].split()[0])
-    vmin = float(text.split("rt: amp =")[1].split()[1])
-    return dict(f=(len(tc) - 1) / (tc[-1] - tc[0]), amp=(vmax - vmin) / 2, idd=m.get("idd", float("nan")))
+def crossings(path):
+    """Rising zero crossings of a wrdata waveform (linear interpolation); the file is then removed."""
+    d = np.loadtxt(path)
+    os.remove(path)
+    t, v = d[:, 0], d[:, 1]
+    i = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-def chirp(pool, corner, code, f0, amp, sign, r1, r2, fsw, fend):
-    """Injection starting at f0 (locked there over T_LOCK), then chirping outward (sign +1 up, -1 down)
-    at r1 Hz/s until fsw, at r2 from there to fend (phase continuous). Returns the input frequency at
-    which the output slips, or None if it never does."""
-    t0 = T_LOCK
-    t1 = abs(fsw - f0) / r1
-    tstop = t0 + t1 + abs(fend - fsw) / r2
-    tau = f"max(time-{t0},0)"
-    seg1 = f"min({tau},{t1})"
-    seg2 = f"max({tau}-{t1},0)"
-    ph = (f"{f0}*time + {sign}*(0.5*{r1}*{seg1}*{seg1} + {r1 * t1}*{seg2} + 0.5*{r2}*{seg2}*{seg2})")
-    inj = f"binj inj 0 v={{vdd}} + {amp}*sin(2*3.14159265358979*({ph}))"
-    name = f"ch_{code:02d}_{'u' if sign > 0 else 'd'}{r2:.2g}"
-    _, d = pool.run(name, ilfd_body(corner, code, inj, tstop, name + ".txt"), ("coils", "ilfd"))
-    tc = crossings(d / (name + ".txt"))
-    ta = np.maximum(tc - t0, 0)
-    s1, s2 = np.minimum(ta, t1), np.maximum(ta - t1, 0)
-    phin = f0 * tc + sign * (0.5 * r1 * s1 ** 2 + r1 * t1 * s2 + 0.5 * r2 * s2 ** 2)
-    fin = f0 + sign * (r1 * s1 + r2 * s2)
-    e = phin / 2 - np.arange(len(tc))   # output phase against half the input's, output cycles
-    j0 = np.searchsorted(tc, t0)
-    if j0 >= len(tc) - 2:
-        raise rtsim.SimError(f"{name}: no output")
-    hold = e[max(j0 - 10, 0):j0 + 1]
-    if np.ptp(hold) > 0.1:
-        raise rtsim.SimError(f"{name}: not locked at twice the free-running frequency")
-    bad = np.where(np.abs(e[j0:] - np.median(hold)) > 0.25)[0]
-    return float(fin[j0 + bad[0]]) if len(bad) else None
+# ---------------------------------------------------------------- (d), (e) free-running, lock edges
 
+class Divider:
+    """The ILFD at one corner, with its loads, bias and injection source; runs on the pool."""
 
-def direct(pool, corner, code, fin, amp, tstop=30e-9):
-    """A plain run at one input frequency from free-running: is the output locked to fin/2 over the
-    last 16 ns (its phase against half the input's held within 0.2 output cycle)?"""
-    name = f"dr_{code:02d}_{fin/1e9:.5f}"
-    inj = f"vinj inj 0 sin({{vdd}} {amp} {fin})"
-    _, d = pool.run(name, ilfd_body(corner, code, inj, tstop, name + ".txt"), ("coils", "ilfd"))
-    tc = crossings(d / (name + ".txt"))
-    tc = tc[tc > tstop - 16e-9]
-    if len(tc) < 20:
-        raise rtsim.SimError(f"{name}: no output")
-    e = fin * tc / 2 - np.arange(len(tc))
-    return bool(np.ptp(e) < 0.2)
+    def __init__(self, pool, corner, bias, amp, rth):
+        self.pool, self.corner, self.bias, self.amp, self.rth = pool, corner, bias, amp, rth
+        self.runs = 0
 
+    def free(self, code):
+        name = f"fr_{code:02d}"
+        src = f"vth inj 0 dc {self.corner.vdd/2}\n"
+        text, d = self.pool.run(name, ilfd_deck(self.corner, code, self.bias, src, T_FREE, name + ".txt"), LEVELS)
+        self.runs += 1
+        tc = crossings(d / (name + ".txt"))
+        tc = tc[tc > T_FREE / 2]
+        if len(tc) < 12:
+            raise rtsim.SimError(f"{name}: trim {code} does not oscillate free-running")
+        r = rtsim.results(text)
+        return dict(f=(len(tc) - 1) / (tc[-1] - tc[0]), amp=r["amp"], idd=r["idd"])
 
-def lock_edges(pool, corner, codes, fr, amp):
-    """Both lock edges of every code. A fast chirp from the centre, starting locked, finds where a
-    locked divider lets go (the hold range, read somewhat wide by the chirp's overshoot). The divider
-    must also lock from free-running (at wake, after a code change), and on these edges that range is
-    narrower (by up to 0.85 % at tt), so each edge is then bisected by direct runs from free-running
-    inside the chirp's edge: 4 steps over 1.25 % of the input (moved inward while its inner end does
-    not lock), to 0.08 %. The lock range used everywhere is that acquisition range."""
-    jobs = [(c, s) for c in codes for s in (+1, -1)]
+    def locks(self, code, fin):
+        """A run at input fin from the kick: is the output held at fin/2 over the last T_JUDGE?"""
+        name = f"dr_{code:02d}_{fin/1e9:.5f}"
+        src = thevenin(fin, self.amp, self.rth, self.corner.vdd / 2)
+        _, d = self.pool.run(name, ilfd_deck(self.corner, code, self.bias, src, T_DIRECT, name + ".txt"), LEVELS)
+        self.runs += 1
+        tc = crossings(d / (name + ".txt"))
+        tc = tc[tc > T_DIRECT - T_JUDGE]
+        if len(tc) < 20:
+            raise rtsim.SimError(f"{name}: no output")
+        e = fin * tc / 2 - np.arange(len(tc))
+        return bool(np.ptp(e) < 0.2)
 
-    def fast(j):
-        c, s = j
-        f0 = 2 * fr[c]["f"]
-        return chirp(pool, corner, c, f0, amp, s, RATE1, RATE1, f0, f0 * (1 + s * SPAN))
-    hold = pool.map(fast, jobs)
-
-    def acquire(a):
-        (c, s), eh = a
-        f0 = 2 * fr[c]["f"]
-        out = f0 * (1 + s * SPAN) if eh is None else eh
-        inn = out - s * 0.0125 * f0
-        ok = False
-        for _ in range(8):                       # make sure the inner end locks
-            if s * (inn - f0) <= 0:
-                inn, ok = f0, True               # the centre: locked in the chirp's hold
-                break
-            if direct(pool, corner, c, inn, amp):
-                ok = True
-                break
-            out, inn = inn, inn - s * 0.0125 * f0
-        if not ok:
-            raise rtsim.SimError(f"trim {c}: no frequency locks from free-running")
-        for _ in range(4):
-            mid = (inn + out) / 2
-            if direct(pool, corner, c, mid, amp):
-                inn = mid
+    def edge(self, code, f0, side, r_pred, first):
+        """Relative lock edge (share of f0 = 2 f_free) on one side (+1 up, -1 down), read inward to RES.
+        The first edge of a side is sought in steps of 1 % from r_pred; the others are bracketed by
+        RES around the prediction and the bracket moved by RES until it holds. Returns the inner,
+        locked end of the last bracket."""
+        step = 0.01 if first else RES
+        f = lambda r: f0 * (1 + side * r)   # noqa: E731
+        r_in = max(r_pred - step / 2, 0.0)
+        while not self.locks(code, f(r_in)):
+            r_in -= step
+            if r_in <= 0:
+                raise rtsim.SimError(f"trim {code}: no frequency locks from free-running on side {side:+d}")
+        r_out = r_in + step
+        while self.locks(code, f(r_out)):
+            r_in, r_out = r_out, r_out + step
+            if r_out > 0.2:
+                raise rtsim.SimError(f"trim {code}: still locked at 20 % from twice its free-running frequency")
+        while r_out - r_in > RES * 1.01:
+            mid = (r_in + r_out) / 2
+            if self.locks(code, f(mid)):
+                r_in = mid
             else:
-                out = mid
-        return inn
-    acq = pool.map(acquire, list(zip(jobs, hold)))
-    return {(c, s): (e, h) for (c, s), e, h in zip(jobs, acq, hold)}
+                r_out = mid
+        return r_in
 
 
-# ---------------------------------------------------------------- (c) calibration rule
+def free_running(dv, pool):
+    """Free-running frequency of every code from the bit codes; code 15 as the check."""
+    runs = pool.map(dv.free, FIT_CODES + [CHECK_CODE])
+    meas = dict(zip(FIT_CODES + [CHECK_CODE], runs))
+    fit = bit_fit({c: meas[c]["f"] for c in FIT_CODES}, range(16), 4)
+    err = abs(fit[CHECK_CODE] / meas[CHECK_CODE]["f"] - 1) * 100
+    if err > 0.3:
+        raise rtsim.SimError(f"the trim bits' fit misses code {CHECK_CODE} by {err:.3f} %")
+    fr = {c: dict(f=fit[c], amp=meas[c]["amp"] if c in meas else float("nan"),
+                  idd=meas[c]["idd"] if c in meas else float("nan")) for c in range(16)}
+    return fr, err
+
+
+def lock_ranges(dv, pool, fr, f_lo, f_hi):
+    """Both lock edges of every code (e). Returns {code: (lo, hi)} and {(code, side): measured?}."""
+    codes = range(16)
+
+    def one_side(side):
+        # Walk the codes from the one whose edge (at 6 %) lies nearest the middle of the range.
+        f0 = {c: 2 * fr[c]["f"] for c in codes}
+        mid = (f_lo + f_hi) / 2
+        start = min(codes, key=lambda c: abs(f0[c] * (1 + side * R_FIRST) - mid))
+        r = {start: dv.edge(start, f0[start], side, R_FIRST, True)}
+        meas = {start: True}
+        for walk in (range(start + 1, 16), range(start - 1, -1, -1)):
+            done = [start]
+            for c in walk:
+                # prediction: the trend of the last two measured codes' relative edges, else the last one
+                pred = r[done[-1]] if len(done) < 2 else 2 * r[done[-1]] - r[done[-2]]
+                fe = f0[c] * (1 + side * pred)
+                if f_lo * (1 - NEAR) <= fe <= f_hi * (1 + NEAR):
+                    r[c] = dv.edge(c, f0[c], side, pred, False)
+                    meas[c] = True
+                    done.append(c)
+                else:
+                    r[c] = r[done[-1]]
+                    meas[c] = False
+        return {c: f0[c] * (1 + side * r[c]) for c in codes}, meas
+
+    (hi, mhi), (lo, mlo) = pool.map(one_side, (+1, -1))
+    lr = {c: (lo[c], hi[c]) for c in codes}
+    measured = {**{(c, -1): mlo[c] for c in codes}, **{(c, +1): mhi[c] for c in codes}}
+    return lr, measured
+
+
+# ---------------------------------------------------------------- (f) calibration rule
 
 def calibrate(fmid, lr, seed):
     """Every code the rule may choose at input frequency fmid, over gate phases (undecided codes)."""
@@ -341,37 +345,12 @@ def margin(flo, fhi, fmid, lo, hi):
     return min(flo - lo, hi - fhi) / fmid * 100
 
 
-def main():
-    corner = rtsim.Corner()
-    pool = Pool(corner)
-    vdd = corner.vdd
-    if "vco_core" not in corner.cells or "cml_buf" not in corner.cells:
-        raise rtsim.SimError("the oscillator's leaves (vco_core, cml_buf) are not in the netlist")
-    # (a) oscillator: 32 bands x 3 points, 4 groups of 8 bands
-    groups = [list(range(i, i + 8)) for i in range(0, 32, 8)]
-    vco = {}
-    for part in pool.map(lambda g: vco_group(pool, corner, g), groups):
-        vco.update(part)
-    bands = {}
-    for b in range(32):
-        f = [vco[(b, k)][0] for k in range(3)]
-        bands[b] = dict(flo=min(f[0], f[2]), fhi=max(f[0], f[2]), fmid=f[1],
-                        amp=min(vco[(b, k)][1] for k in range(3)))
-    swing = min(v["amp"] for v in bands.values())
-    swing_max = max(vco[key][1] for key in vco)
-
-    # (b) ILFD: free-running, then lock edges at tp's least swing
-    codes = list(range(16))
-    frl = pool.map(lambda c: free_running(pool, corner, c), codes)
-    fr = dict(zip(codes, frl))
-    edges = lock_edges(pool, corner, codes, fr, swing)
-    lr = {c: (edges[(c, -1)][0], edges[(c, +1)][0]) for c in codes}
-    # (c), (d) calibration at each band, then the one-band correction with the trim kept
-    cal, kept = [], []
-    rows = []
+def evaluate(bands, lr, measured, swing):
+    """(f), (g) at every band: margins, table rows, and the estimated edges a margin rests on."""
+    cal, kept, rows, need = [], [], [], set()
     for b in range(32):
         B = bands[b]
-        seed = min(codes, key=lambda c: abs((lr[c][0] + lr[c][1]) / 2 - B["fmid"]))
+        seed = min(range(16), key=lambda c: abs((lr[c][0] + lr[c][1]) / 2 - B["fmid"]))
         picks = calibrate(B["fmid"], lr, seed)
         if not picks:
             m_cal, m_kept = -100.0, -100.0
@@ -380,28 +359,71 @@ def main():
             nb = [n for n in (b - 1, b + 1) if 0 <= n < 32]
             m_kept = min(margin(bands[n]["flo"], bands[n]["fhi"], bands[n]["fmid"], *lr[k])
                          for k in picks for n in nb)
+            for k in picks:
+                for n in [b] + nb:
+                    lo, hi = lr[k]
+                    side = -1 if bands[n]["flo"] - lo <= hi - bands[n]["fhi"] else +1
+                    if not measured[(k, side)]:
+                        need.add((k, side))
         cal.append(m_cal)
         kept.append(m_kept)
-        rows.append(f"{b:4d} {B['flo']/1e9:9.4f} {B['fmid']/1e9:9.4f} {B['fhi']/1e9:9.4f} {B['amp']:7.3f}"
+        rows.append(f"{b:4d} {B['flo']/1e9:9.4f} {B['fmid']/1e9:9.4f} {B['fhi']/1e9:9.4f} {swing:7.3f}"
                     f" {seed:4d} {','.join(map(str, picks)) or '-':>8s} {m_cal:8.2f} {m_kept:8.2f}")
+    return cal, kept, rows, need
+
+
+def main():
+    corner = rtsim.Corner()
+    pool = blocks.Pool(corner)
+    for cell in ("vco_core", "cml_buf", "ilfd_core", "cml_latch", "bias"):
+        if f".subckt {cell} " not in corner.cells:
+            raise rtsim.SimError(f"the leaf {cell} is not in the netlist")
+    bands, swing, rth, osc_err = oscillator(pool, corner)
+    bias = bias_point(pool, corner)
+    dv = Divider(pool, corner, bias, swing, rth)
+    fr, fr_err = free_running(dv, pool)
+    f_lo = min(b["flo"] for b in bands.values())
+    f_hi = max(b["fhi"] for b in bands.values())
+    lr, measured = lock_ranges(dv, pool, fr, f_lo, f_hi)
+    codes = list(range(16))
+
+    # Calibrate every band; where a margin rests on an estimated edge, measure that edge and redo.
+    for _ in range(4):
+        cal, kept, rows, need = evaluate(bands, lr, measured, swing)
+        if not need:
+            break
+        for (k, side) in sorted(need):
+            f0 = 2 * fr[k]["f"]
+            near = min((c for c in codes if measured[(c, side)]), key=lambda c: abs(c - k))
+            r_pred = (lr[near][1] / (2 * fr[near]["f"]) - 1) if side > 0 else (1 - lr[near][0] / (2 * fr[near]["f"]))
+            r = dv.edge(k, f0, side, r_pred, True)
+            lr[k] = (f0 * (1 - r), lr[k][1]) if side < 0 else (lr[k][0], f0 * (1 + r))
+            measured[(k, side)] = True
+    else:
+        raise rtsim.SimError("margins still rest on estimated edges after four passes")
     (corner.dir / "ilfd_bands.txt").write_text(
-        f"# corner {corner.name}: oscillator bands (GHz, input of the ILFD), tp swing (V), seed, chosen trim(s),"
-        f" margins (%)\n# band  f_lo  f(vdd/2)  f_hi  swing_min  seed  chosen  margin_cal  margin_kept\n"
-        + "\n".join(rows) + "\n")
-    crow = []
-    half = []
+        f"# corner {corner.name}: oscillator bands (GHz, input of the ILFD; bit fit, Radtank ilfd bench (a)),"
+        f" tp swing used (V), seed, chosen trim(s), margins (%)\n"
+        f"# band  f_lo  f(vdd/2)  f_hi  swing  seed  chosen  margin_cal  margin_kept\n" + "\n".join(rows) + "\n")
+    crow, half = [], []
     for c in codes:
         f0 = 2 * fr[c]["f"]
         lo, hi = lr[c]
-        half.append(min(f0 - lo, hi - f0) / f0 * 100)
+        if measured[(c, -1)]:
+            half.append((f0 - lo) / f0 * 100)
+        if measured[(c, +1)]:
+            half.append((hi - f0) / f0 * 100)
+        tag = lambda s: "meas" if measured[(c, s)] else "est"   # noqa: E731
         crow.append(f"{c:4d} {fr[c]['f']/1e9:8.4f} {fr[c]['amp']:6.3f} {fr[c]['idd']*1e3:6.3f}"
-                    f" {lo/1e9:8.4f} {hi/1e9:8.4f} {(lo/f0-1)*100:7.2f} {(hi/f0-1)*100:7.2f}"
-                    f"   {(edges[(c,-1)][1] or 0)/1e9:8.4f} {(edges[(c,1)][1] or 0)/1e9:8.4f}")
+                    f" {lo/1e9:8.4f} {hi/1e9:8.4f} {(lo/f0-1)*100:7.2f} {(hi/f0-1)*100:7.2f}   {tag(-1)} {tag(+1)}")
     (corner.dir / "ilfd_codes.txt").write_text(
-        f"# corner {corner.name}: injection {swing:.3f} V peak at inj (tp's least swing; largest {swing_max:.3f} V)\n"
-        "# code  f_free(GHz)  amp_free(V)  idd(mA)  lock_lo  lock_hi (GHz, input, from free-running)  lo%  hi%"
-        "  hold_lo  hold_hi (GHz, fast chirp from locked; 0 = beyond +-10 %)\n"
+        f"# corner {corner.name}: injection {swing:.3f} V peak behind {rth:.1f} ohm (tp's least swing, the tank's"
+        f" resistance at tp); vb {bias[0]:.4f} V, vbn {bias[1]:.4f} V\n"
+        "# code  f_free(GHz; codes 0,1,2,4,8,15 run, others from the bit fit)  amp_free(V)  idd(mA)"
+        "  lock_lo  lock_hi (GHz, input, from free-running)  lo%  hi%  edges measured or estimated\n"
         + "\n".join(crow) + "\n")
+    if not half:
+        raise rtsim.SimError("no lock edge was measured")
 
     m_cal, m_kept = min(cal), min(kept)
     print(f"margin_pct = {min(m_cal, m_kept):.3f}")
@@ -411,11 +433,16 @@ def main():
     print(f"fr_hi_ghz = {max(fr[c]['f'] for c in codes)/1e9:.4f}")
     print(f"lock_pct_min = {min(half):.3f}")
     print(f"swing_min_v = {swing:.4f}")
+    print(f"rth_ohm = {rth:.2f}")
+    print(f"osc_fit_err_pct = {osc_err:.4f}")
+    print(f"ilfd_fit_err_pct = {fr_err:.4f}")
+    print(f"edges_measured = {sum(measured.values())}")
+    print(f"ilfd_runs = {dv.runs}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except rtsim.SimError as e:
+    except (rtsim.SimError, KeyError, ValueError) as e:
         print(f"ilfd bench: {e}", file=sys.stderr)
         sys.exit(1)
