@@ -32,11 +32,12 @@ At the corner it is given, from fresh simulations only (no stored table):
       code whose edge lies within 2 % of the bands' range is bracketed to 0.25 % of the input, and the
       inner (locked) end is kept, so the edge is never read wider than it is. The first edge on each
       side is found from 7.5 % in steps of 1 % and halved twice; each next code's edge is bracketed by
-      0.25 % around the trend of the last two measured codes' relative edges. Edges more than 2 %
+      0.25 % around the middle of its neighbour's last bracket (relative edges move by 0.1-0.4 %
+      from code to code), and the bracket moved until it holds. Edges more than 2 %
       outside the bands' range (beyond the 0.4 % in which a slipping code may still count right) can't
       change a calibration: they are taken from the nearest measured code's relative edge and marked
       "est" in the codes table; an edge on which a margin rests is then measured (from the nearest
-      measured code's relative edge, in steps of 1 %) and the calibration redone. (The earlier bench chirped every edge from lock and
+      measured code's relative edge, in steps of 0.25 %) and the calibration redone. (The earlier bench chirped every edge from lock and
       bisected it to 0.08 % with 30 ns runs; the comparison is in the Radtank design notes, section
       "Circuits after the first loop");
   (f) the logic's calibration rule (Radtank architecture, "Calibration at the chosen band"): with
@@ -229,21 +230,32 @@ class Divider:
 
     def edge(self, code, f0, side, r_pred, first):
         """Relative lock edge (share of f0 = 2 f_free) on one side (+1 up, -1 down), read inward to RES.
-        The first edge of a side is sought in steps of 1 % from r_pred; the others are bracketed by
-        RES around the prediction and the bracket moved by RES until it holds. Returns the inner,
-        locked end of the last bracket."""
+        The first edge of a side is sought in steps of 1 % from r_pred and then halved; the others are
+        bracketed by RES centred on r_pred, the bracket moved by RES until it holds. No frequency is
+        run twice. Returns the inner, locked end of the last bracket."""
         step = 0.01 if first else RES
         f = lambda r: f0 * (1 + side * r)   # noqa: E731
-        r_in = max(r_pred - step / 2, 0.0)
-        while not self.locks(code, f(r_in)):
-            r_in -= step
-            if r_in <= 0:
-                raise rtsim.SimError(f"trim {code}: no frequency locks from free-running on side {side:+d}")
-        r_out = r_in + step
-        while self.locks(code, f(r_out)):
-            r_in, r_out = r_out, r_out + step
-            if r_out > 0.2:
-                raise rtsim.SimError(f"trim {code}: still locked at 20 % from twice its free-running frequency")
+        r = max(r_pred - step / 2, 0.0)
+        if self.locks(code, f(r)):
+            r_in = r
+            while True:
+                r += step
+                if r > 0.2:
+                    raise rtsim.SimError(f"trim {code}: still locked at 20 % from twice its free-running frequency")
+                if not self.locks(code, f(r)):
+                    r_out = r
+                    break
+                r_in = r
+        else:
+            r_out = r
+            while True:
+                r -= step
+                if r <= 0:
+                    raise rtsim.SimError(f"trim {code}: no frequency locks from free-running on side {side:+d}")
+                if self.locks(code, f(r)):
+                    r_in = r
+                    break
+                r_out = r
         while r_out - r_in > RES * 1.01:
             mid = (r_in + r_out) / 2
             if self.locks(code, f(mid)):
@@ -280,8 +292,8 @@ def lock_ranges(dv, pool, fr, f_lo, f_hi):
         for walk in (range(start + 1, 16), range(start - 1, -1, -1)):
             done = [start]
             for c in walk:
-                # prediction: the trend of the last two measured codes' relative edges, else the last one
-                pred = r[done[-1]] if len(done) < 2 else 2 * r[done[-1]] - r[done[-2]]
+                # prediction: the middle of the last measured code's final bracket
+                pred = r[done[-1]] + RES / 2
                 fe = f0[c] * (1 + side * pred)
                 if f_lo * (1 - NEAR) <= fe <= f_hi * (1 + NEAR):
                     r[c] = dv.edge(c, f0[c], side, pred, False)
@@ -396,7 +408,7 @@ def main():
             f0 = 2 * fr[k]["f"]
             near = min((c for c in codes if measured[(c, side)]), key=lambda c: abs(c - k))
             r_pred = (lr[near][1] / (2 * fr[near]["f"]) - 1) if side > 0 else (1 - lr[near][0] / (2 * fr[near]["f"]))
-            r = dv.edge(k, f0, side, r_pred, True)
+            r = dv.edge(k, f0, side, r_pred + RES / 2, False)
             lr[k] = (f0 * (1 - r), lr[k][1]) if side < 0 else (lr[k][0], f0 * (1 + r))
             measured[(k, side)] = True
     else:

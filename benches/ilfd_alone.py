@@ -1,0 +1,113 @@
+"""Radtank divider core alone (bench `ilfd_alone` of signoff/ilfd_core.toml; Radtank architecture,
+section "Layout").
+
+The injection-locked /2 (spice/ilfd.spice around the ilfd_core that signoff gives, the schematic until
+the layout exists, then the extracted cell) with no oscillator:
+  - injected through a source impedance equal to the oscillator tank's at tp, at the oscillator's least
+    swing over the corners: a Thevenin source (benches/ilfd.py, thevenin) of SWING volts peak behind
+    RTH in parallel with L/4 and C tuned to the input frequency. SWING and RTH are constants, from the
+    `ilfd` bench of signoff/radtank.toml at ss, the corner of the least swing (swing_min_v, rth_ohm:
+    see below);
+  - loaded by the real first CML divider (spice/cml_div2.spice: two cml_latch leaves), its vbn and the
+    ILFD's vb at the operating point of the real bias cell at this corner. signoff lists ilfd_core
+    alone in this configuration, so the latch and bias leaves are read from build/cml_latch.spice and
+    build/bias.spice (`make netlists`);
+  - free-running frequencies and lock ranges from free-running as the `ilfd` bench measures them
+    (trim bit fit, 16 ns direct runs, edges to 0.25 %, inner end kept), for every edge within 2 % of
+    7.60 to 7.90 GHz;
+  - at each input frequency from 7.60 to 7.90 GHz in steps of 50 MHz, the logic's calibration rule
+    (worst gate phase: every pick it may make) chooses the trim; the margin there is
+    min(f - lock_lo, lock_hi - f)/f * 100 of the chosen code.
+Figures: margin_pct (least over the frequencies and picks), lock_pct_min, fr_lo_ghz, fr_hi_ghz,
+ilfd_fit_err_pct, edges_measured. Table: ilfd_alone.txt in the run's folder. Exits non-zero if a
+simulation fails, a leaf is missing or a margin rests on an estimated edge.
+"""
+import sys
+
+from benches import blocks, rtsim
+from benches.ilfd import RES, Divider, bias_point, calibrate, free_running, lock_ranges
+
+# The oscillator's least single-ended swing at tp and the tank's resistance there, at ss (the corner
+# of the least swing; tt 0.595 V / 25.8 ohm). From `signoff sim
+# signoff/radtank.toml ilfd --corner ss` (swing_min_v, rth_ohm) on the tree with wire loads and the
+# real next stages (Radtank design notes, section "Circuits after the first loop").
+SWING = 0.5098
+RTH = 39.9
+F_IN = [7.60e9 + 50e6 * k for k in range(7)]     # 7.60 to 7.90 GHz of input
+
+
+def main():
+    corner = rtsim.Corner()
+    if ".subckt ilfd_core " not in corner.cells:
+        raise rtsim.SimError("ilfd_core is not in the netlist")
+    for cell in ("cml_latch", "bias"):
+        path = rtsim.ROOT / "build" / f"{cell}.spice"
+        if not path.exists():
+            raise rtsim.SimError(f"{path} is missing: run make netlists")
+        if f".subckt {cell} " not in corner.cells:
+            corner.cells += "\n" + path.read_text()
+    pool = blocks.Pool(corner)
+    bias = bias_point(pool, corner)
+    dv = Divider(pool, corner, bias, SWING, RTH)
+    fr, fr_err = free_running(dv, pool)
+    lr, measured = lock_ranges(dv, pool, fr, min(F_IN), max(F_IN))
+    rows, worst = [], None
+    for _ in range(4):
+        rows, worst, need = [], None, set()
+        for f in F_IN:
+            seed = min(range(16), key=lambda c: abs((lr[c][0] + lr[c][1]) / 2 - f))
+            picks = calibrate(f, lr, seed)
+            ms = []
+            for k in picks:
+                lo, hi = lr[k]
+                side = -1 if f - lo <= hi - f else +1
+                if not measured[(k, side)]:
+                    need.add((k, side))
+                ms.append(min(f - lo, hi - f) / f * 100)
+            m = min(ms) if ms else -100.0
+            worst = m if worst is None else min(worst, m)
+            rows.append(f"{f/1e9:8.4f} {seed:4d} {','.join(map(str, picks)) or '-':>8s} {m:8.3f}")
+        if not need:
+            break
+        for (k, side) in sorted(need):
+            f0 = 2 * fr[k]["f"]
+            near = min((c for c in range(16) if measured[(c, side)]), key=lambda c: abs(c - k))
+            f0n = 2 * fr[near]["f"]
+            r_pred = (lr[near][1] / f0n - 1) if side > 0 else (1 - lr[near][0] / f0n)
+            r = dv.edge(k, f0, side, r_pred + RES / 2, False)
+            lr[k] = (f0 * (1 - r), lr[k][1]) if side < 0 else (lr[k][0], f0 * (1 + r))
+            measured[(k, side)] = True
+    else:
+        raise rtsim.SimError("margins still rest on estimated edges after four passes")
+    half = []
+    lines = []
+    for c in range(16):
+        f0 = 2 * fr[c]["f"]
+        lo, hi = lr[c]
+        if measured[(c, -1)]:
+            half.append((f0 - lo) / f0 * 100)
+        if measured[(c, +1)]:
+            half.append((hi - f0) / f0 * 100)
+        lines.append(f"{c:4d} {fr[c]['f']/1e9:8.4f} {lo/1e9:8.4f} {hi/1e9:8.4f}"
+                     f"  {'meas' if measured[(c, -1)] else 'est'} {'meas' if measured[(c, +1)] else 'est'}")
+    (corner.dir / "ilfd_alone.txt").write_text(
+        f"# corner {corner.name}: ILFD alone, {SWING} V peak behind {RTH} ohm, vb {bias[0]:.4f} V, vbn {bias[1]:.4f} V\n"
+        "# input (GHz)  seed  chosen  margin (%)\n" + "\n".join(rows) + "\n"
+        "# code  f_free (GHz)  lock_lo  lock_hi (GHz, input)  edges\n" + "\n".join(lines) + "\n")
+    if not half:
+        raise rtsim.SimError("no lock edge was measured")
+    print(f"margin_pct = {worst:.3f}")
+    print(f"lock_pct_min = {min(half):.3f}")
+    print(f"fr_lo_ghz = {min(v['f'] for v in fr.values())/1e9:.4f}")
+    print(f"fr_hi_ghz = {max(v['f'] for v in fr.values())/1e9:.4f}")
+    print(f"ilfd_fit_err_pct = {fr_err:.4f}")
+    print(f"edges_measured = {sum(measured.values())}")
+    print(f"ilfd_runs = {dv.runs}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (rtsim.SimError, KeyError, ValueError) as e:
+        print(f"ilfd_alone bench: {e}", file=sys.stderr)
+        sys.exit(1)
