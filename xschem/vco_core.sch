@@ -104,11 +104,12 @@ C {sg13g2_pr/cap_cmim.sym} 1300 -100 0 0 {name=CM model=cap_cmim w=10e-6 l=10e-6
 C {lab_pin.sym} 1300 -130 0 0 {name=l45 lab=vm}
 C {lab_pin.sym} 1300 -70 0 0 {name=l46 lab=vss}
 T {150 fF: holds vm (bank off bias, dummy gate)} 1320 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CFIX model=cap_cmim w=7.4e-6 l=7.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CFIX model=cap_cmim w=6.65e-6 l=6.65e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 70 0 0 {name=l47 lab=tp}
 C {lab_pin.sym} 1300 130 0 0 {name=l48 lab=tn}
-T {82 fF across the tank: sets band 0 at 8.16-8.24 GHz
-with the 1 nH coil} 1320 100 0 0 0.2 0.2 {}
+T {66 fF across the tank: sets the top band with the 1 nH coil; cut from 82 fF
+when the wire loads and the real ILFD moved the bands 1-2 % down, to put the
+range back at about 7.30-8.25 GHz at tt} 1320 100 0 0 0.2 0.2 {}
 T {Dummy of the ILFD's injection input on tn (ilfd_core: CC, RB, MP, MD, MT and the pair's common source),
 so that tp, which drives the ILFD's tail through CC, and tn carry the same load. Its vb is a local copy of the
 bias cell's (a 1u/0.13u diode at about 100 uA); its drain sits on a 128u diode from vdd, which stands for the
