@@ -72,11 +72,11 @@ C {lab_pin.sym} -580 370 0 0 {name=l29 lab=enb}
 C {lab_pin.sym} -620 400 0 0 {name=l30 lab=en}
 C {lab_pin.sym} -580 430 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} -580 400 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CFP model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-T {fixed 0.34 pF a side: with the pair, load and coil it makes 0.57 pF at code 0, the top (4.47 GHz at tt, 4.35 at ss)} 360 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CFP model=cap_cmim w=14.2e-6 l=14.2e-6 m=1 spiceprefix=X}
+T {fixed 0.30 pF a side (cut from 0.34 pF when the first CML divider's load and the wire loads moved every code 2-3 % down): sets code 0, the top, so that the calibration can centre the top band at ss} 360 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -30 0 0 {name=l33 lab=op}
 C {lab_pin.sym} 400 30 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CFN model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CFN model=cap_cmim w=14.2e-6 l=14.2e-6 m=1 spiceprefix=X}
 T {as CFP} 520 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 -30 0 0 {name=l35 lab=on}
 C {lab_pin.sym} 500 30 0 0 {name=l36 lab=vss}
