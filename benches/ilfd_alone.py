@@ -27,12 +27,13 @@ import sys
 from benches import blocks, rtsim
 from benches.ilfd import RES, Divider, bias_point, calibrate, free_running, lock_ranges
 
-# The oscillator's least single-ended swing at tp and the tank's resistance there, at ss (the corner
-# of the least swing; tt 0.595 V / 25.8 ohm). From `signoff sim
-# signoff/radtank.toml ilfd --corner ss` (swing_min_v, rth_ohm) on the tree with wire loads and the
-# real next stages (Radtank design notes, section "Circuits after the first loop").
-SWING = 0.5098
-RTH = 39.9
+# The oscillator's least single-ended swing at tp and the tank's resistance there, at ss, the corner of
+# the least swing (tt: 0.598 V, 25.5 ohm; ff: 0.661 V, 19.1 ohm). From `signoff sim
+# signoff/radtank.toml ilfd --corner ss` at commit 5763815 (swing_min_v = 0.5132, rth_ohm = 39.27),
+# the tree with wire loads, the real next stages and both re-centrings (Radtank design notes, section
+# "Circuits after the first loop").
+SWING = 0.5132
+RTH = 39.3
 F_IN = [7.60e9 + 50e6 * k for k in range(7)]     # 7.60 to 7.90 GHz of input
 
 
