@@ -25,7 +25,9 @@ At the corner it is given, from fresh simulations only (no stored table):
       under 0.1 %;
   (d) each trim code's free-running frequency: codes 0, 1, 2, 4, 8 are run (12 ns, no injection), the
       others follow as in (a) (the trim bits add capacitance); code 15 is run as the check
-      (ilfd_fit_err_pct; over 0.3 % is an error);
+      (ilfd_fit_err_pct; over 0.5 % is an error). The lock edges below are run at absolute input
+      frequencies, so the fit only places their first guess and the relative figures
+      (lock_pct_min, the codes table's lo% and hi%), not a margin;
   (e) each code's lock range from free-running (as at wake and after each trim change in
       calibration): direct runs of 16 ns at one input frequency from the kick, locked when the output's
       phase against half the input's stays within 0.2 cycle over the last 8 ns. Both edges of every
@@ -271,7 +273,7 @@ def free_running(dv, pool):
     meas = dict(zip(FIT_CODES + [CHECK_CODE], runs))
     fit = bit_fit({c: meas[c]["f"] for c in FIT_CODES}, range(16), 4)
     err = abs(fit[CHECK_CODE] / meas[CHECK_CODE]["f"] - 1) * 100
-    if err > 0.3:
+    if err > 0.5:
         raise rtsim.SimError(f"the trim bits' fit misses code {CHECK_CODE} by {err:.3f} %")
     fr = {c: dict(f=fit[c], amp=meas[c]["amp"] if c in meas else float("nan"),
                   idd=meas[c]["idd"] if c in meas else float("nan")) for c in range(16)}

@@ -337,3 +337,48 @@ The first all-transistor run at tt (before the ILFD's last change and with 0.6 Â
   the slow and fast corners' lock is a later issue's (their rows stay pending); a release placed
   from the whole deck's own latency, and a longer settling run, are the first two things to try.
 
+
+## Circuits after the first loop (wire loads, real next stages, crossings)
+
+Runs named `signoff sim signoff/radtank.toml BENCH --corner C` are single benches at one corner, on
+the schematic, not a sign-off; CPU is user + system of the whole `signoff sim` under `/usr/bin/time`,
+wall its elapsed time, on the shared 8-core machine (other helpers' simulations ran at the same time).
+"First loop" figures are the Radtank CI runs of the earlier sections.
+
+### Wire loads
+
+Every leaf schematic now carries its estimated wire loads (Radtank architecture, "Wire loads"): one
+`cap_cpara` (model cparasitic, which follows the cap corner) on each net longer than a device pitch,
+0.1 fF/um of Metal2-Metal3 at the route the floorplan suggests, at least 0.5 fF, with the net, length
+and load written beside it. Supplies are straps and nets inside series stacks are shared diffusion,
+so they carry none (each schematic lists those). `make netlists` builds every leaf, and the netlists
+hold 199 cparasitic instances (vco_core 34, cp 39, pfd 25, ilfd_core 21, vwin 20, cml2cmos 14,
+cml_buf 13, cml_latch 12, bias 9, tspc_div2 7, refbuf 3, lpf 2). The largest are the real spans:
+tp 15 fF (150 um: the tank strap with the run to the ILFD's inj), tn 18 fF (the same, with the run
+to the dummy and the dummy's copy of the ILFD's 30 um inj route), vm 25 fF (250 um along the bank),
+the ILFD's op/on 12 fF each (120 um, with the run to the first CML divider's clock pair), the CML
+latch outputs 4 fF each (40 um, with the run to the next latch or divider), lpf's C1 node 20 fF.
+Bank and trim plate nodes are local to each unit cell (0.5 fF a cell, 2^k cells a bit).
+
+### Real next stages
+
+- `vco`: tp carries the real ILFD (spice/ilfd.spice, trim 8) and the real bias cell gives the
+  buffer's vbn and the ILFD's vb, as in the shared oscillator sweep (benches/blocks.py); the bias
+  cell and the ILFD run from their own supply, so `buf_power_mw` is now the buffer alone (it
+  included the bench's 100 uA vbn diode before). The bench also prints `pushing_mhz_v`: band 16,
+  vtune at vdd/2, the core's supply at vdd x 0.98 and x 1.02.
+- vco_core's dummy on tn copies the ILFD's tail network: CC (6u x 6u), RB (10.3 kohm), the PMOS pass
+  and pull-down of the enable, the 10u/0.13u tail, its drain on a 128u diode from vdd that stands for
+  the ILFD pair's two 64u sources at their DC level, and a local copy of vb (a 1u/0.13u diode fed by
+  4.1 kohm). It draws about 1 mA. Operating points (band 16, trim 8): dummy tail 1.00 / 0.77 / 1.29 mA
+  at tt / ss / ff against the ILFD tail's 1.02 / 1.08 / 1.01 mA; dvb 0.809 V against vb 0.813 V at tt.
+- `ilfd`: inj is driven through the tank's impedance at tp (a Thevenin source; its derivation is in
+  the bench's header) and op/on load the first CML divider (spice/cml_div2.spice) biased from the
+  bias cell's vbn. The tank's resistance at tp is measured in the bench (band 31, vdd/2, 1 kohm
+  through 10 pF on tp): 25.5 ohm at tt, 39.3 ohm at ss, 19.1 ohm at ff. The oscillator is a stiff
+  source (supply-limited core), so the Thevenin source changes the injected swing little; the CML
+  load is what moved the divider (below). The cell list of the bench now has bias and cml_latch.
+- `ilfd_alone` (signoff/ilfd_core.toml): the divider alone, 0.5098 V peak behind 39.9 ohm (the
+  least swing over the corners and the tank's resistance there, both from the `ilfd` bench at ss
+  before the ILFD's re-centring), the real first CML divider, the bias cell's operating point, lock
+  margin at the calibrated trim over 7.60-7.90 GHz of input in 50 MHz steps.

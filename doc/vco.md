@@ -1,10 +1,11 @@
 # Datasheet: oscillator (vco_core + coil, spice/vco.spice) and output buffer (cml_buf)
 
-First cut, schematic only. Every figure below is from `signoff sim signoff/radtank.toml vco --corner C`
-(bench `benches/vco.sp` + `benches/vco_post.py`, 32 bands x 3 vtune points, about 95 s a corner).
-Loads in the bench: cml_buf into 60 fF a side on tp/tn (vbn from an ideal 100 uA into a 2u/0.5u
-diode, standing in for the bias cell), and on tp a stand-in of the ILFD's injection input (MIM 6u x 6u
-into a 10u/0.13u gate biased at 0.5 V through 5 kohm).
+Schematic with estimated wire loads (cap_cpara, Radtank architecture "Wire loads"). Every figure
+below is from `signoff sim signoff/radtank.toml vco --corner C` at commit d2b1e1b (bench
+`benches/vco.sp` + `benches/vco_post.py`, 32 bands x 3 vtune points and two supply-pushing points,
+140-146 s CPU and wall a corner). Loads in the bench: cml_buf into 60 fF a side on tp/tn, the real
+bias cell (vbn, vb), and on tp the real ILFD (spice/ilfd.spice, trim 8), as in the shared
+oscillator sweep of the model, loop and ilfd benches.
 
 ## Ports
 
@@ -21,23 +22,28 @@ the core (tail switch open) and the buffer (tail gate and gate bias grounded).
 
 | figure | tt | ss | ff | unit |
 |---|---|---|---|---|
-| fmin_ghz (band 31 at 0.30 V) | 7.2988 | 7.2322 | 7.3233 | GHz |
-| fmax_ghz (band 0 at vdd-0.30 V) | 8.2431 | 8.2739 | 8.1415 | GHz |
-| overlap_min | 0.607 | 0.544 | 0.648 | of the wider band |
-| kvco_min_mhz_v (half-window slopes) | 101.7 | 103.9 | 84.1 | MHz/V |
-| kvco_max_mhz_v | 148.0 | 166.2 | 128.4 | MHz/V |
-| step_mhz (mean, at vdd/2) | 28.13 | 31.36 | 24.13 | MHz |
-| centre_dev_max (f(vdd/2) off its span's centre) | 0.022 | 0.042 | 0.041 | of the span |
-| swing_v (least single-ended tp amplitude) | 0.596 | 0.512 | 0.660 | V |
-| vco_power_mw (core) | 3.27 | 2.51 | 4.39 | mW |
-| buf_swing_vppd (least, 7.3-8.25 GHz, 60 fF a side) | 1.080 | 0.825 | 1.129 | Vppd |
-| buf_power_mw (with the bench's 100 uA vbn diode) | 4.79 | 3.19 | 6.02 | mW |
+| fmin_ghz (band 31 at 0.30 V) | 7.3362 | 7.2707 | 7.3595 | GHz |
+| fmax_ghz (band 0 at vdd-0.30 V) | 8.2681 | 8.2974 | 8.1675 | GHz |
+| overlap_min | 0.612 | 0.548 | 0.650 | of the wider band |
+| kvco_min_mhz_v (half-window slopes) | 101.5 | 103.6 | 84.3 | MHz/V |
+| kvco_max_mhz_v | 147.2 | 164.9 | 127.0 | MHz/V |
+| step_mhz (mean, at vdd/2) | 27.73 | 30.89 | 23.82 | MHz |
+| centre_dev_max (f(vdd/2) off its span's centre) | 0.022 | 0.043 | 0.042 | of the span |
+| swing_v (least single-ended tp amplitude) | 0.598 | 0.514 | 0.662 | V |
+| vco_power_mw (core with the dummy of the ILFD's tail network) | 5.33 | 3.89 | 7.21 | mW |
+| buf_swing_vppd (least, over all bands, 60 fF a side) | 1.075 | 0.846 | 1.081 | Vppd |
+| buf_power_mw (buffer alone) | 4.66 | 3.17 | 5.67 | mW |
+| pushing_mhz_v (band 16, vdd/2, core supply +-2 %) | -697 | -550 | -921 | MHz/V |
+
+The first loop's figures (before the wire loads, the real loads and the re-centring; the bench's
+vbn diode then counted in the buffer's power) are in the Radtank design notes, section "Circuits
+after the first loop".
 
 In-band Kvco: the two half-window slopes of a band differ by at most 1.19x (ss, ff tables); from
 band 0 to band 31 Kvco falls by about 1.5x (f^3 and the varactor's share), which the per-band pump
 code is meant to take up.
 
-Device voltages (ff, scratch deck, steady state after the kick, bands 0 and 31, vtune 0.30 and 0.96 V):
+Device voltages (first cut, before the wire loads and the dummy's change; ff, scratch deck, steady state after the kick, bands 0 and 31, vtune 0.30 and 0.96 V):
 pair |VGD| up to 1.35 V, |VDS| up to 1.32 V, varactor |VGS| up to 1.07 V, bank switch VDS up to
 0.78 V and off-state VGS at most -0.15 V, buffer |VGD| up to 0.98 V: all within 1.65 V. The .ic kick
 of the bench overshoots beyond that in the first ns (a bench artefact; real start-up grows from noise).
@@ -53,7 +59,11 @@ of the bench overshoots beyond that in the first ns (a bench artefact; real star
 - Bank: 5 binary bits of unit cells (2 x 10.5 fF MIM, a 4u switch across the two plates, two 52 kohm
   plate-bias rppd); bit k = 2^k cells (m = 2^k on every part, so the weights stay binary). Off
   plates sit at vm = 0.5 V from the bit inverter (run from vm), on plates at 0 V.
-- 82 fF MIM across the tank sets the top band; the dummy of the ILFD input sits on tn.
+- 66 fF MIM across the tank sets the top band (cut from 82 fF when the wire loads and the real ILFD
+  moved the bands 1-2 % down).
+- On tn, a dummy of the ILFD's injection input and tail network (CC, RB, the enable pass, the tail,
+  its drain on a diode standing for the ILFD pair's sources, a local copy of vb): tp and tn carry
+  the same load. It draws about 1 mA.
 - cml_buf: AC-coupled (150 fF) NMOS pair 20u at 0.86 V gate bias, 110 ohm rppd loads, tail k = 40
   (80u/0.5u, 4 mA) from vbn.
 
@@ -63,5 +73,10 @@ of the bench overshoots beyond that in the first ns (a bench artefact; real star
   52 kohm) start at 0 and settle over more than 10 ns; at tt, band 16, vdd/2, f read over 1.2-3 ns
   after a uic start is 7.797 GHz against 7.717 GHz settled (1%). Benches should start with `.ic`
   without `uic` (the operating point then sets the bias nodes), as benches/vco.sp does.
-- Schematic only: no wire loads (cap_cpara) yet; the coil's cox is a guess for a 1 nH octagon.
+- Schematic with estimated wire loads; the coil's cox is a guess for a 1 nH octagon.
+- Supply pushing is large (-550 to -921 MHz/V): the pair's and varactors' bias move with vdd (vbv is
+  0.87 vdd). Supply noise on the core goes straight into phase; a regulated or filtered core supply
+  is not in this design.
+- The dummy's local vb (an rppd-fed diode) tracks the bias cell's vb only roughly: its tail carries
+  0.77 mA at ss and 1.29 mA at ff against the ILFD tail's 1.08 and 1.01 mA.
 - Phase noise not yet simulated.
