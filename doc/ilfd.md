@@ -1,8 +1,9 @@
 # Datasheet: injection-locked /2 (ilfd_core + coil, spice/ilfd.spice)
 
-First cut, schematic only. The figures table is from `signoff run signoff/radtank.toml` (the first
-CI run of the whole loop, bench `ilfd` at each corner, 14 minutes a corner with the machine shared);
-lines marked "scratch deck" come from decks run outside the benches while designing.
+Schematic with estimated wire loads (cap_cpara, Radtank architecture "Wire loads"). The figures
+table is from `signoff sim signoff/radtank.toml ilfd --corner C` at commit 37138d8 (the bench as at
+that commit; tt, ss and ff); lines marked "scratch deck" come from decks run outside the benches
+while designing, some of them on the first cut.
 
 ## Ports
 
@@ -11,7 +12,8 @@ lines marked "scratch deck" come from decks run outside the benches while design
 | ilfd_core | `op on inj vb trim3 trim2 trim1 trim0 en vdd vss` |
 | ilfd (spice/ilfd.spice) | same; ilfd_core + `coil_ct_pi l=4.5n f0=3.9g q=10 cox=40f`, centre tap at vdd |
 
-- op, on: tank nodes at vdd DC; they drive the first CML latch's clock pair directly.
+- op, on: tank nodes at vdd DC; they drive the first CML divider's clock pairs directly (its load,
+  with 12 fF of wire a side, moved every code 2-3 % down from the first cut).
 - inj: the oscillator's tp. Inside, CC (MIM 6u x 6u) couples it to the tail gate.
 - vb: the gate of the bias block's diode-connected sg13_lv_nmos w=1u l=0.13u at 100 uA (0.82 V at tt).
   The tail (10u) carries 0.96 mA DC at tt. No DC current flows out of vb.
@@ -27,32 +29,44 @@ lines marked "scratch deck" come from decks run outside the benches while design
   from vb through the enable pass.
 - RF: rppd 1u x 3.8u (1.05 kohm) across op/on. The coil's Rp = (wL)^2/R grows as f^2. RF flattens
   it, so the locked swing is about even over the codes, and the low Q (about 5) widens the lock range.
-- Fixed MIM 15u x 15u a side. Trim: 4.4u x 4.4u MIM (29 fF) x 1, 2, 4, 8 a side. Each bit has a
+- Fixed MIM 14.2u x 14.2u a side (0.30 pF; 15u x 15u in the first cut, cut to re-centre the codes
+  on the bands once the CML divider loaded op/on). Trim: 4.4u x 4.4u MIM (29 fF) x 1, 2, 4, 8 a side. Each bit has a
   differential NMOS switch of 4u x 2^bit and two 0.3u pull-downs.
 
-## Figures (schematic, signoff run)
+## Figures (schematic, signoff sim)
+
+Bench `ilfd`: the oscillator's bands from the shared sweep (bit fit, two check bands), the ILFD
+injected through the tank's impedance at tp at the least swing, op/on on the first CML divider, vb and
+vbn at the bias cell's operating point; lock ranges from free-running; the logic's calibration rule
+at the worst gate phase.
 
 | figure | tt | ss | ff | unit |
 |---|---|---|---|---|
-| margin_pct (divider_margin, least of the next two) | 4.806 | 2.708 | 6.294 | % of input |
-| margin_cal_pct (trim chosen by the calibration rule, worst gate phase) | 5.215 | 3.150 | 6.663 | % |
-| margin_kept_pct (band +-1, trim kept) | 4.806 | 2.708 | 6.294 | % |
-| fr_lo_ghz (code 15, free-running) | 3.3609 | 3.2385 | 3.4917 | GHz |
-| fr_hi_ghz (code 0, free-running) | 4.468 | 4.3505 | 4.5846 | GHz |
-| lock_pct_min (smaller side of any code, from 2 f_free) | 7.327 | 5.566 | 8.379 | % |
-| swing_min_v (tp's least swing, used as the injection) | 0.597 | 0.512 | 0.661 | V |
+| margin_pct (divider_margin, least of the next two) | 4.526 | 2.775 | 6.497 | % of input |
+| margin_cal_pct (trim chosen by the calibration rule, worst gate phase) | 4.945 | 3.193 | 6.852 | % |
+| margin_kept_pct (band +-1, trim kept) | 4.526 | 2.775 | 6.497 | % |
+| fr_lo_ghz (code 15, free-running) | 3.3290 | 3.2224 | 3.4466 | GHz |
+| fr_hi_ghz (code 0, free-running) | 4.3668 | 4.2759 | 4.4517 | GHz |
+| lock_pct_min (smaller side of any measured code, from 2 f_free) | 7.75 | 5.75 | 9.00 | % |
+| swing_min_v (tp's least swing, the injection) | 0.5975 | 0.5132 | 0.6611 | V |
+| rth_ohm (the tank's resistance at tp) | 25.56 | 39.27 | 19.11 | ohm |
+| CPU / wall of the bench | 357 / 235 | 315 / 197 | 355 / 231 | s |
 
-Free-running range: 3.54-4.25 GHz is covered at every corner. The step is 1.1-1.9 % from code 15 to
-code 0 (MIM share over a 1.33:1 range).
+Bench `ilfd_alone` (signoff/ilfd_core.toml; the core alone at 0.5132 V behind 39.3 ohm, 7.60-7.90 GHz
+of input): see the Radtank design notes, section "Circuits after the first loop", for its runs.
 
-Lock ranges are measured from free-running, which is the narrower case. A locked divider holds up to
-0.85 % further on the low edge. Lock edges wider than +-10 % are read as 10 % (the chirp's span);
-that happens at ff.
+Free-running range: the architecture's 3.54-4.25 GHz is not quite covered at ss (top 4.276 GHz,
+bottom 3.222 GHz: covered) and the codes sit 1-3 % lower than the first cut; what the loop needs is
+that every oscillator frequency lies inside some code's lock range, which holds with 5.75 % or more
+of lock on each side. The step is 1.1-1.9 % from code 15 to code 0 (MIM share over a 1.33:1 range).
 
-Current (free-running, ILFD only, with the bench's 100 uA vb diode): 1.14-1.18 mA. Locked at about
+Lock ranges are measured from free-running, which is the narrower case (a locked divider holds up
+to 0.85 % further on the low edge, first cut). Each edge is read to 0.25 % of the input, inward.
+
+Current (first cut, free-running, ILFD only, with the bench's 100 uA vb diode): 1.14-1.18 mA. Locked at about
 0.6 V of injection it is 1.4-1.7 mA, 1.7-2.0 mW, under the 3.5 mW budget.
 
-Swing and device voltages (scratch script: locked at 2 f_free, steady state; top 3 devices):
+Swing and device voltages (first cut, before the wire loads, the CML load and the smaller fixed MIM; scratch script: locked at 2 f_free, steady state; top 3 devices):
 
 | case | op/on swing, peak a side | worst device |
 |---|---|---|
@@ -68,13 +82,15 @@ Every |VGS|, |VGD| and |VDS| is within 1.65 V. The swing passes the "about 0.45 
 
 See the docstring of `benches/ilfd.py`:
 
-1. The oscillator (spice/vco.spice, cml_buf into 60 fF, the ILFD on tp) runs at 32 bands x 3
-   vtune points.
-2. ILFD free-running per code.
-3. Lock edges: a fast chirp from the locked centre finds each edge roughly; direct runs from
-   free-running then bisect it.
+1. The oscillator (the shared sweep of benches/blocks.py) runs at bands 0, 1, 2, 4, 8, 16 and the
+   check bands 15 and 31, at three vtune points; the other bands follow from the bank's bits
+   (1/f^2 adds); one more point measures the tank's resistance at tp.
+2. The bias cell's operating point gives vb and vbn. ILFD free-running for codes 0, 1, 2, 4, 8 and the
+   check code 15; the other codes from the trim bits.
+3. Lock edges from free-running by 16 ns direct runs, bracketed to 0.25 % of the input (inner end
+   kept), for every edge within 2 % of the bands' range; farther edges are estimated and marked, and
+   one on which a margin rests is then measured.
 4. The calibration rule with Adler's slip outside lock, W_c = 80; undecided codes are taken both ways
-   and the worst is kept.
-5. Tables `ilfd_bands.txt` and `ilfd_codes.txt` go to the run folder. `benches/ilfd_plot.py` plots them:
-   `docs/ilfd_lock.png` plots tt and ff. The tt tables come from a run in a scratch deck (`RT_CORNER=tt python3
-   benches/ilfd.py`) that gave the same figures as the signoff run; the ff tables come from the signoff run.
+   and the worst is kept; the margin with the trim kept at band +-1.
+5. Tables `ilfd_bands.txt` and `ilfd_codes.txt` go to the run folder; `benches/ilfd_plot.py` plots
+   them. The plot `doc/ilfd_lock.png` is still the first loop's (made before these changes).
