@@ -382,3 +382,110 @@ Bank and trim plate nodes are local to each unit cell (0.5 fF a cell, 2^k cells 
   least swing over the corners and the tank's resistance there, both from the `ilfd` bench at ss
   before the ILFD's re-centring), the real first CML divider, the bias cell's operating point, lock
   margin at the calibrated trim over 7.60-7.90 GHz of input in 50 MHz steps.
+
+### What moved (block benches at tt, then vco and ilfd at ss and ff)
+
+Runs: `signoff sim signoff/radtank.toml BENCH --corner C`; vco at commit d2b1e1b, ilfd at 37138d8
+(both after the two re-centrings below), pfdcp (`--samples 0`) and chain at 1f40729, vwin and bias at
+d2b1e1b (their cells did not change after the wire loads of 377c43c). First loop: the figures of the
+earlier sections.
+
+| bench, figure | first loop tt | now tt | now ss | now ff |
+|---|---|---|---|---|
+| vco fmin_ghz / fmax_ghz (range_low, range_high) | 7.2988 / 8.2431 | 7.3362 / 8.2681 | 7.2707 / 8.2974 | 7.3595 / 8.1675 |
+| vco overlap_min (band_overlap) | 0.607 | 0.612 | 0.548 | 0.650 |
+| vco kvco_min / max (MHz/V) | 101.7 / 148.0 | 101.5 / 147.2 | 103.6 / 164.9 | 84.3 / 127.0 |
+| vco step_mhz | 28.13 | 27.73 | 30.89 | 23.82 |
+| vco swing_v | 0.596 | 0.598 | 0.514 | 0.662 |
+| vco vco_power_mw (core) | 3.27 | 5.33 | 3.89 | 7.21 |
+| vco pushing_mhz_v | - | -697 | -550 | -921 |
+| ilfd margin_pct (divider_margin) | 4.806 | 4.526 | 2.775 | 6.497 |
+| ilfd margin_kept_pct (divider_margin_kept_trim) | 4.806 | 4.526 | 2.775 | 6.497 |
+| ilfd margin_cal_pct | 5.215 | 4.945 | 3.193 | 6.852 |
+| ilfd fr_lo_ghz / fr_hi_ghz | 3.3609 / 4.468 | 3.3290 / 4.3668 | 3.2224 / 4.2759 | 3.4466 / 4.4517 |
+| ilfd lock_pct_min | 7.327 | 7.75 | 5.75 | 9.00 |
+| pfdcp spe_ps, nominal (static_phase_error) | 8.41 | 8.401 | | |
+| pfdcp icp_lo / mid / hi (uA) | 683 / 753 / 747 | 696 / 762 / 749 | | |
+| chain latency_ns / latency_lo_ns | 0.876 / 0.986 | 0.917 / 1.027 | | |
+| chain duty_pct / chain_power_mw | 51.3 / 5.42 | 51.31 / 5.44 | | |
+| vwin vlo_trip_v / vhi_trip_v | | 0.3508 / 0.8498 | | |
+| bias ivbn_ua / ivb_ua / ibias_ua | 99.97 / - / - | 99.97 / 98.53 / 50.69 | | |
+
+The first loop's ss and ff figures: vco 7.2322-8.2739 GHz, overlap 0.544 (ss); 7.3233-8.1415 GHz,
+0.648 (ff); ilfd margin 2.708 (ss), 6.294 (ff). Every row met before is still met at tt, ss and ff
+(range_low, range_high, band_overlap, divider_margin, divider_margin_kept_trim; static_phase_error at
+tt, nominal). The core's power rose by the dummy's 1 mA (1.2 mW at tt) and by the loads' share of
+the swing. The ILFD's margin at ss went from 2.708 to 2.775 % and at tt from 4.806 to 4.526 %.
+
+### Design failures
+
+- **Bands 1-2 % low after the wire loads and the real loads.** Symptom: `vco` at tt gave 7.2132-8.0946
+  GHz (first loop 7.2988-8.2431), at ff 7.2478-8.0166 GHz, 1.5 % above range_high's 7.90 GHz, with the
+  cap corner still to move it (runs at 37ecbfc and 1f40729). Cause: 15-18 fF of wire on each tank node
+  and the dummy's copy of the ILFD's tail network add about 2 % to the tank's capacitance. Fix: the
+  fixed MIM across the tank from 82 to 66 fF: 7.3362-8.2681 GHz at tt, 7.3595-8.1675 GHz at ff
+  (d2b1e1b), the architecture's 7.30-8.25 GHz at tt again.
+- **Divider margin at ss down to 1.15 % after the bands were re-centred.** Symptom: `ilfd` at ss gave
+  margin_pct 1.150 (d2b1e1b), against 2.538 before the bands moved up. Cause: the first CML divider
+  on op/on (about 53 fF a side, where the first loop's bench had 20 fF) and 12 fF of wire moved every
+  trim code 2-3 % down (code 0 free-running at 4.141 GHz at ss); the top bands (8.26-8.30 GHz at ss)
+  then lay at the end of the trim range, so the calibration's run of passing codes was cut off at
+  code 0 and its centre fell two codes off. Fix: the ILFD's fixed MIM from 15u x 15u to 14.2u x 14.2u a
+  side (0.34 to 0.30 pF): code 0 at 4.276 GHz at ss, margin 2.775 % (ss), 4.526 % (tt), 6.497 % (ff)
+  (5763815 and 37138d8).
+- **vco bench: the pushing points gave no frequency.** Symptom: "the measure t2 found nothing" (first
+  run of the new bench at tt). Cause: 20 periods from 1.5 ns need 2.6-2.8 ns, and the run stopped at
+  4 ns. Fix: 4.5 ns runs.
+- **ilfd bench: the whole bias cell in every ILFD run doubled its cost.** Scratch deck at tt, 30 ns at
+  trim 8: 14.9 s with the bias cell and the CML divider, 8.6 s with the divider and vb, vbn held by
+  sources, 7.4 s with the bias cell and 20 fF loads. Cause: not isolated (the same number of time
+  steps, so more Newton iterations a step). Fix: the bias cell is solved in one operating point at the
+  corner and its vb and vbn are held by sources in the ILFD runs.
+- **ilfd bench: a margin rested on an estimated edge.** Symptom: the first full run by hand at tt
+  stopped with "band 0: trim 3's edge on side +1 was estimated". Cause: the top band's chosen code
+  had both edges more than 2 % outside the bands' range, and its margin was set by one of them. Fix:
+  such edges are measured and the calibration redone (at most four passes).
+- **Open: the dummy's bias tracks the ILFD's only roughly.** Its local vb is an rppd-fed diode, so the
+  dummy tail carries 0.77 mA at ss and 1.29 mA at ff against the ILFD tail's 1.08 and 1.01 mA
+  (operating points, band 16, trim 8); how far tp's and tn's loads then differ at the corners was not
+  measured. Taking vb from the bias cell needs a port on vco_core, which the architecture's port list
+  does not have.
+
+### Circuit fault on a block bench
+
+`tests/faults/vco_bank_bit3_short.patch` (a [[fault]] at the end of signoff/radtank.toml, build `make
+netlists`, fails `spec:band_overlap`): bank bit 3 of vco_core with its MIM unit cells copied from bit 2
+(m = 4, where its switches and plate resistors keep 8), a copy-and-paste slip. It is aimed at the
+`vco` bench, the cheapest bench that sees it (about 2.4 CPU-minutes a corner, three corners: about
+7.3 CPU-minutes for the fault's own runs; the pump bench's row would cost 18 samples of about a
+minute). In `signoff run signoff/radtank.toml --only faults -j 2` (the only [[fault]] of that file),
+the patched copy gave band_overlap -1.339 at tt and from -1.678 to -1.114 over tt, ss and ff (323 s
+wall, two corners at once), and the clean copy 0.6118, 0.5482 and 0.6499: the bands above 7 sit half
+a bit-3 weight too high, so band 8 lies above band 7 and the two spans do not meet. The clean copy
+then went on to the `ilfd` bench (its cells include vco_core) with two benches at once; that run was
+stopped there, at 804 s wall and 492 s CPU, so the run has no verdict line. With `--only faults` the
+clean copy's rows on vco_core cost the `ilfd` bench's three corners too (about 17 CPU-minutes) unless
+a whole run shares them. The pump bench was not chosen for a mirror slip: the replica-biased pump sets the up
+current equal to the down current at the dummy node whatever the mirror ratios (Radtank design
+notes, "PFD and charge pump"), so by design a mismatched mirror should move the static phase
+error little (reasoned from the circuit; no such patch was run).
+
+### Bench costs
+
+| bench | corner | CPU (user + system) | wall | runs | commit |
+|---|---|---|---|---|---|
+| vco | tt / ss / ff | 141 / 143 / 147 s | 140 / 142 / 146 s | one ngspice | d2b1e1b |
+| ilfd | tt / ss / ff | 357 / 315 / 355 s | 235 / 197 / 231 s | 58 / 53 / 62 ILFD runs, two at once | 37138d8 |
+| ilfd_alone | tt | 197 s | 144 s | 39 ILFD runs, two at once | 37138d8 |
+| pfdcp, `--samples 0` | tt | 31 s | 30 s | one ngspice | 1f40729 |
+| chain | tt | 27 s | 27 s | one ngspice | 1f40729 |
+| vwin, bias | tt | 2 s each | 2 s each | one ngspice | d2b1e1b |
+
+The `ilfd` bench went from about 13 CPU-minutes a corner (first loop) to 5.3-6.0, over its budget of 5:
+its ILFD deck now carries the first CML divider (scratch deck at tt, 30 ns at trim 8: 8.6 s with the
+divider and the bias held by sources, 14.9 s with the whole bias cell too, 7.4 s with the bias cell
+and the first loop's 20 fF loads). What took the time out: the oscillator at 8 bands instead of 32 (bit fit, 0.03-0.06 %
+off the check bands), free-running runs at 6 codes instead of 16 (trim fit, 0.04-0.24 % off code 15),
+no chirps, edges within 2 % of the bands' range only, and about 2.5 direct runs of 16 ns an edge in
+place of 5-9 of 30 ns. Left in it, as estimated from the parts' sizes: the oscillator sweep (about 60 s: 8 points took
+19 s in a scratch run) and 50-60 ILFD runs of about 5 s. `ilfd_alone` takes about 3.3 CPU-minutes at tt against its 3.
