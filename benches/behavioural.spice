@@ -1,6 +1,6 @@
 * Radtank behavioural blocks, for the swap sequence (benches/swaps.py) and the settling run of the
-* specification's two-run form. Not product: each stands in for a leaf or a level above with the
-* same ports, so that the transistor blocks can be swapped in one at a time.
+* specification's two-run form (benches/loop.py, run 1). Not product: each stands in for a leaf or a
+* level above with the same ports, so that the transistor blocks can be swapped in one at a time.
 
 * Reference receiver: a sharp comparator at mid-supply.
 .subckt b_refbuf in out vdd vss
@@ -60,3 +60,17 @@ rdev dev vss 1e15
 btp tp vss v={cm+amp*sin(2*pi*(f0*time+v(dev,vss)))}
 btn tn vss v={cm-amp*sin(2*pi*(f0*time+v(dev,vss)))}
 .ends b_vco
+
+* Oscillator and whole divider in the phase domain, fitted at the corner (run 1 of the two-run form).
+* fdev carries the oscillator's deviation from n*fref, in MHz, as a voltage: the bench drives it from a
+* PWL table of the chosen band's f(vctrl) over 0..vdd. dev, in oscillator cycles, integrates it from
+* the divider's release at trel (d(dev)/dt = f(vctrl) - n*fref). fb is low in reset and then rises where
+* fref*(t - trel - tlat) + dev/n is whole: the first fb edge comes the chain's latency tlat after the
+* release, and every later one after n more oscillator cycles. The latency is taken as constant over
+* the run (the oscillator moves by under 1% in a settling transient, the latency by under 1 ps).
+.subckt b_oscdiv fdev fb vss fref=242.1875e6 n=32 trel=8n tlat=0.9n vh=1.2
+gdev vss dev cur={1e6*v(fdev,vss)*u(time-trel)}
+cdev dev vss 1
+rdev dev vss 1e15
+bfb fb vss v={u(time-trel)*vh/2*(1+tanh(40*sin(2*pi*(fref*(time-trel-tlat)+v(dev,vss)/n))))}
+.ends b_oscdiv

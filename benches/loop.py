@@ -1,231 +1,222 @@
-"""Radtank transistor loop bench (bench `loop`).
+"""Radtank loop benches: `python3 -m benches.loop MODE`, MODE model | loop | full.
 
-At the corner it is given, from fresh block runs only (no table tuned at typical):
-  1. the oscillator with its loads, every band at vdd/2, then the nearest band at three points of the
-     pump window: the band and the vctrl that put it at 32*fref;
-  2. the ILFD free-running at each trim code: the code nearest half that frequency;
-  3. a short run of the whole transistor deck to measure the divider chain's release latency;
-  4. the whole transistor deck (spice/radtank.spice) from those presets, the divider released as at
-     wake but with its first fb edge placed about 450 ps ahead of a reference edge (DR-O5: a
-     measured phase error of at least 300 ps), pfd_rstb and cp_en rising 1 ns before that edge;
-     the loop then settles on transistors alone.
-Figures (phase error = fb edge - reference edge at the PFD's inputs):
-  lock_wander_ps, lock_offset_ps  peak-to-peak and mean over the last 20 reference cycles
-  phi0_ps                         the first measured phase error
-  settle_ns                       from the first fb edge to the last cycle more than 10 ps off the final mean
-  power_mw                        whole loop from vdd over the last 20 cycles, CML output into 60 fF a side
-  band, trim, vctrl0_v            the presets chosen
+All three fit afresh at the corner they are given (model.fit.fit_corner, from block runs through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST): nothing is stored between benches.
+
+model  the model's figures (model.bench.main).
+loop   the specification's two-run form, every corner (Radtank architecture, "Benches and figures"):
+       run 1, the settling run: the oscillator and the divider chain behavioural, fitted (the chosen
+         band's f(vctrl) over 0..vdd as a PWL table, integrated as the deviation from 32*fref; the
+         chain's release latency), with transistor refbuf, pfd, cp, lpf, vwin and bias; from the preset
+         band, trim, pump code and vctrl, the first fb edge PHI_SETTLE from a reference edge (DR-O5);
+         run 2: ten reference cycles of the whole transistor deck (spice/radtank.spice) started in lock,
+         the divider released as at wake so that the first fb edge meets a reference edge, then the
+         reference delayed by PHI_STEP.
+       The model (model.loop.settle) is started from run 1's measured phi0 and vctrl and compared with
+       run 1 over its whole settling response.
+full   the whole transistor deck from the presets with a phase error of PHI_SETTLE, run until settled
+       (typical corner), compared with the model over its whole response.
+
+Placing the first fb edge (the ff failure of the first loop, Radtank design notes "Loop in the
+two-run form"): the chain's latency after a release depends on where the release falls in the ILFD's
+cycle, which a divider-alone run does not share with the loop. So each transistor run is made twice:
+pass A runs the deck with the PFD and pump held until the first fb edge after the release and measures
+it (and the refbuf's delay); pass B is the same deck with the reference moved so that its edge lies
+where the run wants it against that fb edge. Until the first fb edge nothing in the deck depends on
+the reference (the PFD is held in reset, the pump is off), so pass B's first edge is pass A's.
+
+Figures, phase error = fb edge - reference edge at the PFD's inputs (refb):
+  loop: settle_wander_ps, settle_offset_ps  peak-to-peak and mean over the last 20 reference cycles (run 1)
+        phi0_ps, settle_ns                  first error; time from the first fb edge to the last cycle
+                                            more than 10 ps off the final mean (run 1)
+        vctrl_min_v, vctrl_max_v            vctrl extremes of run 1 after the PFD starts
+        model_error_pct                     max |phi_run1 - phi_model| / |phi0| x 100, edge by edge
+        count_error                         max |N - 32| over the ten cycles, N = oscillator cycles
+                                            (rising tp - tn crossings) between successive fb edges (run 2)
+        correction_ok                       1 when vctrl moves against the step (Kvco > 0: down for fb
+                                            early) and |error| at the last edge is below that at the
+                                            first edge after the step (run 2)
+        run2_*                              run 2's start error, step, errors and vctrl
+  full: lock_wander_ps, lock_offset_ps, phi0_ps, settle_ns, power_mw, vctrl_min_v, vctrl_max_v,
+        model_error_pct
+  both: band, trim, icp_code, vctrl0_v (the presets)
 Exits non-zero when any simulation fails or a figure can't be measured.
 """
+import os
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
-from benches import phase  # noqa: E402
-from benches import rtsim  # noqa: E402
+from benches import blocks, phase, rtsim
 
 FREF = 242.1875e6          # mid reference (Radtank specification: 237.5 to 246.875 MHz)
 N = 32
-VWIN = 0.30                # pump window: vctrl from 0.30 V to vdd - 0.30 V
-PHI_TARGET = -450e-12      # first fb edge this far ahead of a reference edge: the release lands
-                           # anywhere in one ILFD period (256 ps), so |phi0| stays over 300 ps
-T_LOOP = 0.50e-6           # loop run after the first fb edge: the typical loop settled to within
-                           # 10 ps in 343 ns (first transistor run; Radtank design notes, "Loop integration")
+TREF = 1 / FREF
+PHI_SETTLE = -350e-12      # settling runs: fb this far ahead of the reference edge (DR-O5: at least
+                           # 300 ps, here placed to within a picosecond by the two passes)
+PHI_STEP = 100e-12         # run 2: the reference's phase step (50-150 ps)
+STEP_AT = 2                # run 2: reference cycles in lock before the step
+RUN2_CYCLES = 10           # run 2: reference cycles in all
+T_REL = 8e-9               # divider release: the ILFD is locked 4 ns after the kick at tt
+T_SETTLE1 = 1.0e-6         # run 1 after the first fb edge (behavioural oscillator, cheap)
+T_FULL = 0.5e-6            # loop_full after the first fb edge: the typical loop settled to 10 ps in
+                           # 294-343 ns (Radtank design notes, "Loop integration")
 LEVELS_ALL = ("coils", "vco", "ilfd", "cml_div2", "divider", "radtank")
+BEHAV = (rtsim.ROOT / "benches" / "behavioural.spice").read_text()
 
 
-def bits(code, n):
-    return [(code >> (n - 1 - i)) & 1 for i in range(n)]
+# ---------------------------------------------------------------------------------------------
+# Presets from the fitted parameters
+
+def presets(p, fref=FREF):
+    """Band, vctrl, trim and pump code for the target 32*fref, from the corner's Params.
+
+    The band is the one whose vctrl at the target lies nearest vdd/2; vctrl0 is that vctrl on the
+    band's table; the trim is the code whose lock range holds the target with the most margin; the
+    pump code is the band's entry of the fitted pump codes."""
+    ft = N * fref
+    v = np.asarray(p.vgrid, float)
+    best = None
+    for b in range(len(p.fvco)):
+        f = np.asarray(p.fvco[b], float)
+        if not (f.min() <= ft <= f.max()):
+            continue
+        v0 = crossing(v, f, ft, p.vdd / 2)
+        if best is None or abs(v0 - p.vdd / 2) < abs(best[1] - p.vdd / 2):
+            best = (b, v0)
+    if best is None:
+        raise ValueError(f"no band reaches {ft/1e9:.4f} GHz over 0..vdd")
+    band, v0 = best
+    margins = [min(ft - lo, hi - ft) / ft for lo, hi in zip(p.lock_lo, p.lock_hi)]
+    trim = int(np.argmax(margins))
+    if margins[trim] <= 0:
+        raise ValueError(f"no trim code locks the ILFD at {ft/1e9:.4f} GHz")
+    code = int(p.pump_code[band]) if p.pump_code else 1
+    return dict(band=band, vctrl0=v0, trim=trim, code=code, kvco=p.kvco(band, v0),
+                margin_pct=100 * margins[trim])
 
 
-def dc_sources(prefix, names, values, vdd):
-    return "\n".join(f"v{prefix}{nm} {nm} 0 dc {vdd if b else 0}" for nm, b in zip(names, values))
+def crossing(v, f, ft, near):
+    """The vctrl where the table f(v) crosses ft, the crossing nearest `near` (linear between points)."""
+    out = []
+    for k in range(len(v) - 1):
+        a, b = f[k] - ft, f[k + 1] - ft
+        if a == 0:
+            out.append(v[k])
+        elif a * b < 0:
+            out.append(v[k] + (v[k + 1] - v[k]) * a / (a - b))
+    if f[-1] == ft:
+        out.append(v[-1])
+    return float(min(out, key=lambda x: abs(x - near)))
 
 
-BAND = ["band4", "band3", "band2", "band1", "band0"]
-TRIM = ["trim3", "trim2", "trim1", "trim0"]
+# ---------------------------------------------------------------------------------------------
+# Decks
+
+def ref_pwl(starts, vdd, tr=50e-12):
+    """The reference from its 50 ohm source: 0..vdd, 50 ps edges, high for half a period from each
+    rising start (a PWL, so that one cycle can be stretched for a phase step)."""
+    pts = [(0.0, 0.0)]
+    for r in starts:
+        pts += [(r, 0.0), (r + tr, vdd), (r + TREF / 2, vdd), (r + TREF / 2 + tr, 0.0)]
+    return "vref refs 0 pwl(" + " ".join(f"{t:.6e} {x:.4g}" for t, x in pts) + ")"
 
 
-def oscillator_deck(vdd, trim):
-    """Oscillator with the loads it has in the loop: bias, output buffer into 60 fF, the ILFD on tp."""
-    return f"""
-vdd vdd 0 dc {vdd}
-ven en 0 dc {vdd}
-vtune vt 0 dc {vdd/2}
-{dc_sources('b', BAND, bits(0, 5), vdd)}
-{dc_sources('t', TRIM, bits(trim, 4), vdd)}
-xbias en vbn vb ibias vdd 0 bias
-vibias ibias nib 0
-rib nib 0 1k
-xvco tp tn vt band4 band3 band2 band1 band0 en vdd 0 vco
-xbuf tp tn outp outn vbn en vdd 0 cml_buf
-cop outp 0 60f
-con outn 0 60f
-xilfd op on tp vb trim3 trim2 trim1 trim0 en vdd 0 ilfd
-ikick tp 0 pulse(0 1m 0.1n 10p 10p 50p 1)
-bd d 0 v=v(tp)-v(tn)
-.options method=trap
-"""
-
-
-def measure_freq_lines(tag):
-    # 7 ns from start-up: the period over rising crossings 20 to 40 (at least 1.4 ns of steady swing
-    # at 7.1 GHz), the amplitude over the last 2 ns.
-    return f"""
-  tran 2.5p 7n 0 2.5p
-  meas tran ta when v(d)=0 rise=20
-  meas tran tb when v(d)=0 rise=40
-  meas tran vpk max v(tp) from=5n to=7n
-  meas tran vmn min v(tp) from=5n to=7n
-  let f = 20/(tb-ta)
-  let a = (vpk-vmn)/2
-  echo "rt: f_{tag} = $&f"
-  echo "rt: a_{tag} = $&a"
-"""
-
-
-def band_sweep(corner, bands, vtunes, trim):
-    vdd = corner.vdd
-    body = oscillator_deck(vdd, trim) + "\n.control\n"
-    for b in bands:
-        for j, vt in enumerate(vtunes):
-            body += "".join(f"  alter vb{nm} dc = {vdd if x else 0}\n" for nm, x in zip(BAND, bits(b, 5)))
-            body += f"  alter vtune dc = {vt}\n"
-            body += measure_freq_lines(f"{b}_{j}")
-            body += "  destroy all\n"
-    body += ".endc\n"
-    res = rtsim.results(rtsim.run(corner, f"osc_{len(bands)}x{len(vtunes)}", body, levels=LEVELS_ALL[:3]))
-    return {(b, j): (res[f"f_{b}_{j}"], res[f"a_{b}_{j}"]) for b in bands for j in range(len(vtunes))}
-
-
-def choose_band(corner, ftarget):
-    """Bisection on the band code (frequency falls as the code rises) at vctrl = vdd/2."""
-    vdd = corner.vdd
-    fmid = {}
-
-    def f(b):
-        if b not in fmid:
-            fmid[b] = band_sweep(corner, [b], [vdd / 2], trim=8)[(b, 0)][0]
-        return fmid[b]
-
-    lo, hi = 0, 31
-    if not f(lo) >= ftarget >= f(hi):
-        raise SystemExit(f"bands span {f(hi)/1e9:.4f}..{f(lo)/1e9:.4f} GHz at vdd/2, not {ftarget/1e9:.4f}")
-    while hi - lo > 1:
-        m = (lo + hi) // 2
-        lo, hi = (m, hi) if f(m) >= ftarget else (lo, m)
-    best = min((lo, hi), key=lambda b: abs(f(b) - ftarget))
-    vts = [VWIN, vdd / 2, vdd - VWIN]
-    three = band_sweep(corner, [best], vts, trim=8)
-    fs = [three[(best, j)][0] for j in range(3)]
-    if not (min(fs) <= ftarget <= max(fs)):
-        raise SystemExit(f"band {best} spans {min(fs)/1e9:.4f}..{max(fs)/1e9:.4f} GHz, not {ftarget/1e9:.4f}")
-    # Piecewise-linear inverse of f(vtune) over the three points.
-    order = np.argsort(fs)
-    v0 = float(np.interp(ftarget, np.array(fs)[order], np.array(vts)[order]))
-    return best, v0, fs, three[(best, 1)][1]
-
-
-def choose_trim(corner, fhalf):
-    """ILFD free-running (injection input held at a DC level) at each trim code."""
-    vdd = corner.vdd
-    body = f"""
-vdd vdd 0 dc {vdd}
-ven en 0 dc {vdd}
-vinj inj 0 dc {vdd/2}
-{dc_sources('t', TRIM, bits(0, 4), vdd)}
-xbias en vbn vb ibias vdd 0 bias
-vibias ibias nib 0
-rib nib 0 1k
-xilfd op on inj vb trim3 trim2 trim1 trim0 en vdd 0 ilfd
-xd4 op on vdd d4p d4n vbn vdd 0 cml_div2
-ikick op 0 pulse(0 1m 0.1n 10p 10p 50p 1)
-bd d 0 v=v(op)-v(on)
-.options method=trap
-.control
-"""
-    for code in range(16):
-        body += "".join(f"  alter vt{nm} dc = {vdd if x else 0}\n" for nm, x in zip(TRIM, bits(code, 4)))
-        body += f"""  tran 5p 16n 0 5p
-  meas tran ta when v(d)=0 rise=20
-  meas tran tb when v(d)=0 rise=40
-  let f = 20/(tb-ta)
-  echo "rt: fr_{code} = $&f"
-  destroy all
-"""
-    body += ".endc\n"
-    res = rtsim.results(rtsim.run(corner, "ilfd_free", body, levels=("coils", "ilfd", "cml_div2")))
-    fr = [res[f"fr_{c}"] for c in range(16)]
-    return min(range(16), key=lambda c: abs(fr[c] - fhalf)), fr
-
-
-def divider_latency(corner, trim, f, swing):
-    """Divider chain alone, injected by a sine at f of the oscillator's swing: release to first fb edge."""
-    vdd = corner.vdd
-    t_rel = 6e-9
-    body = f"""
-vdd vdd 0 dc {vdd}
-ven en 0 dc {vdd}
-{dc_sources('t', TRIM, bits(trim, 4), vdd)}
-xbias en vbn vb ibias vdd 0 bias
-vibias ibias nib 0
-rib nib 0 1k
-* The oscillator's tp: common mode vdd/2, the measured amplitude.
-vinj inj 0 sin({vdd/2} {swing:.4f} {f:.6e})
-vrst rstb 0 pwl(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {vdd})
-xdiv inj vb trim3 trim2 trim1 trim0 en rstb fb vbn vdd 0 divider
-.options method=trap
-.tran 2.5p {t_rel + 8e-9:.4e} 0 2.5p
-.control
-run
-meas tran tf when v(fb)={vdd/2} rise=1 from={t_rel:.4e}
-let lat = tf - {t_rel:.4e}
-echo "rt: latency = $&lat"
-.endc
-"""
-    res = rtsim.results(rtsim.run(corner, "divider_latency", body, levels=("coils", "ilfd", "cml_div2", "divider")))
-    return res["latency"]
-
-
-def loop_deck(corner, band, trim, v0, t_rel, t_pfd, t_stop, lpf_nodes, save_raw):
-    vdd = corner.vdd
-    tref = 1 / FREF
-    ics = " ".join(f"v(x1.{n})={v0:.5f}" for n in ["vctrl"] + [f"xlpf.{m}" for m in lpf_nodes])
-    return f"""
-vdd vdd 0 dc {vdd}
-* Reference: 0..vdd square from a 50 ohm source, 50 ps edges, first edge at 2 ns.
-vref refs 0 pulse(0 {vdd} 2n 50p 50p {tref/2 - 50e-12:.6e} {tref:.6e})
-rref refs ref 50
-{dc_sources('b', BAND, bits(band, 5), vdd)}
-{dc_sources('t', TRIM, bits(trim, 4), vdd)}
-* Pump code 01 (x1.0), preset off; bias, oscillator and divider enabled from the start.
-vicp1 icp1 0 dc 0
-vicp0 icp0 0 dc {vdd}
+def controls(vdd, code, t_pfd):
+    """Pump code, preset off, enables; PFD reset and pump enable released at t_pfd (never if None)."""
+    hold = "dc 0" if t_pfd is None else f"pwl(0 0 {t_pfd:.6e} 0 {t_pfd + 20e-12:.6e} {vdd})"
+    return f"""{blocks.bitsrc('c', blocks.ICP, code, vdd)}
 vpre pre 0 dc 0
 vbias_en bias_en 0 dc {vdd}
 vvco_en vco_en 0 dc {vdd}
 vdiv_en div_en 0 dc {vdd}
-* The divider leaves reset at t_rel; the PFD and the pump start 1 ns ahead of the first fb edge.
-vdiv_rstb div_rstb 0 pwl(0 0 {t_rel:.6e} 0 {t_rel + 20e-12:.6e} {vdd})
-vpfd_rstb pfd_rstb 0 pwl(0 0 {t_pfd:.6e} 0 {t_pfd + 20e-12:.6e} {vdd})
-vcp_en cp_en 0 pwl(0 0 {t_pfd:.6e} 0 {t_pfd + 20e-12:.6e} {vdd})
+vpfd_rstb pfd_rstb 0 {hold}
+vcp_en cp_en 0 {hold}"""
+
+
+def ic_line(prefix, v0, lpf_nodes):
+    return ".ic " + " ".join(f"v({prefix}{n})={v0:.5f}" for n in ["vctrl"] + [f"xlpf.{m}" for m in lpf_nodes])
+
+
+def settle_deck(corner, p, ps, t_first, t_stop, raw, delay):
+    """Run 1: behavioural oscillator and divider (fitted), transistor refbuf, pfd, cp, lpf, vwin, bias."""
+    vdd = corner.vdd
+    t_rel = t_first - p.t_latency
+    # The chosen band's table as the deviation from 32*fref in MHz, held flat past 0 and vdd.
+    f = (np.asarray(p.fvco[ps["band"]], float) - N * FREF) / 1e6
+    v = np.asarray(p.vgrid, float)
+    tab = [(v[0] - 1.0, f[0])] + list(zip(v, f)) + [(v[-1] + 1.0, f[-1])]
+    table = ", ".join(f"{a:.4f},{b:.5f}" for a, b in tab)
+    starts = ref_starts(t_first - PHI_SETTLE - delay - 25e-12, 10**6, t_stop)
+    return f"""
+vdd vdd 0 dc {vdd}
+{ref_pwl(starts, vdd)}
+rref refs ref 50
+{controls(vdd, ps['code'], t_first - 1e-9)}
+* Transistor blocks: reference receiver (with the ref/2 divider it drives), PFD, pump, filter,
+* window comparators, bias.
+xrefbuf ref refb vdd 0 refbuf
+xclk refb vdd clk clkb vdd 0 tspc_div2
+xpfd refb fb pfd_rstb up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb cp_en pre icp1 icp0 vctrl ibias vdd 0 cp
+xlpf vctrl 0 lpf
+xvwin vctrl bias_en vlo vhi vdd 0 vwin
+xbias bias_en vbn vb ibias vdd 0 bias
+* Fitted oscillator, band {ps['band']}: f(vctrl) - 32*fref in MHz over 0..vdd, and the divider chain
+* released at {t_rel*1e9:.4f} ns with the fitted latency {p.t_latency*1e12:.1f} ps.
+btune fdev 0 v=pwl(v(vctrl), {table})
+xosc fdev fb 0 b_oscdiv fref={FREF} n={N} trel={t_rel:.6e} tlat={p.t_latency:.6e} vh={vdd}
+{ic_line('', ps['vctrl0'], ps['lpf_nodes'])} v(xosc.dev)=0
+.options method=trap
+.tran 5p {t_stop:.6e} 0 20p
+.control
+run
+write {raw} v(refb) v(fb) v(vctrl)
+.endc
+"""
+
+
+def whole_deck(corner, ps, starts, t_pfd, t_stop, raw, vectors):
+    """The whole transistor deck: spice/radtank.spice from the presets, the divider released at T_REL."""
+    vdd = corner.vdd
+    return f"""
+vdd vdd 0 dc {vdd}
+{ref_pwl(starts, vdd)}
+rref refs ref 50
+{blocks.bitsrc('b', blocks.BAND, ps['band'], vdd)}
+{blocks.bitsrc('t', blocks.TRIM, ps['trim'], vdd)}
+{controls(vdd, ps['code'], t_pfd)}
+vdiv_rstb div_rstb 0 pwl(0 0 {T_REL:.6e} 0 {T_REL + 20e-12:.6e} {vdd})
 x1 ref outp outn clk fb2 vlo vhi band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
 + icp1 icp0 cp_en pre pfd_rstb bias_en vco_en div_en div_rstb vdd 0 radtank
 * The serializer's clock input: 40 fF and 20 fF of wire a side.
 cop outp 0 60f
 con outn 0 60f
 ikick x1.tp 0 pulse(0 1m 0.2n 10p 10p 50p 1)
-.ic {ics}
+{ic_line('x1.', ps['vctrl0'], ps['lpf_nodes'])}
 .options method=trap
-.save v(x1.refb) v(x1.fb) v(x1.vctrl) i(vdd)
+.save {' '.join(vectors)}
 .tran 2.5p {t_stop:.6e} 0 2.5p
 .control
 run
-write {save_raw} v(x1.refb) v(x1.fb) v(x1.vctrl) i(vdd)
+write {raw} {' '.join(vectors)}
 .endc
 """
+
+
+def ref_starts(t_align, step_from, t_stop, step=0.0):
+    """Rising starts of the reference source: one at t_align, a period apart back to 1 ns and on to
+    t_stop; from the step_from-th edge after t_align on, each one `step` later."""
+    j0 = -int((t_align - 1e-9) // TREF)
+    out = []
+    j = j0
+    while True:
+        t = t_align + j * TREF + (step if j >= step_from else 0.0)
+        if t > t_stop:
+            return out
+        out.append(t)
+        j += 1
 
 
 def lpf_internal_nodes(cells):
@@ -246,63 +237,282 @@ def lpf_internal_nodes(cells):
     return sorted(nodes)
 
 
-def main():
+# ---------------------------------------------------------------------------------------------
+# Runs
+
+def pass_a(pool, corner, ps, tag):
+    """The whole deck with the PFD and pump held, to the first fb edge after the release: that edge's
+    time and the refbuf's delay (refb against the source's mid-crossing)."""
+    vdd = corner.vdd
+    starts = ref_starts(2e-9, 10**6, T_REL + 3e-9)
+    raw = f"{tag}_a.raw"
+    _, d = pool.run(f"{tag}_a", whole_deck(corner, ps, starts, None, T_REL + 3e-9, raw,
+                                           ["v(x1.refb)", "v(x1.fb)"]), LEVELS_ALL, minutes=30)
+    v = phase.read_raw(d / raw)
+    tf = phase.rising(v["time"], v["x1.fb"], vdd / 2)
+    tf = tf[tf > T_REL]
+    if len(tf) == 0:
+        raise rtsim.SimError(f"{tag}_a: no fb edge within 3 ns of the divider's release")
+    tr = phase.rising(v["time"], v["x1.refb"], vdd / 2)
+    mids = np.asarray(starts) + 25e-12
+    k = np.searchsorted(mids, tr) - 1
+    ok = k >= 0
+    delay = float(np.median(tr[ok] - mids[k[ok]]))
+    return float(tf[0]), delay
+
+
+def run1(pool, corner, p, ps, delay):
+    """The settling run; returns its edges, errors, vctrl trace and figures. delay is the refbuf's
+    (from run 2's pass A), so that the first error at the PFD is PHI_SETTLE."""
+    t_first = T_REL + p.t_latency
+    t_stop = t_first + T_SETTLE1
+    raw = "run1.raw"
+    _, d = pool.run("run1", BEHAV + settle_deck(corner, p, ps, t_first, t_stop, raw, delay),
+                    ("coils",), minutes=30)
+    v = phase.read_raw(d / raw)
+    t = v["time"]
+    tf, err = phase.phase_errors(t, v["refb"], v["fb"], corner.vdd / 2, after=t_first - 1e-9)
+    figs = phase.figures(tf, err, prefix="settle")
+    sel = t >= tf[0]
+    figs["vctrl_min_v"] = float(v["vctrl"][sel].min())
+    figs["vctrl_max_v"] = float(v["vctrl"][sel].max())
+    vc0 = float(np.interp(tf[0], t, v["vctrl"]))
+    write_csv(corner.dir / "run1_phase.csv", tf, err, np.interp(tf, t, v["vctrl"]))
+    write_trace(corner.dir / "run1_vctrl.csv", t, v["vctrl"])
+    return dict(tf=tf, err=err, vc0=vc0, figs=figs, dir=corner.dir, name="run1")
+
+
+def run2(pool, corner, ps, t_first, delay):
+    """Ten reference cycles on transistors, in lock, with a reference phase step after STEP_AT;
+    t_first and delay from pass A."""
+    vdd = corner.vdd
+    t_stop = t_first + RUN2_CYCLES * TREF + PHI_STEP + 0.3e-9
+    starts = ref_starts(t_first - delay - 25e-12, STEP_AT, t_stop, PHI_STEP)
+    vec = ["v(x1.refb)", "v(x1.fb)", "v(x1.vctrl)", "v(x1.tp)", "v(x1.tn)"]
+    raw = "run2.raw"
+    _, d = pool.run("run2", whole_deck(corner, ps, starts, t_first - 1e-9, t_stop, raw, vec),
+                    LEVELS_ALL, minutes=40)
+    v = phase.read_raw(d / raw)
+    t = v["time"]
+    tf, err = phase.phase_errors(t, v["x1.refb"], v["x1.fb"], vdd / 2, after=t_first - 1e-9)
+    if len(tf) < RUN2_CYCLES + 1:
+        raise ValueError(f"run 2: {len(tf)} fb edges, need {RUN2_CYCLES + 1}")
+    tf, err = tf[:RUN2_CYCLES + 1], err[:RUN2_CYCLES + 1]
+    osc = phase.rising(t, v["x1.tp"] - v["x1.tn"], 0.0)
+    counts = [int(np.count_nonzero((osc >= a) & (osc < b))) for a, b in zip(tf[:-1], tf[1:])]
+    vc = np.interp(tf, t, v["x1.vctrl"])
+    sel = t >= tf[0]
+    # After the step the reference is late, so fb leads: the error is negative and the pump must lower
+    # vctrl (Kvco > 0) to slow the oscillator.
+    e_step, e_end = err[STEP_AT], err[-1]
+    dv = vc[-1] - vc[STEP_AT]
+    right_sign = np.sign(dv) == np.sign(e_step) * np.sign(ps["kvco"])
+    shrinks = abs(e_end) < abs(e_step)
+    write_csv(corner.dir / "run2_phase.csv", tf, err, vc)
+    figs = {
+        "count_error": max(abs(c - N) for c in counts),
+        "correction_ok": int(bool(right_sign and shrinks)),
+        "run2_phi_start_ps": err[0] * 1e12,
+        "run2_err_step_ps": e_step * 1e12,
+        "run2_err_end_ps": e_end * 1e12,
+        "run2_dvctrl_mv": dv * 1e3,
+        "run2_vctrl_min_v": float(v["x1.vctrl"][sel].min()),
+        "run2_vctrl_max_v": float(v["x1.vctrl"][sel].max()),
+    }
+    print(f"run 2: counts {counts}; errors (ps) {np.round(err * 1e12, 1).tolist()}; "
+          f"vctrl (V) {np.round(vc, 4).tolist()}; refbuf delay {delay*1e12:.1f} ps", file=sys.stderr)
+    return figs
+
+
+def full(pool, corner, ps):
+    """The whole transistor settle from the presets, the first fb edge PHI_SETTLE from the reference."""
+    vdd = corner.vdd
+    t_first, delay = pass_a(pool, corner, ps, "full")
+    t_stop = t_first + T_FULL
+    starts = ref_starts(t_first - PHI_SETTLE - delay - 25e-12, 10**6, t_stop)
+    vec = ["v(x1.refb)", "v(x1.fb)", "v(x1.vctrl)", "i(vdd)"]
+    raw = "loop.raw"
+    _, d = pool.run("loop_full", whole_deck(corner, ps, starts, t_first - 1e-9, t_stop, raw, vec),
+                    LEVELS_ALL, minutes=85)
+    v = phase.read_raw(d / raw)
+    t = v["time"]
+    tf, err = phase.phase_errors(t, v["x1.refb"], v["x1.fb"], vdd / 2, after=t_first - 1e-9)
+    figs = phase.figures(tf, err, prefix="lock")
+    t0 = tf[-20] - 0.5 * TREF
+    s = t >= t0
+    ivdd = -v["i(vdd)"][s]
+    figs["power_mw"] = float(np.trapezoid(ivdd, t[s]) / (t[s][-1] - t[s][0])) * vdd * 1e3
+    s = t >= tf[0]
+    figs["vctrl_min_v"] = float(v["x1.vctrl"][s].min())
+    figs["vctrl_max_v"] = float(v["x1.vctrl"][s].max())
+    vc0 = float(np.interp(tf[0], t, v["x1.vctrl"]))
+    write_csv(corner.dir / "full_phase.csv", tf, err, np.interp(tf, t, v["x1.vctrl"]))
+    write_trace(corner.dir / "full_vctrl.csv", t, v["x1.vctrl"])
+    print(f"loop_full: first fb edge {t_first*1e9:.4f} ns, refbuf delay {delay*1e12:.1f} ps, "
+          f"aimed {PHI_SETTLE*1e12:.0f} ps, measured {err[0]*1e12:.1f} ps", file=sys.stderr)
+    return dict(tf=tf, err=err, vc0=vc0, figs=figs, dir=corner.dir, name="full")
+
+
+def model_error(p, ps, run):
+    """max |phi_run - phi_model| / |phi0| x 100 over the run's whole response, edge by edge, the model
+    started from the run's measured phi0 and vctrl at its first fb edge."""
+    from model import loop as mloop
+    tf, err = run["tf"], run["err"]
+    tm, em, vm = mloop.settle(p, ps["band"], ps["trim"], ps["code"], FREF, float(err[0]), run["vc0"],
+                              float(tf[-1] - tf[0] + 0.5 * TREF))
+    em = np.asarray(em, float)
+    n = min(len(em), len(err))
+    if n < len(err) - 1:
+        raise ValueError(f"the model gave {len(em)} edges for the run's {len(err)}")
+    write_csv(run["dir"] / f"{run['name']}_model.csv", np.asarray(tm)[:n], em[:n], np.asarray(vm)[:n])
+    return {"model_error_pct": float(np.max(np.abs(err[:n] - em[:n])) / abs(err[0]) * 100),
+            "model_vctrl_min_v": float(np.min(vm)), "model_vctrl_max_v": float(np.max(vm))}
+
+
+def compare(p, ps, run):
+    """The model comparison; with no model in the tree, no figure (so its row fails), said on stderr."""
+    try:
+        return model_error(p, ps, run)
+    except ImportError as e:
+        print(f"no model_error_pct: the model is not in this tree ({e})", file=sys.stderr)
+        return {}
+
+
+def write_trace(path, t, x, n=4000):
+    """vctrl against time on a uniform grid of n points (for the plots)."""
+    tu = np.linspace(t[0], t[-1], n)
+    path.write_text("t_s,vctrl_v\n" + "".join(f"{a:.6e},{b:.6f}\n" for a, b in zip(tu, np.interp(tu, t, x))))
+
+
+def write_csv(path, tf, err, vc):
+    path.write_text("t_s,err_s,vctrl_v\n" + "".join(f"{a:.6e},{b:.6e},{c:.6f}\n" for a, b, c in zip(tf, err, vc)))
+
+
+# ---------------------------------------------------------------------------------------------
+
+def fit(pool, corner):
+    try:
+        from model import fit as mfit
+    except ImportError:
+        print("INTERIM: model.fit is not in this tree; the loop bench fits its own presets", file=sys.stderr)
+        return interim_params(pool, corner)
+    return mfit.fit_corner(pool, corner, parts="loop")
+
+
+def interim_params(pool, corner):
+    """INTERIM, until model.fit lands: every band at vdd/2, the nearest band over 0..vdd, the ILFD
+    free-running at each code (lock range taken as +-2.5 % of twice that), the chain's latency from
+    the divider alone. Not a fit of the model's."""
+    from model.params import Params
+    vdd = corner.vdd
+    ft = N * FREF
+    mid = blocks.osc_sweep(pool, corner, [(b, vdd / 2) for b in range(32)], group=16)
+    band = min(range(32), key=lambda b: abs(mid[(b, vdd / 2)][0] - ft))
+    vgrid = [round(x, 4) for x in np.linspace(0, vdd, 13)]
+    tab = blocks.osc_sweep(pool, corner, [(band, x) for x in vgrid], group=13)
+    fvco = [[mid[(b, vdd / 2)][0]] * 13 for b in range(32)]
+    fvco[band] = [tab[(band, x)][0] for x in vgrid]
+    swing = tab[(band, vgrid[6])][1]
+    body = f"""
+vdd vdd 0 dc {vdd}
+ven en 0 dc {vdd}
+vinj inj 0 dc {vdd/2}
+{blocks.bitsrc('t', blocks.TRIM, 0, vdd)}
+xbias en vbn vb ibias vdd 0 bias
+vibias ibias nib 0
+rib nib 0 1k
+xilfd op on inj vb trim3 trim2 trim1 trim0 en vdd 0 ilfd
+xd4 op on vdd d4p d4n vbn vdd 0 cml_div2
+ikick op 0 pulse(0 1m 0.1n 10p 10p 50p 1)
+bd d 0 v=v(op)-v(on)
+.options method=trap
+.control
+"""
+    for code in range(16):
+        body += blocks.alter_bits("t", blocks.TRIM, code, vdd) + f"""tran 5p 16n 0 5p
+meas tran ta when v(d)=0 rise=20
+meas tran tb when v(d)=0 rise=40
+let f = 20/(tb-ta)
+echo "rt: fr_{code} = $&f"
+destroy all
+"""
+    body += ".endc\n"
+    text, _ = pool.run("ilfd_free", body, ("coils", "ilfd", "cml_div2"))
+    res = rtsim.results(text)
+    fr = [res[f"fr_{c}"] for c in range(16)]
+    trim = min(range(16), key=lambda c: abs(2 * fr[c] - ft))
+    t_rel = 6e-9
+    body = f"""
+vdd vdd 0 dc {vdd}
+ven en 0 dc {vdd}
+{blocks.bitsrc('t', blocks.TRIM, trim, vdd)}
+xbias en vbn vb ibias vdd 0 bias
+vibias ibias nib 0
+rib nib 0 1k
+vinj inj 0 sin({vdd/2} {swing:.4f} {ft:.6e})
+vrst rstb 0 pwl(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {vdd})
+xdiv inj vb trim3 trim2 trim1 trim0 en rstb fb vbn vdd 0 divider
+.options method=trap
+.tran 2.5p {t_rel + 8e-9:.4e} 0 2.5p
+.control
+run
+meas tran tf when v(fb)={vdd/2} rise=1 from={t_rel:.4e}
+let lat = tf - {t_rel:.4e}
+echo "rt: latency = $&lat"
+.endc
+"""
+    text, _ = pool.run("divider_latency", body, ("coils", "ilfd", "cml_div2", "divider"))
+    lat = rtsim.results(text)["latency"]
+    z = [[0.0] * 13 for _ in range(4)]
+    return Params(corner=corner.name, vdd=vdd, vgrid=vgrid, fvco=fvco, iup=z, idn=z, r=9.4e3, c1=34e-12,
+                  c2=0.97e-12, ilfd_free=fr, lock_lo=[2 * f * 0.975 for f in fr],
+                  lock_hi=[2 * f * 1.025 for f in fr], t_reset=0.0, t_latency=lat, t_startup=0.0,
+                  leak=0.0, notes={"interim": "loop bench's own presets, not the model's fit"})
+
+
+def main(mode):
     started = time.time()
     corner = rtsim.Corner()
-    vdd = corner.vdd
-    ftarget = N * FREF
-    log = open(corner.dir / "loop_presets.txt", "w")
-    band, v0, fs, swing = choose_band(corner, ftarget)
-    trim, fr = choose_trim(corner, ftarget / 2)
-    print(f"band {band}: f(0.30, vdd/2, vdd-0.30) = {[round(f/1e9, 4) for f in fs]} GHz, tp swing {swing:.3f} V; "
-          f"vctrl0 {v0:.4f} V", file=log)
-    print(f"ILFD free-running by code (GHz): {[round(f/1e9, 4) for f in fr]}; trim {trim}", file=log)
-    lpf_nodes = lpf_internal_nodes(corner.cells)
-
-    tref = 1 / FREF
-    edges = 2e-9 + 25e-12 + tref * np.arange(400)      # reference mid-crossings at the source
-    # 3. Latency of the divider chain from release to its first fb edge (divider alone).
-    latency = divider_latency(corner, trim, ftarget, swing)
-    if "--presets" in sys.argv:          # by hand: stop after the presets and the latency probe
-        print(f"chain latency {latency*1e9:.3f} ns", file=log)
-        log.close()
-        print((corner.dir / "loop_presets.txt").read_text(), file=sys.stderr)
+    pool = blocks.Pool(corner)
+    if mode == "model":
+        from model import bench
+        bench.main(corner, pool)
         return
-    # 4. The loop: first fb edge PHI_TARGET from a reference edge about 40 ns in.
-    k = int(np.searchsorted(edges, 40e-9))
-    t_first = edges[k] + PHI_TARGET
-    t_rel = t_first - latency
-    t_pfd = t_first - 1e-9
-    t_stop = t_first + T_LOOP
-    print(f"chain latency {latency*1e9:.3f} ns; release {t_rel*1e9:.3f} ns; pfd/cp {t_pfd*1e9:.3f} ns; "
-          f"stop {t_stop*1e6:.3f} us", file=log)
-    log.flush()
-    deck = loop_deck(corner, band, trim, v0, t_rel, t_pfd, t_stop, lpf_nodes, "loop.raw")
-    rtsim.run(corner, "loop", deck, levels=LEVELS_ALL, minutes=85)
-    v = phase.read_raw(corner.dir / "loop.raw")
-    t = v["time"]
-    tf, err = phase.phase_errors(t, v["x1.refb"], v["x1.fb"], vdd / 2, after=t_pfd)
-    figs = phase.figures(tf, err)
-    # Power over the last 20 reference cycles.
-    t0 = tf[-20] - 0.5 * tref
-    sel = t >= t0
-    ivdd = -v["i(vdd)"][sel] if "i(vdd)" in v else -v["vdd#branch"][sel]
-    figs["power_mw"] = float(np.trapezoid(ivdd, t[sel]) / (t[sel][-1] - t[sel][0])) * vdd * 1e3
-    (corner.dir / "phase_error.csv").write_text(
-        "t_s,err_s\n" + "".join(f"{a:.6e},{b:.6e}\n" for a, b in zip(tf, err)))
-    vc = v["x1.vctrl"]
-    print(f"vctrl start {vc[0]:.4f} V, end {vc[-1]:.4f} V; run took {time.time()-started:.0f} s", file=log)
-    log.close()
-    figs.update(band=band, trim=trim, vctrl0_v=v0)
+    p = fit(pool, corner)
+    ps = presets(p)
+    ps["lpf_nodes"] = lpf_internal_nodes(corner.cells)
+    print(f"presets at {corner.name}: band {ps['band']}, vctrl0 {ps['vctrl0']:.4f} V, trim {ps['trim']} "
+          f"(margin {ps['margin_pct']:.2f} %), pump code {ps['code']}, Kvco {ps['kvco']/1e6:.1f} MHz/V, "
+          f"latency {p.t_latency*1e12:.1f} ps; fit took {time.time()-started:.0f} s", file=sys.stderr)
+    figs = {}
+    if mode == "loop":
+        t_first, delay = pass_a(pool, corner, ps, "run2")
+        jobs = [lambda: run1(pool, corner, p, ps, delay), lambda: run2(pool, corner, ps, t_first, delay)]
+        r1, f2 = pool.map(lambda job: job(), jobs)
+        figs.update(r1["figs"])
+        figs.update(compare(p, ps, r1))
+        figs.update(f2)
+    elif mode == "full":
+        r = full(pool, corner, ps)
+        figs.update(r["figs"])
+        figs.update(compare(p, ps, r))
+    else:
+        raise SystemExit(f"usage: python3 -m benches.loop model|loop|full (not {mode!r})")
+    figs.update(band=ps["band"], trim=ps["trim"], icp_code=ps["code"], vctrl0_v=ps["vctrl0"])
     text = "".join(f"{name} = {value:.5g}\n" for name, value in figs.items())
-    (corner.dir / "loop_figures.txt").write_text(text)
+    (corner.dir / f"{mode}_figures.txt").write_text(text)
     sys.stdout.write(text)
     sys.stdout.flush()
+    tm = os.times()
+    cpu = tm.user + tm.system + tm.children_user + tm.children_system
+    line = f"{mode} at {corner.name}: {cpu/60:.2f} CPU-minutes (user+sys), {(time.time()-started)/60:.2f} min wall"
+    (corner.dir / f"{mode}_times.txt").write_text(line + "\n")
+    print(line, file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except (rtsim.SimError, ValueError, KeyError, StopIteration) as e:
+        main(sys.argv[1] if len(sys.argv) > 1 else "")
+    except (rtsim.SimError, ValueError, KeyError, StopIteration, IndexError) as e:
         print(f"loop bench failed: {e}", file=sys.stderr)
         sys.exit(1)

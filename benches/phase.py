@@ -2,12 +2,13 @@
 
 The phase error of reference cycle k is t_fb(k) - t_ref(k): the mid-supply rising crossings of the
 divider's output and of the reference at the PFD's inputs, paired cycle by cycle (each fb edge with
-the nearest reference edge). Figures over the last 20 reference cycles:
-  lock_wander_ps  peak-to-peak phase error
-  lock_offset_ps  mean phase error
-  phi0_ps         the first measured phase error
-  settle_ns       time from the first fb edge to the last cycle whose error lies more than 10 ps from
-                  the final mean
+the nearest reference edge). Figures (PREFIX is lock for a whole transistor loop, settle for the
+settling run of the two-run form):
+  PREFIX_wander_ps  peak-to-peak phase error over the last 20 reference cycles
+  PREFIX_offset_ps  mean phase error over the last 20 reference cycles
+  phi0_ps           the first measured phase error
+  settle_ns         time from the first fb edge to the last cycle whose error lies more than 10 ps
+                    from the final mean
 """
 import numpy as np
 from spicelib import RawRead
@@ -48,14 +49,14 @@ def phase_errors(t, ref, fb, level, after=0.0):
     return tf, tf - near
 
 
-def figures(tf, err, last=20, band=10e-12):
+def figures(tf, err, last=20, band=10e-12, prefix="lock"):
     if len(err) < last + 2:
         raise ValueError(f"only {len(err)} fb edges; need more than {last}")
     tail = err[-last:]
     mean = float(tail.mean())
     out = {
-        "lock_wander_ps": float(tail.max() - tail.min()) * 1e12,
-        "lock_offset_ps": mean * 1e12,
+        f"{prefix}_wander_ps": float(tail.max() - tail.min()) * 1e12,
+        f"{prefix}_offset_ps": mean * 1e12,
         "phi0_ps": float(err[0]) * 1e12,
     }
     outside = np.nonzero(np.abs(err - mean) > band)[0]

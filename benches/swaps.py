@@ -1,18 +1,20 @@
 """The swap sequence: the loop from all-behavioural blocks to all-transistor blocks, one step at a time.
 
 Each stage is the loop deck with one more group of blocks on transistors (the rest from
-benches/behavioural.spice), started from the same presets as the `loop` bench (band, vctrl, trim and
-the divider's release latency, all from fresh block runs at the corner) and run for the same time:
+benches/behavioural.spice), started from the same presets as the `loop` bench (band, vctrl, trim, pump
+code and the divider's release latency, from the corner's fit) and run as long as `loop_full`:
   S0  all behavioural (oscillator and divider in the phase domain, PFD, pump, ideal filter)
   S1  + lpf and vwin on transistors
   S2  + cp and bias
   S3  + pfd, refbuf and the ref/2 TSPC
   S4  + the divider chain (ILFD, CML /2, cml2cmos, TSPC) and the fb/2 TSPC, driven by a behavioural
         oscillator waveform of the measured swing
-  S5  all transistors: the `loop` bench itself (not rerun here)
-The behavioural oscillator's gain is the chosen band's slope at the preset vctrl, from the same block
-run; the behavioural pump is 0.6 mA. Prints one line a stage (phi0, wander, offset, settle) and writes
-swaps.csv in the run folder. Run: python3 benches/swaps.py [--stages S0,S1] (typical corner by hand,
+  S5  all transistors: the `loop_full` bench itself (not rerun here)
+The behavioural oscillator's gain is the chosen band's slope at the preset vctrl, from the fit, and
+its swing one oscillator run at the preset; the behavioural pump is 0.6 mA. The first fb edge is
+placed from the fitted latency (stage S4's edge, on the transistor chain, lands where the release
+falls in the ILFD's cycle). Prints one line a stage (phi0, wander, offset, settle) and writes
+swaps.csv in the run folder. Run: python3 -m benches.swaps [--stages S0,S1] (typical corner by hand,
 or RT_CORNER=ss); `make swaps`. Not a sign-off run.
 """
 import sys
@@ -21,9 +23,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import loop as lp  # noqa: E402
-from benches import phase  # noqa: E402
-from benches import rtsim  # noqa: E402
+from benches import blocks, phase, rtsim
+from benches import loop as lp
 
 STAGES = ["S0", "S1", "S2", "S3", "S4"]
 
@@ -40,11 +41,10 @@ def deck(corner, stage, p):
 vdd vdd 0 dc {vdd}
 vref refs 0 pulse(0 {vdd} 2n 50p 50p {tref/2 - 50e-12:.6e} {tref:.6e})
 rref refs ref 50
-{lp.dc_sources('t', lp.TRIM, lp.bits(p['trim'], 4), vdd)}
+{blocks.bitsrc('t', blocks.TRIM, p['trim'], vdd)}
+{blocks.bitsrc('c', blocks.ICP, p['code'], vdd)}
 ven en 0 dc {vdd}
 vpre pre 0 dc 0
-vicp1 icp1 0 dc 0
-vicp0 icp0 0 dc {vdd}
 vdiv_rstb div_rstb 0 pwl(0 0 {p['t_rel']:.6e} 0 {p['t_rel'] + 20e-12:.6e} {vdd})
 vpfd_rstb pfd_rstb 0 pwl(0 0 {p['t_pfd']:.6e} 0 {p['t_pfd'] + 20e-12:.6e} {vdd})
 vcp_en cp_en 0 pwl(0 0 {p['t_pfd']:.6e} 0 {p['t_pfd'] + 20e-12:.6e} {vdd})
@@ -98,18 +98,16 @@ def measure_stage(corner, stage, p):
 
 
 def presets(corner):
-    ftarget = lp.N * lp.FREF
-    band, v0, fs, swing = lp.choose_band(corner, ftarget)
-    trim, _ = lp.choose_trim(corner, ftarget / 2)
-    vts = [lp.VWIN, corner.vdd / 2, corner.vdd - lp.VWIN]
-    seg = 0 if v0 < vts[1] else 1
-    kvco = (fs[seg + 1] - fs[seg]) / (vts[seg + 1] - vts[seg])
-    latency = lp.divider_latency(corner, trim, ftarget, swing)
+    pool = blocks.Pool(corner)
+    fit = lp.fit(pool, corner)
+    ps = lp.presets(fit)
+    swing = blocks.osc_sweep(pool, corner, [(ps["band"], ps["vctrl0"])])[(ps["band"], ps["vctrl0"])][1]
     edges = 2e-9 + 25e-12 + np.arange(400) / lp.FREF
     k = int(np.searchsorted(edges, 40e-9))
-    t_first = edges[k] + lp.PHI_TARGET
-    return dict(band=band, v0=v0, trim=trim, kvco=kvco, swing=swing, f=ftarget, t_first=t_first,
-                t_rel=t_first - latency, t_pfd=t_first - 1e-9, t_stop=t_first + lp.T_LOOP,
+    t_first = edges[k] + lp.PHI_SETTLE
+    return dict(band=ps["band"], v0=ps["vctrl0"], trim=ps["trim"], code=ps["code"], kvco=ps["kvco"],
+                swing=swing, f=lp.N * lp.FREF, t_first=t_first, t_rel=t_first - fit.t_latency,
+                t_pfd=t_first - 1e-9, t_stop=t_first + lp.T_FULL,
                 lpf_nodes=lp.lpf_internal_nodes(corner.cells))
 
 

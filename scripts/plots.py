@@ -1,12 +1,18 @@
 """Radtank's plots, made from the runs that `make loop` leaves in build/ (doc/*.png, committed).
 
-  doc/tuning_tt.png  every band's frequency against vctrl over the pump window (bench vco, tt)
-  doc/lock_tt.png    the transistor loop's phase error per reference cycle and vctrl (bench loop, tt)
+  doc/tuning_tt.png     every band's frequency against vctrl over the pump window (bench vco, tt)
+  doc/lock_tt.png       the whole transistor loop's phase error per reference cycle, with the model
+                        started from its measured phi0 and vctrl, and vctrl (bench loop_full, tt)
+  doc/settle_CORNER.png run 1 of the two-run form (behavioural oscillator and dividers, transistor
+                        pfd, pump and filter) with the model, and vctrl (bench loop, each corner run)
 
-Each plot names the run it was made from. Run: python3 scripts/plots.py [OUT], where OUT is a
-`signoff run` folder (build/signoff/radtank); by default the `signoff sim` folders of `make loop`.
+Each plot names the run it was made from and the commit of the tree. Run:
+python3 -m scripts.plots [OUT], where OUT is a `signoff run` folder (build/signoff/radtank); by
+default the `signoff sim` folders of `make loop`. A plot whose run is missing is not made, and the
+script says so and exits non-zero.
 """
 import csv
+import subprocess
 import sys
 from pathlib import Path
 
@@ -17,21 +23,27 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-from benches import phase  # noqa: E402
-
 SIM = ROOT / "build" / "signoff"
+VDD = {"tt": 1.2, "ss": 1.14, "ff": 1.26}     # the corners' supplies (Radtank specification)
 RUN = Path(sys.argv[1]) if len(sys.argv) > 1 else None
+COMMIT = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                        text=True).stdout.strip() or "unknown"
 
 
-def folder(bench):
+def folder(bench, corner="tt"):
     if RUN:
-        return RUN / "spec" / bench / "tt"
-    return SIM / f"radtank.sim.{bench}" / "spec" / bench / "tt"
+        return RUN / "spec" / bench / corner
+    return SIM / f"radtank.sim.{bench}" / "spec" / bench / corner
 
 
-def made_by(bench):
-    return (f"signoff run signoff/radtank.toml, bench {bench}, tt" if RUN
-            else f"signoff sim signoff/radtank.toml {bench} --corner tt")
+def made_by(bench, corner="tt"):
+    how = (f"signoff run signoff/radtank.toml, bench {bench}, {corner}" if RUN
+           else f"signoff sim signoff/radtank.toml {bench} --corner {corner}")
+    return f"{how}, commit {COMMIT}"
+
+
+def table(path):
+    return np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
 
 
 def tuning(out):
@@ -51,24 +63,49 @@ def tuning(out):
     fig.savefig(out)
 
 
-def lock(out):
-    run = folder("loop")
-    d = np.loadtxt(run / "phase_error.csv", delimiter=",", skiprows=1)
-    v = phase.read_raw(run / "loop.raw")
+def settling(out, run, name, title, bench, corner):
+    d = table(run / f"{name}_phase.csv")
+    m = table(run / f"{name}_model.csv")
+    tr = table(run / f"{name}_vctrl.csv")
+    t0 = d[0, 0]
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    a1.plot(d[:, 0] * 1e6, d[:, 1] * 1e12, ".-", ms=2, lw=0.6)
+    a1.plot((d[:, 0] - t0) * 1e9, d[:, 1] * 1e12, ".-", ms=2, lw=0.6, label="simulated")
+    a1.plot((m[:, 0] - m[0, 0]) * 1e9, m[:, 1] * 1e12, "-", lw=0.8, color="C3", label="model (model.loop.settle)")
     a1.axhline(0, color="0.6", lw=0.5)
     a1.set_ylabel("phase error fb - ref (ps)")
-    a1.set_title("Transistor loop at tt, from presets (one reference cycle a point)\n" + made_by("loop"),
-                 fontsize=9)
-    a2.plot(v["time"] * 1e6, v["x1.vctrl"], lw=0.6)
+    a1.legend(fontsize=8)
+    a1.set_title(f"{title}\n" + made_by(bench, corner), fontsize=9)
+    a2.plot((tr[:, 0] - t0) * 1e9, tr[:, 1], lw=0.6)
+    a2.axhspan(0.30, VDD[corner] - 0.30, color="0.92", zorder=0, label="pump window")
     a2.set_ylabel("vctrl (V)")
-    a2.set_xlabel("time (us)")
+    a2.set_xlabel("time from the first fb edge (ns)")
+    a2.set_xlim(left=-5)
+    a2.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
 
 
+def main():
+    made, missing = [], []
+    jobs = [("doc/tuning_tt.png", lambda o: tuning(o))]
+    jobs.append(("doc/lock_tt.png", lambda o: settling(
+        o, folder("loop_full"), "full", "Whole transistor loop at tt, from presets (one reference cycle a point)",
+        "loop_full", "tt")))
+    for c in ("tt", "ss", "ff"):
+        jobs.append((f"doc/settle_{c}.png", lambda o, c=c: settling(
+            o, folder("loop", c), "run1", f"Settling run (run 1 of the two-run form) at {c}", "loop", c)))
+    for out, job in jobs:
+        try:
+            job(ROOT / out)
+            made.append(out)
+        except OSError as e:
+            missing.append(f"{out}: {e}")
+    for m in made:
+        print(f"made {m}")
+    for m in missing:
+        print(f"not made {m}", file=sys.stderr)
+    sys.exit(1 if missing else 0)
+
+
 if __name__ == "__main__":
-    (ROOT / "docs").mkdir(exist_ok=True)
-    tuning(ROOT / "docs" / "tuning_tt.png")
-    lock(ROOT / "docs" / "lock_tt.png")
+    main()
