@@ -27,6 +27,7 @@ class Params:
     t_latency: float               # divider chain: release of div_rstb to the first fb edge, s
     t_startup: float               # oscillator and ILFD start-up from enable, s
     leak: float                    # held-node leakage with cp_en = 0, A (positive charges vctrl)
+    r_pre: float = 3e3             # added: pre = 1 ties vctrl to vdd/2 through this resistance, ohm
     pump_code: list = field(default_factory=list)   # pump code per band chosen from the fits
     notes: dict = field(default_factory=dict)        # what each value was fitted from
 

@@ -1,0 +1,207 @@
+"""Radtank bench `model`: the fit at this corner, then the model's rows.
+
+main(corner, pool) fits every parameter afresh (model.fit.fit_corner) and prints, as `name = value`:
+
+  peaking_db         closed-loop peaking, worst over every band and over the pump window (13 points of
+                     0.30 V .. vdd - 0.30 V), from the linear loop
+                         G(s) = Icp Kvco Z(s) / (N s),   Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)),
+                         Cs = C1 C2 / (C1 + C2),   H = G / (1 + G),
+                     with Icp the mean of the fitted up and down currents of the band's pump code and
+                     Kvco the fitted slope at that vctrl
+  bandwidth_mhz_min, bandwidth_mhz_max
+                     unity-gain frequency of G (|G| = 1), least and greatest over bands and the window
+  relock_us          after 100 us of standby with 5 nA of hold leakage (either sign), the wake phase
+                     swept over -300 .. +300 ps in 50 ps steps, at the band and reference of the corner's
+                     lowest loop gain: the restart (the logic's wake wait, set from the slow corner's
+                     start-up, plus two clk of synchroniser and one to the release's ref edge) plus the
+                     settling from the first fb edge until the phase error stays within 10 ps of its
+                     final value (edge-by-edge loop, model.loop.settle); the worst over the sweep
+  spur_dbc           reference spur in lock from the pump's mismatch and the hold leakage: the static
+                     offset phi that makes the net charge of a cycle zero, the fundamental I1 of the
+                     cycle's current pulses, V1 = I1 |Z(j 2 pi fref)| on vctrl, and the FM sideband
+                     Kvco V1 / (2 fref), in dBc; the worst over bands locked inside the window at the
+                     three references
+  coldstart_us       when the logic bench's benches.logic.coldstart exists: the RTL in cocotb on Icarus
+                     closed around model.loop.Analog at these parameters (worst of its cases); until
+                     then not printed, and a line on stderr says so
+"""
+import math
+import sys
+
+import numpy as np
+
+from model import fit, gain, loop
+from model.params import Params
+
+N = loop.N
+FREFS = (237.5e6, 242.1875e6, 246.875e6)
+VWIN = 0.30
+STANDBY = 100e-6
+LEAK_RELOCK = 5e-9
+WAKE_PHASES = np.arange(-300e-12, 300e-12 + 1e-15, 50e-12)
+RELOCK_TOL = 10e-12
+RELOCK_RUN = 2.0e-6
+
+
+def z_filter(p, s):
+    cs = p.c1 * p.c2 / (p.c1 + p.c2)
+    return (1 + s * p.r * p.c1) / (s * (p.c1 + p.c2) * (1 + s * p.r * cs))
+
+
+def open_loop(p, icp, kvco, f):
+    s = 2j * math.pi * np.asarray(f)
+    return icp * kvco * z_filter(p, s) / (N * s)
+
+
+FGRID = np.logspace(4, 9, 1500)
+
+
+def peaking_and_fc(p, icp, kvco):
+    g = open_loop(p, icp, kvco, FGRID)
+    h = np.abs(g / (1 + g))
+    k = int(np.argmax(h))
+    lo, hi = FGRID[max(k - 1, 0)], FGRID[min(k + 1, len(FGRID) - 1)]
+    ff = np.linspace(lo, hi, 200)
+    gg = open_loop(p, icp, kvco, ff)
+    pk = 20 * math.log10(float(np.max(np.abs(gg / (1 + gg)))))
+    mag = np.abs(g)
+    j = int(np.nonzero(mag < 1)[0][0])
+    fc = float(np.exp(np.interp(0.0, [math.log(mag[j]), math.log(mag[j - 1])],
+                                [math.log(FGRID[j]), math.log(FGRID[j - 1])])))
+    return pk, fc
+
+
+def loop_figures(p):
+    """Peaking (dB) and unity-gain frequency (Hz) of every band over the window, with its pump code."""
+    rows = []
+    for b in range(32):
+        code = p.pump_code[b]
+        for v in gain.window(p):
+            icp = gain.icp(p, code, v)
+            kv = p.kvco(b, v)
+            pk, fc = peaking_and_fc(p, icp, kv)
+            rows.append((b, code, float(v), icp, kv, pk, fc))
+    return rows
+
+
+def lock_points(p):
+    """(band, fref, vctrl) for each band that locks inside the window at each reference."""
+    out = []
+    vs = np.array(p.vgrid)
+    for fref in FREFS:
+        ft = N * fref
+        for b in range(32):
+            f = np.array(p.fvco[b])
+            if not (min(f) <= ft <= max(f)):
+                continue
+            order = np.argsort(f)
+            v = float(np.interp(ft, f[order], vs[order]))
+            if VWIN <= v <= p.vdd - VWIN:
+                out.append((b, fref, v))
+    return out
+
+
+def trim_for(p, fvco):
+    """The trim code whose lock range is centred nearest fvco (as calibration's centred run)."""
+    return min(range(16), key=lambda c: abs((p.lock_lo[c] + p.lock_hi[c]) / 2 - fvco))
+
+
+def spur(p, band, fref, v):
+    code = p.pump_code[band]
+    iu, idn = p.pump(code, v)
+    tr, T = p.t_reset, 1 / fref
+    leak = p.leak
+    # static offset: net charge of one cycle zero
+    phi = (idn * tr - leak * T) / iu - tr
+    if phi < 0:
+        phi = -((iu * tr + leak * T) / idn - tr)
+    # the cycle's current: up on [0, a], down on [0, b] (from the earlier edge), leakage throughout
+    a, b_ = (phi + tr, tr) if phi >= 0 else (tr, -phi + tr)
+    if phi >= 0:
+        up_on, dn_on = (0.0, a), (phi, phi + tr)
+    else:
+        up_on, dn_on = (-phi, -phi + tr), (0.0, b_)
+    w = 2 * math.pi * fref
+
+    def c1(t0, t1):
+        return (np.exp(-1j * w * t1) - np.exp(-1j * w * t0)) / (-1j * w) / T
+    i1 = 2 * abs(iu * c1(*up_on) - idn * c1(*dn_on))
+    v1 = i1 * abs(z_filter(p, 1j * w))
+    kv = p.kvco(band, v)
+    return 20 * math.log10(max(kv * v1 / (2 * fref), 1e-30)), phi
+
+
+def restart_time(p, p_slow):
+    """Wake to the first fb edge: the logic's wake wait (the slow corner's start-up in whole clk),
+    two clk of synchroniser and one clk to the release's ref edge (clk = ref/2 at 237.5 MHz)."""
+    tclk = 2 / FREFS[0]
+    wait = math.ceil(p_slow.t_startup / tclk) * tclk
+    return wait + 3 * tclk
+
+
+def relock(p, p_slow):
+    pts = lock_points(p)
+    if not pts:
+        raise ValueError("no band locks inside the window at any reference")
+
+    def g(pt):
+        b, fref, v = pt
+        return gain.icp(p, p.pump_code[b], v) * p.kvco(b, v)
+    b, fref, v = min(pts, key=g)
+    worst, rows = 0.0, []
+    for sign in (+1, -1):
+        dv = sign * LEAK_RELOCK * STANDBY / (p.c1 + p.c2)      # after 100 us, C1 and C2 share the droop
+        v0 = v + dv
+        trim = trim_for(p, p.f(b, v))
+        for phi in WAKE_PHASES:
+            t, err, vc = loop.settle(p, b, trim, p.pump_code[b], fref, float(phi), v0, RELOCK_RUN)
+            final = float(np.mean(err[-20:]))
+            off = np.nonzero(np.abs(err - final) > RELOCK_TOL)[0]
+            ts = float(t[off[-1] + 1]) if len(off) else 0.0
+            if len(off) and off[-1] + 1 >= len(t) - 20:
+                ts = float("inf")                                # not settled within the run
+            rows.append((sign, float(phi), ts, float(vc.min()), float(vc.max())))
+            worst = max(worst, ts)
+    return restart_time(p, p_slow) + worst, dict(band=b, fref=fref, vctrl=v, rows=rows)
+
+
+def main(corner, pool, params=None):
+    """Fit at the corner (unless params are given), print the model's figures; returns (figures, params)."""
+    p = params or fit.fit_corner(pool, corner, "all")
+    rows = loop_figures(p)
+    figs = {}
+    figs["peaking_db"] = max(r[5] for r in rows)
+    figs["bandwidth_mhz_min"] = min(r[6] for r in rows) / 1e6
+    figs["bandwidth_mhz_max"] = max(r[6] for r in rows) / 1e6
+    gt = gain.gain_table(p)
+    figs["loop_gain_min"] = min(a for a, _ in gt)
+    figs["loop_gain_max"] = max(b for _, b in gt)
+    slow = gain.committed_params().get("ss", p) if p.corner != "ss" else p
+    figs["relock_us"], rl = relock(p, slow)
+    figs["relock_us"] *= 1e6
+    sp = [spur(p, b, fref, v)[0] for b, fref, v in lock_points(p)]
+    figs["spur_dbc"] = max(sp)
+    vmins = [r[3] for r in rl["rows"]]
+    vmaxs = [r[4] for r in rl["rows"]]
+    figs["relock_vctrl_min_v"] = min(vmins)
+    figs["relock_vctrl_max_v"] = max(vmaxs)
+    try:
+        from benches import logic            # the logic helper's bench, when it exists
+        cs = logic.coldstart(p)
+        figs["coldstart_us"] = float(cs if not isinstance(cs, dict) else cs["coldstart_us"])
+    except (ImportError, AttributeError) as e:
+        print(f"model bench: coldstart_us not printed (benches.logic.coldstart not available: {e})",
+              file=sys.stderr)
+    out = corner.dir / "model_tables.txt"
+    with open(out, "w") as fh:
+        fh.write(f"# corner {p.corner}: band code vctrl icp_ua kvco_mhz_v peaking_db fc_mhz\n")
+        for r in rows:
+            fh.write(f"{r[0]:3d} {r[1]} {r[2]:.3f} {r[3]*1e6:7.1f} {r[4]/1e6:7.1f} {r[5]:6.3f} {r[6]/1e6:6.3f}\n")
+        fh.write(f"# relock at band {rl['band']}, fref {rl['fref']/1e6:.4f} MHz, vctrl {rl['vctrl']:.4f} V: "
+                 "leak sign, wake phase ps, settle us, vctrl min, max\n")
+        for s, ph, ts, a, b in rl["rows"]:
+            fh.write(f"{s:+d} {ph*1e12:7.1f} {ts*1e6:8.4f} {a:.4f} {b:.4f}\n")
+    for k, v in figs.items():
+        print(f"{k} = {v:.5g}")
+    sys.stdout.flush()
+    return figs, p

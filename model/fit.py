@@ -1,0 +1,618 @@
+"""Radtank loop model: every parameter of one corner, fitted from fresh block runs at that corner.
+
+fit_corner(pool, corner, parts="all") -> Params. Nothing is stored between runs; each part below is
+a short ngspice run of the transistor cells (benches.blocks.Pool: at most 2 at once):
+
+  oscillator  f(band, vctrl), 0 V to vdd (benches.blocks.osc_sweep: the oscillator with its loop loads).
+              An LC tank gives 1/f^2 = 4 pi^2 L (C_fixed + C_bank(band) + C_var(vctrl)), so two facts
+              are fitted and put together:
+              - at vdd/2, 1/f^2 is linear in the five bank bits (one capacitance a bit): bands 0, 1, 2,
+                4, 8, 16 and 31 are run, the six coefficients fitted by least squares over the seven;
+              - the varactor's part D(v) = 1/f^2(band, v) - 1/f^2(band, vdd/2), run at 9 points of
+                0..vdd (0, 0.15 V, the window's ends 0.30 V and vdd - 0.30 V, three points between them,
+                vdd - 0.15 V, vdd) at bands 0 and 31, is interpolated between those bands in
+                1/f^2(vdd/2) (the tank's total capacitance) and between the points by a monotone cubic.
+              23 points in all. The bank step (bank_step_pct in notes) is the mean relative step
+              between adjacent bands at vdd/2.
+  pump        cp with the real bias cell, by DC runs at 13 points of 0..vdd, every code (run_pump):
+              vbp found in the hold state, then forced while the up or the down switch alone is on;
+              the up and down tables keep the replica's mismatch.
+  hold, pre   the same cp with en = 0: the current into vctrl over the window (held-node leakage,
+              the largest magnitude, signed); with pre = 1 the slope gives r_pre.
+  filter      lpf alone, AC current into vctrl at 1 MHz and 30 MHz: R, C1, C2 solved exactly from
+              Y = jwC2 + 1/(R + 1/(jwC1)) (res and cap corners show).
+  ILFD        ilfd with the real bias cell, its outputs loaded by 53 fF a side (the CML divider's
+              input at 4.25 GHz, Radtank design notes, "Divider chain below the ILFD"; the divider's
+              own nonlinear load is given up for speed), injected by a sine of the oscillator's least
+              swing at tp: free-running at every code; at codes 0, 8 and 15 the pulled output
+              frequency with the input 12 % below and above twice the free-running frequency, from
+              which Adler's beat, fout = (fin - sgn sqrt((fin - fc)^2 - df^2))/2, gives both edges
+              (two runs a code, no bisection); the edges of the other codes are interpolated over
+              the code as fractions of twice their free-running frequency. What this gives up:
+              Adler's law at large injection, and the lock hysteresis (the beat is that of a divider
+              that is not locked, so the edges are acquisition edges, not hold edges).
+  PFD         pfd driving the real cp: fb 100 ps after ref, then ref 100 ps after fb; t_reset is the
+              mean width of the later output's pulse (both switches on).
+  latency     spice/divider.spice injected by a sine at 32 x 242.1875 MHz of the oscillator's swing,
+              div_rstb released 4 ns in: release to the first fb rising edge.
+  start-up    oscillator (with its loads) and ILFD with its CML divider, every enable raised at 1 ns
+              from rest: t_startup = from enable to the first ILFD output cycle after which every
+              cycle stays within 1 % of two oscillator periods.
+"""
+import math
+import os
+import sys
+import time
+
+import numpy as np
+
+from benches import blocks, rtsim
+from model.params import Params
+
+NGRID = 25                       # vctrl grid of every table: 0 .. vdd in 24 steps
+VWIN = 0.30                      # pump window ends: 0.30 V and vdd - 0.30 V
+OSC_BANDS = (0, 31)              # bands run over the whole vctrl range (the bank's two ends)
+BIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
+EDGE_CODES = (0, 8, 15)          # ILFD codes whose lock edges are run
+PULL = 0.12                      # ILFD input offset of the pulled runs, from twice free-running
+FREF_MID = 242.1875e6
+CLOAD_ILFD = "53f"
+
+
+def vgrid(vdd):
+    return np.linspace(0.0, vdd, NGRID)
+
+
+def pchip(x, y, xi):
+    """Monotone piecewise-cubic interpolation (Fritsch-Carlson), numpy only."""
+    x, y, xi = np.asarray(x, float), np.asarray(y, float), np.asarray(xi, float)
+    h = np.diff(x)
+    d = np.diff(y) / h
+    m = np.zeros_like(y)
+    for k in range(1, len(x) - 1):
+        if d[k - 1] * d[k] > 0:
+            w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+            m[k] = (w1 + w2) / (w1 / d[k - 1] + w2 / d[k])
+    m[0], m[-1] = d[0], d[-1]
+    k = np.clip(np.searchsorted(x, xi) - 1, 0, len(x) - 2)
+    t = (xi - x[k]) / h[k]
+    h00, h10 = 2 * t**3 - 3 * t**2 + 1, t**3 - 2 * t**2 + t
+    h01, h11 = -2 * t**3 + 3 * t**2, t**3 - t**2
+    return h00 * y[k] + h10 * h[k] * m[k] + h01 * y[k + 1] + h11 * h[k] * m[k + 1]
+
+
+# ---------------------------------------------------------------- oscillator
+
+def osc_points(vdd):
+    """The (band, vtune) points the oscillator fit runs."""
+    inner = np.linspace(VWIN, vdd - VWIN, 5)
+    vs = [0.0, VWIN / 2] + [round(float(v), 4) for v in inner] + [round(vdd - VWIN / 2, 4), vdd]
+    pts = [(b, round(vdd / 2, 4)) for b in BIT_BANDS]
+    pts += [(b, v) for b in OSC_BANDS for v in vs if abs(v - vdd / 2) > 1e-6]
+    return pts, vs
+
+
+def fit_oscillator(res, vdd):
+    """Tables fvco[band][k] over vgrid from the sweep's results; also the fit's own residuals."""
+    vm = round(vdd / 2, 4)
+    # 1/f^2 at vdd/2 linear in the bits: s(band) = a0 + sum_k a_k bit_k(band)
+    A = np.array([[1.0] + [float(x) for x in reversed(blocks.bits(b, 5))] for b in BIT_BANDS])
+    s = np.array([1 / res[(b, vm)][0] ** 2 for b in BIT_BANDS])
+    coef, *_ = np.linalg.lstsq(A, s, rcond=None)
+    s_mid = np.array([coef[0] + sum(coef[1 + k] * ((b >> k) & 1) for k in range(5)) for b in range(32)])
+    resid = {b: float(1 / math.sqrt(s_mid[b]) / res[(b, vm)][0] - 1) for b in BIT_BANDS}
+    # varactor part D(v) at the run bands, then across bands in s_mid
+    _, vs = osc_points(vdd)
+    g = vgrid(vdd)
+    dtab = {}
+    for b in OSC_BANDS:
+        sv = [1 / res[(b, v)][0] ** 2 if abs(v - vdd / 2) > 1e-6 else 1 / res[(b, vm)][0] ** 2 for v in vs]
+        dv = np.array(sv) - 1 / res[(b, vm)][0] ** 2
+        dtab[b] = pchip(vs, dv, g)
+    order = sorted(OSC_BANDS, key=lambda b: s_mid[b])
+    fv = []
+    for b in range(32):
+        x = s_mid[b]
+        xs = [s_mid[o] for o in order]
+        d = np.array([np.interp(x, xs, [dtab[o][k] for o in order]) for k in range(len(g))])
+        fv.append(list(1 / np.sqrt(s_mid[b] + d)))
+    return fv, resid, s_mid
+
+
+# ---------------------------------------------------------------- pump, hold, pre
+
+def pwl(pulses, vdd, inv=False):
+    """A PWL source that is high (low when inv) during each (t_on, t_off) of pulses, 30 ps edges."""
+    lo, hi = (vdd, 0) if inv else (0, vdd)
+    pts = [f"0 {lo}"]
+    for a, b in pulses:
+        pts += [f"{a:.4e} {lo}", f"{a + 30e-12:.4e} {hi}", f"{b:.4e} {hi}", f"{b + 30e-12:.4e} {lo}"]
+    return "pwl(" + " ".join(pts) + ")"
+
+
+PUMP_POINTS = 13                 # vctrl points of the pump's DC runs, 0 .. vdd
+
+
+def cp_probe(cells):
+    """The cp leaf again as cp_probe, with its internal vbp (the source's gate) as a port."""
+    lines = cells.splitlines()
+    i = next(k for k, ln in enumerate(lines) if ln.lower().startswith(".subckt cp "))
+    j = i + 1
+    while lines[j].startswith("+"):
+        j += 1
+    head = " ".join([lines[i]] + [ln[1:] for ln in lines[i + 1:j]])
+    end = next(k for k in range(j, len(lines)) if lines[k].lower().startswith(".ends"))
+    body = lines[j:end]
+    return "\n".join([head.replace(".subckt cp ", ".subckt cp_probe ", 1) + " vbp"] + body + [".ends cp_probe"])
+
+
+def cp_deck(vdd, code, up, upb, dn, dnb, en, pre, cells=None):
+    """cp with the real bias cell, vctrl held by vvc; with cells given, the probe copy whose vbp can
+    be forced through rforce (1e12 ohm: open)."""
+    probe = cells is not None
+    inst = ("xcp up upb dn dnb en pre icp1 icp0 vctrl ibias vdd 0 vbp cp_probe\n"
+            "rforce vbp vbpf 1e12\nvforce vbpf 0 dc 0\n" + cp_probe(cells)) if probe else \
+        "xcp up upb dn dnb en pre icp1 icp0 vctrl ibias vdd 0 cp"
+    return f"""
+vdd vdd 0 dc {vdd}
+vbias_en bias_en 0 dc {vdd}
+xbias bias_en vbn vb ibias vdd 0 bias
+{blocks.bitsrc('c', blocks.ICP, code, vdd)}
+vup up 0 {up}
+vupb upb 0 {upb}
+vdn dn 0 {dn}
+vdnb dnb 0 {dnb}
+ven en 0 dc {en}
+vpre pre 0 dc {pre}
+vvc vctrl 0 dc {vdd/2}
+{inst}
+.options method=trap
+"""
+
+
+def run_pump(pool, corner):
+    """Up and down currents of every code over 0..vdd, by DC runs.
+
+    Between pulses both currents meet at the dummy node, and the replica amplifier sets the source's
+    gate vbp; during a pulse (under a nanosecond) vbp holds, on its compensation capacitor. So: (1)
+    in the hold state (both currents to the dummy) vbp is found at each vctrl; (2) with vbp forced
+    to that value, the up switch alone and then the down switch alone are turned on, and the
+    current into vctrl is read. What the amplifier can't match (its offset, its output near the
+    rails, the source or the sink out of saturation) is then the mismatch of the two tables. The
+    switching transients (charge injection, the make-before-break overlap) are not in them."""
+    vdd = corner.vdd
+    vs = np.linspace(0, vdd, PUMP_POINTS)
+    hold = dict(up="dc 0", upb=f"dc {vdd}", dn="dc 0", dnb=f"dc {vdd}")
+    body = cp_deck(vdd, 0, hold["up"], hold["upb"], hold["dn"], hold["dnb"], vdd, 0, corner.cells) + ".control\n"
+    for code in range(4):
+        body += blocks.alter_bits("c", blocks.ICP, code, vdd)
+        for j, v in enumerate(vs):
+            body += f"alter vvc dc = {v:.5f}\nop\nlet vb = v(vbp)\necho \"rb: {code} {j} $&vb\"\ndestroy all\n"
+    body += ".endc\n"
+    text, _ = pool.run("fit_cp_hold", body, ())
+    vbp = {}
+    for ln in text.splitlines():
+        if ln.startswith("rb:"):
+            _, c, j, x = ln.split()
+            vbp[(int(c), int(j))] = float(x)
+    if len(vbp) != 4 * len(vs):
+        raise rtsim.SimError("fit_cp_hold: vbp not found at every point")
+    body = cp_deck(vdd, 0, "dc 0", f"dc {vdd}", "dc 0", f"dc {vdd}", vdd, 0, corner.cells)
+    body += ".control\nalter rforce = 1e-3\n"
+    for code in range(4):
+        body += blocks.alter_bits("c", blocks.ICP, code, vdd)
+        for j, v in enumerate(vs):
+            body += f"alter vvc dc = {v:.5f}\nalter vforce dc = {vbp[(code, j)]:.6f}\n"
+            body += (f"alter vup dc = {vdd}\nalter vupb dc = 0\nop\nlet iu = i(vvc)\n"
+                     f'echo "ru: {code} {j} $&iu"\ndestroy all\n'
+                     f"alter vup dc = 0\nalter vupb dc = {vdd}\nalter vdn dc = {vdd}\nalter vdnb dc = 0\n"
+                     f"op\nlet id = -i(vvc)\n"
+                     f'echo "rd: {code} {j} $&id"\ndestroy all\n'
+                     f"alter vdn dc = 0\nalter vdnb dc = {vdd}\n")
+    body += ".endc\n"
+    text, _ = pool.run("fit_cp_pulse", body, ())
+    cur = {}
+    for ln in text.splitlines():
+        if ln[:3] in ("ru:", "rd:"):
+            _, c, j, a = ln.split()
+            cur[(ln[1], int(c), int(j))] = float(a)
+    if len(cur) != 8 * len(vs):
+        raise rtsim.SimError("fit_cp_pulse: pump current not found at every point")
+    iup = [np.array([cur[("u", c, j)] for j in range(len(vs))]) for c in range(4)]
+    idn = [np.array([cur[("d", c, j)] for j in range(len(vs))]) for c in range(4)]
+    return vs, iup, idn
+
+
+def run_hold(pool, corner):
+    vdd = corner.vdd
+    body = cp_deck(vdd, 1, "dc 0", f"dc {vdd}", "dc 0", f"dc {vdd}", 0, 0)
+    body += f""".control
+dc vvc {VWIN} {vdd - VWIN + 1e-6:.5f} 0.02
+let il = i(vvc)
+let imax = vecmax(il)
+let imin = vecmin(il)
+echo "rt: leak_max = $&imax"
+echo "rt: leak_min = $&imin"
+destroy all
+alter vpre dc = {vdd}
+dc vvc {vdd/2 - 0.05:.5f} {vdd/2 + 0.05:.5f} 0.1
+let ip = i(vvc)
+let rpre = 0.1/(ip[0] - ip[1])
+echo "rt: r_pre = $&rpre"
+.endc
+"""
+    r = rtsim.results(pool.run("fit_hold", body, ())[0])
+    leak = r["leak_max"] if abs(r["leak_max"]) >= abs(r["leak_min"]) else r["leak_min"]
+    return leak, r["r_pre"]
+
+
+# ---------------------------------------------------------------- filter
+
+def run_filter(pool, corner):
+    body = """
+iac 0 vctrl dc 0 ac 1
+rdc vctrl 0 1e12
+xlpf vctrl 0 lpf
+.control
+ac lin 1 1e6 1e6
+let zr1 = real(v(vctrl))
+let zi1 = imag(v(vctrl))
+echo "rt: zr1 = $&zr1"
+echo "rt: zi1 = $&zi1"
+ac lin 1 30e6 30e6
+let zr2 = real(v(vctrl))
+let zi2 = imag(v(vctrl))
+echo "rt: zr2 = $&zr2"
+echo "rt: zi2 = $&zi2"
+.endc
+"""
+    r = rtsim.results(pool.run("fit_lpf", body, ())[0])
+    y1 = 1 / complex(r["zr1"], r["zi1"])
+    y2 = 1 / complex(r["zr2"], r["zi2"])
+    w1, w2 = 2 * math.pi * 1e6, 2 * math.pi * 30e6
+
+    def rdiff(c2):
+        return (1 / (y1 - 1j * w1 * c2)).real - (1 / (y2 - 1j * w2 * c2)).real
+
+    lo, hi = 0.0, 0.999 * y2.imag / w2          # C2 lies below the 30 MHz susceptance's capacitance
+    flo = rdiff(lo)
+    for _ in range(80):
+        mid = (lo + hi) / 2
+        if (rdiff(mid) > 0) == (flo > 0):
+            lo = mid
+        else:
+            hi = mid
+    c2 = (lo + hi) / 2
+    z1 = 1 / (y1 - 1j * w1 * c2)
+    r_ = z1.real
+    c1 = -1 / (w1 * z1.imag)
+    return r_, c1, c2
+
+
+# ---------------------------------------------------------------- ILFD
+
+def ilfd_deck(vdd, code, inj):
+    return f"""
+vdd vdd 0 dc {vdd}
+ven en 0 dc {vdd}
+{blocks.bitsrc('t', blocks.TRIM, code, vdd)}
+xbias en vbn vb ibias vdd 0 bias
+vibias ibias nib 0
+rib nib 0 1k
+{inj}
+xilfd op on inj vb trim3 trim2 trim1 trim0 en vdd 0 ilfd
+* The CML divider's clock inputs (about 53 fF a side at 4.25 GHz).
+cl1 op 0 {CLOAD_ILFD}
+cl2 on 0 {CLOAD_ILFD}
+bd d 0 v=v(op)-v(on)
+.ic v(op)={vdd/2 + 0.05} v(on)={vdd/2 - 0.05}
+.options method=trap
+"""
+
+
+def ilfd_measure(tag, tstop, r1, r2):
+    """Mean output frequency over rising crossings r1..r2 of op - on."""
+    return f"""tran 2.5p {tstop:.4e} 0 2.5p
+meas tran ta when v(d)=0 rise={r1} > /dev/null
+meas tran tb when v(d)=0 rise={r2} > /dev/null
+let f = {r2 - r1}/(tb-ta)
+echo "ri: {tag} $&f"
+destroy all
+"""
+
+
+def run_ilfd_free(pool, corner, codes):
+    vdd = corner.vdd
+    body = ilfd_deck(vdd, codes[0], f"vinj inj 0 dc {vdd/2}") + ".control\n"
+    for c in codes:
+        body += blocks.alter_bits("t", blocks.TRIM, c, vdd) + ilfd_measure(c, 6.5e-9, 8, 20)
+    body += ".endc\n"
+    text, _ = pool.run(f"fit_ilfd_free{codes[0]:02d}", body, ("coils", "ilfd"))
+    out = {}
+    for ln in text.splitlines():
+        if ln.startswith("ri:"):
+            _, c, f = ln.split()
+            out[int(c)] = float(f)
+    if len(out) != len(codes) or any(not f > 1e9 for f in out.values()):
+        raise rtsim.SimError("fit_ilfd_free: a trim code did not oscillate free-running")
+    return out
+
+
+def run_ilfd_pull(pool, corner, code, ffree, amp):
+    """Mean output frequency with the input PULL below and above 2 ffree."""
+    vdd = corner.vdd
+    out = {}
+    for s in (-1, +1):
+        fin = 2 * ffree * (1 + s * PULL)
+        body = ilfd_deck(vdd, code, f"vinj inj 0 sin({vdd/2} {amp:.4f} {fin:.6e})")
+        body += ".control\n" + ilfd_measure(s, 14e-9, 10, 38) + ".endc\n"
+        text, _ = pool.run(f"fit_ilfd_pull{code:02d}{'u' if s > 0 else 'd'}", body, ("coils", "ilfd"))
+        for ln in text.splitlines():
+            if ln.startswith("ri:"):
+                out[s] = (fin, float(ln.split()[2]))
+    if len(out) != 2:
+        raise rtsim.SimError(f"fit_ilfd_pull{code:02d}: no output frequency")
+    return out
+
+
+def adler_edges(pull):
+    """Lock edges (lo, hi) of the input from the pulled frequencies below and above.
+
+    beat_i = |fin_i - 2 fout_i| = sqrt((fin_i - fc)^2 - df^2) on both sides gives
+    (f1 - fc)^2 - b1^2 = (f2 - fc)^2 - b2^2, linear in fc; then df."""
+    (f1, o1), (f2, o2) = pull[-1], pull[+1]
+    b1, b2 = abs(f1 - 2 * o1), abs(f2 - 2 * o2)
+    fc = ((f2 ** 2 - b2 ** 2) - (f1 ** 2 - b1 ** 2)) / (2 * (f2 - f1))
+    df2 = (f1 - fc) ** 2 - b1 ** 2
+    if b1 < 1e-4 * f1 or b2 < 1e-4 * f2 or df2 <= 0:
+        raise rtsim.SimError(f"ILFD pulled runs gave no beat (locked at +-{PULL:.0%} or no lock): {pull}")
+    df = math.sqrt(df2)
+    return fc - df, fc + df
+
+
+# ---------------------------------------------------------------- PFD reset, latency, start-up
+
+def run_pfd(pool, corner):
+    vdd = corner.vdd
+    tref = 1 / FREF_MID
+    body = f"""
+vdd vdd 0 dc {vdd}
+vbias_en bias_en 0 dc {vdd}
+xbias bias_en vbn vb ibias vdd 0 bias
+vref ref 0 pulse(0 {vdd} 1n 50p 50p {tref/2 - 50e-12:.5e} {tref:.5e})
+vfb fb 0 pulse(0 {vdd} {1e-9 + 100e-12:.5e} 50p 50p {tref/2 - 50e-12:.5e} {tref:.5e})
+* One cycle: the flops are cleared by rstb at 0.35 ns; the first edges are at 1 ns.
+vrst rstb 0 pwl(0 0 0.3n 0 0.35n {vdd})
+xpfd ref fb rstb up upb dn dnb vdd 0 pfd
+ven en 0 dc {vdd}
+vpre pre 0 dc 0
+{blocks.bitsrc('c', blocks.ICP, 1, vdd)}
+vvc vctrl 0 dc {vdd/2}
+xcp up upb dn dnb en pre icp1 icp0 vctrl ibias vdd 0 cp
+.options method=trap
+.control
+tran 2p 1.8n 0 5p
+meas tran a when v(dn)={vdd/2} rise=1 from=0.9n > /dev/null
+meas tran b when v(dn)={vdd/2} fall=1 from=0.9n > /dev/null
+let w1 = b - a
+echo "rt: w_dn = $&w1"
+destroy all
+alter @vfb[pulse] = [ 0 {vdd} {1e-9 - 100e-12:.5e} 50p 50p {tref/2 - 50e-12:.5e} {tref:.5e} ]
+tran 2p 1.8n 0 5p
+meas tran c when v(up)={vdd/2} rise=1 from=0.8n > /dev/null
+meas tran d when v(up)={vdd/2} fall=1 from=0.8n > /dev/null
+let w2 = d - c
+echo "rt: w_up = $&w2"
+.endc
+"""
+    r = rtsim.results(pool.run("fit_pfd", body, ())[0])
+    return (r["w_dn"] + r["w_up"]) / 2, r
+
+
+def run_latency(pool, corner, trim, fin, amp):
+    vdd = corner.vdd
+    t_rel = 4e-9
+    body = f"""
+vdd vdd 0 dc {vdd}
+ven en 0 dc {vdd}
+{blocks.bitsrc('t', blocks.TRIM, trim, vdd)}
+xbias en vbn vb ibias vdd 0 bias
+vibias ibias nib 0
+rib nib 0 1k
+vinj inj 0 sin({vdd/2} {amp:.4f} {fin:.6e})
+vrst rstb 0 pwl(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {vdd})
+xdiv inj vb trim3 trim2 trim1 trim0 en rstb fb vbn vdd 0 divider
+.options method=trap
+.control
+tran 2.5p {t_rel + 2.5e-9:.4e} 0 2.5p
+meas tran tf when v(fb)={vdd/2} rise=1 from={t_rel:.4e} > /dev/null
+let lat = tf - {t_rel:.4e}
+echo "rt: latency = $&lat"
+.endc
+"""
+    r = rtsim.results(pool.run("fit_latency", body, ("coils", "ilfd", "cml_div2", "divider"))[0])
+    return r["latency"]
+
+
+def run_startup(pool, corner, band, trim):
+    vdd = corner.vdd
+    t_en, tstop = 1e-9, 25e-9
+    out = "fit_startup.txt"
+    body = f"""
+vdd vdd 0 dc {vdd}
+ven en 0 pwl(0 0 {t_en:.4e} 0 {t_en + 50e-12:.4e} {vdd})
+vtune vtune 0 dc {vdd/2}
+{blocks.bitsrc('b', blocks.BAND, band, vdd)}
+{blocks.bitsrc('t', blocks.TRIM, trim, vdd)}
+xbias en vbn vb ibias vdd 0 bias
+vibias ibias nib 0
+rib nib 0 1k
+xvco tp tn vtune band4 band3 band2 band1 band0 en vdd 0 vco
+xbuf tp tn outp outn vbn en vdd 0 cml_buf
+cop outp 0 60f
+con outn 0 60f
+xilfd op on tp vb trim3 trim2 trim1 trim0 en vdd 0 ilfd
+xd4 op on en d4p d4n vbn vdd 0 cml_div2
+.options method=trap
+.control
+set wr_singlescale
+tran 2.5p {tstop:.4e} 0 2.5p
+wrdata {out} v(tp)-v(tn) v(op)-v(on)
+.endc
+"""
+    _, d = pool.run("fit_startup", body, ("coils", "vco", "ilfd", "cml_div2"))
+    w = np.loadtxt(d / out)
+    os.remove(d / out)
+    t, vt, vi = w[:, 0], w[:, 1], w[:, 2]
+
+    def rising(v):
+        i = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
+        return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    tv, ti = rising(vt), rising(vi)
+    if len(tv) < 40 or len(ti) < 20:
+        raise rtsim.SimError("fit_startup: oscillator or ILFD did not start within the run")
+    tv_period = np.median(np.diff(tv[-20:]))
+    pi = np.diff(ti)
+    good = np.abs(pi / (2 * tv_period) - 1) < 0.01
+    bad = np.where(~good)[0]
+    k = bad[-1] + 1 if len(bad) else 0
+    if k >= len(pi) - 5:
+        raise rtsim.SimError("fit_startup: the ILFD never settled to half the oscillator's frequency")
+    return float(ti[k] - t_en)
+
+
+# ---------------------------------------------------------------- the fit
+
+def fit_corner(pool, corner, parts="all"):
+    """Params of this corner from fresh block runs. parts="loop": only what the loop bench needs
+    (oscillator table, pump, filter, PFD reset, latency); the ILFD's edges are then those of the
+    free-running frequencies +-5 % (marked in notes), start-up and leakage are not run (0)."""
+    t0, c0 = time.time(), os.times()
+    vdd = corner.vdd
+    g = vgrid(vdd)
+    notes = {}
+    pts, _ = osc_points(vdd)
+
+    jobs = {
+        "osc": lambda: blocks.osc_sweep(pool, corner, pts, group=(len(pts) + 1) // 2),
+    }
+    res = {}
+    # The oscillator sweep uses both slots; the small runs follow, two at a time.
+    res["osc"] = jobs["osc"]()
+    small = ["free_a", "free_b", "cp", "hold", "lpf", "pfd"]
+
+    def one(name):
+        if name == "cp":
+            return run_pump(pool, corner)
+        if name == "hold":
+            return run_hold(pool, corner)
+        if name == "lpf":
+            return run_filter(pool, corner)
+        if name == "pfd":
+            return run_pfd(pool, corner)
+        if name == "free_a":
+            return run_ilfd_free(pool, corner, list(range(0, 8)))
+        if name == "free_b":
+            return run_ilfd_free(pool, corner, list(range(8, 16)))
+    for name, r in zip(small, pool.map(one, small)):
+        res[name] = r
+
+    osc = res["osc"]
+    fvco, resid, _ = fit_oscillator(osc, vdd)
+    amp = min(a for _, a in osc.values())
+    fmid = [float(np.interp(vdd / 2, g, fvco[b])) for b in range(32)]
+    step = float(np.mean([fmid[b] / fmid[b + 1] - 1 for b in range(31)]))
+    notes["oscillator"] = (f"blocks.osc_sweep at {len(pts)} points: bands {list(BIT_BANDS)} at vdd/2 (bit-linear "
+                           f"1/f^2), bands {list(OSC_BANDS)} over 0..vdd; bit fit residuals "
+                           + ", ".join(f"{b}: {r*100:+.3f}%" for b, r in resid.items()))
+    notes["bank_step_pct"] = step * 100
+    notes["tp_swing_min_v"] = amp
+
+    vs, iu, idd = res["cp"]
+    iup = [list(pchip(vs, iu[c], g)) for c in range(4)]
+    idn = [list(pchip(vs, idd[c], g)) for c in range(4)]
+    mid = len(vs) // 2
+    notes["pump"] = "DC, vbp from the hold state: " + ", ".join(
+        f"code {c} up {iu[c][mid]*1e6:.1f} / down {idd[c][mid]*1e6:.1f} uA" for c in range(4)) + " at vdd/2"
+    leak, r_pre = res["hold"]
+    r, c1, c2 = res["lpf"]
+    t_reset, w = res["pfd"]
+    notes["pfd"] = f"dn pulse {w['w_dn']*1e12:.1f} ps (fb late), up pulse {w['w_up']*1e12:.1f} ps (fb early)"
+    free = {**res["free_a"], **res["free_b"]}
+    ilfd_free = [free[c] for c in range(16)]
+
+    if parts == "all":
+        pull = pool.map(lambda c: (c, run_ilfd_pull(pool, corner, c, ilfd_free[c], amp)), EDGE_CODES)
+        frac_lo, frac_hi = [], []
+        for c, pr in pull:
+            lo, hi = adler_edges(pr)
+            frac_lo.append(lo / (2 * ilfd_free[c]) - 1)
+            frac_hi.append(hi / (2 * ilfd_free[c]) - 1)
+        lock_lo = [2 * ilfd_free[c] * (1 + float(np.interp(c, EDGE_CODES, frac_lo))) for c in range(16)]
+        lock_hi = [2 * ilfd_free[c] * (1 + float(np.interp(c, EDGE_CODES, frac_hi))) for c in range(16)]
+        notes["ilfd"] = (f"injection {amp:.3f} V; edges from Adler's beat at codes {list(EDGE_CODES)}: "
+                         + ", ".join(f"{c}: {a*100:+.2f}/{b*100:+.2f}%" for c, a, b in
+                                     zip(EDGE_CODES, frac_lo, frac_hi)) + " of 2 f_free; others interpolated")
+    else:
+        lock_lo = [2 * f * 0.95 for f in ilfd_free]
+        lock_hi = [2 * f * 1.05 for f in ilfd_free]
+        notes["ilfd"] = "parts=loop: lock range not run, +-5 % of twice free-running assumed"
+
+    # latency at the mid reference, the band nearest it and the trim code centred on it
+    ftarget = 32 * FREF_MID
+    trim = min(range(16), key=lambda c: abs((lock_lo[c] + lock_hi[c]) / 2 - ftarget))
+    band = min(range(32), key=lambda b: abs(fmid[b] - ftarget))
+    tail = ["latency"] + (["startup"] if parts == "all" else [])
+
+    def two(name):
+        if name == "latency":
+            return run_latency(pool, corner, trim, ftarget, amp)
+        return run_startup(pool, corner, band, trim)
+    got = dict(zip(tail, pool.map(two, tail)))
+    t_latency = got["latency"]
+    t_startup = got.get("startup", 0.0)
+    if parts != "all":
+        leak = 0.0
+    notes["latency"] = f"divider alone at {ftarget/1e9:.4f} GHz, trim {trim}, {amp:.3f} V"
+    notes["startup"] = (f"band {band}, trim {trim}, all enables at once" if parts == "all" else "not run (parts=loop)")
+
+    c1_ = os.times()
+    notes["fit_cpu_s"] = round((c1_.children_user - c0.children_user) + (c1_.children_system - c0.children_system), 1)
+    notes["fit_wall_s"] = round(time.time() - t0, 1)
+    p = Params(corner=corner.name, vdd=vdd, vgrid=list(g), fvco=[list(map(float, f)) for f in fvco],
+               iup=[list(map(float, x)) for x in iup], idn=[list(map(float, x)) for x in idn],
+               r=r, c1=c1, c2=c2, ilfd_free=ilfd_free, lock_lo=lock_lo, lock_hi=lock_hi,
+               t_reset=t_reset, t_latency=t_latency, t_startup=t_startup, leak=leak, r_pre=r_pre,
+               notes=notes)
+    from model import gain
+    p.pump_code = gain.codes_for(p)
+    return p
+
+
+def main(argv):
+    import argparse
+    import subprocess
+    ap = argparse.ArgumentParser(description="Fit the Radtank loop model at one corner (by hand, not in CI).")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--parts", default="all")
+    a = ap.parse_args(argv)
+    corner = rtsim.Corner(a.corner)
+    pool = blocks.Pool(corner)
+    p = fit_corner(pool, corner, a.parts)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            cwd=rtsim.ROOT).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                           text=True, cwd=rtsim.ROOT).stdout.strip()
+    p.notes["made_by"] = (f"python3 -m model.fit --corner {a.corner} --out {a.out} (hand corner from build/ "
+                          f"netlists), at commit {commit}{' with uncommitted changes' if dirty else ''}")
+    p.save(a.out)
+    print(f"{a.out}: fit took {p.notes['fit_cpu_s']} CPU-s, {p.notes['fit_wall_s']} s wall")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except rtsim.SimError as e:
+        print(f"model fit failed: {e}", file=sys.stderr)
+        sys.exit(1)

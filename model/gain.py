@@ -1,0 +1,88 @@
+"""Radtank loop model: the pump code of each band, from the fitted loop gain.
+
+Radtank architecture, "Loop": Icp * Kvco within 0.85 to 1.4 times its nominal, Kvco 110 MHz/V times
+Icp 0.6 mA, in every band over the whole pump window (vctrl 0.30 V to vdd - 0.30 V) at every corner.
+Icp is the mean of the fitted up and down currents at vctrl; Kvco the fitted slope of f(band, vctrl).
+A band's code is the one whose worst ratio over the window and the corners lies nearest the middle
+of that range in the log (sqrt(0.85 * 1.4) = 1.09), among the codes that keep every ratio inside.
+"""
+import math
+from pathlib import Path
+
+import numpy as np
+
+from model.params import Params
+
+KVCO_NOM = 110e6            # Hz/V
+ICP_NOM = 0.6e-3            # A
+GAIN_NOM = KVCO_NOM * ICP_NOM
+GAIN_MIN, GAIN_MAX = 0.85, 1.4
+VWIN = 0.30
+NWIN = 13                   # points over the window at which the ratio is judged
+CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
+
+
+def window(p):
+    return np.linspace(VWIN, p.vdd - VWIN, NWIN)
+
+
+def icp(p, code, v):
+    iu, idn = p.pump(code, v)
+    return (iu + idn) / 2
+
+
+def ratio(p, band, code, v):
+    """Loop gain Icp * Kvco at vctrl, over its nominal."""
+    return icp(p, code, v) * p.kvco(band, v) / GAIN_NOM
+
+
+def ratios(ps, band, code):
+    return [ratio(p, band, code, v) for p in ps for v in window(p)]
+
+
+def choose_pump_codes(params_by_corner):
+    """The pump code (0..3) of each of the 32 bands for the given corners' Params (a dict or a list).
+
+    Where no code keeps every ratio inside 0.85..1.4, the code with the least excursion past the
+    range is taken (the model's peaking row then shows it)."""
+    ps = list(params_by_corner.values()) if isinstance(params_by_corner, dict) else list(params_by_corner)
+    mid = math.sqrt(GAIN_MIN * GAIN_MAX)
+    codes = []
+    for band in range(32):
+        best = None
+        for code in range(4):
+            r = ratios(ps, band, code)
+            lo, hi = min(r), max(r)
+            past = max(math.log(GAIN_MIN / lo), 0.0) + max(math.log(hi / GAIN_MAX), 0.0)
+            centre = max(abs(math.log(lo / mid)), abs(math.log(hi / mid)))
+            key = (past, centre)
+            if best is None or key < best[0]:
+                best = (key, code)
+        codes.append(best[1])
+    return codes
+
+
+def committed_params():
+    """The committed fits of the three corners (tests/cases/params_*.json), those that exist."""
+    out = {}
+    for c in ("tt", "ss", "ff"):
+        f = CASES / f"params_{c}.json"
+        if f.exists():
+            out[c] = Params.load(f)
+    return out
+
+
+def codes_for(p):
+    """The pump codes a fresh fit of one corner runs with: the codes chosen over the committed fits
+    of the three corners (the same inputs as the seed table's generator), with this corner's fresh
+    fit in place of its committed one; this corner alone when the others are not committed yet."""
+    ps = committed_params()
+    ps[p.corner] = p
+    p.notes["pump_code_from"] = "corners " + ", ".join(sorted(ps)) + f" ({p.corner} from this fit)"
+    return choose_pump_codes(ps)
+
+
+def gain_table(p, codes=None):
+    """(least, greatest) loop-gain ratio of each band over the window with its code."""
+    codes = codes or p.pump_code
+    return [(min(ratios([p], b, codes[b])), max(ratios([p], b, codes[b]))) for b in range(32)]

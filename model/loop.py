@@ -1,0 +1,367 @@
+"""Radtank loop model: the edge-by-edge loop of the Radtank architecture, section "Model".
+
+Between events the plant obeys, with v2 = vctrl (on C2) and v1 the voltage on C1 behind R:
+
+    C2 dv2/dt = i_cp - (v2 - v1)/R          (pump current i_cp into vctrl)
+    C1 dv1/dt = (v2 - v1)/R
+    dphi/dt   = f(band, v2)                 (oscillator phase, cycles)
+    dpsi/dt   = fvco/2 when the ILFD locks (lock_lo[trim] <= fvco <= lock_hi[trim]),
+                else its pulled rate (fvco - sgn(fvco - fc) sqrt((fvco - fc)^2 - df^2)) / 2
+                (Adler; fc, df the centre and half-width of the trim code's lock range)
+
+with i_cp = up*iup(code, v2) - dn*idn(code, v2) + leak while the pump is enabled, leak alone in hold.
+Under a constant i_cp the filter has the exact solution (charge Q = C1 v1 + C2 v2, difference
+u = v2 - v1, tau = R C1 C2 / (C1 + C2)):
+
+    Q(t) = Q0 + i_cp t
+    u(t) = u_inf + (u0 - u_inf) exp(-t/tau),   u_inf = i_cp R C1 / (C1 + C2)
+    v2   = (Q + C1 u) / (C1 + C2)
+
+so each interval is cut into short steps over which i_cp is held at its start value (the pump's
+current depends on vctrl), the filter advanced exactly and the phase integrated by Simpson's rule
+over the exact v2(t). Events are the reference's rising edges, fb's rising edges (psi reaching the
+next multiple of 16 ILFD cycles: /2 /2 /4 below the ILFD) and the end of the PFD's reset pulse.
+
+PFD: tri-state. A ref edge sets UP, an fb edge sets DN; when both are set they clear together
+t_reset later (both pump switches on for t_reset). pfd_rstb = 0 clears and holds both.
+"""
+import math
+
+import numpy as np
+
+N = 32              # fvco / fb: 2 (ILFD) x 2 x 2 (CML) x 4 (TSPC)
+ILFD_PER_FB = 16    # ILFD output cycles per fb cycle
+WIN = 0.35          # vwin thresholds: 0.35 V and vdd - 0.35 V
+DT_PUMP = 20e-12    # longest step while a pump switch is on
+DT_IDLE = 0.25e-9   # longest step otherwise (R C1 C2/(C1+C2) is about 9 ns)
+DT_PRE = 1e-9       # longest step while pre ties vctrl to vdd/2 through r_pre (r_pre C2 is about 4 ns)
+
+
+class Table:
+    """Linear interpolation on a uniform grid, held past its ends (fast for scalars)."""
+
+    def __init__(self, x, y):
+        self.x0 = float(x[0])
+        self.dx = float(x[1] - x[0])
+        self.y = [float(v) for v in y]
+        self.n = len(self.y)
+
+    def __call__(self, x):
+        s = (x - self.x0) / self.dx
+        if s <= 0:
+            return self.y[0]
+        if s >= self.n - 1:
+            return self.y[-1]
+        i = int(s)
+        a = s - i
+        return self.y[i] + a * (self.y[i + 1] - self.y[i])
+
+
+def ilfd_rate(p, trim, fvco):
+    """ILFD output frequency (Hz) and whether it divides right, for an input fvco at a trim code."""
+    lo, hi = p.lock_lo[trim], p.lock_hi[trim]
+    if fvco <= 0:
+        return p.ilfd_free[trim], False
+    if lo <= fvco <= hi:
+        return fvco / 2, True
+    fc, df = (lo + hi) / 2, (hi - lo) / 2
+    beat = math.sqrt(max((fvco - fc) ** 2 - df ** 2, 0.0))
+    return (fvco - math.copysign(beat, fvco - fc)) / 2, False
+
+
+class Analog:
+    """The analog top (spice/radtank.spice) as the logic sees it, for the logic bench.
+
+    Analog(p, fref, seed): p a model.params.Params of one corner, fref the reference (Hz), seed the
+    fixed seed of the random divider phase at each cold start.
+
+    Time is in seconds from 0. The reference's rising edges are at t = k / fref (k = 0, 1, ...);
+    clk = ref/2 rises at the even ones (t = 2k / fref), which the bench should use for its clk.
+
+    Inputs (ints 0/1 or codes), set by the bench at clk edges, then read by advance():
+        band (0..31), trim (0..15), icp (pump code 0..3), cp_en, pre, pfd_rstb,
+        bias_en, vco_en, div_en, div_rstb.
+    A change is taken to happen at the time advance() is entered (t_now).
+
+    advance(t_end) integrates to t_end and returns the list of fb2 rising-edge times in (t_now, t_end].
+
+    Outputs (attributes): t (time reached), vctrl (V), vlo = vctrl < 0.35 V, vhi = vctrl > vdd - 0.35 V,
+    phase_err (s, fb edge - nearest ref edge, of the last fb edge; None before the first),
+    locked_ilfd (the ILFD divides right now), fvco (Hz, 0 when not oscillating).
+
+    Behaviour:
+      - The oscillator runs t_startup after bias_en and vco_en are both high (the measured start-up
+        of oscillator and ILFD from enable); vco_en = 0 or bias_en = 0 stops it.
+      - fb and fb2 run only while div_en and div_rstb are high and the oscillator runs. The first fb
+        edge comes t_latency after the later of div_rstb rising and the oscillator starting; from
+        then on one fb edge every 16 ILFD output cycles. When the ILFD doesn't lock (fvco outside
+        its trim code's lock range) its output runs at the pulled free-running rate above, so the
+        count is wrong. fb2 = fb/2 from a divider that is never reset, so which fb edge is its
+        first rising edge is drawn from the seed at each divider start; a cold start (div_rstb
+        already high when the oscillator starts) also draws the first fb edge's time uniformly over
+        one fb period after t_start + t_latency (the chain's start-up state is not known).
+      - pre = 1 ties vctrl to vdd/2 through r_pre (the preset divider's Thevenin resistance).
+      - cp_en = 0 holds vctrl: both switches open, only the held-node leakage (p.leak) flows.
+        `hold_leak` (A, default p.leak) may be set by a bench to another figure (relock uses 5 nA).
+      - pfd_rstb = 0 clears the PFD and holds it cleared; the pump sees neither UP nor DN.
+      - bias_en = 0 removes the pump's bias (no pump current) and stops the oscillator.
+    """
+
+    INPUTS = ("band", "trim", "icp", "cp_en", "pre", "pfd_rstb", "bias_en", "vco_en", "div_en", "div_rstb")
+
+    def __init__(self, p, fref, seed=1):
+        self.p = p
+        self.fref = fref
+        self.tref = 1.0 / fref
+        self.rng = np.random.default_rng(seed)
+        self.c1, self.c2, self.r = p.c1, p.c2, p.r
+        self.ctot = p.c1 + p.c2
+        self.tau = p.r * p.c1 * p.c2 / self.ctot
+        self.hold_leak = p.leak
+        for name in self.INPUTS:
+            setattr(self, name, 0)
+        self.band, self.trim, self.icp = 16, 8, 1
+        self._prev = {name: None for name in self.INPUTS}
+        self.t = 0.0
+        self.v1 = self.v2 = p.vdd / 2          # filter state
+        self.psi = 0.0                          # ILFD output phase, cycles
+        self.up = self.dn = False               # PFD flops
+        self.t_reset_end = None                 # end of the PFD's reset pulse
+        self.t_osc_on = None                    # oscillator running from this time
+        self.t_first_fb = None                  # scheduled first fb edge after a release
+        self.psi_next_fb = None                 # psi of the next fb edge once running
+        self.fb_count = 0
+        self.fb2_parity = 0
+        self.k_ref = 0                          # index of the next reference edge
+        self.phase_err = None
+        self.last_ref = None
+        self.fb_log = []                        # (t, phase error, vctrl) of every fb edge, for settle()
+        self.log_fb = False
+        self._pre = None
+        self._tables()
+
+    # ------------------------------------------------------------------ inputs
+    def _tables(self):
+        p = self.p
+        self._f = Table(p.vgrid, p.fvco[self.band])
+        self._iup = Table(p.vgrid, p.iup[self.icp])
+        self._idn = Table(p.vgrid, p.idn[self.icp])
+
+    def _inputs(self):
+        """Apply the changes of the inputs since the last call, at t_now."""
+        prev, now = self._prev, {n: int(getattr(self, n)) for n in self.INPUTS}
+        if now["band"] != prev["band"] or now["icp"] != prev["icp"]:
+            self._tables()
+        osc_en = now["bias_en"] and now["vco_en"]
+        was_en = prev["bias_en"] and prev["vco_en"]
+        if osc_en and not was_en:
+            self.t_osc_on = self.t + self.p.t_startup
+        if not osc_en:
+            self.t_osc_on = None
+        div_on = now["div_en"] and now["div_rstb"]
+        was_on = prev["div_en"] and prev["div_rstb"]
+        if not div_on or not osc_en:
+            self.t_first_fb = None
+            self.psi_next_fb = None
+        elif not was_on or (osc_en and not was_en):
+            self._schedule_release(cold=(osc_en and not was_en) and was_on)
+        if not now["pfd_rstb"]:
+            self.up = self.dn = False
+            self.t_reset_end = None
+        self._prev = now
+
+    def _schedule_release(self, cold):
+        start = max(self.t, self.t_osc_on)
+        t1 = start + self.p.t_latency
+        if cold:
+            t1 += self.rng.uniform(0, self.tref)
+        self.t_first_fb = t1
+        self.psi_next_fb = None
+        self.fb2_parity = int(self.rng.integers(0, 2))
+        self.fb_count = 0
+
+    # ------------------------------------------------------------------ plant
+    def running(self, t):
+        return self.t_osc_on is not None and t >= self.t_osc_on
+
+    def fvco_at(self, v, t):
+        return self._f(v) if self.running(t) else 0.0
+
+    @property
+    def fvco(self):
+        return self.fvco_at(self.v2, self.t)
+
+    @property
+    def vctrl(self):
+        return self.v2
+
+    @property
+    def vlo(self):
+        return int(self.v2 < WIN)
+
+    @property
+    def vhi(self):
+        return int(self.v2 > self.p.vdd - WIN)
+
+    @property
+    def locked_ilfd(self):
+        return ilfd_rate(self.p, self.trim, self.fvco)[1]
+
+    def pump_current(self):
+        """Current into vctrl at the present state (A), and whether a pump switch is on."""
+        i = 0.0
+        on = False
+        if self.cp_en and self.bias_en and self.pfd_rstb and (self.up or self.dn):
+            v = self.v2
+            if self.up:
+                i += self._iup(v)
+            if self.dn:
+                i -= self._idn(v)
+            on = True
+        i += self.p.leak if self.cp_en else self.hold_leak
+        return i, on
+
+    def _filter(self, i, dt):
+        """v1, v2 after dt under a constant current i into vctrl (exact)."""
+        q = self.c1 * self.v1 + self.c2 * self.v2 + i * dt
+        u_inf = i * self.r * self.c1 / self.ctot
+        u = u_inf + (self.v2 - self.v1 - u_inf) * math.exp(-dt / self.tau)
+        v2 = (q + self.c1 * u) / self.ctot
+        return v2 - u, v2
+
+    def _filter_pre(self, i, dt):
+        """v1, v2 after dt with vctrl tied to vdd/2 through r_pre, plus a constant current i (exact):
+        x = (v2, v1), x' = A x + b, x(t) = x_inf + V exp(L t) V^-1 (x0 - x_inf)."""
+        if self._pre is None:
+            g, gp = 1 / self.r, 1 / self.p.r_pre
+            a = np.array([[-(g + gp) / self.c2, g / self.c2], [g / self.c1, -g / self.c1]])
+            lam, vec = np.linalg.eig(a)
+            self._pre = (a, lam, vec, np.linalg.inv(vec))
+        a, lam, vec, inv = self._pre
+        b = np.array([(self.p.vdd / 2 / self.p.r_pre + i) / self.c2, 0.0])
+        x_inf = -np.linalg.solve(a, b)
+        x = x_inf + vec @ (np.exp(lam * dt) * (inv @ (np.array([self.v2, self.v1]) - x_inf)))
+        return float(x[1]), float(x[0])
+
+    def _step(self, dt):
+        """Advance filter and phases by dt (no event inside); returns psi's increment."""
+        i, _ = self.pump_current()
+        t0, va = self.t, self.v2
+        fa = self.fvco_at(va, t0)
+        adv = self._filter_pre if self.pre else self._filter
+        v1m, v2m = adv(i, dt / 2)
+        v1e, v2e = adv(i, dt)
+        fm = self.fvco_at(v2m, t0 + dt / 2)
+        fe = self.fvco_at(v2e, t0 + dt)
+        ra = ilfd_rate(self.p, self.trim, fa)[0]
+        rm = ilfd_rate(self.p, self.trim, fm)[0]
+        re = ilfd_rate(self.p, self.trim, fe)[0]
+        self.v1, self.v2 = v1e, v2e
+        self.t = t0 + dt
+        return (ra + 4 * rm + re) * dt / 6, (ra, rm, re)
+
+    # ------------------------------------------------------------------ events
+    def _ref_edge(self):
+        t = self.k_ref * self.tref
+        self.last_ref = t
+        self.k_ref += 1
+        if self.pfd_rstb:
+            self.up = True
+            self._both()
+
+    def _fb_edge(self, out):
+        t = self.t
+        near = round(t / self.tref) * self.tref
+        self.phase_err = t - near
+        if self.log_fb:
+            self.fb_log.append((t, self.phase_err, self.v2))
+        if self.fb_count % 2 == self.fb2_parity:
+            out.append(t)
+        self.fb_count += 1
+        if self.pfd_rstb:
+            self.dn = True
+            self._both()
+
+    def _both(self):
+        if self.up and self.dn and self.t_reset_end is None:
+            self.t_reset_end = self.t + self.p.t_reset
+
+    def advance(self, t_end):
+        """Integrate to t_end (s); the fb2 rising-edge times in (t_now, t_end]."""
+        self._inputs()
+        out = []
+        while self.t < t_end - 1e-18:
+            t_ref = self.k_ref * self.tref
+            if not self.pfd_rstb:
+                t_ref = math.inf            # a PFD held in reset ignores the reference
+            elif t_ref < self.t - 1e-15:         # edges passed while the PFD was held
+                self.k_ref = math.ceil((self.t - 1e-15) / self.tref)
+                continue
+            _, on = self.pump_current()
+            dt_max = DT_PUMP if on else (DT_PRE if self.pre else DT_IDLE)
+            t_next = min(t_end, t_ref, self.t + dt_max)
+            if self.t_reset_end is not None:
+                t_next = min(t_next, self.t_reset_end)
+            if self.t_osc_on is not None and self.t < self.t_osc_on:
+                t_next = min(t_next, self.t_osc_on)
+            if self.t_first_fb is not None:
+                t_next = min(t_next, self.t_first_fb)
+            dt = t_next - self.t
+            if dt > 0:
+                psi0 = self.psi
+                state = (self.t, self.v1, self.v2)
+                dpsi, _ = self._step(dt)
+                if self.psi_next_fb is not None and psi0 + dpsi >= self.psi_next_fb:
+                    # fb edge inside the step: redo the step up to the crossing (rate nearly constant)
+                    frac = (self.psi_next_fb - psi0) / dpsi
+                    self.t, self.v1, self.v2 = state
+                    dpsi2, _ = self._step(dt * frac)
+                    self.psi = self.psi_next_fb
+                    self.psi_next_fb += ILFD_PER_FB
+                    self._fb_edge(out)
+                    continue
+                self.psi = psi0 + dpsi
+            # events at self.t
+            if self.t_reset_end is not None and self.t >= self.t_reset_end - 1e-18:
+                self.up = self.dn = False
+                self.t_reset_end = None
+            if self.t_first_fb is not None and self.t >= self.t_first_fb - 1e-18:
+                self.t_first_fb = None
+                self.psi_next_fb = self.psi + ILFD_PER_FB
+                self._fb_edge(out)
+            if self.t >= t_ref:
+                self._ref_edge()
+        self.t = t_end
+        # reference edges up to t_end belong to this call, whether or not the PFD saw them
+        self.k_ref = max(self.k_ref, math.floor((t_end + 1e-15) / self.tref) + 1)
+        return out
+
+
+def settle(p, band, trim, code, fref, phi0, vctrl0, t_end, t_enable=1e-9):
+    """The loop settling from its first fb edge phi0 (s, fb - ref) from a ref edge, vctrl0 on the filter.
+
+    As the loop bench's settling run: oscillator running, divider released so that its first fb
+    edge lands phi0 from a reference edge about 40 ns in, pfd_rstb and cp_en rising t_enable before
+    that edge; then t_end (s) of closed loop from the first fb edge.
+    Returns (t, err, vctrl): numpy arrays, one entry per fb edge (t from the first fb edge, err the
+    phase error fb - nearest ref edge, vctrl at the edge)."""
+    a = Analog(p, fref, seed=0)
+    a.band, a.trim, a.icp = band, trim, code
+    a.bias_en = a.vco_en = a.div_en = 1
+    a.v1 = a.v2 = vctrl0
+    a.t_osc_on = 0.0
+    a._inputs()
+    a.t_osc_on = 0.0
+    k = math.ceil(40e-9 / a.tref)
+    t_first = k * a.tref + phi0
+    a.advance(t_first - t_enable)
+    a.pfd_rstb = a.cp_en = 1
+    a.div_rstb = 1
+    a._inputs()
+    a.t_first_fb = t_first
+    a.psi_next_fb = None
+    a.fb_count, a.fb2_parity = 0, 0
+    a.log_fb = True
+    a.advance(t_first + t_end)
+    d = np.array(a.fb_log)
+    return d[:, 0] - t_first, d[:, 1], d[:, 2]
