@@ -436,7 +436,7 @@ echo "rt: latency = $&lat"
 
 def run_startup(pool, corner, band, trim):
     vdd = corner.vdd
-    t_en, tstop = 1e-9, 25e-9
+    t_en, tstop = 1e-9, 40e-9
     out = "fit_startup.txt"
     body = f"""
 vdd vdd 0 dc {vdd}
@@ -453,6 +453,10 @@ cop outp 0 60f
 con outn 0 60f
 xilfd op on tp vb trim3 trim2 trim1 trim0 en vdd 0 ilfd
 xd4 op on en d4p d4n vbn vdd 0 cml_div2
+* The ILFD's differential mode sees only common-mode injection, so a perfectly balanced simulation
+* never starts it: a charge of 0.03 fC across its tank at enable stands in for its noise (about
+* sqrt(kT/C) on 100 fF).
+ikick op on pulse(0 1u {t_en + 0.1e-9:.4e} 5p 5p 30p 1)
 .options method=trap
 .control
 set wr_singlescale
