@@ -49,7 +49,7 @@ import numpy as np
 from benches import blocks, rtsim
 from model.params import Params
 
-NGRID = 25                       # vctrl grid of every table: 0 .. vdd in 24 steps
+NGRID = 49                       # vctrl grid of every table: 0 .. vdd in 48 steps (Kvco from its segments)
 VWIN = 0.30                      # pump window ends: 0.30 V and vdd - 0.30 V
 OSC_BANDS = (0, 31)              # bands run over the whole vctrl range (the bank's two ends)
 BIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
