@@ -186,12 +186,19 @@ def main(corner, pool, params=None):
     figs["relock_vctrl_min_v"] = min(vmins)
     figs["relock_vctrl_max_v"] = max(vmaxs)
     try:
-        from benches import logic            # the logic helper's bench, when it exists
-        cs = logic.coldstart(p)
-        figs["coldstart_us"] = float(cs if not isinstance(cs, dict) else cs["coldstart_us"])
+        from benches import logic            # the logic helper's bench, when it is in the tree
+        coldstart = logic.coldstart
     except (ImportError, AttributeError) as e:
-        print(f"model bench: coldstart_us not printed (benches.logic.coldstart not available: {e})",
+        coldstart = None
+        print(f"model bench: coldstart_us not printed (benches.logic.coldstart is not in this tree: {e})",
               file=sys.stderr)
+    if coldstart is not None:                # from here a failure is the bench's failure
+        worst, cases = coldstart(p)
+        figs["coldstart_us"] = float(worst)
+        with open(corner.dir / "coldstart_cases.txt", "w") as fh:
+            for c in cases:
+                fh.write(f"{c['name']} {c.get('time_us', float('nan')):.3f} {'ok' if c.get('ok') else 'FAILED'}"
+                         f" {'; '.join(c.get('failures', []))}\n")
     out = corner.dir / "model_tables.txt"
     with open(out, "w") as fh:
         fh.write(f"# corner {p.corner}: band code vctrl icp_ua kvco_mhz_v peaking_db fc_mhz\n")
