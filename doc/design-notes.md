@@ -337,3 +337,59 @@ The first all-transistor run at tt (before the ILFD's last change and with 0.6 Â
   the slow and fast corners' lock is a later issue's (their rows stay pending); a release placed
   from the whole deck's own latency, and a longer settling run, are the first two things to try.
 
+
+## Loop model (model/)
+
+The model is `model/loop.py` (the edge-by-edge loop and the logic bench's `Analog` plant), fitted at
+each corner by `model/fit.py` from fresh block runs, with the pump code of each band from
+`model/gain.py` and the model bench's figures from `model/bench.py`. The fitted parameters of each
+corner are written by hand, not in CI, with `python3 -m model.fit --corner C --out
+tests/cases/params_C.json` (a hand corner from the build/ netlists); their `notes` field names the
+command and the commit.
+
+### How the fit is kept short
+
+- **Oscillator: 23 points instead of 32 x 25.** At vdd/2, 1/f^2 is fitted linear in the five bank
+  bits (bands 0, 1, 2, 4, 8, 16, 31); the varactor's part of 1/f^2 is run over 9 points of 0..vdd at
+  bands 0 and 31 only and interpolated between them in 1/f^2 (the tank's total capacitance).
+  Checked once against direct runs (scratch deck of blocks.osc_sweep, tt, leaves without wire loads):
+  band 16 at 25 points over 0..vdd within 0.0065 % (the largest error), its Kvco within about 5 MHz/V
+  of the slope of the direct points; bands 3, 7, 11, 15, 20, 27 at vdd/2 within 0.017 %.
+- **Pump: DC runs.** vbp is found in the hold state, then forced while one switch is on (the replica
+  amplifier's output holds over a pulse on its 4 pF). The switching transients are not in the tables.
+- **ILFD: two runs a code at three codes.** Edges from Adler's beat at the input 12 % either side of
+  twice the free-running frequency; the other codes interpolated as fractions. Checked once against
+  direct runs from free-running (scratch deck, ss, code 8, 0.511 V): Adler gives -9.54 / +2.38 %;
+  direct runs lock at -6 % and do not lock at +2 % (3.2 % slip), so the upper edge is read at least
+  0.4 % wide there.
+
+### Design failures met
+
+- **Pump currents from pulses depended on the pulse history.** Symptom: code 01 at vctrl = 0.30 V
+  (tt, scratch deck): 440 uA down from two pulses 0.7 ns apart, 604 uA with the pulses 2 ns apart.
+  Cause: the sink's source node `sn` recovers over about 1 ns after a pulse, and the charge difference
+  of two pulse widths reads that recovery. Fix: DC tables, vbp from the hold state, forced (above).
+  The incremental gain that the pfdcp bench measures around lock (683-753 uA at tt) is about 25 %
+  above these DC currents (582 uA at vdd/2); whether the model follows the transistor loop within
+  20 % with them is the loop bench's model_error_pct.
+- **The ILFD did not start in the start-up run at ss.** Symptom: `fit_startup`, ss: op - on stayed at
+  0 V for 25 ns while the oscillator ran (python3 -m model.fit --corner ss). Cause: the injection
+  through the tail is common-mode, so a balanced simulation never seeds the ILFD's differential mode.
+  Fix: a 0.03 fC charge across its tank at enable (about sqrt(kT/C) on 100 fF) stands in for noise,
+  and the run is 40 ns: the ILFD then locks 26.3 ns after enable at ss, 17.5 ns at tt.
+- **ILFD pulled run too short at code 15.** Symptom: "meas tran tb ... rise=50 failed" (tt, code 15,
+  input 12 % low, 15 ns). Cause: the pulled output runs near 3.0 GHz, fewer than 50 cycles. Fix:
+  crossings 10 to 38 of a 14 ns run.
+- **ngspice control:** `ac lin 2` gave a scalar vector ("indexing a scalar"), and a `let` vector was
+  gone after `destroy all` before its `echo`. Fix: one AC point a run; echo before destroy.
+
+### Loop gain over the window (open)
+
+The oscillator's Kvco is not flat over the pump window: band 15 runs from about 48 MHz/V at 0.30 V
+through 153 MHz/V near vdd/2 to 83 MHz/V at 0.90 V (tt, fit on the leaves with wire loads), and at ff
+it falls to 17-25 MHz/V at 0.30 V. No pump code then holds Icp * Kvco within 0.85-1.4x over the
+window (the architecture's "Loop"): model.gain.choose_pump_codes takes the code with the least
+excursion past the range (code 11 in every band), and the peaking row is set at the window's low end.
+Figures from the fitted parameters (tests/cases/params_*.json, model.bench.main with those params):
+see the table below. The fix is the oscillator's (the varactor's C-V step wider or its bias moved),
+outside the model.
