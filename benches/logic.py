@@ -1,0 +1,109 @@
+"""Radtank logic bench: the controller (rtl/) in cocotb on Icarus, closed around the loop model.
+
+Command bench with no corners (a logic simulation against the model, on which no corner bears):
+`python3 -m benches.logic` runs the cases of tests/cases/logic_cases.json, each at the fitted model
+parameters of the corner it names (tests/cases/params_<corner>.json), and prints one line a case,
+then `failures = N` (cases whose own checks failed) and `cases = N`. A case that fails stays in the
+list. The bench exits non-zero when the simulation itself fails (no results, a missing case).
+
+`coldstart(params, ...)` is the model bench's entry: the cold-start cases at one corner's fitted
+parameters, returning the worst cold-start time in us and the cases' times.
+"""
+import json
+import os
+from pathlib import Path
+import sys
+import tempfile
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+TESTS = ROOT / "tests" / "logic"
+CASES = ROOT / "tests" / "cases" / "logic_cases.json"
+REFS = (237.5e6, 242.1875e6, 246.875e6)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def workdir(name):
+    """A fresh folder for one simulation: under $SIGNOFF_DIR when signoff runs the bench, else build/."""
+    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    base.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=name + "_", dir=base))
+
+
+def simulate(cases, wd):
+    """Build the RTL and run the cases in one Icarus process; returns the results in case order."""
+    from cocotb_tools.runner import get_runner
+    runner = get_runner("icarus")
+    sources = sorted(RTL.glob("*.sv"))
+    if not sources or not (RTL / "seed_table.svh").exists():
+        raise BenchError("rtl/*.sv or rtl/seed_table.svh missing")
+    runner.build(sources=sources, includes=[RTL], hdl_toplevel="radtank_ctrl", build_dir=wd / "sim",
+                 timescale=("1ps", "1ps"), always=True, log_file=wd / "build.log")
+    (wd / "cases.json").write_text(json.dumps(cases, indent=1))
+    res = wd / "results.json"
+    if res.exists():
+        res.unlink()
+    env = {"PYTHONPATH": os.pathsep.join([str(ROOT), str(TESTS)]),
+           "RT_LOGIC_CASES": str(wd / "cases.json"), "RT_LOGIC_RESULTS": str(res)}
+    runner.test(test_module="test_ctrl", hdl_toplevel="radtank_ctrl", test_dir=TESTS,
+                build_dir=wd / "sim", extra_env=env, results_xml=str(wd / "results.xml"),
+                seed=1, log_file=wd / "sim.log")
+    if not res.exists():
+        raise BenchError(f"the simulation wrote no results (see {wd / 'sim.log'})")
+    out = json.loads(res.read_text())
+    if [r["name"] for r in out] != [c["name"] for c in cases]:
+        raise BenchError(f"the simulation ran {len(out)} of {len(cases)} cases (see {wd / 'sim.log'})")
+    return out
+
+
+def coldstart(params, refs=REFS, targets=("middle", "boundary"), seed_offs=(0, 2), seed=7,
+              limit_us=40.0, run_us=80.0):
+    """Cold starts of the controller around the model at one corner's parameters (a Params).
+
+    Cases: every reference in refs, the target (32 fref) placed at its band's middle and at a band
+    boundary (the oscillator moved by at most half a band step), the seed table as generated and
+    seed_offs codes off; the gate phase of each case from a fixed seed. Returns (worst_us, cases),
+    cases a list of dicts with name, time_us, ok and failures. A case that does not lock counts as
+    its whole run, run_us.
+    """
+    wd = workdir(f"coldstart_{params.corner}")
+    ppath = wd / f"params_{params.corner}.json"
+    params.save(ppath)
+    cases = []
+    n = 0
+    for fref in refs:
+        for target in targets:
+            for off in seed_offs:
+                n += 1
+                cases.append(dict(name=f"cold_{params.corner}_{fref / 1e6:g}_{target}_seed{off:+d}",
+                                  kind="cold", params=str(ppath), fref=fref, target=target,
+                                  seed_off=off, seed=seed + n, limit_us=limit_us, run_us=run_us))
+    out = simulate(cases, wd)
+    worst = max(r.get("time_us", run_us) for r in out)
+    return worst, out
+
+
+def main():
+    cases = json.loads(CASES.read_text())
+    for c in cases:
+        c["params"] = str(ROOT / c["params"])
+    out = simulate(cases, workdir("logic"))
+    failed = 0
+    for r in out:
+        t = f"{r['time_us']:.2f} us" if "time_us" in r else "-"
+        print(f"# {r['name']:<28} {'ok' if r['ok'] else 'FAILED':<6} {t:>10}"
+              + (f"  {'; '.join(r['failures'])}" if r["failures"] else ""))
+        failed += not r["ok"]
+    print(f"failures = {failed}")
+    print(f"cases = {len(out)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, ValueError, KeyError) as e:
+        print(f"logic bench: {e}", file=sys.stderr)
+        sys.exit(1)

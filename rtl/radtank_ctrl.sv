@@ -1,0 +1,89 @@
+// Radtank controller, top: one clock clk = ref/2, active-low asynchronous reset rst_n synchronised
+// on release (Radtank architecture, section Logic). fb2 clocks only the window counter. stby, vlo and
+// vhi are asynchronous to clk and pass two-flop synchronisers. Every output is a flip-flop.
+module radtank_ctrl (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       stby,
+  input  logic       fb2,        // fb / 2 from the analog top
+  input  logic       vlo,        // vwin: vctrl below 0.35 V
+  input  logic       vhi,        // vwin: vctrl above vdd - 0.35 V
+  input  logic       reg_we,
+  input  logic [4:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  output logic [7:0] reg_rdata,
+  output logic [4:0] band,
+  output logic [3:0] trim,
+  output logic [1:0] icp,
+  output logic       cp_en,
+  output logic       pre,
+  output logic       pfd_rstb,
+  output logic       bias_en,
+  output logic       vco_en,
+  output logic       div_en,
+  output logic       div_rstb,
+  output logic       locked
+);
+  logic rst_s;                     // reset of the clk domain, released on clk
+  logic stby_s, vlo_s, vhi_s;
+
+  rt_rstsync u_rst  (.clk(clk), .arst_n(rst_n), .rst_n(rst_s));
+  rt_sync    u_stby (.clk(clk), .rst_n(rst_s), .d(stby), .q(stby_s));
+  rt_sync    u_vlo  (.clk(clk), .rst_n(rst_s), .d(vlo),  .q(vlo_s));
+  rt_sync    u_vhi  (.clk(clk), .rst_n(rst_s), .d(vhi),  .q(vhi_s));
+
+  logic        cnt_start, cnt_busy, cnt_done, cnt_valid;
+  logic [11:0] cnt_len, cnt_value;
+
+  rt_fbcount u_cnt (
+    .clk(clk), .rst_n(rst_s), .fb2(fb2), .start(cnt_start), .len(cnt_len),
+    .busy(cnt_busy), .done(cnt_done), .count(cnt_value), .valid(cnt_valid)
+  );
+
+  logic        restart, lol_clr, load, shift_pend;
+  logic [3:0]  win0, win1, win2, winl, seed_trim, state_code;
+  logic [7:0]  winc, step, wake;
+  logic [4:0]  shift_host, shift;
+  logic [1:0]  seed_pump;
+  logic        lol, cal_fail, div_fail;
+  logic [11:0] last_count;
+  logic        last_valid;
+
+  // The last window's count, for the host (COUNT registers).
+  always_ff @(posedge clk or negedge rst_s)
+    if (!rst_s) begin
+      last_count <= 12'd0;
+      last_valid <= 1'b0;
+    end else if (cnt_done) begin
+      last_count <= cnt_value;
+      last_valid <= cnt_valid;
+    end
+
+  rt_regs u_regs (
+    .clk(clk), .rst_n(rst_s), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+    .reg_rdata(reg_rdata), .restart(restart), .lol_clr(lol_clr), .load(load),
+    .win0(win0), .win1(win1), .win2(win2), .winl(winl), .winc(winc), .step(step), .wake(wake),
+    .shift_pend(shift_pend), .shift_host(shift_host), .band(band), .seed_trim(seed_trim),
+    .seed_pump(seed_pump), .locked(locked), .lol(lol), .cal_fail(cal_fail), .div_fail(div_fail),
+    .state_code(state_code), .trim(trim), .shift(shift), .last_count(last_count),
+    .last_valid(last_valid)
+  );
+
+  rt_seq u_seq (
+    .clk(clk), .rst_n(rst_s), .stby(stby_s), .vlo(vlo_s), .vhi(vhi_s),
+    .restart(restart), .lol_clr(lol_clr),
+    .cnt_start(cnt_start), .cnt_len(cnt_len), .cnt_busy(cnt_busy), .cnt_done(cnt_done),
+    .cnt_valid(cnt_valid), .cnt_value(cnt_value),
+    .load(load), .win0(win0), .win1(win1), .win2(win2), .winl(winl), .winc(winc), .step(step),
+    .wake(wake), .shift_pend(shift_pend), .shift_host(shift_host), .seed_trim(seed_trim),
+    .band(band), .trim(trim), .cp_en(cp_en), .pre(pre), .pfd_rstb(pfd_rstb), .bias_en(bias_en),
+    .vco_en(vco_en), .div_en(div_en), .div_rstb(div_rstb),
+    .locked(locked), .lol(lol), .cal_fail(cal_fail), .div_fail(div_fail),
+    .state_code(state_code), .shift(shift)
+  );
+
+  // The pump code of the current band, registered like every other output.
+  always_ff @(posedge clk or negedge rst_s)
+    if (!rst_s) icp <= 2'd0;
+    else        icp <= seed_pump;
+endmodule

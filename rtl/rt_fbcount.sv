@@ -1,0 +1,112 @@
+// Radtank controller: the window counter of fb2 (= fb/2), with its qualified crossing.
+//
+// fb2 clocks only the 12-bit counter and its gate synchroniser. The gate is opened for len cycles of
+// clk; g1, g2 synchronise it into fb2, and the counter counts the edges of fb2 at which g2 is high,
+// so a window of W clk cycles reads W(1+eps) to within +-1 through the asynchronous gate (Radtank
+// architecture, section Logic). g3 (the gate as the counter last saw it) comes back into clk as the
+// acknowledge. The count is read in clk only after the acknowledge has been seen to rise and then to
+// fall: the counter has then stopped, and stays still until the next gate, so the 12 bits cross as
+// one settled word. A window whose acknowledge never rose (fb2 dead), never fell within CLOSE_WAIT
+// cycles (fb2 stopped in the window), or was high at the open (a stale crossing) is no count, and so
+// is a count below len/2: cnt_valid is then 0, and the count is never compared with another.
+module rt_fbcount (
+  input  logic        clk,
+  input  logic        rst_n,       // clk domain, synchronised
+  input  logic        fb2,
+  input  logic        start,       // one clk: open a window (ignored while busy)
+  input  logic [11:0] len,         // window, clk cycles (16..2048)
+  output logic        busy,
+  output logic        done,        // one clk: count and valid are new
+  output logic [11:0] count,
+  output logic        valid
+);
+  // 3 fb2 edges for the gate to pass g1..g3, 2 clk for the acknowledge: 15 clk covers the slowest
+  // fb2 that the search visits (7.1 GHz / 64 = 111 MHz against clk at up to 123.4 MHz) twice over.
+  localparam logic [3:0] CLOSE_WAIT = 4'd15;
+
+  // ---- fb2 domain: gate synchroniser and counter -------------------------------------------------
+  logic        rstf_n;             // reset of the fb2 domain, released on fb2
+  logic        gate;               // clk domain
+  logic        g1, g2, g3;
+  logic [11:0] cnt;
+
+  rt_rstsync u_rstf (.clk(fb2), .arst_n(rst_n), .rst_n(rstf_n));
+
+  always_ff @(posedge fb2 or negedge rstf_n)
+    if (!rstf_n) begin
+      g1  <= 1'b0;
+      g2  <= 1'b0;
+      g3  <= 1'b0;
+      cnt <= 12'd0;
+    end else begin
+      g1 <= gate;
+      g2 <= g1;
+      g3 <= g2;
+      if (g2 && !g3)
+        cnt <= 12'd1;                                    // first edge of the window
+      else if (g2 && cnt != 12'hfff)
+        cnt <= cnt + 12'd1;                              // saturates: an overrun is still no match
+    end
+
+  // ---- clk domain: window, acknowledge, read -----------------------------------------------------
+  logic ack;
+  rt_sync u_ack (.clk(clk), .rst_n(rst_n), .d(g3), .q(ack));
+
+  typedef enum logic [1:0] {C_IDLE, C_OPEN, C_CLOSE} cstate_t;
+  cstate_t     cs;
+  logic [11:0] n;
+  logic [3:0]  t;
+  logic        seen, stale;
+
+  assign busy = (cs != C_IDLE);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      cs    <= C_IDLE;
+      gate  <= 1'b0;
+      n     <= 12'd0;
+      t     <= 4'd0;
+      seen  <= 1'b0;
+      stale <= 1'b0;
+      done  <= 1'b0;
+      count <= 12'd0;
+      valid <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      case (cs)
+        C_IDLE:
+          if (start) begin
+            gate  <= 1'b1;
+            n     <= len - 12'd1;
+            stale <= ack;
+            seen  <= 1'b0;
+            cs    <= C_OPEN;
+          end
+        C_OPEN: begin
+          if (ack) seen <= 1'b1;
+          if (n == 12'd0) begin
+            gate <= 1'b0;
+            t    <= CLOSE_WAIT;
+            cs   <= C_CLOSE;
+          end else
+            n <= n - 12'd1;
+        end
+        C_CLOSE: begin
+          if (ack) seen <= 1'b1;
+          if (seen && !ack) begin
+            count <= cnt;                                // settled: the counter stopped before ack fell
+            valid <= !stale && (cnt >= {1'b0, len[11:1]});
+            done  <= 1'b1;
+            cs    <= C_IDLE;
+          end else if (t == 4'd0) begin
+            count <= 12'd0;
+            valid <= 1'b0;
+            done  <= 1'b1;
+            cs    <= C_IDLE;
+          end else
+            t <= t - 4'd1;
+        end
+        default: cs <= C_IDLE;
+      endcase
+    end
+endmodule

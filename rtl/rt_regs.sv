@@ -1,0 +1,129 @@
+// Radtank controller: the register block (map in the Radtank register map).
+//
+// Writes are synchronous to clk (reg_we, reg_addr, reg_wdata); reg_rdata is registered, one clk
+// after the address. The host's copies of the windows, the bank step and the seed tables take effect
+// only when the sequencer loads them into its working copies (load, at the start of each search),
+// so a write during a search or calibration takes effect at its next start. The wake wait is read
+// directly, since no search uses it. A write to SHIFT is handed to the sequencer at the next load.
+module rt_regs (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        reg_we,
+  input  logic [4:0]  reg_addr,
+  input  logic [7:0]  reg_wdata,
+  output logic [7:0]  reg_rdata,
+  // to the sequencer
+  output logic        restart,        // CTRL bit 0 written 1
+  output logic        lol_clr,        // CTRL bit 1 written 1
+  input  logic        load,
+  output logic [3:0]  win0, win1, win2, winl,   // log2 of the windows, working
+  output logic [7:0]  winc,                     // calibration window, clk cycles, working
+  output logic [7:0]  step,                     // bank step, 2^-15 of frequency, working
+  output logic [7:0]  wake,                     // wake wait, clk cycles
+  output logic        shift_pend,
+  output logic [4:0]  shift_host,
+  input  logic [4:0]  band,
+  output logic [3:0]  seed_trim,                // working seed of band
+  output logic [1:0]  seed_pump,                // working pump code of band
+  // status
+  input  logic        locked, lol, cal_fail, div_fail,
+  input  logic [3:0]  state_code,
+  input  logic [3:0]  trim,
+  input  logic [4:0]  shift,
+  input  logic [11:0] last_count,
+  input  logic        last_valid
+);
+  `include "seed_table.svh"
+
+  localparam logic [4:0] A_CTRL = 5'h00, A_STATUS = 5'h01, A_BAND = 5'h02, A_TRIM = 5'h03,
+                         A_PUMP = 5'h04, A_WIN0 = 5'h05, A_WIN1 = 5'h06, A_WIN2 = 5'h07,
+                         A_WINL = 5'h08, A_WINC = 5'h09, A_STEP = 5'h0a, A_WAKE = 5'h0b,
+                         A_SIDX = 5'h0c, A_STRIM = 5'h0d, A_SPUMP = 5'h0e, A_SHIFT = 5'h0f,
+                         A_CNTL = 5'h10, A_CNTH = 5'h11;
+
+  // Windows of the Radtank architecture, section Logic: 64, 128, 512 for the search, 64 for lock,
+  // about 80 for calibration (a code one step past its lock edge then misses by 2 counts or more).
+  localparam logic [3:0] WIN0_RESET = 4'd6, WIN1_RESET = 4'd7, WIN2_RESET = 4'd9, WINL_RESET = 4'd6;
+  localparam logic [7:0] WINC_RESET = 8'd80;
+
+  logic [3:0]   h_win0, h_win1, h_win2, h_winl;
+  logic [7:0]   h_winc, h_step;
+  logic [4:0]   sidx;
+  logic [127:0] h_trim, w_trim;      // band b at [4*b +: 4]
+  logic [63:0]  h_pump, w_pump;      // band b at [2*b +: 2]
+
+  // A window's log2 is held to 4..11 (16 to 2048 cycles, inside the 12-bit count).
+  function automatic logic [3:0] wclamp(input logic [3:0] w);
+    return (w < 4'd4) ? 4'd4 : (w > 4'd11) ? 4'd11 : w;
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      h_win0 <= WIN0_RESET;  h_win1 <= WIN1_RESET;  h_win2 <= WIN2_RESET;  h_winl <= WINL_RESET;
+      h_winc <= WINC_RESET;  h_step <= BANK_STEP_RESET;  wake <= WAKE_WAIT_RESET;
+      sidx <= 5'd0;  h_trim <= SEED_TRIM_RESET;  h_pump <= SEED_PUMP_RESET;
+      shift_host <= 5'd0;  shift_pend <= 1'b0;
+      restart <= 1'b0;  lol_clr <= 1'b0;
+    end else begin
+      restart <= 1'b0;
+      lol_clr <= 1'b0;
+      if (load) shift_pend <= 1'b0;
+      if (reg_we)
+        case (reg_addr)
+          A_CTRL:  begin restart <= reg_wdata[0]; lol_clr <= reg_wdata[1]; end
+          A_WIN0:  h_win0 <= reg_wdata[3:0];
+          A_WIN1:  h_win1 <= reg_wdata[3:0];
+          A_WIN2:  h_win2 <= reg_wdata[3:0];
+          A_WINL:  h_winl <= reg_wdata[3:0];
+          A_WINC:  h_winc <= reg_wdata;
+          A_STEP:  h_step <= reg_wdata;
+          A_WAKE:  wake <= reg_wdata;
+          A_SIDX:  sidx <= reg_wdata[4:0];
+          A_STRIM: h_trim[4*sidx +: 4] <= reg_wdata[3:0];
+          A_SPUMP: h_pump[2*sidx +: 2] <= reg_wdata[1:0];
+          A_SHIFT: begin shift_host <= reg_wdata[4:0]; shift_pend <= 1'b1; end
+          default: ;
+        endcase
+    end
+
+  // Working copies, loaded at the start of each search.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      win0 <= WIN0_RESET;  win1 <= WIN1_RESET;  win2 <= WIN2_RESET;  winl <= WINL_RESET;
+      winc <= WINC_RESET;  step <= BANK_STEP_RESET;
+      w_trim <= SEED_TRIM_RESET;  w_pump <= SEED_PUMP_RESET;
+    end else if (load) begin
+      win0 <= wclamp(h_win0);  win1 <= wclamp(h_win1);  win2 <= wclamp(h_win2);
+      winl <= wclamp(h_winl);
+      winc <= (h_winc < 8'd16) ? 8'd16 : h_winc;
+      step <= (h_step == 8'd0) ? 8'd1 : h_step;
+      w_trim <= h_trim;  w_pump <= h_pump;
+    end
+
+  assign seed_trim = w_trim[4*band +: 4];
+  assign seed_pump = w_pump[2*band +: 2];
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reg_rdata <= 8'd0;
+    else
+      case (reg_addr)
+        A_STATUS: reg_rdata <= {state_code, div_fail, cal_fail, lol, locked};
+        A_BAND:   reg_rdata <= {3'd0, band};
+        A_TRIM:   reg_rdata <= {4'd0, trim};
+        A_PUMP:   reg_rdata <= {6'd0, seed_pump};
+        A_WIN0:   reg_rdata <= {4'd0, h_win0};
+        A_WIN1:   reg_rdata <= {4'd0, h_win1};
+        A_WIN2:   reg_rdata <= {4'd0, h_win2};
+        A_WINL:   reg_rdata <= {4'd0, h_winl};
+        A_WINC:   reg_rdata <= h_winc;
+        A_STEP:   reg_rdata <= h_step;
+        A_WAKE:   reg_rdata <= wake;
+        A_SIDX:   reg_rdata <= {3'd0, sidx};
+        A_STRIM:  reg_rdata <= {4'd0, h_trim[4*sidx +: 4]};
+        A_SPUMP:  reg_rdata <= {6'd0, h_pump[2*sidx +: 2]};
+        A_SHIFT:  reg_rdata <= {3'd0, shift};
+        A_CNTL:   reg_rdata <= last_count[7:0];
+        A_CNTH:   reg_rdata <= {last_valid, 3'd0, last_count[11:8]};
+        default:  reg_rdata <= 8'd0;
+      endcase
+endmodule

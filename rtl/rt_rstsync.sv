@@ -1,0 +1,19 @@
+// Radtank controller: reset synchroniser. The reset asserts at once (asynchronously) and is released
+// two edges of clk after arst_n rises, so that every flip-flop of the domain leaves reset on the
+// same edge. A clock that does not run keeps its domain in reset, which is safe.
+module rt_rstsync (
+  input  logic clk,
+  input  logic arst_n,
+  output logic rst_n
+);
+  logic s1;
+
+  always_ff @(posedge clk or negedge arst_n)
+    if (!arst_n) begin
+      s1    <= 1'b0;
+      rst_n <= 1'b0;
+    end else begin
+      s1    <= 1'b1;
+      rst_n <= s1;
+    end
+endmodule

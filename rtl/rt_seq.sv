@@ -1,0 +1,527 @@
+// Radtank controller: the sequencer, band search, divider calibration, lock and loss of lock,
+// standby and wake (Radtank architecture, section Logic; the rules are quoted beside the code).
+//
+// Counts come from rt_fbcount: cnt_value fb2 edges over cnt_len cycles of clk, cnt_valid = 0 for a
+// window that is no count (fewer than cnt_len/2 edges, or no crossing); such a window never agrees
+// with another, and three in a row raise div_fail. "The same count" and "counts right" mean within
+// +-1 on equal windows. Search and calibration run with pre = 1 (vctrl at vdd/2), cp_en = 0,
+// pfd_rstb = 0 and div_rstb = 1 (second review, case 1).
+module rt_seq (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        stby,              // synchronised
+  input  logic        vlo,               // synchronised: vctrl below 0.35 V
+  input  logic        vhi,               // synchronised: vctrl above vdd - 0.35 V
+  input  logic        restart,           // register pulses
+  input  logic        lol_clr,
+  // window counter
+  output logic        cnt_start,
+  output logic [11:0] cnt_len,
+  input  logic        cnt_busy,
+  input  logic        cnt_done,
+  input  logic        cnt_valid,
+  input  logic [11:0] cnt_value,
+  // working configuration
+  output logic        load,
+  input  logic [3:0]  win0, win1, win2, winl,
+  input  logic [7:0]  winc, step, wake,
+  input  logic        shift_pend,
+  input  logic [4:0]  shift_host,
+  input  logic [3:0]  seed_trim,         // working seed table entry of band
+  // to the analog top
+  output logic [4:0]  band,
+  output logic [3:0]  trim,
+  output logic        cp_en, pre, pfd_rstb, bias_en, vco_en, div_en, div_rstb,
+  // status
+  output logic        locked, lol, cal_fail, div_fail,
+  output logic [3:0]  state_code,
+  output logic [4:0]  shift
+);
+  `include "seed_table.svh"
+
+  // Waits, in clk cycles (8.1 ns at 246.875 MHz / 2, 8.42 ns at 237.5 MHz / 2).
+  localparam logic [11:0] BIAS_WAIT = 12'd16;   // bias reference settles (~130 ns) before the core
+  localparam logic [11:0] PRE_WAIT  = 12'd64;   // pre pulls vctrl to vdd/2 through C1 (~0.5 us)
+  localparam logic [11:0] SETTLE    = 12'd3;    // after a trim or band change, before a gate opens
+  localparam logic [11:0] DRST      = 12'd4;    // divider chain held in reset before its release
+  localparam logic [8:0]  RAIL_T    = 9'd256;   // railed for 256 clk >= 2.07 us: loss of lock
+  localparam logic [4:0]  ACQ_MAX   = 5'd16;    // lock windows without lock before a full search
+  localparam logic [4:0]  BAND0     = 5'd16;    // the search counts band 16 first
+  localparam logic [4:0]  BRANCH_MIN_RUN = 5'd4;   // see the branch scan below
+
+  typedef enum logic [3:0] {
+    S_OFF     = 4'd0,  S_BIAS    = 4'd1,  S_PREP    = 4'd2,  S_SEARCH = 4'd3,
+    S_BRANCH  = 4'd4,  S_CAL     = 4'd5,  S_RELEASE = 4'd6,  S_ACQUIRE = 4'd7,
+    S_LOCKED  = 4'd8,  S_STBY    = 4'd9,  S_WAKE    = 4'd10, S_FAIL    = 4'd11
+  } state_t;
+  typedef enum logic [2:0] {P_INIT, P_SET, P_WAIT, P_DIV, P_NEXT, P_SCAN} ph_t;
+
+  state_t      st;
+  ph_t         ph;
+  logic [11:0] tmr;
+  assign state_code = st;
+
+  // ---- seeds: the working table entry plus the seed shift, held to 0..15 ------------------------
+  logic signed [6:0] seed_sum;
+  logic [3:0]        seed, seed_dn, seed_up;
+  assign seed_sum = $signed({3'd0, seed_trim}) + $signed({{2{shift[4]}}, shift});
+  assign seed     = (seed_sum < 0) ? 4'd0 : (seed_sum > 7'sd15) ? 4'd15 : seed_sum[3:0];
+  assign seed_dn  = (seed == 4'd0)  ? seed : seed - 4'd1;
+  assign seed_up  = (seed == 4'd15) ? seed : seed + 4'd1;
+
+  function automatic logic near(input logic [11:0] a, input logic [11:0] b);
+    return ((a >= b) ? (a - b) : (b - a)) <= 12'd1;
+  endfunction
+
+  // ---- search -------------------------------------------------------------------------------------
+  logic [1:0]  k;                 // search step: windows win0, win1, win2
+  logic [1:0]  tri_i;             // count at seed, seed - 1, seed + 1
+  logic        single;            // after the wrong-seed branch: one count at the found centre
+  logic        branched;          // the branch ran in this search: calibration needs seed +- 2 only
+  logic [11:0] c0;
+  logic [3:0]  wk;
+  assign wk = (k == 2'd0) ? win0 : (k == 2'd1) ? win1 : win2;
+
+  // round(eps / step), eps = (c0 - W) * 2^15 / W, by repeated subtraction (|jump| <= 31)
+  logic [23:0] dr;
+  logic [4:0]  dq;
+  logic        dneg;
+  logic signed [12:0] e_c0;
+  logic [11:0]        e_mag;
+  logic signed [24:0] rem;
+  logic signed [12:0] erem;       // remaining error at the chosen band, 2^-15 of frequency
+  assign e_c0  = $signed({1'b0, c0}) - $signed({1'b0, (12'd1 << wk)});
+  assign e_mag = e_c0[12] ? 12'(-e_c0) : 12'(e_c0);
+  assign rem   = $signed({1'b0, dr}) - $signed({17'd0, step[7:1]});
+
+  logic signed [5:0]  jump;
+  logic signed [6:0]  band_j;
+  logic [4:0]         band_new;
+  assign jump     = dneg ? -$signed({1'b0, dq}) : $signed({1'b0, dq});
+  assign band_j   = $signed({2'd0, band}) + jump;
+  assign band_new = (band_j < 0) ? 5'd0 : (band_j > 7'sd31) ? 5'd31 : band_j[4:0];
+
+  // ---- calibration and the wrong-seed branch ---------------------------------------------------------
+  logic [3:0]   lo, hi, cur;
+  logic [15:0]  dn, okm;          // calibration: codes counted, codes that count right
+  logic [11:0]  refc;             // the band's accepted count scaled to the calibration window
+  logic [4:0]   si;               // scan index
+  logic [3:0]   bs, crs;          // best run start, current run start
+  logic [4:0]   bl, cl;           // best run length, current run length
+  logic [127:0] cm;               // branch: count of code i at [8*i +: 8], saturated at 255
+  logic [15:0]  cv;               // branch: code i gave a count
+  logic         side;             // branch: next code above (1) or below (0)
+  logic [3:0]   rs;               // branch scan: run start, span, length, its left neighbour
+  logic [7:0]   rmin, rmax, lc, pc;
+  logic [4:0]   rlen;
+  logic         lex, lv, pv;
+
+  logic signed [21:0] refc_p;
+  assign refc_p = erem * $signed({1'b0, winc}) + 22'sd16384;
+
+  // Branch scan over the codes counted so far, lo..hi, lowest first. A run is 4 codes or more whose
+  // counts agree within +-1 (span <= 1); it is bounded when the codes on both sides of it read outside
+  // that span on their own side (the ILFD's frequency moves one way with the trim code, TRIM_FALLING:
+  // down as the code rises, so locked codes read a plateau between higher counts below it and lower
+  // counts above it), or gave no count. A free-running code steps about 1.3% (1 count or more on 80
+  // cycles) from the next, so 4 free-running codes never read within +-1 of each other, while a
+  // locked run spans 5 codes or more (each code locks over >= +-2.5% of input plus the band's span).
+  logic [7:0] sc;                 // count and flag of code si
+  logic       sv;
+  assign sc = cm[8*si[3:0] +: 8];
+  assign sv = cv[si[3:0]];
+  logic [7:0] smin, smax;
+  assign smin = (sc < rmin) ? sc : rmin;
+  assign smax = (sc > rmax) ? sc : rmax;
+  logic s_ext, s_rmiss, s_lmiss;
+  assign s_ext   = (rlen != 5'd0) && sv && ((smax - smin) <= 8'd1);
+  assign s_rmiss = !sv || (TRIM_FALLING ? ({1'b0, sc} + 9'd1 <= {1'b0, rmin}) : (sc > rmax));
+  assign s_lmiss = !lv || (TRIM_FALLING ? (lc > rmax) : ({1'b0, lc} + 9'd1 <= {1'b0, rmin}));
+  logic [3:0] b_centre;
+  assign b_centre = rs + 4'((rlen - 5'd1) >> 1);
+  // A side of the sweep is closed when its end code reads past a flat pair next to it (it lies
+  // outside the run there): the sweep then goes on from the other side alone.
+  logic [7:0] ppc;
+  logic       ppv, up_closed, dn_closed;
+  logic [7:0] p2min, p2max, s2min, s2max;
+  assign p2min = (pc < ppc) ? pc : ppc;
+  assign p2max = (pc > ppc) ? pc : ppc;
+  assign s2min = (sc < pc) ? sc : pc;
+  assign s2max = (sc > pc) ? sc : pc;
+  logic up_end, dn_end;
+  assign up_end = pv && ppv && (p2max - p2min <= 8'd1) &&
+                  (!sv || (TRIM_FALLING ? ({1'b0, sc} + 9'd1 <= {1'b0, p2min}) : (sc > p2max)));
+  assign dn_end = sv && pv && (s2max - s2min <= 8'd1) &&
+                  (!ppv || (TRIM_FALLING ? (ppc > s2max) : ({1'b0, ppc} + 9'd1 <= {1'b0, s2min})));
+
+  // ---- lock ---------------------------------------------------------------------------------------
+  logic [2:0]  good;              // successive good lock windows
+  logic [4:0]  acq_n;             // lock windows without lock
+  logic        rail_seen;         // vlo or vhi during the window
+  logic [8:0]  rlo_t, rhi_t;      // cycles railed low, high
+  logic        corrected;         // one band step since the search or the last loss of lock
+  logic        hold;              // locked since the last search: standby is a hold
+  logic [1:0]  nc;                // successive windows that were no count
+  logic        stby_a;            // first cycle of standby: pump and PFD off, chain still on
+
+  // Band one step toward the rail: vctrl high wants a higher frequency, and band code up lowers it.
+  logic        toward_ok;
+  logic [4:0]  band_rail;
+  logic        up_band;
+  assign up_band   = (rhi_t == RAIL_T) ? !KVCO_RISING : KVCO_RISING;
+  assign toward_ok = up_band ? (band != 5'd31) : (band != 5'd0);
+  assign band_rail = up_band ? band + 5'd1 : band - 5'd1;
+  logic railed;
+  assign railed = (rhi_t == RAIL_T) || (rlo_t == RAIL_T);
+
+  logic counting;
+  assign counting = (st == S_SEARCH) || (st == S_BRANCH) || (st == S_CAL) ||
+                    (st == S_ACQUIRE) || (st == S_LOCKED);
+  logic win_good;
+  assign win_good = cnt_valid && near(cnt_value, 12'd1 << winl) && !rail_seen && !vlo && !vhi;
+
+  // ---- the state machine ------------------------------------------------------------------------------
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      st <= S_OFF;  ph <= P_INIT;  tmr <= 12'd0;
+      band <= BAND0;  trim <= 4'd0;  shift <= 5'd0;
+      locked <= 1'b0;  lol <= 1'b0;  cal_fail <= 1'b0;  div_fail <= 1'b0;
+      cnt_start <= 1'b0;  cnt_len <= 12'd64;  load <= 1'b0;
+      k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;  c0 <= 12'd0;
+      dr <= 24'd0;  dq <= 5'd0;  dneg <= 1'b0;  erem <= 13'sd0;
+      lo <= 4'd0;  hi <= 4'd0;  cur <= 4'd0;  dn <= 16'd0;  okm <= 16'd0;  refc <= 12'd0;
+      si <= 5'd0;  bs <= 4'd0;  crs <= 4'd0;  bl <= 5'd0;  cl <= 5'd0;
+      cm <= 128'd0;  cv <= 16'd0;  side <= 1'b0;
+      rs <= 4'd0;  rmin <= 8'd0;  rmax <= 8'd0;  lc <= 8'd0;  pc <= 8'd0;  rlen <= 5'd0;
+      lex <= 1'b0;  lv <= 1'b0;  pv <= 1'b0;  ppc <= 8'd0;  ppv <= 1'b0;
+      up_closed <= 1'b0;  dn_closed <= 1'b0;
+      good <= 3'd0;  acq_n <= 5'd0;  rail_seen <= 1'b0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
+      corrected <= 1'b0;  hold <= 1'b0;  nc <= 2'd0;  stby_a <= 1'b0;
+    end else begin
+      cnt_start <= 1'b0;
+      load      <= 1'b0;
+      if (lol_clr) lol <= 1'b0;
+      if (counting && cnt_done) nc <= cnt_valid ? 2'd0 : (nc == 2'd3) ? nc : nc + 2'd1;
+
+      // Railed timers: they run only while the loop is closed.
+      if ((st == S_ACQUIRE || st == S_LOCKED) && vhi)
+        rhi_t <= (rhi_t == RAIL_T) ? rhi_t : rhi_t + 9'd1;
+      else rhi_t <= 9'd0;
+      if ((st == S_ACQUIRE || st == S_LOCKED) && vlo)
+        rlo_t <= (rlo_t == RAIL_T) ? rlo_t : rlo_t + 9'd1;
+      else rlo_t <= 9'd0;
+
+      case (st)
+        // Cold start: reset -> bias_en -> vco_en, div_en with div_rstb high -> pre = 1 -> search.
+        S_OFF: begin
+          st <= S_BIAS;  tmr <= BIAS_WAIT;
+        end
+        S_BIAS:
+          if (tmr != 12'd0) tmr <= tmr - 12'd1;
+          else begin st <= S_PREP;  tmr <= 12'(wake) + PRE_WAIT; end
+        S_PREP:
+          if (tmr != 12'd0) tmr <= tmr - 12'd1;
+          else begin
+            // Start of a search: the host's writes take effect now.
+            st <= S_SEARCH;  ph <= P_SET;  tmr <= SETTLE;  load <= 1'b1;
+            if (shift_pend) shift <= shift_host;
+            band <= BAND0;  k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;
+            corrected <= 1'b0;  hold <= 1'b0;  cal_fail <= 1'b0;  div_fail <= 1'b0;  nc <= 2'd0;
+          end
+
+        // Band search, error-directed: count band 16 on win0, jump by round(eps/step), count on
+        // win1, jump, a final count on win2 and the move its remaining error calls for (normally
+        // the neighbour, when |eps| > step/2). Each count is taken at seed, seed - 1 and seed + 1
+        // on the same window and accepted when they agree within +-1.
+        S_SEARCH:
+          case (ph)
+            P_SET: begin
+              trim <= (single || tri_i == 2'd0) ? seed : (tri_i == 2'd1) ? seed_dn : seed_up;
+              if (tmr != 12'd0) tmr <= tmr - 12'd1;
+              else if (!cnt_busy) begin
+                cnt_start <= 1'b1;  cnt_len <= 12'd1 << wk;  ph <= P_WAIT;
+              end
+            end
+            P_WAIT:
+              if (cnt_done) begin
+                if (!cnt_valid) begin
+                  tri_i <= 2'd0;  ph <= P_SET;  tmr <= SETTLE;          // no count: count again
+                end else if (tri_i == 2'd0) begin
+                  c0 <= cnt_value;
+                  if (single) ph <= P_INIT;
+                  else begin tri_i <= 2'd1;  ph <= P_SET;  tmr <= SETTLE; end
+                end else if (!near(cnt_value, c0)) begin
+                  // seed +- 1 disagree: no accepted count; this band is calibrated first (R4)
+                  st <= S_BRANCH;  ph <= P_SET;  tmr <= SETTLE;
+                  cur <= seed;  lo <= seed;  hi <= seed;  cv <= 16'd0;  side <= 1'b1;
+                  up_closed <= 1'b0;  dn_closed <= 1'b0;
+                end else if (tri_i == 2'd1) begin
+                  tri_i <= 2'd2;  ph <= P_SET;  tmr <= SETTLE;
+                end else
+                  ph <= P_INIT;
+              end
+            P_INIT: begin                                  // accepted count c0
+              dr   <= ({12'd0, e_mag} << (5'd15 - {1'b0, wk})) + {17'd0, step[7:1]};
+              dneg <= e_c0[12];
+              dq   <= 5'd0;
+              ph   <= P_DIV;
+            end
+            P_DIV:
+              if (dr >= {16'd0, step} && dq != 5'd31) begin
+                dr <= dr - {16'd0, step};
+                dq <= dq + 5'd1;
+              end else begin
+                band   <= band_new;
+                tri_i  <= 2'd0;
+                single <= 1'b0;
+                if (k != 2'd2) begin
+                  k <= k + 2'd1;  ph <= P_SET;  tmr <= SETTLE;
+                end else begin
+                  // what is left of eps at the chosen band: the reference of its calibration
+                  erem <= dneg ? ((rem > 25'sd4095) ? -13'sd4095 : -13'(rem))
+                               : ((rem > 25'sd4095) ?  13'sd4095 :  13'(rem));
+                  st <= S_CAL;  ph <= P_INIT;
+                end
+              end
+            default: ph <= P_SET;
+          endcase
+
+        // Calibration without an accepted count (second review, case 2; R4): sweep outward from the
+        // seed on the calibration window, alternating sides, and stop at the first run of codes that
+        // agree within +-1 bounded on both sides by codes that miss them by 2 or more. Its centre is
+        // the band's trim, and centre - seed shifts every seed.
+        S_BRANCH:
+          case (ph)
+            P_SET: begin
+              trim <= cur;
+              if (tmr != 12'd0) tmr <= tmr - 12'd1;
+              else if (!cnt_busy) begin
+                cnt_start <= 1'b1;  cnt_len <= {4'd0, winc};  ph <= P_WAIT;
+              end
+            end
+            P_WAIT:
+              if (cnt_done) begin
+                cm[8*cur +: 8] <= (cnt_value > 12'd255) ? 8'd255 : cnt_value[7:0];
+                cv[cur]        <= cnt_valid;
+                ph <= P_SCAN;  si <= {1'b0, lo};  rlen <= 5'd0;  lex <= 1'b0;  pv <= 1'b0;  ppv <= 1'b0;
+              end
+            P_SCAN: begin
+              if (si <= {1'b0, hi}) begin
+                if (si == {1'b0, lo} + 5'd2) dn_closed <= dn_end;
+                if (si == {1'b0, hi} && hi >= lo + 4'd2) up_closed <= up_end;
+              end
+              if (si > {1'b0, hi}) ph <= P_NEXT;           // no bounded run yet
+              else if (s_ext) begin
+                rlen <= rlen + 5'd1;  rmin <= smin;  rmax <= smax;  si <= si + 5'd1;
+                ppc <= pc;  ppv <= pv;  pc <= sc;  pv <= sv;
+              end else if (rlen >= BRANCH_MIN_RUN && lex && s_lmiss && s_rmiss) begin
+                shift    <= 5'({1'b0, b_centre} - {1'b0, seed_trim});
+                branched <= 1'b1;  single <= 1'b1;  tri_i <= 2'd0;
+                st <= S_SEARCH;  ph <= P_SET;  tmr <= SETTLE;
+              end else begin
+                rs <= si[3:0];  rmin <= sc;  rmax <= sc;  rlen <= sv ? 5'd1 : 5'd0;
+                lex <= (si != {1'b0, lo});  lv <= pv;  lc <= pc;
+                ppc <= pc;  ppv <= pv;  pc <= sc;  pv <= sv;  si <= si + 5'd1;
+              end
+            end
+            P_NEXT:
+              if (hi == 4'd15 && lo == 4'd0) begin
+                cal_fail <= 1'b1;  st <= S_FAIL;           // all 16 codes and no run
+              end else begin
+                // alternate sides, but not into a closed side while the other is open
+                if (hi == 4'd15 || (dn_closed == up_closed ? !side : up_closed) && lo != 4'd0) begin
+                  cur <= lo - 4'd1;  lo <= lo - 4'd1;
+                end else begin
+                  cur <= hi + 4'd1;  hi <= hi + 4'd1;
+                end
+                side <= ~side;  ph <= P_SET;  tmr <= SETTLE;
+              end
+            default: ph <= P_SET;
+          endcase
+
+        // Calibration at the chosen band: sweep trim over seed +- 4 (seed +- 2 after the branch) on the
+        // calibration window; a code counts right within +-1 of the band's accepted count scaled to
+        // that window; widen while the longest run reaches an end of the sweep, all 16 codes before
+        // failing; take the centre of the longest run; none: cal_fail, locked stays low.
+        S_CAL:
+          case (ph)
+            P_INIT: begin
+              lo   <= (seed < (branched ? 4'd2 : 4'd4)) ? 4'd0 : seed - (branched ? 4'd2 : 4'd4);
+              hi   <= (seed > (branched ? 4'd13 : 4'd11)) ? 4'd15 : seed + (branched ? 4'd2 : 4'd4);
+              cur  <= (seed < (branched ? 4'd2 : 4'd4)) ? 4'd0 : seed - (branched ? 4'd2 : 4'd4);
+              refc <= 12'(winc) + 12'(refc_p >>> 15);
+              dn   <= 16'd0;  okm <= 16'd0;
+              ph   <= P_NEXT;
+            end
+            P_NEXT:
+              if (cur > hi || (cur == 4'd15 && dn[15])) begin
+                ph <= P_SCAN;  si <= 5'd0;  cl <= 5'd0;  bl <= 5'd0;  bs <= 4'd0;
+              end else if (dn[cur]) begin
+                if (cur == 4'd15) begin ph <= P_SCAN;  si <= 5'd0;  cl <= 5'd0;  bl <= 5'd0; end
+                else cur <= cur + 4'd1;
+              end else begin
+                trim <= cur;  ph <= P_SET;  tmr <= SETTLE;
+              end
+            P_SET:
+              if (tmr != 12'd0) tmr <= tmr - 12'd1;
+              else if (!cnt_busy) begin
+                cnt_start <= 1'b1;  cnt_len <= {4'd0, winc};  ph <= P_WAIT;
+              end
+            P_WAIT:
+              if (cnt_done) begin
+                dn[cur]  <= 1'b1;
+                okm[cur] <= cnt_valid && near(cnt_value, refc);
+                if (cur == 4'd15) begin ph <= P_SCAN;  si <= 5'd0;  cl <= 5'd0;  bl <= 5'd0; end
+                else begin cur <= cur + 4'd1;  ph <= P_NEXT; end
+              end
+            P_SCAN:
+              if (si != 5'd16) begin
+                if (dn[si[3:0]] && okm[si[3:0]]) begin
+                  cl <= cl + 5'd1;
+                  if (cl == 5'd0) crs <= si[3:0];
+                  if (cl + 5'd1 > bl) begin
+                    bl <= cl + 5'd1;
+                    bs <= (cl == 5'd0) ? si[3:0] : crs;
+                  end
+                end else
+                  cl <= 5'd0;
+                si <= si + 5'd1;
+              end else if (bl == 5'd0) begin
+                if (lo != 4'd0 || hi != 4'd15) begin
+                  lo <= 4'd0;  hi <= 4'd15;  cur <= 4'd0;  ph <= P_NEXT;   // all 16 before failing
+                end else begin
+                  cal_fail <= 1'b1;  st <= S_FAIL;
+                end
+              end else if (bs == lo && lo != 4'd0) begin
+                lo <= lo - 4'd1;  cur <= lo - 4'd1;  ph <= P_NEXT;          // widen below
+              end else if (bs + 4'(bl - 5'd1) == hi && hi != 4'd15) begin
+                hi <= hi + 4'd1;  cur <= hi + 4'd1;  ph <= P_NEXT;          // widen above
+              end else begin
+                trim <= bs + 4'((bl - 5'd1) >> 1);                          // centre of the run
+                st <= S_RELEASE;  tmr <= DRST;
+              end
+            default: ph <= P_INIT;
+          endcase
+
+        // div_rstb low and pre = 0, then the release: div_rstb, pfd_rstb and cp_en rise on one edge of
+        // clk (a ref edge), which the analog top retimes on the ILFD output (DR-B4, DR-L5).
+        S_RELEASE:
+          if (tmr != 12'd0) tmr <= tmr - 12'd1;
+          else begin
+            st <= S_ACQUIRE;  ph <= P_SET;  good <= 3'd0;  acq_n <= 5'd0;
+          end
+
+        // Lock: |count - W| <= 1 and vlo = vhi = 0 for 4 successive lock windows. Railed for 2 us:
+        // one band step toward the rail (the trim kept), then a full search if that fails.
+        S_ACQUIRE:
+          if (railed) begin
+            if (!corrected && toward_ok) begin
+              band <= band_rail;  corrected <= 1'b1;
+              good <= 3'd0;  acq_n <= 5'd0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
+            end else begin
+              st <= S_PREP;  tmr <= PRE_WAIT;                              // full search
+            end
+          end else
+            case (ph)
+              P_SET:
+                if (!cnt_busy) begin
+                  cnt_start <= 1'b1;  cnt_len <= 12'd1 << winl;  ph <= P_WAIT;
+                  rail_seen <= vlo || vhi;
+                end
+              P_WAIT: begin
+                if (vlo || vhi) rail_seen <= 1'b1;
+                if (cnt_done) begin
+                  ph <= P_SET;
+                  if (win_good) begin
+                    if (good == 3'd3) begin
+                      st <= S_LOCKED;  locked <= 1'b1;  hold <= 1'b1;
+                    end else good <= good + 3'd1;
+                  end else begin
+                    good <= 3'd0;
+                    if (acq_n == ACQ_MAX - 5'd1) begin
+                      st <= S_PREP;  tmr <= PRE_WAIT;                      // full search
+                    end else acq_n <= acq_n + 5'd1;
+                  end
+                end
+              end
+              default: ph <= P_SET;
+            endcase
+
+        // Loss of lock: railed for 2 us, or |count - W| >= 2 (or no count) in a lock window.
+        S_LOCKED:
+          if (railed) begin
+            locked <= 1'b0;  lol <= 1'b1;  st <= S_ACQUIRE;  ph <= P_SET;
+            good <= 3'd0;  acq_n <= 5'd0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
+            if (toward_ok) begin band <= band_rail;  corrected <= 1'b1; end
+            else corrected <= 1'b1;
+          end else
+            case (ph)
+              P_SET:
+                if (!cnt_busy) begin
+                  cnt_start <= 1'b1;  cnt_len <= 12'd1 << winl;  ph <= P_WAIT;
+                end
+              P_WAIT:
+                if (cnt_done) begin
+                  ph <= P_SET;
+                  if (!cnt_valid || !near(cnt_value, 12'd1 << winl)) begin
+                    locked <= 1'b0;  lol <= 1'b1;  corrected <= 1'b0;
+                    st <= S_ACQUIRE;  good <= 3'd0;  acq_n <= 5'd0;
+                  end
+                end
+              default: ph <= P_SET;
+            endcase
+
+        // Standby: cp_en = 0 and pfd_rstb = 0 first (vctrl held), then the chain and the bias off.
+        // A hold only if locked since the last search; otherwise the wake is a cold start.
+        S_STBY: begin
+          stby_a <= 1'b0;
+          if (!stby && !stby_a) begin
+            if (hold) begin st <= S_WAKE;  tmr <= 12'(wake); end
+            else begin st <= S_BIAS;  tmr <= BIAS_WAIT; end
+          end
+        end
+
+        // Wake: bias, vco_en, div_en with div_rstb low; wait the start-up count; then the release.
+        S_WAKE:
+          if (tmr != 12'd0) tmr <= tmr - 12'd1;
+          else begin
+            st <= S_ACQUIRE;  ph <= P_SET;  good <= 3'd0;  acq_n <= 5'd0;  corrected <= 1'b0;
+          end
+
+        S_FAIL: ;                                          // held until restart, standby or reset
+
+        default: st <= S_OFF;
+      endcase
+
+      // Overrides, latest wins: restart, then three no-counts in a row, then standby.
+      if (restart && st != S_STBY) begin
+        st <= S_PREP;  tmr <= 12'(wake) + PRE_WAIT;  locked <= 1'b0;
+      end
+      if (counting && cnt_done && !cnt_valid && nc == 2'd2) begin
+        st <= S_FAIL;  div_fail <= 1'b1;  locked <= 1'b0;
+      end
+      if (stby && st != S_STBY) begin
+        st <= S_STBY;  stby_a <= 1'b1;  locked <= 1'b0;
+      end
+    end
+
+  // ---- outputs to the analog top, decoded from the state and registered (no glitch reaches it) ----
+  logic d_bias, d_vco, d_div, d_drst, d_pre, d_cp, d_pfd;
+  always_comb begin
+    {d_bias, d_vco, d_div, d_drst, d_pre, d_cp, d_pfd} = 7'b0;
+    case (st)
+      S_BIAS:                                  d_bias = 1'b1;
+      S_PREP, S_SEARCH, S_BRANCH, S_CAL, S_FAIL: {d_bias, d_vco, d_div, d_drst, d_pre} = 5'b11111;
+      S_RELEASE, S_WAKE:                       {d_bias, d_vco, d_div} = 3'b111;
+      S_ACQUIRE, S_LOCKED:                     {d_bias, d_vco, d_div, d_drst, d_cp, d_pfd} = 6'b111111;
+      S_STBY:
+        if (stby_a) {d_bias, d_vco, d_div, d_drst, d_pre} = {bias_en, vco_en, div_en, div_rstb, pre};
+      default: ;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {bias_en, vco_en, div_en, div_rstb, pre, cp_en, pfd_rstb} <= 7'b0;
+    else        {bias_en, vco_en, div_en, div_rstb, pre, cp_en, pfd_rstb} <=
+                {d_bias, d_vco, d_div, d_drst, d_pre, d_cp, d_pfd};
+endmodule

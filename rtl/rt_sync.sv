@@ -1,0 +1,19 @@
+// Radtank controller: two-flop synchroniser of a level into the clock domain of clk.
+// Used for stby, vlo and vhi (asynchronous to clk) and for the counter's acknowledge.
+module rt_sync (
+  input  logic clk,
+  input  logic rst_n,   // asynchronous, active low; q reads 0 in reset
+  input  logic d,
+  output logic q
+);
+  logic s1;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      s1 <= 1'b0;
+      q  <= 1'b0;
+    end else begin
+      s1 <= d;
+      q  <= s1;
+    end
+endmodule

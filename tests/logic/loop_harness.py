@@ -1,0 +1,181 @@
+"""Radtank logic bench: the controller closed around the loop model, edge by edge, in cocotb.
+
+Each cycle of clk (= ref/2, its rising edges on every other ref edge of the model): the controller's
+registered outputs are read just after the rising edge and set as the model's inputs from that
+edge; the model advances one clk period and returns its fb2 rising edges, which are driven into the
+controller at their times (high for half a nominal fb2 period); vlo and vhi are driven from the
+model's state at the end of the period. Host actions (register writes, stby, rst_n) are driven at
+the falling edge of clk, so that they are stable at the next rising edge.
+"""
+from cocotb.triggers import ReadOnly, Timer
+from cocotb.utils import get_sim_time
+
+OUTPUTS = ("band", "trim", "icp", "cp_en", "pre", "pfd_rstb", "bias_en", "vco_en", "div_en",
+           "div_rstb", "locked")
+PLANT_INPUTS = ("band", "trim", "icp", "cp_en", "pre", "pfd_rstb", "bias_en", "vco_en", "div_en",
+                "div_rstb")
+
+# Register map (Radtank register map)
+A = dict(CTRL=0x00, STATUS=0x01, BAND=0x02, TRIM=0x03, PUMP=0x04, WIN0=0x05, WIN1=0x06, WIN2=0x07,
+         WINL=0x08, WINC=0x09, STEP=0x0A, WAKE=0x0B, SIDX=0x0C, STRIM=0x0D, SPUMP=0x0E, SHIFT=0x0F,
+         CNTL=0x10, CNTH=0x11)
+
+STATES = ["OFF", "BIAS", "PREP", "SEARCH", "BRANCH", "CAL", "RELEASE", "ACQUIRE", "LOCKED", "STBY",
+          "WAKE", "FAIL"]
+
+
+class Unknown(Exception):
+    """An output of the controller read x or z."""
+
+
+def val(sig):
+    v = sig.value
+    if not v.is_resolvable:
+        raise Unknown(f"{sig._name} = {v}")
+    return int(v)
+
+
+class Loop:
+    """The controller (dut) and the model (plant) in one loop, from sim time t0 (ps)."""
+
+    def __init__(self, dut, plant, fref, log=None):
+        self.dut, self.plant, self.fref = dut, plant, fref
+        self.t0 = get_sim_time(unit="ps")
+        self.tclk = 2.0 / fref                    # s
+        self.k = 0                                # clk cycles since t0
+        self.pending = []                         # (time ps, value) of fb2 still to drive
+        self.host = []                            # host actions, each a callable, one per cycle
+        self.out = {}
+        self.state = 0
+        self.trace = []                           # (t_us, state, band, trim, locked) on each change
+        self.fb2_high = 0.25 / fref * 1e12 * 2    # half a nominal fb2 period, ps
+        self.hooks = []                           # called each cycle with self (fault injection)
+        self.log = log
+        self.windows = []                         # (t_us, state, len, count, valid) of each window
+
+    def t_ps(self, t):
+        return self.t0 + round(t * 1e12)
+
+    def now_s(self):
+        return (get_sim_time(unit="ps") - self.t0) * 1e-12
+
+    async def cycle(self):
+        """One clk period, from its rising edge to just before the next."""
+        dut, p = self.dut, self.plant
+        tc = self.k * self.tclk
+        dut.clk.value = 1
+        await ReadOnly()
+        for n in OUTPUTS:
+            self.out[n] = val(getattr(dut, n))
+        self.state = int(dut.u_seq.st.value)
+        if dut.u_cnt.done.value == 1:
+            self.windows.append((tc * 1e6, self.state, int(dut.u_cnt.len.value),
+                                 int(dut.u_cnt.count.value), int(dut.u_cnt.valid.value)))
+        key = (self.state, self.out["band"], self.out["trim"], self.out["locked"])
+        if not self.trace or self.trace[-1][1:] != key:
+            self.trace.append((round(tc * 1e6, 4),) + key)
+        for n in PLANT_INPUTS:
+            setattr(p, n, self.out[n])
+        for h in self.hooks:
+            h(self)
+        t_end = tc + self.tclk
+        edges = p.advance(t_end)
+        ev = [(self.t_ps(tc + self.tclk / 2), "clk", 0)]
+        for te in edges:
+            ev.append((self.t_ps(te), "fb2", 1))
+        ev += [(t, "fb2", v) for t, v in self.pending]
+        ev.sort()
+        # an fb2 falling edge half a period after each rise, never after the next rise
+        rises = [t for t, s, v in ev if s == "fb2" and v == 1]
+        for i, t in enumerate(rises):
+            tf = t + round(self.fb2_high)
+            if i + 1 < len(rises):
+                tf = min(tf, rises[i + 1] - 1)
+            ev.append((tf, "fb2", 0))
+        ev.sort()
+        t_next = self.t_ps(t_end)
+        self.pending = [(t, v) for t, s, v in ev if s == "fb2" and t >= t_next]
+        now = get_sim_time(unit="ps")
+        for t, s, v in ev:
+            if t >= t_next:
+                break
+            t = max(t, now + 1)
+            await Timer(t - now, unit="ps")
+            now = t
+            if s == "clk":
+                dut.clk.value = 0
+                if self.host:
+                    self.host.pop(0)(dut)
+                else:
+                    dut.reg_we.value = 0
+            else:
+                dut.fb2.value = v
+        dut.vlo.value = int(p.vlo)
+        dut.vhi.value = int(p.vhi)
+        if t_next > now:
+            await Timer(t_next - now, unit="ps")
+        self.k += 1
+
+    async def run(self, t_us, until=None):
+        """Run to t_us after t0, or until until(self) is true; returns the time in us or None."""
+        while self.k * self.tclk * 1e6 < t_us:
+            await self.cycle()
+            if until is not None and until(self):
+                return self.k * self.tclk * 1e6
+        return None
+
+    def time_us(self):
+        return self.k * self.tclk * 1e6
+
+    # ---- host actions, queued one a cycle at the falling edge ---------------------------------
+    def write(self, addr, data):
+        def act(dut):
+            dut.reg_we.value = 1
+            dut.reg_addr.value = A[addr] if isinstance(addr, str) else addr
+            dut.reg_wdata.value = data & 0xFF
+        self.host.append(act)
+
+    def set_pin(self, name, v):
+        def act(dut):
+            getattr(dut, name).value = v
+            dut.reg_we.value = 0
+        self.host.append(act)
+
+    async def read(self, addr):
+        """Read a register (two cycles: address, then the registered data)."""
+        def act(dut):
+            dut.reg_we.value = 0
+            dut.reg_addr.value = A[addr] if isinstance(addr, str) else addr
+        self.host.append(act)
+        while self.host:
+            await self.cycle()
+        await self.cycle()
+        await self.cycle()
+        return val(self.dut.reg_rdata)
+
+    def visited(self, name):
+        return any(STATES[s[1]] == name for s in self.trace)
+
+
+async def reset(dut, cycles=4):
+    """Inputs to known values and rst_n low for a few clk periods (clk driven by hand)."""
+    dut.rst_n.value = 0
+    for n in ("stby", "fb2", "vlo", "vhi", "reg_we", "reg_addr", "reg_wdata", "clk"):
+        getattr(dut, n).value = 0
+    for _ in range(cycles):
+        await Timer(4000, unit="ps")
+        dut.clk.value = 1
+        await Timer(4000, unit="ps")
+        dut.clk.value = 0
+    await Timer(1000, unit="ps")
+
+
+def lock_run(p, fvco):
+    """Trim codes whose lock range holds fvco: (first, last) or None."""
+    codes = [t for t in range(len(p.lock_lo)) if p.divides(t, fvco)]
+    return (codes[0], codes[-1]) if codes else None
+
+
+def ceil_div(a, b):
+    return -(-a // b)
+

@@ -1,0 +1,425 @@
+"""Radtank logic bench, the cases: the controller (rtl/) closed around the loop model.
+
+The case list and the parameter files come from RT_LOGIC_CASES (a JSON list of cases, each naming
+its kind, its corner's parameter file and its settings); each case's outcome goes to RT_LOGIC_RESULTS.
+Each case checks its own outcome; a case that fails is recorded with its reasons and the run goes on.
+"""
+import copy
+import json
+import os
+import traceback
+
+import cocotb
+
+from model.loop import Analog
+from model.params import Params
+from loop_harness import Loop, STATES, Unknown, lock_run, reset
+
+S = {n: i for i, n in enumerate(STATES)}
+COUNTING = (S["SEARCH"], S["BRANCH"], S["CAL"])
+
+
+class Case:
+    def __init__(self, spec):
+        self.spec = spec
+        self.fail = []
+        self.info = {}
+
+    def check(self, cond, what):
+        if not cond:
+            self.fail.append(what)
+        return cond
+
+
+def placed_params(p, fref, target):
+    """The model's parameters with the oscillator moved (by at most half a band step) so that
+    32 fref lies at the middle of its nearest band (vctrl = vdd/2), or at the boundary between that
+    band and the neighbour on its side; "as_is" leaves them."""
+    if target == "as_is":
+        return p
+    ft = 32 * fref
+    mid = [p.f(b, p.vdd / 2) for b in range(32)]
+    b = min(range(32), key=lambda i: abs(mid[i] - ft))
+    if target == "middle":
+        at = mid[b]
+    else:
+        nb = b + 1 if (mid[b] > ft and b < 31) or b == 0 else b - 1
+        at = 0.5 * (mid[b] + mid[nb])
+    k = ft / at
+    q = copy.deepcopy(p)
+    q.fvco = [[f * k for f in row] for row in p.fvco]
+    return q
+
+
+class Monitor:
+    """Rules that hold in every cycle of every case (Radtank architecture, section Logic)."""
+
+    def __init__(self, case):
+        self.case = case
+        self.prev = None
+        self.seen = set()
+
+    def __call__(self, lp):
+        o, st = lp.out, self.prev      # outputs are registered from the previous cycle's state
+        if not int(lp.dut.rst_n.value):
+            self.prev = None
+            return
+        self.prev = lp.state
+
+        def rule(cond, what):
+            if not cond and what not in self.seen:
+                self.seen.add(what)
+                self.case.fail.append(f"{what} at {lp.time_us():.3f} us")
+        rule(not o["div_rstb"] or o["div_en"], "div_rstb high with div_en low")
+        rule(not o["cp_en"] or not o["pre"], "cp_en and pre both high")
+        rule(not o["locked"] or lp.state == S["LOCKED"], "locked outside the lock state")
+        if st in COUNTING:
+            rule(o["pre"] and not o["cp_en"] and not o["pfd_rstb"] and o["div_rstb"] and o["div_en"],
+                 "search or calibration without pre = 1, cp_en = pfd_rstb = 0, div_rstb = div_en = 1")
+
+
+def drift(plant, k):
+    """Scale the model's oscillator table in place by k (a drift after lock)."""
+    for row in plant.p.fvco:
+        row[:] = [f * k for f in row]
+
+
+def new_loop(dut, case, p, fref, seed):
+    plant = Analog(p, fref, seed)
+    lp = Loop(dut, plant, fref)
+    mon = Monitor(case)
+    lp.hooks.append(mon)
+    return lp
+
+
+def seed_writes(lp, p_table, off):
+    """Program the seed table (all 32 bands) off by off codes, from the reset table read back."""
+    for b in range(32):
+        lp.write("SIDX", b)
+        lp.write("STRIM", max(0, min(15, p_table[b] + off)))
+
+
+async def read_table(lp):
+    t = []
+    for b in range(32):
+        lp.write("SIDX", b)
+        t.append(await lp.read("STRIM"))
+    return t
+
+
+def check_lock(case, lp, p, fref):
+    """At lock: vctrl inside the window, the trim at the centre of the codes that lock there."""
+    pl = lp.plant
+    case.check(0.35 <= pl.vctrl <= p.vdd - 0.35, f"vctrl {pl.vctrl:.3f} V outside the window at lock")
+    run = lock_run(p, 32 * fref)
+    trim = lp.out["trim"]
+    if case.check(run is not None, "no trim code locks at 32 fref"):
+        centre = 0.5 * (run[0] + run[1])
+        case.info["lock_run"] = list(run)
+        case.check(abs(trim - centre) <= 1.0,
+                   f"trim {trim} off the centre {centre} of the codes {run[0]}..{run[1]} that lock")
+    case.info.update(band=lp.out["band"], trim=trim, vctrl=round(pl.vctrl, 4))
+
+
+def all_counts(case, lp):
+    bad = [w for w in lp.windows if not w[4]]
+    case.check(not bad, f"{len(bad)} windows without a count (fb2 dead in a window)")
+
+
+async def cold(dut, case, p, s):
+    """Cold start from reset (or from standby, after programming the seeds): locked within limit."""
+    fref = s["fref"]
+    p = placed_params(p, fref, s.get("target", "as_is"))
+    await reset(dut)
+    lp = new_loop(dut, case, p, fref, s.get("seed", 1))
+    off = s.get("seed_off", 0)
+    if off:
+        dut.stby.value = 1
+    dut.rst_n.value = 1
+    if off:
+        table = await read_table(lp)
+        seed_writes(lp, table, off)
+        while lp.host:
+            await lp.cycle()
+        lp.set_pin("stby", 0)
+    t_start = lp.time_us()
+    t = await lp.run(t_start + s.get("run_us", 80), until=lambda l: l.out["locked"])
+    if case.check(t is not None, "no lock"):
+        dt = t - t_start
+        case.info["time_us"] = round(dt, 3)
+        if "limit_us" in s:
+            case.check(dt <= s["limit_us"], f"cold start {dt:.2f} us over {s['limit_us']} us")
+        check_lock(case, lp, p, fref)
+        all_counts(case, lp)
+        # locked holds for 8 more lock windows
+        t2 = await lp.run(lp.time_us() + 5, until=lambda l: not l.out["locked"])
+        case.check(t2 is None, "locked fell within 5 us of lock")
+    case.info["branch"] = lp.visited("BRANCH")
+    return lp
+
+
+async def calfail(dut, case, p, s):
+    """The ILFD locks at no trim code: calibration can't succeed, cal_fail, locked stays low."""
+    p = copy.deepcopy(p)
+    p.lock_lo = [0.0] * len(p.lock_lo)
+    p.lock_hi = [0.0] * len(p.lock_hi)
+    await reset(dut)
+    lp = new_loop(dut, case, p, s["fref"], s.get("seed", 1))
+    dut.rst_n.value = 1
+    t = await lp.run(s.get("run_us", 150), until=lambda l: l.state == S["FAIL"])
+    if case.check(t is not None, "no failure state"):
+        st = await lp.read("STATUS")
+        case.check(st & 0x04, "cal_fail not set in STATUS")
+        case.check(not st & 0x08, "div_fail set")
+        case.check(st >> 4 == S["FAIL"], "STATUS state field is not the failure state")
+        case.info["time_us"] = round(t, 3)
+        # register writes and reads in the failure state
+        lp.write("WINC", 81)
+        case.check(await lp.read("WINC") == 81, "WINC write in the failure state not read back")
+        await lp.run(lp.time_us() + 5)
+    case.check(not any(x[4] for x in lp.trace), "locked rose without a calibrated trim")
+    return lp
+
+
+async def deadiv(dut, case, p, s):
+    """No fb2 at all: div_fail after three windows without a count; no count accepted, no lock."""
+    await reset(dut)
+    lp = new_loop(dut, case, p, s["fref"], s.get("seed", 1))
+    adv = lp.plant.advance
+    lp.plant.advance = lambda t_end: (adv(t_end), [])[1]
+    dut.rst_n.value = 1
+    t = await lp.run(s.get("run_us", 40), until=lambda l: l.state == S["FAIL"])
+    if case.check(t is not None, "no failure state"):
+        st = await lp.read("STATUS")
+        case.check(st & 0x08, "div_fail not set in STATUS")
+        case.info["time_us"] = round(t, 3)
+    case.check(not any(w[4] for w in lp.windows), "a window without fb2 gave a count")
+    case.check(not lp.visited("CAL") and not lp.visited("BRANCH"), "a dead divider reached calibration")
+    case.check(all(x[2] == 16 for x in lp.trace), "the band moved on no count")
+    case.check(len(lp.windows) == 3, f"{len(lp.windows)} windows before div_fail, not 3")
+    case.check(not any(x[4] for x in lp.trace), "locked rose")
+    return lp
+
+
+async def reset_mid(dut, case, p, s):
+    """Reset in the middle of the search: every output to its reset value at once; then a cold start."""
+    fref = s["fref"]
+    await reset(dut)
+    lp = new_loop(dut, case, p, fref, s.get("seed", 1))
+    dut.rst_n.value = 1
+    t = await lp.run(60, until=lambda l: l.state == S["SEARCH"] and l.out["band"] != 16)
+    case.check(t is not None, "the search never left band 16")
+    await lp.run(lp.time_us() + s.get("into_us", 2.0))
+    case.check(lp.state in COUNTING, f"reset not in the search ({STATES[lp.state]})")
+    dut.rst_n.value = 0
+    await cocotb.triggers.Timer(100, unit="ps")
+    outs = {n: int(getattr(dut, n).value) for n in ("bias_en", "vco_en", "div_en", "div_rstb", "pre",
+                                                   "cp_en", "pfd_rstb", "locked")}
+    case.check(not any(outs.values()), f"outputs not cleared at once by reset: {outs}")
+    await lp.run(lp.time_us() + 0.1)
+    lp.set_pin("rst_n", 1)
+    t0 = lp.time_us()
+    t = await lp.run(t0 + 60, until=lambda l: l.out["locked"])
+    if case.check(t is not None, "no lock after the reset"):
+        case.info["time_us"] = round(t - t0, 3)
+        case.check(t - t0 <= s.get("limit_us", 40), "cold start after reset over its limit")
+        check_lock(case, lp, p, fref)
+    return lp
+
+
+async def stby_search(dut, case, p, s):
+    """Standby during the search: the chain off, and the wake is a cold start (a new search)."""
+    fref = s["fref"]
+    await reset(dut)
+    lp = new_loop(dut, case, p, fref, s.get("seed", 1))
+    dut.rst_n.value = 1
+    await lp.run(s.get("at_us", 8.0))
+    case.check(lp.state in COUNTING, f"standby not in the search ({STATES[lp.state]})")
+    lp.set_pin("stby", 1)
+    await lp.run(lp.time_us() + 1.0)
+    o = lp.out
+    case.check(not any(o[n] for n in ("bias_en", "vco_en", "div_en", "div_rstb", "cp_en", "pfd_rstb",
+                                      "pre", "locked")), f"outputs on in standby: {dict(o)}")
+    n_trace = len(lp.trace)
+    lp.set_pin("stby", 0)
+    t0 = lp.time_us()
+    t = await lp.run(t0 + 60, until=lambda l: l.out["locked"])
+    after = [STATES[x[1]] for x in lp.trace[n_trace:]]
+    case.check("BIAS" in after and "SEARCH" in after, "the wake after a standby in the search was no cold start")
+    if case.check(t is not None, "no lock after the wake"):
+        case.info["time_us"] = round(t - t0, 3)
+        check_lock(case, lp, p, fref)
+    return lp
+
+
+async def stby_hold(dut, case, p, s):
+    """Standby after lock is a hold: pump and PFD off first, then the chain; the wake keeps band and
+    trim, searches nothing, releases the divider and locks again."""
+    fref = s["fref"]
+    await reset(dut)
+    lp = new_loop(dut, case, p, fref, s.get("seed", 1))
+    dut.rst_n.value = 1
+    t = await lp.run(60, until=lambda l: l.out["locked"])
+    if not case.check(t is not None, "no first lock"):
+        return lp
+    band, trim = lp.out["band"], lp.out["trim"]
+    await lp.run(lp.time_us() + 1.0)
+    order = []
+    lp.hooks.append(lambda l: order.append((l.out["cp_en"], l.out["pfd_rstb"], l.out["div_en"],
+                                            l.out["vco_en"], l.out["div_rstb"])))
+    lp.set_pin("stby", 1)
+    await lp.run(lp.time_us() + s.get("stby_us", 5.0))
+    lp.hooks.pop()
+    i_cp = next((i for i, x in enumerate(order) if not x[0] and not x[1]), None)
+    i_ch = next((i for i, x in enumerate(order) if not x[2] and not x[3] and not x[4]), None)
+    case.check(i_cp is not None and i_ch is not None and i_cp < i_ch,
+               "standby did not turn cp_en and pfd_rstb off before the chain")
+    n_trace = len(lp.trace)
+    lp.set_pin("stby", 0)
+    t0 = lp.time_us()
+    t = await lp.run(t0 + 20, until=lambda l: l.out["locked"])
+    after = [STATES[x[1]] for x in lp.trace[n_trace:]]
+    case.check("SEARCH" not in after and "CAL" not in after, "the wake from a hold searched again")
+    case.check("WAKE" in after, "the wake did not pass its wait")
+    if case.check(t is not None, "no lock after the wake"):
+        case.info["time_us"] = round(t - t0, 3)
+        case.check(lp.out["band"] == band and lp.out["trim"] == trim, "band or trim changed by the hold")
+    return lp
+
+
+async def railed(dut, case, p, s):
+    """The oscillator drifts by shift_pct after lock (the chosen band now short of the target): the
+    loop rails, locked falls and stays low while railed, the band steps one toward the rail, relock."""
+    fref = s["fref"]
+    q = copy.deepcopy(p)
+    await reset(dut)
+    lp = new_loop(dut, case, q, fref, s.get("seed", 1))
+    dut.rst_n.value = 1
+    t = await lp.run(60, until=lambda l: l.out["locked"])
+    if not case.check(t is not None, "no first lock"):
+        return lp
+    band = lp.out["band"]
+    k = 1 + s["shift_pct"] / 100
+    drift(lp.plant, k)
+    rail_t = [0.0]
+    bad = []
+
+    def watch(l):
+        if l.plant.vlo or l.plant.vhi:
+            rail_t[0] += l.tclk
+        else:
+            rail_t[0] = 0.0
+        if l.out["locked"] and rail_t[0] > 2.5e-6:
+            bad.append(l.time_us())
+    lp.hooks.append(watch)
+    t0 = lp.time_us()
+    t_fall = await lp.run(t0 + 10, until=lambda l: not l.out["locked"])
+    case.check(t_fall is not None, "locked stayed high with the loop railed")
+    t = await lp.run(lp.time_us() + 40, until=lambda l: l.out["locked"])
+    case.check(not bad, f"locked high while railed for over 2.5 us (at {bad[:1]} us)")
+    want = band + (1 if s["shift_pct"] > 0 else -1)       # higher frequency: band code up lowers it
+    case.info.update(band_before=band, band_after=lp.out["band"])
+    if case.check(t is not None, "no lock after the band step"):
+        case.info["time_us"] = round(t - t0, 3)
+        case.check(lp.out["band"] == want, f"band {lp.out['band']} after the step, not {want}")
+        st = await lp.read("STATUS")
+        case.check(st & 0x02, "lol not set in STATUS")
+    return lp
+
+
+async def regs(dut, case, p, s):
+    """Register writes and reads in every state that a cold start, a lock, a standby and a wake pass
+    through; a write to WIN2 and to a seed during the search takes effect at the next search."""
+    fref = s["fref"]
+    await reset(dut)
+    lp = new_loop(dut, case, p, fref, s.get("seed", 1))
+    dut.rst_n.value = 1
+    tested = set()
+    t_end = 150
+    seed16 = None
+    win2_new = 10
+    phase = "first"
+    while lp.time_us() < t_end:
+        await lp.cycle()
+        st = lp.state
+        if st not in tested and st not in (S["OFF"],):
+            tested.add(st)
+            v = (0x40 + st) & 0xFF
+            lp.write("WAKE", await lp.read("WAKE"))        # same value: nothing moves
+            lp.write("SIDX", st)
+            got = await lp.read("SIDX")
+            case.check(got == st, f"SIDX write in {STATES[st]} read back {got}")
+            lp.write("WINC", v)
+            got = await lp.read("WINC")
+            case.check(got == v, f"WINC write in {STATES[st]} read back {got}")
+            lp.write("WINC", 80)
+            if st == S["SEARCH"] and phase == "first":
+                lp.write("SIDX", 16)
+                seed16 = await lp.read("STRIM")
+                lp.write("STRIM", (seed16 + 5) % 16)
+                lp.write("WIN2", win2_new)
+                case.check(await lp.read("WIN2") == win2_new, "WIN2 not read back")
+        if phase == "first" and lp.out["locked"]:
+            n_first = len(lp.windows)
+            fin = [w for w in lp.windows if w[1] == S["SEARCH"]]
+            case.check(fin and max(w[2] for w in fin) == 512,
+                       "a WIN2 write during the search changed that search")
+            lp.write("SIDX", 16)
+            lp.write("STRIM", seed16)                       # the seed back: the next search locks
+            lp.set_pin("stby", 1)
+            phase = "stby"
+            t_stby = lp.time_us()
+        elif phase == "stby" and lp.time_us() > t_stby + 2:
+            lp.set_pin("stby", 0)
+            phase = "wake"
+        elif phase == "wake" and lp.out["locked"]:
+            lp.write("CTRL", 1)                             # restart: a new search
+            phase = "restart"
+            t_rs = lp.time_us()
+        elif phase == "restart" and lp.time_us() > t_rs + 1 and lp.out["locked"]:
+            fin = [w for w in lp.windows[n_first:] if w[1] == S["SEARCH"]]
+            case.check(fin and max(w[2] for w in fin) == 1 << win2_new,
+                       "the WIN2 write did not take effect at the next search")
+            st_reg = await lp.read("STATUS")
+            case.check(st_reg & 0x01 and st_reg >> 4 == S["LOCKED"], f"STATUS {st_reg:#x} when locked")
+            lp.write("CTRL", 2)                             # lol clear
+            st_reg = await lp.read("STATUS")
+            case.check(not st_reg & 0x02, "lol not cleared")
+            break
+    want = {S[n] for n in ("BIAS", "PREP", "SEARCH", "CAL", "RELEASE", "ACQUIRE", "LOCKED", "STBY",
+                           "WAKE")}
+    case.check(want <= tested, f"states without a write: {[STATES[x] for x in want - tested]}")
+    case.check(phase == "restart", f"the case ended in phase {phase}")
+    case.info["states_written"] = sorted(STATES[x] for x in tested)
+    return lp
+
+
+KINDS = dict(cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
+             stby_hold=stby_hold, railed=railed, regs=regs)
+
+
+@cocotb.test()
+async def cases(dut):
+    specs = json.load(open(os.environ["RT_LOGIC_CASES"]))
+    results = []
+    params = {}
+    for s in specs:
+        case = Case(s)
+        path = s["params"]
+        if path not in params:
+            params[path] = Params.load(path)
+        lp = None
+        try:
+            lp = await KINDS[s["kind"]](dut, case, params[path], s)
+        except Unknown as e:
+            case.fail.append(f"unknown output: {e}")
+        except Exception:
+            case.fail.append("crash: " + traceback.format_exc(limit=3).replace("\n", " | "))
+        results.append(dict(name=s["name"], kind=s["kind"], ok=not case.fail, failures=case.fail,
+                            **case.info))
+        if os.environ.get("RT_LOGIC_TRACE"):
+            results[-1]["trace"] = lp.trace if lp else []
+            results[-1]["windows"] = lp.windows if lp else []
+        dut._log.info("case %s: %s %s", s["name"], "ok" if not case.fail else "FAILED", case.fail or "")
+        with open(os.environ["RT_LOGIC_RESULTS"], "w") as fh:
+            json.dump(results, fh, indent=1)
