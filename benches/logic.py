@@ -65,9 +65,9 @@ def coldstart(params, refs=REFS, targets=("middle", "boundary"), seed_offs=(0, 2
 
     Cases: every reference in refs, the target (32 fref) placed at its band's middle and at a band
     boundary (the oscillator moved by at most half a band step), the seed table as generated and
-    seed_offs codes off; the gate phase of each case from a fixed seed. Returns (worst_us, cases),
-    cases a list of dicts with name, time_us, ok and failures. A case that does not lock counts as
-    its whole run, run_us.
+    seed_offs codes off; the gate phase of each case from a fixed seed. Returns a dict:
+    coldstart_us, the worst time (us), and cases, a list of dicts with name, time_us, ok and
+    failures. A case that does not lock counts as its whole run, run_us.
     """
     wd = workdir(f"coldstart_{params.corner}")
     ppath = wd / f"params_{params.corner}.json"
@@ -83,7 +83,7 @@ def coldstart(params, refs=REFS, targets=("middle", "boundary"), seed_offs=(0, 2
                                   seed_off=off, seed=seed + n, limit_us=limit_us, run_us=run_us))
     out = simulate(cases, wd)
     worst = max(r.get("time_us", run_us) for r in out)
-    return worst, out
+    return {"coldstart_us": worst, "cases": out}
 
 
 def main():

@@ -137,6 +137,12 @@ module rt_seq (
   assign s_ext   = (rlen != 5'd0) && sv && ((smax - smin) <= 8'd1);
   assign s_rmiss = !sv || (TRIM_FALLING ? ({1'b0, sc} + 9'd1 <= {1'b0, rmin}) : (sc > rmax));
   assign s_lmiss = !lv || (TRIM_FALLING ? (lc > rmax) : ({1'b0, lc} + 9'd1 <= {1'b0, rmin}));
+  logic [4:0] tl;                 // stretch of equal counts ending at the last code scanned:
+  logic [7:0] tv, tb;             //   its length and count, the count before it,
+  logic       tbv, tbx;           //   that count's flag, and whether that code was scanned
+  logic [7:0] smin_t, smax_t;
+  assign smin_t = (sc < tv) ? sc : tv;
+  assign smax_t = (sc > tv) ? sc : tv;
   logic [3:0] b_centre;
   assign b_centre = rs + 4'((rlen - 5'd1) >> 1);
   // A side of the sweep is closed when its end code reads past a flat pair next to it (it lies
@@ -195,6 +201,7 @@ module rt_seq (
       rs <= 4'd0;  rmin <= 8'd0;  rmax <= 8'd0;  lc <= 8'd0;  pc <= 8'd0;  rlen <= 5'd0;
       lex <= 1'b0;  lv <= 1'b0;  pv <= 1'b0;  ppc <= 8'd0;  ppv <= 1'b0;
       up_closed <= 1'b0;  dn_closed <= 1'b0;
+      tl <= 5'd0;  tv <= 8'd0;  tb <= 8'd0;  tbv <= 1'b0;  tbx <= 1'b0;
       good <= 3'd0;  acq_n <= 5'd0;  rail_seen <= 1'b0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
       corrected <= 1'b0;  hold <= 1'b0;  nc <= 2'd0;  stby_a <= 1'b0;
     end else begin
@@ -304,6 +311,7 @@ module rt_seq (
                 cm[8*cur +: 8] <= (cnt_value > 12'd255) ? 8'd255 : cnt_value[7:0];
                 cv[cur]        <= cnt_valid;
                 ph <= P_SCAN;  si <= {1'b0, lo};  rlen <= 5'd0;  lex <= 1'b0;  pv <= 1'b0;  ppv <= 1'b0;
+                tl <= 5'd0;
               end
             P_SCAN: begin
               if (si <= {1'b0, hi}) begin
@@ -319,9 +327,23 @@ module rt_seq (
                 branched <= 1'b1;  single <= 1'b1;  tri_i <= 2'd0;
                 st <= S_SEARCH;  ph <= P_SET;  tmr <= SETTLE;
               end else begin
-                rs <= si[3:0];  rmin <= sc;  rmax <= sc;  rlen <= sv ? 5'd1 : 5'd0;
-                lex <= (si != {1'b0, lo});  lv <= pv;  lc <= pc;
+                // A new run: the codes of the last stretch of equal counts join it when they lie
+                // within 1 of this code (a pulled code at the run's edge must not split the run).
+                if (sv && tl != 5'd0 && ((sc == tv + 8'd1) || (sc + 8'd1 == tv))) begin
+                  rs <= 4'(si - tl);  rmin <= smin_t;  rmax <= smax_t;  rlen <= tl + 5'd1;
+                  lex <= tbx;  lv <= tbv;  lc <= tb;
+                end else begin
+                  rs <= si[3:0];  rmin <= sc;  rmax <= sc;  rlen <= sv ? 5'd1 : 5'd0;
+                  lex <= (si != {1'b0, lo});  lv <= pv;  lc <= pc;
+                end
                 ppc <= pc;  ppv <= pv;  pc <= sc;  pv <= sv;  si <= si + 5'd1;
+              end
+              // the stretch of equal counts that ends at si
+              if (si <= {1'b0, hi}) begin
+                if (sv && pv && sc == pc && si != {1'b0, lo}) tl <= tl + 5'd1;
+                else begin
+                  tl <= sv ? 5'd1 : 5'd0;  tv <= sc;  tb <= pc;  tbv <= pv;  tbx <= (si != {1'b0, lo});
+                end
               end
             end
             P_NEXT:
@@ -403,8 +425,9 @@ module rt_seq (
             default: ph <= P_INIT;
           endcase
 
-        // div_rstb low and pre = 0, then the release: div_rstb, pfd_rstb and cp_en rise on one edge of
-        // clk (a ref edge), which the analog top retimes on the ILFD output (DR-B4, DR-L5).
+        // div_rstb low and pre = 0, then the release: div_rstb rises on an edge of clk (a ref edge),
+        // which the analog top retimes on the ILFD output, pfd_rstb and cp_en just before it, on the
+        // falling edge of clk before (DR-B4, DR-L5).
         S_RELEASE:
           if (tmr != 12'd0) tmr <= tmr - 12'd1;
           else begin
@@ -521,7 +544,14 @@ module rt_seq (
   end
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) {bias_en, vco_en, div_en, div_rstb, pre, cp_en, pfd_rstb} <= 7'b0;
-    else        {bias_en, vco_en, div_en, div_rstb, pre, cp_en, pfd_rstb} <=
-                {d_bias, d_vco, d_div, d_drst, d_pre, d_cp, d_pfd};
+    if (!rst_n) {bias_en, vco_en, div_en, div_rstb, pre} <= 5'b0;
+    else        {bias_en, vco_en, div_en, div_rstb, pre} <= {d_bias, d_vco, d_div, d_drst, d_pre};
+
+  // pfd_rstb and cp_en change on the falling edge of clk, half a clk (one ref period) before the
+  // rising edge that moves div_rstb: at the release they are up before the ref edge that the first
+  // fb edge answers, so the PFD pairs that ref edge with the first fb edge (DR-B4, DR-L5); at
+  // standby they fall before the chain stops.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) {cp_en, pfd_rstb} <= 2'b0;
+    else        {cp_en, pfd_rstb} <= {d_cp, d_pfd};
 endmodule

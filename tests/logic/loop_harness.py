@@ -1,8 +1,9 @@
 """Radtank logic bench: the controller closed around the loop model, edge by edge, in cocotb.
 
 Each cycle of clk (= ref/2, its rising edges on every other ref edge of the model): the controller's
-registered outputs are read just after the rising edge and set as the model's inputs from that
-edge; the model advances one clk period and returns its fb2 rising edges, which are driven into the
+outputs are read just after the rising edge and set as the model's inputs from that edge, and
+cp_en and pfd_rstb (registered on the falling edge) again just after the falling edge; the model
+advances half a clk period at a time and returns its fb2 rising edges, which are driven into the
 controller at their times (high for half a nominal fb2 period); vlo and vhi are driven from the
 model's state at the end of the period. Host actions (register writes, stby, rst_n) are driven at
 the falling edge of clk, so that they are stable at the next rising edge.
@@ -12,6 +13,8 @@ from cocotb.utils import get_sim_time
 
 OUTPUTS = ("band", "trim", "icp", "cp_en", "pre", "pfd_rstb", "bias_en", "vco_en", "div_en",
            "div_rstb", "locked")
+CLK_DELAY = 20e-12    # clk = ref/2 rises this long after its ref edge (the ref/2 divider's delay)
+NEG_OUTPUTS = ("cp_en", "pfd_rstb")            # registered on the falling edge of clk
 PLANT_INPUTS = ("band", "trim", "icp", "cp_en", "pre", "pfd_rstb", "bias_en", "vco_en", "div_en",
                 "div_rstb")
 
@@ -50,8 +53,9 @@ class Loop:
         self.trace = []                           # (t_us, state, band, trim, locked) on each change
         self.fb2_high = 0.25 / fref * 1e12 * 2    # half a nominal fb2 period, ps
         self.hooks = []                           # called each cycle with self (fault injection)
+        self.inputs = []                          # (t_us, model inputs...) on each change
         self.log = log
-        self.windows = []                         # (t_us, state, len, count, valid) of each window
+        self.windows = []                         # (t_us, state, len, count, valid, vctrl) a window
 
     def t_ps(self, t):
         return self.t0 + round(t * 1e12)
@@ -60,9 +64,13 @@ class Loop:
         return (get_sim_time(unit="ps") - self.t0) * 1e-12
 
     async def cycle(self):
-        """One clk period, from its rising edge to just before the next."""
+        """One clk period, from its rising edge to just before the next. The outputs registered on
+        the rising edge reach the model from that edge; cp_en and pfd_rstb, registered on the
+        falling edge, from the falling edge."""
         dut, p = self.dut, self.plant
-        tc = self.k * self.tclk
+        tc = self.k * self.tclk + CLK_DELAY
+        if self.t_ps(tc) > get_sim_time(unit="ps"):
+            await Timer(self.t_ps(tc) - get_sim_time(unit="ps"), unit="ps")
         dut.clk.value = 1
         await ReadOnly()
         for n in OUTPUTS:
@@ -70,51 +78,67 @@ class Loop:
         self.state = int(dut.u_seq.st.value)
         if dut.u_cnt.done.value == 1:
             self.windows.append((tc * 1e6, self.state, int(dut.u_cnt.len.value),
-                                 int(dut.u_cnt.count.value), int(dut.u_cnt.valid.value)))
+                                 int(dut.u_cnt.count.value), int(dut.u_cnt.valid.value),
+                                 round(self.plant.vctrl, 4)))
         key = (self.state, self.out["band"], self.out["trim"], self.out["locked"])
         if not self.trace or self.trace[-1][1:] != key:
             self.trace.append((round(tc * 1e6, 4),) + key)
-        for n in PLANT_INPUTS:
-            setattr(p, n, self.out[n])
+        self._apply(tc)
         for h in self.hooks:
             h(self)
+        t_half = tc + self.tclk / 2
+        await self._drive(p.advance(t_half), self.t_ps(t_half), fall=True)
+        await ReadOnly()
+        for n in NEG_OUTPUTS:
+            self.out[n] = val(getattr(dut, n))
+        self._apply(t_half)
         t_end = tc + self.tclk
-        edges = p.advance(t_end)
-        ev = [(self.t_ps(tc + self.tclk / 2), "clk", 0)]
-        for te in edges:
-            ev.append((self.t_ps(te), "fb2", 1))
-        ev += [(t, "fb2", v) for t, v in self.pending]
+        await self._drive(p.advance(t_end), self.t_ps(t_end) - 1, fall=False)
+        now = get_sim_time(unit="ps")
+        await Timer(max(self.t_ps(t_end) - 1 - now, 1), unit="ps")
+        dut.vlo.value = int(p.vlo)
+        dut.vhi.value = int(p.vhi)
+        await Timer(max(self.t_ps(t_end) - get_sim_time(unit="ps"), 1), unit="ps")
+        self.k += 1
+
+    def _apply(self, t):
+        """The controller's outputs as the model's inputs, from time t."""
+        ins = tuple(self.out[n] for n in PLANT_INPUTS)
+        if not self.inputs or self.inputs[-1][1:] != ins:
+            self.inputs.append((round(t * 1e6, 4),) + ins)
+        for n in PLANT_INPUTS:
+            setattr(self.plant, n, self.out[n])
+
+    async def _drive(self, edges, t_stop, fall):
+        """Drive fb2 (each rise, and its fall half a nominal period later but before the next rise)
+        up to t_stop (ps); with fall, then the falling edge of clk and the host's action at t_stop."""
+        ev = [(self.t_ps(te), 1) for te in edges] + self.pending
         ev.sort()
-        # an fb2 falling edge half a period after each rise, never after the next rise
-        rises = [t for t, s, v in ev if s == "fb2" and v == 1]
+        rises = [t for t, v in ev if v == 1]
+        ev = [(t, v) for t, v in ev if v == 0]
         for i, t in enumerate(rises):
             tf = t + round(self.fb2_high)
             if i + 1 < len(rises):
                 tf = min(tf, rises[i + 1] - 1)
-            ev.append((tf, "fb2", 0))
+            ev += [(t, 1), (tf, 0)]
         ev.sort()
-        t_next = self.t_ps(t_end)
-        self.pending = [(t, v) for t, s, v in ev if s == "fb2" and t >= t_next]
+        self.pending = [(t, v) for t, v in ev if t >= t_stop]
         now = get_sim_time(unit="ps")
-        for t, s, v in ev:
-            if t >= t_next:
+        for t, v in ev:
+            if t >= t_stop:
                 break
             t = max(t, now + 1)
             await Timer(t - now, unit="ps")
             now = t
-            if s == "clk":
-                dut.clk.value = 0
-                if self.host:
-                    self.host.pop(0)(dut)
-                else:
-                    dut.reg_we.value = 0
+            self.dut.fb2.value = v
+        if fall:
+            if t_stop > now:
+                await Timer(t_stop - now, unit="ps")
+            self.dut.clk.value = 0
+            if self.host:
+                self.host.pop(0)(self.dut)
             else:
-                dut.fb2.value = v
-        dut.vlo.value = int(p.vlo)
-        dut.vhi.value = int(p.vhi)
-        if t_next > now:
-            await Timer(t_next - now, unit="ps")
-        self.k += 1
+                self.dut.reg_we.value = 0
 
     async def run(self, t_us, until=None):
         """Run to t_us after t0, or until until(self) is true; returns the time in us or None."""

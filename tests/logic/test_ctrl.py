@@ -79,9 +79,11 @@ class Monitor:
 
 
 def drift(plant, k):
-    """Scale the model's oscillator table in place by k (a drift after lock)."""
+    """Scale the model's oscillator table in place by k (a drift after lock). The plant builds its
+    interpolation table of the band from p.fvco when the band changes; it is rebuilt here."""
     for row in plant.p.fvco:
         row[:] = [f * k for f in row]
+    plant._tables()
 
 
 def new_loop(dut, case, p, fref, seed):
@@ -161,8 +163,8 @@ async def cold(dut, case, p, s):
 async def calfail(dut, case, p, s):
     """The ILFD locks at no trim code: calibration can't succeed, cal_fail, locked stays low."""
     p = copy.deepcopy(p)
-    p.lock_lo = [0.0] * len(p.lock_lo)
-    p.lock_hi = [0.0] * len(p.lock_hi)
+    p.lock_lo = [2 * f for f in p.ilfd_free]       # lock ranges of zero width at the free-running
+    p.lock_hi = [2 * f for f in p.ilfd_free]       # frequency: every code runs free
     await reset(dut)
     lp = new_loop(dut, case, p, s["fref"], s.get("seed", 1))
     dut.rst_n.value = 1
@@ -400,7 +402,8 @@ KINDS = dict(cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stb
 
 @cocotb.test()
 async def cases(dut):
-    specs = json.load(open(os.environ["RT_LOGIC_CASES"]))
+    with open(os.environ["RT_LOGIC_CASES"]) as fh:
+        specs = json.load(fh)
     results = []
     params = {}
     for s in specs:
@@ -420,6 +423,7 @@ async def cases(dut):
         if os.environ.get("RT_LOGIC_TRACE"):
             results[-1]["trace"] = lp.trace if lp else []
             results[-1]["windows"] = lp.windows if lp else []
+            results[-1]["inputs"] = lp.inputs if lp else []
         dut._log.info("case %s: %s %s", s["name"], "ok" if not case.fail else "FAILED", case.fail or "")
         with open(os.environ["RT_LOGIC_RESULTS"], "w") as fh:
             json.dump(results, fh, indent=1)
