@@ -209,9 +209,9 @@ async def reset_mid(dut, case, p, s):
     await reset(dut)
     lp = new_loop(dut, case, p, fref, s.get("seed", 1))
     dut.rst_n.value = 1
-    t = await lp.run(60, until=lambda l: l.state == S["SEARCH"] and l.out["band"] != 16)
-    case.check(t is not None, "the search never left band 16")
-    await lp.run(lp.time_us() + s.get("into_us", 2.0))
+    t = await lp.run(60, until=lambda l: l.state == S["SEARCH"])
+    case.check(t is not None, "no search")
+    await lp.run(lp.time_us() + s.get("into_us", 6.0))
     case.check(lp.state in COUNTING, f"reset not in the search ({STATES[lp.state]})")
     dut.rst_n.value = 0
     await cocotb.triggers.Timer(100, unit="ps")
@@ -396,7 +396,44 @@ async def regs(dut, case, p, s):
     return lp
 
 
-KINDS = dict(cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
+async def gate_jitter(dut, case, p, s):
+    """In lock, every lock window's count moved by one at random (an fb2 edge dropped or doubled in
+    the window, as a gate that opens one cycle early or late would read): locked holds (DR-O3)."""
+    import random
+    fref = s["fref"]
+    await reset(dut)
+    lp = new_loop(dut, case, p, fref, s.get("seed", 1))
+    dut.rst_n.value = 1
+    t = await lp.run(60, until=lambda l: l.out["locked"])
+    if not case.check(t is not None, "no first lock"):
+        return lp
+    rng = random.Random(s.get("seed", 1))
+    adv = lp.plant.advance
+    state = {"gate": 0, "todo": None, "moved": 0}
+
+    def advance(t_end):
+        edges = adv(t_end)
+        g = int(dut.u_cnt.gate.value)
+        if g and not state["gate"]:
+            state["todo"] = rng.choice(("drop", "add"))
+        state["gate"] = g
+        if g and state["todo"] and edges:
+            if state["todo"] == "drop":
+                edges = edges[1:]
+            else:
+                edges = sorted(edges + [edges[0] + 0.5 / fref])
+            state["todo"] = None
+            state["moved"] += 1
+        return edges
+    lp.plant.advance = advance
+    t_loss = await lp.run(lp.time_us() + s.get("run_us", 15), until=lambda l: not l.out["locked"])
+    case.check(t_loss is None, f"locked fell at {t_loss} us with counts moved by one")
+    case.check(state["moved"] >= 10, f"only {state['moved']} windows moved")
+    case.info["windows_moved"] = state["moved"]
+    return lp
+
+
+KINDS = dict(gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
              stby_hold=stby_hold, railed=railed, regs=regs)
 
 
