@@ -193,8 +193,9 @@ def main(corner, pool, params=None):
         print(f"model bench: coldstart_us not printed (benches.logic.coldstart is not in this tree: {e})",
               file=sys.stderr)
     if coldstart is not None:                # from here a failure is the bench's failure
-        worst, cases = coldstart(p)
-        figs["coldstart_us"] = float(worst)
+        cs = coldstart(p)                    # {"coldstart_us": worst, "cases": [...]}
+        figs["coldstart_us"] = float(cs["coldstart_us"])
+        cases = cs["cases"]
         with open(corner.dir / "coldstart_cases.txt", "w") as fh:
             for c in cases:
                 fh.write(f"{c['name']} {c.get('time_us', float('nan')):.3f} {'ok' if c.get('ok') else 'FAILED'}"
