@@ -12,8 +12,8 @@ main(corner, pool) fits every parameter afresh (model.fit.fit_corner) and prints
                      unity-gain frequency of G (|G| = 1), least and greatest over bands and the window
   relock_us          after 100 us of standby with 5 nA of hold leakage (either sign), the wake phase
                      swept over -300 .. +300 ps in 50 ps steps, at the band and reference of the corner's
-                     lowest loop gain: the restart (the logic's wake wait, set from the slow corner's
-                     start-up, plus two clk of synchroniser and one to the release's ref edge) plus the
+                     lowest loop gain: the restart (restart_time: the controller's wake wait, set from
+                     the slow corner's start-up, three clk and one reference period) plus the
                      settling from the first fb edge until the phase error stays within 10 ps of its
                      final value (edge-by-edge loop, model.loop.settle); the worst over the sweep
   spur_dbc           reference spur in lock from the pump's mismatch and the hold leakage: the static
@@ -131,12 +131,17 @@ def spur(p, band, fref, v):
     return 20 * math.log10(max(kv * v1 / (2 * fref), 1e-30)), phi
 
 
+WAKE_MARGIN = 1.25          # the seed generator's wake wait: 1.25 x the slow corner's start-up,
+FCLK_MAX = 246.875e6 / 2    # in cycles of the fastest clk (scripts.seeds)
+
+
 def restart_time(p, p_slow):
-    """Wake to the first fb edge: the logic's wake wait (the slow corner's start-up in whole clk),
-    two clk of synchroniser and one clk to the release's ref edge (clk = ref/2 at 237.5 MHz)."""
+    """Wake to the first fb edge, at the slowest clk (237.5 MHz / 2): the controller's wake wait (as the
+    seed generator sets it from the slow corner's start-up), three clk for the stby synchroniser and
+    the state changes, and one reference period from the release's clk edge to the first fb edge."""
     tclk = 2 / FREFS[0]
-    wait = math.ceil(p_slow.t_startup / tclk) * tclk
-    return wait + 3 * tclk
+    wake = max(1, math.ceil(WAKE_MARGIN * p_slow.t_startup * FCLK_MAX))
+    return (wake + 3) * tclk + tclk / 2
 
 
 def relock(p, p_slow):
@@ -154,15 +159,17 @@ def relock(p, p_slow):
         v0 = v + dv
         trim = trim_for(p, p.f(b, v))
         for phi in WAKE_PHASES:
-            t, err, vc = loop.settle(p, b, trim, p.pump_code[b], fref, float(phi), v0, RELOCK_RUN)
+            t, err, vc, (vlo, vhi) = loop.settle(p, b, trim, p.pump_code[b], fref, float(phi), v0, RELOCK_RUN,
+                                                 extremes=True)
             final = float(np.mean(err[-20:]))
             off = np.nonzero(np.abs(err - final) > RELOCK_TOL)[0]
             ts = float(t[off[-1] + 1]) if len(off) else 0.0
             if len(off) and off[-1] + 1 >= len(t) - 20:
                 ts = float("inf")                                # not settled within the run
-            rows.append((sign, float(phi), ts, float(vc.min()), float(vc.max())))
+            rows.append((sign, float(phi), ts, vlo, vhi))
             worst = max(worst, ts)
-    return restart_time(p, p_slow) + worst, dict(band=b, fref=fref, vctrl=v, rows=rows)
+    rs = restart_time(p, p_slow)
+    return rs + worst, dict(band=b, fref=fref, vctrl=v, rows=rows, restart=rs, settle=worst)
 
 
 def main(corner, pool, params=None):
@@ -179,6 +186,8 @@ def main(corner, pool, params=None):
     slow = gain.committed_params().get("ss", p) if p.corner != "ss" else p
     figs["relock_us"], rl = relock(p, slow)
     figs["relock_us"] *= 1e6
+    figs["relock_restart_us"] = rl["restart"] * 1e6
+    figs["relock_settle_us"] = rl["settle"] * 1e6
     sp = [spur(p, b, fref, v)[0] for b, fref, v in lock_points(p)]
     figs["spur_dbc"] = max(sp)
     vmins = [r[3] for r in rl["rows"]]

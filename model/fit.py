@@ -92,8 +92,9 @@ def osc_points(vdd):
     return pts, vs
 
 
-def fit_oscillator(res, vdd):
-    """Tables fvco[band][k] over vgrid from the sweep's results; also the fit's own residuals."""
+def fit_oscillator(res, vdd, full_bands=OSC_BANDS):
+    """Tables fvco[band][k] over vgrid from the sweep's results (full_bands run over 0..vdd); also the
+    fit's own residuals at vdd/2."""
     vm = round(vdd / 2, 4)
     # 1/f^2 at vdd/2 linear in the bits: s(band) = a0 + sum_k a_k bit_k(band)
     A = np.array([[1.0] + [float(x) for x in reversed(blocks.bits(b, 5))] for b in BIT_BANDS])
@@ -101,15 +102,17 @@ def fit_oscillator(res, vdd):
     coef, *_ = np.linalg.lstsq(A, s, rcond=None)
     s_mid = np.array([coef[0] + sum(coef[1 + k] * ((b >> k) & 1) for k in range(5)) for b in range(32)])
     resid = {b: float(1 / math.sqrt(s_mid[b]) / res[(b, vm)][0] - 1) for b in BIT_BANDS}
+    if not full_bands:
+        return None, resid, s_mid
     # varactor part D(v) at the run bands, then across bands in s_mid
     _, vs = osc_points(vdd)
     g = vgrid(vdd)
     dtab = {}
-    for b in OSC_BANDS:
+    for b in full_bands:
         sv = [1 / res[(b, v)][0] ** 2 if abs(v - vdd / 2) > 1e-6 else 1 / res[(b, vm)][0] ** 2 for v in vs]
         dv = np.array(sv) - 1 / res[(b, vm)][0] ** 2
         dtab[b] = pchip(vs, dv, g)
-    order = sorted(OSC_BANDS, key=lambda b: s_mid[b])
+    order = sorted(full_bands, key=lambda b: s_mid[b])
     fv = []
     for b in range(32):
         x = s_mid[b]
@@ -488,21 +491,30 @@ wrdata {out} v(tp)-v(tn) v(op)-v(on)
 # ---------------------------------------------------------------- the fit
 
 def fit_corner(pool, corner, parts="all"):
-    """Params of this corner from fresh block runs. parts="loop": only what the loop bench needs
-    (oscillator table, pump, filter, PFD reset, latency); the ILFD's edges are then those of the
-    free-running frequencies +-5 % (marked in notes), start-up and leakage are not run (0)."""
+    """Params of this corner from fresh block runs. parts="loop": only what the loop bench needs: the
+    oscillator's bit fit at vdd/2 and the one band nearest 32 x 242.1875 MHz over 0..vdd (15 points;
+    every band's table then carries that band's varactor part, right near it only), pump, filter,
+    PFD reset, ILFD free-running, latency; the ILFD's lock edges are then taken as +-5 % of twice the
+    free-running frequencies (marked in notes), start-up and leakage are not run (0)."""
     t0, c0 = time.time(), os.times()
     vdd = corner.vdd
     g = vgrid(vdd)
     notes = {}
-    pts, _ = osc_points(vdd)
-
-    jobs = {
-        "osc": lambda: blocks.osc_sweep(pool, corner, pts, group=(len(pts) + 1) // 2),
-    }
+    pts, vs = osc_points(vdd)
     res = {}
-    # The oscillator sweep uses both slots; the small runs follow, two at a time.
-    res["osc"] = jobs["osc"]()
+    if parts == "all":
+        full = OSC_BANDS
+        res["osc"] = blocks.osc_sweep(pool, corner, pts, group=(len(pts) + 1) // 2)
+    else:
+        # the loop's band alone over 0..vdd: the bit fit at vdd/2 first, then the band nearest
+        # 32 x 242.1875 MHz over the grid (the other bands' tables then carry its varactor part)
+        mid = [(b, round(vdd / 2, 4)) for b in BIT_BANDS]
+        res["osc"] = blocks.osc_sweep(pool, corner, mid, group=(len(mid) + 1) // 2)
+        _, _, s0 = fit_oscillator(res["osc"], vdd, full_bands=())
+        band = min(range(32), key=lambda b: abs(1 / math.sqrt(s0[b]) - 32 * FREF_MID))
+        more = [(band, v) for v in vs if (band, v) not in res["osc"]]
+        res["osc"].update(blocks.osc_sweep(pool, corner, more, group=(len(more) + 1) // 2))
+        full = (band,)
     small = ["free_a", "free_b", "cp", "hold", "lpf", "pfd"]
 
     def one(name):
@@ -522,12 +534,12 @@ def fit_corner(pool, corner, parts="all"):
         res[name] = r
 
     osc = res["osc"]
-    fvco, resid, _ = fit_oscillator(osc, vdd)
+    fvco, resid, _ = fit_oscillator(osc, vdd, full_bands=full)
     amp = min(a for _, a in osc.values())
     fmid = [float(np.interp(vdd / 2, g, fvco[b])) for b in range(32)]
     step = float(np.mean([fmid[b] / fmid[b + 1] - 1 for b in range(31)]))
-    notes["oscillator"] = (f"blocks.osc_sweep at {len(pts)} points: bands {list(BIT_BANDS)} at vdd/2 (bit-linear "
-                           f"1/f^2), bands {list(OSC_BANDS)} over 0..vdd; bit fit residuals "
+    notes["oscillator"] = (f"blocks.osc_sweep at {len(osc)} points: bands {list(BIT_BANDS)} at vdd/2 (bit-linear "
+                           f"1/f^2), bands {list(full)} over 0..vdd; bit fit residuals "
                            + ", ".join(f"{b}: {r*100:+.3f}%" for b, r in resid.items()))
     notes["bank_step_pct"] = step * 100
     notes["tp_swing_min_v"] = amp

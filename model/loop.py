@@ -87,6 +87,7 @@ class Analog:
 
     Outputs (attributes): t (time reached), vctrl (V), vlo = vctrl < 0.35 V, vhi = vctrl > vdd - 0.35 V,
     phase_err (s, fb edge - nearest ref edge, of the last fb edge; None before the first),
+    vrange ([least, greatest] vctrl met at any step since construction; a bench may reset it),
     locked_ilfd (the ILFD divides right now), fvco (Hz, 0 when not oscillating).
 
     Behaviour:
@@ -137,6 +138,7 @@ class Analog:
         self.last_ref = None
         self.fb_log = []                        # (t, phase error, vctrl) of every fb edge, for settle()
         self.log_fb = False
+        self.vrange = [math.inf, -math.inf]     # least and greatest vctrl met (every step), for R2
         self._pre = None
         self._tables()
 
@@ -258,6 +260,11 @@ class Analog:
         re = ilfd_rate(self.p, self.trim, fe)[0]
         self.v1, self.v2 = v1e, v2e
         self.t = t0 + dt
+        lo, hi = min(va, v2m, v2e), max(va, v2m, v2e)
+        if lo < self.vrange[0]:
+            self.vrange[0] = lo
+        if hi > self.vrange[1]:
+            self.vrange[1] = hi
         return (ra + 4 * rm + re) * dt / 6, (ra, rm, re)
 
     # ------------------------------------------------------------------ events
@@ -337,14 +344,16 @@ class Analog:
         return out
 
 
-def settle(p, band, trim, code, fref, phi0, vctrl0, t_end, t_enable=1e-9):
+def settle(p, band, trim, code, fref, phi0, vctrl0, t_end, t_enable=1e-9, extremes=False):
     """The loop settling from its first fb edge phi0 (s, fb - ref) from a ref edge, vctrl0 on the filter.
 
     As the loop bench's settling run: oscillator running, divider released so that its first fb
     edge lands phi0 from a reference edge about 40 ns in, pfd_rstb and cp_en rising t_enable before
     that edge; then t_end (s) of closed loop from the first fb edge.
     Returns (t, err, vctrl): numpy arrays, one entry per fb edge (t from the first fb edge, err the
-    phase error fb - nearest ref edge, vctrl at the edge)."""
+    phase error fb - nearest ref edge, vctrl at the edge). With extremes=True a fourth item gives the
+    least and greatest vctrl over the whole run, within the pump pulses too (the edge samples miss
+    the R I step of a pulse)."""
     a = Analog(p, fref, seed=0)
     a.band, a.trim, a.icp = band, trim, code
     a.bias_en = a.vco_en = a.div_en = 1
@@ -362,6 +371,9 @@ def settle(p, band, trim, code, fref, phi0, vctrl0, t_end, t_enable=1e-9):
     a.psi_next_fb = None
     a.fb_count, a.fb2_parity = 0, 0
     a.log_fb = True
+    a.vrange = [vctrl0, vctrl0]
     a.advance(t_first + t_end)
     d = np.array(a.fb_log)
+    if extremes:
+        return d[:, 0] - t_first, d[:, 1], d[:, 2], tuple(a.vrange)
     return d[:, 0] - t_first, d[:, 1], d[:, 2]
