@@ -1,0 +1,51 @@
+"""Radtank loop model: the relock plot of the datasheet and design notes (by hand, not in CI).
+
+    python3 -m model.plots --corner tt --out doc/relock_model_tt.png
+
+From the committed fit of the corner (tests/cases/params_<corner>.json): the phase error after wake
+at the corner's lowest loop gain, for the wake phases the model bench sweeps (-300 .. +300 ps) with
+5 nA of hold leakage over 100 us, as model.bench.relock runs them. The title names the fit's commit.
+"""
+import argparse
+import subprocess
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from model import bench, gain, loop  # noqa: E402
+from model.params import Params  # noqa: E402
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--out", required=True)
+    a = ap.parse_args()
+    p = Params.load(gain.CASES / f"params_{a.corner}.json")
+    pts = bench.lock_points(p)
+    b, fref, v = min(pts, key=lambda q: gain.icp(p, p.pump_code[q[0]], q[2]) * p.kvco(q[0], q[2]))
+    v0 = v - bench.LEAK_RELOCK * bench.STANDBY / (p.c1 + p.c2)
+    trim = bench.trim_for(p, p.f(b, v))
+    fig, ax = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    for phi in bench.WAKE_PHASES[::2]:
+        t, e, vc = loop.settle(p, b, trim, p.pump_code[b], fref, float(phi), v0, bench.RELOCK_RUN)
+        ax[0].plot(t * 1e6, e * 1e12, lw=0.8)
+        ax[1].plot(t * 1e6, vc, lw=0.8)
+    ax[0].axhspan(-10, 10, color="0.85")
+    ax[0].set_ylabel("fb - ref (ps)")
+    ax[0].set_ylim(-320, 320)
+    ax[1].set_ylabel("vctrl at fb edges (V)")
+    ax[1].set_xlabel("time from the first fb edge (us)")
+    ax[1].set_xlim(0, 1.2)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    ax[0].set_title(f"Relock after 100 us standby, 5 nA droop, band {b}, {fref/1e6:.4g} MHz, {a.corner}\n"
+                    f"(python3 -m model.plots --corner {a.corner}, at {commit})", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(a.out, dpi=90)
+    print(f"wrote {a.out}")
+
+
+if __name__ == "__main__":
+    main()

@@ -376,7 +376,8 @@ command and the commit.
   0 V for 25 ns while the oscillator ran (python3 -m model.fit --corner ss). Cause: the injection
   through the tail is common-mode, so a balanced simulation never seeds the ILFD's differential mode.
   Fix: a 0.03 fC charge across its tank at enable (about sqrt(kT/C) on 100 fF) stands in for noise,
-  and the run is 40 ns: the ILFD then locks 26.3 ns after enable at ss, 17.5 ns at tt.
+  and the run is 40 ns: the ILFD then locks 26.3 ns after enable at ss (leaves without wire loads;
+  28.9 ns with them, 17.5 ns at tt).
 - **ILFD pulled run too short at code 15.** Symptom: "meas tran tb ... rise=50 failed" (tt, code 15,
   input 12 % low, 15 ns). Cause: the pulled output runs near 3.0 GHz, fewer than 50 cycles. Fix:
   crossings 10 to 38 of a 14 ns run.
@@ -389,7 +390,53 @@ The oscillator's Kvco is not flat over the pump window: band 15 runs from about 
 through 153 MHz/V near vdd/2 to 83 MHz/V at 0.90 V (tt, fit on the leaves with wire loads), and at ff
 it falls to 17-25 MHz/V at 0.30 V. No pump code then holds Icp * Kvco within 0.85-1.4x over the
 window (the architecture's "Loop"): model.gain.choose_pump_codes takes the code with the least
-excursion past the range (code 11 in every band), and the peaking row is set at the window's low end.
-Figures from the fitted parameters (tests/cases/params_*.json, model.bench.main with those params):
-see the table below. The fix is the oscillator's (the varactor's C-V step wider or its bias moved),
-outside the model.
+excursion past the range (code 11 in every band), and the peaking row is set at the window's low end
+(every band's worst point is vctrl = 0.30 V). The same low-end gain sets the slow relock at ff: a wake
+error of -300 ps pulls vctrl to 0.03-0.15 V, where Kvco is a few MHz/V. The fix is the oscillator's
+(the varactor's C-V step wider, or its bias moved so that the window sits on the step), outside the
+model; the model and its rows follow it, since the bench fits afresh.
+
+### Figures
+
+Fit: `python3 -m model.fit --corner C --out tests/cases/params_C.json` (hand corners from the build/
+netlists of the leaves with wire loads, commit 074deda; 2 ngspice at once on the shared machine):
+tt 159 CPU-s (99 s wall), ss 154 (96), ff 175 (115). `parts="loop"` (the loop bench's fit, commit
+fbf675f, tt): 86 CPU-s, 51 s wall.
+
+Model rows from those parameters (`model.bench.main(corner, pool, params=Params.load(...))` by hand,
+commit fbf675f; coldstart_us through benches.logic.coldstart with rtl/seed_table.svh made by
+`python3 -m scripts.seeds` from the same three files):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| peaking_db (row: <= 1.5) | 1.764 | 1.020 | 3.640 |
+| bandwidth_mhz_min / max (unity gain, bands x window) | 1.47 / 6.43 | 2.41 / 7.61 | 0.75 / 5.75 |
+| loop_gain_min / max (x nominal, with the chosen codes) | 0.47 / 2.28 | 0.72 / 2.56 | 0.22 / 2.21 |
+| relock_us (row: <= 1; restart 0.072 + settle) | 0.939 | 0.708 | 1.017 |
+| relock vctrl min / max (V, within pulses) | 0.034 / 0.912 | 0.041 / 0.956 | 0.032 / 0.945 |
+| spur_dbc (stretch: <= -42) | -112.7 | -101.7 | -108.2 |
+| coldstart_us (row: <= 40) | 31.50 | 80 (one case of 12 no lock) | 34.27 |
+| hold leakage (nA) | 0.030 | 1.76 | 0.066 |
+| R (kOhm), C1 (pF), C2 (pF) | 9.407, 34.07, 0.992 | 10.55, 37.47, 1.086 | 8.393, 30.67, 0.898 |
+| t_reset, t_latency, t_startup (ns) | 0.218, 0.875, 17.5 | 0.310, 1.017, 28.9 | 0.159, 0.774, 11.4 |
+
+`signoff sim signoff/radtank.toml model --corner tt` (commit 86e8839, no coldstart in that tree
+yet) gave the same tt figures in 2.91 CPU-minutes, 1.76 min wall; `--corner ss` (commit fbf675f with
+benches.logic, seed table made by hand as above) the same ss figures in 3.33 CPU-minutes, 2.42 min
+wall. The ss cold start that does not lock is 246.875 MHz, target at its band's middle, seeds as
+generated: the wrong-seed branch's run of codes that count right reaches code 0 (codes 0-4 lock;
+code 0's lower edge lies 0.01 % below 32 fref), so it has no failing code below it and ends in
+`cal_fail`.
+
+`signoff sim signoff/radtank.toml loop --corner tt` (the loop bench, commit fbf675f before the
+shorter loop fit): model_error_pct 4.62 % over run 1's whole settling response, vctrl 0.065-0.549 V
+in run 1 and 0.048-0.551 V in the model within pulses (0.199-0.534 V at its fb edges); 7.03
+CPU-minutes, 4.06 min wall.
+
+### The circuit fault (lpf_wl_swapped)
+
+tests/faults/lpf_wl_swapped.patch draws the filter's R1 with w and l swapped. On a scratch copy of
+the tree at commit 86e8839 with the patch applied (`make netlists`, then `signoff sim
+signoff/radtank.toml model --corner ss`): peaking_db 12.43 (clean 1.02), relock_us 1.882 (clean
+0.708), bandwidth 1.00-1.97 MHz; 2.75 CPU-minutes, 1.71 min wall. The fault's entry fails
+`spec:peaking`, which the clean tree meets at ss.
