@@ -98,9 +98,10 @@ class Analog:
         then on one fb edge every 16 ILFD output cycles. When the ILFD doesn't lock (fvco outside
         its trim code's lock range) its output runs at the pulled free-running rate above, so the
         count is wrong. fb2 = fb/2 from a divider that is never reset, so which fb edge is its
-        first rising edge is drawn from the seed at each divider start; a cold start (div_rstb
-        already high when the oscillator starts) also draws the first fb edge's time uniformly over
-        one fb period after t_start + t_latency (the chain's start-up state is not known).
+        first rising edge is drawn from the seed at each divider start; a cold start (the chain
+        released before the oscillator runs, e.g. vco_en, div_en and div_rstb rising together) also
+        draws the first fb edge's time uniformly over one fb period after t_start + t_latency (the
+        chain's start-up state is not known).
       - pre = 1 ties vctrl to vdd/2 through r_pre (the preset divider's Thevenin resistance).
       - cp_en = 0 holds vctrl: both switches open, only the held-node leakage (p.leak) flows.
         `hold_leak` (A, default p.leak) may be set by a bench to another figure (relock uses 5 nA).
@@ -165,8 +166,9 @@ class Analog:
         if not div_on or not osc_en:
             self.t_first_fb = None
             self.psi_next_fb = None
-        elif not was_on or (osc_en and not was_en):
-            self._schedule_release(cold=(osc_en and not was_en) and was_on)
+        elif not was_on or not was_en:
+            # a release while the oscillator runs is aligned (t_latency); one before it runs is not
+            self._schedule_release(cold=not self.running(self.t))
         if not now["pfd_rstb"]:
             self.up = self.dn = False
             self.t_reset_end = None
