@@ -24,7 +24,7 @@ a short ngspice run of the transistor cells (benches.blocks.Pool: at most 2 at o
   ILFD        ilfd with the real bias cell, its outputs loaded by 53 fF a side (the CML divider's
               input at 4.25 GHz, Radtank design notes, "Divider chain below the ILFD"; the divider's
               own nonlinear load is given up for speed), injected by a sine of the oscillator's least
-              swing at tp: free-running at every code; at codes 0, 8 and 15 the pulled output
+              swing at tp: free-running at every code; at codes 0, 3, 6, 9, 12 and 15 the pulled output
               frequency with the input 12 % below and above twice the free-running frequency, from
               which Adler's beat, fout = (fin - sgn sqrt((fin - fc)^2 - df^2))/2, gives both edges
               (two runs a code, no bisection); the edges of the other codes are interpolated over
@@ -53,7 +53,7 @@ NGRID = 49                       # vctrl grid of every table: 0 .. vdd in 48 ste
 VWIN = 0.30                      # pump window ends: 0.30 V and vdd - 0.30 V
 OSC_BANDS = (0, 31)              # bands run over the whole vctrl range (the bank's two ends)
 BIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
-EDGE_CODES = (0, 8, 15)          # ILFD codes whose lock edges are run
+EDGE_CODES = (0, 3, 6, 9, 12, 15)  # ILFD codes whose lock edges are run
 PULL = 0.12                      # ILFD input offset of the pulled runs, from twice free-running
 FREF_MID = 242.1875e6
 CLOAD_ILFD = "53f"
@@ -494,8 +494,9 @@ def fit_corner(pool, corner, parts="all"):
     """Params of this corner from fresh block runs. parts="loop": only what the loop bench needs: the
     oscillator's bit fit at vdd/2 and the one band nearest 32 x 242.1875 MHz over 0..vdd (15 points;
     every band's table then carries that band's varactor part, right near it only), pump, filter,
-    PFD reset, ILFD free-running, latency; the ILFD's lock edges are then taken as +-5 % of twice the
-    free-running frequencies (marked in notes), start-up and leakage are not run (0)."""
+    PFD reset, ILFD free-running, latency; the ILFD's lock edges are run at the one code nearest
+    32 x 242.1875 MHz and every code takes the same fractions of twice its free-running frequency
+    (marked in notes); start-up and leakage are not run (0)."""
     t0, c0 = time.time(), os.times()
     vdd = corner.vdd
     g = vgrid(vdd)
@@ -558,21 +559,22 @@ def fit_corner(pool, corner, parts="all"):
     ilfd_free = [free[c] for c in range(16)]
 
     if parts == "all":
-        pull = pool.map(lambda c: (c, run_ilfd_pull(pool, corner, c, ilfd_free[c], amp)), EDGE_CODES)
-        frac_lo, frac_hi = [], []
-        for c, pr in pull:
-            lo, hi = adler_edges(pr)
-            frac_lo.append(lo / (2 * ilfd_free[c]) - 1)
-            frac_hi.append(hi / (2 * ilfd_free[c]) - 1)
-        lock_lo = [2 * ilfd_free[c] * (1 + float(np.interp(c, EDGE_CODES, frac_lo))) for c in range(16)]
-        lock_hi = [2 * ilfd_free[c] * (1 + float(np.interp(c, EDGE_CODES, frac_hi))) for c in range(16)]
-        notes["ilfd"] = (f"injection {amp:.3f} V; edges from Adler's beat at codes {list(EDGE_CODES)}: "
-                         + ", ".join(f"{c}: {a*100:+.2f}/{b*100:+.2f}%" for c, a, b in
-                                     zip(EDGE_CODES, frac_lo, frac_hi)) + " of 2 f_free; others interpolated")
+        codes = EDGE_CODES
     else:
-        lock_lo = [2 * f * 0.95 for f in ilfd_free]
-        lock_hi = [2 * f * 1.05 for f in ilfd_free]
-        notes["ilfd"] = "parts=loop: lock range not run, +-5 % of twice free-running assumed"
+        # the loop's code alone: the one whose twice free-running frequency is nearest 32 x 242.1875 MHz
+        codes = (min(range(16), key=lambda c: abs(2 * ilfd_free[c] - 32 * FREF_MID)),)
+    pull = pool.map(lambda c: (c, run_ilfd_pull(pool, corner, c, ilfd_free[c], amp)), codes)
+    frac_lo, frac_hi = [], []
+    for c, pr in pull:
+        lo, hi = adler_edges(pr)
+        frac_lo.append(lo / (2 * ilfd_free[c]) - 1)
+        frac_hi.append(hi / (2 * ilfd_free[c]) - 1)
+    lock_lo = [2 * ilfd_free[c] * (1 + float(np.interp(c, codes, frac_lo))) for c in range(16)]
+    lock_hi = [2 * ilfd_free[c] * (1 + float(np.interp(c, codes, frac_hi))) for c in range(16)]
+    notes["ilfd"] = (f"injection {amp:.3f} V; edges from Adler's beat at codes {list(codes)}: "
+                     + ", ".join(f"{c}: {a*100:+.2f}/{b*100:+.2f}%" for c, a, b in zip(codes, frac_lo, frac_hi))
+                     + " of 2 f_free; others " + ("interpolated" if parts == "all" else
+                                                  "at the same fractions (parts=loop)"))
 
     # latency at the mid reference, the band nearest it and the trim code centred on it
     ftarget = 32 * FREF_MID
