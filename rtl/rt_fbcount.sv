@@ -6,7 +6,8 @@
 // architecture, section Logic). g3 (the gate as the counter last saw it) comes back into clk as the
 // acknowledge. The count is read in clk only after the acknowledge has been seen to rise and then to
 // fall: the counter has then stopped, and stays still until the next gate, so the 12 bits cross as
-// one settled word. A window whose acknowledge never rose (fb2 dead), never fell within CLOSE_WAIT
+// one settled word. A window opens only once the acknowledge of the one before has fallen (a window
+// that a standby cut leaves it high until fb2 runs again), or CLOSE_WAIT cycles later. A window whose acknowledge never rose (fb2 dead), never fell within CLOSE_WAIT
 // cycles (fb2 stopped in the window), or was high at the open (a stale crossing) is no count, and so
 // is a count below len/2: cnt_valid is then 0, and the count is never compared with another.
 module rt_fbcount (
@@ -52,7 +53,7 @@ module rt_fbcount (
   logic ack;
   rt_sync u_ack (.clk(clk), .rst_n(rst_n), .d(g3), .q(ack));
 
-  typedef enum logic [1:0] {C_IDLE, C_OPEN, C_CLOSE} cstate_t;
+  typedef enum logic [1:0] {C_IDLE, C_DRAIN, C_OPEN, C_CLOSE} cstate_t;
   cstate_t     cs;
   logic [11:0] n;
   logic [3:0]  t;
@@ -76,12 +77,25 @@ module rt_fbcount (
       case (cs)
         C_IDLE:
           if (start) begin
+            n <= len - 12'd1;
+            if (ack) begin                               // a cut window's acknowledge: let it fall
+              t  <= CLOSE_WAIT;
+              cs <= C_DRAIN;
+            end else begin
+              gate  <= 1'b1;
+              stale <= 1'b0;
+              seen  <= 1'b0;
+              cs    <= C_OPEN;
+            end
+          end
+        C_DRAIN:
+          if (!ack || t == 4'd0) begin
             gate  <= 1'b1;
-            n     <= len - 12'd1;
             stale <= ack;
             seen  <= 1'b0;
             cs    <= C_OPEN;
-          end
+          end else
+            t <= t - 4'd1;
         C_OPEN: begin
           if (ack) seen <= 1'b1;
           if (n == 12'd0) begin

@@ -124,8 +124,10 @@ def check_lock(case, lp, p, fref):
 
 
 def all_counts(case, lp):
-    bad = [w for w in lp.windows if not w[4]]
-    case.check(not bad, f"{len(bad)} windows without a count (fb2 dead in a window)")
+    """fb2 toggled in every window the controller used (one that a standby cut short is not used)."""
+    used = (S["SEARCH"], S["BRANCH"], S["CAL"], S["ACQUIRE"], S["LOCKED"])
+    bad = [w for w in lp.windows if not w[4] and w[1] in used]
+    case.check(not bad, f"{len(bad)} windows without a count (fb2 dead in a window) at {[w[0] for w in bad][:3]} us")
 
 
 async def cold(dut, case, p, s):
@@ -230,13 +232,17 @@ async def reset_mid(dut, case, p, s):
 
 
 async def stby_search(dut, case, p, s):
-    """Standby during the search: the chain off, and the wake is a cold start (a new search)."""
+    """Standby during the search or the calibration (state, then at_us later): the chain off, and
+    the wake is a cold start (a new search)."""
     fref = s["fref"]
     await reset(dut)
     lp = new_loop(dut, case, p, fref, s.get("seed", 1))
     dut.rst_n.value = 1
-    await lp.run(s.get("at_us", 8.0))
-    case.check(lp.state in COUNTING, f"standby not in the search ({STATES[lp.state]})")
+    want = S[s.get("state", "SEARCH")]
+    t = await lp.run(60, until=lambda l: l.state == want)
+    case.check(t is not None, f"never in {STATES[want]}")
+    await lp.run(lp.time_us() + s.get("at_us", 1.0))
+    case.check(lp.state == want, f"standby not in {STATES[want]} ({STATES[lp.state]})")
     lp.set_pin("stby", 1)
     await lp.run(lp.time_us() + 1.0)
     o = lp.out
@@ -286,6 +292,7 @@ async def stby_hold(dut, case, p, s):
     if case.check(t is not None, "no lock after the wake"):
         case.info["time_us"] = round(t - t0, 3)
         case.check(lp.out["band"] == band and lp.out["trim"] == trim, "band or trim changed by the hold")
+    all_counts(case, lp)
     return lp
 
 
@@ -433,7 +440,32 @@ async def gate_jitter(dut, case, p, s):
     return lp
 
 
-KINDS = dict(gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
+async def band_pick(dut, case, p, s):
+    """The band that the search and calibration hand to the loop, at n references spread over the
+    specified range (gate phases from the seed): 32 fref must lie inside that band's tuning over the
+    vwin window (0.35 V to vdd - 0.35 V); a band that can't reach it is a wrong pick (DR-O1)."""
+    lo, hi, n = s.get("fref_lo", 237.5e6), s.get("fref_hi", 246.875e6), s.get("n", 8)
+    wrong = []
+    for i in range(n):
+        fref = lo + (hi - lo) * (i + 0.37) / n
+        await reset(dut)
+        lp = new_loop(dut, case, p, fref, s.get("seed", 1) + i)
+        dut.rst_n.value = 1
+        t = await lp.run(60, until=lambda l: l.state == S["RELEASE"])
+        if not case.check(t is not None, f"no release at {fref / 1e6:.3f} MHz"):
+            continue
+        b = lp.out["band"]
+        ft = 32 * fref
+        if not p.f(b, 0.35) <= ft <= p.f(b, p.vdd - 0.35):
+            wrong.append((round(fref / 1e6, 3), b))
+        all_counts(case, lp)
+    case.check(not wrong, f"wrong bands picked (fref MHz, band): {wrong}")
+    case.info["picks"] = n
+    case.info["wrong_picks"] = len(wrong)
+    return lp
+
+
+KINDS = dict(band_pick=band_pick, gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
              stby_hold=stby_hold, railed=railed, regs=regs)
 
 
