@@ -337,3 +337,54 @@ The first all-transistor run at tt (before the ILFD's last change and with 0.6 Â
   the slow and fast corners' lock is a later issue's (their rows stay pending); a release placed
   from the whole deck's own latency, and a longer settling run, are the first two things to try.
 
+
+## Logic (rtl/)
+
+The controller (rtl/radtank_ctrl.sv and its blocks) was designed against the logic bench
+(`python3 -m benches.logic`: cocotb on Icarus 13, the RTL closed around the loop model's plant
+`model.loop.Analog` at tests/cases/params_*.json). Before the model's plant existed, a development
+stand-in plant of the same interface (a linear oscillator, an Adler-pulled divider, a first-order
+pump), kept out of the repository, served; the first two notes were seen on it and the fix held on
+the model afterwards.
+
+- **The wrong-seed branch centred a run of free-running codes.** Symptom (stand-in plant, ss, 237.5
+  MHz, seeds 2 codes off): the branch stopped on codes 9..11 reading 78, 77, 77 of 80, bounded by 82
+  and 75, centred trim 10, and the search then jumped to band 9 on a wrong count; the cold start took
+  46 us. Cause: on an 80-cycle window an unlocked code steps only about one count from its
+  neighbour (a 1.3% trim step), so two or three free-running codes read within +-1 of each other
+  and a locked run next to them bounds them. Fix: a run must be 4 codes or more (4 free-running codes
+  span at least 2 counts, while a locked run spans the code's lock range, >= 5 codes on the fitted
+  ILFD), and each bound must lie on its own side (the ILFD's frequency falls as the trim rises, so a
+  locked run reads lower counts above it and higher below it; the sense comes from the seed
+  generator). The branch also stops extending a side whose end code has left the run, so a seed at one
+  edge of its run is not swept symmetrically. The same case then took 33.4 us.
+- **A pulled code at a run's edge split the run.** Symptom (model plant, tt, 242.19 MHz, seeds 4 codes
+  off): the branch read codes 2..9 as 81, 80, 80, 79, 80, 79, 80, 79 and never found a run: the scan
+  took 81, 80, 80 as one run, broke at 79, and restarted at that code, so neither part was a bounded
+  run of 4; after all 16 codes, cal_fail. Cause: a code just past its lock edge is pulled to within
+  one count of the locked ones. Fix: when a run breaks, the last stretch of equal counts before the
+  breaking code joins the new run if it lies within 1 of it; the case then locked in 38.8 us.
+- **The first fb edge after the release was paired with no ref edge.** Symptom (model plant, tt,
+  246.875 MHz, cold start): after the release vctrl fell to 0.01 V within 50 ns and the loop slipped
+  cycles for 10 us without locking. Cause: div_rstb, pfd_rstb and cp_en rose on the same edge of clk;
+  the PFD, enabled just after that ref edge, missed it, so the first fb edge (t_latency = 0.83 ns
+  after the release in the model) drove DN until the next ref edge, 3.2 ns of down current. Fix:
+  pfd_rstb and cp_en are registered on the falling edge of clk, half a clk (one ref period) before the
+  edge that raises div_rstb, so the PFD pairs the release's ref edge with the first fb edge; the
+  first error is then the chain's latency, which the analog top's retimed release is to bring within
+  300 ps (Radtank architecture, section Logic). The same edge order turns the pump and PFD off before
+  the chain at standby. The case then locked 2.9 us after the release.
+- **The first lock window after a wake was no count.** Symptom (model plant, tt, standby after lock):
+  the window that the standby cut, and the first one after the wake, were both no count (the second
+  read 64 of 64 with its crossing marked stale). Cause: the cut window left the counter's
+  acknowledge high, since fb2 stopped with the gate open; the next window opened on it. Fix: a
+  window opens only once the acknowledge has fallen (or after the 15-cycle close wait).
+- **Bench, not design: the model's plant dropped reference edges.** Symptom: vctrl fell from 0.72 V to
+  0.01 V every few microseconds in lock, at random. Cause: `Analog.advance(t_end)` with t_end on a
+  reference edge (the bench's clk edges were exactly on even ref edges) marks an edge that lies within
+  1 fs after t_end as passed without applying it; advancing in half clk periods to the ref edges
+  lost 15% of them. Fix in the bench: clk rises 20 ps after its ref edge (the ref/2 divider's delay),
+  so no advance ends on a ref edge. The model's handling is reported to its owner.
+- **Bench, not design: a calibration that can't succeed.** A divider with zero-width lock ranges at
+  0 Hz made the model's ILFD run at 0 Hz (div_fail, not cal_fail); the case now gives every code a
+  zero-width lock range at its own free-running frequency, so every code runs free and counts wrong.
