@@ -42,7 +42,8 @@ module rt_seq (
   // Waits, in clk cycles (8.1 ns at 246.875 MHz / 2, 8.42 ns at 237.5 MHz / 2).
   localparam logic [11:0] BIAS_WAIT = 12'd16;   // bias reference settles (~130 ns) before the core
   localparam logic [11:0] PRE_WAIT  = 12'd64;   // pre pulls vctrl to vdd/2 through C1 (~0.5 us)
-  localparam logic [11:0] SETTLE    = 12'd3;    // after a trim or band change, before a gate opens
+  localparam logic [11:0] SETTLE    = 12'd1;    // after a trim or band change, before a gate opens;
+                                                // the gate's synchroniser adds 2 fb2 periods more
   localparam logic [11:0] DRST      = 12'd4;    // divider chain held in reset before its release
   localparam logic [8:0]  RAIL_T    = 9'd256;   // railed for 256 clk >= 2.07 us: loss of lock
   localparam logic [4:0]  ACQ_MAX   = 5'd16;    // lock windows without lock before a full search
@@ -145,20 +146,10 @@ module rt_seq (
   assign smax_t = (sc > tv) ? sc : tv;
   logic [3:0] b_centre;
   assign b_centre = rs + 4'((rlen - 5'd1) >> 1);
-  // A side of the sweep is closed when its end code reads past a flat pair next to it (it lies
-  // outside the run there): the sweep then goes on from the other side alone.
-  logic [7:0] ppc;
-  logic       ppv, up_closed, dn_closed;
-  logic [7:0] p2min, p2max, s2min, s2max;
-  assign p2min = (pc < ppc) ? pc : ppc;
-  assign p2max = (pc > ppc) ? pc : ppc;
-  assign s2min = (sc < pc) ? sc : pc;
-  assign s2max = (sc > pc) ? sc : pc;
-  logic up_end, dn_end;
-  assign up_end = pv && ppv && (p2max - p2min <= 8'd1) &&
-                  (!sv || (TRIM_FALLING ? ({1'b0, sc} + 9'd1 <= {1'b0, p2min}) : (sc > p2max)));
-  assign dn_end = sv && pv && (s2max - s2min <= 8'd1) &&
-                  (!ppv || (TRIM_FALLING ? (ppc > s2max) : ({1'b0, ppc} + 9'd1 <= {1'b0, s2min})));
+  // A run of 2 codes or more that is bounded on one side and open on the other (it reaches the end
+  // of the codes counted so far) tells the sweep which side to extend: the other side is not swept
+  // while it stands, so a seed at one edge of its run is not swept symmetrically.
+  logic need_up, need_dn;
 
   // ---- lock ---------------------------------------------------------------------------------------
   logic [2:0]  good;              // successive good lock windows
@@ -199,8 +190,7 @@ module rt_seq (
       si <= 5'd0;  bs <= 4'd0;  crs <= 4'd0;  bl <= 5'd0;  cl <= 5'd0;
       cm <= 128'd0;  cv <= 16'd0;  side <= 1'b0;
       rs <= 4'd0;  rmin <= 8'd0;  rmax <= 8'd0;  lc <= 8'd0;  pc <= 8'd0;  rlen <= 5'd0;
-      lex <= 1'b0;  lv <= 1'b0;  pv <= 1'b0;  ppc <= 8'd0;  ppv <= 1'b0;
-      up_closed <= 1'b0;  dn_closed <= 1'b0;
+      lex <= 1'b0;  lv <= 1'b0;  pv <= 1'b0;  need_up <= 1'b0;  need_dn <= 1'b0;
       tl <= 5'd0;  tv <= 8'd0;  tb <= 8'd0;  tbv <= 1'b0;  tbx <= 1'b0;
       good <= 3'd0;  acq_n <= 5'd0;  rail_seen <= 1'b0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
       corrected <= 1'b0;  hold <= 1'b0;  nc <= 2'd0;  stby_a <= 1'b0;
@@ -261,7 +251,6 @@ module rt_seq (
                   // seed +- 1 disagree: no accepted count; this band is calibrated first (R4)
                   st <= S_BRANCH;  ph <= P_SET;  tmr <= SETTLE;
                   cur <= seed;  lo <= seed;  hi <= seed;  cv <= 16'd0;  side <= 1'b1;
-                  up_closed <= 1'b0;  dn_closed <= 1'b0;
                 end else if (tri_i == 2'd1) begin
                   tri_i <= 2'd2;  ph <= P_SET;  tmr <= SETTLE;
                 end else
@@ -310,18 +299,17 @@ module rt_seq (
               if (cnt_done) begin
                 cm[8*cur +: 8] <= (cnt_value > 12'd255) ? 8'd255 : cnt_value[7:0];
                 cv[cur]        <= cnt_valid;
-                ph <= P_SCAN;  si <= {1'b0, lo};  rlen <= 5'd0;  lex <= 1'b0;  pv <= 1'b0;  ppv <= 1'b0;
+                ph <= P_SCAN;  si <= {1'b0, lo};  rlen <= 5'd0;  lex <= 1'b0;  pv <= 1'b0;
+                need_up <= 1'b0;  need_dn <= 1'b0;
                 tl <= 5'd0;
               end
             P_SCAN: begin
-              if (si <= {1'b0, hi}) begin
-                if (si == {1'b0, lo} + 5'd2) dn_closed <= dn_end;
-                if (si == {1'b0, hi} && hi >= lo + 4'd2) up_closed <= up_end;
-              end
-              if (si > {1'b0, hi}) ph <= P_NEXT;           // no bounded run yet
-              else if (s_ext) begin
+              if (si > {1'b0, hi}) begin                    // no bounded run yet
+                if (rlen >= 5'd2 && lex && s_lmiss) need_up <= 1'b1;
+                ph <= P_NEXT;
+              end else if (s_ext) begin
                 rlen <= rlen + 5'd1;  rmin <= smin;  rmax <= smax;  si <= si + 5'd1;
-                ppc <= pc;  ppv <= pv;  pc <= sc;  pv <= sv;
+                pc <= sc;  pv <= sv;
               end else if (rlen >= BRANCH_MIN_RUN && lex && s_lmiss && s_rmiss) begin
                 shift    <= 5'({1'b0, b_centre} - {1'b0, seed_trim});
                 branched <= 1'b1;  single <= 1'b1;  tri_i <= 2'd0;
@@ -336,7 +324,8 @@ module rt_seq (
                   rs <= si[3:0];  rmin <= sc;  rmax <= sc;  rlen <= sv ? 5'd1 : 5'd0;
                   lex <= (si != {1'b0, lo});  lv <= pv;  lc <= pc;
                 end
-                ppc <= pc;  ppv <= pv;  pc <= sc;  pv <= sv;  si <= si + 5'd1;
+                if (rlen >= 5'd2 && !lex && s_rmiss) need_dn <= 1'b1;
+                pc <= sc;  pv <= sv;  si <= si + 5'd1;
               end
               // the stretch of equal counts that ends at si
               if (si <= {1'b0, hi}) begin
@@ -350,8 +339,8 @@ module rt_seq (
               if (hi == 4'd15 && lo == 4'd0) begin
                 cal_fail <= 1'b1;  st <= S_FAIL;           // all 16 codes and no run
               end else begin
-                // alternate sides, but not into a closed side while the other is open
-                if (hi == 4'd15 || (dn_closed == up_closed ? !side : up_closed) && lo != 4'd0) begin
+                // alternate sides, unless a run open on one side calls for that side
+                if (hi == 4'd15 || (lo != 4'd0 && (need_dn || (!need_up && !side)))) begin
                   cur <= lo - 4'd1;  lo <= lo - 4'd1;
                 end else begin
                   cur <= hi + 4'd1;  hi <= hi + 4'd1;
