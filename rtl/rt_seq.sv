@@ -121,8 +121,8 @@ module rt_seq (
   assign refc_p = erem * $signed({1'b0, winc}) + 22'sd16384;
 
   // Branch scan over the codes counted so far, lo..hi, lowest first. A run is 4 codes or more whose
-  // counts agree within +-1 (span <= 1); it is bounded when the codes on both sides of it read outside
-  // that span on their own side (the ILFD's frequency moves one way with the trim code, TRIM_FALLING:
+  // counts agree within +-1 (span <= 1); it is bounded when the codes on both sides of it (or the
+  // ends of the trim range) read outside that span on their own side (the ILFD's frequency moves one way with the trim code, TRIM_FALLING:
   // down as the code rises, so locked codes read a plateau between higher counts below it and lower
   // counts above it), or gave no count. A free-running code steps about 1.3% (1 count or more on 80
   // cycles) from the next, so 4 free-running codes never read within +-1 of each other, while a
@@ -146,6 +146,12 @@ module rt_seq (
   assign smax_t = (sc > tv) ? sc : tv;
   logic [3:0] b_centre;
   assign b_centre = rs + 4'((rlen - 5'd1) >> 1);
+  // The end of the trim range bounds a run that reaches it (code 0 or 15).
+  logic b_end, b_lbound, b_found;
+  assign b_end    = si > {1'b0, hi};
+  assign b_lbound = lex ? s_lmiss : (rs == 4'd0);
+  assign b_found  = (rlen >= BRANCH_MIN_RUN) && b_lbound &&
+                    (b_end ? (hi == 4'd15) : (!s_ext && s_rmiss));
   // A run of 2 codes or more that is bounded on one side and open on the other (it reaches the end
   // of the codes counted so far) tells the sweep which side to extend: the other side is not swept
   // while it stands, so a seed at one edge of its run is not swept symmetrically.
@@ -304,16 +310,16 @@ module rt_seq (
                 tl <= 5'd0;
               end
             P_SCAN: begin
-              if (si > {1'b0, hi}) begin                    // no bounded run yet
-                if (rlen >= 5'd2 && lex && s_lmiss) need_up <= 1'b1;
+              if (b_found) begin
+                shift    <= 5'({1'b0, b_centre} - {1'b0, seed_trim});
+                branched <= 1'b1;  single <= 1'b1;  tri_i <= 2'd0;
+                st <= S_SEARCH;  ph <= P_SET;  tmr <= SETTLE;
+              end else if (b_end) begin                     // no bounded run yet
+                if (rlen >= 5'd2 && b_lbound) need_up <= 1'b1;
                 ph <= P_NEXT;
               end else if (s_ext) begin
                 rlen <= rlen + 5'd1;  rmin <= smin;  rmax <= smax;  si <= si + 5'd1;
                 pc <= sc;  pv <= sv;
-              end else if (rlen >= BRANCH_MIN_RUN && lex && s_lmiss && s_rmiss) begin
-                shift    <= 5'({1'b0, b_centre} - {1'b0, seed_trim});
-                branched <= 1'b1;  single <= 1'b1;  tri_i <= 2'd0;
-                st <= S_SEARCH;  ph <= P_SET;  tmr <= SETTLE;
               end else begin
                 // A new run: the codes of the last stretch of equal counts join it when they lie
                 // within 1 of this code (a pulled code at the run's edge must not split the run).
@@ -324,7 +330,7 @@ module rt_seq (
                   rs <= si[3:0];  rmin <= sc;  rmax <= sc;  rlen <= sv ? 5'd1 : 5'd0;
                   lex <= (si != {1'b0, lo});  lv <= pv;  lc <= pc;
                 end
-                if (rlen >= 5'd2 && !lex && s_rmiss) need_dn <= 1'b1;
+                if (rlen >= 5'd2 && !b_lbound && s_rmiss) need_dn <= 1'b1;
                 pc <= sc;  pv <= sv;  si <= si + 5'd1;
               end
               // the stretch of equal counts that ends at si
