@@ -435,6 +435,21 @@ the model afterwards.
   read 64 of 64 with its crossing marked stale). Cause: the cut window left the counter's
   acknowledge high, since fb2 stopped with the gate open; the next window opened on it. Fix: a
   window opens only once the acknowledge has fallen (or after the 15-cycle close wait).
+- **A run at the end of the trim range was never bounded.** Symptom (model plant, ss, 246.875 MHz,
+  the target at a band's middle, seeds as generated): at band 4 the codes 0..3 read 80, 80, 81, 80
+  and code 4 read 79; the branch swept all 16 codes and raised cal_fail. Cause: at ss the top bands
+  lock only at codes 0..4, so the run has no code below it. Fix: the end of the trim range bounds a
+  run that reaches it (4 codes or more still rule out free-running codes); the case then locked in
+  34.5 us. It stays in the logic bench as cold_ss_246.875_mid.
+- **Seen, not changed: the seeds at ss sit near an edge of their runs.** The seed table centres each
+  band's span over the three corners (tests/cases/params_*.json), and at ss the runs are 4 to 7 codes
+  (6 to 11 at tt and ff), so at the top bands no trim code has both neighbours locked at ss: the
+  neighbour check fails there and the wrong-seed branch runs even with the seeds as generated (ss,
+  246.875 MHz: 34.5 us). The fitted ss divider is also not monotonic at the 7-to-8 carry of its trim
+  (code 8 runs 2.1% faster than code 7), which the branch's side rule assumes it is; no case has met
+  a run that ends there. Cold starts at ss through `benches.logic.coldstart` (12 cases, the model
+  bench's set) gave 27.7 to 39.5 us, worst at 242.19 MHz with the seeds 2 codes off, where the branch
+  runs twice (at band 16 and again at band 7, whose run the shift found at band 16 misses).
 - **Bench, not design: the model's plant dropped reference edges.** Symptom: vctrl fell from 0.72 V to
   0.01 V every few microseconds in lock, at random. Cause: `Analog.advance(t_end)` with t_end on a
   reference edge (the bench's clk edges were exactly on even ref edges) marks an edge that lies within
