@@ -395,8 +395,8 @@ async def regs(dut, case, p, s):
             st_reg = await lp.read("STATUS")
             case.check(not st_reg & 0x02, "lol not cleared")
             break
-    want = {S[n] for n in ("BIAS", "PREP", "SEARCH", "CAL", "RELEASE", "ACQUIRE", "LOCKED", "STBY",
-                           "WAKE")}
+    want = {S[n] for n in s.get("states", ("BIAS", "PREP", "SEARCH", "CAL", "RELEASE", "ACQUIRE",
+                                             "LOCKED", "STBY", "WAKE"))}
     case.check(want <= tested, f"states without a write: {[STATES[x] for x in want - tested]}")
     case.check(phase == "restart", f"the case ended in phase {phase}")
     case.info["states_written"] = sorted(STATES[x] for x in tested)
