@@ -95,6 +95,7 @@ def main():
     for r in out:
         t = f"{r['time_us']:.2f} us" if "time_us" in r else "-"
         print(f"# {r['name']:<28} {'ok' if r['ok'] else 'FAILED':<6} {t:>10}"
+              + (f"  ({r['time_of']})" if "time_of" in r else "")
               + (f"  {'; '.join(r['failures'])}" if r["failures"] else ""))
         failed += not r["ok"]
     print(f"failures = {failed}")

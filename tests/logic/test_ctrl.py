@@ -151,6 +151,8 @@ async def cold(dut, case, p, s):
     if case.check(t is not None, "no lock"):
         dt = t - t_start
         case.info["time_us"] = round(dt, 3)
+        case.info["time_of"] = ("standby release (seeds written in standby) to locked" if off
+                                else "reset release to locked")
         if "limit_us" in s:
             case.check(dt <= s["limit_us"], f"cold start {dt:.2f} us over {s['limit_us']} us")
         check_lock(case, lp, p, fref)
@@ -177,6 +179,7 @@ async def calfail(dut, case, p, s):
         case.check(not st & 0x08, "div_fail set")
         case.check(st >> 4 == S["FAIL"], "STATUS state field is not the failure state")
         case.info["time_us"] = round(t, 3)
+        case.info["time_of"] = "reset release to cal_fail"
         # register writes and reads in the failure state
         lp.write("WINC", 81)
         case.check(await lp.read("WINC") == 81, "WINC write in the failure state not read back")
@@ -197,6 +200,7 @@ async def deadiv(dut, case, p, s):
         st = await lp.read("STATUS")
         case.check(st & 0x08, "div_fail not set in STATUS")
         case.info["time_us"] = round(t, 3)
+        case.info["time_of"] = "reset release to div_fail"
     case.check(not any(w[4] for w in lp.windows), "a window without fb2 gave a count")
     case.check(not lp.visited("CAL") and not lp.visited("BRANCH"), "a dead divider reached calibration")
     case.check(all(x[2] == 16 for x in lp.trace), "the band moved on no count")
@@ -226,6 +230,7 @@ async def reset_mid(dut, case, p, s):
     t = await lp.run(t0 + 60, until=lambda l: l.out["locked"])
     if case.check(t is not None, "no lock after the reset"):
         case.info["time_us"] = round(t - t0, 3)
+        case.info["time_of"] = "second reset release to locked"
         case.check(t - t0 <= s.get("limit_us", 40), "cold start after reset over its limit")
         check_lock(case, lp, p, fref)
     return lp
@@ -256,6 +261,7 @@ async def stby_search(dut, case, p, s):
     case.check("BIAS" in after and "SEARCH" in after, "the wake after a standby in the search was no cold start")
     if case.check(t is not None, "no lock after the wake"):
         case.info["time_us"] = round(t - t0, 3)
+        case.info["time_of"] = "wake (a cold start) to locked"
         check_lock(case, lp, p, fref)
     return lp
 
@@ -291,6 +297,7 @@ async def stby_hold(dut, case, p, s):
     case.check("WAKE" in after, "the wake did not pass its wait")
     if case.check(t is not None, "no lock after the wake"):
         case.info["time_us"] = round(t - t0, 3)
+        case.info["time_of"] = "wake from a hold to locked (four lock windows)"
         case.check(lp.out["band"] == band and lp.out["trim"] == trim, "band or trim changed by the hold")
     all_counts(case, lp)
     return lp
@@ -330,6 +337,7 @@ async def railed(dut, case, p, s):
     case.info.update(band_before=band, band_after=lp.out["band"])
     if case.check(t is not None, "no lock after the band step"):
         case.info["time_us"] = round(t - t0, 3)
+        case.info["time_of"] = "drift to locked again"
         case.check(lp.out["band"] == want, f"band {lp.out['band']} after the step, not {want}")
         st = await lp.read("STATUS")
         case.check(st & 0x02, "lol not set in STATUS")
