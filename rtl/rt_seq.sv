@@ -41,7 +41,9 @@ module rt_seq (
 
   // Waits, in clk cycles (8.1 ns at 246.875 MHz / 2, 8.42 ns at 237.5 MHz / 2).
   localparam logic [11:0] BIAS_WAIT = 12'd16;   // bias reference settles (~130 ns) before the core
-  localparam logic [11:0] PRE_WAIT  = 12'd64;   // pre pulls vctrl to vdd/2 through C1 (~0.5 us)
+  localparam logic [11:0] PRE_WAIT  = 12'd64;   // pre pulls vctrl to vdd/2 through r_pre (4.6 kohm)
+                                                // into C1: 0.52 us, 3.3 time constants, leaves
+                                                // 4% of the start offset (< 0.03% of frequency)
   localparam logic [11:0] SETTLE    = 12'd1;    // after a trim or band change, before a gate opens;
                                                 // the gate's synchroniser adds 2 fb2 periods more
   localparam logic [11:0] DRST      = 12'd4;    // divider chain held in reset before its release
@@ -289,9 +291,11 @@ module rt_seq (
           endcase
 
         // Calibration without an accepted count (second review, case 2; R4): sweep outward from the
-        // seed on the calibration window, alternating sides, and stop at the first run of codes that
-        // agree within +-1 bounded on both sides by codes that miss them by 2 or more. Its centre is
-        // the band's trim, and centre - seed shifts every seed.
+        // seed on the calibration window, alternating sides (or toward the open side of a run that
+        // is bounded on one side), and stop at the first run of codes that agree within +-1 and is
+        // bounded on both sides (branch scan, above). Its shared count is the band's reference, not
+        // the window; its centre is the band's trim, and centre - seed shifts every seed. The search
+        // then counts this band once more, at the centre alone, for its jump.
         S_BRANCH:
           case (ph)
             P_SET: begin
@@ -420,9 +424,9 @@ module rt_seq (
             default: ph <= P_INIT;
           endcase
 
-        // div_rstb low and pre = 0, then the release: div_rstb rises on an edge of clk (a ref edge),
-        // which the analog top retimes on the ILFD output, pfd_rstb and cp_en just before it, on the
-        // falling edge of clk before (DR-B4, DR-L5).
+        // div_rstb low and pre = 0, then the release: div_rstb rises on an edge of clk (a ref edge;
+        // its retiming on the ILFD output is the analog top's, Radtank architecture, section
+        // Logic), pfd_rstb and cp_en just before it, on the falling edge of clk before (DR-B4, DR-L5).
         S_RELEASE:
           if (tmr != 12'd0) tmr <= tmr - 12'd1;
           else begin
