@@ -24,7 +24,7 @@ a short ngspice run of the transistor cells (benches.blocks.Pool: at most 2 at o
   ILFD        ilfd with the real bias cell, its outputs loaded by 53 fF a side (the CML divider's
               input at 4.25 GHz, Radtank design notes, "Divider chain below the ILFD"; the divider's
               own nonlinear load is given up for speed), injected by a sine of the oscillator's least
-              swing at tp: free-running at every code; at codes 0, 8 and 15 the pulled output
+              swing at tp: free-running at every code; at codes 0, 3, 6, 9, 12 and 15 the pulled output
               frequency with the input 12 % below and above twice the free-running frequency, from
               which Adler's beat, fout = (fin - sgn sqrt((fin - fc)^2 - df^2))/2, gives both edges
               (two runs a code, no bisection); the edges of the other codes are interpolated over
@@ -53,7 +53,7 @@ NGRID = 49                       # vctrl grid of every table: 0 .. vdd in 48 ste
 VWIN = 0.30                      # pump window ends: 0.30 V and vdd - 0.30 V
 OSC_BANDS = (0, 31)              # bands run over the whole vctrl range (the bank's two ends)
 BIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
-EDGE_CODES = (0, 8, 15)          # ILFD codes whose lock edges are run
+EDGE_CODES = (0, 3, 6, 9, 12, 15)  # ILFD codes whose lock edges are run
 PULL = 0.12                      # ILFD input offset of the pulled runs, from twice free-running
 FREF_MID = 242.1875e6
 CLOAD_ILFD = "53f"
@@ -92,8 +92,9 @@ def osc_points(vdd):
     return pts, vs
 
 
-def fit_oscillator(res, vdd):
-    """Tables fvco[band][k] over vgrid from the sweep's results; also the fit's own residuals."""
+def fit_oscillator(res, vdd, full_bands=OSC_BANDS):
+    """Tables fvco[band][k] over vgrid from the sweep's results (full_bands run over 0..vdd); also the
+    fit's own residuals at vdd/2."""
     vm = round(vdd / 2, 4)
     # 1/f^2 at vdd/2 linear in the bits: s(band) = a0 + sum_k a_k bit_k(band)
     A = np.array([[1.0] + [float(x) for x in reversed(blocks.bits(b, 5))] for b in BIT_BANDS])
@@ -101,15 +102,17 @@ def fit_oscillator(res, vdd):
     coef, *_ = np.linalg.lstsq(A, s, rcond=None)
     s_mid = np.array([coef[0] + sum(coef[1 + k] * ((b >> k) & 1) for k in range(5)) for b in range(32)])
     resid = {b: float(1 / math.sqrt(s_mid[b]) / res[(b, vm)][0] - 1) for b in BIT_BANDS}
+    if not full_bands:
+        return None, resid, s_mid
     # varactor part D(v) at the run bands, then across bands in s_mid
     _, vs = osc_points(vdd)
     g = vgrid(vdd)
     dtab = {}
-    for b in OSC_BANDS:
+    for b in full_bands:
         sv = [1 / res[(b, v)][0] ** 2 if abs(v - vdd / 2) > 1e-6 else 1 / res[(b, vm)][0] ** 2 for v in vs]
         dv = np.array(sv) - 1 / res[(b, vm)][0] ** 2
         dtab[b] = pchip(vs, dv, g)
-    order = sorted(OSC_BANDS, key=lambda b: s_mid[b])
+    order = sorted(full_bands, key=lambda b: s_mid[b])
     fv = []
     for b in range(32):
         x = s_mid[b]
@@ -488,21 +491,31 @@ wrdata {out} v(tp)-v(tn) v(op)-v(on)
 # ---------------------------------------------------------------- the fit
 
 def fit_corner(pool, corner, parts="all"):
-    """Params of this corner from fresh block runs. parts="loop": only what the loop bench needs
-    (oscillator table, pump, filter, PFD reset, latency); the ILFD's edges are then those of the
-    free-running frequencies +-5 % (marked in notes), start-up and leakage are not run (0)."""
+    """Params of this corner from fresh block runs. parts="loop": only what the loop bench needs: the
+    oscillator's bit fit at vdd/2 and the one band nearest 32 x 242.1875 MHz over 0..vdd (15 points;
+    every band's table then carries that band's varactor part, right near it only), pump, filter,
+    PFD reset, ILFD free-running, latency; the ILFD's lock edges are run at the one code nearest
+    32 x 242.1875 MHz and every code takes the same fractions of twice its free-running frequency
+    (marked in notes); start-up and leakage are not run (0)."""
     t0, c0 = time.time(), os.times()
     vdd = corner.vdd
     g = vgrid(vdd)
     notes = {}
-    pts, _ = osc_points(vdd)
-
-    jobs = {
-        "osc": lambda: blocks.osc_sweep(pool, corner, pts, group=(len(pts) + 1) // 2),
-    }
+    pts, vs = osc_points(vdd)
     res = {}
-    # The oscillator sweep uses both slots; the small runs follow, two at a time.
-    res["osc"] = jobs["osc"]()
+    if parts == "all":
+        full = OSC_BANDS
+        res["osc"] = blocks.osc_sweep(pool, corner, pts, group=(len(pts) + 1) // 2)
+    else:
+        # the loop's band alone over 0..vdd: the bit fit at vdd/2 first, then the band nearest
+        # 32 x 242.1875 MHz over the grid (the other bands' tables then carry its varactor part)
+        mid = [(b, round(vdd / 2, 4)) for b in BIT_BANDS]
+        res["osc"] = blocks.osc_sweep(pool, corner, mid, group=(len(mid) + 1) // 2)
+        _, _, s0 = fit_oscillator(res["osc"], vdd, full_bands=())
+        band = min(range(32), key=lambda b: abs(1 / math.sqrt(s0[b]) - 32 * FREF_MID))
+        more = [(band, v) for v in vs if (band, v) not in res["osc"]]
+        res["osc"].update(blocks.osc_sweep(pool, corner, more, group=(len(more) + 1) // 2))
+        full = (band,)
     small = ["free_a", "free_b", "cp", "hold", "lpf", "pfd"]
 
     def one(name):
@@ -522,12 +535,12 @@ def fit_corner(pool, corner, parts="all"):
         res[name] = r
 
     osc = res["osc"]
-    fvco, resid, _ = fit_oscillator(osc, vdd)
+    fvco, resid, _ = fit_oscillator(osc, vdd, full_bands=full)
     amp = min(a for _, a in osc.values())
     fmid = [float(np.interp(vdd / 2, g, fvco[b])) for b in range(32)]
     step = float(np.mean([fmid[b] / fmid[b + 1] - 1 for b in range(31)]))
-    notes["oscillator"] = (f"blocks.osc_sweep at {len(pts)} points: bands {list(BIT_BANDS)} at vdd/2 (bit-linear "
-                           f"1/f^2), bands {list(OSC_BANDS)} over 0..vdd; bit fit residuals "
+    notes["oscillator"] = (f"blocks.osc_sweep at {len(osc)} points: bands {list(BIT_BANDS)} at vdd/2 (bit-linear "
+                           f"1/f^2), bands {list(full)} over 0..vdd; bit fit residuals "
                            + ", ".join(f"{b}: {r*100:+.3f}%" for b, r in resid.items()))
     notes["bank_step_pct"] = step * 100
     notes["tp_swing_min_v"] = amp
@@ -546,21 +559,22 @@ def fit_corner(pool, corner, parts="all"):
     ilfd_free = [free[c] for c in range(16)]
 
     if parts == "all":
-        pull = pool.map(lambda c: (c, run_ilfd_pull(pool, corner, c, ilfd_free[c], amp)), EDGE_CODES)
-        frac_lo, frac_hi = [], []
-        for c, pr in pull:
-            lo, hi = adler_edges(pr)
-            frac_lo.append(lo / (2 * ilfd_free[c]) - 1)
-            frac_hi.append(hi / (2 * ilfd_free[c]) - 1)
-        lock_lo = [2 * ilfd_free[c] * (1 + float(np.interp(c, EDGE_CODES, frac_lo))) for c in range(16)]
-        lock_hi = [2 * ilfd_free[c] * (1 + float(np.interp(c, EDGE_CODES, frac_hi))) for c in range(16)]
-        notes["ilfd"] = (f"injection {amp:.3f} V; edges from Adler's beat at codes {list(EDGE_CODES)}: "
-                         + ", ".join(f"{c}: {a*100:+.2f}/{b*100:+.2f}%" for c, a, b in
-                                     zip(EDGE_CODES, frac_lo, frac_hi)) + " of 2 f_free; others interpolated")
+        codes = EDGE_CODES
     else:
-        lock_lo = [2 * f * 0.95 for f in ilfd_free]
-        lock_hi = [2 * f * 1.05 for f in ilfd_free]
-        notes["ilfd"] = "parts=loop: lock range not run, +-5 % of twice free-running assumed"
+        # the loop's code alone: the one whose twice free-running frequency is nearest 32 x 242.1875 MHz
+        codes = (min(range(16), key=lambda c: abs(2 * ilfd_free[c] - 32 * FREF_MID)),)
+    pull = pool.map(lambda c: (c, run_ilfd_pull(pool, corner, c, ilfd_free[c], amp)), codes)
+    frac_lo, frac_hi = [], []
+    for c, pr in pull:
+        lo, hi = adler_edges(pr)
+        frac_lo.append(lo / (2 * ilfd_free[c]) - 1)
+        frac_hi.append(hi / (2 * ilfd_free[c]) - 1)
+    lock_lo = [2 * ilfd_free[c] * (1 + float(np.interp(c, codes, frac_lo))) for c in range(16)]
+    lock_hi = [2 * ilfd_free[c] * (1 + float(np.interp(c, codes, frac_hi))) for c in range(16)]
+    notes["ilfd"] = (f"injection {amp:.3f} V; edges from Adler's beat at codes {list(codes)}: "
+                     + ", ".join(f"{c}: {a*100:+.2f}/{b*100:+.2f}%" for c, a, b in zip(codes, frac_lo, frac_hi))
+                     + " of 2 f_free; others " + ("interpolated" if parts == "all" else
+                                                  "at the same fractions (parts=loop)"))
 
     # latency at the mid reference, the band nearest it and the trim code centred on it
     ftarget = 32 * FREF_MID

@@ -87,6 +87,7 @@ class Analog:
 
     Outputs (attributes): t (time reached), vctrl (V), vlo = vctrl < 0.35 V, vhi = vctrl > vdd - 0.35 V,
     phase_err (s, fb edge - nearest ref edge, of the last fb edge; None before the first),
+    vrange ([least, greatest] vctrl met at any step since construction; a bench may reset it),
     locked_ilfd (the ILFD divides right now), fvco (Hz, 0 when not oscillating).
 
     Behaviour:
@@ -97,9 +98,10 @@ class Analog:
         then on one fb edge every 16 ILFD output cycles. When the ILFD doesn't lock (fvco outside
         its trim code's lock range) its output runs at the pulled free-running rate above, so the
         count is wrong. fb2 = fb/2 from a divider that is never reset, so which fb edge is its
-        first rising edge is drawn from the seed at each divider start; a cold start (div_rstb
-        already high when the oscillator starts) also draws the first fb edge's time uniformly over
-        one fb period after t_start + t_latency (the chain's start-up state is not known).
+        first rising edge is drawn from the seed at each divider start; a cold start (the chain
+        released before the oscillator runs, e.g. vco_en, div_en and div_rstb rising together) also
+        draws the first fb edge's time uniformly over one fb period after t_start + t_latency (the
+        chain's start-up state is not known).
       - pre = 1 ties vctrl to vdd/2 through r_pre (the preset divider's Thevenin resistance).
       - cp_en = 0 holds vctrl: both switches open, only the held-node leakage (p.leak) flows.
         `hold_leak` (A, default p.leak) may be set by a bench to another figure (relock uses 5 nA).
@@ -137,6 +139,7 @@ class Analog:
         self.last_ref = None
         self.fb_log = []                        # (t, phase error, vctrl) of every fb edge, for settle()
         self.log_fb = False
+        self.vrange = [math.inf, -math.inf]     # least and greatest vctrl met (every step), for R2
         self._pre = None
         self._tables()
 
@@ -163,8 +166,9 @@ class Analog:
         if not div_on or not osc_en:
             self.t_first_fb = None
             self.psi_next_fb = None
-        elif not was_on or (osc_en and not was_en):
-            self._schedule_release(cold=(osc_en and not was_en) and was_on)
+        elif not was_on or not was_en:
+            # a release while the oscillator runs is aligned (t_latency); one before it runs is not
+            self._schedule_release(cold=not self.running(self.t))
         if not now["pfd_rstb"]:
             self.up = self.dn = False
             self.t_reset_end = None
@@ -258,6 +262,11 @@ class Analog:
         re = ilfd_rate(self.p, self.trim, fe)[0]
         self.v1, self.v2 = v1e, v2e
         self.t = t0 + dt
+        lo, hi = min(va, v2m, v2e), max(va, v2m, v2e)
+        if lo < self.vrange[0]:
+            self.vrange[0] = lo
+        if hi > self.vrange[1]:
+            self.vrange[1] = hi
         return (ra + 4 * rm + re) * dt / 6, (ra, rm, re)
 
     # ------------------------------------------------------------------ events
@@ -337,14 +346,16 @@ class Analog:
         return out
 
 
-def settle(p, band, trim, code, fref, phi0, vctrl0, t_end, t_enable=1e-9):
+def settle(p, band, trim, code, fref, phi0, vctrl0, t_end, t_enable=1e-9, extremes=False):
     """The loop settling from its first fb edge phi0 (s, fb - ref) from a ref edge, vctrl0 on the filter.
 
     As the loop bench's settling run: oscillator running, divider released so that its first fb
     edge lands phi0 from a reference edge about 40 ns in, pfd_rstb and cp_en rising t_enable before
     that edge; then t_end (s) of closed loop from the first fb edge.
     Returns (t, err, vctrl): numpy arrays, one entry per fb edge (t from the first fb edge, err the
-    phase error fb - nearest ref edge, vctrl at the edge)."""
+    phase error fb - nearest ref edge, vctrl at the edge). With extremes=True a fourth item gives the
+    least and greatest vctrl over the whole run, within the pump pulses too (the edge samples miss
+    the R I step of a pulse)."""
     a = Analog(p, fref, seed=0)
     a.band, a.trim, a.icp = band, trim, code
     a.bias_en = a.vco_en = a.div_en = 1
@@ -362,6 +373,9 @@ def settle(p, band, trim, code, fref, phi0, vctrl0, t_end, t_enable=1e-9):
     a.psi_next_fb = None
     a.fb_count, a.fb2_parity = 0, 0
     a.log_fb = True
+    a.vrange = [vctrl0, vctrl0]
     a.advance(t_first + t_end)
     d = np.array(a.fb_log)
+    if extremes:
+        return d[:, 0] - t_first, d[:, 1], d[:, 2], tuple(a.vrange)
     return d[:, 0] - t_first, d[:, 1], d[:, 2]
