@@ -41,8 +41,11 @@ module rt_seq (
 
   // Waits, in clk cycles (8.1 ns at 246.875 MHz / 2, 8.42 ns at 237.5 MHz / 2).
   localparam logic [11:0] BIAS_WAIT = 12'd16;   // bias reference settles (~130 ns) before the core
-  localparam logic [11:0] PRE_WAIT  = 12'd64;   // pre pulls vctrl to vdd/2 through C1 (~0.5 us)
-  localparam logic [11:0] SETTLE    = 12'd3;    // after a trim or band change, before a gate opens
+  localparam logic [11:0] PRE_WAIT  = 12'd64;   // pre pulls vctrl to vdd/2 through r_pre (4.6 kohm)
+                                                // into C1: 0.52 us, 3.3 time constants, leaves
+                                                // 4% of the start offset (< 0.03% of frequency)
+  localparam logic [11:0] SETTLE    = 12'd1;    // after a trim or band change, before a gate opens;
+                                                // the gate's synchroniser adds 2 fb2 periods more
   localparam logic [11:0] DRST      = 12'd4;    // divider chain held in reset before its release
   localparam logic [8:0]  RAIL_T    = 9'd256;   // railed for 256 clk >= 2.07 us: loss of lock
   localparam logic [4:0]  ACQ_MAX   = 5'd16;    // lock windows without lock before a full search
@@ -120,8 +123,8 @@ module rt_seq (
   assign refc_p = erem * $signed({1'b0, winc}) + 22'sd16384;
 
   // Branch scan over the codes counted so far, lo..hi, lowest first. A run is 4 codes or more whose
-  // counts agree within +-1 (span <= 1); it is bounded when the codes on both sides of it read outside
-  // that span on their own side (the ILFD's frequency moves one way with the trim code, TRIM_FALLING:
+  // counts agree within +-1 (span <= 1); it is bounded when the codes on both sides of it (or the
+  // ends of the trim range) read outside that span on their own side (the ILFD's frequency moves one way with the trim code, TRIM_FALLING:
   // down as the code rises, so locked codes read a plateau between higher counts below it and lower
   // counts above it), or gave no count. A free-running code steps about 1.3% (1 count or more on 80
   // cycles) from the next, so 4 free-running codes never read within +-1 of each other, while a
@@ -145,20 +148,16 @@ module rt_seq (
   assign smax_t = (sc > tv) ? sc : tv;
   logic [3:0] b_centre;
   assign b_centre = rs + 4'((rlen - 5'd1) >> 1);
-  // A side of the sweep is closed when its end code reads past a flat pair next to it (it lies
-  // outside the run there): the sweep then goes on from the other side alone.
-  logic [7:0] ppc;
-  logic       ppv, up_closed, dn_closed;
-  logic [7:0] p2min, p2max, s2min, s2max;
-  assign p2min = (pc < ppc) ? pc : ppc;
-  assign p2max = (pc > ppc) ? pc : ppc;
-  assign s2min = (sc < pc) ? sc : pc;
-  assign s2max = (sc > pc) ? sc : pc;
-  logic up_end, dn_end;
-  assign up_end = pv && ppv && (p2max - p2min <= 8'd1) &&
-                  (!sv || (TRIM_FALLING ? ({1'b0, sc} + 9'd1 <= {1'b0, p2min}) : (sc > p2max)));
-  assign dn_end = sv && pv && (s2max - s2min <= 8'd1) &&
-                  (!ppv || (TRIM_FALLING ? (ppc > s2max) : ({1'b0, ppc} + 9'd1 <= {1'b0, s2min})));
+  // The end of the trim range bounds a run that reaches it (code 0 or 15).
+  logic b_end, b_lbound, b_found;
+  assign b_end    = si > {1'b0, hi};
+  assign b_lbound = lex ? s_lmiss : (rs == 4'd0);
+  assign b_found  = (rlen >= BRANCH_MIN_RUN) && b_lbound &&
+                    (b_end ? (hi == 4'd15) : (!s_ext && s_rmiss));
+  // A run of 2 codes or more that is bounded on one side and open on the other (it reaches the end
+  // of the codes counted so far) tells the sweep which side to extend: the other side is not swept
+  // while it stands, so a seed at one edge of its run is not swept symmetrically.
+  logic need_up, need_dn;
 
   // ---- lock ---------------------------------------------------------------------------------------
   logic [2:0]  good;              // successive good lock windows
@@ -199,8 +198,7 @@ module rt_seq (
       si <= 5'd0;  bs <= 4'd0;  crs <= 4'd0;  bl <= 5'd0;  cl <= 5'd0;
       cm <= 128'd0;  cv <= 16'd0;  side <= 1'b0;
       rs <= 4'd0;  rmin <= 8'd0;  rmax <= 8'd0;  lc <= 8'd0;  pc <= 8'd0;  rlen <= 5'd0;
-      lex <= 1'b0;  lv <= 1'b0;  pv <= 1'b0;  ppc <= 8'd0;  ppv <= 1'b0;
-      up_closed <= 1'b0;  dn_closed <= 1'b0;
+      lex <= 1'b0;  lv <= 1'b0;  pv <= 1'b0;  need_up <= 1'b0;  need_dn <= 1'b0;
       tl <= 5'd0;  tv <= 8'd0;  tb <= 8'd0;  tbv <= 1'b0;  tbx <= 1'b0;
       good <= 3'd0;  acq_n <= 5'd0;  rail_seen <= 1'b0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
       corrected <= 1'b0;  hold <= 1'b0;  nc <= 2'd0;  stby_a <= 1'b0;
@@ -261,7 +259,6 @@ module rt_seq (
                   // seed +- 1 disagree: no accepted count; this band is calibrated first (R4)
                   st <= S_BRANCH;  ph <= P_SET;  tmr <= SETTLE;
                   cur <= seed;  lo <= seed;  hi <= seed;  cv <= 16'd0;  side <= 1'b1;
-                  up_closed <= 1'b0;  dn_closed <= 1'b0;
                 end else if (tri_i == 2'd1) begin
                   tri_i <= 2'd2;  ph <= P_SET;  tmr <= SETTLE;
                 end else
@@ -294,9 +291,11 @@ module rt_seq (
           endcase
 
         // Calibration without an accepted count (second review, case 2; R4): sweep outward from the
-        // seed on the calibration window, alternating sides, and stop at the first run of codes that
-        // agree within +-1 bounded on both sides by codes that miss them by 2 or more. Its centre is
-        // the band's trim, and centre - seed shifts every seed.
+        // seed on the calibration window, alternating sides (or toward the open side of a run that
+        // is bounded on one side), and stop at the first run of codes that agree within +-1 and is
+        // bounded on both sides (branch scan, above). Its shared count is the band's reference, not
+        // the window; its centre is the band's trim, and centre - seed shifts every seed. The search
+        // then counts this band once more, at the centre alone, for its jump.
         S_BRANCH:
           case (ph)
             P_SET: begin
@@ -310,22 +309,21 @@ module rt_seq (
               if (cnt_done) begin
                 cm[8*cur +: 8] <= (cnt_value > 12'd255) ? 8'd255 : cnt_value[7:0];
                 cv[cur]        <= cnt_valid;
-                ph <= P_SCAN;  si <= {1'b0, lo};  rlen <= 5'd0;  lex <= 1'b0;  pv <= 1'b0;  ppv <= 1'b0;
+                ph <= P_SCAN;  si <= {1'b0, lo};  rlen <= 5'd0;  lex <= 1'b0;  pv <= 1'b0;
+                need_up <= 1'b0;  need_dn <= 1'b0;
                 tl <= 5'd0;
               end
             P_SCAN: begin
-              if (si <= {1'b0, hi}) begin
-                if (si == {1'b0, lo} + 5'd2) dn_closed <= dn_end;
-                if (si == {1'b0, hi} && hi >= lo + 4'd2) up_closed <= up_end;
-              end
-              if (si > {1'b0, hi}) ph <= P_NEXT;           // no bounded run yet
-              else if (s_ext) begin
-                rlen <= rlen + 5'd1;  rmin <= smin;  rmax <= smax;  si <= si + 5'd1;
-                ppc <= pc;  ppv <= pv;  pc <= sc;  pv <= sv;
-              end else if (rlen >= BRANCH_MIN_RUN && lex && s_lmiss && s_rmiss) begin
+              if (b_found) begin
                 shift    <= 5'({1'b0, b_centre} - {1'b0, seed_trim});
                 branched <= 1'b1;  single <= 1'b1;  tri_i <= 2'd0;
                 st <= S_SEARCH;  ph <= P_SET;  tmr <= SETTLE;
+              end else if (b_end) begin                     // no bounded run yet
+                if (rlen >= 5'd2 && b_lbound) need_up <= 1'b1;
+                ph <= P_NEXT;
+              end else if (s_ext) begin
+                rlen <= rlen + 5'd1;  rmin <= smin;  rmax <= smax;  si <= si + 5'd1;
+                pc <= sc;  pv <= sv;
               end else begin
                 // A new run: the codes of the last stretch of equal counts join it when they lie
                 // within 1 of this code (a pulled code at the run's edge must not split the run).
@@ -336,7 +334,8 @@ module rt_seq (
                   rs <= si[3:0];  rmin <= sc;  rmax <= sc;  rlen <= sv ? 5'd1 : 5'd0;
                   lex <= (si != {1'b0, lo});  lv <= pv;  lc <= pc;
                 end
-                ppc <= pc;  ppv <= pv;  pc <= sc;  pv <= sv;  si <= si + 5'd1;
+                if (rlen >= 5'd2 && !b_lbound && s_rmiss) need_dn <= 1'b1;
+                pc <= sc;  pv <= sv;  si <= si + 5'd1;
               end
               // the stretch of equal counts that ends at si
               if (si <= {1'b0, hi}) begin
@@ -350,8 +349,8 @@ module rt_seq (
               if (hi == 4'd15 && lo == 4'd0) begin
                 cal_fail <= 1'b1;  st <= S_FAIL;           // all 16 codes and no run
               end else begin
-                // alternate sides, but not into a closed side while the other is open
-                if (hi == 4'd15 || (dn_closed == up_closed ? !side : up_closed) && lo != 4'd0) begin
+                // alternate sides, unless a run open on one side calls for that side
+                if (hi == 4'd15 || (lo != 4'd0 && (need_dn || (!need_up && !side)))) begin
                   cur <= lo - 4'd1;  lo <= lo - 4'd1;
                 end else begin
                   cur <= hi + 4'd1;  hi <= hi + 4'd1;
@@ -425,9 +424,9 @@ module rt_seq (
             default: ph <= P_INIT;
           endcase
 
-        // div_rstb low and pre = 0, then the release: div_rstb rises on an edge of clk (a ref edge),
-        // which the analog top retimes on the ILFD output, pfd_rstb and cp_en just before it, on the
-        // falling edge of clk before (DR-B4, DR-L5).
+        // div_rstb low and pre = 0, then the release: div_rstb rises on an edge of clk (a ref edge;
+        // its retiming on the ILFD output is the analog top's, Radtank architecture, section
+        // Logic), pfd_rstb and cp_en just before it, on the falling edge of clk before (DR-B4, DR-L5).
         S_RELEASE:
           if (tmr != 12'd0) tmr <= tmr - 12'd1;
           else begin

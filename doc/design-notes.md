@@ -440,3 +440,69 @@ the tree at commit 86e8839 with the patch applied (`make netlists`, then `signof
 signoff/radtank.toml model --corner ss`): peaking_db 12.43 (clean 1.02), relock_us 1.882 (clean
 0.708), bandwidth 1.00-1.97 MHz; 2.75 CPU-minutes, 1.71 min wall. The fault's entry fails
 `spec:peaking`, which the clean tree meets at ss.
+
+## Logic (rtl/)
+
+The controller (rtl/radtank_ctrl.sv and its blocks) was designed against the logic bench
+(`python3 -m benches.logic`: cocotb on Icarus 13, the RTL closed around the loop model's plant
+`model.loop.Analog` at tests/cases/params_*.json). Before the model's plant existed, a development
+stand-in plant of the same interface (a linear oscillator, an Adler-pulled divider, a first-order
+pump), kept out of the repository, served; the first two notes were seen on it and the fix held on
+the model afterwards.
+
+- **The wrong-seed branch centred a run of free-running codes.** Symptom (stand-in plant, ss, 237.5
+  MHz, seeds 2 codes off): the branch stopped on codes 9..11 reading 78, 77, 77 of 80, bounded by 82
+  and 75, centred trim 10, and the search then jumped to band 9 on a wrong count; the cold start took
+  46 us. Cause: on an 80-cycle window an unlocked code steps only about one count from its
+  neighbour (a 1.3% trim step), so two or three free-running codes read within +-1 of each other
+  and a locked run next to them bounds them. Fix: a run must be 4 codes or more (4 free-running codes
+  span at least 2 counts, while a locked run spans the code's lock range, >= 5 codes on the fitted
+  ILFD), and each bound must lie on its own side (the ILFD's frequency falls as the trim rises, so a
+  locked run reads lower counts above it and higher below it; the sense comes from the seed
+  generator). The branch also stops extending a side whose end code has left the run, so a seed at one
+  edge of its run is not swept symmetrically. The same case then took 33.4 us.
+- **A pulled code at a run's edge split the run.** Symptom (model plant, tt, 242.19 MHz, seeds 4 codes
+  off): the branch read codes 2..9 as 81, 80, 80, 79, 80, 79, 80, 79 and never found a run: the scan
+  took 81, 80, 80 as one run, broke at 79, and restarted at that code, so neither part was a bounded
+  run of 4; after all 16 codes, cal_fail. Cause: a code just past its lock edge is pulled to within
+  one count of the locked ones. Fix: when a run breaks, the last stretch of equal counts before the
+  breaking code joins the new run if it lies within 1 of it; the case then locked in 38.8 us.
+- **The first fb edge after the release was paired with no ref edge.** Symptom (model plant, tt,
+  246.875 MHz, cold start): after the release vctrl fell to 0.01 V within 50 ns and the loop slipped
+  cycles for 10 us without locking. Cause: div_rstb, pfd_rstb and cp_en rose on the same edge of clk;
+  the PFD, enabled just after that ref edge, missed it, so the first fb edge (t_latency = 0.83 ns
+  after the release in the model) drove DN until the next ref edge, 3.2 ns of down current. Fix:
+  pfd_rstb and cp_en are registered on the falling edge of clk, half a clk (one ref period) before the
+  edge that raises div_rstb, so the PFD pairs the release's ref edge with the first fb edge; the
+  first error is then the chain's latency, which the analog top's retimed release is to bring within
+  300 ps (Radtank architecture, section Logic). The same edge order turns the pump and PFD off before
+  the chain at standby. The case then locked 2.9 us after the release.
+- **The first lock window after a wake was no count.** Symptom (model plant, tt, standby after lock):
+  the window that the standby cut, and the first one after the wake, were both no count (the second
+  read 64 of 64 with its crossing marked stale). Cause: the cut window left the counter's
+  acknowledge high, since fb2 stopped with the gate open; the next window opened on it. Fix: a
+  window opens only once the acknowledge has fallen (or after the 15-cycle close wait).
+- **A run at the end of the trim range was never bounded.** Symptom (model plant, ss, 246.875 MHz,
+  the target at a band's middle, seeds as generated): at band 4 the codes 0..3 read 80, 80, 81, 80
+  and code 4 read 79; the branch swept all 16 codes and raised cal_fail. Cause: at ss the top bands
+  lock only at codes 0..4, so the run has no code below it. Fix: the end of the trim range bounds a
+  run that reaches it (4 codes or more still rule out free-running codes); the case then locked in
+  34.5 us. It stays in the logic bench as cold_ss_246.875_mid.
+- **Seen, not changed: the seeds at ss sit near an edge of their runs.** The seed table centres each
+  band's span over the three corners (tests/cases/params_*.json), and at ss the runs are 4 to 7 codes
+  (6 to 11 at tt and ff), so at the top bands no trim code has both neighbours locked at ss: the
+  neighbour check fails there and the wrong-seed branch runs even with the seeds as generated (ss,
+  246.875 MHz: 34.5 us). The fitted ss divider is also not monotonic at the 7-to-8 carry of its trim
+  (code 8 runs 2.1% faster than code 7), which the branch's side rule assumes it is; no case has met
+  a run that ends there. Cold starts at ss through `benches.logic.coldstart` (12 cases, the model
+  bench's set) gave 27.7 to 39.5 us, worst at 242.19 MHz with the seeds 2 codes off, where the branch
+  runs twice (at band 16 and again at band 7, whose run the shift found at band 16 misses).
+- **Bench, not design: the model's plant dropped reference edges.** Symptom: vctrl fell from 0.72 V to
+  0.01 V every few microseconds in lock, at random. Cause: `Analog.advance(t_end)` with t_end on a
+  reference edge (the bench's clk edges were exactly on even ref edges) marks an edge that lies within
+  1 fs after t_end as passed without applying it; advancing in half clk periods to the ref edges
+  lost 15% of them. Fix in the bench: clk rises 20 ps after its ref edge (the ref/2 divider's delay),
+  so no advance ends on a ref edge. The model's handling is reported to its owner.
+- **Bench, not design: a calibration that can't succeed.** A divider with zero-width lock ranges at
+  0 Hz made the model's ILFD run at 0 Hz (div_fail, not cal_fail); the case now gives every code a
+  zero-width lock range at its own free-running frequency, so every code runs free and counts wrong.
