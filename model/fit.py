@@ -620,8 +620,9 @@ def main(argv):
     p = fit_corner(pool, corner, a.parts)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                             cwd=rtsim.ROOT).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                           text=True, cwd=rtsim.ROOT).stdout.strip()
+    dirty = [ln for ln in subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                                         capture_output=True, text=True, cwd=rtsim.ROOT).stdout.splitlines()
+             if not ln[3:].startswith("tests/cases/params_")]      # the fits' own outputs don't count
     p.notes["made_by"] = (f"python3 -m model.fit --corner {a.corner} --out {a.out} (hand corner from build/ "
                           f"netlists), at commit {commit}{' with uncommitted changes' if dirty else ''}")
     p.save(a.out)
