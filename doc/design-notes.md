@@ -99,6 +99,309 @@ Figures (signoff sim signoff/radtank.toml ilfd, schematic, RT_NPROC=2): margin_p
 
 ### Figures
 
+| figure | tt | ss | ff |
+|---|---|---|---|
+| div16_lo (3.55 GHz in) | 1 | 1 | 1 |
+| div16_hi (4.25 GHz in) | 1 | 1 | 1 |
+| latency_ns (4.25 GHz) | 0.876 | 1.016 | 0.785 |
+| latency_lo_ns (3.55 GHz) | 0.986 | 1.126 | 0.895 |
+| duty_pct (cml2cmos, the worse of the two chains) | 51.3 | 51.9 | 50.8 |
+| chain_power_mw (4.25 GHz) | 5.42 | 4.33 | 6.28 |
+
+Scratch deck, tt, 4.25 GHz, split supplies: the four latches 4.63 mW (1.16 mW each), cml2cmos 0.74 mW,
+the first TSPC 0.03 mW, the second 0.02 mW. Scratch deck, ss at 0.2, 0.25 and 0.45 V a side and ff at 0.45 V
+a side: all divide by 16 at both frequencies. Scratch deck, tt, rstb release moved by 0, 59, 118 and
+176 ps (quarters of the 4.25 GHz period): the first output edge lands on the same input edge (latency
+0.72-0.90 ns, one input period apart at the wrap), so the chain's phase after release is fixed by the
+input edge the release falls after. Scratch deck, ff, 0.45 V a side: clock gate peaks 1.66 V above vss
+while the tail node stays at 0.18 V or above (|VGS| ≤ 1.48 V), data-pair sources at 0.44 V or above.
+The ILFD sees about 53 fF a side (scratch deck, tt, 4.25 GHz, from the source's rms current).
+
+### Design failures
+
+1. **CML latch did not regenerate (3-high stack, 8u pairs, AC-coupled clock).** Scratch deck, tt, one
+   cml_div2 at 4.25 GHz: after reset release qp and qn settled together near 1.05 V; no division,
+   not even at 1 GHz. Cause: sg13_lv_nmos carries only about 125 µA/µm at Vgs = 0.84 V (4u at
+   0.5 mA), and with the data pair's source at 0.4 V the body effect adds about 50 mV; the data pair,
+   clock pair and tail did not fit under 1.2 V, the tail sat at 0.1-0.14 V (triode), the current fell
+   to 0.6-0.75 mA and the hold loop's gain fell below 1. Fix: pairs 16u (later 24u) and a 520 Ω load.
+2. **AC-coupled clock: the second divider miscounted for about 15 ns after release.** Scratch deck, tt,
+   two cml_div2 at 4.25 GHz, clock pairs fed through 96 fF from a 20 kΩ bias: the second divider's
+   output periods ran 0.38/0.29/0.28 ns (not 0.94) and took about 15 ns to settle to ÷2; with the clock
+   on the tail gates (a 2-high latch tried on the way) it never settled. Cause: in reset the first
+   divider's outputs sit at a full differential DC level that the coupling removes; after release the
+   second divider's clock carries that step, decaying with 20 kΩ × 126 fF ≈ 2.5 ns, so its latches half
+   track and half hold and self-oscillate. A 2 kΩ bias loaded the first divider and was worse. Fix:
+   DC-coupled clock. The clock pair then works as two switches in triode: the tail node sits a
+   data-pair Vgs below the high data level, which cuts the off side; both dividers divide from the
+   first edge at every corner.
+3. **Second divider lost at ss with a 0.25 V clock (16u data and hold pairs).** Scratch deck, ss, 4.25 GHz,
+   0.25 V a side: the first divider divided, the second followed its clock (0.47 ns periods). Cause:
+   the first divider's smaller swing at ss leaves the second's off clock switch conducting (its source
+   is only a data-pair Vgs below the data level). Fix: data and hold pairs 24u (lower Vgs, so a higher
+   tail node); the chain then divides down to 0.2 V a side at ss.
+4. **Bench: div16_lo = 0 at ff with the right count.** signoff, ff: 80 input edges over 5 output
+   periods, flag 0. Cause: the count is mean × length of a 0/1 vector, 79.999…, compared with `eq`. Fix:
+   counts rounded with floor(x + 0.5).
+5. **Bench: measure lines read as figures.** signoff, tt: every `meas` result (`trel = …`) came out as a
+   figure. Cause: ngspice prints each measure as `name = value` on stdout. Fix: each `meas` is redirected
+   to chain_meas.log in the run folder; only the figures are echoed.
+
+### Open points
+
+- The ILFD stand-in is ideal; with the real ilfd_core the clock swing and common mode should be checked
+  against the latch's sensitivity (0.2 V a side worked at ss, scratch deck).
+- cml2cmos's duty cycle is taken on the real chain only (input from cml_div2); no mismatch run.
+- tspc_div2 was run in the loop chain only (1.06 GHz and 531 MHz in), not as the ref/2 (rstb tied
+  high, 247 MHz) or fb/2 instance; those are slower and use the same cell.
+- No noise or jitter figure for the chain yet.
+
+## PFD and charge pump (pfd, cp, bench pfdcp)
+
+### How the pump matches up and down
+
+The NMOS sink (a mirror of the 50 µA that the bias block sources into `ibias`, 12 units = 0.6 mA at
+code 01) and the PMOS source (gate `vbp`) each steer their current either into `vctrl` or into the
+dummy node `dump`. Between pulses, and whenever `en` = 0, both currents meet at `dump`; an amplifier
+holds `dump` at `vctrl` by moving `vbp`. The PMOS current therefore equals the NMOS current at the very
+voltage at which the two meet when they pump `vctrl`, whatever the mirror ratios and the output
+resistances: the currents match over the whole window, at every code. What is left is the amplifier's
+offset times the branches' output conductance, the switches' charge, and the skew between the up and
+down paths.
+
+The amplifier must work with its inputs anywhere from 0.30 V to vdd − 0.30 V, so it has an NMOS and a
+PMOS input pair whose drains go into diodes; two cross mirrors sum both pairs into the two output
+mirrors (a rail-to-rail symmetrical OTA), and its output swings freely at any input level.
+Compensation: 4 pF from `vbp` through 1 kΩ to vdd (a zero near 40 MHz), 2 pF on `dump`.
+
+### Design failures
+
+1. **Two 5-transistor OTAs with tied outputs as the amplifier.** Symptom (prototype, tt, op and
+   transient): at vctrl = 0.9 V `dump` sat 8–17 mV above vctrl, and the zero of net charge was at
+   −20 ps at that end of the window. Cause: the NMOS-input OTA's output can't go below about
+   Vcm − Vth (≈ 0.5 V), and `vbp` must sit near 0.55 V; the input device left saturation. Fix: the
+   symmetrical OTA above (input drains into diodes; the output is a pair of mirrors).
+2. **`dump` with only its wiring capacitance.** Symptom (prototype, tt): each pulse kicked `dump` up to
+   0.9 V (the dump-side switches' gate charge, with both dump switches off), and it had recovered only
+   to 0.56 V (vctrl 0.6 V) when the next pulse came; the charge sharing at each switching moved the
+   zero. Cause: `dump` floats during the pulse. Fix: 2 pF MIM on `dump`. This moves `dump`'s pole down
+   to where it crosses the amplifier's, so the compensation cap got a 1 kΩ series resistor (a lead
+   zero).
+3. **Gating NAND/NOR driving the 48–60 µm switch gates directly.** Symptom (prototype, tt waveform):
+   the PMOS switch gate fell only to 0.2 V by the end of the ~200 ps PFD pulse, and during each
+   crossing both switches of a pair were off, so `sp` jumped to 0.9 V and `sn` to 0.19 V and that
+   charge went into vctrl. Cause: 1–2 µm gates on ~120 fF, and crossings at mid-rail. Fix: each switch
+   gate is driven by an inverter from a small NAND/NOR. The PMOS pair's inverters pull down hard and
+   up weakly, the NMOS pair's the reverse, so each pair makes before it breaks.
+4. **PFD reset pulse longer than planned.** Symptom (prototype, tt): with 4 then 2 added inverters in
+   the reset path the up/dn overlap was 350 and 290 ps. Cause: the static flops' reset loop (nand,
+   nand, nor, with r driving eight gates) is already about 200 ps in this kit's lv devices. Fix: no
+   added delay. The overlap is about 210 ps at tt, above the architecture's 100–150 ps. It is still
+   longer than the pump's turn-on, and the static phase error stays small because the pump matches
+   (item below). Not fixed: a faster reset needs a dynamic (TSPC-style) flop, and that would not
+   hold through a long standby with rstb high.
+5. **Hold leakage 4.27 nA at ss (125 °C), limit 5 nA.** Symptom (`signoff sim ... pfdcp --corner ss
+   --samples 0`, before the fix): leak_na = 4.2745. Cause (scratch deck, device by device at ss): 3.9 nA is
+   the drain junction of the 48 µm PMOS switch to vctrl, reverse-biased by 0.84 V to an n-well at vdd;
+   it does not depend on the gate. The preset tap, floating at 1.06 V, added the tg's PMOS junction.
+   Fix: the steering PMOS pair sits in its own n-well on `sp` (no body effect either), a weak
+   always-on 2 × 100 kΩ divider holds the tap at vdd/2, and the tg's PMOS well sits on the tap. Same
+   run after the fix: leak_na = 1.6837.
+6. **Bench: negative offsets slipped a cycle.** Symptom (first prototype bench): toff = −1 ns gave
+   +3 pC a cycle. Cause: the first fb edge fell inside the 0.55 ns that rstb is low, so the PFD saw ref
+   leading by T − 1 ns. Fix: edges start at 2 ns, and the offsets are ±100 ps.
+7. **Bench: ngspice control vectors.** Symptom: "indexing a scalar" and vectors that vanished. Cause:
+   `vector(1)` is a scalar, and a `let` made while a transient's plot is current goes with that plot
+   at `destroy all`. Fix: results go into indexed vectors of length 2 or more, made in the const plot
+   before the first run.
+
+### Figures (first cut)
+
+All runs are `signoff sim signoff/radtank.toml pfdcp`, on the schematic, at code 01; the
+`--samples 0` runs are nominal.
+
+| corner | spe_ps nominal | spe_ps, 6 samples (min..max) | icp_lo / mid / hi µA, nominal | leak_na |
+|---|---|---|---|---|
+| tt | 8.41 | 5.57..12.05 | 683 / 753 / 747 | 0.030 |
+| ss | 9.18 | 4.98..12.11 | 688 / 780 / 707 | 1.68 (samples up to 1.70) |
+| ff | 4.69 (run before fix 5) | 4.94..13.33 | 640 / 717 / 727 (before fix 5) | 0.066 |
+
+Every sample meets the 30 ps static_phase_error row on the schematic. The least pump current over
+the samples is icp_min_ua = 606 µA (ff, a down current at the high end). One sample takes 50–60 s at ss.
+
+The currents are the incremental slopes dQ/dtoff between 0 and ±100 ps, which is the pump's gain in
+lock. They are above the 0.6 mA DC current because a wider pulse also moves the switching transients.
+Scratch deck, tt: the PFD draws 94 µW at 240 MHz; the pump draws 0.87 mW, without the 50 µA of the
+bias block; the preset takes a 35 pF filter from 0 V to 90% of vdd/2 in 0.36 µs and to 98.5% in
+1 µs.
+
+## Reference buffer, filter, window comparators, bias (refbuf, lpf, vwin, bias)
+
+- **bias: CTAT trim resistor killed the reference.** A resistor Rc was put from the beta multiplier's
+  gate node to vss, meant to add a Vgs/Rc term that would cancel the rise of the current at ss. Hand
+  sweep, tt/ss/ff: with Rc = 12–20 kOhm the loop fell into its zero-current state (0.006 µA at tt).
+  Where it did run (Rc = 30–40 kOhm), the spread got worse (ss +25%). Cause: the corners pair slow
+  process with 125 °C and fast with -40 °C, so the gate voltage of the strongly inverted device goes
+  up at ss (0.58 V tt, 0.68 V ss), not down, and Rc takes away the loop gain that the non-zero
+  solution needs. Fix: a plain beta multiplier (M2 = 4 × M1, 16u/1u, R1 in M2's source). Spread at
+  100 µA: ss +12%, ff -5% (see the `bias` bench).
+- **bias: first R1 gave 96 µA.** The first cut was R1 = 1.75 kOhm (l = 13.2u), from the square-law
+  estimate: `bias` bench as a scratch deck at tt gave ivbn 96.3 µA. Cause: the estimate ignores mobility
+  degradation and the PMOS mirror's Vds difference. Fix: I = 1/R² gave R1 = 1.69 kOhm (l = 12.8u):
+  99.97 µA at tt.
+- **bias bench: startup_ok passed without a start-up circuit.** With the start-up kick MS3 taken out
+  of the netlist, `startup_ok` was still 1 at tt and ff: coupling while vdd ramps starts the core.
+  Cause: a supply ramp does not test the zero-current state. Fix: the bench also drops en for 0.6 µs
+  and raises it again, and prints `restart_ok`. Without MS3 that gives 0 (tt, ff). With MS3 it gives
+  1 at tt, ss and ff, so the start-up is what makes it work.
+- **Benches: ngspice control syntax.** `<` and `&` in a `let` are read as shell redirection
+  ("ambiguous output redirect"), and a vector made with `let` is gone once the next analysis makes a
+  new plot ("no such variable"). Both voided figures on the first runs. Fix: use `lt`/`and`, and carry
+  values across analyses in `set` variables.
+- **lpf: the rppd model reads lower than the symbol's formula.** R1 with l = 16.302u (9.40 kOhm by the
+  symbol's formula) measured 9.368 kOhm at tt (0.1 V across it, hand deck). Fix: l = 16.36u, which
+  measures 9.398 kOhm.
+- **signoff sim: two at once lose a result.** Two `signoff sim` runs were made at the same time in this tree:
+  `vwin` at ss and at ff, then `bias` at tt and at ss. Each time one printed its figures and the
+  other printed nothing (vwin ff, bias tt). Run one after the other, both gave their figures. Run
+  `signoff sim` one at a time in a tree.
+
+## Loop integration (spice/radtank.spice, spice/divider.spice, benches loop_behav, swaps, loop)
+
+### Swap sequence at tt
+
+`make swaps` (benches/swaps.py, typical corner, from the same presets as the `loop` bench: band 15,
+vctrl 0.6724 V, trim 5, chain latency from the divider alone; the behavioural oscillator's gain is
+band 15's slope at the preset, 119.3 MHz/V; the behavioural pump is 0.6 mA). Each stage has one more
+group of blocks on transistors and runs 0.6 µs after the first fb edge (first set of runs, 0.6 µs;
+the `loop` bench itself now runs 0.5 µs):
+
+| stage | on transistors | phi0 (ps) | wander, last 20 cycles (ps) | mean offset (ps) | settle to 10 ps (ns) |
+|---|---|---|---|---|---|
+| S0 | none (all behavioural) | -480.0 | 5.92 | 16.45 | 426 |
+| S1 | + lpf, vwin | -481.1 | 5.93 | 16.42 | 426 |
+| S2 | + cp, bias | -480.0 | 2.54 | 30.17 | 356 |
+| S3 | + pfd, refbuf, ref/2 | -554.6 | 3.97 | 17.74 | 397 |
+| S4 | + divider chain, fb/2 (behavioural oscillator waveform) | -593.6 | 6.16 | 2.62 | 335 |
+| S5 | + vco_core, cml_buf: all transistors (the first all-transistor loop run, 0.6 µs) | -448.0 | 3.13 | -6.83 | 343 |
+
+Lock held at every swap. The offsets in S0–S3 are mostly the loop's unfinished settling tail (the
+behavioural loop is still 16 ps from its final phase at 0.6 µs); S2's 30 ps is that tail plus the
+transistor pump's higher gain and offset; the all-transistor loop settles faster (the pump's gain in
+lock is about 750 µA at tt, not 600, and band 15's Kvco is 119 MHz/V).
+
+### Design failures met in integration
+
+- **Behavioural oscillator integrator ran away at the operating point.** Symptom: swap S0 stopped
+  with "timestep too small ... trouble with node vctrl" at 52 ns, and S1–S3 measured a first phase
+  error of -1666 ps (first swap runs at tt). Cause: without `uic` the operating point solves the
+  deviation integrator (1 F with 1e15 ohm) with a residual current, giving a deviation of 1.3e7
+  cycles. Fix: `.ic` holds the deviation at 0 while the operating point is solved.
+- **The lpf preset missed its node.** Symptom: "IC on non-existent node - x1.nz" in the first
+  all-transistor loop run (tt). Cause: the filter's inner node is inside the lpf instance
+  (x1.xlpf.nz). Fix: the loop bench names it through the instance; the run was not affected, since
+  the operating point with vctrl held puts C1's node at vctrl anyway.
+- **First loop runs too slow for CI.** Symptom: the first all-transistor run at tt took 45 minutes
+  (0.64 µs simulated at 2.5 ps steps, about 8.7 ms a step, sharing the machine with other runs).
+  Cause: about 450 device instances (287 MOSFETs, 38 rppd) evaluated every 2.5 ps; KLU gave no gain
+  (43 s against 45 s on a 8 ns piece), and looser tolerances cut iterations only 5%. Fix for now:
+  the settling run after the first fb edge is cut from 0.60 to 0.50 µs (the typical loop was within
+  10 ps after 343 ns). The bench then took 33.7 and 23.3 minutes at tt in two CI runs, at the
+  specification's 30 minutes a corner: see the Radtank CI times.
+
+### The loop at every corner (CI runs)
+
+The `loop` bench in the CI runs of the whole loop (`.ci/run` on a clean clone: `signoff run
+signoff/radtank.toml`, runs A and B of the Radtank CI times, same figures; 0.5 µs after the first fb
+edge; bench time A / B). The same bench run outside signoff
+(`RT_CORNER=ss python3 benches/loop.py`, likewise ff) gave the same ss and ff figures.
+
+| corner | band, trim, vctrl0 | phi0 (ps) | wander (ps) | offset (ps) | settle (ns) | power (mW) | bench time |
+|---|---|---|---|---|---|---|---|
+| tt | 15, 5, 0.6724 V | -448.5 | 4.43 | -3.10 | 294 | 16.58 | 33.7 / 23.3 min |
+| ss | 14, 4, 0.6077 V | -589.1 | 4.49 | -6.34 | 277 | 13.35 | 31.4 / 22.2 min |
+| ff | 13, 7, 0.5260 V | -623.6 | 28.99 | 47.78 | 496 | 19.70 | 32.4 / 23.1 min |
+
+The first all-transistor run at tt (before the ILFD's last change and with 0.6 µs of settling) gave
+-448.0 ps, 3.13 ps, -6.83 ps and 343 ns; it is the S5 row above.
+
+- **ff: the loop had not settled after 0.5 µs.** Symptom: phase error -624 ps at the first edge,
+  through zero at 230 ns, overshoot to +129 ps at 316 ns, still +34 ps at 0.54 µs; vctrl fell from
+  0.526 V to 0.147 V within 50 ns. Cause, as read from the waveforms (not yet isolated by a run of
+  its own): the first error is 624 ps (448 ps at tt), so the first cycles' down pulses are 40% longer,
+  and they start from a preset of 0.526 V (0.672 V at tt); through R and C2 they pull vctrl well
+  below the pump's 0.30 V window, where the pump's currents part and the loop slews instead of
+  settling, overshoots to +129 ps and is still on its slow tail at the end of the run. The latency
+  probe (divider alone) also misplaced the first edge by 174 ps at ff and 139 ps at ss, which is why
+  phi0 came out larger than the 450 ps aimed at. Not fixed in this issue:
+  the slow and fast corners' lock is a later issue's (their rows stay pending); a release placed
+  from the whole deck's own latency, and a longer settling run, are the first two things to try.
+
+
+## Loop model (model/)
+
+The model is `model/loop.py` (the edge-by-edge loop and the logic bench's `Analog` plant), fitted at
+each corner by `model/fit.py` from fresh block runs, with the pump code of each band from
+`model/gain.py` and the model bench's figures from `model/bench.py`. The fitted parameters of each
+corner are written by hand, not in CI, with `python3 -m model.fit --corner C --out
+tests/cases/params_C.json` (a hand corner from the build/ netlists); their `notes` field names the
+command and the commit.
+
+### How the fit is kept short
+
+- **Oscillator: 23 points instead of 32 x 25.** At vdd/2, 1/f^2 is fitted linear in the five bank
+  bits (bands 0, 1, 2, 4, 8, 16, 31); the varactor's part of 1/f^2 is run over 9 points of 0..vdd at
+  bands 0 and 31 only and interpolated between them in 1/f^2 (the tank's total capacitance).
+  Checked once against direct runs (scratch deck of blocks.osc_sweep, tt, leaves without wire loads):
+  band 16 at 25 points over 0..vdd within 0.0065 % (the largest error), its Kvco within about 5 MHz/V
+  of the slope of the direct points; bands 3, 7, 11, 15, 20, 27 at vdd/2 within 0.017 %.
+- **Pump: DC runs.** vbp is found in the hold state, then forced while one switch is on (the replica
+  amplifier's output holds over a pulse on its 4 pF). The switching transients are not in the tables.
+- **ILFD: two runs a code at three codes.** Edges from Adler's beat at the input 12 % either side of
+  twice the free-running frequency; the other codes interpolated as fractions. Checked once against
+  direct runs from free-running (scratch deck, ss, code 8, 0.511 V): Adler gives -9.54 / +2.38 %;
+  direct runs lock at -6 % and do not lock at +2 % (3.2 % slip), so the upper edge is read at least
+  0.4 % wide there.
+
+### Design failures met
+
+- **Pump currents from pulses depended on the pulse history.** Symptom: code 01 at vctrl = 0.30 V
+  (tt, scratch deck): 440 uA down from two pulses 0.7 ns apart, 604 uA with the pulses 2 ns apart.
+  Cause: the sink's source node `sn` recovers over about 1 ns after a pulse, and the charge difference
+  of two pulse widths reads that recovery. Fix: DC tables, vbp from the hold state, forced (above).
+  The incremental gain that the pfdcp bench measures around lock (683-753 uA at tt) is about 25 %
+  above these DC currents (582 uA at vdd/2); whether the model follows the transistor loop within
+  20 % with them is the loop bench's model_error_pct.
+- **The ILFD did not start in the start-up run at ss.** Symptom: `fit_startup`, ss: op - on stayed at
+  0 V for 25 ns while the oscillator ran (python3 -m model.fit --corner ss). Cause: the injection
+  through the tail is common-mode, so a balanced simulation never seeds the ILFD's differential mode.
+  Fix: a 0.03 fC charge across its tank at enable (about sqrt(kT/C) on 100 fF) stands in for noise,
+  and the run is 40 ns: the ILFD then locks 26.3 ns after enable at ss (leaves without wire loads;
+  28.9 ns with them, 17.5 ns at tt).
+- **ILFD pulled run too short at code 15.** Symptom: "meas tran tb ... rise=50 failed" (tt, code 15,
+  input 12 % low, 15 ns). Cause: the pulled output runs near 3.0 GHz, fewer than 50 cycles. Fix:
+  crossings 10 to 38 of a 14 ns run.
+- **ngspice control:** `ac lin 2` gave a scalar vector ("indexing a scalar"), and a `let` vector was
+  gone after `destroy all` before its `echo`. Fix: one AC point a run; echo before destroy.
+
+### Loop gain over the window (open)
+
+The oscillator's Kvco is not flat over the pump window: band 15 runs from about 48 MHz/V at 0.30 V
+through 153 MHz/V near vdd/2 to 83 MHz/V at 0.90 V (tt, fit on the leaves with wire loads), and at ff
+it falls to 17-25 MHz/V at 0.30 V. No pump code then holds Icp * Kvco within 0.85-1.4x over the
+window (the architecture's "Loop"): model.gain.choose_pump_codes takes the code with the least
+excursion past the range (code 11 in every band), and the peaking row is set at the window's low end
+(every band's worst point is vctrl = 0.30 V). The same low-end gain sets the slow relock at ff: a wake
+error of -300 ps pulls vctrl to 0.03-0.15 V, where Kvco is a few MHz/V. The fix is the oscillator's
+(the varactor's C-V step wider, or its bias moved so that the window sits on the step), outside the
+model; the model and its rows follow it, since the bench fits afresh.
+What the row needs, from the linear loop at each corner's fitted R, C1, C2 (model.bench.peaking_and_fc
+with Icp Kvco scaled from its nominal): peaking reaches 1.5 dB at about 0.59x the nominal loop gain at
+tt, 0.42x at ss and 0.82x at ff. With code 11 (755 uA at 0.30 V at ff) the last is a Kvco of at least
+about 72 MHz/V at the window's low end at ff, against the 17-25 MHz/V fitted there.
+
+### Figures
+
 Fit: `python3 -m model.fit --corner C --out tests/cases/params_C.json` (hand corners from the build/
 netlists at commit 59f6791: leaves with wire loads and the cut fixed tank capacitance; 2 ngspice at
 once on the shared machine): tt 176 CPU-s (105 s wall), ss 166 (99), ff 185 (110). `parts="loop"`
@@ -140,7 +443,8 @@ or 15 is the logic's to check.
 `signoff sim signoff/radtank.toml model --corner tt` (commit 86e8839, no coldstart in that tree)
 gave the same figures as the hand run from the same fit in 2.91 CPU-minutes, 1.76 min wall;
 `--corner ss` (commit fbf675f with benches.logic, seed table made by hand as above) in 3.33
-CPU-minutes, 2.42 min wall.
+CPU-minutes, 2.42 min wall (on the earlier fits); `--corner ff` (commit 27b5626, seed table made by
+hand from the present fits) gave the ff column above in 3.79 CPU-minutes, 2.56 min wall.
 
 `signoff sim signoff/radtank.toml loop --corner tt` (the loop bench, commit fbf675f): model_error_pct
 4.62 % over run 1's whole settling response, vctrl 0.065-0.549 V in run 1 and 0.048-0.551 V in the
@@ -153,6 +457,10 @@ the tree at commit 86e8839 with the patch applied (`make netlists`, then `signof
 signoff/radtank.toml model --corner ss`): peaking_db 12.43 (clean 1.02), relock_us 1.882 (clean
 0.708), bandwidth 1.00-1.97 MHz; 2.75 CPU-minutes, 1.71 min wall. The fault's entry fails
 `spec:peaking`, which the clean tree meets at ss.
+
+Plot: doc/relock_model_tt.png, `python3 -m model.plots --corner tt --out doc/relock_model_tt.png`
+at commit b787d14 from tests/cases/params_tt.json (fit at 59f6791): the phase error and vctrl after
+wake at tt's lowest-gain lock point for wake phases -300 .. +300 ps in 100 ps steps, 5 nA of droop.
 
 ## Logic (rtl/)
 
@@ -219,7 +527,3 @@ the model afterwards.
 - **Bench, not design: a calibration that can't succeed.** A divider with zero-width lock ranges at
   0 Hz made the model's ILFD run at 0 Hz (div_fail, not cal_fail); the case now gives every code a
   zero-width lock range at its own free-running frequency, so every code runs free and counts wrong.
-
-Plot: doc/relock_model_tt.png, `python3 -m model.plots --corner tt --out doc/relock_model_tt.png`
-at commit b787d14 from tests/cases/params_tt.json (fit at 59f6791): the phase error and vctrl after
-wake at tt's lowest-gain lock point for wake phases -300 .. +300 ps in 100 ps steps, 5 nA of droop.
