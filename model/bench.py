@@ -31,7 +31,6 @@ import sys
 import numpy as np
 
 from model import fit, gain, loop
-from model.params import Params
 
 N = loop.N
 FREFS = (237.5e6, 242.1875e6, 246.875e6)

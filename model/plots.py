@@ -12,7 +12,6 @@ import subprocess
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 from model import bench, gain, loop  # noqa: E402
 from model.params import Params  # noqa: E402
