@@ -16,11 +16,13 @@ main(corner, pool) fits every parameter afresh (model.fit.fit_corner) and prints
                      the slow corner's start-up, three clk and one reference period) plus the
                      settling from the first fb edge until the phase error stays within 10 ps of its
                      final value (edge-by-edge loop, model.loop.settle); the worst over the sweep
-  spur_dbc           reference spur in lock from the pump's mismatch and the hold leakage: the static
-                     offset phi that makes the net charge of a cycle zero, the fundamental I1 of the
-                     cycle's current pulses, V1 = I1 |Z(j 2 pi fref)| on vctrl, and the FM sideband
-                     Kvco V1 / (2 fref), in dBc; the worst over bands locked inside the window at the
-                     three references
+  spur_dbc           reference spur in lock from the pump's mismatch, its reset-pulse charge q_reset
+                     and the hold leakage: the static offset phi that makes the net charge of a cycle
+                     zero, the fundamental I1 of the cycle's current pulses, V1 = I1 |Z(j 2 pi fref)|
+                     on vctrl, and the FM sideband Kvco V1 / (2 fref), in dBc; the worst over bands
+                     locked inside the window at the three references (spur())
+  offset_ps_min, offset_ps_max
+                     that static offset phi (fb - ref), least and greatest over the same points
   coldstart_us       when the logic bench's benches.logic.coldstart exists: the RTL in cocotb on Icarus
                      closed around model.loop.Analog at these parameters (worst of its cases); until
                      then not printed, and a line on stderr says so
@@ -106,25 +108,27 @@ def trim_for(p, fvco):
 
 
 def spur(p, band, fref, v):
+    """Reference spur (dBc) in lock at vctrl v, and the static offset phi (s, fb - ref).
+
+    One cycle's charge is zero: iup (phi + t_reset) - idn t_reset + q_reset + leak T = 0 (phi >= 0, up
+    the wider; the mirror for phi < 0). Its current, up on [0, phi + t_reset], down on [phi, phi +
+    t_reset] (or the mirror), q_reset at the reset's end and the leakage, has the fundamental I1;
+    V1 = I1 |Z(j w_ref)| on vctrl; the sideband is Kvco V1 / (2 fref)."""
     code = p.pump_code[band]
     iu, idn = p.pump(code, v)
-    tr, T = p.t_reset, 1 / fref
-    leak = p.leak
-    # static offset: net charge of one cycle zero
-    phi = (idn * tr - leak * T) / iu - tr
+    tr, T, q, leak = p.t_reset, 1 / fref, p.q_reset[code], p.leak
+    phi = (idn * tr - q - leak * T) / iu - tr
     if phi < 0:
-        phi = -((iu * tr + leak * T) / idn - tr)
-    # the cycle's current: up on [0, a], down on [0, b] (from the earlier edge), leakage throughout
-    a, b_ = (phi + tr, tr) if phi >= 0 else (tr, -phi + tr)
+        phi = -((iu * tr + q + leak * T) / idn - tr)
     if phi >= 0:
-        up_on, dn_on = (0.0, a), (phi, phi + tr)
+        up_on, dn_on, t_end = (0.0, phi + tr), (phi, phi + tr), phi + tr
     else:
-        up_on, dn_on = (-phi, -phi + tr), (0.0, b_)
+        up_on, dn_on, t_end = (-phi, -phi + tr), (0.0, -phi + tr), -phi + tr
     w = 2 * math.pi * fref
 
     def c1(t0, t1):
         return (np.exp(-1j * w * t1) - np.exp(-1j * w * t0)) / (-1j * w) / T
-    i1 = 2 * abs(iu * c1(*up_on) - idn * c1(*dn_on))
+    i1 = 2 * abs(iu * c1(*up_on) - idn * c1(*dn_on) + q * np.exp(-1j * w * t_end) / T)
     v1 = i1 * abs(z_filter(p, 1j * w))
     kv = p.kvco(band, v)
     return 20 * math.log10(max(kv * v1 / (2 * fref), 1e-30)), phi
@@ -187,8 +191,10 @@ def main(corner, pool, params=None):
     figs["relock_us"] *= 1e6
     figs["relock_restart_us"] = rl["restart"] * 1e6
     figs["relock_settle_us"] = rl["settle"] * 1e6
-    sp = [spur(p, b, fref, v)[0] for b, fref, v in lock_points(p)]
-    figs["spur_dbc"] = max(sp)
+    sp = [spur(p, b, fref, v) for b, fref, v in lock_points(p)]
+    figs["spur_dbc"] = max(s for s, _ in sp)
+    figs["offset_ps_min"] = min(ph for _, ph in sp) * 1e12
+    figs["offset_ps_max"] = max(ph for _, ph in sp) * 1e12
     vmins = [r[3] for r in rl["rows"]]
     vmaxs = [r[4] for r in rl["rows"]]
     figs["relock_vctrl_min_v"] = min(vmins)

@@ -31,8 +31,9 @@ a short ngspice run of the transistor cells (benches.blocks.Pool: at most 2 at o
               the code as fractions of twice their free-running frequency. What this gives up:
               Adler's law at large injection, and the lock hysteresis (the beat is that of a divider
               that is not locked, so the edges are acquisition edges, not hold edges).
-  PFD         pfd driving the real cp: fb 100 ps after ref, then ref 100 ps after fb; t_reset is the
-              mean width of the later output's pulse (both switches on).
+  PFD         pfd driving the real cp (vctrl at vdd/2), every code: fb 100 ps after ref, then ref
+              100 ps after fb, one cycle each; t_reset is the mean width of the later output's pulse
+              (both switches on), q_reset the mean net charge of the two cycles (run_pfd).
   latency     spice/divider.spice injected by a sine at 32 x 242.1875 MHz of the oscillator's swing,
               div_rstb released 4 ns in: release to the first fb rising edge.
   start-up    oscillator (with its loads) and ILFD with its CML divider, every enable raised at 1 ns
@@ -376,6 +377,13 @@ def adler_edges(pull):
 # ---------------------------------------------------------------- PFD reset, latency, start-up
 
 def run_pfd(pool, corner):
+    """PFD reset pulse and the pump's net charge a reset pulse, every code, vctrl at vdd/2.
+
+    One reference cycle each with fb 100 ps late and 100 ps early: the later output's pulse width is
+    the reset pulse; the charge into vctrl over the cycle is q_reset + iup 100 ps and q_reset - idn
+    100 ps, so q_reset (the charge that the reset pulse itself leaves: the switches' charge, the
+    make-before-break overlap, the up and down paths' skew) is their mean, and their difference over
+    200 ps the pump's gain in lock (kept in notes)."""
     vdd = corner.vdd
     tref = 1 / FREF_MID
     body = f"""
@@ -389,27 +397,45 @@ vrst rstb 0 pwl(0 0 0.3n 0 0.35n {vdd})
 xpfd ref fb rstb up upb dn dnb vdd 0 pfd
 ven en 0 dc {vdd}
 vpre pre 0 dc 0
-{blocks.bitsrc('c', blocks.ICP, 1, vdd)}
+{blocks.bitsrc('c', blocks.ICP, 0, vdd)}
 vvc vctrl 0 dc {vdd/2}
 xcp up upb dn dnb en pre icp1 icp0 vctrl ibias vdd 0 cp
 .options method=trap
 .control
+"""
+    late = f"[ 0 {vdd} {1e-9 + 100e-12:.5e} 50p 50p {tref/2 - 50e-12:.5e} {tref:.5e} ]"
+    early = f"[ 0 {vdd} {1e-9 - 100e-12:.5e} 50p 50p {tref/2 - 50e-12:.5e} {tref:.5e} ]"
+    for code in range(4):
+        body += blocks.alter_bits("c", blocks.ICP, code, vdd) + f"""alter @vfb[pulse] = {late}
 tran 2p 1.8n 0 5p
 meas tran a when v(dn)={vdd/2} rise=1 from=0.9n > /dev/null
 meas tran b when v(dn)={vdd/2} fall=1 from=0.9n > /dev/null
+meas tran ql integ i(vvc) from=0.9n to=1.8n > /dev/null
 let w1 = b - a
-echo "rt: w_dn = $&w1"
+echo "rq: {code} late $&w1 $&ql"
 destroy all
-alter @vfb[pulse] = [ 0 {vdd} {1e-9 - 100e-12:.5e} 50p 50p {tref/2 - 50e-12:.5e} {tref:.5e} ]
+alter @vfb[pulse] = {early}
 tran 2p 1.8n 0 5p
 meas tran c when v(up)={vdd/2} rise=1 from=0.8n > /dev/null
 meas tran d when v(up)={vdd/2} fall=1 from=0.8n > /dev/null
+meas tran qe integ i(vvc) from=0.8n to=1.8n > /dev/null
 let w2 = d - c
-echo "rt: w_up = $&w2"
-.endc
+echo "rq: {code} early $&w2 $&qe"
+destroy all
 """
-    r = rtsim.results(pool.run("fit_pfd", body, ())[0])
-    return (r["w_dn"] + r["w_up"]) / 2, r
+    body += ".endc\n"
+    text = pool.run("fit_pfd", body, ())[0]
+    got = {}
+    for ln in text.splitlines():
+        if ln.startswith("rq:"):
+            _, c, side, w, q = ln.split()
+            got[(int(c), side)] = (float(w), float(q))
+    if len(got) != 8:
+        raise rtsim.SimError("fit_pfd: a reset pulse or a charge was not measured")
+    t_reset = (got[(1, "late")][0] + got[(1, "early")][0]) / 2
+    q_reset = [(got[(c, "late")][1] + got[(c, "early")][1]) / 2 for c in range(4)]
+    i_lock = [(got[(c, "late")][1] - got[(c, "early")][1]) / 200e-12 for c in range(4)]
+    return t_reset, dict(w_dn=got[(1, "late")][0], w_up=got[(1, "early")][0], q_reset=q_reset, i_lock=i_lock)
 
 
 def run_latency(pool, corner, trim, fin, amp):
@@ -554,7 +580,9 @@ def fit_corner(pool, corner, parts="all"):
     leak, r_pre = res["hold"]
     r, c1, c2 = res["lpf"]
     t_reset, w = res["pfd"]
-    notes["pfd"] = f"dn pulse {w['w_dn']*1e12:.1f} ps (fb late), up pulse {w['w_up']*1e12:.1f} ps (fb early)"
+    notes["pfd"] = (f"dn pulse {w['w_dn']*1e12:.1f} ps (fb late), up pulse {w['w_up']*1e12:.1f} ps (fb early), code 01; "
+                    f"pump gain in lock (+-100 ps, vdd/2) by code " + ", ".join(f"{i*1e6:.0f}" for i in w["i_lock"])
+                    + " uA; q_reset by code " + ", ".join(f"{q*1e15:.2f}" for q in w["q_reset"]) + " fC")
     free = {**res["free_a"], **res["free_b"]}
     ilfd_free = [free[c] for c in range(16)]
 
@@ -601,6 +629,7 @@ def fit_corner(pool, corner, parts="all"):
                iup=[list(map(float, x)) for x in iup], idn=[list(map(float, x)) for x in idn],
                r=r, c1=c1, c2=c2, ilfd_free=ilfd_free, lock_lo=lock_lo, lock_hi=lock_hi,
                t_reset=t_reset, t_latency=t_latency, t_startup=t_startup, leak=leak, r_pre=r_pre,
+               q_reset=w["q_reset"],
                notes=notes)
     from model import gain
     p.pump_code = gain.codes_for(p)

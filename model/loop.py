@@ -23,7 +23,9 @@ over the exact v2(t). Events are the reference's rising edges, fb's rising edges
 next multiple of 16 ILFD cycles: /2 /2 /4 below the ILFD) and the end of the PFD's reset pulse.
 
 PFD: tri-state. A ref edge sets UP, an fb edge sets DN; when both are set they clear together
-t_reset later (both pump switches on for t_reset). pfd_rstb = 0 clears and holds both.
+t_reset later (both pump switches on for t_reset), and the pump leaves the net charge q_reset[code]
+on C2 (v2 += q_reset / C2: the switches' charge and the up and down paths' skew, which set the
+static phase offset). pfd_rstb = 0 clears and holds both.
 """
 import math
 
@@ -334,6 +336,8 @@ class Analog:
             if self.t_reset_end is not None and self.t >= self.t_reset_end - 1e-18:
                 self.up = self.dn = False
                 self.t_reset_end = None
+                if self.cp_en and self.bias_en:      # the charge the reset pulse itself leaves
+                    self.v2 += self.p.q_reset[self.icp] / self.c2
             if self.t_first_fb is not None and self.t >= self.t_first_fb - 1e-18:
                 self.t_first_fb = None
                 self.psi_next_fb = self.psi + ILFD_PER_FB

@@ -28,6 +28,8 @@ class Params:
     t_startup: float               # oscillator and ILFD start-up from enable, s
     leak: float                    # held-node leakage with cp_en = 0, A (positive charges vctrl)
     r_pre: float = 3e3             # added: pre = 1 ties vctrl to vdd/2 through this resistance, ohm
+    q_reset: list = field(default_factory=lambda: [0.0] * 4)   # added: q_reset[code], net charge into
+                                   # vctrl that one PFD reset pulse leaves with ref and fb together, C
     pump_code: list = field(default_factory=list)   # pump code per band chosen from the fits
     notes: dict = field(default_factory=dict)        # what each value was fitted from
 
