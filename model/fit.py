@@ -31,9 +31,8 @@ a short ngspice run of the transistor cells (benches.blocks.Pool: at most 2 at o
               the code as fractions of twice their free-running frequency. What this gives up:
               Adler's law at large injection, and the lock hysteresis (the beat is that of a divider
               that is not locked, so the edges are acquisition edges, not hold edges).
-  PFD         pfd driving the real cp (vctrl at vdd/2), every code: fb 100 ps after ref, then ref
-              100 ps after fb, one cycle each; t_reset is the mean width of the later output's pulse
-              (both switches on), q_reset the mean net charge of the two cycles (run_pfd).
+  PFD         pfd driving the real cp (vctrl at vdd/2), ref and fb together, codes 01 and 11: the
+              reset pulse t_reset and the net charge q_reset of a settled cycle (run_pfd).
   latency     spice/divider.spice injected by a sine at 32 x 242.1875 MHz of the oscillator's swing,
               div_rstb released 4 ns in: release to the first fb rising edge.
   start-up    oscillator (with its loads) and ILFD with its CML divider, every enable raised at 1 ns
@@ -376,23 +375,27 @@ def adler_edges(pull):
 
 # ---------------------------------------------------------------- PFD reset, latency, start-up
 
-def run_pfd(pool, corner):
-    """PFD reset pulse and the pump's net charge a reset pulse, every code, vctrl at vdd/2.
+PFD_CODES = (1, 3)               # pump codes whose reset charge is run (0 and 2 linear between)
 
-    One reference cycle each with fb 100 ps late and 100 ps early: the later output's pulse width is
-    the reset pulse; the charge into vctrl over the cycle is q_reset + iup 100 ps and q_reset - idn
-    100 ps, so q_reset (the charge that the reset pulse itself leaves: the switches' charge, the
-    make-before-break overlap, the up and down paths' skew) is their mean, and their difference over
-    200 ps the pump's gain in lock (kept in notes)."""
+
+def run_pfd(pool, corner):
+    """PFD reset pulse and the net charge that one reset pulse leaves, vctrl at vdd/2.
+
+    ref and fb together, two reference cycles (the first after rstb lets the pump's nodes settle;
+    the second is measured): t_reset is the mean width of the up and down pulses, q_reset the charge
+    into vctrl over the second cycle (the switches' charge, the make-before-break overlap, the up and
+    down paths' skew: what sets the static phase offset in lock). Codes 01 and 11 are run; 00 and 10
+    are taken linear in the code between and beyond them (the charge moves little with the code)."""
     vdd = corner.vdd
     tref = 1 / FREF_MID
+    t1 = 1e-9 + tref - 0.2e-9                  # the second cycle: from 0.2 ns before its edges
     body = f"""
 vdd vdd 0 dc {vdd}
 vbias_en bias_en 0 dc {vdd}
 xbias bias_en vbn vb ibias vdd 0 bias
+* ref and fb together; rstb clears the flops up to 0.35 ns; the first edges at 1 ns.
 vref ref 0 pulse(0 {vdd} 1n 50p 50p {tref/2 - 50e-12:.5e} {tref:.5e})
-vfb fb 0 pulse(0 {vdd} {1e-9 + 100e-12:.5e} 50p 50p {tref/2 - 50e-12:.5e} {tref:.5e})
-* One cycle: the flops are cleared by rstb at 0.35 ns; the first edges are at 1 ns.
+vfb fb 0 pulse(0 {vdd} 1n 50p 50p {tref/2 - 50e-12:.5e} {tref:.5e})
 vrst rstb 0 pwl(0 0 0.3n 0 0.35n {vdd})
 xpfd ref fb rstb up upb dn dnb vdd 0 pfd
 ven en 0 dc {vdd}
@@ -403,24 +406,15 @@ xcp up upb dn dnb en pre icp1 icp0 vctrl ibias vdd 0 cp
 .options method=trap
 .control
 """
-    late = f"[ 0 {vdd} {1e-9 + 100e-12:.5e} 50p 50p {tref/2 - 50e-12:.5e} {tref:.5e} ]"
-    early = f"[ 0 {vdd} {1e-9 - 100e-12:.5e} 50p 50p {tref/2 - 50e-12:.5e} {tref:.5e} ]"
-    for code in range(4):
-        body += blocks.alter_bits("c", blocks.ICP, code, vdd) + f"""alter @vfb[pulse] = {late}
-tran 2p 1.8n 0 5p
-meas tran a when v(dn)={vdd/2} rise=1 from=0.9n > /dev/null
-meas tran b when v(dn)={vdd/2} fall=1 from=0.9n > /dev/null
-meas tran ql integ i(vvc) from=0.9n to=1.8n > /dev/null
-let w1 = b - a
-echo "rq: {code} late $&w1 $&ql"
-destroy all
-alter @vfb[pulse] = {early}
-tran 2p 1.8n 0 5p
-meas tran c when v(up)={vdd/2} rise=1 from=0.8n > /dev/null
-meas tran d when v(up)={vdd/2} fall=1 from=0.8n > /dev/null
-meas tran qe integ i(vvc) from=0.8n to=1.8n > /dev/null
-let w2 = d - c
-echo "rq: {code} early $&w2 $&qe"
+    for code in PFD_CODES:
+        body += blocks.alter_bits("c", blocks.ICP, code, vdd) + f"""tran 2p {t1 + tref:.5e} 0 5p
+meas tran a when v(up)={vdd/2} rise=1 from={t1:.5e} > /dev/null
+meas tran b when v(up)={vdd/2} fall=1 from={t1:.5e} > /dev/null
+meas tran c when v(dn)={vdd/2} rise=1 from={t1:.5e} > /dev/null
+meas tran d when v(dn)={vdd/2} fall=1 from={t1:.5e} > /dev/null
+meas tran q integ i(vvc) from={t1:.5e} to={t1 + tref:.5e} > /dev/null
+let w = (b - a + d - c)/2
+echo "rq: {code} $&w $&q"
 destroy all
 """
     body += ".endc\n"
@@ -428,14 +422,13 @@ destroy all
     got = {}
     for ln in text.splitlines():
         if ln.startswith("rq:"):
-            _, c, side, w, q = ln.split()
-            got[(int(c), side)] = (float(w), float(q))
-    if len(got) != 8:
-        raise rtsim.SimError("fit_pfd: a reset pulse or a charge was not measured")
-    t_reset = (got[(1, "late")][0] + got[(1, "early")][0]) / 2
-    q_reset = [(got[(c, "late")][1] + got[(c, "early")][1]) / 2 for c in range(4)]
-    i_lock = [(got[(c, "late")][1] - got[(c, "early")][1]) / 200e-12 for c in range(4)]
-    return t_reset, dict(w_dn=got[(1, "late")][0], w_up=got[(1, "early")][0], q_reset=q_reset, i_lock=i_lock)
+            _, c, w, q = ln.split()
+            got[int(c)] = (float(w), float(q))
+    if sorted(got) != list(PFD_CODES):
+        raise rtsim.SimError("fit_pfd: a reset pulse or its charge was not measured")
+    q1, q3 = got[1][1], got[3][1]
+    q_reset = [q1 - (q3 - q1) / 2, q1, (q1 + q3) / 2, q3]
+    return got[1][0], dict(w_reset=[got[c][0] for c in PFD_CODES], q_reset=q_reset)
 
 
 def run_latency(pool, corner, trim, fin, amp):
@@ -580,9 +573,8 @@ def fit_corner(pool, corner, parts="all"):
     leak, r_pre = res["hold"]
     r, c1, c2 = res["lpf"]
     t_reset, w = res["pfd"]
-    notes["pfd"] = (f"dn pulse {w['w_dn']*1e12:.1f} ps (fb late), up pulse {w['w_up']*1e12:.1f} ps (fb early), code 01; "
-                    f"pump gain in lock (+-100 ps, vdd/2) by code " + ", ".join(f"{i*1e6:.0f}" for i in w["i_lock"])
-                    + " uA; q_reset by code " + ", ".join(f"{q*1e15:.2f}" for q in w["q_reset"]) + " fC")
+    notes["pfd"] = (f"reset pulse {w['w_reset'][0]*1e12:.1f} ps (code 01), {w['w_reset'][1]*1e12:.1f} ps (code 11); "
+                    "q_reset by code " + ", ".join(f"{q*1e15:.2f}" for q in w["q_reset"]) + " fC (00, 10 linear)")
     free = {**res["free_a"], **res["free_b"]}
     ilfd_free = [free[c] for c in range(16)]
 
