@@ -378,6 +378,15 @@ command and the commit.
   Fix: a 0.03 fC charge across its tank at enable (about sqrt(kT/C) on 100 fF) stands in for noise,
   and the run is 40 ns: the ILFD then locks 26.3 ns after enable at ss (leaves without wire loads;
   28.9 ns with them, 17.5 ns at tt).
+- **Reset-pulse charge 24 fC at ss (static offset +35 ps).** Symptom: the first q_reset fit, the
+  mean of the net charges of one cycle with fb 100 ps late and 100 ps early, gave -24.0 fC for code 01
+  at ss (-5.0 fC at tt), and the model bench a static offset of +33 to +36 ps at ss (python3 -m
+  model.fit --corner ss at commit 98a6062). Cause: the charge was integrated to 1.8 ns, but at ss the
+  PFD's delay is about 0.5 ns and the pump's current runs to about 2.3 ns, so the window cut the
+  pulse; and Q(toff) is not linear through 0, so the mean of +-100 ps is not Q(0) (tt: -1.3 fC from
+  the mean of a full window, -4.6 fC at toff = 0; scratch deck). Fix: ref and fb together, the second
+  cycle integrated whole: -4.49 fC at tt (a static offset of 7.7 ps against the pfdcp bench's 8.41 ps
+  nominal), -3.18 fC at ss, -3.43 fC at ff, code 01.
 - **ILFD pulled run too short at code 15.** Symptom: "meas tran tb ... rise=50 failed" (tt, code 15,
   input 12 % low, 15 ns). Cause: the pulled output runs near 3.0 GHz, fewer than 50 cycles. Fix:
   crossings 10 to 38 of a 14 ns run.
