@@ -412,24 +412,25 @@ about 72 MHz/V at the window's low end at ff, against the 17-25 MHz/V fitted the
 ### Figures
 
 Fit: `python3 -m model.fit --corner C --out tests/cases/params_C.json` (hand corners from the build/
-netlists at commit 59f6791: leaves with wire loads and the cut fixed tank capacitance; 2 ngspice at
-once on the shared machine): tt 176 CPU-s (105 s wall), ss 166 (99), ff 185 (110). `parts="loop"`
-(the loop bench's fit, commit 87889f6, ss): 89 CPU-s, 58 s wall.
+netlists at commit a3a2a10; the only uncommitted change then was these notes; 2 ngspice at once on the
+shared machine, load about 5 of 8): tt 223 CPU-s (128 s wall), ss 171 (98), ff 164 (93).
+`parts="loop"` (the loop bench's fit, commit 87889f6, ss): 89 CPU-s, 58 s wall.
 
 Model rows from those parameters (`model.bench.main(corner, pool, params=Params.load(...))` by hand,
-commit 4f97a88 with the logic branch merged; coldstart_us through benches.logic.coldstart with
-rtl/seed_table.svh made again by `python3 -m scripts.seeds` from the same three files; the model's
-own part, cold start included, 49-53 CPU-s a corner):
+commit c6eae27; coldstart_us through benches.logic.coldstart
+with rtl/seed_table.svh made again by `python3 -m scripts.seeds` from the same three files and not
+committed here; the model's own part, cold start included, 51-59 CPU-s a corner):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | peaking_db (row: <= 1.5) | 1.691 | 0.970 | 3.474 |
 | bandwidth_mhz_min / max (unity gain, bands x window) | 1.55 / 6.76 | 2.57 / 7.98 | 0.79 / 6.02 |
 | loop_gain_min / max (x nominal, with the chosen codes) | 0.49 / 2.41 | 0.77 / 2.71 | 0.23 / 2.32 |
-| relock_us (row: <= 1; restart 0.072 + settle) | 0.703 | 0.728 | 1.158 |
+| relock_us (row: <= 1; restart 0.072 + settle) | 0.695 | 0.720 | 1.167 |
 | relock: band, reference, held vctrl | 17, 242.19 MHz, 0.839 V | 21, 237.5 MHz, 0.809 V | 20, 237.5 MHz, 0.384 V |
-| relock vctrl min / max (V, within pulses) | 0.321 / 1.185 | 0.254 / 1.108 | 0.029 / 0.918 |
-| spur_dbc (stretch: <= -42) | -104.1 | -101.9 | -106.7 |
+| relock vctrl min / max (V, within pulses) | 0.316 / 1.185 | 0.249 / 1.106 | 0.028 / 0.913 |
+| spur_dbc (stretch: <= -42) | -73.0 | -71.0 | -78.5 |
+| offset_ps_min / max (static, fb - ref, in lock) | 6.1 / 7.2 | 5.1 / 6.4 | 3.8 / 4.8 |
 | coldstart_us (row: <= 40; 12 cases, all lock) | 31.26 | 35.42 | 33.94 |
 
 Fitted values (tests/cases/params_*.json):
@@ -437,11 +438,13 @@ Fitted values (tests/cases/params_*.json):
 | parameter | tt | ss | ff |
 |---|---|---|---|
 | R (kOhm), C1 (pF), C2 (pF) | 9.407, 34.07, 0.992 | 10.55, 37.47, 1.086 | 8.393, 30.67, 0.898 |
-| t_reset, t_latency, t_startup (ns) | 0.218, 0.875, 17.7 | 0.310, 1.017, 29.7 | 0.159, 0.779, 11.4 |
+| t_reset, t_latency, t_startup (ns) | 0.238, 0.875, 17.7 | 0.334, 1.017, 29.7 | 0.174, 0.779, 11.4 |
+| q_reset, code 01 (fC) | -4.49 | -3.18 | -3.43 |
 | hold leakage (nA) | 0.030 | 1.76 | 0.066 |
 | ILFD edges at codes 0 / 9 (% of 2 f_free) | -6.38 +6.25 / -6.44 +7.36 | -5.22 +5.08 / -8.75 +3.07 | -7.96 +7.07 / -7.64 +8.24 |
 
-An earlier set of fits (commit 074deda, ILFD edges at codes 0, 8, 15 only, fixed tank capacitance
+Before the reset charge was modelled, the fits at commit 59f6791 gave the same peaking and cold
+starts, relock 0.703 / 0.728 / 1.158 us and spur -104 / -102 / -107 dBc. An earlier set of fits (commit 074deda, ILFD edges at codes 0, 8, 15 only, fixed tank capacitance
 before its cut) gave peaking 1.764 / 1.020 / 3.640 dB, relock 0.939 / 0.708 / 1.017 us and, at ss,
 one cold start of 12 that did not lock (246.875 MHz, target at its band's middle: the wrong-seed
 branch's run of codes that count right reached code 0, whose lower edge then lay 0.01 % below
@@ -453,7 +456,8 @@ or 15 is the logic's to check.
 gave the same figures as the hand run from the same fit in 2.91 CPU-minutes, 1.76 min wall;
 `--corner ss` (commit fbf675f with benches.logic, seed table made by hand as above) in 3.33
 CPU-minutes, 2.42 min wall (on the earlier fits); `--corner ff` (commit 27b5626, seed table made by
-hand from the present fits) gave the ff column above in 3.79 CPU-minutes, 2.56 min wall.
+hand from the fits of that commit) gave the same figures as the hand run from those fits, in 3.79
+CPU-minutes, 2.56 min wall.
 
 `signoff sim signoff/radtank.toml loop --corner tt` (the loop bench, commit fbf675f): model_error_pct
 4.62 % over run 1's whole settling response, vctrl 0.065-0.549 V in run 1 and 0.048-0.551 V in the
