@@ -476,7 +476,7 @@ signoff/radtank.toml model --corner ss`): peaking_db 12.43 (clean 1.02), relock_
 `spec:peaking`, which the clean tree meets at ss.
 
 Plot: doc/relock_model_tt.png, `python3 -m model.plots --corner tt --out doc/relock_model_tt.png`
-at commit b787d14 from tests/cases/params_tt.json (fit at 59f6791): the phase error and vctrl after
+at commit dcb79d3 from tests/cases/params_tt.json (fit at a3a2a10): the phase error and vctrl after
 wake at tt's lowest-gain lock point for wake phases -300 .. +300 ps in 100 ps steps, 5 nA of droop.
 
 ## Logic (rtl/)
