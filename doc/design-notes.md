@@ -462,7 +462,11 @@ CPU-minutes, 2.56 min wall.
 `signoff sim signoff/radtank.toml loop --corner tt` (the loop bench, commit fbf675f): model_error_pct
 4.62 % over run 1's whole settling response, vctrl 0.065-0.549 V in run 1 and 0.048-0.551 V in the
 model within pulses (0.199-0.534 V at its fb edges); 7.03 CPU-minutes, 4.06 min wall.
-`--corner ff` (commit eb42463, presets from the model's `parts="loop"` fit): model_error_pct 3.93 %,
+With the reset charge modelled (commit cefa397): `signoff sim signoff/radtank.toml loop --corner tt`
+gave model_error_pct 4.21 %, run 1's offset 5.99 ps against the model's static 6.1-7.2 ps; 7.25
+CPU-minutes, 4.09 min wall; `signoff sim signoff/radtank.toml model --corner tt` the tt column above
+(coldstart_us 31.38 with the committed seed table) in 3.90 CPU-minutes, 2.49 min wall.
+Before it, `--corner ff` (commit eb42463, presets from the model's `parts="loop"` fit): model_error_pct 3.93 %,
 run 1's vctrl 0.141-0.705 V against the model's 0.345-0.706 V at its fb edges (the bench reads the edge
 samples; `model.loop.settle(..., extremes=True)` gives the extremes within pulses); 6.66
 CPU-minutes, 3.79 min wall.
