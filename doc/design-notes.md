@@ -357,11 +357,17 @@ command and the commit.
   of the slope of the direct points; bands 3, 7, 11, 15, 20, 27 at vdd/2 within 0.017 %.
 - **Pump: DC runs.** vbp is found in the hold state, then forced while one switch is on (the replica
   amplifier's output holds over a pulse on its 4 pF). The switching transients are not in the tables.
-- **ILFD: two runs a code at three codes.** Edges from Adler's beat at the input 12 % either side of
-  twice the free-running frequency; the other codes interpolated as fractions. Checked once against
-  direct runs from free-running (scratch deck, ss, code 8, 0.511 V): Adler gives -9.54 / +2.38 %;
-  direct runs lock at -6 % and do not lock at +2 % (3.2 % slip), so the upper edge is read at least
-  0.4 % wide there.
+- **ILFD: two runs a code at six codes.** Edges from Adler's beat at the input 12 % either side of
+  twice the free-running frequency, at codes 0, 3, 6, 9, 12, 15; the other codes interpolated as
+  fractions. Three codes (0, 8, 15) were too few: at ss the edges change shape between codes 6 and 8
+  (-5.3 / +5.6 % at code 6, -8.8 / +3.1 % at code 9), which interpolation from 0 and 8 put 1.5 %
+  wrong at code 3 (scratch runs of the fit's pulled deck, ss, codes 2-12). Checked once against direct
+  runs from free-running: ss, code 8, 0.511 V: Adler gives -9.54 / +2.38 %, direct runs lock at -6 %
+  and do not lock at +2 % (3.2 % slip), so that upper edge is read at least 0.4 % wide; tt, code 8,
+  0.595 V: Adler gives -6.47 / +7.32 %, direct runs lock at -7.0 % and +7.8 %, so both edges are read
+  at least 0.5 % narrow there.
+- **PFD: one settled cycle a code at codes 01 and 11** (ref and fb together) for the reset pulse
+  and the reset charge; codes 00 and 10 linear between and beyond (1.5 fC from 01 to 11 at tt).
 
 ### Design failures met
 
@@ -377,7 +383,7 @@ command and the commit.
   through the tail is common-mode, so a balanced simulation never seeds the ILFD's differential mode.
   Fix: a 0.03 fC charge across its tank at enable (about sqrt(kT/C) on 100 fF) stands in for noise,
   and the run is 40 ns: the ILFD then locks 26.3 ns after enable at ss (leaves without wire loads;
-  28.9 ns with them, 17.5 ns at tt).
+  29.7 ns with them and the present tank, 17.7 ns at tt).
 - **Reset-pulse charge 24 fC at ss (static offset +35 ps).** Symptom: the first q_reset fit, the
   mean of the net charges of one cycle with fb 100 ps late and 100 ps early, gave -24.0 fC for code 01
   at ss (-5.0 fC at tt), and the model bench a static offset of +33 to +36 ps at ss (python3 -m
