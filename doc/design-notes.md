@@ -506,3 +506,29 @@ the model afterwards.
 - **Bench, not design: a calibration that can't succeed.** A divider with zero-width lock ranges at
   0 Hz made the model's ILFD run at 0 Hz (div_fail, not cal_fail); the case now gives every code a
   zero-width lock range at its own free-running frequency, so every code runs free and counts wrong.
+
+### Runs of the logic (commit b1399f3, tests/cases/params_*.json of commit a31fcbe)
+
+- `python3 -m benches.logic` (also through `signoff sim signoff/radtank.toml logic --corner tt`):
+  21 cases, failures = 0, 91 CPU-seconds (one Icarus process). Cold starts from the release of
+  reset (or of standby, where the seeds were written in standby first): tt 237.5 MHz 30.2 us,
+  246.875 MHz 28.5 us; ss 237.5 MHz, seeds 2 codes off, 34.6 us (-2: 27.8 us); ss 246.875 MHz 27.6 us;
+  ff 246.875 MHz 31.1 us; seeds 4 codes off: tt 242.19 MHz 37.2 / 38.3 us (+4 / -4), ss 237.5 MHz
+  39.7 / 34.6 us. A cold start at 237.5 MHz spends about 0.7 us in bias and start-up, 18.7 us in
+  the search (the architecture's budget is 18 us; the windows alone are 17.8 us), 6 to 10 us in
+  calibration (budget 7 us: the fitted ILFD locks over 6 to 11 codes at tt and ff, so the run
+  reaches the ends of seed +- 4 and the sweep widens) and 3 us to lock (four lock windows).
+- `benches.logic.coldstart(params)` (the model bench's 12 cases a corner: 237.5, 242.1875 and
+  246.875 MHz, the target at a band's middle and at a band boundary, seeds as generated and 2 codes
+  off), with the committed parameters: worst 31.1 us at tt, 35.4 us at ss, 33.9 us at ff; 42 to 44
+  CPU-seconds a corner. Every case locked with its trim within one code of the centre of the codes
+  that lock at 32 fref.
+- `python3 -m benches.reset`: unknown_outputs = 0 over 405 checks, 1 CPU-second.
+- The fault cal_run_edge (tests/faults/cal_run_edge.patch) applied to a copy of the tree
+  (`git archive`, `patch -p1`, `python3 -m benches.logic`): failures = 14 of 21 (every cold start
+  on the trim check, or by not locking at all at ss 246.875 MHz, and the register case, which
+  never locks at ss 246.875 MHz either).
+- `yosys -p "read_slang rtl/*.sv --top radtank_ctrl; synth -top radtank_ctrl; stat"`: no warning,
+  6588 generic cells, of them about 1000 flip-flops (about 400 in the two copies of the seed table);
+  `verilator --lint-only -Wall` gives no warning but the seed table's parameters that each including
+  block leaves unused.
