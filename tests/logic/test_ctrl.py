@@ -381,6 +381,15 @@ async def regs(dut, case, p, s):
             fin = [w for w in lp.windows if w[1] == S["SEARCH"]]
             case.check(fin and max(w[2] for w in fin) == 512,
                        "a WIN2 write during the search changed that search")
+            # the band-16 counts of that search used the seed of its start, not the one written
+            first = []
+            for x in lp.trace:
+                if x[1] == S["SEARCH"] and x[2] != 16:
+                    break
+                if x[1] == S["SEARCH"] and x[2] == 16 and x[3] != 0:
+                    first.append(x[3])
+            case.check(first and all(abs(t - seed16) <= 1 for t in first),
+                       f"a seed write during the search changed that search's trims {first}")
             lp.write("SIDX", 16)
             lp.write("STRIM", seed16)                       # the seed back: the next search locks
             lp.set_pin("stby", 1)
