@@ -94,8 +94,11 @@ def main():
     failed = 0
     for r in out:
         t = f"{r['time_us']:.2f} us" if "time_us" in r else "-"
+        extra = ", ".join(f"{k} {r[k]}" for k in ("wrong_picks", "windows_moved", "trim_minus_centre")
+                          if k in r)
         print(f"# {r['name']:<28} {'ok' if r['ok'] else 'FAILED':<6} {t:>10}"
               + (f"  ({r['time_of']})" if "time_of" in r else "")
+              + (f"  ({extra})" if extra else "")
               + (f"  {'; '.join(r['failures'])}" if r["failures"] else ""))
         failed += not r["ok"]
     print(f"failures = {failed}")

@@ -482,7 +482,38 @@ async def band_pick(dut, case, p, s):
     return lp
 
 
-KINDS = dict(band_pick=band_pick, gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
+async def centring(dut, case, p, s):
+    """DR-O2: the oscillator placed so that f(band, vdd/2) = 32 fref (1 +- off), n gate phases: the
+    calibrated trim against the centre of the codes that lock at f(band, vdd/2), and no wrong-seed
+    branch (no false sweep) with the seeds as generated."""
+    fref, off, n = s["fref"], s.get("off", 0.003), s.get("n", 10)
+    hist = {}
+    branches = 0
+    for i in range(n):
+        q = placed_params(p, fref, "middle")
+        k = 1 + (off if i % 2 == 0 else -off)
+        q.fvco = [[f * k for f in row] for row in q.fvco]
+        await reset(dut)
+        lp = new_loop(dut, case, q, fref, s.get("seed", 1) + i)
+        dut.rst_n.value = 1
+        t = await lp.run(60, until=lambda l: l.state == S["RELEASE"])
+        if not case.check(t is not None, f"run {i}: no release"):
+            continue
+        await lp.cycle()
+        b, trim = lp.out["band"], lp.out["trim"]
+        run = lock_run(q, q.f(b, q.vdd / 2))
+        if not case.check(run is not None, f"run {i}: no code locks at band {b}"):
+            continue
+        d = trim - 0.5 * (run[0] + run[1])
+        hist[d] = hist.get(d, 0) + 1
+        case.check(abs(d) <= 1.0, f"run {i}: trim {trim} off the centre of {run[0]}..{run[1]}")
+        branches += lp.visited("BRANCH")
+    case.check(branches == 0, f"{branches} false sweeps (wrong-seed branches)")
+    case.info["trim_minus_centre"] = {str(k): v for k, v in sorted(hist.items())}
+    return lp
+
+
+KINDS = dict(centring=centring, band_pick=band_pick, gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
              stby_hold=stby_hold, railed=railed, regs=regs)
 
 

@@ -510,7 +510,10 @@ the model afterwards.
 ### Runs of the logic (commit b1399f3, tests/cases/params_*.json of commit a31fcbe)
 
 - `python3 -m benches.logic` (also through `signoff sim signoff/radtank.toml logic --corner tt`):
-  21 cases, failures = 0, 91 CPU-seconds (one Icarus process). Cold starts from the release of
+  21 cases, failures = 0, 91 CPU-seconds (one Icarus process); with the centring case added
+  (commit after 0263933: 10 searches at tt with f(band, vdd/2) = 32 fref (1 +- 0.003), every
+  calibrated trim at the centre of the codes that lock, no wrong-seed branch) 22 cases, failures = 0,
+  111 CPU-seconds. Cold starts from the release of
   reset (or of standby, where the seeds were written in standby first): tt 237.5 MHz 30.2 us,
   246.875 MHz 28.5 us; ss 237.5 MHz, seeds 2 codes off, 34.6 us (-2: 27.8 us); ss 246.875 MHz 27.6 us;
   ff 246.875 MHz 31.1 us; seeds 4 codes off: tt 242.19 MHz 37.2 / 38.3 us (+4 / -4), ss 237.5 MHz
