@@ -511,7 +511,7 @@ the model afterwards.
 
 - `python3 -m benches.logic` (also through `signoff sim signoff/radtank.toml logic --corner tt`):
   21 cases, failures = 0, 91 CPU-seconds (one Icarus process); with the centring case added
-  (commit after 0263933: 10 searches at tt with f(band, vdd/2) = 32 fref (1 +- 0.003), every
+  (at commit d36bd1d: 10 searches at tt with f(band, vdd/2) = 32 fref (1 +- 0.003), every
   calibrated trim at the centre of the codes that lock, no wrong-seed branch) 22 cases, failures = 0,
   111 CPU-seconds. Cold starts from the release of
   reset (or of standby, where the seeds were written in standby first): tt 237.5 MHz 30.2 us,
