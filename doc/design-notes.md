@@ -395,43 +395,60 @@ excursion past the range (code 11 in every band), and the peaking row is set at 
 error of -300 ps pulls vctrl to 0.03-0.15 V, where Kvco is a few MHz/V. The fix is the oscillator's
 (the varactor's C-V step wider, or its bias moved so that the window sits on the step), outside the
 model; the model and its rows follow it, since the bench fits afresh.
+What the row needs, from the linear loop at each corner's fitted R, C1, C2 (model.bench.peaking_and_fc
+with Icp Kvco scaled from its nominal): peaking reaches 1.5 dB at about 0.59x the nominal loop gain at
+tt, 0.42x at ss and 0.82x at ff. With code 11 (755 uA at 0.30 V at ff) the last is a Kvco of at least
+about 72 MHz/V at the window's low end at ff, against the 17-25 MHz/V fitted there.
 
 ### Figures
 
 Fit: `python3 -m model.fit --corner C --out tests/cases/params_C.json` (hand corners from the build/
-netlists of the leaves with wire loads, commit 074deda; 2 ngspice at once on the shared machine):
-tt 159 CPU-s (99 s wall), ss 154 (96), ff 175 (115). `parts="loop"` (the loop bench's fit, commit
-fbf675f, tt): 86 CPU-s, 51 s wall.
+netlists at commit 59f6791: leaves with wire loads and the cut fixed tank capacitance; 2 ngspice at
+once on the shared machine): tt 176 CPU-s (105 s wall), ss 166 (99), ff 185 (110). `parts="loop"`
+(the loop bench's fit, commit 87889f6, ss): 89 CPU-s, 58 s wall.
 
 Model rows from those parameters (`model.bench.main(corner, pool, params=Params.load(...))` by hand,
-commit fbf675f; coldstart_us through benches.logic.coldstart with rtl/seed_table.svh made by
-`python3 -m scripts.seeds` from the same three files):
+commit 4f97a88 with the logic branch merged; coldstart_us through benches.logic.coldstart with
+rtl/seed_table.svh made again by `python3 -m scripts.seeds` from the same three files; the model's
+own part, cold start included, 49-53 CPU-s a corner):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| peaking_db (row: <= 1.5) | 1.764 | 1.020 | 3.640 |
-| bandwidth_mhz_min / max (unity gain, bands x window) | 1.47 / 6.43 | 2.41 / 7.61 | 0.75 / 5.75 |
-| loop_gain_min / max (x nominal, with the chosen codes) | 0.47 / 2.28 | 0.72 / 2.56 | 0.22 / 2.21 |
-| relock_us (row: <= 1; restart 0.072 + settle) | 0.939 | 0.708 | 1.017 |
-| relock vctrl min / max (V, within pulses) | 0.034 / 0.912 | 0.041 / 0.956 | 0.032 / 0.945 |
-| spur_dbc (stretch: <= -42) | -112.7 | -101.7 | -108.2 |
-| coldstart_us (row: <= 40) | 31.50 | 80 (one case of 12 no lock) | 34.27 |
-| hold leakage (nA) | 0.030 | 1.76 | 0.066 |
+| peaking_db (row: <= 1.5) | 1.691 | 0.970 | 3.474 |
+| bandwidth_mhz_min / max (unity gain, bands x window) | 1.55 / 6.76 | 2.57 / 7.98 | 0.79 / 6.02 |
+| loop_gain_min / max (x nominal, with the chosen codes) | 0.49 / 2.41 | 0.77 / 2.71 | 0.23 / 2.32 |
+| relock_us (row: <= 1; restart 0.072 + settle) | 0.703 | 0.728 | 1.158 |
+| relock: band, reference, held vctrl | 17, 242.19 MHz, 0.839 V | 21, 237.5 MHz, 0.809 V | 20, 237.5 MHz, 0.384 V |
+| relock vctrl min / max (V, within pulses) | 0.321 / 1.185 | 0.254 / 1.108 | 0.029 / 0.918 |
+| spur_dbc (stretch: <= -42) | -104.1 | -101.9 | -106.7 |
+| coldstart_us (row: <= 40; 12 cases, all lock) | 31.26 | 35.42 | 33.94 |
+
+Fitted values (tests/cases/params_*.json):
+
+| parameter | tt | ss | ff |
+|---|---|---|---|
 | R (kOhm), C1 (pF), C2 (pF) | 9.407, 34.07, 0.992 | 10.55, 37.47, 1.086 | 8.393, 30.67, 0.898 |
-| t_reset, t_latency, t_startup (ns) | 0.218, 0.875, 17.5 | 0.310, 1.017, 28.9 | 0.159, 0.774, 11.4 |
+| t_reset, t_latency, t_startup (ns) | 0.218, 0.875, 17.7 | 0.310, 1.017, 29.7 | 0.159, 0.779, 11.4 |
+| hold leakage (nA) | 0.030 | 1.76 | 0.066 |
+| ILFD edges at codes 0 / 9 (% of 2 f_free) | -6.38 +6.25 / -6.44 +7.36 | -5.22 +5.08 / -8.75 +3.07 | -7.96 +7.07 / -7.64 +8.24 |
 
-`signoff sim signoff/radtank.toml model --corner tt` (commit 86e8839, no coldstart in that tree
-yet) gave the same tt figures in 2.91 CPU-minutes, 1.76 min wall; `--corner ss` (commit fbf675f with
-benches.logic, seed table made by hand as above) the same ss figures in 3.33 CPU-minutes, 2.42 min
-wall. The ss cold start that does not lock is 246.875 MHz, target at its band's middle, seeds as
-generated: the wrong-seed branch's run of codes that count right reaches code 0 (codes 0-4 lock;
-code 0's lower edge lies 0.01 % below 32 fref), so it has no failing code below it and ends in
-`cal_fail`.
+An earlier set of fits (commit 074deda, ILFD edges at codes 0, 8, 15 only, fixed tank capacitance
+before its cut) gave peaking 1.764 / 1.020 / 3.640 dB, relock 0.939 / 0.708 / 1.017 us and, at ss,
+one cold start of 12 that did not lock (246.875 MHz, target at its band's middle: the wrong-seed
+branch's run of codes that count right reached code 0, whose lower edge then lay 0.01 % below
+32 fref, so it had no failing code below it and ended in `cal_fail`). With the edges at six codes
+code 0's lower edge moves and every case locks; the branch's handling of a run that reaches code 0
+or 15 is the logic's to check.
 
-`signoff sim signoff/radtank.toml loop --corner tt` (the loop bench, commit fbf675f before the
-shorter loop fit): model_error_pct 4.62 % over run 1's whole settling response, vctrl 0.065-0.549 V
-in run 1 and 0.048-0.551 V in the model within pulses (0.199-0.534 V at its fb edges); 7.03
-CPU-minutes, 4.06 min wall.
+`signoff sim signoff/radtank.toml model --corner tt` (commit 86e8839, no coldstart in that tree)
+gave the same figures as the hand run from the same fit in 2.91 CPU-minutes, 1.76 min wall;
+`--corner ss` (commit fbf675f with benches.logic, seed table made by hand as above) in 3.33
+CPU-minutes, 2.42 min wall (on the earlier fits); `--corner ff` (commit 27b5626, seed table made by
+hand from the present fits) gave the ff column above in 3.79 CPU-minutes, 2.56 min wall.
+
+`signoff sim signoff/radtank.toml loop --corner tt` (the loop bench, commit fbf675f): model_error_pct
+4.62 % over run 1's whole settling response, vctrl 0.065-0.549 V in run 1 and 0.048-0.551 V in the
+model within pulses (0.199-0.534 V at its fb edges); 7.03 CPU-minutes, 4.06 min wall.
 
 ### The circuit fault (lpf_wl_swapped)
 
@@ -440,6 +457,10 @@ the tree at commit 86e8839 with the patch applied (`make netlists`, then `signof
 signoff/radtank.toml model --corner ss`): peaking_db 12.43 (clean 1.02), relock_us 1.882 (clean
 0.708), bandwidth 1.00-1.97 MHz; 2.75 CPU-minutes, 1.71 min wall. The fault's entry fails
 `spec:peaking`, which the clean tree meets at ss.
+
+Plot: doc/relock_model_tt.png, `python3 -m model.plots --corner tt --out doc/relock_model_tt.png`
+at commit b787d14 from tests/cases/params_tt.json (fit at 59f6791): the phase error and vctrl after
+wake at tt's lowest-gain lock point for wake phases -300 .. +300 ps in 100 ps steps, 5 nA of droop.
 
 ## Logic (rtl/)
 
