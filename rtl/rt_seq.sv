@@ -225,11 +225,16 @@ module rt_seq (
           if (tmr != 12'd0) tmr <= tmr - 12'd1;
           else begin st <= S_PREP;  tmr <= 12'(wake) + PRE_WAIT; end
         S_PREP:
-          if (tmr != 12'd0) tmr <= tmr - 12'd1;
-          else begin
-            // Start of a search: the host's writes take effect now.
-            st <= S_SEARCH;  ph <= P_SET;  tmr <= SETTLE;  load <= 1'b1;
-            if (shift_pend) shift <= shift_host;
+          if (tmr != 12'd0) begin
+            tmr <= tmr - 12'd1;
+            if (tmr == 12'd1) begin
+              // Start of a search: the host's writes take effect now (the working copies are new
+              // on the search's first cycle).
+              load <= 1'b1;
+              if (shift_pend) shift <= shift_host;
+            end
+          end else begin
+            st <= S_SEARCH;  ph <= P_SET;  tmr <= SETTLE;
             band <= BAND0;  k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;
             corrected <= 1'b0;  hold <= 1'b0;  cal_fail <= 1'b0;  div_fail <= 1'b0;  nc <= 2'd0;
           end

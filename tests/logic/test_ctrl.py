@@ -348,11 +348,21 @@ async def railed(dut, case, p, s):
 
 async def regs(dut, case, p, s):
     """Register writes and reads in every state that a cold start, a lock, a standby and a wake pass
-    through; a write to WIN2 and to a seed during the search takes effect at the next search."""
+    through; a write to WIN2 and to a seed during the search takes effect at the next search. With
+    seed_off, the seeds are first written that many codes off in standby, so that the search passes
+    through the wrong-seed branch too."""
     fref = s["fref"]
     await reset(dut)
     lp = new_loop(dut, case, p, fref, s.get("seed", 1))
+    off = s.get("seed_off", 0)
+    if off:
+        dut.stby.value = 1
     dut.rst_n.value = 1
+    if off:
+        seed_writes(lp, await read_table(lp), off)
+        while lp.host:
+            await lp.cycle()
+        lp.set_pin("stby", 0)
     tested = set()
     t_end = 150
     seed16 = None
@@ -384,12 +394,16 @@ async def regs(dut, case, p, s):
             case.check(fin and max(w[2] for w in fin) == 512,
                        "a WIN2 write during the search changed that search")
             # the band-16 counts of that search used the seed of its start, not the one written
-            first = []
-            for x in lp.trace:
-                if x[1] == S["SEARCH"] and x[2] != 16:
+            first, seen = [], False
+            for x in lp.trace:                              # the first band-16 counts, up to the
+                if x[1] == S["SEARCH"]:                     # first branch or band change
+                    if x[2] != 16:
+                        break
+                    if seen:
+                        first.append(x[3])
+                    seen = True                             # (the entry shows the trim of before)
+                elif seen:
                     break
-                if x[1] == S["SEARCH"] and x[2] == 16 and x[3] != 0:
-                    first.append(x[3])
             case.check(first and all(abs(t - seed16) <= 1 for t in first),
                        f"a seed write during the search changed that search's trims {first}")
             lp.write("SIDX", 16)
