@@ -515,9 +515,18 @@ the model afterwards.
   neighbour check fails there and the wrong-seed branch runs even with the seeds as generated (ss,
   246.875 MHz: 34.5 us). The fitted ss divider is also not monotonic at the 7-to-8 carry of its trim
   (code 8 runs 2.1% faster than code 7), which the branch's side rule assumes it is; no case has met
-  a run that ends there. Cold starts at ss through `benches.logic.coldstart` (12 cases, the model
-  bench's set) gave 27.7 to 39.5 us, worst at 242.19 MHz with the seeds 2 codes off, where the branch
-  runs twice (at band 16 and again at band 7, whose run the shift found at band 16 misses).
+  a run that ends there. With the fits of commit a31fcbe, cold starts at ss through
+  `benches.logic.coldstart` (12 cases, the model bench's set) gave 27.7 to 39.5 us, worst at 242.19
+  MHz with the seeds 2 codes off, where the branch ran twice (at band 16 and again at band 7, whose
+  run the shift found at band 16 missed); with those of commit 4f97a88, 27.6 to 35.4 us.
+- **The trim glitched at the start of every search.** Symptom (model plant, ss, 246.875 MHz, the
+  register case): for one clk at the start of a search the trim output showed the seed of the
+  working table before the host's writes (4 where 7 had been written), then the new one. Cause: the
+  working copies were loaded on the search's first cycle, so the first cycle still read the old
+  table. Fix: they are loaded on the last cycle of the start-up wait. (The register case found it
+  once the seeds of the fits with six ILFD edge codes no longer sent ss 246.875 MHz through the
+  wrong-seed branch: the case now writes the seeds 3 codes off in standby first, so that it still
+  passes through the branch.)
 - **Bench, not design: the model's plant dropped reference edges.** Symptom: vctrl fell from 0.72 V to
   0.01 V every few microseconds in lock, at random. Cause: `Analog.advance(t_end)` with t_end on a
   reference edge (the bench's clk edges were exactly on even ref edges) marks an edge that lies within
@@ -528,31 +537,31 @@ the model afterwards.
   0 Hz made the model's ILFD run at 0 Hz (div_fail, not cal_fail); the case now gives every code a
   zero-width lock range at its own free-running frequency, so every code runs free and counts wrong.
 
-### Runs of the logic (commit b1399f3, tests/cases/params_*.json of commit a31fcbe)
+### Runs of the logic (commit aa5a088, tests/cases/params_*.json of commit 4f97a88)
 
 - `python3 -m benches.logic` (also through `signoff sim signoff/radtank.toml logic --corner tt`):
-  21 cases, failures = 0, 91 CPU-seconds (one Icarus process); with the centring case added
-  (at commit d36bd1d: 10 searches at tt with f(band, vdd/2) = 32 fref (1 +- 0.003), every
-  calibrated trim at the centre of the codes that lock, no wrong-seed branch) 22 cases, failures = 0,
-  111 CPU-seconds. Cold starts from the release of
-  reset (or of standby, where the seeds were written in standby first): tt 237.5 MHz 30.2 us,
-  246.875 MHz 28.5 us; ss 237.5 MHz, seeds 2 codes off, 34.6 us (-2: 27.8 us); ss 246.875 MHz 27.6 us;
-  ff 246.875 MHz 31.1 us; seeds 4 codes off: tt 242.19 MHz 37.2 / 38.3 us (+4 / -4), ss 237.5 MHz
-  39.7 / 34.6 us. A cold start at 237.5 MHz spends about 0.7 us in bias and start-up, 18.7 us in
+  22 cases, failures = 0, 128 CPU-seconds (one Icarus process). Cold starts from the release of
+  reset (or of standby, where the seeds were written in standby first): tt 237.5 MHz 30.4 us,
+  246.875 MHz 28.4 us; ss 237.5 MHz, seeds 2 codes off, 35.3 us (-2: 28.6 us); ss 246.875 MHz 27.6 us;
+  ff 246.875 MHz 31.1 us; seeds 4 codes off: tt 242.19 MHz 37.7 / 38.0 us (+4 / -4), ss 237.5 MHz
+  36.3 / 35.2 us. The centring case (10 searches at tt with f(band, vdd/2) = 32 fref (1 +- 0.003))
+  put every calibrated trim at the centre of the codes that lock, with no wrong-seed branch; the
+  band-pick case (8 references over the range at ss) picked no band that can't reach 32 fref inside
+  the vwin window. A cold start at 237.5 MHz spends about 0.7 us in bias and start-up, 18.7 us in
   the search (the architecture's budget is 18 us; the windows alone are 17.8 us), 6 to 10 us in
   calibration (budget 7 us: the fitted ILFD locks over 6 to 11 codes at tt and ff, so the run
   reaches the ends of seed +- 4 and the sweep widens) and 3 us to lock (four lock windows).
 - `benches.logic.coldstart(params)` (the model bench's 12 cases a corner: 237.5, 242.1875 and
   246.875 MHz, the target at a band's middle and at a band boundary, seeds as generated and 2 codes
-  off), with the committed parameters: worst 31.1 us at tt, 35.4 us at ss, 33.9 us at ff; 42 to 44
-  CPU-seconds a corner. Every case locked with its trim within one code of the centre of the codes
-  that lock at 32 fref.
+  off), with the committed parameters: worst 31.3 us at tt, 35.4 us at ss, 33.9 us at ff; 43 CPU-
+  seconds a corner. Every case locked with its trim within one code of the centre of the codes that
+  lock at 32 fref.
 - `python3 -m benches.reset`: unknown_outputs = 0 over 405 checks, 1 CPU-second.
-- The fault cal_run_edge (tests/faults/cal_run_edge.patch) applied to a copy of the tree
-  (`git archive`, `patch -p1`, `python3 -m benches.logic`): failures = 14 of 21 (every cold start
-  on the trim check, or by not locking at all at ss 246.875 MHz, and the register case, which
+- The fault cal_run_edge (tests/faults/cal_run_edge.patch) applied to a copy of the tree at commit
+  b1399f3 (`git archive`, `patch -p1`, `python3 -m benches.logic`): failures = 14 of 21 (every cold
+  start on the trim check, or by not locking at all at ss 246.875 MHz, and the register case, which
   never locks at ss 246.875 MHz either).
 - `yosys -p "read_slang rtl/*.sv --top radtank_ctrl; synth -top radtank_ctrl; stat"`: no warning,
-  6588 generic cells, of them about 1000 flip-flops (about 400 in the two copies of the seed table);
+  6588 generic cells, of them 996 flip-flops (384 in the two copies of the seed table);
   `verilator --lint-only -Wall` gives no warning but the seed table's parameters that each including
   block leaves unused.
