@@ -558,10 +558,11 @@ the model afterwards.
   lock at 32 fref.
 - `python3 -m benches.reset`: unknown_outputs = 0 over 405 checks, 1 CPU-second.
 - The fault cal_run_edge (tests/faults/cal_run_edge.patch) applied to a copy of the tree at commit
-  b1399f3 (`git archive`, `patch -p1`, `python3 -m benches.logic`): failures = 14 of 21 (every cold
-  start on the trim check, or by not locking at all at ss 246.875 MHz, and the register case, which
-  never locks at ss 246.875 MHz either).
-- `yosys -p "read_slang rtl/*.sv --top radtank_ctrl; synth -top radtank_ctrl; stat"`: no warning,
-  6588 generic cells, of them 996 flip-flops (384 in the two copies of the seed table);
+  128f986 (`git archive`, `patch -p1`, `python3 -m benches.logic`): failures = 15 of 22 (every case
+  that calibrates: the cold starts, the reset, standby and register cases on the trim check or by not
+  locking, and the centring case).
+- `yosys -p "read_slang rtl/*.sv --top radtank_ctrl; synth -top radtank_ctrl; stat"`: no warning
+  from the reader, 6609 generic cells, of them 996 flip-flops (384 in the two copies of the seed
+  table);
   `verilator --lint-only -Wall` gives no warning but the seed table's parameters that each including
   block leaves unused.
