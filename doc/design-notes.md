@@ -378,6 +378,15 @@ command and the commit.
   Fix: a 0.03 fC charge across its tank at enable (about sqrt(kT/C) on 100 fF) stands in for noise,
   and the run is 40 ns: the ILFD then locks 26.3 ns after enable at ss (leaves without wire loads;
   28.9 ns with them, 17.5 ns at tt).
+- **Reset-pulse charge 24 fC at ss (static offset +35 ps).** Symptom: the first q_reset fit, the
+  mean of the net charges of one cycle with fb 100 ps late and 100 ps early, gave -24.0 fC for code 01
+  at ss (-5.0 fC at tt), and the model bench a static offset of +33 to +36 ps at ss (python3 -m
+  model.fit --corner ss at commit 98a6062). Cause: the charge was integrated to 1.8 ns, but at ss the
+  PFD's delay is about 0.5 ns and the pump's current runs to about 2.3 ns, so the window cut the
+  pulse; and Q(toff) is not linear through 0, so the mean of +-100 ps is not Q(0) (tt: -1.3 fC from
+  the mean of a full window, -4.6 fC at toff = 0; scratch deck). Fix: ref and fb together, the second
+  cycle integrated whole: -4.49 fC at tt (a static offset of 7.7 ps against the pfdcp bench's 8.41 ps
+  nominal), -3.18 fC at ss, -3.43 fC at ff, code 01.
 - **ILFD pulled run too short at code 15.** Symptom: "meas tran tb ... rise=50 failed" (tt, code 15,
   input 12 % low, 15 ns). Cause: the pulled output runs near 3.0 GHz, fewer than 50 cycles. Fix:
   crossings 10 to 38 of a 14 ns run.
@@ -403,24 +412,25 @@ about 72 MHz/V at the window's low end at ff, against the 17-25 MHz/V fitted the
 ### Figures
 
 Fit: `python3 -m model.fit --corner C --out tests/cases/params_C.json` (hand corners from the build/
-netlists at commit 59f6791: leaves with wire loads and the cut fixed tank capacitance; 2 ngspice at
-once on the shared machine): tt 176 CPU-s (105 s wall), ss 166 (99), ff 185 (110). `parts="loop"`
-(the loop bench's fit, commit 87889f6, ss): 89 CPU-s, 58 s wall.
+netlists at commit a3a2a10; the only uncommitted change then was these notes; 2 ngspice at once on the
+shared machine, load about 5 of 8): tt 223 CPU-s (128 s wall), ss 171 (98), ff 164 (93).
+`parts="loop"` (the loop bench's fit, commit 87889f6, ss): 89 CPU-s, 58 s wall.
 
 Model rows from those parameters (`model.bench.main(corner, pool, params=Params.load(...))` by hand,
-commit 4f97a88 with the logic branch merged; coldstart_us through benches.logic.coldstart with
-rtl/seed_table.svh made again by `python3 -m scripts.seeds` from the same three files; the model's
-own part, cold start included, 49-53 CPU-s a corner):
+commit c6eae27; coldstart_us through benches.logic.coldstart
+with rtl/seed_table.svh made again by `python3 -m scripts.seeds` from the same three files and not
+committed here; the model's own part, cold start included, 51-59 CPU-s a corner):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | peaking_db (row: <= 1.5) | 1.691 | 0.970 | 3.474 |
 | bandwidth_mhz_min / max (unity gain, bands x window) | 1.55 / 6.76 | 2.57 / 7.98 | 0.79 / 6.02 |
 | loop_gain_min / max (x nominal, with the chosen codes) | 0.49 / 2.41 | 0.77 / 2.71 | 0.23 / 2.32 |
-| relock_us (row: <= 1; restart 0.072 + settle) | 0.703 | 0.728 | 1.158 |
+| relock_us (row: <= 1; restart 0.072 + settle) | 0.695 | 0.720 | 1.167 |
 | relock: band, reference, held vctrl | 17, 242.19 MHz, 0.839 V | 21, 237.5 MHz, 0.809 V | 20, 237.5 MHz, 0.384 V |
-| relock vctrl min / max (V, within pulses) | 0.321 / 1.185 | 0.254 / 1.108 | 0.029 / 0.918 |
-| spur_dbc (stretch: <= -42) | -104.1 | -101.9 | -106.7 |
+| relock vctrl min / max (V, within pulses) | 0.316 / 1.185 | 0.249 / 1.106 | 0.028 / 0.913 |
+| spur_dbc (stretch: <= -42) | -73.0 | -71.0 | -78.5 |
+| offset_ps_min / max (static, fb - ref, in lock) | 6.1 / 7.2 | 5.1 / 6.4 | 3.8 / 4.8 |
 | coldstart_us (row: <= 40; 12 cases, all lock) | 31.26 | 35.42 | 33.94 |
 
 Fitted values (tests/cases/params_*.json):
@@ -428,11 +438,13 @@ Fitted values (tests/cases/params_*.json):
 | parameter | tt | ss | ff |
 |---|---|---|---|
 | R (kOhm), C1 (pF), C2 (pF) | 9.407, 34.07, 0.992 | 10.55, 37.47, 1.086 | 8.393, 30.67, 0.898 |
-| t_reset, t_latency, t_startup (ns) | 0.218, 0.875, 17.7 | 0.310, 1.017, 29.7 | 0.159, 0.779, 11.4 |
+| t_reset, t_latency, t_startup (ns) | 0.238, 0.875, 17.7 | 0.334, 1.017, 29.7 | 0.174, 0.779, 11.4 |
+| q_reset, code 01 (fC) | -4.49 | -3.18 | -3.43 |
 | hold leakage (nA) | 0.030 | 1.76 | 0.066 |
 | ILFD edges at codes 0 / 9 (% of 2 f_free) | -6.38 +6.25 / -6.44 +7.36 | -5.22 +5.08 / -8.75 +3.07 | -7.96 +7.07 / -7.64 +8.24 |
 
-An earlier set of fits (commit 074deda, ILFD edges at codes 0, 8, 15 only, fixed tank capacitance
+Before the reset charge was modelled, the fits at commit 59f6791 gave the same peaking and cold
+starts, relock 0.703 / 0.728 / 1.158 us and spur -104 / -102 / -107 dBc. An earlier set of fits (commit 074deda, ILFD edges at codes 0, 8, 15 only, fixed tank capacitance
 before its cut) gave peaking 1.764 / 1.020 / 3.640 dB, relock 0.939 / 0.708 / 1.017 us and, at ss,
 one cold start of 12 that did not lock (246.875 MHz, target at its band's middle: the wrong-seed
 branch's run of codes that count right reached code 0, whose lower edge then lay 0.01 % below
@@ -444,11 +456,16 @@ or 15 is the logic's to check.
 gave the same figures as the hand run from the same fit in 2.91 CPU-minutes, 1.76 min wall;
 `--corner ss` (commit fbf675f with benches.logic, seed table made by hand as above) in 3.33
 CPU-minutes, 2.42 min wall (on the earlier fits); `--corner ff` (commit 27b5626, seed table made by
-hand from the present fits) gave the ff column above in 3.79 CPU-minutes, 2.56 min wall.
+hand from the fits of that commit) gave the same figures as the hand run from those fits, in 3.79
+CPU-minutes, 2.56 min wall.
 
 `signoff sim signoff/radtank.toml loop --corner tt` (the loop bench, commit fbf675f): model_error_pct
 4.62 % over run 1's whole settling response, vctrl 0.065-0.549 V in run 1 and 0.048-0.551 V in the
 model within pulses (0.199-0.534 V at its fb edges); 7.03 CPU-minutes, 4.06 min wall.
+`--corner ff` (commit eb42463, presets from the model's `parts="loop"` fit): model_error_pct 3.93 %,
+run 1's vctrl 0.141-0.705 V against the model's 0.345-0.706 V at its fb edges (the bench reads the edge
+samples; `model.loop.settle(..., extremes=True)` gives the extremes within pulses); 6.66
+CPU-minutes, 3.79 min wall.
 
 ### The circuit fault (lpf_wl_swapped)
 
@@ -459,7 +476,7 @@ signoff/radtank.toml model --corner ss`): peaking_db 12.43 (clean 1.02), relock_
 `spec:peaking`, which the clean tree meets at ss.
 
 Plot: doc/relock_model_tt.png, `python3 -m model.plots --corner tt --out doc/relock_model_tt.png`
-at commit b787d14 from tests/cases/params_tt.json (fit at 59f6791): the phase error and vctrl after
+at commit dcb79d3 from tests/cases/params_tt.json (fit at a3a2a10): the phase error and vctrl after
 wake at tt's lowest-gain lock point for wake phases -300 .. +300 ps in 100 ps steps, 5 nA of droop.
 
 ## Logic (rtl/)
