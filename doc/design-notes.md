@@ -556,6 +556,9 @@ the model afterwards.
 
 ### Runs of the logic (commit aa5a088, tests/cases/params_*.json of commit 4f97a88)
 
+At commit 87b7c2e, with the parameters of commit c6eae27 (the seed table unchanged), the logic bench
+gave the same 22 outcomes and times (116 CPU-seconds).
+
 - `python3 -m benches.logic` (also through `signoff sim signoff/radtank.toml logic --corner tt`):
   22 cases, failures = 0, 128 CPU-seconds (one Icarus process). Cold starts from the release of
   reset (or of standby, where the seeds were written in standby first): tt 237.5 MHz 30.4 us,
