@@ -3,6 +3,8 @@
 The case list and the parameter files come from RT_LOGIC_CASES (a JSON list of cases, each naming
 its kind, its corner's parameter file and its settings); each case's outcome goes to RT_LOGIC_RESULTS.
 Each case checks its own outcome; a case that fails is recorded with its reasons and the run goes on.
+With RT_LOGIC_TRACE set, each result also carries the case's trace (state, band, trim, locked on each
+change), its count windows and the model's inputs on each change, for reading a failure.
 """
 import copy
 import json
@@ -346,11 +348,21 @@ async def railed(dut, case, p, s):
 
 async def regs(dut, case, p, s):
     """Register writes and reads in every state that a cold start, a lock, a standby and a wake pass
-    through; a write to WIN2 and to a seed during the search takes effect at the next search."""
+    through; a write to WIN2 and to a seed during the search takes effect at the next search. With
+    seed_off, the seeds are first written that many codes off in standby, so that the search passes
+    through the wrong-seed branch too."""
     fref = s["fref"]
     await reset(dut)
     lp = new_loop(dut, case, p, fref, s.get("seed", 1))
+    off = s.get("seed_off", 0)
+    if off:
+        dut.stby.value = 1
     dut.rst_n.value = 1
+    if off:
+        seed_writes(lp, await read_table(lp), off)
+        while lp.host:
+            await lp.cycle()
+        lp.set_pin("stby", 0)
     tested = set()
     t_end = 150
     seed16 = None
@@ -381,6 +393,19 @@ async def regs(dut, case, p, s):
             fin = [w for w in lp.windows if w[1] == S["SEARCH"]]
             case.check(fin and max(w[2] for w in fin) == 512,
                        "a WIN2 write during the search changed that search")
+            # the band-16 counts of that search used the seed of its start, not the one written
+            first, seen = [], False
+            for x in lp.trace:                              # the first band-16 counts, up to the
+                if x[1] == S["SEARCH"]:                     # first branch or band change
+                    if x[2] != 16:
+                        break
+                    if seen:
+                        first.append(x[3])
+                    seen = True                             # (the entry shows the trim of before)
+                elif seen:
+                    break
+            case.check(first and all(abs(t - seed16) <= 1 for t in first),
+                       f"a seed write during the search changed that search's trims {first}")
             lp.write("SIDX", 16)
             lp.write("STRIM", seed16)                       # the seed back: the next search locks
             lp.set_pin("stby", 1)
@@ -473,7 +498,38 @@ async def band_pick(dut, case, p, s):
     return lp
 
 
-KINDS = dict(band_pick=band_pick, gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
+async def centring(dut, case, p, s):
+    """DR-O2: the oscillator placed so that f(band, vdd/2) = 32 fref (1 +- off), n gate phases: the
+    calibrated trim against the centre of the codes that lock at f(band, vdd/2), and no wrong-seed
+    branch (no false sweep) with the seeds as generated."""
+    fref, off, n = s["fref"], s.get("off", 0.003), s.get("n", 10)
+    hist = {}
+    branches = 0
+    for i in range(n):
+        q = placed_params(p, fref, "middle")
+        k = 1 + (off if i % 2 == 0 else -off)
+        q.fvco = [[f * k for f in row] for row in q.fvco]
+        await reset(dut)
+        lp = new_loop(dut, case, q, fref, s.get("seed", 1) + i)
+        dut.rst_n.value = 1
+        t = await lp.run(60, until=lambda l: l.state == S["RELEASE"])
+        if not case.check(t is not None, f"run {i}: no release"):
+            continue
+        await lp.cycle()
+        b, trim = lp.out["band"], lp.out["trim"]
+        run = lock_run(q, q.f(b, q.vdd / 2))
+        if not case.check(run is not None, f"run {i}: no code locks at band {b}"):
+            continue
+        d = trim - 0.5 * (run[0] + run[1])
+        hist[d] = hist.get(d, 0) + 1
+        case.check(abs(d) <= 1.0, f"run {i}: trim {trim} off the centre of {run[0]}..{run[1]}")
+        branches += lp.visited("BRANCH")
+    case.check(branches == 0, f"{branches} false sweeps (wrong-seed branches)")
+    case.info["trim_minus_centre"] = {str(k): v for k, v in sorted(hist.items())}
+    return lp
+
+
+KINDS = dict(centring=centring, band_pick=band_pick, gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
              stby_hold=stby_hold, railed=railed, regs=regs)
 
 
