@@ -391,83 +391,9 @@ def write_csv(path, tf, err, vc):
 # ---------------------------------------------------------------------------------------------
 
 def fit(pool, corner):
-    try:
-        from model import fit as mfit
-    except ImportError:
-        print("INTERIM: model.fit is not in this tree; the loop bench fits its own presets", file=sys.stderr)
-        return interim_params(pool, corner)
+    """The corner's Params from fresh block runs (the model's fit, the parts the loop needs)."""
+    from model import fit as mfit
     return mfit.fit_corner(pool, corner, parts="loop")
-
-
-def interim_params(pool, corner):
-    """INTERIM, until model.fit lands: every band at vdd/2, the nearest band over 0..vdd, the ILFD
-    free-running at each code (lock range taken as +-2.5 % of twice that), the chain's latency from
-    the divider alone. Not a fit of the model's."""
-    from model.params import Params
-    vdd = corner.vdd
-    ft = N * FREF
-    mid = blocks.osc_sweep(pool, corner, [(b, vdd / 2) for b in range(32)], group=16)
-    band = min(range(32), key=lambda b: abs(mid[(b, vdd / 2)][0] - ft))
-    vgrid = [round(x, 4) for x in np.linspace(0, vdd, 13)]
-    tab = blocks.osc_sweep(pool, corner, [(band, x) for x in vgrid], group=13)
-    fvco = [[mid[(b, vdd / 2)][0]] * 13 for b in range(32)]
-    fvco[band] = [tab[(band, x)][0] for x in vgrid]
-    swing = tab[(band, vgrid[6])][1]
-    body = f"""
-vdd vdd 0 dc {vdd}
-ven en 0 dc {vdd}
-vinj inj 0 dc {vdd/2}
-{blocks.bitsrc('t', blocks.TRIM, 0, vdd)}
-xbias en vbn vb ibias vdd 0 bias
-vibias ibias nib 0
-rib nib 0 1k
-xilfd op on inj vb trim3 trim2 trim1 trim0 en vdd 0 ilfd
-xd4 op on vdd d4p d4n vbn vdd 0 cml_div2
-ikick op 0 pulse(0 1m 0.1n 10p 10p 50p 1)
-bd d 0 v=v(op)-v(on)
-.options method=trap
-.control
-"""
-    for code in range(16):
-        body += blocks.alter_bits("t", blocks.TRIM, code, vdd) + f"""tran 5p 16n 0 5p
-meas tran ta when v(d)=0 rise=20
-meas tran tb when v(d)=0 rise=40
-let f = 20/(tb-ta)
-echo "rt: fr_{code} = $&f"
-destroy all
-"""
-    body += ".endc\n"
-    text, _ = pool.run("ilfd_free", body, ("coils", "ilfd", "cml_div2"))
-    res = rtsim.results(text)
-    fr = [res[f"fr_{c}"] for c in range(16)]
-    trim = min(range(16), key=lambda c: abs(2 * fr[c] - ft))
-    t_rel = 6e-9
-    body = f"""
-vdd vdd 0 dc {vdd}
-ven en 0 dc {vdd}
-{blocks.bitsrc('t', blocks.TRIM, trim, vdd)}
-xbias en vbn vb ibias vdd 0 bias
-vibias ibias nib 0
-rib nib 0 1k
-vinj inj 0 sin({vdd/2} {swing:.4f} {ft:.6e})
-vrst rstb 0 pwl(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {vdd})
-xdiv inj vb trim3 trim2 trim1 trim0 en rstb fb vbn vdd 0 divider
-.options method=trap
-.tran 2.5p {t_rel + 8e-9:.4e} 0 2.5p
-.control
-run
-meas tran tf when v(fb)={vdd/2} rise=1 from={t_rel:.4e}
-let lat = tf - {t_rel:.4e}
-echo "rt: latency = $&lat"
-.endc
-"""
-    text, _ = pool.run("divider_latency", body, ("coils", "ilfd", "cml_div2", "divider"))
-    lat = rtsim.results(text)["latency"]
-    z = [[0.0] * 13 for _ in range(4)]
-    return Params(corner=corner.name, vdd=vdd, vgrid=vgrid, fvco=fvco, iup=z, idn=z, r=9.4e3, c1=34e-12,
-                  c2=0.97e-12, ilfd_free=fr, lock_lo=[2 * f * 0.975 for f in fr],
-                  lock_hi=[2 * f * 1.025 for f in fr], t_reset=0.0, t_latency=lat, t_startup=0.0,
-                  leak=0.0, notes={"interim": "loop bench's own presets, not the model's fit"})
 
 
 def main(mode):
