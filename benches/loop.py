@@ -37,6 +37,9 @@ Figures, phase error = fb edge - reference edge at the PFD's inputs (refb):
                                             early) and |error| at the last edge is below that at the
                                             first edge after the step (run 2)
         run2_*                              run 2's start error, step, errors and vctrl
+        model_vctrl_min_v, model_vctrl_max_v  the model's vctrl extremes at its fb edges
+        latency_deck_ps, latency_fit_ps     release to first fb edge: the whole deck's (pass A), the
+                                            fit's (divider alone)
   full: lock_wander_ps, lock_offset_ps, phi0_ps, settle_ns, power_mw, vctrl_min_v, vctrl_max_v,
         model_error_pct
   both: band, trim, icp_code, vctrl0_v (the presets)
@@ -59,7 +62,8 @@ PHI_STEP = 100e-12         # run 2: the reference's phase step (50-150 ps)
 STEP_AT = 2                # run 2: reference cycles in lock before the step
 RUN2_CYCLES = 10           # run 2: reference cycles in all
 T_REL = 8e-9               # divider release: the ILFD is locked 4 ns after the kick at tt
-T_SETTLE1 = 1.0e-6         # run 1 after the first fb edge (behavioural oscillator, cheap)
+T_SETTLE1 = 0.8e-6         # run 1 after the first fb edge: the slowest corner's tail is within 10 ps
+                           # of its final mean by about 0.6 us
 T_FULL = 0.5e-6            # loop_full after the first fb edge: the typical loop settled to 10 ps in
                            # 294-343 ns (Radtank design notes, "Loop integration")
 LEVELS_ALL = ("coils", "vco", "ilfd", "cml_div2", "divider", "radtank")
@@ -240,19 +244,21 @@ def lpf_internal_nodes(cells):
 # ---------------------------------------------------------------------------------------------
 # Runs
 
-def pass_a(pool, corner, ps, tag):
+def pass_a(pool, corner, p, ps, tag):
     """The whole deck with the PFD and pump held, to the first fb edge after the release: that edge's
-    time and the refbuf's delay (refb against the source's mid-crossing)."""
+    time and the refbuf's delay (refb against the source's mid-crossing). The run ends 1 ns after the
+    fitted latency: the deck's own edge lies within an ILFD period of it."""
     vdd = corner.vdd
-    starts = ref_starts(2e-9, 10**6, T_REL + 3e-9)
+    t_stop = T_REL + p.t_latency + 1e-9
+    starts = ref_starts(2e-9, 10**6, t_stop)
     raw = f"{tag}_a.raw"
-    _, d = pool.run(f"{tag}_a", whole_deck(corner, ps, starts, None, T_REL + 3e-9, raw,
+    _, d = pool.run(f"{tag}_a", whole_deck(corner, ps, starts, None, t_stop, raw,
                                            ["v(x1.refb)", "v(x1.fb)"]), LEVELS_ALL, minutes=30)
     v = phase.read_raw(d / raw)
     tf = phase.rising(v["time"], v["x1.fb"], vdd / 2)
     tf = tf[tf > T_REL]
     if len(tf) == 0:
-        raise rtsim.SimError(f"{tag}_a: no fb edge within 3 ns of the divider's release")
+        raise rtsim.SimError(f"{tag}_a: no fb edge within {(t_stop - T_REL)*1e9:.2f} ns of the divider's release")
     tr = phase.rising(v["time"], v["x1.refb"], vdd / 2)
     mids = np.asarray(starts) + 25e-12
     k = np.searchsorted(mids, tr) - 1
@@ -324,10 +330,10 @@ def run2(pool, corner, ps, t_first, delay):
     return figs
 
 
-def full(pool, corner, ps):
+def full(pool, corner, p, ps):
     """The whole transistor settle from the presets, the first fb edge PHI_SETTLE from the reference."""
     vdd = corner.vdd
-    t_first, delay = pass_a(pool, corner, ps, "full")
+    t_first, delay = pass_a(pool, corner, p, ps, "full")
     t_stop = t_first + T_FULL
     starts = ref_starts(t_first - PHI_SETTLE - delay - 25e-12, 10**6, t_stop)
     vec = ["v(x1.refb)", "v(x1.fb)", "v(x1.vctrl)", "i(vdd)"]
@@ -350,7 +356,7 @@ def full(pool, corner, ps):
     write_trace(corner.dir / "full_vctrl.csv", t, v["x1.vctrl"])
     print(f"loop_full: first fb edge {t_first*1e9:.4f} ns, refbuf delay {delay*1e12:.1f} ps, "
           f"aimed {PHI_SETTLE*1e12:.0f} ps, measured {err[0]*1e12:.1f} ps", file=sys.stderr)
-    return dict(tf=tf, err=err, vc0=vc0, figs=figs, dir=corner.dir, name="full")
+    return dict(tf=tf, err=err, vc0=vc0, figs=figs, dir=corner.dir, name="full", latency=t_first - T_REL)
 
 
 def model_error(p, ps, run):
@@ -412,14 +418,18 @@ def main(mode):
           f"latency {p.t_latency*1e12:.1f} ps; fit took {time.time()-started:.0f} s", file=sys.stderr)
     figs = {}
     if mode == "loop":
-        t_first, delay = pass_a(pool, corner, ps, "run2")
+        t_first, delay = pass_a(pool, corner, p, ps, "run2")
+        # The deck's own release-to-first-edge latency against the divider-alone one of the fit: their
+        # difference is where the first loop's first fb edge went (up to an ILFD period).
+        figs.update(latency_deck_ps=(t_first - T_REL) * 1e12, latency_fit_ps=p.t_latency * 1e12)
         jobs = [lambda: run1(pool, corner, p, ps, delay), lambda: run2(pool, corner, ps, t_first, delay)]
         r1, f2 = pool.map(lambda job: job(), jobs)
         figs.update(r1["figs"])
         figs.update(compare(p, ps, r1))
         figs.update(f2)
     elif mode == "full":
-        r = full(pool, corner, ps)
+        r = full(pool, corner, p, ps)
+        figs.update(latency_deck_ps=r["latency"] * 1e12, latency_fit_ps=p.t_latency * 1e12)
         figs.update(r["figs"])
         figs.update(compare(p, ps, r))
     else:
