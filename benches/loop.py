@@ -384,10 +384,12 @@ def compare(p, ps, run):
         return {}
 
 
-def write_trace(path, t, x, n=4000):
-    """vctrl against time on a uniform grid of n points (for the plots)."""
-    tu = np.linspace(t[0], t[-1], n)
-    path.write_text("t_s,vctrl_v\n" + "".join(f"{a:.6e},{b:.6f}\n" for a, b in zip(tu, np.interp(tu, t, x))))
+def write_trace(path, t, x, n=2000):
+    """vctrl against time in n equal bins, least and greatest in each (for the plots)."""
+    edges = np.searchsorted(t, np.linspace(t[0], t[-1], n + 1)[:-1])
+    edges = np.unique(edges)
+    lo, hi = np.minimum.reduceat(x, edges), np.maximum.reduceat(x, edges)
+    path.write_text("t_s,vmin_v,vmax_v\n" + "".join(f"{a:.6e},{b:.6f},{c:.6f}\n" for a, b, c in zip(t[edges], lo, hi)))
 
 
 def write_csv(path, tf, err, vc):
@@ -441,9 +443,23 @@ def main(mode):
     sys.stdout.flush()
     tm = os.times()
     cpu = tm.user + tm.system + tm.children_user + tm.children_system
-    line = f"{mode} at {corner.name}: {cpu/60:.2f} CPU-minutes (user+sys), {(time.time()-started)/60:.2f} min wall"
-    (corner.dir / f"{mode}_times.txt").write_text(line + "\n")
+    bench = {"loop": "loop", "full": "loop_full"}[mode]
+    how = (f"signoff sim signoff/radtank.toml {bench} --corner {corner.name}" if corner.by_signoff
+           else f"RT_CORNER={corner.name} python3 -m benches.loop {mode} (by hand, not a sign-off run)")
+    line = (f"{how}; commit {commit()}; {cpu/60:.2f} CPU-minutes (user+sys), "
+            f"{(time.time()-started)/60:.2f} min wall")
+    (corner.dir / f"{mode}_run.txt").write_text(line + "\n")
     print(line, file=sys.stderr)
+
+
+def commit():
+    """The tree's commit, marked when it has uncommitted changes (for the run's record and plots)."""
+    import subprocess
+    git = ["git", "-C", str(rtsim.ROOT)]
+    h = subprocess.run(git + ["rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(git + ["status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                           text=True).stdout.strip()
+    return (h or "unknown") + (" with uncommitted changes" if dirty else "")
 
 
 if __name__ == "__main__":

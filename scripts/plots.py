@@ -6,13 +6,16 @@
   doc/settle_CORNER.png run 1 of the two-run form (behavioural oscillator and dividers, transistor
                         pfd, pump and filter) with the model, and vctrl (bench loop, each corner run)
 
-Each plot names the run it was made from and the commit of the tree. Run:
-python3 -m scripts.plots [OUT], where OUT is a `signoff run` folder (build/signoff/radtank); by
-default the `signoff sim` folders of `make loop`. A plot whose run is missing is not made, and the
-script says so and exits non-zero.
+Each plot names the run it was made from: the loop benches record their command and commit in
+their folder (loop_run.txt, full_run.txt); for the vco bench, and for a loop run without that record,
+the commit given by --commit (else "commit not recorded"). Run:
+python3 -m scripts.plots [--run OUT] [--commit HASH] [PLOT ...], where OUT is a `signoff run` folder
+(build/signoff/radtank), by default the `signoff sim` folders, and PLOT is any of tuning, lock,
+settle_tt, settle_ss, settle_ff (default all). A plot whose run is missing is not made, and the script
+says so and exits non-zero.
 """
+import argparse
 import csv
-import subprocess
 import sys
 from pathlib import Path
 
@@ -25,9 +28,12 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 SIM = ROOT / "build" / "signoff"
 VDD = {"tt": 1.2, "ss": 1.14, "ff": 1.26}     # the corners' supplies (Radtank specification)
-RUN = Path(sys.argv[1]) if len(sys.argv) > 1 else None
-COMMIT = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                        text=True).stdout.strip() or "unknown"
+ARGS = argparse.ArgumentParser(description="Radtank's plots from the bench runs")
+ARGS.add_argument("--run", type=Path, default=None)
+ARGS.add_argument("--commit", default=None)
+ARGS.add_argument("plots", nargs="*")
+A = ARGS.parse_args()
+RUN = A.run
 
 
 def folder(bench, corner="tt"):
@@ -36,10 +42,13 @@ def folder(bench, corner="tt"):
     return SIM / f"radtank.sim.{bench}" / "spec" / bench / corner
 
 
-def made_by(bench, corner="tt"):
+def made_by(bench, corner="tt", record=None):
+    if record is not None and record.exists():
+        how, commit = record.read_text().split("; ")[:2]
+        return f"{how}, {commit}"
     how = (f"signoff run signoff/radtank.toml, bench {bench}, {corner}" if RUN
            else f"signoff sim signoff/radtank.toml {bench} --corner {corner}")
-    return f"{how}, commit {COMMIT}"
+    return f"{how}, " + (f"commit {A.commit}" if A.commit else "commit not recorded")
 
 
 def table(path):
@@ -74,8 +83,9 @@ def settling(out, run, name, title, bench, corner):
     a1.axhline(0, color="0.6", lw=0.5)
     a1.set_ylabel("phase error fb - ref (ps)")
     a1.legend(fontsize=8)
-    a1.set_title(f"{title}\n" + made_by(bench, corner), fontsize=9)
-    a2.plot((tr[:, 0] - t0) * 1e9, tr[:, 1], lw=0.6)
+    a1.set_title(f"{title}\n" + made_by(bench, corner, run / f"{'full' if name == 'full' else 'loop'}_run.txt"),
+                 fontsize=8)
+    a2.fill_between((tr[:, 0] - t0) * 1e9, tr[:, 1], tr[:, 2], lw=0.3, color="C0", label="vctrl (range in each bin)")
     a2.axhspan(0.30, VDD[corner] - 0.30, color="0.92", zorder=0, label="pump window")
     a2.set_ylabel("vctrl (V)")
     a2.set_xlabel("time from the first fb edge (ns)")
@@ -86,15 +96,16 @@ def settling(out, run, name, title, bench, corner):
 
 
 def main():
-    made, missing = [], []
-    jobs = [("doc/tuning_tt.png", lambda o: tuning(o))]
-    jobs.append(("doc/lock_tt.png", lambda o: settling(
+    jobs = {"tuning": ("doc/tuning_tt.png", tuning)}
+    jobs["lock"] = ("doc/lock_tt.png", lambda o: settling(
         o, folder("loop_full"), "full", "Whole transistor loop at tt, from presets (one reference cycle a point)",
-        "loop_full", "tt")))
+        "loop_full", "tt"))
     for c in ("tt", "ss", "ff"):
-        jobs.append((f"doc/settle_{c}.png", lambda o, c=c: settling(
-            o, folder("loop", c), "run1", f"Settling run (run 1 of the two-run form) at {c}", "loop", c)))
-    for out, job in jobs:
+        jobs[f"settle_{c}"] = (f"doc/settle_{c}.png", lambda o, c=c: settling(
+            o, folder("loop", c), "run1", f"Settling run (run 1 of the two-run form) at {c}", "loop", c))
+    made, missing = [], []
+    for key in A.plots or list(jobs):
+        out, job = jobs[key]
         try:
             job(ROOT / out)
             made.append(out)
