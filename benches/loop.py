@@ -406,6 +406,7 @@ def fit(pool, corner):
 
 def main(mode):
     started = time.time()
+    made_at = commit()
     corner = rtsim.Corner()
     pool = blocks.Pool(corner)
     if mode == "model":
@@ -446,19 +447,21 @@ def main(mode):
     bench = {"loop": "loop", "full": "loop_full"}[mode]
     how = (f"signoff sim signoff/radtank.toml {bench} --corner {corner.name}" if corner.by_signoff
            else f"RT_CORNER={corner.name} python3 -m benches.loop {mode} (by hand, not a sign-off run)")
-    line = (f"{how}; commit {commit()}; {cpu/60:.2f} CPU-minutes (user+sys), "
+    line = (f"{how}; commit {made_at}; {cpu/60:.2f} CPU-minutes (user+sys), "
             f"{(time.time()-started)/60:.2f} min wall")
     (corner.dir / f"{mode}_run.txt").write_text(line + "\n")
     print(line, file=sys.stderr)
 
 
 def commit():
-    """The tree's commit, marked when it has uncommitted changes (for the run's record and plots)."""
+    """The tree's commit, marked when what the runs are made from (benches, model, netlists' sources,
+    configuration) has uncommitted changes (for the run's record and plots)."""
     import subprocess
     git = ["git", "-C", str(rtsim.ROOT)]
     h = subprocess.run(git + ["rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(git + ["status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                           text=True).stdout.strip()
+    dirty = subprocess.run(git + ["status", "--porcelain", "--untracked-files=no", "--", "benches", "model",
+                                  "spice", "xschem", "signoff", "scripts", "Makefile"],
+                           capture_output=True, text=True).stdout.strip()
     return (h or "unknown") + (" with uncommitted changes" if dirty else "")
 
 
