@@ -62,8 +62,8 @@ PHI_STEP = 100e-12         # run 2: the reference's phase step (50-150 ps)
 STEP_AT = 2                # run 2: reference cycles in lock before the step
 RUN2_CYCLES = 10           # run 2: reference cycles in all
 T_REL = 8e-9               # divider release: the ILFD is locked 4 ns after the kick at tt
-T_SETTLE1 = 0.7e-6         # run 1 after the first fb edge: the slowest corner's tail is within 10 ps
-                           # of its final mean by about 0.6 us
+T_SETTLE1 = 0.6e-6         # run 1 after the first fb edge: the slowest corner's tail is within 10 ps
+                           # of its final mean by about 0.4 us (393 ns at ff)
 T_FULL = 0.5e-6            # loop_full after the first fb edge: the typical loop settled to 10 ps in
                            # 294-343 ns (Radtank design notes, "Loop integration")
 LEVELS_ALL = ("coils", "vco", "ilfd", "cml_div2", "divider", "radtank")
