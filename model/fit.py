@@ -24,15 +24,16 @@ a short ngspice run of the transistor cells (benches.blocks.Pool: at most 2 at o
   ILFD        ilfd with the real bias cell, its outputs loaded by 53 fF a side (the CML divider's
               input at 4.25 GHz, Radtank design notes, "Divider chain below the ILFD"; the divider's
               own nonlinear load is given up for speed), injected by a sine of the oscillator's least
-              swing at tp: free-running at every code; at codes 0, 8 and 15 the pulled output
+              swing at tp: free-running at every code; at codes 0, 3, 6, 9, 12 and 15 the pulled output
               frequency with the input 12 % below and above twice the free-running frequency, from
               which Adler's beat, fout = (fin - sgn sqrt((fin - fc)^2 - df^2))/2, gives both edges
               (two runs a code, no bisection); the edges of the other codes are interpolated over
               the code as fractions of twice their free-running frequency. What this gives up:
               Adler's law at large injection, and the lock hysteresis (the beat is that of a divider
               that is not locked, so the edges are acquisition edges, not hold edges).
-  PFD         pfd driving the real cp: fb 100 ps after ref, then ref 100 ps after fb; t_reset is the
-              mean width of the later output's pulse (both switches on).
+  PFD         pfd driving the real cp (vctrl at vdd/2), every code: fb 100 ps after ref, then ref
+              100 ps after fb, one cycle each; t_reset is the mean width of the later output's pulse
+              (both switches on), q_reset the mean net charge of the two cycles (run_pfd).
   latency     spice/divider.spice injected by a sine at 32 x 242.1875 MHz of the oscillator's swing,
               div_rstb released 4 ns in: release to the first fb rising edge.
   start-up    oscillator (with its loads) and ILFD with its CML divider, every enable raised at 1 ns
@@ -53,7 +54,7 @@ NGRID = 49                       # vctrl grid of every table: 0 .. vdd in 48 ste
 VWIN = 0.30                      # pump window ends: 0.30 V and vdd - 0.30 V
 OSC_BANDS = (0, 31)              # bands run over the whole vctrl range (the bank's two ends)
 BIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
-EDGE_CODES = (0, 8, 15)          # ILFD codes whose lock edges are run
+EDGE_CODES = (0, 3, 6, 9, 12, 15)  # ILFD codes whose lock edges are run
 PULL = 0.12                      # ILFD input offset of the pulled runs, from twice free-running
 FREF_MID = 242.1875e6
 CLOAD_ILFD = "53f"
@@ -92,8 +93,9 @@ def osc_points(vdd):
     return pts, vs
 
 
-def fit_oscillator(res, vdd):
-    """Tables fvco[band][k] over vgrid from the sweep's results; also the fit's own residuals."""
+def fit_oscillator(res, vdd, full_bands=OSC_BANDS):
+    """Tables fvco[band][k] over vgrid from the sweep's results (full_bands run over 0..vdd); also the
+    fit's own residuals at vdd/2."""
     vm = round(vdd / 2, 4)
     # 1/f^2 at vdd/2 linear in the bits: s(band) = a0 + sum_k a_k bit_k(band)
     A = np.array([[1.0] + [float(x) for x in reversed(blocks.bits(b, 5))] for b in BIT_BANDS])
@@ -101,15 +103,17 @@ def fit_oscillator(res, vdd):
     coef, *_ = np.linalg.lstsq(A, s, rcond=None)
     s_mid = np.array([coef[0] + sum(coef[1 + k] * ((b >> k) & 1) for k in range(5)) for b in range(32)])
     resid = {b: float(1 / math.sqrt(s_mid[b]) / res[(b, vm)][0] - 1) for b in BIT_BANDS}
+    if not full_bands:
+        return None, resid, s_mid
     # varactor part D(v) at the run bands, then across bands in s_mid
     _, vs = osc_points(vdd)
     g = vgrid(vdd)
     dtab = {}
-    for b in OSC_BANDS:
+    for b in full_bands:
         sv = [1 / res[(b, v)][0] ** 2 if abs(v - vdd / 2) > 1e-6 else 1 / res[(b, vm)][0] ** 2 for v in vs]
         dv = np.array(sv) - 1 / res[(b, vm)][0] ** 2
         dtab[b] = pchip(vs, dv, g)
-    order = sorted(OSC_BANDS, key=lambda b: s_mid[b])
+    order = sorted(full_bands, key=lambda b: s_mid[b])
     fv = []
     for b in range(32):
         x = s_mid[b]
@@ -373,6 +377,13 @@ def adler_edges(pull):
 # ---------------------------------------------------------------- PFD reset, latency, start-up
 
 def run_pfd(pool, corner):
+    """PFD reset pulse and the pump's net charge a reset pulse, every code, vctrl at vdd/2.
+
+    One reference cycle each with fb 100 ps late and 100 ps early: the later output's pulse width is
+    the reset pulse; the charge into vctrl over the cycle is q_reset + iup 100 ps and q_reset - idn
+    100 ps, so q_reset (the charge that the reset pulse itself leaves: the switches' charge, the
+    make-before-break overlap, the up and down paths' skew) is their mean, and their difference over
+    200 ps the pump's gain in lock (kept in notes)."""
     vdd = corner.vdd
     tref = 1 / FREF_MID
     body = f"""
@@ -386,27 +397,45 @@ vrst rstb 0 pwl(0 0 0.3n 0 0.35n {vdd})
 xpfd ref fb rstb up upb dn dnb vdd 0 pfd
 ven en 0 dc {vdd}
 vpre pre 0 dc 0
-{blocks.bitsrc('c', blocks.ICP, 1, vdd)}
+{blocks.bitsrc('c', blocks.ICP, 0, vdd)}
 vvc vctrl 0 dc {vdd/2}
 xcp up upb dn dnb en pre icp1 icp0 vctrl ibias vdd 0 cp
 .options method=trap
 .control
+"""
+    late = f"[ 0 {vdd} {1e-9 + 100e-12:.5e} 50p 50p {tref/2 - 50e-12:.5e} {tref:.5e} ]"
+    early = f"[ 0 {vdd} {1e-9 - 100e-12:.5e} 50p 50p {tref/2 - 50e-12:.5e} {tref:.5e} ]"
+    for code in range(4):
+        body += blocks.alter_bits("c", blocks.ICP, code, vdd) + f"""alter @vfb[pulse] = {late}
 tran 2p 1.8n 0 5p
 meas tran a when v(dn)={vdd/2} rise=1 from=0.9n > /dev/null
 meas tran b when v(dn)={vdd/2} fall=1 from=0.9n > /dev/null
+meas tran ql integ i(vvc) from=0.9n to=1.8n > /dev/null
 let w1 = b - a
-echo "rt: w_dn = $&w1"
+echo "rq: {code} late $&w1 $&ql"
 destroy all
-alter @vfb[pulse] = [ 0 {vdd} {1e-9 - 100e-12:.5e} 50p 50p {tref/2 - 50e-12:.5e} {tref:.5e} ]
+alter @vfb[pulse] = {early}
 tran 2p 1.8n 0 5p
 meas tran c when v(up)={vdd/2} rise=1 from=0.8n > /dev/null
 meas tran d when v(up)={vdd/2} fall=1 from=0.8n > /dev/null
+meas tran qe integ i(vvc) from=0.8n to=1.8n > /dev/null
 let w2 = d - c
-echo "rt: w_up = $&w2"
-.endc
+echo "rq: {code} early $&w2 $&qe"
+destroy all
 """
-    r = rtsim.results(pool.run("fit_pfd", body, ())[0])
-    return (r["w_dn"] + r["w_up"]) / 2, r
+    body += ".endc\n"
+    text = pool.run("fit_pfd", body, ())[0]
+    got = {}
+    for ln in text.splitlines():
+        if ln.startswith("rq:"):
+            _, c, side, w, q = ln.split()
+            got[(int(c), side)] = (float(w), float(q))
+    if len(got) != 8:
+        raise rtsim.SimError("fit_pfd: a reset pulse or a charge was not measured")
+    t_reset = (got[(1, "late")][0] + got[(1, "early")][0]) / 2
+    q_reset = [(got[(c, "late")][1] + got[(c, "early")][1]) / 2 for c in range(4)]
+    i_lock = [(got[(c, "late")][1] - got[(c, "early")][1]) / 200e-12 for c in range(4)]
+    return t_reset, dict(w_dn=got[(1, "late")][0], w_up=got[(1, "early")][0], q_reset=q_reset, i_lock=i_lock)
 
 
 def run_latency(pool, corner, trim, fin, amp):
@@ -488,21 +517,31 @@ wrdata {out} v(tp)-v(tn) v(op)-v(on)
 # ---------------------------------------------------------------- the fit
 
 def fit_corner(pool, corner, parts="all"):
-    """Params of this corner from fresh block runs. parts="loop": only what the loop bench needs
-    (oscillator table, pump, filter, PFD reset, latency); the ILFD's edges are then those of the
-    free-running frequencies +-5 % (marked in notes), start-up and leakage are not run (0)."""
+    """Params of this corner from fresh block runs. parts="loop": only what the loop bench needs: the
+    oscillator's bit fit at vdd/2 and the one band nearest 32 x 242.1875 MHz over 0..vdd (15 points;
+    every band's table then carries that band's varactor part, right near it only), pump, filter,
+    PFD reset, ILFD free-running, latency; the ILFD's lock edges are run at the one code nearest
+    32 x 242.1875 MHz and every code takes the same fractions of twice its free-running frequency
+    (marked in notes); start-up and leakage are not run (0)."""
     t0, c0 = time.time(), os.times()
     vdd = corner.vdd
     g = vgrid(vdd)
     notes = {}
-    pts, _ = osc_points(vdd)
-
-    jobs = {
-        "osc": lambda: blocks.osc_sweep(pool, corner, pts, group=(len(pts) + 1) // 2),
-    }
+    pts, vs = osc_points(vdd)
     res = {}
-    # The oscillator sweep uses both slots; the small runs follow, two at a time.
-    res["osc"] = jobs["osc"]()
+    if parts == "all":
+        full = OSC_BANDS
+        res["osc"] = blocks.osc_sweep(pool, corner, pts, group=(len(pts) + 1) // 2)
+    else:
+        # the loop's band alone over 0..vdd: the bit fit at vdd/2 first, then the band nearest
+        # 32 x 242.1875 MHz over the grid (the other bands' tables then carry its varactor part)
+        mid = [(b, round(vdd / 2, 4)) for b in BIT_BANDS]
+        res["osc"] = blocks.osc_sweep(pool, corner, mid, group=(len(mid) + 1) // 2)
+        _, _, s0 = fit_oscillator(res["osc"], vdd, full_bands=())
+        band = min(range(32), key=lambda b: abs(1 / math.sqrt(s0[b]) - 32 * FREF_MID))
+        more = [(band, v) for v in vs if (band, v) not in res["osc"]]
+        res["osc"].update(blocks.osc_sweep(pool, corner, more, group=(len(more) + 1) // 2))
+        full = (band,)
     small = ["free_a", "free_b", "cp", "hold", "lpf", "pfd"]
 
     def one(name):
@@ -522,12 +561,12 @@ def fit_corner(pool, corner, parts="all"):
         res[name] = r
 
     osc = res["osc"]
-    fvco, resid, _ = fit_oscillator(osc, vdd)
+    fvco, resid, _ = fit_oscillator(osc, vdd, full_bands=full)
     amp = min(a for _, a in osc.values())
     fmid = [float(np.interp(vdd / 2, g, fvco[b])) for b in range(32)]
     step = float(np.mean([fmid[b] / fmid[b + 1] - 1 for b in range(31)]))
-    notes["oscillator"] = (f"blocks.osc_sweep at {len(pts)} points: bands {list(BIT_BANDS)} at vdd/2 (bit-linear "
-                           f"1/f^2), bands {list(OSC_BANDS)} over 0..vdd; bit fit residuals "
+    notes["oscillator"] = (f"blocks.osc_sweep at {len(osc)} points: bands {list(BIT_BANDS)} at vdd/2 (bit-linear "
+                           f"1/f^2), bands {list(full)} over 0..vdd; bit fit residuals "
                            + ", ".join(f"{b}: {r*100:+.3f}%" for b, r in resid.items()))
     notes["bank_step_pct"] = step * 100
     notes["tp_swing_min_v"] = amp
@@ -541,26 +580,29 @@ def fit_corner(pool, corner, parts="all"):
     leak, r_pre = res["hold"]
     r, c1, c2 = res["lpf"]
     t_reset, w = res["pfd"]
-    notes["pfd"] = f"dn pulse {w['w_dn']*1e12:.1f} ps (fb late), up pulse {w['w_up']*1e12:.1f} ps (fb early)"
+    notes["pfd"] = (f"dn pulse {w['w_dn']*1e12:.1f} ps (fb late), up pulse {w['w_up']*1e12:.1f} ps (fb early), code 01; "
+                    f"pump gain in lock (+-100 ps, vdd/2) by code " + ", ".join(f"{i*1e6:.0f}" for i in w["i_lock"])
+                    + " uA; q_reset by code " + ", ".join(f"{q*1e15:.2f}" for q in w["q_reset"]) + " fC")
     free = {**res["free_a"], **res["free_b"]}
     ilfd_free = [free[c] for c in range(16)]
 
     if parts == "all":
-        pull = pool.map(lambda c: (c, run_ilfd_pull(pool, corner, c, ilfd_free[c], amp)), EDGE_CODES)
-        frac_lo, frac_hi = [], []
-        for c, pr in pull:
-            lo, hi = adler_edges(pr)
-            frac_lo.append(lo / (2 * ilfd_free[c]) - 1)
-            frac_hi.append(hi / (2 * ilfd_free[c]) - 1)
-        lock_lo = [2 * ilfd_free[c] * (1 + float(np.interp(c, EDGE_CODES, frac_lo))) for c in range(16)]
-        lock_hi = [2 * ilfd_free[c] * (1 + float(np.interp(c, EDGE_CODES, frac_hi))) for c in range(16)]
-        notes["ilfd"] = (f"injection {amp:.3f} V; edges from Adler's beat at codes {list(EDGE_CODES)}: "
-                         + ", ".join(f"{c}: {a*100:+.2f}/{b*100:+.2f}%" for c, a, b in
-                                     zip(EDGE_CODES, frac_lo, frac_hi)) + " of 2 f_free; others interpolated")
+        codes = EDGE_CODES
     else:
-        lock_lo = [2 * f * 0.95 for f in ilfd_free]
-        lock_hi = [2 * f * 1.05 for f in ilfd_free]
-        notes["ilfd"] = "parts=loop: lock range not run, +-5 % of twice free-running assumed"
+        # the loop's code alone: the one whose twice free-running frequency is nearest 32 x 242.1875 MHz
+        codes = (min(range(16), key=lambda c: abs(2 * ilfd_free[c] - 32 * FREF_MID)),)
+    pull = pool.map(lambda c: (c, run_ilfd_pull(pool, corner, c, ilfd_free[c], amp)), codes)
+    frac_lo, frac_hi = [], []
+    for c, pr in pull:
+        lo, hi = adler_edges(pr)
+        frac_lo.append(lo / (2 * ilfd_free[c]) - 1)
+        frac_hi.append(hi / (2 * ilfd_free[c]) - 1)
+    lock_lo = [2 * ilfd_free[c] * (1 + float(np.interp(c, codes, frac_lo))) for c in range(16)]
+    lock_hi = [2 * ilfd_free[c] * (1 + float(np.interp(c, codes, frac_hi))) for c in range(16)]
+    notes["ilfd"] = (f"injection {amp:.3f} V; edges from Adler's beat at codes {list(codes)}: "
+                     + ", ".join(f"{c}: {a*100:+.2f}/{b*100:+.2f}%" for c, a, b in zip(codes, frac_lo, frac_hi))
+                     + " of 2 f_free; others " + ("interpolated" if parts == "all" else
+                                                  "at the same fractions (parts=loop)"))
 
     # latency at the mid reference, the band nearest it and the trim code centred on it
     ftarget = 32 * FREF_MID
@@ -587,6 +629,7 @@ def fit_corner(pool, corner, parts="all"):
                iup=[list(map(float, x)) for x in iup], idn=[list(map(float, x)) for x in idn],
                r=r, c1=c1, c2=c2, ilfd_free=ilfd_free, lock_lo=lock_lo, lock_hi=lock_hi,
                t_reset=t_reset, t_latency=t_latency, t_startup=t_startup, leak=leak, r_pre=r_pre,
+               q_reset=w["q_reset"],
                notes=notes)
     from model import gain
     p.pump_code = gain.codes_for(p)
@@ -606,8 +649,9 @@ def main(argv):
     p = fit_corner(pool, corner, a.parts)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                             cwd=rtsim.ROOT).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                           text=True, cwd=rtsim.ROOT).stdout.strip()
+    dirty = [ln for ln in subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                                         capture_output=True, text=True, cwd=rtsim.ROOT).stdout.splitlines()
+             if not ln[3:].startswith("tests/cases/params_")]      # the fits' own outputs don't count
     p.notes["made_by"] = (f"python3 -m model.fit --corner {a.corner} --out {a.out} (hand corner from build/ "
                           f"netlists), at commit {commit}{' with uncommitted changes' if dirty else ''}")
     p.save(a.out)
