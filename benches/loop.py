@@ -37,7 +37,7 @@ Figures, phase error = fb edge - reference edge at the PFD's inputs (refb):
                                             early) and |error| at the last edge is below that at the
                                             first edge after the step (run 2)
         run2_*                              run 2's start error, step, errors and vctrl
-        model_vctrl_min_v, model_vctrl_max_v  the model's vctrl extremes at its fb edges
+        model_vctrl_min_v, model_vctrl_max_v  the model's vctrl extremes over its whole run
         latency_deck_ps, latency_fit_ps     release to first fb edge: the whole deck's (pass A), the
                                             fit's (divider alone)
   full: lock_wander_ps, lock_offset_ps, phi0_ps, settle_ns, power_mw, vctrl_min_v, vctrl_max_v,
@@ -364,15 +364,15 @@ def model_error(p, ps, run):
     started from the run's measured phi0 and vctrl at its first fb edge."""
     from model import loop as mloop
     tf, err = run["tf"], run["err"]
-    tm, em, vm = mloop.settle(p, ps["band"], ps["trim"], ps["code"], FREF, float(err[0]), run["vc0"],
-                              float(tf[-1] - tf[0] + 0.5 * TREF))
+    tm, em, vm, (vlo, vhi) = mloop.settle(p, ps["band"], ps["trim"], ps["code"], FREF, float(err[0]), run["vc0"],
+                                          float(tf[-1] - tf[0] + 0.5 * TREF), extremes=True)
     em = np.asarray(em, float)
     n = min(len(em), len(err))
     if n < len(err) - 1:
         raise ValueError(f"the model gave {len(em)} edges for the run's {len(err)}")
     write_csv(run["dir"] / f"{run['name']}_model.csv", np.asarray(tm)[:n], em[:n], np.asarray(vm)[:n])
     return {"model_error_pct": float(np.max(np.abs(err[:n] - em[:n])) / abs(err[0]) * 100),
-            "model_vctrl_min_v": float(np.min(vm)), "model_vctrl_max_v": float(np.max(vm))}
+            "model_vctrl_min_v": float(vlo), "model_vctrl_max_v": float(vhi)}
 
 
 def compare(p, ps, run):
