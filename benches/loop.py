@@ -375,15 +375,6 @@ def model_error(p, ps, run):
             "model_vctrl_min_v": float(vlo), "model_vctrl_max_v": float(vhi)}
 
 
-def compare(p, ps, run):
-    """The model comparison; with no model in the tree, no figure (so its row fails), said on stderr."""
-    try:
-        return model_error(p, ps, run)
-    except ImportError as e:
-        print(f"no model_error_pct: the model is not in this tree ({e})", file=sys.stderr)
-        return {}
-
-
 def write_trace(path, t, x, n=2000):
     """vctrl against time in n equal bins, least and greatest in each (for the plots)."""
     edges = np.searchsorted(t, np.linspace(t[0], t[-1], n + 1)[:-1])
@@ -428,13 +419,13 @@ def main(mode):
         jobs = [lambda: run1(pool, corner, p, ps, delay), lambda: run2(pool, corner, ps, t_first, delay)]
         r1, f2 = pool.map(lambda job: job(), jobs)
         figs.update(r1["figs"])
-        figs.update(compare(p, ps, r1))
+        figs.update(model_error(p, ps, r1))
         figs.update(f2)
     elif mode == "full":
         r = full(pool, corner, p, ps)
         figs.update(latency_deck_ps=r["latency"] * 1e12, latency_fit_ps=p.t_latency * 1e12)
         figs.update(r["figs"])
-        figs.update(compare(p, ps, r))
+        figs.update(model_error(p, ps, r))
     else:
         raise SystemExit(f"usage: python3 -m benches.loop model|loop|full (not {mode!r})")
     figs.update(band=ps["band"], trim=ps["trim"], icp_code=ps["code"], vctrl0_v=ps["vctrl0"])
