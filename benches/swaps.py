@@ -117,7 +117,7 @@ def main():
     if "--stages" in sys.argv:
         stages = sys.argv[sys.argv.index("--stages") + 1].split(",")
     p = presets(corner)
-    with ThreadPoolExecutor(4) as pool:
+    with ThreadPoolExecutor(blocks.NPROC) as pool:      # at most RT_NPROC ngspice at once (2)
         results = dict(zip(stages, pool.map(lambda s: run_stage(corner, s, p), stages)))
     rows = ["stage,phi0_ps,lock_wander_ps,lock_offset_ps,settle_ns"]
     print(f"presets at {corner.name}: band {p['band']}, vctrl {p['v0']:.4f} V, trim {p['trim']}, "

@@ -1,4 +1,4 @@
-"""Radtank's plots, made from the runs that `make loop` leaves in build/ (doc/*.png, committed).
+"""Radtank's plots (doc/*.png, committed), made from the bench runs that `signoff sim` leaves in build/.
 
   doc/tuning_tt.png     every band's frequency against vctrl over the pump window (bench vco, tt)
   doc/lock_tt.png       the whole transistor loop's phase error per reference cycle, with the model
