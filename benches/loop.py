@@ -37,6 +37,9 @@ Figures, phase error = fb edge - reference edge at the PFD's inputs (refb):
                                             early) and |error| at the last edge is below that at the
                                             first edge after the step (run 2)
         run2_*                              run 2's start error, step, errors and vctrl
+        model_vctrl_min_v, model_vctrl_max_v  the model's vctrl extremes over its whole run
+        latency_deck_ps, latency_fit_ps     release to first fb edge: the whole deck's (pass A), the
+                                            fit's (divider alone)
   full: lock_wander_ps, lock_offset_ps, phi0_ps, settle_ns, power_mw, vctrl_min_v, vctrl_max_v,
         model_error_pct
   both: band, trim, icp_code, vctrl0_v (the presets)
@@ -59,7 +62,8 @@ PHI_STEP = 100e-12         # run 2: the reference's phase step (50-150 ps)
 STEP_AT = 2                # run 2: reference cycles in lock before the step
 RUN2_CYCLES = 10           # run 2: reference cycles in all
 T_REL = 8e-9               # divider release: the ILFD is locked 4 ns after the kick at tt
-T_SETTLE1 = 1.0e-6         # run 1 after the first fb edge (behavioural oscillator, cheap)
+T_SETTLE1 = 0.6e-6         # run 1 after the first fb edge: the slowest corner's tail is within 10 ps
+                           # of its final mean by about 0.4 us (393 ns at ff)
 T_FULL = 0.5e-6            # loop_full after the first fb edge: the typical loop settled to 10 ps in
                            # 294-343 ns (Radtank design notes, "Loop integration")
 LEVELS_ALL = ("coils", "vco", "ilfd", "cml_div2", "divider", "radtank")
@@ -240,19 +244,21 @@ def lpf_internal_nodes(cells):
 # ---------------------------------------------------------------------------------------------
 # Runs
 
-def pass_a(pool, corner, ps, tag):
+def pass_a(pool, corner, p, ps, tag):
     """The whole deck with the PFD and pump held, to the first fb edge after the release: that edge's
-    time and the refbuf's delay (refb against the source's mid-crossing)."""
+    time and the refbuf's delay (refb against the source's mid-crossing). The run ends 1 ns after the
+    fitted latency: the deck's own edge lies within an ILFD period of it."""
     vdd = corner.vdd
-    starts = ref_starts(2e-9, 10**6, T_REL + 3e-9)
+    t_stop = T_REL + p.t_latency + 1e-9
+    starts = ref_starts(2e-9, 10**6, t_stop)
     raw = f"{tag}_a.raw"
-    _, d = pool.run(f"{tag}_a", whole_deck(corner, ps, starts, None, T_REL + 3e-9, raw,
+    _, d = pool.run(f"{tag}_a", whole_deck(corner, ps, starts, None, t_stop, raw,
                                            ["v(x1.refb)", "v(x1.fb)"]), LEVELS_ALL, minutes=30)
     v = phase.read_raw(d / raw)
     tf = phase.rising(v["time"], v["x1.fb"], vdd / 2)
     tf = tf[tf > T_REL]
     if len(tf) == 0:
-        raise rtsim.SimError(f"{tag}_a: no fb edge within 3 ns of the divider's release")
+        raise rtsim.SimError(f"{tag}_a: no fb edge within {(t_stop - T_REL)*1e9:.2f} ns of the divider's release")
     tr = phase.rising(v["time"], v["x1.refb"], vdd / 2)
     mids = np.asarray(starts) + 25e-12
     k = np.searchsorted(mids, tr) - 1
@@ -324,10 +330,10 @@ def run2(pool, corner, ps, t_first, delay):
     return figs
 
 
-def full(pool, corner, ps):
+def full(pool, corner, p, ps):
     """The whole transistor settle from the presets, the first fb edge PHI_SETTLE from the reference."""
     vdd = corner.vdd
-    t_first, delay = pass_a(pool, corner, ps, "full")
+    t_first, delay = pass_a(pool, corner, p, ps, "full")
     t_stop = t_first + T_FULL
     starts = ref_starts(t_first - PHI_SETTLE - delay - 25e-12, 10**6, t_stop)
     vec = ["v(x1.refb)", "v(x1.fb)", "v(x1.vctrl)", "i(vdd)"]
@@ -350,7 +356,7 @@ def full(pool, corner, ps):
     write_trace(corner.dir / "full_vctrl.csv", t, v["x1.vctrl"])
     print(f"loop_full: first fb edge {t_first*1e9:.4f} ns, refbuf delay {delay*1e12:.1f} ps, "
           f"aimed {PHI_SETTLE*1e12:.0f} ps, measured {err[0]*1e12:.1f} ps", file=sys.stderr)
-    return dict(tf=tf, err=err, vc0=vc0, figs=figs, dir=corner.dir, name="full")
+    return dict(tf=tf, err=err, vc0=vc0, figs=figs, dir=corner.dir, name="full", latency=t_first - T_REL)
 
 
 def model_error(p, ps, run):
@@ -358,30 +364,23 @@ def model_error(p, ps, run):
     started from the run's measured phi0 and vctrl at its first fb edge."""
     from model import loop as mloop
     tf, err = run["tf"], run["err"]
-    tm, em, vm = mloop.settle(p, ps["band"], ps["trim"], ps["code"], FREF, float(err[0]), run["vc0"],
-                              float(tf[-1] - tf[0] + 0.5 * TREF))
+    tm, em, vm, (vlo, vhi) = mloop.settle(p, ps["band"], ps["trim"], ps["code"], FREF, float(err[0]), run["vc0"],
+                                          float(tf[-1] - tf[0] + 0.5 * TREF), extremes=True)
     em = np.asarray(em, float)
     n = min(len(em), len(err))
     if n < len(err) - 1:
         raise ValueError(f"the model gave {len(em)} edges for the run's {len(err)}")
     write_csv(run["dir"] / f"{run['name']}_model.csv", np.asarray(tm)[:n], em[:n], np.asarray(vm)[:n])
     return {"model_error_pct": float(np.max(np.abs(err[:n] - em[:n])) / abs(err[0]) * 100),
-            "model_vctrl_min_v": float(np.min(vm)), "model_vctrl_max_v": float(np.max(vm))}
+            "model_vctrl_min_v": float(vlo), "model_vctrl_max_v": float(vhi)}
 
 
-def compare(p, ps, run):
-    """The model comparison; with no model in the tree, no figure (so its row fails), said on stderr."""
-    try:
-        return model_error(p, ps, run)
-    except ImportError as e:
-        print(f"no model_error_pct: the model is not in this tree ({e})", file=sys.stderr)
-        return {}
-
-
-def write_trace(path, t, x, n=4000):
-    """vctrl against time on a uniform grid of n points (for the plots)."""
-    tu = np.linspace(t[0], t[-1], n)
-    path.write_text("t_s,vctrl_v\n" + "".join(f"{a:.6e},{b:.6f}\n" for a, b in zip(tu, np.interp(tu, t, x))))
+def write_trace(path, t, x, n=2000):
+    """vctrl against time in n equal bins, least and greatest in each (for the plots)."""
+    edges = np.searchsorted(t, np.linspace(t[0], t[-1], n + 1)[:-1])
+    edges = np.unique(edges)
+    lo, hi = np.minimum.reduceat(x, edges), np.maximum.reduceat(x, edges)
+    path.write_text("t_s,vmin_v,vmax_v\n" + "".join(f"{a:.6e},{b:.6f},{c:.6f}\n" for a, b, c in zip(t[edges], lo, hi)))
 
 
 def write_csv(path, tf, err, vc):
@@ -391,87 +390,14 @@ def write_csv(path, tf, err, vc):
 # ---------------------------------------------------------------------------------------------
 
 def fit(pool, corner):
-    try:
-        from model import fit as mfit
-    except ImportError:
-        print("INTERIM: model.fit is not in this tree; the loop bench fits its own presets", file=sys.stderr)
-        return interim_params(pool, corner)
+    """The corner's Params from fresh block runs (the model's fit, the parts the loop needs)."""
+    from model import fit as mfit
     return mfit.fit_corner(pool, corner, parts="loop")
-
-
-def interim_params(pool, corner):
-    """INTERIM, until model.fit lands: every band at vdd/2, the nearest band over 0..vdd, the ILFD
-    free-running at each code (lock range taken as +-2.5 % of twice that), the chain's latency from
-    the divider alone. Not a fit of the model's."""
-    from model.params import Params
-    vdd = corner.vdd
-    ft = N * FREF
-    mid = blocks.osc_sweep(pool, corner, [(b, vdd / 2) for b in range(32)], group=16)
-    band = min(range(32), key=lambda b: abs(mid[(b, vdd / 2)][0] - ft))
-    vgrid = [round(x, 4) for x in np.linspace(0, vdd, 13)]
-    tab = blocks.osc_sweep(pool, corner, [(band, x) for x in vgrid], group=13)
-    fvco = [[mid[(b, vdd / 2)][0]] * 13 for b in range(32)]
-    fvco[band] = [tab[(band, x)][0] for x in vgrid]
-    swing = tab[(band, vgrid[6])][1]
-    body = f"""
-vdd vdd 0 dc {vdd}
-ven en 0 dc {vdd}
-vinj inj 0 dc {vdd/2}
-{blocks.bitsrc('t', blocks.TRIM, 0, vdd)}
-xbias en vbn vb ibias vdd 0 bias
-vibias ibias nib 0
-rib nib 0 1k
-xilfd op on inj vb trim3 trim2 trim1 trim0 en vdd 0 ilfd
-xd4 op on vdd d4p d4n vbn vdd 0 cml_div2
-ikick op 0 pulse(0 1m 0.1n 10p 10p 50p 1)
-bd d 0 v=v(op)-v(on)
-.options method=trap
-.control
-"""
-    for code in range(16):
-        body += blocks.alter_bits("t", blocks.TRIM, code, vdd) + f"""tran 5p 16n 0 5p
-meas tran ta when v(d)=0 rise=20
-meas tran tb when v(d)=0 rise=40
-let f = 20/(tb-ta)
-echo "rt: fr_{code} = $&f"
-destroy all
-"""
-    body += ".endc\n"
-    text, _ = pool.run("ilfd_free", body, ("coils", "ilfd", "cml_div2"))
-    res = rtsim.results(text)
-    fr = [res[f"fr_{c}"] for c in range(16)]
-    trim = min(range(16), key=lambda c: abs(2 * fr[c] - ft))
-    t_rel = 6e-9
-    body = f"""
-vdd vdd 0 dc {vdd}
-ven en 0 dc {vdd}
-{blocks.bitsrc('t', blocks.TRIM, trim, vdd)}
-xbias en vbn vb ibias vdd 0 bias
-vibias ibias nib 0
-rib nib 0 1k
-vinj inj 0 sin({vdd/2} {swing:.4f} {ft:.6e})
-vrst rstb 0 pwl(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {vdd})
-xdiv inj vb trim3 trim2 trim1 trim0 en rstb fb vbn vdd 0 divider
-.options method=trap
-.tran 2.5p {t_rel + 8e-9:.4e} 0 2.5p
-.control
-run
-meas tran tf when v(fb)={vdd/2} rise=1 from={t_rel:.4e}
-let lat = tf - {t_rel:.4e}
-echo "rt: latency = $&lat"
-.endc
-"""
-    text, _ = pool.run("divider_latency", body, ("coils", "ilfd", "cml_div2", "divider"))
-    lat = rtsim.results(text)["latency"]
-    z = [[0.0] * 13 for _ in range(4)]
-    return Params(corner=corner.name, vdd=vdd, vgrid=vgrid, fvco=fvco, iup=z, idn=z, r=9.4e3, c1=34e-12,
-                  c2=0.97e-12, ilfd_free=fr, lock_lo=[2 * f * 0.975 for f in fr],
-                  lock_hi=[2 * f * 1.025 for f in fr], t_reset=0.0, t_latency=lat, t_startup=0.0,
-                  leak=0.0, notes={"interim": "loop bench's own presets, not the model's fit"})
 
 
 def main(mode):
     started = time.time()
+    made_at = commit()
     corner = rtsim.Corner()
     pool = blocks.Pool(corner)
     if mode == "model":
@@ -486,16 +412,20 @@ def main(mode):
           f"latency {p.t_latency*1e12:.1f} ps; fit took {time.time()-started:.0f} s", file=sys.stderr)
     figs = {}
     if mode == "loop":
-        t_first, delay = pass_a(pool, corner, ps, "run2")
+        t_first, delay = pass_a(pool, corner, p, ps, "run2")
+        # The deck's own release-to-first-edge latency against the divider-alone one of the fit: their
+        # difference is where the first loop's first fb edge went (up to an ILFD period).
+        figs.update(latency_deck_ps=(t_first - T_REL) * 1e12, latency_fit_ps=p.t_latency * 1e12)
         jobs = [lambda: run1(pool, corner, p, ps, delay), lambda: run2(pool, corner, ps, t_first, delay)]
         r1, f2 = pool.map(lambda job: job(), jobs)
         figs.update(r1["figs"])
-        figs.update(compare(p, ps, r1))
+        figs.update(model_error(p, ps, r1))
         figs.update(f2)
     elif mode == "full":
-        r = full(pool, corner, ps)
+        r = full(pool, corner, p, ps)
+        figs.update(latency_deck_ps=r["latency"] * 1e12, latency_fit_ps=p.t_latency * 1e12)
         figs.update(r["figs"])
-        figs.update(compare(p, ps, r))
+        figs.update(model_error(p, ps, r))
     else:
         raise SystemExit(f"usage: python3 -m benches.loop model|loop|full (not {mode!r})")
     figs.update(band=ps["band"], trim=ps["trim"], icp_code=ps["code"], vctrl0_v=ps["vctrl0"])
@@ -505,9 +435,25 @@ def main(mode):
     sys.stdout.flush()
     tm = os.times()
     cpu = tm.user + tm.system + tm.children_user + tm.children_system
-    line = f"{mode} at {corner.name}: {cpu/60:.2f} CPU-minutes (user+sys), {(time.time()-started)/60:.2f} min wall"
-    (corner.dir / f"{mode}_times.txt").write_text(line + "\n")
+    bench = {"loop": "loop", "full": "loop_full"}[mode]
+    how = (f"signoff sim signoff/radtank.toml {bench} --corner {corner.name}" if corner.by_signoff
+           else f"RT_CORNER={corner.name} python3 -m benches.loop {mode} (by hand, not a sign-off run)")
+    line = (f"{how}; commit {made_at}; {cpu/60:.2f} CPU-minutes (user+sys), "
+            f"{(time.time()-started)/60:.2f} min wall")
+    (corner.dir / f"{mode}_run.txt").write_text(line + "\n")
     print(line, file=sys.stderr)
+
+
+def commit():
+    """The tree's commit, marked when what the runs are made from (benches, model, netlists' sources,
+    configuration) has uncommitted changes (for the run's record and plots)."""
+    import subprocess
+    git = ["git", "-C", str(rtsim.ROOT)]
+    h = subprocess.run(git + ["rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(git + ["status", "--porcelain", "--untracked-files=no", "--", "benches", "model",
+                                  "spice", "xschem", "signoff", "scripts", "Makefile"],
+                           capture_output=True, text=True).stdout.strip()
+    return (h or "unknown") + (" with uncommitted changes" if dirty else "")
 
 
 if __name__ == "__main__":
