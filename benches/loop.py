@@ -64,8 +64,10 @@ RUN2_CYCLES = 10           # run 2: reference cycles in all
 T_REL = 8e-9               # divider release: the ILFD is locked 4 ns after the kick at tt
 T_SETTLE1 = 0.6e-6         # run 1 after the first fb edge: the slowest corner's tail is within 10 ps
                            # of its final mean by about 0.4 us (393 ns at ff)
-T_FULL = 0.5e-6            # loop_full after the first fb edge: the typical loop settled to 10 ps in
-                           # 294-343 ns (Radtank design notes, "Loop integration")
+T_FULL = 0.42e-6           # loop_full after the first fb edge: from -350 ps the typical loop is within
+                           # 10 ps of its final mean by 219-260 ns, so the last 20 cycles (337-420 ns)
+                           # are settled; 0.5 us took 25.3 and 27.9 CPU-minutes, over the 27 of the
+                           # budget (Radtank design notes, "Loop in the two-run form")
 LEVELS_ALL = ("coils", "vco", "ilfd", "cml_div2", "divider", "radtank")
 BEHAV = (rtsim.ROOT / "benches" / "behavioural.spice").read_text()
 
