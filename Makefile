@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: netlists signoff check loop swaps clean
+.PHONY: netlists signoff check loop swaps sweeps benches model logic seeds clean
 netlists: $(NETLISTS)
 
 build/%.spice: xschem/%.sch xschem/xschemrc
@@ -32,9 +32,29 @@ loop: netlists
 	signoff sim signoff/radtank.toml vco --corner tt
 	python3 -m scripts.plots
 
+# The block benches at tt, one after another (signoff sim: not a sign-off).
+benches: netlists
+	for b in vco ilfd pfdcp chain vwin bias; do signoff sim signoff/radtank.toml $$b --corner tt || exit 1; done
+
+# The loop model at tt: block runs, fit, peaking, relock, spur, bandwidth and cold start.
+model: netlists
+	signoff sim signoff/radtank.toml model --corner tt
+
+# The logic: its self-checking bench around the model, and the reset test.
+logic:
+	signoff sim signoff/radtank.toml logic --corner tt
+	signoff sim signoff/radtank.toml reset --corner tt
+
+# The seed table (rtl/seed_table.svh, generated) from the fitted parameters of the three corners in
+# tests/cases/params_*.json; those are written by hand with `python3 -m model.fit --corner C --out ...`.
+seeds:
+	python3 -m scripts.seeds
+
 # The swap sequence at tt (behavioural blocks swapped for transistors one group at a time); not in CI.
 swaps: netlists
 	python3 -m benches.swaps
+
+sweeps: swaps
 
 clean:
 	rm -rf build
