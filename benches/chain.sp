@@ -5,7 +5,7 @@
 *   lo: driven at 3.55 GHz (the oscillator's 7.1 GHz halved), hi: at 4.25 GHz (8.5 GHz halved).
 * The ILFD's output is stood in for by an ideal differential sine: common mode vdd - 0.05 V (its
 * centre-tapped tank sits at vdd), 0.3 V peak a side (the low end of its 0.3-0.45 V swing).
-* vbn comes from a diode-connected sg13_lv_nmos w=2u l=0.5u fed 100 uA (the bias cell's stand-in),
+* vbn comes from the real bias cell (its ibias sinks into 1 kohm, its vb is unused),
 * on its own supply so that it is not counted in the chain's power.
 * rstb is low for 3 ns (the latches and TSPCs sit in their reset states while the clock runs), then
 * rises in 50 ps, as the logic's div_rstb would.
@@ -23,10 +23,12 @@
 
 .param flo=3.55e9 fhi=4.25e9
 
-* bias stand-in, own supply
+* the bias cell, on its own supply
 vddb vddb 0 {vdd}
-ibn vddb vbn 100u
-xmbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+venb enb 0 {vdd}
+xbias enb vbn vbx ibias vddb 0 bias
+vibias ibias nib 0
+rib nib 0 1k
 
 * reset, common to both chains
 vrst rstb 0 pwl(0 0 3n 0 3.05n {vdd})

@@ -104,12 +104,12 @@ C {sg13g2_pr/cap_cmim.sym} 1300 -100 0 0 {name=CM model=cap_cmim w=10e-6 l=10e-6
 C {lab_pin.sym} 1300 -130 0 0 {name=l45 lab=vm}
 C {lab_pin.sym} 1300 -70 0 0 {name=l46 lab=vss}
 T {150 fF: holds vm (bank off bias, dummy gate)} 1320 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CFIX model=cap_cmim w=6.65e-6 l=6.65e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CFIX model=cap_cmim w=5.85e-6 l=5.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 70 0 0 {name=l47 lab=tp}
 C {lab_pin.sym} 1300 130 0 0 {name=l48 lab=tn}
-T {66 fF across the tank: sets the top band with the 1 nH coil; cut from 82 fF
-when the wire loads and the real ILFD moved the bands 1-2 % down, to put the
-range back at about 7.30-8.25 GHz at tt} 1320 100 0 0 0.2 0.2 {}
+T {51 fF across the tank: sets the top band with the 1 nH coil (82 fF in the first cut;
+cut when the wire loads and the real ILFD moved the bands down, and again when the bank
+unit grew), so that band 0 still reaches 7.90 GHz with MIM 10 % high at ff} 1320 100 0 0 0.2 0.2 {}
 T {Dummy of the ILFD's injection input on tn (ilfd_core: CC, RB, MP, MD, MT and the pair's common source),
 so that tp, which drives the ILFD's tail through CC, and tn carry the same load. Its vb is a local copy of the
 bias cell's (a 1u/0.13u diode at about 100 uA); its drain sits on a 128u diode from vdd, which stands for the
@@ -172,14 +172,14 @@ C {lab_pin.sym} 2620 -130 0 0 {name=ldm25 lab=enb}
 C {lab_pin.sym} 2580 -100 0 0 {name=ldm26 lab=en}
 C {lab_pin.sym} 2620 -70 0 0 {name=ldm27 lab=vss}
 C {lab_pin.sym} 2620 -100 0 0 {name=ldm28 lab=vss}
-T {Bank: bit k is 2^k unit cells (m = 2^k on every part), unit = 2 x 10.5 fF MIM, a 4u switch,
+T {Bank: bit k is 2^k unit cells (m = 2^k on every part), unit = 2 x 12.7 fF MIM, a 4u switch,
 two 52 kohm rppd to bbk; bbk = vm when the bit is off (the floating plates sit at 0.5 V, the
-switch and junctions stay off and within 1.65 V), 0 when on. Unit step about 28 MHz at 7.8 GHz.} 0 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CA0 model=cap_cmim w=2.64e-6 l=2.64e-6 m=1 spiceprefix=X}
+switch and junctions stay off and within 1.65 V), 0 when on. Unit step about 32 MHz at 7.8 GHz.} 0 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CA0 model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l57 lab=tp}
 C {lab_pin.sym} 0 430 0 0 {name=l58 lab=a0}
-T {unit MIM 10.5 fF: step at 7.8 GHz} 20 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=CB0 model=cap_cmim w=2.64e-6 l=2.64e-6 m=1 spiceprefix=X}
+T {unit MIM 12.7 fF (2.9u x 2.9u; 10.5 fF in the first cut): the bank's range must cover 7.60 GHz with MIM 10 % low at ss} 20 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=CB0 model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 370 0 0 {name=l59 lab=tn}
 C {lab_pin.sym} 100 430 0 0 {name=l60 lab=c0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 600 0 0 {name=MS0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -207,11 +207,11 @@ C {lab_pin.sym} 220 1120 0 0 {name=l73 lab=bb0}
 C {lab_pin.sym} 180 1150 0 0 {name=l74 lab=band0}
 C {lab_pin.sym} 220 1180 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 220 1150 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=CA1 model=cap_cmim w=2.64e-6 l=2.64e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=CA1 model=cap_cmim w=2.9e-6 l=2.9e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 400 370 0 0 {name=l77 lab=tp}
 C {lab_pin.sym} 400 430 0 0 {name=l78 lab=a1}
 T {bit 1: 2 units} 420 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 400 0 0 {name=CB1 model=cap_cmim w=2.64e-6 l=2.64e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 400 0 0 {name=CB1 model=cap_cmim w=2.9e-6 l=2.9e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 500 370 0 0 {name=l79 lab=tn}
 C {lab_pin.sym} 500 430 0 0 {name=l80 lab=c1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 600 0 0 {name=MS1 l=0.13u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
@@ -238,11 +238,11 @@ C {lab_pin.sym} 620 1120 0 0 {name=l93 lab=bb1}
 C {lab_pin.sym} 580 1150 0 0 {name=l94 lab=band1}
 C {lab_pin.sym} 620 1180 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 620 1150 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CA2 model=cap_cmim w=2.64e-6 l=2.64e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CA2 model=cap_cmim w=2.9e-6 l=2.9e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 0 {name=l97 lab=tp}
 C {lab_pin.sym} 800 430 0 0 {name=l98 lab=a2}
 T {bit 2: 4 units} 820 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 400 0 0 {name=CB2 model=cap_cmim w=2.64e-6 l=2.64e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 400 0 0 {name=CB2 model=cap_cmim w=2.9e-6 l=2.9e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 900 370 0 0 {name=l99 lab=tn}
 C {lab_pin.sym} 900 430 0 0 {name=l100 lab=c2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 600 0 0 {name=MS2 l=0.13u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -269,11 +269,11 @@ C {lab_pin.sym} 1020 1120 0 0 {name=l113 lab=bb2}
 C {lab_pin.sym} 980 1150 0 0 {name=l114 lab=band2}
 C {lab_pin.sym} 1020 1180 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 1020 1150 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CA3 model=cap_cmim w=2.64e-6 l=2.64e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CA3 model=cap_cmim w=2.9e-6 l=2.9e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 1200 370 0 0 {name=l117 lab=tp}
 C {lab_pin.sym} 1200 430 0 0 {name=l118 lab=a3}
 T {bit 3: 8 units} 1220 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 400 0 0 {name=CB3 model=cap_cmim w=2.64e-6 l=2.64e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 400 0 0 {name=CB3 model=cap_cmim w=2.9e-6 l=2.9e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 1300 370 0 0 {name=l119 lab=tn}
 C {lab_pin.sym} 1300 430 0 0 {name=l120 lab=c3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 600 0 0 {name=MS3 l=0.13u w=4u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
@@ -300,11 +300,11 @@ C {lab_pin.sym} 1420 1120 0 0 {name=l133 lab=bb3}
 C {lab_pin.sym} 1380 1150 0 0 {name=l134 lab=band3}
 C {lab_pin.sym} 1420 1180 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 1420 1150 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1600 400 0 0 {name=CA4 model=cap_cmim w=2.64e-6 l=2.64e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 400 0 0 {name=CA4 model=cap_cmim w=2.9e-6 l=2.9e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 1600 370 0 0 {name=l137 lab=tp}
 C {lab_pin.sym} 1600 430 0 0 {name=l138 lab=a4}
 T {bit 4 (MSB): 16 units} 1620 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 400 0 0 {name=CB4 model=cap_cmim w=2.64e-6 l=2.64e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 400 0 0 {name=CB4 model=cap_cmim w=2.9e-6 l=2.9e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 1700 370 0 0 {name=l139 lab=tn}
 C {lab_pin.sym} 1700 430 0 0 {name=l140 lab=c4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 600 0 0 {name=MS4 l=0.13u w=4u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
