@@ -174,7 +174,7 @@ C {lab_pin.sym} 2620 -70 0 0 {name=ldm27 lab=vss}
 C {lab_pin.sym} 2620 -100 0 0 {name=ldm28 lab=vss}
 T {Bank: bit k is 2^k unit cells (m = 2^k on every part), unit = 2 x 12.7 fF MIM, a 4u switch,
 two 52 kohm rppd to bbk; bbk = vm when the bit is off (the floating plates sit at 0.5 V, the
-switch and junctions stay off and within 1.65 V), 0 when on. Unit step about 32 MHz at 7.8 GHz.} 0 300 0 0 0.25 0.25 {}
+switch and junctions stay off and within 1.65 V), 0 when on. Mean band step 35.6 MHz at tt (bench vco).} 0 300 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CA0 model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l57 lab=tp}
 C {lab_pin.sym} 0 430 0 0 {name=l58 lab=a0}

@@ -489,3 +489,55 @@ off the check bands), free-running runs at 6 codes instead of 16 (trim fit, 0.04
 no chirps, edges within 2 % of the bands' range only, and about 2.5 direct runs of 16 ns an edge in
 place of 5-9 of 30 ns. Left in it, as estimated from the parts' sizes: the oscillator sweep (about 60 s: 8 points took
 19 s in a scratch run) and 50-60 ILFD runs of about 5 s. `ilfd_alone` takes about 3.3 CPU-minutes at tt against its 3.
+
+### Crossings
+
+Each block's shortest bench once, outside CI, at the specification's crossings: ss_cold (process ss,
+-40 C, 1.14 V, res/cap wcs), ff_hot (ff, 125 C, 1.14 V, res/cap bcs), ss_rcbcs (ss, 125 C, 1.14 V,
+res/cap bcs) and ff_rcwcs (ff, -40 C, 1.26 V, res/cap wcs). They were run as `signoff sim
+signoff/x_cross.toml BENCH --corner C` (and `signoff/x_cross_alone.toml` for `ilfd_alone`), two
+scratch configurations, not committed, that include signoff/radtank.toml (or signoff/ilfd_core.toml)
+and add these four corners. Benches: vco (vco_core, cml_buf), ilfd_alone (ilfd_core), pfdcp with
+`--samples 0` (pfd, cp), chain (cml_latch, cml2cmos, tspc_div2), vwin, bias. refbuf and lpf have no
+block bench of their own (the loop and model benches hold them) and were not run at the crossings.
+
+- **range_low missed at ss_rcbcs.** `vco` at ss_rcbcs (commit 5763815's oscillator: bank unit 10.5 fF,
+  fixed 66 fF) gave fmin_ghz 7.6787 > 7.60. Cause: with MIM 10 % low the whole bank's capacitance
+  falls (MIM is most of the switched and fixed capacitance), so band 31 rises 5.6 % from its ss
+  value; at ff_rcwcs (MIM 10 % high) band 0 reached only 7.9262 GHz, so a shift alone could not
+  mend both. Fix: a wider range, the bank unit from 2.64u to 2.9u (10.5 to 12.7 fF) and the fixed MIM
+  from 66 to 51 fF, chosen from bands 0, 15, 16 and 31 at both crossings in a scratch run (the shared
+  oscillator sweep with the kit's corner libraries swapped): 7.5347-8.673 GHz at ss_rcbcs and 6.8615-8.033 GHz
+  at ff_rcwcs (commit a0f8b54). Not kept as a row: a row's `at` sets temperature, supply and
+  parameters, not the res and cap corners, and a [[corner]] added to signoff/radtank.toml would run
+  every row there; the case is listed for the lead instead.
+- The bias block's currents spread far more at the crossings than at the corners: ivbn 63.6 uA at
+  ss_cold, 154.5 at ff_hot, 136.7 at ss_rcbcs, 74.6 at ff_rcwcs (100.0 at tt; the `bias` bench; the
+  specification's corners pair slow process with heat and fast with cold, which cancels most of the
+  beta multiplier's drift). What follows it: the CML tails (the chain still divides by 16 at both
+  ends of the ILFD's range at every crossing, now with vbn from the bias cell), the ILFD's tail
+  (`ilfd_alone` keeps 4.4-5.7 % of margin), and the pump current (ibias 32.2 to 80.7 uA against 50):
+  the pump bench holds ibias at an ideal 50 uA, so the loop gain's spread at the crossings (about
+  0.64 to 1.6 times, if the pump follows ibias) is not in any bench's figures. That is outside the
+  architecture's 0.85-1.4 window; listed, not mended here.
+
+| bench, figure | ss_cold | ff_hot | ss_rcbcs | ff_rcwcs |
+|---|---|---|---|---|
+| vco fmin_ghz / fmax_ghz, first (bank 10.5 fF, fixed 66 fF) | 7.2759 / 8.3175 | 7.4587 / 8.2855 | **7.6787** / 8.58 | 6.9961 / 7.9262 |
+| vco overlap_min, first | 0.560 | 0.607 | 0.622 | 0.592 |
+| vco fmin_ghz / fmax_ghz, after the fix | not rerun | not rerun | 7.5347 / 8.673 | 6.8615 / 8.033 |
+| vco overlap_min, after the fix | | | 0.509 | 0.475 |
+| ilfd_alone margin_pct (row >= 1) | 5.380 | 4.668 | 4.435 | 5.729 |
+| pfdcp spe_ps, nominal (row <= 30) | 7.99 | 10.00 | 7.92 | 5.28 |
+| pfdcp icp_min_ua (ideal 50 uA ibias) | 649 | 609 | 661 | 644 |
+| chain div16_lo / div16_hi (bias cell's vbn) | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| chain latency_ns / duty_pct / chain_power_mw | 1.059 / 52.8 / 3.58 | 0.875 / 50.8 / 6.19 | 1.039 / 52.3 / 5.12 | 0.846 / 50.7 / 5.01 |
+| vwin vlo_trip_v / vhi_trip_v (targets 0.35, vdd - 0.35) | 0.333 / 0.807 | 0.333 / 0.807 | 0.333 / 0.807 | 0.368 / 0.892 |
+| bias ivbn_ua / ibias_ua / startup_ok / restart_ok | 63.6 / 32.2 / 1 / 1 | 154.5 / 80.7 / 1 / 1 | 136.7 / 75.0 / 1 / 1 | 74.6 / 37.7 / 1 / 1 |
+
+Runs: the first vco, ilfd_alone, pfdcp, vwin and bias rows at the tree of commit 5763815 (the ILFD and
+every other cell as now; ilfd_alone with the injection constants of 37138d8); chain at a0f8b54 (vbn
+from the bias cell); the fixed vco row at a0f8b54. ss_cold and ff_hot were not rerun after the fix:
+their first ranges had 4.3 and 4.9 % to spare at the top and 2.0 and 4.3 % at the bottom. pfdcp at
+ff_hot gave zero_hi_ps of exactly -10.000, which looks like a step of the bench's refining run rather
+than a measured zero; it was not looked into. ilfd_alone CPU: 145-237 s a crossing.
