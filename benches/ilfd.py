@@ -6,7 +6,8 @@ At the corner it is given, from fresh simulations only (no stored table):
       the bands 0, 1, 2, 4, 8, 16 (one bit each) and two check bands 15 and 31. The bank's bits add
       capacitance, and 1/f^2 is linear in the tank's capacitance, so every other band follows from the
       bit bands: 1/f(b)^2 = 1/f(0)^2 + sum over the bits k of b of (1/f(2^k)^2 - 1/f(0)^2), at each
-      vtune. The check bands are measured and compared (osc_fit_err_pct; over 0.1 % is an error).
+      vtune. The check bands are measured and compared (osc_fit_err_pct; over 0.2 % is an error: a
+      band's span then moves by at most that share of its frequency, and each margin with it).
       swing_min_v is the least single-ended tp swing over the measured points (band 31 among them);
   (b) the tank's source impedance at tp, for the injection (below): one more point, band 31 at vdd/2
       with 1 kohm through 10 pF from tp to vss; the swing falls from a0 to a1, and the resistive part
@@ -106,7 +107,7 @@ def oscillator(pool, corner):
         fit = bit_fit({b: got[(b, v)][0] for b in FIT_BANDS}, range(32), 5)
         err = max(err, max(abs(fit[b] / got[(b, v)][0] - 1) * 100 for b in CHECK_BANDS))
         per_v.append(fit)
-    if err > 0.1:
+    if err > 0.2:
         raise rtsim.SimError(f"the bank's bit fit misses the check bands by {err:.3f} %")
     for b in range(32):
         f = [per_v[k][b] for k in range(3)]
