@@ -28,12 +28,12 @@ from benches import blocks, rtsim
 from benches.ilfd import RES, Divider, bias_point, calibrate, free_running, lock_ranges
 
 # The oscillator's least single-ended swing at tp and the tank's resistance there, at ss, the corner of
-# the least swing (tt: 0.598 V, 25.5 ohm; ff: 0.661 V, 19.1 ohm). From `signoff sim
-# signoff/radtank.toml ilfd --corner ss` at commit 5763815 (swing_min_v = 0.5132, rth_ohm = 39.27),
-# the tree with wire loads, the real next stages and both re-centrings (Radtank design notes, section
-# "Circuits after the first loop").
-SWING = 0.5132
-RTH = 39.3
+# the least swing (tt: 0.590 V, 25.8 ohm; ff: 0.656 V, 19.1 ohm). From `signoff sim
+# signoff/radtank.toml ilfd --corner ss` at commit f9fd34c (swing_min_v = 0.4972, rth_ohm = 41.42),
+# the tree with wire loads, the real next stages, both re-centrings and the bank widened for the
+# crossings (Radtank design notes, section "Circuits after the first loop").
+SWING = 0.4972
+RTH = 41.4
 F_IN = [7.60e9 + 50e6 * k for k in range(7)]     # 7.60 to 7.90 GHz of input
 
 
