@@ -385,37 +385,42 @@ Bank and trim plate nodes are local to each unit cell (0.5 fF a cell, 2^k cells 
 
 ### What moved (block benches at tt, then vco and ilfd at ss and ff)
 
-Runs: `signoff sim signoff/radtank.toml BENCH --corner C`; vco at commit d2b1e1b, ilfd at 37138d8
-(both after the two re-centrings below), pfdcp (`--samples 0`) and chain at 1f40729, vwin and bias at
-d2b1e1b (their cells did not change after the wire loads of 377c43c). First loop: the figures of the
-earlier sections.
+Runs: `signoff sim signoff/radtank.toml BENCH --corner C`. "Re-centred": vco at commit d2b1e1b, ilfd at
+37138d8 (after the two re-centrings below, before the crossings). "Now": vco at a0f8b54, ilfd tt at
+0f55a2c and ss, ff at f9fd34c (after the bank was widened for the crossings). pfdcp (`--samples 0`)
+at 1f40729, chain at a0f8b54 (vbn from the bias cell), vwin and bias at d2b1e1b (their cells did not
+change after the wire loads of 377c43c). First loop: the figures of the earlier sections.
 
-| bench, figure | first loop tt | now tt | now ss | now ff |
-|---|---|---|---|---|
-| vco fmin_ghz / fmax_ghz (range_low, range_high) | 7.2988 / 8.2431 | 7.3362 / 8.2681 | 7.2707 / 8.2974 | 7.3595 / 8.1675 |
-| vco overlap_min (band_overlap) | 0.607 | 0.612 | 0.548 | 0.650 |
-| vco kvco_min / max (MHz/V) | 101.7 / 148.0 | 101.5 / 147.2 | 103.6 / 164.9 | 84.3 / 127.0 |
-| vco step_mhz | 28.13 | 27.73 | 30.89 | 23.82 |
-| vco swing_v | 0.596 | 0.598 | 0.514 | 0.662 |
-| vco vco_power_mw (core) | 3.27 | 5.33 | 3.89 | 7.21 |
-| vco pushing_mhz_v | - | -697 | -550 | -921 |
-| ilfd margin_pct (divider_margin) | 4.806 | 4.526 | 2.775 | 6.497 |
-| ilfd margin_kept_pct (divider_margin_kept_trim) | 4.806 | 4.526 | 2.775 | 6.497 |
-| ilfd margin_cal_pct | 5.215 | 4.945 | 3.193 | 6.852 |
-| ilfd fr_lo_ghz / fr_hi_ghz | 3.3609 / 4.468 | 3.3290 / 4.3668 | 3.2224 / 4.2759 | 3.4466 / 4.4517 |
-| ilfd lock_pct_min | 7.327 | 7.75 | 5.75 | 9.00 |
-| pfdcp spe_ps, nominal (static_phase_error) | 8.41 | 8.401 | | |
-| pfdcp icp_lo / mid / hi (uA) | 683 / 753 / 747 | 696 / 762 / 749 | | |
-| chain latency_ns / latency_lo_ns | 0.876 / 0.986 | 0.917 / 1.027 | | |
-| chain duty_pct / chain_power_mw | 51.3 / 5.42 | 51.31 / 5.44 | | |
-| vwin vlo_trip_v / vhi_trip_v | | 0.3508 / 0.8498 | | |
-| bias ivbn_ua / ivb_ua / ibias_ua | 99.97 / - / - | 99.97 / 98.53 / 50.69 | | |
+| bench, figure | first loop tt | re-centred tt | now tt | now ss | now ff |
+|---|---|---|---|---|---|
+| vco fmin_ghz / fmax_ghz (range_low, range_high) | 7.2988 / 8.2431 | 7.3362 / 8.2681 | 7.1951 / 8.3703 | 7.1230 / 8.4175 | 7.2302 / 8.2500 |
+| vco overlap_min (band_overlap) | 0.607 | 0.612 | 0.497 | 0.418 | 0.549 |
+| vco kvco_min / max (MHz/V) | 101.7 / 148.0 | 101.5 / 147.2 | 96.8 / 152.8 | 99.8 / 171.8 | 79.5 / 130.9 |
+| vco step_mhz | 28.13 | 27.73 | 35.60 | 39.53 | 30.66 |
+| vco swing_v | 0.596 | 0.598 | 0.590 | 0.499 | 0.656 |
+| vco vco_power_mw (core) | 3.27 | 5.33 | 5.39 | 3.95 | 7.27 |
+| vco pushing_mhz_v | - | -697 | -683 | -540 | -901 |
+| ilfd margin_pct (divider_margin) | 4.806 | 4.526 | 4.638 | 2.358 | 6.175 |
+| ilfd margin_kept_pct (divider_margin_kept_trim) | 4.806 | 4.526 | 4.638 | 2.358 | 6.175 |
+| ilfd margin_cal_pct | 5.215 | 4.945 | 5.179 | 2.358 | 6.585 |
+| ilfd fr_lo_ghz / fr_hi_ghz | 3.3609 / 4.468 | 3.3290 / 4.3668 | 3.3290 / 4.3668 | 3.2224 / 4.2759 | 3.4466 / 4.4517 |
+| ilfd lock_pct_min | 7.327 | 7.75 | 7.75 | 5.50 | 9.00 |
+| ilfd swing_min_v / rth_ohm | 0.597 / - | 0.5975 / 25.56 | 0.5896 / 25.75 | 0.4972 / 41.42 | 0.6563 / 19.10 |
+| pfdcp spe_ps, nominal (static_phase_error) | 8.41 | | 8.401 | | |
+| pfdcp icp_lo / mid / hi (uA) | 683 / 753 / 747 | | 696 / 762 / 749 | | |
+| chain latency_ns / latency_lo_ns | 0.876 / 0.986 | | 0.916 / 1.027 | 1.077 / 1.187 | 0.812 / 0.923 |
+| chain duty_pct / chain_power_mw | 51.3 / 5.42 | | 51.31 / 5.45 | 52.06 / 4.54 | 50.94 / 6.12 |
+| vwin vlo_trip_v / vhi_trip_v | | | 0.3508 / 0.8498 | | |
+| bias ivbn_ua / ivb_ua / ibias_ua | 99.97 / - / - | | 99.97 / 98.53 / 50.69 | | |
 
 The first loop's ss and ff figures: vco 7.2322-8.2739 GHz, overlap 0.544 (ss); 7.3233-8.1415 GHz,
 0.648 (ff); ilfd margin 2.708 (ss), 6.294 (ff). Every row met before is still met at tt, ss and ff
 (range_low, range_high, band_overlap, divider_margin, divider_margin_kept_trim; static_phase_error at
-tt, nominal). The core's power rose by the dummy's 1 mA (1.2 mW at tt) and by the loads' share of
-the swing. The ILFD's margin at ss went from 2.708 to 2.775 % and at tt from 4.806 to 4.526 %.
+tt, nominal, without its samples). The divider's margin at ss is now 2.358 % (first loop 2.708 %): the
+wider bank's steps and the lower swing at ss (0.497 V) cost it. The core's power rose by the dummy's
+1 mA (1.2 mW at tt). The
+wider bank (for the crossings) lowered the least overlap to 0.418 at ss and 0.497 at tt, under the
+architecture's 0.5 design target at tt; the row is 1/3.
 
 ### Design failures
 
@@ -474,14 +479,18 @@ error little (reasoned from the circuit; no such patch was run).
 
 | bench | corner | CPU (user + system) | wall | runs | commit |
 |---|---|---|---|---|---|
-| vco | tt / ss / ff | 141 / 143 / 147 s | 140 / 142 / 146 s | one ngspice | d2b1e1b |
-| ilfd | tt / ss / ff | 357 / 315 / 355 s | 235 / 197 / 231 s | 58 / 53 / 62 ILFD runs, two at once | 37138d8 |
+| vco | tt / ss / ff | 154 / 154 / 162 s | 153 / 153 / 162 s | one ngspice | a0f8b54 |
+| ilfd | tt / ss / ff | 380 / 410 / 475 s | 242 / 278 / 309 s | 62 / 59 / 65 ILFD runs, two at once | 0f55a2c, f9fd34c |
+| ilfd (before the bank was widened) | tt / ss / ff | 357 / 315 / 355 s | 235 / 197 / 231 s | 58 / 53 / 62 | 37138d8 |
 | ilfd_alone | tt | 197 s | 144 s | 39 ILFD runs, two at once | 37138d8 |
+| ilfd_alone | crossings | 148-237 s | 104-167 s | 34-45 | 5763815 |
 | pfdcp, `--samples 0` | tt | 31 s | 30 s | one ngspice | 1f40729 |
-| chain | tt | 27 s | 27 s | one ngspice | 1f40729 |
+| chain | tt | 25 s | 25 s | one ngspice | a0f8b54 |
 | vwin, bias | tt | 2 s each | 2 s each | one ngspice | d2b1e1b |
 
-The `ilfd` bench went from about 13 CPU-minutes a corner (first loop) to 5.3-6.0, over its budget of 5:
+The `ilfd` bench went from about 13 CPU-minutes a corner (first loop) to 5.3-7.9 (6.3 at tt), over its
+budget of 5 (the machine was shared with other helpers' simulations throughout; how much that added
+to the CPU time was not measured):
 its ILFD deck now carries the first CML divider (scratch deck at tt, 30 ns at trim 8: 8.6 s with the
 divider and the bias held by sources, 14.9 s with the whole bias cell too, 7.4 s with the bias cell
 and the first loop's 20 fF loads). What took the time out: the oscillator at 8 bands instead of 32 (bit fit, 0.03-0.06 %

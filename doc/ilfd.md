@@ -1,8 +1,8 @@
 # Datasheet: injection-locked /2 (ilfd_core + coil, spice/ilfd.spice)
 
 Schematic with estimated wire loads (cap_cpara, Radtank architecture "Wire loads"). The figures
-table is from `signoff sim signoff/radtank.toml ilfd --corner C` at commit 37138d8 (the bench as at
-that commit; tt, ss and ff); lines marked "scratch deck" come from decks run outside the benches
+table is from `signoff sim signoff/radtank.toml ilfd --corner C` (tt at commit 0f55a2c, ss and ff
+at f9fd34c: the same cells and bench but for a check threshold); lines marked "scratch deck" come from decks run outside the benches
 while designing, some of them on the first cut.
 
 ## Ports
@@ -42,18 +42,19 @@ at the worst gate phase.
 
 | figure | tt | ss | ff | unit |
 |---|---|---|---|---|
-| margin_pct (divider_margin, least of the next two) | 4.526 | 2.775 | 6.497 | % of input |
-| margin_cal_pct (trim chosen by the calibration rule, worst gate phase) | 4.945 | 3.193 | 6.852 | % |
-| margin_kept_pct (band +-1, trim kept) | 4.526 | 2.775 | 6.497 | % |
+| margin_pct (divider_margin, least of the next two) | 4.638 | 2.358 | 6.175 | % of input |
+| margin_cal_pct (trim chosen by the calibration rule, worst gate phase) | 5.179 | 2.358 | 6.585 | % |
+| margin_kept_pct (band +-1, trim kept) | 4.638 | 2.358 | 6.175 | % |
 | fr_lo_ghz (code 15, free-running) | 3.3290 | 3.2224 | 3.4466 | GHz |
 | fr_hi_ghz (code 0, free-running) | 4.3668 | 4.2759 | 4.4517 | GHz |
-| lock_pct_min (smaller side of any measured code, from 2 f_free) | 7.75 | 5.75 | 9.00 | % |
-| swing_min_v (tp's least swing, the injection) | 0.5975 | 0.5132 | 0.6611 | V |
-| rth_ohm (the tank's resistance at tp) | 25.56 | 39.27 | 19.11 | ohm |
-| CPU / wall of the bench | 357 / 235 | 315 / 197 | 355 / 231 | s |
+| lock_pct_min (smaller side of any measured code, from 2 f_free) | 7.75 | 5.50 | 9.00 | % |
+| swing_min_v (tp's least swing, the injection) | 0.5896 | 0.4972 | 0.6563 | V |
+| rth_ohm (the tank's resistance at tp) | 25.75 | 41.42 | 19.10 | ohm |
+| CPU / wall of the bench | 380 / 242 | 410 / 278 | 475 / 309 | s |
 
-Bench `ilfd_alone` (signoff/ilfd_core.toml; the core alone at 0.5132 V behind 39.3 ohm, 7.60-7.90 GHz
-of input): see the Radtank design notes, section "Circuits after the first loop", for its runs.
+Bench `ilfd_alone` (signoff/ilfd_core.toml; the core alone at 0.4972 V behind 41.4 ohm, the least
+swing over the corners, 7.60-7.90 GHz of input): see the Radtank design notes, section "Circuits
+after the first loop", for its runs.
 
 Free-running range: the architecture's 3.54-4.25 GHz is not quite covered at ss (top 4.276 GHz,
 bottom 3.222 GHz: covered) and the codes sit 1-3 % lower than the first cut; what the loop needs is

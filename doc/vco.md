@@ -1,9 +1,9 @@
 # Datasheet: oscillator (vco_core + coil, spice/vco.spice) and output buffer (cml_buf)
 
 Schematic with estimated wire loads (cap_cpara, Radtank architecture "Wire loads"). Every figure
-below is from `signoff sim signoff/radtank.toml vco --corner C` at commit d2b1e1b (bench
+below is from `signoff sim signoff/radtank.toml vco --corner C` at commit a0f8b54 (bench
 `benches/vco.sp` + `benches/vco_post.py`, 32 bands x 3 vtune points and two supply-pushing points,
-140-146 s CPU and wall a corner). Loads in the bench: cml_buf into 60 fF a side on tp/tn, the real
+154-162 s CPU and wall a corner). Loads in the bench: cml_buf into 60 fF a side on tp/tn, the real
 bias cell (vbn, vb), and on tp the real ILFD (spice/ilfd.spice, trim 8), as in the shared
 oscillator sweep of the model, loop and ilfd benches.
 
@@ -22,18 +22,23 @@ the core (tail switch open) and the buffer (tail gate and gate bias grounded).
 
 | figure | tt | ss | ff | unit |
 |---|---|---|---|---|
-| fmin_ghz (band 31 at 0.30 V) | 7.3362 | 7.2707 | 7.3595 | GHz |
-| fmax_ghz (band 0 at vdd-0.30 V) | 8.2681 | 8.2974 | 8.1675 | GHz |
-| overlap_min | 0.612 | 0.548 | 0.650 | of the wider band |
-| kvco_min_mhz_v (half-window slopes) | 101.5 | 103.6 | 84.3 | MHz/V |
-| kvco_max_mhz_v | 147.2 | 164.9 | 127.0 | MHz/V |
-| step_mhz (mean, at vdd/2) | 27.73 | 30.89 | 23.82 | MHz |
-| centre_dev_max (f(vdd/2) off its span's centre) | 0.022 | 0.043 | 0.042 | of the span |
-| swing_v (least single-ended tp amplitude) | 0.598 | 0.514 | 0.662 | V |
-| vco_power_mw (core with the dummy of the ILFD's tail network) | 5.33 | 3.89 | 7.21 | mW |
-| buf_swing_vppd (least, over all bands, 60 fF a side) | 1.075 | 0.846 | 1.081 | Vppd |
-| buf_power_mw (buffer alone) | 4.66 | 3.17 | 5.67 | mW |
-| pushing_mhz_v (band 16, vdd/2, core supply +-2 %) | -697 | -550 | -921 | MHz/V |
+| fmin_ghz (band 31 at 0.30 V) | 7.1951 | 7.1230 | 7.2302 | GHz |
+| fmax_ghz (band 0 at vdd-0.30 V) | 8.3703 | 8.4175 | 8.2500 | GHz |
+| overlap_min | 0.497 | 0.418 | 0.549 | of the wider band |
+| kvco_min_mhz_v (half-window slopes) | 96.8 | 99.8 | 79.5 | MHz/V |
+| kvco_max_mhz_v | 152.8 | 171.8 | 130.9 | MHz/V |
+| step_mhz (mean, at vdd/2) | 35.60 | 39.53 | 30.66 | MHz |
+| centre_dev_max (f(vdd/2) off its span's centre) | 0.023 | 0.043 | 0.045 | of the span |
+| swing_v (least single-ended tp amplitude) | 0.590 | 0.499 | 0.656 | V |
+| vco_power_mw (core with the dummy of the ILFD's tail network) | 5.39 | 3.95 | 7.27 | mW |
+| buf_swing_vppd (least, over all bands, 60 fF a side) | 1.071 | 0.830 | 1.080 | Vppd |
+| buf_power_mw (buffer alone) | 4.65 | 3.15 | 5.66 | mW |
+| pushing_mhz_v (band 16, vdd/2, core supply +-2 %) | -683 | -540 | -901 | MHz/V |
+
+At the crossings where the MIM moves against the transistors (Radtank design notes, "Crossings"):
+7.5347-8.673 GHz (ss, res/cap bcs) and 6.8615-8.033 GHz (ff, res/cap wcs); the bank unit was
+widened for them, which put the range at 7.20-8.37 GHz at tt (the architecture's plan: 7.30-8.25)
+and the least overlap at tt at 0.497, just under the plan's 0.5 design target (row: 1/3).
 
 The first loop's figures (before the wire loads, the real loads and the re-centring; the bench's
 vbn diode then counted in the buffer's power) are in the Radtank design notes, section "Circuits
@@ -56,11 +61,11 @@ of the bench overshoots beyond that in the first ns (a bench artefact; real star
 - Coil 1 nH differential, Q = 10 at 7.8 GHz (R = 4.9 ohm), cox = 50 fF.
 - Varactors: sg13_lv_nmos rfmode=1, 7u x 0.5u, S/D on vtune, gate AC-coupled through 67 fF and
   biased at vbv = 0.87 vdd (rppd ladder, 20 uA), which centres the C-V step in the pump window.
-- Bank: 5 binary bits of unit cells (2 x 10.5 fF MIM, a 4u switch across the two plates, two 52 kohm
+- Bank: 5 binary bits of unit cells (2 x 12.7 fF MIM, 2.9u x 2.9u; 10.5 fF in the first cut, a 4u switch across the two plates, two 52 kohm
   plate-bias rppd); bit k = 2^k cells (m = 2^k on every part, so the weights stay binary). Off
   plates sit at vm = 0.5 V from the bit inverter (run from vm), on plates at 0 V.
-- 66 fF MIM across the tank sets the top band (cut from 82 fF when the wire loads and the real ILFD
-  moved the bands 1-2 % down).
+- 51 fF MIM across the tank sets the top band (82 fF in the first cut; cut when the wire loads and
+  the real ILFD moved the bands down, and again when the bank unit grew).
 - On tn, a dummy of the ILFD's injection input and tail network (CC, RB, the enable pass, the tail,
   its drain on a diode standing for the ILFD pair's sources, a local copy of vb): tp and tn carry
   the same load. It draws about 1 mA.
