@@ -470,7 +470,11 @@ a bit-3 weight too high, so band 8 lies above band 7 and the two spans do not me
 then went on to the `ilfd` bench (its cells include vco_core) with two benches at once; that run was
 stopped there, at 804 s wall and 492 s CPU, so the run has no verdict line. With `--only faults` the
 clean copy's rows on vco_core cost the `ilfd` bench's three corners too (about 17 CPU-minutes) unless
-a whole run shares them. The pump bench was not chosen for a mirror slip: the replica-biased pump sets the up
+a whole run shares them. That run was on the first bank (unit 10.5 fF, commit 37138d8's tree); after the bank was widened
+for the crossings the patch was made again on the new schematic and checked by hand: applied with
+`patch -p1` to a copy of commit f9fd34c (`git archive`), `make netlists`, then `signoff sim
+signoff/radtank.toml vco --corner tt` in the copy: band_overlap -1.9558, missed (the clean tree gives
+0.4972), range_low and range_high met; 171 s CPU. The pump bench was not chosen for a mirror slip: the replica-biased pump sets the up
 current equal to the down current at the dummy node whatever the mirror ratios (Radtank design
 notes, "PFD and charge pump"), so by design a mismatched mirror should move the static phase
 error little (reasoned from the circuit; no such patch was run).
