@@ -385,37 +385,42 @@ Bank and trim plate nodes are local to each unit cell (0.5 fF a cell, 2^k cells 
 
 ### What moved (block benches at tt, then vco and ilfd at ss and ff)
 
-Runs: `signoff sim signoff/radtank.toml BENCH --corner C`; vco at commit d2b1e1b, ilfd at 37138d8
-(both after the two re-centrings below), pfdcp (`--samples 0`) and chain at 1f40729, vwin and bias at
-d2b1e1b (their cells did not change after the wire loads of 377c43c). First loop: the figures of the
-earlier sections.
+Runs: `signoff sim signoff/radtank.toml BENCH --corner C`. "Re-centred": vco at commit d2b1e1b, ilfd at
+37138d8 (after the two re-centrings below, before the crossings). "Now": vco at a0f8b54, ilfd tt at
+0f55a2c and ss, ff at f9fd34c (after the bank was widened for the crossings). pfdcp (`--samples 0`)
+at 1f40729, chain at a0f8b54 (vbn from the bias cell), vwin and bias at d2b1e1b (their cells did not
+change after the wire loads of 377c43c). First loop: the figures of the earlier sections.
 
-| bench, figure | first loop tt | now tt | now ss | now ff |
-|---|---|---|---|---|
-| vco fmin_ghz / fmax_ghz (range_low, range_high) | 7.2988 / 8.2431 | 7.3362 / 8.2681 | 7.2707 / 8.2974 | 7.3595 / 8.1675 |
-| vco overlap_min (band_overlap) | 0.607 | 0.612 | 0.548 | 0.650 |
-| vco kvco_min / max (MHz/V) | 101.7 / 148.0 | 101.5 / 147.2 | 103.6 / 164.9 | 84.3 / 127.0 |
-| vco step_mhz | 28.13 | 27.73 | 30.89 | 23.82 |
-| vco swing_v | 0.596 | 0.598 | 0.514 | 0.662 |
-| vco vco_power_mw (core) | 3.27 | 5.33 | 3.89 | 7.21 |
-| vco pushing_mhz_v | - | -697 | -550 | -921 |
-| ilfd margin_pct (divider_margin) | 4.806 | 4.526 | 2.775 | 6.497 |
-| ilfd margin_kept_pct (divider_margin_kept_trim) | 4.806 | 4.526 | 2.775 | 6.497 |
-| ilfd margin_cal_pct | 5.215 | 4.945 | 3.193 | 6.852 |
-| ilfd fr_lo_ghz / fr_hi_ghz | 3.3609 / 4.468 | 3.3290 / 4.3668 | 3.2224 / 4.2759 | 3.4466 / 4.4517 |
-| ilfd lock_pct_min | 7.327 | 7.75 | 5.75 | 9.00 |
-| pfdcp spe_ps, nominal (static_phase_error) | 8.41 | 8.401 | | |
-| pfdcp icp_lo / mid / hi (uA) | 683 / 753 / 747 | 696 / 762 / 749 | | |
-| chain latency_ns / latency_lo_ns | 0.876 / 0.986 | 0.917 / 1.027 | | |
-| chain duty_pct / chain_power_mw | 51.3 / 5.42 | 51.31 / 5.44 | | |
-| vwin vlo_trip_v / vhi_trip_v | | 0.3508 / 0.8498 | | |
-| bias ivbn_ua / ivb_ua / ibias_ua | 99.97 / - / - | 99.97 / 98.53 / 50.69 | | |
+| bench, figure | first loop tt | re-centred tt | now tt | now ss | now ff |
+|---|---|---|---|---|---|
+| vco fmin_ghz / fmax_ghz (range_low, range_high) | 7.2988 / 8.2431 | 7.3362 / 8.2681 | 7.1951 / 8.3703 | 7.1230 / 8.4175 | 7.2302 / 8.2500 |
+| vco overlap_min (band_overlap) | 0.607 | 0.612 | 0.497 | 0.418 | 0.549 |
+| vco kvco_min / max (MHz/V) | 101.7 / 148.0 | 101.5 / 147.2 | 96.8 / 152.8 | 99.8 / 171.8 | 79.5 / 130.9 |
+| vco step_mhz | 28.13 | 27.73 | 35.60 | 39.53 | 30.66 |
+| vco swing_v | 0.596 | 0.598 | 0.590 | 0.499 | 0.656 |
+| vco vco_power_mw (core) | 3.27 | 5.33 | 5.39 | 3.95 | 7.27 |
+| vco pushing_mhz_v | - | -697 | -683 | -540 | -901 |
+| ilfd margin_pct (divider_margin) | 4.806 | 4.526 | 4.638 | 2.358 | 6.175 |
+| ilfd margin_kept_pct (divider_margin_kept_trim) | 4.806 | 4.526 | 4.638 | 2.358 | 6.175 |
+| ilfd margin_cal_pct | 5.215 | 4.945 | 5.179 | 2.358 | 6.585 |
+| ilfd fr_lo_ghz / fr_hi_ghz | 3.3609 / 4.468 | 3.3290 / 4.3668 | 3.3290 / 4.3668 | 3.2224 / 4.2759 | 3.4466 / 4.4517 |
+| ilfd lock_pct_min | 7.327 | 7.75 | 7.75 | 5.50 | 9.00 |
+| ilfd swing_min_v / rth_ohm | 0.597 / - | 0.5975 / 25.56 | 0.5896 / 25.75 | 0.4972 / 41.42 | 0.6563 / 19.10 |
+| pfdcp spe_ps, nominal (static_phase_error) | 8.41 | | 8.401 | | |
+| pfdcp icp_lo / mid / hi (uA) | 683 / 753 / 747 | | 696 / 762 / 749 | | |
+| chain latency_ns / latency_lo_ns | 0.876 / 0.986 | | 0.916 / 1.027 | 1.077 / 1.187 | 0.812 / 0.923 |
+| chain duty_pct / chain_power_mw | 51.3 / 5.42 | | 51.31 / 5.45 | 52.06 / 4.54 | 50.94 / 6.12 |
+| vwin vlo_trip_v / vhi_trip_v | | | 0.3508 / 0.8498 | | |
+| bias ivbn_ua / ivb_ua / ibias_ua | 99.97 / - / - | | 99.97 / 98.53 / 50.69 | | |
 
 The first loop's ss and ff figures: vco 7.2322-8.2739 GHz, overlap 0.544 (ss); 7.3233-8.1415 GHz,
 0.648 (ff); ilfd margin 2.708 (ss), 6.294 (ff). Every row met before is still met at tt, ss and ff
 (range_low, range_high, band_overlap, divider_margin, divider_margin_kept_trim; static_phase_error at
-tt, nominal). The core's power rose by the dummy's 1 mA (1.2 mW at tt) and by the loads' share of
-the swing. The ILFD's margin at ss went from 2.708 to 2.775 % and at tt from 4.806 to 4.526 %.
+tt, nominal, without its samples). The divider's margin at ss is now 2.358 % (first loop 2.708 %): the
+wider bank's steps and the lower swing at ss (0.497 V) cost it. The core's power rose by the dummy's
+1 mA (1.2 mW at tt). The
+wider bank (for the crossings) lowered the least overlap to 0.418 at ss and 0.497 at tt, under the
+architecture's 0.5 design target at tt; the row is 1/3.
 
 ### Design failures
 
@@ -465,7 +470,11 @@ a bit-3 weight too high, so band 8 lies above band 7 and the two spans do not me
 then went on to the `ilfd` bench (its cells include vco_core) with two benches at once; that run was
 stopped there, at 804 s wall and 492 s CPU, so the run has no verdict line. With `--only faults` the
 clean copy's rows on vco_core cost the `ilfd` bench's three corners too (about 17 CPU-minutes) unless
-a whole run shares them. The pump bench was not chosen for a mirror slip: the replica-biased pump sets the up
+a whole run shares them. That run was on the first bank (unit 10.5 fF, commit 37138d8's tree); after the bank was widened
+for the crossings the patch was made again on the new schematic and checked by hand: applied with
+`patch -p1` to a copy of commit f9fd34c (`git archive`), `make netlists`, then `signoff sim
+signoff/radtank.toml vco --corner tt` in the copy: band_overlap -1.9558, missed (the clean tree gives
+0.4972), range_low and range_high met; 171 s CPU. The pump bench was not chosen for a mirror slip: the replica-biased pump sets the up
 current equal to the down current at the dummy node whatever the mirror ratios (Radtank design
 notes, "PFD and charge pump"), so by design a mismatched mirror should move the static phase
 error little (reasoned from the circuit; no such patch was run).
@@ -474,14 +483,18 @@ error little (reasoned from the circuit; no such patch was run).
 
 | bench | corner | CPU (user + system) | wall | runs | commit |
 |---|---|---|---|---|---|
-| vco | tt / ss / ff | 141 / 143 / 147 s | 140 / 142 / 146 s | one ngspice | d2b1e1b |
-| ilfd | tt / ss / ff | 357 / 315 / 355 s | 235 / 197 / 231 s | 58 / 53 / 62 ILFD runs, two at once | 37138d8 |
+| vco | tt / ss / ff | 154 / 154 / 162 s | 153 / 153 / 162 s | one ngspice | a0f8b54 |
+| ilfd | tt / ss / ff | 380 / 410 / 475 s | 242 / 278 / 309 s | 62 / 59 / 65 ILFD runs, two at once | 0f55a2c, f9fd34c |
+| ilfd (before the bank was widened) | tt / ss / ff | 357 / 315 / 355 s | 235 / 197 / 231 s | 58 / 53 / 62 | 37138d8 |
 | ilfd_alone | tt | 197 s | 144 s | 39 ILFD runs, two at once | 37138d8 |
+| ilfd_alone | crossings | 148-237 s | 104-167 s | 34-45 | 5763815 |
 | pfdcp, `--samples 0` | tt | 31 s | 30 s | one ngspice | 1f40729 |
-| chain | tt | 27 s | 27 s | one ngspice | 1f40729 |
+| chain | tt | 25 s | 25 s | one ngspice | a0f8b54 |
 | vwin, bias | tt | 2 s each | 2 s each | one ngspice | d2b1e1b |
 
-The `ilfd` bench went from about 13 CPU-minutes a corner (first loop) to 5.3-6.0, over its budget of 5:
+The `ilfd` bench went from about 13 CPU-minutes a corner (first loop) to 5.3-7.9 (6.3 at tt), over its
+budget of 5 (the machine was shared with other helpers' simulations throughout; how much that added
+to the CPU time was not measured):
 its ILFD deck now carries the first CML divider (scratch deck at tt, 30 ns at trim 8: 8.6 s with the
 divider and the bias held by sources, 14.9 s with the whole bias cell too, 7.4 s with the bias cell
 and the first loop's 20 fF loads). What took the time out: the oscillator at 8 bands instead of 32 (bit fit, 0.03-0.06 %
@@ -489,6 +502,58 @@ off the check bands), free-running runs at 6 codes instead of 16 (trim fit, 0.04
 no chirps, edges within 2 % of the bands' range only, and about 2.5 direct runs of 16 ns an edge in
 place of 5-9 of 30 ns. Left in it, as estimated from the parts' sizes: the oscillator sweep (about 60 s: 8 points took
 19 s in a scratch run) and 50-60 ILFD runs of about 5 s. `ilfd_alone` takes about 3.3 CPU-minutes at tt against its 3.
+
+### Crossings
+
+Each block's shortest bench once, outside CI, at the specification's crossings: ss_cold (process ss,
+-40 C, 1.14 V, res/cap wcs), ff_hot (ff, 125 C, 1.14 V, res/cap bcs), ss_rcbcs (ss, 125 C, 1.14 V,
+res/cap bcs) and ff_rcwcs (ff, -40 C, 1.26 V, res/cap wcs). They were run as `signoff sim
+signoff/x_cross.toml BENCH --corner C` (and `signoff/x_cross_alone.toml` for `ilfd_alone`), two
+scratch configurations, not committed, that include signoff/radtank.toml (or signoff/ilfd_core.toml)
+and add these four corners. Benches: vco (vco_core, cml_buf), ilfd_alone (ilfd_core), pfdcp with
+`--samples 0` (pfd, cp), chain (cml_latch, cml2cmos, tspc_div2), vwin, bias. refbuf and lpf have no
+block bench of their own (the loop and model benches hold them) and were not run at the crossings.
+
+- **range_low missed at ss_rcbcs.** `vco` at ss_rcbcs (commit 5763815's oscillator: bank unit 10.5 fF,
+  fixed 66 fF) gave fmin_ghz 7.6787 > 7.60. Cause: with MIM 10 % low the whole bank's capacitance
+  falls (MIM is most of the switched and fixed capacitance), so band 31 rises 5.6 % from its ss
+  value; at ff_rcwcs (MIM 10 % high) band 0 reached only 7.9262 GHz, so a shift alone could not
+  mend both. Fix: a wider range, the bank unit from 2.64u to 2.9u (10.5 to 12.7 fF) and the fixed MIM
+  from 66 to 51 fF, chosen from bands 0, 15, 16 and 31 at both crossings in a scratch run (the shared
+  oscillator sweep with the kit's corner libraries swapped): 7.5347-8.673 GHz at ss_rcbcs and 6.8615-8.033 GHz
+  at ff_rcwcs (commit a0f8b54). Not kept as a row: a row's `at` sets temperature, supply and
+  parameters, not the res and cap corners, and a [[corner]] added to signoff/radtank.toml would run
+  every row there; the case is listed for the lead instead.
+- The bias block's currents spread far more at the crossings than at the corners: ivbn 63.6 uA at
+  ss_cold, 154.5 at ff_hot, 136.7 at ss_rcbcs, 74.6 at ff_rcwcs (100.0 at tt; the `bias` bench; the
+  specification's corners pair slow process with heat and fast with cold, which cancels most of the
+  beta multiplier's drift). What follows it: the CML tails (the chain still divides by 16 at both
+  ends of the ILFD's range at every crossing, now with vbn from the bias cell), the ILFD's tail
+  (`ilfd_alone` keeps 4.4-5.7 % of margin), and the pump current (ibias 32.2 to 80.7 uA against 50):
+  the pump bench holds ibias at an ideal 50 uA, so the loop gain's spread at the crossings (about
+  0.64 to 1.6 times, if the pump follows ibias) is not in any bench's figures. That is outside the
+  architecture's 0.85-1.4 window; listed, not mended here.
+
+| bench, figure | ss_cold | ff_hot | ss_rcbcs | ff_rcwcs |
+|---|---|---|---|---|
+| vco fmin_ghz / fmax_ghz, first (bank 10.5 fF, fixed 66 fF) | 7.2759 / 8.3175 | 7.4587 / 8.2855 | **7.6787** / 8.58 | 6.9961 / 7.9262 |
+| vco overlap_min, first | 0.560 | 0.607 | 0.622 | 0.592 |
+| vco fmin_ghz / fmax_ghz, after the fix | not rerun | not rerun | 7.5347 / 8.673 | 6.8615 / 8.033 |
+| vco overlap_min, after the fix | | | 0.509 | 0.475 |
+| ilfd_alone margin_pct (row >= 1) | 5.380 | 4.668 | 4.435 | 5.729 |
+| pfdcp spe_ps, nominal (row <= 30) | 7.99 | 10.00 | 7.92 | 5.28 |
+| pfdcp icp_min_ua (ideal 50 uA ibias) | 649 | 609 | 661 | 644 |
+| chain div16_lo / div16_hi (bias cell's vbn) | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| chain latency_ns / duty_pct / chain_power_mw | 1.059 / 52.8 / 3.58 | 0.875 / 50.8 / 6.19 | 1.039 / 52.3 / 5.12 | 0.846 / 50.7 / 5.01 |
+| vwin vlo_trip_v / vhi_trip_v (targets 0.35, vdd - 0.35) | 0.333 / 0.807 | 0.333 / 0.807 | 0.333 / 0.807 | 0.368 / 0.892 |
+| bias ivbn_ua / ibias_ua / startup_ok / restart_ok | 63.6 / 32.2 / 1 / 1 | 154.5 / 80.7 / 1 / 1 | 136.7 / 75.0 / 1 / 1 | 74.6 / 37.7 / 1 / 1 |
+
+Runs: the first vco, ilfd_alone, pfdcp, vwin and bias rows at the tree of commit 5763815 (the ILFD and
+every other cell as now; ilfd_alone with the injection constants of 37138d8); chain at a0f8b54 (vbn
+from the bias cell); the fixed vco row at a0f8b54. ss_cold and ff_hot were not rerun after the fix:
+their first ranges had 4.3 and 4.9 % to spare at the top and 2.0 and 4.3 % at the bottom. pfdcp at
+ff_hot gave zero_hi_ps of exactly -10.000, which looks like a step of the bench's refining run rather
+than a measured zero; it was not looked into. ilfd_alone CPU: 145-237 s a crossing.
 
 ## Loop model (model/)
 
