@@ -489,3 +489,220 @@ off the check bands), free-running runs at 6 codes instead of 16 (trim fit, 0.04
 no chirps, edges within 2 % of the bands' range only, and about 2.5 direct runs of 16 ns an edge in
 place of 5-9 of 30 ns. Left in it, as estimated from the parts' sizes: the oscillator sweep (about 60 s: 8 points took
 19 s in a scratch run) and 50-60 ILFD runs of about 5 s. `ilfd_alone` takes about 3.3 CPU-minutes at tt against its 3.
+
+## Loop model (model/)
+
+The model is `model/loop.py` (the edge-by-edge loop and the logic bench's `Analog` plant), fitted at
+each corner by `model/fit.py` from fresh block runs, with the pump code of each band from
+`model/gain.py` and the model bench's figures from `model/bench.py`. The fitted parameters of each
+corner are written by hand, not in CI, with `python3 -m model.fit --corner C --out
+tests/cases/params_C.json` (a hand corner from the build/ netlists); their `notes` field names the
+command and the commit.
+
+### How the fit is kept short
+
+- **Oscillator: 23 points instead of 32 x 25.** At vdd/2, 1/f^2 is fitted linear in the five bank
+  bits (bands 0, 1, 2, 4, 8, 16, 31); the varactor's part of 1/f^2 is run over 9 points of 0..vdd at
+  bands 0 and 31 only and interpolated between them in 1/f^2 (the tank's total capacitance).
+  Checked once against direct runs (scratch deck of blocks.osc_sweep, tt, leaves without wire loads):
+  band 16 at 25 points over 0..vdd within 0.0065 % (the largest error), its Kvco within about 5 MHz/V
+  of the slope of the direct points; bands 3, 7, 11, 15, 20, 27 at vdd/2 within 0.017 %.
+- **Pump: DC runs.** vbp is found in the hold state, then forced while one switch is on (the replica
+  amplifier's output holds over a pulse on its 4 pF). The switching transients are not in the tables.
+- **ILFD: two runs a code at six codes.** Edges from Adler's beat at the input 12 % either side of
+  twice the free-running frequency, at codes 0, 3, 6, 9, 12, 15; the other codes interpolated as
+  fractions. Three codes (0, 8, 15) were too few: at ss the edges change shape between codes 6 and 8
+  (-5.3 / +5.6 % at code 6, -8.8 / +3.1 % at code 9), which interpolation from 0 and 8 put 1.5 %
+  wrong at code 3 (scratch runs of the fit's pulled deck, ss, codes 2-12). Checked once against direct
+  runs from free-running: ss, code 8, 0.511 V: Adler gives -9.54 / +2.38 %, direct runs lock at -6 %
+  and do not lock at +2 % (3.2 % slip), so that upper edge is read at least 0.4 % wide; tt, code 8,
+  0.595 V: Adler gives -6.47 / +7.32 %, direct runs lock at -7.0 % and +7.8 %, so both edges are read
+  at least 0.5 % narrow there.
+- **PFD: one settled cycle a code at codes 01 and 11** (ref and fb together) for the reset pulse
+  and the reset charge; codes 00 and 10 linear between and beyond (1.5 fC from 01 to 11 at tt).
+
+### Design failures met
+
+- **Pump currents from pulses depended on the pulse history.** Symptom: code 01 at vctrl = 0.30 V
+  (tt, scratch deck): 440 uA down from two pulses 0.7 ns apart, 604 uA with the pulses 2 ns apart.
+  Cause: the sink's source node `sn` recovers over about 1 ns after a pulse, and the charge difference
+  of two pulse widths reads that recovery. Fix: DC tables, vbp from the hold state, forced (above).
+  The incremental gain that the pfdcp bench measures around lock (683-753 uA at tt) is about 25 %
+  above these DC currents (582 uA at vdd/2); whether the model follows the transistor loop within
+  20 % with them is the loop bench's model_error_pct.
+- **The ILFD did not start in the start-up run at ss.** Symptom: `fit_startup`, ss: op - on stayed at
+  0 V for 25 ns while the oscillator ran (python3 -m model.fit --corner ss). Cause: the injection
+  through the tail is common-mode, so a balanced simulation never seeds the ILFD's differential mode.
+  Fix: a 0.03 fC charge across its tank at enable (about sqrt(kT/C) on 100 fF) stands in for noise,
+  and the run is 40 ns: the ILFD then locks 26.3 ns after enable at ss (leaves without wire loads;
+  29.7 ns with them and the present tank, 17.7 ns at tt).
+- **Reset-pulse charge 24 fC at ss (static offset +35 ps).** Symptom: the first q_reset fit, the
+  mean of the net charges of one cycle with fb 100 ps late and 100 ps early, gave -24.0 fC for code 01
+  at ss (-5.0 fC at tt), and the model bench a static offset of +33 to +36 ps at ss (python3 -m
+  model.fit --corner ss at commit 98a6062). Cause: the charge was integrated to 1.8 ns, but at ss the
+  PFD's delay is about 0.5 ns and the pump's current runs to about 2.3 ns, so the window cut the
+  pulse; and Q(toff) is not linear through 0, so the mean of +-100 ps is not Q(0) (tt: -1.3 fC from
+  the mean of a full window, -4.6 fC at toff = 0; scratch deck). Fix: ref and fb together, the second
+  cycle integrated whole: -4.49 fC at tt (a static offset of 7.7 ps against the pfdcp bench's 8.41 ps
+  nominal), -3.18 fC at ss, -3.43 fC at ff, code 01.
+- **ILFD pulled run too short at code 15.** Symptom: "meas tran tb ... rise=50 failed" (tt, code 15,
+  input 12 % low, 15 ns). Cause: the pulled output runs near 3.0 GHz, fewer than 50 cycles. Fix:
+  crossings 10 to 38 of a 14 ns run.
+- **ngspice control:** `ac lin 2` gave a scalar vector ("indexing a scalar"), and a `let` vector was
+  gone after `destroy all` before its `echo`. Fix: one AC point a run; echo before destroy.
+
+### Loop gain over the window (open)
+
+The oscillator's Kvco is not flat over the pump window: band 15 runs from about 48 MHz/V at 0.30 V
+through 153 MHz/V near vdd/2 to 83 MHz/V at 0.90 V (tt, fit on the leaves with wire loads), and at ff
+it falls to 17-25 MHz/V at 0.30 V. No pump code then holds Icp * Kvco within 0.85-1.4x over the
+window (the architecture's "Loop"): model.gain.choose_pump_codes takes the code with the least
+excursion past the range (code 11 in every band), and the peaking row is set at the window's low end
+(every band's worst point is vctrl = 0.30 V). The same low-end gain sets the slow relock at ff: a wake
+error of -300 ps pulls vctrl to 0.03-0.15 V, where Kvco is a few MHz/V. The fix is the oscillator's
+(the varactor's C-V step wider, or its bias moved so that the window sits on the step), outside the
+model; the model and its rows follow it, since the bench fits afresh.
+What the row needs, from the linear loop at each corner's fitted R, C1, C2 (model.bench.peaking_and_fc
+with Icp Kvco scaled from its nominal): peaking reaches 1.5 dB at about 0.59x the nominal loop gain at
+tt, 0.42x at ss and 0.82x at ff. With code 11 (755 uA at 0.30 V at ff) the last is a Kvco of at least
+about 72 MHz/V at the window's low end at ff, against the 17-25 MHz/V fitted there.
+
+### Figures
+
+Fit: `python3 -m model.fit --corner C --out tests/cases/params_C.json` (hand corners from the build/
+netlists at commit a3a2a10; the only uncommitted change then was these notes; 2 ngspice at once on the
+shared machine, load about 5 of 8): tt 223 CPU-s (128 s wall), ss 171 (98), ff 164 (93).
+`parts="loop"` (the loop bench's fit, commit 87889f6, ss): 89 CPU-s, 58 s wall.
+
+Model rows from those parameters (`model.bench.main(corner, pool, params=Params.load(...))` by hand,
+commit c6eae27; coldstart_us through benches.logic.coldstart
+with rtl/seed_table.svh made again by `python3 -m scripts.seeds` from the same three files and not
+committed here; the model's own part, cold start included, 51-59 CPU-s a corner):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| peaking_db (row: <= 1.5) | 1.691 | 0.970 | 3.474 |
+| bandwidth_mhz_min / max (unity gain, bands x window) | 1.55 / 6.76 | 2.57 / 7.98 | 0.79 / 6.02 |
+| loop_gain_min / max (x nominal, with the chosen codes) | 0.49 / 2.41 | 0.77 / 2.71 | 0.23 / 2.32 |
+| relock_us (row: <= 1; restart 0.072 + settle) | 0.695 | 0.720 | 1.167 |
+| relock: band, reference, held vctrl | 17, 242.19 MHz, 0.839 V | 21, 237.5 MHz, 0.809 V | 20, 237.5 MHz, 0.384 V |
+| relock vctrl min / max (V, within pulses) | 0.316 / 1.185 | 0.249 / 1.106 | 0.028 / 0.913 |
+| spur_dbc (stretch: <= -42) | -73.0 | -71.0 | -78.5 |
+| offset_ps_min / max (static, fb - ref, in lock) | 6.1 / 7.2 | 5.1 / 6.4 | 3.8 / 4.8 |
+| coldstart_us (row: <= 40; 12 cases, all lock) | 31.26 | 35.42 | 33.94 |
+
+Fitted values (tests/cases/params_*.json):
+
+| parameter | tt | ss | ff |
+|---|---|---|---|
+| R (kOhm), C1 (pF), C2 (pF) | 9.407, 34.07, 0.992 | 10.55, 37.47, 1.086 | 8.393, 30.67, 0.898 |
+| t_reset, t_latency, t_startup (ns) | 0.238, 0.875, 17.7 | 0.334, 1.017, 29.7 | 0.174, 0.779, 11.4 |
+| q_reset, code 01 (fC) | -4.49 | -3.18 | -3.43 |
+| hold leakage (nA) | 0.030 | 1.76 | 0.066 |
+| ILFD edges at codes 0 / 9 (% of 2 f_free) | -6.38 +6.25 / -6.44 +7.36 | -5.22 +5.08 / -8.75 +3.07 | -7.96 +7.07 / -7.64 +8.24 |
+
+Before the reset charge was modelled, the fits at commit 59f6791 gave the same peaking and cold
+starts, relock 0.703 / 0.728 / 1.158 us and spur -104 / -102 / -107 dBc. An earlier set of fits (commit 074deda, ILFD edges at codes 0, 8, 15 only, fixed tank capacitance
+before its cut) gave peaking 1.764 / 1.020 / 3.640 dB, relock 0.939 / 0.708 / 1.017 us and, at ss,
+one cold start of 12 that did not lock (246.875 MHz, target at its band's middle: the wrong-seed
+branch's run of codes that count right reached code 0, whose lower edge then lay 0.01 % below
+32 fref, so it had no failing code below it and ended in `cal_fail`). With the edges at six codes
+code 0's lower edge moves and every case locks; the branch's handling of a run that reaches code 0
+or 15 is the logic's to check.
+
+`signoff sim signoff/radtank.toml model --corner tt` (commit 86e8839, no coldstart in that tree)
+gave the same figures as the hand run from the same fit in 2.91 CPU-minutes, 1.76 min wall;
+`--corner ss` (commit fbf675f with benches.logic, seed table made by hand as above) in 3.33
+CPU-minutes, 2.42 min wall (on the earlier fits); `--corner ff` (commit 27b5626, seed table made by
+hand from the fits of that commit) gave the same figures as the hand run from those fits, in 3.79
+CPU-minutes, 2.56 min wall.
+
+`signoff sim signoff/radtank.toml loop --corner tt` (the loop bench, commit fbf675f): model_error_pct
+4.62 % over run 1's whole settling response, vctrl 0.065-0.549 V in run 1 and 0.048-0.551 V in the
+model within pulses (0.199-0.534 V at its fb edges); 7.03 CPU-minutes, 4.06 min wall.
+With the reset charge modelled (commit cefa397): `signoff sim signoff/radtank.toml loop --corner tt`
+gave model_error_pct 4.21 %, run 1's offset 5.99 ps against the model's static 6.1-7.2 ps; 7.25
+CPU-minutes, 4.09 min wall; `signoff sim signoff/radtank.toml model --corner tt` the tt column above
+(coldstart_us 31.38 with the committed seed table) in 3.90 CPU-minutes, 2.49 min wall.
+Before it, `--corner ff` (commit eb42463, presets from the model's `parts="loop"` fit): model_error_pct 3.93 %,
+run 1's vctrl 0.141-0.705 V against the model's 0.345-0.706 V at its fb edges (the bench reads the edge
+samples; `model.loop.settle(..., extremes=True)` gives the extremes within pulses); 6.66
+CPU-minutes, 3.79 min wall.
+
+### The circuit fault (lpf_wl_swapped)
+
+tests/faults/lpf_wl_swapped.patch draws the filter's R1 with w and l swapped. On a scratch copy of
+the tree at commit 86e8839 with the patch applied (`make netlists`, then `signoff sim
+signoff/radtank.toml model --corner ss`): peaking_db 12.43 (clean 1.02), relock_us 1.882 (clean
+0.708), bandwidth 1.00-1.97 MHz; 2.75 CPU-minutes, 1.71 min wall. The fault's entry fails
+`spec:peaking`, which the clean tree meets at ss.
+
+Plot: doc/relock_model_tt.png, `python3 -m model.plots --corner tt --out doc/relock_model_tt.png`
+at commit dcb79d3 from tests/cases/params_tt.json (fit at a3a2a10): the phase error and vctrl after
+wake at tt's lowest-gain lock point for wake phases -300 .. +300 ps in 100 ps steps, 5 nA of droop.
+
+## Logic (rtl/)
+
+The controller (rtl/radtank_ctrl.sv and its blocks) was designed against the logic bench
+(`python3 -m benches.logic`: cocotb on Icarus 13, the RTL closed around the loop model's plant
+`model.loop.Analog` at tests/cases/params_*.json). Before the model's plant existed, a development
+stand-in plant of the same interface (a linear oscillator, an Adler-pulled divider, a first-order
+pump), kept out of the repository, served; the first two notes were seen on it and the fix held on
+the model afterwards.
+
+- **The wrong-seed branch centred a run of free-running codes.** Symptom (stand-in plant, ss, 237.5
+  MHz, seeds 2 codes off): the branch stopped on codes 9..11 reading 78, 77, 77 of 80, bounded by 82
+  and 75, centred trim 10, and the search then jumped to band 9 on a wrong count; the cold start took
+  46 us. Cause: on an 80-cycle window an unlocked code steps only about one count from its
+  neighbour (a 1.3% trim step), so two or three free-running codes read within +-1 of each other
+  and a locked run next to them bounds them. Fix: a run must be 4 codes or more (4 free-running codes
+  span at least 2 counts, while a locked run spans the code's lock range, >= 5 codes on the fitted
+  ILFD), and each bound must lie on its own side (the ILFD's frequency falls as the trim rises, so a
+  locked run reads lower counts above it and higher below it; the sense comes from the seed
+  generator). The branch also stops extending a side whose end code has left the run, so a seed at one
+  edge of its run is not swept symmetrically. The same case then took 33.4 us.
+- **A pulled code at a run's edge split the run.** Symptom (model plant, tt, 242.19 MHz, seeds 4 codes
+  off): the branch read codes 2..9 as 81, 80, 80, 79, 80, 79, 80, 79 and never found a run: the scan
+  took 81, 80, 80 as one run, broke at 79, and restarted at that code, so neither part was a bounded
+  run of 4; after all 16 codes, cal_fail. Cause: a code just past its lock edge is pulled to within
+  one count of the locked ones. Fix: when a run breaks, the last stretch of equal counts before the
+  breaking code joins the new run if it lies within 1 of it; the case then locked in 38.8 us.
+- **The first fb edge after the release was paired with no ref edge.** Symptom (model plant, tt,
+  246.875 MHz, cold start): after the release vctrl fell to 0.01 V within 50 ns and the loop slipped
+  cycles for 10 us without locking. Cause: div_rstb, pfd_rstb and cp_en rose on the same edge of clk;
+  the PFD, enabled just after that ref edge, missed it, so the first fb edge (t_latency = 0.83 ns
+  after the release in the model) drove DN until the next ref edge, 3.2 ns of down current. Fix:
+  pfd_rstb and cp_en are registered on the falling edge of clk, half a clk (one ref period) before the
+  edge that raises div_rstb, so the PFD pairs the release's ref edge with the first fb edge; the
+  first error is then the chain's latency, which the analog top's retimed release is to bring within
+  300 ps (Radtank architecture, section Logic). The same edge order turns the pump and PFD off before
+  the chain at standby. The case then locked 2.9 us after the release.
+- **The first lock window after a wake was no count.** Symptom (model plant, tt, standby after lock):
+  the window that the standby cut, and the first one after the wake, were both no count (the second
+  read 64 of 64 with its crossing marked stale). Cause: the cut window left the counter's
+  acknowledge high, since fb2 stopped with the gate open; the next window opened on it. Fix: a
+  window opens only once the acknowledge has fallen (or after the 15-cycle close wait).
+- **A run at the end of the trim range was never bounded.** Symptom (model plant, ss, 246.875 MHz,
+  the target at a band's middle, seeds as generated): at band 4 the codes 0..3 read 80, 80, 81, 80
+  and code 4 read 79; the branch swept all 16 codes and raised cal_fail. Cause: at ss the top bands
+  lock only at codes 0..4, so the run has no code below it. Fix: the end of the trim range bounds a
+  run that reaches it (4 codes or more still rule out free-running codes); the case then locked in
+  34.5 us. It stays in the logic bench as cold_ss_246.875_mid.
+- **Seen, not changed: the seeds at ss sit near an edge of their runs.** The seed table centres each
+  band's span over the three corners (tests/cases/params_*.json), and at ss the runs are 4 to 7 codes
+  (6 to 11 at tt and ff), so at the top bands no trim code has both neighbours locked at ss: the
+  neighbour check fails there and the wrong-seed branch runs even with the seeds as generated (ss,
+  246.875 MHz: 34.5 us). The fitted ss divider is also not monotonic at the 7-to-8 carry of its trim
+  (code 8 runs 2.1% faster than code 7), which the branch's side rule assumes it is; no case has met
+  a run that ends there. Cold starts at ss through `benches.logic.coldstart` (12 cases, the model
+  bench's set) gave 27.7 to 39.5 us, worst at 242.19 MHz with the seeds 2 codes off, where the branch
+  runs twice (at band 16 and again at band 7, whose run the shift found at band 16 misses).
+- **Bench, not design: the model's plant dropped reference edges.** Symptom: vctrl fell from 0.72 V to
+  0.01 V every few microseconds in lock, at random. Cause: `Analog.advance(t_end)` with t_end on a
+  reference edge (the bench's clk edges were exactly on even ref edges) marks an edge that lies within
+  1 fs after t_end as passed without applying it; advancing in half clk periods to the ref edges
+  lost 15% of them. Fix in the bench: clk rises 20 ps after its ref edge (the ref/2 divider's delay),
+  so no advance ends on a ref edge. The model's handling is reported to its owner.
+- **Bench, not design: a calibration that can't succeed.** A divider with zero-width lock ranges at
+  0 Hz made the model's ILFD run at 0 Hz (div_fail, not cal_fail); the case now gives every code a
+  zero-width lock range at its own free-running frequency, so every code runs free and counts wrong.
