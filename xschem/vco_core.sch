@@ -53,63 +53,141 @@ C {lab_pin.sym} 170 100 0 0 {name=l20 lab=vss}
 T {tail switch: en = 0 stops the core; wide so that it drops
 only 10 mV (a current-source tail leaves the pair in
 weak inversion at 1.2 V)} 190 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=CV1 model=cap_cmim w=6.7e-6 l=6.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -330 0 0 {name=l21 lab=tp}
-C {lab_pin.sym} 600 -270 0 0 {name=l22 lab=gv1}
-T {67 fF coupling: lets the varactor gate sit at vbv,
-about 2x the varactor's C, so it also narrows its C-V swing} 620 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -300 0 0 {name=CV2 model=cap_cmim w=6.7e-6 l=6.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 -330 0 0 {name=l23 lab=tn}
-C {lab_pin.sym} 800 -270 0 0 {name=l24 lab=gv2}
-T {as CV1} 820 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=RV1 w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 -130 0 0 {name=l25 lab=gv1}
-C {lab_pin.sym} 600 -70 0 0 {name=l26 lab=vbv}
-T {52 kohm gate bias: far above 1/wC of the gate node} 620 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=RV2 w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 -130 0 0 {name=l27 lab=gv2}
-C {lab_pin.sym} 800 -70 0 0 {name=l28 lab=vbv}
-T {as RV1} 820 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 100 0 0 {name=MV1 l=0.5u w=7u ng=7 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 70 0 0 {name=l29 lab=vtune}
-C {lab_pin.sym} 580 100 0 0 {name=l30 lab=gv1}
-C {lab_pin.sym} 620 130 0 0 {name=l31 lab=vtune}
-C {lab_pin.sym} 620 100 0 0 {name=l32 lab=vss}
-T {inversion-mode varactor, S/D on vtune, gate at vbv = 1.04 V:
-the C-V step falls mid-window, Kvco 100-150 MHz/V over
-0.3 V..vdd-0.3 V; 7u x 0.5u sets a band of 61-86 MHz} 640 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 800 100 0 0 {name=MV2 l=0.5u w=7u ng=7 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 70 0 0 {name=l33 lab=vtune}
-C {lab_pin.sym} 780 100 0 0 {name=l34 lab=gv2}
-C {lab_pin.sym} 820 130 0 0 {name=l35 lab=vtune}
-C {lab_pin.sym} 820 100 0 0 {name=l36 lab=vss}
-T {as MV1} 840 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 -300 0 0 {name=RM0 w=0.5e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 -330 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 1100 -270 0 0 {name=l38 lab=vbv}
-T {ladder, 20 uA: vbv = 0.87 vdd} 1120 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 -100 0 0 {name=RM1 w=0.5e-6 l=53e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 -130 0 0 {name=l39 lab=vbv}
-C {lab_pin.sym} 1100 -70 0 0 {name=l40 lab=vm}
-T {vm = 0.41 vdd = 0.5 V} 1120 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 100 0 0 {name=RM2 w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 70 0 0 {name=l41 lab=vm}
-C {lab_pin.sym} 1100 130 0 0 {name=l42 lab=vss}
-T {bottom of the ladder} 1120 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -300 0 0 {name=CBV model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -330 0 0 {name=l43 lab=vbv}
-C {lab_pin.sym} 1300 -270 0 0 {name=l44 lab=vss}
-T {150 fF: holds vbv against the gates' ripple} 1320 -300 0 0 0.2 0.2 {}
+T {Varactor: three groups of sg13_lv_nmos rfmode=1 a side, S/D on vtune, each gate AC-coupled to the tank
+and biased from its own ladder tap (vdd, 0.75 vdd, 0.50 vdd). Each group's C-V step sits about 0.5 V below its
+gate bias (with the gate's coupled swing), so the steps fall near vtune 0.7, 0.45 and 0.2 V and overlap:
+Kvco stays within about 1.5x over the pump window at each corner, where one group at 0.87 vdd fell from
+about 150 to 48 MHz/V at 0.30 V (tt) and to 17-25 MHz/V at ff. The low group also keeps Kvco above
+about 50 MHz/V down to vtune 0.05 V, where a wake error drives vctrl.} 600 -1960 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -1700 0 0 {name=CVHP model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -1730 0 0 {name=lk1 lab=tp}
+C {lab_pin.sym} 600 -1670 0 0 {name=lk2 lab=ghp}
+T {57 fF coupling, about 2x its
+varactor's C (area as w)} 620 -1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -1500 0 0 {name=RVHP w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -1530 0 0 {name=lk3 lab=ghp}
+C {lab_pin.sym} 600 -1470 0 0 {name=lk4 lab=vdd}
+T {52 kohm: far above 1/wC
+of the gate node} 620 -1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 -1300 0 0 {name=MVHP l=0.5u w=6u ng=6 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -1330 0 0 {name=lk5 lab=vtune}
+C {lab_pin.sym} 580 -1300 0 0 {name=lk6 lab=ghp}
+C {lab_pin.sym} 620 -1270 0 0 {name=lk7 lab=vtune}
+C {lab_pin.sym} 620 -1300 0 0 {name=lk8 lab=vss}
+T {top group, gate at vdd: step near 0.7 V; the widest, since it alone
+holds Kvco at the window's top; 6u x 0.5u (|VGS| at vtune 0: about 1.5 V at ff)} 640 -1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -1700 0 0 {name=CVHN model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -1730 0 0 {name=lk9 lab=tn}
+C {lab_pin.sym} 800 -1670 0 0 {name=lk10 lab=ghn}
+T {as CVHP} 820 -1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 -1500 0 0 {name=RVHN w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -1530 0 0 {name=lk11 lab=ghn}
+C {lab_pin.sym} 800 -1470 0 0 {name=lk12 lab=vdd}
+T {as RVHP} 820 -1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 800 -1300 0 0 {name=MVHN l=0.5u w=6u ng=6 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -1330 0 0 {name=lk13 lab=vtune}
+C {lab_pin.sym} 780 -1300 0 0 {name=lk14 lab=ghn}
+C {lab_pin.sym} 820 -1270 0 0 {name=lk15 lab=vtune}
+C {lab_pin.sym} 820 -1300 0 0 {name=lk16 lab=vss}
+T {as MVHP} 840 -1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 -1700 0 0 {name=CVMP model=cap_cmim w=4.39e-6 l=4.39e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -1730 0 0 {name=lk17 lab=tp}
+C {lab_pin.sym} 1100 -1670 0 0 {name=lk18 lab=gmp}
+T {coupling in
+proportion to w} 1120 -1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 -1500 0 0 {name=RVMP w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 -1530 0 0 {name=lk19 lab=gmp}
+C {lab_pin.sym} 1100 -1470 0 0 {name=lk20 lab=vbm}
+T {52 kohm: far above 1/wC
+of the gate node} 1120 -1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1100 -1300 0 0 {name=MVMP l=0.5u w=3u ng=3 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -1330 0 0 {name=lk21 lab=vtune}
+C {lab_pin.sym} 1080 -1300 0 0 {name=lk22 lab=gmp}
+C {lab_pin.sym} 1120 -1270 0 0 {name=lk23 lab=vtune}
+C {lab_pin.sym} 1120 -1300 0 0 {name=lk24 lab=vss}
+T {middle group, gate at 0.75 vdd: step near 0.45 V; 3u, the least,
+since the other two groups' tails already fill the middle} 1140 -1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 -1700 0 0 {name=CVMN model=cap_cmim w=4.39e-6 l=4.39e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -1730 0 0 {name=lk25 lab=tn}
+C {lab_pin.sym} 1300 -1670 0 0 {name=lk26 lab=gmn}
+T {as CVMP} 1320 -1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 -1500 0 0 {name=RVMN w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 -1530 0 0 {name=lk27 lab=gmn}
+C {lab_pin.sym} 1300 -1470 0 0 {name=lk28 lab=vbm}
+T {as RVMP} 1320 -1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1300 -1300 0 0 {name=MVMN l=0.5u w=3u ng=3 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -1330 0 0 {name=lk29 lab=vtune}
+C {lab_pin.sym} 1280 -1300 0 0 {name=lk30 lab=gmn}
+C {lab_pin.sym} 1320 -1270 0 0 {name=lk31 lab=vtune}
+C {lab_pin.sym} 1320 -1300 0 0 {name=lk32 lab=vss}
+T {as MVMP} 1340 -1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 -1700 0 0 {name=CVLP model=cap_cmim w=5.06e-6 l=5.06e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -1730 0 0 {name=lk33 lab=tp}
+C {lab_pin.sym} 1600 -1670 0 0 {name=lk34 lab=glp}
+T {coupling in
+proportion to w} 1620 -1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 -1500 0 0 {name=RVLP w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -1530 0 0 {name=lk35 lab=glp}
+C {lab_pin.sym} 1600 -1470 0 0 {name=lk36 lab=vbl}
+T {52 kohm: far above 1/wC
+of the gate node} 1620 -1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1600 -1300 0 0 {name=MVLP l=0.5u w=4u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -1330 0 0 {name=lk37 lab=vtune}
+C {lab_pin.sym} 1580 -1300 0 0 {name=lk38 lab=glp}
+C {lab_pin.sym} 1620 -1270 0 0 {name=lk39 lab=vtune}
+C {lab_pin.sym} 1620 -1300 0 0 {name=lk40 lab=vss}
+T {low group, gate at 0.50 vdd: step near 0.2 V; 4u holds the
+window's low end and Kvco below it} 1640 -1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -1700 0 0 {name=CVLN model=cap_cmim w=5.06e-6 l=5.06e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -1730 0 0 {name=lk41 lab=tn}
+C {lab_pin.sym} 1800 -1670 0 0 {name=lk42 lab=gln}
+T {as CVLP} 1820 -1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 -1500 0 0 {name=RVLN w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -1530 0 0 {name=lk43 lab=gln}
+C {lab_pin.sym} 1800 -1470 0 0 {name=lk44 lab=vbl}
+T {as RVLP} 1820 -1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1800 -1300 0 0 {name=MVLN l=0.5u w=4u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -1330 0 0 {name=lk45 lab=vtune}
+C {lab_pin.sym} 1780 -1300 0 0 {name=lk46 lab=gln}
+C {lab_pin.sym} 1820 -1270 0 0 {name=lk47 lab=vtune}
+C {lab_pin.sym} 1820 -1300 0 0 {name=lk48 lab=vss}
+T {as MVLP} 1840 -1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3000 -1700 0 0 {name=RM0 w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 -1730 0 0 {name=lk49 lab=vdd}
+C {lab_pin.sym} 3000 -1670 0 0 {name=lk50 lab=vbm}
+T {ladder, 20 uA, 116 um in all:
+vbm = 0.75 vdd} 3020 -1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3000 -1500 0 0 {name=RM1 w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 -1530 0 0 {name=lk51 lab=vbm}
+C {lab_pin.sym} 3000 -1470 0 0 {name=lk52 lab=vbl}
+T {vbl = 0.50 vdd} 3020 -1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3000 -1300 0 0 {name=RM2 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 -1330 0 0 {name=lk53 lab=vbl}
+C {lab_pin.sym} 3000 -1270 0 0 {name=lk54 lab=vm}
+T {vm = 0.41 vdd = 0.5 V, as before} 3020 -1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3000 -1100 0 0 {name=RM3 w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 -1130 0 0 {name=lk55 lab=vm}
+C {lab_pin.sym} 3000 -1070 0 0 {name=lk56 lab=vss}
+T {bottom of the ladder} 3020 -1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3400 -1700 0 0 {name=CBM model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3400 -1730 0 0 {name=lk57 lab=vbm}
+C {lab_pin.sym} 3400 -1670 0 0 {name=lk58 lab=vss}
+T {150 fF: holds vbm against the gates' ripple} 3420 -1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3400 -1500 0 0 {name=CBL model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3400 -1530 0 0 {name=lk59 lab=vbl}
+C {lab_pin.sym} 3400 -1470 0 0 {name=lk60 lab=vss}
+T {150 fF: holds vbl against the gates' ripple} 3420 -1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -100 0 0 {name=CM model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -130 0 0 {name=l45 lab=vm}
 C {lab_pin.sym} 1300 -70 0 0 {name=l46 lab=vss}
 T {150 fF: holds vm (bank off bias, dummy gate)} 1320 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CFIX model=cap_cmim w=6.65e-6 l=6.65e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CFIX model=cap_cmim w=6.15e-6 l=6.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 70 0 0 {name=l47 lab=tp}
 C {lab_pin.sym} 1300 130 0 0 {name=l48 lab=tn}
-T {66 fF across the tank: sets the top band with the 1 nH coil; cut from 82 fF
-when the wire loads and the real ILFD moved the bands 1-2 % down, to put the
-range back at about 7.30-8.25 GHz at tt} 1320 100 0 0 0.2 0.2 {}
+T {56 fF across the tank: sets the top band with the 1 nH coil; cut from 82 fF
+when the wire loads and the real ILFD moved the bands 1-2 % down, and from 66 fF
+when the three varactor groups (13u a side, was 7u) added their fixed part, to put
+the range back at about 7.30-8.25 GHz at tt} 1320 100 0 0 0.2 0.2 {}
 T {Dummy of the ILFD's injection input on tn (ilfd_core: CC, RB, MP, MD, MT and the pair's common source),
 so that tp, which drives the ILFD's tail through CC, and tn carry the same load. Its vb is a local copy of the
 bias cell's (a 1u/0.13u diode at about 100 uA); its drain sits on a 128u diode from vdd, which stands for the
@@ -439,13 +517,13 @@ C {lab_pin.sym} 3240 1830 0 0 {name=lw51 lab=gdm}
 C {lab_pin.sym} 3240 1890 0 0 {name=lw52 lab=vss}
 T {gdm: 15 um, dummy tail gate, as the ILFD's g; 1.5 fF} 3260 1850 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 3240 1960 0 0 {name=CW27 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3240 1930 0 0 {name=lw53 lab=gv1}
+C {lab_pin.sym} 3240 1930 0 0 {name=lw53 lab=ghp}
 C {lab_pin.sym} 3240 1990 0 0 {name=lw54 lab=vss}
-T {gv1: 10 um, varactor gate; 1 fF} 3260 1950 0 0 0.15 0.15 {}
+T {ghp: 10 um, top varactor group's gate, tp side; 1 fF} 3260 1950 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 3240 2060 0 0 {name=CW28 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3240 2030 0 0 {name=lw55 lab=gv2}
+C {lab_pin.sym} 3240 2030 0 0 {name=lw55 lab=ghn}
 C {lab_pin.sym} 3240 2090 0 0 {name=lw56 lab=vss}
-T {gv2: 10 um, varactor gate; 1 fF} 3260 2050 0 0 0.15 0.15 {}
+T {ghn: 10 um, top varactor group's gate, tn side; 1 fF} 3260 2050 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 3240 2160 0 0 {name=CW29 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 3240 2130 0 0 {name=lw57 lab=tail}
 C {lab_pin.sym} 3240 2190 0 0 {name=lw58 lab=vss}
@@ -459,14 +537,34 @@ C {lab_pin.sym} 3240 2330 0 0 {name=lw61 lab=tp}
 C {lab_pin.sym} 3240 2390 0 0 {name=lw62 lab=vss}
 T {tp: 150 um, tank strap over pair, varactor, bank and buffer taps, with the run to the ILFD's inj; 15 fF} 3260 2350 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 3240 2460 0 0 {name=CW32 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 3240 2430 0 0 {name=lw63 lab=vbv}
+C {lab_pin.sym} 3240 2430 0 0 {name=lw63 lab=vbm}
 C {lab_pin.sym} 3240 2490 0 0 {name=lw64 lab=vss}
-T {vbv: 60 um, ladder to both varactor bias resistors; 6 fF} 3260 2450 0 0 0.15 0.15 {}
+T {vbm: 60 um, ladder to the middle group's two bias resistors; 6 fF} 3260 2450 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 3240 2560 0 0 {name=CW33 model=cparasitic C=25f spiceprefix=X}
 C {lab_pin.sym} 3240 2530 0 0 {name=lw65 lab=vm}
 C {lab_pin.sym} 3240 2590 0 0 {name=lw66 lab=vss}
 T {vm: 250 um, along the five bank bits and the ladder; 25 fF} 3260 2550 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 3240 2660 0 0 {name=CW34 model=cparasitic C=6f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3240 2660 0 0 {name=CW34 model=cparasitic C=9f spiceprefix=X}
 C {lab_pin.sym} 3240 2630 0 0 {name=lw67 lab=vtune}
 C {lab_pin.sym} 3240 2690 0 0 {name=lw68 lab=vss}
-T {vtune: 60 um, cell edge to both varactors; 6 fF} 3260 2650 0 0 0.15 0.15 {}
+T {vtune: 90 um, cell edge along the three varactor groups of both sides; 9 fF} 3260 2650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 2760 0 0 {name=CW35 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3240 2730 0 0 {name=lw69 lab=gmp}
+C {lab_pin.sym} 3240 2790 0 0 {name=lw70 lab=vss}
+T {gmp: 10 um, middle varactor group's gate, tp side; 1 fF} 3260 2750 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 2860 0 0 {name=CW36 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3240 2830 0 0 {name=lw71 lab=gmn}
+C {lab_pin.sym} 3240 2890 0 0 {name=lw72 lab=vss}
+T {gmn: 10 um, middle varactor group's gate, tn side; 1 fF} 3260 2850 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 2960 0 0 {name=CW37 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3240 2930 0 0 {name=lw73 lab=glp}
+C {lab_pin.sym} 3240 2990 0 0 {name=lw74 lab=vss}
+T {glp: 10 um, low varactor group's gate, tp side; 1 fF} 3260 2950 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 3060 0 0 {name=CW38 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3240 3030 0 0 {name=lw75 lab=gln}
+C {lab_pin.sym} 3240 3090 0 0 {name=lw76 lab=vss}
+T {gln: 10 um, low varactor group's gate, tn side; 1 fF} 3260 3050 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3240 3160 0 0 {name=CW39 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 3240 3130 0 0 {name=lw77 lab=vbl}
+C {lab_pin.sym} 3240 3190 0 0 {name=lw78 lab=vss}
+T {vbl: 60 um, ladder to the low group's two bias resistors; 6 fF} 3260 3150 0 0 0.15 0.15 {}
