@@ -706,3 +706,100 @@ the model afterwards.
 - **Bench, not design: a calibration that can't succeed.** A divider with zero-width lock ranges at
   0 Hz made the model's ILFD run at 0 Hz (div_fail, not cal_fail); the case now gives every code a
   zero-width lock range at its own free-running frequency, so every code runs free and counts wrong.
+
+## Flat Kvco (vco_core varactor bias)
+
+Runs named `signoff sim signoff/radtank.toml BENCH --corner C` are single benches at one corner on the
+schematic, not a sign-off; CPU is user + system under `/usr/bin/time`, on the shared 8-core machine.
+"Scratch deck" runs are blocks.osc_sweep (the oscillator with its loop loads) on a copy of the
+vco_core netlist with the varactor network replaced, by hand corner, band 31 or bands 0 and 31,
+vtune 0 to vdd in 0.1 V steps, Kvco as the slope between neighbouring points; not kept.
+
+- **Kvco fell to a third at the window's low end.** Symptom: the model bench fitted 48 MHz/V at
+  vtune 0.30 V against about 150 MHz/V near vdd/2 (band 15, tt) and 17-25 MHz/V at 0.30 V at ff;
+  peaking 1.691 dB at tt and 3.474 dB at ff (row 1.5 dB), relock 1.167 us at ff (row 1 us), the
+  wake error driving vctrl to 0.03-0.15 V where Kvco was a few MHz/V (Radtank design notes, "Loop
+  model"). Cause: one varactor group with its gate at 0.87 vdd has one C-V step, whose Kvco bump
+  rises over about 0.2 V and falls over about 0.5 V (scratch deck, tt, band 15: 84 MHz/V at
+  0.35 V, 153 at 0.55 V, 101 at 0.85 V, 18 at 0.15 V); the window is wider than the bump, and at ff
+  (-40 C) the bump is narrower still. Fix: three groups a side, gates biased at vdd, 0.75 vdd and
+  0.50 vdd from the ladder (one C-V step each, near vtune 0.7, 0.45 and 0.2 V), widths 6u, 3u, 4u
+  (l = 0.5u), coupling MIM in proportion to width; the ladder keeps vm at 0.41 vdd. The 13u a side
+  added fixed capacitance: the tank MIM went from 66 to 56 fF to keep the range at about
+  7.30-8.25 GHz at tt.
+- **Attempts on the scratch deck (ff, band 31, Kvco min / max over the window in MHz/V).** One group
+  at 0.87 vdd (as built): 84 / 153 at tt. Groups at vdd + 0.6 vdd, 5u each: 74 / 128. Three at vdd,
+  0.8, 0.6 vdd, 4u + 3u + 4u: 78 / 139; 6u + 3u + 4u: 93 / 172. At 0.94, 0.72, 0.5 vdd (6u + 3u +
+  4u): 86 / 169; with the top group's coupling MIM doubled: 109 / 200. At vdd and 0.72 vdd (6u +
+  5u): 85 / 164. A PMOS group (gate on vtune, S/D coupled to the tank and biased at vdd, 7u): its
+  step sits at 0.7-0.75 V at ff, no higher than the NMOS group at vdd, and 2x weaker per width, so
+  it was dropped. Chosen: vdd, 0.75, 0.50 vdd, 6u + 3u + 4u: 96 / 155 at ff, and 51 MHz/V at
+  vtune 0.05 V (was 5-9).
+- **Not met: loop gain within 0.85-1.4x in every band at every corner** (Radtank architecture,
+  "Loop"). The top group's own bump falls by about half from its peak (0.65-0.7 V) to the window's
+  top, and no NMOS gate bias above vdd is at hand, so Kvco over the window still spans about 1.3-1.9x
+  in a band at one corner; with the pump's 1.27x spread over corners and window at one code, no code
+  holds the 1.65x range. The model bench's `loop_gain_min` / `loop_gain_max` (below) give what it
+  is. Peaking and relock, which that range was for, are met at every corner.
+- **Thin margin: the top group's |VGS| reaches 1.62 V at ff.** Scratch deck (blocks.oscillator_deck
+  at ff, bands 0 and 31, vtune 0 and vdd, 6 ns, max and min of gate minus vtune after 3 ns): gate at
+  vdd = 1.26 V plus the coupled swing gives |VGS| = |VGD| up to 1.541 V (tp side) and 1.620 V (tn
+  side) at vtune 0, within the 1.65 V limit by 30 mV; middle group 1.23 V, low group 0.93 V; at vtune
+  = vdd the largest is 1.17 V (low group). vctrl does reach 0.02 V in the model's relock at ff.
+
+### Figures after the split (commit 0e75dc8)
+
+`signoff sim signoff/radtank.toml vco --corner C` and `... model --corner C` (the model bench refits
+every part at its corner from fresh block runs; its pump codes come from model.gain.codes_for, the
+committed fits of the other corners with this corner's fresh one; cold start runs with the committed
+seed table, which was generated from the fits of the one-group oscillator).
+
+| figure | tt | ss | ff | before (tt / ss / ff) |
+|---|---|---|---|---|
+| vco fmin_ghz / fmax_ghz | 7.3170 / 8.2728 | 7.2595 / 8.3114 | 7.3326 / 8.1639 | 7.3362 / 8.2681, 7.2707 / 8.2974, 7.3595 / 8.1675 |
+| vco overlap_min (row >= 1/3) | 0.714 | 0.667 | 0.748 | 0.612 / 0.548 / 0.650 |
+| vco kvco_min / max, half-window slopes (MHz/V) | 138.3 / 192.4 | 143.0 / 218.3 | 115.8 / 182.9 | 101.5 / 147.2, 103.6 / 164.9, 84.3 / 127.0 |
+| vco centre_dev_max | 0.007 | 0.026 | 0.049 | 0.022 / 0.043 / 0.042 |
+| vco swing_v, vco_power_mw | 0.596, 5.36 | 0.512, 3.92 | 0.660, 7.25 | 0.598, 5.33 / 0.514, 3.89 / 0.662, 7.21 |
+| vco pushing_mhz_v | -733 | -587 | -941 | -697 / -550 / -921 |
+| model peaking_db (row <= 1.5) | 0.837 | 1.042 | 1.247 | 1.691 / 0.970 / 3.474 |
+| model loop_gain_min / max (x nominal) | 1.30 / 3.00 | 1.51 / 3.42 | 1.05 / 2.82 | 0.49 / 2.41, 0.77 / 2.71, 0.23 / 2.32 |
+| model bandwidth_mhz_min / max | 3.84 / 8.18 | 4.84 / 9.57 | 2.86 / 7.20 | 1.55 / 6.76, 2.57 / 7.98, 0.79 / 6.02 |
+| model relock_us (row <= 1; stretch 0.5) | 0.592 | 0.505 | 0.639 | 0.695 / 0.720 / 1.167 |
+| model relock vctrl min / max (V) | 0.034 / 0.859 | 0.228 / 1.097 | 0.023 / 0.847 | |
+| model coldstart_us (row <= 40) | 32.16 | 36.49 | **42.73** | 31.26 / 35.42 / 33.94 |
+| model spur_dbc | -70.9 | -69.3 | -77.0 | -73.0 / -71.0 / -78.5 |
+
+CPU (user + system) / wall: vco 170 / 170 s (tt), 167 / 166 s (ss), 202 / 201 s (ff); model 253 /
+164 s (tt), 259 / 172 s (ss), 254 / 173 s (ff).
+
+The pump code is 3 in every band at every corner, as before. The loop gain now lies at 1.05-3.42x
+of nominal over bands, window and corners (the architecture asks 0.85-1.4x): its least is above the
+peaking row's need everywhere, and at its greatest the peaking stays at or under 1.04 dB.
+
+`signoff sim signoff/radtank.toml ilfd --corner ss` (commit 0e75dc8): divider_margin 2.595 % (row
+>= 1; 2.775 % before), margin_cal_pct 3.039, swing_min_v 0.510, 51 ILFD runs; 383 CPU-s, 250 s wall.
+The wider band spans (higher Kvco) take about 0.2 % off the margin at ss.
+
+- **Cold start at ff over 40 us with the committed seed table.** Symptom: model bench at ff,
+  coldstart_us 42.73 (row 40): the cases with the seeds as generated took 40.1-42.7 us at 237.5
+  and 242.19 MHz, those with the seeds 2 codes off 31-33 us. Cause: rtl/seed_table.svh is generated
+  from the committed fits of the one-group oscillator; the three-group oscillator's band spans and
+  f(vdd/2) move the best trim code of each band by 1 to 2 codes (per-corner seeds from the fresh
+  fits, tt: 3..9 against 2..8 before), so "as generated" is now about 2 codes off. Check (scratch,
+  not committed): fits of the three corners on this commit (tt and ss from the model bench's own
+  fits, ff from `python3 -m model.fit --corner ff`, 252 CPU-s), a seed table from them by
+  `python3 -m scripts.seeds --out` a scratch copy of rtl/, and benches.logic.coldstart at ff on it:
+  coldstart_us 32.36, all 12 cases lock (53 CPU-s). Fix: not in this block; the committed fits and
+  the seed table are to be made again from the three-group oscillator (model and logic).
+- **Open: the pump-code rule on the new fits picks codes that peak at ff.** With the three fresh
+  fits above, model.gain.choose_pump_codes gives code 0 in bands 0-8 and code 1 in bands 9-31 (the
+  Kvco spread over corners and window, with the pump's, is 2.3-2.5x in each band, over the rule's
+  1.65x, so it centres the range on 1.09x and the least gain falls to 0.65x at ff): peaking then
+  1.17 / 0.81 / 1.77 dB at tt / ss / ff (ff over the row). With code 3 in every band (what the
+  bench gives today, the other corners' committed fits taking the codes) it is 0.84 / 1.04 / 1.25
+  dB; code 2 everywhere 0.95 / 0.71 / 1.42 dB (scratch, model.bench.loop_figures on the fresh fits).
+  Either the spread comes down to about 1.77x a band (a Kvco within about 1.3x over the window; the
+  NMOS groups' bumps do not give it, see the attempts above) or the rule weighs each corner's
+  peaking need (least gain 0.59x at tt, 0.42x at ss, 0.82x at ff, Radtank design notes "Loop
+  model") before centring; the model's rule is not this block's to change.

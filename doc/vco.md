@@ -1,11 +1,11 @@
 # Datasheet: oscillator (vco_core + coil, spice/vco.spice) and output buffer (cml_buf)
 
 Schematic with estimated wire loads (cap_cpara, Radtank architecture "Wire loads"). Every figure
-below is from `signoff sim signoff/radtank.toml vco --corner C` at commit d2b1e1b (bench
-`benches/vco.sp` + `benches/vco_post.py`, 32 bands x 3 vtune points and two supply-pushing points,
-140-146 s CPU and wall a corner). Loads in the bench: cml_buf into 60 fF a side on tp/tn, the real
-bias cell (vbn, vb), and on tp the real ILFD (spice/ilfd.spice, trim 8), as in the shared
-oscillator sweep of the model, loop and ilfd benches.
+below is from `signoff sim signoff/radtank.toml vco --corner C` at commit 0e75dc8 (bench
+`benches/vco.sp` + `benches/vco_post.py`, 32 bands x 3 vtune points and two supply-pushing points;
+CPU (user + system) 170 / 167 / 202 s at tt / ss / ff, about the same wall, one ngspice). Loads in
+the bench: cml_buf into 60 fF a side on tp/tn, the real bias cell (vbn, vb), and on tp the real ILFD
+(spice/ilfd.spice, trim 8), as in the shared oscillator sweep of the model, loop and ilfd benches.
 
 ## Ports
 
@@ -22,26 +22,42 @@ the core (tail switch open) and the buffer (tail gate and gate bias grounded).
 
 | figure | tt | ss | ff | unit |
 |---|---|---|---|---|
-| fmin_ghz (band 31 at 0.30 V) | 7.3362 | 7.2707 | 7.3595 | GHz |
-| fmax_ghz (band 0 at vdd-0.30 V) | 8.2681 | 8.2974 | 8.1675 | GHz |
-| overlap_min | 0.612 | 0.548 | 0.650 | of the wider band |
-| kvco_min_mhz_v (half-window slopes) | 101.5 | 103.6 | 84.3 | MHz/V |
-| kvco_max_mhz_v | 147.2 | 164.9 | 127.0 | MHz/V |
-| step_mhz (mean, at vdd/2) | 27.73 | 30.89 | 23.82 | MHz |
-| centre_dev_max (f(vdd/2) off its span's centre) | 0.022 | 0.043 | 0.042 | of the span |
-| swing_v (least single-ended tp amplitude) | 0.598 | 0.514 | 0.662 | V |
-| vco_power_mw (core with the dummy of the ILFD's tail network) | 5.33 | 3.89 | 7.21 | mW |
-| buf_swing_vppd (least, over all bands, 60 fF a side) | 1.075 | 0.846 | 1.081 | Vppd |
-| buf_power_mw (buffer alone) | 4.66 | 3.17 | 5.67 | mW |
-| pushing_mhz_v (band 16, vdd/2, core supply +-2 %) | -697 | -550 | -921 | MHz/V |
+| fmin_ghz (band 31 at 0.30 V) | 7.3170 | 7.2595 | 7.3326 | GHz |
+| fmax_ghz (band 0 at vdd-0.30 V) | 8.2728 | 8.3114 | 8.1639 | GHz |
+| overlap_min | 0.714 | 0.667 | 0.748 | of the wider band |
+| kvco_min_mhz_v (half-window slopes) | 138.3 | 143.0 | 115.8 | MHz/V |
+| kvco_max_mhz_v | 192.4 | 218.3 | 182.9 | MHz/V |
+| step_mhz (mean, at vdd/2) | 27.63 | 30.89 | 23.64 | MHz |
+| centre_dev_max (f(vdd/2) off its span's centre) | 0.007 | 0.026 | 0.049 | of the span |
+| swing_v (least single-ended tp amplitude) | 0.596 | 0.512 | 0.660 | V |
+| vco_power_mw (core with the dummy of the ILFD's tail network) | 5.36 | 3.92 | 7.25 | mW |
+| buf_swing_vppd (least, over all bands, 60 fF a side) | 1.074 | 0.843 | 1.080 | Vppd |
+| buf_power_mw (buffer alone) | 4.66 | 3.16 | 5.66 | mW |
+| pushing_mhz_v (band 16, vdd/2, core supply +-2 %) | -733 | -587 | -941 | MHz/V |
+
+Before the varactor was split into three groups (commit d2b1e1b, one group at 0.87 vdd, 66 fF tank
+MIM): 7.3362-8.2681 GHz, overlap 0.612, Kvco 101.5-147.2 MHz/V (half-window slopes) at tt;
+7.2707-8.2974 GHz, 0.548, 103.6-164.9 at ss; 7.3595-8.1675 GHz, 0.650, 84.3-127.0 at ff. The
+half-window slopes hid the fall at the window's ends; the model's fit over 0..vdd showed it (Radtank
+design notes, "Flat Kvco (vco_core varactor bias)").
 
 The first loop's figures (before the wire loads, the real loads and the re-centring; the bench's
 vbn diode then counted in the buffer's power) are in the Radtank design notes, section "Circuits
 after the first loop".
 
-In-band Kvco: the two half-window slopes of a band differ by at most 1.19x (ss, ff tables); from
-band 0 to band 31 Kvco falls by about 1.5x (f^3 and the varactor's share), which the per-band pump
-code is meant to take up.
+Kvco over the window: the varactor is three groups with staggered gate bias (below), so Kvco has no
+collapse at either end of the pump window. The half-window slopes above are 116-218 MHz/V over all
+bands and corners; the model bench's fit over 0..vdd (Radtank design notes, "Flat Kvco (vco_core
+varactor bias)") gives the Kvco at each point of the window and the loop gain that follows. Kvco over
+the window still varies by about 1.3-1.9x in a band at one corner (the top group's step peaks near
+0.65-0.7 V), so the architecture's loop gain within 0.85-1.4x is not held by any one pump code;
+peaking and relock are met (model bench). From band 0 to band 31 Kvco falls by about 1.4x (f^3 and
+the varactor's share).
+
+Varactor voltages after the split into three groups (ff, scratch deck of the loaded oscillator, bands 0
+and 31, vtune 0 and vdd, after 3 ns): the top group's gate sits at vdd, so at vtune = 0 its |VGS| =
+|VGD| reaches 1.541 V (tp side) and 1.620 V (tn side), within 1.65 V by 30 mV; middle group 1.23 V,
+low group 0.93 V; at vtune = vdd the largest is 1.17 V (low group).
 
 Device voltages (first cut, before the wire loads and the dummy's change; ff, scratch deck, steady state after the kick, bands 0 and 31, vtune 0.30 and 0.96 V):
 pair |VGD| up to 1.35 V, |VDS| up to 1.32 V, varactor |VGS| up to 1.07 V, bank switch VDS up to
@@ -54,13 +70,16 @@ of the bench overshoots beyond that in the first ns (a bench artefact; real star
   tail: at 1.2 V a current-source tail leaves the pair in weak inversion (Radtank design notes, "Oscillator and output buffer"),
   so the pair sets the current and the swing is supply-limited.
 - Coil 1 nH differential, Q = 10 at 7.8 GHz (R = 4.9 ohm), cox = 50 fF.
-- Varactors: sg13_lv_nmos rfmode=1, 7u x 0.5u, S/D on vtune, gate AC-coupled through 67 fF and
-  biased at vbv = 0.87 vdd (rppd ladder, 20 uA), which centres the C-V step in the pump window.
+- Varactors: sg13_lv_nmos rfmode=1, l = 0.5u, S/D on vtune, in three groups a side, each gate
+  AC-coupled through a MIM of about twice its C and biased through 52 kohm: 6u at vdd (C-V step near
+  vtune 0.7 V), 3u at vbm = 0.75 vdd (near 0.45 V), 4u at vbl = 0.50 vdd (near 0.2 V); the taps come
+  from one rppd ladder (20 uA, 116 um) that also gives vm = 0.41 vdd. The steps overlap into a Kvco
+  without a collapse over the window, and the low group keeps Kvco near 50 MHz/V down to vtune 0.05 V.
 - Bank: 5 binary bits of unit cells (2 x 10.5 fF MIM, a 4u switch across the two plates, two 52 kohm
   plate-bias rppd); bit k = 2^k cells (m = 2^k on every part, so the weights stay binary). Off
   plates sit at vm = 0.5 V from the bit inverter (run from vm), on plates at 0 V.
-- 66 fF MIM across the tank sets the top band (cut from 82 fF when the wire loads and the real ILFD
-  moved the bands 1-2 % down).
+- 56 fF MIM across the tank sets the top band (cut from 82 fF when the wire loads and the real ILFD
+  moved the bands 1-2 % down, and from 66 fF for the three varactor groups' fixed capacitance).
 - On tn, a dummy of the ILFD's injection input and tail network (CC, RB, the enable pass, the tail,
   its drain on a diode standing for the ILFD pair's sources, a local copy of vb): tp and tn carry
   the same load. It draws about 1 mA.
@@ -74,8 +93,8 @@ of the bench overshoots beyond that in the first ns (a bench artefact; real star
   after a uic start is 7.797 GHz against 7.717 GHz settled (1%). Benches should start with `.ic`
   without `uic` (the operating point then sets the bias nodes), as benches/vco.sp does.
 - Schematic with estimated wire loads; the coil's cox is a guess for a 1 nH octagon.
-- Supply pushing is large (-550 to -921 MHz/V): the pair's and varactors' bias move with vdd (vbv is
-  0.87 vdd). Supply noise on the core goes straight into phase; a regulated or filtered core supply
+- Supply pushing is large (-550 to -921 MHz/V): the pair's and varactors' bias move with vdd (the
+  varactor gates sit at vdd, 0.75 vdd and 0.50 vdd). Supply noise on the core goes straight into phase; a regulated or filtered core supply
   is not in this design.
 - The dummy's local vb (an rppd-fed diode) tracks the bias cell's vb only roughly: its tail carries
   0.77 mA at ss and 1.29 mA at ff against the ILFD tail's 1.08 and 1.01 mA.
