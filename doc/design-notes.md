@@ -734,7 +734,9 @@ vtune 0 to vdd in 0.1 V steps, Kvco as the slope between neighbouring points; no
   5u): 85 / 164. A PMOS group (gate on vtune, S/D coupled to the tank and biased at vdd, 7u): its
   step sits at 0.7-0.75 V at ff, no higher than the NMOS group at vdd, and 2x weaker per width, so
   it was dropped. Chosen: vdd, 0.75, 0.50 vdd, 6u + 3u + 4u: 96 / 155 at ff, and 51 MHz/V at
-  vtune 0.05 V (was 5-9).
+  vtune 0.05 V (was 5-9). After the choice, on the built cell with its three groups replaced, band
+  15: the chosen groups 113 / 184 at ff and 134 / 194 at tt; four groups at vdd, 0.8, 0.6, 0.4 vdd
+  (7u + 1.5u + 2u + 3u) 92 / 184 at ff and 116 / 194 at tt, no flatter.
 - **Not met: loop gain within 0.85-1.4x in every band at every corner** (Radtank architecture,
   "Loop"). The top group's own bump falls by about half from its peak (0.65-0.7 V) to the window's
   top, and no NMOS gate bias above vdd is at hand, so Kvco over the window still spans about 1.3-1.9x
