@@ -49,9 +49,11 @@ Kvco over the window: the varactor is three groups with staggered gate bias (bel
 collapse at either end of the pump window. The half-window slopes above are 116-218 MHz/V over all
 bands and corners; the model bench's fit over 0..vdd (Radtank design notes, "Flat Kvco (vco_core
 varactor bias)") gives the Kvco at each point of the window and the loop gain that follows. Kvco over
-the window still varies by about 1.3-1.9x in a band at one corner (the top group's step peaks near
-0.65-0.7 V), so the architecture's loop gain within 0.85-1.4x is not held by any one pump code;
-peaking and relock are met (model bench). From band 0 to band 31 Kvco falls by about 1.4x (f^3 and
+the window still varies by about 1.6-1.8x in a band at one corner (model fits at commit 0e75dc8; the
+top group's step peaks near 0.65-0.7 V), so the architecture's loop gain within 0.85-1.4x is not held
+by any one pump code; peaking and relock are met in the model bench with code 3 in every band, and
+the pump-code rule on fits of this oscillator at all three corners picks lower codes that peak
+1.77 dB at ff (open; Radtank design notes, "Flat Kvco (vco_core varactor bias)"). From band 0 to band 31 Kvco falls by about 1.4x (f^3 and
 the varactor's share).
 
 Varactor voltages after the split into three groups (ff, scratch deck of the loaded oscillator, bands 0
@@ -93,7 +95,7 @@ of the bench overshoots beyond that in the first ns (a bench artefact; real star
   after a uic start is 7.797 GHz against 7.717 GHz settled (1%). Benches should start with `.ic`
   without `uic` (the operating point then sets the bias nodes), as benches/vco.sp does.
 - Schematic with estimated wire loads; the coil's cox is a guess for a 1 nH octagon.
-- Supply pushing is large (-550 to -921 MHz/V): the pair's and varactors' bias move with vdd (the
+- Supply pushing is large (-587 to -941 MHz/V): the pair's and varactors' bias move with vdd (the
   varactor gates sit at vdd, 0.75 vdd and 0.50 vdd). Supply noise on the core goes straight into phase; a regulated or filtered core supply
   is not in this design.
 - The dummy's local vb (an rppd-fed diode) tracks the bias cell's vb only roughly: its tail carries
