@@ -531,3 +531,165 @@ the model afterwards.
 - **Bench, not design: a calibration that can't succeed.** A divider with zero-width lock ranges at
   0 Hz made the model's ILFD run at 0 Hz (div_fail, not cal_fail); the case now gives every code a
   zero-width lock range at its own free-running frequency, so every code runs free and counts wrong.
+
+## Loop in the two-run form (benches/loop.py, benches/behavioural.spice, benches/phase.py)
+
+### How the loop benches run
+
+`python3 -m benches.loop MODE` serves three benches. Every mode fits afresh at its corner
+(`model.fit.fit_corner`, parts "loop": oscillator tables over 0..vdd, pump, filter, PFD reset,
+divider latency). The presets follow from the fit: the band whose vctrl at 32·fref lies nearest
+vdd/2, vctrl0 on that band's table, the trim code with the most margin in its lock range, the band's
+pump code from the fit's codes (code 3 at every corner in the runs below).
+
+- `loop`, run 1 (settling run): the transistor refbuf (with the ref/2 divider it drives), pfd, cp,
+  lpf, vwin and bias; the oscillator and divider chain as `b_oscdiv` (benches/behavioural.spice): the
+  chosen band's fitted f(vctrl) from 0 V to vdd as a PWL table in a B-source, held flat past the ends,
+  integrated as the deviation from 32·fref, fb rising the fitted latency after the release and every
+  32 oscillator cycles after that. First fb edge 350 ps ahead of the reference edge at the PFD;
+  0.6 µs after it; 5 ps first step, 20 ps longest. Left out of run 1: the varactors' load on vctrl,
+  and the latency's change with frequency over a transient.
+- `loop`, run 2: the whole transistor deck from the presets, the first fb edge on a reference edge,
+  the reference 100 ps later from its third edge on; ten reference cycles. `count_error` counts
+  rising tp − tn crossings between successive fb edges; `correction_ok` asks that vctrl move against
+  the step (down for fb early, Kvco > 0) and that the error at the last edge be smaller than at the
+  first edge after the step.
+- `loop_full` (tt): the whole transistor deck from the presets, first fb edge 350 ps ahead, 0.42 µs
+  after it.
+- The model (`model.loop.settle`) starts from the run's measured φ0 and vctrl at its first fb edge;
+  `model_error_pct` is the largest edge-by-edge difference over the run's whole response, over |φ0|.
+
+**Placing the first fb edge: two passes.** Pass A runs the whole deck with the PFD held in reset and
+the pump off, to 1 ns past the fitted latency, and measures the first fb edge after the release and
+the refbuf's delay. Pass B is the same deck with the reference source moved so that its edge at the
+PFD lies where the run wants it against that fb edge; the PFD and pump are released 1 ns before it.
+Until then nothing in the deck depends on the reference, so pass B's first edge is pass A's
+(run 1's φ0 = −351.4, −349.3, −351.8 ps at tt, ss, ff and loop_full's −350.5 ps where −350 ps
+was aimed; run 2 starts at −0.5, −0.6, −0.4 ps). Pass A costs about 33 s of one ngspice a run. Run 1
+takes the refbuf delay from run 2's pass A.
+
+### The fast corner's failure in the first loop: cause and fix
+
+- **Symptom** (first loop, `loop` bench at ff, Radtank design notes, "Loop integration"): first phase
+  error −624 ps where −450 ps was aimed; vctrl from 0.526 V down to 0.147 V; 28.99 ps of wander and a
+  47.78 ps offset after 0.5 µs.
+- **Cause: the release placement.** The first loop placed the release from a divider-alone run (a
+  sine injected at the oscillator's swing, released 6 ns in). The chain starts on the ILFD cycle in
+  which the release falls, so its release-to-first-edge latency runs over a whole ILFD period (258 ps
+  at ff) with the release's place in that cycle, and a divider-alone run does not share that place
+  with the loop. Scratch runs of the whole transistor deck at ff (band 13, trim 7, leaves before the
+  wire loads, pass A only) with the release at 8.000, 8.064, 8.128 and 8.192 ns put the first fb edge
+  at 8.9177, 8.9186, 8.9195 and 8.9165 ns: latencies of 917.7, 854.6, 791.5 and 724.5 ps, against
+  811.6 ps for the divider alone. The bench now prints both (`latency_deck_ps` from pass A,
+  `latency_fit_ps` from the fit's divider-alone run): 929.4 against 874.6 ps at tt, 1083.9 against
+  1017.2 ps at ss, 951.6 against 779.3 ps at ff (the runs in the table below). At ff the difference
+  is 172 ps (174.0 ps in the run at commit 28df92a), the size of the first loop's misplacement there
+  (174 ps, on the leaves of that time).
+- **Fix: the first edge is placed from the whole deck's own first edge** (the two passes above), not
+  from a latency run of the divider alone. The chip's wake does not have this problem in the same way:
+  its release is retimed on the ILFD output (Radtank architecture, "Logic"), which fixes the release's
+  place in the ILFD cycle; what remains there is where that ILFD edge falls against ref, within the
+  300 ps wake bound.
+- **Not a longer run.** With the first error at its aim the fast corner is within 10 ps of its final
+  mean 318 ns after the first fb edge (run 1, ff, below); run 1 runs 0.6 µs after that edge, where the
+  first loop ran 0.5 µs. The first error is what mattered. Run 1 at ff by hand (scratch script
+  calling the bench's functions, `rtsim.Corner("ff")`, tree at commit 1d74e89 with the leaves of that
+  time, the bench's presets band 9, trim 6, vctrl0 0.6036 V, 0.7 µs), first error, pump code, then
+  wander, offset, settle time and least vctrl:
+
+  | first error | code | wander (ps) | offset (ps) | settle (ns) | vctrl min (V) |
+  |---|---|---|---|---|---|
+  | −624 ps | 3 | 4.91 | 8.53 | 537 | 0.011 |
+  | −624 ps | 1 (the first loop's) | 7.92 | 13.03 | 546 | 0.037 |
+  | −350 ps | 1 | 1.65 | 3.21 | 442 | 0.192 |
+  | −350 ps | 3 (`signoff sim ... loop --corner ff`, commit 28df92a) | 1.37 | 2.83 | 384 | 0.094 |
+
+  No design cause was found. The pump code the fit chooses (3) speeds the settling. vctrl still
+  leaves the pump window in the first cycles, down to 0.09-0.14 V from −350 ps (0.011 V from −624 ps),
+  as the Radtank architecture's "Loop" says a large phase error does through C2; the oscillator and
+  pump tables now span 0..vdd, so run 1 and the model follow it there.
+
+### Design failures met
+
+- **Bench: `correction_ok` read 0 on a right correction.** Symptom: the first run 2 (by hand,
+  `RT_CORNER=tt python3 -m benches.loop loop`, presets of the bench's own before the model's fit)
+  moved vctrl by −90.8 mV against a −83.5 ps error that shrank to −45.0 ps, and printed
+  `correction_ok = 0`. Cause: the sign test asked for vctrl to move with the error's
+  opposite sign; for fb early (negative error) vctrl must fall, the sign of the error times that of
+  Kvco. Fix: the test compares the sign of the vctrl move with sign(error)·sign(Kvco).
+- **Run 1 with longer steps moved its figures.** Scratch runs of run 1's deck at ff (the deck of a
+  by-hand run, presets of the bench's own before the model's fit, `.tran` edited): a longest step of
+  50 or 100 ps instead of 20 ps moved φ0 by 4.7 and 28.9 ps and the errors by up to 10 and 29 ps (the B-source's fb edges have no breakpoints); with trtol = 1 they stayed within
+  3.6 ps but took longer than the 20 ps run. Fix: the 20 ps longest step is kept.
+- **The chain's first edge comes early.** Run 2 at every corner: the error is −0.4 to −0.6 ps at the
+  first fb edge and +18.6, +29.4, +19.0 ps (tt, ss, ff) at the second, with 32 oscillator cycles
+  between them and the oscillator within 0.02 % of 32·fref (run 2 at ff, commit 28df92a: the first
+  fb edge 27.7 ps after an oscillator edge, every later one 47.7 ps after). Cause, as read from that
+  run: the chain's first edge after the release is about 20 ps quicker than its later edges (a stage
+  starting from its reset levels; which stage was not isolated). Not fixed: it is under a tenth of the
+  300 ps wake bound; the model's t_latency (release to the first edge) includes it, so a wake placed
+  from it lands the steady phase 20-30 ps later than aimed.
+- **The model settles more slowly than the transistor pump and filter.** Run 1 at ss overshoots to
+  +80 ps and is within 10 ps of its final +14 ps by 116 ns; the model overshoots to +70 ps and is
+  still near +40 ps at 0.6 µs (doc/settle_ss.png), which sets `model_error_pct` at ss (14.8 %). The
+  whole transistor loop at tt shows the same against the model (doc/lock_tt.png). Cause not
+  established; it is the model's to look at (the rows are met).
+
+### Raw files: spicelib against the first loop's reader
+
+A scratch script (not kept) read raw files with benches/phase.py's `read_raw` (spicelib `RawRead`,
+dialect ngspice, time from `get_trace("time")`) and with the first loop's hand-written reader (`git
+show 477d496:benches/phase.py`) and compared every vector's bits. loop_full's tt raw file
+(`signoff sim signoff/radtank.toml loop_full --corner tt`, commit 1d74e89: loop.raw, 205127 points,
+time, refb, fb, vctrl, i(vdd)) and its pass A file: every vector the same, bit for bit, same length
+and type. So were run 1's and run 2's raw files of the first by-hand tt run (53277 and 20406 points).
+
+### Figures
+
+Bench `loop`, `signoff sim signoff/radtank.toml loop --corner C`, schematic; tt at commit eb0a64a,
+ss and ff at 39fe57e (the same bench, model and leaves; 39fe57e only stops catching a missing model).
+Every loop row is met at every corner. CPU is user + system of the whole `signoff sim` under
+`/usr/bin/time`, with the fit (two ngspice at once), then run 1 and run 2 side by side.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| presets: band, trim, pump code, vctrl0 | 16, 5, 3, 0.6115 V | 15, 3, 3, 0.5839 V | 15, 7, 3, 0.6790 V |
+| latency, deck (pass A) / fit (divider alone) | 929.4 / 874.6 ps | 1083.9 / 1017.2 ps | 951.6 / 779.3 ps |
+| run 1: phi0_ps | −351.37 | −349.29 | −351.84 |
+| run 1: settle_wander_ps (row ≤ 10) | 1.41 | 1.40 | 1.57 |
+| run 1: settle_offset_ps (row −30..30) | 8.68 | 14.00 | 2.84 |
+| run 1: settle_ns | 294 | 116 | 318 |
+| run 1: vctrl_min_v .. vctrl_max_v | 0.095 .. 0.653 | 0.105 .. 0.745 | 0.141 .. 0.705 |
+| model_error_pct (row ≤ 20) | 3.97 | 14.82 | 3.72 |
+| model's vctrl over its run | 0.084 .. 0.655 | 0.047 .. 0.660 | 0.137 .. 0.713 |
+| run 2: error at the first fb edge | −0.48 ps | −0.60 ps | −0.42 ps |
+| run 2: count_error (row 0) | 0 | 0 | 0 |
+| run 2: error after the step → at the tenth cycle | −84.7 → −34.2 ps | −76.9 → −42.9 ps | −84.0 → −40.1 ps |
+| run 2: vctrl move | −118.5 mV | −158.1 mV | −103.6 mV |
+| run 2: correction_ok (row 1) | 1 | 1 | 1 |
+| run 2: vctrl range | 0.451 .. 0.668 | 0.423 .. 0.664 | 0.526 .. 0.730 |
+| CPU (user + sys), wall | 6.87 min, 4.56 min | 5.84 min, 3.66 min | 6.41 min, 4.13 min |
+
+Of that CPU the fit takes about 2 minutes (53-70 s wall on two ngspice), pass A about 0.5, run 1
+(0.6 µs) about 1.5 and run 2 about 2.4; the model's settle takes under a second. The bench's budget
+is 7 CPU-minutes a corner (Radtank architecture, "Benches and figures"); an earlier run at ss with
+run 1 at 0.7 µs took 7.04.
+
+Bench `loop_full`, `signoff sim signoff/radtank.toml loop_full --corner tt`, schematic, the whole
+transistor deck from −350 ps; CPU as above:
+
+| run | phi0 (ps) | lock_wander_ps (≤ 10) | lock_offset_ps (−30..30) | settle_ns | power_mw (≤ 40) | vctrl (V) | model_error_pct (≤ 20) | CPU, wall |
+|---|---|---|---|---|---|---|---|---|
+| commit 1d74e89, 0.5 µs (band 10, trim 5, code 3; leaves before the last vco_core change) | −350.47 | 4.11 | −8.85 | 260 | 18.81 | 0.082 .. 0.578 | 10.58 | 25.3 min, 24.6 min |
+| commit 39fe57e, 0.5 µs (band 16, trim 5, code 3) | −350.48 | 3.41 | −12.39 | 219 | 18.84 | 0.120 .. 0.701 | 11.52 | 27.9 min, 27.1 min |
+| commit 8b28911, 0.42 µs (band 16, trim 5, code 3) | −350.48 | 3.99 | −10.05 | 137 | 18.84 | 0.120 .. 0.701 | 11.52 | 27.5 min, 26.6 min |
+
+The second run took 27.9 CPU-minutes against the architecture's 27 for this bench (the first, with
+the same run length, 25.3), so loop_full now runs 0.42 µs after its first fb edge: the last 20 cycles
+(337-420 ns) still lie after both runs' settling (219-260 ns). That run took 27.5 CPU-minutes, still
+0.5 over: the machine was shared with the other branches' runs (load average 3.5-4 on 8 cores), and
+the same 0.5 µs run took 25.3 and 27.9, so load alone moves this bench by about 10 %. Not fixed:
+the budget is met only on a quieter machine; a shorter run, or a larger step than the architecture's
+50 a cycle, are the ways left. settle_ns is measured against the mean of the last 20 cycles, so it
+moves with the run's length (137 ns at 0.42 µs, 219 ns at 0.5 µs on the same tree). The plot
+doc/lock_tt.png is made from the last run in the table (its title names it).
