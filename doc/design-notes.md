@@ -688,8 +688,8 @@ The second run took 27.9 CPU-minutes against the architecture's 27 for this benc
 the same run length, 25.3), so loop_full now runs 0.42 µs after its first fb edge: the last 20 cycles
 (337-420 ns) still lie after both runs' settling (219-260 ns). That run took 27.5 CPU-minutes, still
 0.5 over: the machine was shared with the other branches' runs (load average 3.5-4 on 8 cores), and
-the same 0.5 µs run took 25.3 and 27.9, so load alone moves this bench by about 10 %. Not fixed:
+two 0.5 µs runs of the same deck size took 25.3 and 27.9, so load moves this bench by about 10 %. Not fixed:
 the budget is met only on a quieter machine; a shorter run, or a larger step than the architecture's
 50 a cycle, are the ways left. settle_ns is measured against the mean of the last 20 cycles, so it
-moves with the run's length (137 ns at 0.42 µs, 219 ns at 0.5 µs on the same tree). The plot
+moves with the run's length (137 ns at 0.42 µs, 219 ns at 0.5 µs, same leaves and presets). The plot
 doc/lock_tt.png is made from the last run in the table (its title names it).
