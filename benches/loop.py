@@ -398,6 +398,8 @@ def fit(pool, corner):
 
 
 def main(mode):
+    if mode not in ("model", "loop", "full"):
+        raise SystemExit(f"usage: python3 -m benches.loop model|loop|full (not {mode!r})")
     started = time.time()
     made_at = commit()
     corner = rtsim.Corner()
@@ -423,13 +425,11 @@ def main(mode):
         figs.update(r1["figs"])
         figs.update(model_error(p, ps, r1))
         figs.update(f2)
-    elif mode == "full":
+    else:
         r = full(pool, corner, p, ps)
         figs.update(latency_deck_ps=r["latency"] * 1e12, latency_fit_ps=p.t_latency * 1e12)
         figs.update(r["figs"])
         figs.update(model_error(p, ps, r))
-    else:
-        raise SystemExit(f"usage: python3 -m benches.loop model|loop|full (not {mode!r})")
     figs.update(band=ps["band"], trim=ps["trim"], icp_code=ps["code"], vctrl0_v=ps["vctrl0"])
     text = "".join(f"{name} = {value:.5g}\n" for name, value in figs.items())
     (corner.dir / f"{mode}_figures.txt").write_text(text)
