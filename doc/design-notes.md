@@ -461,8 +461,8 @@ architecture's 0.5 design target at tt; the row is 1/3.
 `tests/faults/vco_bank_bit3_short.patch` (a [[fault]] at the end of signoff/radtank.toml, build `make
 netlists`, fails `spec:band_overlap`): bank bit 3 of vco_core with its MIM unit cells copied from bit 2
 (m = 4, where its switches and plate resistors keep 8), a copy-and-paste slip. It is aimed at the
-`vco` bench, the cheapest bench that sees it (about 2.4 CPU-minutes a corner, three corners: about
-7.3 CPU-minutes for the fault's own runs; the pump bench's row would cost 18 samples of about a
+`vco` bench, the cheapest bench that sees it (about 2.6 CPU-minutes a corner, three corners: about
+8 CPU-minutes for the fault's own runs; the pump bench's row would cost 18 samples of about a
 minute). In `signoff run signoff/radtank.toml --only faults -j 2` (the only [[fault]] of that file),
 the patched copy gave band_overlap -1.339 at tt and from -1.678 to -1.114 over tt, ss and ff (323 s
 wall, two corners at once), and the clean copy 0.6118, 0.5482 and 0.6499: the bands above 7 sit half
@@ -500,7 +500,13 @@ divider and the bias held by sources, 14.9 s with the whole bias cell too, 7.4 s
 and the first loop's 20 fF loads). What took the time out: the oscillator at 8 bands instead of 32 (bit fit, 0.03-0.06 %
 off the check bands), free-running runs at 6 codes instead of 16 (trim fit, 0.04-0.24 % off code 15),
 no chirps, edges within 2 % of the bands' range only, and about 2.5 direct runs of 16 ns an edge in
-place of 5-9 of 30 ns. Left in it, as estimated from the parts' sizes: the oscillator sweep (about 60 s: 8 points took
+place of 5-9 of 30 ns. The edge search measured once against the earlier one (a scratch script at tt, by hand, on the
+bench's own deck: the ILFD with its CML divider and bias point, 0.5975 V behind 25.56 ohm; 156 s CPU):
+code 4's lower edge, 8.000 % below twice its free-running frequency by the bench's search, lies at
+8.188-8.266 % by the earlier method (30 ns runs judged over 16 ns, bisection to 0.078 %); code 8's
+upper edge, 7.750 %, at 7.938-8.016 %. The bench reads edges 0.19-0.27 % of the input narrower than
+the earlier method, so its margins are low by about that much, never high. Left in it, as estimated
+from the parts' sizes: the oscillator sweep (about 60 s: 8 points took
 19 s in a scratch run) and 50-60 ILFD runs of about 5 s. `ilfd_alone` takes about 3.3 CPU-minutes at tt against its 3.
 
 ### Crossings
