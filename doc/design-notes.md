@@ -450,6 +450,12 @@ architecture's 0.5 design target at tt; the row is 1/3.
   stopped with "band 0: trim 3's edge on side +1 was estimated". Cause: the top band's chosen code
   had both edges more than 2 % outside the bands' range, and its margin was set by one of them. Fix:
   such edges are measured and the calibration redone (at most four passes).
+- **ILFD device voltages after the smaller fixed MIM (checked, not a failure).** Scratch script by
+  hand at ff, the bench's ILFD deck locked at twice the free-running frequency of code 0 (8.90 GHz)
+  and of code 15 (6.89 GHz), 0.6611 V behind 19.1 ohm, largest values over the last 10 ns of 30 ns:
+  op up to 1.669 V (code 0), pair |VGD| 0.865 V and VDS 0.955 V, tail gate 1.221 V, |VGD| 0.628 V,
+  trim switch gate to drain or source up to 1.387 V (code 15, bit 3 on). Every checked pair is within
+  1.65 V; not every device terminal pair was checked.
 - **Open: the dummy's bias tracks the ILFD's only roughly.** Its local vb is an rppd-fed diode, so the
   dummy tail carries 0.77 mA at ss and 1.29 mA at ff against the ILFD tail's 1.08 and 1.01 mA
   (operating points, band 16, trim 8); how far tp's and tn's loads then differ at the corners was not
