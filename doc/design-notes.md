@@ -375,13 +375,14 @@ Bank and trim plate nodes are local to each unit cell (0.5 fF a cell, 2^k cells 
 - `ilfd`: inj is driven through the tank's impedance at tp (a Thevenin source; its derivation is in
   the bench's header) and op/on load the first CML divider (spice/cml_div2.spice) biased from the
   bias cell's vbn. The tank's resistance at tp is measured in the bench (band 31, vdd/2, 1 kohm
-  through 10 pF on tp): 25.5 ohm at tt, 39.3 ohm at ss, 19.1 ohm at ff. The oscillator is a stiff
+  through 10 pF on tp): 25.75 ohm at tt, 41.42 ohm at ss, 19.10 ohm at ff (final tree). The oscillator is a stiff
   source (supply-limited core), so the Thevenin source changes the injected swing little; the CML
   load is what moved the divider (below). The cell list of the bench now has bias and cml_latch.
-- `ilfd_alone` (signoff/ilfd_core.toml): the divider alone, 0.5098 V peak behind 39.9 ohm (the
-  least swing over the corners and the tank's resistance there, both from the `ilfd` bench at ss
-  before the ILFD's re-centring), the real first CML divider, the bias cell's operating point, lock
-  margin at the calibrated trim over 7.60-7.90 GHz of input in 50 MHz steps.
+- `ilfd_alone` (signoff/ilfd_core.toml): the divider alone, 0.4972 V peak behind 41.4 ohm (the
+  least swing over the corners and the tank's resistance there, both from the `ilfd` bench at ss on
+  the final tree; earlier runs used 0.5098 V / 39.9 ohm and 0.5132 V / 39.3 ohm, the values of the
+  tree at their time), the real first CML divider, the bias cell's operating point, lock margin at
+  the calibrated trim over 7.60-7.90 GHz of input in 50 MHz steps.
 
 ### What moved (block benches at tt, then vco and ilfd at ss and ff)
 
