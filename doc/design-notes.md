@@ -378,7 +378,9 @@ Bank and trim plate nodes are local to each unit cell (0.5 fF a cell, 2^k cells 
   through 10 pF on tp): 25.75 ohm at tt, 41.42 ohm at ss, 19.10 ohm at ff (final tree). The oscillator is a stiff
   source (supply-limited core), so the Thevenin source changes the injected swing little; the CML
   load is what moved the divider (below). The cell list of the bench now has bias and cml_latch.
-- `ilfd_alone` (signoff/ilfd_core.toml): the divider alone, 0.4972 V peak behind 41.4 ohm (the
+- `ilfd_alone` (signoff/ilfd_core.toml; margin_pct 5.100 at tt on the final tree, commit 7462090,
+  `signoff sim signoff/ilfd_core.toml ilfd_alone --corner tt`): the divider alone, 0.4972 V peak
+  behind 41.4 ohm (the
   least swing over the corners and the tank's resistance there, both from the `ilfd` bench at ss on
   the final tree; earlier runs used 0.5098 V / 39.9 ohm and 0.5132 V / 39.3 ohm, the values of the
   tree at their time), the real first CML divider, the bias cell's operating point, lock margin at
@@ -493,7 +495,8 @@ error little (reasoned from the circuit; no such patch was run).
 | vco | tt / ss / ff | 154 / 154 / 162 s | 153 / 153 / 162 s | one ngspice | a0f8b54 |
 | ilfd | tt / ss / ff | 380 / 410 / 475 s | 242 / 278 / 309 s | 62 / 59 / 65 ILFD runs, two at once | 0f55a2c, f9fd34c |
 | ilfd (before the bank was widened) | tt / ss / ff | 357 / 315 / 355 s | 235 / 197 / 231 s | 58 / 53 / 62 | 37138d8 |
-| ilfd_alone | tt | 197 s | 144 s | 39 ILFD runs, two at once | 37138d8 |
+| ilfd_alone | tt | 184 s | 135 s | 41 ILFD runs, two at once | 7462090 |
+| ilfd_alone (earlier constants) | tt | 197 s | 144 s | 39 ILFD runs, two at once | 37138d8 |
 | ilfd_alone | crossings | 148-237 s | 104-167 s | 34-45 | 5763815 |
 | pfdcp, `--samples 0` | tt | 31 s | 30 s | one ngspice | 1f40729 |
 | chain | tt | 25 s | 25 s | one ngspice | a0f8b54 |
@@ -514,7 +517,7 @@ code 4's lower edge, 8.000 % below twice its free-running frequency by the bench
 upper edge, 7.750 %, at 7.938-8.016 %. The bench reads edges 0.19-0.27 % of the input narrower than
 the earlier method, so its margins are low by about that much, never high. Left in it, as estimated
 from the parts' sizes: the oscillator sweep (about 60 s: 8 points took
-19 s in a scratch run) and 50-60 ILFD runs of about 5 s. `ilfd_alone` takes about 3.3 CPU-minutes at tt against its 3.
+19 s in a scratch run) and 50-60 ILFD runs of about 5 s. `ilfd_alone` takes about 3.1 CPU-minutes at tt against its 3.
 
 ### Crossings
 

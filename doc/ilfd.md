@@ -53,8 +53,8 @@ at the worst gate phase.
 | CPU / wall of the bench | 380 / 242 | 410 / 278 | 475 / 309 | s |
 
 Bench `ilfd_alone` (signoff/ilfd_core.toml; the core alone at 0.4972 V behind 41.4 ohm, the least
-swing over the corners, 7.60-7.90 GHz of input): see the Radtank design notes, section "Circuits
-after the first loop", for its runs.
+swing over the corners, 7.60-7.90 GHz of input): margin_pct 5.100 at tt (commit 7462090, 184 s CPU);
+its crossing runs are in the Radtank design notes, section "Circuits after the first loop".
 
 Free-running range: the architecture's 3.54-4.25 GHz is not quite covered at ss (top 4.276 GHz,
 bottom 3.222 GHz: covered) and the codes sit 1-3 % lower than the first cut; what the loop needs is
