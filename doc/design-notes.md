@@ -478,8 +478,8 @@ wall, two corners at once), and the clean copy 0.6118, 0.5482 and 0.6499: the ba
 a bit-3 weight too high, so band 8 lies above band 7 and the two spans do not meet. The clean copy
 then went on to the `ilfd` bench (its cells include vco_core) with two benches at once; that run was
 stopped there, at 804 s wall and 492 s CPU, so the run has no verdict line. With `--only faults` the
-clean copy's rows on vco_core cost the `ilfd` bench's three corners too (about 17 CPU-minutes) unless
-a whole run shares them. That run was on the first bank (unit 10.5 fF, commit 37138d8's tree); after the bank was widened
+clean copy's rows on vco_core cost the `ilfd` bench's three corners too (about 17 CPU-minutes);
+whether a whole `signoff run` shares that clean run with its spec check was not established. That run was on the first bank (unit 10.5 fF, commit 37138d8's tree); after the bank was widened
 for the crossings the patch was made again on the new schematic and checked by hand: applied with
 `patch -p1` to a copy of commit f9fd34c (`git archive`), `make netlists`, then `signoff sim
 signoff/radtank.toml vco --corner tt` in the copy: band_overlap -1.9558, missed (the clean tree gives
