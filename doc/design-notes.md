@@ -375,13 +375,16 @@ Bank and trim plate nodes are local to each unit cell (0.5 fF a cell, 2^k cells 
 - `ilfd`: inj is driven through the tank's impedance at tp (a Thevenin source; its derivation is in
   the bench's header) and op/on load the first CML divider (spice/cml_div2.spice) biased from the
   bias cell's vbn. The tank's resistance at tp is measured in the bench (band 31, vdd/2, 1 kohm
-  through 10 pF on tp): 25.5 ohm at tt, 39.3 ohm at ss, 19.1 ohm at ff. The oscillator is a stiff
+  through 10 pF on tp): 25.75 ohm at tt, 41.42 ohm at ss, 19.10 ohm at ff (final tree). The oscillator is a stiff
   source (supply-limited core), so the Thevenin source changes the injected swing little; the CML
   load is what moved the divider (below). The cell list of the bench now has bias and cml_latch.
-- `ilfd_alone` (signoff/ilfd_core.toml): the divider alone, 0.5098 V peak behind 39.9 ohm (the
-  least swing over the corners and the tank's resistance there, both from the `ilfd` bench at ss
-  before the ILFD's re-centring), the real first CML divider, the bias cell's operating point, lock
-  margin at the calibrated trim over 7.60-7.90 GHz of input in 50 MHz steps.
+- `ilfd_alone` (signoff/ilfd_core.toml; margin_pct 5.100 at tt on the final tree, commit 7462090,
+  `signoff sim signoff/ilfd_core.toml ilfd_alone --corner tt`): the divider alone, 0.4972 V peak
+  behind 41.4 ohm (the
+  least swing over the corners and the tank's resistance there, both from the `ilfd` bench at ss on
+  the final tree; earlier runs used 0.5098 V / 39.9 ohm and 0.5132 V / 39.3 ohm, the values of the
+  tree at their time), the real first CML divider, the bias cell's operating point, lock margin at
+  the calibrated trim over 7.60-7.90 GHz of input in 50 MHz steps.
 
 ### What moved (block benches at tt, then vco and ilfd at ss and ff)
 
@@ -450,6 +453,12 @@ architecture's 0.5 design target at tt; the row is 1/3.
   stopped with "band 0: trim 3's edge on side +1 was estimated". Cause: the top band's chosen code
   had both edges more than 2 % outside the bands' range, and its margin was set by one of them. Fix:
   such edges are measured and the calibration redone (at most four passes).
+- **ILFD device voltages after the smaller fixed MIM (checked, not a failure).** Scratch script by
+  hand at ff, the bench's ILFD deck locked at twice the free-running frequency of code 0 (8.90 GHz)
+  and of code 15 (6.89 GHz), 0.6611 V behind 19.1 ohm, largest values over the last 10 ns of 30 ns:
+  op up to 1.669 V (code 0), pair |VGD| 0.865 V and VDS 0.955 V, tail gate 1.221 V, |VGD| 0.628 V,
+  trim switch gate to drain or source up to 1.387 V (code 15, bit 3 on). Every checked pair is within
+  1.65 V; not every device terminal pair was checked.
 - **Open: the dummy's bias tracks the ILFD's only roughly.** Its local vb is an rppd-fed diode, so the
   dummy tail carries 0.77 mA at ss and 1.29 mA at ff against the ILFD tail's 1.08 and 1.01 mA
   (operating points, band 16, trim 8); how far tp's and tn's loads then differ at the corners was not
@@ -461,16 +470,16 @@ architecture's 0.5 design target at tt; the row is 1/3.
 `tests/faults/vco_bank_bit3_short.patch` (a [[fault]] at the end of signoff/radtank.toml, build `make
 netlists`, fails `spec:band_overlap`): bank bit 3 of vco_core with its MIM unit cells copied from bit 2
 (m = 4, where its switches and plate resistors keep 8), a copy-and-paste slip. It is aimed at the
-`vco` bench, the cheapest bench that sees it (about 2.4 CPU-minutes a corner, three corners: about
-7.3 CPU-minutes for the fault's own runs; the pump bench's row would cost 18 samples of about a
+`vco` bench, the cheapest bench that sees it (about 2.6 CPU-minutes a corner, three corners: about
+8 CPU-minutes for the fault's own runs; the pump bench's row would cost 18 samples of about a
 minute). In `signoff run signoff/radtank.toml --only faults -j 2` (the only [[fault]] of that file),
 the patched copy gave band_overlap -1.339 at tt and from -1.678 to -1.114 over tt, ss and ff (323 s
 wall, two corners at once), and the clean copy 0.6118, 0.5482 and 0.6499: the bands above 7 sit half
 a bit-3 weight too high, so band 8 lies above band 7 and the two spans do not meet. The clean copy
 then went on to the `ilfd` bench (its cells include vco_core) with two benches at once; that run was
 stopped there, at 804 s wall and 492 s CPU, so the run has no verdict line. With `--only faults` the
-clean copy's rows on vco_core cost the `ilfd` bench's three corners too (about 17 CPU-minutes) unless
-a whole run shares them. That run was on the first bank (unit 10.5 fF, commit 37138d8's tree); after the bank was widened
+clean copy's rows on vco_core cost the `ilfd` bench's three corners too (about 17 CPU-minutes);
+whether a whole `signoff run` shares that clean run with its spec check was not established. That run was on the first bank (unit 10.5 fF, commit 37138d8's tree); after the bank was widened
 for the crossings the patch was made again on the new schematic and checked by hand: applied with
 `patch -p1` to a copy of commit f9fd34c (`git archive`), `make netlists`, then `signoff sim
 signoff/radtank.toml vco --corner tt` in the copy: band_overlap -1.9558, missed (the clean tree gives
@@ -486,7 +495,8 @@ error little (reasoned from the circuit; no such patch was run).
 | vco | tt / ss / ff | 154 / 154 / 162 s | 153 / 153 / 162 s | one ngspice | a0f8b54 |
 | ilfd | tt / ss / ff | 380 / 410 / 475 s | 242 / 278 / 309 s | 62 / 59 / 65 ILFD runs, two at once | 0f55a2c, f9fd34c |
 | ilfd (before the bank was widened) | tt / ss / ff | 357 / 315 / 355 s | 235 / 197 / 231 s | 58 / 53 / 62 | 37138d8 |
-| ilfd_alone | tt | 197 s | 144 s | 39 ILFD runs, two at once | 37138d8 |
+| ilfd_alone | tt | 184 s | 135 s | 41 ILFD runs, two at once | 7462090 |
+| ilfd_alone (earlier constants) | tt | 197 s | 144 s | 39 ILFD runs, two at once | 37138d8 |
 | ilfd_alone | crossings | 148-237 s | 104-167 s | 34-45 | 5763815 |
 | pfdcp, `--samples 0` | tt | 31 s | 30 s | one ngspice | 1f40729 |
 | chain | tt | 25 s | 25 s | one ngspice | a0f8b54 |
@@ -500,8 +510,14 @@ divider and the bias held by sources, 14.9 s with the whole bias cell too, 7.4 s
 and the first loop's 20 fF loads). What took the time out: the oscillator at 8 bands instead of 32 (bit fit, 0.03-0.06 %
 off the check bands), free-running runs at 6 codes instead of 16 (trim fit, 0.04-0.24 % off code 15),
 no chirps, edges within 2 % of the bands' range only, and about 2.5 direct runs of 16 ns an edge in
-place of 5-9 of 30 ns. Left in it, as estimated from the parts' sizes: the oscillator sweep (about 60 s: 8 points took
-19 s in a scratch run) and 50-60 ILFD runs of about 5 s. `ilfd_alone` takes about 3.3 CPU-minutes at tt against its 3.
+place of 5-9 of 30 ns. The edge search measured once against the earlier one (a scratch script at tt, by hand, on the
+bench's own deck: the ILFD with its CML divider and bias point, 0.5975 V behind 25.56 ohm; 156 s CPU):
+code 4's lower edge, 8.000 % below twice its free-running frequency by the bench's search, lies at
+8.188-8.266 % by the earlier method (30 ns runs judged over 16 ns, bisection to 0.078 %); code 8's
+upper edge, 7.750 %, at 7.938-8.016 %. The bench reads edges 0.19-0.27 % of the input narrower than
+the earlier method, so its margins are low by about that much, never high. Left in it, as estimated
+from the parts' sizes: the oscillator sweep (about 60 s: 8 points took
+19 s in a scratch run) and 50-60 ILFD runs of about 5 s. `ilfd_alone` takes about 3.1 CPU-minutes at tt against its 3.
 
 ### Crossings
 
