@@ -3,8 +3,11 @@
 Radtank architecture, "Loop": Icp * Kvco within 0.85 to 1.4 times its nominal, Kvco 110 MHz/V times
 Icp 0.6 mA, in every band over the whole pump window (vctrl 0.30 V to vdd - 0.30 V) at every corner.
 Icp is the mean of the fitted up and down currents at vctrl; Kvco the fitted slope of f(band, vctrl).
-A band's code is the one whose worst ratio over the window and the corners lies nearest the middle
-of that range in the log (sqrt(0.85 * 1.4) = 1.09), among the codes that keep every ratio inside.
+The oscillator's gain still varies 1.6 to 1.8 times over the window within a band (Radtank design
+notes, "Flat Kvco"), so with the pump's spread no code keeps every ratio inside that range. A band's
+code is therefore the one with the least worst closed-loop peaking over the window and the corners
+(the figure the range exists to bound); among codes within 0.05 dB of it, the one whose ratios lie
+least past 0.85..1.4 and nearest its middle in the log (sqrt(0.85 * 1.4) = 1.09).
 """
 import math
 from pathlib import Path
@@ -41,24 +44,23 @@ def ratios(ps, band, code):
 
 
 def choose_pump_codes(params_by_corner):
-    """The pump code (0..3) of each of the 32 bands for the given corners' Params (a dict or a list).
-
-    Where no code keeps every ratio inside 0.85..1.4, the code with the least excursion past the
-    range is taken (the model's peaking row then shows it)."""
+    """The pump code (0..3) of each of the 32 bands for the given corners' Params (a dict or a list):
+    least worst peaking over the window and the corners, then least excursion past 0.85..1.4."""
+    from model.bench import peaking_and_fc
     ps = list(params_by_corner.values()) if isinstance(params_by_corner, dict) else list(params_by_corner)
     mid = math.sqrt(GAIN_MIN * GAIN_MAX)
     codes = []
     for band in range(32):
-        best = None
+        keys = []
         for code in range(4):
+            worst = max(peaking_and_fc(p, icp(p, code, v), p.kvco(band, v))[0] for p in ps for v in window(p))
             r = ratios(ps, band, code)
             lo, hi = min(r), max(r)
             past = max(math.log(GAIN_MIN / lo), 0.0) + max(math.log(hi / GAIN_MAX), 0.0)
             centre = max(abs(math.log(lo / mid)), abs(math.log(hi / mid)))
-            key = (past, centre)
-            if best is None or key < best[0]:
-                best = (key, code)
-        codes.append(best[1])
+            keys.append((worst, past, centre, code))
+        least = min(k[0] for k in keys)
+        codes.append(min((k for k in keys if k[0] <= least + 0.05), key=lambda k: (k[1], k[2]))[3])
     return codes
 
 
