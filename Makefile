@@ -26,11 +26,14 @@ check: netlists
 	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$rc
 signoff: check
 
-# The main job: the typical loop on transistors, and its plots.
+# The main job: the loop at tt in the two-run form (run 1 and run 2), the whole transistor settle, and their plots.
 loop: netlists
 	signoff sim signoff/radtank.toml loop --corner tt
+	python3 -m scripts.plots settle_tt
+	signoff sim signoff/radtank.toml loop_full --corner tt
+	python3 -m scripts.plots lock
 	signoff sim signoff/radtank.toml vco --corner tt
-	python3 -m scripts.plots
+	python3 -m scripts.plots tuning
 
 # The block benches at tt, one after another (signoff sim: not a sign-off).
 benches: netlists

@@ -30,4 +30,141 @@ with an empty HOME: ``signoff run`` whole on ``signoff/radtank.toml`` and
      - Fix, or the reason for none
      - Covered by
      - State
-TABLE_ROWS
+   * - DR-O1
+     - Every cold start: three counts a step with an 850-cycle last window make the search 43 µs alone, and short binary windows end one band short at 240.6 MHz, railing vctrl at 0.3 V.
+     - serious
+     - Error-directed search (band 16, jump by ε/step with the bank step in a register, recount, final count, neighbour from the remaining error); the chain divides over the whole range the search visits.
+     - model ``coldstart_us`` at 237.5, 242.19 and 246.875 MHz (row cold_start, every corner); logic bench cases cold_tt_237.5, cold_tt_246.875, band_pick_ss; ``chain`` bench
+     - met: cold_start in CI-6; logic bench 0 failures of 22 cases in CI-6
+   * - DR-O2
+     - At vdd/2 the ratio fvco/32·fref is off by up to 0.35%, so an asynchronously gated count reads W or W+1: three counts agree about half the time, calibration's run breaks and the chosen trim shifts 1-1.5 codes (margin ≈ 0.6%).
+     - serious
+     - 'The same count' and 'counts right' mean within ±1 on equal windows, against the band's accepted count scaled to the window; one rule in the logic, the model and the ``ilfd`` bench.
+     - logic bench case centring_tt (target ±0.3% off, the chosen trim against the run's centre); ``ilfd`` bench applying the ±1 rule at the worst gate phase (row divider_margin)
+     - met in part: both run in CI-6; the 100-seed histogram the finding asks for is not run (the case uses fixed targets), which this table records as not done
+   * - DR-O3
+     - Target 0.6% beyond the chosen band: a 64-cycle window reads W 61% of the time, so locked rises; loss of lock needs \|count − W\| ≥ 2 and never fires.
+     - serious
+     - ``vwin`` comparators on vctrl; lock needs vctrl inside the window; railed for 2 µs is loss of lock and steps the band toward the rail.
+     - logic bench cases railed_up_tt, railed_down_tt (locked stays low, the band steps) and gate_jitter_tt (gate moved by one count in every lock window: locked holds); ``vwin`` bench
+     - met: logic bench in CI-6
+   * - DR-O4
+     - Cold start never releases div_rstb; nothing enables bias; in standby the PFD holds UP and at wake cp_en rises before the oscillator runs, pumping 6-18 pC.
+     - serious
+     - div_rstb low in reset and whenever div_en = 0, released after a counted wait; ``pfd`` has rstb; cp_en rises at the release; a bias_en output.
+     - logic bench cases (every cold start checks fb2 toggles in its count windows; stby_in_search_tt, stby_hold_tt); reset test; model relock with the PFD held through standby
+     - met: logic bench and reset test in CI-6; the analog top's retimed release is not built (pending wake-release)
+   * - DR-O5
+     - The first fb edge after release falls in any of 32 positions 128 ps apart, so a model started from the nominal phase is off by k·128 ps.
+     - serious
+     - The loop deck releases the divider as at wake; every transistor run is made twice, a first pass measuring the deck's own first fb edge and a second placing the reference from it; the model starts from the run's measured φ0 and vctrl; ``phi0_ps`` printed.
+     - ``loop`` (run 1, run 2) and ``loop_full`` print ``phi0_ps``; rows model_agreement and model_agreement_typical
+     - met: φ0 within 2 ps of the −350 ps aimed at at every corner (Radtank design notes, "Loop in the two-run form"); the bench run twice with different ILFD start states is not run
+   * - DR-L1
+     - Cold start at 237.5 MHz: clk = 8.42 ns; the plan's windows give 97 µs, a failed three-count check adds 115 µs.
+     - serious
+     - Adapted: the count clock stays fb/2 (the specification fixes it); the windows are cut by the error-directed search of DR-O1.
+     - model ``coldstart_us`` at ss, 237.5 MHz, targets at band boundaries, seeds 2 codes off; logic bench cases cold_ss_237.5_edge_seed+2, cold_ss_237.5_mid_seed-2
+     - met: cold_start at ss in CI-6; logic bench in CI-6
+   * - DR-L2
+     - At 59 cycles a code reads W+1 one time in five; a 5-code run survives 31% of the time; margin ≈ 0.1%.
+     - serious
+     - As DR-O2, with W_c ≈ 80 cycles so that a code one step past its lock edge misses by ≥ 2 counts.
+     - ``ilfd`` bench (worst gate phase); logic bench cases at ss (band_pick_ss, cold_ss_*)
+     - met in part: as DR-O2; the 20-seed run at ss is not run
+   * - DR-L3
+     - Peaking over 1.5 dB at ff (R·C −19%) and near the window ends (Kvco·Icp halves: 2.4-2.9 dB).
+     - serious
+     - Zero at fc/6, pole at 6·fc; varactor in three groups at staggered gate bias for a flatter Kvco; pump code per band chosen for the least worst peaking; Kvco a table over vctrl; peaking at the worst band and vctrl.
+     - model ``peaking_db`` (row peaking, every corner, every band over the window); ``vco`` prints Kvco
+     - met: peaking in CI-6; the architecture's 0.85-1.4× loop-gain budget itself is not held (pending loop-gain-range)
+   * - DR-L4
+     - ss, overlap 1/3, target between two bands' f(vdd/2): a railed loop reads W in 7 of 8 windows and is reported locked.
+     - serious
+     - ``vwin`` as DR-O3; loss of lock steps the band toward the rail by vwin, not by the count's sign; overlap ≥ 1/2 at tt with f(vdd/2) centred.
+     - logic bench cases railed_up_tt, railed_down_tt; ``vco`` ``overlap_min`` and ``centre_dev_max``; model cold starts at ss at both reference ends
+     - met: logic bench and vco in CI-6
+   * - DR-L5
+     - Wake into a PFD held at UP at a random divider phase; standby before the first lock wakes into a half-searched band; one div_rstb would stop the logic's own clock.
+     - serious
+     - pfd.rstb held with cp_en low; wake releases the divider from a ref edge; standby is a hold only after a lock; the ref/2 divider is never reset.
+     - model ``relock_us`` with the wake phase swept (row relock); logic bench cases stby_in_search_tt, stby_in_cal_tt, stby_hold_tt
+     - met: relock and logic bench in CI-6; the loop deck with fb stopped for 1 µs is not run
+   * - DR-B1
+     - Cold start windows and the three-equal-count test: 43 µs for the last step, 115 µs a fallback sweep.
+     - serious
+     - As DR-O1 and DR-O2; budget start-up 2, search 18, calibration 7, close and lock 4.5, one band correction 4 µs.
+     - logic bench with ±1 gating at a fixed-seed phase, ss parameters, 237.5 MHz, targets at band middles and edges, seeds 2 codes off (cases in tests/cases/logic_cases.json); model ``coldstart_us``
+     - met for the 40 µs row; the search's 18 µs and calibration's 7 µs sub-budgets are missed (18.7 and 6-10 µs, Radtank design notes, "Logic")
+   * - DR-B2
+     - First-cut filter peaks 1.52 dB at typical, up to 3.1 dB with spread.
+     - serious
+     - As DR-L3.
+     - model ``peaking_db`` at every corner per band over the window
+     - met: peaking in CI-6
+   * - DR-B3
+     - MIM +10% widens the band step to 40.7 MHz while the 0.54 V window narrows the band to 59.4 MHz: overlap 0.315 at ss.
+     - serious
+     - Oscillator range widened (now about 7.19-8.39 GHz at tt), covering 7.60-7.90 GHz at every corner and at the res and cap crossings.
+     - ``vco`` ``overlap_min`` (row band_overlap, every corner)
+     - met: band_overlap in CI-6
+   * - DR-B4
+     - ss, lowest gain: a wake error up to ±2.1 ns saturates the pump; settling 0.9-1.7 µs.
+     - serious
+     - Resettable CML latches; release from a ref edge; held-node leakage ≤ 5 nA at 125 °C.
+     - model ``relock_us`` with the wake phase swept over ±300 ps and 5 nA of droop at the lowest loop gain; ``loop`` run 2 (ten transistor cycles started in lock)
+     - met in part: relock and run 2 in CI-6; the retimed release in the analog top is not built (pending wake-release)
+   * - DR-B5
+     - 210 core-minutes in the models configuration, +30 for the drawn divider, +85 for faults; a 35-minute transistor loop a corner.
+     - serious
+     - Each bench's time measured; the loop in the two-run form at every corner and the whole transistor settle at tt alone; faults on the shortest benches.
+     - the Radtank CI times (CI-6 under /usr/bin/time)
+     - see the Radtank CI times for CI-6's total against 150 CPU-minutes
+   * - Case 1
+     - The cold start raised div_en with div_rstb low, so fb2 was dead in every window and three zero counts agreed.
+     - high: no cold start could succeed
+     - div_rstb high through search and calibration, then low, then the aligned release; a window with fewer than W/2 counts is no count; the model stops fb2 whenever div_rstb or div_en is low.
+     - logic bench case dead_divider_tt (div_fail, no lock, no zero count accepted); every cold-start case
+     - met: logic bench in CI-6
+   * - Case 2
+     - With seed ± 1 disagreeing there is no accepted count, and the scaled W_c passes free-running codes near 3.95 GHz while locked codes read 76 of 80.
+     - high: a wrong calibration on a chip whose seed is off
+     - The wrong-seed branch: its own reference (a run of at least 4 codes bounded by codes that read outside it on their own side, or by the end of the trim range) and a seed shift (R4).
+     - logic bench cases with seeds 2 and 4 codes off (cold_ss_237.5_edge_seed+2, cold_ss_237.5_mid_seed-2, cold_tt_242.19_seed±4, cold_ss_237.5_seed±4); model cold starts with seeds 2 codes off
+     - met: logic bench and cold_start in CI-6
+   * - Case 3
+     - Codes at ±2.6% from a ±2.5% lock range slip by only 0.57 count, so gate phase decides them and the margin can fall to 0.77%.
+     - medium: a pass of the divider row that hides a sub-1% margin
+     - The ``ilfd`` bench judges the worst gate phase and the trim kept after a one-band correction.
+     - ``ilfd`` ``margin_pct`` (row divider_margin) and ``margin_kept_pct`` (project row divider_margin_kept_trim)
+     - met: both in CI-6
+   * - R1
+     - The 32-clk wake wait is 269 ns at 237.5 MHz; restart plus settling is 0.87-0.97 µs against the 1 µs row.
+     - medium
+     - The wake wait is a register whose reset value comes from the fitted start-up at ss (seed generator); the wake bound is 300 ps; restart ≤ 0.15 µs, settle ≤ 0.65 µs.
+     - model ``relock_us`` at every corner with the wake phase swept over ±300 ps, 5 nA, lowest gain
+     - met: relock in CI-6
+   * - R2
+     - Every table stopped at the pump window, but every large transient leaves it (the ff loop failed there).
+     - high
+     - Oscillator and pump tables from 0 V to vdd with both pump currents; runs print ``vctrl_min_v`` and ``vctrl_max_v``.
+     - the model's fit (model/fit.py) and run 1's behavioural oscillator over 0..vdd; ``loop`` and ``loop_full`` print the vctrl extremes
+     - met: printed in CI-6
+   * - R3
+     - Ten transistor cycles can't show a wrong model: C1 halved or loop gain × 0.8 stay within 20%.
+     - high
+     - ``loop.model_error_pct`` over run 1's whole settling response from ≥ 300 ps; ``loop_full.model_error_pct`` on the whole transistor loop at tt.
+     - rows model_agreement (every corner) and model_agreement_typical
+     - met: both in CI-6
+   * - R4
+     - ss, 237.5 MHz, seeds 2 codes off: the branch swept 16 × 128 clk, 45-53 µs.
+     - high
+     - The branch sweeps outward on W_c and stops at the first bounded run, shifts every seed, and the chosen band's calibration narrows to seed ± 2.
+     - model ``coldstart_us`` with seeds 2 codes off at every corner; logic bench with seeds 4 codes off
+     - met: cold_start and logic bench in CI-6
+   * - R5
+     - The first loop's CI took 145 CPU-minutes before any of this issue's benches.
+     - medium
+     - Budget rebuilt from measured times; the ``ilfd`` bench cut from about 13 to about 7 CPU-minutes a corner (over its 5); the transistor settle at tt alone; faults on the shortest benches.
+     - ``.ci/run`` under /usr/bin/time (the Radtank CI times)
+     - see the Radtank CI times for CI-6

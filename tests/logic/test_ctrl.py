@@ -305,9 +305,22 @@ async def stby_hold(dut, case, p, s):
     return lp
 
 
+def rail_drift(p, band, vdd, target, beyond_pct):
+    """The drift k of the oscillator that puts the target beyond_pct past the band's reach inside the
+    vwin thresholds (Radtank design review, DR-O3 and DR-L4: the model one band short, 0.2-0.6 %):
+    k > 1 (beyond_pct > 0) moves the band above the target, so vctrl falls to its lower rail."""
+    import numpy as np
+    v = np.linspace(0.35, vdd - 0.35, 41)
+    f = np.interp(v, p.vgrid, p.fvco[band])
+    if beyond_pct > 0:
+        return target * (1 + beyond_pct / 100) / float(f.min())
+    return target * (1 + beyond_pct / 100) / float(f.max())
+
+
 async def railed(dut, case, p, s):
-    """The oscillator drifts by shift_pct after lock (the chosen band now short of the target): the
-    loop rails, locked falls and stays low while railed, the band steps one toward the rail, relock."""
+    """After lock the oscillator drifts so that the chosen band falls beyond_pct short of the target
+    within the vwin thresholds: the loop rails, locked falls and stays low while railed, the band
+    steps one toward the rail, relock."""
     fref = s["fref"]
     q = copy.deepcopy(p)
     await reset(dut)
@@ -317,7 +330,8 @@ async def railed(dut, case, p, s):
     if not case.check(t is not None, "no first lock"):
         return lp
     band = lp.out["band"]
-    k = 1 + s["shift_pct"] / 100
+    k = rail_drift(q, band, q.vdd, 32 * fref, s["beyond_pct"])
+    case.info["drift_pct"] = round((k - 1) * 100, 3)
     drift(lp.plant, k)
     rail_t = [0.0]
     bad = []
@@ -335,7 +349,7 @@ async def railed(dut, case, p, s):
     case.check(t_fall is not None, "locked stayed high with the loop railed")
     t = await lp.run(lp.time_us() + 40, until=lambda l: l.out["locked"])
     case.check(not bad, f"locked high while railed for over 2.5 us (at {bad[:1]} us)")
-    want = band + (1 if s["shift_pct"] > 0 else -1)       # higher frequency: band code up lowers it
+    want = band + (1 if s["beyond_pct"] > 0 else -1)       # higher frequency: band code up lowers it
     case.info.update(band_before=band, band_after=lp.out["band"])
     if case.check(t is not None, "no lock after the band step"):
         case.info["time_us"] = round(t - t0, 3)

@@ -1090,3 +1090,34 @@ the budget is met only on a quieter machine; a shorter run, or a larger step tha
 50 a cycle, are the ways left. settle_ns is measured against the mean of the last 20 cycles, so it
 moves with the run's length (137 ns at 0.42 µs, 219 ns at 0.5 µs, same leaves and presets). The plot
 doc/lock_tt.png is made from the last run in the table (its title names it).
+
+## Integration of this issue's branches
+
+- **Two changes to the oscillator's tank capacitance at once.** The crossing fix (bank unit 10.5 to
+  12.7 fF, fixed tank MIM 66 to 51 fF) and the flat-Kvco fix (three varactor groups, fixed MIM 66 to
+  56 fF) were made side by side from the same cell. Merged, each cut applies: the fixed MIM is 41 fF.
+  `signoff sim signoff/radtank.toml vco` at 58333e9 on the merged cell: 7.1858-8.3894 GHz, overlap
+  0.630, Kvco 131-200 MHz/V at tt; 7.1220-8.4480 GHz, 0.572 at ss; 7.2124-8.2584 GHz, 0.676 at ff
+  (202, 195 and 209 CPU-s).
+- **The pump code rule picked codes that peak at ff.** Symptom: on fresh fits of the flat-Kvco
+  oscillator, the rule that centred Icp·Kvco in 0.85-1.4x chose code 0 for bands 0-8 and code 1 for
+  the rest, and the model gave 1.77 dB of peaking at ff (Radtank design notes, "Flat Kvco"). Cause:
+  no code holds the range (Kvco still varies 1.6-1.8x in a band), and the rule weighed an excursion
+  below the range the same as one above it, while low gain is what peaks here. Fix
+  (model/gain.py): the code of least worst peaking over the window and the three corners, then the
+  range rule among codes within 0.05 dB. On the fits of 557f292 it gives code 2 in bands 0-1 and 3
+  elsewhere; `signoff sim signoff/radtank.toml model --corner ff` at 557f292 gave peaking 1.290 dB,
+  relock 0.640 us, cold start 32.35 us (321 CPU-s).
+- **The logic bench's railed case stopped railing.** Symptom: `signoff sim signoff/radtank.toml
+  logic --corner tt` on the fits of 557f292: railed_up_tt failed (locked stayed high, band 15 kept,
+  no lol), 21 of 22 cases passed. Cause: the case drifted the oscillator by a fixed 0.6 % after lock;
+  with the flat-Kvco oscillator each band spans about 1.3 % over the window, so the loop followed the
+  drift inside its band and never railed, and locked staying high was right. The case no longer did
+  what the design review asks of it (DR-O3, DR-L4: the model one band short by 0.2-0.6 %). Fix in the
+  case, not the design: the drift is now computed from the fitted band so that the target lies
+  beyond_pct past the band's reach inside the vwin thresholds, whatever the oscillator's span. First
+  try, 0.6 % up and 0.2 % down: railed_down_tt passed; railed_up_tt railed, raised lol and stepped to
+  band 16, which could not reach the target either (0.6 % past band 15 is more than the 0.46 % band
+  step), so the full search took band 17, as the architecture's loss-of-lock rule asks, and the
+  case's expectation of band 16 failed. Both cases now put the target 0.2 % beyond the band, inside
+  one band step, so that the neighbour covers it.

@@ -1,8 +1,14 @@
 # Radtank tests
 
-The tests are the benches in benches/, run by `signoff run signoff/radtank.toml` (`make check`).
+The tests are the benches in benches/, run by `signoff run` on each configuration in signoff/
+(`make check`).
 
-- tests/cases/: test inputs the project writes itself (the logic's cases, from DR-B1 on). None yet.
+- tests/cases/: test inputs the project writes itself: the logic bench's cases (logic_cases.json),
+  and the fitted parameters of tt, ss and ff (params_*.json, written by `python3 -m model.fit`, each
+  naming the command and commit in its `notes`) from which the seed table is generated and on which
+  the logic bench runs.
+- tests/logic/: the cocotb tests and harness of the logic bench, and the reset test's bench.
+- tests/faults/: the deliberate test bugs, as patches that a [[fault]] entry applies to a copy:
+  cal_run_edge (logic), vco_bank_bit3_short (oscillator bank, vco bench), lpf_wl_swapped (loop filter,
+  model bench). The layout fault waits for the layout.
 - tests/fixtures/: files taken from elsewhere. None yet.
-- tests/faults/: the deliberate test bugs, as patches that a fault entry applies to a copy. None yet.
-  The four faults of the Radtank specification stand in `signoff/pending` until their parts exist.
