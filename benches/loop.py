@@ -438,7 +438,8 @@ def main(mode):
     tm = os.times()
     cpu = tm.user + tm.system + tm.children_user + tm.children_system
     bench = {"loop": "loop", "full": "loop_full"}[mode]
-    how = (f"signoff sim signoff/radtank.toml {bench} --corner {corner.name}" if corner.by_signoff
+    verb = "sim" if ".sim." in str(corner.dir) else "run"      # signoff sim's folders are NAME.sim.BENCH
+    how = (f"signoff {verb} signoff/radtank.toml, bench {bench}, corner {corner.name}" if corner.by_signoff
            else f"RT_CORNER={corner.name} python3 -m benches.loop {mode} (by hand, not a sign-off run)")
     line = (f"{how}; commit {made_at}; {cpu/60:.2f} CPU-minutes (user+sys), "
             f"{(time.time()-started)/60:.2f} min wall")

@@ -43,7 +43,34 @@ settles at typical. Nothing is signed off: the verdict is SIGNOFF OPEN, with eve
 
 The figures of every row, at every corner, with the run that made each, are in the Radtank
 datasheet, section "Figures"; the review table gives each design-review finding's state.
-RESULTS_SUMMARY
+In CI-6 (`.ci/run` on a clean clone of commit 0c5a735: `signoff run` whole on both configurations,
+schematic netlists with estimated wire loads, verdict SIGNOFF OPEN), every locked row that is built
+is met at every corner; what is open stands in `signoff/pending`:
+
+| row | tt | ss | ff | limit |
+|---|---|---|---|---|
+| range_low / range_high (GHz) | 7.186 / 8.389 | 7.122 / 8.448 | 7.212 / 8.258 | ≤ 7.60 / ≥ 7.90 |
+| band_overlap | 0.630 | 0.572 | 0.676 | ≥ 1/3 |
+| divider_margin (%) | 4.420 | 1.998 | 6.047 | ≥ 1 |
+| static_phase_error (ps, worst of 6 samples) | 10.59 | 13.89 | 14.67 | ≤ 30 |
+| peaking (dB, model) | 0.868 | 1.065 | 1.290 | ≤ 1.5 |
+| relock (µs, model) | 0.641 | 0.518 | 0.640 | ≤ 1 |
+| cold_start (µs, RTL around the model) | 32.39 | 37.19 | 32.35 | ≤ 40 |
+| loop_lock, loop_offset (ps, settling run) | 1.05, 6.72 | 1.16, 13.38 | 1.33, 3.25 | ≤ 10, ±30 |
+| loop_count, loop_correction (ten transistor cycles) | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
+| model_agreement (%, settling run) | 6.33 | 16.08 | 5.86 | ≤ 20 |
+| whole transistor loop at tt: wander, offset (ps), model (%), power (mW) | 2.73, -16.34, 14.50, 18.89 | | | ≤ 10, ±30, ≤ 20, ≤ 40 |
+| logic bench failures / cases; unknown outputs after reset | 0 / 22; 0 | | | 0 / ≥ 6; 0 |
+
+Not built: the jitter estimate and the logic's OpenROAD flow (their rows are pending), and the
+drawn divider core (its configuration judges the schematic: 5.100 / 3.697 / 6.456 %). The stretch
+row relock_fast (0.5 µs) is missed; the reference spur is -70.97 / -69.66 / -76.34 dBc (stretch,
+met). The loop runs with a loop gain of 1.0-3.5 times the architecture's nominal and a unity-gain
+frequency of 2.7-9.6 MHz over bands and corners, wider than the 3 MHz of the specification's
+description (pending list, loop-gain-range).
+
+![Tuning curves at tt](doc/tuning_tt.png)
+![Lock transient at tt](doc/lock_tt.png)
 
 ## Tools
 

@@ -1,33 +1,33 @@
 # Radtank CI times
 
-Each bench's wall time in two CI runs of the whole loop, both `.ci/run` on a clean clone with an
-empty HOME (`signoff run signoff/radtank.toml`, whole), on this 8-core machine, with signoff running
-the benches side by side: run A at commit d713913, run B at commit 472cb3e (the same benches and
-cells; B also had a copy of shared/ beside the clone, so its lock check ran). Both gave the same
-figures. Times come from the run folders' file times (first command file to last file written).
+The CI run of this issue's final state, CI-6: `.ci/run` on a clean clone of commit 0c5a735 with an
+empty HOME and a copy of shared/ beside it, under `/usr/bin/time -v`, on this 8-core machine, with
+signoff running the benches side by side. Each bench's wall time is read from its run folder's file
+times (first file written to last); CPU (user + system) is the bench's own record where it keeps one
+(the loop benches write it to loop_run.txt and full_run.txt), and otherwise the figure of a
+`signoff sim` of the same bench at that corner on the same cells, named in the table. The whole
+run's CPU and wall come from `/usr/bin/time`.
 
-| | run A | run B |
+| whole `.ci/run` | CPU (user + system) | wall |
 |---|---|---|
-| whole `.ci/run` | 2483 s (41 min) | 1686 s (28 min) |
+| CI-6 | TOTAL_CPU | TOTAL_WALL |
 
-| bench | kind | runs | tt (A / B) | ss (A / B) | ff (A / B) |
-|---|---|---|---|---|---|
-| vco | deck + post script, 32 bands × 3 points | 3 corners | 3.8 / 2.3 min | 3.6 / 2.2 min | 3.7 / 2.3 min |
-| ilfd | command, 4 ngspice at once | 3 corners | 14.0 / 8.1 min | 13.8 / 8.1 min | 13.9 / 8.2 min |
-| pfdcp | deck, 6 mismatch samples a corner | 18 | 1.5–1.8 / 0.9–1.0 min a sample | 1.7–1.9 / 1.0 min | 1.8–2.1 / 0.9–1.0 min |
-| loop | command: block runs, latency run, whole transistor deck 0.54 µs | 3 corners | **33.7 / 23.3 min** | 31.4 / 22.2 min | 32.4 / 23.1 min |
+| bench | runs | wall a run (tt / ss / ff) | CPU a run | budget (Radtank architecture, CPU-minutes) |
+|---|---|---|---|---|
+| vco | 3 corners | 5.3 / 4.9 / 5.0 min | 3.4 / 3.3 / 3.5 min (`signoff sim` at 58333e9, same cells) | 3 a corner: over by about 0.4 |
+| ilfd | 3 corners, 2 ngspice at once | 5.8 / 5.9 / 6.2 min | 6.3 / 6.8 / 7.9 min (`signoff sim` at the circuits branch's last cells) | 5 a corner: over by 1.3 to 2.9 |
+| pfdcp | 18 (6 mismatch samples a corner) | 0.6 to 1.2 min a sample | about 0.5 to 1.2 min a sample (one ngspice; wall with the machine shared) | 20 in all: about 15 |
+| model | 3 corners | 4.0 / 4.2 / 3.8 min | 4.2 (tt, helper run) / 5.4 (ff, `signoff sim` at 557f292) min | 5 a corner: ff over by 0.4 |
+| loop | 3 corners | 5.65 / 5.52 / 5.51 min | 6.95 / 7.15 / 6.83 min (recorded) | 7 a corner: ss over by 0.15 |
+| loop_full | tt | 27.61 min | 27.21 min (recorded) | 27: over by 0.2 |
+| logic | no corner | 3.4 min | 2.9 min (`signoff sim` at 0c5a735's cases) | 12 with reset and flow |
+| reset | no corner | under 1 s | under 1 s | (in the 12 above) |
+| ilfd_alone (signoff/ilfd_core.toml) | 3 corners | 3.1 / 2.7 / 3.3 min | 12.1 min for the whole configuration (`signoff run` at 557f292, 724 s user) | 10 in all: over by 2.1 |
+| faults | FAULT_ROWS | | | 30 |
 
-Why run A took half as long again as run B was not established: no other simulation was started
-from this work tree during either run, and what else the machine was running during A was not
-checked.
+Benches with no row (chain, vwin, bias, loop_behav) are not run by `signoff run`.
 
-The transistor loop is at the specification's 30 minutes a corner: 23.3 minutes at tt in run B, 33.7
-in run A. The specification's two-run form (the behavioural settling run, bench `loop_behav`, and
-ten reference cycles on transistors) is not taken; the whole transistor deck runs at every corner and
-the loop rows are judged on it. Its cost is device evaluation: about 450 device instances at a 2.5 ps
-step (50 steps a cycle at 7.75 GHz), about 5 to 9 ms a step (Radtank design notes, "Loop
-integration"). CI aims at 30 minutes: run B took 28, run A 41.
-
-Benches with no row (chain, vwin, bias, loop_behav) are not run by `signoff run`. Their times under
-`signoff sim signoff/radtank.toml BENCH --corner tt`, run one after another on an idle machine:
-chain 18.9 s, vwin 1.4 s, bias 1.3 s, loop_behav 4.2 s.
+What the run shows against the budget: the loop benches sit at their budgets; the ilfd bench is
+still over its 5 CPU-minutes a corner (cut from about 13 in the first loop); the drawn divider's
+configuration, which still simulates the schematic, is over its 10. The two-run form took the whole
+transistor loop off the ss and ff corners: the first loop's CI took 145 CPU-minutes for far less.

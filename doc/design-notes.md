@@ -1121,3 +1121,9 @@ doc/lock_tt.png is made from the last run in the table (its title names it).
   step), so the full search took band 17, as the architecture's loss-of-lock rule asks, and the
   case's expectation of band 16 failed. Both cases now put the target 0.2 % beyond the band, inside
   one band step, so that the neighbour covers it.
+- **The loop benches' run record named the wrong command.** Symptom: under `signoff run` (CI-6 at
+  0c5a735) loop_run.txt and full_run.txt read "signoff sim signoff/radtank.toml loop --corner tt",
+  and the plots take their titles from those records. Cause: benches/loop.py wrote "signoff sim" for
+  any run under signoff. Fix: the record names `signoff sim` or `signoff run` from the run folder
+  (signoff sim's folders are NAME.sim.BENCH). The committed plots were made from a copy of CI-6's
+  folders with those four records corrected to "signoff run ... (CI run)".

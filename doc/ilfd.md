@@ -5,6 +5,14 @@ table is from `signoff sim signoff/radtank.toml ilfd --corner C` (tt at commit 0
 at f9fd34c: the same cells and bench but for a check threshold); lines marked "scratch deck" come from decks run outside the benches
 while designing, some of them on the first cut.
 
+**On the merged oscillator.** The figures table further down was made with the crossing fix's
+oscillator alone. With the merged oscillator (flat-Kvco varactor and larger bank unit), CI-6
+(`signoff run signoff/radtank.toml`, bench ilfd, commit 0c5a735) gives margin_pct 4.420 / 1.998 /
+6.047 % at tt / ss / ff (margin_cal_pct 4.965 / 1.998 / 6.516, margin_kept_pct the same as
+margin_pct), free-running 3.329-4.367 / 3.222-4.276 / 3.447-4.452 GHz, tp's least swing 0.588 /
+0.494 / 0.655 V behind 25.4 / 41.7 / 19.0 ohm; and the divider alone (`signoff run
+signoff/ilfd_core.toml`, bench ilfd_alone) 5.100 / 3.697 / 6.456 %. doc/ilfd_lock.png is from CI-6.
+
 ## Ports
 
 | cell | ports |

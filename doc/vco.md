@@ -7,6 +7,23 @@ CPU (user + system) 170 / 167 / 202 s at tt / ss / ff, about the same wall, one 
 the bench: cml_buf into 60 fF a side on tp/tn, the real bias cell (vbn, vb), and on tp the real ILFD
 (spice/ilfd.spice, trim 8), as in the shared oscillator sweep of the model, loop and ilfd benches.
 
+**After the merge (the cell as committed).** The flat-Kvco varactor and the crossing fix's larger
+bank unit (12.7 fF) were merged with the fixed tank MIM at 41 fF; the figures table further down is
+from the varactor change alone (commit 0e75dc8). The merged cell in CI-6 (`signoff run
+signoff/radtank.toml`, bench vco, commit 0c5a735):
+
+| figure | tt | ss | ff | unit |
+|---|---|---|---|---|
+| fmin_ghz / fmax_ghz | 7.1858 / 8.3894 | 7.1220 / 8.4480 | 7.2124 / 8.2584 | GHz |
+| overlap_min | 0.630 | 0.572 | 0.676 | of the wider band |
+| kvco_min / kvco_max (half-window slopes) | 131.0 / 200.4 | 137.0 / 229.1 | 110.2 / 188.9 | MHz/V |
+| step_mhz | 35.62 | 39.73 | 30.56 | MHz |
+| centre_dev_max | 0.009 | 0.027 | 0.049 | of the span |
+| swing_v | 0.588 | 0.496 | 0.655 | V |
+| vco_power_mw / buf_power_mw | 5.42 / 4.65 | 3.97 / 3.15 | 7.30 / 5.66 | mW |
+| buf_swing_vppd | 1.070 | 0.827 | 1.080 | Vppd |
+| pushing_mhz_v | -722 | -577 | -921 | MHz/V |
+
 ## Ports
 
 | cell | ports |

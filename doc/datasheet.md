@@ -1,0 +1,177 @@
+# Radtank datasheet
+
+Radtank is a 7.8 GHz integer-N transmit clock for a 15.6 Gb/s half-rate serializer on IHP SG13G2,
+1.2 V ±5%, -40 to 125 °C. This is the datasheet of the state after the controller, the loop model and
+the two-run loop benches were added: every analog block is schematic transistors with estimated
+wire loads; nothing is drawn, the jitter estimate and the controller's OpenROAD flow are not built,
+and nothing is signed off (SIGNOFF OPEN). The block datasheets of the oscillator and of the
+injection-locked divider give each block's own figures.
+
+## 1. Design
+
+The loop is type II, third order: a tri-state PFD (two resettable flip-flops, a reset delay longer
+than the pump's turn-on), a replica-biased charge pump with a 2-bit current code per band, a passive filter (R 9.4 kΩ
+rppd, C1 34 pF, C2 0.97 pF MIM: zero at fc/6, pole at 6·fc), an LC oscillator on a 1 nH coil with
+three groups of MOS varactors at staggered gate bias and a 5-bit binary MIM bank (32 bands, code up
+lowers the frequency), and a divider chain of N = 32: an injection-locked ÷2 on its own 4.5 nH
+centre-tapped coil with a 4-bit trim, two CML ÷2, a CML-to-CMOS converter and two TSPC ÷2. The
+reference's ÷2 clocks the controller, and fb/2 its 12-bit counter. Window comparators (vwin) on
+vctrl at 0.35 V and vdd - 0.35 V tell the controller a railed loop.
+
+The controller (rtl/, SystemVerilog) starts the blocks in order, finds the band by an
+error-directed count search, checks each count at the band's seed trim and its two neighbours,
+calibrates the divider's trim to the centre of the run of codes that count right (with a branch of
+its own when the seed is wrong), closes the loop, watches lock and loss of lock, and holds the band,
+trim and filter voltage through standby. Its seed tables (trim and pump code per band), bank step
+and wake wait reset to values generated from the fitted parameters of the three corners.
+
+## 2. Ports
+
+The IP's ports are those of the Radtank architecture; the analog top `radtank` (spice/radtank.spice)
+and the controller `radtank_ctrl` (rtl/radtank_ctrl.sv) meet on the control lines.
+
+| port | dir | meaning |
+|---|---|---|
+| ref | in | reference, 237.5-246.875 MHz, square, from a 50 Ω source with 50 ps edges |
+| rst_n | in | active-low asynchronous reset, synchronised on release |
+| stby | in | 1: standby (hold band, trim and vctrl); 0: wake |
+| reg_we, reg_addr[4:0], reg_wdata[7:0] | in | register write port, synchronous to clk |
+| outp, outn | out | 7.60-7.90 GHz differential CML into the serializer's 60 fF a side |
+| clk | out | ref/2, the controller's clock, also given to the register host |
+| locked | out | lock flag |
+| reg_rdata[7:0] | out | register read data, one clk after the address |
+
+Between the two halves: band[4:0], trim[3:0], icp[1:0], cp_en, pre, pfd_rstb, bias_en, vco_en,
+div_en, div_rstb from the controller; fb2, vlo, vhi to it.
+
+## 3. Registers
+The controller's registers (rtl/rt_regs.sv), written and read synchronously to `clk` (= ref/2, which
+the IP also gives the register host): a write is `reg_we` = 1 with `reg_addr[4:0]` and
+`reg_wdata[7:0]` at a rising edge of `clk`; `reg_rdata[7:0]` is registered, valid one cycle after
+the address. Addresses not listed read 0 and ignore writes. Reset values of the seed tables, the
+bank step and the wake wait come from the generated rtl/seed_table.svh (scripts/seeds.py, from the
+fitted parameters of tt, ss and ff).
+
+Writes to WIN0, WIN1, WIN2, WINL, WINC, STEP, the seed tables and SHIFT land in the host's copies
+and take effect at the start of the next search (the sequencer loads its working copies there), so
+a write during a search or calibration never changes the one running. WAKE is read when a wake
+or a cold start begins. Reads of these registers return the host's copy, except SHIFT (the
+working seed shift, which the wrong-seed branch also sets).
+
+| addr | name | access | bits | reset | meaning |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | W | 0: RESTART, 1: LOL_CLR | 0 | RESTART = 1: a new cold search (outside standby); LOL_CLR = 1: clears STATUS.lol. Reads 0. |
+| 0x01 | STATUS | R | 0: locked, 1: lol, 2: cal_fail, 3: div_fail, 7:4: state | 0 | lol: lock was lost since the last clear (sticky). cal_fail: calibration found no run (set until the next search). div_fail: three windows in a row without a count (fewer than W/2 edges of fb2). state: see below. |
+| 0x02 | BAND | R | 4:0 | 16 | band code driven to the oscillator (code up lowers frequency) |
+| 0x03 | TRIM | R | 3:0 | 0 | ILFD trim code driven |
+| 0x04 | PUMP | R | 1:0 | table | pump code of the current band (icp1, icp0) |
+| 0x05 | WIN0 | RW | 3:0 | 6 | log2 of the first search window (64 cycles of clk); held to 4..11 |
+| 0x06 | WIN1 | RW | 3:0 | 7 | log2 of the second search window (128) |
+| 0x07 | WIN2 | RW | 3:0 | 9 | log2 of the final search window (512) |
+| 0x08 | WINL | RW | 3:0 | 6 | log2 of the lock window (64) |
+| 0x09 | WINC | RW | 7:0 | 80 | calibration window W_c, cycles of clk (at least 16) |
+| 0x0A | STEP | RW | 7:0 | table | bank step, relative frequency step between adjacent bands, in units of 2^-15 (at least 1) |
+| 0x0B | WAKE | RW | 7:0 | table | wake wait, cycles of clk from vco_en to the divider release (R1: from the oscillator and ILFD start-up at ss) |
+| 0x0C | SIDX | RW | 4:0 | 0 | band index of the seed table entry that STRIM and SPUMP reach |
+| 0x0D | STRIM | RW | 3:0 | table | trim seed of band SIDX |
+| 0x0E | SPUMP | RW | 1:0 | table | pump code of band SIDX |
+| 0x0F | SHIFT | RW | 4:0 | 0 | seed shift, two's complement (-16..15), added to every trim seed (held to 0..15); set by the wrong-seed branch to the found centre minus the band's seed |
+| 0x10 | CNTL | R | 7:0 | 0 | last window's count, bits 7:0 |
+| 0x11 | CNTH | R | 7: valid, 3:0 | 0 | last window's count, bits 11:8; valid = 0 when the window was no count |
+
+STATUS.state: 0 reset, 1 bias start, 2 start-up wait with pre = 1, 3 band search, 4 calibration
+without an accepted count (the wrong-seed branch), 5 calibration, 6 divider reset before the
+release, 7 lock acquisition, 8 locked, 9 standby, 10 wake wait, 11 failed (cal_fail or div_fail;
+left by RESTART, standby or reset).
+
+## 4. Operating modes
+
+- **Cold start** (reset or RESTART): bias_en, then vco_en and div_en with div_rstb high so that fb2
+  counts; pre = 1 holds vctrl at vdd/2 while the search (windows 64, 128 and 512 clk) and the
+  calibration (W_c = 80) count; then div_rstb low, pre = 0, pfd_rstb and cp_en, the divider release,
+  and lock after four good 64-clk windows with vctrl inside the window. A calibration that finds no
+  run raises cal_fail; three windows with fewer than W/2 fb2 edges raise div_fail; neither locks.
+- **Standby and wake**: cp_en and pfd_rstb fall first (vctrl held; hold leakage as fitted), then the
+  oscillator and divider stop. Standby after a lock is a hold: the wake waits the WAKE count of clk,
+  releases the divider and closes the loop without a search. Standby before any lock wakes as a cold
+  start.
+- **Loss of lock**: vctrl railed for 2 µs, or a lock window off by two counts or more: lol is set,
+  the band steps one toward the rail keeping its trim, and a full search follows if that fails.
+
+## 5. Figures
+
+Every figure in this section is from CI-6: `.ci/run` on a clean clone of commit 0c5a735 with an
+empty HOME (`signoff run signoff/radtank.toml` and `signoff run signoff/ilfd_core.toml`, whole,
+schematic netlists with estimated wire loads; verdict SIGNOFF OPEN), read from the run folders
+(build/signoff/NAME/spec/BENCH/CORNER). The corners are the specification's: tt (1.2 V, 27 °C),
+ss (1.14 V, 125 °C, res and cap wcs), ff (1.26 V, -40 °C, res and cap bcs). The table gives each
+locked row with its limit, bench and state.
+
+| row | limit | tt | ss | ff | bench | state |
+|---|---|---|---|---|---|---|
+| range_low (GHz) | ≤ 7.60 | 7.1858 | 7.1220 | 7.2124 | vco | met |
+| range_high (GHz) | ≥ 7.90 | 8.3894 | 8.4480 | 8.2584 | vco | met |
+| band_overlap | ≥ 0.3333 | 0.630 | 0.572 | 0.676 | vco | met |
+| divider_margin (%) | ≥ 1 | 4.420 | 1.998 | 6.047 | ilfd | met |
+| divider_margin_kept_trim (%, project row) | ≥ 1 | 4.420 | 1.998 | 6.047 | ilfd | met |
+| divider_margin_alone (%, ilfd_core alone) | ≥ 1 | 5.100 | 3.697 | 6.456 | ilfd_alone | met on the schematic; pending until drawn |
+| static_phase_error (ps, 6 samples) | ≤ 30 | 4.08-10.59 | 3.96-13.89 | 5.53-14.67 | pfdcp | met |
+| peaking (dB) | ≤ 1.5 | 0.868 | 1.065 | 1.290 | model | met |
+| relock (µs) | ≤ 1 | 0.641 | 0.518 | 0.640 | model | met |
+| relock_fast (µs, stretch) | ≤ 0.5 | 0.641 | 0.518 | 0.640 | model | unmet (stretch) |
+| cold_start (µs) | ≤ 40 | 32.39 | 37.19 | 32.35 | model (RTL in cocotb around the model) | met |
+| ref_spur (dBc, stretch) | ≤ -42 | -70.97 | -69.66 | -76.34 | model | met |
+| jitter (ps rms) | ≤ 1.5 | not built | | | model | pending |
+| loop_lock (ps, run 1) | ≤ 10 | 1.045 | 1.155 | 1.332 | loop | met |
+| loop_offset (ps, run 1) | -30..30 | 6.72 | 13.38 | 3.25 | loop | met |
+| loop_count (run 2) | 0 | 0 | 0 | 0 | loop | met |
+| loop_correction (run 2) | 1 | 1 | 1 | 1 | loop | met |
+| model_agreement (%, run 1) | ≤ 20 | 6.33 | 16.08 | 5.86 | loop | met |
+| loop_lock_typical (ps) | ≤ 10 | 2.730 | | | loop_full | met |
+| loop_offset_typical (ps) | -30..30 | -16.34 | | | loop_full | met |
+| model_agreement_typical (%) | ≤ 20 | 14.50 | | | loop_full | met |
+| power (mW, whole transistor loop) | ≤ 40 | 18.89 | | | loop_full | met |
+| logic_bench (failures) | 0 | 0 | | | logic | met |
+| logic_cases | ≥ 6 | 22 | | | logic | met |
+| reset_known (unknown outputs) | 0 | 0 | | | reset | met |
+| flow_route, flow_setup, flow_hold | | not built | | | flow | pending |
+
+The loop benches' other figures, from the same run, are below: run 1 is the settling run
+(behavioural oscillator and dividers fitted at the corner, transistor refbuf, pfd, cp, lpf, vwin
+and bias), run 2 ten reference cycles of the whole transistor deck after a 100 ps step.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| preset band, trim, pump code, vctrl0 (V) | 15, 6, 3, 0.679 | 14, 5, 3, 0.519 | 13, 8, 3, 0.586 |
+| run 1 phi0 (ps) | -350.34 | -349.29 | -351.87 |
+| run 1 settle_ns | 169.7 | 161.4 | 301.8 |
+| run 1 vctrl min..max (V) | 0.139..0.745 | 0.100..0.711 | 0.096..0.611 |
+| model vctrl min..max over run 1 (V) | 0.147..0.714 | 0.067..0.569 | 0.082..0.632 |
+| run 2 phase error after the step, at its end (ps) | -88.4, -32.0 | -78.7, -36.5 | -84.5, -39.7 |
+| run 2 vctrl change (mV) | -119.4 | -152.2 | -102.7 |
+| divider chain latency: whole deck, fit (ps) | 923.8, 872.1 | 1089.8, 1023.0 | 951.0, 778.1 |
+
+The model bench's other figures: the unity-gain frequency over bands and the window is 3.66-8.26 MHz
+at tt, 4.66-9.65 at ss and 2.74-7.26 at ff, and the loop gain Icp·Kvco 1.24-3.04, 1.45-3.46 and
+1.01-2.85 times the architecture's nominal (110 MHz/V × 0.6 mA): the loop runs wider than the
+specification's 3 MHz description, and the architecture's 0.85-1.4× budget is not held (pending
+list, loop-gain-range); the peaking row holds. Relock's restart is 0.072 µs at every corner and its
+settling 0.570 / 0.447 / 0.569 µs; the static offset in lock is 5.2-7.3 / 5.6-7.0 / 3.9-4.9 ps.
+
+The oscillator (bench vco, CI-6) spans Kvco 131-200 MHz/V at tt (half-window slopes), a mean band
+step of 35.6 MHz, a least tp swing of 0.588 V, 1.070 Vppd least at the buffer's output into 60 fF a
+side, and supply pushing of -722 MHz/V at band 16. The divider (bench ilfd, CI-6) runs free at
+3.329-4.367 GHz over its codes at tt, 3.222-4.276 at ss, 3.447-4.452 at ff.
+
+Power by block at tt (the whole loop's figure is the row power above): the oscillator core 5.42 mW
+and the output buffer 4.65 mW (bench vco, CI-6); the other blocks are not measured apart.
+
+## 6. Plots
+
+- Tuning curves at tt (bench vco): ![Tuning curves at tt](tuning_tt.png)
+- Lock transient of the whole transistor loop at tt (bench loop_full), with the model:
+  ![Lock transient at tt](lock_tt.png)
+- Settling run (run 1) at tt, ss and ff (bench loop): settle_tt.png, settle_ss.png, settle_ff.png
+- Relock of the model at tt: relock_model_tt.png
+- Phase noise by source and the layout: not made yet (the jitter estimate and the layout are not
+  built).
