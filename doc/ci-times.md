@@ -10,7 +10,8 @@ run's CPU and wall come from `/usr/bin/time`.
 
 | whole `.ci/run` | CPU (user + system) | wall |
 |---|---|---|
-| CI-6 | TOTAL_CPU | TOTAL_WALL |
+| CI-6 (commit 0c5a735) | 151.6 CPU-minutes (9026.9 s user + 67.1 s system): over the 150 | 43.6 min (ilfd_core 196 s, radtank 2410 s) |
+| CI-7 (commit f9c70cf: run 1 cut from 0.6 to 0.5 µs, loop_full from 0.42 to 0.34 µs) | CI7_CPU | CI7_WALL |
 
 | bench | runs | wall a run (tt / ss / ff) | CPU a run | budget (Radtank architecture, CPU-minutes) |
 |---|---|---|---|---|
@@ -23,7 +24,7 @@ run's CPU and wall come from `/usr/bin/time`.
 | logic | no corner | 3.4 min | 2.9 min (`signoff sim` at 0c5a735's cases) | 12 with reset and flow |
 | reset | no corner | under 1 s | under 1 s | (in the 12 above) |
 | ilfd_alone (signoff/ilfd_core.toml) | 3 corners | 3.1 / 2.7 / 3.3 min | 12.1 min for the whole configuration (`signoff run` at 557f292, 724 s user) | 10 in all: over by 2.1 |
-| faults | FAULT_ROWS | | | 30 |
+| faults | 3: cal_run_edge (logic bench), vco_bank_bit3_short (vco, 3 corners), lpf_wl_swapped (model, 3 corners) | 392 s for the three, side by side | about 3 + 10 + 14 min (the benches' own costs above) | 30 |
 
 Benches with no row (chain, vwin, bias, loop_behav) are not run by `signoff run`.
 

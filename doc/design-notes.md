@@ -1127,3 +1127,11 @@ doc/lock_tt.png is made from the last run in the table (its title names it).
   any run under signoff. Fix: the record names `signoff sim` or `signoff run` from the run folder
   (signoff sim's folders are NAME.sim.BENCH). The committed plots were made from a copy of CI-6's
   folders with those four records corrected to "signoff run ... (CI run)".
+- **The merged oscillator at the crossings.** `signoff sim signoff/x_cross.toml vco --corner C`
+  at f9c70cf (a scratch configuration, not committed, that includes signoff/radtank.toml and adds the
+  four crossings of the section "Circuits after the first loop"): ss_cold 7.1270-8.4711 GHz, overlap
+  0.572, centre_dev_max 0.079; ff_hot 7.3075-8.3770 GHz, 0.636; ss_rcbcs 7.5244-8.6864 GHz, 0.630;
+  ff_rcwcs 6.8522-8.0556 GHz, 0.628; the buffer's least swing 0.756 Vppd (ss_rcbcs) to 1.018 Vppd;
+  Kvco 110-257 MHz/V over all four. range_low, range_high and band_overlap are met at all four
+  (183-209 CPU-s each). The other blocks' crossing runs (ilfd_alone, pfdcp, chain, vwin, bias) were
+  made on the circuits branch's cells and not repeated; the varactor change touched only vco_core.
