@@ -69,6 +69,9 @@ met). The loop runs with a loop gain of 1.0-3.5 times the architecture's nominal
 frequency of 2.7-9.6 MHz over bands and corners, wider than the 3 MHz of the specification's
 description (pending list, loop-gain-range).
 
+CI-7 (commit f9c70cf, the loop benches' runs shortened for the CPU budget) met the same rows; its
+loop figures are in the datasheet beside CI-6's.
+
 ![Tuning curves at tt](doc/tuning_tt.png)
 ![Lock transient at tt](doc/lock_tt.png)
 

@@ -136,6 +136,14 @@ locked row with its limit, bench and state.
 | reset_known (unknown outputs) | 0 | 0 | | | reset | met |
 | flow_route, flow_setup, flow_hold | | not built | | | flow | pending |
 
+CI-7 is the same check on commit f9c70cf, where run 1 was cut from 0.6 to 0.5 µs and loop_full
+from 0.42 to 0.34 µs after the first fb edge to bring the whole run within its CPU budget (Radtank
+CI times); every other bench and cell is as in CI-6 and gave the same figures. Its loop rows:
+loop_lock 1.259 / 1.278 / 2.048 ps, loop_offset 7.63 / 14.35 / 5.01 ps, loop_count 0, loop_correction
+1 and model_agreement 6.33 / 16.08 / 5.86 % at tt / ss / ff (run 1 settled in 153 / 132 / 285 ns);
+loop_full at tt: loop_lock_typical 3.117 ps, loop_offset_typical -15.19 ps, model_agreement_typical
+14.50 %, power 18.90 mW, settled in 87 ns. All are met.
+
 The loop benches' other figures, from the same run, are below: run 1 is the settling run
 (behavioural oscillator and dividers fitted at the corner, transistor refbuf, pfd, cp, lpf, vwin
 and bias), run 2 ten reference cycles of the whole transistor deck after a 100 ps step.
