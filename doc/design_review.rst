@@ -18,7 +18,8 @@ States:
 
 Runs named here: *CI-6* is the CI run of this issue's final commit (``.ci/run`` on a clean clone
 with an empty HOME: ``signoff run`` whole on ``signoff/radtank.toml`` and
-``signoff/ilfd_core.toml``), whose figures the Radtank datasheet and the Radtank CI times give.
+``signoff/ilfd_core.toml``), whose figures the Radtank datasheet and the Radtank CI times give; *CI-7* is the same check on commit
+f9c70cf, with the loop benches' runs shortened, which met the same rows.
 
 .. list-table::
    :header-rows: 1
