@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: netlists signoff check loop swaps sweeps benches model logic seeds clean
+.PHONY: netlists signoff check loop swaps sweeps benches model logic seeds layout layout-png clean
 netlists: $(NETLISTS)
 
 build/%.spice: xschem/%.sch xschem/xschemrc
@@ -13,11 +13,28 @@ build/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has a missing symbol"; rm -f $@; exit 1; }
 
+# The drawn divider core: Magic runs layout/ilfd_core.tcl with the kit's technology; EXTBlock,
+# which Magic's technology lacks, is then drawn over the rppd resistors.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+layout: build/layout/ilfd_core.gds
+
+build/layout/ilfd_core.gds: layout/ilfd_core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	cd build/layout && LAYOUT_OUT=$(CURDIR)/build/layout/ilfd_core_magic.gds $(MAGIC) $(CURDIR)/layout/ilfd_core.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s build/layout/ilfd_core_magic.gds || { echo "Magic wrote no GDS; see build/layout/magic.log"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/ilfd_core_magic.gds $@
+
+# The layout's picture for the datasheet (doc/layout_ilfd_core.png).
+layout-png: build/layout/ilfd_core.gds
+	$(PYTHON_EXE) -m scripts.layout_png build/layout/ilfd_core.gds doc/layout_ilfd_core.png
+
 # Every configuration in signoff/ (the locked limits files are included by them, not run alone).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The tests (CI's check): signoff run, whole, on each configuration; then the pending list.
-check: netlists
+check: netlists layout
 	@rc=0; for c in $(CONFIGS); do \
 	  start=$$(date +%s); echo "== signoff run $$c"; \
 	  signoff run $$c || rc=1; \

@@ -72,11 +72,11 @@ C {lab_pin.sym} -580 370 0 0 {name=l29 lab=enb}
 C {lab_pin.sym} -620 400 0 0 {name=l30 lab=en}
 C {lab_pin.sym} -580 430 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} -580 400 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CFP model=cap_cmim w=14.2e-6 l=14.2e-6 m=1 spiceprefix=X}
-T {fixed 0.30 pF a side (cut from 0.34 pF when the first CML divider's load and the wire loads moved every code 2-3 % down): sets code 0, the top, so that the calibration can centre the top band at ss} 360 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CFP model=cap_cmim w=12.15e-6 l=12.15e-6 m=1 spiceprefix=X}
+T {fixed 0.22 pF a side: sets code 0, the top, so that the calibration can centre the top band at ss; 14.2 um (0.30 pF) with wire-load estimates, cut to 12.15 um when the drawn core's own wiring (about 0.07 pF on op and on) took their place} 360 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -30 0 0 {name=l33 lab=op}
 C {lab_pin.sym} 400 30 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CFN model=cap_cmim w=14.2e-6 l=14.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CFN model=cap_cmim w=12.15e-6 l=12.15e-6 m=1 spiceprefix=X}
 T {as CFP} 520 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 -30 0 0 {name=l35 lab=on}
 C {lab_pin.sym} 500 30 0 0 {name=l36 lab=vss}
@@ -183,90 +183,3 @@ C {lab_pin.sym} 1650 720 0 0 {name=l99 lab=y3}
 C {lab_pin.sym} 1610 750 0 0 {name=l100 lab=trim3}
 C {lab_pin.sym} 1650 780 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 1650 750 0 0 {name=l102 lab=vss}
-T {Wire loads (Radtank architecture, "Wire loads"): every net longer than a device pitch carries a cap_cpara
-(model cparasitic, follows the cap corner) of 0.1 fF/um of Metal2-Metal3 at its estimated route, at least 0.5 fF;
-beside each: net, estimated length, load. Supplies are straps and carry none.} 2250 -420 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 -260 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2250 -290 0 0 {name=lw1 lab=en}
-C {lab_pin.sym} 2250 -230 0 0 {name=lw2 lab=vss}
-T {en: 10 um, edge to the inverter; 1 fF} 2270 -270 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 -160 0 0 {name=CW2 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 2250 -190 0 0 {name=lw3 lab=enb}
-C {lab_pin.sym} 2250 -130 0 0 {name=lw4 lab=vss}
-T {enb: 15 um, inverter to MP and MD; 1.5 fF} 2270 -170 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 -60 0 0 {name=CW3 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 2250 -90 0 0 {name=lw5 lab=g}
-C {lab_pin.sym} 2250 -30 0 0 {name=lw6 lab=vss}
-T {g: 15 um, tail gate to CC, RB and MD; 1.5 fF} 2270 -70 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 40 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2250 10 0 0 {name=lw7 lab=inj}
-C {lab_pin.sym} 2250 70 0 0 {name=lw8 lab=vss}
-T {inj: 30 um, cell edge to CC; 3 fF} 2270 30 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 140 0 0 {name=CW5 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 2250 110 0 0 {name=lw9 lab=on}
-C {lab_pin.sym} 2250 170 0 0 {name=lw10 lab=vss}
-T {on: 120 um, as op; 12 fF} 2270 130 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 240 0 0 {name=CW6 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 2250 210 0 0 {name=lw11 lab=op}
-C {lab_pin.sym} 2250 270 0 0 {name=lw12 lab=vss}
-T {op: 120 um, tank strap over pair, fixed MIM, RF and trim bank, with the run to the first CML divider's clock; 12 fF} 2270 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 340 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2250 310 0 0 {name=lw13 lab=s}
-C {lab_pin.sym} 2250 370 0 0 {name=lw14 lab=vss}
-T {s: 20 um, pair sources to the tail; 2 fF} 2270 330 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 440 0 0 {name=CW8 model=cparasitic C=2.6f spiceprefix=X}
-C {lab_pin.sym} 2250 410 0 0 {name=lw15 lab=trim0}
-C {lab_pin.sym} 2250 470 0 0 {name=lw16 lab=vss}
-T {trim0: 26 um, switch and pull-down gates along 1 unit cells, from the edge; 2.6 fF} 2270 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 540 0 0 {name=CW9 model=cparasitic C=3.2f spiceprefix=X}
-C {lab_pin.sym} 2250 510 0 0 {name=lw17 lab=trim1}
-C {lab_pin.sym} 2250 570 0 0 {name=lw18 lab=vss}
-T {trim1: 32 um, switch and pull-down gates along 2 unit cells, from the edge; 3.2 fF} 2270 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 640 0 0 {name=CW10 model=cparasitic C=4.4f spiceprefix=X}
-C {lab_pin.sym} 2250 610 0 0 {name=lw19 lab=trim2}
-C {lab_pin.sym} 2250 670 0 0 {name=lw20 lab=vss}
-T {trim2: 44 um, switch and pull-down gates along 4 unit cells, from the edge; 4.4 fF} 2270 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 740 0 0 {name=CW11 model=cparasitic C=6.8f spiceprefix=X}
-C {lab_pin.sym} 2250 710 0 0 {name=lw21 lab=trim3}
-C {lab_pin.sym} 2250 770 0 0 {name=lw22 lab=vss}
-T {trim3: 68 um, switch and pull-down gates along 8 unit cells, from the edge; 6.8 fF} 2270 730 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 840 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2250 810 0 0 {name=lw23 lab=vb}
-C {lab_pin.sym} 2250 870 0 0 {name=lw24 lab=vss}
-T {vb: 20 um, edge to MP; 2 fF} 2270 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 940 0 0 {name=CW13 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2250 910 0 0 {name=lw25 lab=vbs}
-C {lab_pin.sym} 2250 970 0 0 {name=lw26 lab=vss}
-T {vbs: 5 um, MP to RB; 0.5 fF} 2270 930 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 1040 0 0 {name=CW14 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2250 1010 0 0 {name=lw27 lab=x0}
-C {lab_pin.sym} 2250 1070 0 0 {name=lw28 lab=vss}
-T {x0: 5 um, trim plate, 5 um in each of 1 unit cells; 0.5 fF} 2270 1030 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 1140 0 0 {name=CW15 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2250 1110 0 0 {name=lw29 lab=x1}
-C {lab_pin.sym} 2250 1170 0 0 {name=lw30 lab=vss}
-T {x1: 10 um, trim plate, 5 um in each of 2 unit cells; 1 fF} 2270 1130 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 1240 0 0 {name=CW16 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2250 1210 0 0 {name=lw31 lab=x2}
-C {lab_pin.sym} 2250 1270 0 0 {name=lw32 lab=vss}
-T {x2: 20 um, trim plate, 5 um in each of 4 unit cells; 2 fF} 2270 1230 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 1340 0 0 {name=CW17 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 2250 1310 0 0 {name=lw33 lab=x3}
-C {lab_pin.sym} 2250 1370 0 0 {name=lw34 lab=vss}
-T {x3: 40 um, trim plate, 5 um in each of 8 unit cells; 4 fF} 2270 1330 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 1440 0 0 {name=CW18 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2250 1410 0 0 {name=lw35 lab=y0}
-C {lab_pin.sym} 2250 1470 0 0 {name=lw36 lab=vss}
-T {y0: 5 um, trim plate, 5 um in each of 1 unit cells; 0.5 fF} 2270 1430 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 1540 0 0 {name=CW19 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2250 1510 0 0 {name=lw37 lab=y1}
-C {lab_pin.sym} 2250 1570 0 0 {name=lw38 lab=vss}
-T {y1: 10 um, trim plate, 5 um in each of 2 unit cells; 1 fF} 2270 1530 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 1640 0 0 {name=CW20 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2250 1610 0 0 {name=lw39 lab=y2}
-C {lab_pin.sym} 2250 1670 0 0 {name=lw40 lab=vss}
-T {y2: 20 um, trim plate, 5 um in each of 4 unit cells; 2 fF} 2270 1630 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2250 1740 0 0 {name=CW21 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 2250 1710 0 0 {name=lw41 lab=y3}
-C {lab_pin.sym} 2250 1770 0 0 {name=lw42 lab=vss}
-T {y3: 40 um, trim plate, 5 um in each of 8 unit cells; 4 fF} 2270 1730 0 0 0.15 0.15 {}
