@@ -9,13 +9,19 @@ main(corner, pool) fits every parameter afresh (model.fit.fit_corner) and prints
                      with Icp the mean of the fitted up and down currents of the band's pump code and
                      Kvco the fitted slope at that vctrl
   bandwidth_mhz_min, bandwidth_mhz_max
-                     unity-gain frequency of G (|G| = 1), least and greatest over bands and the window
+                     unity-gain frequency of G (|G| = 1), least and greatest over bands and the window;
+                     |G| falls with f, and a point where it does not cross 1 on the 10 kHz .. 1 GHz grid
+                     reads as the grid's end it lies beyond (a line on stderr says so)
   relock_us          after 100 us of standby with 5 nA of hold leakage (either sign), the wake phase
                      swept over -300 .. +300 ps in 50 ps steps, at the band and reference of the corner's
                      lowest loop gain: the restart (restart_time: the controller's wake wait, set from
                      the slow corner's start-up, three clk and one reference period) plus the
                      settling from the first fb edge until the phase error stays within 10 ps of its
-                     final value (edge-by-edge loop, model.loop.settle); the worst over the sweep
+                     final value (edge-by-edge loop, model.loop.settle); the worst over the sweep. A
+                     wake phase whose error is still more than 10 ps off its final value within the
+                     last 20 edges of the 2 us run has not settled: it counts as the whole run, 2 us
+                     (as a cold start that does not lock counts as its whole run), so the figure is
+                     the restart plus 2 us and fails the 1 us row; stderr and model_tables.txt name it
   spur_dbc           reference spur in lock from the pump's mismatch, its reset-pulse charge q_reset
                      and the hold leakage: the static offset phi that makes the net charge of a cycle
                      zero, the fundamental I1 of the cycle's current pulses, V1 = I1 |Z(j 2 pi fref)|
@@ -41,7 +47,8 @@ STANDBY = 100e-6
 LEAK_RELOCK = 5e-9
 WAKE_PHASES = np.arange(-300e-12, 300e-12 + 1e-15, 50e-12)
 RELOCK_TOL = 10e-12
-RELOCK_RUN = 2.0e-6
+RELOCK_RUN = 2.0e-6         # the settling run after wake; a phase that has not settled within it counts
+                            # as RELOCK_RUN, twice the relock row's 1 us
 
 
 def z_filter(p, s):
@@ -66,7 +73,12 @@ def peaking_and_fc(p, icp, kvco):
     gg = open_loop(p, icp, kvco, ff)
     pk = 20 * math.log10(float(np.max(np.abs(gg / (1 + gg)))))
     mag = np.abs(g)
-    j = int(np.nonzero(mag < 1)[0][0])
+    below = np.nonzero(mag < 1)[0]
+    if len(below) == 0:                  # |G| >= 1 to the grid's top: fc at or above 1 GHz
+        return pk, float(FGRID[-1])
+    j = int(below[0])
+    if j == 0:                           # |G| < 1 from the grid's bottom: fc below 10 kHz
+        return pk, float(FGRID[0])
     fc = float(np.exp(np.interp(0.0, [math.log(mag[j]), math.log(mag[j - 1])],
                                 [math.log(FGRID[j]), math.log(FGRID[j - 1])])))
     return pk, fc
@@ -156,7 +168,7 @@ def relock(p, p_slow):
         b, fref, v = pt
         return gain.icp(p, p.pump_code[b], v) * p.kvco(b, v)
     b, fref, v = min(pts, key=g)
-    worst, rows = 0.0, []
+    worst, rows, unsettled = 0.0, [], []
     for sign in (+1, -1):
         dv = sign * LEAK_RELOCK * STANDBY / (p.c1 + p.c2)      # after 100 us, C1 and C2 share the droop
         v0 = v + dv
@@ -166,13 +178,28 @@ def relock(p, p_slow):
                                                  extremes=True)
             final = float(np.mean(err[-20:]))
             off = np.nonzero(np.abs(err - final) > RELOCK_TOL)[0]
-            ts = float(t[off[-1] + 1]) if len(off) else 0.0
-            if len(off) and off[-1] + 1 >= len(t) - 20:
-                ts = float("inf")                                # not settled within the run
-            rows.append((sign, float(phi), ts, vlo, vhi))
+            # settled at the edge after the last one off by more than RELOCK_TOL; when that edge is
+            # among the last 20 (those that set the final value) or past the run's last edge, the
+            # phase has not settled within the run (checked before t is indexed: the last edge may
+            # be the last one off)
+            settled = not len(off) or off[-1] + 1 < len(t) - 20
+            if not len(off):
+                ts = 0.0
+            elif settled:
+                ts = float(t[off[-1] + 1])
+            else:
+                ts = RELOCK_RUN
+                unsettled.append((sign, float(phi)))
+            rows.append((sign, float(phi), ts, vlo, vhi, settled))
             worst = max(worst, ts)
+    if unsettled:
+        print(f"model bench: relock not settled within {RELOCK_RUN*1e6:g} us at band {b}, "
+              f"{fref/1e6:.4f} MHz for {len(unsettled)} of {len(rows)} wake cases (leak sign, phase ps): "
+              + ", ".join(f"{s:+d} {ph*1e12:.0f}" for s, ph in unsettled)
+              + f"; each counts as the whole run, {RELOCK_RUN*1e6:g} us", file=sys.stderr)
     rs = restart_time(p, p_slow)
-    return rs + worst, dict(band=b, fref=fref, vctrl=v, rows=rows, restart=rs, settle=worst)
+    return rs + worst, dict(band=b, fref=fref, vctrl=v, rows=rows, restart=rs, settle=worst,
+                            unsettled=unsettled)
 
 
 def main(corner, pool, params=None):
@@ -183,6 +210,11 @@ def main(corner, pool, params=None):
     figs["peaking_db"] = max(r[5] for r in rows)
     figs["bandwidth_mhz_min"] = min(r[6] for r in rows) / 1e6
     figs["bandwidth_mhz_max"] = max(r[6] for r in rows) / 1e6
+    ends = [r for r in rows if r[6] in (FGRID[0], FGRID[-1])]
+    if ends:
+        print(f"model bench: |G| does not cross 1 within {FGRID[0]:.0e} .. {FGRID[-1]:.0e} Hz at {len(ends)} "
+              f"(band, vctrl) points, first band {ends[0][0]} at {ends[0][2]:.3f} V; their unity-gain "
+              "frequency reads as the grid's end", file=sys.stderr)
     gt = gain.gain_table(p)
     figs["loop_gain_min"] = min(a for a, _ in gt)
     figs["loop_gain_max"] = max(b for _, b in gt)
@@ -220,9 +252,11 @@ def main(corner, pool, params=None):
         for r in rows:
             fh.write(f"{r[0]:3d} {r[1]} {r[2]:.3f} {r[3]*1e6:7.1f} {r[4]/1e6:7.1f} {r[5]:6.3f} {r[6]/1e6:6.3f}\n")
         fh.write(f"# relock at band {rl['band']}, fref {rl['fref']/1e6:.4f} MHz, vctrl {rl['vctrl']:.4f} V: "
-                 "leak sign, wake phase ps, settle us, vctrl min, max\n")
-        for s, ph, ts, a, b in rl["rows"]:
-            fh.write(f"{s:+d} {ph*1e12:7.1f} {ts*1e6:8.4f} {a:.4f} {b:.4f}\n")
+                 "leak sign, wake phase ps, settle us, vctrl min, max"
+                 + (f" (settle {RELOCK_RUN*1e6:g} us: not settled within the run)" if rl["unsettled"] else "")
+                 + "\n")
+        for s, ph, ts, a, b, ok in rl["rows"]:
+            fh.write(f"{s:+d} {ph*1e12:7.1f} {ts*1e6:8.4f} {a:.4f} {b:.4f}{'' if ok else ' not settled'}\n")
     for k, v in figs.items():
         print(f"{k} = {v:.5g}")
     sys.stdout.flush()
