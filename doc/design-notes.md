@@ -722,6 +722,45 @@ Plot: doc/relock_model_tt.png, `python3 -m model.plots --corner tt --out doc/rel
 at commit dcb79d3 from tests/cases/params_tt.json (fit at a3a2a10): the phase error and vctrl after
 wake at tt's lowest-gain lock point for wake phases -300 .. +300 ps in 100 ps steps, 5 nA of droop.
 
+### Model bench under a wrong filter
+
+- **Symptom.** In a CI run with the fault lpf_wl_swapped planted (and an extracted, drawn divider core
+  that main does not have), the model bench stopped at ff with "loop bench failed: index 475 is out
+  of bounds for axis 0 with size 475" and printed no figure, so the fault was caught by a crash, not
+  by the peaking row.
+- **Cause.** model/bench.py, relock(): the settle time of a wake phase was read as `t[off[-1] + 1]`,
+  the edge after the last one more than 10 ps off the final value, and the test for "not settled
+  within the run" came only after that index. With R at a few hundred ohm the loop is so badly
+  damped that at the relock point (237.5 MHz: 475 fb edges in the 2 us run) a wake phase can still be
+  off at the run's last edge, and the index runs one past the end. Reproduced with the committed ff
+  fit and R set to 270 ohm (scratch run of relock() alone): 20 of 26 wake phases unsettled, several
+  with the last of their 475 edges off. A second defect sat behind it: a phase that was unsettled
+  without being off at the last edge gave relock_us = inf, which signoff reads as no value, so the
+  relock rows were "not measured" instead of failed.
+- **Fix.** The not-settled test comes before the index, and an unsettled wake phase counts as the
+  whole run, 2 us (as a cold start that does not lock counts as its whole run in benches.logic), so
+  relock_us is the restart plus 2 us and fails its 1 us row; a line on stderr and "not settled" in
+  model_tables.txt name those phases. peaking_and_fc() no longer indexes an empty array (|G| above 1
+  over the whole 10 kHz to 1 GHz grid) or wraps to the grid's top (|G| below 1 from its bottom): the
+  unity-gain frequency reads as the grid's end, with a line on stderr. The rest of the bench's path
+  was read for the same kind of index (model/fit.py's pchip clips its segment index and
+  run_startup tests its index before use; model/loop.py's settle always logs the first fb edge;
+  benches.logic counts a case that does not lock as its whole run) and needed no change. No limit,
+  gate or fault patch was changed.
+- **Runs** (PDK_ROOT=/opt/pdk; the fault in a copy of the tree with the patch applied and `make
+  netlists`; CPU is user + sys of the whole `signoff sim`):
+
+| tree | command | figures | CPU-min, wall |
+|---|---|---|---|
+| clean, before the fix (d15e5ed) | `signoff sim signoff/radtank.toml model --corner ff` | peaking_db 1.2898 (row <= 1.5, met), relock_us 0.64031, bandwidth 2.7405-7.2614 MHz, spur_dbc -76.343, coldstart_us 32.347 | 3.52, 2.33 |
+| fault, before the fix (d15e5ed) | same, `--corner ff` | no crash on this divider core: peaking_db 13.732 (missed), relock_us = inf: relock and relock_fast "not measured" | 3.50, 2.34 |
+| fault, with the fix | same, `--corner ff` | peaking_db 13.732 (missed), relock_us 2.0716 (missed; 1 of 26 wake phases, +5 nA at -300 ps, not settled), bandwidth 1.3057-2.2811 MHz, spur_dbc -84.074, coldstart_us 32.347 | 3.50, 2.31 |
+| fault, with the fix | same, `--corner tt` | peaking_db 11.557 (missed), relock_us 1.9417 (missed; every phase settled), bandwidth 1.3842-2.2769 MHz, spur_dbc -76.905, coldstart_us 32.387 | 3.46, 2.33 |
+| clean, with the fix | same, `--corner ff` | every printed figure and model_tables.txt the same as the clean run before the fix | 3.39, 2.24 |
+
+  The CI run's crash itself (its drawn divider core) was not run again here. jitter_ps is not printed
+  by the bench yet (pending row), in every run above.
+
 ## Logic (rtl/)
 
 The controller (rtl/radtank_ctrl.sv and its blocks) was designed against the logic bench
