@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: netlists signoff check loop swaps sweeps benches model logic seeds layout layout-png clean
+.PHONY: netlists signoff check loop swaps sweeps benches model logic seeds layout pex layout-png clean
 netlists: $(NETLISTS)
 
 build/%.spice: xschem/%.sch xschem/xschemrc
@@ -26,6 +26,15 @@ build/layout/ilfd_core.gds: layout/ilfd_core.tcl layout/extblock.py
 	@test -s build/layout/ilfd_core_magic.gds || { echo "Magic wrote no GDS; see build/layout/magic.log"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/ilfd_core_magic.gds $@
 
+# The simulated netlist of the drawn core: Magic's extraction as signoff writes it (pex set empty, so
+# signoff extracts the GDS itself), with each device's fingers merged into one instance.
+pex: build/layout/ilfd_core_pex.spice
+
+build/layout/ilfd_core_pex.spice: build/layout/ilfd_core.gds build/ilfd_core.spice scripts/pex_merge.py
+	rm -rf build/layout/magic
+	signoff extract signoff/ilfd_core.toml ilfd_core -D pex= --to build/layout/magic
+	python3 -m scripts.pex_merge build/layout/magic/ilfd_core.spice $@
+
 # The layout's picture for the datasheet (doc/layout_ilfd_core.png).
 layout-png: build/layout/ilfd_core.gds
 	$(PYTHON_EXE) -m scripts.layout_png build/layout/ilfd_core.gds doc/layout_ilfd_core.png
@@ -34,7 +43,7 @@ layout-png: build/layout/ilfd_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The tests (CI's check): signoff run, whole, on each configuration; then the pending list.
-check: netlists layout
+check: netlists layout pex
 	@rc=0; for c in $(CONFIGS); do \
 	  start=$$(date +%s); echo "== signoff run $$c"; \
 	  signoff run $$c || rc=1; \
