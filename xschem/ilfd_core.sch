@@ -73,7 +73,7 @@ C {lab_pin.sym} -620 400 0 0 {name=l30 lab=en}
 C {lab_pin.sym} -580 430 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} -580 400 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CFP model=cap_cmim w=12.15e-6 l=12.15e-6 m=1 spiceprefix=X}
-T {fixed 0.22 pF a side: sets code 0, the top, so that the calibration can centre the top band at ss; 14.2 um (0.30 pF) with wire-load estimates, cut to 12.15 um when the drawn core's own wiring (about 0.07 pF on op and on) took their place} 360 -90 0 0 0.2 0.2 {}
+T {fixed 0.22 pF a side: sets code 0, the top, so that the calibration can centre the top band at ss; 14.2 um (0.30 pF) beside 12 fF wire-load estimates, cut to 12.15 um once drawn: the extracted core puts 53 fF of wiring on op and on} 360 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -30 0 0 {name=l33 lab=op}
 C {lab_pin.sym} 400 30 0 0 {name=l34 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CFN model=cap_cmim w=12.15e-6 l=12.15e-6 m=1 spiceprefix=X}
