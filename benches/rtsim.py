@@ -67,7 +67,13 @@ class Corner:
                 f".temp {c['temp']}",
                 f".param vdd={c['vdd']}",
             ]) + "\n"
-            self.cells = "".join(p.read_text() for p in sorted((ROOT / "build").glob("*.spice")))
+            # The leaves' netlists, with the drawn divider core's extraction in place of its schematic
+            # once `make pex` has written it (as signoff simulates it).
+            leaves = sorted((ROOT / "build").glob("*.spice"))
+            drawn = ROOT / "build" / "layout" / "ilfd_core_pex.spice"
+            if drawn.exists():
+                leaves = [drawn if p.name == "ilfd_core.spice" else p for p in leaves]
+            self.cells = "".join(p.read_text() for p in leaves)
             self.dir = ROOT / "build" / "hand" / self.name
             self.by_signoff = False
         self.dir.mkdir(parents=True, exist_ok=True)

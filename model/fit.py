@@ -645,7 +645,7 @@ def main(argv):
                                          capture_output=True, text=True, cwd=rtsim.ROOT).stdout.splitlines()
              if not ln[3:].startswith("tests/cases/params_")]      # the fits' own outputs don't count
     p.notes["made_by"] = (f"python3 -m model.fit --corner {a.corner} --out {a.out} (hand corner from build/ "
-                          f"netlists), at commit {commit}{' with uncommitted changes' if dirty else ''}")
+                          f"netlists, the drawn ilfd_core from build/layout/ilfd_core_pex.spice), at commit {commit}{' with uncommitted changes' if dirty else ''}")
     p.save(a.out)
     print(f"{a.out}: fit took {p.notes['fit_cpu_s']} CPU-s, {p.notes['fit_wall_s']} s wall")
 

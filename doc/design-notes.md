@@ -724,8 +724,8 @@ wake at tt's lowest-gain lock point for wake phases -300 .. +300 ps in 100 ps st
 
 ### Model bench under a wrong filter
 
-- **Symptom.** In a CI run with the fault lpf_wl_swapped planted (and an extracted, drawn divider core
-  that main does not have), the model bench stopped at ff with "loop bench failed: index 475 is out
+- **Symptom.** In a CI run with the fault lpf_wl_swapped planted (and an earlier drawing of the divider
+  core, since redrawn), the model bench stopped at ff with "loop bench failed: index 475 is out
   of bounds for axis 0 with size 475" and printed no figure, so the fault was caught by a crash, not
   by the peaking row.
 - **Cause.** model/bench.py, relock(): the settle time of a wake phase was read as `t[off[-1] + 1]`,
@@ -760,6 +760,133 @@ wake at tt's lowest-gain lock point for wake phases -300 .. +300 ps in 100 ps st
 
   The CI run's crash itself (its drawn divider core) was not run again here. jitter_ps is not printed
   by the bench yet (pending row), in every run above.
+
+## The drawn divider core (layout/ilfd_core.tcl, make layout, make pex)
+
+`layout/ilfd_core.tcl` draws ilfd_core in Magic with the kit's device generators (nmos, pmos,
+cap_cmim, rppd) and plain paint; `layout/extblock.py` then adds EXTBlock over the rppd resistors,
+which Magic's technology does not write (`signoff help drawn`, IHP traps). The coil stays a pi model
+outside the cell. The layout picture is doc/layout_ilfd_core.png (`make layout-png`,
+scripts/layout_png.py).
+
+### Floorplan
+
+- **Tank axis at x = 0**, op on the left and on on the right; every part of the tank is mirrored
+  about it.
+- **Pair.** A cross-quad of four halves, nf 16 x 2 um each: A1 top left and A2 bottom right (M1),
+  B1 top right and B2 bottom left (M2), so both devices share one centroid. Each half has a drain bar
+  and a source bar on Metal2 over its strips, and its gate fed at its outer end. Beside the quad run
+  four Metal3 tracks: op at x = -10 and +11.2, on at -11.2 and +10. The two op tracks are joined
+  above the quad on Metal4 and below it on Metal5, the two on tracks above on Metal5 and below on
+  Metal4, so op and on have the same lengths on the same metals.
+- **Source and tail.** The source bars are joined across the axis. A Metal3 line on the axis takes
+  s down to the tail (nf 5 x 2 um), placed on the axis under the quad.
+- **Capacitors.** The trim bank's unit MIMs (4.4 um) sit in rows by bit weight (bit 0: 1 unit,
+  bit 1: 2, bit 2: 4, bit 3: 2 rows of 4), the A units (op to x) on the left and the B units (on to
+  y) mirrored on the right. Units of one bit abut, so their Metal5 bottom plates merge. Each side's
+  TopMetal1 is one plane over all its units and its fixed capacitor (12.15 um, outside the bank); it
+  reaches the pair's tracks through a TopMetal1 spine and a TopVia1-Via4 stack at x = -13.6 (op)
+  and +13.6 (on).
+- **Switches.** Each switch sits on the axis at its bit's row, split in two mirrored halves. The
+  left half's outer strip is x and the right half's outer strip is y, so x and y see the same
+  device. The x bar and y bar run on Metal2, with Via2-Via4 stacks to the bit's bottom plates at
+  x = -6.5 and +6.5. The pull-downs sit beside the halves. Each trim line runs on Metal2 to the
+  cell's left edge, where it is labelled.
+- **Bits not interleaved.** The issue asked for the bits interleaved so that each bit's two halves
+  see the same route. The mirror about the axis gives exactly that: x_k and y_k are mirror images,
+  from plate to switch. Interleaving units of different bits on one side would cross bottom plates
+  on Metal5 and need a stack for each unit.
+- **Taps.** A substrate ring round the quad, a row between its rows, and columns up the switch
+  column on both sides, all on Metal1 and joined to the fixed capacitors' bottom plates by a Metal2
+  line at y = 13.3.
+- **Bias row.** Below and left of the tail: CC (6 x 6 um, inj on its TopMetal1), RB (rppd, drawn
+  across), MP, MD and the enable inverter, with an n-well and tap for vdd.
+- **Tank resistor.** RF is drawn across the axis above the switches, op end left and on end right.
+
+### Design failures met
+
+DRC is the kit's KLayout deck run by `signoff run signoff/ilfd_core.toml --only drc`, about 5 s a
+try. In order:
+
+- **Small metal pieces.** M2.d, M3.d and M4.d (area 0.144 um2) failed at every via stack: pads of
+  0.3 x 0.3 um. Fix: pads of 0.4 x 0.4 um on Metal2 to Metal5, with Metal1 kept at 0.3 um where the
+  pads sit on device strips.
+- **TopMetal1 near a MIM.** MIM.e (TopMetal1 space to MIM, 0.6 um): the op spine came 0.3 um from
+  the first unit's MIM, below the plane. Fix: the spines moved out to x = -14.5..-12.7 and
+  12.7..14.5. The narrow ends of the riser pads (TM1.a, 1.64 um) then moved inside the spines.
+- **Taps painted as contact areas.** Cnt.c and Cnt.g2: Magic fills a painted tap contact with cuts
+  to its edge, so the diffusion did not enclose them. Fix: tap diffusion 0.5 um wide with the
+  contact area inset 0.09 um. Cnt.g1: the n-well tap row sat inside MP's pSD; it moved up 0.5 um.
+- **Metal1 notches.** M1.b: two 0.3 um via pads on one 0.26 um strip left 0.02 um notches. Fix:
+  one Metal1 piece a strip, over both cuts. A second case: the gate pad of the 0.5 um MD is
+  0.51 um wide, not the 0.26 um of the 0.3 um devices, and the narrower extension left notches.
+  Fix: gate extensions as wide as the widest pad.
+- **Via spacing.** V1.b (0.22 um): the two cuts of a strip sat 0.36 um apart (0.17 um between
+  cuts). Fix: cuts 0.42 um apart, with the source and drain bars moved to keep 0.22 um between
+  them.
+- **Metal2 spacing.** M2.b: MD's g route ran 0.05 um from MP's vbs pad. Fix: the g route moved.
+  vbs and the vss link to the ring go on Metal3 where they cross Metal2 routes.
+
+LVS matched at the first run once DRC was clean. It reports 19 devices and 11 ports after merging
+the fingers.
+
+### Extraction, and the fingers simulated as one device
+
+`signoff run signoff/ilfd_core.toml --only drc,lvs,pex` on the drawn core:
+
+- Area: 5801.9 um2 (the cell's box, 92.1 x 66.4 um with the trim labels and the bias row).
+- Wiring: 181.1 fF in all. By net: op 53.3 fF and on 52.6 fF; s 37.5; x3 18.0 and y3 16.5.
+- Largest pairs: op-vss 19.5 and on-vss 19.5; op-s 16.3 and on-s 16.5; op-on 6.4; x3-y3 5.6 fF.
+
+Magic writes one instance for every finger: 111 MOS instances for 19 devices. In a first
+`signoff sim` on that netlist the divider benches took twice the schematic's time:
+
+| netlist | bench, corner | figures | CPU (user + sys) |
+|---|---|---|---|
+| Magic's, one instance a finger | ilfd_alone, ss | margin_pct 3.684, fr 3.2607-4.3307 GHz | 6.6 min |
+| Magic's, one instance a finger | ilfd, ss | margin_pct 2.147, fr 3.2607-4.3307 GHz | 13.4 min |
+| fingers merged (make pex) | ilfd_alone, ss | margin_pct 3.634, fr 3.3656-4.6067 GHz, lock_pct_min 5.75 | 2.4 min |
+| fingers merged (make pex) | ilfd, ss | margin_pct 2.359 (margin_cal 2.893), fr 3.3656-4.6067 GHz | 5.2 min |
+
+The two netlists also differ in capacitance. In a scratch deck at ss, the pair device (w 64 um,
+Magic's areas and perimeters summed) gave the following drain capacitance at 3.9 GHz:
+
+- 30.0 fF as one instance with ng = 32;
+- 42.8 fF as 32 one-finger instances;
+- 37.7 fF as the schematic's instance, with areas computed by the model.
+
+The whole core at op, on the same bias, gave 407 fF merged and 446 fF finger by finger. The kit's
+MOS model says, beside its code, that when areas are given "no adjustment for ng is done", and that
+this "must be done in the extractor". The kit's own LVS deck writes a multi-finger device as one
+device with ng.
+
+So the project simulates its own netlist. `make pex` runs `signoff extract` with the config's `pex`
+variable set empty, so signoff extracts the GDS itself. scripts/pex_merge.py then writes each
+device's fingers as one instance: w and ng summed, and areas and perimeters summed on each net.
+Every capacitor and resistor is kept.
+
+`extracted` in both configurations names that netlist. signoff checks that it matches the schematic
+and holds Magic's capacitance (it holds all of it). Which of the two forms is nearer to silicon was
+not established here.
+
+### The fixed capacitors
+
+With the estimated wire loads (12 fF on op and on) the fixed capacitors were 14.2 um (0.30 pF). The
+drawn core puts 53 fF of wiring on each tank node. An earlier drawing of this core (not kept) was
+simulated finger by finger. On it, ilfd_alone at tt gave 2.182 %, with the free-running range at
+3.176-3.930 GHz, against 5.100 % and 3.329-4.367 GHz on the schematic (CI-6). CFP and CFN were then
+cut to 12.15 um (0.22 pF), in both schematic and layout.
+
+On this drawing, with the merged netlist, the free-running range at ss is 3.366-4.607 GHz, against
+3.222-4.276 GHz on the schematic with estimates (CI-6). Code 0, the top, rose by 7.7 % and code 15
+by 4.5 %, and divider_margin at ss is 2.359 % against 1.998 %. The row holds with more to spare, so
+12.15 um is kept. The figures of every corner from the CI run are in the datasheet.
+
+### Layout fault
+
+tests/faults/ilfd_drain_strap_missing.patch leaves out the strap from pair half A1's drain bar to
+its op track: a slip a designer could make in this cell. DRC still passes. `fails = "lvs"` in
+signoff/ilfd_core.toml.
 
 ## Logic (rtl/)
 
