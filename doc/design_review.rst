@@ -19,7 +19,9 @@ States:
 Runs named here: *CI-6* is the CI run of this issue's final commit (``.ci/run`` on a clean clone
 with an empty HOME: ``signoff run`` whole on ``signoff/radtank.toml`` and
 ``signoff/ilfd_core.toml``), whose figures the Radtank datasheet and the Radtank CI times give; *CI-7* is the same check on commit
-f9c70cf, with the loop benches' runs shortened, which met the same rows.
+f9c70cf, with the loop benches' runs shortened, which met the same rows. *CI-10* is the same check
+on commit b8ae147, with the drawn divider core simulated from its extraction and the seed tables
+fitted on it: every row that CI-6 met is met there too, with the figures of the Radtank datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -119,8 +121,8 @@ f9c70cf, with the loop benches' runs shortened, which met the same rows.
      - 210 core-minutes in the models configuration, +30 for the drawn divider, +85 for faults; a 35-minute transistor loop a corner.
      - serious
      - Each bench's time measured; the loop in the two-run form at every corner and the whole transistor settle at tt alone; faults on the shortest benches.
-     - the Radtank CI times (CI-6 under /usr/bin/time)
-     - see the Radtank CI times for CI-6's total against 150 CPU-minutes
+     - the Radtank CI times (CI-6 to CI-10 under /usr/bin/time)
+     - met in CI-10: 117.1 CPU-minutes against 150, 33.7 minutes wall; the drawn divider's configuration 128 s
    * - Case 1
      - The cold start raised div_en with div_rstb low, so fb2 was dead in every window and three zero counts agreed.
      - high: no cold start could succeed
@@ -168,4 +170,4 @@ f9c70cf, with the loop benches' runs shortened, which met the same rows.
      - medium
      - Budget rebuilt from measured times; the ``ilfd`` bench cut from about 13 to about 7 CPU-minutes a corner (over its 5); the transistor settle at tt alone; faults on the shortest benches.
      - ``.ci/run`` under /usr/bin/time (the Radtank CI times)
-     - see the Radtank CI times for CI-6
+     - met in CI-10 (117.1 CPU-minutes); the extracted divider simulated finger by finger had taken CI-8 to 196.9, so the fingers are merged into one instance a device (Radtank design notes, "The drawn divider core")

@@ -1,10 +1,11 @@
 # Radtank datasheet
 
 Radtank is a 7.8 GHz integer-N transmit clock for a 15.6 Gb/s half-rate serializer on IHP SG13G2,
-1.2 V ±5%, -40 to 125 °C. This is the datasheet of the state after the controller, the loop model and
-the two-run loop benches were added: every analog block is schematic transistors with estimated
-wire loads; nothing is drawn, the jitter estimate and the controller's OpenROAD flow are not built,
-and nothing is signed off (SIGNOFF OPEN). The block datasheets of the oscillator and of the
+1.2 V ±5%, -40 to 125 °C. This is the datasheet of the state after the divider core was drawn.
+ilfd_core is laid out in Magic and simulated from its extraction wherever it is used, and its own
+configuration is signed off (SIGNOFF PASS). Every other analog block is schematic transistors with
+estimated wire loads. The jitter estimate and the controller's OpenROAD flow are not built, and the
+whole design is not signed off (SIGNOFF OPEN). The block datasheets of the oscillator and of the
 injection-locked divider give each block's own figures.
 
 ## 1. Design
@@ -100,49 +101,48 @@ left by RESTART, standby or reset).
 
 ## 5. Figures
 
-Every figure in this section is from CI-6: `.ci/run` on a clean clone of commit 0c5a735 with an
-empty HOME (`signoff run signoff/radtank.toml` and `signoff run signoff/ilfd_core.toml`, whole,
-schematic netlists with estimated wire loads; verdict SIGNOFF OPEN), read from the run folders
+Every figure in this section is from CI-10: `.ci/run` on a clean clone of commit b8ae147 with an
+empty HOME. It ran `signoff run signoff/radtank.toml` and `signoff run signoff/ilfd_core.toml`,
+whole, with the drawn divider core's extraction and the other cells' schematics with estimated wire
+loads. The verdicts were SIGNOFF OPEN and SIGNOFF PASS. The figures are read from the run folders
 (build/signoff/NAME/spec/BENCH/CORNER). The corners are the specification's: tt (1.2 V, 27 °C),
 ss (1.14 V, 125 °C, res and cap wcs), ff (1.26 V, -40 °C, res and cap bcs). The table gives each
 locked row with its limit, bench and state.
 
 | row | limit | tt | ss | ff | bench | state |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | ≤ 7.60 | 7.1858 | 7.1220 | 7.2124 | vco | met |
-| range_high (GHz) | ≥ 7.90 | 8.3894 | 8.4480 | 8.2584 | vco | met |
-| band_overlap | ≥ 0.3333 | 0.630 | 0.572 | 0.676 | vco | met |
-| divider_margin (%) | ≥ 1 | 4.420 | 1.998 | 6.047 | ilfd | met |
-| divider_margin_kept_trim (%, project row) | ≥ 1 | 4.420 | 1.998 | 6.047 | ilfd | met |
-| divider_margin_alone (%, ilfd_core alone) | ≥ 1 | 5.100 | 3.697 | 6.456 | ilfd_alone | met on the schematic; pending until drawn |
+| range_low (GHz) | ≤ 7.60 | 7.1898 | 7.1266 | 7.2155 | vco | met |
+| range_high (GHz) | ≥ 7.90 | 8.3956 | 8.4555 | 8.2638 | vco | met |
+| band_overlap | ≥ 0.3333 | 0.630 | 0.571 | 0.675 | vco | met |
+| divider_margin (%) | ≥ 1 | 4.066 | 2.359 | 3.662 | ilfd | met |
+| divider_margin_kept_trim (%, project row) | ≥ 1 | 4.066 | 2.359 | 3.662 | ilfd | met |
+| divider_margin_alone (%, ilfd_core alone, drawn) | ≥ 1 | 4.767 | 3.634 | 5.876 | ilfd_alone | met (signoff/ilfd_core.toml: SIGNOFF PASS) |
 | static_phase_error (ps, 6 samples) | ≤ 30 | 4.08-10.59 | 3.96-13.89 | 5.53-14.67 | pfdcp | met |
-| peaking (dB) | ≤ 1.5 | 0.868 | 1.065 | 1.290 | model | met |
-| relock (µs) | ≤ 1 | 0.641 | 0.518 | 0.640 | model | met |
-| relock_fast (µs, stretch) | ≤ 0.5 | 0.641 | 0.518 | 0.640 | model | unmet (stretch) |
-| cold_start (µs) | ≤ 40 | 32.39 | 37.19 | 32.35 | model (RTL in cocotb around the model) | met |
-| ref_spur (dBc, stretch) | ≤ -42 | -70.97 | -69.66 | -76.34 | model | met |
+| peaking (dB) | ≤ 1.5 | 0.868 | 1.072 | 1.289 | model | met |
+| relock (µs) | ≤ 1 | 0.618 | 0.484 | 0.661 | model | met |
+| relock_fast (µs, stretch) | ≤ 0.5 | 0.618 | 0.484 | 0.661 | model | met at ss only (stretch) |
+| cold_start (µs) | ≤ 40 | 30.74 | 37.10 | 30.88 | model (RTL in cocotb around the model) | met |
+| ref_spur (dBc, stretch) | ≤ -42 | -70.71 | -69.33 | -76.45 | model | met |
 | jitter (ps rms) | ≤ 1.5 | not built | | | model | pending |
-| loop_lock (ps, run 1) | ≤ 10 | 1.045 | 1.155 | 1.332 | loop | met |
-| loop_offset (ps, run 1) | -30..30 | 6.72 | 13.38 | 3.25 | loop | met |
+| loop_lock (ps, run 1) | ≤ 10 | 1.321 | 1.325 | 2.232 | loop | met |
+| loop_offset (ps, run 1) | -30..30 | 7.98 | 14.69 | 5.60 | loop | met |
 | loop_count (run 2) | 0 | 0 | 0 | 0 | loop | met |
 | loop_correction (run 2) | 1 | 1 | 1 | 1 | loop | met |
-| model_agreement (%, run 1) | ≤ 20 | 6.33 | 16.08 | 5.86 | loop | met |
-| loop_lock_typical (ps) | ≤ 10 | 2.730 | | | loop_full | met |
-| loop_offset_typical (ps) | -30..30 | -16.34 | | | loop_full | met |
-| model_agreement_typical (%) | ≤ 20 | 14.50 | | | loop_full | met |
+| model_agreement (%, run 1) | ≤ 20 | 6.08 | 17.03 | 5.85 | loop | met |
+| loop_lock_typical (ps) | ≤ 10 | 3.166 | | | loop_full | met |
+| loop_offset_typical (ps) | -30..30 | -14.70 | | | loop_full | met |
+| model_agreement_typical (%) | ≤ 20 | 14.48 | | | loop_full | met |
 | power (mW, whole transistor loop) | ≤ 40 | 18.89 | | | loop_full | met |
 | logic_bench (failures) | 0 | 0 | | | logic | met |
 | logic_cases | ≥ 6 | 22 | | | logic | met |
 | reset_known (unknown outputs) | 0 | 0 | | | reset | met |
 | flow_route, flow_setup, flow_hold | | not built | | | flow | pending |
 
-CI-7 is the same check on commit f9c70cf, where run 1 was cut from 0.6 to 0.5 µs and loop_full
-from 0.42 to 0.34 µs after the first fb edge to bring the whole run within its CPU budget (Radtank
-CI times); every other bench and cell is as in CI-6 and gave the same figures. Its loop rows:
-loop_lock 1.259 / 1.278 / 2.048 ps, loop_offset 7.63 / 14.35 / 5.01 ps, loop_count 0, loop_correction
-1 and model_agreement 6.33 / 16.08 / 5.86 % at tt / ss / ff (run 1 settled in 153 / 132 / 285 ns);
-loop_full at tt: loop_lock_typical 3.117 ps, loop_offset_typical -15.19 ps, model_agreement_typical
-14.50 %, power 18.90 mW, settled in 87 ns. All are met.
+Earlier runs: CI-6 and CI-7 ran the same check on the schematic core with estimated wire loads;
+their figures are in the Radtank design notes and CI times. CI-9 (commit 5ab6804, the drawn core
+with the seed tables still fitted on the schematic core) missed cold_start at ss (40.407 µs). The
+trim seeds were about 3 codes low for the drawn core, and the seed tables were fitted again
+(Radtank design notes, "The drawn divider core").
 
 The loop benches' other figures, from the same run, are below: run 1 is the settling run
 (behavioural oscillator and dividers fitted at the corner, transistor refbuf, pfd, cp, lpf, vwin
@@ -150,36 +150,73 @@ and bias), run 2 ten reference cycles of the whole transistor deck after a 100 p
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| preset band, trim, pump code, vctrl0 (V) | 15, 6, 3, 0.679 | 14, 5, 3, 0.519 | 13, 8, 3, 0.586 |
-| run 1 phi0 (ps) | -350.34 | -349.29 | -351.87 |
-| run 1 settle_ns | 169.7 | 161.4 | 301.8 |
-| run 1 vctrl min..max (V) | 0.139..0.745 | 0.100..0.711 | 0.096..0.611 |
-| model vctrl min..max over run 1 (V) | 0.147..0.714 | 0.067..0.569 | 0.082..0.632 |
-| run 2 phase error after the step, at its end (ps) | -88.4, -32.0 | -78.7, -36.5 | -84.5, -39.7 |
-| run 2 vctrl change (mV) | -119.4 | -152.2 | -102.7 |
-| divider chain latency: whole deck, fit (ps) | 923.8, 872.1 | 1089.8, 1023.0 | 951.0, 778.1 |
+| preset band, trim, pump code, vctrl0 (V) | 15, 9, 3, 0.654 | 14, 7, 3, 0.489 | 13, 11, 3, 0.559 |
+| run 1 phi0 (ps) | -350.24 | -349.29 | -351.86 |
+| run 1 settle_ns | 169.7 | 136.6 | 293.5 |
+| run 1 vctrl min..max (V) | 0.125..0.718 | 0.092..0.681 | 0.084..0.583 |
+| model vctrl min..max over run 1 (V) | 0.128..0.688 | 0.058..0.536 | 0.068..0.605 |
+| run 2 phase error after the step, at its end (ps) | -88.9, -31.5 | -78.8, -39.6 | -85.3, -40.8 |
+| run 2 vctrl change (mV) | -119.5 | -152.2 | -102.9 |
+| divider chain latency: whole deck, fit (ps) | 924.4, 873.1 | 1080.8, 1014.1 | 823.2, 777.2 |
 
-The model bench's other figures: the unity-gain frequency over bands and the window is 3.66-8.26 MHz
-at tt, 4.66-9.65 at ss and 2.74-7.26 at ff, and the loop gain Icp·Kvco 1.24-3.04, 1.45-3.46 and
-1.01-2.85 times the architecture's nominal (110 MHz/V × 0.6 mA): the loop runs wider than the
+loop_full at tt settled in 91.2 ns from -350.49 ps, with vctrl between 0.160 and 0.752 V.
+
+The model bench's other figures: the unity-gain frequency over bands and the window is 3.66-8.25 MHz
+at tt, 4.67-9.67 at ss and 2.74-7.28 at ff, and the loop gain Icp·Kvco 1.24-3.03, 1.45-3.47 and
+1.01-2.86 times the architecture's nominal (110 MHz/V × 0.6 mA): the loop runs wider than the
 specification's 3 MHz description, and the architecture's 0.85-1.4× budget is not held (pending
 list, loop-gain-range); the peaking row holds. Relock's restart is 0.072 µs at every corner and its
-settling 0.570 / 0.447 / 0.569 µs; the static offset in lock is 5.2-7.3 / 5.6-7.0 / 3.9-4.9 ps.
+settling 0.547 / 0.412 / 0.590 µs.
 
-The oscillator (bench vco, CI-6) spans Kvco 131-200 MHz/V at tt (half-window slopes), a mean band
-step of 35.6 MHz, a least tp swing of 0.588 V, 1.070 Vppd least at the buffer's output into 60 fF a
-side, and supply pushing of -722 MHz/V at band 16. The divider (bench ilfd, CI-6) runs free at
-3.329-4.367 GHz over its codes at tt, 3.222-4.276 at ss, 3.447-4.452 at ff.
+The oscillator (bench vco, CI-10) spans Kvco 131-201 MHz/V at tt (half-window slopes), a mean band
+step of 35.7 MHz, a least tp swing of 0.589 V, 1.070 Vppd least at the buffer's output into 60 fF a
+side, and supply pushing of -724 MHz/V at band 16. The drawn divider (bench ilfd, CI-10) runs free
+at 3.474-4.692 GHz over its codes at tt, 3.366-4.607 at ss, 3.591-4.768 at ff.
 
-Power by block at tt (the whole loop's figure is the row power above): the oscillator core 5.42 mW
-and the output buffer 4.65 mW (bench vco, CI-6); the other blocks are not measured apart.
+Power by block at tt (the whole loop's figure is the row power above): the oscillator core 5.41 mW
+and the output buffer 4.65 mW (bench vco, CI-10); the other blocks are not measured apart.
 
-## 6. Plots
+## 6. The drawn divider core
+
+ilfd_core (the pair, tail, bias, enable devices, tank resistor, fixed capacitors and the 4-bit trim
+bank with its switches) is drawn by layout/ilfd_core.tcl in Magic with the kit's device generators.
+The floorplan and the failures met on the way are in the Radtank design notes, "The drawn divider
+core". Its configuration, signoff/ilfd_core.toml, gave SIGNOFF PASS in CI-10. drc, lvs, pex,
+divider_margin_alone at every corner, and the layout fault all passed; the fault leaves out a drain
+strap of the pair and is caught by lvs.
+
+The layout's own figures, from CI-10:
+
+| figure | value |
+|---|---|
+| area (ilfd_core.area_um2, the cell's box) | 5801.9 µm² (92.1 × 66.4 µm) |
+| wiring capacitance (ilfd_core.wiring_fF, pex) | 181.1 fF |
+| wiring on op, on | 53.3 fF, 52.6 fF (op-vss 19.5, op-s 16.3, op-on 6.4) |
+| devices (LVS) | 19 devices, 11 ports; 111 MOS fingers in Magic's extraction |
+
+The benches simulate the drawn core's extraction with each device's fingers as one instance
+(make pex). The table below compares the figures that moved against CI-6, on the schematic with
+estimated wire loads. The fixed capacitors were cut from 14.2 to 12.15 µm for the drawn core.
+
+| figure | CI-6, schematic (tt / ss / ff) | CI-10, drawn (tt / ss / ff) |
+|---|---|---|
+| divider_margin (%) | 4.420 / 1.998 / 6.047 | 4.066 / 2.359 / 3.662 |
+| divider_margin_alone (%) | 5.100 / 3.697 / 6.456 | 4.767 / 3.634 / 5.876 |
+| free-running range (GHz) | 3.329-4.367 / 3.222-4.276 / 3.447-4.452 | 3.474-4.692 / 3.366-4.607 / 3.591-4.768 |
+| cold_start (µs; seed tables fitted again) | 32.39 / 37.19 / 32.35 | 30.74 / 37.10 / 30.88 |
+| loop_full at tt: wander, offset (ps), model (%) | 2.73, -16.34, 14.50 | 3.17, -14.70, 14.48 |
+
+![Layout of ilfd_core](layout_ilfd_core.png)
+
+The picture is made by scripts/layout_png.py from the GDS that `make layout` writes (`make
+layout-png`).
+
+## 7. Plots
 
 - Tuning curves at tt (bench vco): ![Tuning curves at tt](tuning_tt.png)
 - Lock transient of the whole transistor loop at tt (bench loop_full), with the model:
   ![Lock transient at tt](lock_tt.png)
 - Settling run (run 1) at tt, ss and ff (bench loop): settle_tt.png, settle_ss.png, settle_ff.png
 - Relock of the model at tt: relock_model_tt.png
-- Phase noise by source and the layout: not made yet (the jitter estimate and the layout are not
-  built).
+- Layout of the drawn divider core: layout_ilfd_core.png (section 6).
+- Phase noise by source: not made yet (the jitter estimate is not built).

@@ -882,6 +882,29 @@ On this drawing, with the merged netlist, the free-running range at ss is 3.366-
 by 4.5 %, and divider_margin at ss is 2.359 % against 1.998 %. The row holds with more to spare, so
 12.15 um is kept. The figures of every corner from the CI run are in the datasheet.
 
+### Cold start after the drawing (CI-9)
+
+- **Symptom.** CI-9 (commit 5ab6804, `.ci/run` on a clean clone) missed cold_start at ss:
+  40.407 us against 40 us, and tt and ff rose from 32.4 to 39.1 and 39.4 us. The cases whose
+  seeds were 2 codes high were the fast ones (28.3 to 30.4 us at ss); the right seeds were the slow
+  ones. SIGNOFF FAIL.
+- **Cause.** The controller's trim seeds (rtl/seed_table.svh) came from fits on the schematic
+  core. The drawn core runs higher (code 0 up by 7.7 % at ss), so the code that centres each band
+  moved up by about 3. With a seed 3 codes low, calibration takes the wrong-seed branch.
+- **Fix.** Runs by hand now simulate the drawn core's extraction once `make pex` has written it
+  (benches/rtsim.py). `python3 -m model.fit --corner C` was run again at tt, ss and ff in a clean
+  clone of commit 0865913 (208.7, 203.3 and 218.2 CPU-s). Then tests/cases/params_*.json and
+  `make seeds` wrote the new tables (trim seeds 5..13 over the bands, from 2..10).
+- **Runs.** `signoff sim signoff/radtank.toml model --corner ss` gave cold start 37.103 us, and the
+  logic bench 0 failures in 22 cases. CI-10 (commit b8ae147) gave 30.74 / 37.10 / 30.88 us.
+
+### CI with the drawn core
+
+CI-10 (commit b8ae147) took 117.1 CPU-minutes and 33.7 minutes wall, against CI-7's 145.1 and 37.9.
+The merged netlist simulates faster than the schematic with its 21 wire-load capacitors (Radtank CI
+times). signoff/ilfd_core.toml gave SIGNOFF PASS in 128 s, and signoff/radtank.toml gave SIGNOFF
+OPEN, with every built row met.
+
 ### Layout fault
 
 tests/faults/ilfd_drain_strap_missing.patch leaves out the strap from pair half A1's drain bar to

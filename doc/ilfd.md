@@ -1,5 +1,18 @@
 # Datasheet: injection-locked /2 (ilfd_core + coil, spice/ilfd.spice)
 
+**Drawn.** ilfd_core is drawn in Magic (layout/ilfd_core.tcl; the Radtank datasheet's section "The
+drawn divider core" has its layout, area and wiring). Every bench now simulates its extraction, with
+each device's fingers as one instance (make pex). The fixed capacitors are 12.15 um (0.22 pF) a side.
+CI-10 (commit b8ae147) gave the following at tt / ss / ff:
+
+- margin_pct 4.066 / 2.359 / 3.662 % (bench ilfd; margin_cal_pct 4.591 / 2.893 / 3.997);
+- free-running 3.474-4.692 / 3.366-4.607 / 3.591-4.768 GHz;
+- least half lock range of a code 7.25 / 5.50 / 8.50 % of the input;
+- the divider alone (bench ilfd_alone): 4.767 / 3.634 / 5.876 %.
+
+Everything below this paragraph is the schematic with estimated wire loads, as it stood before the
+core was drawn.
+
 Schematic with estimated wire loads (cap_cpara, Radtank architecture "Wire loads"). The figures
 table is from `signoff sim signoff/radtank.toml ilfd --corner C` (tt at commit 0f55a2c, ss and ff
 at f9fd34c: the same cells and bench but for a check threshold); lines marked "scratch deck" come from decks run outside the benches
