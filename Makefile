@@ -53,20 +53,21 @@ check: netlists layout pex
 signoff: check
 
 # The main job: the loop at tt in the two-run form (run 1 and run 2), the whole transistor settle, and their plots.
-loop: netlists
-	signoff sim signoff/radtank.toml loop --corner tt
+# Each bench runs under scripts/progress.py, which shows ngspice's simulated time as it runs.
+loop: netlists layout pex
+	python3 -m scripts.progress loop tt
 	python3 -m scripts.plots settle_tt
-	signoff sim signoff/radtank.toml loop_full --corner tt
+	python3 -m scripts.progress loop_full tt
 	python3 -m scripts.plots lock
-	signoff sim signoff/radtank.toml vco --corner tt
+	python3 -m scripts.progress vco tt
 	python3 -m scripts.plots tuning
 
 # The block benches at tt, one after another (signoff sim: not a sign-off).
-benches: netlists
+benches: netlists layout pex
 	for b in vco ilfd pfdcp chain vwin bias; do signoff sim signoff/radtank.toml $$b --corner tt || exit 1; done
 
 # The loop model at tt: block runs, fit, peaking, relock, spur, bandwidth and cold start.
-model: netlists
+model: netlists layout pex
 	signoff sim signoff/radtank.toml model --corner tt
 
 # The logic: its self-checking bench around the model, and the reset test.

@@ -17,10 +17,12 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
-# The kit's simulator set-up, as the kit's .spiceinit has it, with one thread a run.
+# The kit's simulator set-up, as the kit's .spiceinit has it, with one thread a run. With RT_PROGRESS
+# set (make loop), ngspice prints its simulated time ("Reference value") into the run's log as it
+# runs, for scripts/progress.py to show.
 SPICEINIT = f"""set num_threads=1
 set ng_nomodcheck
-set norefvalue
+{"" if os.environ.get("RT_PROGRESS") else "set norefvalue"}
 set numdgt=10
 osdi {KIT}/osdi/mosvar.osdi
 osdi {KIT}/osdi/psp103.osdi
@@ -96,13 +98,14 @@ def run(corner, name, body, levels=("coils",), minutes=30):
     path = corner.dir / f"{name}.sp"
     path.write_text(deck)
     log = corner.dir / f"{name}.log"
-    try:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=corner.dir, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{name}: ngspice ran past {minutes} minutes")
-    text = proc.stdout + proc.stderr
-    log.write_text(text)
+    # ngspice writes straight into the log, so that a run's progress can be read while it runs.
+    with open(log, "w") as out:
+        try:
+            proc = subprocess.run(["ngspice", "-b", path.name], cwd=corner.dir, stdout=out,
+                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise SimError(f"{name}: ngspice ran past {minutes} minutes")
+    text = log.read_text(errors="replace").replace("\r", "\n")
     bad = [ln for ln in text.splitlines()
            if re.search(r"\berror\b|failed|could not find|no such|singular|timestep too small", ln, re.I)
            and "warning" not in ln.lower()]
