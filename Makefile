@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: netlists signoff check loop swaps sweeps benches model logic seeds layout pex layout-png clean
+.PHONY: netlists signoff check loop swaps sweeps benches model logic flow flow-png seeds layout pex layout-png clean
 netlists: $(NETLISTS)
 
 build/%.spice: xschem/%.sch xschem/xschemrc
@@ -73,6 +73,15 @@ model: netlists
 logic:
 	signoff sim signoff/radtank.toml logic --corner tt
 	signoff sim signoff/radtank.toml reset --corner tt
+
+# The logic through the kit's stock OpenROAD flow on ihp-sg13g2 (flow/run.sh, into build/flow/): the
+# flow bench runs the flow and reads its reports. flow-png draws the routed logic for the datasheet
+# from the last run's 6_final.gds (doc/flow_layout.png).
+flow:
+	signoff sim signoff/radtank.toml flow --corner tt
+
+flow-png:
+	$(PYTHON_EXE) -m scripts.flow_png build/flow/results/ihp-sg13g2/radtank_ctrl/base/6_final.gds doc/flow_layout.png
 
 # The seed table (rtl/seed_table.svh, generated) from the fitted parameters of the three corners in
 # tests/cases/params_*.json; those are written by hand with `python3 -m model.fit --corner C --out ...`.

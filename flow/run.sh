@@ -1,0 +1,65 @@
+#!/usr/bin/env bash
+# Radtank controller through the kit's stock OpenROAD-flow-scripts flow (ihp-sg13g2), then its
+# timing at the slow and fast corners and its power at typical on the final layout.
+#
+# Usage: flow/run.sh [VAR=value ...] (from anywhere; the settings are passed to ORFS's make over
+# flow/config.mk, for trials). Everything it writes is under build/flow/ of the project (or under
+# FLOW_OUT, for a trial beside it):
+# ORFS's work tree (WORK_HOME, with results/, logs/, reports/, objects/), and in build/flow/run/
+# the Tcl hooks that flow/config.mk names. Each run starts from an empty build/flow/.
+set -euo pipefail
+ROOT=$(cd "$(dirname "$0")/.." && pwd)
+OUT=$(realpath -m "${FLOW_OUT:-$ROOT/build/flow}")
+RUN=$OUT/run
+: "${FLOW_HOME:?FLOW_HOME is not set: the folder of the ORFS flow}"
+NUM_CORES=${NUM_CORES:-2}
+
+case "$OUT/" in
+  "$ROOT"/build/*) ;;
+  *) echo "flow/run.sh: FLOW_OUT must lie under $ROOT/build/" >&2; exit 1 ;;
+esac
+rm -rf "$OUT"
+mkdir -p "$RUN"
+
+# Tracks on the cells' grid: 0.48 in x and 0.42 in y on Metal1 to Metal5; the top metals as the kit has them.
+{
+  for m in Metal1 Metal2 Metal3 Metal4 Metal5; do
+    echo "make_tracks $m -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42"
+  done
+  echo "make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28"
+  echo "make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0"
+} > "$RUN/make_tracks.tcl"
+
+# Global routing: a layer adjustment of 0.3 on the signal layers.
+cat > "$RUN/fastroute.tcl" <<'TCL'
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
+TCL
+
+# After the clock tree: the SDC again on the built tree (propagated clocks), then timing repair at
+# both corners and legalisation.
+cat > "$RUN/post_cts.tcl" <<'TCL'
+set ::clock_tree_built 1
+source $::env(RADTANK_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
+TCL
+
+export WORK_HOME=$OUT
+MAKEVARS=(DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$OUT" FLOW_VARIANT=base NUM_CORES="$NUM_CORES" "$@")
+make -C "$FLOW_HOME" "${MAKEVARS[@]}" finish > "$OUT/make.log" 2>&1 \
+  || { tail -40 "$OUT/make.log"; echo "flow/run.sh: the flow failed; see $OUT/make.log" >&2; exit 1; }
+
+# Timing on the final layout, one corner to a session (the flow's own parasitics, 6_final.spef),
+# and power and area at typical.
+RESULTS=$OUT/results/ihp-sg13g2/radtank_ctrl/base
+REPORTS=$OUT/reports/ihp-sg13g2/radtank_ctrl/base
+for corner in slow fast typ; do
+  RADTANK_CORNER=$corner RADTANK_RESULTS=$RESULTS RADTANK_REPORT=$REPORTS/7_sta_$corner.rpt \
+  RADTANK_SDC=$ROOT/flow/constraint.sdc PLATFORM_DIR=$FLOW_HOME/platforms/ihp-sg13g2 \
+    openroad -no_init -threads 1 -exit "$ROOT/flow/sta.tcl" > "$OUT/logs/sta_$corner.log" 2>&1 \
+    || { tail -20 "$OUT/logs/sta_$corner.log"; echo "flow/run.sh: timing at $corner failed" >&2; exit 1; }
+done
+echo "flow/run.sh: done; results in $RESULTS, reports in $REPORTS"

@@ -1174,3 +1174,77 @@ doc/lock_tt.png is made from the last run in the table (its title names it).
   Kvco 110-257 MHz/V over all four. range_low, range_high and band_overlap are met at all four
   (183-209 CPU-s each). The other blocks' crossing runs (ilfd_alone, pfdcp, chain, vwin, bias) were
   made on the circuits branch's cells and not repeated; the varactor change touched only vco_core.
+
+## The logic through the stock flow (flow/, bench flow)
+
+`flow/run.sh` runs the controller (rtl/) through the kit's stock OpenROAD-flow-scripts flow on
+ihp-sg13g2 with `flow/config.mk` and `flow/constraint.sdc`, everything under build/flow/: Yosys's
+built-in read_slang, CORNERS = slow fast (1.08 V 125 C and 1.32 V -40 C Liberty), HOLD_SLACK_MARGIN
+0.05 ns and SETUP_SLACK_MARGIN 0.1 ns, SKIP_CTS_REPAIR_TIMING = 1 with a post-CTS hook (the SDC read
+again on the built tree, repair_timing, detailed_placement), CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE
+100, tracks at 0.48 in x and 0.42 in y on Metal1 to Metal5, a global-routing layer adjustment of
+0.3, fill without decaps; the hooks are written into build/flow/run/ at each run. It then times
+6_final.odb with the flow's own extraction (6_final.spef) in one OpenSTA session for each corner
+(`flow/sta.tcl`), and measures power and area at typical. Clocks: clk at 8.1 ns (ref/2 at 246.875
+MHz is 8.10 ns), fb2 at 7.5 ns (133 MHz); the crossings between them are bounded by 7.5 ns without
+clock latency and have no hold check; a 5% derate, early and late, on cells and nets. The bench
+(`python3 -m benches.flow`) runs the script and reads route_violations (the detailed router's
+count, checked against its DRC report, plus check_antennas' nets), the worst setup and hold slack
+over slow and fast, cells, areas and power; a missing report or an unread line is an error.
+
+### Failures met
+
+- **Syntax error before anything ran.** Symptom: "unexpected EOF while looking for matching `"'" at
+  the script's end. Cause: an apostrophe in the message of `${FLOW_HOME:?...}` inside double quotes.
+  Fix: the message has no apostrophe.
+- **A trial wrote into $FLOW_HOME.** Symptom: two trial runs with FLOW_OUT=build/flow_a (a relative
+  path) made $FLOW_HOME/build/; seen within seconds, both runs stopped and that folder removed (it
+  did not exist before). Cause: the script passes WORK_HOME to `make -C $FLOW_HOME`, so a relative
+  path counts from there. Fix: run.sh makes the output path absolute and refuses one outside the
+  project's build/. A `find $FLOW_HOME -newer` after the full runs lists only the folder itself (its time stamp from that removal).
+- **Every slack read 0.0000.** Symptom: the first run's reports gave setup and hold slack of exactly
+  0 at both corners, while ORFS's own finish report gave -0.01 ns. Cause: `sta::worst_slack_cmd`
+  returns seconds, not ns, so %.4f printed -1.3e-11 as -0.0000. Fix: the reports hold OpenSTA's
+  own `report_worst_slack` and `report_tns` lines (ns, 4 digits), which the bench reads, one line
+  each or an error.
+- **Setup -0.013 ns at slow on cp_en.** Symptom: the first full run (ORFS's finish report and the
+  bench's slow session agree) left the port cp_en 0.013 ns late; the flow's repair after the tree
+  stopped at -0.14 ns with its 0.1 ns margin. Cause: cp_en and pfd_rstb come from one flip-flop on
+  the falling edge of clk (half a clk before the edge that raises div_rstb; Logic, third note), so
+  the path has 4.05 ns less the clock's 1.2 ns insertion delay, and the SDC gave every output 30% of
+  the period (2.43 ns) outside, as for the register host. Fix: the analog top's controls (band,
+  trim, icp, cp_en, pre, pfd_rstb, bias_en, vco_en, div_en, div_rstb), which no register takes, have
+  1.0 ns outside for the on-die wire and the PFD's reset and the pump's switch; reg_rdata and locked
+  keep 30%. The same layout then read +0.69 ns at slow.
+- **The flow takes three times its CPU budget (open).** Symptom: 24.7 CPU-minutes for the bench
+  (13.8 minutes wall on 2 threads), against about 8 (the architecture's 12 for logic, reset and
+  flow, the logic bench taking 3.4). Detailed routing takes 19 of them: pin access 1.5 minutes (and
+  as much again inside global routing), then four passes of about 5 minutes, the first leaving
+  about 3,000 violations on Metal2, the last none. Cause: the size of the logic, 7,974 cells of
+  129,000 um^2 with 996 flip-flops (the seed tables in host and working copies, 2 x 32 x 6 bits, and
+  the calibration's 128-bit count memory among them), not congestion: global routing uses 14% of
+  the resources. Tried, each through global routing and the first pass: ABC_AREA = 1 (5% less area
+  but 8,456 cells) and PLACE_DENSITY 0.45 with it (first pass still 4.4 CPU-minutes with 2,842
+  violations); neither kept. Left open in signoff/pending (flow-cpu): the lever is the logic's size.
+
+### The run that gave the figures
+
+`/usr/bin/time -v signoff sim signoff/radtank.toml flow --corner tt` (the bench has no corners; tt
+names the run), on the tree as committed with this section:
+
+| figure | value |
+|---|---|
+| route_violations | 0 (detailed router 0, antenna nets 0) |
+| setup_slack_ns | 0.6925 (slow 0.693, fast 2.261; no negative total) |
+| hold_slack_ns | 0.0663 (fast 0.066, slow 0.223) |
+| cells | 7,974 (without fill and tap cells) |
+| cell_area_um2 | 128,744 |
+| core_area_um2 | 294,227 (die 584 x 584 um with the power ring) |
+| power_mw | 17.2 at typical (1.2 V, 25 C; OpenSTA's default activity, 0.1 at the inputs), of which the clock tree 6.4 and the flip-flops 7.4 |
+| CPU | 1,443 s user + 40 s system = 24.7 CPU-minutes; 13:45 wall |
+
+The power is an estimate at default activity; with the analog budget of about 25 mW it would take
+the whole loop past the 40 mW row, which the loop_full bench measures on transistors without the
+logic. Most of it (clock tree and flip-flops' clock pins) does not depend on activity.
+`make flow-png` draws doc/flow_layout.png (Metal2 to Metal5 and the top-metal power grid) from the
+run's 6_final.gds with scripts/flow_png.py.
