@@ -24,7 +24,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.1
 
-# Floorplan: a small block (about 1,500 cells); the core margin holds the stock power rings.
+# Floorplan: about 8,000 cells (996 flip-flops) at 40% of the core; the core margin holds the stock
+# power rings.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
