@@ -29,6 +29,13 @@ main(corner, pool) fits every parameter afresh (model.fit.fit_corner) and prints
                      locked inside the window at the three references (spur())
   offset_ps_min, offset_ps_max
                      that static offset phi (fb - ref), least and greatest over the same points
+  jitter_ps          typical corner only (the row is tt only; at ss and ff nothing is printed): an
+                     ESTIMATE of the random jitter, 10 kHz to 100 MHz, from the oscillator's impulse
+                     sensitivity function (charge kicks in one transient) and .noise at the cycle's bias
+                     points, the pump's, the filter resistor's and the reference buffer's .noise,
+                     shaped by the fitted loop at the mid reference's lock point (model.noise,
+                     benches.noise); jitter_est_*_ps split it by source; the table of L(f) by source
+                     goes to phase_noise_tt.txt in the run folder. The divider chain's noise is not in it.
   coldstart_us       when the logic bench's benches.logic.coldstart exists: the RTL in cocotb on Icarus
                      closed around model.loop.Analog at these parameters (worst of its cases); until
                      then not printed, and a line on stderr says so
@@ -231,6 +238,8 @@ def main(corner, pool, params=None):
     vmaxs = [r[4] for r in rl["rows"]]
     figs["relock_vctrl_min_v"] = min(vmins)
     figs["relock_vctrl_max_v"] = max(vmaxs)
+    if p.corner == "tt":
+        figs.update(jitter_estimate(corner, pool, p))
     try:
         from benches import logic            # the logic helper's bench, when it is in the tree
         coldstart = logic.coldstart
@@ -261,3 +270,59 @@ def main(corner, pool, params=None):
         print(f"{k} = {v:.5g}")
     sys.stdout.flush()
     return figs, p
+
+
+def jitter_estimate(corner, pool, p, fref=242.1875e6):
+    """The jitter estimate at the lock point of the mid reference (model.noise); its figures."""
+    import os
+    from benches import loop as bloop, noise as bn
+    from model import noise as mn
+    c0 = os.times()
+    ps = bloop.presets(p, fref)
+    band, v, trim = ps["band"], ps["vctrl0"], ps["trim"]
+    r = bn.isf_run(pool, corner, band, v, trim, p.f(band, v))
+    rows, T, resid = mn.isf_steps(r["t_cross"], r["kicks"], bn.KICK_Q)
+    cf, chk = mn.fit_isf(rows)
+    ph = r["cycle"][0]
+    hp, hn = mn.fourier(ph, cf), mn.fourier((ph + 0.5) % 1.0, cf)
+    jobs = [lambda: bn.core_noise_run(pool, corner, band, v, trim, 1 / T, r["cycle"], hp, hn),
+            lambda: (bn.cp_noise_run(pool, corner, p.pump_code[band], v), bn.lpf_noise_run(pool, corner),
+                     bn.refbuf_edge_run(pool, corner))]
+    core, (cp, lpf, (ref_sigma, ref_r)) = pool.map(lambda j: j(), jobs)
+    f = mn.FGRID
+    vco = mn.vco_phase_noise(core, cf, ph, f)
+    src = dict(vco=vco["white"] + vco["flicker"], cp_on=mn.interp_log(*cp["on"], f),
+               cp_off=mn.interp_log(*cp["off"], f), lpf=mn.interp_log(*lpf, f), ref_sigma=ref_sigma)
+    shaped, lp = mn.shape(p, band, v, fref, f, src)
+    fvco = lp["fvco"]
+    figs = {"jitter_ps": mn.jitter(shaped["total"], f, fvco) * 1e12}
+    for name, key in (("oscillator", "vco"), ("pump", "pump"), ("filter resistor", "resistor"),
+                      ("reference buffer", "refbuf")):
+        figs[f"jitter_est_{key}_ps"] = mn.jitter(shaped[name], f, fvco) * 1e12
+    rms, dc = mn.isf_figures(cf)
+    L1m = 10 * math.log10(float(mn.interp_log(f, src["vco"], np.array([1e6]))[0]) / 2)
+    figs["vco_free_l1mhz_dbc"] = L1m
+    figs["isf_h_rms_rad_per_pc"] = rms * 1e-12
+    figs["isf_h_dc_rad_per_pc"] = dc * 1e-12
+    c1 = os.times()
+    cpu = (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
+    header = [f"Radtank phase noise by source at {corner.name}, an ESTIMATE (model.noise): band {band}, "
+              f"vctrl {v:.4f} V, trim {trim}, fvco {fvco/1e9:.4f} GHz, fref {fref/1e6:.4f} MHz, "
+              f"Icp {lp['icp']*1e6:.1f} uA, Kvco {lp['kvco']/1e6:.1f} MHz/V, pump duty {lp['duty']:.4f}",
+              f"ISF: h_p Fourier c0 a1 b1 a2 b2 = " + " ".join(f"{x*1e-12:.4f}" for x in cf) + " rad/pC; kick "
+              f"scatter {chk['scatter']*1e-12:.3f}, coefficient s.e. {chk['coef_se']*1e-12:.3f}, -q kicks "
+              f"{chk['neg_offset']*1e-12:+.3f}, tn kicks {chk['tn_offset']*1e-12:+.3f} rad/pC off the fit; "
+              f"crossing fit residual {resid*1e15:.2f} fs; {len(rows)} kicks of {bn.KICK_Q*1e15:g} fC",
+              f"oscillator: white phase-rate {vco['white_rate']:.4e} rad^2/s^2/Hz, flicker slope "
+              f"{vco['slope']:.2f}; reference buffer edge {ref_sigma*1e15:.1f} fs rms (trip {ref_r['vtrip']:.3f} V)",
+              "jitter 10 kHz - 100 MHz (ps rms, estimate): " + ", ".join(f"{k} {x:.4f}" for k, x in figs.items()
+                                                                         if k.startswith("jitter")),
+              f"noise runs took {cpu/60:.2f} CPU-minutes (ngspice, user+sys)",
+              "white share by device (rad^2/s^2/Hz, largest 8): " + ", ".join(
+                  f"{k} {x:.3e}" for k, x in sorted(vco["white_split"].items(), key=lambda kv: -kv[1])[:8]),
+              "not in it: the divider chain below the ILFD, the ILFD's own noise, the reference source's "
+              "own phase noise, the bias cell's noise into the pump"]
+    mn.write_table(corner.dir / "phase_noise_tt.txt", f, shaped, src["vco"], header)
+    for ln in header:
+        print("jitter estimate: " + ln, file=sys.stderr)
+    return figs
