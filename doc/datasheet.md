@@ -121,7 +121,7 @@ locked row with its limit, bench and state.
 | relock_fast (µs, stretch) | ≤ 0.5 | 0.641 | 0.518 | 0.640 | model | unmet (stretch) |
 | cold_start (µs) | ≤ 40 | 32.39 | 37.19 | 32.35 | model (RTL in cocotb around the model) | met |
 | ref_spur (dBc, stretch) | ≤ -42 | -70.97 | -69.66 | -76.34 | model | met |
-| jitter (ps rms) | ≤ 1.5 | not built | | | model | pending |
+| jitter (ps rms), estimate | ≤ 1.5 | 0.715 (estimate, `signoff sim` at 0262762) | | | model | met (estimate; divider chain not in it) |
 | loop_lock (ps, run 1) | ≤ 10 | 1.045 | 1.155 | 1.332 | loop | met |
 | loop_offset (ps, run 1) | -30..30 | 6.72 | 13.38 | 3.25 | loop | met |
 | loop_count (run 2) | 0 | 0 | 0 | 0 | loop | met |

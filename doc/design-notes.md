@@ -1174,3 +1174,76 @@ doc/lock_tt.png is made from the last run in the table (its title names it).
   Kvco 110-257 MHz/V over all four. range_low, range_high and band_overlap are met at all four
   (183-209 CPU-s each). The other blocks' crossing runs (ilfd_alone, pfdcp, chain, vwin, bias) were
   made on the circuits branch's cells and not repeated; the varactor change touched only vco_core.
+
+## Jitter estimate (model/noise.py, benches/noise.py, bench model at tt)
+
+An estimate, as the specification asks, not a measurement: ngspice has no periodic noise analysis and
+its devices are silent in a transient. It is made at the typical corner only (the row is tt only; at ss
+and ff the model bench prints no jitter figure), at the lock point of the mid reference (242.1875 MHz:
+the band, vctrl and trim that the loop benches preset).
+
+### Method
+
+- Impulse sensitivity function (Hajimiri and Lee, "A general theory of phase noise in electrical
+  oscillators", IEEE JSSC 1998): the oscillator with its loop loads (the deck of benches/blocks.py: bias
+  cell, cml_buf into 60 fF a side, the ILFD on tp) in one transient at 200 steps a cycle, 3 ns of start-up,
+  then 40 kicks of 10 fC, 12 cycles apart: 20 phases on tp with +q, 10 on tp with -q (linearity), 10 on
+  tn with +q (the two tank nodes alike). Every zero crossing of tp - tn is fitted at once to one period, a
+  smooth background (cubic spline, knots every 4 ns) and one step a kick, with the first 7 cycles after
+  each kick left out; h_p(theta) (rad per coulomb into tp) is a two-harmonic Fourier series fitted to the
+  steps at their measured phases, and h_n(theta) = h_p(theta + 1/2).
+- Device noise: .noise of the same deck with tp and tn held by sources at the 20 bias points of one
+  unkicked cycle. White: the output h_p i_p + h_n i_n at the oscillation frequency, averaged over the
+  cycle (the Gamma_rms part, the coil's series resistance then seen as at the tank frequency). Flicker:
+  each device's flicker generators at 100 kHz and 1 MHz into tp, into tn and into both (to sign their
+  sum), averaged over the cycle with h before squaring (the Gamma_dc part).
+- Pump: .noise of cp with the bias cell into vctrl held at its lock value, both switches on (the reset
+  pulse) and both off, weighted by the reset's duty t_reset/Tref. Filter: .noise of lpf alone, the open
+  noise voltage at vctrl. Reference buffer: .noise at its switching point, input-referred to the 50 ohm
+  source (the source's resistance counted), its white level (mean density 10 MHz to 1 GHz) over the
+  50 ps edge's bandwidth, divided by the edge's slew: 31.6 fs rms an edge.
+- Shaping by the fitted loop's G = Icp Kvco Z/(N s): oscillator by 1/(1+G), pump and reference by N H,
+  the resistor's voltage by Kvco/f and 1/(1+G); sum; integral 10 kHz to 100 MHz. Table of L(f) by source
+  in the run folder (phase_noise_tt.txt); doc/phase_noise_tt.png is drawn from it by
+  `python3 -m scripts.phase_noise_plot`.
+
+Not in the estimate: the divider chain below the ILFD (the CML latches, cml2cmos and the TSPC stages
+have no static switching point for a .noise run, and no slew of their inputs was measured for this
+estimate), the ILFD's own noise, the reference source's own phase noise, and the bias cell's noise
+into the pump's current.
+
+### Design failures met
+
+- The kicks' phase steps read first from the crossings just before and after each kick (the settled
+  phase, one period from the start-up cycles) were not consistent: the -q kicks gave a function shifted by
+  a third of a cycle from the +q ones, and h_p had a mean larger than its swing. Cause: the slow nodes of
+  the deck (the varactors' bias resistors and capacitors, the bank's bias, about 2-3 ns each) still drift
+  the frequency through the whole 65 ns run, and each kick rings for more than 12 cycles while the ILFD
+  re-locks (period deviations of 10-35 fs). Fix: one least-squares fit of every crossing to the period,
+  the smooth background and the steps, the first 7 cycles after a kick left out. By hand with the
+  schematic ILFD (build/ netlists) the kicks still scattered by 0.41 rad/pC about the fit (fundamental
+  0.78 rad/pC); in the `signoff sim` run below, with the extracted ILFD, by 0.11 rad/pC about a
+  fundamental of 1.01 rad/pC (coefficient standard error 0.04 rad/pC, crossing residual 0.62 fs), the -q
+  and tn kicks 0.012 and 0.001 rad/pC off it on average. Gamma_dc (the mean, -0.005 rad/pC) is below its
+  standard error: the flicker part is uncertain, but it lies inside the loop's bandwidth, where 1/(1+G)
+  suppresses it.
+- .noise without an AC value on its input source aborts, and ngspice's binary raw file of a .noise run
+  repeats a generator's name (PSP's two flicker generators), which the raw reader refuses: the noise runs
+  give their inputs `ac 1` and write ASCII raw files, read generator by generator.
+- The reference buffer's input-referred noise integrated to 10 GHz gave 1.25 ps an edge: above the
+  buffer's bandwidth its gain falls and the noise referred to its input grows without meaning. Fix: the
+  white level below its bandwidth over the edge's bandwidth (31.6 fs).
+
+### Runs
+
+- `signoff sim signoff/radtank.toml model --corner tt` at commit 0262762 (schematic cells, extracted
+  ilfd_core; not a sign-off): jitter_ps = 0.715 ps rms, estimate (row: at most 1.5 ps), split
+  pump 0.713, oscillator 0.046, filter resistor 0.022, reference buffer 0.010 ps; free-running oscillator
+  L(1 MHz) = -109.7 dBc/Hz; h_rms 0.72 rad/pC. The whole bench took 405 CPU-seconds (6.75 CPU-minutes,
+  user+sys under /usr/bin/time, 5:20 wall), of which the noise runs 2.58 CPU-minutes; before them the
+  bench took about 4.2 CPU-minutes at tt, so tt is now over the model bench's 5 CPU-minute budget
+  (ss and ff run no noise). The transient of the kicks is most of it (about 2.4 CPU-minutes).
+- By hand (`python3` driver on build/ netlists, committed tt fit): 0.712 ps, pump 0.710; 2.69 CPU-minutes.
+
+The pump sets the estimate: both its sources are on for the 238 ps reset pulse of every cycle (5.75 %
+of it), in band, multiplied by N = 32.
