@@ -6,8 +6,8 @@ sections III and IV):
 
   isf_run        the impulse sensitivity function of the oscillator with its loop loads
                  (benches.blocks.oscillator_deck: bias cell, cml_buf into 60 fF a side, the ILFD on tp)
-                 from KICKS small charge kicks in ONE transient at 200 steps a cycle; each kick's phase
-                 shift is read from the settled zero crossings of tp - tn before and after it
+                 from KICKS small charge kicks (20) in ONE transient at 200 steps a cycle; each kick's
+                 phase shift is read from the zero crossings of tp - tn (model.noise isf_steps)
   core_noise_run .noise of the same deck with tp and tn held by sources at the cycle's bias points
                  (the 20 phases of one unkicked cycle): the short-circuit noise currents into tp and
                  tn, of every device of the deck, white at the oscillation frequency and flicker at
@@ -16,9 +16,12 @@ sections III and IV):
                  and down switches both on (the reset pulse, the only time the pump drives vctrl in
                  lock) and both off (hold)
   lpf_noise_run  .noise of the filter alone: the open-circuit noise voltage at vctrl (its resistor)
-  edge_runs      .noise at the edges: the reference buffer and the stages of the divider chain below
-                 the ILFD, each at its switching point, input-referred; the slew rates at their
-                 inputs from one short transient of the divider chain
+  refbuf_edge_run .noise of the reference buffer at its switching point, input-referred, over the
+                 reference's edge slew
+  div_edge_run   the divider chain (ILFD, two CML /2, cml2cmos, two TSPC /2): one transient of the
+                 chain gives each stage's output slope and node voltages at its crossing along one fb
+                 edge; one run of .noise of each stage frozen at that crossing gives its output noise
+                 voltage; v_n / slope is the stage's edge jitter
 """
 import math
 
@@ -31,13 +34,17 @@ KICK_Q = 10e-15             # C a kick: 2 to 3 % of the tank's charge swing (abo
                             # the largest phase shift is near 10 mrad and the response stays linear
 KICK_W = 3e-12              # a kick's current pulse: 1 ps edges, 2 ps flat (3 ps of charge, 8 deg)
 NPH = 20                    # phases of the cycle
-SPACE = 12                  # oscillator cycles between kicks: the tank's amplitude time constant
-                            # 2Q/w0 is 0.4 ns (3 cycles); the phase is read 7 to 11.5 cycles after
-T_WARM = 3.0e-9             # from the .ic to the first kick (start-up within 1.5 ns, as osc_measure)
-# The kicks: 20 phases on tp with +q, then 10 on tp with -q (linearity) and 10 on tn with +q
-# (symmetry between the two tank nodes), 40 in all.
-KICKS = ([("tp", +1, j) for j in range(NPH)] + [("tp", -1, j) for j in range(0, NPH, 2)]
-         + [("tn", +1, j) for j in range(1, NPH, 2)])
+SPACE = 9                   # oscillator cycles between kicks: the tank's amplitude time constant
+                            # 2Q/w0 is 0.4 ns (3 cycles); the phase is read 4 to 8.5 cycles after
+                            # (model.noise SKIP); 12 cycles and 40 kicks took 2.4 CPU-minutes
+T_WARM = 2.5e-9             # from the .ic to the first kick (start-up within 1.5 ns, as osc_measure;
+                            # the fit starts at 1.5 ns)
+# The kicks: 10 phases on tp with +q (every other one of the 20), then 5 on tp with -q (linearity)
+# and 5 on tn with +q (symmetry between the two tank nodes) at the odd phases, 20 in all (the
+# architecture's 20 to 50): tn's phase plus half a cycle falls on the -q kicks' phases, so the 20
+# kicks sit at 15 phases of h_p (the 10 even ones and 5 odd ones, each odd one met by both checks).
+KICKS = ([("tp", +1, j) for j in range(0, NPH, 2)] + [("tp", -1, j) for j in range(1, NPH, 4)]
+         + [("tn", +1, j) for j in range(3, NPH, 4)])
 
 
 def isf_deck(vdd, band, vtune, trim, f0):
@@ -283,3 +290,174 @@ echo "rt: vin_rms = $&vin"
 """
     r = rtsim.results(pool.run("noise_refbuf", body, ())[0])
     return r["vin_rms"] / (vdd / t_edge), r
+
+
+# ---------------------------------------------------------------- the divider chain's edges
+
+DIV_LEVELS = ("coils", "ilfd", "cml_div2", "divider")
+DIV_REL = 0.5e-9            # rstb released early: the chain divides while the ILFD pulls in
+DIV_STOP = 10e-9            # the ILFD is locked 4 ns after start at tt; the last fb rising edge after
+                            # DIV_SETTLED (one fb period is 4.1 ns) is the edge the estimate reads
+DIV_SETTLED = 5.8e-9
+DIV_STEP = 2.5e-12          # as the fit's latency run: 50 steps an injection cycle, 100 an ILFD output one
+L_HOLD = 1e3                # H: a node held at its transient value for the operating point, free for
+                            # .noise (6e10 ohm at 10 MHz)
+# The stages along one fb rising edge, last first: (name, output (+, -) in the transient, its input
+# (the previous stage's output), the stage's state nodes held at the crossing). A differential output
+# switches the next stage at zero; a CMOS one at vdd/2.
+DIV_STAGES = [
+    ("tspc /2 (fb)", ("fb", None), ("xdiv.d16", None), ("xdiv.xd32.n1", "xdiv.xd32.n2", "xdiv.xd32.o3")),
+    ("tspc /2", ("xdiv.d16", None), ("xdiv.d8", None), ("xdiv.xd16.n1", "xdiv.xd16.n2", "xdiv.xd16.o3")),
+    ("cml2cmos", ("xdiv.d8", None), ("xdiv.d8p", "xdiv.d8n"), ("xdiv.xc2c.a1", "xdiv.xc2c.b1")),
+    ("cml /2 (second)", ("xdiv.d8p", "xdiv.d8n"), ("xdiv.d4p", "xdiv.d4n"),
+     ("xdiv.d8p", "xdiv.d8n", "xdiv.xd8.mp", "xdiv.xd8.mn")),
+    ("cml /2 (first)", ("xdiv.d4p", "xdiv.d4n"), ("xdiv.d2p", "xdiv.d2n"),
+     ("xdiv.d4p", "xdiv.d4n", "xdiv.xd4.mp", "xdiv.xd4.mn")),
+    ("ilfd", ("xdiv.d2p", "xdiv.d2n"), ("inj", None), ("xdiv.d2p", "xdiv.d2n")),
+]
+
+
+def div_tran_deck(vdd, trim, f0, amp):
+    """The divider chain (spice/divider.spice) injected by a sine at f0 of the oscillator's swing, fb
+    loaded as in the loop (the PFD input and the fb/2 TSPC, 10 fF), released at DIV_REL."""
+    nodes = sorted({n for _, o, i, h in DIV_STAGES for n in (*o, *i, *h) if n} | {"vbn", "vb"})
+    return f"""
+vdd vdd 0 dc {vdd}
+ven en 0 dc {vdd}
+{blocks.bitsrc('t', blocks.TRIM, trim, vdd)}
+xbias en vbn vb ibias vdd 0 bias
+vibias ibias nib 0
+rib nib 0 1k
+vinj inj 0 sin({vdd/2} {amp:.4f} {f0:.6e})
+vrst rstb 0 pwl(0 0 {DIV_REL:.4e} 0 {DIV_REL + 20e-12:.4e} {vdd})
+xdiv inj vb trim3 trim2 trim1 trim0 en rstb fb vbn vdd 0 divider
+cfb fb 0 10f
+.options method=trap
+.save {' '.join(f'v({n})' for n in nodes)}
+.control
+set wr_singlescale
+set wr_vecnames
+tran {DIV_STEP:.3e} {DIV_STOP:.4e} 0 {DIV_STEP:.3e}
+wrdata div.txt {' '.join(f'v({n})' for n in nodes)}
+.endc
+""", nodes
+
+
+def _crossings(t, x, before):
+    """Crossing times of x through 0 (either way) before `before`, with the slope dx/dt there."""
+    i = np.nonzero(((x[:-1] < 0) & (x[1:] >= 0)) | ((x[:-1] > 0) & (x[1:] <= 0)))[0]
+    tc = t[i] - x[i] * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
+    sl = (x[i + 1] - x[i]) / (t[i + 1] - t[i])
+    keep = tc < before
+    return tc[keep], sl[keep]
+
+
+def div_edges(t, w, vdd):
+    """Along the last fb rising edge after DIV_SETTLED, each stage's output crossing: its time, slope (V/s,
+    of the differential output or of the CMOS one), peak-to-peak swing, and every saved node at that
+    instant. Stage k's edge is the last crossing of its output before stage k-1's edge."""
+    def sig(pair):
+        p, n = pair
+        return w[p] - (w[n] if n else vdd / 2)
+    fb = sig(("fb", None))
+    tc, sl = _crossings(t, fb, t[-1])
+    rise = tc[(sl > 0) & (tc > DIV_SETTLED)]
+    if not len(rise):
+        raise rtsim.SimError(f"noise_div: no fb rising edge after {DIV_SETTLED*1e9:g} ns")
+    before = float(rise[-1]) + 1e-15
+    out = []
+    for name, opair, _, _ in DIV_STAGES:
+        x = sig(opair)
+        tc, sl = _crossings(t, x, before)
+        if not len(tc):
+            raise rtsim.SimError(f"noise_div: no crossing of {name}'s output before {before*1e9:.3f} ns")
+        te, se = float(tc[-1]), abs(float(sl[-1]))
+        sel = (t > te - 1e-9) & (t < te + 1e-9) if opair[1] else (t > DIV_SETTLED - 2e-9)
+        vals = {n: float(np.interp(te, t, v)) for n, v in w.items()}
+        out.append(dict(name=name, t=te, slope=se, swing=float(x[sel].max() - x[sel].min()), v=vals))
+        before = te
+    return out
+
+
+def div_noise_deck(vdd, trim, edges):
+    """Each stage alone at its operating point at its output's crossing: its inputs held by DC sources
+    (noiseless: their noise is the previous stage's), its state nodes held for the operating point
+    through L_HOLD and free for .noise, its tail bias (vb, vbn) held at the bias cell's value. One
+    .noise a stage, 10 MHz to 1 GHz, of its output voltage."""
+    e = {x["name"]: x for x in edges}
+    lines = [f"vdd vdd 0 dc {vdd}", f"ven en 0 dc {vdd}", blocks.bitsrc('t', blocks.TRIM, trim, vdd),
+             f"vrst rstb 0 dc {vdd}", "vdum dum 0 dc 0 ac 1", "rdum dum 0 1k"]
+    v = edges[0]["v"]
+    lines += [f"vvb vb 0 dc {v['vb']:.5f}", f"vvbn vbn 0 dc {v['vbn']:.5f}"]
+    outs = []
+
+    def hold(tag, node, val):
+        lines.append(f"vh{tag} h{tag} 0 dc {val:.5f}")
+        lines.append(f"lh{tag} h{tag} {node} {L_HOLD:g}")
+
+    def held(k, nodes, vals):
+        for j, (n, val) in enumerate(zip(nodes, vals)):
+            hold(f"{k}_{j}", n, val)
+
+    # ILFD: inj held, its tank nodes held through L_HOLD (the hold then also carries the coil's DC
+    # current from the centre tap; the core's devices see the crossing's voltages)
+    s = e["ilfd"]["v"]
+    lines += [f"vs1i s1i 0 dc {s['inj']:.5f}", "xs1 s1p s1n s1i vb trim3 trim2 trim1 trim0 en vdd 0 ilfd"]
+    held(1, ("s1p", "s1n"), (s["xdiv.d2p"], s["xdiv.d2n"]))
+    outs.append(("ilfd", "v(s1p,s1n)"))
+    # the two CML /2: master and slave latches, clock held, outputs of both held through L_HOLD
+    for k, name, (ip, inn), (qp, qn, mp, mn) in ((2, "cml /2 (first)", ("xdiv.d2p", "xdiv.d2n"),
+                                                  ("xdiv.d4p", "xdiv.d4n", "xdiv.xd4.mp", "xdiv.xd4.mn")),
+                                                 (3, "cml /2 (second)", ("xdiv.d4p", "xdiv.d4n"),
+                                                  ("xdiv.d8p", "xdiv.d8n", "xdiv.xd8.mp", "xdiv.xd8.mn"))):
+        s = e[name]["v"]
+        lines += [f"vs{k}cp s{k}cp 0 dc {s[ip]:.5f}", f"vs{k}cn s{k}cn 0 dc {s[inn]:.5f}",
+                  f"xs{k}m s{k}qn s{k}qp s{k}cp s{k}cn rstb s{k}mp s{k}mn vbn vdd 0 cml_latch",
+                  f"xs{k}s s{k}mp s{k}mn s{k}cn s{k}cp rstb s{k}qp s{k}qn vbn vdd 0 cml_latch"]
+        held(k, (f"s{k}qp", f"s{k}qn", f"s{k}mp", f"s{k}mn"), (s[qp], s[qn], s[mp], s[mn]))
+        outs.append((name, f"v(s{k}qp,s{k}qn)"))
+    # cml2cmos: inputs held, its cross-coupled pair a1/b1 held through L_HOLD
+    s = e["cml2cmos"]["v"]
+    lines += [f"vs4p s4p 0 dc {s['xdiv.d8p']:.5f}", f"vs4n s4n 0 dc {s['xdiv.d8n']:.5f}",
+              "xs4 s4p s4n s4o vdd 0 cml2cmos"]
+    held(4, ("xs4.a1", "xs4.b1"), (s["xdiv.xc2c.a1"], s["xdiv.xc2c.b1"]))
+    outs.append(("cml2cmos", "v(s4o)"))
+    # the two TSPC /2: clock held, n1, n2, o3 held through L_HOLD
+    for k, name, ck, inst in ((5, "tspc /2", "xdiv.d8", "xdiv.xd16"), (6, "tspc /2 (fb)", "xdiv.d16", "xdiv.xd32")):
+        s = e[name]["v"]
+        lines += [f"vs{k}c s{k}c 0 dc {s[ck]:.5f}", f"xs{k} s{k}c rstb s{k}q s{k}qb vdd 0 tspc_div2"]
+        held(k, tuple(f"xs{k}.{n}" for n in ("n1", "n2", "o3")), tuple(s[f"{inst}.{n}"] for n in ("n1", "n2", "o3")))
+        outs.append((name, f"v(s{k}q)"))
+    ctl = [".control", "set filetype=ascii"]
+    for j, (name, out) in enumerate(outs):
+        ctl += [f"noise {out} vdum dec 10 1e7 1e9", "setplot noise1",
+                "let sw = mean(onoise_spectrum^2)", f"echo \"rt: sw{j} = $&sw\"", "destroy all"]
+    ctl += [".endc"]
+    return "\n".join(lines + ctl) + "\n", [n for n, _ in outs]
+
+
+def div_edge_run(pool, corner, trim, f0, amp):
+    """The divider chain's edges: one transient of the chain (slopes, swings and node voltages at each
+    stage's output crossing along one fb rising edge), then one ngspice run of .noise of each stage
+    at that crossing. Each stage's edge: sigma_t = sqrt(S_white bw) / slope, S_white the mean output
+    density from 10 MHz to 1 GHz (below the stage's bandwidth), bw = 1/(2 t_edge), t_edge =
+    swing / slope (as refbuf_edge_run). Returns [(stage, dict)] from the ILFD down to fb."""
+    vdd = corner.vdd
+    body, nodes = div_tran_deck(vdd, trim, f0, amp)
+    _, d = pool.run("noise_div_tran", body, DIV_LEVELS, minutes=20)
+    raw = np.loadtxt(d / "div.txt", skiprows=1)
+    (d / "div.txt").unlink()
+    t = raw[:, 0]
+    w = {n: raw[:, 1 + k] for k, n in enumerate(nodes)}
+    edges = div_edges(t, w, vdd)
+    body, names = div_noise_deck(vdd, trim, edges)
+    r = rtsim.results(pool.run("noise_div", body, DIV_LEVELS)[0])
+    out = []
+    for j, name in enumerate(names):
+        x = next(e for e in edges if e["name"] == name)
+        t_edge = x["swing"] / x["slope"]
+        bw = 1 / (2 * t_edge)
+        vn = math.sqrt(r[f"sw{j}"] * bw)
+        out.append((name, dict(sigma=vn / x["slope"], vn=vn, slope=x["slope"], swing=x["swing"],
+                               bw=bw, s_white=r[f"sw{j}"], t=x["t"])))
+    return out

@@ -33,9 +33,11 @@ main(corner, pool) fits every parameter afresh (model.fit.fit_corner) and prints
                      ESTIMATE of the random jitter, 10 kHz to 100 MHz, from the oscillator's impulse
                      sensitivity function (charge kicks in one transient) and .noise at the cycle's bias
                      points, the pump's, the filter resistor's and the reference buffer's .noise,
-                     shaped by the fitted loop at the mid reference's lock point (model.noise,
-                     benches.noise); jitter_est_*_ps split it by source; the table of L(f) by source
-                     goes to phase_noise_tt.txt in the run folder. The divider chain's noise is not in it.
+                     shaped by the fitted loop at the mid reference's lock point, and the divider
+                     chain's edges (each stage's v_n / slope at its output crossing, from one transient
+                     of the chain and .noise of each stage at that crossing) (model.noise,
+                     benches.noise); jitter_est_*_ps split it by source (jitter_est_div_ps the divider
+                     chain); the table of L(f) by source goes to phase_noise_tt.txt in the run folder.
   coldstart_us       when the logic bench's benches.logic.coldstart exists: the RTL in cocotb on Icarus
                      closed around model.loop.Analog at these parameters (worst of its cases); until
                      then not printed, and a line on stderr says so
@@ -280,7 +282,12 @@ def jitter_estimate(corner, pool, p, fref=242.1875e6):
     c0 = os.times()
     ps = bloop.presets(p, fref)
     band, v, trim = ps["band"], ps["vctrl0"], ps["trim"]
-    r = bn.isf_run(pool, corner, band, v, trim, p.f(band, v))
+    # the kicks' transient and the divider chain's edge runs side by side (the chain is injected at
+    # the fit's least oscillator swing, as the fit's latency run)
+    r, div = pool.map(lambda j: j(), [
+        lambda: bn.isf_run(pool, corner, band, v, trim, p.f(band, v)),
+        lambda: bn.div_edge_run(pool, corner, trim, p.f(band, v), float(p.notes["tp_swing_min_v"]))])
+    div_sigma = math.sqrt(sum(d["sigma"] ** 2 for _, d in div))
     rows, T, resid = mn.isf_steps(r["t_cross"], r["kicks"], bn.KICK_Q)
     cf, chk = mn.fit_isf(rows)
     ph = r["cycle"][0]
@@ -292,12 +299,13 @@ def jitter_estimate(corner, pool, p, fref=242.1875e6):
     f = mn.FGRID
     vco = mn.vco_phase_noise(core, cf, ph, f)
     src = dict(vco=vco["white"] + vco["flicker"], cp_on=mn.interp_log(*cp["on"], f),
-               cp_off=mn.interp_log(*cp["off"], f), lpf=mn.interp_log(*lpf, f), ref_sigma=ref_sigma)
+               cp_off=mn.interp_log(*cp["off"], f), lpf=mn.interp_log(*lpf, f), ref_sigma=ref_sigma,
+               div_sigma=div_sigma)
     shaped, lp = mn.shape(p, band, v, fref, f, src)
     fvco = lp["fvco"]
     figs = {"jitter_ps": mn.jitter(shaped["total"], f, fvco) * 1e12}
     for name, key in (("oscillator", "vco"), ("pump", "pump"), ("filter resistor", "resistor"),
-                      ("reference buffer", "refbuf")):
+                      ("reference buffer", "refbuf"), ("divider chain", "div")):
         figs[f"jitter_est_{key}_ps"] = mn.jitter(shaped[name], f, fvco) * 1e12
     rms, dc = mn.isf_figures(cf)
     L1m = 10 * math.log10(float(mn.interp_log(f, src["vco"], np.array([1e6]))[0]) / 2)
@@ -315,13 +323,17 @@ def jitter_estimate(corner, pool, p, fref=242.1875e6):
               f"crossing fit residual {resid*1e15:.2f} fs; {len(rows)} kicks of {bn.KICK_Q*1e15:g} fC",
               f"oscillator: white phase-rate {vco['white_rate']:.4e} rad^2/s^2/Hz, flicker slope "
               f"{vco['slope']:.2f}; reference buffer edge {ref_sigma*1e15:.1f} fs rms (trip {ref_r['vtrip']:.3f} V)",
+              f"divider chain edge {div_sigma*1e15:.1f} fs rms, by stage (sigma fs, v_n mV, slope V/ns, bw GHz): "
+              + "; ".join(f"{n} {d['sigma']*1e15:.1f}, {d['vn']*1e3:.3f}, {d['slope']*1e-9:.2f}, {d['bw']/1e9:.2f}"
+                          for n, d in div),
               "jitter 10 kHz - 100 MHz (ps rms, estimate): " + ", ".join(f"{k} {x:.4f}" for k, x in figs.items()
                                                                          if k.startswith("jitter")),
               f"noise runs took {cpu/60:.2f} CPU-minutes (ngspice, user+sys)",
               "white share by device (rad^2/s^2/Hz, largest 8): " + ", ".join(
                   f"{k} {x:.3e}" for k, x in sorted(vco["white_split"].items(), key=lambda kv: -kv[1])[:8]),
-              "not in it: the divider chain below the ILFD, the ILFD's own noise, the reference source's "
-              "own phase noise, the bias cell's noise into the pump"]
+              "not in it: the ILFD's own phase noise as an oscillator (only its v_n / slope at one "
+              "crossing is), the divider's flicker noise, the bias cell's noise into the pump and the "
+              "divider's tails, the reference source's own phase noise"]
     mn.write_table(corner.dir / "phase_noise_tt.txt", f, shaped, src["vco"], header)
     for ln in header:
         print("jitter estimate: " + ln, file=sys.stderr)

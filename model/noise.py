@@ -26,6 +26,9 @@ G = Icp Kvco Z / (N s), H = G / (1 + G);
     resistor     S_v,R (Kvco / f)^2 / |1 + G|^2   (the filter's own noise voltage at vctrl)
     reference    2 (2 pi fvco sigma)^2 / fref |H|^2: one edge's rms jitter sigma, white, sampled
                  once a reference cycle                                     (low pass)
+    divider      the same form with sigma_div: the rms sum of the chain's stage edges along one fb
+                 edge (each stage sigma_t = v_n / slope at its output crossing, benches.noise
+                 div_edge_run); fb meets the PFD where the reference does    (low pass)
 jitter = sqrt(integral of the sum over 10 kHz .. 100 MHz) / (2 pi fvco).
 """
 import math
@@ -33,7 +36,8 @@ import math
 import numpy as np
 
 KNOT = 4e-9
-SKIP = 7
+SKIP = 4                    # cycles after a kick left out of the fit (benches.noise SPACE is 9): 7
+                            # of 12 before; at 9 and 10 a space, 4 gave the least scatter of 4 to 8
 HARM = 2
 F_LO, F_HI = 1e4, 1e8
 FGRID = np.logspace(4, 8, 161)
@@ -152,6 +156,7 @@ def shape(p, band, vctrl, fref, f, sources):
     out["pump"] = s_cp * (2 * math.pi / icp) ** 2 * N ** 2 * H2
     out["filter resistor"] = sources["lpf"] * (kv / f) ** 2 * E2
     out["reference buffer"] = 2 * (2 * math.pi * fvco * sources["ref_sigma"]) ** 2 / fref * H2
+    out["divider chain"] = 2 * (2 * math.pi * fvco * sources["div_sigma"]) ** 2 / fref * H2
     out["total"] = sum(v for v in out.values())
     return out, dict(icp=icp, kvco=kv, duty=d, fvco=fvco)
 

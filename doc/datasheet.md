@@ -121,7 +121,7 @@ locked row with its limit, bench and state.
 | relock_fast (µs, stretch) | ≤ 0.5 | 0.641 | 0.518 | 0.640 | model | unmet (stretch) |
 | cold_start (µs) | ≤ 40 | 32.39 | 37.19 | 32.35 | model (RTL in cocotb around the model) | met |
 | ref_spur (dBc, stretch) | ≤ -42 | -70.97 | -69.66 | -76.34 | model | met |
-| jitter (ps rms), estimate | ≤ 1.5 | 0.715 (estimate, `signoff sim` at 0262762) | | | model | met (estimate; divider chain not in it) |
+| jitter (ps rms), estimate | ≤ 1.5 | 0.716 (estimate, divider chain 0.035 in it; `signoff sim`) | | | model | met (estimate) |
 | loop_lock (ps, run 1) | ≤ 10 | 1.045 | 1.155 | 1.332 | loop | met |
 | loop_offset (ps, run 1) | -30..30 | 6.72 | 13.38 | 3.25 | loop | met |
 | loop_count (run 2) | 0 | 0 | 0 | 0 | loop | met |
@@ -181,5 +181,6 @@ and the output buffer 4.65 mW (bench vco, CI-6); the other blocks are not measur
   ![Lock transient at tt](lock_tt.png)
 - Settling run (run 1) at tt, ss and ff (bench loop): settle_tt.png, settle_ss.png, settle_ff.png
 - Relock of the model at tt: relock_model_tt.png
-- Phase noise by source and the layout: not made yet (the jitter estimate and the layout are not
-  built).
+- Phase noise by source at tt, an estimate (oscillator, pump, filter resistor, reference buffer,
+  divider chain): phase_noise_tt.png
+- The layout's picture: not made yet.

@@ -1186,11 +1186,11 @@ the band, vctrl and trim that the loop benches preset).
 
 - Impulse sensitivity function (Hajimiri and Lee, "A general theory of phase noise in electrical
   oscillators", IEEE JSSC 1998): the oscillator with its loop loads (the deck of benches/blocks.py: bias
-  cell, cml_buf into 60 fF a side, the ILFD on tp) in one transient at 200 steps a cycle, 3 ns of start-up,
-  then 40 kicks of 10 fC, 12 cycles apart: 20 phases on tp with +q, 10 on tp with -q (linearity), 10 on
-  tn with +q (the two tank nodes alike). Every zero crossing of tp - tn is fitted at once to one period, a
-  smooth background (cubic spline, knots every 4 ns) and one step a kick, with the first 7 cycles after
-  each kick left out; h_p(theta) (rad per coulomb into tp) is a two-harmonic Fourier series fitted to the
+  cell, cml_buf into 60 fF a side, the ILFD on tp) in one transient at 200 steps a cycle, 2.5 ns of
+  start-up, then 20 kicks of 10 fC, 9 cycles apart: 10 phases on tp with +q (every other one of 20), 5 on
+  tp with -q (linearity), 5 on tn with +q (the two tank nodes alike), the last two sets on the same 5 odd
+  phases of h_p. Every zero crossing of tp - tn is fitted at once to one period, a smooth background
+  (cubic spline, knots every 4 ns) and one step a kick, with the first 4 cycles after each kick left out; h_p(theta) (rad per coulomb into tp) is a two-harmonic Fourier series fitted to the
   steps at their measured phases, and h_n(theta) = h_p(theta + 1/2).
 - Device noise: .noise of the same deck with tp and tn held by sources at the 20 bias points of one
   unkicked cycle. White: the output h_p i_p + h_n i_n at the oscillation frequency, averaged over the
@@ -1202,15 +1202,41 @@ the band, vctrl and trim that the loop benches preset).
   noise voltage at vctrl. Reference buffer: .noise at its switching point, input-referred to the 50 ohm
   source (the source's resistance counted), its white level (mean density 10 MHz to 1 GHz) over the
   50 ps edge's bandwidth, divided by the edge's slew: 31.6 fs rms an edge.
+- Divider chain (the estimate the field uses for clocked stages: an edge's timing error is the noise
+  voltage at the output over the output's slope where the next stage switches). One transient of the
+  chain (spice/divider.spice, the extracted ilfd_core under `signoff sim`) injected by a sine at the lock
+  point's 7.75 GHz of the fit's least oscillator swing (0.588 V, as the fit's latency run), reset released
+  at 0.5 ns, 10 ns at 2.5 ps steps, fb loaded by 10 fF. Along the last fb rising edge after 5.8 ns (the
+  ILFD locks within 4 ns), each stage's edge is the last crossing of its output before the next stage's
+  edge: differential outputs at zero (ILFD, both CML /2), CMOS ones at vdd/2 (cml2cmos, both TSPC); there
+  the output's slope, its swing and every state node. Then one ngspice run freezes each stage at that
+  instant: its inputs held by DC sources (noiseless; their noise is the stage before's), its state nodes
+  (the ILFD's tank nodes; both latches' outputs of a CML /2; cml2cmos's cross-coupled a1, b1; a TSPC's
+  n1, n2, o3) by DC sources through 1 kH (held for the operating point, free for .noise: 6e10 ohm at
+  10 MHz), vb and vbn at the bias cell's values; .noise of the stage's output from 10 MHz to 1 GHz. As for
+  the reference buffer, v_n^2 is the mean density over that band times the edge's bandwidth 1/(2 t_edge),
+  t_edge = swing / slope, and sigma_t = v_n / slope. The stages' errors add in rms along one fb edge (each
+  output edge carries its input edge's error plus its own); the sum is white at the PFD's fb input, once a
+  reference cycle, shaped as the reference buffer's: 2 (2 pi fvco sigma)^2 / fref |H|^2. Two runs, fixed:
+  the transient and the six .noise of the frozen stages (about 10 CPU-seconds together).
 - Shaping by the fitted loop's G = Icp Kvco Z/(N s): oscillator by 1/(1+G), pump and reference by N H,
   the resistor's voltage by Kvco/f and 1/(1+G); sum; integral 10 kHz to 100 MHz. Table of L(f) by source
   in the run folder (phase_noise_tt.txt); doc/phase_noise_tt.png is drawn from it by
   `python3 -m scripts.phase_noise_plot`.
 
-Not in the estimate: the divider chain below the ILFD (the CML latches, cml2cmos and the TSPC stages
-have no static switching point for a .noise run, and no slew of their inputs was measured for this
-estimate), the ILFD's own noise, the reference source's own phase noise, and the bias cell's noise
-into the pump's current.
+Not in the estimate:
+- The ILFD's own phase noise as an oscillator. Inside its lock range it tracks its input's phase up to
+  about its locking bandwidth; its lock range (about +-6 % of 7.75 GHz, +-465 MHz) lies far above the
+  band's 100 MHz, so its own phase noise is suppressed within the band and only its v_n / slope at the
+  frozen crossing is counted, as for the CML stages. There its coil shorts the tank at low frequency, so
+  that term is small (2 fs); its tank's noise near its oscillation frequency, turned into phase by its own
+  sensitivity function, and its amplitude-to-phase conversion of the oscillator's noise are left out.
+- The divider's flicker noise: the mean density from 10 MHz up is taken as white; below, each stage's
+  flicker would add in-band phase noise, times N^2 through the loop like the pump's.
+- Correlation of a stage's noise between successive edges, and the noise of each stage's inputs beyond
+  the edge it passes on (a frozen .noise a stage, not a periodic one).
+- The bias cell's noise into the pump's current and into the divider's tails (vb and vbn are held by
+  noiseless sources), and the reference source's own phase noise.
 
 ### Design failures met
 
@@ -1233,6 +1259,19 @@ into the pump's current.
 - The reference buffer's input-referred noise integrated to 10 GHz gave 1.25 ps an edge: above the
   buffer's bandwidth its gain falls and the noise referred to its input grows without meaning. Fix: the
   white level below its bandwidth over the edge's bandwidth (31.6 fs).
+- The model bench at tt took 6.75 CPU-minutes with the estimate, over its 5; the kicks' transient (40
+  kicks 12 cycles apart after 3 ns, 65 ns at 200 steps a cycle) was 2.4 of them. Fix: 20 kicks (the
+  least of the architecture's 20 to 50) 9 cycles apart after 2.5 ns (26 ns), with the first 4 cycles after
+  a kick left out of the fit instead of 7. By hand (committed tt fit, extracted ilfd_core) the kick scatter
+  about the fit was 0.160 rad/pC at 40 x 12 (coefficient s.e. 0.057, 135 CPU-s), 0.128 at 20 x 10
+  (0.064, 62 CPU-s), 0.142 at 20 x 9 (0.071, 64 CPU-s; the machine's load moves these by 10 %) and
+  0.185 at 20 x 8 (0.092, 55 CPU-s), each with 4 cycles left out (4 gave the least scatter of 4 to 8); h_rms
+  0.71 to 0.73 rad/pC in all. In `signoff sim` the scatter was 0.11 rad/pC at 40 x 12 and 0.098 at
+  20 x 9 (s.e. 0.04 and 0.049).
+- The divider's edges read first (by hand, committed tt fit) along the last fb edge before 8.8 ns, at
+  5.4 ns, only 1.4 ns after the ILFD's 4 ns locking time, gave the first CML /2 103 fs; along the edge at
+  9.5 ns (the run to 10 ns, edges after 5.8 ns) the `signoff sim` run gives it 61 fs, the other stages
+  within 3 fs of the first reading. The edge read is now the one after the ILFD has settled.
 
 ### Runs
 
@@ -1244,6 +1283,23 @@ into the pump's current.
   bench took about 4.2 CPU-minutes at tt, so tt is now over the model bench's 5 CPU-minute budget
   (ss and ff run no noise). The transient of the kicks is most of it (about 2.4 CPU-minutes).
 - By hand (`python3` driver on build/ netlists, committed tt fit): 0.712 ps, pump 0.710; 2.69 CPU-minutes.
+- `signoff sim signoff/radtank.toml model --corner tt` with the divider chain and 20 kicks 9 cycles apart
+  (schematic cells, extracted ilfd_core; not a sign-off): jitter_ps = 0.716 ps rms, estimate (row: at
+  most 1.5 ps), split pump 0.713, oscillator 0.046, divider chain 0.035 (jitter_est_div_ps), filter
+  resistor 0.022, reference buffer 0.010 ps. The divider's edge: 105.3 fs rms along one fb edge; by stage
+  (sigma; v_n; slope; bandwidth): ILFD 2.2 fs, 0.035 mV, 15.8 V/ns, 5.9 GHz; first CML /2 60.6 fs,
+  0.387 mV, 6.4 V/ns, 4.0 GHz; second CML /2 73.7 fs, 0.525 mV, 7.1 V/ns, 3.8 GHz; cml2cmos 15.5 fs,
+  0.488 mV, 31.6 V/ns, 12.4 GHz; first TSPC /2 28.8 fs, 0.512 mV, 17.8 V/ns, 7.0 GHz; the fb TSPC /2
+  30.3 fs, 0.469 mV, 15.5 V/ns, 6.1 GHz: the CML stages, whose outputs are slow near-sines, set it. ISF:
+  h_rms 0.73 rad/pC, fundamental 1.03 rad/pC, kick scatter 0.098 rad/pC (s.e. 0.049), -q and tn kicks
+  0.007 and 0.012 rad/pC off the fit, crossing residual 0.99 fs; free-running L(1 MHz) = -109.6 dBc/Hz.
+  The whole bench took 311.7 CPU-seconds (5.20 CPU-minutes, user+sys under /usr/bin/time, 3:40 wall),
+  of which the noise runs 1.33 CPU-minutes. A run just before with 20 kicks 10 cycles apart after 3 ns
+  gave the same jitter (0.716 ps, divider 0.035) in 344.4 CPU-seconds (5.74 CPU-minutes, noise runs
+  1.55); the rest of the bench (the fit, the model's rows, the cold start) took 4.19 and 3.87
+  CPU-minutes in the two runs, the machine's load between them. doc/phase_noise_tt.png is drawn from the
+  second run's table.
 
 The pump sets the estimate: both its sources are on for the 238 ps reset pulse of every cycle (5.75 %
-of it), in band, multiplied by N = 32.
+of it), in band, multiplied by N = 32. The divider chain adds 0.035 ps in rms (0.7160 against 0.7151
+without it).
