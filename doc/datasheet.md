@@ -123,7 +123,7 @@ locked row with its limit, bench and state.
 | relock_fast (µs, stretch) | ≤ 0.5 | 0.618 | 0.484 | 0.661 | model | met at ss only (stretch) |
 | cold_start (µs) | ≤ 40 | 30.74 | 37.10 | 30.88 | model (RTL in cocotb around the model) | met |
 | ref_spur (dBc, stretch) | ≤ -42 | -70.71 | -69.33 | -76.45 | model | met |
-| jitter (ps rms) | ≤ 1.5 | not built | | | model | pending |
+| jitter (ps rms), estimate | ≤ 1.5 | 0.716 (estimate, divider chain 0.035 in it; `signoff sim`) | | | model | met (estimate) |
 | loop_lock (ps, run 1) | ≤ 10 | 1.321 | 1.325 | 2.232 | loop | met |
 | loop_offset (ps, run 1) | -30..30 | 7.98 | 14.69 | 5.60 | loop | met |
 | loop_count (run 2) | 0 | 0 | 0 | 0 | loop | met |
@@ -219,4 +219,5 @@ layout-png`).
 - Settling run (run 1) at tt, ss and ff (bench loop): settle_tt.png, settle_ss.png, settle_ff.png
 - Relock of the model at tt: relock_model_tt.png
 - Layout of the drawn divider core: layout_ilfd_core.png (section 6).
-- Phase noise by source: not made yet (the jitter estimate is not built).
+- Phase noise by source at tt, an estimate (oscillator, pump, filter resistor, reference buffer,
+  divider chain): phase_noise_tt.png
