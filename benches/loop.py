@@ -356,11 +356,26 @@ def full(pool, corner, p, ps):
     figs["vctrl_min_v"] = float(v["x1.vctrl"][s].min())
     figs["vctrl_max_v"] = float(v["x1.vctrl"][s].max())
     vc0 = float(np.interp(tf[0], t, v["x1.vctrl"]))
+    figs.update(ripple_spur(p, ps["band"], t, v["x1.vctrl"], tf[-21], tf[-1]))
     write_csv(corner.dir / "full_phase.csv", tf, err, np.interp(tf, t, v["x1.vctrl"]))
     write_trace(corner.dir / "full_vctrl.csv", t, v["x1.vctrl"])
     print(f"loop_full: first fb edge {t_first*1e9:.4f} ns, refbuf delay {delay*1e12:.1f} ps, "
           f"aimed {PHI_SETTLE*1e12:.0f} ps, measured {err[0]*1e12:.1f} ps", file=sys.stderr)
     return dict(tf=tf, err=err, vc0=vc0, figs=figs, dir=corner.dir, name="full", latency=t_first - T_REL)
+
+
+def ripple_spur(p, band, t, vc, ta, tb):
+    """vctrl's component at fref over [ta, tb] in lock (whole reference periods, its linear drift
+    taken off), and the reference spur it sets through the band's Kvco: sidebands of
+    Kvco * A / (2 fref) (narrow-band FM)."""
+    s = (t >= ta) & (t <= tb)
+    tw, vw = t[s], vc[s]
+    vm = float(vw.mean())
+    vw = vw - np.polyval(np.polyfit(tw - tw[0], vw, 1), tw - tw[0])   # settling drift taken off
+    a = 2.0 / (tw[-1] - tw[0]) * abs(np.trapezoid(vw * np.exp(-2j * np.pi * FREF * tw), tw))
+    kvco = (p.f(band, vm + 0.01) - p.f(band, vm - 0.01)) / 0.02
+    return {"ripple_fref_uv": float(a * 1e6), "ripple_kvco_mhz_v": float(kvco / 1e6),
+            "ripple_spur_dbc": float(20 * np.log10(max(kvco * a / (2 * FREF), 1e-30)))}
 
 
 def model_error(p, ps, run):
