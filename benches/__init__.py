@@ -1,1 +1,3 @@
-"""Radtank benches: the command benches, their post scripts and the Python they share."""
+# =====================================================================================================
+# __init__.py: Radtank command benches and their shared Python
+# =====================================================================================================

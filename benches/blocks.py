@@ -1,9 +1,6 @@
-"""Radtank block runs shared by the command benches and the model's fit.
-
-The one oscillator sweep and the bit sources: the oscillator (spice/vco.spice) with the loads it has
-in the loop, the real bias cell, the output buffer into the serializer's 60 fF a side and the real
-ILFD on tp, measured at any list of (band, vtune) points in one ngspice process a group.
-"""
+# =====================================================================================================
+# blocks.py: block runs shared by the benches and the fit
+# =====================================================================================================
 from concurrent.futures import ThreadPoolExecutor
 import copy
 import os

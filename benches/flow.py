@@ -1,18 +1,7 @@
-"""Radtank controller through the kit's stock OpenROAD flow: routing and timing figures.
-
-Command bench with no corners (the flow times its own slow and fast corners): `python3 -m
-benches.flow` runs flow/run.sh, which empties build/flow/, runs ORFS on ihp-sg13g2 from rtl/ to
-the final layout, and times that layout with OpenSTA one corner to a session (flow/sta.tcl, the
-flow's own parasitics, the SDC's 5% derate). It then reads the flow's reports and prints
-
-  route_violations = N    the detailed router's remaining violations (5_route_drc.rpt) plus the
-                          nets that check_antennas flags (drt_antennas.log)
-  setup_slack_ns = X      worst over the slow and fast corners
-  hold_slack_ns = X       worst over the slow and fast corners
-
-and, for the datasheet, the cell and core areas and the power at typical (1.2 V, 25 C, OpenSTA's
-default activity). A missing report or an unparsed line is an error: it exits non-zero.
-"""
+# =====================================================================================================
+# flow.py: controller through the stock OpenROAD flow
+# =====================================================================================================
+# Usage: python3 -m benches.flow
 from pathlib import Path
 import re
 import subprocess

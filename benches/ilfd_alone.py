@@ -1,27 +1,7 @@
-"""Radtank divider core alone (bench `ilfd_alone` of signoff/ilfd_core.toml; Radtank architecture,
-section "Layout").
-
-The injection-locked /2 (spice/ilfd.spice around the ilfd_core that signoff gives, the schematic until
-the layout exists, then the extracted cell) with no oscillator:
-  - injected through a source impedance equal to the oscillator tank's at tp, at the oscillator's least
-    swing over the corners: a Thevenin source (benches/ilfd.py, thevenin) of SWING volts peak behind
-    RTH in parallel with L/4 and C tuned to the input frequency. SWING and RTH are constants, from the
-    `ilfd` bench of signoff/radtank.toml at ss, the corner of the least swing (swing_min_v, rth_ohm:
-    see below);
-  - loaded by the real first CML divider (spice/cml_div2.spice: two cml_latch leaves), its vbn and the
-    ILFD's vb at the operating point of the real bias cell at this corner. signoff lists ilfd_core
-    alone in this configuration, so the latch and bias leaves are read from build/cml_latch.spice and
-    build/bias.spice (`make netlists`);
-  - free-running frequencies and lock ranges from free-running as the `ilfd` bench measures them
-    (trim bit fit, 16 ns direct runs, edges to 0.25 %, inner end kept), for every edge within 2 % of
-    7.60 to 7.90 GHz;
-  - at each input frequency from 7.60 to 7.90 GHz in steps of 50 MHz, the logic's calibration rule
-    (worst gate phase: every pick it may make) chooses the trim; the margin there is
-    min(f - lock_lo, lock_hi - f)/f * 100 of the chosen code.
-Figures: margin_pct (least over the frequencies and picks), lock_pct_min, fr_lo_ghz, fr_hi_ghz,
-ilfd_fit_err_pct, edges_measured. Table: ilfd_alone.txt in the run's folder. Exits non-zero if a
-simulation fails, a leaf is missing or a margin rests on an estimated edge.
-"""
+# =====================================================================================================
+# ilfd_alone.py: divider core alone, drawn, over the output range
+# =====================================================================================================
+# Usage: python3 -m benches.ilfd_alone
 import sys
 
 from benches import blocks, rtsim

@@ -1,8 +1,7 @@
-"""Plot of the ilfd bench's tables: each band's span in the pump window against the lock range of the
-trim code the calibration rule picks for it (worst pick), at each corner run.
-
-    python3 benches/ilfd_plot.py OUT.png DIR_tt DIR_ss DIR_ff [--label "the run that made them"]
-"""
+# =====================================================================================================
+# ilfd_plot.py: band spans against calibrated lock ranges
+# =====================================================================================================
+# Usage: python3 benches/ilfd_plot.py OUT.png DIR_tt DIR_ss DIR_ff [--label "the run that made them"]
 import sys
 from pathlib import Path
 

@@ -1,14 +1,7 @@
-"""Radtank logic bench: the controller (rtl/) in cocotb on Icarus, closed around the loop model.
-
-Command bench with no corners (a logic simulation against the model, on which no corner bears):
-`python3 -m benches.logic` runs the cases of tests/cases/logic_cases.json, each at the fitted model
-parameters of the corner it names (tests/cases/params_<corner>.json), and prints one line a case,
-then `failures = N` (cases whose own checks failed) and `cases = N`. A case that fails stays in the
-list. The bench exits non-zero when the simulation itself fails (no results, a missing case).
-
-`coldstart(params, ...)` is the model bench's entry: the cold-start cases at one corner's fitted
-parameters, returning the worst cold-start time in us and the cases' times.
-"""
+# =====================================================================================================
+# logic.py: controller in cocotb around the loop model
+# =====================================================================================================
+# Usage: python3 -m benches.logic
 import json
 import os
 from pathlib import Path

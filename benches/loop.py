@@ -1,50 +1,7 @@
-"""Radtank loop benches: `python3 -m benches.loop MODE`, MODE model | loop | full.
-
-All three fit afresh at the corner they are given (model.fit.fit_corner, from block runs through
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST): nothing is stored between benches.
-
-model  the model's figures (model.bench.main).
-loop   the specification's two-run form, every corner (Radtank architecture, "Benches and figures"):
-       run 1, the settling run: the oscillator and the divider chain behavioural, fitted (the chosen
-         band's f(vctrl) over 0..vdd as a PWL table, integrated as the deviation from 32*fref; the
-         chain's release latency), with transistor refbuf, pfd, cp, lpf, vwin and bias; from the preset
-         band, trim, pump code and vctrl, the first fb edge PHI_SETTLE from a reference edge (DR-O5);
-         run 2: ten reference cycles of the whole transistor deck (spice/radtank.spice) started in lock,
-         the divider released as at wake so that the first fb edge meets a reference edge, then the
-         reference delayed by PHI_STEP.
-       The model (model.loop.settle) is started from run 1's measured phi0 and vctrl and compared with
-       run 1 over its whole settling response.
-full   the whole transistor deck from the presets with a phase error of PHI_SETTLE, run until settled
-       (typical corner), compared with the model over its whole response.
-
-Placing the first fb edge (the ff failure of the first loop, Radtank design notes "Loop in the
-two-run form"): the chain's latency after a release depends on where the release falls in the ILFD's
-cycle, which a divider-alone run does not share with the loop. So each transistor run is made twice:
-pass A runs the deck with the PFD and pump held until the first fb edge after the release and measures
-it (and the refbuf's delay); pass B is the same deck with the reference moved so that its edge lies
-where the run wants it against that fb edge. Until the first fb edge nothing in the deck depends on
-the reference (the PFD is held in reset, the pump is off), so pass B's first edge is pass A's.
-
-Figures, phase error = fb edge - reference edge at the PFD's inputs (refb):
-  loop: settle_wander_ps, settle_offset_ps  peak-to-peak and mean over the last 20 reference cycles (run 1)
-        phi0_ps, settle_ns                  first error; time from the first fb edge to the last cycle
-                                            more than 10 ps off the final mean (run 1)
-        vctrl_min_v, vctrl_max_v            vctrl extremes of run 1 after the PFD starts
-        model_error_pct                     max |phi_run1 - phi_model| / |phi0| x 100, edge by edge
-        count_error                         max |N - 32| over the ten cycles, N = oscillator cycles
-                                            (rising tp - tn crossings) between successive fb edges (run 2)
-        correction_ok                       1 when vctrl moves against the step (Kvco > 0: down for fb
-                                            early) and |error| at the last edge is below that at the
-                                            first edge after the step (run 2)
-        run2_*                              run 2's start error, step, errors and vctrl
-        model_vctrl_min_v, model_vctrl_max_v  the model's vctrl extremes over its whole run
-        latency_deck_ps, latency_fit_ps     release to first fb edge: the whole deck's (pass A), the
-                                            fit's (divider alone)
-  full: lock_wander_ps, lock_offset_ps, phi0_ps, settle_ns, power_mw, vctrl_min_v, vctrl_max_v,
-        model_error_pct
-  both: band, trim, icp_code, vctrl0_v (the presets)
-Exits non-zero when any simulation fails or a figure can't be measured.
-"""
+# =====================================================================================================
+# loop.py: loop benches: model, two-run form, whole loop
+# =====================================================================================================
+# Usage: python3 -m benches.loop MODE   (MODE: model | loop | full)
 import os
 import sys
 import time

@@ -1,28 +1,6 @@
-"""Radtank noise runs for the jitter estimate (model.noise puts them together), typical corner only.
-
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise is
-taken in two parts (Hajimiri and Lee, "A general theory of phase noise in electrical oscillators",
-sections III and IV):
-
-  isf_run        the impulse sensitivity function of the oscillator with its loop loads
-                 (benches.blocks.oscillator_deck: bias cell, cml_buf into 60 fF a side, the ILFD on tp)
-                 from KICKS small charge kicks (20) in ONE transient at 200 steps a cycle; each kick's
-                 phase shift is read from the zero crossings of tp - tn (model.noise isf_steps)
-  core_noise_run .noise of the same deck with tp and tn held by sources at the cycle's bias points
-                 (the 20 phases of one unkicked cycle): the short-circuit noise currents into tp and
-                 tn, of every device of the deck, white at the oscillation frequency and flicker at
-                 100 kHz and 1 MHz
-  cp_noise_run   .noise of the pump (with the real bias cell) into vctrl held at its lock value, up
-                 and down switches both on (the reset pulse, the only time the pump drives vctrl in
-                 lock) and both off (hold)
-  lpf_noise_run  .noise of the filter alone: the open-circuit noise voltage at vctrl (its resistor)
-  refbuf_edge_run .noise of the reference buffer at its switching point, input-referred, over the
-                 reference's edge slew
-  div_edge_run   the divider chain (ILFD, two CML /2, cml2cmos, two TSPC /2): one transient of the
-                 chain gives each stage's output slope and node voltages at its crossing along one fb
-                 edge; one run of .noise of each stage frozen at that crossing gives its output noise
-                 voltage; v_n / slope is the stage's edge jitter
-"""
+# =====================================================================================================
+# noise.py: noise runs for the jitter estimate, typical corner
+# =====================================================================================================
 import math
 
 import numpy as np

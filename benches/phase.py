@@ -1,15 +1,6 @@
-"""Phase error of a loop run, from ngspice's binary raw file.
-
-The phase error of reference cycle k is t_fb(k) - t_ref(k): the mid-supply rising crossings of the
-divider's output and of the reference at the PFD's inputs, paired cycle by cycle (each fb edge with
-the nearest reference edge). Figures (PREFIX is lock for a whole transistor loop, settle for the
-settling run of the two-run form):
-  PREFIX_wander_ps  peak-to-peak phase error over the last 20 reference cycles
-  PREFIX_offset_ps  mean phase error over the last 20 reference cycles
-  phi0_ps           the first measured phase error
-  settle_ns         time from the first fb edge to the last cycle whose error lies more than 10 ps
-                    from the final mean
-"""
+# =====================================================================================================
+# phase.py: loop run phase error from ngspice's raw file
+# =====================================================================================================
 import numpy as np
 from spicelib import RawRead
 

@@ -1,7 +1,6 @@
-"""Post script of the behavioural loop bench: its phase-error figures from the run's raw file.
-
-signoff starts it in the project's root after the deck has run in $SIGNOFF_DIR.
-"""
+# =====================================================================================================
+# phase_post.py: phase-error figures of the behavioural loop bench
+# =====================================================================================================
 import os
 import sys
 from pathlib import Path

@@ -1,11 +1,7 @@
-"""Radtank reset test: every output of the controller is known after reset, in Icarus.
-
-Command bench with no corners (a logic simulation in Icarus, on which no corner bears):
-`python3 -m benches.reset` compiles rtl/*.sv with tests/logic/reset_tb.sv and prints
-`unknown_outputs = N`, the number of output bits of radtank_ctrl that were x or z at any check
-from the assertion of rst_n on (at once, in reset with clk running, and 400 cycles after the
-release). It exits non-zero when the compile or the run fails or the bench prints no count.
-"""
+# =====================================================================================================
+# reset.py: every controller output known after reset
+# =====================================================================================================
+# Usage: python3 -m benches.reset
 import os
 from pathlib import Path
 import re

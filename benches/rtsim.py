@@ -1,13 +1,6 @@
-"""Running ngspice for Radtank's command benches.
-
-Under `signoff run` or `signoff sim`, a command bench gets the corner's model header in
-$SIGNOFF_HEADER, the leaf cells in $SIGNOFF_NETLIST and its own folder in $SIGNOFF_DIR. Run by hand
-(`python3 benches/X.py`), the same scripts build a typical-corner header and read the leaves from
-build/, so that a designer can try a block without signoff; only signoff's runs are sign-off runs.
-
-Every simulation is one ngspice process with one thread, in the bench's own folder. A failed run
-raises SimError, which the bench turns into a non-zero exit.
-"""
+# =====================================================================================================
+# rtsim.py: ngspice runs for the command benches
+# =====================================================================================================
 import os
 import re
 import subprocess

@@ -1,22 +1,7 @@
-"""The swap sequence: the loop from all-behavioural blocks to all-transistor blocks, one step at a time.
-
-Each stage is the loop deck with one more group of blocks on transistors (the rest from
-benches/behavioural.spice), started from the same presets as the `loop` bench (band, vctrl, trim, pump
-code and the divider's release latency, from the corner's fit) and run as long as `loop_full`:
-  S0  all behavioural (oscillator and divider in the phase domain, PFD, pump, ideal filter)
-  S1  + lpf and vwin on transistors
-  S2  + cp and bias
-  S3  + pfd, refbuf and the ref/2 TSPC
-  S4  + the divider chain (ILFD, CML /2, cml2cmos, TSPC) and the fb/2 TSPC, driven by a behavioural
-        oscillator waveform of the measured swing
-  S5  all transistors: the `loop_full` bench itself (not rerun here)
-The behavioural oscillator's gain is the chosen band's slope at the preset vctrl, from the fit, and
-its swing one oscillator run at the preset; the behavioural pump is 0.6 mA. The first fb edge is
-placed from the fitted latency (stage S4's edge, on the transistor chain, lands where the release
-falls in the ILFD's cycle). Prints one line a stage (phi0, wander, offset, settle) and writes
-swaps.csv in the run folder. Run: python3 -m benches.swaps [--stages S0,S1] (typical corner by hand,
-or RT_CORNER=ss); `make swaps`. Not a sign-off run.
-"""
+# =====================================================================================================
+# swaps.py: swap sequence, behavioural to transistor blocks
+# =====================================================================================================
+# Usage: python3 -m benches.swaps [--stages S0,S1]   (RT_CORNER=ss for another corner)
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path

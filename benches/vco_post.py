@@ -1,29 +1,7 @@
-"""Figures of the Radtank oscillator bench (benches/vco.sp) from the table it writes.
-
-The deck writes vco_table.txt in the run's folder ($SIGNOFF_DIR): one row for each band 0..31 at
-vtune = 0.30 V, vdd/2 and vdd - 0.30 V, with the frequency, the single-ended tp amplitude and the
-core's supply current, the output buffer's differential peak-to-peak swing into 60 fF a side and
-its supply current; and push.txt: band 16 at vtune = vdd/2 with the core's supply at vdd x 0.98 and
-x 1.02. This script checks that every point oscillated, leaves the table as vco_table.csv beside it
-and prints:
-
-  fmin_ghz        lowest band's lowest frequency over the window
-  fmax_ghz        highest band's highest frequency over the window
-  overlap_min     least, over adjacent band pairs, of the intersection of their spans over the
-                  window divided by the wider band's width
-  kvco_min_mhz_v  least and largest Kvco over all bands, from the two half-window slopes
-  kvco_max_mhz_v  (0.30 V to vdd/2, and vdd/2 to vdd - 0.30 V)
-  step_mhz        mean band step at vdd/2
-  centre_dev_max  largest |f(vdd/2) - span centre| over the span, over all bands
-  swing_v         least single-ended tp amplitude
-  vco_power_mw    core alone, mean over all points
-  buf_swing_vppd  least differential peak-to-peak swing at the buffer's output (60 fF a side)
-  buf_power_mw    output buffer, mean over all points (the bias cell is on the loads' supply)
-  pushing_mhz_v   supply pushing: frequency change per volt of the core's supply, band 16, vdd/2
-
-Usage: python3 benches/vco_post.py [RUN_DIR]   (default $SIGNOFF_DIR). Exits non-zero on any missing
-or failed point, so that no stale figure is printed.
-"""
+# =====================================================================================================
+# vco_post.py: oscillator bench figures from its table
+# =====================================================================================================
+# Usage: python3 benches/vco_post.py [RUN_DIR]   (default $SIGNOFF_DIR)
 import csv
 import os
 import sys

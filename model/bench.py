@@ -1,47 +1,6 @@
-"""Radtank bench `model`: the fit at this corner, then the model's rows.
-
-main(corner, pool) fits every parameter afresh (model.fit.fit_corner) and prints, as `name = value`:
-
-  peaking_db         closed-loop peaking, worst over every band and over the pump window (13 points of
-                     0.30 V .. vdd - 0.30 V), from the linear loop
-                         G(s) = Icp Kvco Z(s) / (N s),   Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)),
-                         Cs = C1 C2 / (C1 + C2),   H = G / (1 + G),
-                     with Icp the mean of the fitted up and down currents of the band's pump code and
-                     Kvco the fitted slope at that vctrl
-  bandwidth_mhz_min, bandwidth_mhz_max
-                     unity-gain frequency of G (|G| = 1), least and greatest over bands and the window;
-                     |G| falls with f, and a point where it does not cross 1 on the 10 kHz .. 1 GHz grid
-                     reads as the grid's end it lies beyond (a line on stderr says so)
-  relock_us          after 100 us of standby with 5 nA of hold leakage (either sign), the wake phase
-                     swept over -300 .. +300 ps in 50 ps steps, at the band and reference of the corner's
-                     lowest loop gain: the restart (restart_time: the controller's wake wait, set from
-                     the slow corner's start-up, three clk and one reference period) plus the
-                     settling from the first fb edge until the phase error stays within 10 ps of its
-                     final value (edge-by-edge loop, model.loop.settle); the worst over the sweep. A
-                     wake phase whose error is still more than 10 ps off its final value within the
-                     last 20 edges of the 2 us run has not settled: it counts as the whole run, 2 us
-                     (as a cold start that does not lock counts as its whole run), so the figure is
-                     the restart plus 2 us and fails the 1 us row; stderr and model_tables.txt name it
-  spur_dbc           reference spur in lock from the pump's mismatch, its reset-pulse charge q_reset
-                     and the hold leakage: the static offset phi that makes the net charge of a cycle
-                     zero, the fundamental I1 of the cycle's current pulses, V1 = I1 |Z(j 2 pi fref)|
-                     on vctrl, and the FM sideband Kvco V1 / (2 fref), in dBc; the worst over bands
-                     locked inside the window at the three references (spur())
-  offset_ps_min, offset_ps_max
-                     that static offset phi (fb - ref), least and greatest over the same points
-  jitter_ps          typical corner only (the row is tt only; at ss and ff nothing is printed): an
-                     ESTIMATE of the random jitter, 10 kHz to 100 MHz, from the oscillator's impulse
-                     sensitivity function (charge kicks in one transient) and .noise at the cycle's bias
-                     points, the pump's, the filter resistor's and the reference buffer's .noise,
-                     shaped by the fitted loop at the mid reference's lock point, and the divider
-                     chain's edges (each stage's v_n / slope at its output crossing, from one transient
-                     of the chain and .noise of each stage at that crossing) (model.noise,
-                     benches.noise); jitter_est_*_ps split it by source (jitter_est_div_ps the divider
-                     chain); the table of L(f) by source goes to phase_noise_tt.txt in the run folder.
-  coldstart_us       when the logic bench's benches.logic.coldstart exists: the RTL in cocotb on Icarus
-                     closed around model.loop.Analog at these parameters (worst of its cases); until
-                     then not printed, and a line on stderr says so
-"""
+# =====================================================================================================
+# bench.py: model bench: fit, then the model's rows
+# =====================================================================================================
 import math
 import sys
 

@@ -1,44 +1,6 @@
-"""Radtank loop model: every parameter of one corner, fitted from fresh block runs at that corner.
-
-fit_corner(pool, corner, parts="all") -> Params. Nothing is stored between runs; each part below is
-a short ngspice run of the transistor cells (benches.blocks.Pool: at most 2 at once):
-
-  oscillator  f(band, vctrl), 0 V to vdd (benches.blocks.osc_sweep: the oscillator with its loop loads).
-              An LC tank gives 1/f^2 = 4 pi^2 L (C_fixed + C_bank(band) + C_var(vctrl)), so two facts
-              are fitted and put together:
-              - at vdd/2, 1/f^2 is linear in the five bank bits (one capacitance a bit): bands 0, 1, 2,
-                4, 8, 16 and 31 are run, the six coefficients fitted by least squares over the seven;
-              - the varactor's part D(v) = 1/f^2(band, v) - 1/f^2(band, vdd/2), run at 9 points of
-                0..vdd (0, 0.15 V, the window's ends 0.30 V and vdd - 0.30 V, three points between them,
-                vdd - 0.15 V, vdd) at bands 0 and 31, is interpolated between those bands in
-                1/f^2(vdd/2) (the tank's total capacitance) and between the points by a monotone cubic.
-              23 points in all. The bank step (bank_step_pct in notes) is the mean relative step
-              between adjacent bands at vdd/2.
-  pump        cp with the real bias cell, by DC runs at 13 points of 0..vdd, every code (run_pump):
-              vbp found in the hold state, then forced while the up or the down switch alone is on;
-              the up and down tables keep the replica's mismatch.
-  hold, pre   the same cp with en = 0: the current into vctrl over the window (held-node leakage,
-              the largest magnitude, signed); with pre = 1 the slope gives r_pre.
-  filter      lpf alone, AC current into vctrl at 1 MHz and 30 MHz: R, C1, C2 solved exactly from
-              Y = jwC2 + 1/(R + 1/(jwC1)) (res and cap corners show).
-  ILFD        ilfd with the real bias cell, its outputs loaded by 53 fF a side (the CML divider's
-              input at 4.25 GHz, Radtank design notes, "Divider chain below the ILFD"; the divider's
-              own nonlinear load is given up for speed), injected by a sine of the oscillator's least
-              swing at tp: free-running at every code; at codes 0, 3, 6, 9, 12 and 15 the pulled output
-              frequency with the input 12 % below and above twice the free-running frequency, from
-              which Adler's beat, fout = (fin - sgn sqrt((fin - fc)^2 - df^2))/2, gives both edges
-              (two runs a code, no bisection); the edges of the other codes are interpolated over
-              the code as fractions of twice their free-running frequency. What this gives up:
-              Adler's law at large injection, and the lock hysteresis (the beat is that of a divider
-              that is not locked, so the edges are acquisition edges, not hold edges).
-  PFD         pfd driving the real cp (vctrl at vdd/2), ref and fb together, codes 01 and 11: the
-              reset pulse t_reset and the net charge q_reset of a settled cycle (run_pfd).
-  latency     spice/divider.spice injected by a sine at 32 x 242.1875 MHz of the oscillator's swing,
-              div_rstb released 4 ns in: release to the first fb rising edge.
-  start-up    oscillator (with its loads) and ILFD with its CML divider, every enable raised at 1 ns
-              from rest: t_startup = from enable to the first ILFD output cycle after which every
-              cycle stays within 1 % of two oscillator periods.
-"""
+# =====================================================================================================
+# fit.py: loop model parameters fitted from block runs
+# =====================================================================================================
 import math
 import os
 import sys

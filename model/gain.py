@@ -1,14 +1,6 @@
-"""Radtank loop model: the pump code of each band, from the fitted loop gain.
-
-Radtank architecture, "Loop": Icp * Kvco within 0.85 to 1.4 times its nominal, Kvco 110 MHz/V times
-Icp 0.6 mA, in every band over the whole pump window (vctrl 0.30 V to vdd - 0.30 V) at every corner.
-Icp is the mean of the fitted up and down currents at vctrl; Kvco the fitted slope of f(band, vctrl).
-The oscillator's gain still varies 1.6 to 1.8 times over the window within a band (Radtank design
-notes, "Flat Kvco"), so with the pump's spread no code keeps every ratio inside that range. A band's
-code is therefore the one with the least worst closed-loop peaking over the window and the corners
-(the figure the range exists to bound); among codes within 0.05 dB of it, the one whose ratios lie
-least past 0.85..1.4 and nearest its middle in the log (sqrt(0.85 * 1.4) = 1.09).
-"""
+# =====================================================================================================
+# gain.py: pump code of each band from the loop gain
+# =====================================================================================================
 import math
 from pathlib import Path
 

@@ -1,32 +1,6 @@
-"""Radtank loop model: the edge-by-edge loop of the Radtank architecture, section "Model".
-
-Between events the plant obeys, with v2 = vctrl (on C2) and v1 the voltage on C1 behind R:
-
-    C2 dv2/dt = i_cp - (v2 - v1)/R          (pump current i_cp into vctrl)
-    C1 dv1/dt = (v2 - v1)/R
-    dphi/dt   = f(band, v2)                 (oscillator phase, cycles)
-    dpsi/dt   = fvco/2 when the ILFD locks (lock_lo[trim] <= fvco <= lock_hi[trim]),
-                else its pulled rate (fvco - sgn(fvco - fc) sqrt((fvco - fc)^2 - df^2)) / 2
-                (Adler; fc, df the centre and half-width of the trim code's lock range)
-
-with i_cp = up*iup(code, v2) - dn*idn(code, v2) + leak while the pump is enabled, leak alone in hold.
-Under a constant i_cp the filter has the exact solution (charge Q = C1 v1 + C2 v2, difference
-u = v2 - v1, tau = R C1 C2 / (C1 + C2)):
-
-    Q(t) = Q0 + i_cp t
-    u(t) = u_inf + (u0 - u_inf) exp(-t/tau),   u_inf = i_cp R C1 / (C1 + C2)
-    v2   = (Q + C1 u) / (C1 + C2)
-
-so each interval is cut into short steps over which i_cp is held at its start value (the pump's
-current depends on vctrl), the filter advanced exactly and the phase integrated by Simpson's rule
-over the exact v2(t). Events are the reference's rising edges, fb's rising edges (psi reaching the
-next multiple of 16 ILFD cycles: /2 /2 /4 below the ILFD) and the end of the PFD's reset pulse.
-
-PFD: tri-state. A ref edge sets UP, an fb edge sets DN; when both are set they clear together
-t_reset later (both pump switches on for t_reset), and the pump leaves the net charge q_reset[code]
-on C2 (v2 += q_reset / C2: the switches' charge and the up and down paths' skew, which set the
-static phase offset). pfd_rstb = 0 clears and holds both.
-"""
+# =====================================================================================================
+# loop.py: edge-by-edge loop model
+# =====================================================================================================
 import math
 
 import numpy as np

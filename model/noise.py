@@ -1,36 +1,6 @@
-"""Radtank jitter estimate at the typical corner: phase noise by source, shaped by the fitted loop.
-
-An estimate, not a measurement: ngspice has no periodic noise analysis, so each source is taken
-from the runs of benches.noise and put together by the equations below.
-
-Oscillator (Hajimiri and Lee, "A general theory of phase noise in electrical oscillators"). A charge
-q into tp at phase theta of the cycle shifts the phase by h_p(theta) q (h in rad/C; the impulse
-sensitivity function is Gamma = h q_max). From the kicks: a least-squares fit of every crossing time
-of tp - tn to one period, a smooth background (cubic spline, knots every KNOT s: the slow bias
-nodes settle over the run) and one step a kick (the crossings of the first SKIP cycles after a kick,
-while the tank's amplitude and the ILFD recover, left out); h_p is then a Fourier series of
-HARM harmonics fitted to the steps over their measured phases, with tn's kicks at theta + 1/2
-(the tank's two nodes alike, a check that the fit reports), and h_n(theta) = h_p(theta + 1/2).
-The noise currents i_p, i_n into the held nodes at the cycle's bias points give, with
-phi' = h_p i_p + h_n i_n,
-    white:   S_phi'(f) = mean over theta of S[h_p i_p + h_n i_n](theta) at f0   (Gamma_rms part)
-    flicker: S_phi'(f) = sum over devices (mean over theta of h_p a_p + h_n a_n)^2  (Gamma_dc part)
-with a_p, a_n a device's flicker current into tp and tn at f (signed by their sum's run), and
-S_phi(f) = S_phi'(f) / (2 pi f)^2 free-running, single-sided, rad^2/Hz; L(f) = S_phi / 2.
-
-Loop (the fitted loop at tt, model.bench.open_loop at the lock point of the mid reference):
-G = Icp Kvco Z / (N s), H = G / (1 + G);
-    oscillator   S_phi,vco / |1 + G|^2                                      (high pass)
-    pump         S_i,eff (2 pi / Icp)^2 N^2 |H|^2, S_i,eff = d S_on + (1 - d) S_off,
-                 d = t_reset / Tref (both switches on for the reset pulse in lock)  (low pass)
-    resistor     S_v,R (Kvco / f)^2 / |1 + G|^2   (the filter's own noise voltage at vctrl)
-    reference    2 (2 pi fvco sigma)^2 / fref |H|^2: one edge's rms jitter sigma, white, sampled
-                 once a reference cycle                                     (low pass)
-    divider      the same form with sigma_div: the rms sum of the chain's stage edges along one fb
-                 edge (each stage sigma_t = v_n / slope at its output crossing, benches.noise
-                 div_edge_run); fb meets the PFD where the reference does    (low pass)
-jitter = sqrt(integral of the sum over 10 kHz .. 100 MHz) / (2 pi fvco).
-"""
+# =====================================================================================================
+# noise.py: jitter estimate: phase noise by source
+# =====================================================================================================
 import math
 
 import numpy as np

@@ -1,8 +1,6 @@
-"""Radtank loop model: the parameters of one corner, fitted from that corner's block runs.
-
-Every table is over the same vctrl grid, 0 V to vdd, because large transients leave the pump window
-(Radtank design review, R2). Frequencies in Hz, currents in A, times in s.
-"""
+# =====================================================================================================
+# params.py: fitted loop model parameters of one corner
+# =====================================================================================================
 from dataclasses import dataclass, field, asdict
 import json
 

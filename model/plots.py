@@ -1,11 +1,7 @@
-"""Radtank loop model: the relock plot of the datasheet and design notes (by hand, not in CI).
-
-    python3 -m model.plots --corner tt --out doc/relock_model_tt.png
-
-From the committed fit of the corner (tests/cases/params_<corner>.json): the phase error after wake
-at the corner's lowest loop gain, for the wake phases the model bench sweeps (-300 .. +300 ps) with
-5 nA of hold leakage over 100 us, as model.bench.relock runs them. The title names the fit's commit.
-"""
+# =====================================================================================================
+# plots.py: relock plot of the model
+# =====================================================================================================
+# Usage: python3 -m model.plots --corner tt --out doc/relock_model_tt.png
 import argparse
 import subprocess
 

@@ -1,10 +1,8 @@
-"""Radtank phase noise by source (doc/phase_noise_tt.png) from the model bench's table.
-
-The model bench writes phase_noise_tt.txt in its run folder at the typical corner: L(f) of each
-source shaped by the fitted loop, their total and the free-running oscillator, an estimate
-(model.noise). Run: python3 -m scripts.phase_noise_plot [TABLE] [--out PNG]; TABLE defaults to the
-`signoff sim signoff/radtank.toml model --corner tt` folder. A missing table is an error.
-"""
+# =====================================================================================================
+# phase_noise_plot.py: phase noise by source plot
+# =====================================================================================================
+# Usage: python3 -m scripts.phase_noise_plot [TABLE] [--out PNG]
+"""Radtank phase noise by source (doc/phase_noise_tt.png) from the model bench's table."""
 import argparse
 import sys
 from pathlib import Path

@@ -1,19 +1,7 @@
-"""Radtank's plots (doc/*.png, committed), made from the bench runs that `signoff sim` leaves in build/.
-
-  doc/tuning_tt.png     every band's frequency against vctrl over the pump window (bench vco, tt)
-  doc/lock_tt.png       the whole transistor loop's phase error per reference cycle, with the model
-                        started from its measured phi0 and vctrl, and vctrl (bench loop_full, tt)
-  doc/settle_CORNER.png run 1 of the two-run form (behavioural oscillator and dividers, transistor
-                        pfd, pump and filter) with the model, and vctrl (bench loop, each corner run)
-
-Each plot names the run it was made from: the loop benches record their command and commit in
-their folder (loop_run.txt, full_run.txt); for the vco bench, and for a loop run without that record,
-the commit given by --commit (else "commit not recorded"). Run:
-python3 -m scripts.plots [--run OUT] [--commit HASH] [PLOT ...], where OUT is a `signoff run` folder
-(build/signoff/radtank), by default the `signoff sim` folders, and PLOT is any of tuning, lock,
-settle_tt, settle_ss, settle_ff (default all). A plot whose run is missing is not made, and the script
-says so and exits non-zero.
-"""
+# =====================================================================================================
+# plots.py: datasheet plots from the benches' runs
+# =====================================================================================================
+# Usage: python3 -m scripts.plots [--run OUT] [--commit HASH] [PLOT ...]
 import argparse
 import csv
 import sys

@@ -1,20 +1,8 @@
-"""Radtank seed tables: writes rtl/seed_table.svh, the reset values of the controller's tables.
-
-    python3 -m scripts.seeds [--out rtl/seed_table.svh] [params_tt.json params_ss.json params_ff.json]
-
-From the fitted parameters of the three corners (tests/cases/params_tt.json, params_ss.json,
-params_ff.json by default; model/params.py's Params):
-- the trim seed of each band: the code whose lock range best centres that band over the three
-  corners, i.e. the code with the greatest least margin, over the corners, between the band's span
-  over the pump window (vctrl 0.30 V to vdd - 0.30 V) and the code's lock range;
-- the pump code of each band: model.gain.choose_pump_codes over the three corners;
-- the bank step: the mean relative step between adjacent bands at vdd/2 over the corners, in units
-  of 2^-15 (the search jumps round(eps / step) bands);
-- the wake wait: the oscillator and ILFD start-up at ss with 25% margin, in cycles of the fastest clk
-  (246.875 MHz / 2), at least 1;
-- the sign of the oscillator's gain (which rail calls for which band step) and the sense of the
-  ILFD's trim (on which side of a run of locked codes the counts are higher).
-"""
+# =====================================================================================================
+# seeds.py: writes the controller's seed tables
+# =====================================================================================================
+# Usage: python3 -m scripts.seeds [--out rtl/seed_table.svh] [params_tt.json params_ss.json params_ff.json]
+"""Radtank seed tables: writes rtl/seed_table.svh, the reset values of the controller's tables."""
 import argparse
 import math
 from pathlib import Path

@@ -1,13 +1,6 @@
-"""Radtank logic bench: the controller closed around the loop model, edge by edge, in cocotb.
-
-Each cycle of clk (= ref/2, its rising edges on every other ref edge of the model): the controller's
-outputs are read just after the rising edge and set as the model's inputs from that edge, and
-cp_en and pfd_rstb (registered on the falling edge) again just after the falling edge; the model
-advances half a clk period at a time and returns its fb2 rising edges, which are driven into the
-controller at their times (high for half a nominal fb2 period); vlo and vhi are driven from the
-model's state at the end of the period. Host actions (register writes, stby, rst_n) are driven at
-the falling edge of clk, so that they are stable at the next rising edge.
-"""
+# =====================================================================================================
+# loop_harness.py: controller closed around the loop model, in cocotb
+# =====================================================================================================
 from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
 

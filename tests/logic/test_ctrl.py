@@ -1,11 +1,6 @@
-"""Radtank logic bench, the cases: the controller (rtl/) closed around the loop model.
-
-The case list and the parameter files come from RT_LOGIC_CASES (a JSON list of cases, each naming
-its kind, its corner's parameter file and its settings); each case's outcome goes to RT_LOGIC_RESULTS.
-Each case checks its own outcome; a case that fails is recorded with its reasons and the run goes on.
-With RT_LOGIC_TRACE set, each result also carries the case's trace (state, band, trim, locked on each
-change), its count windows and the model's inputs on each change, for reading a failure.
-"""
+# =====================================================================================================
+# test_ctrl.py: logic bench cases
+# =====================================================================================================
 import copy
 import json
 import os

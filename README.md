@@ -40,7 +40,8 @@ with every open item in `signoff/pending`.
 - `signoff/`: the sign-off configurations `radtank.toml` and `ilfd_core.toml`, with the locked limits
   they include and the pending list.
 - `doc/`: the Radtank datasheet, the block datasheets of the oscillator and the divider, the review
-  table (`doc/design_review.rst`), the design notes and the CI times.
+  table (`doc/design_review.rst`), the design notes, the CI times and how the benches and the loop
+  model measure (`doc/benches.md`).
 
 ## Results
 

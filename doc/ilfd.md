@@ -102,17 +102,95 @@ Every |VGS|, |VGD| and |VDS| is within 1.65 V. The swing passes the "about 0.45 
 
 ## How the bench works
 
-See the docstring of `benches/ilfd.py`:
+Radtank divider bench (bench `ilfd`): the injection-locked /2 against the oscillator it divides.
 
-1. The oscillator (the shared sweep of benches/blocks.py) runs at bands 0, 1, 2, 4, 8, 16 and the
-   check bands 15 and 31, at three vtune points; the other bands follow from the bank's bits
-   (1/f^2 adds); one more point measures the tank's resistance at tp.
-2. The bias cell's operating point gives vb and vbn. ILFD free-running for codes 0, 1, 2, 4, 8 and the
-   check code 15; the other codes from the trim bits.
-3. Lock edges from free-running by 16 ns direct runs, bracketed to 0.25 % of the input (inner end
-   kept), for every edge within 2 % of the bands' range; farther edges are estimated and marked, and
-   one on which a margin rests is then measured.
-4. The calibration rule with Adler's slip outside lock, W_c = 80; undecided codes are taken both ways
-   and the worst is kept; the margin with the trim kept at band +-1.
-5. Tables `ilfd_bands.txt` and `ilfd_codes.txt` go to the run folder; `benches/ilfd_plot.py` plots
-   them. The plot `doc/ilfd_lock.png` is still the first loop's (made before these changes).
+```text
+At the corner it is given, from fresh simulations only (no stored table):
+  (a) the oscillator with its loop loads (benches/blocks.py, osc_sweep: bias cell, cml_buf into 60 fF a
+      side, the ILFD on tp at trim 8) at vtune = 0.30 V, vdd/2 and vdd - 0.30 V (the pump window), for
+      the bands 0, 1, 2, 4, 8, 16 (one bit each) and two check bands 15 and 31. The bank's bits add
+      capacitance, and 1/f^2 is linear in the tank's capacitance, so every other band follows from the
+      bit bands: 1/f(b)^2 = 1/f(0)^2 + sum over the bits k of b of (1/f(2^k)^2 - 1/f(0)^2), at each
+      vtune. The check bands are measured and compared (osc_fit_err_pct; over 0.2 % is an error: a
+      band's span then moves by at most that share of its frequency, and each margin with it).
+      swing_min_v is the least single-ended tp swing over the measured points (band 31 among them);
+  (b) the tank's source impedance at tp, for the injection (below): one more point, band 31 at vdd/2
+      with 1 kohm through 10 pF from tp to vss; the swing falls from a0 to a1, and the resistive part
+      of the tank's impedance at tp is R_th = 1 kohm * (a0/a1 - 1) (the oscillator's amplitude against
+      an in-phase load, 19-40 ohm over the corners: the core is supply-limited);
+  (c) the ILFD (spice/ilfd.spice) with its real loads and bias: op/on load the first CML divider
+      (spice/cml_div2.spice, rstb high) and the ILFD's vb and the divider's vbn are the bias cell's,
+      solved in one operating point at this corner and held by sources (the whole bias cell in every
+      ILFD run doubled its cost). inj is driven through the tank's impedance at tp: a Thevenin source,
+      the oscillator's sine at its least swing (swing_min_v; the sweep's swing already has the ILFD's
+      load in it), behind R_th in parallel with L_th = L/4 and C_th tuned to the input frequency. Why:
+      seen from tp alone, the differential tank (coil L = 1 nH, Cs a side) is Zd/4 + Zc/2; Zd/4 is a
+      parallel R, L/4, 2 Cs resonant at the oscillator's frequency (where the oscillator always runs),
+      its resistance the R_th of (b); Zc/2, the common-mode part (about 12 ohm of reactance), is left
+      out. The ILFD's own input (54 fF into the tail gate, about 1 kohm at 7.8 GHz) then lowers inj by
+      under 0.1 %;
+  (d) each trim code's free-running frequency: codes 0, 1, 2, 4, 8 are run (12 ns, no injection), the
+      others follow as in (a) (the trim bits add capacitance); code 15 is run as the check
+      (ilfd_fit_err_pct; over 0.5 % is an error). The lock edges below are run at absolute input
+      frequencies, so the fit only places their first guess and the relative figures
+      (lock_pct_min, the codes table's lo% and hi%), not a margin;
+  (e) each code's lock range from free-running (as at wake and after each trim change in
+      calibration): direct runs of 16 ns at one input frequency from the kick, locked when the output's
+      phase against half the input's stays within 0.2 cycle over the last 8 ns. Both edges of every
+      code whose edge lies within 2 % of the bands' range is bracketed to 0.25 % of the input, and the
+      inner (locked) end is kept, so the edge is never read wider than it is. The first edge on each
+      side is found from 7.5 % in steps of 1 % and halved twice; each next code's edge is bracketed by
+      0.25 % around the middle of its neighbour's last bracket (relative edges move by 0.1-0.4 %
+      from code to code), and the bracket moved until it holds. Edges more than 2 %
+      outside the bands' range (beyond the 0.4 % in which a slipping code may still count right) can't
+      change a calibration: they are taken from the nearest measured code's relative edge and marked
+      "est" in the codes table; an edge on which a margin rests is then measured (from the nearest
+      measured code's relative edge, in steps of 0.25 %) and the calibration redone. (The earlier bench chirped every edge from lock and
+      bisected it to 0.08 % with 30 ns runs; the comparison is in the Radtank design notes, section
+      "Circuits after the first loop");
+  (f) the logic's calibration rule (Radtank architecture, "Calibration at the chosen band"): with
+      vctrl at vdd/2 (pre = 1) the trim is swept from seed-4 to seed+4 (all 16 when the run reaches
+      an end of the sweep), W_c = 80 count cycles; a code counts right when it is locked, fails when
+      its slip makes the count >= 2 off, and may do either (gate phase) when its slip is under 2
+      counts. The slip outside lock follows Adler: beat = sqrt((f - fc)^2 - dF^2) (fc, dF the lock
+      range's centre and half-width), count error = W_c * beat / f. Every pass/fail choice of those
+      undecided codes is tried, and both centres of an even run; the worst margin is kept;
+  (g) margins: for each band, min(f_lo - lock_lo, lock_hi - f_hi)/f * 100 of the chosen code over
+      the band's span in the window; also the same code after a one-band correction (band +-1, trim
+      kept; Radtank design review, second review, case 3).
+Figures: margin_pct (least of the two cases), margin_cal_pct, margin_kept_pct, fr_lo_ghz, fr_hi_ghz
+(free-running output range over codes), lock_pct_min (least of the two half lock ranges of any
+measured code, from twice its free-running frequency, % of input), swing_min_v, rth_ohm,
+osc_fit_err_pct, ilfd_fit_err_pct, edges_measured. Tables go to the run's folder: ilfd_bands.txt,
+ilfd_codes.txt. Exits non-zero if any simulation fails or a figure can't be measured.
+```
+
+The tables `ilfd_bands.txt` and `ilfd_codes.txt` are plotted by `benches/ilfd_plot.py` (each band's span in the pump window against the lock range of the trim code the calibration rule picks for it, worst pick, at each corner run). The plot `doc/ilfd_lock.png` is still the first loop's (made before these changes).
+
+### Bench ilfd_alone
+
+Radtank divider core alone (bench `ilfd_alone` of signoff/ilfd_core.toml; Radtank architecture,
+section "Layout").
+
+```text
+The injection-locked /2 (spice/ilfd.spice around the ilfd_core that signoff gives, the schematic until
+the layout exists, then the extracted cell) with no oscillator:
+  - injected through a source impedance equal to the oscillator tank's at tp, at the oscillator's least
+    swing over the corners: a Thevenin source (benches/ilfd.py, thevenin) of SWING volts peak behind
+    RTH in parallel with L/4 and C tuned to the input frequency. SWING and RTH are constants, from the
+    `ilfd` bench of signoff/radtank.toml at ss, the corner of the least swing (swing_min_v, rth_ohm,
+    as the bench's constants record);
+  - loaded by the real first CML divider (spice/cml_div2.spice: two cml_latch leaves), its vbn and the
+    ILFD's vb at the operating point of the real bias cell at this corner. signoff lists ilfd_core
+    alone in this configuration, so the latch and bias leaves are read from build/cml_latch.spice and
+    build/bias.spice (`make netlists`);
+  - free-running frequencies and lock ranges from free-running as the `ilfd` bench measures them
+    (trim bit fit, 16 ns direct runs, edges to 0.25 %, inner end kept), for every edge within 2 % of
+    7.60 to 7.90 GHz;
+  - at each input frequency from 7.60 to 7.90 GHz in steps of 50 MHz, the logic's calibration rule
+    (worst gate phase: every pick it may make) chooses the trim; the margin there is
+    min(f - lock_lo, lock_hi - f)/f * 100 of the chosen code.
+Figures: margin_pct (least over the frequencies and picks), lock_pct_min, fr_lo_ghz, fr_hi_ghz,
+ilfd_fit_err_pct, edges_measured. Table: ilfd_alone.txt in the run's folder. Exits non-zero if a
+simulation fails, a leaf is missing or a margin rests on an estimated edge.
+```

@@ -1,0 +1,474 @@
+# Radtank benches and loop model: how they measure
+
+How each command bench, post script, the loop model and the scripts that make the committed tables
+and plots measure and what they print. The oscillator's and the divider's benches are in their block
+datasheets, section "How the bench works". Figures are printed as `name = value`; every bench exits
+non-zero when a simulation fails or a figure can't be measured.
+
+## Benches
+
+### Block runs shared by the benches and the fit
+
+Radtank block runs shared by the command benches and the model's fit.
+
+The one oscillator sweep and the bit sources: the oscillator (spice/vco.spice) with the loads it has
+in the loop, the real bias cell, the output buffer into the serializer's 60 fF a side and the real
+ILFD on tp, measured at any list of (band, vtune) points in one ngspice process a group.
+
+### Running ngspice (benches/rtsim.py)
+
+Running ngspice for Radtank's command benches.
+
+Under `signoff run` or `signoff sim`, a command bench gets the corner's model header in
+$SIGNOFF_HEADER, the leaf cells in $SIGNOFF_NETLIST and its own folder in $SIGNOFF_DIR. Run by hand
+(`python3 benches/X.py`), the same scripts build a typical-corner header and read the leaves from
+build/, so that a designer can try a block without signoff; only signoff's runs are sign-off runs.
+
+Every simulation is one ngspice process with one thread, in the bench's own folder. A failed run
+raises SimError, which the bench turns into a non-zero exit.
+
+### Loop benches: model, loop, loop_full (benches/loop.py)
+
+Radtank loop benches: `python3 -m benches.loop MODE`, MODE model | loop | full.
+
+All three fit afresh at the corner they are given (model.fit.fit_corner, from block runs through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST): nothing is stored between benches.
+
+```text
+model  the model's figures (model.bench.main).
+loop   the specification's two-run form, every corner (Radtank architecture, "Benches and figures"):
+       run 1, the settling run: the oscillator and the divider chain behavioural, fitted (the chosen
+         band's f(vctrl) over 0..vdd as a PWL table, integrated as the deviation from 32*fref; the
+         chain's release latency), with transistor refbuf, pfd, cp, lpf, vwin and bias; from the preset
+         band, trim, pump code and vctrl, the first fb edge PHI_SETTLE from a reference edge (DR-O5);
+         run 2: ten reference cycles of the whole transistor deck (spice/radtank.spice) started in lock,
+         the divider released as at wake so that the first fb edge meets a reference edge, then the
+         reference delayed by PHI_STEP.
+       The model (model.loop.settle) is started from run 1's measured phi0 and vctrl and compared with
+       run 1 over its whole settling response.
+full   the whole transistor deck from the presets with a phase error of PHI_SETTLE, run until settled
+       (typical corner), compared with the model over its whole response.
+```
+
+Placing the first fb edge (the ff failure of the first loop, Radtank design notes "Loop in the
+two-run form"): the chain's latency after a release depends on where the release falls in the ILFD's
+cycle, which a divider-alone run does not share with the loop. So each transistor run is made twice:
+pass A runs the deck with the PFD and pump held until the first fb edge after the release and measures
+it (and the refbuf's delay); pass B is the same deck with the reference moved so that its edge lies
+where the run wants it against that fb edge. Until the first fb edge nothing in the deck depends on
+the reference (the PFD is held in reset, the pump is off), so pass B's first edge is pass A's.
+
+```text
+Figures, phase error = fb edge - reference edge at the PFD's inputs (refb):
+  loop: settle_wander_ps, settle_offset_ps  peak-to-peak and mean over the last 20 reference cycles (run 1)
+        phi0_ps, settle_ns                  first error; time from the first fb edge to the last cycle
+                                            more than 10 ps off the final mean (run 1)
+        vctrl_min_v, vctrl_max_v            vctrl extremes of run 1 after the PFD starts
+        model_error_pct                     max |phi_run1 - phi_model| / |phi0| x 100, edge by edge
+        count_error                         max |N - 32| over the ten cycles, N = oscillator cycles
+                                            (rising tp - tn crossings) between successive fb edges (run 2)
+        correction_ok                       1 when vctrl moves against the step (Kvco > 0: down for fb
+                                            early) and |error| at the last edge is below that at the
+                                            first edge after the step (run 2)
+        run2_*                              run 2's start error, step, errors and vctrl
+        model_vctrl_min_v, model_vctrl_max_v  the model's vctrl extremes over its whole run
+        latency_deck_ps, latency_fit_ps     release to first fb edge: the whole deck's (pass A), the
+                                            fit's (divider alone)
+  full: lock_wander_ps, lock_offset_ps, phi0_ps, settle_ns, power_mw, vctrl_min_v, vctrl_max_v,
+        model_error_pct
+  both: band, trim, icp_code, vctrl0_v (the presets)
+Exits non-zero when any simulation fails or a figure can't be measured.
+```
+
+### Phase error of a loop run (benches/phase.py)
+
+Phase error of a loop run, from ngspice's binary raw file.
+
+```text
+The phase error of reference cycle k is t_fb(k) - t_ref(k): the mid-supply rising crossings of the
+divider's output and of the reference at the PFD's inputs, paired cycle by cycle (each fb edge with
+the nearest reference edge). Figures (PREFIX is lock for a whole transistor loop, settle for the
+settling run of the two-run form):
+  PREFIX_wander_ps  peak-to-peak phase error over the last 20 reference cycles
+  PREFIX_offset_ps  mean phase error over the last 20 reference cycles
+  phi0_ps           the first measured phase error
+  settle_ns         time from the first fb edge to the last cycle whose error lies more than 10 ps
+                    from the final mean
+```
+
+### Behavioural loop bench loop_behav: post script (benches/phase_post.py)
+
+Post script of the behavioural loop bench: its phase-error figures from the run's raw file.
+
+signoff starts it in the project's root after the deck has run in $SIGNOFF_DIR.
+
+### Swap sequence (benches/swaps.py)
+
+The swap sequence: the loop from all-behavioural blocks to all-transistor blocks, one step at a time.
+
+```text
+Each stage is the loop deck with one more group of blocks on transistors (the rest from
+benches/behavioural.spice), started from the same presets as the `loop` bench (band, vctrl, trim, pump
+code and the divider's release latency, from the corner's fit) and run as long as `loop_full`:
+  S0  all behavioural (oscillator and divider in the phase domain, PFD, pump, ideal filter)
+  S1  + lpf and vwin on transistors
+  S2  + cp and bias
+  S3  + pfd, refbuf and the ref/2 TSPC
+  S4  + the divider chain (ILFD, CML /2, cml2cmos, TSPC) and the fb/2 TSPC, driven by a behavioural
+        oscillator waveform of the measured swing
+  S5  all transistors: the `loop_full` bench itself (not rerun here)
+The behavioural oscillator's gain is the chosen band's slope at the preset vctrl, from the fit, and
+its swing one oscillator run at the preset; the behavioural pump is 0.6 mA. The first fb edge is
+placed from the fitted latency (stage S4's edge, on the transistor chain, lands where the release
+falls in the ILFD's cycle). Prints one line a stage (phi0, wander, offset, settle) and writes
+swaps.csv in the run folder. Run: python3 -m benches.swaps [--stages S0,S1] (typical corner by hand,
+or RT_CORNER=ss); `make swaps`. Not a sign-off run.
+```
+
+### Noise runs for the jitter estimate (benches/noise.py)
+
+Radtank noise runs for the jitter estimate (model.noise puts them together), typical corner only.
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise is
+taken in two parts (Hajimiri and Lee, "A general theory of phase noise in electrical oscillators",
+sections III and IV):
+
+```text
+  isf_run        the impulse sensitivity function of the oscillator with its loop loads
+                 (benches.blocks.oscillator_deck: bias cell, cml_buf into 60 fF a side, the ILFD on tp)
+                 from KICKS small charge kicks (20) in ONE transient at 200 steps a cycle; each kick's
+                 phase shift is read from the zero crossings of tp - tn (model.noise isf_steps)
+  core_noise_run .noise of the same deck with tp and tn held by sources at the cycle's bias points
+                 (the 20 phases of one unkicked cycle): the short-circuit noise currents into tp and
+                 tn, of every device of the deck, white at the oscillation frequency and flicker at
+                 100 kHz and 1 MHz
+  cp_noise_run   .noise of the pump (with the real bias cell) into vctrl held at its lock value, up
+                 and down switches both on (the reset pulse, the only time the pump drives vctrl in
+                 lock) and both off (hold)
+  lpf_noise_run  .noise of the filter alone: the open-circuit noise voltage at vctrl (its resistor)
+  refbuf_edge_run .noise of the reference buffer at its switching point, input-referred, over the
+                 reference's edge slew
+  div_edge_run   the divider chain (ILFD, two CML /2, cml2cmos, two TSPC /2): one transient of the
+                 chain gives each stage's output slope and node voltages at its crossing along one fb
+                 edge; one run of .noise of each stage frozen at that crossing gives its output noise
+                 voltage; v_n / slope is the stage's edge jitter
+```
+
+### Logic bench (benches/logic.py)
+
+Radtank logic bench: the controller (rtl/) in cocotb on Icarus, closed around the loop model.
+
+Command bench with no corners (a logic simulation against the model, on which no corner bears):
+`python3 -m benches.logic` runs the cases of tests/cases/logic_cases.json, each at the fitted model
+parameters of the corner it names (tests/cases/params_<corner>.json), and prints one line a case,
+then `failures = N` (cases whose own checks failed) and `cases = N`. A case that fails stays in the
+list. The bench exits non-zero when the simulation itself fails (no results, a missing case).
+
+`coldstart(params, ...)` is the model bench's entry: the cold-start cases at one corner's fitted
+parameters, returning the worst cold-start time in us and the cases' times.
+
+### Logic bench harness (tests/logic/loop_harness.py)
+
+Radtank logic bench: the controller closed around the loop model, edge by edge, in cocotb.
+
+Each cycle of clk (= ref/2, its rising edges on every other ref edge of the model): the controller's
+outputs are read just after the rising edge and set as the model's inputs from that edge, and
+cp_en and pfd_rstb (registered on the falling edge) again just after the falling edge; the model
+advances half a clk period at a time and returns its fb2 rising edges, which are driven into the
+controller at their times (high for half a nominal fb2 period); vlo and vhi are driven from the
+model's state at the end of the period. Host actions (register writes, stby, rst_n) are driven at
+the falling edge of clk, so that they are stable at the next rising edge.
+
+### Logic bench cases (tests/logic/test_ctrl.py)
+
+Radtank logic bench, the cases: the controller (rtl/) closed around the loop model.
+
+The case list and the parameter files come from RT_LOGIC_CASES (a JSON list of cases, each naming
+its kind, its corner's parameter file and its settings); each case's outcome goes to RT_LOGIC_RESULTS.
+Each case checks its own outcome; a case that fails is recorded with its reasons and the run goes on.
+With RT_LOGIC_TRACE set, each result also carries the case's trace (state, band, trim, locked on each
+change), its count windows and the model's inputs on each change, for reading a failure.
+
+### Reset test (benches/reset.py)
+
+Radtank reset test: every output of the controller is known after reset, in Icarus.
+
+Command bench with no corners (a logic simulation in Icarus, on which no corner bears):
+`python3 -m benches.reset` compiles rtl/*.sv with tests/logic/reset_tb.sv and prints
+`unknown_outputs = N`, the number of output bits of radtank_ctrl that were x or z at any check
+from the assertion of rst_n on (at once, in reset with clk running, and 400 cycles after the
+release). It exits non-zero when the compile or the run fails or the bench prints no count.
+
+### Flow bench (benches/flow.py)
+
+Radtank controller through the kit's stock OpenROAD flow: routing and timing figures.
+
+Command bench with no corners (the flow times its own slow and fast corners): `python3 -m
+benches.flow` runs flow/run.sh, which empties build/flow/, runs ORFS on ihp-sg13g2 from rtl/ to
+the final layout, and times that layout with OpenSTA one corner to a session (flow/sta.tcl, the
+flow's own parasitics, the SDC's 5% derate). It then reads the flow's reports and prints
+
+```text
+  route_violations = N    the detailed router's remaining violations (5_route_drc.rpt) plus the
+                          nets that check_antennas flags (drt_antennas.log)
+  setup_slack_ns = X      worst over the slow and fast corners
+  hold_slack_ns = X       worst over the slow and fast corners
+```
+
+and, for the datasheet, the cell and core areas and the power at typical (1.2 V, 25 C, OpenSTA's
+default activity). A missing report or an unparsed line is an error: it exits non-zero.
+
+## The loop model
+
+### Model bench (model/bench.py)
+
+Radtank bench `model`: the fit at this corner, then the model's rows.
+
+main(corner, pool) fits every parameter afresh (model.fit.fit_corner) and prints, as `name = value`:
+
+```text
+  peaking_db         closed-loop peaking, worst over every band and over the pump window (13 points of
+                     0.30 V .. vdd - 0.30 V), from the linear loop
+                         G(s) = Icp Kvco Z(s) / (N s),   Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)),
+                         Cs = C1 C2 / (C1 + C2),   H = G / (1 + G),
+                     with Icp the mean of the fitted up and down currents of the band's pump code and
+                     Kvco the fitted slope at that vctrl
+  bandwidth_mhz_min, bandwidth_mhz_max
+                     unity-gain frequency of G (|G| = 1), least and greatest over bands and the window;
+                     |G| falls with f, and a point where it does not cross 1 on the 10 kHz .. 1 GHz grid
+                     reads as the grid's end it lies beyond (a line on stderr says so)
+  relock_us          after 100 us of standby with 5 nA of hold leakage (either sign), the wake phase
+                     swept over -300 .. +300 ps in 50 ps steps, at the band and reference of the corner's
+                     lowest loop gain: the restart (restart_time: the controller's wake wait, set from
+                     the slow corner's start-up, three clk and one reference period) plus the
+                     settling from the first fb edge until the phase error stays within 10 ps of its
+                     final value (edge-by-edge loop, model.loop.settle); the worst over the sweep. A
+                     wake phase whose error is still more than 10 ps off its final value within the
+                     last 20 edges of the 2 us run has not settled: it counts as the whole run, 2 us
+                     (as a cold start that does not lock counts as its whole run), so the figure is
+                     the restart plus 2 us and fails the 1 us row; stderr and model_tables.txt name it
+  spur_dbc           reference spur in lock from the pump's mismatch, its reset-pulse charge q_reset
+                     and the hold leakage: the static offset phi that makes the net charge of a cycle
+                     zero, the fundamental I1 of the cycle's current pulses, V1 = I1 |Z(j 2 pi fref)|
+                     on vctrl, and the FM sideband Kvco V1 / (2 fref), in dBc; the worst over bands
+                     locked inside the window at the three references (spur())
+  offset_ps_min, offset_ps_max
+                     that static offset phi (fb - ref), least and greatest over the same points
+  jitter_ps          typical corner only (the row is tt only; at ss and ff nothing is printed): an
+                     ESTIMATE of the random jitter, 10 kHz to 100 MHz, from the oscillator's impulse
+                     sensitivity function (charge kicks in one transient) and .noise at the cycle's bias
+                     points, the pump's, the filter resistor's and the reference buffer's .noise,
+                     shaped by the fitted loop at the mid reference's lock point, and the divider
+                     chain's edges (each stage's v_n / slope at its output crossing, from one transient
+                     of the chain and .noise of each stage at that crossing) (model.noise,
+                     benches.noise); jitter_est_*_ps split it by source (jitter_est_div_ps the divider
+                     chain); the table of L(f) by source goes to phase_noise_tt.txt in the run folder.
+  coldstart_us       when the logic bench's benches.logic.coldstart exists: the RTL in cocotb on Icarus
+                     closed around model.loop.Analog at these parameters (worst of its cases); until
+                     then not printed, and a line on stderr says so
+```
+
+### Model fit (model/fit.py)
+
+Radtank loop model: every parameter of one corner, fitted from fresh block runs at that corner.
+
+fit_corner(pool, corner, parts="all") -> Params. Nothing is stored between runs; each part below is
+a short ngspice run of the transistor cells (benches.blocks.Pool: at most 2 at once):
+
+```text
+  oscillator  f(band, vctrl), 0 V to vdd (benches.blocks.osc_sweep: the oscillator with its loop loads).
+              An LC tank gives 1/f^2 = 4 pi^2 L (C_fixed + C_bank(band) + C_var(vctrl)), so two facts
+              are fitted and put together:
+              - at vdd/2, 1/f^2 is linear in the five bank bits (one capacitance a bit): bands 0, 1, 2,
+                4, 8, 16 and 31 are run, the six coefficients fitted by least squares over the seven;
+              - the varactor's part D(v) = 1/f^2(band, v) - 1/f^2(band, vdd/2), run at 9 points of
+                0..vdd (0, 0.15 V, the window's ends 0.30 V and vdd - 0.30 V, three points between them,
+                vdd - 0.15 V, vdd) at bands 0 and 31, is interpolated between those bands in
+                1/f^2(vdd/2) (the tank's total capacitance) and between the points by a monotone cubic.
+              23 points in all. The bank step (bank_step_pct in notes) is the mean relative step
+              between adjacent bands at vdd/2.
+  pump        cp with the real bias cell, by DC runs at 13 points of 0..vdd, every code (run_pump):
+              vbp found in the hold state, then forced while the up or the down switch alone is on;
+              the up and down tables keep the replica's mismatch.
+  hold, pre   the same cp with en = 0: the current into vctrl over the window (held-node leakage,
+              the largest magnitude, signed); with pre = 1 the slope gives r_pre.
+  filter      lpf alone, AC current into vctrl at 1 MHz and 30 MHz: R, C1, C2 solved exactly from
+              Y = jwC2 + 1/(R + 1/(jwC1)) (res and cap corners show).
+  ILFD        ilfd with the real bias cell, its outputs loaded by 53 fF a side (the CML divider's
+              input at 4.25 GHz, Radtank design notes, "Divider chain below the ILFD"; the divider's
+              own nonlinear load is given up for speed), injected by a sine of the oscillator's least
+              swing at tp: free-running at every code; at codes 0, 3, 6, 9, 12 and 15 the pulled output
+              frequency with the input 12 % below and above twice the free-running frequency, from
+              which Adler's beat, fout = (fin - sgn sqrt((fin - fc)^2 - df^2))/2, gives both edges
+              (two runs a code, no bisection); the edges of the other codes are interpolated over
+              the code as fractions of twice their free-running frequency. What this gives up:
+              Adler's law at large injection, and the lock hysteresis (the beat is that of a divider
+              that is not locked, so the edges are acquisition edges, not hold edges).
+  PFD         pfd driving the real cp (vctrl at vdd/2), ref and fb together, codes 01 and 11: the
+              reset pulse t_reset and the net charge q_reset of a settled cycle (run_pfd).
+  latency     spice/divider.spice injected by a sine at 32 x 242.1875 MHz of the oscillator's swing,
+              div_rstb released 4 ns in: release to the first fb rising edge.
+  start-up    oscillator (with its loads) and ILFD with its CML divider, every enable raised at 1 ns
+              from rest: t_startup = from enable to the first ILFD output cycle after which every
+              cycle stays within 1 % of two oscillator periods.
+```
+
+### Model parameters (model/params.py)
+
+Radtank loop model: the parameters of one corner, fitted from that corner's block runs.
+
+Every table is over the same vctrl grid, 0 V to vdd, because large transients leave the pump window
+(Radtank design review, R2). Frequencies in Hz, currents in A, times in s.
+
+### Edge-by-edge loop model (model/loop.py)
+
+Radtank loop model: the edge-by-edge loop of the Radtank architecture, section "Model".
+
+Between events the plant obeys, with v2 = vctrl (on C2) and v1 the voltage on C1 behind R:
+
+```text
+    C2 dv2/dt = i_cp - (v2 - v1)/R          (pump current i_cp into vctrl)
+    C1 dv1/dt = (v2 - v1)/R
+    dphi/dt   = f(band, v2)                 (oscillator phase, cycles)
+    dpsi/dt   = fvco/2 when the ILFD locks (lock_lo[trim] <= fvco <= lock_hi[trim]),
+                else its pulled rate (fvco - sgn(fvco - fc) sqrt((fvco - fc)^2 - df^2)) / 2
+                (Adler; fc, df the centre and half-width of the trim code's lock range)
+```
+
+with i_cp = up*iup(code, v2) - dn*idn(code, v2) + leak while the pump is enabled, leak alone in hold.
+Under a constant i_cp the filter has the exact solution (charge Q = C1 v1 + C2 v2, difference
+u = v2 - v1, tau = R C1 C2 / (C1 + C2)):
+
+```text
+    Q(t) = Q0 + i_cp t
+    u(t) = u_inf + (u0 - u_inf) exp(-t/tau),   u_inf = i_cp R C1 / (C1 + C2)
+    v2   = (Q + C1 u) / (C1 + C2)
+```
+
+so each interval is cut into short steps over which i_cp is held at its start value (the pump's
+current depends on vctrl), the filter advanced exactly and the phase integrated by Simpson's rule
+over the exact v2(t). Events are the reference's rising edges, fb's rising edges (psi reaching the
+next multiple of 16 ILFD cycles: /2 /2 /4 below the ILFD) and the end of the PFD's reset pulse.
+
+PFD: tri-state. A ref edge sets UP, an fb edge sets DN; when both are set they clear together
+t_reset later (both pump switches on for t_reset), and the pump leaves the net charge q_reset[code]
+on C2 (v2 += q_reset / C2: the switches' charge and the up and down paths' skew, which set the
+static phase offset). pfd_rstb = 0 clears and holds both.
+
+### Pump code of each band (model/gain.py)
+
+Radtank loop model: the pump code of each band, from the fitted loop gain.
+
+Radtank architecture, "Loop": Icp * Kvco within 0.85 to 1.4 times its nominal, Kvco 110 MHz/V times
+Icp 0.6 mA, in every band over the whole pump window (vctrl 0.30 V to vdd - 0.30 V) at every corner.
+Icp is the mean of the fitted up and down currents at vctrl; Kvco the fitted slope of f(band, vctrl).
+The oscillator's gain still varies 1.6 to 1.8 times over the window within a band (Radtank design
+notes, "Flat Kvco"), so with the pump's spread no code keeps every ratio inside that range. A band's
+code is therefore the one with the least worst closed-loop peaking over the window and the corners
+(the figure the range exists to bound); among codes within 0.05 dB of it, the one whose ratios lie
+least past 0.85..1.4 and nearest its middle in the log (sqrt(0.85 * 1.4) = 1.09).
+
+### Jitter estimate (model/noise.py)
+
+Radtank jitter estimate at the typical corner: phase noise by source, shaped by the fitted loop.
+
+An estimate, not a measurement: ngspice has no periodic noise analysis, so each source is taken
+from the runs of benches.noise and put together by the equations below.
+
+```text
+Oscillator (Hajimiri and Lee, "A general theory of phase noise in electrical oscillators"). A charge
+q into tp at phase theta of the cycle shifts the phase by h_p(theta) q (h in rad/C; the impulse
+sensitivity function is Gamma = h q_max). From the kicks: a least-squares fit of every crossing time
+of tp - tn to one period, a smooth background (cubic spline, knots every KNOT s: the slow bias
+nodes settle over the run) and one step a kick (the crossings of the first SKIP cycles after a kick,
+while the tank's amplitude and the ILFD recover, left out); h_p is then a Fourier series of
+HARM harmonics fitted to the steps over their measured phases, with tn's kicks at theta + 1/2
+(the tank's two nodes alike, a check that the fit reports), and h_n(theta) = h_p(theta + 1/2).
+The noise currents i_p, i_n into the held nodes at the cycle's bias points give, with
+phi' = h_p i_p + h_n i_n,
+    white:   S_phi'(f) = mean over theta of S[h_p i_p + h_n i_n](theta) at f0   (Gamma_rms part)
+    flicker: S_phi'(f) = sum over devices (mean over theta of h_p a_p + h_n a_n)^2  (Gamma_dc part)
+with a_p, a_n a device's flicker current into tp and tn at f (signed by their sum's run), and
+S_phi(f) = S_phi'(f) / (2 pi f)^2 free-running, single-sided, rad^2/Hz; L(f) = S_phi / 2.
+```
+
+```text
+Loop (the fitted loop at tt, model.bench.open_loop at the lock point of the mid reference):
+G = Icp Kvco Z / (N s), H = G / (1 + G);
+    oscillator   S_phi,vco / |1 + G|^2                                      (high pass)
+    pump         S_i,eff (2 pi / Icp)^2 N^2 |H|^2, S_i,eff = d S_on + (1 - d) S_off,
+                 d = t_reset / Tref (both switches on for the reset pulse in lock)  (low pass)
+    resistor     S_v,R (Kvco / f)^2 / |1 + G|^2   (the filter's own noise voltage at vctrl)
+    reference    2 (2 pi fvco sigma)^2 / fref |H|^2: one edge's rms jitter sigma, white, sampled
+                 once a reference cycle                                     (low pass)
+    divider      the same form with sigma_div: the rms sum of the chain's stage edges along one fb
+                 edge (each stage sigma_t = v_n / slope at its output crossing, benches.noise
+                 div_edge_run); fb meets the PFD where the reference does    (low pass)
+jitter = sqrt(integral of the sum over 10 kHz .. 100 MHz) / (2 pi fvco).
+```
+
+## Tables and plots
+
+### Seed tables (scripts/seeds.py)
+
+Radtank seed tables: writes rtl/seed_table.svh, the reset values of the controller's tables.
+
+```text
+    python3 -m scripts.seeds [--out rtl/seed_table.svh] [params_tt.json params_ss.json params_ff.json]
+```
+
+```text
+From the fitted parameters of the three corners (tests/cases/params_tt.json, params_ss.json,
+params_ff.json by default; model/params.py's Params):
+- the trim seed of each band: the code whose lock range best centres that band over the three
+  corners, i.e. the code with the greatest least margin, over the corners, between the band's span
+  over the pump window (vctrl 0.30 V to vdd - 0.30 V) and the code's lock range;
+- the pump code of each band: model.gain.choose_pump_codes over the three corners;
+- the bank step: the mean relative step between adjacent bands at vdd/2 over the corners, in units
+  of 2^-15 (the search jumps round(eps / step) bands);
+- the wake wait: the oscillator and ILFD start-up at ss with 25% margin, in cycles of the fastest clk
+  (246.875 MHz / 2), at least 1;
+- the sign of the oscillator's gain (which rail calls for which band step) and the sense of the
+  ILFD's trim (on which side of a run of locked codes the counts are higher).
+```
+
+### Plots
+
+Radtank's plots (doc/*.png, committed), made from the bench runs that `signoff sim` leaves in build/.
+
+```text
+  doc/tuning_tt.png     every band's frequency against vctrl over the pump window (bench vco, tt)
+  doc/lock_tt.png       the whole transistor loop's phase error per reference cycle, with the model
+                        started from its measured phi0 and vctrl, and vctrl (bench loop_full, tt)
+  doc/settle_CORNER.png run 1 of the two-run form (behavioural oscillator and dividers, transistor
+                        pfd, pump and filter) with the model, and vctrl (bench loop, each corner run)
+```
+
+Each plot names the run it was made from: the loop benches record their command and commit in
+their folder (loop_run.txt, full_run.txt); for the vco bench, and for a loop run without that record,
+the commit given by --commit (else "commit not recorded"). Run:
+python3 -m scripts.plots [--run OUT] [--commit HASH] [PLOT ...], where OUT is a `signoff run` folder
+(build/signoff/radtank), by default the `signoff sim` folders, and PLOT is any of tuning, lock,
+settle_tt, settle_ss, settle_ff (default all). A plot whose run is missing is not made, and the script
+says so and exits non-zero.
+
+### Relock plot (model/plots.py)
+
+Radtank loop model: the relock plot of the datasheet and design notes (by hand, not in CI).
+
+```text
+    python3 -m model.plots --corner tt --out doc/relock_model_tt.png
+```
+
+From the committed fit of the corner (tests/cases/params_<corner>.json): the phase error after wake
+at the corner's lowest loop gain, for the wake phases the model bench sweeps (-300 .. +300 ps) with
+5 nA of hold leakage over 100 us, as model.bench.relock runs them. The title names the fit's commit.
+
+### Phase noise plot (scripts/phase_noise_plot.py)
+
+Radtank phase noise by source (doc/phase_noise_tt.png) from the model bench's table.
+
+The model bench writes phase_noise_tt.txt in its run folder at the typical corner: L(f) of each
+source shaped by the fitted loop, their total and the free-running oscillator, an estimate
+(model.noise). Run: python3 -m scripts.phase_noise_plot [TABLE] [--out PNG]; TABLE defaults to the
+`signoff sim signoff/radtank.toml model --corner tt` folder. A missing table is an error.
