@@ -1,6 +1,6 @@
-* Radtank behavioural blocks, for the swap sequence (benches/swaps.py) and the settling run of the
-* specification's two-run form (benches/loop.py, run 1). Not product: each stands in for a leaf or a
-* level above with the same ports, so that the transistor blocks can be swapped in one at a time.
+* =====================================================================================================
+* behavioural.spice: behavioural stand-ins for the swap sequence
+* =====================================================================================================
 
 * Reference receiver: a sharp comparator at mid-supply.
 .subckt b_refbuf in out vdd vss

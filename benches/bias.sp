@@ -1,11 +1,7 @@
 * Radtank bias bench: currents, power, start-up and shut-down of the bias block
-* vdd ramps 0 -> {vdd} in 100 ns from 10 ns, en with it; en low 1.6-2.2 us, then high again.
-* The vbn and vb diodes are inside the cell: their currents are read from exact replicas
-* (same size, gate on the port, drain held at the port voltage), which is the mirrored current the
-* CML tails and the ILFD tail see. ibias flows into a diode-connected NMOS like the pump's.
-* Figures: ivbn_ua, ivb_ua, ibias_ua, bias_power_mw (1.4-1.5 us), startup_ok (all three currents
-* within 5% of those values at 1.11 us, 1 us after the ramp ends), off_ua (vdd current with en = 0),
-* restart_ok (currents back within 5% 1 us after en rises again).
+* =====================================================================================================
+* bias.sp: bias block currents, power, start-up, shut-down
+* =====================================================================================================
 .options method=trap
 
 Vdd vdd 0 PWL(0 0 10n 0 110n {vdd})

@@ -1,24 +1,7 @@
 * chain: the divider chain below the ILFD, cml_div2 -> cml_div2 -> cml2cmos -> tspc_div2 -> tspc_div2
-* (divide by 16), at both ends of the ILFD's output range, released from reset.
-*
-* Two copies of the chain run side by side in one transient, each with its own supply source:
-*   lo: driven at 3.55 GHz (the oscillator's 7.1 GHz halved), hi: at 4.25 GHz (8.5 GHz halved).
-* The ILFD's output is stood in for by an ideal differential sine: common mode vdd - 0.05 V (its
-* centre-tapped tank sits at vdd), 0.3 V peak a side (the low end of its 0.3-0.45 V swing).
-* vbn comes from the real bias cell (its ibias sinks into 1 kohm, its vb is unused),
-* on its own supply so that it is not counted in the chain's power.
-* rstb is low for 3 ns (the latches and TSPCs sit in their reset states while the clock runs), then
-* rises in 50 ps, as the logic's div_rstb would.
-*
-* Figures:
-*   div16_lo, div16_hi = 1 when the input rising edges between the second and the last rising edge of
-*     the last stage's output number exactly 16 per output period (at least 3 output periods), else 0
-*   latency_ns      = rstb release (vdd/2) to the first rising edge of the last stage's output, at 4.25 GHz
-*   latency_lo_ns   = the same at 3.55 GHz
-*   duty_pct        = cml2cmos output duty cycle (time above vdd/2 over whole periods), the one further
-*                     from 50 of the two chains
-*   chain_power_mw  = average power of the whole chain at 4.25 GHz over whole output periods
-*   chain_power_lo_mw = the same at 3.55 GHz
+* =====================================================================================================
+* chain.sp: divider chain below the ILFD, released from reset
+* =====================================================================================================
 .include $ROOT/spice/cml_div2.spice
 
 .param flo=3.55e9 fhi=4.25e9

@@ -1,11 +1,7 @@
 * Radtank loop, all behavioural: the first-cut loop of the Radtank architecture ("Loop") with ideal parts
-* The oscillator, the divider chain, the PFD and the pump are behavioural; the filter is the loop
-* filter's values as ideal R and C. It starts from a preset vctrl with a phase error and settles.
-* The settling run of the specification's two-run form is run 1 of benches/loop.py (fitted oscillator
-* and divider, transistor refbuf, pfd, cp, lpf, vwin and bias); this deck keeps the first cut's loop.
-* The oscillator is integrated as its deviation from 32*fref, so that the integrator holds a few
-* cycles, not thousands (SPICE's relative tolerance on a large phase would swamp picoseconds).
-* Figures come from benches/phase_post.py, which reads the run's raw file.
+* =====================================================================================================
+* loop_behav.sp: all-behavioural first-cut loop, settling from a preset
+* =====================================================================================================
 
 .param fref=242.1875e6
 .param nd=32

@@ -1,18 +1,7 @@
 * pfdcp: pfd + cp, static phase error and pump currents over the pump window
-*
-* Plain deck: signoff supplies the models, .temp, {vdd} and the cells pfd and cp. vctrl is held by a
-* source at three points, 0.30 V, vdd/2 and vdd - 0.30 V. ref and fb run at 240 MHz with 50 ps edges;
-* fb is offset by toff (toff > 0: fb late, ref leads, up wider). The net pump charge per cycle Q(toff)
-* is the integral of the source's current over two settled cycles, halved.
-* Per window point: Q at toff = 0, +100 ps and -100 ps gives the up and down currents as the slopes
-* dQ/dtoff on either side (the pump's gain in lock); the zero of Q is first taken from Q(0) and the
-* slope on its side, then refined by one run at that estimate and a secant through Q(0).
-*   spe_ps      largest |toff of zero net charge| over the three points (static phase error, untrimmed)
-*   icp_*_ua    up and down currents at the low end (lo), vdd/2 (mid) and the high end (hi), code 01;
-*               icp_lo_ua, icp_mid_ua, icp_hi_ua are the means of up and down; icp_min_ua the least of the six
-*   leak_na     largest |vctrl current| with en = 0 over the three points (hold)
-* Any failed run voids the whole deck (exit 1) before a figure is printed.
-*
+* =====================================================================================================
+* pfdcp.sp: static phase error and pump currents
+* =====================================================================================================
 * Stand-in for the bias block: an ideal 50 uA into ibias (the bias block sources 50 uA; the pump sinks it).
 
 .param tref = {1/240e6}

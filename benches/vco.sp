@@ -1,8 +1,7 @@
 * Radtank oscillator bench: every band 0..31 at vtune = 0.30 V, vdd/2 and vdd-0.30 V (the pump window),
-* frequency and tp amplitude from a short transient each; the table goes to vco_table.txt in the run's
-* folder and benches/vco_post.py makes the figures from it. Then the supply pushing: band 16 at
-* vtune = vdd/2 with the core's supply at vdd +-2% (push.txt). Schematic; signoff supplies models,
-* .temp and {vdd}.
+* =====================================================================================================
+* vco.sp: every band at three vtune points, supply pushing
+* =====================================================================================================
 .include $ROOT/spice/coils.spice
 .include $ROOT/spice/vco.spice
 .include $ROOT/spice/ilfd.spice

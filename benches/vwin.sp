@@ -1,9 +1,7 @@
 * Radtank vwin bench: window comparator trip points, power and the en = 0 state
-* vctrl is swept slowly (DC, 0.5 mV steps) from 0 to vdd with en = 1; a trip point is where the
-* output crosses vdd/2. Power is taken with vctrl at vdd/2 (inside the window).
-* Figures: vlo_trip_v (vlo falls as vctrl rises past it, target 0.35 V), vhi_trip_v (vhi rises,
-* target vdd - 0.35 V), vwin_power_uw (en = 1), vwin_off_ua (vdd current with en = 0),
-* off_ok (1 when en = 0 holds vlo = vhi = 0 with vctrl at 0 and at vdd).
+* =====================================================================================================
+* vwin.sp: window comparator trips, power, off state
+* =====================================================================================================
 .options method=trap
 
 Vdd vdd 0 {vdd}

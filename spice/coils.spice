@@ -1,6 +1,7 @@
-* Radtank coils: pi models with Q = 10, outside every drawn block (Radtank architecture, "Blocks").
-* Series L and R, R = 2*pi*f0*L/Q at the tank frequency f0; half the oxide capacitance at each end.
-* Parameters: l = differential inductance, f0 = tank frequency, cox = whole oxide capacitance.
+* =====================================================================================================
+* coils.spice: pi models of the coils, Q = 10
+* =====================================================================================================
+* l: differential inductance; f0: tank frequency (sets R = 2*pi*f0*l/q); cox: whole oxide capacitance, half at each end
 
 * Differential coil between p and n.
 .subckt coil_pi p n vss l=1n f0=7.8g q=10 cox=40f

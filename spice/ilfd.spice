@@ -1,11 +1,7 @@
-* Radtank injection-locked /2: the leaf ilfd_core on its own centre-tapped coil (Radtank
-* architecture, "Blocks"). Needs spice/coils.spice.
-* Ports: op on inj vb trim3 trim2 trim1 trim0 en vdd vss
-*   op, on   tank nodes, sitting at vdd (centre tap); about 0.25-0.49 V peak a side when locked
-*   inj      the oscillator's tp (AC-coupled inside the core to the tail gate)
-*   vb       tail bias: gate of the bias block's diode-connected NMOS w=1u l=0.13u at 100 uA
-*   trim3..0 4-bit binary trim, code up lowers the free-running frequency (bit on = cap in)
-*   en       1 runs the divider, 0 stops its tail
+* =====================================================================================================
+* ilfd.spice: injection-locked /2, ilfd_core on its coil
+* =====================================================================================================
+* needs: spice/coils.spice
 .subckt ilfd op on inj vb trim3 trim2 trim1 trim0 en vdd vss
 xcore op on inj vb trim3 trim2 trim1 trim0 en vdd vss ilfd_core
 * l = 4.5 nH differential: with the core (wire loads included) and the first CML divider on op/on

@@ -1,6 +1,7 @@
-* Radtank analog top (Radtank architecture, "Loop" and "Blocks"): every analog block as transistors,
-* the coils as pi models. The logic's outputs (band, trim, pump code, enables, resets) are ports.
-* Needs spice/coils.spice, spice/vco.spice, spice/ilfd.spice, spice/cml_div2.spice, spice/divider.spice.
+* =====================================================================================================
+* radtank.spice: analog top, every block as transistors
+* =====================================================================================================
+* needs: spice/coils.spice, spice/vco.spice, spice/ilfd.spice, spice/cml_div2.spice, spice/divider.spice
 .subckt radtank ref outp outn clk fb2 vlo vhi band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
 + icp1 icp0 cp_en pre pfd_rstb bias_en vco_en div_en div_rstb vdd vss
 * Reference receiver; ref/2 is the logic's clock (its divider is never reset, DR-L5).

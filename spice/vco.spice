@@ -1,9 +1,6 @@
-* Radtank oscillator: the LC core (leaf vco_core) on its differential coil.
-* Ports: tp tn vtune band4 band3 band2 band1 band0 en vdd vss
-*   tp, tn   tank nodes (the output buffer loads both, the ILFD injection input loads tp)
-*   vtune    varactor control (the pump's vctrl), window 0.30 V .. vdd-0.30 V, Kvco > 0
-*   band4..0 5-bit bank code, binary; code up lowers the frequency (bit on = cap in)
-*   en       1 runs the core, 0 stops its tail
+* =====================================================================================================
+* vco.spice: LC oscillator, vco_core on its coil
+* =====================================================================================================
 .subckt vco tp tn vtune band4 band3 band2 band1 band0 en vdd vss
 xcore tp tn vtune band4 band3 band2 band1 band0 en vdd vss vco_core
 * l = 1 nH differential: 0.75-0.95 pF a side for 8.25-7.30 GHz, of which the pair, varactors,

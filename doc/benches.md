@@ -218,6 +218,86 @@ flow's own parasitics, the SDC's 5% derate). It then reads the flow's reports an
 and, for the datasheet, the cell and core areas and the power at typical (1.2 V, 25 C, OpenSTA's
 default activity). A missing report or an unparsed line is an error: it exits non-zero.
 
+## Block benches (plain decks)
+
+Each deck's title line names the bench; signoff supplies the models, .temp, {vdd} and the cells.
+
+### Bias bench (benches/bias.sp)
+
+vdd ramps 0 -> {vdd} in 100 ns from 10 ns, en with it; en low 1.6-2.2 us, then high again.
+The vbn and vb diodes are inside the cell: their currents are read from exact replicas
+(same size, gate on the port, drain held at the port voltage), which is the mirrored current the
+CML tails and the ILFD tail see. ibias flows into a diode-connected NMOS like the pump's.
+Figures: ivbn_ua, ivb_ua, ibias_ua, bias_power_mw (1.4-1.5 us), startup_ok (all three currents
+within 5% of those values at 1.11 us, 1 us after the ramp ends), off_ua (vdd current with en = 0),
+restart_ok (currents back within 5% 1 us after en rises again).
+
+### Window comparator bench (benches/vwin.sp)
+
+vctrl is swept slowly (DC, 0.5 mV steps) from 0 to vdd with en = 1; a trip point is where the
+output crosses vdd/2. Power is taken with vctrl at vdd/2 (inside the window).
+Figures: vlo_trip_v (vlo falls as vctrl rises past it, target 0.35 V), vhi_trip_v (vhi rises,
+target vdd - 0.35 V), vwin_power_uw (en = 1), vwin_off_ua (vdd current with en = 0),
+off_ok (1 when en = 0 holds vlo = vhi = 0 with vctrl at 0 and at vdd).
+
+### PFD and pump bench (benches/pfdcp.sp)
+
+```text
+Plain deck: signoff supplies the models, .temp, {vdd} and the cells pfd and cp. vctrl is held by a
+source at three points, 0.30 V, vdd/2 and vdd - 0.30 V. ref and fb run at 240 MHz with 50 ps edges;
+fb is offset by toff (toff > 0: fb late, ref leads, up wider). The net pump charge per cycle Q(toff)
+is the integral of the source's current over two settled cycles, halved.
+Per window point: Q at toff = 0, +100 ps and -100 ps gives the up and down currents as the slopes
+dQ/dtoff on either side (the pump's gain in lock); the zero of Q is first taken from Q(0) and the
+slope on its side, then refined by one run at that estimate and a secant through Q(0).
+  spe_ps      largest |toff of zero net charge| over the three points (static phase error, untrimmed)
+  icp_*_ua    up and down currents at the low end (lo), vdd/2 (mid) and the high end (hi), code 01;
+              icp_lo_ua, icp_mid_ua, icp_hi_ua are the means of up and down; icp_min_ua the least of the six
+  leak_na     largest |vctrl current| with en = 0 over the three points (hold)
+Any failed run voids the whole deck (exit 1) before a figure is printed.
+```
+
+### Divider chain bench (benches/chain.sp)
+
+(divide by 16), at both ends of the ILFD's output range, released from reset.
+
+```text
+Two copies of the chain run side by side in one transient, each with its own supply source:
+  lo: driven at 3.55 GHz (the oscillator's 7.1 GHz halved), hi: at 4.25 GHz (8.5 GHz halved).
+The ILFD's output is stood in for by an ideal differential sine: common mode vdd - 0.05 V (its
+centre-tapped tank sits at vdd), 0.3 V peak a side (the low end of its 0.3-0.45 V swing).
+vbn comes from the real bias cell (its ibias sinks into 1 kohm, its vb is unused),
+on its own supply so that it is not counted in the chain's power.
+rstb is low for 3 ns (the latches and TSPCs sit in their reset states while the clock runs), then
+rises in 50 ps, as the logic's div_rstb would.
+```
+
+```text
+Figures:
+  div16_lo, div16_hi = 1 when the input rising edges between the second and the last rising edge of
+    the last stage's output number exactly 16 per output period (at least 3 output periods), else 0
+  latency_ns      = rstb release (vdd/2) to the first rising edge of the last stage's output, at 4.25 GHz
+  latency_lo_ns   = the same at 3.55 GHz
+  duty_pct        = cml2cmos output duty cycle (time above vdd/2 over whole periods), the one further
+                    from 50 of the two chains
+  chain_power_mw  = average power of the whole chain at 4.25 GHz over whole output periods
+  chain_power_lo_mw = the same at 3.55 GHz
+```
+
+### Behavioural loop bench (benches/loop_behav.sp)
+
+The oscillator, the divider chain, the PFD and the pump are behavioural; the filter is the loop
+filter's values as ideal R and C. It starts from a preset vctrl with a phase error and settles.
+The settling run of the specification's two-run form is run 1 of benches/loop.py (fitted oscillator
+and divider, transistor refbuf, pfd, cp, lpf, vwin and bias); this deck keeps the first cut's loop.
+The oscillator is integrated as its deviation from 32*fref, so that the integrator holds a few
+cycles, not thousands (SPICE's relative tolerance on a large phase would swamp picoseconds).
+Figures come from benches/phase_post.py, which reads the run's raw file.
+
+### Behavioural blocks (benches/behavioural.spice)
+
+Radtank behavioural blocks, for the swap sequence (benches/swaps.py) and the settling run of the specification's two-run form (benches/loop.py, run 1). Not product: each stands in for a leaf or a level above with the same ports, so that the transistor blocks can be swapped in one at a time.
+
 ## The loop model
 
 ### Model bench (model/bench.py)

@@ -97,6 +97,24 @@ Figures (signoff sim signoff/radtank.toml ilfd, schematic, RT_NPROC=2): margin_p
 
 ## Divider chain below the ILFD (cml_latch, cml_div2, cml2cmos, tspc_div2, bench chain)
 
+### How cml_div2 divides
+
+spice/cml_div2.spice is a CML divide-by-two: two cml_latch leaves as a master-slave flip-flop with inverted feedback.
+Used twice below the ILFD: the first clocked by the ILFD outputs (3.55-4.25 GHz, common mode
+vdd - 0.05 V), the second by the first's outputs (1.77-2.13 GHz, common mode about vdd - 0.23 V).
+
+- The master is transparent while ckp > ckn, the slave while ckn > ckp (its clock pins are swapped),
+  so qp/qn change once a clock period, on the falling edge of ckp - ckn.
+- Inverted feedback: the master's data is the slave's output crossed (dp = qn, dn = qp).
+- rstb = 0 puts both latches in qp low, qn high. On release the first clock half in which the master
+  is transparent sets its qp high (dp = qn = high), and the next half carries it to qp: the first edge
+  of qp is a rising one, one to one and a half clock periods after release.
+- The slave drives the outputs and, for the second divider, the next stage's clock pair; the master
+  drives only the slave's data pair, so its load is light and the feedback path is the fastest.
+- Both latches take their tail bias from the same vbn line (k = 10, 1 mA each): 2.4 mW a divider.
+
+Ports: `ckp ckn rstb qp qn vbn vdd vss`.
+
 ### Figures
 
 | figure | tt | ss | ff |
@@ -265,6 +283,16 @@ bias block; the preset takes a 35 pF filter from 0 V to 90% of vdd/2 in 0.36 µs
   `vwin` at ss and at ff, then `bias` at tt and at ss. Each time one printed its figures and the
   other printed nothing (vwin ff, bias tt). Run one after the other, both gave their figures. Run
   `signoff sim` one at a time in a tree.
+
+## Levels above the leaves (spice/)
+
+- spice/coils.spice: Radtank coils: pi models with Q = 10, outside every drawn block (Radtank architecture, "Blocks"). Series L and R, R = 2*pi*f0*L/Q at the tank frequency f0; half the oxide capacitance at each end. Parameters: l = differential inductance, f0 = tank frequency, cox = whole oxide capacitance.
+- spice/vco.spice: Radtank oscillator: the LC core (leaf vco_core) on its differential coil.
+- spice/ilfd.spice: Radtank injection-locked /2: the leaf ilfd_core on its own centre-tapped coil (Radtank architecture, "Blocks"). Needs spice/coils.spice.
+- spice/divider.spice: Radtank divider chain, ILFD to fb (Radtank architecture, "Blocks"): the injection-locked /2 on its own centre-tapped coil, two CML /2, the CML-to-CMOS converter and two TSPC /2: N = 2*2*2*4 = 32. rstb (div_rstb) resets the CML latches and the TSPC stages together, so that a release starts the chain from one known state (DR-B4, DR-O4); the ILFD itself has no reset, it follows the oscillator. Needs spice/coils.spice, spice/ilfd.spice and spice/cml_div2.spice.
+- spice/radtank.spice: Radtank analog top (Radtank architecture, "Loop" and "Blocks"): every analog block as transistors, the coils as pi models. The logic's outputs (band, trim, pump code, enables, resets) are ports. Needs spice/coils.spice, spice/vco.spice, spice/ilfd.spice, spice/cml_div2.spice, spice/divider.spice.
+
+The ports of spice/vco.spice and spice/ilfd.spice are in the oscillator's and the divider's datasheets, section "Ports".
 
 ## Loop integration (spice/radtank.spice, spice/divider.spice, benches loop_behav, swaps, loop)
 

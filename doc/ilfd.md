@@ -33,7 +33,7 @@ signoff/ilfd_core.toml`, bench ilfd_alone) 5.100 / 3.697 / 6.456 %. doc/ilfd_loc
 | ilfd_core | `op on inj vb trim3 trim2 trim1 trim0 en vdd vss` |
 | ilfd (spice/ilfd.spice) | same; ilfd_core + `coil_ct_pi l=4.5n f0=3.9g q=10 cox=40f`, centre tap at vdd |
 
-- op, on: tank nodes at vdd DC; they drive the first CML divider's clock pairs directly (its load,
+- op, on: tank nodes at vdd DC (centre tap), about 0.25-0.49 V peak a side when locked; they drive the first CML divider's clock pairs directly (its load,
   with 12 fF of wire a side, moved every code 2-3 % down from the first cut).
 - inj: the oscillator's tp. Inside, CC (MIM 6u x 6u) couples it to the tail gate.
 - vb: the gate of the bias block's diode-connected sg13_lv_nmos w=1u l=0.13u at 100 uA (0.82 V at tt).

@@ -32,7 +32,8 @@ signoff/radtank.toml`, bench vco, commit 0c5a735):
 | vco (spice/vco.spice) | same, vco_core + `coil_pi l=1n f0=7.8g q=10 cox=50f` |
 | cml_buf | `inp inn outp outn vbn en vdd vss` |
 
-Band code up lowers the frequency (bit on = cap in); Kvco > 0 (vtune up raises f); en = 0 stops
+tp, tn are the tank nodes: the output buffer loads both, the ILFD's injection input loads tp. vtune is
+the varactor control (the pump's vctrl), window 0.30 V to vdd - 0.30 V. Band code up lowers the frequency (bit on = cap in); Kvco > 0 (vtune up raises f); en = 0 stops
 the core (tail switch open) and the buffer (tail gate and gate bias grounded).
 
 ## Figures
@@ -106,6 +107,8 @@ of the bench overshoots beyond that in the first ns (a bench artefact; real star
   (80u/0.5u, 4 mA) from vbn.
 
 ## How the bench works
+
+The deck benches/vco.sp runs  from a short transient each; the table goes to vco_table.txt in the run's folder and benches/vco_post.py makes the figures from it. Then the supply pushing: band 16 at vtune = vdd/2 with the core's supply at vdd +-2% (push.txt). Schematic; signoff supplies models, .temp and {vdd}.
 
 Figures of the Radtank oscillator bench (benches/vco.sp) from the table it writes.
 
