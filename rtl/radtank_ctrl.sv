@@ -1,6 +1,6 @@
-// Radtank controller, top: one clock clk = ref/2, active-low asynchronous reset rst_n synchronised
-// on release (Radtank architecture, section Logic). fb2 clocks only the window counter. stby, vlo and
-// vhi are asynchronous to clk and pass two-flop synchronisers. Every output is a flip-flop.
+// =====================================================================================================
+// radtank_ctrl.sv: Radtank controller, top
+// =====================================================================================================
 module radtank_ctrl (
   input  logic       clk,
   input  logic       rst_n,

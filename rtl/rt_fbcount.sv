@@ -1,15 +1,6 @@
-// Radtank controller: the window counter of fb2 (= fb/2), with its qualified crossing.
-//
-// fb2 clocks only the 12-bit counter and its gate synchroniser. The gate is opened for len cycles of
-// clk; g1, g2 synchronise it into fb2, and the counter counts the edges of fb2 at which g2 is high,
-// so a window of W clk cycles reads W(1+eps) to within +-1 through the asynchronous gate (Radtank
-// architecture, section Logic). g3 (the gate as the counter last saw it) comes back into clk as the
-// acknowledge. The count is read in clk only after the acknowledge has been seen to rise and then to
-// fall: the counter has then stopped, and stays still until the next gate, so the 12 bits cross as
-// one settled word. A window opens only once the acknowledge of the one before has fallen (a window
-// that a standby cut leaves it high until fb2 runs again), or CLOSE_WAIT cycles later. A window whose acknowledge never rose (fb2 dead), never fell within CLOSE_WAIT
-// cycles (fb2 stopped in the window), or was high at the open (a stale crossing) is no count, and so
-// is a count below len/2: cnt_valid is then 0, and the count is never compared with another.
+// =====================================================================================================
+// rt_fbcount.sv: window counter of fb2, qualified crossing
+// =====================================================================================================
 module rt_fbcount (
   input  logic        clk,
   input  logic        rst_n,       // clk domain, synchronised

@@ -1,10 +1,6 @@
-// Radtank controller: the register block (map in the Radtank register map).
-//
-// Writes are synchronous to clk (reg_we, reg_addr, reg_wdata); reg_rdata is registered, one clk
-// after the address. The host's copies of the windows, the bank step and the seed tables take effect
-// only when the sequencer loads them into its working copies (load, at the start of each search),
-// so a write during a search or calibration takes effect at its next start. The wake wait is read
-// directly, since no search uses it. A write to SHIFT is handed to the sequencer at the next load.
+// =====================================================================================================
+// rt_regs.sv: register block
+// =====================================================================================================
 module rt_regs (
   input  logic        clk,
   input  logic        rst_n,

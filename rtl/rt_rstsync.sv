@@ -1,6 +1,6 @@
-// Radtank controller: reset synchroniser. The reset asserts at once (asynchronously) and is released
-// two edges of clk after arst_n rises, so that every flip-flop of the domain leaves reset on the
-// same edge. A clock that does not run keeps its domain in reset, which is safe.
+// =====================================================================================================
+// rt_rstsync.sv: reset synchroniser, asynchronous assert
+// =====================================================================================================
 module rt_rstsync (
   input  logic clk,
   input  logic arst_n,

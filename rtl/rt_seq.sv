@@ -1,11 +1,6 @@
-// Radtank controller: the sequencer, band search, divider calibration, lock and loss of lock,
-// standby and wake (Radtank architecture, section Logic; the rules are quoted beside the code).
-//
-// Counts come from rt_fbcount: cnt_value fb2 edges over cnt_len cycles of clk, cnt_valid = 0 for a
-// window that is no count (fewer than cnt_len/2 edges, or no crossing); such a window never agrees
-// with another, and three in a row raise div_fail. "The same count" and "counts right" mean within
-// +-1 on equal windows. Search and calibration run with pre = 1 (vctrl at vdd/2), cp_en = 0,
-// pfd_rstb = 0 and div_rstb = 1 (second review, case 1).
+// =====================================================================================================
+// rt_seq.sv: sequencer: search, calibration, lock, standby, wake
+// =====================================================================================================
 module rt_seq (
   input  logic        clk,
   input  logic        rst_n,

@@ -1,5 +1,6 @@
-// Radtank controller: two-flop synchroniser of a level into the clock domain of clk.
-// Used for stby, vlo and vhi (asynchronous to clk) and for the counter's acknowledge.
+// =====================================================================================================
+// rt_sync.sv: two-flop level synchroniser
+// =====================================================================================================
 module rt_sync (
   input  logic clk,
   input  logic rst_n,   // asynchronous, active low; q reads 0 in reset

@@ -1,8 +1,6 @@
-// Radtank controller, reset test bench (Icarus): every output of radtank_ctrl must be known (no x,
-// no z) from the assertion of rst_n on: at once (before any clock edge), with clk running in reset,
-// and on every cycle for 400 cycles of clk after the release, with every input held known and fb2
-// toggling. rst_n starts unknown (power-up) and falls before any edge of clk. Each output bit that is ever unknown is printed once as "unknown NAME BIT"; the last
-// line is "checks N".
+// =====================================================================================================
+// reset_tb.sv: reset test bench, every output known
+// =====================================================================================================
 `timescale 1ps/1ps
 module reset_tb;
   logic       rst_n;                // x until asserted: power-up

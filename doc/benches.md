@@ -199,6 +199,8 @@ Command bench with no corners (a logic simulation in Icarus, on which no corner 
 from the assertion of rst_n on (at once, in reset with clk running, and 400 cycles after the
 release). It exits non-zero when the compile or the run fails or the bench prints no count.
 
+The test bench (tests/logic/reset_tb.sv, Icarus): every output of radtank_ctrl must be known (no x, no z) from the assertion of rst_n on: at once (before any clock edge), with clk running in reset, and on every cycle for 400 cycles of clk after the release, with every input held known and fb2 toggling. rst_n starts unknown (power-up) and falls before any edge of clk. Each output bit that is ever unknown is printed once as "unknown NAME BIT"; the last line is "checks N".
+
 ### Flow bench (benches/flow.py)
 
 Radtank controller through the kit's stock OpenROAD flow: routing and timing figures.

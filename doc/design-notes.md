@@ -941,6 +941,20 @@ signoff/ilfd_core.toml.
 
 ## Logic (rtl/)
 
+### The controller's modules
+
+radtank_ctrl, the top: one clock clk = ref/2, active-low asynchronous reset rst_n synchronised on release (Radtank architecture, section Logic). fb2 clocks only the window counter. stby, vlo and vhi are asynchronous to clk and pass two-flop synchronisers. Every output is a flip-flop.
+
+rt_seq, the sequencer: band search, divider calibration, lock and loss of lock, standby and wake (Radtank architecture, section Logic, whose rules are quoted beside the code). Counts come from rt_fbcount: cnt_value fb2 edges over cnt_len cycles of clk, cnt_valid = 0 for a window that is no count (fewer than cnt_len/2 edges, or no crossing); such a window never agrees with another, and three in a row raise div_fail. "The same count" and "counts right" mean within +-1 on equal windows. Search and calibration run with pre = 1 (vctrl at vdd/2), cp_en = 0, pfd_rstb = 0 and div_rstb = 1 (second review, case 1).
+
+rt_fbcount: the window counter of fb2 (= fb/2), with its qualified crossing. fb2 clocks only the 12-bit counter and its gate synchroniser. The gate is opened for len cycles of clk; g1, g2 synchronise it into fb2, and the counter counts the edges of fb2 at which g2 is high, so a window of W clk cycles reads W(1+eps) to within +-1 through the asynchronous gate (Radtank architecture, section Logic). g3 (the gate as the counter last saw it) comes back into clk as the acknowledge. The count is read in clk only after the acknowledge has been seen to rise and then to fall: the counter has then stopped, and stays still until the next gate, so the 12 bits cross as one settled word. A window opens only once the acknowledge of the one before has fallen (a standby that cuts a window leaves the acknowledge high until fb2 runs again), or CLOSE_WAIT cycles later. A window whose acknowledge never rose (fb2 dead), never fell within CLOSE_WAIT cycles (fb2 stopped in the window), or was high at the open (a stale crossing) is no count, and so is a count below len/2: cnt_valid is then 0, and the count is never compared with another.
+
+rt_regs: the register block (map in the Radtank register map). Writes are synchronous to clk (reg_we, reg_addr, reg_wdata); reg_rdata is registered, one clk after the address. The host's copies of the windows, the bank step and the seed tables take effect only when the sequencer loads them into its working copies (load, at the start of each search), so a write during a search or calibration takes effect at its next start. The wake wait is read directly, since no search uses it. A write to SHIFT is handed to the sequencer at the next load.
+
+rt_rstsync, the reset synchroniser: the reset asserts at once (asynchronously) and is released two edges of clk after arst_n rises, so that every flip-flop of the domain leaves reset on the same edge. A clock that does not run keeps its domain in reset, which is safe.
+
+rt_sync: two-flop synchroniser of a level into the clock domain of clk. Used for stby, vlo and vhi (asynchronous to clk) and for the counter's acknowledge.
+
 The controller (rtl/radtank_ctrl.sv and its blocks) was designed against the logic bench
 (`python3 -m benches.logic`: cocotb on Icarus 13, the RTL closed around the loop model's plant
 `model.loop.Analog` at tests/cases/params_*.json). Before the model's plant existed, a development
