@@ -1,4 +1,7 @@
-# Radtank build. `make netlists` writes every leaf's SPICE netlist into build/ from its schematic.
+# =====================================================================================================
+# Makefile: Radtank build, benches, layout and flow targets
+# =====================================================================================================
+# netlists: each leaf's SPICE netlist from its schematic, into build/
 SHELL := /bin/bash
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))

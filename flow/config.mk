@@ -1,6 +1,6 @@
-# Radtank controller (rtl/, SystemVerilog) through the kit's stock OpenROAD-flow-scripts flow on
-# ihp-sg13g2. flow/run.sh calls ORFS with this file as DESIGN_CONFIG and WORK_HOME = build/flow; the
-# Tcl hooks named below are written by run.sh into build/flow/run/ at each run.
+# =====================================================================================================
+# config.mk: ORFS design configuration of the controller
+# =====================================================================================================
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 RADTANK_ROOT := $(abspath $(FLOW_DIR)/..)
 RUN_DIR = $(WORK_HOME)/run

@@ -1,10 +1,9 @@
-# Radtank controller: timing constraints for the stock flow and for the flow bench's own timing.
-#
-# Two clock domains (Radtank architecture, section Logic): clk = ref/2 clocks the controller, at most
-# 246.875 MHz / 2 = 123.4 MHz (8.10 ns); fb2 = fb/2 clocks only the window counter and its gate
-# synchroniser, timed at its highest frequency, 133 MHz (7.52 ns: fvco 8.5 GHz / 64). Both are
-# timed a little faster than that. Before the clock tree is built the clocks are ideal; once
-# ::clock_tree_built is set (the flow's post-CTS hook and the bench's timing) they are propagated.
+# =====================================================================================================
+# constraint.sdc: controller timing constraints
+# =====================================================================================================
+# clk = ref/2: at most 246.875 MHz / 2 = 123.4 MHz (8.10 ns)
+# fb2 = fb/2: at most 133 MHz (7.52 ns: fvco 8.5 GHz / 64); both timed a little faster
+# clocks ideal before the clock tree, propagated once ::clock_tree_built is set
 set clk_period 8.1
 set fb2_period 7.5
 

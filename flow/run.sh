@@ -1,12 +1,8 @@
 #!/usr/bin/env bash
-# Radtank controller through the kit's stock OpenROAD-flow-scripts flow (ihp-sg13g2), then its
-# timing at the slow and fast corners and its power at typical on the final layout.
-#
-# Usage: flow/run.sh [VAR=value ...] (from anywhere; the settings are passed to ORFS's make over
-# flow/config.mk, for trials). Everything it writes is under build/flow/ of the project (or under
-# FLOW_OUT, for a trial beside it):
-# ORFS's work tree (WORK_HOME, with results/, logs/, reports/, objects/), and in build/flow/run/
-# the Tcl hooks that flow/config.mk names. Each run starts from an empty build/flow/.
+# =====================================================================================================
+# run.sh: controller through ORFS, then its timing and power
+# =====================================================================================================
+# Usage: flow/run.sh [VAR=value ...]   (ORFS make settings over flow/config.mk, for trials)
 set -euo pipefail
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 OUT=$(realpath -m "${FLOW_OUT:-$ROOT/build/flow}")

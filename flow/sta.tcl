@@ -1,6 +1,7 @@
-# Radtank controller: timing, power and area of the flow's final layout at one corner (OpenSTA in
-# OpenROAD), written to one report for the flow bench. Environment: RADTANK_CORNER (slow, fast or
-# typ), RADTANK_RESULTS (ORFS's results folder), RADTANK_REPORT (the report), RADTANK_SDC, PLATFORM_DIR.
+# =====================================================================================================
+# sta.tcl: timing, power and area at one corner
+# =====================================================================================================
+# env: RADTANK_CORNER (slow, fast, typ), RADTANK_RESULTS, RADTANK_REPORT, RADTANK_SDC, PLATFORM_DIR
 set corner $::env(RADTANK_CORNER)
 set libs [dict create \
   slow sg13g2_stdcell_slow_1p08V_125C.lib \

@@ -1,8 +1,7 @@
 # =====================================================================================================
 # extblock.py: adds EXTBlock over rppd resistors in Magic's GDS
 # =====================================================================================================
-# Magic's ihp-sg13g2 technology has no EXTBlock (111/0), which the kit's rules and LVS deck read over
-# every rppd body; it is drawn here over each rppd cell's pSD. Usage: extblock.py IN.gds OUT.gds
+# Usage: extblock.py IN.gds OUT.gds
 import sys
 
 import klayout.db as db

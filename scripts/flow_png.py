@@ -1,11 +1,7 @@
 # =====================================================================================================
 # flow_png.py: picture of the routed logic (the stock flow's 6_final.gds) for the datasheet
 # =====================================================================================================
-# Usage: $PYTHON_EXE -m scripts.flow_png IN.gds OUT.png [WIDTH]. Draws the signal routing layers
-# (Metal2 to Metal5) of the flow's final GDS in KLayout, flat, WIDTH pixels wide (700 by default),
-# with the power rings and stripes of TopMetal1 and TopMetal2 as outlines; Metal1 (the cells' own
-# wiring and the rails) is left out, since at this scale it covers the whole core; the picture is made by this script and committed
-# with it (make flow-png, after the flow bench has run).
+# Usage: $PYTHON_EXE -m scripts.flow_png IN.gds OUT.png [WIDTH]   (make flow-png)
 import sys
 
 import klayout.lay as lay

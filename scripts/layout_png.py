@@ -1,8 +1,7 @@
 # =====================================================================================================
 # layout_png.py: picture of a drawn layout for the datasheet
 # =====================================================================================================
-# Usage: $PYTHON_EXE -m scripts.layout_png IN.gds OUT.png. Draws the kit's main layers in KLayout,
-# flat, at 1200 px wide; the picture is made by this script and committed with it.
+# Usage: $PYTHON_EXE -m scripts.layout_png IN.gds OUT.png
 import sys
 
 import klayout.db as db

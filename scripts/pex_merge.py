@@ -2,11 +2,6 @@
 # pex_merge.py: extracted netlist with each drawn device's fingers as one instance
 # =====================================================================================================
 # Usage: python3 -m scripts.pex_merge IN.spice OUT.spice
-# IN is Magic's extraction as `signoff extract` writes it: one instance for every finger of a MOS
-# device. The kit's MOS model takes a multi-finger device as one instance with ng fingers, so the
-# fingers that share gate, bulk, channel length and their two diffusion nets are written as one
-# instance: w and ng summed, each diffusion's area and perimeter summed on its own net. Every other
-# line (capacitors, resistors, MIM and rppd devices) is copied as it is.
 import re
 import sys
 

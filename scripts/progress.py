@@ -2,10 +2,6 @@
 # progress.py: a bench under signoff sim, with ngspice's simulated time shown
 # =====================================================================================================
 # Usage: python3 -m scripts.progress BENCH CORNER
-# Runs `signoff sim signoff/radtank.toml BENCH --corner CORNER` with RT_PROGRESS set, and every 20 s
-# prints, for each ngspice run going on in the bench's run folder, the simulated time that ngspice
-# itself reports against the run's end (the deck's tran stop). At the end: the figures that signoff
-# printed and its exit status.
 import os
 import re
 import subprocess

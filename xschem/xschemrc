@@ -1,5 +1,7 @@
-# Radtank xschem set-up: the kit's rc, then this folder for the project's own cells.
-# PDK_ROOT must be set; PDK is set to ihp-sg13g2 here, whatever the shell says.
+# =====================================================================================================
+# xschemrc: xschem set-up: the kit's rc, then the project's cells
+# =====================================================================================================
+# PDK_ROOT must be set; PDK is ihp-sg13g2 whatever the shell says
 set env(PDK) ihp-sg13g2
 source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
 append XSCHEM_LIBRARY_PATH :[file dirname [info script]]

@@ -300,6 +300,50 @@ Figures come from benches/phase_post.py, which reads the run's raw file.
 
 Radtank behavioural blocks, for the swap sequence (benches/swaps.py) and the settling run of the specification's two-run form (benches/loop.py, run 1). Not product: each stands in for a leaf or a level above with the same ports, so that the transistor blocks can be swapped in one at a time.
 
+## Build, CI and sign-off configurations
+
+`make netlists` writes every leaf's SPICE netlist into build/ from its schematic; xschem reads the
+kit's rc, then the project's xschem folder for its own cells (PDK_ROOT must be set; PDK is set to
+ihp-sg13g2 whatever the shell says).
+
+CI (`.ci/run`) installs what the project uses, builds every netlist from source, then runs the
+README's test command (`make check`: signoff run on each configuration in signoff/, and the pending
+list). Python packages (numpy, matplotlib, spicelib, cocotb) come from requirements.txt; Icarus, the
+analog tools, Magic, KLayout's Python module ($PYTHON_EXE) and OpenROAD-flow-scripts ($FLOW_HOME) are
+the machine's. SIGNOFF FAIL (or any error) fails CI; SIGNOFF OPEN passes, with every open item
+printed.
+
+signoff/radtank.toml is the Radtank sign-off configuration: the locked rows of the Radtank
+specification (included), and the leaf cells, benches and project rows that follow the
+implementation. signoff/ilfd_core.toml is the injection-locked divider core's: the locked row on the
+block alone (included), its cell, its bench and its layout fault; the core is drawn by
+layout/ilfd_core.tcl (`make layout`).
+
+## The controller's flow
+
+flow/run.sh takes the controller through the kit's stock OpenROAD-flow-scripts flow (ihp-sg13g2),
+then times it at the slow and fast corners and gives its power at typical on the final layout. It
+runs from anywhere; settings given as VAR=value are passed to ORFS's make over flow/config.mk, for
+trials. Everything it writes is under build/flow/ of the project (or under FLOW_OUT, for a trial
+beside it): ORFS's work tree (WORK_HOME, with results/, logs/, reports/, objects/), and in
+build/flow/run/ the Tcl hooks that flow/config.mk names. Each run starts from an empty build/flow/.
+
+flow/config.mk is the design configuration: the controller (rtl/, SystemVerilog) through the stock
+flow on ihp-sg13g2. flow/run.sh calls ORFS with it as DESIGN_CONFIG and WORK_HOME = build/flow; the
+Tcl hooks it names are written by run.sh into build/flow/run/ at each run.
+
+flow/constraint.sdc holds the timing constraints for the stock flow and for the flow bench's own
+timing. Two clock domains (Radtank architecture, section Logic): clk = ref/2 clocks the controller,
+at most 246.875 MHz / 2 = 123.4 MHz (8.10 ns); fb2 = fb/2 clocks only the window counter and its gate
+synchroniser, timed at its highest frequency, 133 MHz (7.52 ns: fvco 8.5 GHz / 64). Both are timed a
+little faster than that. Before the clock tree is built the clocks are ideal; once
+::clock_tree_built is set (the flow's post-CTS hook and the bench's timing) they are propagated.
+
+flow/sta.tcl gives the timing, power and area of the flow's final layout at one corner (OpenSTA in
+OpenROAD), written to one report for the flow bench. Environment: RADTANK_CORNER (slow, fast or
+typ), RADTANK_RESULTS (ORFS's results folder), RADTANK_REPORT (the report), RADTANK_SDC,
+PLATFORM_DIR.
+
 ## The loop model
 
 ### Model bench (model/bench.py)
@@ -554,3 +598,30 @@ The model bench writes phase_noise_tt.txt in its run folder at the typical corne
 source shaped by the fitted loop, their total and the free-running oscillator, an estimate
 (model.noise). Run: python3 -m scripts.phase_noise_plot [TABLE] [--out PNG]; TABLE defaults to the
 `signoff sim signoff/radtank.toml model --corner tt` folder. A missing table is an error.
+
+### Layout and flow pictures (scripts/layout_png.py, scripts/flow_png.py)
+
+scripts/layout_png.py draws the kit's main layers of a drawn layout in KLayout, flat, at 1200 px
+wide. scripts/flow_png.py draws the signal routing layers (Metal2 to Metal5) of the flow's final GDS
+in KLayout, flat, WIDTH pixels wide (700 by default), with the power rings and stripes of TopMetal1
+and TopMetal2 as outlines; Metal1 (the cells' own wiring and the rails) is left out, since at this
+scale it covers the whole core (`make flow-png`, after the flow bench has run). Each picture is made
+by its script and committed with it.
+
+### Progress of a bench (scripts/progress.py)
+
+`python3 -m scripts.progress BENCH CORNER` runs `signoff sim signoff/radtank.toml BENCH --corner
+CORNER` with RT_PROGRESS set, and every 20 s prints, for each ngspice run going on in the bench's run
+folder, the simulated time that ngspice itself reports against the run's end (the deck's tran stop).
+At the end: the figures that signoff printed and its exit status.
+
+### Extracted netlist of the drawn core (layout/extblock.py, scripts/pex_merge.py)
+
+Magic's ihp-sg13g2 technology has no EXTBlock (111/0), which the kit's rules and LVS deck read over
+every rppd body; layout/extblock.py draws it over each rppd cell's pSD in Magic's GDS.
+
+scripts/pex_merge.py takes Magic's extraction as `signoff extract` writes it: one instance for every
+finger of a MOS device. The kit's MOS model takes a multi-finger device as one instance with ng
+fingers, so the fingers that share gate, bulk, channel length and their two diffusion nets are
+written as one instance: w and ng summed, each diffusion's area and perimeter summed on its own net.
+Every other line (capacitors, resistors, MIM and rppd devices) is copied as it is.
