@@ -54,14 +54,7 @@ def simulate(cases, wd):
 
 def coldstart(params, refs=REFS, targets=("middle", "boundary"), seed_offs=(0, 2), seed=7,
               limit_us=40.0, run_us=80.0):
-    """Cold starts of the controller around the model at one corner's parameters (a Params).
-
-    Cases: every reference in refs, the target (32 fref) placed at its band's middle and at a band
-    boundary (the oscillator moved by at most half a band step), the seed table as generated and
-    seed_offs codes off; the gate phase of each case from a fixed seed. Returns a dict:
-    coldstart_us, the worst time (us), and cases, a list of dicts with name, time_us, ok and
-    failures. A case that does not lock counts as its whole run, run_us.
-    """
+    """Cold starts of the controller around the model at one corner's parameters (a Params)."""
     wd = workdir(f"coldstart_{params.corner}")
     ppath = wd / f"params_{params.corner}.json"
     params.save(ppath)

@@ -88,12 +88,7 @@ def trim_for(p, fvco):
 
 
 def spur(p, band, fref, v):
-    """Reference spur (dBc) in lock at vctrl v, and the static offset phi (s, fb - ref).
-
-    One cycle's charge is zero: iup (phi + t_reset) - idn t_reset + q_reset + leak T = 0 (phi >= 0, up
-    the wider; the mirror for phi < 0). Its current, up on [0, phi + t_reset], down on [phi, phi +
-    t_reset] (or the mirror), q_reset at the reset's end and the leakage, has the fundamental I1;
-    V1 = I1 |Z(j w_ref)| on vctrl; the sideband is Kvco V1 / (2 fref)."""
+    """Reference spur (dBc) in lock at vctrl v, and the static offset phi (s, fb - ref)."""
     code = p.pump_code[band]
     iu, idn = p.pump(code, v)
     tr, T, q, leak = p.t_reset, 1 / fref, p.q_reset[code], p.leak

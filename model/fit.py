@@ -136,15 +136,7 @@ vvc vctrl 0 dc {vdd/2}
 
 
 def run_pump(pool, corner):
-    """Up and down currents of every code over 0..vdd, by DC runs.
-
-    Between pulses both currents meet at the dummy node, and the replica amplifier sets the source's
-    gate vbp; during a pulse (under a nanosecond) vbp holds, on its compensation capacitor. So: (1)
-    in the hold state (both currents to the dummy) vbp is found at each vctrl; (2) with vbp forced
-    to that value, the up switch alone and then the down switch alone are turned on, and the
-    current into vctrl is read. What the amplifier can't match (its offset, its output near the
-    rails, the source or the sink out of saturation) is then the mismatch of the two tables. The
-    switching transients (charge injection, the make-before-break overlap) are not in them."""
+    """Up and down currents of every code over 0..vdd, by DC runs."""
     vdd = corner.vdd
     vs = np.linspace(0, vdd, PUMP_POINTS)
     hold = dict(up="dc 0", upb=f"dc {vdd}", dn="dc 0", dnb=f"dc {vdd}")
@@ -341,13 +333,7 @@ PFD_CODES = (1, 3)               # pump codes whose reset charge is run (0 and 2
 
 
 def run_pfd(pool, corner):
-    """PFD reset pulse and the net charge that one reset pulse leaves, vctrl at vdd/2.
-
-    ref and fb together, two reference cycles (the first after rstb lets the pump's nodes settle;
-    the second is measured): t_reset is the mean width of the up and down pulses, q_reset the charge
-    into vctrl over the second cycle (the switches' charge, the make-before-break overlap, the up and
-    down paths' skew: what sets the static phase offset in lock). Codes 01 and 11 are run; 00 and 10
-    are taken linear in the code between and beyond them (the charge moves little with the code)."""
+    """PFD reset pulse and the net charge that one reset pulse leaves, vctrl at vdd/2."""
     vdd = corner.vdd
     tref = 1 / FREF_MID
     t1 = 1e-9 + tref - 0.2e-9                  # the second cycle: from 0.2 ns before its edges
@@ -472,12 +458,7 @@ wrdata {out} v(tp)-v(tn) v(op)-v(on)
 # ---------------------------------------------------------------- the fit
 
 def fit_corner(pool, corner, parts="all"):
-    """Params of this corner from fresh block runs. parts="loop": only what the loop bench needs: the
-    oscillator's bit fit at vdd/2 and the one band nearest 32 x 242.1875 MHz over 0..vdd (15 points;
-    every band's table then carries that band's varactor part, right near it only), pump, filter,
-    PFD reset, ILFD free-running, latency; the ILFD's lock edges are run at the one code nearest
-    32 x 242.1875 MHz and every code takes the same fractions of twice its free-running frequency
-    (marked in notes); start-up and leakage are not run (0)."""
+    """Params of this corner from fresh block runs."""
     t0, c0 = time.time(), os.times()
     vdd = corner.vdd
     g = vgrid(vdd)

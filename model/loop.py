@@ -46,44 +46,7 @@ def ilfd_rate(p, trim, fvco):
 
 
 class Analog:
-    """The analog top (spice/radtank.spice) as the logic sees it, for the logic bench.
-
-    Analog(p, fref, seed): p a model.params.Params of one corner, fref the reference (Hz), seed the
-    fixed seed of the random divider phase at each cold start.
-
-    Time is in seconds from 0. The reference's rising edges are at t = k / fref (k = 0, 1, ...);
-    clk = ref/2 rises at the even ones (t = 2k / fref), which the bench should use for its clk.
-
-    Inputs (ints 0/1 or codes), set by the bench at clk edges, then read by advance():
-        band (0..31), trim (0..15), icp (pump code 0..3), cp_en, pre, pfd_rstb,
-        bias_en, vco_en, div_en, div_rstb.
-    A change is taken to happen at the time advance() is entered (t_now).
-
-    advance(t_end) integrates to t_end and returns the list of fb2 rising-edge times in (t_now, t_end].
-
-    Outputs (attributes): t (time reached), vctrl (V), vlo = vctrl < 0.35 V, vhi = vctrl > vdd - 0.35 V,
-    phase_err (s, fb edge - nearest ref edge, of the last fb edge; None before the first),
-    vrange ([least, greatest] vctrl met at any step since construction; a bench may reset it),
-    locked_ilfd (the ILFD divides right now), fvco (Hz, 0 when not oscillating).
-
-    Behaviour:
-      - The oscillator runs t_startup after bias_en and vco_en are both high (the measured start-up
-        of oscillator and ILFD from enable); vco_en = 0 or bias_en = 0 stops it.
-      - fb and fb2 run only while div_en and div_rstb are high and the oscillator runs. The first fb
-        edge comes t_latency after the later of div_rstb rising and the oscillator starting; from
-        then on one fb edge every 16 ILFD output cycles. When the ILFD doesn't lock (fvco outside
-        its trim code's lock range) its output runs at the pulled free-running rate above, so the
-        count is wrong. fb2 = fb/2 from a divider that is never reset, so which fb edge is its
-        first rising edge is drawn from the seed at each divider start; a cold start (the chain
-        released before the oscillator runs, e.g. vco_en, div_en and div_rstb rising together) also
-        draws the first fb edge's time uniformly over one fb period after t_start + t_latency (the
-        chain's start-up state is not known).
-      - pre = 1 ties vctrl to vdd/2 through r_pre (the preset divider's Thevenin resistance).
-      - cp_en = 0 holds vctrl: both switches open, only the held-node leakage (p.leak) flows.
-        `hold_leak` (A, default p.leak) may be set by a bench to another figure (relock uses 5 nA).
-      - pfd_rstb = 0 clears the PFD and holds it cleared; the pump sees neither UP nor DN.
-      - bias_en = 0 removes the pump's bias (no pump current) and stops the oscillator.
-    """
+    """The analog top (spice/radtank.spice) as the logic sees it, for the logic bench."""
 
     INPUTS = ("band", "trim", "icp", "cp_en", "pre", "pfd_rstb", "bias_en", "vco_en", "div_en", "div_rstb")
 
@@ -325,15 +288,7 @@ class Analog:
 
 
 def settle(p, band, trim, code, fref, phi0, vctrl0, t_end, t_enable=1e-9, extremes=False):
-    """The loop settling from its first fb edge phi0 (s, fb - ref) from a ref edge, vctrl0 on the filter.
-
-    As the loop bench's settling run: oscillator running, divider released so that its first fb
-    edge lands phi0 from a reference edge about 40 ns in, pfd_rstb and cp_en rising t_enable before
-    that edge; then t_end (s) of closed loop from the first fb edge.
-    Returns (t, err, vctrl): numpy arrays, one entry per fb edge (t from the first fb edge, err the
-    phase error fb - nearest ref edge, vctrl at the edge). With extremes=True a fourth item gives the
-    least and greatest vctrl over the whole run, within the pump pulses too (the edge samples miss
-    the R I step of a pulse)."""
+    """The loop settling from its first fb edge phi0 (s, fb - ref) from a ref edge, vctrl0 on the filter."""
     a = Analog(p, fref, seed=0)
     a.band, a.trim, a.icp = band, trim, code
     a.bias_en = a.vco_en = a.div_en = 1

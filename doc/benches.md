@@ -167,6 +167,16 @@ list. The bench exits non-zero when the simulation itself fails (no results, a m
 `coldstart(params, ...)` is the model bench's entry: the cold-start cases at one corner's fitted
 parameters, returning the worst cold-start time in us and the cases' times.
 
+#### Cold starts for the model bench (coldstart)
+
+Cold starts of the controller around the model at one corner's parameters (a Params).
+
+Cases: every reference in refs, the target (32 fref) placed at its band's middle and at a band
+boundary (the oscillator moved by at most half a band step), the seed table as generated and
+seed_offs codes off; the gate phase of each case from a fixed seed. Returns a dict:
+coldstart_us, the worst time (us), and cases, a list of dicts with name, time_us, ok and
+failures. A case that does not lock counts as its whole run, run_us.
+
 ### Logic bench harness (tests/logic/loop_harness.py)
 
 Radtank logic bench: the controller closed around the loop model, edge by edge, in cocotb.
@@ -394,6 +404,15 @@ main(corner, pool) fits every parameter afresh (model.fit.fit_corner) and prints
                      then not printed, and a line on stderr says so
 ```
 
+#### Reference spur and static offset (spur)
+
+Reference spur (dBc) in lock at vctrl v, and the static offset phi (s, fb - ref).
+
+One cycle's charge is zero: iup (phi + t_reset) - idn t_reset + q_reset + leak T = 0 (phi >= 0, up
+the wider; the mirror for phi < 0). Its current, up on [0, phi + t_reset], down on [phi, phi +
+t_reset] (or the mirror), q_reset at the reset's end and the leakage, has the fundamental I1;
+V1 = I1 |Z(j w_ref)| on vctrl; the sideband is Kvco V1 / (2 fref).
+
 ### Model fit (model/fit.py)
 
 Radtank loop model: every parameter of one corner, fitted from fresh block runs at that corner.
@@ -439,6 +458,37 @@ a short ngspice run of the transistor cells (benches.blocks.Pool: at most 2 at o
               cycle stays within 1 % of two oscillator periods.
 ```
 
+#### Pump tables (run_pump)
+
+Up and down currents of every code over 0..vdd, by DC runs.
+
+Between pulses both currents meet at the dummy node, and the replica amplifier sets the source's
+gate vbp; during a pulse (under a nanosecond) vbp holds, on its compensation capacitor. So: (1)
+in the hold state (both currents to the dummy) vbp is found at each vctrl; (2) with vbp forced
+to that value, the up switch alone and then the down switch alone are turned on, and the
+current into vctrl is read. What the amplifier can't match (its offset, its output near the
+rails, the source or the sink out of saturation) is then the mismatch of the two tables. The
+switching transients (charge injection, the make-before-break overlap) are not in them.
+
+#### PFD reset pulse (run_pfd)
+
+PFD reset pulse and the net charge that one reset pulse leaves, vctrl at vdd/2.
+
+ref and fb together, two reference cycles (the first after rstb lets the pump's nodes settle;
+the second is measured): t_reset is the mean width of the up and down pulses, q_reset the charge
+into vctrl over the second cycle (the switches' charge, the make-before-break overlap, the up and
+down paths' skew: what sets the static phase offset in lock). Codes 01 and 11 are run; 00 and 10
+are taken linear in the code between and beyond them (the charge moves little with the code).
+
+#### The loop bench's partial fit (fit_corner, parts="loop")
+
+parts="loop": only what the loop bench needs: the
+oscillator's bit fit at vdd/2 and the one band nearest 32 x 242.1875 MHz over 0..vdd (15 points;
+every band's table then carries that band's varactor part, right near it only), pump, filter,
+PFD reset, ILFD free-running, latency; the ILFD's lock edges are run at the one code nearest
+32 x 242.1875 MHz and every code takes the same fractions of twice its free-running frequency
+(marked in notes); start-up and leakage are not run (0).
+
 ### Model parameters (model/params.py)
 
 Radtank loop model: the parameters of one corner, fitted from that corner's block runs.
@@ -480,6 +530,62 @@ PFD: tri-state. A ref edge sets UP, an fb edge sets DN; when both are set they c
 t_reset later (both pump switches on for t_reset), and the pump leaves the net charge q_reset[code]
 on C2 (v2 += q_reset / C2: the switches' charge and the up and down paths' skew, which set the
 static phase offset). pfd_rstb = 0 clears and holds both.
+
+#### The logic bench's analog top (model.loop.Analog)
+
+The analog top (spice/radtank.spice) as the logic sees it, for the logic bench.
+
+Analog(p, fref, seed): p a model.params.Params of one corner, fref the reference (Hz), seed the
+fixed seed of the random divider phase at each cold start.
+
+Time is in seconds from 0. The reference's rising edges are at t = k / fref (k = 0, 1, ...);
+clk = ref/2 rises at the even ones (t = 2k / fref), which the bench should use for its clk.
+
+```text
+Inputs (ints 0/1 or codes), set by the bench at clk edges, then read by advance():
+    band (0..31), trim (0..15), icp (pump code 0..3), cp_en, pre, pfd_rstb,
+    bias_en, vco_en, div_en, div_rstb.
+A change is taken to happen at the time advance() is entered (t_now).
+```
+
+advance(t_end) integrates to t_end and returns the list of fb2 rising-edge times in (t_now, t_end].
+
+Outputs (attributes): t (time reached), vctrl (V), vlo = vctrl < 0.35 V, vhi = vctrl > vdd - 0.35 V,
+phase_err (s, fb edge - nearest ref edge, of the last fb edge; None before the first),
+vrange ([least, greatest] vctrl met at any step since construction; a bench may reset it),
+locked_ilfd (the ILFD divides right now), fvco (Hz, 0 when not oscillating).
+
+```text
+Behaviour:
+  - The oscillator runs t_startup after bias_en and vco_en are both high (the measured start-up
+    of oscillator and ILFD from enable); vco_en = 0 or bias_en = 0 stops it.
+  - fb and fb2 run only while div_en and div_rstb are high and the oscillator runs. The first fb
+    edge comes t_latency after the later of div_rstb rising and the oscillator starting; from
+    then on one fb edge every 16 ILFD output cycles. When the ILFD doesn't lock (fvco outside
+    its trim code's lock range) its output runs at the pulled free-running rate above, so the
+    count is wrong. fb2 = fb/2 from a divider that is never reset, so which fb edge is its
+    first rising edge is drawn from the seed at each divider start; a cold start (the chain
+    released before the oscillator runs, e.g. vco_en, div_en and div_rstb rising together) also
+    draws the first fb edge's time uniformly over one fb period after t_start + t_latency (the
+    chain's start-up state is not known).
+  - pre = 1 ties vctrl to vdd/2 through r_pre (the preset divider's Thevenin resistance).
+  - cp_en = 0 holds vctrl: both switches open, only the held-node leakage (p.leak) flows.
+    `hold_leak` (A, default p.leak) may be set by a bench to another figure (relock uses 5 nA).
+  - pfd_rstb = 0 clears the PFD and holds it cleared; the pump sees neither UP nor DN.
+  - bias_en = 0 removes the pump's bias (no pump current) and stops the oscillator.
+```
+
+#### Settling run (model.loop.settle)
+
+The loop settling from its first fb edge phi0 (s, fb - ref) from a ref edge, vctrl0 on the filter.
+
+As the loop bench's settling run: oscillator running, divider released so that its first fb
+edge lands phi0 from a reference edge about 40 ns in, pfd_rstb and cp_en rising t_enable before
+that edge; then t_end (s) of closed loop from the first fb edge.
+Returns (t, err, vctrl): numpy arrays, one entry per fb edge (t from the first fb edge, err the
+phase error fb - nearest ref edge, vctrl at the edge). With extremes=True a fourth item gives the
+least and greatest vctrl over the whole run, within the pump pulses too (the edge samples miss
+the R I step of a pulse).
 
 ### Pump code of each band (model/gain.py)
 
