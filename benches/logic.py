@@ -1,14 +1,7 @@
-"""Radtank logic bench: the controller (rtl/) in cocotb on Icarus, closed around the loop model.
-
-Command bench with no corners (a logic simulation against the model, on which no corner bears):
-`python3 -m benches.logic` runs the cases of tests/cases/logic_cases.json, each at the fitted model
-parameters of the corner it names (tests/cases/params_<corner>.json), and prints one line a case,
-then `failures = N` (cases whose own checks failed) and `cases = N`. A case that fails stays in the
-list. The bench exits non-zero when the simulation itself fails (no results, a missing case).
-
-`coldstart(params, ...)` is the model bench's entry: the cold-start cases at one corner's fitted
-parameters, returning the worst cold-start time in us and the cases' times.
-"""
+# =====================================================================================================
+# logic.py: controller in cocotb around the loop model
+# =====================================================================================================
+# Usage: python3 -m benches.logic
 import json
 import os
 from pathlib import Path
@@ -61,14 +54,7 @@ def simulate(cases, wd):
 
 def coldstart(params, refs=REFS, targets=("middle", "boundary"), seed_offs=(0, 2), seed=7,
               limit_us=40.0, run_us=80.0):
-    """Cold starts of the controller around the model at one corner's parameters (a Params).
-
-    Cases: every reference in refs, the target (32 fref) placed at its band's middle and at a band
-    boundary (the oscillator moved by at most half a band step), the seed table as generated and
-    seed_offs codes off; the gate phase of each case from a fixed seed. Returns a dict:
-    coldstart_us, the worst time (us), and cases, a list of dicts with name, time_us, ok and
-    failures. A case that does not lock counts as its whole run, run_us.
-    """
+    """Cold starts of the controller around the model at one corner's parameters (a Params)."""
     wd = workdir(f"coldstart_{params.corner}")
     ppath = wd / f"params_{params.corner}.json"
     params.save(ppath)

@@ -1,44 +1,6 @@
-"""Radtank loop model: every parameter of one corner, fitted from fresh block runs at that corner.
-
-fit_corner(pool, corner, parts="all") -> Params. Nothing is stored between runs; each part below is
-a short ngspice run of the transistor cells (benches.blocks.Pool: at most 2 at once):
-
-  oscillator  f(band, vctrl), 0 V to vdd (benches.blocks.osc_sweep: the oscillator with its loop loads).
-              An LC tank gives 1/f^2 = 4 pi^2 L (C_fixed + C_bank(band) + C_var(vctrl)), so two facts
-              are fitted and put together:
-              - at vdd/2, 1/f^2 is linear in the five bank bits (one capacitance a bit): bands 0, 1, 2,
-                4, 8, 16 and 31 are run, the six coefficients fitted by least squares over the seven;
-              - the varactor's part D(v) = 1/f^2(band, v) - 1/f^2(band, vdd/2), run at 9 points of
-                0..vdd (0, 0.15 V, the window's ends 0.30 V and vdd - 0.30 V, three points between them,
-                vdd - 0.15 V, vdd) at bands 0 and 31, is interpolated between those bands in
-                1/f^2(vdd/2) (the tank's total capacitance) and between the points by a monotone cubic.
-              23 points in all. The bank step (bank_step_pct in notes) is the mean relative step
-              between adjacent bands at vdd/2.
-  pump        cp with the real bias cell, by DC runs at 13 points of 0..vdd, every code (run_pump):
-              vbp found in the hold state, then forced while the up or the down switch alone is on;
-              the up and down tables keep the replica's mismatch.
-  hold, pre   the same cp with en = 0: the current into vctrl over the window (held-node leakage,
-              the largest magnitude, signed); with pre = 1 the slope gives r_pre.
-  filter      lpf alone, AC current into vctrl at 1 MHz and 30 MHz: R, C1, C2 solved exactly from
-              Y = jwC2 + 1/(R + 1/(jwC1)) (res and cap corners show).
-  ILFD        ilfd with the real bias cell, its outputs loaded by 53 fF a side (the CML divider's
-              input at 4.25 GHz, Radtank design notes, "Divider chain below the ILFD"; the divider's
-              own nonlinear load is given up for speed), injected by a sine of the oscillator's least
-              swing at tp: free-running at every code; at codes 0, 3, 6, 9, 12 and 15 the pulled output
-              frequency with the input 12 % below and above twice the free-running frequency, from
-              which Adler's beat, fout = (fin - sgn sqrt((fin - fc)^2 - df^2))/2, gives both edges
-              (two runs a code, no bisection); the edges of the other codes are interpolated over
-              the code as fractions of twice their free-running frequency. What this gives up:
-              Adler's law at large injection, and the lock hysteresis (the beat is that of a divider
-              that is not locked, so the edges are acquisition edges, not hold edges).
-  PFD         pfd driving the real cp (vctrl at vdd/2), ref and fb together, codes 01 and 11: the
-              reset pulse t_reset and the net charge q_reset of a settled cycle (run_pfd).
-  latency     spice/divider.spice injected by a sine at 32 x 242.1875 MHz of the oscillator's swing,
-              div_rstb released 4 ns in: release to the first fb rising edge.
-  start-up    oscillator (with its loads) and ILFD with its CML divider, every enable raised at 1 ns
-              from rest: t_startup = from enable to the first ILFD output cycle after which every
-              cycle stays within 1 % of two oscillator periods.
-"""
+# =====================================================================================================
+# fit.py: loop model parameters fitted from block runs
+# =====================================================================================================
 import math
 import os
 import sys
@@ -174,15 +136,7 @@ vvc vctrl 0 dc {vdd/2}
 
 
 def run_pump(pool, corner):
-    """Up and down currents of every code over 0..vdd, by DC runs.
-
-    Between pulses both currents meet at the dummy node, and the replica amplifier sets the source's
-    gate vbp; during a pulse (under a nanosecond) vbp holds, on its compensation capacitor. So: (1)
-    in the hold state (both currents to the dummy) vbp is found at each vctrl; (2) with vbp forced
-    to that value, the up switch alone and then the down switch alone are turned on, and the
-    current into vctrl is read. What the amplifier can't match (its offset, its output near the
-    rails, the source or the sink out of saturation) is then the mismatch of the two tables. The
-    switching transients (charge injection, the make-before-break overlap) are not in them."""
+    """Up and down currents of every code over 0..vdd, by DC runs."""
     vdd = corner.vdd
     vs = np.linspace(0, vdd, PUMP_POINTS)
     hold = dict(up="dc 0", upb=f"dc {vdd}", dn="dc 0", dnb=f"dc {vdd}")
@@ -379,13 +333,7 @@ PFD_CODES = (1, 3)               # pump codes whose reset charge is run (0 and 2
 
 
 def run_pfd(pool, corner):
-    """PFD reset pulse and the net charge that one reset pulse leaves, vctrl at vdd/2.
-
-    ref and fb together, two reference cycles (the first after rstb lets the pump's nodes settle;
-    the second is measured): t_reset is the mean width of the up and down pulses, q_reset the charge
-    into vctrl over the second cycle (the switches' charge, the make-before-break overlap, the up and
-    down paths' skew: what sets the static phase offset in lock). Codes 01 and 11 are run; 00 and 10
-    are taken linear in the code between and beyond them (the charge moves little with the code)."""
+    """PFD reset pulse and the net charge that one reset pulse leaves, vctrl at vdd/2."""
     vdd = corner.vdd
     tref = 1 / FREF_MID
     t1 = 1e-9 + tref - 0.2e-9                  # the second cycle: from 0.2 ns before its edges
@@ -510,12 +458,7 @@ wrdata {out} v(tp)-v(tn) v(op)-v(on)
 # ---------------------------------------------------------------- the fit
 
 def fit_corner(pool, corner, parts="all"):
-    """Params of this corner from fresh block runs. parts="loop": only what the loop bench needs: the
-    oscillator's bit fit at vdd/2 and the one band nearest 32 x 242.1875 MHz over 0..vdd (15 points;
-    every band's table then carries that band's varactor part, right near it only), pump, filter,
-    PFD reset, ILFD free-running, latency; the ILFD's lock edges are run at the one code nearest
-    32 x 242.1875 MHz and every code takes the same fractions of twice its free-running frequency
-    (marked in notes); start-up and leakage are not run (0)."""
+    """Params of this corner from fresh block runs."""
     t0, c0 = time.time(), os.times()
     vdd = corner.vdd
     g = vgrid(vdd)

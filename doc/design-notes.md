@@ -97,6 +97,24 @@ Figures (signoff sim signoff/radtank.toml ilfd, schematic, RT_NPROC=2): margin_p
 
 ## Divider chain below the ILFD (cml_latch, cml_div2, cml2cmos, tspc_div2, bench chain)
 
+### How cml_div2 divides
+
+spice/cml_div2.spice is a CML divide-by-two: two cml_latch leaves as a master-slave flip-flop with inverted feedback.
+Used twice below the ILFD: the first clocked by the ILFD outputs (3.55-4.25 GHz, common mode
+vdd - 0.05 V), the second by the first's outputs (1.77-2.13 GHz, common mode about vdd - 0.23 V).
+
+- The master is transparent while ckp > ckn, the slave while ckn > ckp (its clock pins are swapped),
+  so qp/qn change once a clock period, on the falling edge of ckp - ckn.
+- Inverted feedback: the master's data is the slave's output crossed (dp = qn, dn = qp).
+- rstb = 0 puts both latches in qp low, qn high. On release the first clock half in which the master
+  is transparent sets its qp high (dp = qn = high), and the next half carries it to qp: the first edge
+  of qp is a rising one, one to one and a half clock periods after release.
+- The slave drives the outputs and, for the second divider, the next stage's clock pair; the master
+  drives only the slave's data pair, so its load is light and the feedback path is the fastest.
+- Both latches take their tail bias from the same vbn line (k = 10, 1 mA each): 2.4 mW a divider.
+
+Ports: `ckp ckn rstb qp qn vbn vdd vss`.
+
 ### Figures
 
 | figure | tt | ss | ff |
@@ -265,6 +283,16 @@ bias block; the preset takes a 35 pF filter from 0 V to 90% of vdd/2 in 0.36 µs
   `vwin` at ss and at ff, then `bias` at tt and at ss. Each time one printed its figures and the
   other printed nothing (vwin ff, bias tt). Run one after the other, both gave their figures. Run
   `signoff sim` one at a time in a tree.
+
+## Levels above the leaves (spice/)
+
+- spice/coils.spice: Radtank coils: pi models with Q = 10, outside every drawn block (Radtank architecture, "Blocks"). Series L and R, R = 2*pi*f0*L/Q at the tank frequency f0; half the oxide capacitance at each end. Parameters: l = differential inductance, f0 = tank frequency, cox = whole oxide capacitance.
+- spice/vco.spice: Radtank oscillator: the LC core (leaf vco_core) on its differential coil.
+- spice/ilfd.spice: Radtank injection-locked /2: the leaf ilfd_core on its own centre-tapped coil (Radtank architecture, "Blocks"). Needs spice/coils.spice.
+- spice/divider.spice: Radtank divider chain, ILFD to fb (Radtank architecture, "Blocks"): the injection-locked /2 on its own centre-tapped coil, two CML /2, the CML-to-CMOS converter and two TSPC /2: N = 2*2*2*4 = 32. rstb (div_rstb) resets the CML latches and the TSPC stages together, so that a release starts the chain from one known state (DR-B4, DR-O4); the ILFD itself has no reset, it follows the oscillator. Needs spice/coils.spice, spice/ilfd.spice and spice/cml_div2.spice.
+- spice/radtank.spice: Radtank analog top (Radtank architecture, "Loop" and "Blocks"): every analog block as transistors, the coils as pi models. The logic's outputs (band, trim, pump code, enables, resets) are ports. Needs spice/coils.spice, spice/vco.spice, spice/ilfd.spice, spice/cml_div2.spice, spice/divider.spice.
+
+The ports of spice/vco.spice and spice/ilfd.spice are in the oscillator's and the divider's datasheets, section "Ports".
 
 ## Loop integration (spice/radtank.spice, spice/divider.spice, benches loop_behav, swaps, loop)
 
@@ -912,6 +940,20 @@ its op track: a slip a designer could make in this cell. DRC still passes. `fail
 signoff/ilfd_core.toml.
 
 ## Logic (rtl/)
+
+### The controller's modules
+
+radtank_ctrl, the top: one clock clk = ref/2, active-low asynchronous reset rst_n synchronised on release (Radtank architecture, section Logic). fb2 clocks only the window counter. stby, vlo and vhi are asynchronous to clk and pass two-flop synchronisers. Every output is a flip-flop.
+
+rt_seq, the sequencer: band search, divider calibration, lock and loss of lock, standby and wake (Radtank architecture, section Logic, whose rules are quoted beside the code). Counts come from rt_fbcount: cnt_value fb2 edges over cnt_len cycles of clk, cnt_valid = 0 for a window that is no count (fewer than cnt_len/2 edges, or no crossing); such a window never agrees with another, and three in a row raise div_fail. "The same count" and "counts right" mean within +-1 on equal windows. Search and calibration run with pre = 1 (vctrl at vdd/2), cp_en = 0, pfd_rstb = 0 and div_rstb = 1 (second review, case 1).
+
+rt_fbcount: the window counter of fb2 (= fb/2), with its qualified crossing. fb2 clocks only the 12-bit counter and its gate synchroniser. The gate is opened for len cycles of clk; g1, g2 synchronise it into fb2, and the counter counts the edges of fb2 at which g2 is high, so a window of W clk cycles reads W(1+eps) to within +-1 through the asynchronous gate (Radtank architecture, section Logic). g3 (the gate as the counter last saw it) comes back into clk as the acknowledge. The count is read in clk only after the acknowledge has been seen to rise and then to fall: the counter has then stopped, and stays still until the next gate, so the 12 bits cross as one settled word. A window opens only once the acknowledge of the one before has fallen (a standby that cuts a window leaves the acknowledge high until fb2 runs again), or CLOSE_WAIT cycles later. A window whose acknowledge never rose (fb2 dead), never fell within CLOSE_WAIT cycles (fb2 stopped in the window), or was high at the open (a stale crossing) is no count, and so is a count below len/2: cnt_valid is then 0, and the count is never compared with another.
+
+rt_regs: the register block (map in the Radtank register map). Writes are synchronous to clk (reg_we, reg_addr, reg_wdata); reg_rdata is registered, one clk after the address. The host's copies of the windows, the bank step and the seed tables take effect only when the sequencer loads them into its working copies (load, at the start of each search), so a write during a search or calibration takes effect at its next start. The wake wait is read directly, since no search uses it. A write to SHIFT is handed to the sequencer at the next load.
+
+rt_rstsync, the reset synchroniser: the reset asserts at once (asynchronously) and is released two edges of clk after arst_n rises, so that every flip-flop of the domain leaves reset on the same edge. A clock that does not run keeps its domain in reset, which is safe.
+
+rt_sync: two-flop synchroniser of a level into the clock domain of clk. Used for stby, vlo and vhi (asynchronous to clk) and for the counter's acknowledge.
 
 The controller (rtl/radtank_ctrl.sv and its blocks) was designed against the logic bench
 (`python3 -m benches.logic`: cocotb on Icarus 13, the RTL closed around the loop model's plant

@@ -32,7 +32,8 @@ signoff/radtank.toml`, bench vco, commit 0c5a735):
 | vco (spice/vco.spice) | same, vco_core + `coil_pi l=1n f0=7.8g q=10 cox=50f` |
 | cml_buf | `inp inn outp outn vbn en vdd vss` |
 
-Band code up lowers the frequency (bit on = cap in); Kvco > 0 (vtune up raises f); en = 0 stops
+tp, tn are the tank nodes: the output buffer loads both, the ILFD's injection input loads tp. vtune is
+the varactor control (the pump's vctrl), window 0.30 V to vdd - 0.30 V. Band code up lowers the frequency (bit on = cap in); Kvco > 0 (vtune up raises f); en = 0 stops
 the core (tail switch open) and the buffer (tail gate and gate bias grounded).
 
 ## Figures
@@ -104,6 +105,38 @@ of the bench overshoots beyond that in the first ns (a bench artefact; real star
   the same load. It draws about 1 mA.
 - cml_buf: AC-coupled (150 fF) NMOS pair 20u at 0.86 V gate bias, 110 ohm rppd loads, tail k = 40
   (80u/0.5u, 4 mA) from vbn.
+
+## How the bench works
+
+The deck benches/vco.sp runs  from a short transient each; the table goes to vco_table.txt in the run's folder and benches/vco_post.py makes the figures from it. Then the supply pushing: band 16 at vtune = vdd/2 with the core's supply at vdd +-2% (push.txt). Schematic; signoff supplies models, .temp and {vdd}.
+
+Figures of the Radtank oscillator bench (benches/vco.sp) from the table it writes.
+
+The deck writes vco_table.txt in the run's folder ($SIGNOFF_DIR): one row for each band 0..31 at
+vtune = 0.30 V, vdd/2 and vdd - 0.30 V, with the frequency, the single-ended tp amplitude and the
+core's supply current, the output buffer's differential peak-to-peak swing into 60 fF a side and
+its supply current; and push.txt: band 16 at vtune = vdd/2 with the core's supply at vdd x 0.98 and
+x 1.02. The post script (benches/vco_post.py) checks that every point oscillated, leaves the table as vco_table.csv beside it
+and prints:
+
+```text
+  fmin_ghz        lowest band's lowest frequency over the window
+  fmax_ghz        highest band's highest frequency over the window
+  overlap_min     least, over adjacent band pairs, of the intersection of their spans over the
+                  window divided by the wider band's width
+  kvco_min_mhz_v  least and largest Kvco over all bands, from the two half-window slopes
+  kvco_max_mhz_v  (0.30 V to vdd/2, and vdd/2 to vdd - 0.30 V)
+  step_mhz        mean band step at vdd/2
+  centre_dev_max  largest |f(vdd/2) - span centre| over the span, over all bands
+  swing_v         least single-ended tp amplitude
+  vco_power_mw    core alone, mean over all points
+  buf_swing_vppd  least differential peak-to-peak swing at the buffer's output (60 fF a side)
+  buf_power_mw    output buffer, mean over all points (the bias cell is on the loads' supply)
+  pushing_mhz_v   supply pushing: frequency change per volt of the core's supply, band 16, vdd/2
+```
+
+Usage: python3 benches/vco_post.py [RUN_DIR]   (default $SIGNOFF_DIR). Exits non-zero on any missing
+or failed point, so that no stale figure is printed.
 
 ## Known limits
 
