@@ -86,9 +86,7 @@ bd vd 0 v=v(tp)-v(tn)
 
 
 def osc_measure(tag):
-    """.control lines for one point: 4.5 ns from the kick; frequency over rising crossings 3 to 19
-    after 1.5 ns (16 periods, to 4.2 ns at 7.0 GHz), single-ended tp amplitude over the last 1.5 ns;
-    one `ro:` line."""
+    """.control lines for one point: frequency and tp amplitude after the kick; one `ro:` line."""
     return f"""tran 2.5p 4.5n 0 2.5p
 meas tran t1 when vd=0 rise=3 from=1.5n
 meas tran t2 when vd=0 rise=19 from=1.5n
@@ -102,10 +100,7 @@ destroy all
 
 
 def osc_sweep(pool, corner, points, group=24, trim=8):
-    """Frequency and tp amplitude of the loaded oscillator at each (band, vtune) point.
-
-    Points run in groups of `group`, one ngspice process a group, side by side on the pool.
-    Returns {(band, vtune): (f_hz, amp_v)}; raises SimError if any point did not oscillate."""
+    """Frequency and tp amplitude of the loaded oscillator at each (band, vtune) point."""
     vdd = corner.vdd
     points = list(points)
     groups = [points[i:i + group] for i in range(0, len(points), group)]

@@ -25,8 +25,7 @@ def read(path):
 
 
 def route_drc():
-    """Violations left by the detailed router: its last count in the route log, checked against the
-    DRC report it wrote (one 'violation type' entry for each)."""
+    """Violations left by the detailed router (route log count, checked against its DRC report)."""
     log = read(LOGS / "5_2_route.log")
     counts = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)", log)
     if not counts:
@@ -40,8 +39,7 @@ def route_drc():
 
 
 def antennas():
-    """Nets that the flow's last check_antennas flags (its count in the route log; the report,
-    drt_antennas.log, lists them and is empty when there are none)."""
+    """Nets that the flow's last check_antennas flags (its count in the route log)."""
     read(REPORTS / "drt_antennas.log")
     counts = re.findall(r"\[INFO ANT-0002\] Found (\d+) net violations", read(LOGS / "5_2_route.log"))
     if not counts:

@@ -175,10 +175,7 @@ class Divider:
         return bool(np.ptp(e) < 0.2)
 
     def edge(self, code, f0, side, r_pred, first):
-        """Relative lock edge (share of f0 = 2 f_free) on one side (+1 up, -1 down), read inward to RES.
-        The first edge of a side is sought in steps of 1 % from r_pred and then halved; the others are
-        bracketed by RES centred on r_pred, the bracket moved by RES until it holds. No frequency is
-        run twice. Returns the inner, locked end of the last bracket."""
+        """Relative lock edge (share of f0 = 2 f_free) on one side (+1 up, -1 down)."""
         step = 0.01 if first else RES
         f = lambda r: f0 * (1 + side * r)   # noqa: E731
         r = max(r_pred - step / 2, 0.0)

@@ -35,11 +35,7 @@ BEHAV = (rtsim.ROOT / "benches" / "behavioural.spice").read_text()
 # Presets from the fitted parameters
 
 def presets(p, fref=FREF):
-    """Band, vctrl, trim and pump code for the target 32*fref, from the corner's Params.
-
-    The band is the one whose vctrl at the target lies nearest vdd/2; vctrl0 is that vctrl on the
-    band's table; the trim is the code whose lock range holds the target with the most margin; the
-    pump code is the band's entry of the fitted pump codes."""
+    """Band, vctrl, trim and pump code for the target 32*fref, from the corner's Params."""
     ft = N * fref
     v = np.asarray(p.vgrid, float)
     best = None
@@ -80,8 +76,7 @@ def crossing(v, f, ft, near):
 # Decks
 
 def ref_pwl(starts, vdd, tr=50e-12):
-    """The reference from its 50 ohm source: 0..vdd, 50 ps edges, high for half a period from each
-    rising start (a PWL, so that one cycle can be stretched for a phase step)."""
+    """The reference from its 50 ohm source: a PWL, 0..vdd, 50 ps edges."""
     pts = [(0.0, 0.0)]
     for r in starts:
         pts += [(r, 0.0), (r + tr, vdd), (r + TREF / 2, vdd), (r + TREF / 2 + tr, 0.0)]
@@ -171,8 +166,7 @@ write {raw} {' '.join(vectors)}
 
 
 def ref_starts(t_align, step_from, t_stop, step=0.0):
-    """Rising starts of the reference source: one at t_align, a period apart back to 1 ns and on to
-    t_stop; from the step_from-th edge after t_align on, each one `step` later."""
+    """Rising starts of the reference source, each one `step` later from the step_from-th on."""
     j0 = -int((t_align - 1e-9) // TREF)
     out = []
     j = j0
@@ -206,9 +200,7 @@ def lpf_internal_nodes(cells):
 # Runs
 
 def pass_a(pool, corner, p, ps, tag):
-    """The whole deck with the PFD and pump held, to the first fb edge after the release: that edge's
-    time and the refbuf's delay (refb against the source's mid-crossing). The run ends 1 ns after the
-    fitted latency: the deck's own edge lies within an ILFD period of it."""
+    """Pass A, PFD and pump held: the first fb edge's time after the release and the refbuf's delay."""
     vdd = corner.vdd
     t_stop = T_REL + p.t_latency + 1e-9
     starts = ref_starts(2e-9, 10**6, t_stop)
@@ -229,8 +221,7 @@ def pass_a(pool, corner, p, ps, tag):
 
 
 def run1(pool, corner, p, ps, delay):
-    """The settling run; returns its edges, errors, vctrl trace and figures. delay is the refbuf's
-    (from run 2's pass A), so that the first error at the PFD is PHI_SETTLE."""
+    """The settling run; returns its edges, errors, vctrl trace and figures."""
     t_first = T_REL + p.t_latency
     t_stop = t_first + T_SETTLE1
     raw = "run1.raw"
@@ -250,8 +241,7 @@ def run1(pool, corner, p, ps, delay):
 
 
 def run2(pool, corner, ps, t_first, delay):
-    """Ten reference cycles on transistors, in lock, with a reference phase step after STEP_AT;
-    t_first and delay from pass A."""
+    """Ten reference cycles on transistors, in lock, with a reference phase step after STEP_AT."""
     vdd = corner.vdd
     t_stop = t_first + RUN2_CYCLES * TREF + PHI_STEP + 0.3e-9
     starts = ref_starts(t_first - delay - 25e-12, STEP_AT, t_stop, PHI_STEP)
@@ -322,9 +312,7 @@ def full(pool, corner, p, ps):
 
 
 def ripple_spur(p, band, t, vc, ta, tb):
-    """vctrl's component at fref over [ta, tb] in lock (whole reference periods, its linear drift
-    taken off), and the reference spur it sets through the band's Kvco: sidebands of
-    Kvco * A / (2 fref) (narrow-band FM)."""
+    """vctrl's component at fref over [ta, tb] in lock, and the reference spur it sets."""
     s = (t >= ta) & (t <= tb)
     tw, vw = t[s], vc[s]
     vm = float(vw.mean())
@@ -336,8 +324,7 @@ def ripple_spur(p, band, t, vc, ta, tb):
 
 
 def model_error(p, ps, run):
-    """max |phi_run - phi_model| / |phi0| x 100 over the run's whole response, edge by edge, the model
-    started from the run's measured phi0 and vctrl at its first fb edge."""
+    """max |phi_run - phi_model| / |phi0| x 100 over the run's whole response, edge by edge."""
     from model import loop as mloop
     tf, err = run["tf"], run["err"]
     tm, em, vm, (vlo, vhi) = mloop.settle(p, ps["band"], ps["trim"], ps["code"], FREF, float(err[0]), run["vc0"],
@@ -422,8 +409,7 @@ def main(mode):
 
 
 def commit():
-    """The tree's commit, marked when what the runs are made from (benches, model, netlists' sources,
-    configuration) has uncommitted changes (for the run's record and plots)."""
+    """The tree's commit, marked when the runs' sources have uncommitted changes."""
     import subprocess
     git = ["git", "-C", str(rtsim.ROOT)]
     h = subprocess.run(git + ["rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()

@@ -51,9 +51,7 @@ wrdata isf.txt v(tp) v(tn)
 
 
 def isf_run(pool, corner, band, vtune, trim, f0):
-    """Crossing times of tp - tn, the kick times and the unkicked cycle before the first kick.
-
-    Returns dict(t_cross, kicks=[(node, sign, time)], cycle=(phase, vtp, vtn) at NPH phases)."""
+    """Crossing times of tp - tn, the kick times and the unkicked cycle before the first kick."""
     body, times, t_stop = isf_deck(corner.vdd, band, vtune, trim, f0)
     _, d = pool.run("noise_isf", body, blocks.OSC_LEVELS, minutes=20)
     w = np.loadtxt(d / "isf.txt")
@@ -75,8 +73,7 @@ def isf_run(pool, corner, band, vtune, trim, f0):
 
 
 def core_noise_deck(vdd, band, vtune, trim):
-    """The oscillator deck with tp and tn held by vhp and vhn; the output is
-    v(ka) i(vhp) + v(kb) i(vhn) (noiseless weights), read through a B source."""
+    """The oscillator deck with tp and tn held by vhp and vhn, its output a weighted sum."""
     body = blocks.oscillator_deck(vdd, trim)
     body = body.replace(blocks.bitsrc('b', blocks.BAND, 0, vdd), blocks.bitsrc('b', blocks.BAND, band, vdd))
     body = body.replace(f"vtune vtune 0 dc {vdd/2}", f"vtune vtune 0 dc {vtune:.5f}")
@@ -91,11 +88,7 @@ bout out 0 v=v(ka)*i(vhp)+v(kb)*i(vhn)
 
 
 def core_noise_run(pool, corner, band, vtune, trim, f0, cycle, hp, hn):
-    """At each bias point k of the cycle (tp, tn held at their values there):
-      white[k]          onoise^2 at f0 of the weighted output hp[k] i(vhp) + hn[k] i(vhn) (rad^2/s^2/Hz)
-      flicker[k][dev]   (|g_p| s, |g_n| s, |g_p + g_n| s) of each device's flicker generators at
-                        100 kHz and 1 MHz (A/sqrt(Hz)): outputs i(vhp), i(vhn) and their sum
-      white_dev[k][dev] each device's share of white[k] (for the split by device)."""
+    """White and flicker noise at each bias point k of the cycle (tp, tn held there)."""
     ph, vtp, vtn = cycle
     body = core_noise_deck(corner.vdd, band, vtune, trim) + ".control\n"
     for k in range(len(ph)):
@@ -126,8 +119,7 @@ def core_noise_run(pool, corner, band, vtune, trim, f0, cycle, hp, hn):
 
 
 def read_noise(path):
-    """The vectors of an ASCII raw file (set filetype=ascii) as [(name, values)], names in lower case
-    and in the file's order (a device's generators can share a name: kept apart)."""
+    """The vectors of an ASCII raw file as [(name, values)], names in lower case, in file order."""
     lines = path.read_text().splitlines()
     i = next(k for k, ln in enumerate(lines) if ln.startswith("No. Variables:"))
     nvar = int(lines[i].split(":")[1])
@@ -145,9 +137,7 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 
 def device_of(name):
-    """onoise_n.xvco.xcore.xmp1.nsg13_lv_pmos_flicker -> ('xvco.xcore.xmp1', 'flicker'); a device's
-    total (no generator part) -> (device, None). Resistors: onoise_n.xr1.nr1_body thermal noise ->
-    ('xr1.r1', 'body thermal noise')."""
+    """A noise vector's name -> (device, generator); a device's total -> (device, None)."""
     s = name[len("onoise_"):]
     if s.startswith("n."):
         s = s[2:]
@@ -169,9 +159,7 @@ def is_flicker(gen):
 
 
 def device_totals(vecs, index, flicker):
-    """Each device's density (root of the sum of its generators' squares); flicker=True: its flicker
-    generators only; index None keeps the frequency axis. A device's own total vector repeats its
-    generators and is skipped."""
+    """Each device's density (root of the sum of its generators' squares)."""
     out = {}
     for name, v in vecs:
         if not name.startswith("onoise_") or name == "onoise_spectrum":
@@ -185,8 +173,7 @@ def device_totals(vecs, index, flicker):
 
 
 def cp_noise_run(pool, corner, code, vctrl):
-    """Output current noise of the pump into vctrl (held at its lock value), single-sided A^2/Hz at
-    NF_FREQS: both switches on (the reset pulse) and both off (hold)."""
+    """Output current noise of the pump into vctrl (held at its lock value), single-sided A^2/Hz."""
     from model import fit as mfit
     vdd = corner.vdd
     body = mfit.cp_deck(vdd, code, f"dc {vdd}", "dc 0", f"dc {vdd}", "dc 0", vdd, 0)
@@ -237,11 +224,7 @@ write lpf.raw all
 
 
 def refbuf_edge_run(pool, corner, t_edge=50e-12):
-    """The reference buffer at its switching point: input-referred noise at the 50 ohm source
-    (the buffer's devices and the source's 50 ohm): its white level, the mean of the density from 10 MHz
-    to 1 GHz (below the buffer's own bandwidth, where referring to the input holds), times the edge's
-    bandwidth 1/(2 t_edge), over the source's slew vdd/t_edge (the reference's 50 ps edges): rms
-    jitter of one edge (s)."""
+    """The reference buffer at its switching point: rms jitter of one edge (s)."""
     vdd = corner.vdd
     bw = 1 / (2 * t_edge)
     body = f"""
@@ -296,8 +279,7 @@ DIV_STAGES = [
 
 
 def div_tran_deck(vdd, trim, f0, amp):
-    """The divider chain (spice/divider.spice) injected by a sine at f0 of the oscillator's swing, fb
-    loaded as in the loop (the PFD input and the fb/2 TSPC, 10 fF), released at DIV_REL."""
+    """The divider chain injected by a sine at f0 of the oscillator's swing, released at DIV_REL."""
     nodes = sorted({n for _, o, i, h in DIV_STAGES for n in (*o, *i, *h) if n} | {"vbn", "vb"})
     return f"""
 vdd vdd 0 dc {vdd}
@@ -331,9 +313,7 @@ def _crossings(t, x, before):
 
 
 def div_edges(t, w, vdd):
-    """Along the last fb rising edge after DIV_SETTLED, each stage's output crossing: its time, slope (V/s,
-    of the differential output or of the CMOS one), peak-to-peak swing, and every saved node at that
-    instant. Stage k's edge is the last crossing of its output before stage k-1's edge."""
+    """Each stage's output crossing along the last fb rising edge after DIV_SETTLED."""
     def sig(pair):
         p, n = pair
         return w[p] - (w[n] if n else vdd / 2)
@@ -358,10 +338,7 @@ def div_edges(t, w, vdd):
 
 
 def div_noise_deck(vdd, trim, edges):
-    """Each stage alone at its operating point at its output's crossing: its inputs held by DC sources
-    (noiseless: their noise is the previous stage's), its state nodes held for the operating point
-    through L_HOLD and free for .noise, its tail bias (vb, vbn) held at the bias cell's value. One
-    .noise a stage, 10 MHz to 1 GHz, of its output voltage."""
+    """Each stage alone at its operating point at its output's crossing, one .noise a stage."""
     e = {x["name"]: x for x in edges}
     lines = [f"vdd vdd 0 dc {vdd}", f"ven en 0 dc {vdd}", blocks.bitsrc('t', blocks.TRIM, trim, vdd),
              f"vrst rstb 0 dc {vdd}", "vdum dum 0 dc 0 ac 1", "rdum dum 0 1k"]
@@ -415,11 +392,7 @@ def div_noise_deck(vdd, trim, edges):
 
 
 def div_edge_run(pool, corner, trim, f0, amp):
-    """The divider chain's edges: one transient of the chain (slopes, swings and node voltages at each
-    stage's output crossing along one fb rising edge), then one ngspice run of .noise of each stage
-    at that crossing. Each stage's edge: sigma_t = sqrt(S_white bw) / slope, S_white the mean output
-    density from 10 MHz to 1 GHz (below the stage's bandwidth), bw = 1/(2 t_edge), t_edge =
-    swing / slope (as refbuf_edge_run). Returns [(stage, dict)] from the ILFD down to fb."""
+    """The divider chain's edges: [(stage, dict)] from the ILFD down to fb."""
     vdd = corner.vdd
     body, nodes = div_tran_deck(vdd, trim, f0, amp)
     _, d = pool.run("noise_div_tran", body, DIV_LEVELS, minutes=20)

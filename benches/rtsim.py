@@ -82,11 +82,7 @@ class Corner:
 
 
 def run(corner, name, body, levels=("coils",), minutes=30):
-    """Write NAME.sp in the corner's folder (title, includes, body), run ngspice, return the log text.
-
-    The body's .control section should `echo` results as `rt: key = value` lines; parse them with
-    results(). Any ngspice error, a failed measure among them, raises SimError.
-    """
+    """Write NAME.sp in the corner's folder (title, includes, body), run ngspice, return the log text."""
     deck = f"* {name}\n" + corner.include(*levels) + "\n" + body.strip() + "\n.end\n"
     path = corner.dir / f"{name}.sp"
     path.write_text(deck)

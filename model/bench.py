@@ -114,9 +114,7 @@ FCLK_MAX = 246.875e6 / 2    # in cycles of the fastest clk (scripts.seeds)
 
 
 def restart_time(p, p_slow):
-    """Wake to the first fb edge, at the slowest clk (237.5 MHz / 2): the controller's wake wait (as the
-    seed generator sets it from the slow corner's start-up), three clk for the stby synchroniser and
-    the state changes, and one reference period from the release's clk edge to the first fb edge."""
+    """Wake to the first fb edge, at the slowest clk (237.5 MHz / 2)."""
     tclk = 2 / FREFS[0]
     wake = max(1, math.ceil(WAKE_MARGIN * p_slow.t_startup * FCLK_MAX))
     return (wake + 3) * tclk + tclk / 2

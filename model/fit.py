@@ -55,8 +55,7 @@ def osc_points(vdd):
 
 
 def fit_oscillator(res, vdd, full_bands=OSC_BANDS):
-    """Tables fvco[band][k] over vgrid from the sweep's results (full_bands run over 0..vdd); also the
-    fit's own residuals at vdd/2."""
+    """Tables fvco[band][k] over vgrid from the sweep's results; also the fit's residuals at vdd/2."""
     vm = round(vdd / 2, 4)
     # 1/f^2 at vdd/2 linear in the bits: s(band) = a0 + sum_k a_k bit_k(band)
     A = np.array([[1.0] + [float(x) for x in reversed(blocks.bits(b, 5))] for b in BIT_BANDS])
@@ -112,8 +111,7 @@ def cp_probe(cells):
 
 
 def cp_deck(vdd, code, up, upb, dn, dnb, en, pre, cells=None):
-    """cp with the real bias cell, vctrl held by vvc; with cells given, the probe copy whose vbp can
-    be forced through rforce (1e12 ohm: open)."""
+    """cp with the real bias cell, vctrl held by vvc; with cells given, the probe copy."""
     probe = cells is not None
     inst = ("xcp up upb dn dnb en pre icp1 icp0 vctrl ibias vdd 0 vbp cp_probe\n"
             "rforce vbp vbpf 1e12\nvforce vbpf 0 dc 0\n" + cp_probe(cells)) if probe else \
@@ -313,10 +311,7 @@ def run_ilfd_pull(pool, corner, code, ffree, amp):
 
 
 def adler_edges(pull):
-    """Lock edges (lo, hi) of the input from the pulled frequencies below and above.
-
-    beat_i = |fin_i - 2 fout_i| = sqrt((fin_i - fc)^2 - df^2) on both sides gives
-    (f1 - fc)^2 - b1^2 = (f2 - fc)^2 - b2^2, linear in fc; then df."""
+    """Lock edges (lo, hi) of the input from the pulled frequencies below and above."""
     (f1, o1), (f2, o2) = pull[-1], pull[+1]
     b1, b2 = abs(f1 - 2 * o1), abs(f2 - 2 * o2)
     fc = ((f2 ** 2 - b2 ** 2) - (f1 ** 2 - b1 ** 2)) / (2 * (f2 - f1))

@@ -36,8 +36,7 @@ def ratios(ps, band, code):
 
 
 def choose_pump_codes(params_by_corner):
-    """The pump code (0..3) of each of the 32 bands for the given corners' Params (a dict or a list):
-    least worst peaking over the window and the corners, then least excursion past 0.85..1.4."""
+    """The pump code (0..3) of each of the 32 bands for the given corners' Params."""
     from model.bench import peaking_and_fc
     ps = list(params_by_corner.values()) if isinstance(params_by_corner, dict) else list(params_by_corner)
     mid = math.sqrt(GAIN_MIN * GAIN_MAX)
@@ -67,9 +66,7 @@ def committed_params():
 
 
 def codes_for(p):
-    """The pump codes a fresh fit of one corner runs with: the codes chosen over the committed fits
-    of the three corners (the same inputs as the seed table's generator), with this corner's fresh
-    fit in place of its committed one; this corner alone when the others are not committed yet."""
+    """The pump codes a fresh fit of one corner runs with."""
     ps = committed_params()
     ps[p.corner] = p
     p.notes["pump_code_from"] = "corners " + ", ".join(sorted(ps)) + f" ({p.corner} from this fit)"

@@ -173,8 +173,7 @@ class Analog:
         return v2 - u, v2
 
     def _filter_pre(self, i, dt):
-        """v1, v2 after dt with vctrl tied to vdd/2 through r_pre, plus a constant current i (exact):
-        x = (v2, v1), x' = A x + b, x(t) = x_inf + V exp(L t) V^-1 (x0 - x_inf)."""
+        """v1, v2 after dt with vctrl tied to vdd/2 through r_pre, plus a constant current i (exact)."""
         if self._pre is None:
             g, gp = 1 / self.r, 1 / self.p.r_pre
             a = np.array([[-(g + gp) / self.c2, g / self.c2], [g / self.c1, -g / self.c1]])

@@ -16,8 +16,7 @@ FGRID = np.logspace(4, 8, 161)
 # ---------------------------------------------------------------- impulse sensitivity function
 
 def isf_steps(t_cross, kicks, q, t_start=1.5e-9):
-    """Phase step (rad/C) and phase (0..1, from the rising crossing of tp - tn) of each kick, the
-    period, and the rms of the fit's residuals (s)."""
+    """Phase step (rad/C) and phase of each kick, the period, and the rms of the fit's residuals (s)."""
     tc = np.asarray(t_cross)
     kt = np.array([k[2] for k in kicks])
     T0 = float(np.median(np.diff(tc)))
@@ -50,8 +49,7 @@ def fourier(theta, c):
 
 
 def fit_isf(rows):
-    """h_p(theta) as Fourier coefficients [c0, a1, b1, ...], and the checks: the scatter of the kicks
-    about the fit, the mean difference of the -q kicks and of tn's kicks from it (rad/C)."""
+    """h_p(theta) as Fourier coefficients [c0, a1, b1, ...], and the checks of the fit."""
     th = np.array([(r[2] + (0.5 if r[0] == "tn" else 0.0)) % 1.0 for r in rows])
     h = np.array([r[3] for r in rows])
     M = np.array([np.ones_like(th)] + [f(2 * math.pi * k * th) for k in range(1, HARM + 1)
@@ -74,8 +72,7 @@ def isf_figures(c):
 # ---------------------------------------------------------------- oscillator phase noise
 
 def vco_phase_noise(core, c, theta, f):
-    """Free-running S_phi(f) (rad^2/Hz, single-sided): white and flicker parts, and the white split
-    by device (mean over the cycle of each device's share)."""
+    """Free-running S_phi(f) (rad^2/Hz, single-sided): white and flicker parts, white by device."""
     f = np.asarray(f, float)
     white = float(np.mean(core["white"]))
     hp = fourier(theta, c)
@@ -144,8 +141,7 @@ def interp_log(fx, sx, f):
 
 
 def write_table(path, f, shaped, free_vco, header):
-    """The table the plot reads: f and L(f) = 10 log10(S_phi / 2) of each shaped source, the total
-    and the free-running oscillator, dBc/Hz."""
+    """The table the plot reads: L(f) of each shaped source, the total and the free oscillator."""
     names = [k for k in shaped if k != "total"] + ["total"]
     with open(path, "w") as fh:
         fh.write("".join(f"# {ln}\n" for ln in header))

@@ -57,9 +57,7 @@ class Loop:
         return (get_sim_time(unit="ps") - self.t0) * 1e-12
 
     async def cycle(self):
-        """One clk period, from its rising edge to just before the next. The outputs registered on
-        the rising edge reach the model from that edge; cp_en and pfd_rstb, registered on the
-        falling edge, from the falling edge."""
+        """One clk period, from its rising edge to just before the next."""
         dut, p = self.dut, self.plant
         tc = self.k * self.tclk + CLK_DELAY
         if self.t_ps(tc) > get_sim_time(unit="ps"):
@@ -103,8 +101,7 @@ class Loop:
             setattr(self.plant, n, self.out[n])
 
     async def _drive(self, edges, t_stop, fall):
-        """Drive fb2 (each rise, and its fall half a nominal period later but before the next rise)
-        up to t_stop (ps); with fall, then the falling edge of clk and the host's action at t_stop."""
+        """Drive fb2 up to t_stop (ps); with fall, then clk's falling edge and the host's action."""
         ev = [(self.t_ps(te), 1) for te in edges] + self.pending
         ev.sort()
         rises = [t for t, v in ev if v == 1]

@@ -29,9 +29,7 @@ class Case:
 
 
 def placed_params(p, fref, target):
-    """The model's parameters with the oscillator moved (by at most half a band step) so that
-    32 fref lies at the middle of its nearest band (vctrl = vdd/2), or at the boundary between that
-    band and the neighbour on its side; "as_is" leaves them."""
+    """The model's parameters, the oscillator moved to put 32 fref at a band's middle or boundary."""
     if target == "as_is":
         return p
     ft = 32 * fref
@@ -76,8 +74,7 @@ class Monitor:
 
 
 def drift(plant, k):
-    """Scale the model's oscillator table in place by k (a drift after lock). The plant builds its
-    interpolation table of the band from p.fvco when the band changes; it is rebuilt here."""
+    """Scale the model's oscillator table in place by k (a drift after lock)."""
     for row in plant.p.fvco:
         row[:] = [f * k for f in row]
     plant._tables()
@@ -234,8 +231,7 @@ async def reset_mid(dut, case, p, s):
 
 
 async def stby_search(dut, case, p, s):
-    """Standby during the search or the calibration (state, then at_us later): the chain off, and
-    the wake is a cold start (a new search)."""
+    """Standby during the search or the calibration: the wake is a cold start (a new search)."""
     fref = s["fref"]
     await reset(dut)
     lp = new_loop(dut, case, p, fref, s.get("seed", 1))
@@ -264,8 +260,7 @@ async def stby_search(dut, case, p, s):
 
 
 async def stby_hold(dut, case, p, s):
-    """Standby after lock is a hold: pump and PFD off first, then the chain; the wake keeps band and
-    trim, searches nothing, releases the divider and locks again."""
+    """Standby after lock is a hold: the wake keeps band and trim and locks again."""
     fref = s["fref"]
     await reset(dut)
     lp = new_loop(dut, case, p, fref, s.get("seed", 1))
@@ -301,9 +296,7 @@ async def stby_hold(dut, case, p, s):
 
 
 def rail_drift(p, band, vdd, target, beyond_pct):
-    """The drift k of the oscillator that puts the target beyond_pct past the band's reach inside the
-    vwin thresholds (Radtank design review, DR-O3 and DR-L4: the model one band short, 0.2-0.6 %):
-    k > 1 (beyond_pct > 0) moves the band above the target, so vctrl falls to its lower rail."""
+    """The drift k of the oscillator that puts the target beyond_pct past the band's reach."""
     import numpy as np
     v = np.linspace(0.35, vdd - 0.35, 41)
     f = np.interp(v, p.vgrid, p.fvco[band])
@@ -313,9 +306,7 @@ def rail_drift(p, band, vdd, target, beyond_pct):
 
 
 async def railed(dut, case, p, s):
-    """After lock the oscillator drifts so that the chosen band falls beyond_pct short of the target
-    within the vwin thresholds: the loop rails, locked falls and stays low while railed, the band
-    steps one toward the rail, relock."""
+    """After lock the oscillator drifts beyond_pct past the band: the loop rails, the band steps."""
     fref = s["fref"]
     q = copy.deepcopy(p)
     await reset(dut)
@@ -356,10 +347,7 @@ async def railed(dut, case, p, s):
 
 
 async def regs(dut, case, p, s):
-    """Register writes and reads in every state that a cold start, a lock, a standby and a wake pass
-    through; a write to WIN2 and to a seed during the search takes effect at the next search. With
-    seed_off, the seeds are first written that many codes off in standby, so that the search passes
-    through the wrong-seed branch too."""
+    """Register writes and reads in every state of a cold start, a lock, a standby and a wake."""
     fref = s["fref"]
     await reset(dut)
     lp = new_loop(dut, case, p, fref, s.get("seed", 1))
@@ -446,8 +434,7 @@ async def regs(dut, case, p, s):
 
 
 async def gate_jitter(dut, case, p, s):
-    """In lock, every lock window's count moved by one at random (an fb2 edge dropped or doubled in
-    the window, as a gate that opens one cycle early or late would read): locked holds (DR-O3)."""
+    """In lock, every lock window's count moved by one at random: locked holds (DR-O3)."""
     import random
     fref = s["fref"]
     await reset(dut)
@@ -483,9 +470,7 @@ async def gate_jitter(dut, case, p, s):
 
 
 async def band_pick(dut, case, p, s):
-    """The band that the search and calibration hand to the loop, at n references spread over the
-    specified range (gate phases from the seed): 32 fref must lie inside that band's tuning over the
-    vwin window (0.35 V to vdd - 0.35 V); a band that can't reach it is a wrong pick (DR-O1)."""
+    """The band that the search and calibration hand to the loop must reach 32 fref (DR-O1)."""
     lo, hi, n = s.get("fref_lo", 237.5e6), s.get("fref_hi", 246.875e6), s.get("n", 8)
     wrong = []
     for i in range(n):
@@ -508,9 +493,7 @@ async def band_pick(dut, case, p, s):
 
 
 async def centring(dut, case, p, s):
-    """DR-O2: the oscillator placed so that f(band, vdd/2) = 32 fref (1 +- off), n gate phases: the
-    calibrated trim against the centre of the codes that lock at f(band, vdd/2), and no wrong-seed
-    branch (no false sweep) with the seeds as generated."""
+    """DR-O2: the calibrated trim against the centre of the codes that lock, no false sweep."""
     fref, off, n = s["fref"], s.get("off", 0.003), s.get("n", 10)
     hist = {}
     branches = 0

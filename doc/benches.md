@@ -15,6 +15,17 @@ The one oscillator sweep and the bit sources: the oscillator (spice/vco.spice) w
 in the loop, the real bias cell, the output buffer into the serializer's 60 fF a side and the real
 ILFD on tp, measured at any list of (band, vtune) points in one ngspice process a group.
 
+#### Functions (benches/blocks.py)
+
+`osc_measure`: .control lines for one point: 4.5 ns from the kick; frequency over rising crossings 3
+to 19 after 1.5 ns (16 periods, to 4.2 ns at 7.0 GHz), single-ended tp amplitude over the last 1.5
+ns; one `ro:` line.
+
+`osc_sweep`: Frequency and tp amplitude of the loaded oscillator at each (band, vtune) point.
+
+Points run in groups of `group`, one ngspice process a group, side by side on the pool. Returns
+{(band, vtune): (f_hz, amp_v)}; raises SimError if any point did not oscillate.
+
 ### Running ngspice (benches/rtsim.py)
 
 Running ngspice for Radtank's command benches.
@@ -26,6 +37,14 @@ build/, so that a designer can try a block without signoff; only signoff's runs 
 
 Every simulation is one ngspice process with one thread, in the bench's own folder. A failed run
 raises SimError, which the bench turns into a non-zero exit.
+
+#### Functions (benches/rtsim.py)
+
+`run`: Write NAME.sp in the corner's folder (title, includes, body), run ngspice, return the log
+text.
+
+The body's .control section should `echo` results as `rt: key = value` lines; parse them with
+results(). Any ngspice error, a failed measure among them, raises SimError.
 
 ### Loop benches: model, loop, loop_full (benches/loop.py)
 
@@ -79,6 +98,40 @@ Figures, phase error = fb edge - reference edge at the PFD's inputs (refb):
   both: band, trim, icp_code, vctrl0_v (the presets)
 Exits non-zero when any simulation fails or a figure can't be measured.
 ```
+
+#### Functions (benches/loop.py)
+
+`presets`: Band, vctrl, trim and pump code for the target 32*fref, from the corner's Params.
+
+The band is the one whose vctrl at the target lies nearest vdd/2; vctrl0 is that vctrl on the band's
+table; the trim is the code whose lock range holds the target with the most margin; the pump code is
+the band's entry of the fitted pump codes.
+
+`ref_pwl`: The reference from its 50 ohm source: 0..vdd, 50 ps edges, high for half a period from
+each rising start (a PWL, so that one cycle can be stretched for a phase step).
+
+`ref_starts`: Rising starts of the reference source: one at t_align, a period apart back to 1 ns and
+on to t_stop; from the step_from-th edge after t_align on, each one `step` later.
+
+`pass_a`: The whole deck with the PFD and pump held, to the first fb edge after the release: that
+edge's time and the refbuf's delay (refb against the source's mid-crossing). The run ends 1 ns after
+the fitted latency: the deck's own edge lies within an ILFD period of it.
+
+`run1`: The settling run; returns its edges, errors, vctrl trace and figures. delay is the refbuf's
+(from run 2's pass A), so that the first error at the PFD is PHI_SETTLE.
+
+`run2`: Ten reference cycles on transistors, in lock, with a reference phase step after STEP_AT;
+t_first and delay from pass A.
+
+`ripple_spur`: vctrl's component at fref over [ta, tb] in lock (whole reference periods, its linear
+drift taken off), and the reference spur it sets through the band's Kvco: sidebands of Kvco * A / (2
+fref) (narrow-band FM).
+
+`model_error`: max |phi_run - phi_model| / |phi0| x 100 over the run's whole response, edge by edge,
+the model started from the run's measured phi0 and vctrl at its first fb edge.
+
+`commit`: The tree's commit, marked when what the runs are made from (benches, model, netlists'
+sources, configuration) has uncommitted changes (for the run's record and plots).
 
 ### Phase error of a loop run (benches/phase.py)
 
@@ -154,6 +207,65 @@ sections III and IV):
                  voltage; v_n / slope is the stage's edge jitter
 ```
 
+#### Functions (benches/noise.py)
+
+`isf_run`: Crossing times of tp - tn, the kick times and the unkicked cycle before the first kick.
+
+Returns dict(t_cross, kicks=[(node, sign, time)], cycle=(phase, vtp, vtn) at NPH phases).
+
+`core_noise_deck`: The oscillator deck with tp and tn held by vhp and vhn; the output is v(ka)
+i(vhp) + v(kb) i(vhn) (noiseless weights), read through a B source.
+
+`core_noise_run`:
+
+```text
+At each bias point k of the cycle (tp, tn held at their values there):
+  white[k]          onoise^2 at f0 of the weighted output hp[k] i(vhp) + hn[k] i(vhn) (rad^2/s^2/Hz)
+  flicker[k][dev]   (|g_p| s, |g_n| s, |g_p + g_n| s) of each device's flicker generators at
+                    100 kHz and 1 MHz (A/sqrt(Hz)): outputs i(vhp), i(vhn) and their sum
+  white_dev[k][dev] each device's share of white[k] (for the split by device).
+```
+
+`read_noise`: The vectors of an ASCII raw file (set filetype=ascii) as [(name, values)], names in
+lower case and in the file's order (a device's generators can share a name: kept apart).
+
+`device_of`: onoise_n.xvco.xcore.xmp1.nsg13_lv_pmos_flicker -> ('xvco.xcore.xmp1', 'flicker'); a
+device's total (no generator part) -> (device, None). Resistors: onoise_n.xr1.nr1_body thermal noise
+-> ('xr1.r1', 'body thermal noise').
+
+`device_totals`: Each device's density (root of the sum of its generators' squares); flicker=True:
+its flicker generators only; index None keeps the frequency axis. A device's own total vector
+repeats its generators and is skipped.
+
+`cp_noise_run`: Output current noise of the pump into vctrl (held at its lock value), single-sided
+A^2/Hz at NF_FREQS: both switches on (the reset pulse) and both off (hold).
+
+`refbuf_edge_run`: The reference buffer at its switching point: input-referred noise at the 50 ohm
+source (the buffer's devices and the source's 50 ohm): its white level, the mean of the density from
+10 MHz to 1 GHz (below the buffer's own bandwidth, where referring to the input holds), times the
+edge's bandwidth 1/(2 t_edge), over the source's slew vdd/t_edge (the reference's 50 ps edges): rms
+jitter of one edge (s).
+
+`div_tran_deck`: The divider chain (spice/divider.spice) injected by a sine at f0 of the
+oscillator's swing, fb loaded as in the loop (the PFD input and the fb/2 TSPC, 10 fF), released at
+DIV_REL.
+
+`div_edges`: Along the last fb rising edge after DIV_SETTLED, each stage's output crossing: its
+time, slope (V/s, of the differential output or of the CMOS one), peak-to-peak swing, and every
+saved node at that instant. Stage k's edge is the last crossing of its output before stage k-1's
+edge.
+
+`div_noise_deck`: Each stage alone at its operating point at its output's crossing: its inputs held
+by DC sources (noiseless: their noise is the previous stage's), its state nodes held for the
+operating point through L_HOLD and free for .noise, its tail bias (vb, vbn) held at the bias cell's
+value. One .noise a stage, 10 MHz to 1 GHz, of its output voltage.
+
+`div_edge_run`: The divider chain's edges: one transient of the chain (slopes, swings and node
+voltages at each stage's output crossing along one fb rising edge), then one ngspice run of .noise
+of each stage at that crossing. Each stage's edge: sigma_t = sqrt(S_white bw) / slope, S_white the
+mean output density from 10 MHz to 1 GHz (below the stage's bandwidth), bw = 1/(2 t_edge), t_edge =
+swing / slope (as refbuf_edge_run). Returns [(stage, dict)] from the ILFD down to fb.
+
 ### Logic bench (benches/logic.py)
 
 Radtank logic bench: the controller (rtl/) in cocotb on Icarus, closed around the loop model.
@@ -189,6 +301,15 @@ controller at their times (high for half a nominal fb2 period); vlo and vhi are 
 model's state at the end of the period. Host actions (register writes, stby, rst_n) are driven at
 the falling edge of clk, so that they are stable at the next rising edge.
 
+#### Functions (tests/logic/loop_harness.py)
+
+`cycle`: One clk period, from its rising edge to just before the next. The outputs registered on the
+rising edge reach the model from that edge; cp_en and pfd_rstb, registered on the falling edge, from
+the falling edge.
+
+`_drive`: Drive fb2 (each rise, and its fall half a nominal period later but before the next rise)
+up to t_stop (ps); with fall, then the falling edge of clk and the host's action at t_stop.
+
 ### Logic bench cases (tests/logic/test_ctrl.py)
 
 Radtank logic bench, the cases: the controller (rtl/) closed around the loop model.
@@ -198,6 +319,47 @@ its kind, its corner's parameter file and its settings); each case's outcome goe
 Each case checks its own outcome; a case that fails is recorded with its reasons and the run goes on.
 With RT_LOGIC_TRACE set, each result also carries the case's trace (state, band, trim, locked on each
 change), its count windows and the model's inputs on each change, for reading a failure.
+
+#### Functions (tests/logic/test_ctrl.py)
+
+`placed_params`: The model's parameters with the oscillator moved (by at most half a band step) so
+that 32 fref lies at the middle of its nearest band (vctrl = vdd/2), or at the boundary between that
+band and the neighbour on its side; "as_is" leaves them.
+
+`drift`: Scale the model's oscillator table in place by k (a drift after lock). The plant builds its
+interpolation table of the band from p.fvco when the band changes; it is rebuilt here.
+
+`stby_search`: Standby during the search or the calibration (state, then at_us later): the chain
+off, and the wake is a cold start (a new search).
+
+`stby_hold`: Standby after lock is a hold: pump and PFD off first, then the chain; the wake keeps
+band and trim, searches nothing, releases the divider and locks again.
+
+`rail_drift`: The drift k of the oscillator that puts the target beyond_pct past the band's reach
+inside the vwin thresholds (Radtank design review, DR-O3 and DR-L4: the model one band short,
+0.2-0.6 %): k > 1 (beyond_pct > 0) moves the band above the target, so vctrl falls to its lower
+rail.
+
+`railed`: After lock the oscillator drifts so that the chosen band falls beyond_pct short of the
+target within the vwin thresholds: the loop rails, locked falls and stays low while railed, the band
+steps one toward the rail, relock.
+
+`regs`: Register writes and reads in every state that a cold start, a lock, a standby and a wake
+pass through; a write to WIN2 and to a seed during the search takes effect at the next search. With
+seed_off, the seeds are first written that many codes off in standby, so that the search passes
+through the wrong-seed branch too.
+
+`gate_jitter`: In lock, every lock window's count moved by one at random (an fb2 edge dropped or
+doubled in the window, as a gate that opens one cycle early or late would read): locked holds
+(DR-O3).
+
+`band_pick`: The band that the search and calibration hand to the loop, at n references spread over
+the specified range (gate phases from the seed): 32 fref must lie inside that band's tuning over the
+vwin window (0.35 V to vdd - 0.35 V); a band that can't reach it is a wrong pick (DR-O1).
+
+`centring`: DR-O2: the oscillator placed so that f(band, vdd/2) = 32 fref (1 +- off), n gate phases:
+the calibrated trim against the centre of the codes that lock at f(band, vdd/2), and no wrong-seed
+branch (no false sweep) with the seeds as generated.
 
 ### Reset test (benches/reset.py)
 
@@ -210,6 +372,17 @@ from the assertion of rst_n on (at once, in reset with clk running, and 400 cycl
 release). It exits non-zero when the compile or the run fails or the bench prints no count.
 
 The test bench (tests/logic/reset_tb.sv, Icarus): every output of radtank_ctrl must be known (no x, no z) from the assertion of rst_n on: at once (before any clock edge), with clk running in reset, and on every cycle for 400 cycles of clk after the release, with every input held known and fb2 toggling. rst_n starts unknown (power-up) and falls before any edge of clk. Each output bit that is ever unknown is printed once as "unknown NAME BIT"; the last line is "checks N".
+
+### ILFD bench (benches/ilfd.py)
+
+What the bench runs is in the injection-locked /2 datasheet, section How the bench works.
+
+#### Functions (benches/ilfd.py)
+
+`edge`: Relative lock edge (share of f0 = 2 f_free) on one side (+1 up, -1 down), read inward to
+RES. The first edge of a side is sought in steps of 1 % from r_pred and then halved; the others are
+bracketed by RES centred on r_pred, the bracket moved by RES until it holds. No frequency is run
+twice. Returns the inner, locked end of the last bracket.
 
 ### Flow bench (benches/flow.py)
 
@@ -229,6 +402,14 @@ flow's own parasitics, the SDC's 5% derate). It then reads the flow's reports an
 
 and, for the datasheet, the cell and core areas and the power at typical (1.2 V, 25 C, OpenSTA's
 default activity). A missing report or an unparsed line is an error: it exits non-zero.
+
+#### Functions (benches/flow.py)
+
+`route_drc`: Violations left by the detailed router: its last count in the route log, checked
+against the DRC report it wrote (one 'violation type' entry for each).
+
+`antennas`: Nets that the flow's last check_antennas flags (its count in the route log; the report,
+drt_antennas.log, lists them and is empty when there are none).
 
 ## Block benches (plain decks)
 
@@ -413,6 +594,13 @@ the wider; the mirror for phi < 0). Its current, up on [0, phi + t_reset], down 
 t_reset] (or the mirror), q_reset at the reset's end and the leakage, has the fundamental I1;
 V1 = I1 |Z(j w_ref)| on vctrl; the sideband is Kvco V1 / (2 fref).
 
+#### Functions (model/bench.py)
+
+`restart_time`: Wake to the first fb edge, at the slowest clk (237.5 MHz / 2): the controller's wake
+wait (as the seed generator sets it from the slow corner's start-up), three clk for the stby
+synchroniser and the state changes, and one reference period from the release's clk edge to the
+first fb edge.
+
 ### Model fit (model/fit.py)
 
 Radtank loop model: every parameter of one corner, fitted from fresh block runs at that corner.
@@ -488,6 +676,19 @@ every band's table then carries that band's varactor part, right near it only), 
 PFD reset, ILFD free-running, latency; the ILFD's lock edges are run at the one code nearest
 32 x 242.1875 MHz and every code takes the same fractions of twice its free-running frequency
 (marked in notes); start-up and leakage are not run (0).
+
+#### Functions (model/fit.py)
+
+`fit_oscillator`: Tables fvco[band][k] over vgrid from the sweep's results (full_bands run over
+0..vdd); also the fit's own residuals at vdd/2.
+
+`cp_deck`: cp with the real bias cell, vctrl held by vvc; with cells given, the probe copy whose vbp
+can be forced through rforce (1e12 ohm: open).
+
+`adler_edges`: Lock edges (lo, hi) of the input from the pulled frequencies below and above.
+
+beat_i = |fin_i - 2 fout_i| = sqrt((fin_i - fc)^2 - df^2) on both sides gives (f1 - fc)^2 - b1^2 =
+(f2 - fc)^2 - b2^2, linear in fc; then df.
 
 ### Model parameters (model/params.py)
 
@@ -587,6 +788,11 @@ phase error fb - nearest ref edge, vctrl at the edge). With extremes=True a four
 least and greatest vctrl over the whole run, within the pump pulses too (the edge samples miss
 the R I step of a pulse).
 
+#### Functions (model/loop.py)
+
+`_filter_pre`: v1, v2 after dt with vctrl tied to vdd/2 through r_pre, plus a constant current i
+(exact): x = (v2, v1), x' = A x + b, x(t) = x_inf + V exp(L t) V^-1 (x0 - x_inf).
+
 ### Pump code of each band (model/gain.py)
 
 Radtank loop model: the pump code of each band, from the fitted loop gain.
@@ -599,6 +805,16 @@ notes, "Flat Kvco"), so with the pump's spread no code keeps every ratio inside 
 code is therefore the one with the least worst closed-loop peaking over the window and the corners
 (the figure the range exists to bound); among codes within 0.05 dB of it, the one whose ratios lie
 least past 0.85..1.4 and nearest its middle in the log (sqrt(0.85 * 1.4) = 1.09).
+
+#### Functions (model/gain.py)
+
+`choose_pump_codes`: The pump code (0..3) of each of the 32 bands for the given corners' Params (a
+dict or a list): least worst peaking over the window and the corners, then least excursion past
+0.85..1.4.
+
+`codes_for`: The pump codes a fresh fit of one corner runs with: the codes chosen over the committed
+fits of the three corners (the same inputs as the seed table's generator), with this corner's fresh
+fit in place of its committed one; this corner alone when the others are not committed yet.
 
 ### Jitter estimate (model/noise.py)
 
@@ -638,6 +854,20 @@ G = Icp Kvco Z / (N s), H = G / (1 + G);
                  div_edge_run); fb meets the PFD where the reference does    (low pass)
 jitter = sqrt(integral of the sum over 10 kHz .. 100 MHz) / (2 pi fvco).
 ```
+
+#### Functions (model/noise.py)
+
+`isf_steps`: Phase step (rad/C) and phase (0..1, from the rising crossing of tp - tn) of each kick,
+the period, and the rms of the fit's residuals (s).
+
+`fit_isf`: h_p(theta) as Fourier coefficients [c0, a1, b1, ...], and the checks: the scatter of the
+kicks about the fit, the mean difference of the -q kicks and of tn's kicks from it (rad/C).
+
+`vco_phase_noise`: Free-running S_phi(f) (rad^2/Hz, single-sided): white and flicker parts, and the
+white split by device (mean over the cycle of each device's share).
+
+`write_table`: The table the plot reads: f and L(f) = 10 log10(S_phi / 2) of each shaped source, the
+total and the free-running oscillator, dBc/Hz.
 
 ## Tables and plots
 
