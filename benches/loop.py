@@ -103,7 +103,7 @@ def settle_deck(corner, p, ps, t_first, t_stop, raw, delay):
     """Run 1: behavioural oscillator and divider (fitted), transistor refbuf, pfd, cp, lpf, vwin, bias."""
     vdd = corner.vdd
     t_rel = t_first - p.t_latency
-    # The chosen band's table as the deviation from 32*fref in MHz, held flat past 0 and vdd.
+    # band table: MHz from 32*fref, held flat past 0 and vdd
     f = (np.asarray(p.fvco[ps["band"]], float) - N * FREF) / 1e6
     v = np.asarray(p.vgrid, float)
     tab = [(v[0] - 1.0, f[0])] + list(zip(v, f)) + [(v[-1] + 1.0, f[-1])]

@@ -62,7 +62,7 @@ def isf_run(pool, corner, band, vtune, trim, f0):
     tc = t[i] - vd[i] * (t[i + 1] - t[i]) / (vd[i + 1] - vd[i])
     if len(tc) < len(KICKS) * SPACE:
         raise rtsim.SimError(f"noise_isf: {len(tc)} cycles, expected {len(KICKS) * SPACE} or more")
-    # the unkicked cycle: the last whole cycle before the first kick
+    # the unkicked cycle
     a = tc[tc < times[0] - 1e-12]
     t0, t1 = a[-2], a[-1]
     ph = np.arange(NPH) / NPH

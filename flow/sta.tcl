@@ -16,7 +16,7 @@ source $::env(RADTANK_SDC)
 set f [open $::env(RADTANK_REPORT) w]
 puts $f "# corner $corner, library [dict get $libs $corner], 6_final.odb with 6_final.spef, 5% derate"
 puts $f "corner $corner"
-# Cell area (every instance but fill and tap cells) and core area.
+# cell area (no fill or tap cells), core area
 set block [ord::get_db_block]
 set cells 0.0
 set count 0

@@ -534,7 +534,7 @@ def fit_corner(pool, corner, parts="all"):
                      + " of 2 f_free; others " + ("interpolated" if parts == "all" else
                                                   "at the same fractions (parts=loop)"))
 
-    # latency at the mid reference, the band nearest it and the trim code centred on it
+    # latency: mid reference, nearest band, centred trim
     ftarget = 32 * FREF_MID
     trim = min(range(16), key=lambda c: abs((lock_lo[c] + lock_hi[c]) / 2 - ftarget))
     band = min(range(32), key=lambda b: abs(fmid[b] - ftarget))

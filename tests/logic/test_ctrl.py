@@ -174,7 +174,7 @@ async def calfail(dut, case, p, s):
         case.check(st >> 4 == S["FAIL"], "STATUS state field is not the failure state")
         case.info["time_us"] = round(t, 3)
         case.info["time_of"] = "reset release to cal_fail"
-        # register writes and reads in the failure state
+        # registers in the failure state
         lp.write("WINC", 81)
         case.check(await lp.read("WINC") == 81, "WINC write in the failure state not read back")
         await lp.run(lp.time_us() + 5)
