@@ -7,11 +7,11 @@ import re
 import subprocess
 import sys
 
-ROOT = Path(__file__).resolve().parents[1]
-OUT = ROOT / "build" / "flow"
+ROOT    = Path(__file__).resolve().parents[1]
+OUT     = ROOT / "build" / "flow"
 REPORTS = OUT / "reports" / "ihp-sg13g2" / "radtank_ctrl" / "base"
 RESULTS = OUT / "results" / "ihp-sg13g2" / "radtank_ctrl" / "base"
-LOGS = OUT / "logs" / "ihp-sg13g2" / "radtank_ctrl" / "base"
+LOGS    = OUT / "logs" / "ihp-sg13g2" / "radtank_ctrl" / "base"
 
 
 class FlowError(Exception):

@@ -11,20 +11,20 @@ import numpy as np
 
 from benches import blocks, rtsim
 
-VWIN = 0.30          # pump window: vctrl from 0.30 V to vdd - 0.30 V
-WC = 80              # calibration window, count cycles (Radtank architecture)
-L_TANK = 1e-9        # the oscillator's coil, differential (spice/vco.spice)
-FIT_BANDS = [0, 1, 2, 4, 8, 16]
+VWIN        = 0.30    # pump window: vctrl from 0.30 V to vdd - 0.30 V
+WC          = 80      # calibration window, count cycles (Radtank architecture)
+L_TANK      = 1e-9    # the oscillator's coil, differential (spice/vco.spice)
+FIT_BANDS   = [0, 1, 2, 4, 8, 16]
 CHECK_BANDS = [15, 31]
-FIT_CODES = [0, 1, 2, 4, 8]
-CHECK_CODE = 15
-T_FREE = 12e-9       # free-running run; frequency over its second half
-T_DIRECT = 16e-9     # direct run; locked when held over the last T_JUDGE
-T_JUDGE = 8e-9
-RES = 0.0025         # edge resolution, share of the input
-NEAR = 0.02          # edges within this share of the bands' range are measured
-R_FIRST = 0.075      # first guess of a relative lock edge (7.4-8.1 % at tt)
-LEVELS = ("coils", "ilfd", "cml_div2")
+FIT_CODES   = [0, 1, 2, 4, 8]
+CHECK_CODE  = 15
+T_FREE      = 12e-9   # free-running run; frequency over its second half
+T_DIRECT    = 16e-9   # direct run; locked when held over the last T_JUDGE
+T_JUDGE     = 8e-9
+RES         = 0.0025  # edge resolution, share of the input
+NEAR        = 0.02    # edges within this share of the bands' range are measured
+R_FIRST     = 0.075   # first guess of a relative lock edge (7.4-8.1 % at tt)
+LEVELS      = ("coils", "ilfd", "cml_div2")
 
 
 # ---------------------------------------------------------------- (a), (b) oscillator

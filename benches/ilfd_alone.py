@@ -13,8 +13,8 @@ from benches.ilfd import RES, Divider, bias_point, calibrate, free_running, lock
 # the tree with wire loads, the real next stages, both re-centrings and the bank widened for the
 # crossings (Radtank design notes, section "Circuits after the first loop").
 SWING = 0.4972
-RTH = 41.4
-F_IN = [7.60e9 + 50e6 * k for k in range(7)]     # 7.60 to 7.90 GHz of input
+RTH   = 41.4
+F_IN  = [7.60e9 + 50e6 * k for k in range(7)]    # 7.60 to 7.90 GHz of input
 
 
 def main():

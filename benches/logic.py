@@ -8,11 +8,11 @@ from pathlib import Path
 import sys
 import tempfile
 
-ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl"
+ROOT  = Path(__file__).resolve().parents[1]
+RTL   = ROOT / "rtl"
 TESTS = ROOT / "tests" / "logic"
 CASES = ROOT / "tests" / "cases" / "logic_cases.json"
-REFS = (237.5e6, 242.1875e6, 246.875e6)
+REFS  = (237.5e6, 242.1875e6, 246.875e6)
 
 
 class BenchError(RuntimeError):

@@ -10,25 +10,25 @@ import numpy as np
 
 from benches import blocks, phase, rtsim
 
-FREF = 242.1875e6          # mid reference (Radtank specification: 237.5 to 246.875 MHz)
-N = 32
-TREF = 1 / FREF
-PHI_SETTLE = -350e-12      # settling runs: fb this far ahead of the reference edge (DR-O5: at least
+FREF        = 242.1875e6   # mid reference (Radtank specification: 237.5 to 246.875 MHz)
+N           = 32
+TREF        = 1 / FREF
+PHI_SETTLE  = -350e-12     # settling runs: fb this far ahead of the reference edge (DR-O5: at least
                            # 300 ps, here placed to within a picosecond by the two passes)
-PHI_STEP = 100e-12         # run 2: the reference's phase step (50-150 ps)
-STEP_AT = 2                # run 2: reference cycles in lock before the step
+PHI_STEP    = 100e-12      # run 2: the reference's phase step (50-150 ps)
+STEP_AT     = 2            # run 2: reference cycles in lock before the step
 RUN2_CYCLES = 10           # run 2: reference cycles in all
-T_REL = 8e-9               # divider release: the ILFD is locked 4 ns after the kick at tt
-T_SETTLE1 = 0.5e-6         # run 1 after the first fb edge: the slowest corner's tail is within 10 ps
+T_REL       = 8e-9         # divider release: the ILFD is locked 4 ns after the kick at tt
+T_SETTLE1   = 0.5e-6       # run 1 after the first fb edge: the slowest corner's tail is within 10 ps
                            # of its final mean by about 0.4 us (393 ns at ff; 302 ns in the CI run at
                            # 0c5a735), so the last 20 cycles (418-500 ns) are settled
-T_FULL = 0.34e-6           # loop_full after the first fb edge: from -350 ps the typical loop was within
+T_FULL      = 0.34e-6      # loop_full after the first fb edge: from -350 ps the typical loop was within
                            # 10 ps of its final mean by 91 ns in the CI run at 0c5a735 (219-260 ns on
                            # the oscillator before the flat-Kvco varactor), so the last 20 cycles
                            # (257-340 ns) are settled; 0.42 us took 27.2 CPU-minutes there, and the
                            # whole CI run 151.6 against its 150 (Radtank CI times)
-LEVELS_ALL = ("coils", "vco", "ilfd", "cml_div2", "divider", "radtank")
-BEHAV = (rtsim.ROOT / "benches" / "behavioural.spice").read_text()
+LEVELS_ALL  = ("coils", "vco", "ilfd", "cml_div2", "divider", "radtank")
+BEHAV       = (rtsim.ROOT / "benches" / "behavioural.spice").read_text()
 
 
 # ---------------------------------------------------------------------------------------------

@@ -7,12 +7,12 @@ import numpy as np
 
 from benches import blocks, rtsim
 
-STEPS = 200                 # steps a cycle for jitter (Radtank architecture, "Benches and figures")
+STEPS  = 200                # steps a cycle for jitter (Radtank architecture, "Benches and figures")
 KICK_Q = 10e-15             # C a kick: 2 to 3 % of the tank's charge swing (about 0.4 pC a side), so
                             # the largest phase shift is near 10 mrad and the response stays linear
 KICK_W = 3e-12              # a kick's current pulse: 1 ps edges, 2 ps flat (3 ps of charge, 8 deg)
-NPH = 20                    # phases of the cycle
-SPACE = 9                   # oscillator cycles between kicks: the tank's amplitude time constant
+NPH    = 20                 # phases of the cycle
+SPACE  = 9                  # oscillator cycles between kicks: the tank's amplitude time constant
                             # 2Q/w0 is 0.4 ns (3 cycles); the phase is read 4 to 8.5 cycles after
                             # (model.noise SKIP); 12 cycles and 40 kicks took 2.4 CPU-minutes
 T_WARM = 2.5e-9             # from the .ic to the first kick (start-up within 1.5 ns, as osc_measure;
@@ -255,13 +255,13 @@ echo "rt: vin_rms = $&vin"
 
 # ---------------------------------------------------------------- the divider chain's edges
 
-DIV_LEVELS = ("coils", "ilfd", "cml_div2", "divider")
-DIV_REL = 0.5e-9            # rstb released early: the chain divides while the ILFD pulls in
-DIV_STOP = 10e-9            # the ILFD is locked 4 ns after start at tt; the last fb rising edge after
+DIV_LEVELS  = ("coils", "ilfd", "cml_div2", "divider")
+DIV_REL     = 0.5e-9        # rstb released early: the chain divides while the ILFD pulls in
+DIV_STOP    = 10e-9         # the ILFD is locked 4 ns after start at tt; the last fb rising edge after
                             # DIV_SETTLED (one fb period is 4.1 ns) is the edge the estimate reads
 DIV_SETTLED = 5.8e-9
-DIV_STEP = 2.5e-12          # as the fit's latency run: 50 steps an injection cycle, 100 an ILFD output one
-L_HOLD = 1e3                # H: a node held at its transient value for the operating point, free for
+DIV_STEP    = 2.5e-12       # as the fit's latency run: 50 steps an injection cycle, 100 an ILFD output one
+L_HOLD      = 1e3           # H: a node held at its transient value for the operating point, free for
                             # .noise (6e10 ohm at 10 MHz)
 # The stages along one fb rising edge, last first: (name, output (+, -) in the transient, its input
 # (the previous stage's output), the stage's state nodes held at the crossing). A differential output

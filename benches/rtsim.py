@@ -6,9 +6,9 @@ import re
 import subprocess
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT     = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+KIT      = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 # The kit's simulator set-up, as the kit's .spiceinit has it, with one thread a run. With RT_PROGRESS
 # set (make loop), ngspice prints its simulated time ("Reference value") into the run's log as it

@@ -8,14 +8,14 @@ import numpy as np
 
 from model import fit, gain, loop
 
-N = loop.N
-FREFS = (237.5e6, 242.1875e6, 246.875e6)
-VWIN = 0.30
-STANDBY = 100e-6
+N           = loop.N
+FREFS       = (237.5e6, 242.1875e6, 246.875e6)
+VWIN        = 0.30
+STANDBY     = 100e-6
 LEAK_RELOCK = 5e-9
 WAKE_PHASES = np.arange(-300e-12, 300e-12 + 1e-15, 50e-12)
-RELOCK_TOL = 10e-12
-RELOCK_RUN = 2.0e-6         # the settling run after wake; a phase that has not settled within it counts
+RELOCK_TOL  = 10e-12
+RELOCK_RUN  = 2.0e-6        # the settling run after wake; a phase that has not settled within it counts
                             # as RELOCK_RUN, twice the relock row's 1 us
 
 
@@ -109,8 +109,8 @@ def spur(p, band, fref, v):
     return 20 * math.log10(max(kv * v1 / (2 * fref), 1e-30)), phi
 
 
-WAKE_MARGIN = 1.25          # the seed generator's wake wait: 1.25 x the slow corner's start-up,
-FCLK_MAX = 246.875e6 / 2    # in cycles of the fastest clk (scripts.seeds)
+WAKE_MARGIN = 1.25           # the seed generator's wake wait: 1.25 x the slow corner's start-up,
+FCLK_MAX    = 246.875e6 / 2  # in cycles of the fastest clk (scripts.seeds)
 
 
 def restart_time(p, p_slow):

@@ -11,13 +11,13 @@ import numpy as np
 from benches import blocks, rtsim
 from model.params import Params
 
-NGRID = 49                       # vctrl grid of every table: 0 .. vdd in 48 steps (Kvco from its segments)
-VWIN = 0.30                      # pump window ends: 0.30 V and vdd - 0.30 V
-OSC_BANDS = (0, 31)              # bands run over the whole vctrl range (the bank's two ends)
-BIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
+NGRID      = 49                    # vctrl grid of every table: 0 .. vdd in 48 steps (Kvco from its segments)
+VWIN       = 0.30                  # pump window ends: 0.30 V and vdd - 0.30 V
+OSC_BANDS  = (0, 31)               # bands run over the whole vctrl range (the bank's two ends)
+BIT_BANDS  = (0, 1, 2, 4, 8, 16, 31)
 EDGE_CODES = (0, 3, 6, 9, 12, 15)  # ILFD codes whose lock edges are run
-PULL = 0.12                      # ILFD input offset of the pulled runs, from twice free-running
-FREF_MID = 242.1875e6
+PULL       = 0.12                  # ILFD input offset of the pulled runs, from twice free-running
+FREF_MID   = 242.1875e6
 CLOAD_ILFD = "53f"
 
 

@@ -8,13 +8,13 @@ import numpy as np
 
 from model.params import Params
 
-KVCO_NOM = 110e6            # Hz/V
-ICP_NOM = 0.6e-3            # A
-GAIN_NOM = KVCO_NOM * ICP_NOM
+KVCO_NOM           = 110e6   # Hz/V
+ICP_NOM            = 0.6e-3  # A
+GAIN_NOM           = KVCO_NOM * ICP_NOM
 GAIN_MIN, GAIN_MAX = 0.85, 1.4
-VWIN = 0.30
-NWIN = 13                   # points over the window at which the ratio is judged
-CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
+VWIN               = 0.30
+NWIN               = 13      # points over the window at which the ratio is judged
+CASES              = Path(__file__).resolve().parent.parent / "tests" / "cases"
 
 
 def window(p):

@@ -5,12 +5,12 @@ import math
 
 import numpy as np
 
-N = 32              # fvco / fb: 2 (ILFD) x 2 x 2 (CML) x 4 (TSPC)
-ILFD_PER_FB = 16    # ILFD output cycles per fb cycle
-WIN = 0.35          # vwin thresholds: 0.35 V and vdd - 0.35 V
-DT_PUMP = 20e-12    # longest step while a pump switch is on
-DT_IDLE = 0.25e-9   # longest step otherwise (R C1 C2/(C1+C2) is about 9 ns)
-DT_PRE = 1e-9       # longest step while pre ties vctrl to vdd/2 through r_pre (r_pre C2 is about 4 ns)
+N           = 32       # fvco / fb: 2 (ILFD) x 2 x 2 (CML) x 4 (TSPC)
+ILFD_PER_FB = 16       # ILFD output cycles per fb cycle
+WIN         = 0.35     # vwin thresholds: 0.35 V and vdd - 0.35 V
+DT_PUMP     = 20e-12   # longest step while a pump switch is on
+DT_IDLE     = 0.25e-9  # longest step otherwise (R C1 C2/(C1+C2) is about 9 ns)
+DT_PRE      = 1e-9     # longest step while pre ties vctrl to vdd/2 through r_pre (r_pre C2 is about 4 ns)
 
 
 class Table:

@@ -5,12 +5,12 @@ import math
 
 import numpy as np
 
-KNOT = 4e-9
-SKIP = 4                    # cycles after a kick left out of the fit (benches.noise SPACE is 9): 7
+KNOT       = 4e-9
+SKIP       = 4              # cycles after a kick left out of the fit (benches.noise SPACE is 9): 7
                             # of 12 before; at 9 and 10 a space, 4 gave the least scatter of 4 to 8
-HARM = 2
+HARM       = 2
 F_LO, F_HI = 1e4, 1e8
-FGRID = np.logspace(4, 8, 161)
+FGRID      = np.logspace(4, 8, 161)
 
 
 # ---------------------------------------------------------------- impulse sensitivity function

@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT    = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "build" / "signoff" / "radtank.sim.model" / "spec" / "model" / "tt" / "phase_noise_tt.txt"
 
 

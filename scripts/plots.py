@@ -14,13 +14,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-SIM = ROOT / "build" / "signoff"
-VDD = {"tt": 1.2, "ss": 1.14, "ff": 1.26}     # the corners' supplies (Radtank specification)
+SIM  = ROOT / "build" / "signoff"
+VDD  = {"tt": 1.2, "ss": 1.14, "ff": 1.26}    # the corners' supplies (Radtank specification)
 ARGS = argparse.ArgumentParser(description="Radtank's plots from the bench runs")
 ARGS.add_argument("--run", type=Path, default=None)
 ARGS.add_argument("--commit", default=None)
 ARGS.add_argument("plots", nargs="*")
-A = ARGS.parse_args()
+A   = ARGS.parse_args()
 RUN = A.run
 
 

@@ -9,11 +9,11 @@ import sys
 import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT  = Path(__file__).resolve().parents[1]
 EVERY = 20.0
-UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-REF = re.compile(rb"Reference value\s*:\s*([-+0-9.eE]+)")
-TRAN = re.compile(r"^\s*\.?tran\s+\S+\s+([-+0-9.eE]+)([fpnum]?)", re.I | re.M)
+UNIT  = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+REF   = re.compile(rb"Reference value\s*:\s*([-+0-9.eE]+)")
+TRAN  = re.compile(r"^\s*\.?tran\s+\S+\s+([-+0-9.eE]+)([fpnum]?)", re.I | re.M)
 
 
 def tran_stop(deck):

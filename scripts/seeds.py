@@ -10,11 +10,11 @@ from pathlib import Path
 from model.gain import choose_pump_codes
 from model.params import Params
 
-ROOT = Path(__file__).resolve().parents[1]
-DEFAULT = [ROOT / "tests" / "cases" / f"params_{c}.json" for c in ("tt", "ss", "ff")]
-WINDOW = 0.30              # pump window: 0.30 V to vdd - 0.30 V (Radtank architecture, section Loop)
-FCLK_MAX = 246.875e6 / 2   # fastest clk: a wait in cycles is shortest there
-WAKE_MARGIN = 1.25
+ROOT         = Path(__file__).resolve().parents[1]
+DEFAULT      = [ROOT / "tests" / "cases" / f"params_{c}.json" for c in ("tt", "ss", "ff")]
+WINDOW       = 0.30           # pump window: 0.30 V to vdd - 0.30 V (Radtank architecture, section Loop)
+FCLK_MAX     = 246.875e6 / 2  # fastest clk: a wait in cycles is shortest there
+WAKE_MARGIN  = 1.25
 NBAND, NTRIM = 32, 16
 
 

@@ -6,8 +6,8 @@ from cocotb.utils import get_sim_time
 
 OUTPUTS = ("band", "trim", "icp", "cp_en", "pre", "pfd_rstb", "bias_en", "vco_en", "div_en",
            "div_rstb", "locked")
-CLK_DELAY = 20e-12    # clk = ref/2 rises this long after its ref edge (the ref/2 divider's delay)
-NEG_OUTPUTS = ("cp_en", "pfd_rstb")            # registered on the falling edge of clk
+CLK_DELAY   = 20e-12                 # clk = ref/2 rises this long after its ref edge (the ref/2 divider's delay)
+NEG_OUTPUTS = ("cp_en", "pfd_rstb")  # registered on the falling edge of clk
 PLANT_INPUTS = ("band", "trim", "icp", "cp_en", "pre", "pfd_rstb", "bias_en", "vco_en", "div_en",
                 "div_rstb")
 

@@ -12,7 +12,7 @@ from model.loop import Analog
 from model.params import Params
 from loop_harness import Loop, STATES, Unknown, lock_run, reset
 
-S = {n: i for i, n in enumerate(STATES)}
+S        = {n: i for i, n in enumerate(STATES)}
 COUNTING = (S["SEARCH"], S["BRANCH"], S["CAL"])
 
 
