@@ -2,10 +2,10 @@
 # Makefile: Radtank build, benches, layout and flow targets
 # =====================================================================================================
 # netlists: each leaf's SPICE netlist from its schematic, into build/
-SHELL := /bin/bash
-CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+SHELL    := /bin/bash
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
-XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 .PHONY: netlists signoff check loop swaps sweeps benches model logic flow flow-png seeds layout pex layout-png clean
 netlists: $(NETLISTS)
@@ -18,7 +18,7 @@ build/%.spice: xschem/%.sch xschem/xschemrc
 
 # The drawn divider core: Magic runs layout/ilfd_core.tcl with the kit's technology; EXTBlock,
 # which Magic's technology lacks, is then drawn over the rppd resistors.
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 layout: build/layout/ilfd_core.gds
 
