@@ -6,9 +6,9 @@
 
 .param tref = {1/240e6}
 .param vsel = 1
-.param vc   = {vsel == 0 ? 0.3 : (vsel == 1 ? vdd/2 : vdd - 0.3)}
+.param vc = {vsel == 0 ? 0.3 : (vsel == 1 ? vdd/2 : vdd - 0.3)}
 .param toff = 0
-.param enp  = 1
+.param enp = 1
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

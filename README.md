@@ -90,16 +90,33 @@ everything that failed stands on the pending list `signoff/pending`; SIGNOFF FAI
 
 ## Commands
 
-- Main job, the loop at typical: the two-run form and the whole transistor settle with their plots:
-  `make loop`
-- Tests, CI's check (builds every netlist from its schematic and the drawn core's layout and
-  extraction, runs `signoff run` whole on each configuration in `signoff/`, then prints
-  `signoff/pending`): `make check`
+First, once: `python3 -m pip install -r requirements.txt` (numpy, matplotlib, spicelib, cocotb). The
+kit is found at `$PDK_ROOT` (default /opt/pdk), KLayout's Python at `$PYTHON_EXE` (default python3),
+and OpenROAD-flow-scripts at `$FLOW_HOME` (for `make flow` and `make check`).
 
-Other targets: `make model` (the model bench at tt), `make logic` (logic bench and reset test),
-`make benches` (the block benches at tt), `make seeds` (the seed table from `tests/cases/params_*.json`),
-`make sweeps` (the swap sequence), `make layout` (the drawn divider core's GDS), `make pex` (its
-extraction, each device's fingers as one instance), `make layout-png` (its picture). CI (`.ci/run`) installs what the project uses and runs `make check`.
+- Main job, the loop at typical: `make loop`. It runs the two-run form, the whole transistor settle
+  and the oscillator bench, about 30 minutes. While each bench runs, every 20 s it prints each
+  ngspice run's simulated time against that run's end, as ngspice reports it. Each bench ends with
+  its figures, and each plot step with the path of the plot it made (doc/settle_tt.png,
+  doc/lock_tt.png, doc/tuning_tt.png).
+- Tests, CI's check: `make check`. It builds every netlist from its schematic and the drawn core's
+  layout and extraction, runs `signoff run` whole on each configuration in `signoff/`, then prints
+  `signoff/pending`.
+
+Other targets:
+
+- `make model`: the model bench at tt.
+- `make logic`: the logic bench and reset test.
+- `make flow`: the logic through the stock OpenROAD flow, as a bench.
+- `make flow-png`: the flow's layout picture.
+- `make benches`: the block benches at tt.
+- `make seeds`: the seed table from `tests/cases/params_*.json`.
+- `make sweeps`: the swap sequence.
+- `make layout`: the drawn divider core's GDS.
+- `make pex`: the core's extraction, each device's fingers as one instance.
+- `make layout-png`: the core's picture.
+
+CI (`.ci/run`) installs what the project uses and runs `make check`.
 
 ## Open items
 
