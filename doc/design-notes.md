@@ -1435,11 +1435,12 @@ names the run), on the tree as committed with this section:
 | power_mw | 17.2 at typical (1.2 V, 25 C; OpenSTA's default activity, 0.1 at the inputs), of which the clock tree 6.4 and the flip-flops 7.4 |
 | CPU | 1,443 s user + 40 s system = 24.7 CPU-minutes; 13:45 wall |
 
-The power is an estimate at default activity; with the analog budget of about 25 mW it would take
-the whole loop past the 40 mW row, which the loop_full bench measures on transistors without the
-logic. Most of it (clock tree and flip-flops' clock pins) does not depend on activity.
+The power is an estimate at default activity. The power row (40 mW) is judged by loop_full on the
+transistor loop, which does not include the logic. Beside that run's 18.89 mW (CI-10), the logic's
+17.2 mW would make 36.1 mW, within 40 but close to it. Most of it (clock tree and flip-flops' clock pins) does not depend on activity.
 `make flow-png` draws doc/flow_layout.png (Metal2 to Metal5 and the top-metal power grid) from the
 run's 6_final.gds with scripts/flow_png.py.
+
 ## Jitter estimate (model/noise.py, benches/noise.py, bench model at tt)
 
 An estimate, as the specification asks, not a measurement: ngspice has no periodic noise analysis and
