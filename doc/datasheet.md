@@ -1,12 +1,17 @@
 # Radtank datasheet
 
 Radtank is a 7.8 GHz integer-N transmit clock for a 15.6 Gb/s half-rate serializer on IHP SG13G2,
-1.2 V ±5%, -40 to 125 °C. This is the datasheet of the state after the divider core was drawn.
-ilfd_core is laid out in Magic and simulated from its extraction wherever it is used, and its own
-configuration is signed off (SIGNOFF PASS). Every other analog block is schematic transistors with
-estimated wire loads. The jitter estimate and the controller's OpenROAD flow are not built, and the
-whole design is not signed off (SIGNOFF OPEN). The block datasheets of the oscillator and of the
-injection-locked divider give each block's own figures.
+1.2 V ±5%, -40 to 125 °C. Its state:
+
+- ilfd_core, the divider core, is laid out in Magic and simulated from its extraction wherever it
+  is used. Every other analog block is schematic transistors with estimated wire loads.
+- The controller runs through the kit's stock OpenROAD flow.
+- The random jitter is an estimate from the oscillator's impulse sensitivity function and .noise.
+- Both sign-off configurations give SIGNOFF PASS, in CI-12 and with --release (sections 5 and 10).
+- The project's own open items are in section 12.
+
+The block datasheets of the oscillator and of the injection-locked divider give each block's own
+figures.
 
 ## 1. Design
 
@@ -123,7 +128,7 @@ locked row with its limit, bench and state.
 | relock_fast (µs, stretch) | ≤ 0.5 | 0.618 | 0.484 | 0.661 | model | met at ss only (stretch) |
 | cold_start (µs) | ≤ 40 | 30.74 | 37.10 | 30.88 | model (RTL in cocotb around the model) | met |
 | ref_spur (dBc, stretch) | ≤ -42 | -70.71 | -69.33 | -76.45 | model | met |
-| jitter (ps rms), estimate | ≤ 1.5 | 0.716 (estimate, divider chain 0.035 in it; `signoff sim`) | | | model | met (estimate) |
+| jitter (ps rms, 10 kHz-100 MHz, estimate) | ≤ 1.5 | 0.716 | | | model | met (an estimate; section 6) |
 | loop_lock (ps, run 1) | ≤ 10 | 1.321 | 1.325 | 2.232 | loop | met |
 | loop_offset (ps, run 1) | -30..30 | 7.98 | 14.69 | 5.60 | loop | met |
 | loop_count (run 2) | 0 | 0 | 0 | 0 | loop | met |
@@ -136,7 +141,9 @@ locked row with its limit, bench and state.
 | logic_bench (failures) | 0 | 0 | | | logic | met |
 | logic_cases | ≥ 6 | 22 | | | logic | met |
 | reset_known (unknown outputs) | 0 | 0 | | | reset | met |
-| flow_route, flow_setup, flow_hold | | not built | | | flow | pending |
+| flow_route (violations) | 0 | 0 | | | flow | met |
+| flow_setup (ns, worst of slow and fast) | ≥ 0 | 0.7607 | | | flow | met |
+| flow_hold (ns, worst of slow and fast) | ≥ 0 | 0.0536 | | | flow | met |
 
 Earlier runs: CI-6 and CI-7 ran the same check on the schematic core with estimated wire loads;
 their figures are in the Radtank design notes and CI times. CI-9 (commit 5ab6804, the drawn core
@@ -173,10 +180,64 @@ step of 35.7 MHz, a least tp swing of 0.589 V, 1.070 Vppd least at the buffer's 
 side, and supply pushing of -724 MHz/V at band 16. The drawn divider (bench ilfd, CI-10) runs free
 at 3.474-4.692 GHz over its codes at tt, 3.366-4.607 at ss, 3.591-4.768 at ff.
 
-Power by block at tt (the whole loop's figure is the row power above): the oscillator core 5.41 mW
-and the output buffer 4.65 mW (bench vco, CI-10); the other blocks are not measured apart.
+## 6. Noise and spurs
 
-## 6. The drawn divider core
+The random jitter is an estimate, not a simulation of noise in time: ngspice has no periodic noise
+analysis, and its devices are silent in a transient. The model bench at tt builds it from two
+parts (method in the Radtank design notes, "Jitter estimate"):
+
+- The oscillator's impulse sensitivity function, from 20 charge kicks of 10 fC in one transient,
+  with .noise at the cycle's bias points for its devices.
+- .noise for the pump, the filter's resistor, the reference buffer and each stage of the divider
+  chain.
+
+Each source is shaped by the fitted loop's transfer functions and integrated from 10 kHz to 100 MHz.
+The table gives each source's share at tt (CI-12, bench model).
+
+| source | jitter, 10 kHz-100 MHz (ps rms, estimate) | phase noise at 100 kHz / 1 MHz / 10 MHz (dBc/Hz) |
+|---|---|---|
+| charge pump | 0.713 | -95.1 / -101.6 / -107.1 |
+| oscillator | 0.046 | -135.9 / -127.7 / -129.4 |
+| divider chain (6 stages, 105 fs an fb edge) | 0.035 | -129.6 / -129.2 / -131.8 |
+| filter resistor | 0.022 | -147.3 / -133.7 / -135.4 |
+| reference buffer (31.6 fs an edge) | 0.010 | -140.1 / -139.6 / -142.3 |
+| total (row jitter, ≤ 1.5) | 0.716 | -95.1 / -101.6 / -107.1 |
+
+The free-running oscillator is at -109.6 dBc/Hz at 1 MHz from 7.75 GHz. Left out of the estimate:
+
+- the ILFD's own phase noise as an oscillator (only its noise at one crossing is counted);
+- the divider's flicker noise;
+- the bias cell's noise into the pump and the dividers' tails;
+- the reference source's own phase noise.
+
+The pump dominates: both of its currents run for the 238 ps reset pulse every cycle, in band and
+multiplied by N.
+
+The reference spur row is judged on the model: spur_dbc -70.71 / -69.33 / -76.45 dBc at
+tt / ss / ff. As a check on it, loop_full measures vctrl's ripple at fref over its last 20
+reference cycles in lock, with the linear settling drift taken off, and turns it into sidebands
+through the band's Kvco. That check is not a row. At tt it gives 3.06 mV at fref with Kvco 193.6 MHz/V, which makes a spur
+of -58.2 dBc. That is 12.5 dB above the model's figure, and still 16 dB inside the stretch row's
+-42 dBc. The model's spur comes from the pump's mismatch and leakage at its fitted static offset. The
+transistor loop holds a -14.7 ps offset at tt (loop_offset_typical), and its ripple also carries the
+pump's switching feedthrough, which the model leaves out.
+
+## 7. Power by block
+
+The table gives each block's supply power at tt, with the bench and run that measured it.
+
+| block | power (mW) | source |
+|---|---|---|
+| whole transistor loop (row power, ≤ 40) | 18.89 | loop_full, CI-12 |
+| oscillator core | 5.41 | vco, CI-12 |
+| CML output buffer into 60 fF a side | 4.65 | vco, CI-12 |
+| other analog blocks | not measured apart | in the whole loop's figure |
+| controller (logic) | 17.4, an estimate at OpenSTA's default activity | flow, CI-12 (typical, 1.2 V, 25 °C) |
+
+The power row is judged on the transistor loop, which does not hold the logic. Together the loop
+and the logic's estimate make about 36.3 mW at tt.
+
+## 8. The drawn divider core
 
 ilfd_core (the pair, tail, bias, enable devices, tank resistor, fixed capacitors and the 4-bit trim
 bank with its switches) is drawn by layout/ilfd_core.tcl in Magic with the kit's device generators.
@@ -211,13 +272,63 @@ estimated wire loads. The fixed capacitors were cut from 14.2 to 12.15 µm for t
 The picture is made by scripts/layout_png.py from the GDS that `make layout` writes (`make
 layout-png`).
 
-## 7. Plots
+## 9. The logic through the stock flow
+
+The controller (rtl/) runs through the kit's stock OpenROAD-flow-scripts flow on ihp-sg13g2
+(flow/run.sh, flow/config.mk, flow/constraint.sdc). It is timed at the slow (1.08 V, 125 °C) and
+fast (1.32 V, -40 °C) corners with a 5% derate: clk at 8.1 ns (ref/2 at 246.875 MHz), and the fb2
+domain at 7.5 ns (133 MHz, its highest). The table gives the flow bench's figures in CI-12.
+
+| figure | value | row |
+|---|---|---|
+| route_violations | 0 | flow_route (0): met |
+| setup_slack_ns (worst of slow and fast) | 0.7607 | flow_setup (≥ 0): met |
+| hold_slack_ns (worst of slow and fast) | 0.0536 | flow_hold (≥ 0): met |
+| cells (without fill and taps) | 8,053 | |
+| cell area, core area (µm²) | 129,327; 298,113 | |
+| power at typical (mW, estimate at OpenSTA's default activity) | 17.4 | |
+
+The flow bench takes about 25 CPU-minutes against its share of the architecture's budget (pending
+list, flow-cpu).
+
+![Routed logic](flow_layout.png)
+
+## 10. Release check
+
+`signoff run signoff/ilfd_core.toml --release` and `signoff run signoff/radtank.toml --release` were
+run once, outside CI, on a clean clone of commit af5e1b7 (the same circuits and benches as CI-12):
+
+| configuration | verdict | checks | CPU (user + sys), wall |
+|---|---|---|---|
+| signoff/ilfd_core.toml --release | SIGNOFF PASS | lock, drc, lvs, pex, spec (divider_margin_alone at 3 corners), faults | 8.4 CPU-minutes, 2.8 min |
+| signoff/radtank.toml --release | SIGNOFF PASS | lock; spec, 25 of 25 items; faults, 3 of 3 | 136.9 CPU-minutes, 45.2 min |
+
+With --release nothing may be open, and nothing was. The rows of the project's own pending list
+(wake-release, relock-fast-stretch, loop-gain-range, crossing-res-cap-range, flow-cpu) are not
+signoff items. Section 12 gives them.
+
+## 11. Plots
 
 - Tuning curves at tt (bench vco): ![Tuning curves at tt](tuning_tt.png)
 - Lock transient of the whole transistor loop at tt (bench loop_full), with the model:
   ![Lock transient at tt](lock_tt.png)
 - Settling run (run 1) at tt, ss and ff (bench loop): settle_tt.png, settle_ss.png, settle_ff.png
 - Relock of the model at tt: relock_model_tt.png
-- Layout of the drawn divider core: layout_ilfd_core.png (section 6).
+- Layout of the drawn divider core: layout_ilfd_core.png (section 8).
+- Routed logic: flow_layout.png (section 9).
 - Phase noise by source at tt, an estimate (oscillator, pump, filter resistor, reference buffer,
   divider chain): phase_noise_tt.png
+
+## 12. Open items
+
+The project's pending list (signoff/pending) holds these rows; none is a signoff item, and CI prints
+them.
+
+| item | state | best figure | attempts recorded |
+|---|---|---|---|
+| wake-release | not built: the analog top has no retimed divider release; the model's relock assumes the wake phase within ±300 ps, and the loop benches place the release by a measuring pass of their own | none | none |
+| relock-fast-stretch | stretch row relock_fast (0.5 µs) unmet at tt and ff; stretch rows gate nothing | 0.618 / 0.484 / 0.661 µs (CI-12) | none beyond the relock design (Radtank design notes, "Loop model") |
+| loop-gain-range | the architecture's 0.85-1.4× loop-gain budget is not held; the peaking row holds | Icp·Kvco 1.24-3.03 / 1.45-3.47 / 1.01-2.86 × nominal (CI-12) | the flat-Kvco split of the varactor and the pump code chosen for least peaking (Radtank design notes, "Flat Kvco") |
+| crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners; the crossing run in the design notes stands in | range_low 7.535 GHz at ss with res and cap bcs | the mend recorded in the design notes |
+| flow-cpu | the flow bench's CPU is over its share of the architecture's budget | 24.7 CPU-minutes against about 8 | area-mapped synthesis; a lower placement density (Radtank design notes, "The logic through the stock flow") |
+

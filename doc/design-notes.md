@@ -1569,3 +1569,50 @@ Not in the estimate:
 The pump sets the estimate: both its sources are on for the 238 ps reset pulse of every cycle (5.75 %
 of it), in band, multiplied by N = 32. The divider chain adds 0.035 ps in rms (0.7160 against 0.7151
 without it).
+
+## The last issue's other parts (spur check, make loop's progress, CI)
+
+### Reference spur: a check on the transistor loop
+
+loop_full now prints vctrl's component at fref over its last 20 reference cycles in lock, with the
+linear settling drift taken off (ripple_fref_uv). It turns that ripple into a spur through the
+band's Kvco from the fitted table: sidebands of Kvco·A/(2·fref), printed as ripple_spur_dbc.
+
+- **Without the drift taken off.** On CI-10's loop_full raw file (scratch run of the function
+  alone) the ripple read 3137 uV (-58.05 dBc); with the drift taken off, 3060 uV (-58.26 dBc). Over
+  the last 10 cycles it read 3001 uV, so the figure is not the settling tail.
+- **Against the model.** The transistor loop's -58.2 dBc is 12.5 dB above the model's -70.7 dBc at
+  tt, and still 16 dB inside the stretch row's -42 dBc. The model's spur comes from the pump's
+  mismatch and leakage at its fitted static offset. The transistor loop holds -14.7 ps at tt, and
+  its ripple also carries the pump's switching feedthrough, which the model leaves out. The ref_spur
+  row stays on the model, as the specification has it. The release run of commit af5e1b7 gave
+  3060.3 uV, 193.6 MHz/V and -58.25 dBc.
+
+### make loop shows its progress
+
+`make loop` ran for about 30 minutes and printed nothing until each `signoff sim` ended, because
+signoff keeps a bench's output in its run folder.
+
+- **Fix.** benches/rtsim.py now lets ngspice write straight into each run's log. With RT_PROGRESS
+  set, the `set norefvalue` line is left out, so ngspice writes its simulated time ("Reference
+  value") into that log as it runs. scripts/progress.py runs the bench under `signoff sim` with
+  RT_PROGRESS set. Every 20 s it prints each run whose log grew, with the last simulated time
+  against the deck's tran stop. At the end it prints signoff's figures and exit status.
+- **Run.** `python3 -m scripts.progress loop tt` showed run1 at 341.5, 405.8 and 468.3 of 508.9 ns,
+  then run2 up to 50.6 ns. It ended with the same figures as CI-10's loop at tt: wander 1.3205 ps,
+  offset 7.9767 ps, model 6.0814 %.
+- **Not run.** `make loop` as a whole was not run again on a clean clone. Its three benches and
+  plot steps are the ones CI and the step above ran.
+
+### CI-11: the flow and the jitter estimate in CI
+
+CI-11 (commit 0ea9fc0; `.ci/run` on a clean clone, empty HOME) gave rc 0 and SIGNOFF PASS on both
+configurations, with the flow rows and the jitter row met.
+
+- **CPU.** 146.6 CPU-minutes (8705.0 s user + 92.2 s system), within the 150 but close to it, and
+  48.5 minutes wall. The machine ran a release check and a second CI beside it, with a load of
+  about 17 on 8 cores.
+- **Where it went.** The flow bench adds about 25 CPU-minutes (pending list, flow-cpu), and the
+  noise runs 1.4 at tt.
+- **Release check.** `signoff run --release` on a clean clone of commit af5e1b7: SIGNOFF PASS on
+  both configurations (radtank 136.9 CPU-minutes, 45.2 minutes wall; ilfd_core 8.4 and 2.8).
