@@ -22,11 +22,11 @@ T_REL       = 8e-9         # divider release: the ILFD is locked 4 ns after the 
 T_SETTLE1   = 0.5e-6       # run 1 after the first fb edge: the slowest corner's tail is within 10 ps
                            # of its final mean by about 0.4 us (393 ns at ff; 302 ns in the CI run at
                            # 0c5a735), so the last 20 cycles (418-500 ns) are settled
-T_FULL      = 0.34e-6      # loop_full after the first fb edge: from -350 ps the typical loop was within
-                           # 10 ps of its final mean by 91 ns in the CI run at 0c5a735 (219-260 ns on
-                           # the oscillator before the flat-Kvco varactor), so the last 20 cycles
-                           # (257-340 ns) are settled; 0.42 us took 27.2 CPU-minutes there, and the
-                           # whole CI run 151.6 against its 150 (Radtank CI times)
+T_FULL      = 0.26e-6      # loop_full after the first fb edge: the typical loop was within 10 ps of
+                           # its final mean by 91 ns in CI-10 (87 ns in CI-7), so the last 20 cycles
+                           # (177-260 ns) are settled with twice that to spare; 0.34 us took 16.8 to
+                           # 19.4 CPU-minutes in CI-10 to CI-12, and CI-12 153.4 against its 150
+                           # (Radtank CI times)
 LEVELS_ALL  = ("coils", "vco", "ilfd", "cml_div2", "divider", "radtank")
 BEHAV       = (rtsim.ROOT / "benches" / "behavioural.spice").read_text()
 

@@ -13,8 +13,10 @@ Every analog block is transistors. The injection-locked divider's core is drawn 
 (`layout/ilfd_core.tcl`) and simulated from its extraction wherever it is used; its own
 configuration is signed off (SIGNOFF PASS). The other blocks are schematics with estimated wire
 loads. The loop is checked at every corner in the specification's two-run form, and the whole
-transistor loop settles at typical. The whole design is not signed off: its verdict is SIGNOFF OPEN,
-with every open item in `signoff/pending`.
+transistor loop settles at typical. The controller runs through the kit's stock OpenROAD flow. The
+random jitter is an estimate from the oscillator's impulse sensitivity function and .noise. Both
+sign-off configurations give SIGNOFF PASS, and the project's own open items stand in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -47,10 +49,9 @@ with every open item in `signoff/pending`.
 
 The figures of every row, at every corner, with the run that made each, are in the Radtank
 datasheet, section "Figures"; the review table gives each design-review finding's state.
-In CI-10 (`.ci/run` on a clean clone of commit b8ae147: `signoff run` whole on both configurations,
-with the drawn divider core's extraction), signoff/ilfd_core.toml gave SIGNOFF PASS and
-signoff/radtank.toml SIGNOFF OPEN. Every locked row that is built is met at every corner; what is
-open stands in `signoff/pending`:
+CI-12 is `.ci/run` on a clean clone of commit 8b2d77a: `signoff run` whole on both configurations,
+with the drawn divider core's extraction. Both configurations gave SIGNOFF PASS, and every locked row
+is met at every corner:
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -67,18 +68,21 @@ open stands in `signoff/pending`:
 | model_agreement (%, settling run) | 6.08 | 17.03 | 5.85 | ≤ 20 |
 | whole transistor loop at tt: wander, offset (ps), model (%), power (mW) | 3.17, -14.70, 14.48, 18.89 | | | ≤ 10, ±30, ≤ 20, ≤ 40 |
 | logic bench failures / cases; unknown outputs after reset | 0 / 22; 0 | | | 0 / ≥ 6; 0 |
+| jitter, 10 kHz-100 MHz (ps rms, an estimate) | 0.716 | | | ≤ 1.5 |
+| logic's flow: route violations; setup, hold slack (ns, slow and fast) | 0; 0.761, 0.054 | | | 0; ≥ 0, ≥ 0 |
 
 The drawn core is 5801.9 µm² with 181.1 fF of wiring (pex); its layout is in the datasheet.
-Not built: the jitter estimate and the logic's OpenROAD flow (their rows are pending). The stretch
-row relock_fast (0.5 µs) is met at ss only; the reference spur is -70.71 / -69.33 / -76.45 dBc
-(stretch, met). The loop runs with a loop gain of 1.0-3.5 times the architecture's nominal and a unity-gain
+The stretch row relock_fast (0.5 µs) is met at ss only. The reference spur is -70.71 / -69.33 /
+-76.45 dBc (stretch, met); the transistor loop's vctrl ripple gives -58.2 dBc at tt as a check. The
+release check (`signoff run --release` on both configurations, commit af5e1b7) gave SIGNOFF PASS. The loop runs with a loop gain of 1.0-3.5 times the architecture's nominal and a unity-gain
 frequency of 2.7-9.6 MHz over bands and corners, wider than the 3 MHz of the specification's
 description (pending list, loop-gain-range).
 
-CI-10 took 117.1 CPU-minutes and 33.7 minutes wall (Radtank CI times).
+CI-12 took @CPU CPU-minutes and @WALL minutes wall (Radtank CI times).
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 ![Lock transient at tt](doc/lock_tt.png)
+![Phase noise by source at tt, an estimate](doc/phase_noise_tt.png)
 
 ## Tools
 
@@ -120,6 +124,11 @@ CI (`.ci/run`) installs what the project uses and runs `make check`.
 
 ## Open items
 
-`signoff/pending` lists every row of the Radtank specification not yet met or not built, with its
-best figure or reason, and the parts not built yet: the jitter estimate and the logic's OpenROAD flow
-(the last issue), and the analog top's retimed divider release.
+`signoff/pending` lists the project's own open items, with the best figure or reason of each; the
+datasheet's section "Open items" gives them with their attempts:
+
+- the analog top's retimed divider release (not built);
+- the stretch row relock_fast at tt and ff;
+- the architecture's loop-gain budget;
+- the crossing case that a row can't hold (tool);
+- the flow bench's CPU.

@@ -19,6 +19,8 @@ Whole runs:
 | CI-8 (an earlier drawing of ilfd_core, simulated finger by finger; that branch was not kept) | 196.9 CPU-minutes (11751.8 s user + 65.7 s system): over the 150 | 45.2 min | FAIL, rc 2: the model bench crashed under the fault lpf_wl_swapped |
 | CI-9 (commit 5ab6804: the drawn core, fingers merged) | 112.6 CPU-minutes (6701.8 s user + 53.2 s system) | 33.0 min | FAIL, rc 2: cold_start 40.407 µs at ss (seed tables still from the schematic) |
 | CI-10 (commit b8ae147: seed tables from fits on the drawn core) | 117.1 CPU-minutes (6972.9 s user + 55.4 s system), within the 150 | 33.7 min (ilfd_core 128 s, radtank 1886 s) | ilfd_core PASS, radtank OPEN, rc 0 |
+| CI-11 (commit 0ea9fc0: the flow bench and the jitter estimate added) | 146.6 CPU-minutes (8705.0 s user + 92.2 s system), within the 150 | 48.5 min, with a release check and CI-12 running beside it (load about 17 on 8 cores) | both PASS, rc 0 |
+| CI-12 (commit 8b2d77a: the style pass and the spur check) | @CPU12 | @WALL12 | @VERD12 |
 
 Benches in CI-10:
 
@@ -28,9 +30,11 @@ Benches in CI-10:
 | ilfd | 3 corners, 2 ngspice at once | 6.5 / 6.2 / 7.6 min | ss 5.2 min (`signoff sim` at 5ab6804, the same cells); 13.4 min on the netlist with one instance a finger | 5 a corner: about at it |
 | pfdcp | 18 (6 mismatch samples a corner) | 0.6 to 1.2 min a sample | about 0.5 to 1.2 min a sample (CI-6) | 20 in all: about 15 |
 | model | 3 corners | 4.9 / 4.9 / 4.8 min | ss 3.5 min, ff 3.4 (`signoff sim` at d15e5ed and 5be98bc, the schematic core) | 5 a corner: within |
+| model at tt with the jitter estimate (CI-11) | tt | 10.2 min on the loaded machine | 5.2 min (`signoff sim` at the jitter branch's last commit), of which the noise runs 1.4 (the bench's own record) | 5 a corner: over by 0.2 at tt |
 | loop | 3 corners | 6.0 / 5.8 / 6.0 min | 5.66 / 5.61 / 5.77 min (recorded) | 7 a corner: within |
 | loop_full | tt | 18.4 min | 16.80 min (recorded) | 27: within |
 | logic | no corner | 3.6 min | 2.9 min (`signoff sim` at 0c5a735's cases) | 12 with reset and flow |
+| flow (CI-11) | no corner | 15.4 min | 24.7 min (`signoff sim` at the flow branch's last commit, /usr/bin/time) | in the 12 above: over by about 17 (pending list, flow-cpu) |
 | reset | no corner | under 1 s | under 1 s | (in the 12 above) |
 | ilfd_alone (signoff/ilfd_core.toml) | 3 corners | 2.1 / 1.6 / 1.7 min | ss 2.4 min (`signoff sim` at 5ab6804); the whole configuration 128 s wall | 10 in all: within |
 | faults | 4: cal_run_edge (logic bench), vco_bank_bit3_short (vco, 3 corners), lpf_wl_swapped (model, 3 corners), ilfd_drain_strap_missing (LVS of ilfd_core) | 369 s for radtank's three side by side; 2 s for the layout fault | about 3 + 10 + 11 min (the benches' own costs above) | 30 |
@@ -45,4 +49,7 @@ What the run shows against the budget:
 - The netlist with one instance a finger doubled the divider benches' cost, which was CI-8's
   overrun (Radtank design notes, "The drawn divider core").
 - The vco bench is still over its 3 CPU-minutes a corner.
-- The whole run is within 150 CPU-minutes. Its wall time is 34 minutes, against the 30-minute aim.
+- CI-10 was within 150 CPU-minutes, with a wall time of 34 minutes against the 30-minute aim.
+- CI-11 added the flow (about 25 CPU-minutes) and the noise runs (1.4 at tt, and again in the
+  lpf_wl_swapped fault's run at tt). It was still within 150, with about 3 CPU-minutes to spare.
+  The flow is the lever: its detailed routing grows with the logic's size.
