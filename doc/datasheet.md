@@ -7,7 +7,7 @@ Radtank is a 7.8 GHz integer-N transmit clock for a 15.6 Gb/s half-rate serializ
   is used. Every other analog block is schematic transistors with estimated wire loads.
 - The controller runs through the kit's stock OpenROAD flow.
 - The random jitter is an estimate from the oscillator's impulse sensitivity function and .noise.
-- Both sign-off configurations give SIGNOFF PASS, in CI-12 and with --release (sections 5 and 10).
+- Both sign-off configurations give SIGNOFF PASS, in CI-13 and with --release (sections 5 and 10).
 - The project's own open items are in section 12.
 
 The block datasheets of the oscillator and of the injection-locked divider give each block's own
@@ -106,10 +106,10 @@ left by RESTART, standby or reset).
 
 ## 5. Figures
 
-Every figure in this section is from CI-10: `.ci/run` on a clean clone of commit b8ae147 with an
+Every figure in this section is from CI-13: `.ci/run` on a clean clone of commit abbec01 with an
 empty HOME. It ran `signoff run signoff/radtank.toml` and `signoff run signoff/ilfd_core.toml`,
 whole, with the drawn divider core's extraction and the other cells' schematics with estimated wire
-loads. The verdicts were SIGNOFF OPEN and SIGNOFF PASS. The figures are read from the run folders
+loads. Both verdicts were SIGNOFF PASS. The figures are read from the run folders
 (build/signoff/NAME/spec/BENCH/CORNER). The corners are the specification's: tt (1.2 V, 27 °C),
 ss (1.14 V, 125 °C, res and cap wcs), ff (1.26 V, -40 °C, res and cap bcs). The table gives each
 locked row with its limit, bench and state.
@@ -149,7 +149,9 @@ Earlier runs: CI-6 and CI-7 ran the same check on the schematic core with estima
 their figures are in the Radtank design notes and CI times. CI-9 (commit 5ab6804, the drawn core
 with the seed tables still fitted on the schematic core) missed cold_start at ss (40.407 µs). The
 trim seeds were about 3 codes low for the drawn core, and the seed tables were fitted again
-(Radtank design notes, "The drawn divider core").
+(Radtank design notes, "The drawn divider core"). CI-10 to CI-12 gave the same figures as CI-13 for
+every bench but loop_full, whose run CI-13 ends at 0.26 µs after the first fb edge (0.34 µs
+before). CI-12 went over the CPU budget (153.4 CPU-minutes, Radtank CI times).
 
 The loop benches' other figures, from the same run, are below: run 1 is the settling run
 (behavioural oscillator and dividers fitted at the corner, transistor refbuf, pfd, cp, lpf, vwin
@@ -175,9 +177,9 @@ specification's 3 MHz description, and the architecture's 0.85-1.4× budget is n
 list, loop-gain-range); the peaking row holds. Relock's restart is 0.072 µs at every corner and its
 settling 0.547 / 0.412 / 0.590 µs.
 
-The oscillator (bench vco, CI-10) spans Kvco 131-201 MHz/V at tt (half-window slopes), a mean band
+The oscillator (bench vco, CI-13) spans Kvco 131-201 MHz/V at tt (half-window slopes), a mean band
 step of 35.7 MHz, a least tp swing of 0.589 V, 1.070 Vppd least at the buffer's output into 60 fF a
-side, and supply pushing of -724 MHz/V at band 16. The drawn divider (bench ilfd, CI-10) runs free
+side, and supply pushing of -724 MHz/V at band 16. The drawn divider (bench ilfd, CI-13) runs free
 at 3.474-4.692 GHz over its codes at tt, 3.366-4.607 at ss, 3.591-4.768 at ff.
 
 ## 6. Noise and spurs
@@ -192,7 +194,7 @@ parts (method in the Radtank design notes, "Jitter estimate"):
   chain.
 
 Each source is shaped by the fitted loop's transfer functions and integrated from 10 kHz to 100 MHz.
-The table gives each source's share at tt (CI-12, bench model).
+The table gives each source's share at tt (CI-13, bench model).
 
 | source | jitter, 10 kHz-100 MHz (ps rms, estimate) | phase noise at 100 kHz / 1 MHz / 10 MHz (dBc/Hz) |
 |---|---|---|
@@ -228,11 +230,11 @@ The table gives each block's supply power at tt, with the bench and run that mea
 
 | block | power (mW) | source |
 |---|---|---|
-| whole transistor loop (row power, ≤ 40) | 18.89 | loop_full, CI-12 |
-| oscillator core | 5.41 | vco, CI-12 |
-| CML output buffer into 60 fF a side | 4.65 | vco, CI-12 |
+| whole transistor loop (row power, ≤ 40) | 18.89 | loop_full, CI-13 |
+| oscillator core | 5.41 | vco, CI-13 |
+| CML output buffer into 60 fF a side | 4.65 | vco, CI-13 |
 | other analog blocks | not measured apart | in the whole loop's figure |
-| controller (logic) | 17.4, an estimate at OpenSTA's default activity | flow, CI-12 (typical, 1.2 V, 25 °C) |
+| controller (logic) | 17.4, an estimate at OpenSTA's default activity | flow, CI-13 (typical, 1.2 V, 25 °C) |
 
 The power row is judged on the transistor loop, which does not hold the logic. Together the loop
 and the logic's estimate make about 36.3 mW at tt.
@@ -242,11 +244,11 @@ and the logic's estimate make about 36.3 mW at tt.
 ilfd_core (the pair, tail, bias, enable devices, tank resistor, fixed capacitors and the 4-bit trim
 bank with its switches) is drawn by layout/ilfd_core.tcl in Magic with the kit's device generators.
 The floorplan and the failures met on the way are in the Radtank design notes, "The drawn divider
-core". Its configuration, signoff/ilfd_core.toml, gave SIGNOFF PASS in CI-10. drc, lvs, pex,
+core". Its configuration, signoff/ilfd_core.toml, gave SIGNOFF PASS in CI-13. drc, lvs, pex,
 divider_margin_alone at every corner, and the layout fault all passed; the fault leaves out a drain
 strap of the pair and is caught by lvs.
 
-The layout's own figures, from CI-10:
+The layout's own figures, from CI-13:
 
 | figure | value |
 |---|---|
@@ -259,7 +261,7 @@ The benches simulate the drawn core's extraction with each device's fingers as o
 (make pex). The table below compares the figures that moved against CI-6, on the schematic with
 estimated wire loads. The fixed capacitors were cut from 14.2 to 12.15 µm for the drawn core.
 
-| figure | CI-6, schematic (tt / ss / ff) | CI-10, drawn (tt / ss / ff) |
+| figure | CI-6, schematic (tt / ss / ff) | CI-13, drawn (tt / ss / ff) |
 |---|---|---|
 | divider_margin (%) | 4.420 / 1.998 / 6.047 | 4.066 / 2.359 / 3.662 |
 | divider_margin_alone (%) | 5.100 / 3.697 / 6.456 | 4.767 / 3.634 / 5.876 |
@@ -277,7 +279,7 @@ layout-png`).
 The controller (rtl/) runs through the kit's stock OpenROAD-flow-scripts flow on ihp-sg13g2
 (flow/run.sh, flow/config.mk, flow/constraint.sdc). It is timed at the slow (1.08 V, 125 °C) and
 fast (1.32 V, -40 °C) corners with a 5% derate: clk at 8.1 ns (ref/2 at 246.875 MHz), and the fb2
-domain at 7.5 ns (133 MHz, its highest). The table gives the flow bench's figures in CI-12.
+domain at 7.5 ns (133 MHz, its highest). The table gives the flow bench's figures in CI-13.
 
 | figure | value | row |
 |---|---|---|
@@ -296,7 +298,7 @@ list, flow-cpu).
 ## 10. Release check
 
 `signoff run signoff/ilfd_core.toml --release` and `signoff run signoff/radtank.toml --release` were
-run once, outside CI, on a clean clone of commit af5e1b7 (the same circuits and benches as CI-12):
+run once, outside CI, on a clean clone of commit af5e1b7 (the same circuits and benches as CI-13 but for loop_full's run length, 0.34 µs there):
 
 | configuration | verdict | checks | CPU (user + sys), wall |
 |---|---|---|---|
@@ -327,8 +329,8 @@ them.
 | item | state | best figure | attempts recorded |
 |---|---|---|---|
 | wake-release | not built: the analog top has no retimed divider release; the model's relock assumes the wake phase within ±300 ps, and the loop benches place the release by a measuring pass of their own | none | none |
-| relock-fast-stretch | stretch row relock_fast (0.5 µs) unmet at tt and ff; stretch rows gate nothing | 0.618 / 0.484 / 0.661 µs (CI-12) | none beyond the relock design (Radtank design notes, "Loop model") |
-| loop-gain-range | the architecture's 0.85-1.4× loop-gain budget is not held; the peaking row holds | Icp·Kvco 1.24-3.03 / 1.45-3.47 / 1.01-2.86 × nominal (CI-12) | the flat-Kvco split of the varactor and the pump code chosen for least peaking (Radtank design notes, "Flat Kvco") |
+| relock-fast-stretch | stretch row relock_fast (0.5 µs) unmet at tt and ff; stretch rows gate nothing | 0.618 / 0.484 / 0.661 µs (CI-13) | none beyond the relock design (Radtank design notes, "Loop model") |
+| loop-gain-range | the architecture's 0.85-1.4× loop-gain budget is not held; the peaking row holds | Icp·Kvco 1.24-3.03 / 1.45-3.47 / 1.01-2.86 × nominal (CI-13) | the flat-Kvco split of the varactor and the pump code chosen for least peaking (Radtank design notes, "Flat Kvco") |
 | crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners; the crossing run in the design notes stands in | range_low 7.535 GHz at ss with res and cap bcs | the mend recorded in the design notes |
 | flow-cpu | the flow bench's CPU is over its share of the architecture's budget | 24.7 CPU-minutes against about 8 | area-mapped synthesis; a lower placement density (Radtank design notes, "The logic through the stock flow") |
 

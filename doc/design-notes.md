@@ -1601,8 +1601,13 @@ signoff keeps a bench's output in its run folder.
 - **Run.** `python3 -m scripts.progress loop tt` showed run1 at 341.5, 405.8 and 468.3 of 508.9 ns,
   then run2 up to 50.6 ns. It ended with the same figures as CI-10's loop at tt: wander 1.3205 ps,
   offset 7.9767 ps, model 6.0814 %.
-- **Not run.** `make loop` as a whole was not run again on a clean clone. Its three benches and
-  plot steps are the ones CI and the step above ran.
+- **As a new user.** A clean clone of commit 8b2d77a, with an empty HOME, ran `python3 -m pip
+  install -r requirements.txt`, then `make loop`. It took 25.8 minutes wall and 27.6 CPU-minutes,
+  rc 0, with loop_full still at 0.34 us. The run built the netlists, the layout and its
+  extraction, then ran the three benches with their progress lines. It ended with loop at tt
+  (wander 1.3205 ps, offset 7.9767 ps) and vco at tt (7.1898-8.3956 GHz), and with "made
+  doc/settle_tt.png", "made doc/lock_tt.png" and "made doc/tuning_tt.png". Nothing stopped it. The
+  README now names the pip step and the three environment variables.
 
 ### CI-11: the flow and the jitter estimate in CI
 
