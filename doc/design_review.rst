@@ -21,7 +21,9 @@ with an empty HOME: ``signoff run`` whole on ``signoff/radtank.toml`` and
 ``signoff/ilfd_core.toml``), whose figures the Radtank datasheet and the Radtank CI times give; *CI-7* is the same check on commit
 f9c70cf, with the loop benches' runs shortened, which met the same rows. *CI-10* is the same check
 on commit b8ae147, with the drawn divider core simulated from its extraction and the seed tables
-fitted on it: every row that CI-6 met is met there too, with the figures of the Radtank datasheet.
+fitted on it: every row that CI-6 met is met there too. *CI-13* is the same check on commit
+abbec01, with the flow and the jitter estimate: both configurations gave SIGNOFF PASS, and its
+figures are the Radtank datasheet's.
 
 .. list-table::
    :header-rows: 1
@@ -121,8 +123,8 @@ fitted on it: every row that CI-6 met is met there too, with the figures of the 
      - 210 core-minutes in the models configuration, +30 for the drawn divider, +85 for faults; a 35-minute transistor loop a corner.
      - serious
      - Each bench's time measured; the loop in the two-run form at every corner and the whole transistor settle at tt alone; faults on the shortest benches.
-     - the Radtank CI times (CI-6 to CI-10 under /usr/bin/time)
-     - met in CI-10: 117.1 CPU-minutes against 150, 33.7 minutes wall; the drawn divider's configuration 128 s
+     - the Radtank CI times (CI-6 to CI-13 under /usr/bin/time)
+     - met in CI-13: 142.6 CPU-minutes against 150, 29.9 minutes wall (CI-12, on a loaded machine, took 153.4)
    * - Case 1
      - The cold start raised div_en with div_rstb low, so fb2 was dead in every window and three zero counts agreed.
      - high: no cold start could succeed

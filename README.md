@@ -49,7 +49,7 @@ sign-off configurations give SIGNOFF PASS, and the project's own open items stan
 
 The figures of every row, at every corner, with the run that made each, are in the Radtank
 datasheet, section "Figures"; the review table gives each design-review finding's state.
-CI-12 is `.ci/run` on a clean clone of commit 8b2d77a: `signoff run` whole on both configurations,
+CI-13 is `.ci/run` on a clean clone of commit abbec01: `signoff run` whole on both configurations,
 with the drawn divider core's extraction. Both configurations gave SIGNOFF PASS, and every locked row
 is met at every corner:
 
@@ -66,19 +66,19 @@ is met at every corner:
 | loop_lock, loop_offset (ps, settling run) | 1.32, 7.98 | 1.33, 14.69 | 2.23, 5.60 | ≤ 10, ±30 |
 | loop_count, loop_correction (ten transistor cycles) | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
 | model_agreement (%, settling run) | 6.08 | 17.03 | 5.85 | ≤ 20 |
-| whole transistor loop at tt: wander, offset (ps), model (%), power (mW) | 3.17, -14.70, 14.48, 18.89 | | | ≤ 10, ±30, ≤ 20, ≤ 40 |
+| whole transistor loop at tt: wander, offset (ps), model (%), power (mW) | 4.12, -13.13, 14.48, 18.88 | | | ≤ 10, ±30, ≤ 20, ≤ 40 |
 | logic bench failures / cases; unknown outputs after reset | 0 / 22; 0 | | | 0 / ≥ 6; 0 |
 | jitter, 10 kHz-100 MHz (ps rms, an estimate) | 0.716 | | | ≤ 1.5 |
 | logic's flow: route violations; setup, hold slack (ns, slow and fast) | 0; 0.761, 0.054 | | | 0; ≥ 0, ≥ 0 |
 
 The drawn core is 5801.9 µm² with 181.1 fF of wiring (pex); its layout is in the datasheet.
 The stretch row relock_fast (0.5 µs) is met at ss only. The reference spur is -70.71 / -69.33 /
--76.45 dBc (stretch, met); the transistor loop's vctrl ripple gives -58.2 dBc at tt as a check. The
+-76.45 dBc (stretch, met); the transistor loop's vctrl ripple gives -57.5 dBc at tt as a check. The
 release check (`signoff run --release` on both configurations, commit af5e1b7) gave SIGNOFF PASS. The loop runs with a loop gain of 1.0-3.5 times the architecture's nominal and a unity-gain
 frequency of 2.7-9.6 MHz over bands and corners, wider than the 3 MHz of the specification's
 description (pending list, loop-gain-range).
 
-CI-12 took @CPU CPU-minutes and @WALL minutes wall (Radtank CI times).
+CI-13 took 142.6 CPU-minutes and 29.9 minutes wall (Radtank CI times).
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 ![Lock transient at tt](doc/lock_tt.png)

@@ -4,7 +4,8 @@ Each run below is `.ci/run` on a clean clone with an empty HOME and a copy of sh
 under `/usr/bin/time -v`, on this 8-core machine, with signoff running the benches side by side. The
 whole run's CPU and wall come from `/usr/bin/time`.
 
-The bench table is from CI-10, the state of the drawn divider core. Each bench's wall time is read
+The bench table is from CI-10, the state of the drawn divider core, with the rows that CI-11 and
+CI-13 added or changed. Each bench's wall time is read
 from its run folder's file times (first file written to last). CPU (user + system) comes from the
 bench's own record where it keeps one: the loop benches write it to loop_run.txt and full_run.txt.
 Otherwise it comes from a `signoff sim` of the same bench at that corner on the same cells, named in
@@ -20,7 +21,8 @@ Whole runs:
 | CI-9 (commit 5ab6804: the drawn core, fingers merged) | 112.6 CPU-minutes (6701.8 s user + 53.2 s system) | 33.0 min | FAIL, rc 2: cold_start 40.407 µs at ss (seed tables still from the schematic) |
 | CI-10 (commit b8ae147: seed tables from fits on the drawn core) | 117.1 CPU-minutes (6972.9 s user + 55.4 s system), within the 150 | 33.7 min (ilfd_core 128 s, radtank 1886 s) | ilfd_core PASS, radtank OPEN, rc 0 |
 | CI-11 (commit 0ea9fc0: the flow bench and the jitter estimate added) | 146.6 CPU-minutes (8705.0 s user + 92.2 s system), within the 150 | 48.5 min, with a release check and CI-12 running beside it (load about 17 on 8 cores) | both PASS, rc 0 |
-| CI-12 (commit 8b2d77a: the style pass and the spur check) | @CPU12 | @WALL12 | @VERD12 |
+| CI-12 (commit 8b2d77a: the style pass and the spur check) | 153.4 CPU-minutes (9098.8 s user + 107.0 s system): over the 150 | 38.8 min, with the release check and a new user's `make loop` beside it | both PASS, rc 0 |
+| CI-13 (commit abbec01: loop_full cut from 0.34 to 0.26 µs after its first fb edge; nothing else running) | 142.6 CPU-minutes (8456.0 s user + 100.8 s system), within the 150 | 29.9 min (ilfd_core 152 s, radtank 1634 s) | both PASS, rc 0 |
 
 Benches in CI-10:
 
@@ -33,6 +35,7 @@ Benches in CI-10:
 | model at tt with the jitter estimate (CI-11) | tt | 10.2 min on the loaded machine | 5.2 min (`signoff sim` at the jitter branch's last commit), of which the noise runs 1.4 (the bench's own record) | 5 a corner: over by 0.2 at tt |
 | loop | 3 corners | 6.0 / 5.8 / 6.0 min | 5.66 / 5.61 / 5.77 min (recorded) | 7 a corner: within |
 | loop_full | tt | 18.4 min | 16.80 min (recorded) | 27: within |
+| loop_full at 0.26 µs (CI-13) | tt | 13.8 min | 13.29 min (recorded) | 27: within |
 | logic | no corner | 3.6 min | 2.9 min (`signoff sim` at 0c5a735's cases) | 12 with reset and flow |
 | flow (CI-11) | no corner | 15.4 min | 24.7 min (`signoff sim` at the flow branch's last commit, /usr/bin/time) | in the 12 above: over by about 17 (pending list, flow-cpu) |
 | reset | no corner | under 1 s | under 1 s | (in the 12 above) |
@@ -53,3 +56,8 @@ What the run shows against the budget:
 - CI-11 added the flow (about 25 CPU-minutes) and the noise runs (1.4 at tt, and again in the
   lpf_wl_swapped fault's run at tt). It was still within 150, with about 3 CPU-minutes to spare.
   The flow is the lever: its detailed routing grows with the logic's size.
+- CI-12 ran on a machine loaded with a release check and a `make loop` beside it, and took 153.4.
+  The same benches took more CPU there: loop_full 19.43 CPU-minutes against CI-10's 16.80, and the
+  loop bench 6.6-6.9 against 5.6-5.8.
+- CI-13 cut loop_full to 0.26 µs after its first fb edge (settled by 91 ns) and ran alone: 142.6
+  CPU-minutes and 29.9 minutes wall, within both the 150 and the 30-minute aim.

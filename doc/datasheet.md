@@ -134,10 +134,10 @@ locked row with its limit, bench and state.
 | loop_count (run 2) | 0 | 0 | 0 | 0 | loop | met |
 | loop_correction (run 2) | 1 | 1 | 1 | 1 | loop | met |
 | model_agreement (%, run 1) | ≤ 20 | 6.08 | 17.03 | 5.85 | loop | met |
-| loop_lock_typical (ps) | ≤ 10 | 3.166 | | | loop_full | met |
-| loop_offset_typical (ps) | -30..30 | -14.70 | | | loop_full | met |
+| loop_lock_typical (ps) | ≤ 10 | 4.116 | | | loop_full | met |
+| loop_offset_typical (ps) | -30..30 | -13.13 | | | loop_full | met |
 | model_agreement_typical (%) | ≤ 20 | 14.48 | | | loop_full | met |
-| power (mW, whole transistor loop) | ≤ 40 | 18.89 | | | loop_full | met |
+| power (mW, whole transistor loop) | ≤ 40 | 18.88 | | | loop_full | met |
 | logic_bench (failures) | 0 | 0 | | | logic | met |
 | logic_cases | ≥ 6 | 22 | | | logic | met |
 | reset_known (unknown outputs) | 0 | 0 | | | reset | met |
@@ -168,7 +168,8 @@ and bias), run 2 ten reference cycles of the whole transistor deck after a 100 p
 | run 2 vctrl change (mV) | -119.5 | -152.2 | -102.9 |
 | divider chain latency: whole deck, fit (ps) | 924.4, 873.1 | 1080.8, 1014.1 | 823.2, 777.2 |
 
-loop_full at tt settled in 91.2 ns from -350.49 ps, with vctrl between 0.160 and 0.752 V.
+loop_full at tt settled in 91.2 ns from -350.49 ps, with vctrl between 0.160 and 0.752 V, and ran
+to 0.26 µs after its first fb edge.
 
 The model bench's other figures: the unity-gain frequency over bands and the window is 3.66-8.25 MHz
 at tt, 4.67-9.67 at ss and 2.74-7.28 at ff, and the loop gain Icp·Kvco 1.24-3.03, 1.45-3.47 and
@@ -218,10 +219,10 @@ multiplied by N.
 The reference spur row is judged on the model: spur_dbc -70.71 / -69.33 / -76.45 dBc at
 tt / ss / ff. As a check on it, loop_full measures vctrl's ripple at fref over its last 20
 reference cycles in lock, with the linear settling drift taken off, and turns it into sidebands
-through the band's Kvco. That check is not a row. At tt it gives 3.06 mV at fref with Kvco 193.6 MHz/V, which makes a spur
-of -58.2 dBc. That is 12.5 dB above the model's figure, and still 16 dB inside the stretch row's
+through the band's Kvco. That check is not a row. At tt it gives 3.33 mV at fref with Kvco 193.7 MHz/V, which makes a spur
+of -57.5 dBc. That is 13.2 dB above the model's figure, and still 15 dB inside the stretch row's
 -42 dBc. The model's spur comes from the pump's mismatch and leakage at its fitted static offset. The
-transistor loop holds a -14.7 ps offset at tt (loop_offset_typical), and its ripple also carries the
+transistor loop holds a -13.1 ps offset at tt (loop_offset_typical), and its ripple also carries the
 pump's switching feedthrough, which the model leaves out.
 
 ## 7. Power by block
@@ -230,7 +231,7 @@ The table gives each block's supply power at tt, with the bench and run that mea
 
 | block | power (mW) | source |
 |---|---|---|
-| whole transistor loop (row power, ≤ 40) | 18.89 | loop_full, CI-13 |
+| whole transistor loop (row power, ≤ 40) | 18.88 | loop_full, CI-13 |
 | oscillator core | 5.41 | vco, CI-13 |
 | CML output buffer into 60 fF a side | 4.65 | vco, CI-13 |
 | other analog blocks | not measured apart | in the whole loop's figure |
@@ -267,7 +268,7 @@ estimated wire loads. The fixed capacitors were cut from 14.2 to 12.15 µm for t
 | divider_margin_alone (%) | 5.100 / 3.697 / 6.456 | 4.767 / 3.634 / 5.876 |
 | free-running range (GHz) | 3.329-4.367 / 3.222-4.276 / 3.447-4.452 | 3.474-4.692 / 3.366-4.607 / 3.591-4.768 |
 | cold_start (µs; seed tables fitted again) | 32.39 / 37.19 / 32.35 | 30.74 / 37.10 / 30.88 |
-| loop_full at tt: wander, offset (ps), model (%) | 2.73, -16.34, 14.50 | 3.17, -14.70, 14.48 |
+| loop_full at tt: wander, offset (ps), model (%) | 2.73, -16.34, 14.50 (0.42 µs run) | 4.12, -13.13, 14.48 (0.26 µs run) |
 
 ![Layout of ilfd_core](layout_ilfd_core.png)
 

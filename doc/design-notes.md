@@ -1621,3 +1621,17 @@ configurations, with the flow rows and the jitter row met.
   noise runs 1.4 at tt.
 - **Release check.** `signoff run --release` on a clean clone of commit af5e1b7: SIGNOFF PASS on
   both configurations (radtank 136.9 CPU-minutes, 45.2 minutes wall; ilfd_core 8.4 and 2.8).
+
+### CI-12 over the CPU budget, and CI-13
+
+- **Symptom.** CI-12 (commit 8b2d77a, the style pass and the spur check) gave both configurations
+  SIGNOFF PASS, but took 153.4 CPU-minutes, over the 150.
+- **Cause.** The run shared the machine with the release check and a new user's `make loop`, and
+  the same benches took more CPU: loop_full 19.43 CPU-minutes against CI-10's 16.80 (the bench's
+  own record). The whole run had only about 3 CPU-minutes to spare even in CI-11.
+- **Fix.** loop_full now ends 0.26 us after its first fb edge instead of 0.34. The loop settles by
+  91 ns at tt, so its last 20 cycles (177-260 ns) lie after twice that.
+- **Run.** CI-13 (commit abbec01, nothing else running) gave rc 0 and SIGNOFF PASS on both, in
+  142.6 CPU-minutes and 29.9 minutes wall. loop_full there: 13.29 CPU-minutes; wander 4.12 ps,
+  offset -13.13 ps, model 14.48 %, power 18.88 mW, ripple 3.33 mV at fref (-57.5 dBc). Every other
+  bench printed the same figures as in CI-12.
