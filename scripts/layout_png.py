@@ -4,7 +4,6 @@
 # Usage: $PYTHON_EXE -m scripts.layout_png IN.gds OUT.png
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 LAYERS = [  # (layer, datatype, name, fill colour, hatch pattern)
@@ -22,12 +21,15 @@ LAYERS = [  # (layer, datatype, name, fill colour, hatch pattern)
 ]
 
 
-def main(src, out):
+def draw(src, out, layers, width, margin, only_listed=False):
+    """The GDS's top cell, flat, in the listed layers, width px wide, margin um round it."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.load_layout(src, False)
-    for layer, datatype, name, colour, pattern in LAYERS:
+    if only_listed:
+        view.clear_layers()
+    for layer, datatype, name, colour, pattern in layers:
         props = lay.LayerProperties()
         props.source = f"{layer}/{datatype}@1"
         props.name = name
@@ -37,13 +39,16 @@ def main(src, out):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     cellview = view.cellview(view.active_cellview_index)
-    box = cellview.cell.dbbox().enlarged(1.0, 1.0)
-    width = 1200
+    box = cellview.cell.dbbox().enlarged(margin, margin)
     height = int(width * box.height() / box.width())
     view.resize(width, height)
     view.zoom_box(box)
     view.save_image(out, width, height)
     print(f"{out}: {width} x {height} px, {box.width():.1f} x {box.height():.1f} um")
+
+
+def main(src, out):
+    draw(src, out, LAYERS, 1200, 1.0)
 
 
 if __name__ == "__main__":

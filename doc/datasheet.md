@@ -296,6 +296,8 @@ list, flow-cpu).
 
 ![Routed logic](flow_layout.png)
 
+The picture is drawn by scripts/flow_png.py (`make flow-png`) from CI-13's 6_final.gds.
+
 ## 10. Release check
 
 `signoff run signoff/ilfd_core.toml --release` and `signoff run signoff/radtank.toml --release` were
