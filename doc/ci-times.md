@@ -4,12 +4,11 @@ Each run below is `.ci/run` on a clean clone with an empty HOME and a copy of sh
 under `/usr/bin/time -v`, on this 8-core machine, with signoff running the benches side by side. The
 whole run's CPU and wall come from `/usr/bin/time`.
 
-The bench table is from CI-10, the state of the drawn divider core, with the rows that CI-11 and
-CI-13 added or changed. Each bench's wall time is read
-from its run folder's file times (first file written to last). CPU (user + system) comes from the
-bench's own record where it keeps one: the loop benches write it to loop_run.txt and full_run.txt.
-Otherwise it comes from a `signoff sim` of the same bench at that corner on the same cells, named in
-the table.
+The bench table is from CI-13, the last whole run. Each bench's wall time is read from its run
+folder's file times (first file written to last). CPU (user + system) comes from the bench's own
+record where it keeps one: loop_run.txt and full_run.txt for the loop benches, and the model bench's
+line for its noise runs. Otherwise it comes from a `signoff sim` of the same bench, named in the
+table. Per-bench CPU for the other benches was not measured in CI-13 itself.
 
 Whole runs:
 
@@ -24,23 +23,21 @@ Whole runs:
 | CI-12 (commit 8b2d77a: the style pass and the spur check) | 153.4 CPU-minutes (9098.8 s user + 107.0 s system): over the 150 | 38.8 min, with the release check and a new user's `make loop` beside it | both PASS, rc 0 |
 | CI-13 (commit abbec01: loop_full cut from 0.34 to 0.26 µs after its first fb edge; nothing else running) | 142.6 CPU-minutes (8456.0 s user + 100.8 s system), within the 150 | 29.9 min (ilfd_core 152 s, radtank 1634 s) | both PASS, rc 0 |
 
-Benches in CI-10:
+Benches in CI-13:
 
 | bench | runs | wall a run (tt / ss / ff) | CPU a run | budget (Radtank architecture, CPU-minutes) |
 |---|---|---|---|---|
-| vco | 3 corners | 6.0 / 5.8 / 6.0 min | 3.4 / 3.3 / 3.5 min (`signoff sim` at 58333e9, before the drawn core) | 3 a corner: over by about 0.4 |
-| ilfd | 3 corners, 2 ngspice at once | 6.5 / 6.2 / 7.6 min | ss 5.2 min (`signoff sim` at 5ab6804, the same cells); 13.4 min on the netlist with one instance a finger | 5 a corner: about at it |
-| pfdcp | 18 (6 mismatch samples a corner) | 0.6 to 1.2 min a sample | about 0.5 to 1.2 min a sample (CI-6) | 20 in all: about 15 |
-| model | 3 corners | 4.9 / 4.9 / 4.8 min | ss 3.5 min, ff 3.4 (`signoff sim` at d15e5ed and 5be98bc, the schematic core) | 5 a corner: within |
-| model at tt with the jitter estimate (CI-11) | tt | 10.2 min on the loaded machine | 5.2 min (`signoff sim` at the jitter branch's last commit), of which the noise runs 1.4 (the bench's own record) | 5 a corner: over by 0.2 at tt |
-| loop | 3 corners | 6.0 / 5.8 / 6.0 min | 5.66 / 5.61 / 5.77 min (recorded) | 7 a corner: within |
-| loop_full | tt | 18.4 min | 16.80 min (recorded) | 27: within |
-| loop_full at 0.26 µs (CI-13) | tt | 13.8 min | 13.29 min (recorded) | 27: within |
-| logic | no corner | 3.6 min | 2.9 min (`signoff sim` at 0c5a735's cases) | 12 with reset and flow |
-| flow (CI-11) | no corner | 15.4 min | 24.7 min (`signoff sim` at the flow branch's last commit, /usr/bin/time) | in the 12 above: over by about 17 (pending list, flow-cpu) |
+| vco | 3 corners | 4.1 / 4.3 / 4.4 min | 3.4 / 3.3 / 3.5 min (`signoff sim` at 58333e9, before the drawn core) | 3 a corner: over by about 0.4 |
+| ilfd | 3 corners, 2 ngspice at once | 4.7 / 4.7 / 5.5 min | ss 5.2 min (`signoff sim` at 5ab6804, the same cells); 13.4 min on the netlist with one instance a finger | 5 a corner: about at it |
+| pfdcp | 18 (6 mismatch samples a corner) | 0.5 to 1.0 min a sample | about 0.5 to 1.2 min a sample (CI-6) | 20 in all: about 15 |
+| model | 3 corners | 5.3 / 4.0 / 3.9 min | tt 5.2 min (`signoff sim` at the jitter branch's last commit), of which the noise runs 1.56 (the bench's own line in CI-13); ss 3.5, ff 3.4 (`signoff sim` at d15e5ed and 5be98bc) | 5 a corner: tt over by about 0.2 |
+| loop | 3 corners | 5.5 / 5.2 / 5.3 min | 6.41 / 6.32 / 6.37 min (recorded) | 7 a corner: within |
+| loop_full (0.26 µs) | tt | 13.8 min | 13.29 min (recorded) | 27: within |
+| logic | no corner | 3.0 min | 2.9 min (`signoff sim` at 0c5a735's cases) | 12 with reset and flow |
 | reset | no corner | under 1 s | under 1 s | (in the 12 above) |
-| ilfd_alone (signoff/ilfd_core.toml) | 3 corners | 2.1 / 1.6 / 1.7 min | ss 2.4 min (`signoff sim` at 5ab6804); the whole configuration 128 s wall | 10 in all: within |
-| faults | 4: cal_run_edge (logic bench), vco_bank_bit3_short (vco, 3 corners), lpf_wl_swapped (model, 3 corners), ilfd_drain_strap_missing (LVS of ilfd_core) | 369 s for radtank's three side by side; 2 s for the layout fault | about 3 + 10 + 11 min (the benches' own costs above) | 30 |
+| flow | no corner | 13.3 min | 24.7 min (`signoff sim` at the flow branch's last commit, /usr/bin/time) | in the 12 above: over by about 17 (pending list, flow-cpu) |
+| ilfd_alone (signoff/ilfd_core.toml) | 3 corners | 2.5 / 1.7 / 1.9 min | ss 2.4 min (`signoff sim` at 5ab6804); the whole configuration 152 s wall | 10 in all: within |
+| faults | 4: cal_run_edge (logic bench), vco_bank_bit3_short (vco, 3 corners), lpf_wl_swapped (model, 3 corners), ilfd_drain_strap_missing (LVS of ilfd_core) | 322 s for radtank's three side by side; 3 s for the layout fault | about 3 + 10 + 13 min (the benches' own costs above) | 30 |
 
 Benches with no row (chain, vwin, bias, loop_behav) are not run by `signoff run`.
 
