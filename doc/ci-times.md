@@ -22,6 +22,7 @@ Whole runs:
 | CI-11 (commit 0ea9fc0: the flow bench and the jitter estimate added) | 146.6 CPU-minutes (8705.0 s user + 92.2 s system), within the 150 | 48.5 min, with a release check and CI-12 running beside it (load about 17 on 8 cores) | both PASS, rc 0 |
 | CI-12 (commit 8b2d77a: the style pass and the spur check) | 153.4 CPU-minutes (9098.8 s user + 107.0 s system): over the 150 | 38.8 min, with the release check and a new user's `make loop` beside it | both PASS, rc 0 |
 | CI-13 (commit abbec01: loop_full cut from 0.34 to 0.26 µs after its first fb edge; nothing else running) | 142.6 CPU-minutes (8456.0 s user + 100.8 s system), within the 150 | 29.9 min (ilfd_core 152 s, radtank 1634 s) | both PASS, rc 0 |
+| CI-14 (a fresh clone of main at 3656fac: CI-13's code and the flow picture script, which CI does not run) | 133.6 CPU-minutes (7918.1 s user + 96.5 s system), within the 150 | 29.1 min (ilfd_core 118 s, radtank 1623 s) | both PASS, rc 0 |
 
 Benches in CI-13:
 
