@@ -114,6 +114,10 @@ vvbn vbn 0 dc {vbn}
 {src}
 xilfd op on inj vb trim3 trim2 trim1 trim0 en vdd 0 ilfd
 xdiv op on vdd d4p d4n vbn vdd 0 cml_div2
+* The release flip-flop's clock pairs (wrel), as 13 fF a side: the first divider's 53 fF scaled by
+* clock-device width (8 um against 32); the cell itself doubled the run's devices and CPU.
+crelp op 0 13f
+creln on 0 13f
 .ic v(op)={vdd+0.05} v(on)={vdd-0.05}
 .options method=trap
 .control

@@ -18,15 +18,18 @@ PHI_SETTLE  = -350e-12     # settling runs: fb this far ahead of the reference e
 PHI_STEP    = 100e-12      # run 2: the reference's phase step (50-150 ps)
 STEP_AT     = 2            # run 2: reference cycles in lock before the step
 RUN2_CYCLES = 10           # run 2: reference cycles in all
-T_REL       = 8e-9         # divider release: the ILFD is locked 4 ns after the kick at tt
+T_SAMPLE    = 8.1e-9       # the reference source's edge that samples the release (wrel): the ILFD is
+                           # locked 4 ns after the kick at tt
+T_REQ       = T_SAMPLE - 2e-9   # div_rstb rises, as the logic raises it, between two ref edges
+T_ILFD      = 2 / (N * FREF)    # the ILFD's period: the release's step
 T_SETTLE1   = 0.5e-6       # run 1 after the first fb edge: the slowest corner's tail is within 10 ps
                            # of its final mean by about 0.4 us (393 ns at ff; 302 ns in the CI run at
                            # 0c5a735), so the last 20 cycles (418-500 ns) are settled
-T_FULL      = 0.26e-6      # loop_full after the first fb edge: the typical loop was within 10 ps of
+T_FULL      = 0.22e-6      # loop_full after the first fb edge: the typical loop was within 10 ps of
                            # its final mean by 91 ns in CI-10 (87 ns in CI-7), so the last 20 cycles
-                           # (177-260 ns) are settled with twice that to spare; 0.34 us took 16.8 to
-                           # 19.4 CPU-minutes in CI-10 to CI-12, and CI-12 153.4 against its 150
-                           # (Radtank CI times)
+                           # (137-220 ns) are settled with half again to spare; cut from 0.26 us when
+                           # the release (wrel) lengthened every transistor run by about 3.4 ns and
+                           # added a second pass A a corner (Radtank CI times)
 LEVELS_ALL  = ("coils", "vco", "ilfd", "cml_div2", "divider", "radtank")
 BEHAV       = (rtsim.ROOT / "benches" / "behavioural.spice").read_text()
 
@@ -138,7 +141,7 @@ write {raw} v(refb) v(fb) v(vctrl)
 
 
 def whole_deck(corner, ps, starts, t_pfd, t_stop, raw, vectors):
-    """The whole transistor deck: spice/radtank.spice from the presets, the divider released at T_REL."""
+    """The whole transistor deck: spice/radtank.spice from the presets, div_rstb raised at T_REQ."""
     vdd = corner.vdd
     return f"""
 vdd vdd 0 dc {vdd}
@@ -147,7 +150,7 @@ rref refs ref 50
 {blocks.bitsrc('b', blocks.BAND, ps['band'], vdd)}
 {blocks.bitsrc('t', blocks.TRIM, ps['trim'], vdd)}
 {controls(vdd, ps['code'], t_pfd)}
-vdiv_rstb div_rstb 0 pwl(0 0 {T_REL:.6e} 0 {T_REL + 20e-12:.6e} {vdd})
+vdiv_rstb div_rstb 0 pwl(0 0 {T_REQ:.6e} 0 {T_REQ + 20e-12:.6e} {vdd})
 x1 ref outp outn clk fb2 vlo vhi band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
 + icp1 icp0 cp_en pre pfd_rstb bias_en vco_en div_en div_rstb vdd 0 radtank
 * The serializer's clock input: 40 fF and 20 fF of wire a side.
@@ -163,6 +166,13 @@ run
 write {raw} {' '.join(vectors)}
 .endc
 """
+
+
+def release_starts(t_align, step_from, t_stop, step=0.0):
+    """Pass A's reference edges up to the sampling edge, then edges aligned on t_align (as ref_starts)."""
+    cut = T_SAMPLE + TREF / 2
+    early = [t for t in ref_starts(T_SAMPLE, 10**6, t_stop) if t < cut]
+    return early + [t for t in ref_starts(t_align, step_from, t_stop, step) if t >= cut]
 
 
 def ref_starts(t_align, step_from, t_stop, step=0.0):
@@ -199,30 +209,48 @@ def lpf_internal_nodes(cells):
 # ---------------------------------------------------------------------------------------------
 # Runs
 
-def pass_a(pool, corner, p, ps, tag):
-    """Pass A, PFD and pump held: the first fb edge's time after the release and the refbuf's delay."""
+def pass_a(pool, corner, ps, tag, offset=0.0):
+    """Pass A, PFD and pump held: the first fb edge after the release, its error against the ref edge
+    it answers (the wake phase), and the refbuf's delay; the reference `offset` later than T_SAMPLE."""
     vdd = corner.vdd
-    t_stop = T_REL + p.t_latency + 1e-9
-    starts = ref_starts(2e-9, 10**6, t_stop)
+    t_stop = T_SAMPLE + offset + TREF + 1.2e-9
+    starts = ref_starts(T_SAMPLE + offset, 10**6, t_stop)
     raw = f"{tag}_a.raw"
     _, d = pool.run(f"{tag}_a", whole_deck(corner, ps, starts, None, t_stop, raw,
                                            ["v(x1.refb)", "v(x1.fb)"]), LEVELS_ALL, minutes=30)
     v = phase.read_raw(d / raw)
     tf = phase.rising(v["time"], v["x1.fb"], vdd / 2)
-    tf = tf[tf > T_REL]
+    tf = tf[tf > T_REQ]
     if len(tf) == 0:
-        raise rtsim.SimError(f"{tag}_a: no fb edge within {(t_stop - T_REL)*1e9:.2f} ns of the divider's release")
+        raise rtsim.SimError(f"{tag}_a: no fb edge within {(t_stop - T_REQ)*1e9:.2f} ns of div_rstb")
     tr = phase.rising(v["time"], v["x1.refb"], vdd / 2)
     mids = np.asarray(starts) + 25e-12
     k = np.searchsorted(mids, tr) - 1
     ok = k >= 0
     delay = float(np.median(tr[ok] - mids[k[ok]]))
-    return float(tf[0]), delay
+    sampled = tr[tr > T_SAMPLE + offset - 0.2e-9][0]
+    answered = sampled + TREF
+    return float(tf[0]), delay, float(tf[0] - answered)
 
 
-def run1(pool, corner, p, ps, delay):
+def wake(pool, corner, ps, tag):
+    """Pass A twice, the reference half an ILFD period apart: the release's error lies within one ILFD
+    period whose place the two bound (the largest less T_ILFD to the least plus T_ILFD)."""
+    (t_first, delay, e0), (_, _, e1) = pool.map(lambda off: pass_a(pool, corner, ps, f"{tag}{int(off > 0)}", off),
+                                                [0.0, T_ILFD / 2])
+    lo, hi = max(e0, e1) - T_ILFD, min(e0, e1) + T_ILFD
+    from model.bench import wake_phases
+    sweep = wake_phases(corner.name)
+    figs = {"wake_err_ps": max(abs(e0), abs(e1)) * 1e12, "wake_err_lo_ps": lo * 1e12,
+            "wake_err_hi_ps": hi * 1e12, "wake_err_bound_ps": max(abs(lo), abs(hi)) * 1e12,
+            "wake_outside_sweep_ps": max(0.0, sweep[0] - lo, hi - sweep[-1]) * 1e12}
+    print(f"wake: first fb edge {t_first*1e9:.4f} ns; errors {e0*1e12:.1f} and {e1*1e12:.1f} ps (reference "
+          f"{T_ILFD/2*1e12:.0f} ps apart); bound {lo*1e12:.1f} to {hi*1e12:.1f} ps", file=sys.stderr)
+    return t_first, delay, figs
+
+
+def run1(pool, corner, p, ps, t_first, delay):
     """The settling run; returns its edges, errors, vctrl trace and figures."""
-    t_first = T_REL + p.t_latency
     t_stop = t_first + T_SETTLE1
     raw = "run1.raw"
     _, d = pool.run("run1", BEHAV + settle_deck(corner, p, ps, t_first, t_stop, raw, delay),
@@ -244,10 +272,10 @@ def run2(pool, corner, ps, t_first, delay):
     """Ten reference cycles on transistors, in lock, with a reference phase step after STEP_AT."""
     vdd = corner.vdd
     t_stop = t_first + RUN2_CYCLES * TREF + PHI_STEP + 0.3e-9
-    starts = ref_starts(t_first - delay - 25e-12, STEP_AT, t_stop, PHI_STEP)
+    starts = release_starts(t_first - delay - 25e-12, STEP_AT, t_stop, PHI_STEP)
     vec = ["v(x1.refb)", "v(x1.fb)", "v(x1.vctrl)", "v(x1.tp)", "v(x1.tn)"]
     raw = "run2.raw"
-    _, d = pool.run("run2", whole_deck(corner, ps, starts, t_first - 1e-9, t_stop, raw, vec),
+    _, d = pool.run("run2", whole_deck(corner, ps, starts, T_REQ - 1e-9, t_stop, raw, vec),
                     LEVELS_ALL, minutes=40)
     v = phase.read_raw(d / raw)
     t = v["time"]
@@ -284,12 +312,12 @@ def run2(pool, corner, ps, t_first, delay):
 def full(pool, corner, p, ps):
     """The whole transistor settle from the presets, the first fb edge PHI_SETTLE from the reference."""
     vdd = corner.vdd
-    t_first, delay = pass_a(pool, corner, p, ps, "full")
+    t_first, delay, _ = pass_a(pool, corner, ps, "full")
     t_stop = t_first + T_FULL
-    starts = ref_starts(t_first - PHI_SETTLE - delay - 25e-12, 10**6, t_stop)
+    starts = release_starts(t_first - PHI_SETTLE - delay - 25e-12, 10**6, t_stop)
     vec = ["v(x1.refb)", "v(x1.fb)", "v(x1.vctrl)", "i(vdd)"]
     raw = "loop.raw"
-    _, d = pool.run("loop_full", whole_deck(corner, ps, starts, t_first - 1e-9, t_stop, raw, vec),
+    _, d = pool.run("loop_full", whole_deck(corner, ps, starts, T_REQ - 1e-9, t_stop, raw, vec),
                     LEVELS_ALL, minutes=85)
     v = phase.read_raw(d / raw)
     t = v["time"]
@@ -308,7 +336,7 @@ def full(pool, corner, p, ps):
     write_trace(corner.dir / "full_vctrl.csv", t, v["x1.vctrl"])
     print(f"loop_full: first fb edge {t_first*1e9:.4f} ns, refbuf delay {delay*1e12:.1f} ps, "
           f"aimed {PHI_SETTLE*1e12:.0f} ps, measured {err[0]*1e12:.1f} ps", file=sys.stderr)
-    return dict(tf=tf, err=err, vc0=vc0, figs=figs, dir=corner.dir, name="full", latency=t_first - T_REL)
+    return dict(tf=tf, err=err, vc0=vc0, figs=figs, dir=corner.dir, name="full", latency=t_first - T_REQ)
 
 
 def ripple_spur(p, band, t, vc, ta, tb):
@@ -377,11 +405,12 @@ def main(mode):
           f"latency {p.t_latency*1e12:.1f} ps; fit took {time.time()-started:.0f} s", file=sys.stderr)
     figs = {}
     if mode == "loop":
-        t_first, delay = pass_a(pool, corner, p, ps, "run2")
-        # The deck's own release-to-first-edge latency against the divider-alone one of the fit: their
-        # difference is where the first loop's first fb edge went (up to an ILFD period).
-        figs.update(latency_deck_ps=(t_first - T_REL) * 1e12, latency_fit_ps=p.t_latency * 1e12)
-        jobs = [lambda: run1(pool, corner, p, ps, delay), lambda: run2(pool, corner, ps, t_first, delay)]
+        t_first, delay, wfigs = wake(pool, corner, ps, "run2")
+        # The deck's div_rstb-to-first-edge time (through the release's sampling edge and one ref
+        # period), and the divider-alone latency of the fit (rstb straight to the chain).
+        figs.update(latency_deck_ps=(t_first - T_REQ) * 1e12, latency_fit_ps=p.t_latency * 1e12)
+        figs.update(wfigs)
+        jobs = [lambda: run1(pool, corner, p, ps, t_first, delay), lambda: run2(pool, corner, ps, t_first, delay)]
         r1, f2 = pool.map(lambda job: job(), jobs)
         figs.update(r1["figs"])
         figs.update(model_error(p, ps, r1))

@@ -272,9 +272,9 @@ DIV_STAGES = [
     ("cml2cmos", ("xdiv.d8", None), ("xdiv.d8p", "xdiv.d8n"), ("xdiv.xc2c.a1", "xdiv.xc2c.b1")),
     ("cml /2 (second)", ("xdiv.d8p", "xdiv.d8n"), ("xdiv.d4p", "xdiv.d4n"),
      ("xdiv.d8p", "xdiv.d8n", "xdiv.xd8.mp", "xdiv.xd8.mn")),
-    ("cml /2 (first)", ("xdiv.d4p", "xdiv.d4n"), ("xdiv.d2p", "xdiv.d2n"),
+    ("cml /2 (first)", ("xdiv.d4p", "xdiv.d4n"), ("d2p", "d2n"),
      ("xdiv.d4p", "xdiv.d4n", "xdiv.xd4.mp", "xdiv.xd4.mn")),
-    ("ilfd", ("xdiv.d2p", "xdiv.d2n"), ("inj", None), ("xdiv.d2p", "xdiv.d2n")),
+    ("ilfd", ("d2p", "d2n"), ("inj", None), ("d2p", "d2n")),
 ]
 
 
@@ -290,7 +290,7 @@ vibias ibias nib 0
 rib nib 0 1k
 vinj inj 0 sin({vdd/2} {amp:.4f} {f0:.6e})
 vrst rstb 0 pwl(0 0 {DIV_REL:.4e} 0 {DIV_REL + 20e-12:.4e} {vdd})
-xdiv inj vb trim3 trim2 trim1 trim0 en rstb fb vbn vdd 0 divider
+xdiv inj vb trim3 trim2 trim1 trim0 en rstb fb d2p d2n vbn vdd 0 divider
 cfb fb 0 10f
 .options method=trap
 .save {' '.join(f'v({n})' for n in nodes)}
@@ -358,10 +358,10 @@ def div_noise_deck(vdd, trim, edges):
     # current from the centre tap; the core's devices see the crossing's voltages)
     s = e["ilfd"]["v"]
     lines += [f"vs1i s1i 0 dc {s['inj']:.5f}", "xs1 s1p s1n s1i vb trim3 trim2 trim1 trim0 en vdd 0 ilfd"]
-    held(1, ("s1p", "s1n"), (s["xdiv.d2p"], s["xdiv.d2n"]))
+    held(1, ("s1p", "s1n"), (s["d2p"], s["d2n"]))
     outs.append(("ilfd", "v(s1p,s1n)"))
     # the two CML /2: master and slave latches, clock held, outputs of both held through L_HOLD
-    for k, name, (ip, inn), (qp, qn, mp, mn) in ((2, "cml /2 (first)", ("xdiv.d2p", "xdiv.d2n"),
+    for k, name, (ip, inn), (qp, qn, mp, mn) in ((2, "cml /2 (first)", ("d2p", "d2n"),
                                                   ("xdiv.d4p", "xdiv.d4n", "xdiv.xd4.mp", "xdiv.xd4.mn")),
                                                  (3, "cml /2 (second)", ("xdiv.d4p", "xdiv.d4n"),
                                                   ("xdiv.d8p", "xdiv.d8n", "xdiv.xd8.mp", "xdiv.xd8.mn"))):
@@ -371,9 +371,9 @@ def div_noise_deck(vdd, trim, edges):
                   f"xs{k}s s{k}mp s{k}mn s{k}cn s{k}cp rstb s{k}qp s{k}qn vbn vdd 0 cml_latch"]
         held(k, (f"s{k}qp", f"s{k}qn", f"s{k}mp", f"s{k}mn"), (s[qp], s[qn], s[mp], s[mn]))
         outs.append((name, f"v(s{k}qp,s{k}qn)"))
-    # cml2cmos: inputs held, its cross-coupled pair a1/b1 held through L_HOLD
+    # cml2cmos: inputs held (crossed, as the chain takes d8), its cross-coupled pair a1/b1 held
     s = e["cml2cmos"]["v"]
-    lines += [f"vs4p s4p 0 dc {s['xdiv.d8p']:.5f}", f"vs4n s4n 0 dc {s['xdiv.d8n']:.5f}",
+    lines += [f"vs4p s4p 0 dc {s['xdiv.d8n']:.5f}", f"vs4n s4n 0 dc {s['xdiv.d8p']:.5f}",
               "xs4 s4p s4n s4o vdd 0 cml2cmos"]
     held(4, ("xs4.a1", "xs4.b1"), (s["xdiv.xc2c.a1"], s["xdiv.xc2c.b1"]))
     outs.append(("cml2cmos", "v(s4o)"))
@@ -382,7 +382,7 @@ def div_noise_deck(vdd, trim, edges):
         s = e[name]["v"]
         lines += [f"vs{k}c s{k}c 0 dc {s[ck]:.5f}", f"xs{k} s{k}c rstb s{k}q s{k}qb vdd 0 tspc_div2"]
         held(k, tuple(f"xs{k}.{n}" for n in ("n1", "n2", "o3")), tuple(s[f"{inst}.{n}"] for n in ("n1", "n2", "o3")))
-        outs.append((name, f"v(s{k}q)"))
+        outs.append((name, f"v(s{k}qb)" if k == 6 else f"v(s{k}q)"))     # fb is the last stage's qb
     ctl = [".control", "set filetype=ascii"]
     for j, (name, out) in enumerate(outs):
         ctl += [f"noise {out} vdum dec 10 1e7 1e9", "setplot noise1",

@@ -13,7 +13,10 @@ FREFS       = (237.5e6, 242.1875e6, 246.875e6)
 VWIN        = 0.30
 STANDBY     = 100e-6
 LEAK_RELOCK = 5e-9
-WAKE_PHASES = np.arange(-300e-12, 300e-12 + 1e-15, 50e-12)
+# The wake phase swept at each corner, 100 ps apart: the transistor release's bound there (loop bench,
+# wake_err_lo_ps to wake_err_hi_ps: about -140 to +250 ps at tt, +360 to +750 at ss, -380 to 0 at ff)
+# with 100 ps or more to spare each side; the row wake_in_sweep fails when a bound leaves its sweep.
+WAKE_SWEEP  = {"tt": (-400e-12, 500e-12), "ss": (-100e-12, 900e-12), "ff": (-600e-12, 300e-12)}
 RELOCK_TOL  = 10e-12
 RELOCK_RUN  = 2.0e-6        # the settling run after wake; a phase that has not settled within it counts
                             # as RELOCK_RUN, twice the relock row's 1 us
@@ -117,7 +120,15 @@ def restart_time(p, p_slow):
     """Wake to the first fb edge, at the slowest clk (237.5 MHz / 2)."""
     tclk = 2 / FREFS[0]
     wake = max(1, math.ceil(WAKE_MARGIN * p_slow.t_startup * FCLK_MAX))
-    return (wake + 3) * tclk + tclk / 2
+    # the release: div_rstb sampled on the next ref edge, the first fb edge one ref period on
+    return (wake + 3) * tclk + tclk
+
+
+def wake_phases(corner):
+    if corner not in WAKE_SWEEP:
+        raise ValueError(f"no wake-phase sweep for corner {corner!r}")
+    lo, hi = WAKE_SWEEP[corner]
+    return np.arange(lo, hi + 1e-15, 100e-12)
 
 
 def relock(p, p_slow):
@@ -134,7 +145,7 @@ def relock(p, p_slow):
         dv = sign * LEAK_RELOCK * STANDBY / (p.c1 + p.c2)      # after 100 us, C1 and C2 share the droop
         v0 = v + dv
         trim = trim_for(p, p.f(b, v))
-        for phi in WAKE_PHASES:
+        for phi in wake_phases(p.corner):
             t, err, vc, (vlo, vhi) = loop.settle(p, b, trim, p.pump_code[b], fref, float(phi), v0, RELOCK_RUN,
                                                  extremes=True)
             final = float(np.mean(err[-20:]))

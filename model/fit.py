@@ -18,7 +18,8 @@ BIT_BANDS  = (0, 1, 2, 4, 8, 16, 31)
 EDGE_CODES = (0, 3, 6, 9, 12, 15)  # ILFD codes whose lock edges are run
 PULL       = 0.12                  # ILFD input offset of the pulled runs, from twice free-running
 FREF_MID   = 242.1875e6
-CLOAD_ILFD = "53f"
+CLOAD_ILFD = "66f"      # first CML divider (53 fF a side) and the release flip-flop's clock pairs (13 fF,
+                        # the 53 scaled by clock-device width, 8 um against 32)
 
 
 def vgrid(vdd):
@@ -256,7 +257,7 @@ vibias ibias nib 0
 rib nib 0 1k
 {inj}
 xilfd op on inj vb trim3 trim2 trim1 trim0 en vdd 0 ilfd
-* The CML divider's clock inputs (about 53 fF a side at 4.25 GHz).
+* The clock inputs of the first CML divider and of the release flip-flop (about 66 fF a side at 4.25 GHz).
 cl1 op 0 {CLOAD_ILFD}
 cl2 on 0 {CLOAD_ILFD}
 bd d 0 v=v(op)-v(on)
@@ -386,10 +387,10 @@ vibias ibias nib 0
 rib nib 0 1k
 vinj inj 0 sin({vdd/2} {amp:.4f} {fin:.6e})
 vrst rstb 0 pwl(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {vdd})
-xdiv inj vb trim3 trim2 trim1 trim0 en rstb fb vbn vdd 0 divider
+xdiv inj vb trim3 trim2 trim1 trim0 en rstb fb d2p d2n vbn vdd 0 divider
 .options method=trap
 .control
-tran 2.5p {t_rel + 2.5e-9:.4e} 0 2.5p
+tran 2.5p {t_rel + 5e-9:.4e} 0 2.5p
 meas tran tf when v(fb)={vdd/2} rise=1 from={t_rel:.4e} > /dev/null
 let lat = tf - {t_rel:.4e}
 echo "rt: latency = $&lat"

@@ -74,6 +74,7 @@ class Analog:
         self.fb_count = 0
         self.fb2_parity = 0
         self.k_ref = 0                          # index of the next reference edge
+        self.k_open = None                      # the release's PFD gate: first ref edge the PFD may see
         self.phase_err = None
         self.last_ref = None
         self.fb_log = []                        # (t, phase error, vctrl) of every fb edge, for settle()
@@ -102,11 +103,16 @@ class Analog:
             self.t_osc_on = None
         div_on = now["div_en"] and now["div_rstb"]
         was_on = prev["div_en"] and prev["div_rstb"]
+        if not now["div_en"] or not now["div_rstb"]:
+            self.k_open = None
+        elif not prev["div_en"] or not prev["div_rstb"]:
+            # the release samples div_rstb on the next ref edge and opens the PFD after it (wrel)
+            self.k_open = math.floor(self.t / self.tref + 1e-9) + 2
         if not div_on or not osc_en:
             self.t_first_fb = None
             self.psi_next_fb = None
         elif not was_on or not was_en:
-            # a release while the oscillator runs is aligned (t_latency); one before it runs is not
+            # a release while the oscillator runs is retimed (wrel); one before it runs is not
             self._schedule_release(cold=not self.running(self.t))
         if not now["pfd_rstb"]:
             self.up = self.dn = False
@@ -114,10 +120,13 @@ class Analog:
         self._prev = now
 
     def _schedule_release(self, cold):
-        start = max(self.t, self.t_osc_on)
-        t1 = start + self.p.t_latency
         if cold:
-            t1 += self.rng.uniform(0, self.tref)
+            # the ILFD not yet running: the chain starts with it, at no set phase
+            t1 = max(self.t, self.t_osc_on) + self.p.t_latency + self.rng.uniform(0, self.tref)
+        else:
+            # retimed release: the first fb edge answers the ref edge after the sampling one; the
+            # transistor release's error about it is the wake phase that the relock sweeps
+            t1 = (math.floor(self.t / self.tref + 1e-9) + 2) * self.tref
         self.t_first_fb = t1
         self.psi_next_fb = None
         self.fb2_parity = int(self.rng.integers(0, 2))
@@ -225,7 +234,7 @@ class Analog:
         if self.fb_count % 2 == self.fb2_parity:
             out.append(t)
         self.fb_count += 1
-        if self.pfd_rstb:
+        if self.pfd_rstb and self.k_open is not None:
             self.dn = True
             self._both()
 
@@ -239,8 +248,11 @@ class Analog:
         out = []
         while self.t < t_end - 1e-18:
             t_ref = self.k_ref * self.tref
-            if not self.pfd_rstb:
+            if not self.pfd_rstb or self.k_open is None:
                 t_ref = math.inf            # a PFD held in reset ignores the reference
+            elif self.k_ref < self.k_open:       # edges before the release's gate opens
+                self.k_ref = self.k_open
+                continue
             elif t_ref < self.t - 1e-15:         # edges passed while the PFD was held
                 self.k_ref = math.ceil((self.t - 1e-15) / self.tref)
                 continue
@@ -302,6 +314,7 @@ def settle(p, band, trim, code, fref, phi0, vctrl0, t_end, t_enable=1e-9, extrem
     a.div_rstb = 1
     a._inputs()
     a.t_first_fb = t_first
+    a.k_open = k                                # the PFD pairs the ref edge at k*tref with the first fb
     a.psi_next_fb = None
     a.fb_count, a.fb2_parity = 0, 0
     a.log_fb = True

@@ -24,13 +24,13 @@ def main():
     v0 = v - bench.LEAK_RELOCK * bench.STANDBY / (p.c1 + p.c2)
     trim = bench.trim_for(p, p.f(b, v))
     fig, ax = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    for phi in bench.WAKE_PHASES[::2]:
+    for phi in bench.wake_phases(a.corner)[::2]:
         t, e, vc = loop.settle(p, b, trim, p.pump_code[b], fref, float(phi), v0, bench.RELOCK_RUN)
         ax[0].plot(t * 1e6, e * 1e12, lw=0.8)
         ax[1].plot(t * 1e6, vc, lw=0.8)
     ax[0].axhspan(-10, 10, color="0.85")
     ax[0].set_ylabel("fb - ref (ps)")
-    ax[0].set_ylim(-320, 320)
+    ax[0].set_ylim(-1000, 1000)
     ax[1].set_ylabel("vctrl at fb edges (V)")
     ax[1].set_xlabel("time from the first fb edge (us)")
     ax[1].set_xlim(0, 1.2)

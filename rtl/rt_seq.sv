@@ -424,9 +424,10 @@ module rt_seq (
             default: ph <= P_INIT;
           endcase
 
-        // div_rstb low and pre = 0, then the release: div_rstb rises on an edge of clk (a ref edge;
-        // its retiming on the ILFD output is the analog top's, Radtank architecture, section
-        // Logic), pfd_rstb and cp_en just before it, on the falling edge of clk before (DR-B4, DR-L5).
+        // div_rstb low and pre = 0, then the release: div_rstb rises on an edge of clk; the analog
+        // top's release (wrel) samples it on the next ref edge, retimes it on the ILFD output and
+        // opens the PFD after that sampling edge, so the first fb edge answers the ref edge after it.
+        // pfd_rstb and cp_en rise before, on the falling edge of clk (DR-B4, DR-L5).
         S_RELEASE:
           if (tmr != 12'd0) tmr <= tmr - 12'd1;
           else begin
@@ -547,9 +548,9 @@ module rt_seq (
     else        {bias_en, vco_en, div_en, div_rstb, pre} <= {d_bias, d_vco, d_div, d_drst, d_pre};
 
   // pfd_rstb and cp_en change on the falling edge of clk, half a clk (one ref period) before the
-  // rising edge that moves div_rstb: at the release they are up before the ref edge that the first
-  // fb edge answers, so the PFD pairs that ref edge with the first fb edge (DR-B4, DR-L5); at
-  // standby they fall before the chain stops.
+  // rising edge that moves div_rstb: at the release they are up before wrel's sampling edge, after
+  // which wrel opens the PFD, so the PFD pairs the next ref edge with the first fb edge (DR-B4,
+  // DR-L5); at standby they fall before the chain stops.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) {cp_en, pfd_rstb} <= 2'b0;
     else        {cp_en, pfd_rstb} <= {d_cp, d_pfd};

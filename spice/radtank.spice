@@ -8,7 +8,7 @@
 xrefbuf ref refb vdd vss refbuf
 xclk refb vdd clk clkb vdd vss tspc_div2
 * Phase detector, pump, filter and the window comparators on vctrl.
-xpfd refb fb pfd_rstb up upb dn dnb vdd vss pfd
+xpfd refb fb prstb up upb dn dnb vdd vss pfd
 xcp up upb dn dnb cp_en pre icp1 icp0 vctrl ibias vdd vss cp
 xlpf vctrl vss lpf
 xvwin vctrl bias_en vlo vhi vdd vss vwin
@@ -17,7 +17,11 @@ xbias bias_en vbn vb ibias vdd vss bias
 * Oscillator with its coil, the output buffer to the serializer, and the divider chain on tp.
 xvco tp tn vctrl band4 band3 band2 band1 band0 vco_en vdd vss vco
 xbuf tp tn outp outn vbn vco_en vdd vss cml_buf
-xdiv tp vb trim3 trim2 trim1 trim0 div_en div_rstb fb vbn vdd vss divider
+xdiv tp vb trim3 trim2 trim1 trim0 div_en drstb fb d2p d2n vbn vdd vss divider
+* Divider release: div_rstb sampled on a ref edge, which also opens the PFD (prstb), then retimed
+* on the ILFD output; the chain leaves reset from drstb.
+xrel refb div_rstb pfd_rstb d2p d2n vbn relp reln prstb vdd vss wrel
+xrc relp reln drstb vdd vss cml2cmos
 * fb/2 clocks the logic's frequency counter.
 xfb2 fb vdd fb2 fb2b vdd vss tspc_div2
 .ends radtank

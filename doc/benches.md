@@ -598,8 +598,9 @@ V1 = I1 |Z(j w_ref)| on vctrl; the sideband is Kvco V1 / (2 fref).
 
 `restart_time`: Wake to the first fb edge, at the slowest clk (237.5 MHz / 2): the controller's wake
 wait (as the seed generator sets it from the slow corner's start-up), three clk for the stby
-synchroniser and the state changes, and one reference period from the release's clk edge to the
-first fb edge.
+synchroniser and the state changes, and two reference periods (one clk) from the release's clk edge to
+the first fb edge: wrel samples div_rstb on the next ref edge, and the first fb edge answers the ref
+edge after that.
 
 ### Model fit (model/fit.py)
 

@@ -1635,3 +1635,60 @@ configurations, with the flow rows and the jitter row met.
   142.6 CPU-minutes and 29.9 minutes wall. loop_full there: 13.29 CPU-minutes; wander 4.12 ps,
   offset -13.13 ps, model 14.48 %, power 18.88 mW, ripple 3.33 mV at fref (-57.5 dBc). Every other
   bench printed the same figures as in CI-12.
+
+## The divider's release at wake (xschem/wrel.sch, spice/divider.spice, spice/radtank.spice)
+
+The Radtank architecture (section Logic, "Wake and divider release") asks for the whole divider chain
+to be released from a ref edge, retimed on the ILFD output, with the chain's latency taken off its
+first cycle, so that the first fb edge lands within 300 ps of a ref edge at every corner; DR-B4 asks
+for ten transistor cycles at each corner measuring that edge.
+
+### How it works
+- **wrel** (new leaf cell). A TSPC flip-flop on refb with D tied high samples div_rstb: q1 rises on
+  the first rising ref edge after div_rstb rises, and clears at once when div_rstb falls. q1 opens
+  the PFD (prstb = pfd_rstb and q1), so the first ref edge the PFD sees is the one after the
+  sampling edge. A small CML flip-flop clocked by the ILFD output (tail about 0.18 mA, a fifth of a
+  divider latch's) retimes q1, and a cml2cmos in the analog top turns its output into the chain's
+  reset, drstb.
+- **The chain's reset state** (divider subcircuit). Every stage clears to 0. Taking a stage's outputs
+  crossed makes the next stage (or fb) start at 1. With the d8 stage crossed into the cml2cmos and fb
+  taken from the last TSPC stage's qb, the chain clears to 0,1,0,1 (d4, d8, d16, fb). Its first fb
+  rising edge then comes 12 ILFD cycles after the release instead of 2. The first-edge count of each
+  of the 16 clear states was listed from the stages' edges (the CML stages toggle on their clock's
+  falling p side, the TSPC stages on a rising clock) and checked in the runs below.
+- **The logic** is unchanged: pfd_rstb and cp_en rise one ref period before div_rstb, as before. The
+  PFD's opening has moved into wrel.
+- **The model** follows the circuit. An aligned release puts the first fb edge on the ref edge after
+  the sampling one, and the PFD ignores the ref edges before that. The relock's restart gains one
+  clk (two ref periods from div_rstb to the first fb edge).
+- **The relock sweep** now covers -800 to +800 ps in 100 ps steps, so that it holds the transistor
+  release's bound at every corner. The row wake_in_sweep fails when the bound leaves the sweep.
+
+### Design failures met
+1. **The retiming latch let its data through while holding.** The first sizing had 2u pairs at
+   0.18 mA, about 90 uA/um. The hold pair's source then sat near 0.28 V, the hold clock switch ran in
+   triode, and the current went through the data side while the latch was meant to hold. The
+   output's time then followed q1's instead of stepping by ILFD periods: the release moved 36, 7 and
+   16 ps for 64 ps steps of the reference (tt, scratch deck). Fix: hold and slave pairs of 6u
+   (30 uA/um) and clock switches of 4u. After the fix the output steps by whole ILFD periods.
+2. **The first clear state put the first fb edge 444 ps late at tt.** That state was 1,0,1,1: 13
+   cycles. The count was first set from the divider-alone latency of the fit, before the release
+   path's own delay was known: about 0.2 ns for the TSPC sampler and 0.2 ns for the cml2cmos.
+   - 11 cycles (1,1,0,1) gave -141 ps.
+   - 12 cycles (0,1,0,1) gave +118 and -10 ps for references 128 ps apart. This count is kept.
+3. **The corners spread the first edge by about 700 ps, over the 300 ps budget.** Scratch deck, the
+   whole analog top with the PFD held, two references 128 ps apart a corner:
+   - tt: +118 and -10 ps;
+   - ss: +549 and +421 ps;
+   - ff: -122 and -252 ps.
+
+   The ILFD period (258 ps) sets the step. What lies outside it is the gate delay from the ILFD's
+   edge to fb: the two CML stages, the cml2cmos and two TSPC stages, plus the release path's own
+   cml2cmos. That is about 3.3 ns at ff and 3.7 ns at ss for the same 11 ILFD periods.
+   - A fixed clear state can centre the spread, not shrink it.
+   - Shrinking it needs either a count set per part from a measured latency or a chain with far less
+     delay below the ILFD. Neither was built.
+   - The row wake_phase (at most 300 ps) stays pending with its figure. The model's relock is swept
+     over the bound the transistors give instead of the architecture's ±300 ps.
+   - Relock at ±800 ps of wake phase stays within the relock row: 0.87 µs at tt over ±600 ps in a
+     scratch run of the model's relock. The loop benches' figures are in the run below.
