@@ -23,7 +23,9 @@ f9c70cf, with the loop benches' runs shortened, which met the same rows. *CI-10*
 on commit b8ae147, with the drawn divider core simulated from its extraction and the seed tables
 fitted on it: every row that CI-6 met is met there too. *CI-13* is the same check on commit
 abbec01, with the flow and the jitter estimate: both configurations gave SIGNOFF PASS, and its
-figures are the Radtank datasheet's.
+figures are the Radtank datasheet's. *CI-15* is the same check with the divider's release at wake
+(wrel) in the analog top; its commit and figures are in the Radtank CI times and the Radtank
+datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +60,7 @@ figures are the Radtank datasheet's.
      - serious
      - div_rstb low in reset and whenever div_en = 0, released after a counted wait; ``pfd`` has rstb; cp_en rises at the release; a bias_en output.
      - logic bench cases (every cold start checks fb2 toggles in its count windows; stby_in_search_tt, stby_hold_tt); reset test; model relock with the PFD held through standby
-     - met: logic bench and reset test in CI-6; the analog top's retimed release is not built (pending wake-release)
+     - met: logic bench and reset test in CI-6; the analog top's retimed release (wrel) is built and ran in CI-15 (its wake-phase row is unmet at ss and ff: DR-B4)
    * - DR-O5
      - The first fb edge after release falls in any of 32 positions 128 ps apart, so a model started from the nominal phase is off by k·128 ps.
      - serious
@@ -116,9 +118,9 @@ figures are the Radtank datasheet's.
    * - DR-B4
      - ss, lowest gain: a wake error up to ±2.1 ns saturates the pump; settling 0.9-1.7 µs.
      - serious
-     - Resettable CML latches; release from a ref edge; held-node leakage ≤ 5 nA at 125 °C.
-     - model ``relock_us`` with the wake phase swept over ±300 ps and 5 nA of droop at the lowest loop gain; ``loop`` run 2 (ten transistor cycles started in lock)
-     - met in part: relock and run 2 in CI-6; the retimed release in the analog top is not built (pending wake-release)
+     - Resettable CML latches; release from a ref edge retimed on the ILFD output (wrel), the chain's clear state taking its latency off the first cycle; the PFD opened after the sampling edge; held-node leakage ≤ 5 nA at 125 °C.
+     - ``loop`` pass A at each corner twice, the reference half an ILFD period apart: the first fb edge against the ref edge it answers (rows wake_phase, at most 300 ps, and wake_in_sweep); model ``relock_us`` with 5 nA of droop at the lowest loop gain and the wake phase swept over each corner's transistor bound; ``loop`` run 2 (ten transistor cycles from the release)
+     - unmet in part: relock, run 2 and wake_in_sweep met in CI-15; wake_phase met at tt and unmet at ss and ff (pending radtank:spec:wake_phase, with its figures)
    * - DR-B5
      - 210 core-minutes in the models configuration, +30 for the drawn divider, +85 for faults; a 35-minute transistor loop a corner.
      - serious

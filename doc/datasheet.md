@@ -21,7 +21,10 @@ rppd, C1 34 pF, C2 0.97 pF MIM: zero at fc/6, pole at 6·fc), an LC oscillator o
 three groups of MOS varactors at staggered gate bias and a 5-bit binary MIM bank (32 bands, code up
 lowers the frequency), and a divider chain of N = 32: an injection-locked ÷2 on its own 4.5 nH
 centre-tapped coil with a 4-bit trim, two CML ÷2, a CML-to-CMOS converter and two TSPC ÷2. The
-reference's ÷2 clocks the controller, and fb/2 its 12-bit counter. Window comparators (vwin) on
+reference's ÷2 clocks the controller, and fb/2 its 12-bit counter. The divider's release (wrel)
+samples div_rstb on a ref edge, opens the PFD after that edge and retimes the release on the ILFD
+output; the chain's clear state takes its latency off the first cycle, so the first fb edge answers
+the next ref edge. Window comparators (vwin) on
 vctrl at 0.35 V and vdd - 0.35 V tell the controller a railed loop.
 
 The controller (rtl/, SystemVerilog) starts the blocks in order, finds the band by an
@@ -99,7 +102,10 @@ left by RESTART, standby or reset).
   run raises cal_fail; three windows with fewer than W/2 fb2 edges raise div_fail; neither locks.
 - **Standby and wake**: cp_en and pfd_rstb fall first (vctrl held; hold leakage as fitted), then the
   oscillator and divider stop. Standby after a lock is a hold: the wake waits the WAKE count of clk,
-  releases the divider and closes the loop without a search. Standby before any lock wakes as a cold
+  releases the divider and closes the loop without a search. At the release, wrel samples div_rstb
+  on the next ref edge and the first fb edge answers the ref edge after that. Its error against
+  that edge is the wake phase: wake_err_lo_ps to wake_err_hi_ps in section 5. The model's relock is
+  swept over it at each corner. Standby before any lock wakes as a cold
   start.
 - **Loss of lock**: vctrl railed for 2 µs, or a lock window off by two counts or more: lol is set,
   the band steps one toward the rail keeping its trim, and a full search follows if that fails.
