@@ -59,6 +59,25 @@ class Pool:
             return list(ex.map(fn, items))
 
 
+DIV_LEVELS = ("coils", "ilfd", "cml_div2", "divider")
+
+
+def divider_deck(vdd, trim, f_in, amp, t_rel):
+    """The divider chain alone: bias cell, trim, injected by a sine at f_in of amplitude amp, rstb
+    released straight (no wrel) at t_rel; fb unloaded, d2p/d2n the ILFD's output."""
+    return f"""
+vdd vdd 0 dc {vdd}
+ven en 0 dc {vdd}
+{bitsrc('t', TRIM, trim, vdd)}
+xbias en vbn vb ibias vdd 0 bias
+vibias ibias nib 0
+rib nib 0 1k
+vinj inj 0 sin({vdd/2} {amp:.4f} {f_in:.6e})
+vrst rstb 0 pwl(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {vdd})
+xdiv inj vb trim3 trim2 trim1 trim0 en rstb fb d2p d2n vbn vdd 0 divider
+"""
+
+
 OSC_LEVELS = ("coils", "vco", "ilfd")
 
 

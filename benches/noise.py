@@ -255,7 +255,7 @@ echo "rt: vin_rms = $&vin"
 
 # ---------------------------------------------------------------- the divider chain's edges
 
-DIV_LEVELS  = ("coils", "ilfd", "cml_div2", "divider")
+DIV_LEVELS  = blocks.DIV_LEVELS
 DIV_REL     = 0.5e-9        # rstb released early: the chain divides while the ILFD pulls in
 DIV_STOP    = 10e-9         # the ILFD is locked 4 ns after start at tt; the last fb rising edge after
                             # DIV_SETTLED (one fb period is 4.1 ns) is the edge the estimate reads
@@ -281,16 +281,7 @@ DIV_STAGES = [
 def div_tran_deck(vdd, trim, f0, amp):
     """The divider chain injected by a sine at f0 of the oscillator's swing, released at DIV_REL."""
     nodes = sorted({n for _, o, i, h in DIV_STAGES for n in (*o, *i, *h) if n} | {"vbn", "vb"})
-    return f"""
-vdd vdd 0 dc {vdd}
-ven en 0 dc {vdd}
-{blocks.bitsrc('t', blocks.TRIM, trim, vdd)}
-xbias en vbn vb ibias vdd 0 bias
-vibias ibias nib 0
-rib nib 0 1k
-vinj inj 0 sin({vdd/2} {amp:.4f} {f0:.6e})
-vrst rstb 0 pwl(0 0 {DIV_REL:.4e} 0 {DIV_REL + 20e-12:.4e} {vdd})
-xdiv inj vb trim3 trim2 trim1 trim0 en rstb fb d2p d2n vbn vdd 0 divider
+    return blocks.divider_deck(vdd, trim, f0, amp, DIV_REL) + f"""* fb's load: the PFD input and the fb/2 TSPC clock
 cfb fb 0 10f
 .options method=trap
 .save {' '.join(f'v({n})' for n in nodes)}

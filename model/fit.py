@@ -378,16 +378,7 @@ destroy all
 def run_latency(pool, corner, trim, fin, amp):
     vdd = corner.vdd
     t_rel = 4e-9
-    body = f"""
-vdd vdd 0 dc {vdd}
-ven en 0 dc {vdd}
-{blocks.bitsrc('t', blocks.TRIM, trim, vdd)}
-xbias en vbn vb ibias vdd 0 bias
-vibias ibias nib 0
-rib nib 0 1k
-vinj inj 0 sin({vdd/2} {amp:.4f} {fin:.6e})
-vrst rstb 0 pwl(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {vdd})
-xdiv inj vb trim3 trim2 trim1 trim0 en rstb fb d2p d2n vbn vdd 0 divider
+    body = blocks.divider_deck(vdd, trim, fin, amp, t_rel) + f"""
 .options method=trap
 .control
 tran 2.5p {t_rel + 5e-9:.4e} 0 2.5p
@@ -396,7 +387,7 @@ let lat = tf - {t_rel:.4e}
 echo "rt: latency = $&lat"
 .endc
 """
-    r = rtsim.results(pool.run("fit_latency", body, ("coils", "ilfd", "cml_div2", "divider"))[0])
+    r = rtsim.results(pool.run("fit_latency", body, blocks.DIV_LEVELS)[0])
     return r["latency"]
 
 
