@@ -76,6 +76,7 @@ module rt_seq (
   logic [1:0]  tri_i;             // count at seed, seed - 1, seed + 1
   logic        single;            // after the wrong-seed branch: one count at the found centre
   logic        branched;          // the branch ran in this search: calibration needs seed +- 2 only
+  logic [4:0]  br_band;           // the band the branch calibrated
   logic [11:0] c0;
   logic [3:0]  wk;
   assign wk = (k == 2'd0) ? win0 : (k == 2'd1) ? win1 : win2;
@@ -187,7 +188,7 @@ module rt_seq (
       band <= BAND0;  trim <= 4'd0;  shift <= 5'd0;
       locked <= 1'b0;  lol <= 1'b0;  cal_fail <= 1'b0;  div_fail <= 1'b0;
       cnt_start <= 1'b0;  cnt_len <= 12'd64;  load <= 1'b0;
-      k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;  c0 <= 12'd0;
+      k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;  br_band <= 5'd0;  c0 <= 12'd0;
       dr <= 24'd0;  dq <= 5'd0;  dneg <= 1'b0;  erem <= 13'sd0;
       lo <= 4'd0;  hi <= 4'd0;  cur <= 4'd0;  dn <= 16'd0;  okm <= 16'd0;  refc <= 12'd0;
       si <= 5'd0;  bs <= 4'd0;  crs <= 4'd0;  bl <= 5'd0;  cl <= 5'd0;
@@ -257,7 +258,7 @@ module rt_seq (
                   else begin tri_i <= 2'd1;  ph <= P_SET;  tmr <= SETTLE; end
                 end else if (!near(cnt_value, c0)) begin
                   // seed +- 1 disagree: no accepted count; this band is calibrated first (R4)
-                  st <= S_BRANCH;  ph <= P_SET;  tmr <= SETTLE;
+                  st <= S_BRANCH;  ph <= P_SET;  tmr <= SETTLE;  br_band <= band;
                   cur <= seed;  lo <= seed;  hi <= seed;  cv <= 16'd0;  side <= 1'b1;
                 end else if (tri_i == 2'd1) begin
                   tri_i <= 2'd2;  ph <= P_SET;  tmr <= SETTLE;
@@ -363,17 +364,22 @@ module rt_seq (
         // Calibration at the chosen band: sweep trim over seed +- 4 (seed +- 2 after the branch) on the
         // calibration window; a code counts right within +-1 of the band's accepted count scaled to
         // that window; widen while the longest run reaches an end of the sweep, all 16 codes before
-        // failing; take the centre of the longest run; none: cal_fail, locked stays low.
+        // failing; take the centre of the longest run; none: cal_fail, locked stays low. When the
+        // search ends at the band the branch calibrated, the branch's centre (the shifted seed) is
+        // that band's calibration: the same codes on the same window at the same preset vctrl.
         S_CAL:
           case (ph)
-            P_INIT: begin
-              lo   <= (seed < (branched ? 4'd2 : 4'd4)) ? 4'd0 : seed - (branched ? 4'd2 : 4'd4);
-              hi   <= (seed > (branched ? 4'd13 : 4'd11)) ? 4'd15 : seed + (branched ? 4'd2 : 4'd4);
-              cur  <= (seed < (branched ? 4'd2 : 4'd4)) ? 4'd0 : seed - (branched ? 4'd2 : 4'd4);
-              refc <= 12'(winc) + 12'(refc_p >>> 15);
-              dn   <= 16'd0;  okm <= 16'd0;
-              ph   <= P_NEXT;
-            end
+            P_INIT:
+              if (branched && band == br_band) begin
+                trim <= seed;  st <= S_RELEASE;  tmr <= DRST;
+              end else begin
+                lo   <= (seed < (branched ? 4'd2 : 4'd4)) ? 4'd0 : seed - (branched ? 4'd2 : 4'd4);
+                hi   <= (seed > (branched ? 4'd13 : 4'd11)) ? 4'd15 : seed + (branched ? 4'd2 : 4'd4);
+                cur  <= (seed < (branched ? 4'd2 : 4'd4)) ? 4'd0 : seed - (branched ? 4'd2 : 4'd4);
+                refc <= 12'(winc) + 12'(refc_p >>> 15);
+                dn   <= 16'd0;  okm <= 16'd0;
+                ph   <= P_NEXT;
+              end
             P_NEXT:
               if (cur > hi || (cur == 4'd15 && dn[15])) begin
                 ph <= P_SCAN;  si <= 5'd0;  cl <= 5'd0;  bl <= 5'd0;  bs <= 4'd0;
