@@ -30,7 +30,7 @@ def main():
         ax[1].plot(t * 1e6, vc, lw=0.8)
     ax[0].axhspan(-10, 10, color="0.85")
     ax[0].set_ylabel("fb - ref (ps)")
-    ax[0].set_ylim(-1000, 1000)
+    ax[0].set_ylim(-1000, 1000)             # the widest sweep (ss) reaches +900 ps
     ax[1].set_ylabel("vctrl at fb edges (V)")
     ax[1].set_xlabel("time from the first fb edge (us)")
     ax[1].set_xlim(0, 1.2)
