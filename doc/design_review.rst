@@ -22,10 +22,11 @@ with an empty HOME: ``signoff run`` whole on ``signoff/radtank.toml`` and
 f9c70cf, with the loop benches' runs shortened, which met the same rows. *CI-10* is the same check
 on commit b8ae147, with the drawn divider core simulated from its extraction and the seed tables
 fitted on it: every row that CI-6 met is met there too. *CI-13* is the same check on commit
-abbec01, with the flow and the jitter estimate: both configurations gave SIGNOFF PASS, and its
-figures are the Radtank datasheet's. *CI-15* is the same check with the divider's release at wake
-(wrel) in the analog top; its commit and figures are in the Radtank CI times and the Radtank
-datasheet.
+abbec01, with the flow and the jitter estimate: both configurations gave SIGNOFF PASS. *CI-15* (commit dcc7de8) is the same check with the divider's release at wake
+(wrel) in the analog top; it missed cold_start at tt. *CI-16* (commit 586be26) is CI-15 with the
+controller's fix for that. signoff/ilfd_core.toml gave SIGNOFF PASS, and signoff/radtank.toml
+SIGNOFF OPEN (the project's row wake_phase unmet, on the pending list). Its figures are the Radtank
+datasheet's.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +61,7 @@ datasheet.
      - serious
      - div_rstb low in reset and whenever div_en = 0, released after a counted wait; ``pfd`` has rstb; cp_en rises at the release; a bias_en output.
      - logic bench cases (every cold start checks fb2 toggles in its count windows; stby_in_search_tt, stby_hold_tt); reset test; model relock with the PFD held through standby
-     - met: logic bench and reset test in CI-6; the analog top's retimed release (wrel) is built and ran in CI-15 (its wake-phase row is unmet at ss and ff: DR-B4)
+     - met: logic bench and reset test in CI-6; the analog top's retimed release (wrel) is built and ran in CI-15 and CI-16 (its wake-phase row is unmet: DR-B4)
    * - DR-O5
      - The first fb edge after release falls in any of 32 positions 128 ps apart, so a model started from the nominal phase is off by k·128 ps.
      - serious
@@ -120,13 +121,13 @@ datasheet.
      - serious
      - Resettable CML latches; release from a ref edge retimed on the ILFD output (wrel), the chain's clear state taking its latency off the first cycle; the PFD opened after the sampling edge; held-node leakage ≤ 5 nA at 125 °C.
      - ``loop`` pass A at each corner twice, the reference half an ILFD period apart: the first fb edge against the ref edge it answers (rows wake_phase, at most 300 ps, and wake_in_sweep); model ``relock_us`` with 5 nA of droop at the lowest loop gain and the wake phase swept over each corner's transistor bound; ``loop`` run 2 (ten transistor cycles from the release)
-     - unmet in part: relock, run 2 and wake_in_sweep met in CI-15; wake_phase met at tt and unmet at ss and ff (pending radtank:spec:wake_phase, with its figures)
+     - unmet in part: relock, run 2 and wake_in_sweep met in CI-16; wake_phase unmet at every corner, 301.0 / 746.7 / 324.4 ps against 300 (pending radtank:spec:wake_phase, with its figures)
    * - DR-B5
      - 210 core-minutes in the models configuration, +30 for the drawn divider, +85 for faults; a 35-minute transistor loop a corner.
      - serious
      - Each bench's time measured; the loop in the two-run form at every corner and the whole transistor settle at tt alone; faults on the shortest benches.
-     - the Radtank CI times (CI-6 to CI-13 under /usr/bin/time)
-     - met in CI-13: 142.6 CPU-minutes against 150, 29.9 minutes wall (CI-12, on a loaded machine, took 153.4)
+     - the Radtank CI times (CI-6 to CI-16 under /usr/bin/time)
+     - met in CI-16: 142.0 CPU-minutes against 150, 30.1 minutes wall (CI-12, on a loaded machine, took 153.4)
    * - Case 1
      - The cold start raised div_en with div_rstb low, so fb2 was dead in every window and three zero counts agreed.
      - high: no cold start could succeed
@@ -149,8 +150,8 @@ datasheet.
      - The 32-clk wake wait is 269 ns at 237.5 MHz; restart plus settling is 0.87-0.97 µs against the 1 µs row.
      - medium
      - The wake wait is a register whose reset value comes from the fitted start-up at ss (seed generator); the wake bound is 300 ps; restart ≤ 0.15 µs, settle ≤ 0.65 µs.
-     - model ``relock_us`` at every corner with the wake phase swept over ±300 ps, 5 nA, lowest gain
-     - met: relock in CI-6
+     - model ``relock_us`` at every corner with the wake phase swept over the transistor release's bound at that corner, 5 nA, lowest gain
+     - met: relock in CI-6 and CI-16; the release's wake bound itself exceeds 300 ps (DR-B4)
    * - R2
      - Every table stopped at the pump window, but every large transient leaves it (the ff loop failed there).
      - high

@@ -14,8 +14,10 @@ Every analog block is transistors. The injection-locked divider's core is drawn 
 configuration is signed off (SIGNOFF PASS). The other blocks are schematics with estimated wire
 loads. The loop is checked at every corner in the specification's two-run form, and the whole
 transistor loop settles at typical. The controller runs through the kit's stock OpenROAD flow. The
-random jitter is an estimate from the oscillator's impulse sensitivity function and .noise. Both
-sign-off configurations give SIGNOFF PASS, and the project's own open items stand in
+random jitter is an estimate from the oscillator's impulse sensitivity function and .noise.
+`signoff/ilfd_core.toml` gives SIGNOFF PASS. `signoff/radtank.toml` gives SIGNOFF OPEN: it is not
+signed off, because the project's row wake_phase (the divider release's first fb edge within 300 ps
+of the ref edge it answers) is unmet. That row and the project's own open items stand in
 `signoff/pending`.
 
 ## Block diagram
@@ -28,7 +30,9 @@ sign-off configurations give SIGNOFF PASS, and the project's own open items stan
          │         │ │                        │ tp drives the ILFD's tail
          │         │ fb ◄ tspc ÷2 ◄ tspc ÷2 ◄ cml2cmos ◄ cml ÷2 ◄ cml ÷2 ◄ ilfd_core + coil (÷2, trim)
          │         │      └─► tspc ÷2 ─► fb2 (to the controller's counter)
-         └─► tspc ÷2 ─► clk = ref/2 (the controller's clock)
+         ├─► tspc ÷2 ─► clk = ref/2 (the controller's clock)
+         └─► wrel: div_rstb sampled on a ref edge ─► prstb (the PFD's rstb, with pfd_rstb)
+                   retimed on the ILFD output ─► cml2cmos ─► the chain's rstb
       bias ─► vbn (CML tails), vb (ILFD tail), ibias (pump)
       rtl/radtank_ctrl ─► band, trim, icp, cp_en, pre, pfd_rstb, bias_en, vco_en, div_en, div_rstb
 ```
@@ -49,36 +53,40 @@ sign-off configurations give SIGNOFF PASS, and the project's own open items stan
 
 The figures of every row, at every corner, with the run that made each, are in the Radtank
 datasheet, section "Figures"; the review table gives each design-review finding's state.
-CI-13 is `.ci/run` on a clean clone of commit abbec01: `signoff run` whole on both configurations,
-with the drawn divider core's extraction. Both configurations gave SIGNOFF PASS, and every locked row
-is met at every corner:
+CI-16 is `.ci/run` on a clean clone of commit 586be26: `signoff run` whole on both configurations,
+with the drawn divider core's extraction. signoff/ilfd_core.toml gave SIGNOFF PASS and
+signoff/radtank.toml SIGNOFF OPEN (wake_phase unmet, on the pending list). Every locked row is met
+at every corner:
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
 | range_low / range_high (GHz) | 7.190 / 8.396 | 7.127 / 8.456 | 7.216 / 8.264 | ≤ 7.60 / ≥ 7.90 |
 | band_overlap | 0.630 | 0.571 | 0.675 | ≥ 1/3 |
-| divider_margin (%) | 4.066 | 2.359 | 3.662 | ≥ 1 |
+| divider_margin (%) | 4.324 | 2.276 | 4.172 | ≥ 1 |
 | divider_margin_alone (%, the drawn core alone) | 4.767 | 3.634 | 5.876 | ≥ 1 |
 | static_phase_error (ps, worst of 6 samples) | 10.59 | 13.89 | 14.67 | ≤ 30 |
 | peaking (dB, model) | 0.868 | 1.072 | 1.289 | ≤ 1.5 |
-| relock (µs, model) | 0.618 | 0.484 | 0.661 | ≤ 1 |
-| cold_start (µs, RTL around the model) | 30.74 | 37.10 | 30.88 | ≤ 40 |
-| loop_lock, loop_offset (ps, settling run) | 1.32, 7.98 | 1.33, 14.69 | 2.23, 5.60 | ≤ 10, ±30 |
+| relock (µs, model) | 0.800 | 0.934 | 0.851 | ≤ 1 |
+| cold_start (µs, RTL around the model) | 33.01 | 38.49 | 30.86 | ≤ 40 |
+| loop_lock, loop_offset (ps, settling run) | 1.35, 7.94 | 1.39, 14.64 | 2.39, 5.55 | ≤ 10, ±30 |
 | loop_count, loop_correction (ten transistor cycles) | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
-| model_agreement (%, settling run) | 6.08 | 17.03 | 5.85 | ≤ 20 |
-| whole transistor loop at tt: wander, offset (ps), model (%), power (mW) | 4.12, -13.13, 14.48, 18.88 | | | ≤ 10, ±30, ≤ 20, ≤ 40 |
+| model_agreement (%, settling run) | 6.25 | 17.18 | 6.11 | ≤ 20 |
+| wake_phase (ps, project row: the release's first fb edge, bound over the reference's phase) | 301.0 | 746.7 | 324.4 | ≤ 300: unmet |
+| whole transistor loop at tt: wander, offset (ps), model (%), power (mW) | 6.66, -22.39, 17.69, 19.95 | | | ≤ 10, ±30, ≤ 20, ≤ 40 |
 | logic bench failures / cases; unknown outputs after reset | 0 / 22; 0 | | | 0 / ≥ 6; 0 |
 | jitter, 10 kHz-100 MHz (ps rms, an estimate) | 0.716 | | | ≤ 1.5 |
-| logic's flow: route violations; setup, hold slack (ns, slow and fast) | 0; 0.761, 0.054 | | | 0; ≥ 0, ≥ 0 |
+| logic's flow: route violations; setup, hold slack (ns, slow and fast) | 0; 0.429, 0.064 | | | 0; ≥ 0, ≥ 0 |
 
 The drawn core is 5801.9 µm² with 181.1 fF of wiring (pex); its layout is in the datasheet.
-The stretch row relock_fast (0.5 µs) is met at ss only. The reference spur is -70.71 / -69.33 /
--76.45 dBc (stretch, met); the transistor loop's vctrl ripple gives -57.5 dBc at tt as a check. The
-release check (`signoff run --release` on both configurations, commit af5e1b7) gave SIGNOFF PASS. The loop runs with a loop gain of 1.0-3.5 times the architecture's nominal and a unity-gain
+The stretch row relock_fast (0.5 µs) is unmet at every corner. The reference spur is -70.71 /
+-69.33 / -76.45 dBc (stretch, met); the transistor loop's vctrl ripple gives -56.7 dBc at tt as a
+check. The release check (`signoff run --release` on both configurations) gave SIGNOFF PASS on
+commit af5e1b7, before the divider's release was built. It was not run again; with wake_phase open
+it would not pass. The loop runs with a loop gain of 1.0-3.5 times the architecture's nominal and a unity-gain
 frequency of 2.7-9.6 MHz over bands and corners, wider than the 3 MHz of the specification's
 description (pending list, loop-gain-range).
 
-CI-13 took 142.6 CPU-minutes and 29.9 minutes wall (Radtank CI times).
+CI-16 took 142.0 CPU-minutes and 30.1 minutes wall (Radtank CI times).
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 ![Lock transient at tt](doc/lock_tt.png)
@@ -127,8 +135,9 @@ CI (`.ci/run`) installs what the project uses and runs `make check`.
 `signoff/pending` lists the project's own open items, with the best figure or reason of each; the
 datasheet's section "Open items" gives them with their attempts:
 
-- the analog top's retimed divider release (not built);
-- the stretch row relock_fast at tt and ff;
+- the divider's release at wake: built, and its first fb edge lands further than 300 ps from the
+  ref edge it answers (row wake_phase);
+- the stretch row relock_fast at every corner;
 - the architecture's loop-gain budget;
 - the crossing case that a row can't hold (tool);
 - the flow bench's CPU.

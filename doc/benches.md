@@ -60,9 +60,10 @@ loop   the specification's two-run form, every corner (Radtank architecture, "Be
          band's f(vctrl) over 0..vdd as a PWL table, integrated as the deviation from 32*fref; the
          chain's release latency), with transistor refbuf, pfd, cp, lpf, vwin and bias; from the preset
          band, trim, pump code and vctrl, the first fb edge PHI_SETTLE from a reference edge (DR-O5);
-         run 2: ten reference cycles of the whole transistor deck (spice/radtank.spice) started in lock,
-         the divider released as at wake so that the first fb edge meets a reference edge, then the
-         reference delayed by PHI_STEP.
+         run 2: ten reference cycles of the whole transistor deck (spice/radtank.spice) from the
+         divider's release through wrel (div_rstb raised at T_REQ, sampled on the reference edge at
+         T_SAMPLE), the reference edges after the sampling one placed so that the first fb edge meets
+         one, then the reference delayed by PHI_STEP.
        The model (model.loop.settle) is started from run 1's measured phi0 and vctrl and compared with
        run 1 over its whole settling response.
 full   the whole transistor deck from the presets with a phase error of PHI_SETTLE, run until settled
@@ -70,12 +71,17 @@ full   the whole transistor deck from the presets with a phase error of PHI_SETT
 ```
 
 Placing the first fb edge (the ff failure of the first loop, Radtank design notes "Loop in the
-two-run form"): the chain's latency after a release depends on where the release falls in the ILFD's
-cycle, which a divider-alone run does not share with the loop. So each transistor run is made twice:
-pass A runs the deck with the PFD and pump held until the first fb edge after the release and measures
-it (and the refbuf's delay); pass B is the same deck with the reference moved so that its edge lies
-where the run wants it against that fb edge. Until the first fb edge nothing in the deck depends on
-the reference (the PFD is held in reset, the pump is off), so pass B's first edge is pass A's.
+two-run form"): the release (wrel) lands the first fb edge near the ref edge after the sampling one,
+with an error that depends on the corner and on where the sampling edge falls in the ILFD's cycle.
+So each transistor run is made twice. Pass A runs the deck with the PFD and pump held until the first
+fb edge and measures it (and the refbuf's delay). Pass B is the same deck with the reference's edges
+up to the sampling one unchanged (so the release and the first fb edge are pass A's) and the edges
+after it moved so that the next one lies where the run wants it against that fb edge.
+
+The loop bench runs pass A twice at its corner, the second time with the reference half an ILFD period
+later. The two errors of the first fb edge against the ref edge it answers bound the release's error
+over the reference's phase: it lies in one ILFD period, from the larger less T_ILFD to the smaller
+plus T_ILFD.
 
 ```text
 Figures, phase error = fb edge - reference edge at the PFD's inputs (refb):
@@ -91,8 +97,13 @@ Figures, phase error = fb edge - reference edge at the PFD's inputs (refb):
                                             first edge after the step (run 2)
         run2_*                              run 2's start error, step, errors and vctrl
         model_vctrl_min_v, model_vctrl_max_v  the model's vctrl extremes over its whole run
-        latency_deck_ps, latency_fit_ps     release to first fb edge: the whole deck's (pass A), the
-                                            fit's (divider alone)
+        latency_deck_ps, latency_fit_ps     div_rstb to first fb edge: the whole deck's (pass A, through
+                                            wrel), the fit's (divider alone, rstb straight to the chain)
+        wake_err_ps                         the larger |error| of pass A's two runs
+        wake_err_lo_ps, wake_err_hi_ps      the bound of the release's error over the reference phase
+        wake_err_bound_ps                   max(|lo|, |hi|): row wake_phase (at most 300 ps)
+        wake_outside_sweep_ps               how far the bound leaves the model's relock sweep at the
+                                            corner (model.bench.WAKE_SWEEP): row wake_in_sweep (0)
   full: lock_wander_ps, lock_offset_ps, phi0_ps, settle_ns, power_mw, vctrl_min_v, vctrl_max_v,
         model_error_pct
   both: band, trim, icp_code, vctrl0_v (the presets)
@@ -114,8 +125,13 @@ each rising start (a PWL, so that one cycle can be stretched for a phase step).
 on to t_stop; from the step_from-th edge after t_align on, each one `step` later.
 
 `pass_a`: The whole deck with the PFD and pump held, to the first fb edge after the release: that
-edge's time and the refbuf's delay (refb against the source's mid-crossing). The run ends 1 ns after
-the fitted latency: the deck's own edge lies within an ILFD period of it.
+edge's time, the refbuf's delay (refb against the source's mid-crossing) and the edge's error against
+the ref edge one period after the sampling one. The run ends 1.2 ns after that ref edge.
+
+`wake`: pass A at the reference's two phases, in parallel, and the wake figures.
+
+`release_starts`: pass A's reference edges up to the sampling edge, then edges aligned as ref_starts
+aligns them.
 
 `run1`: The settling run; returns its edges, errors, vctrl trace and figures. delay is the refbuf's
 (from run 2's pass A), so that the first error at the PFD is PHI_SETTLE.
@@ -555,9 +571,11 @@ main(corner, pool) fits every parameter afresh (model.fit.fit_corner) and prints
                      |G| falls with f, and a point where it does not cross 1 on the 10 kHz .. 1 GHz grid
                      reads as the grid's end it lies beyond (a line on stderr says so)
   relock_us          after 100 us of standby with 5 nA of hold leakage (either sign), the wake phase
-                     swept over -300 .. +300 ps in 50 ps steps, at the band and reference of the corner's
+                     swept in 100 ps steps over the corner's WAKE_SWEEP (tt -400 .. +500 ps, ss -100 ..
+                     +900, ff -600 .. +300: the transistor release's bound with 100 ps or more to
+                     spare), at the band and reference of the corner's
                      lowest loop gain: the restart (restart_time: the controller's wake wait, set from
-                     the slow corner's start-up, three clk and one reference period) plus the
+                     the slow corner's start-up, three clk and two reference periods) plus the
                      settling from the first fb edge until the phase error stays within 10 ps of its
                      final value (edge-by-edge loop, model.loop.settle); the worst over the sweep. A
                      wake phase whose error is still more than 10 ps off its final value within the
@@ -761,15 +779,17 @@ locked_ilfd (the ILFD divides right now), fvco (Hz, 0 when not oscillating).
 Behaviour:
   - The oscillator runs t_startup after bias_en and vco_en are both high (the measured start-up
     of oscillator and ILFD from enable); vco_en = 0 or bias_en = 0 stops it.
-  - fb and fb2 run only while div_en and div_rstb are high and the oscillator runs. The first fb
-    edge comes t_latency after the later of div_rstb rising and the oscillator starting; from
-    then on one fb edge every 16 ILFD output cycles. When the ILFD doesn't lock (fvco outside
+  - fb and fb2 run only while div_en and div_rstb are high and the oscillator runs. As wrel does,
+    a release while the oscillator runs is sampled on the next ref edge, and the first fb edge
+    falls on the ref edge after that one (the transistor release's error about it is the wake
+    phase, which the model bench sweeps); from then on one fb edge every 16 ILFD output cycles.
+    The PFD sees no ref edge before the one that first fb edge answers. When the ILFD doesn't lock (fvco outside
     its trim code's lock range) its output runs at the pulled free-running rate above, so the
     count is wrong. fb2 = fb/2 from a divider that is never reset, so which fb edge is its
     first rising edge is drawn from the seed at each divider start; a cold start (the chain
     released before the oscillator runs, e.g. vco_en, div_en and div_rstb rising together) also
     draws the first fb edge's time uniformly over one fb period after t_start + t_latency (the
-    chain's start-up state is not known).
+    chain's start-up state is not known; t_latency is the divider-alone fit's, rstb to first fb).
   - pre = 1 ties vctrl to vdd/2 through r_pre (the preset divider's Thevenin resistance).
   - cp_en = 0 holds vctrl: both switches open, only the held-node leakage (p.leak) flows.
     `hold_leak` (A, default p.leak) may be set by a bench to another figure (relock uses 5 nA).
@@ -924,7 +944,7 @@ Radtank loop model: the relock plot of the datasheet and design notes (by hand, 
 ```
 
 From the committed fit of the corner (tests/cases/params_<corner>.json): the phase error after wake
-at the corner's lowest loop gain, for the wake phases the model bench sweeps (-300 .. +300 ps) with
+at the corner's lowest loop gain, for every other wake phase the model bench sweeps at that corner, with
 5 nA of hold leakage over 100 us, as model.bench.relock runs them. The title names the fit's commit.
 
 ### Phase noise plot (scripts/phase_noise_plot.py)

@@ -23,6 +23,8 @@ Whole runs:
 | CI-12 (commit 8b2d77a: the style pass and the spur check) | 153.4 CPU-minutes (9098.8 s user + 107.0 s system): over the 150 | 38.8 min, with the release check and a new user's `make loop` beside it | both PASS, rc 0 |
 | CI-13 (commit abbec01: loop_full cut from 0.34 to 0.26 µs after its first fb edge; nothing else running) | 142.6 CPU-minutes (8456.0 s user + 100.8 s system), within the 150 | 29.9 min (ilfd_core 152 s, radtank 1634 s) | both PASS, rc 0 |
 | CI-14 (a fresh clone of main at 3656fac: CI-13's code and the flow picture script, which CI does not run) | 133.6 CPU-minutes (7918.1 s user + 96.5 s system), within the 150 | 29.1 min (ilfd_core 118 s, radtank 1623 s) | both PASS, rc 0 |
+| CI-15 (commit dcc7de8: the divider's release at wake, wrel; a second pass A a corner; loop_full cut from 0.26 to 0.22 µs; seeds refitted) | 143.3 CPU-minutes (8503.4 s user + 94.8 s system), within the 150 | 31.2 min (ilfd_core 154 s, radtank 1710 s) | ilfd_core PASS; radtank FAIL, rc 2: cold_start 41.268 µs at tt (Radtank design notes, "The divider's release at wake", item 4) |
+| CI-16 (commit 586be26: CI-15 with the controller's fix for the cold start after a wrong-seed branch) | 142.0 CPU-minutes (8429.0 s user + 93.9 s system), within the 150 | 30.1 min (ilfd_core 124 s, radtank 1675 s) | ilfd_core PASS; radtank OPEN, rc 0: wake_phase unmet, on the pending list |
 
 Benches in CI-13:
 
@@ -59,3 +61,12 @@ What the run shows against the budget:
   loop bench 6.6-6.9 against 5.6-5.8.
 - CI-13 cut loop_full to 0.26 µs after its first fb edge (settled by 91 ns) and ran alone: 142.6
   CPU-minutes and 29.9 minutes wall, within both the 150 and the 30-minute aim.
+- CI-15 added the release (wrel) to the analog top. Every transistor run grew by about 3.4 ns (the
+  release waits a ref edge and a reference period) and by wrel's devices, and the loop bench runs
+  pass A twice a corner. Its own records:
+  - loop: 7.17 / 6.90 / 7.11 CPU-minutes at tt / ss / ff, against 6.41 / 6.32 / 6.37 in CI-13;
+  - loop_full: 13.34 CPU-minutes at 0.22 µs, against 13.29 at 0.26 µs.
+
+  The whole run took 143.3 CPU-minutes, 31.2 minutes wall.
+- CI-16 took 142.0 CPU-minutes and 30.1 minutes wall, with nothing else running. Its loop benches'
+  own records: loop 7.71 / 7.54 / 7.77 CPU-minutes at tt / ss / ff, and loop_full 14.11.

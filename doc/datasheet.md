@@ -7,7 +7,11 @@ Radtank is a 7.8 GHz integer-N transmit clock for a 15.6 Gb/s half-rate serializ
   is used. Every other analog block is schematic transistors with estimated wire loads.
 - The controller runs through the kit's stock OpenROAD flow.
 - The random jitter is an estimate from the oscillator's impulse sensitivity function and .noise.
-- Both sign-off configurations give SIGNOFF PASS, in CI-13 and with --release (sections 5 and 10).
+- In CI-16, signoff/ilfd_core.toml gives SIGNOFF PASS. signoff/radtank.toml gives SIGNOFF OPEN: it
+  is not signed off, because the divider release's wake phase (the project's row wake_phase) is
+  unmet and stands in the pending list. Every locked row is met at every corner (section 5).
+- Both configurations gave SIGNOFF PASS with --release on commit af5e1b7, before the release was
+  built (section 10).
 - The project's own open items are in section 12.
 
 The block datasheets of the oscillator and of the injection-locked divider give each block's own
@@ -112,52 +116,70 @@ left by RESTART, standby or reset).
 
 ## 5. Figures
 
-Every figure in this section is from CI-13: `.ci/run` on a clean clone of commit abbec01 with an
-empty HOME. It ran `signoff run signoff/radtank.toml` and `signoff run signoff/ilfd_core.toml`,
+Every figure in this section is from CI-16: `.ci/run` on a clean clone of commit 586be26 with an
+empty HOME. It ran `signoff run signoff/ilfd_core.toml` and `signoff run signoff/radtank.toml`,
 whole, with the drawn divider core's extraction and the other cells' schematics with estimated wire
-loads. Both verdicts were SIGNOFF PASS. The figures are read from the run folders
-(build/signoff/NAME/spec/BENCH/CORNER). The corners are the specification's: tt (1.2 V, 27 °C),
-ss (1.14 V, 125 °C, res and cap wcs), ff (1.26 V, -40 °C, res and cap bcs). The table gives each
-locked row with its limit, bench and state.
+loads. The verdicts:
+- signoff/ilfd_core.toml: SIGNOFF PASS.
+- signoff/radtank.toml: SIGNOFF OPEN, not signed off. Every locked row is met at every corner. The
+  project's own row wake_phase is unmet and stands in the pending list (section 12).
+
+The figures are read from the run folders (build/signoff/NAME/spec/BENCH/CORNER). The corners are
+the specification's: tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, res and cap wcs), ff (1.26 V, -40 °C,
+res and cap bcs). The table gives each row with its limit, bench and state.
 
 | row | limit | tt | ss | ff | bench | state |
 |---|---|---|---|---|---|---|
 | range_low (GHz) | ≤ 7.60 | 7.1898 | 7.1266 | 7.2155 | vco | met |
 | range_high (GHz) | ≥ 7.90 | 8.3956 | 8.4555 | 8.2638 | vco | met |
 | band_overlap | ≥ 0.3333 | 0.630 | 0.571 | 0.675 | vco | met |
-| divider_margin (%) | ≥ 1 | 4.066 | 2.359 | 3.662 | ilfd | met |
-| divider_margin_kept_trim (%, project row) | ≥ 1 | 4.066 | 2.359 | 3.662 | ilfd | met |
+| divider_margin (%) | ≥ 1 | 4.324 | 2.276 | 4.172 | ilfd | met |
+| divider_margin_kept_trim (%, project row) | ≥ 1 | 4.324 | 2.276 | 4.172 | ilfd | met |
 | divider_margin_alone (%, ilfd_core alone, drawn) | ≥ 1 | 4.767 | 3.634 | 5.876 | ilfd_alone | met (signoff/ilfd_core.toml: SIGNOFF PASS) |
 | static_phase_error (ps, 6 samples) | ≤ 30 | 4.08-10.59 | 3.96-13.89 | 5.53-14.67 | pfdcp | met |
 | peaking (dB) | ≤ 1.5 | 0.868 | 1.072 | 1.289 | model | met |
-| relock (µs) | ≤ 1 | 0.618 | 0.484 | 0.661 | model | met |
-| relock_fast (µs, stretch) | ≤ 0.5 | 0.618 | 0.484 | 0.661 | model | met at ss only (stretch) |
-| cold_start (µs) | ≤ 40 | 30.74 | 37.10 | 30.88 | model (RTL in cocotb around the model) | met |
+| relock (µs) | ≤ 1 | 0.800 | 0.934 | 0.851 | model | met |
+| relock_fast (µs, stretch) | ≤ 0.5 | 0.800 | 0.934 | 0.851 | model | unmet (stretch; pending list) |
+| cold_start (µs) | ≤ 40 | 33.01 | 38.49 | 30.86 | model (RTL in cocotb around the model) | met |
 | ref_spur (dBc, stretch) | ≤ -42 | -70.71 | -69.33 | -76.45 | model | met |
 | jitter (ps rms, 10 kHz-100 MHz, estimate) | ≤ 1.5 | 0.716 | | | model | met (an estimate; section 6) |
-| loop_lock (ps, run 1) | ≤ 10 | 1.321 | 1.325 | 2.232 | loop | met |
-| loop_offset (ps, run 1) | -30..30 | 7.98 | 14.69 | 5.60 | loop | met |
+| loop_lock (ps, run 1) | ≤ 10 | 1.354 | 1.394 | 2.394 | loop | met |
+| loop_offset (ps, run 1) | -30..30 | 7.94 | 14.64 | 5.55 | loop | met |
 | loop_count (run 2) | 0 | 0 | 0 | 0 | loop | met |
 | loop_correction (run 2) | 1 | 1 | 1 | 1 | loop | met |
-| model_agreement (%, run 1) | ≤ 20 | 6.08 | 17.03 | 5.85 | loop | met |
-| loop_lock_typical (ps) | ≤ 10 | 4.116 | | | loop_full | met |
-| loop_offset_typical (ps) | -30..30 | -13.13 | | | loop_full | met |
-| model_agreement_typical (%) | ≤ 20 | 14.48 | | | loop_full | met |
-| power (mW, whole transistor loop) | ≤ 40 | 18.88 | | | loop_full | met |
+| model_agreement (%, run 1) | ≤ 20 | 6.25 | 17.18 | 6.11 | loop | met |
+| wake_phase (ps, project row: first fb edge against the ref edge it answers, bound) | ≤ 300 | 301.0 | 746.7 | 324.4 | loop | unmet (pending list) |
+| wake_in_sweep (ps, project row: the bound outside the model's relock sweep) | 0 | 0 | 0 | 0 | loop | met |
+| loop_lock_typical (ps) | ≤ 10 | 6.658 | | | loop_full | met |
+| loop_offset_typical (ps) | -30..30 | -22.39 | | | loop_full | met |
+| model_agreement_typical (%) | ≤ 20 | 17.69 | | | loop_full | met |
+| power (mW, whole transistor loop) | ≤ 40 | 19.95 | | | loop_full | met |
 | logic_bench (failures) | 0 | 0 | | | logic | met |
 | logic_cases | ≥ 6 | 22 | | | logic | met |
 | reset_known (unknown outputs) | 0 | 0 | | | reset | met |
 | flow_route (violations) | 0 | 0 | | | flow | met |
-| flow_setup (ns, worst of slow and fast) | ≥ 0 | 0.7607 | | | flow | met |
-| flow_hold (ns, worst of slow and fast) | ≥ 0 | 0.0536 | | | flow | met |
+| flow_setup (ns, worst of slow and fast) | ≥ 0 | 0.4289 | | | flow | met |
+| flow_hold (ns, worst of slow and fast) | ≥ 0 | 0.0635 | | | flow | met |
 
-Earlier runs: CI-6 and CI-7 ran the same check on the schematic core with estimated wire loads;
-their figures are in the Radtank design notes and CI times. CI-9 (commit 5ab6804, the drawn core
-with the seed tables still fitted on the schematic core) missed cold_start at ss (40.407 µs). The
-trim seeds were about 3 codes low for the drawn core, and the seed tables were fitted again
-(Radtank design notes, "The drawn divider core"). CI-10 to CI-12 gave the same figures as CI-13 for
-every bench but loop_full, whose run CI-13 ends at 0.26 µs after the first fb edge (0.34 µs
-before). CI-12 went over the CPU budget (153.4 CPU-minutes, Radtank CI times).
+Earlier runs:
+- CI-6 and CI-7 ran the same check on the schematic core with estimated wire loads. Their figures
+  are in the Radtank design notes and CI times.
+- CI-9 (commit 5ab6804, the drawn core with the seed tables still fitted on the schematic core)
+  missed cold_start at ss (40.407 µs). The seed tables were fitted again (Radtank design notes,
+  "The drawn divider core").
+- CI-13 (commit abbec01) was the last run before the divider's release at wake (wrel). Both
+  configurations gave SIGNOFF PASS, and its figures are in the Radtank design notes.
+- CI-15 (commit dcc7de8, with wrel) missed cold_start at tt (41.27 µs): a wrong-seed branch, then a
+  second calibration of the same band. The controller's fix is in the design notes ("The divider's
+  release at wake", item 4). CI-16 is CI-15 with that fix.
+
+Against CI-13, wrel moved these figures:
+- divider_margin and the ILFD's free-running range, through the release flip-flop's clock load on
+  the ILFD;
+- relock, whose wake phase is now swept over the transistor release's bound;
+- loop_full, which now starts through the release and runs 0.22 µs after its first fb edge;
+- power, which now includes wrel;
+- the flow's figures, for the controller with one more register.
 
 The loop benches' other figures, from the same run, are below: run 1 is the settling run
 (behavioural oscillator and dividers fitted at the corner, transistor refbuf, pfd, cp, lpf, vwin
@@ -165,29 +187,36 @@ and bias), run 2 ten reference cycles of the whole transistor deck after a 100 p
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| preset band, trim, pump code, vctrl0 (V) | 15, 9, 3, 0.654 | 14, 7, 3, 0.489 | 13, 11, 3, 0.559 |
-| run 1 phi0 (ps) | -350.24 | -349.29 | -351.86 |
-| run 1 settle_ns | 169.7 | 136.6 | 293.5 |
-| run 1 vctrl min..max (V) | 0.125..0.718 | 0.092..0.681 | 0.084..0.583 |
-| model vctrl min..max over run 1 (V) | 0.128..0.688 | 0.058..0.536 | 0.068..0.605 |
-| run 2 phase error after the step, at its end (ps) | -88.9, -31.5 | -78.8, -39.6 | -85.3, -40.8 |
-| run 2 vctrl change (mV) | -119.5 | -152.2 | -102.9 |
-| divider chain latency: whole deck, fit (ps) | 924.4, 873.1 | 1080.8, 1014.1 | 823.2, 777.2 |
+| preset band, trim, pump code, vctrl0 (V) | 15, 8, 3, 0.654 | 14, 8, 3, 0.489 | 13, 10, 3, 0.559 |
+| run 1 phi0 (ps) | -345.71 | -344.02 | -348.34 |
+| run 1 settle_ns | 165.5 | 136.6 | 297.7 |
+| run 1 vctrl min..max (V) | 0.129..0.718 | 0.094..0.678 | 0.085..0.583 |
+| model vctrl min..max over run 1 (V) | 0.133..0.688 | 0.060..0.536 | 0.070..0.605 |
+| run 2 phase error after the step, at its end (ps) | -107.0, -41.2 | -107.9, -51.3 | -102.3, -50.7 |
+| run 2 vctrl change (mV) | -128.2 | -167.9 | -110.8 |
+| div_rstb to the first fb edge: whole deck through wrel; divider alone, rstb straight (ps) | 6279.7; 3528.4 | 6755.8; 3723.1 | 6151.6; 3413.1 |
+| wake phase: errors of pass A's two runs (ps) | +43.0, +171.9 | +488.6, +617.6 | -195.4, -66.4 |
+| wake phase: bound over the reference's phase (ps) | -86.2 to +301.0 | +359.5 to +746.7 | -324.4 to +62.7 |
 
-loop_full at tt settled in 91.2 ns from -350.49 ps, with vctrl between 0.160 and 0.752 V, and ran
-to 0.26 µs after its first fb edge.
+loop_full at tt settled in 91.2 ns from -350.54 ps, with vctrl between 0.152 and 0.753 V, and ran
+to 0.22 µs after its first fb edge.
 
-The model bench's other figures: the unity-gain frequency over bands and the window is 3.66-8.25 MHz
-at tt, 4.67-9.67 at ss and 2.74-7.28 at ff, and the loop gain Icp·Kvco 1.24-3.03, 1.45-3.47 and
-1.01-2.86 times the architecture's nominal (110 MHz/V × 0.6 mA): the loop runs wider than the
-specification's 3 MHz description, and the architecture's 0.85-1.4× budget is not held (pending
-list, loop-gain-range); the peaking row holds. Relock's restart is 0.072 µs at every corner and its
-settling 0.547 / 0.412 / 0.590 µs.
+The model bench's other figures:
+- The unity-gain frequency over bands and the window is 3.66-8.25 MHz at tt, 4.67-9.67 at ss and
+  2.74-7.28 at ff. The loop runs wider than the specification's 3 MHz description.
+- The loop gain Icp·Kvco is 1.24-3.03, 1.45-3.47 and 1.01-2.86 times the architecture's nominal
+  (110 MHz/V × 0.6 mA). The architecture's 0.85-1.4× budget is not held (pending list,
+  loop-gain-range); the peaking row holds.
+- Relock's restart is 0.076 µs at every corner, and its settling 0.725 / 0.858 / 0.775 µs.
+- The relock sweeps the wake phase over -400..+500 ps at tt, -100..+900 at ss and -600..+300 at ff,
+  in 100 ps steps.
 
-The oscillator (bench vco, CI-13) spans Kvco 131-201 MHz/V at tt (half-window slopes), a mean band
-step of 35.7 MHz, a least tp swing of 0.589 V, 1.070 Vppd least at the buffer's output into 60 fF a
-side, and supply pushing of -724 MHz/V at band 16. The drawn divider (bench ilfd, CI-13) runs free
-at 3.474-4.692 GHz over its codes at tt, 3.366-4.607 at ss, 3.591-4.768 at ff.
+The oscillator (bench vco, CI-16; the same figures as CI-13) spans Kvco 131-201 MHz/V at tt
+(half-window slopes). It has a mean band step of 35.7 MHz, a least tp swing of 0.589 V, 1.070 Vppd
+least at the buffer's output into 60 fF a side, and supply pushing of -724 MHz/V at band 16.
+
+The drawn divider (bench ilfd, CI-16) runs free at 3.448-4.631 GHz over its codes at tt,
+3.343-4.550 at ss and 3.564-4.704 at ff.
 
 ## 6. Noise and spurs
 
@@ -201,7 +230,9 @@ parts (method in the Radtank design notes, "Jitter estimate"):
   chain.
 
 Each source is shaped by the fitted loop's transfer functions and integrated from 10 kHz to 100 MHz.
-The table gives each source's share at tt (CI-13, bench model).
+The table gives each source's share at tt (CI-13, bench model). CI-16 gave the same total, 0.716 ps,
+and the same shares to 1 fs but the divider chain's, 0.036 ps (its clear state and crossed stages
+changed).
 
 | source | jitter, 10 kHz-100 MHz (ps rms, estimate) | phase noise at 100 kHz / 1 MHz / 10 MHz (dBc/Hz) |
 |---|---|---|
@@ -225,11 +256,12 @@ multiplied by N.
 The reference spur row is judged on the model: spur_dbc -70.71 / -69.33 / -76.45 dBc at
 tt / ss / ff. As a check on it, loop_full measures vctrl's ripple at fref over its last 20
 reference cycles in lock, with the linear settling drift taken off, and turns it into sidebands
-through the band's Kvco. That check is not a row. At tt it gives 3.33 mV at fref with Kvco 193.7 MHz/V, which makes a spur
-of -57.5 dBc. That is 13.2 dB above the model's figure, and still 15 dB inside the stretch row's
--42 dBc. The model's spur comes from the pump's mismatch and leakage at its fitted static offset. The
-transistor loop holds a -13.1 ps offset at tt (loop_offset_typical), and its ripple also carries the
-pump's switching feedthrough, which the model leaves out.
+through the band's Kvco. That check is not a row. At tt (CI-16) it gives 3.65 mV at fref with Kvco
+193.6 MHz/V, which makes a spur of -56.7 dBc. That is 14.0 dB above the model's figure, and still
+14.7 dB inside the stretch row's -42 dBc. The model's spur comes from the pump's mismatch and
+leakage at its fitted static offset. The transistor loop holds a -22.4 ps offset at tt
+(loop_offset_typical), and its ripple also carries the pump's switching feedthrough, which the model
+leaves out. CI-13 gave 3.33 mV and -57.5 dBc.
 
 ## 7. Power by block
 
@@ -237,21 +269,22 @@ The table gives each block's supply power at tt, with the bench and run that mea
 
 | block | power (mW) | source |
 |---|---|---|
-| whole transistor loop (row power, ≤ 40) | 18.88 | loop_full, CI-13 |
-| oscillator core | 5.41 | vco, CI-13 |
-| CML output buffer into 60 fF a side | 4.65 | vco, CI-13 |
+| whole transistor loop (row power, ≤ 40) | 19.95 | loop_full, CI-16 |
+| oscillator core | 5.41 | vco, CI-16 |
+| CML output buffer into 60 fF a side | 4.65 | vco, CI-16 |
+| divider release (wrel and its cml2cmos) | about 1.1, the whole loop's rise from CI-13 (18.88 mW) to CI-16 | loop_full; not measured apart |
 | other analog blocks | not measured apart | in the whole loop's figure |
-| controller (logic) | 17.4, an estimate at OpenSTA's default activity | flow, CI-13 (typical, 1.2 V, 25 °C) |
+| controller (logic) | 18.7, an estimate at OpenSTA's default activity | flow, CI-16 (typical, 1.2 V, 25 °C) |
 
 The power row is judged on the transistor loop, which does not hold the logic. Together the loop
-and the logic's estimate make about 36.3 mW at tt.
+and the logic's estimate make about 38.7 mW at tt.
 
 ## 8. The drawn divider core
 
 ilfd_core (the pair, tail, bias, enable devices, tank resistor, fixed capacitors and the 4-bit trim
 bank with its switches) is drawn by layout/ilfd_core.tcl in Magic with the kit's device generators.
 The floorplan and the failures met on the way are in the Radtank design notes, "The drawn divider
-core". Its configuration, signoff/ilfd_core.toml, gave SIGNOFF PASS in CI-13. drc, lvs, pex,
+core". Its configuration, signoff/ilfd_core.toml, gave SIGNOFF PASS in CI-13 and CI-16. drc, lvs, pex,
 divider_margin_alone at every corner, and the layout fault all passed; the fault leaves out a drain
 strap of the pair and is caught by lvs.
 
@@ -276,6 +309,12 @@ estimated wire loads. The fixed capacitors were cut from 14.2 to 12.15 µm for t
 | cold_start (µs; seed tables fitted again) | 32.39 / 37.19 / 32.35 | 30.74 / 37.10 / 30.88 |
 | loop_full at tt: wander, offset (ps), model (%) | 2.73, -16.34, 14.50 (0.42 µs run) | 4.12, -13.13, 14.48 (0.26 µs run) |
 
+With the release's flip-flop on the ILFD and the seed tables fitted again (CI-16):
+- divider_margin: 4.324 / 2.276 / 4.172 %;
+- free-running range: 3.448-4.631 / 3.343-4.550 / 3.564-4.704 GHz;
+- cold_start: 33.01 / 38.49 / 30.86 µs;
+- loop_full at tt (0.22 µs run): wander 6.66 ps, offset -22.39 ps, model error 17.69 %.
+
 ![Layout of ilfd_core](layout_ilfd_core.png)
 
 The picture is made by scripts/layout_png.py from the GDS that `make layout` writes (`make
@@ -286,16 +325,16 @@ layout-png`).
 The controller (rtl/) runs through the kit's stock OpenROAD-flow-scripts flow on ihp-sg13g2
 (flow/run.sh, flow/config.mk, flow/constraint.sdc). It is timed at the slow (1.08 V, 125 °C) and
 fast (1.32 V, -40 °C) corners with a 5% derate: clk at 8.1 ns (ref/2 at 246.875 MHz), and the fb2
-domain at 7.5 ns (133 MHz, its highest). The table gives the flow bench's figures in CI-13.
+domain at 7.5 ns (133 MHz, its highest). The table gives the flow bench's figures in CI-16.
 
 | figure | value | row |
 |---|---|---|
 | route_violations | 0 | flow_route (0): met |
-| setup_slack_ns (worst of slow and fast) | 0.7607 | flow_setup (≥ 0): met |
-| hold_slack_ns (worst of slow and fast) | 0.0536 | flow_hold (≥ 0): met |
-| cells (without fill and taps) | 8,053 | |
-| cell area, core area (µm²) | 129,327; 298,113 | |
-| power at typical (mW, estimate at OpenSTA's default activity) | 17.4 | |
+| setup_slack_ns (worst of slow and fast) | 0.4289 | flow_setup (≥ 0): met |
+| hold_slack_ns (worst of slow and fast) | 0.0635 | flow_hold (≥ 0): met |
+| cells (without fill and taps) | 7,900 | |
+| cell area, core area (µm²) | 128,795; 292,670 | |
+| power at typical (mW, estimate at OpenSTA's default activity) | 18.7 | |
 
 The flow bench takes about 25 CPU-minutes against its share of the architecture's budget (pending
 list, flow-cpu).
@@ -314,9 +353,14 @@ run once, outside CI, on a clean clone of commit af5e1b7 (the same circuits and 
 | signoff/ilfd_core.toml --release | SIGNOFF PASS | lock, drc, lvs, pex, spec (divider_margin_alone at 3 corners), faults | 8.4 CPU-minutes, 2.8 min |
 | signoff/radtank.toml --release | SIGNOFF PASS | lock; spec, 25 of 25 items; faults, 3 of 3 | 136.9 CPU-minutes, 45.2 min |
 
-With --release nothing may be open, and nothing was. The rows of the project's own pending list
-(wake-release, relock-fast-stretch, loop-gain-range, crossing-res-cap-range, flow-cpu) are not
-signoff items. Section 12 gives them.
+With --release nothing may be open, and nothing was then. The rows of the project's own pending
+list at that time were not signoff items (wake-release, relock-fast-stretch, loop-gain-range,
+crossing-res-cap-range, flow-cpu).
+
+The release check was not run again after the divider's release (wrel) was built. Its row
+wake_phase is now a signoff item on the pending list (radtank:spec:wake_phase), and with --release
+nothing may be open. So `signoff run signoff/radtank.toml --release` would not pass on CI-16's
+commit. It was not run to confirm that.
 
 ## 11. Plots
 
@@ -332,14 +376,14 @@ signoff items. Section 12 gives them.
 
 ## 12. Open items
 
-The project's pending list (signoff/pending) holds these rows; none is a signoff item, and CI prints
-them.
+The project's pending list (signoff/pending) holds these rows, and CI prints them. The first is a
+signoff item, the project's row wake_phase; the others are the project's own.
 
 | item | state | best figure | attempts recorded |
 |---|---|---|---|
-| wake-release | not built: the analog top has no retimed divider release; the model's relock assumes the wake phase within ±300 ps, and the loop benches place the release by a measuring pass of their own | none | none |
-| relock-fast-stretch | stretch row relock_fast (0.5 µs) unmet at tt and ff; stretch rows gate nothing | 0.618 / 0.484 / 0.661 µs (CI-13) | none beyond the relock design (Radtank design notes, "Loop model") |
-| loop-gain-range | the architecture's 0.85-1.4× loop-gain budget is not held; the peaking row holds | Icp·Kvco 1.24-3.03 / 1.45-3.47 / 1.01-2.86 × nominal (CI-13) | the flat-Kvco split of the varactor and the pump code chosen for least peaking (Radtank design notes, "Flat Kvco") |
+| radtank:spec:wake_phase | the release (wrel) is built; its first fb edge lands further than 300 ps from the ref edge it answers | bound 301.0 / 746.7 / 324.4 ps at tt / ss / ff (CI-16) | the chain's clear state at 13, 11 and 12 ILFD cycles (Radtank design notes, "The divider's release at wake"); the spread between corners is the gate delay below the ILFD |
+| relock-fast-stretch | stretch row relock_fast (0.5 µs) unmet at every corner, with the wake phase swept over the release's bound; stretch rows gate nothing | 0.800 / 0.934 / 0.851 µs (CI-16) | none beyond the relock design (Radtank design notes, "Loop model") |
+| loop-gain-range | the architecture's 0.85-1.4× loop-gain budget is not held; the peaking row holds | Icp·Kvco 1.24-3.03 / 1.45-3.47 / 1.01-2.86 × nominal (CI-13 and CI-16) | the flat-Kvco split of the varactor and the pump code chosen for least peaking (Radtank design notes, "Flat Kvco") |
 | crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners; the crossing run in the design notes stands in | range_low 7.535 GHz at ss with res and cap bcs | the mend recorded in the design notes |
 | flow-cpu | the flow bench's CPU is over its share of the architecture's budget | 24.7 CPU-minutes against about 8 | area-mapped synthesis; a lower placement density (Radtank design notes, "The logic through the stock flow") |
 

@@ -1692,3 +1692,45 @@ for ten transistor cycles at each corner measuring that edge.
      over the bound the transistors give instead of the architecture's ±300 ps.
    - Relock at ±800 ps of wake phase stays within the relock row: 0.87 µs at tt over ±600 ps in a
      scratch run of the model's relock. The loop benches' figures are in the run below.
+4. **Cold start over its row at tt once the fits saw the new load (CI-15).** The release
+   flip-flop's clock pairs add about 13 fF a side to the ILFD. The fit's ILFD load went from 53 to
+   66 fF, and every lock range moved down by about 1.1 %. The seed tables were fitted again on that
+   load (tests/cases/params_*.json at commit e85bed0, rtl/seed_table.svh from scripts.seeds).
+   - The case: 246.875 MHz, a band-boundary target, seeds written 2 codes off. Code seed + 1 then
+     lay at the lock run's edge, so the three counts disagreed and the wrong-seed branch ran.
+   - The branch found the run (codes 5 to 11, seven wide) in nine codes. The search then came back
+     to the same band, and the calibration swept seed ± 2 and widened to ten codes, measuring the
+     same run again.
+   - Result: 41.27 µs against 40 (CI-15; reproduced from CI-15's fitted parameters with the same
+     case seeds).
+   - Fix (rt_seq): when the search ends at the band the branch calibrated, the branch's centre is
+     that band's calibration: the same codes, on the same window, at the same preset vctrl. The
+     case then takes 33.0 µs.
+   - With CI-15's parameters the worst cases are 33.0 / 38.49 / 30.86 µs at tt / ss / ff.
+   - The logic bench passes its 22 cases, and the fault cal_run_edge is still caught: 16 failures,
+     centring among them.
+
+### Runs
+- **Scratch decks by hand** (tt, ss, ff): the whole analog top with the PFD held, references 128 ps
+  apart. These are the attempts above.
+- **CI-15** (`.ci/run` on a clean clone of commit dcc7de8; see the Radtank CI times), the
+  loop bench's two pass-A runs a corner. "Errors" are the first fb edge against the ref edge it
+  answers:
+
+  | corner | errors (ps) | bound (ps) | wake_phase (row, ≤ 300) | relock_us (model) |
+  |---|---|---|---|---|
+  | tt | +43.0, +171.9 | -86.2 to +301.0 | 301.03: unmet by 1 ps | 0.800 |
+  | ss | +488.6, +617.6 | +359.5 to +746.7 | 746.7: unmet | 0.934 |
+  | ff | -195.4, -66.4 | -324.4 to +62.7 | 324.4: unmet | 0.851 |
+
+  wake_in_sweep was 0 at every corner. The relock row holds with the wake phase swept over each
+  corner's bound.
+  - loop_full at tt gave: wander 6.66 ps, offset -22.39 ps, model error 17.69 %, power 19.95 mW.
+    Power was 18.88 mW before: the release's CML flip-flop and its cml2cmos draw the difference.
+  - cold_start failed at tt (item 4 above).
+- **CI-16** (`.ci/run` on a clean clone of commit 586be26, CI-15 with the controller's fix): rc 0,
+  142.0 CPU-minutes, 30.1 minutes wall.
+  - signoff/ilfd_core.toml: SIGNOFF PASS.
+  - signoff/radtank.toml: SIGNOFF OPEN. Every locked row is met; wake_phase is unmet and pending.
+  - The wake figures are CI-15's to the picosecond.
+  - cold_start is 33.01 / 38.49 / 30.86 µs at tt / ss / ff.
