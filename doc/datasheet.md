@@ -385,5 +385,5 @@ signoff item, the project's row wake_phase; the others are the project's own.
 | relock-fast-stretch | stretch row relock_fast (0.5 µs) unmet at every corner, with the wake phase swept over the release's bound; stretch rows gate nothing | 0.800 / 0.934 / 0.851 µs (CI-16) | none beyond the relock design (Radtank design notes, "Loop model") |
 | loop-gain-range | the architecture's 0.85-1.4× loop-gain budget is not held; the peaking row holds | Icp·Kvco 1.24-3.03 / 1.45-3.47 / 1.01-2.86 × nominal (CI-13 and CI-16) | the flat-Kvco split of the varactor and the pump code chosen for least peaking (Radtank design notes, "Flat Kvco") |
 | crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners; the crossing run in the design notes stands in | range_low 7.535 GHz at ss with res and cap bcs | the mend recorded in the design notes |
-| flow-cpu | the flow bench's CPU is over its share of the architecture's budget | 24.7 CPU-minutes against about 8 | area-mapped synthesis; a lower placement density (Radtank design notes, "The logic through the stock flow") |
+| flow-cpu | the flow bench's CPU is over its share of the architecture's budget | 24.7 CPU-minutes against about 8 | area-mapped synthesis; a lower placement density; the kit's own routing tracks (Radtank design notes, "The logic through the stock flow") |
 

@@ -1418,6 +1418,16 @@ over slow and fast, cells, areas and power; a missing report or an unread line i
   the resources. Tried, each through global routing and the first pass: ABC_AREA = 1 (5% less area
   but 8,456 cells) and PLACE_DENSITY 0.45 with it (first pass still 4.4 CPU-minutes with 2,842
   violations); neither kept. Left open in signoff/pending (flow-cpu): the lever is the logic's size.
+  - Third attempt, the kit's own tracks (after CI-16, on commit 216aa86). The run was
+    `flow/run.sh MAKE_TRACKS=$FLOW_HOME/platforms/ihp-sg13g2/make_tracks.tcl`: Metal2 and Metal4 at
+    a 0.42 pitch, Metal5 at 3.48 in x. It was stopped in detailed routing's second pass, as every
+    step it had run was slower than with the project's tracks:
+    - global routing: 8.4 CPU-minutes;
+    - pin access: 7.8 CPU-minutes, against 1.5;
+    - first pass: 7.0 CPU-minutes, leaving 5,130 violations, against about 5 minutes and 3,000.
+
+    Not kept. Pin access on the cells' own grid (0.48 in x), which the project's tracks follow, is
+    what keeps the first pass short.
 
 ### The run that gave the figures
 
