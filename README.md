@@ -140,4 +140,5 @@ datasheet's section "Open items" gives them with their attempts:
 - the stretch row relock_fast at every corner;
 - the architecture's loop-gain budget;
 - the crossing case that a row can't hold (tool);
-- the flow bench's CPU.
+- the flow bench's CPU, and the loop, vco and model benches' CPU a corner;
+- CI's wall time (30.1 minutes in CI-16, against 30).

@@ -386,4 +386,6 @@ signoff item, the project's row wake_phase; the others are the project's own.
 | loop-gain-range | the architecture's 0.85-1.4× loop-gain budget is not held; the peaking row holds | Icp·Kvco 1.24-3.03 / 1.45-3.47 / 1.01-2.86 × nominal (CI-13 and CI-16) | the flat-Kvco split of the varactor and the pump code chosen for least peaking (Radtank design notes, "Flat Kvco") |
 | crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners; the crossing run in the design notes stands in | range_low 7.535 GHz at ss with res and cap bcs | the mend recorded in the design notes |
 | flow-cpu | the flow bench's CPU is over its share of the architecture's budget | 24.7 CPU-minutes against about 8 | area-mapped synthesis; a lower placement density; the kit's own routing tracks (Radtank design notes, "The logic through the stock flow") |
+| bench-cpu | loop, vco and model (at tt) are over their CPU budgets a corner; the whole run is within its 150 | loop 7.71 / 7.54 / 7.77, vco 3.3-3.5, model about 5.2 CPU-minutes against 7, 3 and 5 (CI-16 and earlier signoff sims) | loop_full shortened three times; none on these benches |
+| ci-wall | CI's wall time is over the architecture's 30 minutes on 8 cores | 30.1 minutes (CI-16) | none on the wall time itself |
 
