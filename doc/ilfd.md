@@ -10,6 +10,14 @@ CI-10 (commit b8ae147) gave the following at tt / ss / ff:
 - least half lock range of a code 7.25 / 5.50 / 8.50 % of the input;
 - the divider alone (bench ilfd_alone): 4.767 / 3.634 / 5.876 %.
 
+With the divider's release (wrel) in the analog top, its CML flip-flop's clock pairs load op/on by
+about 13 fF a side more. The ilfd bench models them as 13 fF capacitors (the first divider's 53 fF
+scaled by clock-device width; not measured). CI-16 (commit 586be26) gave at tt / ss / ff:
+
+- margin_pct 4.324 / 2.276 / 4.172 % (margin_cal_pct 4.854 / 2.875 / 4.172);
+- free-running 3.448-4.631 / 3.343-4.550 / 3.564-4.704 GHz;
+- least half lock range of a code 7.50 / 5.50 / 8.50 % of the input.
+
 Everything below this paragraph is the schematic with estimated wire loads, as it stood before the
 core was drawn.
 
