@@ -86,7 +86,8 @@ it would not pass. The loop runs with a loop gain of 1.0-3.5 times the architect
 frequency of 2.7-9.6 MHz over bands and corners, wider than the 3 MHz of the specification's
 description (pending list, loop-gain-range).
 
-CI-16 took 142.0 CPU-minutes and 30.1 minutes wall (Radtank CI times).
+CI-16 took 142.0 CPU-minutes and 30.1 minutes wall. CI-17, the same code on commit 9c150f1, gave
+every figure the same in 134.4 CPU-minutes and 29.1 minutes wall (Radtank CI times).
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 ![Lock transient at tt](doc/lock_tt.png)
@@ -141,4 +142,4 @@ datasheet's section "Open items" gives them with their attempts:
 - the architecture's loop-gain budget;
 - the crossing case that a row can't hold (tool);
 - the flow bench's CPU, and the loop, vco and model benches' CPU a corner;
-- CI's wall time (30.1 minutes in CI-16, against 30).
+- CI's wall time, at its edge (30.1 minutes in CI-16, 29.1 in CI-17, against 30).

@@ -26,6 +26,7 @@ Whole runs:
 | CI-14 (a fresh clone of main at 3656fac: CI-13's code and the flow picture script, which CI does not run) | 133.6 CPU-minutes (7918.1 s user + 96.5 s system), within the 150 | 29.1 min (ilfd_core 118 s, radtank 1623 s) | both PASS, rc 0 |
 | CI-15 (commit dcc7de8: the divider's release at wake, wrel; a second pass A a corner; loop_full cut from 0.26 to 0.22 µs; seeds refitted) | 143.3 CPU-minutes (8503.4 s user + 94.8 s system), within the 150 | 31.2 min (ilfd_core 154 s, radtank 1710 s) | ilfd_core PASS; radtank FAIL, rc 2: cold_start 41.268 µs at tt (Radtank design notes, "The divider's release at wake", item 4) |
 | CI-16 (commit 586be26: CI-15 with the controller's fix for the cold start after a wrong-seed branch) | 142.0 CPU-minutes (8429.0 s user + 93.9 s system), within the 150 | 30.1 min (ilfd_core 124 s, radtank 1675 s) | ilfd_core PASS; radtank OPEN, rc 0: wake_phase unmet, on the pending list |
+| CI-17 (a fresh clone of main at 9c150f1: CI-16's code, documents, the pending list and the relock plot script's comment) | 134.4 CPU-minutes (7976.7 s user + 87.7 s system), within the 150 | 29.1 min (ilfd_core 157 s, radtank 1582 s) | ilfd_core PASS; radtank OPEN, rc 0: wake_phase unmet, on the pending list; every figure as CI-16's |
 
 Benches in CI-16:
 
@@ -71,3 +72,6 @@ What the run shows against the budget:
   The whole run took 143.3 CPU-minutes, 31.2 minutes wall.
 - CI-16 took 142.0 CPU-minutes and 30.1 minutes wall, with nothing else running. Its loop benches'
   own records: loop 7.71 / 7.54 / 7.77 CPU-minutes at tt / ss / ff, and loop_full 14.11.
+- CI-17 ran the same code: 134.4 CPU-minutes and 29.1 minutes wall. Its loop benches' own
+  records are 6.58 / 6.31 / 6.64 CPU-minutes for loop and 13.04 for loop_full. The same code varies
+  by about 15 % a bench between quiet runs, as CI-13 (142.6) and CI-14 (133.6) did.

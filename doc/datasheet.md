@@ -117,7 +117,8 @@ left by RESTART, standby or reset).
 ## 5. Figures
 
 Every figure in this section is from CI-16: `.ci/run` on a clean clone of commit 586be26 with an
-empty HOME. It ran `signoff run signoff/ilfd_core.toml` and `signoff run signoff/radtank.toml`,
+empty HOME. CI-17, the same check on commit 9c150f1 (the same code; documents and the pending list
+after CI-16), gave every figure the same. It ran `signoff run signoff/ilfd_core.toml` and `signoff run signoff/radtank.toml`,
 whole, with the drawn divider core's extraction and the other cells' schematics with estimated wire
 loads. The verdicts:
 - signoff/ilfd_core.toml: SIGNOFF PASS.
@@ -386,6 +387,6 @@ signoff item, the project's row wake_phase; the others are the project's own.
 | loop-gain-range | the architecture's 0.85-1.4× loop-gain budget is not held; the peaking row holds | Icp·Kvco 1.24-3.03 / 1.45-3.47 / 1.01-2.86 × nominal (CI-13 and CI-16) | the flat-Kvco split of the varactor and the pump code chosen for least peaking (Radtank design notes, "Flat Kvco") |
 | crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners; the crossing run in the design notes stands in | range_low 7.535 GHz at ss with res and cap bcs | the mend recorded in the design notes |
 | flow-cpu | the flow bench's CPU is over its share of the architecture's budget | 24.7 CPU-minutes against about 8 | area-mapped synthesis; a lower placement density; the kit's own routing tracks (Radtank design notes, "The logic through the stock flow") |
-| bench-cpu | loop, vco and model (at tt) are over their CPU budgets a corner; the whole run is within its 150 | loop 7.71 / 7.54 / 7.77, vco 3.3-3.5, model about 5.2 CPU-minutes against 7, 3 and 5 (CI-16 and earlier signoff sims) | loop_full shortened three times; none on these benches |
-| ci-wall | CI's wall time is over the architecture's 30 minutes on 8 cores | 30.1 minutes (CI-16) | none on the wall time itself |
+| bench-cpu | vco and model (at tt) are over their CPU budgets a corner, and loop is at its edge; the whole run is within its 150 | vco 3.3-3.5, model about 5.2 CPU-minutes against 3 and 5 (earlier signoff sims); loop 6.3-6.6 in CI-17, 7.5-7.8 in CI-16, against 7 | loop_full shortened three times; none on these benches |
+| ci-wall | CI's wall time is at the architecture's 30 minutes on 8 cores | 29.1 minutes in CI-17, 30.1 in CI-16 | none on the wall time itself |
 
