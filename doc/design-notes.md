@@ -1744,3 +1744,6 @@ for ten transistor cycles at each corner measuring that edge.
   - signoff/radtank.toml: SIGNOFF OPEN. Every locked row is met; wake_phase is unmet and pending.
   - The wake figures are CI-15's to the picosecond.
   - cold_start is 33.01 / 38.49 / 30.86 µs at tt / ss / ff.
+- **CI-17** (a fresh clone of main at 9c150f1: the same code, with documents and the pending list
+  after CI-16): rc 0, 134.4 CPU-minutes, 29.1 minutes wall, the same verdicts, and every row's
+  figure the same as CI-16's.
