@@ -142,4 +142,4 @@ datasheet's section "Open items" gives them with their attempts:
 - the architecture's loop-gain budget;
 - the crossing case that a row can't hold (tool);
 - the flow bench's CPU, and the loop, vco and model benches' CPU a corner;
-- CI's wall time, at its edge (30.1 minutes in CI-16, 29.1 in CI-17, against 30).
+- CI's wall time, at its edge (30.1 minutes in CI-16, 29.1 in CI-17, 31.0 in CI-18, against 30).

@@ -27,6 +27,7 @@ Whole runs:
 | CI-15 (commit dcc7de8: the divider's release at wake, wrel; a second pass A a corner; loop_full cut from 0.26 to 0.22 µs; seeds refitted) | 143.3 CPU-minutes (8503.4 s user + 94.8 s system), within the 150 | 31.2 min (ilfd_core 154 s, radtank 1710 s) | ilfd_core PASS; radtank FAIL, rc 2: cold_start 41.268 µs at tt (Radtank design notes, "The divider's release at wake", item 4) |
 | CI-16 (commit 586be26: CI-15 with the controller's fix for the cold start after a wrong-seed branch) | 142.0 CPU-minutes (8429.0 s user + 93.9 s system), within the 150 | 30.1 min (ilfd_core 124 s, radtank 1675 s) | ilfd_core PASS; radtank OPEN, rc 0: wake_phase unmet, on the pending list |
 | CI-17 (a fresh clone of main at 9c150f1: CI-16's code, documents, the pending list and the relock plot script's comment) | 134.4 CPU-minutes (7976.7 s user + 87.7 s system), within the 150 | 29.1 min (ilfd_core 157 s, radtank 1582 s) | ilfd_core PASS; radtank OPEN, rc 0: wake_phase unmet, on the pending list; every figure as CI-16's |
+| CI-18 (a fresh clone of main at 8ed6afb: CI-17's code, with documents and the pending list's own rows after it) | 145.1 CPU-minutes (8610.0 s user + 93.4 s system), within the 150 | 31.0 min (ilfd_core 131 s, radtank 1723 s) | ilfd_core PASS; radtank OPEN, rc 0: wake_phase unmet, on the pending list |
 
 Benches in CI-16:
 
