@@ -4,11 +4,11 @@ Each run below is `.ci/run` on a clean clone with an empty HOME and a copy of sh
 under `/usr/bin/time -v`, on this 8-core machine, with signoff running the benches side by side. The
 whole run's CPU and wall come from `/usr/bin/time`.
 
-The bench table is from CI-16, the last whole run whose folders were read for it. Each bench's wall
+The bench table is from CI-18, the last whole run. Each bench's wall
 time is read from its run folder's file times (first file written to last). CPU (user + system)
 comes from the bench's own record where it keeps one: loop_run.txt and full_run.txt for the loop
 benches, and the model bench's line for its noise runs. Otherwise it comes from a `signoff sim` of
-the same bench, named in the table. Per-bench CPU for the other benches was not measured in CI-16
+the same bench, named in the table. Per-bench CPU for the other benches was not measured in CI-18
 itself.
 
 Whole runs:
@@ -29,21 +29,21 @@ Whole runs:
 | CI-17 (a fresh clone of main at 9c150f1: CI-16's code, documents, the pending list and the relock plot script's comment) | 134.4 CPU-minutes (7976.7 s user + 87.7 s system), within the 150 | 29.1 min (ilfd_core 157 s, radtank 1582 s) | ilfd_core PASS; radtank OPEN, rc 0: wake_phase unmet, on the pending list; every figure as CI-16's |
 | CI-18 (a fresh clone of main at 8ed6afb: CI-17's code, with documents and the pending list's own rows after it) | 145.1 CPU-minutes (8610.0 s user + 93.4 s system), within the 150 | 31.0 min (ilfd_core 131 s, radtank 1723 s) | ilfd_core PASS; radtank OPEN, rc 0: wake_phase unmet, on the pending list |
 
-Benches in CI-16:
+Benches in CI-18:
 
 | bench | runs | wall a run (tt / ss / ff) | CPU a run | budget (Radtank architecture, CPU-minutes) |
 |---|---|---|---|---|
-| vco | 3 corners | 3.4 / 3.5 / 3.5 min | 3.4 / 3.3 / 3.5 min (`signoff sim` at 58333e9, before the drawn core) | 3 a corner: over by about 0.4 |
-| ilfd | 3 corners, 2 ngspice at once | 3.8 / 3.7 / 4.4 min | ss 5.2 min (`signoff sim` at 5ab6804, the same cells but for the release flip-flop's 13 fF a side) | 5 a corner: about at it |
-| pfdcp | 18 (6 mismatch samples a corner) | 0.5 to 0.8 min a sample | about 0.5 to 1.2 min a sample (CI-6) | 20 in all: about 15 |
-| model | 3 corners | 5.3 / 4.0 / 4.1 min | tt 5.2 min (`signoff sim` at the jitter branch's last commit), of which the noise runs 1.38 (the bench's own line in CI-16); ss 3.5, ff 3.4 (`signoff sim` at d15e5ed and 5be98bc) | 5 a corner: tt over by about 0.2 |
-| loop | 3 corners | 6.3 / 6.2 / 6.5 min | 7.71 / 7.54 / 7.77 min (recorded) | 7 a corner: over by 0.5 to 0.8 |
-| loop_full (0.22 µs) | tt | 14.8 min | 14.11 min (recorded) | 27: within |
-| logic | no corner | 3.4 min | 2.9 min (`signoff sim` at 0c5a735's cases) | 12 with reset and flow |
+| vco | 3 corners | 3.7 / 3.9 / 3.9 min | 3.4 / 3.3 / 3.5 min (`signoff sim` at 58333e9, before the drawn core) | 3 a corner: over by about 0.4 |
+| ilfd | 3 corners, 2 ngspice at once | 4.1 / 4.0 / 4.4 min | ss 5.2 min (`signoff sim` at 5ab6804, the same cells but for the release flip-flop's 13 fF a side) | 5 a corner: about at it |
+| pfdcp | 18 (6 mismatch samples a corner) | 0.5 to 0.9 min a sample | about 0.5 to 1.2 min a sample (CI-6) | 20 in all: about 15 |
+| model | 3 corners | 5.3 / 4.0 / 4.1 min | tt 5.2 min (`signoff sim` at the jitter branch's last commit), of which the noise runs 1.32 (the bench's own line in CI-18); ss 3.5, ff 3.4 (`signoff sim` at d15e5ed and 5be98bc) | 5 a corner: tt over by about 0.2 |
+| loop | 3 corners | 6.4 / 6.1 / 6.4 min | 7.66 / 7.39 / 7.73 min (recorded; 6.58 / 6.31 / 6.64 in CI-17) | 7 a corner: over by 0.4 to 0.7 in CI-18, within in CI-17 |
+| loop_full (0.22 µs) | tt | 15.0 min | 14.41 min (recorded) | 27: within |
+| logic | no corner | 3.0 min | 2.9 min (`signoff sim` at 0c5a735's cases) | 12 with reset and flow |
 | reset | no corner | under 1 s | under 1 s | (in the 12 above) |
-| flow | no corner | 14.7 min | 24.7 min (`signoff sim` at the flow branch's last commit, /usr/bin/time) | in the 12 above: over by about 17 (pending list, flow-cpu) |
-| ilfd_alone (signoff/ilfd_core.toml) | 3 corners | 2.5 / 1.7 / 1.9 min (CI-13) | ss 2.4 min (`signoff sim` at 5ab6804); the whole configuration 124 s wall | 10 in all: within |
-| faults | 4: cal_run_edge (logic bench), vco_bank_bit3_short (vco, 3 corners), lpf_wl_swapped (model, 3 corners), ilfd_drain_strap_missing (LVS of ilfd_core) | 326 s for radtank's three side by side; 2 s for the layout fault | about 3 + 10 + 13 min (the benches' own costs above) | 30 |
+| flow | no corner | 15.5 min | 24.7 min (`signoff sim` at the flow branch's last commit, /usr/bin/time) | in the 12 above: over by about 17 (pending list, flow-cpu) |
+| ilfd_alone (signoff/ilfd_core.toml) | 3 corners | 2.5 / 1.7 / 1.9 min (CI-13) | ss 2.4 min (`signoff sim` at 5ab6804); the whole configuration 131 s wall | 10 in all: within |
+| faults | 4: cal_run_edge (logic bench), vco_bank_bit3_short (vco, 3 corners), lpf_wl_swapped (model, 3 corners), ilfd_drain_strap_missing (LVS of ilfd_core) | 329 s for radtank's three side by side; 3 s for the layout fault | about 3 + 10 + 13 min (the benches' own costs above) | 30 |
 
 Benches with no row (chain, vwin, bias, loop_behav) are not run by `signoff run`.
 

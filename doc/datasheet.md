@@ -387,6 +387,6 @@ signoff item, the project's row wake_phase; the others are the project's own.
 | loop-gain-range | the architecture's 0.85-1.4× loop-gain budget is not held; the peaking row holds | Icp·Kvco 1.24-3.03 / 1.45-3.47 / 1.01-2.86 × nominal (CI-13 and CI-16) | the flat-Kvco split of the varactor and the pump code chosen for least peaking (Radtank design notes, "Flat Kvco") |
 | crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners; the crossing run in the design notes stands in | range_low 7.535 GHz at ss with res and cap bcs | the mend recorded in the design notes |
 | flow-cpu | the flow bench's CPU is over its share of the architecture's budget | 24.7 CPU-minutes against about 8 | area-mapped synthesis; a lower placement density; the kit's own routing tracks (Radtank design notes, "The logic through the stock flow") |
-| bench-cpu | vco and model (at tt) are over their CPU budgets a corner, and loop is at its edge; the whole run is within its 150 | vco 3.3-3.5, model about 5.2 CPU-minutes against 3 and 5 (earlier signoff sims); loop 6.3-6.6 in CI-17, 7.5-7.8 in CI-16, against 7 | loop_full shortened three times; none on these benches |
+| bench-cpu | vco and model (at tt) are over their CPU budgets a corner, and loop is at its edge; the whole run is within its 150 | vco 3.3-3.5, model about 5.2 CPU-minutes against 3 and 5 (earlier signoff sims); loop 6.3-6.6 in CI-17, 7.4-7.8 in CI-16 and CI-18, against 7 | loop_full shortened three times; none on these benches |
 | ci-wall | CI's wall time is at the architecture's 30 minutes on 8 cores | 29.1 minutes in CI-17, 30.1 in CI-16, 31.0 in CI-18 | none on the wall time itself |
 

@@ -1720,6 +1720,18 @@ for ten transistor cycles at each corner measuring that edge.
    - The logic bench passes its 22 cases, and the fault cal_run_edge is still caught: 16 failures,
      centring among them.
 
+5. **The jitter estimate's divider run stopped on a missing vector.** Symptom: the model bench at tt
+   (by hand) failed with "no such vector xdiv.d2n". Cause: the divider subcircuit now brings the
+   ILFD's output out as ports d2p/d2n, so the deck's net is d2p, not xdiv.d2p. Fix: the noise
+   stages name d2p/d2n. They also take the cml2cmos's inputs crossed and fb from the last stage's
+   qb, as the chain now has them.
+6. **The ILFD bench doubled its CPU with wrel in it.** Symptom: the ilfd bench at ss took 10.4
+   CPU-minutes by hand, against 5.2 before. That run was beside other runs, so part of it is load.
+   Cause: the whole cell (40 MOSFETs) loaded op/on, and it nearly doubled the deck's devices.
+   Fix: the bench loads op/on with the flip-flop's clock pairs as 13 fF a side, the first divider's
+   53 fF scaled by clock-device width. This is an estimate, not measured. The whole analog top in
+   the loop benches keeps the real cell.
+
 ### Runs
 - **Scratch decks by hand** (tt, ss, ff): the whole analog top with the PFD held, references 128 ps
   apart. These are the attempts above.
