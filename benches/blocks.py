@@ -104,8 +104,9 @@ bd vd 0 v=v(tp)-v(tn)
 """
 
 
-def osc_measure(tag):
-    """.control lines for one point: frequency and tp amplitude after the kick; one `ro:` line."""
+def osc_measure(name, tag):
+    """.control lines for one point of run NAME: frequency and tp amplitude after the kick, one row
+    `ro TAG f amp` of the run's values file."""
     return f"""tran 2.5p 4.5n 0 2.5p
 meas tran t1 when vd=0 rise=3 from=1.5n
 meas tran t2 when vd=0 rise=19 from=1.5n
@@ -113,7 +114,7 @@ meas tran vmax max v(tp) from=3n to=4.5n
 meas tran vmin min v(tp) from=3n to=4.5n
 let f = 16/(t2-t1)
 let amp = (vmax-vmin)/2
-echo "ro: {tag} $&f $&amp"
+{rtsim.put(name, "ro", tag, "$&f", "$&amp")}
 destroy all
 """
 
@@ -125,18 +126,18 @@ def osc_sweep(pool, corner, points, group=24, trim=8):
     groups = [points[i:i + group] for i in range(0, len(points), group)]
 
     def one(k):
+        name = f"osc_{k:02d}"
         body = oscillator_deck(vdd, trim) + ".control\n"
         for j, (b, vt) in enumerate(groups[k]):
-            body += alter_bits("b", BAND, b, vdd) + f"alter vtune dc = {vt}\n" + osc_measure(j)
+            body += alter_bits("b", BAND, b, vdd) + f"alter vtune dc = {vt}\n" + osc_measure(name, j)
         body += ".endc\n"
-        text, _ = pool.run(f"osc_{k:02d}", body, OSC_LEVELS)
-        got = {}
-        for ln in text.splitlines():
-            if ln.startswith("ro:"):
-                _, j, f, a = ln.split()
-                got[groups[k][int(j)]] = (float(f), float(a))
-        if len(got) != len(groups[k]) or any(not (f > 1e9) for f, _ in got.values()):
-            raise rtsim.SimError(f"osc_{k:02d}: the oscillator did not oscillate at every point")
+        _, d = pool.run(name, body, OSC_LEVELS)
+        rows = rtsim.values(d, name, {"ro": 3})["ro"]
+        if [j for j, _, _ in rows] != list(range(len(groups[k]))):
+            raise rtsim.SimError(f"{name}: {len(rows)} points written of {len(groups[k])}")
+        got = {groups[k][int(j)]: (f, a) for j, f, a in rows}
+        if any(not (f > 1e9) for f, _ in got.values()):
+            raise rtsim.SimError(f"{name}: the oscillator did not oscillate at every point")
         return got
 
     out = {}

@@ -4,7 +4,6 @@
 # Usage: python3 -m benches.ilfd
 import itertools
 import math
-import os
 import sys
 
 import numpy as np
@@ -59,9 +58,9 @@ def oscillator(pool, corner):
     # (b) the tank's resistance at tp: band 31 at vdd/2 with 1 kohm through 10 pF on tp
     body = (blocks.oscillator_deck(vdd).replace(".options", "rx tp xrx 1k\ncx xrx 0 10p\n.options")
             + ".control\n" + blocks.alter_bits("b", blocks.BAND, 31, vdd) + f"alter vtune dc = {vdd/2}\n"
-            + blocks.osc_measure(0) + ".endc\n")
-    text, _ = pool.run("osc_rth", body, blocks.OSC_LEVELS)
-    a1 = [float(ln.split()[3]) for ln in text.splitlines() if ln.startswith("ro:")]
+            + blocks.osc_measure("osc_rth", 0) + ".endc\n")
+    _, d = pool.run("osc_rth", body, blocks.OSC_LEVELS)
+    a1 = [a for _, _, a in rtsim.values(d, "osc_rth", {"ro": 3})["ro"]]
     if len(a1) != 1 or not a1[0] > 0.05:
         raise rtsim.SimError("osc_rth: the loaded oscillator's swing was not measured")
     rth = 1e3 * (got[(31, vdd / 2)][1] / a1[0] - 1)
@@ -83,13 +82,13 @@ vibias ibias nib 0
 rib nib 0 1k
 .control
 op
-echo "rt: vb = $&v(vb)"
-echo "rt: vbn = $&v(vbn)"
+{rtsim.put("bias_op", "vb", "$&v(vb)")}
+{rtsim.put("bias_op", "vbn", "$&v(vbn)")}
 .endc
 """
-    text, _ = pool.run("bias_op", body, ("coils",))
-    r = rtsim.results(text)
-    if not (0.3 < r.get("vb", 0) < vdd and 0.3 < r.get("vbn", 0) < vdd):
+    _, d = pool.run("bias_op", body, ("coils",))
+    r = rtsim.scalars(d, "bias_op", ("vb", "vbn"))
+    if not (0.3 < r["vb"] < vdd and 0.3 < r["vbn"] < vdd):
         raise rtsim.SimError(f"bias_op: no bias point ({r})")
     return r["vb"], r["vbn"]
 
@@ -101,7 +100,9 @@ def thevenin(fin, amp, rth, dc):
     return (f"vth th 0 sin({dc} {amp} {fin})\nrth th inj {rth}\nlth th inj {lth}\ncth th inj {cth}\n")
 
 
-def ilfd_deck(corner, code, bias, src, tstop, out):
+def ilfd_deck(corner, code, bias, src, tstop, name):
+    """The run NAME: its waveform op - on into NAME.txt, its amplitude and supply current into its
+    values file."""
     vdd = corner.vdd
     vb, vbn = bias
     return f"""
@@ -123,22 +124,21 @@ creln on 0 13f
 .control
 set wr_singlescale
 tran 2.5p {tstop} 0 2.5p
-wrdata {out} v(op)-v(on)
+wrdata {name}.txt v(op)-v(on)
 meas tran vmax max v(op) from={tstop*0.6} to={tstop} > /dev/null
 meas tran vmin min v(op) from={tstop*0.6} to={tstop} > /dev/null
 meas tran idd avg i(vdd) from={tstop*0.6} to={tstop} > /dev/null
 let amp = (vmax-vmin)/2
 let ii = -idd
-echo "rt: amp = $&amp"
-echo "rt: idd = $&ii"
+{rtsim.put(name, "amp", "$&amp")}
+{rtsim.put(name, "idd", "$&ii")}
 .endc
 """
 
 
-def crossings(path):
-    """Rising zero crossings of a wrdata waveform (linear interpolation); the file is then removed."""
-    d = np.loadtxt(path)
-    os.remove(path)
+def crossings(folder, name):
+    """Rising zero crossings of run NAME's waveform (linear interpolation); the file is then removed."""
+    d = rtsim.wrdata(folder / f"{name}.txt", name, 2)
     t, v = d[:, 0], d[:, 1]
     i = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
     return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
@@ -156,22 +156,23 @@ class Divider:
     def free(self, code):
         name = f"fr_{code:02d}"
         src = f"vth inj 0 dc {self.corner.vdd/2}\n"
-        text, d = self.pool.run(name, ilfd_deck(self.corner, code, self.bias, src, T_FREE, name + ".txt"), LEVELS)
+        _, d = self.pool.run(name, ilfd_deck(self.corner, code, self.bias, src, T_FREE, name), LEVELS)
         self.runs += 1
-        tc = crossings(d / (name + ".txt"))
+        tc = crossings(d, name)
         tc = tc[tc > T_FREE / 2]
         if len(tc) < 12:
             raise rtsim.SimError(f"{name}: trim {code} does not oscillate free-running")
-        r = rtsim.results(text)
+        r = rtsim.scalars(d, name, ("amp", "idd"))
         return dict(f=(len(tc) - 1) / (tc[-1] - tc[0]), amp=r["amp"], idd=r["idd"])
 
     def locks(self, code, fin):
         """A run at input fin from the kick: is the output held at fin/2 over the last T_JUDGE?"""
         name = f"dr_{code:02d}_{fin/1e9:.5f}"
         src = thevenin(fin, self.amp, self.rth, self.corner.vdd / 2)
-        _, d = self.pool.run(name, ilfd_deck(self.corner, code, self.bias, src, T_DIRECT, name + ".txt"), LEVELS)
+        _, d = self.pool.run(name, ilfd_deck(self.corner, code, self.bias, src, T_DIRECT, name), LEVELS)
         self.runs += 1
-        tc = crossings(d / (name + ".txt"))
+        tc = crossings(d, name)
+        (d / f"{name}.values").unlink(missing_ok=True)     # its amplitude and current: not used here
         tc = tc[tc > T_DIRECT - T_JUDGE]
         if len(tc) < 20:
             raise rtsim.SimError(f"{name}: no output")

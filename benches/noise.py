@@ -54,9 +54,8 @@ def isf_run(pool, corner, band, vtune, trim, f0):
     """Crossing times of tp - tn, the kick times and the unkicked cycle before the first kick."""
     body, times, t_stop = isf_deck(corner.vdd, band, vtune, trim, f0)
     _, d = pool.run("noise_isf", body, blocks.OSC_LEVELS, minutes=20)
-    w = np.loadtxt(d / "isf.txt")
-    (d / "isf.txt").unlink()
-    t, vp, vn = w[:, 0], w[:, 1], w[:, 3] if w.shape[1] > 3 else w[:, 2]
+    w = rtsim.wrdata(d / "isf.txt", "noise_isf", 3)          # wr_singlescale: time, v(tp), v(tn)
+    t, vp, vn = w[:, 0], w[:, 1], w[:, 2]
     vd = vp - vn
     i = np.nonzero((vd[:-1] < 0) & (vd[1:] >= 0))[0]
     tc = t[i] - vd[i] * (t[i + 1] - t[i]) / (vd[i + 1] - vd[i])
@@ -102,14 +101,15 @@ def core_noise_run(pool, corner, band, vtune, trim, f0, cycle, hp, hn):
                      "destroy all\n")
     body += ".endc\n"
     _, d = pool.run("noise_core", body, blocks.OSC_LEVELS, minutes=20)
+    want = ("onoise_spectrum",)
     white, white_dev, flick = [], [], []
     for k in range(len(ph)):
-        w = read_noise(d / f"cn_w{k}.raw")
+        w = read_noise(d / f"cn_w{k}.raw", "noise_core", want)
         white.append(float(dict(w)["onoise_spectrum"][0] ** 2))
         white_dev.append(device_totals(w, 0, flicker=None))
         per = {}
         for tag in "pns":
-            r = read_noise(d / f"cn_{tag}{k}.raw")
+            r = read_noise(d / f"cn_{tag}{k}.raw", "noise_core", want)
             for dev, v in device_totals(r, None, flicker=True).items():
                 per.setdefault(dev, {})[tag] = v              # array over (1e5, 1e6), A/sqrt(Hz)
         flick.append(per)
@@ -118,18 +118,31 @@ def core_noise_run(pool, corner, band, vtune, trim, f0, cycle, hp, hn):
     return dict(white=np.array(white), white_dev=white_dev, flicker=flick, fl_freqs=np.array([1e5, 1e6]))
 
 
-def read_noise(path):
-    """The vectors of an ASCII raw file as [(name, values)], names in lower case, in file order."""
-    lines = path.read_text().splitlines()
-    i = next(k for k, ln in enumerate(lines) if ln.startswith("No. Variables:"))
-    nvar = int(lines[i].split(":")[1])
-    npts = int(next(ln for ln in lines if ln.startswith("No. Points:")).split(":")[1])
-    j = next(k for k, ln in enumerate(lines) if ln.startswith("Variables:"))
-    names = [lines[j + 1 + k].split("\t")[2].strip().lower() for k in range(nvar)]
-    j = next(k for k, ln in enumerate(lines) if ln.startswith("Values:")) + 1
-    vals = [ln.split()[-1] for ln in lines[j:] if ln.strip()]
-    data = np.array([complex(*map(float, v.split(","))) if "," in v else float(v) for v in vals])
-    data = np.abs(data).reshape(npts, nvar)
+def read_noise(path, run, want=()):
+    """The vectors of an ASCII raw file (ngspice's `write`) of run RUN as [(name, values)], names in
+    lower case, in file order. A missing file, a header or value that can't be read, a count of values
+    that isn't points x variables, a value that is not finite, or a vector of `want` missing raises
+    SimError naming the run."""
+    if not path.exists():
+        raise rtsim.SimError(f"{run}: the run wrote no {path.name} ({path})")
+    try:
+        lines = path.read_text().splitlines()
+        i = next(k for k, ln in enumerate(lines) if ln.startswith("No. Variables:"))
+        nvar = int(lines[i].split(":")[1])
+        npts = int(next(ln for ln in lines if ln.startswith("No. Points:")).split(":")[1])
+        j = next(k for k, ln in enumerate(lines) if ln.startswith("Variables:"))
+        names = [lines[j + 1 + k].split("\t")[2].strip().lower() for k in range(nvar)]
+        j = next(k for k, ln in enumerate(lines) if ln.startswith("Values:")) + 1
+        vals = [ln.split()[-1] for ln in lines[j:] if ln.strip()]
+        data = np.array([complex(*map(float, v.split(","))) if "," in v else float(v) for v in vals])
+        data = np.abs(data).reshape(npts, nvar)
+    except (StopIteration, IndexError, ValueError) as e:
+        raise rtsim.SimError(f"{run}: {path} can't be read as an ASCII raw file ({type(e).__name__}: {e})") from None
+    if npts < 1 or not np.all(np.isfinite(data)):
+        raise rtsim.SimError(f"{run}: {path} holds no points or a value that is not finite")
+    missing = [n for n in want if n not in names]
+    if missing:
+        raise rtsim.SimError(f"{run}: {path} has no vector {', '.join(missing)}")
     return [(n, data[:, k]) for k, n in enumerate(names)]
 
 
@@ -197,7 +210,7 @@ write cp_off.raw all
     _, d = pool.run("noise_cp", body, ())
     out = {}
     for tag in ("on", "off"):
-        v = dict(read_noise(d / f"cp_{tag}.raw"))
+        v = dict(read_noise(d / f"cp_{tag}.raw", "noise_cp", ("frequency", "onoise_spectrum")))
         out[tag] = (v["frequency"], v["onoise_spectrum"] ** 2)
     return out
 
@@ -216,7 +229,7 @@ write lpf.raw all
 .endc
 """
     _, d = pool.run("noise_lpf", body, ())
-    v = read_noise(d / "lpf.raw")
+    v = read_noise(d / "lpf.raw", "noise_lpf", ("frequency",))
     dv = dict(v)
     # the 1e15 ohm stand-in for the pump's output is no part of the filter: only the lpf's devices
     s = sum(x ** 2 for dev, x in device_totals(v, None, None).items() if dev.startswith("xlpf"))
@@ -245,11 +258,12 @@ noise v(refb) vref dec 10 1e7 1e9
 setplot noise1
 let sw = mean(inoise_spectrum^2)
 let vin = sqrt(sw*{bw:.4e})
-echo "rt: vtrip = $vt"
-echo "rt: vin_rms = $&vin"
+{rtsim.put("noise_refbuf", "vtrip", "$vt")}
+{rtsim.put("noise_refbuf", "vin_rms", "$&vin")}
 .endc
 """
-    r = rtsim.results(pool.run("noise_refbuf", body, ())[0])
+    _, d = pool.run("noise_refbuf", body, ())
+    r = rtsim.scalars(d, "noise_refbuf", ("vtrip", "vin_rms"))
     return r["vin_rms"] / (vdd / t_edge), r
 
 
@@ -377,7 +391,7 @@ def div_noise_deck(vdd, trim, edges):
     ctl = [".control", "set filetype=ascii"]
     for j, (name, out) in enumerate(outs):
         ctl += [f"noise {out} vdum dec 10 1e7 1e9", "setplot noise1",
-                "let sw = mean(onoise_spectrum^2)", f"echo \"rt: sw{j} = $&sw\"", "destroy all"]
+                "let sw = mean(onoise_spectrum^2)", rtsim.put("noise_div", f"sw{j}", "$&sw"), "destroy all"]
     ctl += [".endc"]
     return "\n".join(lines + ctl) + "\n", [n for n, _ in outs]
 
@@ -387,13 +401,13 @@ def div_edge_run(pool, corner, trim, f0, amp):
     vdd = corner.vdd
     body, nodes = div_tran_deck(vdd, trim, f0, amp)
     _, d = pool.run("noise_div_tran", body, DIV_LEVELS, minutes=20)
-    raw = np.loadtxt(d / "div.txt", skiprows=1)
-    (d / "div.txt").unlink()
+    raw = rtsim.wrdata(d / "div.txt", "noise_div_tran", 1 + len(nodes), names=True)
     t = raw[:, 0]
     w = {n: raw[:, 1 + k] for k, n in enumerate(nodes)}
     edges = div_edges(t, w, vdd)
     body, names = div_noise_deck(vdd, trim, edges)
-    r = rtsim.results(pool.run("noise_div", body, DIV_LEVELS)[0])
+    _, d = pool.run("noise_div", body, DIV_LEVELS)
+    r = rtsim.scalars(d, "noise_div", [f"sw{j}" for j in range(len(names))])
     out = []
     for j, name in enumerate(names):
         x = next(e for e in edges if e["name"] == name)

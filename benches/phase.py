@@ -1,21 +1,33 @@
 # =====================================================================================================
 # phase.py: loop run phase error from ngspice's raw file
 # =====================================================================================================
+from pathlib import Path
+
 import numpy as np
 from spicelib import RawRead
 
 
 def read_raw(path):
-    """Vectors of an ngspice raw file, by name (v(x) as x), read by spicelib's RawRead."""
-    raw = RawRead(str(path), dialect="ngspice", verbose=False)
-    out = {}
-    for name in raw.get_trace_names():
-        key = name.lower()
-        if key.startswith("v(") and key.endswith(")"):
-            key = key[2:-1]
-        out[key] = np.asarray(raw.get_trace(name).get_wave(), dtype=float)
-    if "time" not in out:
+    """Vectors of an ngspice raw file, by name (v(x) as x), read by spicelib's RawRead. A file that is
+    missing or can't be read, one without a time vector, or a vector with a value that is not finite
+    raises ValueError naming the file (and so the run that wrote it)."""
+    if not Path(path).exists():
+        raise ValueError(f"{path}: the run wrote no raw file")
+    try:
+        raw = RawRead(str(path), dialect="ngspice", verbose=False)
+        out = {}
+        for name in raw.get_trace_names():
+            key = name.lower()
+            if key.startswith("v(") and key.endswith(")"):
+                key = key[2:-1]
+            out[key] = np.asarray(raw.get_trace(name).get_wave(), dtype=float)
+    except Exception as e:          # spicelib raises its own and the struct module's errors
+        raise ValueError(f"{path}: the raw file can't be read ({type(e).__name__}: {e})") from None
+    if "time" not in out or len(out["time"]) < 2:
         raise ValueError(f"{path}: no time vector")
+    bad = [k for k, v in out.items() if len(v) != len(out["time"]) or not np.all(np.isfinite(v))]
+    if bad:
+        raise ValueError(f"{path}: vector {', '.join(bad)} is short or holds a value that is not finite")
     return out
 
 

@@ -5,12 +5,25 @@ import os
 import sys
 from pathlib import Path
 
-from benches import phase  # noqa: E402
+from benches import phase
 
-run = Path(os.environ.get("SIGNOFF_DIR", "."))
-vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-v = phase.read_raw(run / "loop_behav.raw")
-tf, err = phase.phase_errors(v["time"], v["ref"], v["fb"], vdd / 2)
-(run / "phase_error.csv").write_text("t_s,err_s\n" + "".join(f"{a:.6e},{b:.6e}\n" for a, b in zip(tf, err)))
-for name, value in phase.figures(tf, err).items():
-    print(f"{name} = {value:.4g}")
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    v = phase.read_raw(run / "loop_behav.raw")
+    for key in ("ref", "fb"):
+        if key not in v:
+            raise ValueError(f"{run / 'loop_behav.raw'}: no vector {key}")
+    tf, err = phase.phase_errors(v["time"], v["ref"], v["fb"], vdd / 2)
+    (run / "phase_error.csv").write_text("t_s,err_s\n" + "".join(f"{a:.6e},{b:.6e}\n" for a, b in zip(tf, err)))
+    for name, value in phase.figures(tf, err).items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as e:
+        print(f"phase_post (bench loop_behav): {e}", file=sys.stderr)
+        sys.exit(1)

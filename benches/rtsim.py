@@ -1,10 +1,13 @@
 # =====================================================================================================
 # rtsim.py: ngspice runs for the command benches
 # =====================================================================================================
+import math
 import os
 import re
 import subprocess
 from pathlib import Path
+
+import numpy as np
 
 ROOT     = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -82,10 +85,14 @@ class Corner:
 
 
 def run(corner, name, body, levels=("coils",), minutes=30):
-    """Write NAME.sp in the corner's folder (title, includes, body), run ngspice, return the log text."""
+    """Write NAME.sp in the corner's folder (title, includes, body), run ngspice, return the log text.
+
+    The log is for errors and progress only: a figure is read from a file the run writes (values(),
+    scalars(), wrdata()), never from the log, where ngspice's notes can split a line."""
     deck = f"* {name}\n" + corner.include(*levels) + "\n" + body.strip() + "\n.end\n"
     path = corner.dir / f"{name}.sp"
     path.write_text(deck)
+    (corner.dir / f"{name}.values").unlink(missing_ok=True)      # a row of an earlier run is never read
     log = corner.dir / f"{name}.log"
     # ngspice writes straight into the log, so that a run's progress can be read while it runs.
     with open(log, "w") as out:
@@ -103,9 +110,65 @@ def run(corner, name, body, levels=("coils",), minutes=30):
     return text
 
 
-def results(text):
-    """The `rt: key = value` lines of a run's log, as floats."""
-    out = {}
-    for m in re.finditer(r"^rt:\s*(\w+)\s*=\s*(\S+)", text, re.M):
-        out[m.group(1)] = float(m.group(2))
+# ---------------------------------------------------------------- figures from the runs' files
+#
+# ngspice prints its convergence notes ("Starting dynamic gmin stepping") on stderr, unbuffered, while
+# `echo` goes to stdout, buffered when stdout is a file: in a run's log a note can land inside an echo
+# line. An echo redirected to a file (`echo ... >> NAME.values`) holds only what the echo wrote, so
+# the benches write every value there, or with wrdata or write, and read it back here. A file or a row
+# that can't be read stops the bench with the run's name.
+
+def put(name, *fields):
+    """A .control line that appends one row to run NAME's values file (NAME.values in its folder):
+    the fields joined by spaces, with ngspice's `$&vector` and `$variable` expanded as in any echo."""
+    return f'echo "{" ".join(str(f) for f in fields)}" >> {name}.values'
+
+
+def values(folder, name, shape):
+    """{tag: [row, ...]} of run NAME's values file, each row a tuple of floats; shape gives each tag's
+    number of values. A missing file, an unknown tag, a row with another number of fields or a value
+    that is not a finite number raises SimError naming the run."""
+    path = Path(folder) / f"{name}.values"
+    if not path.exists():
+        raise SimError(f"{name}: the run wrote no values file ({path})")
+    out = {tag: [] for tag in shape}
+    for k, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        parts = line.split()
+        if not parts or parts[0] not in shape or len(parts) != 1 + shape[parts[0]]:
+            raise SimError(f"{name}: row {k} of {path} can't be read: {line!r}")
+        try:
+            row = tuple(float(x) for x in parts[1:])
+        except ValueError:
+            raise SimError(f"{name}: row {k} of {path} holds a value that is not a number: {line!r}") from None
+        if not all(math.isfinite(x) for x in row):
+            raise SimError(f"{name}: row {k} of {path} holds a value that is not finite: {line!r}")
+        out[parts[0]].append(row)
     return out
+
+
+def scalars(folder, name, keys):
+    """{key: value} of run NAME's values file, whose rows are `key value`, each key exactly once."""
+    got = values(folder, name, {k: 1 for k in keys})
+    short = [k for k in keys if len(got[k]) != 1]
+    if short:
+        raise SimError(f"{name}: {', '.join(short)} not written once in {Path(folder) / (name + '.values')}")
+    return {k: got[k][0][0] for k in keys}
+
+
+def wrdata(path, name, columns, names=False, remove=True):
+    """The numbers of a wrdata file (or any table of numbers) as rows x columns; with names, its first
+    line (wr_vecnames) is skipped. A missing, empty, ragged or non-numeric file, or one with another
+    number of columns, raises SimError naming the run. The file is removed once read."""
+    path = Path(path)
+    if not path.exists():
+        raise SimError(f"{name}: the run wrote no {path.name} ({path})")
+    try:
+        data = np.loadtxt(path, skiprows=1 if names else 0, ndmin=2)
+    except ValueError as e:
+        raise SimError(f"{name}: {path} can't be read: {e}") from None
+    if data.shape[0] < 2 or data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise SimError(f"{name}: {path} holds {data.shape[0]} rows of {data.shape[1]} columns"
+                       f" (expected {columns}), or a value that is not finite")
+    if remove:
+        path.unlink()
+    return data

@@ -3,6 +3,7 @@
 # =====================================================================================================
 # Usage: python3 benches/vco_post.py [RUN_DIR]   (default $SIGNOFF_DIR)
 import csv
+import math
 import os
 import sys
 from pathlib import Path
@@ -15,17 +16,27 @@ def fail(msg):
     sys.exit(1)
 
 
+def numbers(path, k, line, n):
+    """Line k of a table the deck wrote (its `echo ... >> FILE` rows): n finite numbers, or the bench
+    stops naming the file and the line."""
+    parts = line.split()
+    try:
+        row = tuple(float(x) for x in parts)
+    except ValueError:
+        row = ()
+    if len(row) != n or not all(math.isfinite(x) for x in row):
+        fail(f"{path}, line {k}: not {n} numbers: {line!r}")
+    return row
+
+
 def main():
     run = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     table = run / "vco_table.txt"
     if not table.exists():
         fail(f"no table {table}")
     rows = []
-    for line in table.read_text().splitlines()[1:]:
-        parts = line.split()
-        if len(parts) != 7:
-            fail(f"bad row: {line!r}")
-        b, vt, f, amp, ic, opp, ib = (float(x) for x in parts)
+    for k, line in enumerate(table.read_text().splitlines()[1:], 2):
+        b, vt, f, amp, ic, opp, ib = numbers(table, k, line, 7)
         rows.append((int(round(b)), vt, f, amp, ic, opp, ib))
     pts = {}
     for b, vt, f, amp, ic, _, _ in rows:
@@ -75,8 +86,8 @@ def main():
     push = run / "push.txt"
     if not push.exists():
         fail(f"no table {push}")
-    pp = [tuple(float(x) for x in ln.split()) for ln in push.read_text().splitlines()[1:] if ln.strip()]
-    if len(pp) != 2 or any(len(r) != 2 or not r[1] > 1e9 for r in pp):
+    pp = [numbers(push, k, ln, 2) for k, ln in enumerate(push.read_text().splitlines()[1:], 2) if ln.strip()]
+    if len(pp) != 2 or any(not r[1] > 1e9 for r in pp):
         fail(f"supply pushing not measured: {pp}")
     (v_lo, f_lo), (v_hi, f_hi) = sorted(pp)
     print(f"pushing_mhz_v = {(f_hi - f_lo) / (v_hi - v_lo) / 1e6:.1f}")

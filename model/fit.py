@@ -143,15 +143,12 @@ def run_pump(pool, corner):
     for code in range(4):
         body += blocks.alter_bits("c", blocks.ICP, code, vdd)
         for j, v in enumerate(vs):
-            body += f"alter vvc dc = {v:.5f}\nop\nlet vb = v(vbp)\necho \"rb: {code} {j} $&vb\"\ndestroy all\n"
+            body += (f"alter vvc dc = {v:.5f}\nop\nlet vb = v(vbp)\n"
+                     + rtsim.put("fit_cp_hold", "rb", code, j, "$&vb") + "\ndestroy all\n")
     body += ".endc\n"
-    text, _ = pool.run("fit_cp_hold", body, ())
-    vbp = {}
-    for ln in text.splitlines():
-        if ln.startswith("rb:"):
-            _, c, j, x = ln.split()
-            vbp[(int(c), int(j))] = float(x)
-    if len(vbp) != 4 * len(vs):
+    _, d = pool.run("fit_cp_hold", body, ())
+    vbp = {(int(c), int(j)): x for c, j, x in rtsim.values(d, "fit_cp_hold", {"rb": 3})["rb"]}
+    if sorted(vbp) != [(c, j) for c in range(4) for j in range(len(vs))]:
         raise rtsim.SimError("fit_cp_hold: vbp not found at every point")
     body = cp_deck(vdd, 0, "dc 0", f"dc {vdd}", "dc 0", f"dc {vdd}", vdd, 0, corner.cells)
     body += ".control\nalter rforce = 1e-3\n"
@@ -160,19 +157,16 @@ def run_pump(pool, corner):
         for j, v in enumerate(vs):
             body += f"alter vvc dc = {v:.5f}\nalter vforce dc = {vbp[(code, j)]:.6f}\n"
             body += (f"alter vup dc = {vdd}\nalter vupb dc = 0\nop\nlet iu = i(vvc)\n"
-                     f'echo "ru: {code} {j} $&iu"\ndestroy all\n'
+                     + rtsim.put("fit_cp_pulse", "ru", code, j, "$&iu") + "\ndestroy all\n"
                      f"alter vup dc = 0\nalter vupb dc = {vdd}\nalter vdn dc = {vdd}\nalter vdnb dc = 0\n"
                      f"op\nlet id = -i(vvc)\n"
-                     f'echo "rd: {code} {j} $&id"\ndestroy all\n'
+                     + rtsim.put("fit_cp_pulse", "rd", code, j, "$&id") + "\ndestroy all\n"
                      f"alter vdn dc = 0\nalter vdnb dc = {vdd}\n")
     body += ".endc\n"
-    text, _ = pool.run("fit_cp_pulse", body, ())
-    cur = {}
-    for ln in text.splitlines():
-        if ln[:3] in ("ru:", "rd:"):
-            _, c, j, a = ln.split()
-            cur[(ln[1], int(c), int(j))] = float(a)
-    if len(cur) != 8 * len(vs):
+    _, d = pool.run("fit_cp_pulse", body, ())
+    got = rtsim.values(d, "fit_cp_pulse", {"ru": 3, "rd": 3})
+    cur = {(tag[1], int(c), int(j)): a for tag in ("ru", "rd") for c, j, a in got[tag]}
+    if sorted(cur) != [(s, c, j) for s in "du" for c in range(4) for j in range(len(vs))]:
         raise rtsim.SimError("fit_cp_pulse: pump current not found at every point")
     iup = [np.array([cur[("u", c, j)] for j in range(len(vs))]) for c in range(4)]
     idn = [np.array([cur[("d", c, j)] for j in range(len(vs))]) for c in range(4)]
@@ -187,17 +181,18 @@ dc vvc {VWIN} {vdd - VWIN + 1e-6:.5f} 0.02
 let il = i(vvc)
 let imax = vecmax(il)
 let imin = vecmin(il)
-echo "rt: leak_max = $&imax"
-echo "rt: leak_min = $&imin"
+{rtsim.put("fit_hold", "leak_max", "$&imax")}
+{rtsim.put("fit_hold", "leak_min", "$&imin")}
 destroy all
 alter vpre dc = {vdd}
 dc vvc {vdd/2 - 0.05:.5f} {vdd/2 + 0.05:.5f} 0.1
 let ip = i(vvc)
 let rpre = 0.1/(ip[0] - ip[1])
-echo "rt: r_pre = $&rpre"
+{rtsim.put("fit_hold", "r_pre", "$&rpre")}
 .endc
 """
-    r = rtsim.results(pool.run("fit_hold", body, ())[0])
+    _, d = pool.run("fit_hold", body, ())
+    r = rtsim.scalars(d, "fit_hold", ("leak_max", "leak_min", "r_pre"))
     leak = r["leak_max"] if abs(r["leak_max"]) >= abs(r["leak_min"]) else r["leak_min"]
     return leak, r["r_pre"]
 
@@ -205,7 +200,8 @@ echo "rt: r_pre = $&rpre"
 # ---------------------------------------------------------------- filter
 
 def run_filter(pool, corner):
-    body = """
+    put = lambda key, vec: rtsim.put("fit_lpf", key, vec)   # noqa: E731
+    body = f"""
 iac 0 vctrl dc 0 ac 1
 rdc vctrl 0 1e12
 xlpf vctrl 0 lpf
@@ -213,16 +209,17 @@ xlpf vctrl 0 lpf
 ac lin 1 1e6 1e6
 let zr1 = real(v(vctrl))
 let zi1 = imag(v(vctrl))
-echo "rt: zr1 = $&zr1"
-echo "rt: zi1 = $&zi1"
+{put("zr1", "$&zr1")}
+{put("zi1", "$&zi1")}
 ac lin 1 30e6 30e6
 let zr2 = real(v(vctrl))
 let zi2 = imag(v(vctrl))
-echo "rt: zr2 = $&zr2"
-echo "rt: zi2 = $&zi2"
+{put("zr2", "$&zr2")}
+{put("zi2", "$&zi2")}
 .endc
 """
-    r = rtsim.results(pool.run("fit_lpf", body, ())[0])
+    _, d = pool.run("fit_lpf", body, ())
+    r = rtsim.scalars(d, "fit_lpf", ("zr1", "zi1", "zr2", "zi2"))
     y1 = 1 / complex(r["zr1"], r["zi1"])
     y2 = 1 / complex(r["zr2"], r["zi2"])
     w1, w2 = 2 * math.pi * 1e6, 2 * math.pi * 30e6
@@ -266,31 +263,28 @@ bd d 0 v=v(op)-v(on)
 """
 
 
-def ilfd_measure(tag, tstop, r1, r2):
-    """Mean output frequency over rising crossings r1..r2 of op - on."""
+def ilfd_measure(name, tag, tstop, r1, r2):
+    """Mean output frequency over rising crossings r1..r2 of op - on: row `ri TAG f` of run NAME."""
     return f"""tran 2.5p {tstop:.4e} 0 2.5p
 meas tran ta when v(d)=0 rise={r1} > /dev/null
 meas tran tb when v(d)=0 rise={r2} > /dev/null
 let f = {r2 - r1}/(tb-ta)
-echo "ri: {tag} $&f"
+{rtsim.put(name, "ri", tag, "$&f")}
 destroy all
 """
 
 
 def run_ilfd_free(pool, corner, codes):
     vdd = corner.vdd
+    name = f"fit_ilfd_free{codes[0]:02d}"
     body = ilfd_deck(vdd, codes[0], f"vinj inj 0 dc {vdd/2}") + ".control\n"
     for c in codes:
-        body += blocks.alter_bits("t", blocks.TRIM, c, vdd) + ilfd_measure(c, 6.5e-9, 8, 20)
+        body += blocks.alter_bits("t", blocks.TRIM, c, vdd) + ilfd_measure(name, c, 6.5e-9, 8, 20)
     body += ".endc\n"
-    text, _ = pool.run(f"fit_ilfd_free{codes[0]:02d}", body, ("coils", "ilfd"))
-    out = {}
-    for ln in text.splitlines():
-        if ln.startswith("ri:"):
-            _, c, f = ln.split()
-            out[int(c)] = float(f)
-    if len(out) != len(codes) or any(not f > 1e9 for f in out.values()):
-        raise rtsim.SimError("fit_ilfd_free: a trim code did not oscillate free-running")
+    _, d = pool.run(name, body, ("coils", "ilfd"))
+    out = {int(c): f for c, f in rtsim.values(d, name, {"ri": 2})["ri"]}
+    if sorted(out) != sorted(codes) or any(not f > 1e9 for f in out.values()):
+        raise rtsim.SimError(f"{name}: a trim code did not oscillate free-running")
     return out
 
 
@@ -300,14 +294,14 @@ def run_ilfd_pull(pool, corner, code, ffree, amp):
     out = {}
     for s in (-1, +1):
         fin = 2 * ffree * (1 + s * PULL)
+        name = f"fit_ilfd_pull{code:02d}{'u' if s > 0 else 'd'}"
         body = ilfd_deck(vdd, code, f"vinj inj 0 sin({vdd/2} {amp:.4f} {fin:.6e})")
-        body += ".control\n" + ilfd_measure(s, 14e-9, 10, 38) + ".endc\n"
-        text, _ = pool.run(f"fit_ilfd_pull{code:02d}{'u' if s > 0 else 'd'}", body, ("coils", "ilfd"))
-        for ln in text.splitlines():
-            if ln.startswith("ri:"):
-                out[s] = (fin, float(ln.split()[2]))
-    if len(out) != 2:
-        raise rtsim.SimError(f"fit_ilfd_pull{code:02d}: no output frequency")
+        body += ".control\n" + ilfd_measure(name, s, 14e-9, 10, 38) + ".endc\n"
+        _, d = pool.run(name, body, ("coils", "ilfd"))
+        rows = rtsim.values(d, name, {"ri": 2})["ri"]
+        if [int(tag) for tag, _ in rows] != [s]:
+            raise rtsim.SimError(f"{name}: no output frequency")
+        out[s] = (fin, rows[0][1])
     return out
 
 
@@ -358,16 +352,12 @@ meas tran c when v(dn)={vdd/2} rise=1 from={t1:.5e} > /dev/null
 meas tran d when v(dn)={vdd/2} fall=1 from={t1:.5e} > /dev/null
 meas tran q integ i(vvc) from={t1:.5e} to={t1 + tref:.5e} > /dev/null
 let w = (b - a + d - c)/2
-echo "rq: {code} $&w $&q"
+{rtsim.put("fit_pfd", "rq", code, "$&w", "$&q")}
 destroy all
 """
     body += ".endc\n"
-    text = pool.run("fit_pfd", body, ())[0]
-    got = {}
-    for ln in text.splitlines():
-        if ln.startswith("rq:"):
-            _, c, w, q = ln.split()
-            got[int(c)] = (float(w), float(q))
+    _, d = pool.run("fit_pfd", body, ())
+    got = {int(c): (w, q) for c, w, q in rtsim.values(d, "fit_pfd", {"rq": 3})["rq"]}
     if sorted(got) != list(PFD_CODES):
         raise rtsim.SimError("fit_pfd: a reset pulse or its charge was not measured")
     q1, q3 = got[1][1], got[3][1]
@@ -384,10 +374,11 @@ def run_latency(pool, corner, trim, fin, amp):
 tran 2.5p {t_rel + 5e-9:.4e} 0 2.5p
 meas tran tf when v(fb)={vdd/2} rise=1 from={t_rel:.4e} > /dev/null
 let lat = tf - {t_rel:.4e}
-echo "rt: latency = $&lat"
+{rtsim.put("fit_latency", "latency", "$&lat")}
 .endc
 """
-    r = rtsim.results(pool.run("fit_latency", body, blocks.DIV_LEVELS)[0])
+    _, d = pool.run("fit_latency", body, blocks.DIV_LEVELS)
+    r = rtsim.scalars(d, "fit_latency", ("latency",))
     return r["latency"]
 
 
@@ -422,8 +413,7 @@ wrdata {out} v(tp)-v(tn) v(op)-v(on)
 .endc
 """
     _, d = pool.run("fit_startup", body, ("coils", "vco", "ilfd", "cml_div2"))
-    w = np.loadtxt(d / out)
-    os.remove(d / out)
+    w = rtsim.wrdata(d / out, "fit_startup", 3)
     t, vt, vi = w[:, 0], w[:, 1], w[:, 2]
 
     def rising(v):
