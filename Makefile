@@ -55,15 +55,13 @@ check: netlists layout pex
 	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$rc
 signoff: check
 
-# The main job: the loop at tt in the two-run form (run 1 and run 2), the whole transistor settle, and their plots.
-# Each bench runs under scripts/progress.py, which shows ngspice's simulated time as it runs.
+# The main job: the loop at tt in the two-run form (run 1 and run 2), the whole transistor settle, the
+# oscillator bench, and their plots. scripts/main_job.py runs every step whatever a row shows (each
+# bench under scripts/progress.py, which shows ngspice's simulated time as it runs), then prints the
+# rows met and missed; it exits non-zero at the end if a step failed or a row was missed.
+LOOP_STEPS := loop@tt plot:settle_tt loop_full@tt plot:lock vco@tt plot:tuning
 loop: netlists layout pex
-	python3 -m scripts.progress loop tt
-	python3 -m scripts.plots settle_tt
-	python3 -m scripts.progress loop_full tt
-	python3 -m scripts.plots lock
-	python3 -m scripts.progress vco tt
-	python3 -m scripts.plots tuning
+	python3 -m scripts.main_job $(LOOP_STEPS)
 
 # The block benches at tt, one after another (signoff sim: not a sign-off).
 benches: netlists layout pex

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -45,24 +46,37 @@ def report(folder, since, started):
     return [f"[{minutes:5.1f} min]", *lines] if lines else []
 
 
-def main(bench, corner):
+def run(bench, corner):
+    """signoff sim of BENCH at CORNER, its runs' progress printed as it goes; (exit code, its output)."""
     folder = ROOT / "build" / "signoff" / f"radtank.sim.{bench}" / "spec" / bench / corner
     command = ["signoff", "sim", "signoff/radtank.toml", bench, "--corner", corner]
     print("running:", " ".join(command), flush=True)
     started = since = time.time()
-    proc = subprocess.Popen(command, cwd=ROOT, env={**os.environ, "RT_PROGRESS": "1"},
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    while proc.poll() is None:
-        time.sleep(EVERY)
-        if folder.exists():
-            for line in report(folder, since, started):
-                print(line, flush=True)
-        since = time.time()
-    out = proc.stdout.read()
+    # signoff's output goes to a file, read once it ends: a pipe that nobody reads while it runs fills
+    # up and stops the run.
+    with tempfile.TemporaryFile("w+") as log:
+        proc = subprocess.Popen(command, cwd=ROOT, env={**os.environ, "RT_PROGRESS": "1"},
+                                stdout=log, stderr=subprocess.STDOUT, text=True)
+        while True:
+            try:
+                proc.wait(timeout=EVERY)
+                break
+            except subprocess.TimeoutExpired:
+                pass
+            if folder.exists():
+                for line in report(folder, since, started):
+                    print(line, flush=True)
+            since = time.time()
+        log.seek(0)
+        out = log.read()
     print(out, end="")
     print(f"{bench} {corner}: signoff sim exited with {proc.returncode} after "
-          f"{(time.time() - started) / 60:.1f} min")
-    return proc.returncode
+          f"{(time.time() - started) / 60:.1f} min", flush=True)
+    return proc.returncode, out
+
+
+def main(bench, corner):
+    return run(bench, corner)[0]
 
 
 if __name__ == "__main__":

@@ -3,7 +3,8 @@
 How each command bench, post script, the loop model and the scripts that make the committed tables
 and plots measure and what they print. The oscillator's and the divider's benches are in their block
 datasheets, section "How the bench works". Figures are printed as `name = value`; every bench exits
-non-zero when a simulation fails or a figure can't be measured.
+non-zero when a simulation fails or a figure can't be measured. A command bench reads every value of
+its ngspice runs from a file the run writes, never from ngspice's console (below, "Running ngspice").
 
 ## Benches
 
@@ -19,12 +20,13 @@ ILFD on tp, measured at any list of (band, vtune) points in one ngspice process 
 
 `osc_measure`: .control lines for one point: 4.5 ns from the kick; frequency over rising crossings 3
 to 19 after 1.5 ns (16 periods, to 4.2 ns at 7.0 GHz), single-ended tp amplitude over the last 1.5
-ns; one `ro:` line.
+ns; one row `ro TAG f amp` of the run's values file.
 
 `osc_sweep`: Frequency and tp amplitude of the loaded oscillator at each (band, vtune) point.
 
 Points run in groups of `group`, one ngspice process a group, side by side on the pool. Returns
-{(band, vtune): (f_hz, amp_v)}; raises SimError if any point did not oscillate.
+{(band, vtune): (f_hz, amp_v)}; raises SimError if a point's row is missing or can't be read, or if any
+point did not oscillate.
 
 ### Running ngspice (benches/rtsim.py)
 
@@ -41,10 +43,35 @@ raises SimError, which the bench turns into a non-zero exit.
 #### Functions (benches/rtsim.py)
 
 `run`: Write NAME.sp in the corner's folder (title, includes, body), run ngspice, return the log
-text.
+text. Any ngspice error, a failed measure among them, raises SimError. The log is read for errors
+and progress only, never for a value.
 
-The body's .control section should `echo` results as `rt: key = value` lines; parse them with
-results(). Any ngspice error, a failed measure among them, raises SimError.
+How a value is read (Radtank design review, T12): ngspice prints its convergence notes ("Starting
+dynamic gmin stepping") on stderr, unbuffered, while `echo` writes to stdout, which is buffered when it
+goes to a file; in a run's log a note can land inside an echo line, and a parser of console lines then
+reads too many or too few words. An echo redirected to a file holds only what the echo wrote (ngspice's
+notes and errors never reach it), so each run writes its values to its own file and the bench reads
+that file:
+
+```text
+put(NAME, field, ...)    a .control line `echo "field ..." >> NAME.values`: one row of run NAME's
+                         values file, with ngspice's $&vector and $variable expanded as in any echo
+                         (the same digits as on the console before, so the figures did not move)
+values(dir, NAME, shape) {tag: [rows]} of NAME.values; shape gives each tag's count of numbers
+scalars(dir, NAME, keys) {key: value} of rows `key value`, each key written exactly once
+wrdata(path, NAME, n)    a wrdata table of n columns (time first), removed once read
+```
+
+run() removes NAME.values before it starts ngspice, so a row of an earlier run is never read. A
+missing file, a row with an unknown tag or another count of fields, a field that is not a finite
+number, a key written twice or not at all, or a wrdata table that is empty, ragged or of another
+width raises SimError that names the run (NAME and its file); the bench prints it and exits
+non-zero. The ASCII raw files of the noise runs (`write`, benches.noise.read_noise) and the binary
+raw files of the loop runs (benches.phase.read_raw) are read with the same rule: a file that can't be
+read, lacks a vector the bench uses or holds a value that is not finite stops the bench with the
+file's name. The plain decks that signoff runs and reads itself (bias, chain, pfdcp, vwin) are
+signoff's; of the decks with a post script, vco.sp appends its table rows with `echo ... >> FILE`
+and vco_post.py stops on any line that is not the row's count of finite numbers.
 
 ### Loop benches: model, loop, loop_full (benches/loop.py)
 
@@ -151,7 +178,9 @@ sources, configuration) has uncommitted changes (for the run's record and plots)
 
 ### Phase error of a loop run (benches/phase.py)
 
-Phase error of a loop run, from ngspice's binary raw file.
+Phase error of a loop run, from ngspice's binary raw file (read_raw: a file that is missing or
+can't be read, without a time vector, or with a short vector or a value that is not finite raises
+ValueError naming the file).
 
 ```text
 The phase error of reference cycle k is t_fb(k) - t_ref(k): the mid-supply rising crossings of the
@@ -169,7 +198,8 @@ settling run of the two-run form):
 
 Post script of the behavioural loop bench: its phase-error figures from the run's raw file.
 
-signoff starts it in the project's root after the deck has run in $SIGNOFF_DIR.
+signoff starts it in the project's root after the deck has run in $SIGNOFF_DIR. A raw file that can't
+be read, or one without the ref or fb vector, stops it with the file's name (exit 1).
 
 ### Swap sequence (benches/swaps.py)
 
@@ -970,7 +1000,26 @@ by its script and committed with it.
 `python3 -m scripts.progress BENCH CORNER` runs `signoff sim signoff/radtank.toml BENCH --corner
 CORNER` with RT_PROGRESS set, and every 20 s prints, for each ngspice run going on in the bench's run
 folder, the simulated time that ngspice itself reports against the run's end (the deck's tran stop).
-At the end: the figures that signoff printed and its exit status.
+At the end: the figures that signoff printed and its exit status. signoff's output goes to a file
+while it runs (a pipe that nobody reads would fill and stop it) and is printed when it ends.
+
+### The main job (scripts/main_job.py, `make loop`)
+
+`python3 -m scripts.main_job STEP ...`, where a step is BENCH@CORNER (the bench under
+scripts/progress.py) or plot:NAME (`python3 -m scripts.plots NAME`); `make loop` runs loop@tt,
+plot:settle_tt, loop_full@tt, plot:lock, vco@tt and plot:tuning (LOOP_STEPS in the Makefile). Every
+step runs whatever the steps before it showed (Radtank design review, T18: a missed row no longer
+stops the job at its first bench). At the end it prints each step's outcome and every row met,
+missed and not measured, from the `row NAME, STATUS: ...` lines that signoff sim prints, and exits 1
+if a step failed or a row was missed, 0 otherwise.
+
+```text
+a bench step fails   a row of it was not measured (a run gave no figure), or signoff sim exited
+                     with 1 and no row missed (a run failed), or with anything but 0 or 1
+a plot step fails    scripts.plots exited non-zero (the plot was not made)
+a stretch row        (`stretch = true` in signoff/radtank.toml or the file it includes) that is
+                     missed is listed apart and fails nothing, as in signoff sim
+```
 
 ### Extracted netlist of the drawn core (layout/extblock.py, scripts/pex_merge.py)
 
