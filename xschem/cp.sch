@@ -9,7 +9,7 @@ ibias, 12 units = 0.6 mA at code 01) and the PMOS source (gate vbp) steer their 
 dummy branch node dump. The amplifier (rail-to-rail symmetrical OTA, M46-M61) holds dump at vctrl by moving vbp, so the
 PMOS current equals the NMOS current at the very voltage that they meet when pumping: up and down match over the whole
 window. icp1 icp0 add sink segments (x0.75 + 0.25*icp0 + 0.5*icp1); vbp follows. en = 0 steers both currents to dump
-(hold; both vctrl switches reverse-biased off). Bias off (standby): vbp clamped to vdd, dump (with sp, sn) tied to 3/4 vdd (MB1-MB6). pre = 1 ties vctrl to a vdd/2 divider (Thevenin ~3 kohm: a 35 pF filter from 0 V to 90% in 0.36 us at tt).} -400 -350 0 0 0.25 0.25 {}
+(hold; both vctrl switches reverse-biased off). Bias off (standby): vbp clamped to vdd, dump (with sp, sn) tied to 3/4 vdd (MB1-MB7, R7, R8). pre = 1 ties vctrl to a vdd/2 divider (Thevenin ~3 kohm: a 35 pF filter from 0 V to 90% in 0.36 us at tt).} -400 -350 0 0 0.25 0.25 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=up}
 C {ipin.sym} -400 50 0 0 {name=p2 lab=upb}
 C {ipin.sym} -400 100 0 0 {name=p3 lab=dn}
@@ -450,25 +450,21 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1750 2000 0 0 {name=M67 l=0.3u w=4u ng=1 m=1 mode
 C {lab_pin.sym} 1770 1970 0 0 {name=l72s lab=mid}
 C {lab_pin.sym} 1730 2000 0 0 {name=l72g lab=preb}
 C {lab_pin.sym} 1770 2030 0 0 {name=l72d lab=vctrl}
-C {lab_pin.sym} 1770 2000 0 0 {name=l72b lab=mid}
-T {tg pmos half, n-well on mid: its drain junction to vctrl sees at most 0.3 V} 1790 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 2250 0 0 {name=R4 w=0.5e-6 l=95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1770 2000 0 0 {name=l72b lab=vdd}
+T {tg pmos half, n-well on vdd: its drain junction to vctrl is never forward-biased (on mid it was, by vctrl - vdd/2: 6 nA at ff, 125 C, vctrl 0.96 V)} 1790 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 2250 0 0 {name=R4 w=0.5e-6 l=190e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 2220 0 0 {name=l73a lab=vdd}
-C {lab_pin.sym} 500 2280 0 0 {name=l73b lab=mtop}
-C {sg13g2_pr/rppd.sym} 250 2250 0 0 {name=R6 w=0.5e-6 l=95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 250 2220 0 0 {name=l75a lab=mtop}
-C {lab_pin.sym} 250 2280 0 0 {name=l75b lab=mid}
-T {R4 and R6: the upper half in two, tap mtop at 3/4 vdd (37 kohm Thevenin), the standby tie of dump and sp} 270 2200 0 0 0.2 0.2 {}
-T {weak always-on divider, 100 kohm (380 sq) a side (R4 + R6 above), 6 uA: keeps mid at vdd/2 in hold so both tg halves stay reverse-biased off} 520 2200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 2280 0 0 {name=l73b lab=mid}
+T {weak always-on divider, 100 kohm (380 sq), 6 uA: keeps mid at vdd/2 in hold so both tg halves stay reverse-biased off} 520 2200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 750 2250 0 0 {name=R5 w=0.5e-6 l=190e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 750 2220 0 0 {name=l74a lab=mid}
 C {lab_pin.sym} 750 2280 0 0 {name=l74b lab=vss}
 T {as R4} 770 2200 0 0 0.2 0.2 {}
 T {standby state (Radtank design review, T1): when the bias cell is off (bias_en = 0 in standby and cold reset), ibias
-stops and the amplifier's output devices turn off. Without MB1-MB6 vbp floated on Cc with the source still on, and sp, dump
+stops and the amplifier's output devices turn off. Without MB1-MB7 vbp floated on Cc with the source still on, and sp, dump
 and sn rose to vdd. Here a detector on ibias clamps vbp to vdd (source off) and ties dump, and through the steering switches
-that en = 0 leaves on sp (and sn, to an NMOS threshold below), to mtop = 3/4 vdd, at or above the window's top: no pump node
-floats, the up switch sits at Vsg = -vdd/4 with its n-well (sp) never below its drain (vctrl) by more than 15 mV (a tie at vdd/2
+that en = 0 leaves on sp (and sn, to an NMOS threshold below), to stie = 3/4 vdd (a divider on only in standby), near the window's top: no pump node
+floats, the up switch sits at Vsg = -vdd/4 with its n-well (sp) within tens of mV of its drain (vctrl) at the window's top (a tie at vdd/2
 forward-biased that junction: 30 nA at ss, 125 C, vctrl 0.84 V), the down switch at Vgs <= -0.3 V. With the bias on they are off.} 0 2400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2550 0 0 {name=MB1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2520 0 0 {name=lmb1d lab=boff}
@@ -501,11 +497,25 @@ C {lab_pin.sym} 1020 2580 0 0 {name=lmb5d lab=vbp}
 C {lab_pin.sym} 1020 2550 0 0 {name=lmb5b lab=vdd}
 T {vbp clamp: bias off, vbp to vdd (source off) through ~2 kohm: Cc 4 pF discharged in ~10 ns; off (Vsg = 0) with the bias on} 1040 2500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2550 0 0 {name=MB6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 2520 0 0 {name=lmb6s lab=mtop}
+C {lab_pin.sym} 1520 2520 0 0 {name=lmb6s lab=stie}
 C {lab_pin.sym} 1480 2550 0 0 {name=lmb6g lab=bon}
 C {lab_pin.sym} 1520 2580 0 0 {name=lmb6d lab=dump}
 C {lab_pin.sym} 1520 2550 0 0 {name=lmb6b lab=vdd}
-T {dump tie to mtop (3/4 vdd, the window's top): carries only leakage (nA); Vsg 0.85 V in standby, -0.3 V with the bias on (off)} 1540 2500 0 0 0.2 0.2 {}
+T {dump tie to stie: carries the sink's off-state leakage (3 uA at ff, 125 C; nA at the corners); Vsg 0.85 V in standby, off with the bias on (dump above stie = 0)} 1540 2500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=MB7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 0 {name=lmb7s lab=vdd}
+C {lab_pin.sym} -20 2800 0 0 {name=lmb7g lab=bon}
+C {lab_pin.sym} 20 2830 0 0 {name=lmb7d lab=stop}
+C {lab_pin.sym} 20 2800 0 0 {name=lmb7b lab=vdd}
+T {standby divider switch: on only with the bias off (no current in operation); ~1 kohm} 40 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 250 2800 0 0 {name=R7 w=1e-6 l=37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 250 2770 0 0 {name=l76a lab=stop}
+C {lab_pin.sym} 250 2830 0 0 {name=l76b lab=stie}
+T {standby tie divider, upper: 9.7 kohm (37 sq) + the switch} 270 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 2800 0 0 {name=R8 w=1e-6 l=123e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 2770 0 0 {name=l77a lab=stie}
+C {lab_pin.sym} 500 2830 0 0 {name=l77b lab=vss}
+T {lower: 32 kohm (123 sq): stie at 3/4 vdd, Thevenin 8 kohm (3 uA of leakage sags it 25 mV), 28 uA in standby only} 520 2750 0 0 0.2 0.2 {}
 T {Wire loads (Radtank architecture, "Wire loads"): every net longer than a device pitch carries a cap_cpara
 (model cparasitic, follows the cap corner) of 0.1 fF/um of Metal2-Metal3 at its estimated route, at least 0.5 fF;
 beside each: net, estimated length, load. Supplies are straps and carry none; nor do the nets inside series stacks, which are shared diffusion (nd1, nd2, nu1, nu2).} 2390 -350 0 0 0.25 0.25 {}
@@ -673,3 +683,11 @@ C {sg13g2_pr/cap_cpara.sym} 2390 3810 0 0 {name=CW41 model=cparasitic C=1.5f spi
 C {lab_pin.sym} 2390 3780 0 0 {name=lw81 lab=bon}
 C {lab_pin.sym} 2390 3840 0 0 {name=lw82 lab=vss}
 T {bon: 15 um, inverter to the vbp clamp and the tie; 1.5 fF} 2410 3800 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 3910 0 0 {name=CW42 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2390 3880 0 0 {name=lw83 lab=stie}
+C {lab_pin.sym} 2390 3940 0 0 {name=lw84 lab=vss}
+T {stie: 10 um, standby divider to the tie; 1 fF} 2410 3900 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 4010 0 0 {name=CW43 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2390 3980 0 0 {name=lw85 lab=stop}
+C {lab_pin.sym} 2390 4040 0 0 {name=lw86 lab=vss}
+T {stop: 5 um, switch to divider; 0.5 fF} 2410 4000 0 0 0.15 0.15 {}
