@@ -12,7 +12,16 @@ N           = loop.N
 FREFS       = (237.5e6, 242.1875e6, 246.875e6)
 VWIN        = 0.30
 STANDBY     = 100e-6
-LEAK_RELOCK = 5e-9
+LEAK_RELOCK = 5e-9          # the architecture's hold bound, once relock's constant droop (either sign); now
+                            # only model.plots' relock figure uses it: relock() takes the measured droop
+# Relock's droop is the hold bench's own (benches/hold.sp, run afresh by the model bench at its corner):
+# vctrl's change over 100 us of standby at the deck's three lock points, interpolated at relock's lock
+# point and doubled (DROOP_MARGIN), sign kept. The factor covers the deck's rate against a free 100 us
+# run (within 0.4 nA, 1 mV at ss, 125 C: the window comparators' tail nodes still drift) and the
+# mismatch that the deck does not sample; the crossings of process and temperature are not in it (ff at
+# 125 C droops 36 mV at 0.30 V; Radtank design notes, "Standby hold").
+DROOP_MARGIN = 2.0
+WIN_RAIL    = 0.35          # the window comparators' thresholds, 0.35 V and vdd - 0.35 V (vwin)
 # The wake phase swept at each corner, 100 ps apart: the transistor release's bound there (loop bench,
 # wake_err_lo_ps to wake_err_hi_ps: about -140 to +250 ps at tt, +360 to +750 at ss, -380 to 0 at ff)
 # with 100 ps or more to spare each side; the row wake_in_sweep fails when a bound leaves its sweep.
@@ -131,7 +140,41 @@ def wake_phases(corner):
     return np.arange(lo, hi + 1e-15, 100e-12)
 
 
-def relock(p, p_slow):
+def droop_100us(droop, v):
+    """vctrl's change over STANDBY at vctrl v from the hold deck's table [(vlock, dv over 100 us, i)]:
+    linear between its lock points, held past its ends."""
+    pts = sorted((a, d) for a, d, _ in droop)
+    return float(np.interp(v, [a for a, _ in pts], [d for _, d in pts])) * STANDBY / 100e-6
+
+
+def relock_sweep(p, b, fref, trim, v0, tag, rows, unsettled):
+    """Settle from v0 at every wake phase of the corner; the worst settle time (s)."""
+    worst = 0.0
+    for phi in wake_phases(p.corner):
+        t, err, vc, (vlo, vhi) = loop.settle(p, b, trim, p.pump_code[b], fref, float(phi), v0, RELOCK_RUN,
+                                             extremes=True)
+        final = float(np.mean(err[-20:]))
+        off = np.nonzero(np.abs(err - final) > RELOCK_TOL)[0]
+        # settled at the edge after the last one off by more than RELOCK_TOL; when that edge is
+        # among the last 20 (those that set the final value) or past the run's last edge, the
+        # phase has not settled within the run (checked before t is indexed: the last edge may
+        # be the last one off)
+        settled = not len(off) or off[-1] + 1 < len(t) - 20
+        if not len(off):
+            ts = 0.0
+        elif settled:
+            ts = float(t[off[-1] + 1])
+        else:
+            ts = RELOCK_RUN
+            unsettled.append((tag, float(phi)))
+        rows.append((tag, v0, float(phi), ts, vlo, vhi, settled))
+        worst = max(worst, ts)
+    return worst
+
+
+def relock(p, p_slow, droop):
+    """Relock after STANDBY at the lock point of least loop gain, vctrl drooped by the hold deck's
+    measured droop there (times DROOP_MARGIN); and, as information, from either window threshold."""
     pts = lock_points(p)
     if not pts:
         raise ValueError("no band locks inside the window at any reference")
@@ -140,38 +183,22 @@ def relock(p, p_slow):
         b, fref, v = pt
         return gain.icp(p, p.pump_code[b], v) * p.kvco(b, v)
     b, fref, v = min(pts, key=g)
-    worst, rows, unsettled = 0.0, [], []
-    for sign in (+1, -1):
-        dv = sign * LEAK_RELOCK * STANDBY / (p.c1 + p.c2)      # after 100 us, C1 and C2 share the droop
-        v0 = v + dv
-        trim = trim_for(p, p.f(b, v))
-        for phi in wake_phases(p.corner):
-            t, err, vc, (vlo, vhi) = loop.settle(p, b, trim, p.pump_code[b], fref, float(phi), v0, RELOCK_RUN,
-                                                 extremes=True)
-            final = float(np.mean(err[-20:]))
-            off = np.nonzero(np.abs(err - final) > RELOCK_TOL)[0]
-            # settled at the edge after the last one off by more than RELOCK_TOL; when that edge is
-            # among the last 20 (those that set the final value) or past the run's last edge, the
-            # phase has not settled within the run (checked before t is indexed: the last edge may
-            # be the last one off)
-            settled = not len(off) or off[-1] + 1 < len(t) - 20
-            if not len(off):
-                ts = 0.0
-            elif settled:
-                ts = float(t[off[-1] + 1])
-            else:
-                ts = RELOCK_RUN
-                unsettled.append((sign, float(phi)))
-            rows.append((sign, float(phi), ts, vlo, vhi, settled))
-            worst = max(worst, ts)
-    if unsettled:
-        print(f"model bench: relock not settled within {RELOCK_RUN*1e6:g} us at band {b}, "
-              f"{fref/1e6:.4f} MHz for {len(unsettled)} of {len(rows)} wake cases (leak sign, phase ps): "
-              + ", ".join(f"{s:+d} {ph*1e12:.0f}" for s, ph in unsettled)
-              + f"; each counts as the whole run, {RELOCK_RUN*1e6:g} us", file=sys.stderr)
+    trim = trim_for(p, p.f(b, v))
+    dv = DROOP_MARGIN * droop_100us(droop, v)
+    rows, unsettled, rail_rows, rail_unsettled = [], [], [], []
+    worst = relock_sweep(p, b, fref, trim, v + dv, "droop", rows, unsettled)
+    rail = {}
+    for tag, vr in (("rail_lo", WIN_RAIL), ("rail_hi", p.vdd - WIN_RAIL)):
+        rail[tag] = relock_sweep(p, b, fref, trim, vr, tag, rail_rows, rail_unsettled)
+    for what, un, n in (("relock", unsettled, len(rows)), ("relock from a rail", rail_unsettled, len(rail_rows))):
+        if un:
+            print(f"model bench: {what} not settled within {RELOCK_RUN*1e6:g} us at band {b}, "
+                  f"{fref/1e6:.4f} MHz for {len(un)} of {n} wake cases (start, phase ps): "
+                  + ", ".join(f"{s} {ph*1e12:.0f}" for s, ph in un)
+                  + f"; each counts as the whole run, {RELOCK_RUN*1e6:g} us", file=sys.stderr)
     rs = restart_time(p, p_slow)
-    return rs + worst, dict(band=b, fref=fref, vctrl=v, rows=rows, restart=rs, settle=worst,
-                            unsettled=unsettled)
+    return rs + worst, dict(band=b, fref=fref, vctrl=v, dv=dv, rows=rows, rail_rows=rail_rows, restart=rs,
+                            settle=worst, unsettled=unsettled, rail={k: rs + x for k, x in rail.items()})
 
 
 def main(corner, pool, params=None):
@@ -191,16 +218,22 @@ def main(corner, pool, params=None):
     figs["loop_gain_min"] = min(a for a, _ in gt)
     figs["loop_gain_max"] = max(b for _, b in gt)
     slow = gain.committed_params().get("ss", p) if p.corner != "ss" else p
-    figs["relock_us"], rl = relock(p, slow)
+    from benches import hold                 # the hold deck, run afresh at this corner
+    droop = hold.droop(pool, corner)
+    figs["relock_us"], rl = relock(p, slow, droop)
     figs["relock_us"] *= 1e6
     figs["relock_restart_us"] = rl["restart"] * 1e6
     figs["relock_settle_us"] = rl["settle"] * 1e6
+    figs["relock_droop_mv"] = rl["dv"] * 1e3
+    figs["relock_rail_us"] = max(rl["rail"].values()) * 1e6
+    figs["relock_rail_lo_us"] = rl["rail"]["rail_lo"] * 1e6
+    figs["relock_rail_hi_us"] = rl["rail"]["rail_hi"] * 1e6
     sp = [spur(p, b, fref, v) for b, fref, v in lock_points(p)]
     figs["spur_dbc"] = max(s for s, _ in sp)
     figs["offset_ps_min"] = min(ph for _, ph in sp) * 1e12
     figs["offset_ps_max"] = max(ph for _, ph in sp) * 1e12
-    vmins = [r[3] for r in rl["rows"]]
-    vmaxs = [r[4] for r in rl["rows"]]
+    vmins = [r[4] for r in rl["rows"]]
+    vmaxs = [r[5] for r in rl["rows"]]
     figs["relock_vctrl_min_v"] = min(vmins)
     figs["relock_vctrl_max_v"] = max(vmaxs)
     if p.corner == "tt":
@@ -225,12 +258,16 @@ def main(corner, pool, params=None):
         fh.write(f"# corner {p.corner}: band code vctrl icp_ua kvco_mhz_v peaking_db fc_mhz\n")
         for r in rows:
             fh.write(f"{r[0]:3d} {r[1]} {r[2]:.3f} {r[3]*1e6:7.1f} {r[4]/1e6:7.1f} {r[5]:6.3f} {r[6]/1e6:6.3f}\n")
-        fh.write(f"# relock at band {rl['band']}, fref {rl['fref']/1e6:.4f} MHz, vctrl {rl['vctrl']:.4f} V: "
-                 "leak sign, wake phase ps, settle us, vctrl min, max"
-                 + (f" (settle {RELOCK_RUN*1e6:g} us: not settled within the run)" if rl["unsettled"] else "")
+        fh.write(f"# hold deck: vlock V, droop over 100 us mV, droop nA: "
+                 + "; ".join(f"{a:.3f} {d*1e3:+.3f} {i*1e9:+.3f}" for a, d, i in droop) + "\n")
+        fh.write(f"# relock at band {rl['band']}, fref {rl['fref']/1e6:.4f} MHz, vctrl {rl['vctrl']:.4f} V, droop "
+                 f"{rl['dv']*1e3:+.3f} mV (x{DROOP_MARGIN:g} the hold deck's): start, vctrl0, wake phase ps, "
+                 "settle us, vctrl min, max"
+                 + (f" (settle {RELOCK_RUN*1e6:g} us: not settled within the run)"
+                    if rl["unsettled"] or any(not r[-1] for r in rl["rail_rows"]) else "")
                  + "\n")
-        for s, ph, ts, a, b, ok in rl["rows"]:
-            fh.write(f"{s:+d} {ph*1e12:7.1f} {ts*1e6:8.4f} {a:.4f} {b:.4f}{'' if ok else ' not settled'}\n")
+        for tag, v0, ph, ts, a, b, ok in rl["rows"] + rl["rail_rows"]:
+            fh.write(f"{tag} {v0:.4f} {ph*1e12:7.1f} {ts*1e6:8.4f} {a:.4f} {b:.4f}{'' if ok else ' not settled'}\n")
     for k, v in figs.items():
         print(f"{k} = {v:.5g}")
     sys.stdout.flush()
