@@ -4,7 +4,7 @@
 # The model bench takes relock's droop from benches/hold.sp's own circuit and control, run afresh at
 # its corner in its own ngspice process (benches share no results): droop() below.
 #
-# The long run (outside CI; `make hold-long`, by hand at ss unless RT_CORNER says otherwise) is the
+# The long run (outside CI, by hand at ss unless RT_CORNER says otherwise) is the
 # same circuit for 100 us, twice at each lock point: vctrl held (its current against time, which shows
 # that no node of the standby state still moves after the 3 us that the deck runs) and vctrl left
 # free from the lock point just before the sequence (its real change over 100 us, against the deck's
@@ -42,6 +42,8 @@ def read_table(path, ncol):
 
 def droop(pool, corner):
     """The deck at the corner: [(vlock V, droop over 100 us V, droop current A)] at its three lock points."""
+    for slot in pool.slots:                  # no table of an earlier run is ever read
+        (slot.dir / OUT).unlink(missing_ok=True)
     _, d = pool.run("hold", deck_body(), (), minutes=10)
     t = read_table(d / OUT, 3)
     if t.shape != (3, 3) or not np.all(np.isfinite(t)):

@@ -466,6 +466,51 @@ slope on its side, then refined by one run at that estimate and a secant through
 Any failed run voids the whole deck (exit 1) before a figure is printed.
 ```
 
+### Hold bench (benches/hold.sp)
+
+The standby hold of vctrl as the chip has it (Radtank design review, T1): bench `hold`, every corner,
+row `hold_droop` (min -5, max 5 nA: a signed figure gets both bounds).
+
+```text
+Plain deck: the bias cell, the pump (code 01, pre = 0), the filter, the window comparators (en =
+bias_en, 5 fF of logic input on vlo and vhi) and the oscillator with its coil (spice/vco.spice:
+its varactors on vtune = vctrl), driven through the logic's standby sequence: cp_en and pfd_rstb
+already low (the PFD held cleared: up = dn = 0 by sources), bias_en falls at 20 ns; vco_en is low
+throughout (the tank stopped, as standby leaves it; running it would cost 8 GHz steps and adds no
+leak path). vctrl is held at a lock point through a closed switch (1 mohm): the switch's current
+is the whole current that vctrl's devices push into it. gear integration: trap rings in the
+capacitor currents at a held node (about a microampere of alternating error a step).
+Per lock point (0.30 V, vdd/2, vdd - 0.30 V):
+  one 3 us transient (1 ns step, 10 ns at most), then the standby state's operating point
+  (bias_en = 0 at DC):
+  hold_on_na       the current with the bias still on (at 10 ns), cp_en = 0 only
+  droop_3us_na     the standby current, mean over the transient's last third
+  droop_dc_na      the standby current at the operating point: the rate that the slowest node tends
+                   to (the window comparators' tail nodes float with en = 0 and drift for tens of
+                   microseconds; the pump's nodes settle within about a microsecond)
+  droop_na         the larger of the two in magnitude, with its sign (the row's figure; positive
+                   charges vctrl)
+  droop_mv_100us   the charge delivered from the sequence to 3 us (switching kicks included) plus
+                   droop_na over the rest of 100 us, on C1 + C2
+  vbp_standby_v, dump_standby_v   the pump's source gate and dummy node in the standby state
+Once: ctot_pf, C1 + C2 of a second filter instance from an ac run at 100 Hz.
+hold_droop.txt (ngspice print: index, vlock, droop_mv_100us, droop_na) is what the model bench reads.
+```
+
+The pfdcp bench's `leak_na` is the hold with the bias on (cp_en = 0 alone), the state of the
+band search and of the first clk of standby; this bench is the hold after bias_en falls.
+
+#### The deck run by other benches, and its long run (benches/hold.py)
+
+`droop(pool, corner)`: benches/hold.sp's own circuit and .control (title and .end dropped, $ROOT
+resolved) in one ngspice run at the corner; returns [(vlock, droop over 100 us, droop current)] from
+hold_droop.txt, and raises SimError when the file does not hold the three lock points.
+
+`python3 -m benches.hold long` (outside CI; by hand at ss, 125 C, or at RT_CORNER):
+the same circuit for 100 us at each lock point, once held (the current at 3, 10, 30 and 100 us, and
+its integral over 100 us on C1 + C2) and once left free from 15 ns (vctrl's real change over 100
+us). It shows how far the deck's 3 us figure is from the whole standby.
+
 ### Divider chain bench (benches/chain.sp)
 
 (divide by 16), at both ends of the ILFD's output range, released from reset.
@@ -570,7 +615,12 @@ main(corner, pool) fits every parameter afresh (model.fit.fit_corner) and prints
                      unity-gain frequency of G (|G| = 1), least and greatest over bands and the window;
                      |G| falls with f, and a point where it does not cross 1 on the 10 kHz .. 1 GHz grid
                      reads as the grid's end it lies beyond (a line on stderr says so)
-  relock_us          after 100 us of standby with 5 nA of hold leakage (either sign), the wake phase
+  relock_us          after 100 us of standby, vctrl drooped from the lock point by the hold deck's
+                     measured droop (benches/hold.sp run afresh at this corner by benches.hold.droop:
+                     its droop over 100 us at 0.30 V, vdd/2 and vdd - 0.30 V, linear between, at the
+                     lock point) doubled, sign kept (DROOP_MARGIN: the factor covers the deck's rate
+                     against a free 100 us run and the mismatch the deck does not sample, not the
+                     crossings of process and temperature), the wake phase
                      swept in 100 ps steps over the corner's WAKE_SWEEP (tt -400 .. +500 ps, ss -100 ..
                      +900, ff -600 .. +300: the transistor release's bound with 100 ps or more to
                      spare), at the band and reference of the corner's
@@ -582,6 +632,13 @@ main(corner, pool) fits every parameter afresh (model.fit.fit_corner) and prints
                      last 20 edges of the 2 us run has not settled: it counts as the whole run, 2 us
                      (as a cold start that does not lock counts as its whole run), so the figure is
                      the restart plus 2 us and fails the 1 us row; stderr and model_tables.txt name it
+  relock_restart_us, relock_settle_us
+                     its two parts
+  relock_droop_mv    the droop it starts from (mV, doubled, signed)
+  relock_rail_us     information (Radtank design review, T6): the same relock from vctrl at either
+                     window threshold (0.35 V, vdd - 0.35 V: a filter drooped to where vwin flags a
+                     rail), same band, reference and sweep; the worse of relock_rail_lo_us and
+                     relock_rail_hi_us. The logic's band check for that case is not in it
   spur_dbc           reference spur in lock from the pump's mismatch, its reset-pulse charge q_reset
                      and the hold leakage: the static offset phi that makes the net charge of a cycle
                      zero, the fundamental I1 of the cycle's current pulses, V1 = I1 |Z(j 2 pi fref)|
@@ -792,7 +849,8 @@ Behaviour:
     chain's start-up state is not known; t_latency is the divider-alone fit's, rstb to first fb).
   - pre = 1 ties vctrl to vdd/2 through r_pre (the preset divider's Thevenin resistance).
   - cp_en = 0 holds vctrl: both switches open, only the held-node leakage (p.leak) flows.
-    `hold_leak` (A, default p.leak) may be set by a bench to another figure (relock uses 5 nA).
+    `hold_leak` (A, default p.leak) may be set by a bench to another figure. The model bench's relock
+    does not use it: it starts the settling run from vctrl already drooped by the hold bench's figure.
   - pfd_rstb = 0 clears the PFD and holds it cleared; the pump sees neither UP nor DN.
   - bias_en = 0 removes the pump's bias (no pump current) and stops the oscillator.
 ```
