@@ -396,9 +396,10 @@ C {lab_pin.sym} 1020 1780 0 0 {name=l61s lab=vss}
 C {lab_pin.sym} 1020 1750 0 0 {name=l61b lab=vss}
 T {output pull-down} 1040 1700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1250 1750 0 0 {name=C1 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1250 1720 0 0 {name=l62a lab=vbp}
+C {lab_pin.sym} 1250 1720 0 0 {name=l62a lab=vcc}
 C {lab_pin.sym} 1250 1780 0 0 {name=l62b lab=cz}
-T {Cc 4 pF: amp pole; with R1 a zero near 40 MHz under the ~100 MHz crossover set by C2} 1270 1700 0 0 0.2 0.2 {}
+T {Cc 4 pF: amp pole; with R1 a zero near 40 MHz under the ~100 MHz crossover set by C2. On vbp through MB8, and in standby it
+holds vbp's operating value (MB8 open) while vbp itself is clamped to vdd} 1270 1700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 1750 0 0 {name=R1 w=1e-6 l=3.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 1720 0 0 {name=l63a lab=cz}
 C {lab_pin.sym} 1500 1780 0 0 {name=l63b lab=vdd}
@@ -516,6 +517,14 @@ C {sg13g2_pr/rppd.sym} 500 2800 0 0 {name=R8 w=1e-6 l=123e-6 model=rppd body=vss
 C {lab_pin.sym} 500 2770 0 0 {name=l77a lab=stie}
 C {lab_pin.sym} 500 2830 0 0 {name=l77b lab=vss}
 T {lower: 32 kohm (123 sq): stie at 3/4 vdd, Thevenin 8 kohm (3 uA of leakage sags it 25 mV), 28 uA in standby only} 520 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 2800 0 0 {name=MB8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 2770 0 0 {name=lmb8d lab=vbp}
+C {lab_pin.sym} 730 2800 0 0 {name=lmb8g lab=bon}
+C {lab_pin.sym} 770 2830 0 0 {name=lmb8s lab=vcc}
+C {lab_pin.sym} 770 2800 0 0 {name=lmb8b lab=vss}
+T {Cc switch: closed with the bias on (Vgs 0.6-0.8 V at vbp 0.4-0.6 V, ~0.3 kohm, in series with R1); open in standby, so Cc keeps
+vbp's operating value through 100 us (an NMOS: off at Vgs = -vcc, where a PMOS at Vsg = 0 from the clamped vbp would charge it);
+at wake Cc shares with vbp's 0.6 pF and the amplifier starts ~80 mV from its point, not from vdd (0.2 us of slewing Cc)} 790 2750 0 0 0.2 0.2 {}
 T {Wire loads (Radtank architecture, "Wire loads"): every net longer than a device pitch carries a cap_cpara
 (model cparasitic, follows the cap corner) of 0.1 fF/um of Metal2-Metal3 at its estimated route, at least 0.5 fF;
 beside each: net, estimated length, load. Supplies are straps and carry none; nor do the nets inside series stacks, which are shared diffusion (nd1, nd2, nu1, nu2).} 2390 -350 0 0 0.25 0.25 {}
@@ -691,3 +700,7 @@ C {sg13g2_pr/cap_cpara.sym} 2390 4010 0 0 {name=CW43 model=cparasitic C=0.5f spi
 C {lab_pin.sym} 2390 3980 0 0 {name=lw85 lab=stop}
 C {lab_pin.sym} 2390 4040 0 0 {name=lw86 lab=vss}
 T {stop: 5 um, switch to divider; 0.5 fF} 2410 4000 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 4110 0 0 {name=CW44 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2390 4080 0 0 {name=lw87 lab=vcc}
+C {lab_pin.sym} 2390 4140 0 0 {name=lw88 lab=vss}
+T {vcc: 10 um, switch to Cc; 1 fF} 2410 4100 0 0 0.15 0.15 {}
