@@ -1759,3 +1759,121 @@ for ten transistor cycles at each corner measuring that edge.
 - **CI-17** (a fresh clone of main at 9c150f1: the same code, with documents and the pending list
   after CI-16): rc 0, 134.4 CPU-minutes, 29.1 minutes wall, the same verdicts, and every row's
   figure the same as CI-16's.
+
+## Standby hold (cp's standby state, bench hold; Radtank design review, T1 and T6)
+
+### The standby state
+
+Standby drops bias_en after cp_en and pfd_rstb, so the pump loses its bias: ibias stops, and the
+replica amplifier's output devices turn off. In the first pump vbp then floated on its 4 pF Cc. The
+source stayed on and pulled sp, dump and sn towards vdd (T1). The pump now has a defined state
+with the bias off (MB1–MB7, R7, R8 in cp, each with its reason beside it):
+
+- a detector on ibias: MB1 (a quarter of the pump's ibias diode, 12 µA with the bias on) against a
+  weak long PMOS (MB2, under 1 µA). boff goes high once ibias stops, and an inverter gives bon;
+- MB5 clamps vbp to vdd, so the source is off;
+- MB6 ties dump to stie, a 3/4-vdd tap of a divider (R7, R8; 8 kΩ Thevenin). Its top switch MB7 is
+  on only with the bias off, so it draws 28 µA in standby and nothing in operation. en = 0 leaves
+  the dummy-side switches on, so sp follows dump, and sn sits an NMOS threshold below it. The
+  up switch then sits at Vsg = −vdd/4, with its n-well (sp) within tens of mV of its drain (vctrl)
+  at the window's top. The down switch sits at Vgs ≤ −0.3 V. No pump node floats;
+- the preset transmission gate's PMOS (M67) has its n-well on vdd, not on vdd/2. On vdd/2 its
+  drain junction was forward-biased by vctrl − vdd/2 wherever vctrl sat above mid-window.
+
+With the bias on, every one of these devices is off, and the replica loop is as before.
+
+### Design failures
+
+1. **vbp floating (T1), the hold bench's first run.** Symptom: `signoff sim signoff/radtank.toml
+   hold --corner ss`, the deck in its first form (the 3 µs rate only), cp as at e6b776e: droop_na
+   5.96 to 14.55 nA over the three lock points. vbp was 0.53–0.58 V at 3 µs and still moving. Cause
+   and fix: as T1 describes, and the state above.
+2. **dump tied to vdd/2.** Symptom: the same run with vbp clamped and dump tied to the preset
+   divider's vdd/2 (uncommitted): −29.8 nA at vctrl = 0.84 V. Cause: the up switch's n-well sits on
+   sp. At vdd/2 that well is 0.27 V below its drain at 125 °C, a forward-biased junction. Fix: the
+   tie at 3/4 vdd, at or above the window's top.
+3. **A 3/4-vdd tap of the 2 × 100 kΩ preset divider as the tie (commit 4b202ad).** Symptom: the
+   corners met the row: −2.58 to +2.73 nA at ss, within ±0.6 at tt, −0.10 to +2.16 at ff. At ff,
+   125 °C (`--at temp=125`) it missed: −23.2 nA at vctrl = 0.96 V. Cause: the sink's off-state
+   leakage (about 3 µA at ff, 125 °C) sagged the 37 kΩ tap from 0.945 to 0.83 V, so the up switch's
+   well was forward-biased again. Even with an ideal tie (scratch deck, the tie as a source), −6.3
+   nA remained at 0.96 V. That current came from the preset gate's PMOS, whose n-well on vdd/2 is
+   forward-biased by vctrl − vdd/2. Fix (commit cb462c5): the tie from its own 8 kΩ divider, on
+   only in standby, and M67's well on vdd. The deck swept the tie from 0.70 to 1.00 V at ss and at
+   ff, 125 °C (scratch, an ideal source in place of the tie). The best tie is 0.72–0.75 vdd at both:
+   a lower one leaks out of vctrl at the window's top, a higher one into it at the bottom.
+   (This revisits the pump's failure 5 above, where the well on the tap was the fix: the tap then
+   floated at 1.06 V with nothing tying it.)
+
+### Figures (commit cb462c5, the schematic; hold bench at every corner and two crossings)
+
+`signoff sim signoff/radtank.toml hold --corner C` (three lock points each; droop_na is the larger
+of the 3 µs rate and the standby operating point's, with its sign; positive charges vctrl):
+
+| run | vlock (V) | hold_on_na (bias on) | droop_3us_na | droop_dc_na | droop_na | droop_mv_100us |
+|---|---|---|---|---|---|---|
+| tt | 0.30 / 0.60 / 0.90 | 0.80 / 0.19 / −0.01 | 0.57 / −0.05 / −0.13 | 0.69 / 0.08 / −0.01 | 0.69 / 0.08 / −0.13 | 1.88 / 0.18 / −0.35 |
+| ss (125 °C) | 0.30 / 0.57 / 0.84 | 2.34 / 1.10 / 0.51 | 2.97 / 1.42 / −0.31 | 3.12 / 1.62 / 0.14 | 3.12 / 1.62 / −0.31 | 7.98 / 4.11 / −0.81 |
+| ff (−40 °C) | 0.30 / 0.63 / 0.96 | 2.24 / 0.36 / −0.02 | 2.16 / 0.16 / −0.10 | 2.24 / 0.26 / −0.02 | 2.24 / 0.26 / −0.10 | 7.01 / 0.77 / −0.30 |
+| tt, `--at temp=125` | 0.30 / 0.60 / 0.90 | 3.29 / 1.19 / 0.81 | 4.60 / 1.85 / −0.29 | 4.76 / 2.02 / −0.08 | 4.76 / 2.02 / −0.29 | 13.45 / 5.69 / −0.89 |
+| ff, `--at temp=125` | 0.30 / 0.63 / 0.96 | 8.96 / 1.82 / 2.23 | 11.34 / 3.08 / −1.33 | 11.43 / 3.16 / −1.24 | **11.43** / 3.16 / −1.33 | 36.13 / 9.96 / −4.24 |
+
+Row hold_droop (±5 nA) is met at tt, ss and ff. The crossing ff at 125 °C misses it at vctrl =
+0.30 V, and that is not the pump. The oscillator's varactors alone put +6.8 nA into vctrl there
+(scratch deck from that run, ff, 125 °C, op with the pump removed: 6.77 nA at 0.30 V, −0.03 nA at
+0.96 V). Their gates sit at vdd behind their rppd biases, and their S/D sit on vtune = vctrl, so
+about 0.96 V lies across their oxide. The pump's own share there is about 4.6 nA. The varactors give
++0.7 nA at tt, and the hold with the bias on is 9.0 nA at that crossing, so this is a hold figure
+of the oscillator, not of standby. In the standby state of these runs vbp is vdd and dump is 0.90 / 0.85 / 0.95 / 0.89 / 0.91 V. Each run takes 7–10 CPU-seconds
+(`/usr/bin/time`, signoff sim, one ngspice at a time).
+
+**The long run (no slow node in the pump; one in the window comparators).** `python3 -m benches.hold
+long` by hand at ss, 125 °C (the kit's ss libraries, 1.14 V, res and cap wcs), commit 24c6a33 (cb462c5 gave the
+same to 0.03 mV): the deck's circuit
+for 100 µs, held (its current against time) and free from 15 ns (vctrl's real change):
+
+| vlock (V) | i at 3 µs | 10 µs | 30 µs | 100 µs (nA) | held, over 100 µs (mV) | free, over 100 µs (mV) | the deck's droop_mv_100us |
+|---|---|---|---|---|---|---|---|
+| 0.30 | 2.97 | 3.09 | 3.12 | 3.12 | 7.91 | 7.87 | 7.98 |
+| 0.57 | 1.42 | 1.55 | 1.59 | 1.61 | 3.95 | 4.02 | 4.11 |
+| 0.84 | −0.31 | 0.01 | 0.07 | 0.13 | 0.04 | 0.20 | −0.81 |
+
+The pump's nodes (sp, dump, sn, vbp, the amplifier's) settle within about a microsecond: from 10 µs
+to 100 µs none moves by more than 0.1 mV (a scratch print of every node at 3 and 100 µs). The
+current still drifts by up to 0.44 nA over the first 30 µs. That drift is the window comparators
+(vwin): with en = 0 their input pairs' tails (tl, th) and the nodes behind them float. tl fell from
+0.83 to 0.40 V and th from 0.90 to 0.81 V between 3 and 100 µs at vctrl = 0.84 V, and the gate
+current of their inputs on vctrl moves with them. The standby operating point gives the rate that
+drift ends at (3.12 / 1.62 / 0.14 nA, against 3.12 / 1.61 / 0.13 at 100 µs). So the deck takes the
+larger of the two rates, and its droop_mv_100us bounds the free run's at all three points: it is
+within 0.1 mV at the ends where the droop is large, and 1 mV pessimistic at 0.84 V. vwin is not this
+block's; a vwin that pulls tl to vdd and th to vss with en = 0 would remove the drift (open point,
+for the lead's list).
+
+### Wake from the standby state
+
+4. **The amplifier slewed Cc from vdd at wake.** Symptom: a scratch deck of the hold bench's circuit,
+   by hand (`python3` with benches.hold's circuit; the kit's tt and ss libraries), commit cb462c5.
+   From the standby state, bias_en rises and cp_en stays low. vbp was 0.61 V against its 0.600 V
+   100 ns later at tt, and 0.58 against 0.501 V at ss, with dump 0.46 V off vctrl. It was within 1 mV
+   only after about 200 ns. The controller's wake wait is 5 clk, with the release and cp_en about
+   70 ns after bias_en (model.bench.restart_time: 76 ns to the first fb edge), so the pump's first
+   pulses after wake would have had a weak source, and the first pump of T1 (vbp floated to about
+   0.99 V) was no better. Cause: the clamp takes vbp, and Cc with it, to vdd, and the amplifier
+   slews Cc's 4 pF with its 12 µA tail. Fix (commit 24c6a33): Cc hangs on vbp through an NMOS
+   switch (MB8), open with the bias off. Cc keeps vbp's operating value through standby, while vbp
+   itself is clamped. At wake, Cc shares its charge with vbp's 0.6 pF and the amplifier starts about
+   80 mV from its point. The same scratch deck, operating then 3 µs of standby then bias_en (tt and
+   ss), and 100 µs of standby (ss):
+
+   | run | vbp before standby | Cc's plate in standby | vbp 30 / 50 / 75 / 100 ns after bias_en rises |
+   |---|---|---|---|
+   | tt, 3 µs | 0.6003 V | 0.6051 V | 0.606 / 0.597 / 0.6001 / 0.6003 V |
+   | ss, 3 µs | 0.5014 V | 0.5154 V | 0.475 / 0.497 / 0.5017 / 0.5013 V |
+   | ss, 100 µs | 0.5014 V | 0.5153 V (0.5154 at 3 µs: no drift) | 0.474 / 0.497 / 0.5016 / 0.5013 V |
+
+   The plate moves 5–14 mV at standby's entry, in the 10–20 ns between the bias stopping and the
+   detector opening MB8, and then stays put. The hold bench's figures at 24c6a33 are cb462c5's
+   to 0.001 nA (row values 0.6935 / 3.1214 / 2.2378 nA at tt / ss / ff). The pump's matching holds:
+   `signoff sim signoff/radtank.toml pfdcp --corner tt` at 24c6a33 (6 fixed-seed samples) gives
+   spe_ps 4.17 to 10.89 ps (static_phase_error met), icp 645–830 µA, leak_na 0.0295 nA.
