@@ -9,7 +9,7 @@ ibias, 12 units = 0.6 mA at code 01) and the PMOS source (gate vbp) steer their 
 dummy branch node dump. The amplifier (rail-to-rail symmetrical OTA, M46-M61) holds dump at vctrl by moving vbp, so the
 PMOS current equals the NMOS current at the very voltage that they meet when pumping: up and down match over the whole
 window. icp1 icp0 add sink segments (x0.75 + 0.25*icp0 + 0.5*icp1); vbp follows. en = 0 steers both currents to dump
-(hold; both vctrl switches reverse-biased off). Bias off (standby): vbp clamped to vdd, dump (with sp, sn) tied to 3/4 vdd (MB1-MB7, R7, R8). pre = 1 ties vctrl to a vdd/2 divider (Thevenin ~3 kohm: a 35 pF filter from 0 V to 90% in 0.36 us at tt).} -400 -350 0 0 0.25 0.25 {}
+(hold; both vctrl switches reverse-biased off). Bias off (standby): vbp clamped to vdd, dump (with sp, sn) tied to 3/4 vdd, Cc holding vbp's value (MB1-MB8, R7, R8). pre = 1 ties vctrl to a vdd/2 divider (Thevenin ~3 kohm: a 35 pF filter from 0 V to 90% in 0.36 us at tt).} -400 -350 0 0 0.25 0.25 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=up}
 C {ipin.sym} -400 50 0 0 {name=p2 lab=upb}
 C {ipin.sym} -400 100 0 0 {name=p3 lab=dn}
@@ -462,11 +462,12 @@ C {lab_pin.sym} 750 2220 0 0 {name=l74a lab=mid}
 C {lab_pin.sym} 750 2280 0 0 {name=l74b lab=vss}
 T {as R4} 770 2200 0 0 0.2 0.2 {}
 T {standby state (Radtank design review, T1): when the bias cell is off (bias_en = 0 in standby and cold reset), ibias
-stops and the amplifier's output devices turn off. Without MB1-MB7 vbp floated on Cc with the source still on, and sp, dump
+stops and the amplifier's output devices turn off. Without MB1-MB8 vbp floated on Cc with the source still on, and sp, dump
 and sn rose to vdd. Here a detector on ibias clamps vbp to vdd (source off) and ties dump, and through the steering switches
 that en = 0 leaves on sp (and sn, to an NMOS threshold below), to stie = 3/4 vdd (a divider on only in standby), near the window's top: no pump node
 floats, the up switch sits at Vsg = -vdd/4 with its n-well (sp) within tens of mV of its drain (vctrl) at the window's top (a tie at vdd/2
-forward-biased that junction: 30 nA at ss, 125 C, vctrl 0.84 V), the down switch at Vgs <= -0.3 V. With the bias on they are off.} 0 2400 0 0 0.25 0.25 {}
+forward-biased that junction: 30 nA at ss, 125 C, vctrl 0.84 V), the down switch at Vgs <= -0.3 V. MB8 takes Cc off vbp, so Cc keeps
+vbp's operating value through standby and the amplifier starts from it at wake. With the bias on they are all off (MB8 closed).} 0 2400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2550 0 0 {name=MB1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2520 0 0 {name=lmb1d lab=boff}
 C {lab_pin.sym} -20 2550 0 0 {name=lmb1g lab=ibias}
@@ -496,7 +497,7 @@ C {lab_pin.sym} 1020 2520 0 0 {name=lmb5s lab=vdd}
 C {lab_pin.sym} 980 2550 0 0 {name=lmb5g lab=bon}
 C {lab_pin.sym} 1020 2580 0 0 {name=lmb5d lab=vbp}
 C {lab_pin.sym} 1020 2550 0 0 {name=lmb5b lab=vdd}
-T {vbp clamp: bias off, vbp to vdd (source off) through ~2 kohm: Cc 4 pF discharged in ~10 ns; off (Vsg = 0) with the bias on} 1040 2500 0 0 0.2 0.2 {}
+T {vbp clamp: bias off, vbp to vdd (source off), ~1 kohm; Cc is already off vbp (MB8), so it pulls only vbp's own 0.6 pF, in ns; off (Vsg = 0) with the bias on} 1040 2500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2550 0 0 {name=MB6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 2520 0 0 {name=lmb6s lab=stie}
 C {lab_pin.sym} 1480 2550 0 0 {name=lmb6g lab=bon}
@@ -522,7 +523,7 @@ C {lab_pin.sym} 770 2770 0 0 {name=lmb8d lab=vbp}
 C {lab_pin.sym} 730 2800 0 0 {name=lmb8g lab=bon}
 C {lab_pin.sym} 770 2830 0 0 {name=lmb8s lab=vcc}
 C {lab_pin.sym} 770 2800 0 0 {name=lmb8b lab=vss}
-T {Cc switch: closed with the bias on (Vgs 0.6-0.8 V at vbp 0.4-0.6 V, ~0.3 kohm, in series with R1); open in standby, so Cc keeps
+T {Cc switch: closed with the bias on (Vgs 0.6-0.8 V at vbp 0.4-0.6 V, 0.3-0.5 kohm, in series with R1's 1 kohm); open in standby, so Cc keeps
 vbp's operating value through 100 us (an NMOS: off at Vgs = -vcc, where a PMOS at Vsg = 0 from the clamped vbp would charge it);
 at wake Cc shares with vbp's 0.6 pF and the amplifier starts ~80 mV from its point, not from vdd (0.2 us of slewing Cc)} 790 2750 0 0 0.2 0.2 {}
 T {Wire loads (Radtank architecture, "Wire loads"): every net longer than a device pitch carries a cap_cpara
