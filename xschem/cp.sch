@@ -479,7 +479,7 @@ C {lab_pin.sym} 270 2520 0 0 {name=lmb2s lab=vdd}
 C {lab_pin.sym} 230 2550 0 0 {name=lmb2g lab=vss}
 C {lab_pin.sym} 270 2580 0 0 {name=lmb2d lab=boff}
 C {lab_pin.sym} 270 2550 0 0 {name=lmb2b lab=vdd}
-T {weak pull-up, under 1 uA at every corner: boff high once ibias stops; 20x below MB1 when the bias is on} 290 2500 0 0 0.2 0.2 {}
+T {weak pull-up, 1.4 / 2.2 / 3.3 uA at ss / tt / ff: boff high once ibias stops; with the bias on MB1 holds boff at 14-29 mV} 290 2500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 2550 0 0 {name=MB3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 2520 0 0 {name=lmb3d lab=bon}
 C {lab_pin.sym} 480 2550 0 0 {name=lmb3g lab=boff}

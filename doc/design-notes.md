@@ -1770,7 +1770,7 @@ source stayed on and pulled sp, dump and sn towards vdd (T1). The pump now has a
 with the bias off (MB1–MB7, R7, R8 in cp, each with its reason beside it):
 
 - a detector on ibias: MB1 (a quarter of the pump's ibias diode, 12 µA with the bias on) against a
-  weak long PMOS (MB2, under 1 µA). boff goes high once ibias stops, and an inverter gives bon;
+  weak long PMOS (MB2: 1.4 / 2.2 / 3.3 µA at ss / tt / ff, a scratch op). boff goes high once ibias stops, and an inverter gives bon;
 - MB5 clamps vbp to vdd, so the source is off;
 - MB6 ties dump to stie, a 3/4-vdd tap of a divider (R7, R8; 8 kΩ Thevenin). Its top switch MB7 is
   on only with the bias off, so it draws 28 µA in standby and nothing in operation. en = 0 leaves
