@@ -1767,7 +1767,7 @@ for ten transistor cycles at each corner measuring that edge.
 Standby drops bias_en after cp_en and pfd_rstb, so the pump loses its bias: ibias stops, and the
 replica amplifier's output devices turn off. In the first pump vbp then floated on its 4 pF Cc. The
 source stayed on and pulled sp, dump and sn towards vdd (T1). The pump now has a defined state
-with the bias off (MB1–MB7, R7, R8 in cp, each with its reason beside it):
+with the bias off (MB1–MB8, R7, R8 in cp, each with its reason beside it):
 
 - a detector on ibias: MB1 (a quarter of the pump's ibias diode, 12 µA with the bias on) against a
   weak long PMOS (MB2: 1.4 / 2.2 / 3.3 µA at ss / tt / ff, a scratch op). boff goes high once ibias stops, and an inverter gives bon;
@@ -1777,6 +1777,8 @@ with the bias off (MB1–MB7, R7, R8 in cp, each with its reason beside it):
   the dummy-side switches on, so sp follows dump, and sn sits an NMOS threshold below it. The
   up switch then sits at Vsg = −vdd/4, with its n-well (sp) within tens of mV of its drain (vctrl)
   at the window's top. The down switch sits at Vgs ≤ −0.3 V. No pump node floats;
+- MB8 takes Cc off vbp with the bias off, so Cc keeps vbp's operating value through standby, and at
+  wake the amplifier starts from it (failure 4 below);
 - the preset transmission gate's PMOS (M67) has its n-well on vdd, not on vdd/2. On vdd/2 its
   drain junction was forward-biased by vctrl − vdd/2 wherever vctrl sat above mid-window.
 
@@ -1877,3 +1879,40 @@ for the lead's list).
    to 0.001 nA (row values 0.6935 / 3.1214 / 2.2378 nA at tt / ss / ff). The pump's matching holds:
    `signoff sim signoff/radtank.toml pfdcp --corner tt` at 24c6a33 (6 fixed-seed samples) gives
    spe_ps 4.17 to 10.89 ps (static_phase_error met), icp 645–830 µA, leak_na 0.0295 nA.
+
+### Relock from the measured droop (model bench; T6)
+
+The model's relock no longer assumes 5 nA of either sign. The model bench runs benches/hold.sp itself
+at its corner (benches.hold.droop, one ngspice run) and reads the droop over 100 µs at the deck's
+three lock points. It interpolates that droop at relock's lock point, doubles it and keeps its sign
+(DROOP_MARGIN in model.bench). The margin covers the deck's rate against the free 100 µs run (within
+1 mV at ss, 125 °C) and the mismatch that the deck does not sample. It does not cover the crossings:
+ff at 125 °C droops 36 mV at 0.30 V, mostly from the varactors. As information, the bench also
+prints relock from either window threshold (0.35 V, vdd − 0.35 V), the filter drooped to where vwin
+flags a rail (T6), at the same band, reference and wake sweep. It does not run the logic's band
+check for that case.
+
+Runs: `signoff sim signoff/radtank.toml model --corner C` in a scratch copy of this branch at commit
+24c6a33, with the parse branch's files of commit 865adab (the T12 parsers) laid over it, uncommitted;
+RT_NPROC=2:
+
+| corner | lock point (band, fref, vctrl) | droop used (mV) | relock_us | restart / settle (µs) | relock_rail_us (lo / hi) | before (5 nA either sign, CI-16) |
+|---|---|---|---|---|---|---|
+| tt | 12, 246.875 MHz, 0.889 V | −0.65 | 0.780 | 0.076 / 0.704 | 1.089 (1.089 / 0.707) | 0.800 |
+| ss | 19, 237.5 MHz, 0.724 V | +2.63 | 0.917 | 0.076 / 0.841 | 1.120 (1.120 / 1.014) | 0.934 |
+| ff | 17, 237.5 MHz, 0.334 V | +12.77 | 0.834 | 0.076 / 0.759 | 0.918 (0.834 / 0.918) | 0.851 |
+
+The relock row (≤ 1 µs) is met at every corner. From a rail it takes 1.09 and 1.12 µs at tt and ss,
+over the row, as T6 found (1.16 µs). The model bench's other figures are unchanged at tt (peaking
+0.868 dB, cold start 33.0 µs). The bench's CPU grows by about 11 s a corner: 9.8 s for the hold
+deck and 1.3 s for the added settling runs (by hand, tt).
+
+5. **The model bench stopped on a split echo line on this branch alone (T12).** Symptom:
+   `signoff sim signoff/radtank.toml model --corner ss` (and ff) at 43561b3, without the parse
+   branch: "too many values to unpack" and "fit_cp_hold: vbp not found at every point". The run at
+   tt passed. Cause: model.fit reads the pump's runs from console echo lines. ngspice's gmin-stepping
+   notes landed inside one ("rbNote: Starting dynamic gmin stepping"), as T12 describes. The
+   first pump's runs step gmin as often (166 notes against 170), so which line splits moves with any
+   change of the netlist. Fix: not this block's. The parse branch (865adab) reads every value from
+   files, and with it the bench runs at every corner (the table above). The two branches must land
+   together.
