@@ -1904,7 +1904,9 @@ RT_NPROC=2:
 
 The relock row (≤ 1 µs) is met at every corner. From a rail it takes 1.09 and 1.12 µs at tt and ss,
 over the row, as T6 found (1.16 µs). The model bench's other figures are unchanged at tt (peaking
-0.868 dB, cold start 33.0 µs). The bench's CPU grows by about 11 s a corner: 9.8 s for the hold
+0.868 dB, cold start 33.0 µs). The loop bench at tt in the same scratch copy at d6fdec3 (the pump's
+netlist is 24c6a33's) meets its rows as in CI-16: loop_lock 1.34 ps, loop_offset 7.95 ps, count_error 0,
+correction_ok 1, model_agreement 4.48 %, wake_phase 301.03 ps (unmet, pending as before). The bench's CPU grows by about 11 s a corner: 9.8 s for the hold
 deck and 1.3 s for the added settling runs (by hand, tt).
 
 5. **The model bench stopped on a split echo line on this branch alone (T12).** Symptom:
