@@ -1820,6 +1820,10 @@ of the 3 µs rate and the standby operating point's, with its sign; positive cha
 | tt, `--at temp=125` | 0.30 / 0.60 / 0.90 | 3.29 / 1.19 / 0.81 | 4.60 / 1.85 / −0.29 | 4.76 / 2.02 / −0.08 | 4.76 / 2.02 / −0.29 | 13.45 / 5.69 / −0.89 |
 | ff, `--at temp=125` | 0.30 / 0.63 / 0.96 | 8.96 / 1.82 / 2.23 | 11.34 / 3.08 / −1.33 | 11.43 / 3.16 / −1.24 | **11.43** / 3.16 / −1.33 | 36.13 / 9.96 / −4.24 |
 
+With mismatch, `signoff sim signoff/radtank.toml hold --corner ss --samples 6` at 43561b3 (six
+fixed-seed samples, 51 CPU-seconds) gives droop_na from −0.37 to 3.12 nA and droop_mv_100us from
+−0.95 to 7.99 mV over the samples and lock points: mismatch moves the hold by under 0.1 nA.
+
 Row hold_droop (±5 nA) is met at tt, ss and ff. The crossing ff at 125 °C misses it at vctrl =
 0.30 V, and that is not the pump. The oscillator's varactors alone put +6.8 nA into vctrl there
 (scratch deck from that run, ff, 125 °C, op with the pump removed: 6.77 nA at 0.30 V, −0.03 nA at
