@@ -1003,7 +1003,9 @@ Radtank loop model: the relock plot of the datasheet and design notes (by hand, 
 
 From the committed fit of the corner (tests/cases/params_<corner>.json): the phase error after wake
 at the corner's lowest loop gain, for every other wake phase the model bench sweeps at that corner, with
-5 nA of hold leakage over 100 us, as model.bench.relock runs them. The title names the fit's commit.
+5 nA of hold leakage over 100 us (model.bench.LEAK_RELOCK). That was model.bench.relock's droop until
+relock took the hold bench's measured droop. The plot still draws the former constant, because it
+runs no ngspice. The title names the fit's commit.
 
 ### Phase noise plot (scripts/phase_noise_plot.py)
 
