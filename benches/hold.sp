@@ -12,7 +12,7 @@
 * its varactor gates on their rppd biases from vdd (running it before the sequence would cost steps
 * of the 8 GHz cycle and adds no leak path).
 *
-* vctrl is held at the lock point by Vh through 1 mohm: i(Vh) is then the whole current into vctrl
+* vctrl is held at the lock point by Vh through a 1 mohm switch: i(Vh) is then the whole current into vctrl
 * from every device (C2 and the R-C1 branch carry nothing at a held voltage, nz having settled in the
 * operating point). Three lock points: the window's ends (0.30 V, vdd - 0.30 V) and vdd/2. At each:
 *   hold_on_na      the hold current with the bias still on (cp_en = 0 only), before the sequence
@@ -38,6 +38,7 @@
 .param vlock = {vsel == 0 ? 0.3 : (vsel == 1 ? vdd/2 : vdd - 0.3)}
 .param tseq = 20n
 .param tfree = 1
+* bon = 0: bias_en low from the start (the standby state's operating point)
 .param bon = 1
 
 Vdd vdd 0 {vdd}
