@@ -1825,12 +1825,24 @@ fixed-seed samples, 51 CPU-seconds) gives droop_na from −0.37 to 3.12 nA and d
 −0.95 to 7.99 mV over the samples and lock points: mismatch moves the hold by under 0.1 nA.
 
 Row hold_droop (±5 nA) is met at tt, ss and ff. The crossing ff at 125 °C misses it at vctrl =
-0.30 V, and that is not the pump. The oscillator's varactors alone put +6.8 nA into vctrl there
-(scratch deck from that run, ff, 125 °C, op with the pump removed: 6.77 nA at 0.30 V, −0.03 nA at
-0.96 V). Their gates sit at vdd behind their rppd biases, and their S/D sit on vtune = vctrl, so
-about 0.96 V lies across their oxide. The pump's own share there is about 4.6 nA. The varactors give
-+0.7 nA at tt, and the hold with the bias on is 9.0 nA at that crossing, so this is a hold figure
-of the oscillator, not of standby. In the standby state of these runs vbp is vdd and dump is 0.90 / 0.85 / 0.95 / 0.89 / 0.91 V. Each run takes 7–10 CPU-seconds
+0.30 V, and most of that is not the pump. The oscillator's varactors have their gates at vdd behind
+their rppd biases and their S/D on vtune = vctrl, so about 0.9 V lies across their oxide at the
+window's bottom, and their gate current flows into vctrl. The hold deck's circuit with the pump, the
+bias cell and vwin removed (scratch op by hand, the standby state, kit corner libraries, commit
+2656e23) gives the oscillator and filter alone:
+
+| run | at 0.30 V | vdd/2 | vdd − 0.30 V (nA) |
+|---|---|---|---|
+| tt | 0.67 | 0.07 | 0.00 |
+| ss (125 °C) | 0.19 | 0.01 | −0.02 |
+| ff (−40 °C) | 2.18 | 0.23 | 0.00 |
+| tt at 125 °C | 1.20 | 0.12 | −0.02 |
+| ff at 125 °C | 6.75 | 0.72 | −0.01 |
+
+So at 0.30 V the pump's share is about 0.03 / 2.9 / 0.06 nA at tt / ss / ff, 3.6 nA at tt, 125 °C
+and 4.7 nA at ff, 125 °C. At ss, 2.2 nA of it flows with the bias on as well (hold_on_na). The
+varactors' part is the oscillator's (open point for the lead's list). In the standby state of these
+runs vbp is vdd and dump is 0.90 / 0.85 / 0.95 / 0.89 / 0.91 V. Each run takes 7–10 CPU-seconds
 (`/usr/bin/time`, signoff sim, one ngspice at a time).
 
 **The long run (no slow node in the pump; one in the window comparators).** `python3 -m benches.hold
