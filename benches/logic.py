@@ -82,6 +82,10 @@ def main():
         t = f"{r['time_us']:.2f} us" if "time_us" in r else "-"
         extra = ", ".join(f"{k} {r[k]}" for k in ("wrong_picks", "windows_moved", "trim_minus_centre")
                           if k in r)
+        for x in r.get("steps", []):
+            extra += (", " if extra else "") + (f"{x['step_pct']:+.2f} %: lol {x['lol_after_us']} us, band "
+                      f"{x['band_before']}->{x.get('band_after', '-')} in {x.get('relock_us', '-')} us"
+                      + (" (search)" if x.get("searched") else ""))
         print(f"# {r['name']:<28} {'ok' if r['ok'] else 'FAILED':<6} {t:>10}"
               + (f"  ({r['time_of']})" if "time_of" in r else "")
               + (f"  ({extra})" if extra else "")

@@ -54,6 +54,8 @@ class Analog:
         self.p = p
         self.fref = fref
         self.tref = 1.0 / fref
+        self.t_r0, self.k_r0 = 0.0, 0            # reference edge k at t_r0 + (k - k_r0) tref
+        self.stuck = None                       # (vlo, vhi) of failed window comparators, or None
         self.rng = np.random.default_rng(seed)
         self.c1, self.c2, self.r = p.c1, p.c2, p.r
         self.ctot = p.c1 + p.c2
@@ -83,6 +85,24 @@ class Analog:
         self._pre = None
         self._tables()
 
+    # ------------------------------------------------------------------ reference
+    def t_k(self, k):
+        """Time of reference edge k."""
+        return self.t_r0 + (k - self.k_r0) * self.tref
+
+    def k_at(self, t):
+        """Index of the last reference edge at or before t."""
+        return self.k_r0 + math.floor((t - self.t_r0) / self.tref + 1e-9)
+
+    def set_fref(self, fref, k):
+        """A reference step: edge k (not yet reached) keeps its time, the edges after it move to the
+        new period (a phase-continuous frequency step of the reference)."""
+        t = self.t_k(k)
+        if t < self.t:
+            raise ValueError("a reference step at an edge already passed")
+        self.t_r0, self.k_r0 = t, k
+        self.fref, self.tref = fref, 1.0 / fref
+
     # ------------------------------------------------------------------ inputs
     def _tables(self):
         p = self.p
@@ -107,7 +127,7 @@ class Analog:
             self.k_open = None
         elif not prev["div_en"] or not prev["div_rstb"]:
             # the release samples div_rstb on the next ref edge and opens the PFD after it (wrel)
-            self.k_open = math.floor(self.t / self.tref + 1e-9) + 2
+            self.k_open = self.k_at(self.t) + 2
         if not div_on or not osc_en:
             self.t_first_fb = None
             self.psi_next_fb = None
@@ -126,7 +146,7 @@ class Analog:
         else:
             # retimed release: the first fb edge answers the ref edge after the sampling one; the
             # transistor release's error about it is the wake phase that the relock sweeps
-            t1 = (math.floor(self.t / self.tref + 1e-9) + 2) * self.tref
+            t1 = self.t_k(self.k_at(self.t) + 2)
         self.t_first_fb = t1
         self.psi_next_fb = None
         self.fb2_parity = int(self.rng.integers(0, 2))
@@ -149,11 +169,11 @@ class Analog:
 
     @property
     def vlo(self):
-        return int(self.v2 < WIN)
+        return int(self.v2 < WIN) if self.stuck is None else self.stuck[0]
 
     @property
     def vhi(self):
-        return int(self.v2 > self.p.vdd - WIN)
+        return int(self.v2 > self.p.vdd - WIN) if self.stuck is None else self.stuck[1]
 
     @property
     def locked_ilfd(self):
@@ -218,7 +238,7 @@ class Analog:
 
     # ------------------------------------------------------------------ events
     def _ref_edge(self):
-        t = self.k_ref * self.tref
+        t = self.t_k(self.k_ref)
         self.last_ref = t
         self.k_ref += 1
         if self.pfd_rstb:
@@ -227,7 +247,7 @@ class Analog:
 
     def _fb_edge(self, out):
         t = self.t
-        near = round(t / self.tref) * self.tref
+        near = self.t_k(self.k_r0 + round((t - self.t_r0) / self.tref))
         self.phase_err = t - near
         if self.log_fb:
             self.fb_log.append((t, self.phase_err, self.v2))
@@ -247,14 +267,14 @@ class Analog:
         self._inputs()
         out = []
         while self.t < t_end - 1e-18:
-            t_ref = self.k_ref * self.tref
+            t_ref = self.t_k(self.k_ref)
             if not self.pfd_rstb or self.k_open is None:
                 t_ref = math.inf            # a PFD held in reset ignores the reference
             elif self.k_ref < self.k_open:       # edges before the release's gate opens
                 self.k_ref = self.k_open
                 continue
             elif t_ref < self.t - 1e-15:         # edges passed while the PFD was held
-                self.k_ref = math.ceil((self.t - 1e-15) / self.tref)
+                self.k_ref = self.k_r0 + math.ceil((self.t - 1e-15 - self.t_r0) / self.tref)
                 continue
             _, on = self.pump_current()
             dt_max = DT_PUMP if on else (DT_PRE if self.pre else DT_IDLE)
@@ -294,7 +314,7 @@ class Analog:
                 self._ref_edge()
         self.t = t_end
         # reference edges up to t_end belong to this call, whether or not the PFD saw them
-        self.k_ref = max(self.k_ref, math.floor((t_end + 1e-15) / self.tref) + 1)
+        self.k_ref = max(self.k_ref, self.k_r0 + math.floor((t_end + 1e-15 - self.t_r0) / self.tref) + 1)
         return out
 
 

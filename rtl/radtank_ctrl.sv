@@ -45,7 +45,7 @@ module radtank_ctrl (
   logic [7:0]  winc, step, wake;
   logic [4:0]  shift_host, shift;
   logic [1:0]  seed_pump;
-  logic        lol, cal_fail, div_fail;
+  logic        lol, cal_fail, div_fail, cmp_fail, bchk;
   logic [11:0] last_count;
   logic        last_valid;
 
@@ -65,7 +65,7 @@ module radtank_ctrl (
     .win0(win0), .win1(win1), .win2(win2), .winl(winl), .winc(winc), .step(step), .wake(wake),
     .shift_pend(shift_pend), .shift_host(shift_host), .band(band), .seed_trim(seed_trim),
     .seed_pump(seed_pump), .locked(locked), .lol(lol), .cal_fail(cal_fail), .div_fail(div_fail),
-    .state_code(state_code), .trim(trim), .shift(shift), .last_count(last_count),
+    .cmp_fail(cmp_fail), .bchk(bchk), .state_code(state_code), .trim(trim), .shift(shift), .last_count(last_count),
     .last_valid(last_valid)
   );
 
@@ -79,7 +79,7 @@ module radtank_ctrl (
     .band(band), .trim(trim), .cp_en(cp_en), .pre(pre), .pfd_rstb(pfd_rstb), .bias_en(bias_en),
     .vco_en(vco_en), .div_en(div_en), .div_rstb(div_rstb),
     .locked(locked), .lol(lol), .cal_fail(cal_fail), .div_fail(div_fail),
-    .state_code(state_code), .shift(shift)
+    .cmp_fail(cmp_fail), .bchk(bchk), .state_code(state_code), .shift(shift)
   );
 
   // The pump code of the current band, registered like every other output.

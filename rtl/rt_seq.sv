@@ -29,6 +29,8 @@ module rt_seq (
   output logic        cp_en, pre, pfd_rstb, bias_en, vco_en, div_en, div_rstb,
   // status
   output logic        locked, lol, cal_fail, div_fail,
+  output logic        cmp_fail,          // vlo and vhi high together: the window comparators failed (T3)
+  output logic        bchk,              // the last wake began with a band check (vctrl railed at wake)
   output logic [3:0]  state_code,
   output logic [4:0]  shift
 );
@@ -42,7 +44,10 @@ module rt_seq (
   localparam logic [11:0] SETTLE    = 12'd1;    // after a trim or band change, before a gate opens;
                                                 // the gate's synchroniser adds 2 fb2 periods more
   localparam logic [11:0] DRST      = 12'd4;    // divider chain held in reset before its release
-  localparam logic [8:0]  RAIL_T    = 9'd256;   // railed for 256 clk >= 2.07 us: loss of lock
+  localparam logic [8:0]  RAIL_T    = 9'd256;   // railed for 256 clk >= 2.07 us: loss of lock; the
+                                                // timer counts down on a cycle off the rail, so a
+                                                // slip's few clk off it do not restart it (T2)
+  localparam logic [3:0]  CMP_T     = 4'd8;     // vlo and vhi high together for 8 clk: comparator failure
   localparam logic [4:0]  ACQ_MAX   = 5'd16;    // lock windows without lock before a full search
   localparam logic [4:0]  BAND0     = 5'd16;    // the search counts band 16 first
   localparam logic [4:0]  BRANCH_MIN_RUN = 5'd4;   // see the branch scan below
@@ -50,7 +55,8 @@ module rt_seq (
   typedef enum logic [3:0] {
     S_OFF     = 4'd0,  S_BIAS    = 4'd1,  S_PREP    = 4'd2,  S_SEARCH = 4'd3,
     S_BRANCH  = 4'd4,  S_CAL     = 4'd5,  S_RELEASE = 4'd6,  S_ACQUIRE = 4'd7,
-    S_LOCKED  = 4'd8,  S_STBY    = 4'd9,  S_WAKE    = 4'd10, S_FAIL    = 4'd11
+    S_LOCKED  = 4'd8,  S_STBY    = 4'd9,  S_WAKE    = 4'd10, S_FAIL    = 4'd11,
+    S_WCHK    = 4'd12
   } state_t;
   typedef enum logic [2:0] {P_INIT, P_SET, P_WAIT, P_DIV, P_NEXT, P_SCAN} ph_t;
 
@@ -164,6 +170,7 @@ module rt_seq (
   logic        hold;              // locked since the last search: standby is a hold
   logic [1:0]  nc;                // successive windows that were no count
   logic        stby_a;            // first cycle of standby: pump and PFD off, chain still on
+  logic [3:0]  both_t;            // cycles with vlo and vhi high together
 
   // Band one step toward the rail: vctrl high wants a higher frequency, and band code up lowers it.
   logic        toward_ok;
@@ -177,7 +184,11 @@ module rt_seq (
 
   logic counting;
   assign counting = (st == S_SEARCH) || (st == S_BRANCH) || (st == S_CAL) ||
-                    (st == S_ACQUIRE) || (st == S_LOCKED);
+                    (st == S_ACQUIRE) || (st == S_LOCKED) || (st == S_WCHK);
+  // The comparators are judged once the bias has had its wait: in every state but reset, the bias
+  // wait and standby.
+  logic cmp_on;
+  assign cmp_on = (st != S_OFF) && (st != S_BIAS) && (st != S_STBY);
   logic win_good;
   assign win_good = cnt_valid && near(cnt_value, 12'd1 << winl) && !rail_seen && !vlo && !vhi;
 
@@ -187,6 +198,7 @@ module rt_seq (
       st <= S_OFF;  ph <= P_INIT;  tmr <= 12'd0;
       band <= BAND0;  trim <= 4'd0;  shift <= 5'd0;
       locked <= 1'b0;  lol <= 1'b0;  cal_fail <= 1'b0;  div_fail <= 1'b0;
+      cmp_fail <= 1'b0;  bchk <= 1'b0;  both_t <= 4'd0;
       cnt_start <= 1'b0;  cnt_len <= 12'd64;  load <= 1'b0;
       k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;  br_band <= 5'd0;  c0 <= 12'd0;
       dr <= 24'd0;  dq <= 5'd0;  dneg <= 1'b0;  erem <= 13'sd0;
@@ -204,13 +216,22 @@ module rt_seq (
       if (lol_clr) lol <= 1'b0;
       if (counting && cnt_done) nc <= cnt_valid ? 2'd0 : (nc == 2'd3) ? nc : nc + 2'd1;
 
-      // Railed timers: they run only while the loop is closed.
-      if ((st == S_ACQUIRE || st == S_LOCKED) && vhi)
-        rhi_t <= (rhi_t == RAIL_T) ? rhi_t : rhi_t + 9'd1;
-      else rhi_t <= 9'd0;
-      if ((st == S_ACQUIRE || st == S_LOCKED) && vlo)
-        rlo_t <= (rlo_t == RAIL_T) ? rlo_t : rlo_t + 9'd1;
-      else rlo_t <= 9'd0;
+      // Railed timers: they run only while the loop is closed. A cycle on the rail counts up, a
+      // cycle off it counts down, so a loop that slips cycles against a rail (each slip pulls vctrl
+      // off it for a few clk) is still railed after 2 us, while one that leaves the rail for good
+      // forgets it in as long as it sat there (T2).
+      if (st == S_ACQUIRE || st == S_LOCKED) begin
+        if (vhi) rhi_t <= (rhi_t == RAIL_T) ? rhi_t : rhi_t + 9'd1;
+        else     rhi_t <= (rhi_t == 9'd0)   ? rhi_t : rhi_t - 9'd1;
+        if (vlo) rlo_t <= (rlo_t == RAIL_T) ? rlo_t : rlo_t + 9'd1;
+        else     rlo_t <= (rlo_t == 9'd0)   ? rlo_t : rlo_t - 9'd1;
+      end else begin
+        rhi_t <= 9'd0;
+        rlo_t <= 9'd0;
+      end
+      // vctrl can't lie below 0.35 V and above vdd - 0.35 V at once: both flags high for CMP_T clk
+      // is a failed comparator (T3), judged after the bias wait.
+      both_t <= (cmp_on && vlo && vhi) ? ((both_t == CMP_T) ? both_t : both_t + 4'd1) : 4'd0;
 
       case (st)
         // Cold start: reset -> bias_en -> vco_en, div_en with div_rstb high -> pre = 1 -> search.
@@ -233,6 +254,7 @@ module rt_seq (
             st <= S_SEARCH;  ph <= P_SET;  tmr <= SETTLE;
             band <= BAND0;  k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;
             corrected <= 1'b0;  hold <= 1'b0;  cal_fail <= 1'b0;  div_fail <= 1'b0;  nc <= 2'd0;
+            cmp_fail <= 1'b0;
           end
 
         // Band search, error-directed: count band 16 on win0, jump by round(eps/step), count on
@@ -510,12 +532,39 @@ module rt_seq (
           end
         end
 
-        // Wake: bias, vco_en, div_en with div_rstb low; wait the start-up count; then the release.
+        // Wake: bias, vco_en, div_en with div_rstb low; wait the start-up count; then the release,
+        // unless the filter drooped to a rail in standby (vlo or vhi at the end of the wait): then a
+        // band check first (T6), never a release into a railed filter.
         S_WAKE:
           if (tmr != 12'd0) tmr <= tmr - 12'd1;
-          else begin
+          else if (vlo || vhi) begin
+            st <= S_WCHK;  ph <= P_SET;  tmr <= PRE_WAIT;  bchk <= 1'b1;
+          end else begin
             st <= S_ACQUIRE;  ph <= P_SET;  good <= 3'd0;  acq_n <= 5'd0;  corrected <= 1'b0;
+            bchk <= 1'b0;
           end
+
+        // Band check at a railed wake: pre presets vctrl to vdd/2 (PRE_WAIT, as at a search), the
+        // chain runs, and one lock window counts the held band at the held trim. Within +-1 of the
+        // window: the release, as at a cold start, and the lock windows. Counting wrong: the held
+        // state is not to be trusted, and the wake becomes a cold start's search.
+        S_WCHK:
+          case (ph)
+            P_SET:
+              if (tmr != 12'd0) tmr <= tmr - 12'd1;
+              else if (!cnt_busy) begin
+                cnt_start <= 1'b1;  cnt_len <= 12'd1 << winl;  ph <= P_WAIT;
+              end
+            P_WAIT:
+              if (cnt_done) begin
+                if (cnt_valid && near(cnt_value, 12'd1 << winl)) begin
+                  st <= S_RELEASE;  tmr <= DRST;  corrected <= 1'b0;
+                end else begin
+                  st <= S_PREP;  tmr <= PRE_WAIT;  hold <= 1'b0;
+                end
+              end
+            default: ph <= P_SET;
+          endcase
 
         S_FAIL: ;                                          // held until restart, standby or reset
 
@@ -529,6 +578,9 @@ module rt_seq (
       if (counting && cnt_done && !cnt_valid && nc == 2'd2) begin
         st <= S_FAIL;  div_fail <= 1'b1;  locked <= 1'b0;
       end
+      if (both_t == CMP_T && st != S_FAIL) begin
+        st <= S_FAIL;  cmp_fail <= 1'b1;  locked <= 1'b0;
+      end
       if (stby && st != S_STBY) begin
         st <= S_STBY;  stby_a <= 1'b1;  locked <= 1'b0;
       end
@@ -540,7 +592,8 @@ module rt_seq (
     {d_bias, d_vco, d_div, d_drst, d_pre, d_cp, d_pfd} = 7'b0;
     case (st)
       S_BIAS:                                  d_bias = 1'b1;
-      S_PREP, S_SEARCH, S_BRANCH, S_CAL, S_FAIL: {d_bias, d_vco, d_div, d_drst, d_pre} = 5'b11111;
+      S_PREP, S_SEARCH, S_BRANCH, S_CAL, S_FAIL, S_WCHK:
+                                               {d_bias, d_vco, d_div, d_drst, d_pre} = 5'b11111;
       S_RELEASE, S_WAKE:                       {d_bias, d_vco, d_div} = 3'b111;
       S_ACQUIRE, S_LOCKED:                     {d_bias, d_vco, d_div, d_drst, d_cp, d_pfd} = 6'b111111;
       S_STBY:

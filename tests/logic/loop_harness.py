@@ -14,10 +14,10 @@ PLANT_INPUTS = ("band", "trim", "icp", "cp_en", "pre", "pfd_rstb", "bias_en", "v
 # Register map (Radtank register map)
 A = dict(CTRL=0x00, STATUS=0x01, BAND=0x02, TRIM=0x03, PUMP=0x04, WIN0=0x05, WIN1=0x06, WIN2=0x07,
          WINL=0x08, WINC=0x09, STEP=0x0A, WAKE=0x0B, SIDX=0x0C, STRIM=0x0D, SPUMP=0x0E, SHIFT=0x0F,
-         CNTL=0x10, CNTH=0x11)
+         CNTL=0x10, CNTH=0x11, STAT2=0x14, SHIFTW=0x15)
 
 STATES = ["OFF", "BIAS", "PREP", "SEARCH", "BRANCH", "CAL", "RELEASE", "ACQUIRE", "LOCKED", "STBY",
-          "WAKE", "FAIL"]
+          "WAKE", "FAIL", "WCHK"]
 
 
 class Unknown(Exception):
@@ -39,6 +39,7 @@ class Loop:
         self.t0 = get_sim_time(unit="ps")
         self.tclk = 2.0 / fref                    # s
         self.k = 0                                # clk cycles since t0
+        self.grid = [(0, 0.0, self.tclk)]         # (from cycle kb, its rising edge tb, period) a reference
         self.pending = []                         # (time ps, value) of fb2 still to drive
         self.host = []                            # host actions, each a callable, one per cycle
         self.out = {}
@@ -53,13 +54,29 @@ class Loop:
     def t_ps(self, t):
         return self.t0 + round(t * 1e12)
 
+    def t_cycle(self, k):
+        """Time (s from t0) of the reference edge that starts clk cycle k."""
+        kb, tb, tc = next(g for g in reversed(self.grid) if g[0] <= k)
+        return tb + (k - kb) * tc
+
+    def step_ref(self, fref):
+        """A reference step at the start of the cycle after the next: clk and the model's reference
+        keep their phase there and run at the new frequency after it."""
+        kb = self.k + 1
+        tb = self.t_cycle(kb)
+        pl = self.plant
+        self.plant.set_fref(fref, pl.k_r0 + round((tb - pl.t_r0) / pl.tref))
+        self.fref, self.tclk = fref, 2.0 / fref
+        self.grid.append((kb, tb, self.tclk))
+
     def now_s(self):
         return (get_sim_time(unit="ps") - self.t0) * 1e-12
 
     async def cycle(self):
         """One clk period, from its rising edge to just before the next."""
         dut, p = self.dut, self.plant
-        tc = self.k * self.tclk + CLK_DELAY
+        tc = self.t_cycle(self.k) + CLK_DELAY
+        t_end = self.t_cycle(self.k + 1) + CLK_DELAY
         if self.t_ps(tc) > get_sim_time(unit="ps"):
             await Timer(self.t_ps(tc) - get_sim_time(unit="ps"), unit="ps")
         dut.clk.value = 1
@@ -77,13 +94,12 @@ class Loop:
         self._apply(tc)
         for h in self.hooks:
             h(self)
-        t_half = tc + self.tclk / 2
+        t_half = tc + (t_end - tc) / 2
         await self._drive(p.advance(t_half), self.t_ps(t_half), fall=True)
         await ReadOnly()
         for n in NEG_OUTPUTS:
             self.out[n] = val(getattr(dut, n))
         self._apply(t_half)
-        t_end = tc + self.tclk
         await self._drive(p.advance(t_end), self.t_ps(t_end) - 1, fall=False)
         now = get_sim_time(unit="ps")
         await Timer(max(self.t_ps(t_end) - 1 - now, 1), unit="ps")
@@ -132,14 +148,14 @@ class Loop:
 
     async def run(self, t_us, until=None):
         """Run to t_us after t0, or until until(self) is true; returns the time in us or None."""
-        while self.k * self.tclk * 1e6 < t_us:
+        while self.t_cycle(self.k) * 1e6 < t_us:
             await self.cycle()
             if until is not None and until(self):
-                return self.k * self.tclk * 1e6
+                return self.t_cycle(self.k) * 1e6
         return None
 
     def time_us(self):
-        return self.k * self.tclk * 1e6
+        return self.t_cycle(self.k) * 1e6
 
     # ---- host actions, queued one a cycle at the falling edge ---------------------------------
     def write(self, addr, data):

@@ -13,7 +13,7 @@ from model.params import Params
 from loop_harness import Loop, STATES, Unknown, lock_run, reset
 
 S        = {n: i for i, n in enumerate(STATES)}
-COUNTING = (S["SEARCH"], S["BRANCH"], S["CAL"])
+COUNTING = (S["SEARCH"], S["BRANCH"], S["CAL"], S["WCHK"])
 
 
 class Case:
@@ -521,7 +521,212 @@ async def centring(dut, case, p, s):
     return lp
 
 
-KINDS = dict(centring=centring, band_pick=band_pick, gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
+def reach_ok(p, band, fref):
+    """32 fref lies inside the band's tuning over the vwin window."""
+    lo, hi = sorted((p.f(band, 0.35), p.f(band, p.vdd - 0.35)))
+    return lo <= 32 * fref <= hi
+
+
+async def ref_step(dut, case, p, s):
+    """T2: locked, then reference steps that the locked band can't follow (each step_pct of the
+    reference then in force, in turn): the loop slips cycles against a rail; lol rises within the
+    railed time, the band steps one toward the rail, and the loop locks again at a band that reaches
+    the new reference (after a full search if one step is not enough)."""
+    fref = s["fref"]
+    q = copy.deepcopy(p)
+    await reset(dut)
+    lp = new_loop(dut, case, q, fref, s.get("seed", 1))
+    dut.rst_n.value = 1
+    t = await lp.run(60, until=lambda l: l.out["locked"])
+    if not case.check(t is not None, "no first lock"):
+        return lp
+    rail = dict(exits=0, on=False)
+
+    def watch(l):
+        r = bool(l.plant.vlo or l.plant.vhi)
+        if rail["on"] and not r:
+            rail["exits"] += 1                      # vctrl left the rail (a slip pulls it off)
+        rail["on"] = r
+    lp.hooks.append(watch)
+    steps = []
+    for i, pct in enumerate(s["steps_pct"]):
+        await lp.run(lp.time_us() + 1.0)
+        band0, trim0 = lp.out["band"], lp.out["trim"]
+        f2 = lp.fref * (1 + pct / 100)
+        tag = f"step {i + 1} ({pct:+g} %)"
+        case.check(not reach_ok(q, band0, f2), f"{tag}: band {band0} reaches the stepped reference: no test")
+        lp.step_ref(f2)
+        rail.update(exits=0)
+        t_step = lp.time_us()
+        t_lol = await lp.run(t_step + 10, until=lambda l: not l.out["locked"])
+        if not case.check(t_lol is not None, f"{tag}: locked stayed high for 10 us after the step"):
+            break
+        # the railed time (2 us) and its windows: lol within 3 us of the step
+        case.check(t_lol - t_step <= 3.0, f"{tag}: lol {t_lol - t_step:.2f} us after the step, over 3 us")
+        st = await lp.read("STATUS")
+        case.check(st & 0x02, f"{tag}: lol not set in STATUS")
+        lp.write("CTRL", 2)                             # lol cleared for the next step
+        want = band0 + (-1 if pct > 0 else 1)           # a higher frequency: band code up lowers it
+        t = await lp.run(lp.time_us() + 60, until=lambda l: l.out["locked"])
+        after = [x[2] for x in lp.trace if x[0] >= t_step and x[2] != band0]
+        case.check(after and after[0] == want,
+                   f"{tag}: the first band after the loss of lock is {after[:1]}, not {want}")
+        info = dict(step_pct=pct, lol_after_us=round(t_lol - t_step, 3), rail_exits=rail["exits"],
+                    band_before=band0, trim_before=trim0)
+        if case.check(t is not None, f"{tag}: no lock after the step"):
+            b = lp.out["band"]
+            case.check(reach_ok(q, b, f2), f"{tag}: locked at band {b}, which can't reach 32 fref")
+            case.check(q.divides(lp.out["trim"], lp.plant.fvco), f"{tag}: the ILFD does not divide right at lock")
+            case.check(0.35 <= lp.plant.vctrl <= q.vdd - 0.35, f"{tag}: vctrl outside the window at lock")
+            info.update(relock_us=round(t - t_step, 3), band_after=b, trim_after=lp.out["trim"],
+                        searched=any(STATES[x[1]] == "SEARCH" for x in lp.trace if x[0] >= t_step))
+        steps.append(info)
+    lp.hooks.pop()
+    case.info["steps"] = steps
+    if steps and "relock_us" in steps[-1]:
+        case.info["time_us"] = max(x.get("relock_us", 0) for x in steps)
+        case.info["time_of"] = "reference step to locked again, the longer of the steps"
+    all_counts(case, lp)
+    return lp
+
+
+async def cmp_stuck(dut, case, p, s):
+    """T3: the window comparators fail with vlo = vhi = 1 (from reset, or after lock): cmp_fail in
+    STAT2, the failure state, and a stop: no search after it, however long it runs."""
+    fref = s["fref"]
+    await reset(dut)
+    lp = new_loop(dut, case, p, fref, s.get("seed", 1))
+    dut.rst_n.value = 1
+    if s.get("after_lock"):
+        t = await lp.run(60, until=lambda l: l.out["locked"])
+        if not case.check(t is not None, "no first lock"):
+            return lp
+    else:
+        lp.plant.stuck = (1, 1)
+    n0 = len(lp.trace)
+    t0 = lp.time_us()
+    lp.plant.stuck = (1, 1)
+    t = await lp.run(t0 + 60, until=lambda l: l.state == S["FAIL"])
+    if case.check(t is not None, "no failure state"):
+        case.info["time_us"] = round(t - t0, 3)
+        case.info["time_of"] = "comparators stuck to the failure state"
+        st = await lp.read("STATUS")
+        st2 = await lp.read("STAT2")
+        case.check(st2 & 0x01, "cmp_fail not set in STAT2")
+        case.check(st >> 4 == S["FAIL"], "STATUS state field is not the failure state")
+        case.check(not st & 0x01, "locked in STATUS")
+    await lp.run(lp.time_us() + s.get("hold_us", 40))
+    after = [STATES[x[1]] for x in lp.trace[n0:]]
+    case.check(after.count("SEARCH") <= (0 if s.get("after_lock") else 1) and after[-1] == "FAIL",
+               f"no stop: states after the failure {after[-6:]}")
+    case.check(not lp.out["locked"], "locked high with failed comparators")
+    # a restart is defined: one new search start, which stops again at the failure
+    lp.write("CTRL", 1)
+    await lp.run(lp.time_us() + 5)
+    case.check(lp.state == S["FAIL"], f"a restart with failed comparators ended in {STATES[lp.state]}")
+    return lp
+
+
+# Writable registers and the bits each holds (Radtank register map): each reads back what was written.
+RW = dict(CTRL=0x03, WIN0=0x0F, WIN1=0x0F, WIN2=0x0F, WINL=0x0F, WINC=0xFF, STEP=0xFF, WAKE=0xFF,
+          SIDX=0x1F, SHIFT=0x1F)
+
+
+async def readback(dut, case, p, s):
+    """T4: every writable register reads back what was written, in standby and while locked; the
+    seed shift reads back the host's value while SHIFTW shows the working one."""
+    fref = s["fref"]
+    await reset(dut)
+    lp = new_loop(dut, case, p, fref, s.get("seed", 1))
+    dut.stby.value = 1                                  # standby: a restart write does nothing
+    dut.rst_n.value = 1
+    await lp.run(0.5)
+    reset_vals = {r: await lp.read(r) for r in RW}
+    bad = []
+    for pat in (0xA5, 0x5A, 0xFF, 0x00):
+        for r, m in RW.items():
+            lp.write(r, pat & m)
+            got = await lp.read(r)
+            if got != pat & m:
+                bad.append(f"{r} wrote {pat & m:#x} read {got:#x}")
+    # the seed tables: every band, two patterns
+    for pat in (0x5, 0xA):
+        for b in range(32):
+            lp.write("SIDX", b)
+            lp.write("STRIM", (pat + b) & 0xF)
+            lp.write("SPUMP", (pat + b) & 0x3)
+        for b in range(32):
+            lp.write("SIDX", b)
+            t = await lp.read("STRIM")
+            u = await lp.read("SPUMP")
+            if t != (pat + b) & 0xF or u != (pat + b) & 0x3:
+                bad.append(f"seed band {b} wrote {(pat + b) & 0xF}/{(pat + b) & 3} read {t}/{u}")
+    case.check(not bad, "read back wrong: " + "; ".join(bad[:6]))
+    # back to the reset values (the seeds from a fresh reset), then a cold start
+    await reset(dut)
+    lp = new_loop(dut, case, p, fref, s.get("seed", 1))
+    dut.rst_n.value = 1
+    t = await lp.run(60, until=lambda l: l.out["locked"])
+    if case.check(t is not None, "no lock"):
+        w = await lp.read("SHIFTW")
+        lp.write("SHIFT", 3)
+        got = await lp.read("SHIFT")
+        case.check(got == 3, f"SHIFT written 3 while locked read back {got}")
+        case.check(await lp.read("SHIFTW") == w, "SHIFTW moved at a SHIFT write while locked")
+        case.check(lp.out["locked"], "a SHIFT write while locked broke the lock")
+        for r, m in (("WINC", 0xFF), ("STEP", 0xFF), ("WAKE", 0xFF)):
+            v = reset_vals[r] ^ 0x11
+            lp.write(r, v & m)
+            got = await lp.read(r)
+            case.check(got == v & m, f"{r} written {v & m:#x} while locked read back {got:#x}")
+            lp.write(r, reset_vals[r])
+    case.info["registers"] = sorted(RW) + ["STRIM", "SPUMP"]
+    return lp
+
+
+async def wake_railed(dut, case, p, s):
+    """T6: the filter drooped to a rail in standby. The wake checks the band first (pre, one lock
+    window on the held band and trim): counting right, the release and lock without a search;
+    counting wrong (the oscillator drifted in standby), a search."""
+    fref = s["fref"]
+    q = copy.deepcopy(p)
+    await reset(dut)
+    lp = new_loop(dut, case, q, fref, s.get("seed", 1))
+    dut.rst_n.value = 1
+    t = await lp.run(60, until=lambda l: l.out["locked"])
+    if not case.check(t is not None, "no first lock"):
+        return lp
+    band, trim = lp.out["band"], lp.out["trim"]
+    lp.set_pin("stby", 1)
+    await lp.run(lp.time_us() + 2.0)
+    v = s["v_rail"]
+    lp.plant.v1 = lp.plant.v2 = v                     # the droop of a long standby
+    if s.get("drift_pct"):
+        drift(lp.plant, 1 + s["drift_pct"] / 100)
+    n = len(lp.trace)
+    lp.set_pin("stby", 0)
+    t0 = lp.time_us()
+    t = await lp.run(t0 + 60, until=lambda l: l.out["locked"])
+    after = [STATES[x[1]] for x in lp.trace[n:]]
+    case.check("WCHK" in after, f"no band check at a wake with vctrl at {v} V ({after[:6]})")
+    case.check(after.index("WCHK") < after.index("ACQUIRE") if "WCHK" in after and "ACQUIRE" in after
+               else True, "a release into the railed filter before the band check")
+    st2 = await lp.read("STAT2")
+    case.check(st2 & 0x02, "bchk not set in STAT2")
+    if case.check(t is not None, "no lock after the wake"):
+        case.info["time_us"] = round(t - t0, 3)
+        case.info["time_of"] = "wake (vctrl railed) to locked"
+        if s.get("drift_pct"):
+            case.check("SEARCH" in after, "a band that counts wrong was released without a search")
+            check_lock(case, lp, lp.plant.p, fref)
+        else:
+            case.check("SEARCH" not in after, "the band check searched again on a band that counts right")
+            case.check(lp.out["band"] == band and lp.out["trim"] == trim, "band or trim changed")
+            case.check(0.35 <= lp.plant.vctrl <= q.vdd - 0.35, "vctrl outside the window at lock")
+    return lp
+
+
+KINDS = dict(ref_step=ref_step, cmp_stuck=cmp_stuck, readback=readback, wake_railed=wake_railed, centring=centring, band_pick=band_pick, gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
              stby_hold=stby_hold, railed=railed, regs=regs)
 
 
