@@ -48,7 +48,8 @@ def ilfd_rate(p, trim, fvco):
 class Analog:
     """The analog top (spice/radtank.spice) as the logic sees it, for the logic bench."""
 
-    INPUTS = ("band", "trim", "icp", "cp_en", "pre", "pfd_rstb", "bias_en", "vco_en", "div_en", "div_rstb")
+    INPUTS = ("band", "trim", "icp", "cp_en", "pre", "pfd_rstb", "bias_en", "vco_en", "div_en", "div_rstb",
+              "wk", "wpol")
 
     def __init__(self, p, fref, seed=1):
         self.p = p
@@ -64,6 +65,8 @@ class Analog:
         for name in self.INPUTS:
             setattr(self, name, 0)
         self.band, self.trim, self.icp = 16, 8, 1
+        self.wk = 8                             # wake code of the release (8: the middle)
+        self.release = None                     # the last retimed release: its error and wlate
         self._prev = {name: None for name in self.INPUTS}
         self.t = 0.0
         self.v1 = self.v2 = p.vdd / 2          # filter state
@@ -131,6 +134,8 @@ class Analog:
         if not div_on or not osc_en:
             self.t_first_fb = None
             self.psi_next_fb = None
+            if self.release is not None:
+                self.release["cleared"] = True    # wlate is cleared while div_rstb is low
         elif not was_on or not was_en:
             # a release while the oscillator runs is retimed (wrel); one before it runs is not
             self._schedule_release(cold=not self.running(self.t))
@@ -143,10 +148,20 @@ class Analog:
         if cold:
             # the ILFD not yet running: the chain starts with it, at no set phase
             t1 = max(self.t, self.t_osc_on) + self.p.t_latency + self.rng.uniform(0, self.tref)
+            self.release = None
         else:
-            # retimed release: the first fb edge answers the ref edge after the sampling one; the
-            # transistor release's error about it is the wake phase that the relock sweeps
-            t1 = self.t_k(self.k_at(self.t) + 2)
+            # retimed release: the first fb edge answers the ref edge after the sampling one, off it
+            # by the release's error at code 8 for this polarity plus half an ILFD period a code step
+            t_ans = self.t_k(self.k_at(self.t) + 2)
+            if self.p.wake_err_s is None:
+                raise ValueError(f"no wake_err_s for corner {self.p.corner}: a retimed release can't be timed")
+            t_ilfd = 2.0 / (N * self.fref)
+            err = self.p.wake_err_s[int(self.wpol)] + (int(self.wk) - 8) * t_ilfd / 2
+            t1 = t_ans + err
+            # wlate: the PFD's first comparison found fb after its ref edge; valid 2 clk after the
+            # later of the two edges, cleared while div_rstb is low
+            self.release = dict(t=self.t, err=err, wk=int(self.wk), wpol=int(self.wpol), late=err > 0,
+                                t_valid=max(t1, t_ans) + 4 * self.tref, pfd=None, cleared=False)
         self.t_first_fb = t1
         self.psi_next_fb = None
         self.fb2_parity = int(self.rng.integers(0, 2))
@@ -166,6 +181,12 @@ class Analog:
     @property
     def vctrl(self):
         return self.v2
+
+    @property
+    def wlate(self):
+        r = self.release
+        return int(r is not None and not r["cleared"] and bool(r["pfd"]) and r["late"]
+                   and self.t >= r["t_valid"])
 
     @property
     def vlo(self):
@@ -251,6 +272,8 @@ class Analog:
         self.phase_err = t - near
         if self.log_fb:
             self.fb_log.append((t, self.phase_err, self.v2))
+        if self.fb_count == 0 and self.release is not None and self.release["pfd"] is None:
+            self.release["pfd"] = bool(self.pfd_rstb)    # the PFD makes the first comparison, or none
         if self.fb_count % 2 == self.fb2_parity:
             out.append(t)
         self.fb_count += 1

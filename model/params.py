@@ -6,6 +6,13 @@ import json
 
 import numpy as np
 
+# Stand-ins for wake_err_s until the divider's release is fitted from transistor runs at each corner:
+# the two release errors (first fb edge minus the ref edge it answers, s; wpol = 0 and 1) that CI-16's
+# loop bench measured at the old fixed clear state, which is the wake code 8's. Used only when a
+# params file has no wake_err_s; Params.notes says so.
+WAKE_ERR_STAND_IN = {"tt": [42.9e-12, 171.9e-12], "ss": [488.6e-12, 617.6e-12],
+                     "ff": [-195.4e-12, -66.3e-12]}
+
 
 @dataclass
 class Params:
@@ -30,6 +37,17 @@ class Params:
                                    # vctrl that one PFD reset pulse leaves with ref and fb together, C
     pump_code: list = field(default_factory=list)   # pump code per band chosen from the fits
     notes: dict = field(default_factory=dict)        # what each value was fitted from
+    wake_err_s: list = None        # added: [wpol 0, wpol 1] first fb edge after a release at wake code 8
+                                   # minus the ref edge it answers, s (each code step adds half an
+                                   # ILFD period); a corner without a fit takes the stand-in
+
+    def __post_init__(self):
+        if self.wake_err_s is None:
+            key = str(self.corner)[:2].lower()
+            if key in WAKE_ERR_STAND_IN:
+                self.wake_err_s = list(WAKE_ERR_STAND_IN[key])
+                self.notes = dict(self.notes, wake_err_s="stand-in: CI-16's loop bench at the fixed "
+                                  f"clear state (wake code 8), corner {key}; not fitted")
 
     def f(self, band, vctrl):
         """Oscillator frequency of a band at vctrl (linear between grid points, held past the ends)."""

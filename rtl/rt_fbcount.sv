@@ -12,7 +12,7 @@ module rt_fbcount (
   output logic [11:0] count,
   output logic        valid
 );
-  // 3 fb2 edges for the gate to pass g1..g3, 2 clk for the acknowledge: 15 clk covers the slowest
+  // 2 fb2 edges for the gate to pass g1, g2, 2 clk for the acknowledge: 15 clk covers the slowest
   // fb2 that the search visits (7.1 GHz / 64 = 111 MHz against clk at up to 123.4 MHz) twice over.
   localparam logic [3:0] CLOSE_WAIT = 4'd15;
 
@@ -42,7 +42,9 @@ module rt_fbcount (
 
   // ---- clk domain: window, acknowledge, read -----------------------------------------------------
   logic ack;
-  rt_sync u_ack (.clk(clk), .rst_n(rst_n), .d(g3), .q(ack));
+  // The acknowledge is g2: the counter's last step is on the fb2 edge where g2 falls, so once the
+  // synchronised g2 reads low the count has stopped (one fb2 period sooner than g3 would give).
+  rt_sync u_ack (.clk(clk), .rst_n(rst_n), .d(g2), .q(ack));
 
   typedef enum logic [1:0] {C_IDLE, C_DRAIN, C_OPEN, C_CLOSE} cstate_t;
   cstate_t     cs;

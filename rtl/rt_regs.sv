@@ -24,6 +24,11 @@ module rt_regs (
   // status
   input  logic        locked, lol, cal_fail, div_fail,
   input  logic        cmp_fail, bchk,
+  input  logic        wlate,                    // synchronised, live
+  output logic [3:0]  wkcode,                   // WKCODE
+  output logic        wkoff,                    // CTRL bit 2
+  input  logic [3:0]  wk_use,
+  input  logic        wk_ok, wk_fail,
   input  logic [3:0]  state_code,
   input  logic [3:0]  trim,
   input  logic [4:0]  shift,
@@ -36,7 +41,8 @@ module rt_regs (
                          A_PUMP = 5'h04, A_WIN0 = 5'h05, A_WIN1 = 5'h06, A_WIN2 = 5'h07,
                          A_WINL = 5'h08, A_WINC = 5'h09, A_STEP = 5'h0a, A_WAKE = 5'h0b,
                          A_SIDX = 5'h0c, A_STRIM = 5'h0d, A_SPUMP = 5'h0e, A_SHIFT = 5'h0f,
-                         A_CNTL = 5'h10, A_CNTH = 5'h11, A_STAT2 = 5'h14, A_SHIFTW = 5'h15;
+                         A_CNTL = 5'h10, A_CNTH = 5'h11, A_STAT2 = 5'h14, A_SHIFTW = 5'h15,
+                         A_WKCODE = 5'h12, A_WKCAL = 5'h13;
 
   // Windows of the Radtank architecture, section Logic: 64, 128, 512 for the search, 64 for lock,
   // about 80 for calibration (a code one step past its lock edge then misses by 2 counts or more).
@@ -48,7 +54,7 @@ module rt_regs (
   logic [4:0]   sidx;
   logic [127:0] h_trim, w_trim;      // band b at [4*b +: 4]
   logic [63:0]  h_pump, w_pump;      // band b at [2*b +: 2]
-  logic [1:0]   h_ctrl;              // CTRL as last written: its bits act at the write, and read back (T4)
+  logic [1:0]   h_ctrl;              // CTRL bits 1:0 as last written: they act at the write, and read back (T4)
 
   // A window's log2 is held to 4..11 (16 to 2048 cycles, inside the 12-bit count).
   function automatic logic [3:0] wclamp(input logic [3:0] w);
@@ -61,7 +67,7 @@ module rt_regs (
       h_winc <= WINC_RESET;  h_step <= BANK_STEP_RESET;  wake <= WAKE_WAIT_RESET;
       sidx <= 5'd0;  h_trim <= SEED_TRIM_RESET;  h_pump <= SEED_PUMP_RESET;
       shift_host <= 5'd0;  shift_pend <= 1'b0;
-      restart <= 1'b0;  lol_clr <= 1'b0;  h_ctrl <= 2'd0;
+      restart <= 1'b0;  lol_clr <= 1'b0;  h_ctrl <= 2'd0;  wkoff <= 1'b0;  wkcode <= 4'd8;
     end else begin
       restart <= 1'b0;
       lol_clr <= 1'b0;
@@ -70,7 +76,9 @@ module rt_regs (
         case (reg_addr)
           A_CTRL:  begin
                      restart <= reg_wdata[0];  lol_clr <= reg_wdata[1];  h_ctrl <= reg_wdata[1:0];
+                     wkoff <= reg_wdata[2];
                    end
+          A_WKCODE: wkcode <= reg_wdata[3:0];
           A_WIN0:  h_win0 <= reg_wdata[3:0];
           A_WIN1:  h_win1 <= reg_wdata[3:0];
           A_WIN2:  h_win2 <= reg_wdata[3:0];
@@ -109,7 +117,7 @@ module rt_regs (
     if (!rst_n) reg_rdata <= 8'd0;
     else
       case (reg_addr)
-        A_CTRL:   reg_rdata <= {6'd0, h_ctrl};
+        A_CTRL:   reg_rdata <= {5'd0, wkoff, h_ctrl};
         A_STATUS: reg_rdata <= {state_code, div_fail, cal_fail, lol, locked};
         A_BAND:   reg_rdata <= {3'd0, band};
         A_TRIM:   reg_rdata <= {4'd0, trim};
@@ -125,7 +133,9 @@ module rt_regs (
         A_STRIM:  reg_rdata <= {4'd0, h_trim[4*sidx +: 4]};
         A_SPUMP:  reg_rdata <= {6'd0, h_pump[2*sidx +: 2]};
         A_SHIFT:  reg_rdata <= {3'd0, shift_host};
-        A_STAT2:  reg_rdata <= {6'd0, bchk, cmp_fail};
+        A_STAT2:  reg_rdata <= {4'd0, wlate, wk_fail, bchk, cmp_fail};
+        A_WKCODE: reg_rdata <= {4'd0, wkcode};
+        A_WKCAL:  reg_rdata <= {wk_fail, wk_ok, 2'd0, wk_use};
         A_SHIFTW: reg_rdata <= {3'd0, shift};
         A_CNTL:   reg_rdata <= last_count[7:0];
         A_CNTH:   reg_rdata <= {last_valid, 3'd0, last_count[11:8]};

@@ -9,6 +9,9 @@ module rt_seq (
   input  logic        vhi,               // synchronised: vctrl above vdd - 0.35 V
   input  logic        restart,           // register pulses
   input  logic        lol_clr,
+  input  logic        wlate,             // synchronised: the release's first fb edge came after its ref edge
+  input  logic [3:0]  wkcode,            // WKCODE: the wake code the calibration starts from
+  input  logic        wkoff,             // CTRL bit 2: no wake calibration, WKCODE's code is used
   // window counter
   output logic        cnt_start,
   output logic [11:0] cnt_len,
@@ -27,12 +30,16 @@ module rt_seq (
   output logic [4:0]  band,
   output logic [3:0]  trim,
   output logic        cp_en, pre, pfd_rstb, bias_en, vco_en, div_en, div_rstb,
+  output logic [3:0]  wk,                  // wake code: the release's first fb edge, half ILFD periods
+  output logic        wpol,              // 1: the ILFD's polarity swapped into the release (a trial)
   // status
   output logic        locked, lol, cal_fail, div_fail,
   output logic        cmp_fail,          // vlo and vhi high together: the window comparators failed (T3)
   output logic        bchk,              // the last wake began with a band check (vctrl railed at wake)
   output logic [3:0]  state_code,
-  output logic [4:0]  shift
+  output logic [4:0]  shift,
+  output logic [3:0]  wk_use,            // the wake code of every release: calibrated, or WKCODE's
+  output logic        wk_ok, wk_fail     // the calibration found the sign change / ran off its codes
 );
   `include "seed_table.svh"
 
@@ -48,6 +55,13 @@ module rt_seq (
                                                 // timer counts down on a cycle off the rail, so a
                                                 // slip's few clk off it do not restart it (T2)
   localparam logic [3:0]  CMP_T     = 4'd8;     // vlo and vhi high together for 8 clk: comparator failure
+  // Wake calibration trial: div_rstb rises on clk edge c; the release samples it on the ref edge
+  // after c and its first fb edge answers the next ref edge, at c + 1 clk, within +-1.4 ns over the
+  // codes and corners; wlate is valid 2 clk after that edge (c + 3 clk + 1.4 ns), the synchroniser's
+  // first flop takes it at c + 4 (5.3 ns or more to spare at 123.4 MHz) and the sequencer reads it
+  // at c + 6: WL_WAIT cycles after the state's own edge, one before c.
+  localparam logic [11:0] WL_WAIT   = 12'd6;
+  localparam logic [11:0] WK_HOLD   = DRST - 12'd1;   // a trial's hold: div_rstb low for DRST clk
   localparam logic [4:0]  ACQ_MAX   = 5'd16;    // lock windows without lock before a full search
   localparam logic [4:0]  BAND0     = 5'd16;    // the search counts band 16 first
   localparam logic [4:0]  BRANCH_MIN_RUN = 5'd4;   // see the branch scan below
@@ -56,7 +70,7 @@ module rt_seq (
     S_OFF     = 4'd0,  S_BIAS    = 4'd1,  S_PREP    = 4'd2,  S_SEARCH = 4'd3,
     S_BRANCH  = 4'd4,  S_CAL     = 4'd5,  S_RELEASE = 4'd6,  S_ACQUIRE = 4'd7,
     S_LOCKED  = 4'd8,  S_STBY    = 4'd9,  S_WAKE    = 4'd10, S_FAIL    = 4'd11,
-    S_WCHK    = 4'd12
+    S_WCHK    = 4'd12, S_WKCAL   = 4'd13
   } state_t;
   typedef enum logic [2:0] {P_INIT, P_SET, P_WAIT, P_DIV, P_NEXT, P_SCAN} ph_t;
 
@@ -83,9 +97,10 @@ module rt_seq (
   logic        single;            // after the wrong-seed branch: one count at the found centre
   logic        branched;          // the branch ran in this search: calibration needs seed +- 2 only
   logic [4:0]  br_band;           // the band the branch calibrated
-  logic [11:0] c0;
-  logic [3:0]  wk;
-  assign wk = (k == 2'd0) ? win0 : (k == 2'd1) ? win1 : win2;
+  logic [3:0]  br_seed;           // the seed whose count c0 the branch was entered with
+  logic [11:0] c0, c1;            // the counts at seed and seed - 1
+  logic [3:0]  wsel;               // the search's window, log2
+  assign wsel = (k == 2'd0) ? win0 : (k == 2'd1) ? win1 : win2;
 
   // round(eps / step), eps = (c0 - W) * 2^15 / W, by repeated subtraction (|jump| <= 31)
   logic [23:0] dr;
@@ -95,7 +110,7 @@ module rt_seq (
   logic [11:0]        e_mag;
   logic signed [24:0] rem;
   logic signed [12:0] erem;       // remaining error at the chosen band, 2^-15 of frequency
-  assign e_c0  = $signed({1'b0, c0}) - $signed({1'b0, (12'd1 << wk)});
+  assign e_c0  = $signed({1'b0, c0}) - $signed({1'b0, (12'd1 << wsel)});
   assign e_mag = e_c0[12] ? 12'(-e_c0) : 12'(e_c0);
   assign rem   = $signed({1'b0, dr}) - $signed({17'd0, step[7:1]});
 
@@ -121,6 +136,8 @@ module rt_seq (
   logic [4:0]   rlen;
   logic         lex, lv, pv;
 
+  logic [15:0]  cal_mask;         // calibration: the codes lo..hi
+  assign cal_mask = (16'hffff << lo) & (16'hffff >> (4'd15 - hi));
   logic signed [21:0] refc_p;
   assign refc_p = erem * $signed({1'b0, winc}) + 22'sd16384;
 
@@ -171,6 +188,11 @@ module rt_seq (
   logic [1:0]  nc;                // successive windows that were no count
   logic        stby_a;            // first cycle of standby: pump and PFD off, chain still on
   logic [3:0]  both_t;            // cycles with vlo and vhi high together
+  logic [3:0]  wk_start;          // WKCODE's code at the start of this search
+  logic [3:0]  wk_try;            // the code of the calibration's trials
+  logic        wpol_try, late0;   // the trial's polarity; the wpol = 0 trial read late
+  logic [3:0]  wk_steps;          // code steps taken by the calibration
+  logic        wk_pend;           // the wake calibration is due in this cold start
 
   // Band one step toward the rail: vctrl high wants a higher frequency, and band code up lowers it.
   logic        toward_ok;
@@ -199,9 +221,11 @@ module rt_seq (
       band <= BAND0;  trim <= 4'd0;  shift <= 5'd0;
       locked <= 1'b0;  lol <= 1'b0;  cal_fail <= 1'b0;  div_fail <= 1'b0;
       cmp_fail <= 1'b0;  bchk <= 1'b0;  both_t <= 4'd0;
+      wk_start <= 4'd8;  wk_use <= 4'd8;  wk_try <= 4'd8;  wpol_try <= 1'b0;  late0 <= 1'b0;
+      wk_steps <= 4'd0;  wk_pend <= 1'b0;  wk_ok <= 1'b0;  wk_fail <= 1'b0;
       cnt_start <= 1'b0;  cnt_len <= 12'd64;  load <= 1'b0;
-      k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;  br_band <= 5'd0;  c0 <= 12'd0;
-      dr <= 24'd0;  dq <= 5'd0;  dneg <= 1'b0;  erem <= 13'sd0;
+      k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;  br_band <= 5'd0;  br_seed <= 4'd0;  c0 <= 12'd0;
+      dr <= 24'd0;  dq <= 5'd0;  dneg <= 1'b0;  erem <= 13'sd0;  c1 <= 12'd0;
       lo <= 4'd0;  hi <= 4'd0;  cur <= 4'd0;  dn <= 16'd0;  okm <= 16'd0;  refc <= 12'd0;
       si <= 5'd0;  bs <= 4'd0;  crs <= 4'd0;  bl <= 5'd0;  cl <= 5'd0;
       cm <= 128'd0;  cv <= 16'd0;  side <= 1'b0;
@@ -255,6 +279,8 @@ module rt_seq (
             band <= BAND0;  k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;
             corrected <= 1'b0;  hold <= 1'b0;  cal_fail <= 1'b0;  div_fail <= 1'b0;  nc <= 2'd0;
             cmp_fail <= 1'b0;
+            // the wake code: WKCODE's at this start; calibrated after the first good lock window
+            wk_start <= wkcode;  wk_use <= wkcode;  wk_pend <= !wkoff;  wk_ok <= 1'b0;  wk_fail <= 1'b0;
           end
 
         // Band search, error-directed: count band 16 on win0, jump by round(eps/step), count on
@@ -267,7 +293,7 @@ module rt_seq (
               trim <= (single || tri_i == 2'd0) ? seed : (tri_i == 2'd1) ? seed_dn : seed_up;
               if (tmr != 12'd0) tmr <= tmr - 12'd1;
               else if (!cnt_busy) begin
-                cnt_start <= 1'b1;  cnt_len <= 12'd1 << wk;  ph <= P_WAIT;
+                cnt_start <= 1'b1;  cnt_len <= 12'd1 << wsel;  ph <= P_WAIT;
               end
             end
             P_WAIT:
@@ -277,18 +303,23 @@ module rt_seq (
                 end else if (tri_i == 2'd0) begin
                   c0 <= cnt_value;
                   if (single) ph <= P_INIT;
-                  else begin tri_i <= 2'd1;  ph <= P_SET;  tmr <= SETTLE; end
-                end else if (!near(cnt_value, c0)) begin
-                  // seed +- 1 disagree: no accepted count; this band is calibrated first (R4)
-                  st <= S_BRANCH;  ph <= P_SET;  tmr <= SETTLE;  br_band <= band;
+                  else begin                                 // the next trim set here, a cycle
+                    tri_i <= 2'd1;  trim <= seed_dn;           // before P_SET: the same SETTLE
+                    ph <= P_SET;  tmr <= SETTLE - 12'd1;
+                  end
+                end else if (!near(cnt_value, c0) || (tri_i == 2'd2 && !near(cnt_value, c1))) begin
+                  // seed +- 1 disagree: no accepted count; this band is calibrated first (R4). The
+                  // three agree when each lies within 1 of each other (a span of 1): seed - 1 and
+                  // seed + 1 reading 1 below and 1 above the seed's count are not the same count.
+                  st <= S_BRANCH;  ph <= P_SET;  tmr <= SETTLE;  br_band <= band;  br_seed <= seed;
                   cur <= seed;  lo <= seed;  hi <= seed;  cv <= 16'd0;  side <= 1'b1;
                 end else if (tri_i == 2'd1) begin
-                  tri_i <= 2'd2;  ph <= P_SET;  tmr <= SETTLE;
+                  c1 <= cnt_value;  tri_i <= 2'd2;  trim <= seed_up;  ph <= P_SET;  tmr <= SETTLE - 12'd1;
                 end else
                   ph <= P_INIT;
               end
             P_INIT: begin                                  // accepted count c0
-              dr   <= ({12'd0, e_mag} << (5'd15 - {1'b0, wk})) + {17'd0, step[7:1]};
+              dr   <= ({12'd0, e_mag} << (5'd15 - {1'b0, wsel})) + {17'd0, step[7:1]};
               dneg <= e_c0[12];
               dq   <= 5'd0;
               ph   <= P_DIV;
@@ -341,6 +372,11 @@ module rt_seq (
                 shift    <= 5'({1'b0, b_centre} - {1'b0, seed_trim});
                 branched <= 1'b1;  single <= 1'b1;  tri_i <= 2'd0;
                 st <= S_SEARCH;  ph <= P_SET;  tmr <= SETTLE;
+                // A seed strictly inside the bounded run (both its neighbours in the run) was a
+                // locked code: its count c0, on the search's own window, is the band's count, and the
+                // jump is taken from it; otherwise the band is counted once more at the centre.
+                if ({1'b0, br_seed} > {1'b0, rs} && {1'b0, br_seed} < {1'b0, rs} + rlen - 5'd1)
+                  ph <= P_INIT;
               end else if (b_end) begin                     // no bounded run yet
                 if (rlen >= 5'd2 && b_lbound) need_up <= 1'b1;
                 ph <= P_NEXT;
@@ -374,11 +410,11 @@ module rt_seq (
               end else begin
                 // alternate sides, unless a run open on one side calls for that side
                 if (hi == 4'd15 || (lo != 4'd0 && (need_dn || (!need_up && !side)))) begin
-                  cur <= lo - 4'd1;  lo <= lo - 4'd1;
+                  cur <= lo - 4'd1;  lo <= lo - 4'd1;  trim <= lo - 4'd1;
                 end else begin
-                  cur <= hi + 4'd1;  hi <= hi + 4'd1;
+                  cur <= hi + 4'd1;  hi <= hi + 4'd1;  trim <= hi + 4'd1;
                 end
-                side <= ~side;  ph <= P_SET;  tmr <= SETTLE;
+                side <= ~side;  ph <= P_SET;  tmr <= SETTLE - 12'd1;   // the trim set here
               end
             default: ph <= P_SET;
           endcase
@@ -404,12 +440,13 @@ module rt_seq (
               end
             P_NEXT:
               if (cur > hi || (cur == 4'd15 && dn[15])) begin
-                ph <= P_SCAN;  si <= 5'd0;  cl <= 5'd0;  bl <= 5'd0;  bs <= 4'd0;
+                ph <= P_SCAN;  si <= {1'b0, lo};  cl <= 5'd0;  bl <= 5'd0;  bs <= 4'd0;
               end else if (dn[cur]) begin
-                if (cur == 4'd15) begin ph <= P_SCAN;  si <= 5'd0;  cl <= 5'd0;  bl <= 5'd0; end
+                if (cur == 4'd15) begin ph <= P_SCAN;  si <= {1'b0, lo};  cl <= 5'd0;  bl <= 5'd0; end
                 else cur <= cur + 4'd1;
               end else begin
-                trim <= cur;  ph <= P_SET;  tmr <= SETTLE;
+                trim <= cur;  ph <= P_SET;  tmr <= SETTLE - 12'd1;   // the trim is set a cycle
+                                                                      // before P_SET: SETTLE as the search's
               end
             P_SET:
               if (tmr != 12'd0) tmr <= tmr - 12'd1;
@@ -420,11 +457,13 @@ module rt_seq (
               if (cnt_done) begin
                 dn[cur]  <= 1'b1;
                 okm[cur] <= cnt_valid && near(cnt_value, refc);
-                if (cur == 4'd15) begin ph <= P_SCAN;  si <= 5'd0;  cl <= 5'd0;  bl <= 5'd0; end
-                else begin cur <= cur + 4'd1;  ph <= P_NEXT; end
+                // the scan once every code of lo..hi is counted (a widened sweep counts one code)
+                if (cur == 4'd15 || ((dn | (16'd1 << cur)) & cal_mask) == cal_mask) begin
+                  ph <= P_SCAN;  si <= {1'b0, lo};  cl <= 5'd0;  bl <= 5'd0;
+                end else begin cur <= cur + 4'd1;  ph <= P_NEXT; end
               end
             P_SCAN:
-              if (si != 5'd16) begin
+              if (si <= {1'b0, hi}) begin                                  // codes lo..hi
                 if (dn[si[3:0]] && okm[si[3:0]]) begin
                   cl <= cl + 5'd1;
                   if (cl == 5'd0) crs <= si[3:0];
@@ -482,15 +521,22 @@ module rt_seq (
               P_WAIT: begin
                 if (vlo || vhi) rail_seen <= 1'b1;
                 if (cnt_done) begin
-                  ph <= P_SET;
-                  if (win_good) begin
+                  // the next lock window opens at once (no trim or band moves between them)
+                  ph <= P_WAIT;  cnt_start <= 1'b1;  cnt_len <= 12'd1 << winl;  rail_seen <= vlo || vhi;
+                  if (win_good && wk_pend) begin
+                    cnt_start <= 1'b0;
+                    // the loop's first good lock window of a cold start: it is locked, so vctrl held
+                    // (cp_en = 0) keeps the oscillator at N fref and the trials' phase still (T5)
+                    st <= S_WKCAL;  ph <= P_SET;  tmr <= WK_HOLD;  wk_pend <= 1'b0;
+                    wk_try <= wk_start;  wpol_try <= 1'b0;  wk_steps <= 4'd0;
+                  end else if (win_good) begin
                     if (good == 3'd3) begin
                       st <= S_LOCKED;  locked <= 1'b1;  hold <= 1'b1;
                     end else good <= good + 3'd1;
                   end else begin
                     good <= 3'd0;
                     if (acq_n == ACQ_MAX - 5'd1) begin
-                      st <= S_PREP;  tmr <= PRE_WAIT;                      // full search
+                      st <= S_PREP;  tmr <= PRE_WAIT;  cnt_start <= 1'b0;  // full search
                     end else acq_n <= acq_n + 5'd1;
                   end
                 end
@@ -566,6 +612,33 @@ module rt_seq (
             default: ph <= P_SET;
           endcase
 
+        // Wake calibration (T5): from WKCODE's code, two trial releases a code, wpol = 0 then 1;
+        // each holds div_rstb low for DRST clk (the release's PFD gate closes), releases, and reads
+        // wlate WL_WAIT clk later. Both late: the code one down (each code is half an ILFD period
+        // later); both early: one up; one of each: that code. A code that would leave 0..15, or a
+        // 16th step: wk_fail, and WKCODE's code is kept. Then the release at the chosen code with
+        // wpol = 0, the pump on, and the lock windows from the start. The pump is off throughout,
+        // the PFD on (its first comparison is what wlate reports).
+        S_WKCAL:
+          case (ph)
+            P_SET:
+              if (tmr != 12'd0) tmr <= tmr - 12'd1;
+              else begin ph <= P_WAIT;  tmr <= WL_WAIT; end
+            P_WAIT:
+              if (tmr != 12'd0) tmr <= tmr - 12'd1;
+              else if (!wpol_try) begin
+                late0 <= wlate;  wpol_try <= 1'b1;  ph <= P_SET;  tmr <= WK_HOLD;
+              end else if (late0 != wlate) begin
+                wk_use <= wk_try;  wk_ok <= 1'b1;  st <= S_RELEASE;  tmr <= DRST;
+              end else if ((late0 ? (wk_try == 4'd0) : (wk_try == 4'd15)) || wk_steps == 4'd15) begin
+                wk_use <= wk_start;  wk_fail <= 1'b1;  st <= S_RELEASE;  tmr <= DRST;
+              end else begin
+                wk_try <= late0 ? wk_try - 4'd1 : wk_try + 4'd1;  wk_steps <= wk_steps + 4'd1;
+                wpol_try <= 1'b0;  ph <= P_SET;  tmr <= WK_HOLD;
+              end
+            default: begin ph <= P_SET;  tmr <= WK_HOLD; end
+          endcase
+
         S_FAIL: ;                                          // held until restart, standby or reset
 
         default: st <= S_OFF;
@@ -596,6 +669,10 @@ module rt_seq (
                                                {d_bias, d_vco, d_div, d_drst, d_pre} = 5'b11111;
       S_RELEASE, S_WAKE:                       {d_bias, d_vco, d_div} = 3'b111;
       S_ACQUIRE, S_LOCKED:                     {d_bias, d_vco, d_div, d_drst, d_cp, d_pfd} = 6'b111111;
+      S_WKCAL: begin                           // the pump off, the PFD on, the chain held or released
+        {d_bias, d_vco, d_div, d_pfd} = 4'b1111;
+        d_drst = (ph == P_WAIT);
+      end
       S_STBY:
         if (stby_a) {d_bias, d_vco, d_div, d_drst, d_pre} = {bias_en, vco_en, div_en, div_rstb, pre};
       default: ;
@@ -605,6 +682,14 @@ module rt_seq (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) {bias_en, vco_en, div_en, div_rstb, pre} <= 5'b0;
     else        {bias_en, vco_en, div_en, div_rstb, pre} <= {d_bias, d_vco, d_div, d_drst, d_pre};
+
+  // The wake code and polarity change only inside a hold of the chain (div_rstb low before and
+  // after the edge), never while it runs: the trial's code in the calibration, the wake code in
+  // every other state, with wpol = 0.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {wk, wpol} <= {4'd8, 1'b0};
+    else if (!div_rstb && !d_drst)
+      {wk, wpol} <= (st == S_WKCAL) ? {wk_try, wpol_try} : {wk_use, 1'b0};
 
   // pfd_rstb and cp_en change on the falling edge of clk, half a clk (one ref period) before the
   // rising edge that moves div_rstb: at the release they are up before wrel's sampling edge, after

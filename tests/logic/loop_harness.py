@@ -5,19 +5,19 @@ from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
 
 OUTPUTS = ("band", "trim", "icp", "cp_en", "pre", "pfd_rstb", "bias_en", "vco_en", "div_en",
-           "div_rstb", "locked")
+           "div_rstb", "wk", "wpol", "locked")
 CLK_DELAY   = 20e-12                 # clk = ref/2 rises this long after its ref edge (the ref/2 divider's delay)
 NEG_OUTPUTS = ("cp_en", "pfd_rstb")  # registered on the falling edge of clk
 PLANT_INPUTS = ("band", "trim", "icp", "cp_en", "pre", "pfd_rstb", "bias_en", "vco_en", "div_en",
-                "div_rstb")
+                "div_rstb", "wk", "wpol")
 
 # Register map (Radtank register map)
 A = dict(CTRL=0x00, STATUS=0x01, BAND=0x02, TRIM=0x03, PUMP=0x04, WIN0=0x05, WIN1=0x06, WIN2=0x07,
          WINL=0x08, WINC=0x09, STEP=0x0A, WAKE=0x0B, SIDX=0x0C, STRIM=0x0D, SPUMP=0x0E, SHIFT=0x0F,
-         CNTL=0x10, CNTH=0x11, STAT2=0x14, SHIFTW=0x15)
+         CNTL=0x10, CNTH=0x11, WKCODE=0x12, WKCAL=0x13, STAT2=0x14, SHIFTW=0x15)
 
 STATES = ["OFF", "BIAS", "PREP", "SEARCH", "BRANCH", "CAL", "RELEASE", "ACQUIRE", "LOCKED", "STBY",
-          "WAKE", "FAIL", "WCHK"]
+          "WAKE", "FAIL", "WCHK", "WKCAL"]
 
 
 class Unknown(Exception):
@@ -105,6 +105,7 @@ class Loop:
         await Timer(max(self.t_ps(t_end) - 1 - now, 1), unit="ps")
         dut.vlo.value = int(p.vlo)
         dut.vhi.value = int(p.vhi)
+        dut.wlate.value = int(p.wlate)
         await Timer(max(self.t_ps(t_end) - get_sim_time(unit="ps"), 1), unit="ps")
         self.k += 1
 
@@ -190,7 +191,7 @@ class Loop:
 async def reset(dut, cycles=4):
     """Inputs to known values and rst_n low for a few clk periods (clk driven by hand)."""
     dut.rst_n.value = 0
-    for n in ("stby", "fb2", "vlo", "vhi", "reg_we", "reg_addr", "reg_wdata", "clk"):
+    for n in ("stby", "fb2", "vlo", "vhi", "wlate", "reg_we", "reg_addr", "reg_wdata", "clk"):
         getattr(dut, n).value = 0
     for _ in range(cycles):
         await Timer(4000, unit="ps")

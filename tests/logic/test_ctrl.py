@@ -11,6 +11,7 @@ import cocotb
 from model.loop import Analog
 from model.params import Params
 from loop_harness import Loop, STATES, Unknown, lock_run, reset
+from model.loop import N
 
 S        = {n: i for i, n in enumerate(STATES)}
 COUNTING = (S["SEARCH"], S["BRANCH"], S["CAL"], S["WCHK"])
@@ -52,14 +53,16 @@ class Monitor:
     def __init__(self, case):
         self.case = case
         self.prev = None
+        self.prev_out = None
         self.seen = set()
 
     def __call__(self, lp):
-        o, st = lp.out, self.prev      # outputs are registered from the previous cycle's state
+        o, st, po = lp.out, self.prev, self.prev_out  # outputs are registered from the previous cycle's state
         if not int(lp.dut.rst_n.value):
-            self.prev = None
+            self.prev = self.prev_out = None
             return
         self.prev = lp.state
+        self.prev_out = dict(o)
 
         def rule(cond, what):
             if not cond and what not in self.seen:
@@ -71,6 +74,14 @@ class Monitor:
         if st in COUNTING:
             rule(o["pre"] and not o["cp_en"] and not o["pfd_rstb"] and o["div_rstb"] and o["div_en"],
                  "search or calibration without pre = 1, cp_en = pfd_rstb = 0, div_rstb = div_en = 1")
+        # the wake code and polarity move only while the chain is held; a trial's polarity never
+        # reaches a closed loop; the wake calibration's trials run with the pump off
+        if po is not None:
+            rule(not (po["div_rstb"] and o["div_rstb"] and (po["wk"], po["wpol"]) != (o["wk"], o["wpol"])),
+                 "wk or wpol changed while the divider chain ran")
+        rule(not (o["wpol"] and o["cp_en"]), "wpol = 1 with the pump on")
+        if st == S["WKCAL"]:
+            rule(not o["cp_en"] and not o["pre"] and o["div_en"], "wake calibration with the pump on or pre")
 
 
 def drift(plant, k):
@@ -117,6 +128,43 @@ def check_lock(case, lp, p, fref):
     case.info.update(band=lp.out["band"], trim=trim, vctrl=round(pl.vctrl, 4))
 
 
+def wake_rule(p, fref, start=8):
+    """The wake calibration's rule on the model's release errors: (code, ok) it ends at."""
+    t_half = 1.0 / (N * fref)                       # half an ILFD period, 2 / (32 fref) / 2
+    c = start
+    for _ in range(16):
+        e0, e1 = (p.wake_err_s[i] + (c - 8) * t_half for i in (0, 1))
+        if (e0 > 0) != (e1 > 0):
+            return c, True
+        n = c - 1 if e0 > 0 else c + 1
+        if not 0 <= n <= 15:
+            break
+        c = n
+    return start, False
+
+
+async def check_wake(case, lp, p, fref, start=8):
+    """T5: the calibrated wake code (WKCAL) is the rule's, its wake error within +-T_ILFD of 0 for
+    both polarities, and the last release used it with wpol = 0."""
+    t_ilfd = 2.0 / (N * fref)
+    reg = await lp.read("WKCAL")
+    code, ok, fail = reg & 0xF, bool(reg & 0x40), bool(reg & 0x80)
+    want, want_ok = wake_rule(p, fref, start)
+    case.check((code, ok, fail) == (want, want_ok, not want_ok),
+               f"WKCAL code {code} ok {ok} fail {fail}, the rule gives code {want} ok {want_ok}")
+    errs = [p.wake_err_s[i] + (code - 8) * t_ilfd / 2 for i in (0, 1)]
+    if want_ok:
+        case.check(all(abs(e) <= t_ilfd for e in errs),
+                   f"wake errors {[round(e * 1e12, 1) for e in errs]} ps at code {code}, beyond T_ILFD")
+    r = lp.plant.release
+    if case.check(r is not None, "no retimed release"):
+        case.check(r["wk"] == code and r["wpol"] == 0,
+                   f"the last release used code {r['wk']} wpol {r['wpol']}, not {code} and 0")
+        case.info["wake_err_ps"] = round(r["err"] * 1e12, 1)
+    case.info["wake_code"] = code
+    return code
+
+
 def all_counts(case, lp):
     """fb2 toggled in every window the controller used (one that a standby cut short is not used)."""
     used = (S["SEARCH"], S["BRANCH"], S["CAL"], S["ACQUIRE"], S["LOCKED"])
@@ -150,6 +198,7 @@ async def cold(dut, case, p, s):
         if "limit_us" in s:
             case.check(dt <= s["limit_us"], f"cold start {dt:.2f} us over {s['limit_us']} us")
         check_lock(case, lp, p, fref)
+        await check_wake(case, lp, p, fref)
         all_counts(case, lp)
         # locked holds for 8 more lock windows
         t2 = await lp.run(lp.time_us() + 5, until=lambda l: not l.out["locked"])
@@ -227,6 +276,7 @@ async def reset_mid(dut, case, p, s):
         case.info["time_of"] = "second reset release to locked"
         case.check(t - t0 <= s.get("limit_us", 40), "cold start after reset over its limit")
         check_lock(case, lp, p, fref)
+        await check_wake(case, lp, p, fref)
     return lp
 
 
@@ -256,6 +306,7 @@ async def stby_search(dut, case, p, s):
         case.info["time_us"] = round(t - t0, 3)
         case.info["time_of"] = "wake (a cold start) to locked"
         check_lock(case, lp, p, fref)
+        await check_wake(case, lp, p, fref)
     return lp
 
 
@@ -291,6 +342,8 @@ async def stby_hold(dut, case, p, s):
         case.info["time_us"] = round(t - t0, 3)
         case.info["time_of"] = "wake from a hold to locked (four lock windows)"
         case.check(lp.out["band"] == band and lp.out["trim"] == trim, "band or trim changed by the hold")
+        case.check("WKCAL" not in after, "the wake from a hold calibrated the wake code again")
+        await check_wake(case, lp, p, fref)             # the wake's release used the calibrated code
     all_counts(case, lp)
     return lp
 
@@ -628,7 +681,7 @@ async def cmp_stuck(dut, case, p, s):
 
 
 # Writable registers and the bits each holds (Radtank register map): each reads back what was written.
-RW = dict(CTRL=0x03, WIN0=0x0F, WIN1=0x0F, WIN2=0x0F, WINL=0x0F, WINC=0xFF, STEP=0xFF, WAKE=0xFF,
+RW = dict(CTRL=0x07, WKCODE=0x0F, WIN0=0x0F, WIN1=0x0F, WIN2=0x0F, WINL=0x0F, WINC=0xFF, STEP=0xFF, WAKE=0xFF,
           SIDX=0x1F, SHIFT=0x1F)
 
 
@@ -726,7 +779,96 @@ async def wake_railed(dut, case, p, s):
     return lp
 
 
-KINDS = dict(ref_step=ref_step, cmp_stuck=cmp_stuck, readback=readback, wake_railed=wake_railed, centring=centring, band_pick=band_pick, gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
+async def wkcal_fail(dut, case, p, s):
+    """T5: a release error so far out that no code changes its sign: the code runs off its end,
+    wk_fail in WKCAL and STAT2, WKCODE's code kept and used, and the loop still locks."""
+    fref = s["fref"]
+    q = copy.deepcopy(p)
+    q.wake_err_s = list(s["wake_err_s"])
+    await reset(dut)
+    lp = new_loop(dut, case, q, fref, s.get("seed", 1))
+    dut.rst_n.value = 1
+    t = await lp.run(80, until=lambda l: l.out["locked"])
+    if case.check(t is not None, "no lock"):
+        case.info["time_us"] = round(t, 3)
+        case.info["time_of"] = "reset release to locked"
+        code = await check_wake(case, lp, q, fref)
+        case.check(code == 8, f"WKCODE's code 8 not kept ({code})")
+        case.check(await lp.read("STAT2") & 0x04, "wk_fail not set in STAT2")
+    case.check(lp.visited("WKCAL"), "no wake calibration")
+    return lp
+
+
+async def wkcal_cut(dut, case, p, s):
+    """T5: a restart write, then standby, each in the middle of a wake calibration (actions, in
+    turn): the outputs stay known, standby turns everything off, and each following cold start
+    calibrates again and locks."""
+    fref = s["fref"]
+    await reset(dut)
+    lp = new_loop(dut, case, p, fref, s.get("seed", 1))
+    dut.rst_n.value = 1
+    cuts = []
+    for action, at_clk in zip(s["actions"], s["at_clk"]):
+        t = await lp.run(lp.time_us() + 60, until=lambda l: l.state == S["WKCAL"])
+        if not case.check(t is not None, f"{action}: no wake calibration"):
+            return lp
+        for _ in range(at_clk):
+            await lp.cycle()
+        case.check(lp.state == S["WKCAL"], f"{action}: the cut is not in the calibration ({STATES[lp.state]})")
+        cuts.append(dict(action=action, wk=lp.out["wk"], wpol=lp.out["wpol"], div_rstb=lp.out["div_rstb"]))
+        if action == "stby":
+            lp.set_pin("stby", 1)
+            await lp.run(lp.time_us() + 1.0)
+            o = lp.out
+            case.check(not any(o[k] for k in ("bias_en", "vco_en", "div_en", "div_rstb", "cp_en", "pfd_rstb",
+                                              "pre", "locked", "wpol")), f"outputs on in standby: {dict(o)}")
+            lp.set_pin("stby", 0)
+        else:
+            lp.write("CTRL", 1)
+            t = await lp.run(lp.time_us() + 1.0, until=lambda l: l.state != S["WKCAL"])
+            case.check(t is not None and lp.state == S["PREP"], f"restart: no new search ({STATES[lp.state]})")
+    n = len(lp.trace)
+    t0 = lp.time_us()
+    t = await lp.run(t0 + 60, until=lambda l: l.out["locked"])
+    after = [STATES[x[1]] for x in lp.trace[n:]]
+    case.check("SEARCH" in after and "WKCAL" in after, f"no new search and calibration after the cut ({after[:8]})")
+    case.info["cuts"] = cuts
+    if case.check(t is not None, "no lock after the cuts"):
+        case.info["time_us"] = round(t - t0, 3)
+        case.info["time_of"] = "the last cut to locked"
+        check_lock(case, lp, p, fref)
+        await check_wake(case, lp, p, fref)
+    return lp
+
+
+async def wkoff(dut, case, p, s):
+    """T5: the calibration turned off (CTRL bit 2): no trials, WKCODE's code at every release."""
+    fref = s["fref"]
+    await reset(dut)
+    lp = new_loop(dut, case, p, fref, s.get("seed", 1))
+    dut.stby.value = 1
+    dut.rst_n.value = 1
+    await lp.run(0.2)                                 # past the reset synchroniser
+    lp.write("CTRL", 4)
+    lp.write("WKCODE", s["code"])
+    while lp.host:
+        await lp.cycle()
+    lp.set_pin("stby", 0)
+    t0 = lp.time_us()
+    t = await lp.run(t0 + 60, until=lambda l: l.out["locked"])
+    if case.check(t is not None, "no lock"):
+        case.info["time_us"] = round(t - t0, 3)
+        case.info["time_of"] = "standby release to locked"
+        case.check(not lp.visited("WKCAL"), "a wake calibration with the calibration off")
+        reg = await lp.read("WKCAL")
+        case.check(reg == s["code"], f"WKCAL {reg:#x} with the calibration off, not WKCODE's {s['code']}")
+        r = lp.plant.release
+        case.check(r is not None and r["wk"] == s["code"] and lp.out["wk"] == s["code"],
+                   f"the release used code {r and r['wk']}, not WKCODE's {s['code']}")
+    return lp
+
+
+KINDS = dict(wkcal_fail=wkcal_fail, wkcal_cut=wkcal_cut, wkoff=wkoff, ref_step=ref_step, cmp_stuck=cmp_stuck, readback=readback, wake_railed=wake_railed, centring=centring, band_pick=band_pick, gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
              stby_hold=stby_hold, railed=railed, regs=regs)
 
 
