@@ -947,7 +947,7 @@ radtank_ctrl, the top: one clock clk = ref/2, active-low asynchronous reset rst_
 
 rt_seq, the sequencer: band search, divider calibration, lock and loss of lock, standby and wake (Radtank architecture, section Logic, whose rules are quoted beside the code). Counts come from rt_fbcount: cnt_value fb2 edges over cnt_len cycles of clk, cnt_valid = 0 for a window that is no count (fewer than cnt_len/2 edges, or no crossing); such a window never agrees with another, and three in a row raise div_fail. "The same count" and "counts right" mean within +-1 on equal windows. Search and calibration run with pre = 1 (vctrl at vdd/2), cp_en = 0, pfd_rstb = 0 and div_rstb = 1 (second review, case 1).
 
-rt_fbcount: the window counter of fb2 (= fb/2), with its qualified crossing. fb2 clocks only the 12-bit counter and its gate synchroniser. The gate is opened for len cycles of clk; g1, g2 synchronise it into fb2, and the counter counts the edges of fb2 at which g2 is high, so a window of W clk cycles reads W(1+eps) to within +-1 through the asynchronous gate (Radtank architecture, section Logic). g3 (the gate as the counter last saw it) comes back into clk as the acknowledge. The count is read in clk only after the acknowledge has been seen to rise and then to fall: the counter has then stopped, and stays still until the next gate, so the 12 bits cross as one settled word. A window opens only once the acknowledge of the one before has fallen (a standby that cuts a window leaves the acknowledge high until fb2 runs again), or CLOSE_WAIT cycles later. A window whose acknowledge never rose (fb2 dead), never fell within CLOSE_WAIT cycles (fb2 stopped in the window), or was high at the open (a stale crossing) is no count, and so is a count below len/2: cnt_valid is then 0, and the count is never compared with another.
+rt_fbcount: the window counter of fb2 (= fb/2), with its qualified crossing. fb2 clocks only the 12-bit counter and its gate synchroniser. The gate is opened for len cycles of clk; g1, g2 synchronise it into fb2, and the counter counts the edges of fb2 at which g2 is high, so a window of W clk cycles reads W(1+eps) to within +-1 through the asynchronous gate (Radtank architecture, section Logic). g2 comes back into clk as the acknowledge (g3 until the wake calibration's changes, below: the counter's last step is on the fb2 edge where g2 falls). The count is read in clk only after the acknowledge has been seen to rise and then to fall: the counter has then stopped, and stays still until the next gate, so the 12 bits cross as one settled word. A window opens only once the acknowledge of the one before has fallen (a standby that cuts a window leaves the acknowledge high until fb2 runs again), or CLOSE_WAIT cycles later. A window whose acknowledge never rose (fb2 dead), never fell within CLOSE_WAIT cycles (fb2 stopped in the window), or was high at the open (a stale crossing) is no count, and so is a count below len/2: cnt_valid is then 0, and the count is never compared with another.
 
 rt_regs: the register block (map in the Radtank register map). Writes are synchronous to clk (reg_we, reg_addr, reg_wdata); reg_rdata is registered, one clk after the address. The host's copies of the windows, the bank step and the seed tables take effect only when the sequencer loads them into its working copies (load, at the start of each search), so a write during a search or calibration takes effect at its next start. The wake wait is read directly, since no search uses it. A write to SHIFT is handed to the sequencer at the next load.
 
@@ -1759,3 +1759,149 @@ for ten transistor cycles at each corner measuring that edge.
 - **CI-17** (a fresh clone of main at 9c150f1: the same code, with documents and the pending list
   after CI-16): rc 0, 134.4 CPU-minutes, 29.1 minutes wall, the same verdicts, and every row's
   figure the same as CI-16's.
+
+## The controller after the review of the built loop: loss of lock, comparator failure, read-back, railed wake, wake calibration (rtl/, T2 to T6)
+
+The Radtank design review, section "Review of the built loop", T2 to T6, and the Radtank architecture,
+section Logic. The circuits of the wake calibration (wrel's wake code and polarity, and its wlate
+output) are another part's; the controller, the model's analog top (`model.loop.Analog`) and the logic
+cases are here.
+
+### What the controller does now
+- **Railed timers that a slip does not restart (T2).** Each rail's timer counts up on a clk cycle with
+  vctrl on that rail and down on a cycle off it, in acquisition and in lock. A loop that slips cycles
+  against a rail leaves it for a few clk at each slip; the timer then still reaches 256 (2.07 µs)
+  about as soon as it would on a steady rail, and the loss of lock steps the band one toward the rail
+  (then a full search if that band fails too). A loop that leaves the rail for good forgets it in as
+  long as it sat there.
+- **Comparator failure (T3).** vlo and vhi can't both be true of one vctrl. Both high for 8 clk, in any
+  state after the bias wait, is `cmp_fail` (STAT2 bit 0) and the failure state (STATUS.state 11), left
+  only by RESTART, standby or reset. A RESTART with the comparators still failed fails again in the
+  start-up wait, before any count: the controller never searches on.
+- **Read-back (T4).** Every writable register reads back what was written: SHIFT reads the host's
+  value, CTRL its last written bits. The working seed shift (what SHIFT read before) is the new
+  read-only SHIFTW.
+- **Wake from a railed filter (T6).** At the end of the wake wait, vlo or vhi set means the filter
+  drooped to a rail in standby. The wake then does a band check first (state 12, WCHK; STAT2 bit 1):
+  pre = 1 for the start-up wait's 64 clk, the chain running, then one lock window on the held band
+  and trim. Within ±1 of the window: the release and the lock windows, as at any wake. Counting
+  wrong: a cold start's search (the held state is not trusted). Never a release into a railed filter.
+- **Wake calibration (T5).** Ports: `wk[3:0]`, `wpol` out, `wlate` in (two-flop synchroniser, as vlo
+  and vhi). In a cold start, after the loop's first good lock window (state 13, WKCAL): from WKCODE's
+  code, two trial releases a code, wpol = 0 then 1. A trial holds div_rstb low for DRST (4) clk with
+  the pump off and the PFD on, releases, and reads wlate 6 clk after the edge that raised div_rstb:
+  the release samples div_rstb on the next ref edge, its first fb edge answers the ref edge at the
+  next clk edge (within ±1.4 ns over codes and corners), wlate is valid 2 clk after that edge, and
+  the synchroniser's first flop takes it a clk later still (5.3 ns or more to spare at 123.4 MHz).
+  Both late: the code one down; both early: one up; one of each: that code. A code that would leave
+  0..15, or a 16th step, raises `wk_fail` and keeps WKCODE's code. Then the release at the chosen
+  code with wpol = 0 and the pump on, and the four lock windows from the start. A trial is 11 clk, a
+  code 22 clk (0.19 µs at 237.5 MHz).
+  - wk and wpol are registered and change only while div_rstb is low before and after the edge, so
+    neither moves under a running chain; wpol is 1 only in the trials' holds and releases.
+  - The code in use (WKCAL) is kept through standby and used at every release. WKCODE (reset 8) and
+    CTRL bit 2 (WKOFF: no calibration, WKCODE's code at every release) take effect at the next
+    search's start, as the other host copies do.
+  - A standby in the calibration is a standby before lock: the wake is a cold start, which
+    calibrates again. A RESTART, or the full search after a loss of lock, is a new search, which
+    calibrates again; a wake from a hold does not.
+- **STATUS.state** gains 12 (WCHK, band check at a railed wake) and 13 (WKCAL).
+
+### The model's analog top (model/loop.py, model/params.py)
+- A release while the oscillator runs puts the first fb edge at the answered ref edge plus
+  `wake_err_s[wpol] + (wk − 8)·T_ILFD/2`, T_ILFD = 2/(32·fref). `wlate` is 1 when that edge came after
+  the ref edge and the PFD was on at it, from 2 clk after the later of the two edges until div_rstb
+  falls.
+- `wake_err_s` is a new Params field. A params file without it takes a stand-in by corner: CI-16's
+  two release errors at the fixed clear state, which is code 8's (tt 42.9 / 171.9 ps, ss 488.6 /
+  617.6 ps, ff −195.4 / −66.3 ps). `notes["wake_err_s"]` says so. The circuits' fit is to replace
+  them in tests/cases/params_{tt,ss,ff}.json.
+- `Analog.set_fref` steps the reference with its phase kept at a given edge (the logic cases' ±1 %
+  steps). `Analog.stuck` holds vlo and vhi (the failed comparator).
+
+### Design failures met
+1. **The cold start with the calibration went over 40 µs.** The calibration adds a lock window, the
+   trials (2 codes at tt and ff, 5 at ss with the stand-ins) and a release: about 1.0 µs at tt and
+   2.3 µs at ss. Symptom: the first version (not committed) put the logic bench's
+   cold_ss_237.5_edge_seed+2 at 39.43 µs (37.16 µs before; limit 40), and the model bench's worst ss
+   case, 38.49 µs at CI-16, would move by the same 2.3 µs to about 40.8 µs (not run at that version).
+   Cause: the sequence had no time to spare on its slowest path, the wrong-seed branch. Fix: time
+   found in the sequence, no check weakened:
+   - The three counts of a search step agree only within a span of 1 (each within 1 of each other),
+     as the architecture states the rule; the controller had compared seed ± 1 with the seed's count
+     only, so 62, 63, 61 passed. In the ss case of 242.19 MHz, band boundary, seeds 2 codes off, that
+     wrong count sent the search to band 9, whose branch swept 13 codes (10.5 µs) before the search
+     came back to band 14. With the stricter rule the branch runs at band 16 at once.
+   - The window counter's acknowledge is g2, not g3 (the counter's last step is on the fb2 edge where
+     g2 falls): one fb2 period less a window.
+   - The next trim is set on the cycle that reads a count, a cycle before the settle wait, in the
+     search's three counts, the branch and the calibration (the same SETTLE before each gate).
+   - The calibration's scan covers the codes counted (lo..hi), not all 16, and goes to the scan once
+     every code of lo..hi is counted (a widened sweep counts one code).
+   - Lock windows open back to back in acquisition (nothing moves between them).
+   With these the worst ss case was 37.84 µs, but tt at 246.875 MHz, band boundary, seeds 2 codes off,
+   read 40.53 µs: a branch at the final (512-cycle) window, the single recount at the centre (514
+   where 513 would have kept the band: the target sits on a band boundary by design), and a full
+   calibration at the neighbouring band. The count that flips is the gate phase; the path is there
+   in every corner. Fix: when the search's seed lies strictly inside the branch's bounded run (both
+   its neighbours in the run), the seed was a locked code, and its count, taken on the search's own
+   window, is the band's count; the branch's recount at the centre is only made otherwise. That case
+   then took 29.89 µs.
+2. **Bench, not design: writes lost in the reset synchroniser.** The first WKOFF case wrote CTRL and
+   WKCODE in the first cycles after rst_n rose, which the register block (two clk of reset
+   synchroniser) never saw; the case waits 0.2 µs first.
+
+### Logic cases added (tests/cases/logic_cases.json)
+- ref_step_246.875_up_tt, ref_step_237.5_down_tt (T2): locked at a reference end, then a ±1 % step
+  that the locked band can't reach, then the step back. Each step: lol within 3 µs, the first band
+  after the loss of lock one toward the rail, and lock again at a band that reaches 32 fref with the
+  ILFD dividing right and vctrl inside the window. On the controller before these changes
+  (commit e6b776e's rtl/), the +1 % step at 246.875 MHz left `locked` high for the 10 µs the case
+  allows (the slips took vctrl off the rail twice).
+- cmp_stuck_reset_tt, cmp_stuck_locked_tt (T3): vlo = vhi = 1 from reset, and after lock: the
+  failure state with cmp_fail, no search after it, locked low, and a RESTART that stops again.
+- readback_tt (T4): every writable register (CTRL, WKCODE, the windows, WINC, STEP, WAKE, SIDX,
+  SHIFT, the 32 trim and pump seeds) written with four patterns in standby and read back; SHIFT
+  written while locked reads back while SHIFTW keeps the working shift.
+- wake_railed_low_tt, wake_railed_drift_tt (T6): vctrl set to a rail in standby; the wake checks
+  the band before any release; with the band counting right it locks without a search at the same
+  band and trim; with the oscillator drifted 2 % in standby it searches.
+- The calibration at each corner's parameters (T5): every cold, reset, standby and hold case now
+  also reads WKCAL and checks it against the rule applied to the model's errors, both errors at
+  that code within ±T_ILFD, and the last release made at that code with wpol = 0. wkcal_fail_tt:
+  errors of 1.5 ns at code 8, so the code runs off 0: wk_fail, code 8 kept and used, lock.
+  wkcal_cut_ss: a RESTART in the middle of one calibration and a standby in the middle of the
+  next; no unknown output, outputs off in standby, a new search and calibration, lock. wkoff_ff:
+  CTRL bit 2 and WKCODE = 5: no trials, code 5 at the release.
+- Every case also checks, each cycle: wk and wpol move only while div_rstb is low, wpol is never 1
+  with the pump on, and the calibration runs with the pump off and pre = 0.
+
+### Runs (the RTL of commit 6e11e99; tests/cases/params_*.json of commit e85bed0 with the stand-in wake errors)
+- `signoff sim signoff/radtank.toml logic --corner tt`: failures = 0, cases = 32.
+  Cold starts: tt 237.5 MHz 30.23 µs, 246.875 MHz 28.28 µs; ss 237.5 MHz band boundary, seeds 2
+  codes off, 38.48 µs (limit 40); ff 246.875 MHz 31.27 µs; seeds 4 codes off (no limit): tt 242.19
+  MHz 38.48 / 38.23 µs, ss 237.5 MHz 39.61 / 37.06 µs. Reference steps: lol 2.13 to 2.24 µs after
+  the step; relock 32.9 and 34.7 µs after the outward steps (one band step, then a full search),
+  4.7 and 4.9 µs after the steps back (one band step). Comparator failure stopped in 0.24 µs
+  (from reset) and 0.10 µs (locked). Railed wake 3.56 µs to lock; with a drift, 30.83 µs (a search).
+  Calibrated wake codes at the references used: tt 7 (wake error −88.7 ps at 237.5 MHz), ss 4
+  (−37.7 ps), ff 9 (−68.8 ps at 246.875 MHz).
+- `benches.logic.coldstart` (the model bench's 12 cases a corner, gate-phase seed 7) on
+  tests/cases/params_{tt,ss,ff}.json: worst 31.28 µs (tt), 37.68 µs (ss), 31.84 µs (ff), against
+  33.01 / 38.49 / 30.86 µs at CI-16 without the calibration. Outside CI, the same sets with
+  gate-phase seeds 100, 200 and 300: ss 37.67 / 38.70 / 37.68 µs, tt 36.49 / 38.10 / 38.10 µs.
+- `signoff sim signoff/radtank.toml model --corner ss` (RT_NPROC=2): cold_start 37.684 µs, met
+  (the fit reproduced tests/cases/params_ss.json's cases to the nanosecond); 3.9 CPU-minutes.
+- `signoff sim signoff/radtank.toml reset --corner tt`: unknown_outputs = 0 (wk and wpol checked too).
+- The fault cal_run_edge (tests/faults/cal_run_edge.patch, regenerated for the moved lines) on a copy
+  of the tree (`patch -p1`, `python3 -m benches.logic`): failures = 23 of 32.
+- `yosys -p "read_slang rtl/*.sv -I rtl --top radtank_ctrl; synth -top radtank_ctrl; stat"`: no
+  warning from the reader; 7,313 generic cells and 1,060 flip-flops, against 6,666 and 1,001 for
+  commit e6b776e's rtl/.
+- `signoff sim signoff/radtank.toml flow --corner tt` (/usr/bin/time, beside other helpers' runs, load
+  about 7 on 8 cores): route_violations 0, setup_slack_ns 0.6843, hold_slack_ns 0.0659, 8,721 cells
+  (7,900 at CI-16), power 18.2 mW at the flow's default activity; 38.2 CPU-minutes and 22.6 minutes
+  wall (detailed routing 946 s of it). The old RTL was not routed under the same load, so the
+  flow's added CPU is not separated from the load's. flow/constraint.sdc does not yet name the new
+  ports (wk, wpol as analog outputs, wlate as an asynchronous input): they went through the flow
+  unconstrained.
