@@ -15,6 +15,8 @@ from model.loop import N
 
 S        = {n: i for i, n in enumerate(STATES)}
 COUNTING = (S["SEARCH"], S["BRANCH"], S["CAL"], S["WCHK"])
+FIRST_LOCK_US = 45          # a cold start that a case waits for: the 40 us limit and some (the
+                            # cold cases judge the limit itself)
 
 
 class Case:
@@ -189,7 +191,9 @@ async def cold(dut, case, p, s):
             await lp.cycle()
         lp.set_pin("stby", 0)
     t_start = lp.time_us()
-    t = await lp.run(t_start + s.get("run_us", 80), until=lambda l: l.out["locked"])
+    # a case with a limit runs a little past it (a later lock fails the limit all the same)
+    run_us = s.get("run_us", s["limit_us"] + 1.0 if "limit_us" in s else 80)
+    t = await lp.run(t_start + run_us, until=lambda l: l.out["locked"])
     if case.check(t is not None, "no lock"):
         dt = t - t_start
         case.info["time_us"] = round(dt, 3)
@@ -590,7 +594,7 @@ async def ref_step(dut, case, p, s):
     await reset(dut)
     lp = new_loop(dut, case, q, fref, s.get("seed", 1))
     dut.rst_n.value = 1
-    t = await lp.run(60, until=lambda l: l.out["locked"])
+    t = await lp.run(FIRST_LOCK_US, until=lambda l: l.out["locked"])
     if not case.check(t is not None, "no first lock"):
         return lp
     rail = dict(exits=0, on=False)
@@ -651,7 +655,7 @@ async def cmp_stuck(dut, case, p, s):
     lp = new_loop(dut, case, p, fref, s.get("seed", 1))
     dut.rst_n.value = 1
     if s.get("after_lock"):
-        t = await lp.run(60, until=lambda l: l.out["locked"])
+        t = await lp.run(FIRST_LOCK_US, until=lambda l: l.out["locked"])
         if not case.check(t is not None, "no first lock"):
             return lp
     else:
@@ -719,7 +723,7 @@ async def readback(dut, case, p, s):
     await reset(dut)
     lp = new_loop(dut, case, p, fref, s.get("seed", 1))
     dut.rst_n.value = 1
-    t = await lp.run(60, until=lambda l: l.out["locked"])
+    t = await lp.run(FIRST_LOCK_US, until=lambda l: l.out["locked"])
     if case.check(t is not None, "no lock"):
         w = await lp.read("SHIFTW")
         lp.write("SHIFT", 3)
@@ -738,44 +742,51 @@ async def readback(dut, case, p, s):
 
 
 async def wake_railed(dut, case, p, s):
-    """T6: the filter drooped to a rail in standby. The wake checks the band first (pre, one lock
-    window on the held band and trim): counting right, the release and lock without a search;
-    counting wrong (the oscillator drifted in standby), a search."""
+    """T6: the filter drooped to a rail in standby, once for each of wakes (v_rail, drift_pct) in
+    turn. The wake checks the band first (pre, one lock window on the held band and trim): counting
+    right, the release and lock without a search, at the same band and trim; counting wrong (the
+    oscillator drifted in standby), a search."""
     fref = s["fref"]
     q = copy.deepcopy(p)
     await reset(dut)
     lp = new_loop(dut, case, q, fref, s.get("seed", 1))
     dut.rst_n.value = 1
-    t = await lp.run(60, until=lambda l: l.out["locked"])
+    t = await lp.run(FIRST_LOCK_US, until=lambda l: l.out["locked"])
     if not case.check(t is not None, "no first lock"):
         return lp
-    band, trim = lp.out["band"], lp.out["trim"]
-    lp.set_pin("stby", 1)
-    await lp.run(lp.time_us() + 2.0)
-    v = s["v_rail"]
-    lp.plant.v1 = lp.plant.v2 = v                     # the droop of a long standby
-    if s.get("drift_pct"):
-        drift(lp.plant, 1 + s["drift_pct"] / 100)
-    n = len(lp.trace)
-    lp.set_pin("stby", 0)
-    t0 = lp.time_us()
-    t = await lp.run(t0 + 60, until=lambda l: l.out["locked"])
-    after = [STATES[x[1]] for x in lp.trace[n:]]
-    case.check("WCHK" in after, f"no band check at a wake with vctrl at {v} V ({after[:6]})")
-    case.check(after.index("WCHK") < after.index("ACQUIRE") if "WCHK" in after and "ACQUIRE" in after
-               else True, "a release into the railed filter before the band check")
-    st2 = await lp.read("STAT2")
-    case.check(st2 & 0x02, "bchk not set in STAT2")
-    if case.check(t is not None, "no lock after the wake"):
-        case.info["time_us"] = round(t - t0, 3)
-        case.info["time_of"] = "wake (vctrl railed) to locked"
-        if s.get("drift_pct"):
-            case.check("SEARCH" in after, "a band that counts wrong was released without a search")
-            check_lock(case, lp, lp.plant.p, fref)
-        else:
-            case.check("SEARCH" not in after, "the band check searched again on a band that counts right")
-            case.check(lp.out["band"] == band and lp.out["trim"] == trim, "band or trim changed")
-            case.check(0.35 <= lp.plant.vctrl <= q.vdd - 0.35, "vctrl outside the window at lock")
+    wakes = []
+    for v, dr in s["wakes"]:
+        tag = f"vctrl {v} V" + (f", drift {dr:+g} %" if dr else "")
+        band, trim = lp.out["band"], lp.out["trim"]
+        lp.set_pin("stby", 1)
+        await lp.run(lp.time_us() + 2.0)
+        lp.plant.v1 = lp.plant.v2 = v                 # the droop of a long standby
+        if dr:
+            drift(lp.plant, 1 + dr / 100)
+        n = len(lp.trace)
+        lp.set_pin("stby", 0)
+        t0 = lp.time_us()
+        t = await lp.run(t0 + FIRST_LOCK_US, until=lambda l: l.out["locked"])
+        after = [STATES[x[1]] for x in lp.trace[n:]]
+        case.check("WCHK" in after, f"{tag}: no band check at the wake ({after[:6]})")
+        case.check(after.index("WCHK") < after.index("ACQUIRE") if "WCHK" in after and "ACQUIRE" in after
+                   else True, f"{tag}: a release into the railed filter before the band check")
+        st2 = await lp.read("STAT2")
+        case.check(st2 & 0x02, f"{tag}: bchk not set in STAT2")
+        if case.check(t is not None, f"{tag}: no lock after the wake"):
+            wakes.append(dict(v_rail=v, drift_pct=dr, time_us=round(t - t0, 3), searched="SEARCH" in after))
+            if dr:
+                case.check("SEARCH" in after, f"{tag}: a band that counts wrong was released without a search")
+                check_lock(case, lp, lp.plant.p, fref)
+            else:
+                case.check("SEARCH" not in after, f"{tag}: the band check searched again on a band that counts right")
+                case.check(lp.out["band"] == band and lp.out["trim"] == trim, f"{tag}: band or trim changed")
+                case.check(0.35 <= lp.plant.vctrl <= q.vdd - 0.35, f"{tag}: vctrl outside the window at lock")
+        await lp.run(lp.time_us() + 1.0)
+    case.info["wakes"] = wakes
+    if wakes:
+        case.info["time_us"] = max(w["time_us"] for w in wakes)
+        case.info["time_of"] = "wake (vctrl railed) to locked, the longer of the wakes"
     return lp
 
 
@@ -788,7 +799,7 @@ async def wkcal_fail(dut, case, p, s):
     await reset(dut)
     lp = new_loop(dut, case, q, fref, s.get("seed", 1))
     dut.rst_n.value = 1
-    t = await lp.run(80, until=lambda l: l.out["locked"])
+    t = await lp.run(FIRST_LOCK_US, until=lambda l: l.out["locked"])
     if case.check(t is not None, "no lock"):
         case.info["time_us"] = round(t, 3)
         case.info["time_of"] = "reset release to locked"
@@ -809,7 +820,7 @@ async def wkcal_cut(dut, case, p, s):
     dut.rst_n.value = 1
     cuts = []
     for action, at_clk in zip(s["actions"], s["at_clk"]):
-        t = await lp.run(lp.time_us() + 60, until=lambda l: l.state == S["WKCAL"])
+        t = await lp.run(lp.time_us() + FIRST_LOCK_US, until=lambda l: l.state == S["WKCAL"])
         if not case.check(t is not None, f"{action}: no wake calibration"):
             return lp
         for _ in range(at_clk):
@@ -829,7 +840,7 @@ async def wkcal_cut(dut, case, p, s):
             case.check(t is not None and lp.state == S["PREP"], f"restart: no new search ({STATES[lp.state]})")
     n = len(lp.trace)
     t0 = lp.time_us()
-    t = await lp.run(t0 + 60, until=lambda l: l.out["locked"])
+    t = await lp.run(t0 + FIRST_LOCK_US, until=lambda l: l.out["locked"])
     after = [STATES[x[1]] for x in lp.trace[n:]]
     case.check("SEARCH" in after and "WKCAL" in after, f"no new search and calibration after the cut ({after[:8]})")
     case.info["cuts"] = cuts
@@ -855,7 +866,7 @@ async def wkoff(dut, case, p, s):
         await lp.cycle()
     lp.set_pin("stby", 0)
     t0 = lp.time_us()
-    t = await lp.run(t0 + 60, until=lambda l: l.out["locked"])
+    t = await lp.run(t0 + FIRST_LOCK_US, until=lambda l: l.out["locked"])
     if case.check(t is not None, "no lock"):
         case.info["time_us"] = round(t - t0, 3)
         case.info["time_of"] = "standby release to locked"
