@@ -1856,16 +1856,17 @@ cases are here.
   that the locked band can't reach, then the step back. Each step: lol within 3 µs, the first band
   after the loss of lock one toward the rail, and lock again at a band that reaches 32 fref with the
   ILFD dividing right and vctrl inside the window. On the controller before these changes
-  (commit e6b776e's rtl/), the +1 % step at 246.875 MHz left `locked` high for the 10 µs the case
-  allows (the slips took vctrl off the rail twice).
+  (commit e6b776e's rtl/, run with these cases by hand), the +1 % step at 246.875 MHz left `locked`
+  high for the 10 µs the case allows, T2's failure; the −1 % step at 237.5 MHz passed there (its
+  slips did not take vctrl off the low rail).
 - cmp_stuck_reset_tt, cmp_stuck_locked_tt (T3): vlo = vhi = 1 from reset, and after lock: the
   failure state with cmp_fail, no search after it, locked low, and a RESTART that stops again.
 - readback_tt (T4): every writable register (CTRL, WKCODE, the windows, WINC, STEP, WAKE, SIDX,
   SHIFT, the 32 trim and pump seeds) written with four patterns in standby and read back; SHIFT
   written while locked reads back while SHIFTW keeps the working shift.
-- wake_railed_low_tt, wake_railed_drift_tt (T6): vctrl set to a rail in standby; the wake checks
-  the band before any release; with the band counting right it locks without a search at the same
-  band and trim; with the oscillator drifted 2 % in standby it searches.
+- wake_railed_tt (T6): vctrl set to a rail in standby, twice; the wake checks the band before any
+  release; with the band counting right (vctrl at 0.05 V) it locks without a search at the same band
+  and trim; with the oscillator drifted 2 % in standby (vctrl at 1.15 V) it searches.
 - The calibration at each corner's parameters (T5): every cold, reset, standby and hold case now
   also reads WKCAL and checks it against the rule applied to the model's errors, both errors at
   that code within ±T_ILFD, and the last release made at that code with wpol = 0. wkcal_fail_tt:
@@ -1876,14 +1877,15 @@ cases are here.
 - Every case also checks, each cycle: wk and wpol move only while div_rstb is low, wpol is never 1
   with the pump on, and the calibration runs with the pump off and pre = 0.
 
-### Runs (the RTL of commit 6e11e99; tests/cases/params_*.json of commit e85bed0 with the stand-in wake errors)
-- `signoff sim signoff/radtank.toml logic --corner tt`: failures = 0, cases = 32.
+### Runs (the RTL of commit 6e11e99, unchanged since; tests/cases/params_*.json of commit e85bed0 with the stand-in wake errors)
+- `signoff sim signoff/radtank.toml logic --corner tt` (the cases of the commit after 027bce2):
+  failures = 0, cases = 31.
   Cold starts: tt 237.5 MHz 30.23 µs, 246.875 MHz 28.28 µs; ss 237.5 MHz band boundary, seeds 2
   codes off, 38.48 µs (limit 40); ff 246.875 MHz 31.27 µs; seeds 4 codes off (no limit): tt 242.19
   MHz 38.48 / 38.23 µs, ss 237.5 MHz 39.61 / 37.06 µs. Reference steps: lol 2.13 to 2.24 µs after
   the step; relock 32.9 and 34.7 µs after the outward steps (one band step, then a full search),
   4.7 and 4.9 µs after the steps back (one band step). Comparator failure stopped in 0.24 µs
-  (from reset) and 0.10 µs (locked). Railed wake 3.56 µs to lock; with a drift, 30.83 µs (a search).
+  (from reset) and 0.10 µs (locked). Railed wake 3.56 µs to lock; with a drift, 34.9 µs (a search).
   Calibrated wake codes at the references used: tt 7 (wake error −88.7 ps at 237.5 MHz), ss 4
   (−37.7 ps), ff 9 (−68.8 ps at 246.875 MHz).
 - `benches.logic.coldstart` (the model bench's 12 cases a corner, gate-phase seed 7) on
@@ -1891,10 +1893,18 @@ cases are here.
   33.01 / 38.49 / 30.86 µs at CI-16 without the calibration. Outside CI, the same sets with
   gate-phase seeds 100, 200 and 300: ss 37.67 / 38.70 / 37.68 µs, tt 36.49 / 38.10 / 38.10 µs.
 - `signoff sim signoff/radtank.toml model --corner ss` (RT_NPROC=2): cold_start 37.684 µs, met
-  (the fit reproduced tests/cases/params_ss.json's cases to the nanosecond); 3.9 CPU-minutes.
+  (its twelve cases gave the times of the set above on tests/cases/params_ss.json, to the
+  nanosecond); 3.9 CPU-minutes.
 - `signoff sim signoff/radtank.toml reset --corner tt`: unknown_outputs = 0 (wk and wpol checked too).
 - The fault cal_run_edge (tests/faults/cal_run_edge.patch, regenerated for the moved lines) on a copy
-  of the tree (`patch -p1`, `python3 -m benches.logic`): failures = 23 of 32.
+  of the tree (`patch -p1`, `python3 -m benches.logic`): failures = 22 of 31.
+- CPU (user + system, /usr/bin/time): the logic bench 168.9 s against 123.5 s for commit e6b776e's
+  tree, the two run one after the other (`python3 -m benches.logic`); other runs of it today gave
+  162 to 237 s with other helpers' loads. The fault's run 196.3 and 212.7 s against 127.6 s for
+  e6b776e's (not run back to back). The model bench at ss 3.9, ff 4.0, tt 5.4 CPU-minutes with
+  RT_NPROC=2.
+- `signoff sim signoff/radtank.toml model --corner tt`, `--corner ff` (RT_NPROC=2): cold_start 31.282 µs
+  and 31.843 µs, met, the sets' figures above.
 - `yosys -p "read_slang rtl/*.sv -I rtl --top radtank_ctrl; synth -top radtank_ctrl; stat"`: no
   warning from the reader; 7,313 generic cells and 1,060 flip-flops, against 6,666 and 1,001 for
   commit e6b776e's rtl/.
