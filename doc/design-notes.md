@@ -1878,7 +1878,7 @@ cases are here.
   with the pump on, and the calibration runs with the pump off and pre = 0.
 
 ### Runs (the RTL of commit 6e11e99, unchanged since; tests/cases/params_*.json of commit e85bed0 with the stand-in wake errors)
-- `signoff sim signoff/radtank.toml logic --corner tt` (the cases of the commit after 027bce2):
+- `signoff sim signoff/radtank.toml logic --corner tt` at commit f04212e:
   failures = 0, cases = 31.
   Cold starts: tt 237.5 MHz 30.23 µs, 246.875 MHz 28.28 µs; ss 237.5 MHz band boundary, seeds 2
   codes off, 38.48 µs (limit 40); ff 246.875 MHz 31.27 µs; seeds 4 codes off (no limit): tt 242.19
