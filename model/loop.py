@@ -153,14 +153,16 @@ class Analog:
             # retimed release: the first fb edge answers the ref edge after the sampling one, off it
             # by the release's error at code 8 for this polarity plus half an ILFD period a code step
             t_ans = self.t_k(self.k_at(self.t) + 2)
-            if self.p.wake_err_s is None:
-                raise ValueError(f"no wake_err_s for corner {self.p.corner}: a retimed release can't be timed")
             t_ilfd = 2.0 / (N * self.fref)
-            err = self.p.wake_err_s[int(self.wpol)] + (int(self.wk) - 8) * t_ilfd / 2
-            t1 = t_ans + err
+            if self.p.wake_err_s is None:
+                err = None                      # no fit and no stand-in: wlate can't be told (it raises)
+            else:
+                err = self.p.wake_err_s[int(self.wpol)] + (int(self.wk) - 8) * t_ilfd / 2
+            t1 = t_ans + (err or 0.0)
             # wlate: the PFD's first comparison found fb after its ref edge; valid 2 clk after the
             # later of the two edges, cleared while div_rstb is low
-            self.release = dict(t=self.t, err=err, wk=int(self.wk), wpol=int(self.wpol), late=err > 0,
+            self.release = dict(t=self.t, err=err, wk=int(self.wk), wpol=int(self.wpol),
+                                late=None if err is None else err > 0,
                                 t_valid=max(t1, t_ans) + 4 * self.tref, pfd=None, cleared=False)
         self.t_first_fb = t1
         self.psi_next_fb = None
@@ -185,6 +187,8 @@ class Analog:
     @property
     def wlate(self):
         r = self.release
+        if r is not None and r["err"] is None:
+            raise ValueError(f"no wake_err_s for corner {self.p.corner}: the release's wlate can't be told")
         return int(r is not None and not r["cleared"] and bool(r["pfd"]) and r["late"]
                    and self.t >= r["t_valid"])
 

@@ -1815,7 +1815,10 @@ cases are here.
 - `wake_err_s` is a new Params field. A params file without it takes a stand-in by corner: CI-16's
   two release errors at the fixed clear state, which is code 8's (tt 42.9 / 171.9 ps, ss 488.6 /
   617.6 ps, ff −195.4 / −66.3 ps). `notes["wake_err_s"]` says so. The circuits' fit is to replace
-  them in tests/cases/params_{tt,ss,ff}.json.
+  them in tests/cases/params_{tt,ss,ff}.json. A corner named otherwise, with no wake_err_s in its file,
+  has no stand-in: its releases come at the answered ref edge (as before) and reading wlate raises,
+  so a cold start there fails by name; the relock's settling runs, which never read wlate, run as
+  before (the model bench's relock figures at tt, ss and ff are CI-16's: 0.800, 0.934, 0.851 µs).
 - `Analog.set_fref` steps the reference with its phase kept at a given edge (the logic cases' ±1 %
   steps). `Analog.stuck` holds vlo and vhi (the failed comparator).
 
