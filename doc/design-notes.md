@@ -1837,19 +1837,21 @@ cases are here.
      came back to band 14. With the stricter rule the branch runs at band 16 at once.
    - The window counter's acknowledge is g2, not g3 (the counter's last step is on the fb2 edge where
      g2 falls): one fb2 period less a window.
-   - The next trim is set on the cycle that reads a count, a cycle before the settle wait, in the
-     search's three counts, the branch and the calibration (the same SETTLE before each gate).
    - The calibration's scan covers the codes counted (lo..hi), not all 16, and goes to the scan once
      every code of lo..hi is counted (a widened sweep counts one code).
+   With these three the worst ss case was 37.84 µs, but tt at 246.875 MHz, band boundary, seeds 2
+   codes off, read 40.53 µs: a branch at the final (512-cycle) window, the single recount at the
+   centre (514 where 513 would have kept the band: the target sits on a band boundary by design), and
+   a full calibration at the neighbouring band. The count that flips is the gate phase; the path is
+   there at every corner. Second fix:
+   - When the search's seed lies strictly inside the branch's bounded run (both its neighbours in
+     the run), the seed was a locked code, and its count, taken on the search's own window, is the
+     band's count; the branch's recount at the centre is made only otherwise.
+   - The next trim is set on the cycle that reads a count, a cycle before the settle wait, in the
+     search's three counts, the branch and the calibration (the same SETTLE before each gate).
    - Lock windows open back to back in acquisition (nothing moves between them).
-   With these the worst ss case was 37.84 µs, but tt at 246.875 MHz, band boundary, seeds 2 codes off,
-   read 40.53 µs: a branch at the final (512-cycle) window, the single recount at the centre (514
-   where 513 would have kept the band: the target sits on a band boundary by design), and a full
-   calibration at the neighbouring band. The count that flips is the gate phase; the path is there
-   in every corner. Fix: when the search's seed lies strictly inside the branch's bounded run (both
-   its neighbours in the run), the seed was a locked code, and its count, taken on the search's own
-   window, is the band's count; the branch's recount at the centre is only made otherwise. That case
-   then took 29.89 µs.
+   That case then took 29.89 µs, and the worst of the twelve cases 31.28 / 37.68 / 31.84 µs at tt /
+   ss / ff (Runs, below).
 2. **Bench, not design: writes lost in the reset synchroniser.** The first WKOFF case wrote CTRL and
    WKCODE in the first cycles after rst_n rose, which the register block (two clk of reset
    synchroniser) never saw; the case waits 0.2 µs first.
@@ -1881,8 +1883,8 @@ cases are here.
   with the pump on, and the calibration runs with the pump off and pre = 0.
 
 ### Runs (the RTL of commit 6e11e99, unchanged since; tests/cases/params_*.json of commit e85bed0 with the stand-in wake errors)
-- `signoff sim signoff/radtank.toml logic --corner tt` at commit f04212e:
-  failures = 0, cases = 31.
+- `signoff sim signoff/radtank.toml logic --corner tt` at commit f04212e, and again at 8b570fc (the
+  model's release at a corner without wake errors): failures = 0, cases = 31, the same times.
   Cold starts: tt 237.5 MHz 30.23 µs, 246.875 MHz 28.28 µs; ss 237.5 MHz band boundary, seeds 2
   codes off, 38.48 µs (limit 40); ff 246.875 MHz 31.27 µs; seeds 4 codes off (no limit): tt 242.19
   MHz 38.48 / 38.23 µs, ss 237.5 MHz 39.61 / 37.06 µs. Reference steps: lol 2.13 to 2.24 µs after
