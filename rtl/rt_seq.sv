@@ -208,9 +208,9 @@ module rt_seq (
   assign counting = (st == S_SEARCH) || (st == S_BRANCH) || (st == S_CAL) ||
                     (st == S_ACQUIRE) || (st == S_LOCKED) || (st == S_WCHK);
   // The comparators are judged once the bias has had its wait: in every state but reset, the bias
-  // wait and standby.
+  // wait, standby and the wake's wait (the bias starts again there).
   logic cmp_on;
-  assign cmp_on = (st != S_OFF) && (st != S_BIAS) && (st != S_STBY);
+  assign cmp_on = (st != S_OFF) && (st != S_BIAS) && (st != S_STBY) && (st != S_WAKE);
   logic win_good;
   assign win_good = cnt_valid && near(cnt_value, 12'd1 << winl) && !rail_seen && !vlo && !vhi;
 
