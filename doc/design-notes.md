@@ -1775,7 +1775,7 @@ cases are here.
   (then a full search if that band fails too). A loop that leaves the rail for good forgets it in as
   long as it sat there.
 - **Comparator failure (T3).** vlo and vhi can't both be true of one vctrl. Both high for 8 clk, in any
-  state after the bias wait, is `cmp_fail` (STAT2 bit 0) and the failure state (STATUS.state 11), left
+  state after the bias wait (and after the wake's wait, where the bias starts again), is `cmp_fail` (STAT2 bit 0) and the failure state (STATUS.state 11), left
   only by RESTART, standby or reset. A RESTART with the comparators still failed fails again in the
   start-up wait, before any count: the controller never searches on.
 - **Read-back (T4).** Every writable register reads back what was written: SHIFT reads the host's
@@ -1882,7 +1882,12 @@ cases are here.
 - Every case also checks, each cycle: wk and wpol move only while div_rstb is low, wpol is never 1
   with the pump on, and the calibration runs with the pump off and pre = 0.
 
-### Runs (the RTL of commit 6e11e99, unchanged since; tests/cases/params_*.json of commit e85bed0 with the stand-in wake errors)
+### Runs (the RTL of commit 6e11e99; tests/cases/params_*.json of commit e85bed0 with the stand-in wake errors)
+
+Commit ddc5151 changed only the comparator check's states (not in the wake's wait); the logic and reset
+benches were run again there with the same outcomes and times (158.8 + 0.3 CPU-seconds for the logic
+bench); the model, flow and synthesis runs below are 6e11e99's.
+
 - `signoff sim signoff/radtank.toml logic --corner tt` at commit f04212e, and again at 8b570fc (the
   model's release at a corner without wake errors): failures = 0, cases = 31, the same times.
   Cold starts: tt 237.5 MHz 30.23 µs, 246.875 MHz 28.28 µs; ss 237.5 MHz band boundary, seeds 2
