@@ -1921,7 +1921,10 @@ bench); the model, flow and synthesis runs below are 6e11e99's.
 - `signoff sim signoff/radtank.toml flow --corner tt` (/usr/bin/time, beside other helpers' runs, load
   about 7 on 8 cores): route_violations 0, setup_slack_ns 0.6843, hold_slack_ns 0.0659, 8,721 cells
   (7,900 at CI-16), power 18.2 mW at the flow's default activity; 38.2 CPU-minutes and 22.6 minutes
-  wall (detailed routing 946 s of it). The old RTL was not routed under the same load, so the
-  flow's added CPU is not separated from the load's. flow/constraint.sdc does not yet name the new
+  wall (detailed routing 946 s of it). The same bench on a copy of commit e6b776e's tree (the
+  controller before these changes), run after it with a load of about 4: 7,900 cells, setup 0.4289
+  ns, hold 0.0635 ns (CI-16's figures), 30.8 CPU-minutes, 17.2 minutes wall. The two loads differ,
+  so the flow's added CPU lies between the cells' share (about +10 %, some 3 CPU-minutes on these
+  runs) and the whole difference (7.4 CPU-minutes). flow/constraint.sdc does not yet name the new
   ports (wk, wpol as analog outputs, wlate as an asynchronous input): they went through the flow
   unconstrained.
