@@ -86,6 +86,7 @@ class Analog:
         self.log_fb = False
         self.vrange = [math.inf, -math.inf]     # least and greatest vctrl met (every step), for R2
         self._pre = None
+        self._pre_inf = {}                      # pre's end state by current into vctrl
         self._tables()
 
     # ------------------------------------------------------------------ reference
@@ -234,8 +235,10 @@ class Analog:
             lam, vec = np.linalg.eig(a)
             self._pre = (a, lam, vec, np.linalg.inv(vec))
         a, lam, vec, inv = self._pre
-        b = np.array([(self.p.vdd / 2 / self.p.r_pre + i) / self.c2, 0.0])
-        x_inf = -np.linalg.solve(a, b)
+        x_inf = self._pre_inf.get(i)            # the end state for this current, solved once
+        if x_inf is None:
+            b = np.array([(self.p.vdd / 2 / self.p.r_pre + i) / self.c2, 0.0])
+            x_inf = self._pre_inf[i] = -np.linalg.solve(a, b)
         x = x_inf + vec @ (np.exp(lam * dt) * (inv @ (np.array([self.v2, self.v1]) - x_inf)))
         return float(x[1]), float(x[0])
 
