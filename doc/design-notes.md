@@ -1906,6 +1906,10 @@ bench); the model, flow and synthesis runs below are 6e11e99's.
   (its twelve cases gave the times of the set above on tests/cases/params_ss.json, to the
   nanosecond); 3.9 CPU-minutes.
 - `signoff sim signoff/radtank.toml reset --corner tt`: unknown_outputs = 0 (wk and wpol checked too).
+- Commit b361d57 solves pre's end state in the model once for each current instead of at every step
+  (`Analog._filter_pre`; the same arithmetic, so the same numbers): the logic bench at that commit
+  gave the same outcomes and times in 113.1 + 0.4 CPU-seconds, and the coldstart sets the same times
+  to the nanosecond at tt, ss and ff; the fault's run 170.7 CPU-seconds (22 of 31 failures).
 - The fault cal_run_edge (tests/faults/cal_run_edge.patch, regenerated for the moved lines) on a copy
   of the tree (`patch -p1`, `python3 -m benches.logic`): failures = 22 of 31.
 - CPU (user + system, /usr/bin/time): the logic bench 168.9 s against 123.5 s for commit e6b776e's
