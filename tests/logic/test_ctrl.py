@@ -798,12 +798,32 @@ async def wkcal_fail(dut, case, p, s):
     q.wake_err_s = list(s["wake_err_s"])
     await reset(dut)
     lp = new_loop(dut, case, q, fref, s.get("seed", 1))
+    if s.get("oscillate"):
+        # a test hook, not the model: both trials read late at even codes and early at odd ones, so
+        # the code steps back and forth until the 16-step limit
+        sched, pl = lp.plant._schedule_release, lp.plant
+
+        def schedule(cold):
+            sched(cold)
+            if pl.release is not None:
+                pl.release["late"] = pl.release["wk"] % 2 == 0
+        pl._schedule_release = schedule
     dut.rst_n.value = 1
     t = await lp.run(FIRST_LOCK_US, until=lambda l: l.out["locked"])
     if case.check(t is not None, "no lock"):
         case.info["time_us"] = round(t, 3)
         case.info["time_of"] = "reset release to locked"
-        code = await check_wake(case, lp, q, fref)
+        if s.get("oscillate"):
+            reg = await lp.read("WKCAL")
+            case.check(reg == 0x88, f"WKCAL {reg:#x} after 16 steps, not wk_fail with code 8")
+            codes = [x[-2] for x in lp.inputs]
+            steps = sum(1 for a, b in zip(codes, codes[1:]) if a != b)
+            # 15 steps over 16 codes, the 16th step refused, then WKCODE's code back: 16 changes
+            case.check(steps == 16, f"{steps} changes of wk, not 15 steps and the return to code 8")
+            case.info["code_changes"] = steps
+            code = reg & 0xF
+        else:
+            code = await check_wake(case, lp, q, fref)
         case.check(code == 8, f"WKCODE's code 8 not kept ({code})")
         case.check(await lp.read("STAT2") & 0x04, "wk_fail not set in STAT2")
     case.check(lp.visited("WKCAL"), "no wake calibration")
