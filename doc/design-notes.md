@@ -1878,7 +1878,9 @@ cases are here.
   errors of 1.5 ns at code 8, so the code runs off 0: wk_fail, code 8 kept and used, lock.
   wkcal_cut_ss: a RESTART in the middle of one calibration and a standby in the middle of the
   next; no unknown output, outputs off in standby, a new search and calibration, lock. wkoff_ff:
-  CTRL bit 2 and WKCODE = 5: no trials, code 5 at the release.
+  CTRL bit 2 and WKCODE = 5: no trials, code 5 at the release. wkcal_steps_ff (commit a044ff1): a test
+  hook, not the model, makes both trials read late at even codes and early at odd ones; the code
+  steps 8, 7, 8, ... for 15 steps, the 16th is refused, wk_fail, code 8 back, lock.
 - Every case also checks, each cycle: wk and wpol move only while div_rstb is low, wpol is never 1
   with the pump on, and the calibration runs with the pump off and pre = 0.
 
@@ -1908,7 +1910,8 @@ bench); the model, flow and synthesis runs below are 6e11e99's.
 - `signoff sim signoff/radtank.toml reset --corner tt`: unknown_outputs = 0 (wk and wpol checked too).
 - Commit b361d57 solves pre's end state in the model once for each current instead of at every step
   (`Analog._filter_pre`; the same arithmetic, so the same numbers): the logic bench at that commit
-  gave the same outcomes and times in 113.1 + 0.4 CPU-seconds, and the coldstart sets the same times
+  gave the same outcomes and times in 113.1 + 0.4 CPU-seconds (with wkcal_steps_ff added at a044ff1:
+  failures = 0, cases = 32, 117.8 + 0.3 CPU-seconds), and the coldstart sets the same times
   to the nanosecond at tt, ss and ff; the fault's run 170.7 CPU-seconds (22 of 31 failures).
 - The fault cal_run_edge (tests/faults/cal_run_edge.patch, regenerated for the moved lines) on a copy
   of the tree (`patch -p1`, `python3 -m benches.logic`): failures = 22 of 31.
