@@ -176,3 +176,131 @@ datasheet's.
      - Budget rebuilt from measured times; the ``ilfd`` bench cut from about 13 to about 7 CPU-minutes a corner (over its 5); the transistor settle at tt alone; faults on the shortest benches.
      - ``.ci/run`` under /usr/bin/time (the Radtank CI times)
      - met in CI-10 (117.1 CPU-minutes); the extracted divider simulated finger by finger had taken CI-8 to 196.9, so the fingers are merged into one instance a device (Radtank design notes, "The drawn divider core")
+
+Review of the built loop (T1–T18)
+---------------------------------
+
+The review of the built loop (Radtank design review, section "Review of the built loop") found T1–T18
+on main after the divider's release was built. *CI-19* is this issue's CI run (``.ci/run`` on a clean
+clone of its final code, with an empty HOME); the runs named ``signoff sim`` are designers' runs of one
+bench at one corner, outside CI, each with its commit. Findings that later issues build stand as not
+built, with the issue's part that builds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 8 24 20 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - State
+   * - T1
+     - Standby at ss, 125 °C: bias_en falls, vbp floats on Cc with the source on; 10.2 nA into vctrl for about 50 µs; the hold was measured with the bias on.
+     - high
+     - The pump's standby state (cp MB1–MB8, R7, R8): a detector on ibias clamps vbp to vdd, ties dump, sp and sn to a 3/4-vdd divider that is on only in standby, and takes Cc off vbp so that it keeps vbp's operating value for the wake; the preset gate's PMOS well on vdd.
+     - bench ``hold`` (bias, pump, filter, window comparators and the oscillator's varactors through the standby sequence, every corner), row hold_droop (−5..5 nA); a 100 µs run at ss, 125 °C and the 125 °C crossings outside CI
+     - @T1STATE@
+   * - T2
+     - Locked at 246.875 MHz, a +1 % reference step the band can't reach: each slip pulls vctrl below vhi for 3 clk, which restarts the railed timer; locked stays high.
+     - high
+     - @T2FIX@
+     - @T2COV@
+     - @T2STATE@
+   * - T3
+     - vlo and vhi both high: the controller searches again about four times in 100 µs, forever, with lol = 0.
+     - medium
+     - @T3FIX@
+     - @T3COV@
+     - @T3STATE@
+   * - T4
+     - SHIFT reads back the working value: writing 3 reads 0 until the next search.
+     - low
+     - @T4FIX@
+     - @T4COV@
+     - @T4STATE@
+   * - T5
+     - The release's first fb edge lands −86..+301 ps at tt, +360..+747 at ss, −324..+63 at ff: the chain's delay below the ILFD spreads about 700 ps over the corners.
+     - high
+     - @T5FIX@
+     - @T5COV@
+     - @T5STATE@
+   * - T6
+     - vctrl at a rail after 100 µs of standby: the model's phase settles in 1.16 µs.
+     - medium
+     - Relock takes the hold bench's droop at its corner, run afresh by the model bench (doubled, its sign kept), in place of 5 nA of either sign; relock from either window threshold printed as information (relock_rail_us); the logic's band check at a railed wake (T2–T4's change).
+     - model bench: relock_us (row relock), relock_droop_mv, relock_rail_us; logic bench's railed-wake case
+     - @T6STATE@
+   * - T7
+     - The divider's free-running table at ss is 5 % off on codes 8–15 (two decks, the tank not settled).
+     - high
+     - Not built here: the loop at its specified 3 MHz (the next issue), part 4, builds it.
+     - —
+     - not built
+   * - T8
+     - The bandwidth is 1.2–3.4 times the specification's 3 MHz (the pump code chosen for the least peaking).
+     - high
+     - Not built here: the next issue's part 1; row bandwidth_high stands in the pending list with its figure.
+     - rows bandwidth_low (met) and bandwidth_high (unmet) in the model bench
+     - not built
+   * - T9
+     - Supply pushing is 3–7 times Kvco.
+     - high
+     - Not built here: the issue on noise and supply, part 3.
+     - —
+     - not built
+   * - T10
+     - The pump's noise is taken with the replica loop open.
+     - high
+     - Not built here: the issue on noise and supply, part 1.
+     - —
+     - not built
+   * - T11
+     - The whole transistor settle stops on its slow tail (settled judged against its own last 20 cycles).
+     - high
+     - Not built here: the loop at its specified 3 MHz, part 5.
+     - —
+     - not built
+   * - T12
+     - At a crossing (ss, −40 °C) ngspice's gmin notes split an echo line on the console; the fit's parser raised "too many values to unpack" and no model row was measured.
+     - medium
+     - Every value of the command benches' ngspice runs is written by the run to its own file (``echo ... >> NAME.values``, wrdata, write, print to a file) and read from it; a file or row that can't be read stops the bench with the run's name.
+     - model bench at ss, −40 °C and at ff, 125 °C, 1.14 V (signoff sim at 39c25fb, outside CI); model, ilfd and ilfd_alone at tt against e6b776e (the same figures); the crossings below
+     - met: both crossings measured every model row (the jitter estimate runs at tt only); the figures at tt unchanged
+   * - T13
+     - The controller is about three times its need (8,053 cells, 996 flip-flops, 24.7 CPU-minutes of routing).
+     - medium
+     - Not built here: the issue on the lean controller, part 1.
+     - —
+     - not built
+   * - T14
+     - The model and the benches import each other.
+     - low
+     - Not built here: the issue on the lean controller, part 4.
+     - —
+     - not built
+   * - T15
+     - DR-O2's 100-seed histogram, DR-L2's 20 seeds at ss, DR-O5's two starts and DR-L5's fb-stopped deck were never run.
+     - medium
+     - Not built here: the issue on the lean controller, part 5; those rows above stay marked not run.
+     - —
+     - not built
+   * - T16
+     - Relock 1.23 µs and 1.11 µs at two of five crossings of process, supply and temperature.
+     - high
+     - @T16FIX@
+     - @T16COV@
+     - @T16STATE@
+   * - T17
+     - In one of 30 mismatch samples at tt, with fb 100 ps ahead, the down flip-flop sets again after its reset and dn stays high for 3.9 ns.
+     - high
+     - @T17FIX@
+     - @T17COV@
+     - @T17STATE@
+   * - T18
+     - ``make loop`` stopped with make's error at its first missed row (wake_phase), so loop_full, vco and the plots never ran.
+     - medium
+     - scripts/main_job.py runs every step, then prints the rows met, missed and not measured, and exits non-zero at the end if a step failed or a row was missed.
+     - a stand-in run (a stand-in signoff, 8 steps) and ``python3 -m scripts.main_job model@tt bias@tt plot:tuning`` at 39c25fb; @T18COV@
+     - @T18STATE@

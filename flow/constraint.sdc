@@ -20,7 +20,7 @@ set_timing_derate -early 0.95 -cell_delay -net_delay
 set_timing_derate -late 1.05 -cell_delay -net_delay
 
 # Ports: driven by a 4x buffer, loaded by 10 fF.
-set inputs [get_ports {rst_n stby vlo vhi reg_we reg_addr[*] reg_wdata[*]}]
+set inputs [get_ports {rst_n stby vlo vhi wlate reg_we reg_addr[*] reg_wdata[*]}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk fb2}]
 set_load 0.010 [all_outputs]
@@ -37,15 +37,16 @@ set_output_delay -clock clk -min 0.0 [get_ports {reg_rdata[*] locked}]
 # dividers over on-die wires, and must have settled by the next rising edge of clk. The tightest are
 # cp_en and pfd_rstb, which move on the falling edge of clk (one ref period before the rising edge
 # that moves div_rstb): 1 ns outside covers the wire and the PFD's reset and the pump's switch.
-set analog_out [get_ports {band[*] trim[*] icp[*] cp_en pre pfd_rstb bias_en vco_en div_en div_rstb}]
+set analog_out [get_ports {band[*] trim[*] icp[*] cp_en pre pfd_rstb bias_en vco_en div_en div_rstb wk[*] wpol}]
 set_output_delay -clock clk -max 1.0 $analog_out
 set_output_delay -clock clk -min 0.0 $analog_out
 
-# Asynchronous inputs: rst_n (asserted asynchronously, released through rt_rstsync), stby, vlo and
-# vhi (each through a two-flop synchroniser). They keep a bound: timed from clk with nothing
+# Asynchronous inputs: rst_n (asserted asynchronously, released through rt_rstsync), stby, vlo, vhi
+# and the wake sampler's wlate (each through a two-flop synchroniser). They keep a bound: timed from
+# clk with nothing
 # outside, so the wire to the first stage stays short; a hold or removal check has no meaning on
 # them (the synchroniser takes either value).
-set async_in [get_ports {rst_n stby vlo vhi}]
+set async_in [get_ports {rst_n stby vlo vhi wlate}]
 set_input_delay -clock clk -max 0.0 $async_in
 set_input_delay -clock clk -min 0.0 $async_in
 # Asynchronous inputs: no hold or removal check (see above).

@@ -48,12 +48,15 @@ def ilfd_rate(p, trim, fvco):
 class Analog:
     """The analog top (spice/radtank.spice) as the logic sees it, for the logic bench."""
 
-    INPUTS = ("band", "trim", "icp", "cp_en", "pre", "pfd_rstb", "bias_en", "vco_en", "div_en", "div_rstb")
+    INPUTS = ("band", "trim", "icp", "cp_en", "pre", "pfd_rstb", "bias_en", "vco_en", "div_en", "div_rstb",
+              "wk", "wpol")
 
     def __init__(self, p, fref, seed=1):
         self.p = p
         self.fref = fref
         self.tref = 1.0 / fref
+        self.t_r0, self.k_r0 = 0.0, 0            # reference edge k at t_r0 + (k - k_r0) tref
+        self.stuck = None                       # (vlo, vhi) of failed window comparators, or None
         self.rng = np.random.default_rng(seed)
         self.c1, self.c2, self.r = p.c1, p.c2, p.r
         self.ctot = p.c1 + p.c2
@@ -62,6 +65,8 @@ class Analog:
         for name in self.INPUTS:
             setattr(self, name, 0)
         self.band, self.trim, self.icp = 16, 8, 1
+        self.wk = 8                             # wake code of the release (8: the middle)
+        self.release = None                     # the last retimed release: its error and wlate
         self._prev = {name: None for name in self.INPUTS}
         self.t = 0.0
         self.v1 = self.v2 = p.vdd / 2          # filter state
@@ -81,7 +86,26 @@ class Analog:
         self.log_fb = False
         self.vrange = [math.inf, -math.inf]     # least and greatest vctrl met (every step), for R2
         self._pre = None
+        self._pre_inf = {}                      # pre's end state by current into vctrl
         self._tables()
+
+    # ------------------------------------------------------------------ reference
+    def t_k(self, k):
+        """Time of reference edge k."""
+        return self.t_r0 + (k - self.k_r0) * self.tref
+
+    def k_at(self, t):
+        """Index of the last reference edge at or before t."""
+        return self.k_r0 + math.floor((t - self.t_r0) / self.tref + 1e-9)
+
+    def set_fref(self, fref, k):
+        """A reference step: edge k (not yet reached) keeps its time, the edges after it move to the
+        new period (a phase-continuous frequency step of the reference)."""
+        t = self.t_k(k)
+        if t < self.t:
+            raise ValueError("a reference step at an edge already passed")
+        self.t_r0, self.k_r0 = t, k
+        self.fref, self.tref = fref, 1.0 / fref
 
     # ------------------------------------------------------------------ inputs
     def _tables(self):
@@ -107,10 +131,12 @@ class Analog:
             self.k_open = None
         elif not prev["div_en"] or not prev["div_rstb"]:
             # the release samples div_rstb on the next ref edge and opens the PFD after it (wrel)
-            self.k_open = math.floor(self.t / self.tref + 1e-9) + 2
+            self.k_open = self.k_at(self.t) + 2
         if not div_on or not osc_en:
             self.t_first_fb = None
             self.psi_next_fb = None
+            if self.release is not None:
+                self.release["cleared"] = True    # wlate is cleared while div_rstb is low
         elif not was_on or not was_en:
             # a release while the oscillator runs is retimed (wrel); one before it runs is not
             self._schedule_release(cold=not self.running(self.t))
@@ -123,10 +149,22 @@ class Analog:
         if cold:
             # the ILFD not yet running: the chain starts with it, at no set phase
             t1 = max(self.t, self.t_osc_on) + self.p.t_latency + self.rng.uniform(0, self.tref)
+            self.release = None
         else:
-            # retimed release: the first fb edge answers the ref edge after the sampling one; the
-            # transistor release's error about it is the wake phase that the relock sweeps
-            t1 = (math.floor(self.t / self.tref + 1e-9) + 2) * self.tref
+            # retimed release: the first fb edge answers the ref edge after the sampling one, off it
+            # by the release's error at code 8 for this polarity plus half an ILFD period a code step
+            t_ans = self.t_k(self.k_at(self.t) + 2)
+            t_ilfd = 2.0 / (N * self.fref)
+            if self.p.wake_err_s is None:
+                err = None                      # no fit and no stand-in: wlate can't be told (it raises)
+            else:
+                err = self.p.wake_err_s[int(self.wpol)] + (int(self.wk) - 8) * t_ilfd / 2
+            t1 = t_ans + (err or 0.0)
+            # wlate: the PFD's first comparison found fb after its ref edge; valid 2 clk after the
+            # later of the two edges, cleared while div_rstb is low
+            self.release = dict(t=self.t, err=err, wk=int(self.wk), wpol=int(self.wpol),
+                                late=None if err is None else err > 0,
+                                t_valid=max(t1, t_ans) + 4 * self.tref, pfd=None, cleared=False)
         self.t_first_fb = t1
         self.psi_next_fb = None
         self.fb2_parity = int(self.rng.integers(0, 2))
@@ -148,12 +186,20 @@ class Analog:
         return self.v2
 
     @property
+    def wlate(self):
+        r = self.release
+        if r is not None and r["err"] is None:
+            raise ValueError(f"no wake_err_s for corner {self.p.corner}: the release's wlate can't be told")
+        return int(r is not None and not r["cleared"] and bool(r["pfd"]) and r["late"]
+                   and self.t >= r["t_valid"])
+
+    @property
     def vlo(self):
-        return int(self.v2 < WIN)
+        return int(self.v2 < WIN) if self.stuck is None else self.stuck[0]
 
     @property
     def vhi(self):
-        return int(self.v2 > self.p.vdd - WIN)
+        return int(self.v2 > self.p.vdd - WIN) if self.stuck is None else self.stuck[1]
 
     @property
     def locked_ilfd(self):
@@ -189,8 +235,10 @@ class Analog:
             lam, vec = np.linalg.eig(a)
             self._pre = (a, lam, vec, np.linalg.inv(vec))
         a, lam, vec, inv = self._pre
-        b = np.array([(self.p.vdd / 2 / self.p.r_pre + i) / self.c2, 0.0])
-        x_inf = -np.linalg.solve(a, b)
+        x_inf = self._pre_inf.get(i)            # the end state for this current, solved once
+        if x_inf is None:
+            b = np.array([(self.p.vdd / 2 / self.p.r_pre + i) / self.c2, 0.0])
+            x_inf = self._pre_inf[i] = -np.linalg.solve(a, b)
         x = x_inf + vec @ (np.exp(lam * dt) * (inv @ (np.array([self.v2, self.v1]) - x_inf)))
         return float(x[1]), float(x[0])
 
@@ -218,7 +266,7 @@ class Analog:
 
     # ------------------------------------------------------------------ events
     def _ref_edge(self):
-        t = self.k_ref * self.tref
+        t = self.t_k(self.k_ref)
         self.last_ref = t
         self.k_ref += 1
         if self.pfd_rstb:
@@ -227,10 +275,12 @@ class Analog:
 
     def _fb_edge(self, out):
         t = self.t
-        near = round(t / self.tref) * self.tref
+        near = self.t_k(self.k_r0 + round((t - self.t_r0) / self.tref))
         self.phase_err = t - near
         if self.log_fb:
             self.fb_log.append((t, self.phase_err, self.v2))
+        if self.fb_count == 0 and self.release is not None and self.release["pfd"] is None:
+            self.release["pfd"] = bool(self.pfd_rstb)    # the PFD makes the first comparison, or none
         if self.fb_count % 2 == self.fb2_parity:
             out.append(t)
         self.fb_count += 1
@@ -247,14 +297,14 @@ class Analog:
         self._inputs()
         out = []
         while self.t < t_end - 1e-18:
-            t_ref = self.k_ref * self.tref
+            t_ref = self.t_k(self.k_ref)
             if not self.pfd_rstb or self.k_open is None:
                 t_ref = math.inf            # a PFD held in reset ignores the reference
             elif self.k_ref < self.k_open:       # edges before the release's gate opens
                 self.k_ref = self.k_open
                 continue
             elif t_ref < self.t - 1e-15:         # edges passed while the PFD was held
-                self.k_ref = math.ceil((self.t - 1e-15) / self.tref)
+                self.k_ref = self.k_r0 + math.ceil((self.t - 1e-15 - self.t_r0) / self.tref)
                 continue
             _, on = self.pump_current()
             dt_max = DT_PUMP if on else (DT_PRE if self.pre else DT_IDLE)
@@ -294,7 +344,7 @@ class Analog:
                 self._ref_edge()
         self.t = t_end
         # reference edges up to t_end belong to this call, whether or not the PFD saw them
-        self.k_ref = max(self.k_ref, math.floor((t_end + 1e-15) / self.tref) + 1)
+        self.k_ref = max(self.k_ref, self.k_r0 + math.floor((t_end + 1e-15 - self.t_r0) / self.tref) + 1)
         return out
 
 

@@ -11,9 +11,12 @@ import cocotb
 from model.loop import Analog
 from model.params import Params
 from loop_harness import Loop, STATES, Unknown, lock_run, reset
+from model.loop import N
 
 S        = {n: i for i, n in enumerate(STATES)}
-COUNTING = (S["SEARCH"], S["BRANCH"], S["CAL"])
+COUNTING = (S["SEARCH"], S["BRANCH"], S["CAL"], S["WCHK"])
+FIRST_LOCK_US = 45          # a cold start that a case waits for: the 40 us limit and some (the
+                            # cold cases judge the limit itself)
 
 
 class Case:
@@ -52,14 +55,16 @@ class Monitor:
     def __init__(self, case):
         self.case = case
         self.prev = None
+        self.prev_out = None
         self.seen = set()
 
     def __call__(self, lp):
-        o, st = lp.out, self.prev      # outputs are registered from the previous cycle's state
+        o, st, po = lp.out, self.prev, self.prev_out  # outputs are registered from the previous cycle's state
         if not int(lp.dut.rst_n.value):
-            self.prev = None
+            self.prev = self.prev_out = None
             return
         self.prev = lp.state
+        self.prev_out = dict(o)
 
         def rule(cond, what):
             if not cond and what not in self.seen:
@@ -71,6 +76,14 @@ class Monitor:
         if st in COUNTING:
             rule(o["pre"] and not o["cp_en"] and not o["pfd_rstb"] and o["div_rstb"] and o["div_en"],
                  "search or calibration without pre = 1, cp_en = pfd_rstb = 0, div_rstb = div_en = 1")
+        # the wake code and polarity move only while the chain is held; a trial's polarity never
+        # reaches a closed loop; the wake calibration's trials run with the pump off
+        if po is not None:
+            rule(not (po["div_rstb"] and o["div_rstb"] and (po["wk"], po["wpol"]) != (o["wk"], o["wpol"])),
+                 "wk or wpol changed while the divider chain ran")
+        rule(not (o["wpol"] and o["cp_en"]), "wpol = 1 with the pump on")
+        if st == S["WKCAL"]:
+            rule(not o["cp_en"] and not o["pre"] and o["div_en"], "wake calibration with the pump on or pre")
 
 
 def drift(plant, k):
@@ -117,6 +130,43 @@ def check_lock(case, lp, p, fref):
     case.info.update(band=lp.out["band"], trim=trim, vctrl=round(pl.vctrl, 4))
 
 
+def wake_rule(p, fref, start=8):
+    """The wake calibration's rule on the model's release errors: (code, ok) it ends at."""
+    t_half = 1.0 / (N * fref)                       # half an ILFD period, 2 / (32 fref) / 2
+    c = start
+    for _ in range(16):
+        e0, e1 = (p.wake_err_s[i] + (c - 8) * t_half for i in (0, 1))
+        if (e0 > 0) != (e1 > 0):
+            return c, True
+        n = c - 1 if e0 > 0 else c + 1
+        if not 0 <= n <= 15:
+            break
+        c = n
+    return start, False
+
+
+async def check_wake(case, lp, p, fref, start=8):
+    """T5: the calibrated wake code (WKCAL) is the rule's, its wake error within +-T_ILFD of 0 for
+    both polarities, and the last release used it with wpol = 0."""
+    t_ilfd = 2.0 / (N * fref)
+    reg = await lp.read("WKCAL")
+    code, ok, fail = reg & 0xF, bool(reg & 0x40), bool(reg & 0x80)
+    want, want_ok = wake_rule(p, fref, start)
+    case.check((code, ok, fail) == (want, want_ok, not want_ok),
+               f"WKCAL code {code} ok {ok} fail {fail}, the rule gives code {want} ok {want_ok}")
+    errs = [p.wake_err_s[i] + (code - 8) * t_ilfd / 2 for i in (0, 1)]
+    if want_ok:
+        case.check(all(abs(e) <= t_ilfd for e in errs),
+                   f"wake errors {[round(e * 1e12, 1) for e in errs]} ps at code {code}, beyond T_ILFD")
+    r = lp.plant.release
+    if case.check(r is not None, "no retimed release"):
+        case.check(r["wk"] == code and r["wpol"] == 0,
+                   f"the last release used code {r['wk']} wpol {r['wpol']}, not {code} and 0")
+        case.info["wake_err_ps"] = round(r["err"] * 1e12, 1)
+    case.info["wake_code"] = code
+    return code
+
+
 def all_counts(case, lp):
     """fb2 toggled in every window the controller used (one that a standby cut short is not used)."""
     used = (S["SEARCH"], S["BRANCH"], S["CAL"], S["ACQUIRE"], S["LOCKED"])
@@ -141,7 +191,9 @@ async def cold(dut, case, p, s):
             await lp.cycle()
         lp.set_pin("stby", 0)
     t_start = lp.time_us()
-    t = await lp.run(t_start + s.get("run_us", 80), until=lambda l: l.out["locked"])
+    # a case with a limit runs a little past it (a later lock fails the limit all the same)
+    run_us = s.get("run_us", s["limit_us"] + 1.0 if "limit_us" in s else 80)
+    t = await lp.run(t_start + run_us, until=lambda l: l.out["locked"])
     if case.check(t is not None, "no lock"):
         dt = t - t_start
         case.info["time_us"] = round(dt, 3)
@@ -150,6 +202,7 @@ async def cold(dut, case, p, s):
         if "limit_us" in s:
             case.check(dt <= s["limit_us"], f"cold start {dt:.2f} us over {s['limit_us']} us")
         check_lock(case, lp, p, fref)
+        await check_wake(case, lp, p, fref)
         all_counts(case, lp)
         # locked holds for 8 more lock windows
         t2 = await lp.run(lp.time_us() + 5, until=lambda l: not l.out["locked"])
@@ -227,6 +280,7 @@ async def reset_mid(dut, case, p, s):
         case.info["time_of"] = "second reset release to locked"
         case.check(t - t0 <= s.get("limit_us", 40), "cold start after reset over its limit")
         check_lock(case, lp, p, fref)
+        await check_wake(case, lp, p, fref)
     return lp
 
 
@@ -256,6 +310,7 @@ async def stby_search(dut, case, p, s):
         case.info["time_us"] = round(t - t0, 3)
         case.info["time_of"] = "wake (a cold start) to locked"
         check_lock(case, lp, p, fref)
+        await check_wake(case, lp, p, fref)
     return lp
 
 
@@ -291,6 +346,8 @@ async def stby_hold(dut, case, p, s):
         case.info["time_us"] = round(t - t0, 3)
         case.info["time_of"] = "wake from a hold to locked (four lock windows)"
         case.check(lp.out["band"] == band and lp.out["trim"] == trim, "band or trim changed by the hold")
+        case.check("WKCAL" not in after, "the wake from a hold calibrated the wake code again")
+        await check_wake(case, lp, p, fref)             # the wake's release used the calibrated code
     all_counts(case, lp)
     return lp
 
@@ -521,7 +578,328 @@ async def centring(dut, case, p, s):
     return lp
 
 
-KINDS = dict(centring=centring, band_pick=band_pick, gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
+def reach_ok(p, band, fref):
+    """32 fref lies inside the band's tuning over the vwin window."""
+    lo, hi = sorted((p.f(band, 0.35), p.f(band, p.vdd - 0.35)))
+    return lo <= 32 * fref <= hi
+
+
+async def ref_step(dut, case, p, s):
+    """T2: locked, then reference steps that the locked band can't follow (each step_pct of the
+    reference then in force, in turn): the loop slips cycles against a rail; lol rises within the
+    railed time, the band steps one toward the rail, and the loop locks again at a band that reaches
+    the new reference (after a full search if one step is not enough)."""
+    fref = s["fref"]
+    q = copy.deepcopy(p)
+    await reset(dut)
+    lp = new_loop(dut, case, q, fref, s.get("seed", 1))
+    dut.rst_n.value = 1
+    t = await lp.run(FIRST_LOCK_US, until=lambda l: l.out["locked"])
+    if not case.check(t is not None, "no first lock"):
+        return lp
+    rail = dict(exits=0, on=False)
+
+    def watch(l):
+        r = bool(l.plant.vlo or l.plant.vhi)
+        if rail["on"] and not r:
+            rail["exits"] += 1                      # vctrl left the rail (a slip pulls it off)
+        rail["on"] = r
+    lp.hooks.append(watch)
+    steps = []
+    for i, pct in enumerate(s["steps_pct"]):
+        await lp.run(lp.time_us() + 1.0)
+        band0, trim0 = lp.out["band"], lp.out["trim"]
+        f2 = lp.fref * (1 + pct / 100)
+        tag = f"step {i + 1} ({pct:+g} %)"
+        case.check(not reach_ok(q, band0, f2), f"{tag}: band {band0} reaches the stepped reference: no test")
+        lp.step_ref(f2)
+        rail.update(exits=0)
+        t_step = lp.time_us()
+        t_lol = await lp.run(t_step + 10, until=lambda l: not l.out["locked"])
+        if not case.check(t_lol is not None, f"{tag}: locked stayed high for 10 us after the step"):
+            break
+        # the railed time (2 us) and its windows: lol within 3 us of the step
+        case.check(t_lol - t_step <= 3.0, f"{tag}: lol {t_lol - t_step:.2f} us after the step, over 3 us")
+        st = await lp.read("STATUS")
+        case.check(st & 0x02, f"{tag}: lol not set in STATUS")
+        lp.write("CTRL", 2)                             # lol cleared for the next step
+        want = band0 + (-1 if pct > 0 else 1)           # a higher frequency: band code up lowers it
+        t = await lp.run(lp.time_us() + 60, until=lambda l: l.out["locked"])
+        after = [x[2] for x in lp.trace if x[0] >= t_step and x[2] != band0]
+        case.check(after and after[0] == want,
+                   f"{tag}: the first band after the loss of lock is {after[:1]}, not {want}")
+        info = dict(step_pct=pct, lol_after_us=round(t_lol - t_step, 3), rail_exits=rail["exits"],
+                    band_before=band0, trim_before=trim0)
+        if case.check(t is not None, f"{tag}: no lock after the step"):
+            b = lp.out["band"]
+            case.check(reach_ok(q, b, f2), f"{tag}: locked at band {b}, which can't reach 32 fref")
+            case.check(q.divides(lp.out["trim"], lp.plant.fvco), f"{tag}: the ILFD does not divide right at lock")
+            case.check(0.35 <= lp.plant.vctrl <= q.vdd - 0.35, f"{tag}: vctrl outside the window at lock")
+            info.update(relock_us=round(t - t_step, 3), band_after=b, trim_after=lp.out["trim"],
+                        searched=any(STATES[x[1]] == "SEARCH" for x in lp.trace if x[0] >= t_step))
+        steps.append(info)
+    lp.hooks.pop()
+    case.info["steps"] = steps
+    if steps and "relock_us" in steps[-1]:
+        case.info["time_us"] = max(x.get("relock_us", 0) for x in steps)
+        case.info["time_of"] = "reference step to locked again, the longer of the steps"
+    all_counts(case, lp)
+    return lp
+
+
+async def cmp_stuck(dut, case, p, s):
+    """T3: the window comparators fail with vlo = vhi = 1 (from reset, or after lock): cmp_fail in
+    STAT2, the failure state, and a stop: no search after it, however long it runs."""
+    fref = s["fref"]
+    await reset(dut)
+    lp = new_loop(dut, case, p, fref, s.get("seed", 1))
+    dut.rst_n.value = 1
+    if s.get("after_lock"):
+        t = await lp.run(FIRST_LOCK_US, until=lambda l: l.out["locked"])
+        if not case.check(t is not None, "no first lock"):
+            return lp
+    else:
+        lp.plant.stuck = (1, 1)
+    n0 = len(lp.trace)
+    t0 = lp.time_us()
+    lp.plant.stuck = (1, 1)
+    t = await lp.run(t0 + 60, until=lambda l: l.state == S["FAIL"])
+    if case.check(t is not None, "no failure state"):
+        case.info["time_us"] = round(t - t0, 3)
+        case.info["time_of"] = "comparators stuck to the failure state"
+        st = await lp.read("STATUS")
+        st2 = await lp.read("STAT2")
+        case.check(st2 & 0x01, "cmp_fail not set in STAT2")
+        case.check(st >> 4 == S["FAIL"], "STATUS state field is not the failure state")
+        case.check(not st & 0x01, "locked in STATUS")
+    await lp.run(lp.time_us() + s.get("hold_us", 40))
+    after = [STATES[x[1]] for x in lp.trace[n0:]]
+    case.check(after.count("SEARCH") <= (0 if s.get("after_lock") else 1) and after[-1] == "FAIL",
+               f"no stop: states after the failure {after[-6:]}")
+    case.check(not lp.out["locked"], "locked high with failed comparators")
+    # a restart is defined: one new search start, which stops again at the failure
+    lp.write("CTRL", 1)
+    await lp.run(lp.time_us() + 5)
+    case.check(lp.state == S["FAIL"], f"a restart with failed comparators ended in {STATES[lp.state]}")
+    return lp
+
+
+# Writable registers and the bits each holds (Radtank register map): each reads back what was written.
+RW = dict(CTRL=0x07, WKCODE=0x0F, WIN0=0x0F, WIN1=0x0F, WIN2=0x0F, WINL=0x0F, WINC=0xFF, STEP=0xFF, WAKE=0xFF,
+          SIDX=0x1F, SHIFT=0x1F)
+
+
+async def readback(dut, case, p, s):
+    """T4: every writable register reads back what was written, in standby and while locked; the
+    seed shift reads back the host's value while SHIFTW shows the working one."""
+    fref = s["fref"]
+    await reset(dut)
+    lp = new_loop(dut, case, p, fref, s.get("seed", 1))
+    dut.stby.value = 1                                  # standby: a restart write does nothing
+    dut.rst_n.value = 1
+    await lp.run(0.5)
+    reset_vals = {r: await lp.read(r) for r in RW}
+    bad = []
+    for pat in (0xA5, 0x5A, 0xFF, 0x00):
+        for r, m in RW.items():
+            lp.write(r, pat & m)
+            got = await lp.read(r)
+            if got != pat & m:
+                bad.append(f"{r} wrote {pat & m:#x} read {got:#x}")
+    # the seed tables: every band, two patterns
+    for pat in (0x5, 0xA):
+        for b in range(32):
+            lp.write("SIDX", b)
+            lp.write("STRIM", (pat + b) & 0xF)
+            lp.write("SPUMP", (pat + b) & 0x3)
+        for b in range(32):
+            lp.write("SIDX", b)
+            t = await lp.read("STRIM")
+            u = await lp.read("SPUMP")
+            if t != (pat + b) & 0xF or u != (pat + b) & 0x3:
+                bad.append(f"seed band {b} wrote {(pat + b) & 0xF}/{(pat + b) & 3} read {t}/{u}")
+    case.check(not bad, "read back wrong: " + "; ".join(bad[:6]))
+    # back to the reset values (the seeds from a fresh reset), then a cold start
+    await reset(dut)
+    lp = new_loop(dut, case, p, fref, s.get("seed", 1))
+    dut.rst_n.value = 1
+    t = await lp.run(FIRST_LOCK_US, until=lambda l: l.out["locked"])
+    if case.check(t is not None, "no lock"):
+        w = await lp.read("SHIFTW")
+        lp.write("SHIFT", 3)
+        got = await lp.read("SHIFT")
+        case.check(got == 3, f"SHIFT written 3 while locked read back {got}")
+        case.check(await lp.read("SHIFTW") == w, "SHIFTW moved at a SHIFT write while locked")
+        case.check(lp.out["locked"], "a SHIFT write while locked broke the lock")
+        for r, m in (("WINC", 0xFF), ("STEP", 0xFF), ("WAKE", 0xFF)):
+            v = reset_vals[r] ^ 0x11
+            lp.write(r, v & m)
+            got = await lp.read(r)
+            case.check(got == v & m, f"{r} written {v & m:#x} while locked read back {got:#x}")
+            lp.write(r, reset_vals[r])
+    case.info["registers"] = sorted(RW) + ["STRIM", "SPUMP"]
+    return lp
+
+
+async def wake_railed(dut, case, p, s):
+    """T6: the filter drooped to a rail in standby, once for each of wakes (v_rail, drift_pct) in
+    turn. The wake checks the band first (pre, one lock window on the held band and trim): counting
+    right, the release and lock without a search, at the same band and trim; counting wrong (the
+    oscillator drifted in standby), a search."""
+    fref = s["fref"]
+    q = copy.deepcopy(p)
+    await reset(dut)
+    lp = new_loop(dut, case, q, fref, s.get("seed", 1))
+    dut.rst_n.value = 1
+    t = await lp.run(FIRST_LOCK_US, until=lambda l: l.out["locked"])
+    if not case.check(t is not None, "no first lock"):
+        return lp
+    wakes = []
+    for v, dr in s["wakes"]:
+        tag = f"vctrl {v} V" + (f", drift {dr:+g} %" if dr else "")
+        band, trim = lp.out["band"], lp.out["trim"]
+        lp.set_pin("stby", 1)
+        await lp.run(lp.time_us() + 2.0)
+        lp.plant.v1 = lp.plant.v2 = v                 # the droop of a long standby
+        if dr:
+            drift(lp.plant, 1 + dr / 100)
+        n = len(lp.trace)
+        lp.set_pin("stby", 0)
+        t0 = lp.time_us()
+        t = await lp.run(t0 + FIRST_LOCK_US, until=lambda l: l.out["locked"])
+        after = [STATES[x[1]] for x in lp.trace[n:]]
+        case.check("WCHK" in after, f"{tag}: no band check at the wake ({after[:6]})")
+        case.check(after.index("WCHK") < after.index("ACQUIRE") if "WCHK" in after and "ACQUIRE" in after
+                   else True, f"{tag}: a release into the railed filter before the band check")
+        st2 = await lp.read("STAT2")
+        case.check(st2 & 0x02, f"{tag}: bchk not set in STAT2")
+        if case.check(t is not None, f"{tag}: no lock after the wake"):
+            wakes.append(dict(v_rail=v, drift_pct=dr, time_us=round(t - t0, 3), searched="SEARCH" in after))
+            if dr:
+                case.check("SEARCH" in after, f"{tag}: a band that counts wrong was released without a search")
+                check_lock(case, lp, lp.plant.p, fref)
+            else:
+                case.check("SEARCH" not in after, f"{tag}: the band check searched again on a band that counts right")
+                case.check(lp.out["band"] == band and lp.out["trim"] == trim, f"{tag}: band or trim changed")
+                case.check(0.35 <= lp.plant.vctrl <= q.vdd - 0.35, f"{tag}: vctrl outside the window at lock")
+        await lp.run(lp.time_us() + 1.0)
+    case.info["wakes"] = wakes
+    if wakes:
+        case.info["time_us"] = max(w["time_us"] for w in wakes)
+        case.info["time_of"] = "wake (vctrl railed) to locked, the longer of the wakes"
+    return lp
+
+
+async def wkcal_fail(dut, case, p, s):
+    """T5: a release error so far out that no code changes its sign: the code runs off its end,
+    wk_fail in WKCAL and STAT2, WKCODE's code kept and used, and the loop still locks."""
+    fref = s["fref"]
+    q = copy.deepcopy(p)
+    q.wake_err_s = list(s["wake_err_s"])
+    await reset(dut)
+    lp = new_loop(dut, case, q, fref, s.get("seed", 1))
+    if s.get("oscillate"):
+        # a test hook, not the model: both trials read late at even codes and early at odd ones, so
+        # the code steps back and forth until the 16-step limit
+        sched, pl = lp.plant._schedule_release, lp.plant
+
+        def schedule(cold):
+            sched(cold)
+            if pl.release is not None:
+                pl.release["late"] = pl.release["wk"] % 2 == 0
+        pl._schedule_release = schedule
+    dut.rst_n.value = 1
+    t = await lp.run(FIRST_LOCK_US, until=lambda l: l.out["locked"])
+    if case.check(t is not None, "no lock"):
+        case.info["time_us"] = round(t, 3)
+        case.info["time_of"] = "reset release to locked"
+        if s.get("oscillate"):
+            reg = await lp.read("WKCAL")
+            case.check(reg == 0x88, f"WKCAL {reg:#x} after 16 steps, not wk_fail with code 8")
+            codes = [x[-2] for x in lp.inputs]
+            steps = sum(1 for a, b in zip(codes, codes[1:]) if a != b)
+            # 15 steps over 16 codes, the 16th step refused, then WKCODE's code back: 16 changes
+            case.check(steps == 16, f"{steps} changes of wk, not 15 steps and the return to code 8")
+            case.info["code_changes"] = steps
+            code = reg & 0xF
+        else:
+            code = await check_wake(case, lp, q, fref)
+        case.check(code == 8, f"WKCODE's code 8 not kept ({code})")
+        case.check(await lp.read("STAT2") & 0x04, "wk_fail not set in STAT2")
+    case.check(lp.visited("WKCAL"), "no wake calibration")
+    return lp
+
+
+async def wkcal_cut(dut, case, p, s):
+    """T5: a restart write, then standby, each in the middle of a wake calibration (actions, in
+    turn): the outputs stay known, standby turns everything off, and each following cold start
+    calibrates again and locks."""
+    fref = s["fref"]
+    await reset(dut)
+    lp = new_loop(dut, case, p, fref, s.get("seed", 1))
+    dut.rst_n.value = 1
+    cuts = []
+    for action, at_clk in zip(s["actions"], s["at_clk"]):
+        t = await lp.run(lp.time_us() + FIRST_LOCK_US, until=lambda l: l.state == S["WKCAL"])
+        if not case.check(t is not None, f"{action}: no wake calibration"):
+            return lp
+        for _ in range(at_clk):
+            await lp.cycle()
+        case.check(lp.state == S["WKCAL"], f"{action}: the cut is not in the calibration ({STATES[lp.state]})")
+        cuts.append(dict(action=action, wk=lp.out["wk"], wpol=lp.out["wpol"], div_rstb=lp.out["div_rstb"]))
+        if action == "stby":
+            lp.set_pin("stby", 1)
+            await lp.run(lp.time_us() + 1.0)
+            o = lp.out
+            case.check(not any(o[k] for k in ("bias_en", "vco_en", "div_en", "div_rstb", "cp_en", "pfd_rstb",
+                                              "pre", "locked", "wpol")), f"outputs on in standby: {dict(o)}")
+            lp.set_pin("stby", 0)
+        else:
+            lp.write("CTRL", 1)
+            t = await lp.run(lp.time_us() + 1.0, until=lambda l: l.state != S["WKCAL"])
+            case.check(t is not None and lp.state == S["PREP"], f"restart: no new search ({STATES[lp.state]})")
+    n = len(lp.trace)
+    t0 = lp.time_us()
+    t = await lp.run(t0 + FIRST_LOCK_US, until=lambda l: l.out["locked"])
+    after = [STATES[x[1]] for x in lp.trace[n:]]
+    case.check("SEARCH" in after and "WKCAL" in after, f"no new search and calibration after the cut ({after[:8]})")
+    case.info["cuts"] = cuts
+    if case.check(t is not None, "no lock after the cuts"):
+        case.info["time_us"] = round(t - t0, 3)
+        case.info["time_of"] = "the last cut to locked"
+        check_lock(case, lp, p, fref)
+        await check_wake(case, lp, p, fref)
+    return lp
+
+
+async def wkoff(dut, case, p, s):
+    """T5: the calibration turned off (CTRL bit 2): no trials, WKCODE's code at every release."""
+    fref = s["fref"]
+    await reset(dut)
+    lp = new_loop(dut, case, p, fref, s.get("seed", 1))
+    dut.stby.value = 1
+    dut.rst_n.value = 1
+    await lp.run(0.2)                                 # past the reset synchroniser
+    lp.write("CTRL", 4)
+    lp.write("WKCODE", s["code"])
+    while lp.host:
+        await lp.cycle()
+    lp.set_pin("stby", 0)
+    t0 = lp.time_us()
+    t = await lp.run(t0 + FIRST_LOCK_US, until=lambda l: l.out["locked"])
+    if case.check(t is not None, "no lock"):
+        case.info["time_us"] = round(t - t0, 3)
+        case.info["time_of"] = "standby release to locked"
+        case.check(not lp.visited("WKCAL"), "a wake calibration with the calibration off")
+        reg = await lp.read("WKCAL")
+        case.check(reg == s["code"], f"WKCAL {reg:#x} with the calibration off, not WKCODE's {s['code']}")
+        r = lp.plant.release
+        case.check(r is not None and r["wk"] == s["code"] and lp.out["wk"] == s["code"],
+                   f"the release used code {r and r['wk']}, not WKCODE's {s['code']}")
+    return lp
+
+
+KINDS = dict(wkcal_fail=wkcal_fail, wkcal_cut=wkcal_cut, wkoff=wkoff, ref_step=ref_step, cmp_stuck=cmp_stuck, readback=readback, wake_railed=wake_railed, centring=centring, band_pick=band_pick, gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
              stby_hold=stby_hold, railed=railed, regs=regs)
 
 
