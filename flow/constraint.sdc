@@ -43,8 +43,7 @@ set_output_delay -clock clk -min 0.0 $analog_out
 
 # Asynchronous inputs: rst_n (asserted asynchronously, released through rt_rstsync), stby, vlo, vhi
 # and the wake sampler's wlate (each through a two-flop synchroniser). They keep a bound: timed from
-# clk with nothing
-# outside, so the wire to the first stage stays short; a hold or removal check has no meaning on
+# clk with nothing outside, so the wire to the first stage stays short; a hold or removal check has no meaning on
 # them (the synchroniser takes either value).
 set async_in [get_ports {rst_n stby vlo vhi wlate}]
 set_input_delay -clock clk -max 0.0 $async_in
