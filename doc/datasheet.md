@@ -55,7 +55,11 @@ and the controller `radtank_ctrl` (rtl/radtank_ctrl.sv) meet on the control line
 | reg_rdata[7:0] | out | register read data, one clk after the address |
 
 Between the two halves: band[4:0], trim[3:0], icp[1:0], cp_en, pre, pfd_rstb, bias_en, vco_en,
-div_en, div_rstb from the controller; fb2, vlo, vhi to it.
+div_en, div_rstb, wk[3:0] and wpol from the controller; fb2, vlo, vhi and wlate to it. wk is the
+wake code (each step moves the release's first fb edge half an ILFD period later; 8 the middle),
+wpol swaps the ILFD's polarity into the release and the chain for the calibration's second trial
+(0 in operation), and wlate is the trial sampler's answer (1: the first fb edge after a release
+came after the ref edge it answers).
 
 ## 3. Registers
 The controller's registers (rtl/rt_regs.sv), written and read synchronously to `clk` (= ref/2, which
@@ -65,15 +69,15 @@ the address. Addresses not listed read 0 and ignore writes. Reset values of the 
 bank step and the wake wait come from the generated rtl/seed_table.svh (scripts/seeds.py, from the
 fitted parameters of tt, ss and ff).
 
-Writes to WIN0, WIN1, WIN2, WINL, WINC, STEP, the seed tables and SHIFT land in the host's copies
-and take effect at the start of the next search (the sequencer loads its working copies there), so
-a write during a search or calibration never changes the one running. WAKE is read when a wake
-or a cold start begins. Reads of these registers return the host's copy, except SHIFT (the
-working seed shift, which the wrong-seed branch also sets).
+Writes to WIN0, WIN1, WIN2, WINL, WINC, STEP, the seed tables, SHIFT and WKCODE take effect at the
+start of the next search, so a write during a search or calibration never changes the one running.
+WAKE is read when a wake or a cold start begins. Every writable register reads back what was
+written (Radtank design review, T4): the working seed shift, which the wrong-seed branch also sets,
+reads in SHIFTW, and the wake code in use in WKCAL.
 
 | addr | name | access | bits | reset | meaning |
 |---|---|---|---|---|---|
-| 0x00 | CTRL | W | 0: RESTART, 1: LOL_CLR | 0 | RESTART = 1: a new cold search (outside standby); LOL_CLR = 1: clears STATUS.lol. Reads 0. |
+| 0x00 | CTRL | RW | 0: RESTART, 1: LOL_CLR, 2: WKOFF | 0 | RESTART = 1: a new cold search (outside standby); LOL_CLR = 1: clears STATUS.lol; both act at the write. WKOFF = 1: no wake calibration, WKCODE's code at every release, from the next search. Reads back bits 2:0 as last written. |
 | 0x01 | STATUS | R | 0: locked, 1: lol, 2: cal_fail, 3: div_fail, 7:4: state | 0 | lol: lock was lost since the last clear (sticky). cal_fail: calibration found no run (set until the next search). div_fail: three windows in a row without a count (fewer than W/2 edges of fb2). state: see below. |
 | 0x02 | BAND | R | 4:0 | 16 | band code driven to the oscillator (code up lowers frequency) |
 | 0x03 | TRIM | R | 3:0 | 0 | ILFD trim code driven |
@@ -88,14 +92,18 @@ working seed shift, which the wrong-seed branch also sets).
 | 0x0C | SIDX | RW | 4:0 | 0 | band index of the seed table entry that STRIM and SPUMP reach |
 | 0x0D | STRIM | RW | 3:0 | table | trim seed of band SIDX |
 | 0x0E | SPUMP | RW | 1:0 | table | pump code of band SIDX |
-| 0x0F | SHIFT | RW | 4:0 | 0 | seed shift, two's complement (-16..15), added to every trim seed (held to 0..15); set by the wrong-seed branch to the found centre minus the band's seed |
+| 0x0F | SHIFT | RW | 4:0 | 0 | the host's seed shift, two's complement (-16..15), taken at the next search; reads back what was written |
 | 0x10 | CNTL | R | 7:0 | 0 | last window's count, bits 7:0 |
 | 0x11 | CNTH | R | 7: valid, 3:0 | 0 | last window's count, bits 11:8; valid = 0 when the window was no count |
+| 0x12 | WKCODE | RW | 3:0 | 8 | wake code the calibration starts from, and the code kept when it fails or with WKOFF; taken at the next search |
+| 0x13 | WKCAL | R | 3:0: code, 6: wk_ok, 7: wk_fail | 8 | wake code of every release, kept through standby; wk_ok: the calibration found its code; wk_fail: it ran off the code range or out of steps, and WKCODE's code is kept |
+| 0x14 | STAT2 | R | 0: cmp_fail, 1: bchk, 2: wk_fail, 3: wlate | 0 | cmp_fail: vlo and vhi high together for 8 clk (a failed window comparator; the controller stops in state 11); bchk: the last wake began with a band check (vctrl at a rail); wlate: the synchronised sampler input, live |
+| 0x15 | SHIFTW | R | 4:0 | 0 | working seed shift, added to every trim seed (held to 0..15); set from SHIFT at a search and by the wrong-seed branch to the found centre minus the band's seed |
 
 STATUS.state: 0 reset, 1 bias start, 2 start-up wait with pre = 1, 3 band search, 4 calibration
 without an accepted count (the wrong-seed branch), 5 calibration, 6 divider reset before the
-release, 7 lock acquisition, 8 locked, 9 standby, 10 wake wait, 11 failed (cal_fail or div_fail;
-left by RESTART, standby or reset).
+release, 7 lock acquisition, 8 locked, 9 standby, 10 wake wait, 11 failed (cal_fail, div_fail or
+cmp_fail; left by RESTART, standby or reset), 12 band check at a railed wake, 13 wake calibration.
 
 ## 4. Operating modes
 
@@ -113,6 +121,11 @@ left by RESTART, standby or reset).
   start.
 - **Loss of lock**: vctrl railed for 2 µs, or a lock window off by two counts or more: lol is set,
   the band steps one toward the rail keeping its trim, and a full search follows if that fails.
+  Each rail's timer counts up on a clk cycle at the rail and down on a cycle off it, so a loop that
+  slips cycles against a rail (vctrl pulled off it for a few clk at each slip) still reaches its
+  2 µs and loses lock (Radtank design review, T2).
+- **Comparator failure**: vlo and vhi high together for 8 clk (after the bias wait, and after a
+  wake's wait) set STAT2.cmp_fail and stop in state 11, never an endless search (T3).
 
 ## 5. Figures
 
