@@ -1,6 +1,6 @@
-* pfdcp: pfd + cp, static phase error and pump currents over the pump window
+* pfdcp: pfd + cp, static phase error, pump currents and the PFD's transfer over the pump window
 * =====================================================================================================
-* pfdcp.sp: static phase error and pump currents
+* pfdcp.sp: static phase error, pump currents, hold leakage and the charge transfer against the offset
 * =====================================================================================================
 * Stand-in for the bias block: an ideal 50 uA into ibias (the bias block sources 50 uA; the pump sinks it).
 
@@ -9,11 +9,42 @@
 .param vc = {vsel == 0 ? 0.3 : (vsel == 1 ? vdd/2 : vdd - 0.3)}
 .param toff = 0
 .param enp = 1
+* Transfer sweep (Radtank design review, T17): with tsw = 1, fb leaves toff after cycle 4 and is held two
+* cycles each at sx*300, sx*600 and sx*1000 ps (cycles 5-6, 7-8, 9-10), sx the sign of toff (the runs at +-100 ps).
+.param tsw = 0
+.param sx = {toff < 0 ? -1 : 1}
+.param p1 = {tsw == 1 ? sx*300e-12 : toff}
+.param p2 = {tsw == 1 ? sx*600e-12 : toff}
+.param p3 = {tsw == 1 ? sx*1000e-12 : toff}
+* fb edges: cycle k rises from 2 ns + k*tref + its offset, 50 ps edges, high for tref/2 (as ref)
+.param th = {tref/2}
+.param c0 = {2n + toff}
+.param c1 = {2n + tref + toff}
+.param c2 = {2n + 2*tref + toff}
+.param c3 = {2n + 3*tref + toff}
+.param c4 = {2n + 4*tref + toff}
+.param c5 = {2n + 5*tref + p1}
+.param c6 = {2n + 6*tref + p1}
+.param c7 = {2n + 7*tref + p2}
+.param c8 = {2n + 8*tref + p2}
+.param c9 = {2n + 9*tref + p3}
+.param c10 = {2n + 10*tref + p3}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vref ref 0 PULSE(0 {vdd} 2n 50p 50p {tref/2-50p} {tref})
-Vfb fb 0 PULSE(0 {vdd} {2n+toff} 50p 50p {tref/2-50p} {tref})
+Vfb fb 0 PWL(0 0
++ {c0} 0 {c0+50p} {vdd} {c0+th} {vdd} {c0+th+50p} 0
++ {c1} 0 {c1+50p} {vdd} {c1+th} {vdd} {c1+th+50p} 0
++ {c2} 0 {c2+50p} {vdd} {c2+th} {vdd} {c2+th+50p} 0
++ {c3} 0 {c3+50p} {vdd} {c3+th} {vdd} {c3+th+50p} 0
++ {c4} 0 {c4+50p} {vdd} {c4+th} {vdd} {c4+th+50p} 0
++ {c5} 0 {c5+50p} {vdd} {c5+th} {vdd} {c5+th+50p} 0
++ {c6} 0 {c6+50p} {vdd} {c6+th} {vdd} {c6+th+50p} 0
++ {c7} 0 {c7+50p} {vdd} {c7+th} {vdd} {c7+th+50p} 0
++ {c8} 0 {c8+50p} {vdd} {c8+th} {vdd} {c8+th+50p} 0
++ {c9} 0 {c9+50p} {vdd} {c9+th} {vdd} {c9+th+50p} 0
++ {c10} 0 {c10+50p} {vdd} {c10+th} {vdd} {c10+th+50p} 0)
 * rstb low for the first 0.5 ns: both flops start cleared (and the operating point is the hold state)
 Vrst rstb 0 PWL(0 0 0.5n 0 0.55n {vdd})
 Ven en 0 {vdd*enp}
@@ -37,6 +68,16 @@ let ta = 2e-9 + 3*tcyc - 0.5e-9
 let tb = 2e-9 + 5*tcyc - 0.5e-9
 let na = floor(ta/1e-12 + 0.5)
 let nb = floor(tb/1e-12 + 0.5)
+* transfer sweep: the +-100 ps runs at vdd/2 go on to cycles 5 to 10; the second cycle at each offset
+* (6, 8, 10) is read, from half a cycle before its ref edge to half a cycle after (n6 .. n11), once the
+* pump's replica loop has followed most of the step (the first cycle after a step lags by up to 10 %)
+let tsx = 2e-9 + 10.5*tcyc + 20e-12
+let n6 = floor((2e-9 + 5.5*tcyc)/1e-12 + 0.5)
+let n7 = floor((2e-9 + 6.5*tcyc)/1e-12 + 0.5)
+let n8 = floor((2e-9 + 7.5*tcyc)/1e-12 + 0.5)
+let n9 = floor((2e-9 + 8.5*tcyc)/1e-12 + 0.5)
+let n10 = floor((2e-9 + 9.5*tcyc)/1e-12 + 0.5)
+let n11 = floor((2e-9 + 10.5*tcyc)/1e-12 + 0.5)
 let dt = 100e-12
 let spe = 0
 let icpmin = 1
@@ -45,27 +86,73 @@ let id = vector(3)
 let t0s = vector(3)
 let bad = vector(2)
 let qr = vector(2)
+* the transfer: charge a cycle at -1000, -600, -300, -100, 0, 100, 300, 600, 1000 ps
+let qx = vector(9)
+let ox = vector(9)
+let ox[0] = -1000e-12
+let ox[1] = -600e-12
+let ox[2] = -300e-12
+let ox[3] = -100e-12
+let ox[4] = 0
+let ox[5] = 100e-12
+let ox[6] = 300e-12
+let ox[7] = 600e-12
+let ox[8] = 1000e-12
 
 foreach k 0 1 2
   alterparam vsel = $k
   alterparam enp = 1
+  let kv = $k
   * q at 0, +dt, -dt, then the estimate
   let qv = vector(3)
   let j = 0
   foreach t 0 100e-12 -100e-12
     alterparam toff = $t
+    let tv = $t
+    let ext = 0
+    if kv = 1
+      if tv <> 0
+        let ext = 1
+      end
+    end
+    if ext > 0
+      alterparam tsw = 1
+      let trun = tsx
+    else
+      alterparam tsw = 0
+      let trun = tstop
+    end
     reset
-    tran 1p $&tstop 0 20p
+    tran 1p $&trun 0 20p
     let tend = time[length(time)-1]
-    if tend < tstop - 1e-12
+    if tend < trun - 1e-12
       let bad[0] = 1
     end
     linearize i(vvc)
     let qq = integ(i(vvc))
     let qv[j] = (qq[nb] - qq[na])/2
+    if ext > 0
+      if tv > 0
+        let qx[5] = qv[j]
+        let qx[6] = qq[n7] - qq[n6]
+        let qx[7] = qq[n9] - qq[n8]
+        let qx[8] = qq[n11] - qq[n10]
+      else
+        let qx[3] = qv[j]
+        let qx[2] = qq[n7] - qq[n6]
+        let qx[1] = qq[n9] - qq[n8]
+        let qx[0] = qq[n11] - qq[n10]
+      end
+    end
+    if kv = 1
+      if tv = 0
+        let qx[4] = qv[j]
+      end
+    end
     let j = j + 1
     destroy all
   end
+  alterparam tsw = 0
   let iup = (qv[1] - qv[0])/dt
   let idn = (qv[0] - qv[2])/dt
   if iup < 1e-5
@@ -129,6 +216,38 @@ foreach k 0 1 2
   destroy all
 end
 
+* transfer (T17): each cycle's charge against Icp*dt, Icp the pump's current on that side at vdd/2 (up for
+* ref leading, down for fb leading, the gains in lock above). Below 150 ps the judged error is taken against
+* Icp*150 ps: 20 % of it is Icp*30 ps, the charge of the static phase error that its own row allows.
+let terr = 0
+let tworst = 0
+let tmono = 1
+let ix = 0
+while ix < 9
+  let ic = (iu[1] + id[1])/2
+  if ox[ix] > 0
+    let ic = iu[1]
+  end
+  if ox[ix] < 0
+    let ic = id[1]
+  end
+  let span = abs(ox[ix])
+  if span < 150e-12
+    let span = 150e-12
+  end
+  let e = abs(qx[ix] - ic*ox[ix])/(ic*span)*100
+  if e > terr
+    let terr = e
+    let tworst = ox[ix]*1e12
+  end
+  if ix > 0
+    if qx[ix] <= qx[ix-1]
+      let tmono = 0
+    end
+  end
+  let ix = ix + 1
+end
+
 let spe_ps = spe*1e12
 let t_lo_ps = t0s[0]*1e12
 let t_mid_ps = t0s[1]*1e12
@@ -159,5 +278,11 @@ echo "icp_mid_ua = $&i_mid"
 echo "icp_hi_ua = $&i_hi"
 echo "icp_min_ua = $&i_min"
 echo "leak_na = $&leak_na"
+echo "transfer_err_pct = $&terr"
+echo "transfer_worst_ps = $&tworst"
+echo "transfer_monotonic = $&tmono"
+let qxf = qx*1e15
+echo "transfer charges a cycle (fC) at -1000 -600 -300 -100 0 100 300 600 1000 ps:"
+print qxf
 .endc
 .end

@@ -5,8 +5,10 @@ V {}
 S {}
 E {}
 T {pfd: tri-state phase-frequency detector. Two static flip-flops with D = 1 (master AOI latch M, slave AOI/NOR latch Q),
-set on the rising edge of ref (up) and fb (dn); r = nand(nand(qu,qd), rstb) clears both. The reset loop (nand, nand, nor:
-about 200 ps at tt) is the up/dn overlap, longer than the pump's switch turn-on, so there is no dead zone.
+set on the rising edge of ref (up) and fb (dn); r clears both. r rises when x = nand(qu, qd) falls: the set-to-reset path
+(nand, nand3, nor: about 200 ps at tt) is the up/dn overlap, longer than the pump's switch turn-on, so there is no dead zone.
+r falls only once both flip-flops hold their cleared state (clrb = nand4 of the masters' and slaves' inverted nodes; rh
+latches r high until then), so an input still high can't set a flip-flop again after the release (T17).
 rstb = 0 forces r = 1 and holds both flops cleared. Outputs: up = inv(inv(q)), upb = inv(tg(q)); the always-on
 transmission gate stands in for the first inverter so that up and upb switch together.} -400 -300 0 0 0.25 0.25 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=ref}
@@ -237,7 +239,8 @@ C {lab_pin.sym} 730 1000 0 0 {name=l36g lab=r}
 C {lab_pin.sym} 770 1030 0 0 {name=l36d lab=qd}
 C {lab_pin.sym} 770 1000 0 0 {name=l36b lab=vdd}
 T {as M18} 790 950 0 0 0.2 0.2 {}
-T {reset: x = nand(qu, qd), r = nand(x, rstb); no added delay (the loop is already ~200 ps)} 1000 900 0 0 0.25 0.25 {}
+T {reset: x = nand(qu, qd) starts it; r = nand3(rh, x, rstb); rh = nand(clrb, r) holds r high until clrb = nand4(mbu, qbu, mbd, qbd)
+falls, i.e. until both flip-flops, masters and slaves, are cleared (T17). No added delay in the set-to-reset path (about 200 ps).} 1000 880 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=M37 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 0 {name=l37d lab=x}
 C {lab_pin.sym} 980 1000 0 0 {name=l37g lab=qu}
@@ -262,16 +265,16 @@ C {lab_pin.sym} 1730 1000 0 0 {name=l40g lab=qd}
 C {lab_pin.sym} 1770 1030 0 0 {name=l40d lab=x}
 C {lab_pin.sym} 1770 1000 0 0 {name=l40b lab=vdd}
 T {nand pull-up} 1790 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=M41 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=M41 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1220 0 0 {name=l41d lab=r}
 C {lab_pin.sym} -20 1250 0 0 {name=l41g lab=x}
 C {lab_pin.sym} 20 1280 0 0 {name=l41s lab=g1}
 C {lab_pin.sym} 20 1250 0 0 {name=l41b lab=vss}
-T {nand r: r drives 8 gates (~15u): 6u series} 40 1200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 1250 0 0 {name=M42 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {r = nand3(x, rstb, rh), r drives 10 gates (~19u): 3 in series of 8u; rh at the bottom, so r rising does not couple into it} 40 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 1250 0 0 {name=M42 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 1220 0 0 {name=l42d lab=g1}
 C {lab_pin.sym} 230 1250 0 0 {name=l42g lab=rstb}
-C {lab_pin.sym} 270 1280 0 0 {name=l42s lab=vss}
+C {lab_pin.sym} 270 1280 0 0 {name=l42s lab=g2}
 C {lab_pin.sym} 270 1250 0 0 {name=l42b lab=vss}
 T {series with M41} 290 1200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1250 0 0 {name=M43 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -383,9 +386,96 @@ C {lab_pin.sym} 730 1750 0 0 {name=l60g lab=i2}
 C {lab_pin.sym} 770 1780 0 0 {name=l60d lab=dnb}
 C {lab_pin.sym} 770 1750 0 0 {name=l60b lab=vdd}
 T {as M52} 790 1700 0 0 0.2 0.2 {}
+T {reset release: held until both flip-flops are cleared (Radtank design review, T17). clrb = nand4(mbu, qbu, mbd, qbd) is low only when
+both masters (mb = 1) and both slaves (qb = 1) hold the cleared state, which an input still high can no longer set; rh = nand(clrb, r)
+latches r high from its rise until then. The release follows the slowest flip-flop at any mismatch, and the up/dn overlap is unchanged (r rises as before).} 0 1900 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2050 0 0 {name=M61 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2020 0 0 {name=l61d lab=clrb}
+C {lab_pin.sym} -20 2050 0 0 {name=l61g lab=qbd}
+C {lab_pin.sym} 20 2080 0 0 {name=l61s lab=k1}
+C {lab_pin.sym} 20 2050 0 0 {name=l61b lab=vss}
+T {nand4: 4 in series; 1.2u keeps the load on the flip-flop nodes small (about 1.5 fF each); the stack sets a high threshold, so clrb falls only with all four near vdd} 40 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 2050 0 0 {name=M62 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 2020 0 0 {name=l62d lab=k1}
+C {lab_pin.sym} 230 2050 0 0 {name=l62g lab=qbu}
+C {lab_pin.sym} 270 2080 0 0 {name=l62s lab=k2}
+C {lab_pin.sym} 270 2050 0 0 {name=l62b lab=vss}
+T {series with M61 (slaves nearest clrb: they clear last)} 290 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2050 0 0 {name=M63 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 2020 0 0 {name=l63d lab=k2}
+C {lab_pin.sym} 480 2050 0 0 {name=l63g lab=mbd}
+C {lab_pin.sym} 520 2080 0 0 {name=l63s lab=k3}
+C {lab_pin.sym} 520 2050 0 0 {name=l63b lab=vss}
+T {series with M61} 540 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 2050 0 0 {name=M64 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 2020 0 0 {name=l64d lab=k3}
+C {lab_pin.sym} 730 2050 0 0 {name=l64g lab=mbu}
+C {lab_pin.sym} 770 2080 0 0 {name=l64s lab=vss}
+C {lab_pin.sym} 770 2050 0 0 {name=l64b lab=vss}
+T {series with M61} 790 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2050 0 0 {name=M65 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2020 0 0 {name=l65s lab=vdd}
+C {lab_pin.sym} 980 2050 0 0 {name=l65g lab=qbd}
+C {lab_pin.sym} 1020 2080 0 0 {name=l65d lab=clrb}
+C {lab_pin.sym} 1020 2050 0 0 {name=l65b lab=vdd}
+T {nand4 pull-up: min; clrb has ~3 set-edge delays to rise before the next reset needs it} 1040 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 2050 0 0 {name=M66 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1270 2020 0 0 {name=l66s lab=vdd}
+C {lab_pin.sym} 1230 2050 0 0 {name=l66g lab=qbu}
+C {lab_pin.sym} 1270 2080 0 0 {name=l66d lab=clrb}
+C {lab_pin.sym} 1270 2050 0 0 {name=l66b lab=vdd}
+T {as M65} 1290 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2050 0 0 {name=M67 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2020 0 0 {name=l67s lab=vdd}
+C {lab_pin.sym} 1480 2050 0 0 {name=l67g lab=mbd}
+C {lab_pin.sym} 1520 2080 0 0 {name=l67d lab=clrb}
+C {lab_pin.sym} 1520 2050 0 0 {name=l67b lab=vdd}
+T {as M65} 1540 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 2050 0 0 {name=M68 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 2020 0 0 {name=l68s lab=vdd}
+C {lab_pin.sym} 1730 2050 0 0 {name=l68g lab=mbu}
+C {lab_pin.sym} 1770 2080 0 0 {name=l68d lab=clrb}
+C {lab_pin.sym} 1770 2050 0 0 {name=l68b lab=vdd}
+T {as M65} 1790 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2300 0 0 {name=M69 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2270 0 0 {name=l69d lab=rh}
+C {lab_pin.sym} -20 2300 0 0 {name=l69g lab=r}
+C {lab_pin.sym} 20 2330 0 0 {name=l69s lab=k4}
+C {lab_pin.sym} 20 2300 0 0 {name=l69b lab=vss}
+T {rh = nand(clrb, r): falls one gate after r rises, before x (two gates) rises again; 2u in series drives M73 and M74 (11u)} 40 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 2300 0 0 {name=M70 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 2270 0 0 {name=l70d lab=k4}
+C {lab_pin.sym} 230 2300 0 0 {name=l70g lab=clrb}
+C {lab_pin.sym} 270 2330 0 0 {name=l70s lab=vss}
+C {lab_pin.sym} 270 2300 0 0 {name=l70b lab=vss}
+T {series with M69} 290 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2300 0 0 {name=M71 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2270 0 0 {name=l71s lab=vdd}
+C {lab_pin.sym} 480 2300 0 0 {name=l71g lab=clrb}
+C {lab_pin.sym} 520 2330 0 0 {name=l71d lab=rh}
+C {lab_pin.sym} 520 2300 0 0 {name=l71b lab=vdd}
+T {rh rise = the release: 2u against its 11u of gate load} 540 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 2300 0 0 {name=M72 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 770 2270 0 0 {name=l72s lab=vdd}
+C {lab_pin.sym} 730 2300 0 0 {name=l72g lab=r}
+C {lab_pin.sym} 770 2330 0 0 {name=l72d lab=rh}
+C {lab_pin.sym} 770 2300 0 0 {name=l72b lab=vdd}
+T {holds rh high while r is low; min, it only keeps the level} 790 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2300 0 0 {name=M73 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2270 0 0 {name=l73d lab=g2}
+C {lab_pin.sym} 980 2300 0 0 {name=l73g lab=rh}
+C {lab_pin.sym} 1020 2330 0 0 {name=l73s lab=vss}
+C {lab_pin.sym} 1020 2300 0 0 {name=l73b lab=vss}
+T {series with M41 and M42; the release: rh rises with the stack above already on} 1040 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 2300 0 0 {name=M74 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1270 2270 0 0 {name=l74s lab=vdd}
+C {lab_pin.sym} 1230 2300 0 0 {name=l74g lab=rh}
+C {lab_pin.sym} 1270 2330 0 0 {name=l74d lab=r}
+C {lab_pin.sym} 1270 2300 0 0 {name=l74b lab=vdd}
+T {holds r high while rh is low: as M43} 1290 2250 0 0 0.2 0.2 {}
 T {Wire loads (Radtank architecture, "Wire loads"): every net longer than a device pitch carries a cap_cpara
 (model cparasitic, follows the cap corner) of 0.1 fF/um of Metal2-Metal3 at its estimated route, at least 0.5 fF;
-beside each: net, estimated length, load. Supplies are straps and carry none; nor do the nets inside series stacks, which are shared diffusion (a1, b1, b3, c1, d1, d3, e1, g1).} 2390 -300 0 0 0.25 0.25 {}
+beside each: net, estimated length, load. Supplies are straps and carry none; nor do the nets inside series stacks, which are shared diffusion (a1, b1, b3, c1, d1, d3, e1, g1, g2, k1-k4).} 2390 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 2390 -140 0 0 {name=CW1 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 2390 -170 0 0 {name=lw1 lab=a2}
 C {lab_pin.sym} 2390 -110 0 0 {name=lw2 lab=vss}
@@ -486,3 +576,11 @@ C {sg13g2_pr/cap_cpara.sym} 2390 2260 0 0 {name=CW25 model=cparasitic C=0.8f spi
 C {lab_pin.sym} 2390 2230 0 0 {name=lw49 lab=x}
 C {lab_pin.sym} 2390 2290 0 0 {name=lw50 lab=vss}
 T {x: 8 um, reset AND; 0.8 fF} 2410 2250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 2360 0 0 {name=CW26 model=cparasitic C=0.8f spiceprefix=X}
+C {lab_pin.sym} 2390 2330 0 0 {name=lw51 lab=clrb}
+C {lab_pin.sym} 2390 2390 0 0 {name=lw52 lab=vss}
+T {clrb: 8 um, reset release; 0.8 fF} 2410 2350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2390 2460 0 0 {name=CW27 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2390 2430 0 0 {name=lw53 lab=rh}
+C {lab_pin.sym} 2390 2490 0 0 {name=lw54 lab=vss}
+T {rh: 5 um, reset hold; 0.5 fF} 2410 2450 0 0 0.15 0.15 {}
