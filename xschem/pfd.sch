@@ -265,13 +265,13 @@ C {lab_pin.sym} 1730 1000 0 0 {name=l40g lab=qd}
 C {lab_pin.sym} 1770 1030 0 0 {name=l40d lab=x}
 C {lab_pin.sym} 1770 1000 0 0 {name=l40b lab=vdd}
 T {nand pull-up} 1790 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=M41 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=M41 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1220 0 0 {name=l41d lab=r}
 C {lab_pin.sym} -20 1250 0 0 {name=l41g lab=x}
 C {lab_pin.sym} 20 1280 0 0 {name=l41s lab=g1}
 C {lab_pin.sym} 20 1250 0 0 {name=l41b lab=vss}
 T {r = nand3(x, rstb, rh), r drives 10 gates (~19u): 3 in series of 8u; rh at the bottom, so r rising does not couple into it} 40 1200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 1250 0 0 {name=M42 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 1250 0 0 {name=M42 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 1220 0 0 {name=l42d lab=g1}
 C {lab_pin.sym} 230 1250 0 0 {name=l42g lab=rstb}
 C {lab_pin.sym} 270 1280 0 0 {name=l42s lab=g2}
@@ -389,67 +389,67 @@ T {as M52} 790 1700 0 0 0.2 0.2 {}
 T {reset release: held until both flip-flops are cleared (Radtank design review, T17). clrb = nand4(mbu, qbu, mbd, qbd) is low only when
 both masters (mb = 1) and both slaves (qb = 1) hold the cleared state, which an input still high can no longer set; rh = nand(clrb, r)
 latches r high from its rise until then. The release follows the slowest flip-flop at any mismatch, and the up/dn overlap is unchanged (r rises as before).} 0 1900 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2050 0 0 {name=M61 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2050 0 0 {name=M61 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2020 0 0 {name=l61d lab=clrb}
 C {lab_pin.sym} -20 2050 0 0 {name=l61g lab=qbd}
 C {lab_pin.sym} 20 2080 0 0 {name=l61s lab=k1}
 C {lab_pin.sym} 20 2050 0 0 {name=l61b lab=vss}
 T {nand4: 4 in series; 1.2u keeps the load on the flip-flop nodes small (about 1.5 fF each); the stack sets a high threshold, so clrb falls only with all four near vdd} 40 2000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 2050 0 0 {name=M62 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 2050 0 0 {name=M62 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 2020 0 0 {name=l62d lab=k1}
 C {lab_pin.sym} 230 2050 0 0 {name=l62g lab=qbu}
 C {lab_pin.sym} 270 2080 0 0 {name=l62s lab=k2}
 C {lab_pin.sym} 270 2050 0 0 {name=l62b lab=vss}
 T {series with M61 (slaves nearest clrb: they clear last)} 290 2000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2050 0 0 {name=M63 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2050 0 0 {name=M63 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 2020 0 0 {name=l63d lab=k2}
 C {lab_pin.sym} 480 2050 0 0 {name=l63g lab=mbd}
 C {lab_pin.sym} 520 2080 0 0 {name=l63s lab=k3}
 C {lab_pin.sym} 520 2050 0 0 {name=l63b lab=vss}
 T {series with M61} 540 2000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 2050 0 0 {name=M64 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 2050 0 0 {name=M64 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 2020 0 0 {name=l64d lab=k3}
 C {lab_pin.sym} 730 2050 0 0 {name=l64g lab=mbu}
 C {lab_pin.sym} 770 2080 0 0 {name=l64s lab=vss}
 C {lab_pin.sym} 770 2050 0 0 {name=l64b lab=vss}
 T {series with M61} 790 2000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2050 0 0 {name=M65 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2050 0 0 {name=M65 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 2020 0 0 {name=l65s lab=vdd}
 C {lab_pin.sym} 980 2050 0 0 {name=l65g lab=qbd}
 C {lab_pin.sym} 1020 2080 0 0 {name=l65d lab=clrb}
 C {lab_pin.sym} 1020 2050 0 0 {name=l65b lab=vdd}
 T {nand4 pull-up: min; clrb has ~3 set-edge delays to rise before the next reset needs it} 1040 2000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 2050 0 0 {name=M66 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 2050 0 0 {name=M66 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 2020 0 0 {name=l66s lab=vdd}
 C {lab_pin.sym} 1230 2050 0 0 {name=l66g lab=qbu}
 C {lab_pin.sym} 1270 2080 0 0 {name=l66d lab=clrb}
 C {lab_pin.sym} 1270 2050 0 0 {name=l66b lab=vdd}
 T {as M65} 1290 2000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2050 0 0 {name=M67 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2050 0 0 {name=M67 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 2020 0 0 {name=l67s lab=vdd}
 C {lab_pin.sym} 1480 2050 0 0 {name=l67g lab=mbd}
 C {lab_pin.sym} 1520 2080 0 0 {name=l67d lab=clrb}
 C {lab_pin.sym} 1520 2050 0 0 {name=l67b lab=vdd}
 T {as M65} 1540 2000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 2050 0 0 {name=M68 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 2050 0 0 {name=M68 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1770 2020 0 0 {name=l68s lab=vdd}
 C {lab_pin.sym} 1730 2050 0 0 {name=l68g lab=mbu}
 C {lab_pin.sym} 1770 2080 0 0 {name=l68d lab=clrb}
 C {lab_pin.sym} 1770 2050 0 0 {name=l68b lab=vdd}
 T {as M65} 1790 2000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2300 0 0 {name=M69 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2300 0 0 {name=M69 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2270 0 0 {name=l69d lab=rh}
 C {lab_pin.sym} -20 2300 0 0 {name=l69g lab=r}
 C {lab_pin.sym} 20 2330 0 0 {name=l69s lab=k4}
 C {lab_pin.sym} 20 2300 0 0 {name=l69b lab=vss}
 T {rh = nand(clrb, r): falls one gate after r rises, before x (two gates) rises again; 2u in series drives M73 and M74 (11u)} 40 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 2300 0 0 {name=M70 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 2300 0 0 {name=M70 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 2270 0 0 {name=l70d lab=k4}
 C {lab_pin.sym} 230 2300 0 0 {name=l70g lab=clrb}
 C {lab_pin.sym} 270 2330 0 0 {name=l70s lab=vss}
 C {lab_pin.sym} 270 2300 0 0 {name=l70b lab=vss}
 T {series with M69} 290 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 2300 0 0 {name=M71 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2300 0 0 {name=M71 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 2270 0 0 {name=l71s lab=vdd}
 C {lab_pin.sym} 480 2300 0 0 {name=l71g lab=clrb}
 C {lab_pin.sym} 520 2330 0 0 {name=l71d lab=rh}
@@ -461,13 +461,13 @@ C {lab_pin.sym} 730 2300 0 0 {name=l72g lab=r}
 C {lab_pin.sym} 770 2330 0 0 {name=l72d lab=rh}
 C {lab_pin.sym} 770 2300 0 0 {name=l72b lab=vdd}
 T {holds rh high while r is low; min, it only keeps the level} 790 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2300 0 0 {name=M73 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2300 0 0 {name=M73 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 2270 0 0 {name=l73d lab=g2}
 C {lab_pin.sym} 980 2300 0 0 {name=l73g lab=rh}
 C {lab_pin.sym} 1020 2330 0 0 {name=l73s lab=vss}
 C {lab_pin.sym} 1020 2300 0 0 {name=l73b lab=vss}
 T {series with M41 and M42; the release: rh rises with the stack above already on} 1040 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 2300 0 0 {name=M74 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 2300 0 0 {name=M74 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 2270 0 0 {name=l74s lab=vdd}
 C {lab_pin.sym} 1230 2300 0 0 {name=l74g lab=rh}
 C {lab_pin.sym} 1270 2330 0 0 {name=l74d lab=r}
