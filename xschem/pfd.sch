@@ -6,7 +6,7 @@ S {}
 E {}
 T {pfd: tri-state phase-frequency detector. Two static flip-flops with D = 1 (master AOI latch M, slave AOI/NOR latch Q),
 set on the rising edge of ref (up) and fb (dn); r clears both. r rises when x = nand(qu, qd) falls: the set-to-reset path
-(nand, nand3, nor: about 200 ps at tt) is the up/dn overlap, longer than the pump's switch turn-on, so there is no dead zone.
+(nand, nand3, nor: up and dn both high for about 245 ps at tt) is the up/dn overlap, longer than the pump's switch turn-on, so there is no dead zone.
 r falls only once both flip-flops hold their cleared state (clrb = nand4 of the masters' and slaves' inverted nodes; rh
 latches r high until then), so an input still high can't set a flip-flop again after the release (T17).
 rstb = 0 forces r = 1 and holds both flops cleared. Outputs: up = inv(inv(q)), upb = inv(tg(q)); the always-on
@@ -239,7 +239,7 @@ C {lab_pin.sym} 730 1000 0 0 {name=l36g lab=r}
 C {lab_pin.sym} 770 1030 0 0 {name=l36d lab=qd}
 C {lab_pin.sym} 770 1000 0 0 {name=l36b lab=vdd}
 T {as M18} 790 950 0 0 0.2 0.2 {}
-T {reset: x = nand(qu, qd) starts it; r = nand3(rh, x, rstb); rh = nand(clrb, r) holds r high until clrb = nand4(mbu, qbu, mbd, qbd)
+T {reset: x = nand(qu, qd) starts it; r = nand3(x, rstb, rh); rh = nand(clrb, r) holds r high until clrb = nand4(mbu, qbu, mbd, qbd)
 falls, i.e. until both flip-flops, masters and slaves, are cleared (T17). No added delay in the set-to-reset path (about 200 ps).} 1000 880 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=M37 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 0 {name=l37d lab=x}
@@ -270,13 +270,13 @@ C {lab_pin.sym} 20 1220 0 0 {name=l41d lab=r}
 C {lab_pin.sym} -20 1250 0 0 {name=l41g lab=x}
 C {lab_pin.sym} 20 1280 0 0 {name=l41s lab=g1}
 C {lab_pin.sym} 20 1250 0 0 {name=l41b lab=vss}
-T {r = nand3(x, rstb, rh), r drives 10 gates (~19u): 3 in series of 8u; rh at the bottom, so r rising does not couple into it} 40 1200 0 0 0.2 0.2 {}
+T {r = nand3(x, rstb, rh); x on top at 6u, as in the old nand2, so x and r carry their old loads and the up/dn overlap stays 240-250 ps at tt} 40 1200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 1250 0 0 {name=M42 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 1220 0 0 {name=l42d lab=g1}
 C {lab_pin.sym} 230 1250 0 0 {name=l42g lab=rstb}
 C {lab_pin.sym} 270 1280 0 0 {name=l42s lab=g2}
 C {lab_pin.sym} 270 1250 0 0 {name=l42b lab=vss}
-T {series with M41} 290 1200 0 0 0.2 0.2 {}
+T {series with M41; 4u: the release waits for clrb anyway, so its speed is not timed, and less drain on the stack} 290 1200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1250 0 0 {name=M43 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1220 0 0 {name=l43s lab=vdd}
 C {lab_pin.sym} 480 1250 0 0 {name=l43g lab=x}
@@ -394,7 +394,7 @@ C {lab_pin.sym} 20 2020 0 0 {name=l61d lab=clrb}
 C {lab_pin.sym} -20 2050 0 0 {name=l61g lab=qbd}
 C {lab_pin.sym} 20 2080 0 0 {name=l61s lab=k1}
 C {lab_pin.sym} 20 2050 0 0 {name=l61b lab=vss}
-T {nand4: 4 in series; 1.2u keeps the load on the flip-flop nodes small (about 1.5 fF each); the stack sets a high threshold, so clrb falls only with all four near vdd} 40 2000 0 0 0.2 0.2 {}
+T {nand4: 4 in series of 1u, about 1.2 fF on each flip-flop node (qb is on the set path: +7 ps, the same on both sides); the stack sets a high threshold, so clrb falls only with all four near vdd} 40 2000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 2050 0 0 {name=M62 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 2020 0 0 {name=l62d lab=k1}
 C {lab_pin.sym} 230 2050 0 0 {name=l62g lab=qbu}
@@ -418,7 +418,7 @@ C {lab_pin.sym} 1020 2020 0 0 {name=l65s lab=vdd}
 C {lab_pin.sym} 980 2050 0 0 {name=l65g lab=qbd}
 C {lab_pin.sym} 1020 2080 0 0 {name=l65d lab=clrb}
 C {lab_pin.sym} 1020 2050 0 0 {name=l65b lab=vdd}
-T {nand4 pull-up: min; clrb has ~3 set-edge delays to rise before the next reset needs it} 1040 2000 0 0 0.2 0.2 {}
+T {nand4 pull-up: 0.4u; clrb rises on the first set edge and has ~3 gate delays before r rises} 1040 2000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 2050 0 0 {name=M66 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 2020 0 0 {name=l66s lab=vdd}
 C {lab_pin.sym} 1230 2050 0 0 {name=l66g lab=qbu}
@@ -442,7 +442,7 @@ C {lab_pin.sym} 20 2270 0 0 {name=l69d lab=rh}
 C {lab_pin.sym} -20 2300 0 0 {name=l69g lab=r}
 C {lab_pin.sym} 20 2330 0 0 {name=l69s lab=k4}
 C {lab_pin.sym} 20 2300 0 0 {name=l69b lab=vss}
-T {rh = nand(clrb, r): falls one gate after r rises, before x (two gates) rises again; 2u in series drives M73 and M74 (11u)} 40 2250 0 0 0.2 0.2 {}
+T {rh = nand(clrb, r): falls one gate after r rises, before x (two gates) rises again (about 40 ps to spare at tt); 1u in series drives M73 and M74 (5u) and keeps r light} 40 2250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 2300 0 0 {name=M70 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 2270 0 0 {name=l70d lab=k4}
 C {lab_pin.sym} 230 2300 0 0 {name=l70g lab=clrb}
@@ -454,7 +454,7 @@ C {lab_pin.sym} 520 2270 0 0 {name=l71s lab=vdd}
 C {lab_pin.sym} 480 2300 0 0 {name=l71g lab=clrb}
 C {lab_pin.sym} 520 2330 0 0 {name=l71d lab=rh}
 C {lab_pin.sym} 520 2300 0 0 {name=l71b lab=vdd}
-T {rh rise = the release: 2u against its 11u of gate load} 540 2250 0 0 0.2 0.2 {}
+T {rh rise = the release: 1u against its 5u of gate load} 540 2250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 2300 0 0 {name=M72 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 2270 0 0 {name=l72s lab=vdd}
 C {lab_pin.sym} 730 2300 0 0 {name=l72g lab=r}
@@ -466,13 +466,13 @@ C {lab_pin.sym} 1020 2270 0 0 {name=l73d lab=g2}
 C {lab_pin.sym} 980 2300 0 0 {name=l73g lab=rh}
 C {lab_pin.sym} 1020 2330 0 0 {name=l73s lab=vss}
 C {lab_pin.sym} 1020 2300 0 0 {name=l73b lab=vss}
-T {series with M41 and M42; the release: rh rises with the stack above already on} 1040 2250 0 0 0.2 0.2 {}
+T {series with M41 and M42 (4u); the release: rh rises with the stack above already on, and r rising does not couple into it at the bottom} 1040 2250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 2300 0 0 {name=M74 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 2270 0 0 {name=l74s lab=vdd}
 C {lab_pin.sym} 1230 2300 0 0 {name=l74g lab=rh}
 C {lab_pin.sym} 1270 2330 0 0 {name=l74d lab=r}
 C {lab_pin.sym} 1270 2300 0 0 {name=l74b lab=vdd}
-T {holds r high while rh is low: as M43} 1290 2250 0 0 0.2 0.2 {}
+T {holds r high while rh is low; 1u, a level only, light drain on r} 1290 2250 0 0 0.2 0.2 {}
 T {Wire loads (Radtank architecture, "Wire loads"): every net longer than a device pitch carries a cap_cpara
 (model cparasitic, follows the cap corner) of 0.1 fF/um of Metal2-Metal3 at its estimated route, at least 0.5 fF;
 beside each: net, estimated length, load. Supplies are straps and carry none; nor do the nets inside series stacks, which are shared diffusion (a1, b1, b3, c1, d1, d3, e1, g1, g2, k1-k4).} 2390 -300 0 0 0.25 0.25 {}

@@ -455,7 +455,9 @@ off_ok (1 when en = 0 holds vlo = vhi = 0 with vctrl at 0 and at vdd).
 Plain deck: signoff supplies the models, .temp, {vdd} and the cells pfd and cp. vctrl is held by a
 source at three points, 0.30 V, vdd/2 and vdd - 0.30 V. ref and fb run at 240 MHz with 50 ps edges;
 fb is offset by toff (toff > 0: fb late, ref leads, up wider). The net pump charge per cycle Q(toff)
-is the integral of the source's current over two settled cycles, halved.
+is the integral of the source's current over two settled cycles, halved. fb is a PWL source whose
+cycle k rises at 2 ns + k*tref + its offset; with every offset at toff it is the PULSE source it
+replaced (the same figures at tt).
 Per window point: Q at toff = 0, +100 ps and -100 ps gives the up and down currents as the slopes
 dQ/dtoff on either side (the pump's gain in lock); the zero of Q is first taken from Q(0) and the
 slope on its side, then refined by one run at that estimate and a secant through Q(0).
@@ -463,6 +465,17 @@ slope on its side, then refined by one run at that estimate and a secant through
   icp_*_ua    up and down currents at the low end (lo), vdd/2 (mid) and the high end (hi), code 01;
               icp_lo_ua, icp_mid_ua, icp_hi_ua are the means of up and down; icp_min_ua the least of the six
   leak_na     largest |vctrl current| with en = 0 over the three points (hold)
+Transfer (Radtank design review, T17), at vdd/2 only: the +100 ps and -100 ps runs go on after their
+window, fb held two cycles each at 300, 600 and 1000 ps (with the sign of the run); the second cycle
+of each is read, from half a cycle before its ref edge to half a cycle after. With Q(0) and Q(+-100 ps)
+from the settled runs, that is Q at -1000, -600, -300, -100, 0, 100, 300, 600 and 1000 ps.
+  transfer_err_pct    worst |Q - Icp*dt| / (Icp*max(|dt|, 150 ps)) x 100 over the nine offsets; Icp is
+                      icp_up_mid_ua for dt > 0, icp_dn_mid_ua for dt < 0, their mean at 0. The 150 ps
+                      floor: 20 % of Icp*150 ps is Icp*30 ps, the net charge that the static phase
+                      error row (30 ps) allows at lock, so near 0 the check is no tighter than that row
+  transfer_worst_ps   the offset of that worst error
+  transfer_monotonic  1 when Q rises at every step of the nine offsets, else 0
+  The nine charges (fC) are printed in run.log after the figures.
 Any failed run voids the whole deck (exit 1) before a figure is printed.
 ```
 
