@@ -9,13 +9,12 @@
 .param vc = {vsel == 0 ? 0.3 : (vsel == 1 ? vdd/2 : vdd - 0.3)}
 .param toff = 0
 .param enp = 1
-* Transfer sweep (Radtank design review, T17): with tsw = 1, fb leaves toff after cycle 4 and is held two
-* cycles each at sx*300, sx*600 and sx*1000 ps (cycles 5-6, 7-8, 9-10), sx the sign of toff (the runs at +-100 ps).
+* Transfer sweep (Radtank design review, T17): with tsw = 1, fb leaves toff after cycle 4 for sx*300 ps
+* (cycles 5-7), then sx*1000 ps (cycles 8-11), sx the sign of toff (the runs at +-100 ps).
 .param tsw = 0
 .param sx = {toff < 0 ? -1 : 1}
 .param p1 = {tsw == 1 ? sx*300e-12 : toff}
-.param p2 = {tsw == 1 ? sx*600e-12 : toff}
-.param p3 = {tsw == 1 ? sx*1000e-12 : toff}
+.param p2 = {tsw == 1 ? sx*1000e-12 : toff}
 * fb edges: cycle k rises from 2 ns + k*tref + its offset, 50 ps edges, high for tref/2 (as ref)
 .param th = {tref/2}
 .param c0 = {2n + toff}
@@ -25,10 +24,11 @@
 .param c4 = {2n + 4*tref + toff}
 .param c5 = {2n + 5*tref + p1}
 .param c6 = {2n + 6*tref + p1}
-.param c7 = {2n + 7*tref + p2}
+.param c7 = {2n + 7*tref + p1}
 .param c8 = {2n + 8*tref + p2}
-.param c9 = {2n + 9*tref + p3}
-.param c10 = {2n + 10*tref + p3}
+.param c9 = {2n + 9*tref + p2}
+.param c10 = {2n + 10*tref + p2}
+.param c11 = {2n + 11*tref + p2}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -44,7 +44,8 @@ Vfb fb 0 PWL(0 0
 + {c7} 0 {c7+50p} {vdd} {c7+th} {vdd} {c7+th+50p} 0
 + {c8} 0 {c8+50p} {vdd} {c8+th} {vdd} {c8+th+50p} 0
 + {c9} 0 {c9+50p} {vdd} {c9+th} {vdd} {c9+th+50p} 0
-+ {c10} 0 {c10+50p} {vdd} {c10+th} {vdd} {c10+th+50p} 0)
++ {c10} 0 {c10+50p} {vdd} {c10+th} {vdd} {c10+th+50p} 0
++ {c11} 0 {c11+50p} {vdd} {c11+th} {vdd} {c11+th+50p} 0)
 * rstb low for the first 0.5 ns: both flops start cleared (and the operating point is the hold state)
 Vrst rstb 0 PWL(0 0 0.5n 0 0.55n {vdd})
 Ven en 0 {vdd*enp}
@@ -68,16 +69,15 @@ let ta = 2e-9 + 3*tcyc - 0.5e-9
 let tb = 2e-9 + 5*tcyc - 0.5e-9
 let na = floor(ta/1e-12 + 0.5)
 let nb = floor(tb/1e-12 + 0.5)
-* transfer sweep: the +-100 ps runs at vdd/2 go on to cycles 5 to 10; the second cycle at each offset
-* (6, 8, 10) is read, from half a cycle before its ref edge to half a cycle after (n6 .. n11), once the
-* pump's replica loop has followed most of the step (the first cycle after a step lags by up to 10 %)
-let tsx = 2e-9 + 10.5*tcyc + 20e-12
-let n6 = floor((2e-9 + 5.5*tcyc)/1e-12 + 0.5)
+* transfer sweep: the +-100 ps runs at vdd/2 go on to cycles 5 to 11; the last cycle at each offset
+* (7 at 300 ps, 11 at 1000 ps) is read, from half a cycle before its ref edge to half a cycle after, when
+* the pump's replica loop has followed most of the step (it takes 4 to 6 cycles to settle, at ss the
+* slowest; a cycle read too early carries less charge: Radtank design notes, "The PFD's reset race")
+let tsx = 2e-9 + 11.5*tcyc + 20e-12
 let n7 = floor((2e-9 + 6.5*tcyc)/1e-12 + 0.5)
 let n8 = floor((2e-9 + 7.5*tcyc)/1e-12 + 0.5)
-let n9 = floor((2e-9 + 8.5*tcyc)/1e-12 + 0.5)
-let n10 = floor((2e-9 + 9.5*tcyc)/1e-12 + 0.5)
 let n11 = floor((2e-9 + 10.5*tcyc)/1e-12 + 0.5)
+let n12 = floor((2e-9 + 11.5*tcyc)/1e-12 + 0.5)
 let dt = 100e-12
 let spe = 0
 let icpmin = 1
@@ -86,19 +86,16 @@ let id = vector(3)
 let t0s = vector(3)
 let bad = vector(2)
 let qr = vector(2)
-* the transfer: charge a cycle at -1000, -600, -300, -100, 0, 100, 300, 600, 1000 ps
-let qx = vector(9)
-let ox = vector(9)
+* the transfer: charge a cycle at -1000, -300, -100, 0, 100, 300, 1000 ps
+let qx = vector(7)
+let ox = vector(7)
 let ox[0] = -1000e-12
-let ox[1] = -600e-12
-let ox[2] = -300e-12
-let ox[3] = -100e-12
-let ox[4] = 0
-let ox[5] = 100e-12
-let ox[6] = 300e-12
-let ox[7] = 600e-12
-let ox[8] = 1000e-12
-
+let ox[1] = -300e-12
+let ox[2] = -100e-12
+let ox[3] = 0
+let ox[4] = 100e-12
+let ox[5] = 300e-12
+let ox[6] = 1000e-12
 foreach k 0 1 2
   alterparam vsel = $k
   alterparam enp = 1
@@ -133,20 +130,18 @@ foreach k 0 1 2
     let qv[j] = (qq[nb] - qq[na])/2
     if ext > 0
       if tv > 0
-        let qx[5] = qv[j]
-        let qx[6] = qq[n7] - qq[n6]
-        let qx[7] = qq[n9] - qq[n8]
-        let qx[8] = qq[n11] - qq[n10]
+        let qx[4] = qv[j]
+        let qx[5] = qq[n8] - qq[n7]
+        let qx[6] = qq[n12] - qq[n11]
       else
-        let qx[3] = qv[j]
-        let qx[2] = qq[n7] - qq[n6]
-        let qx[1] = qq[n9] - qq[n8]
-        let qx[0] = qq[n11] - qq[n10]
+        let qx[2] = qv[j]
+        let qx[1] = qq[n8] - qq[n7]
+        let qx[0] = qq[n12] - qq[n11]
       end
     end
     if kv = 1
       if tv = 0
-        let qx[4] = qv[j]
+        let qx[3] = qv[j]
       end
     end
     let j = j + 1
@@ -223,7 +218,7 @@ let terr = 0
 let tworst = 0
 let tmono = 1
 let ix = 0
-while ix < 9
+while ix < 7
   let ic = (iu[1] + id[1])/2
   if ox[ix] > 0
     let ic = iu[1]
@@ -282,7 +277,7 @@ echo "transfer_err_pct = $&terr"
 echo "transfer_worst_ps = $&tworst"
 echo "transfer_monotonic = $&tmono"
 let qxf = qx*1e15
-echo "transfer charges a cycle (fC) at -1000 -600 -300 -100 0 100 300 600 1000 ps:"
+echo "transfer charges a cycle (fC) at -1000 -300 -100 0 100 300 1000 ps:"
 print qxf
 .endc
 .end

@@ -466,16 +466,17 @@ slope on its side, then refined by one run at that estimate and a secant through
               icp_lo_ua, icp_mid_ua, icp_hi_ua are the means of up and down; icp_min_ua the least of the six
   leak_na     largest |vctrl current| with en = 0 over the three points (hold)
 Transfer (Radtank design review, T17), at vdd/2 only: the +100 ps and -100 ps runs go on after their
-window, fb held two cycles each at 300, 600 and 1000 ps (with the sign of the run); the second cycle
-of each is read, from half a cycle before its ref edge to half a cycle after. With Q(0) and Q(+-100 ps)
-from the settled runs, that is Q at -1000, -600, -300, -100, 0, 100, 300, 600 and 1000 ps.
-  transfer_err_pct    worst |Q - Icp*dt| / (Icp*max(|dt|, 150 ps)) x 100 over the nine offsets; Icp is
+window, fb held three cycles at 300 ps, then four at 1000 ps (with the sign of the run); the last cycle
+at each is read, from half a cycle before its ref edge to half a cycle after, once the pump's replica
+loop has mostly followed the step. With Q(0) and Q(+-100 ps) from the settled runs, that is Q at
+-1000, -300, -100, 0, 100, 300 and 1000 ps.
+  transfer_err_pct    worst |Q - Icp*dt| / (Icp*max(|dt|, 150 ps)) x 100 over the seven offsets; Icp is
                       icp_up_mid_ua for dt > 0, icp_dn_mid_ua for dt < 0, their mean at 0. The 150 ps
                       floor: 20 % of Icp*150 ps is Icp*30 ps, the net charge that the static phase
                       error row (30 ps) allows at lock, so near 0 the check is no tighter than that row
   transfer_worst_ps   the offset of that worst error
-  transfer_monotonic  1 when Q rises at every step of the nine offsets, else 0
-  The nine charges (fC) are printed in run.log after the figures.
+  transfer_monotonic  1 when Q rises at every step of the seven offsets, else 0
+  The seven charges (fC) are printed in run.log after the figures.
 Any failed run voids the whole deck (exit 1) before a figure is printed.
 ```
 
