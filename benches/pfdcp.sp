@@ -212,11 +212,16 @@ foreach k 0 1 2
 end
 
 * transfer (T17): each cycle's charge against Icp*dt, Icp the pump's current on that side at vdd/2 (up for
-* ref leading, down for fb leading, the gains in lock above). Below 150 ps the judged error is taken against
-* Icp*150 ps: 20 % of it is Icp*30 ps, the charge of the static phase error that its own row allows.
+* ref leading, down for fb leading, the gains in lock above). Below 150 ps the error is taken against
+* Imax*150 ps, Imax the larger of the two: 20 % of it is Imax*30 ps, the most net charge at lock that the
+* static phase error row (30 ps) allows, so near 0 the check is never tighter than that row.
 let terr = 0
 let tworst = 0
 let tmono = 1
+let imax = iu[1]
+if id[1] > imax
+  let imax = id[1]
+end
 let ix = 0
 while ix < 7
   let ic = (iu[1] + id[1])/2
@@ -226,11 +231,11 @@ while ix < 7
   if ox[ix] < 0
     let ic = id[1]
   end
-  let span = abs(ox[ix])
-  if span < 150e-12
-    let span = 150e-12
+  let den = ic*abs(ox[ix])
+  if abs(ox[ix]) < 150e-12
+    let den = imax*150e-12
   end
-  let e = abs(qx[ix] - ic*ox[ix])/(ic*span)*100
+  let e = abs(qx[ix] - ic*ox[ix])/den*100
   if e > terr
     let terr = e
     let tworst = ox[ix]*1e12

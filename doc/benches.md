@@ -470,10 +470,11 @@ window, fb held three cycles at 300 ps, then four at 1000 ps (with the sign of t
 at each is read, from half a cycle before its ref edge to half a cycle after, once the pump's replica
 loop has mostly followed the step. With Q(0) and Q(+-100 ps) from the settled runs, that is Q at
 -1000, -300, -100, 0, 100, 300 and 1000 ps.
-  transfer_err_pct    worst |Q - Icp*dt| / (Icp*max(|dt|, 150 ps)) x 100 over the seven offsets; Icp is
-                      icp_up_mid_ua for dt > 0, icp_dn_mid_ua for dt < 0, their mean at 0. The 150 ps
-                      floor: 20 % of Icp*150 ps is Icp*30 ps, the net charge that the static phase
-                      error row (30 ps) allows at lock, so near 0 the check is no tighter than that row
+  transfer_err_pct    worst |Q - Icp*dt| / (Icp*|dt|) x 100 over the seven offsets; Icp is icp_up_mid_ua
+                      for dt > 0, icp_dn_mid_ua for dt < 0, their mean at 0. Below 150 ps the error is
+                      taken against Imax*150 ps (Imax the larger of the two): 20 % of it is Imax*30 ps,
+                      the most net charge at lock that the static phase error row (30 ps) allows, so
+                      near 0 the check is never tighter than that row
   transfer_worst_ps   the offset of that worst error
   transfer_monotonic  1 when Q rises at every step of the seven offsets, else 0
   The seven charges (fC) are printed in run.log after the figures.

@@ -253,6 +253,93 @@ Scratch deck, tt: the PFD draws 94 µW at 240 MHz; the pump draws 0.87 mW, witho
 bias block; the preset takes a 35 pF filter from 0 V to 90% of vdd/2 in 0.36 µs and to 98.5% in
 1 µs.
 
+### The PFD's reset race and the transfer check (Radtank design review, T17)
+
+**The failure, reproduced.** `signoff sim signoff/radtank.toml pfdcp --corner tt --samples 30 -j 2` at
+commit e6b776e (the PFD before this fix; the samples are `tt_sample_1` to `tt_sample_30`, each run with
+`.option seed=N`): sample 8 prints icp_dn_lo / mid / hi = 10440 / 10438 / 10305 µA and spe_ps 25.11;
+the other 29 samples 631-756 µA and 4.08-20.97 ps. A scratch deck (sample 8's cells and seed, tt, fb
+100 ps ahead of ref every cycle) shows the race: r rises about 325 ps after the ref edge and falls
+again some 175 ps later, as soon as qu's fall raises x = nand(qu, qd); by then qbd has reached only
+0.38 V (its pull-up is two 1.6 µm PMOS in series, against the 0.4 µm hold device on qd) and qd is at
+0.28 V; the slave sits near 0.6 V for 200 ps and resolves to set, so dn stays high until the next
+reset: -0.73 to -1.31 pC a cycle where -0.075 pC is due. The pump plays no part: the same seed with
+three dummy devices between the PFD and the pump (which moves every pump device's mismatch draw)
+fails alike (-0.77 to -1.37 pC a cycle). **Cause:** the reset ended when either flip-flop's output
+fell, not when both flip-flops held their cleared state.
+
+**Fix.** The reset's release waits for completion: clrb = nand4(mbu, qbu, mbd, qbd) falls only when
+both masters (mb high) and both slaves (qb high) hold the cleared state, which an input still high
+can no longer set; rh = nand(clrb, r) latches r high from its rise until then; r = nand3(x, rstb, rh).
+r still rises through x as before, so the up/dn overlap (the reset delay that the pump's turn-on
+needs) is unchanged: 246 ps at tt against 240 ps before (up above vdd/2 at zero offset, nominal,
+scratch deck); r is now held about 450 ps. With the old 60 devices first in the netlist (so that they
+draw the old sample 8's mismatch) and the 14 new ones after them, seed 8, fb 100 ps ahead: -79 to
+-87 fC a cycle (scratch deck). In the bench the new devices draw their mismatch before the pump's
+(the kit's agauss draws follow the netlist), so sample N after the fix is not sample N before it:
+compare the spread, not sample by sample (spe at tt, 30 samples: mean 11.5 ps, sd 5.6, against
+11.1 and 4.4 over the old 29 good samples).
+
+**Design failures on the way.**
+
+1. *rh at the top of r's series stack.* Symptom (scratch deck, sample 8, tt): r's rise coupled
+   through that device's gate-drain capacitance and lifted rh to 1.51 V; rh fell only about 150 ps
+   after r rose, as x rose again, and r sagged. Fix: rh at the bottom of the stack, where r's swing
+   does not reach it; its nand made stronger for its load.
+2. *The overlap grew to 273 ps* (first sizing: three 8 µm devices in r's stack, rh's nand 2 µm, the
+   nand4 1.2 / 0.6 µm). Symptom: `signoff sim ... pfdcp --corner tt --samples 30` at 37bcfc3: the
+   pump's gains in lock fell (icp_up_mid_ua 717-774 against 747-841) and spe reached 25.8 ps. Cause:
+   x and r carried the new gates' load (r rose 28 ps later), and the nand4 slowed the set path.
+   Fix: x's device in r's stack back to the old 6 µm, the rest of the stack 4 µm (the release is no
+   longer timed), rh's nand 1 µm against its 5 µm load, the nand4 1 / 0.4 µm: 246 ps.
+3. *The transfer read one cycle after each step.* Symptom: with the check first written so (the
+   ±100 ps runs carried on one cycle each at 300, 600 and 1000 ps), the old PFD's good samples read
+   18.9-21.6 % (tt, samples 1-7, the bench of 37bcfc3 on a copy with the old schematic). Cause: a
+   step of the offset moves the pump's dump node by Icp·Δt over its 2 pF, and the replica loop takes
+   4 to 6 cycles (ss the slowest) to restore it, during which the source current lags: at +300 ps
+   the first cycle carries 190 fC, the settled cycle 213 fC (tt, sample 1, scratch deck of settled
+   runs); at ss sample 5, 1000 ps from rest: -539, -529, -546, -577, -602, -614, -616 fC over seven
+   cycles. Two cycles a point (300, 600, 1000 ps): ss, 10 samples at 2c2ea25: 17.7-22.0 %, three
+   over 20. Fix: 600 ps dropped, three cycles at 300 ps and four at 1000 ps, the last read: ss,
+   10 samples: 13.7-18.7 % (below). The check still reads 2-4 % short of the fully settled charge at
+   ss; settling every point fully would cost about three times the cycles.
+4. *A longer overlap, to bring the pump's gain in lock nearer its large-offset current* (tried, not
+   kept). The gain in lock (icp_*_mid, 0-100 ps) is 1.17-1.35 times the pump's DC current, and falls
+   with a longer overlap. ss nominal, `signoff sim ... pfdcp --corner ss --samples 0`: as built
+   spe 6.2 ps, transfer 18.1 % (two-cycle reading); r's pull-up from x cut to 1.5 µm (a slower r):
+   14.1 ps, 14.4 %; two inverters between x and r (about 50 ps more overlap): 10.6 ps, 14.4 %. Each
+   shifts every zero of net charge by 5-9 ps (the up and down currents differ during the overlap),
+   which the static phase error row (27.3 ps at ss sample 8 as built) can't take. Not kept.
+
+**The transfer check** (bench pfdcp; Radtank benches document, "PFD and pump bench"). At vdd/2 the
++100 ps and -100 ps runs, after the two cycles they are read over, go on three cycles at ±300 ps and
+four at ±1000 ps; the last cycle of each is read, half a cycle either side of its ref edge. With
+Q(0) and Q(±100 ps) from the settled runs that gives seven points over ±1 ns. Icp is the bench's own
+gain in lock on the offset's side (icp_up_mid_ua for Δt > 0, icp_dn_mid_ua for Δt < 0, their mean at
+0). transfer_err_pct = max |Q − Icp·Δt| / (Icp·max(|Δt|, 150 ps)) × 100: below 150 ps the error is
+taken against Icp·150 ps, whose 20 % is Icp·30 ps, the net charge at lock that the static phase
+error row (30 ps) already allows; the floor is no wider than that row. transfer_monotonic is 1 when
+Q rises at every step. On the old PFD, sample 8 reads 86.0 % and 0 (first form of the check, tt,
+samples 1-8, a copy with the old schematic); the final form's run on the old schematic is below.
+
+**Runs** (schematic, code 01, `-j 2` with RT_NPROC=2; the rows pfd_transfer_error ≤ 20 % and
+pfd_transfer_monotonic ≥ 1 on 6 samples a corner in CI; these runs are longer, outside CI):
+
+| run | commit | transfer_err_pct (worst sample, its offset) | monotonic | spe_ps | icp_up / dn mid (µA) |
+|---|---|---|---|---|---|
+| `signoff sim signoff/radtank.toml pfdcp --corner tt --samples 30 -j 2` | 0b0b8d8 | 9.95-16.50 (26, -100 ps) | 30 of 30 | 3.89-26.74 | 757-824 / 671-732 |
+| `... --corner ss --samples 10 -j 2` | 0b0b8d8 | 13.74-18.71 (5, -1000 ps) | 10 of 10 | 8.72-27.32 | 795-845 / 698-748 |
+| `... --corner ff --samples 10 -j 2` | 0b0b8d8 | 7.75-11.29 (3, +1000 ps) | 10 of 10 | 5.35-17.30 | 741-803 / 655-716 |
+| the same tt run, samples 1-6 (CI's) | 0b0b8d8 | 10.39-14.44 | 6 of 6 | 4.22-10.96 | |
+| ss, samples 1-6 | 0b0b8d8 | 14.56-18.71 | 6 of 6 | 8.72-16.97 | |
+| ff, samples 1-6 | 0b0b8d8 | 7.96-11.29 | 6 of 6 | 5.35-17.30 | |
+| old PFD (e6b776e's schematic) with 0b0b8d8's bench, tt, 30 samples, on a copy | 0b0b8d8 | OLD30_ERR | OLD30_MONO | | |
+
+Nominal (`--samples 0`, 0b0b8d8): ss transfer 15.73 %, spe 6.20 ps. The worst error sits at ±1000 ps
+or ±300 ps in every sample but two (tt samples 26 and 8 at -100 and +300 ps, inside the floor
+there): the pump's charge per ps at large offsets (0.60-0.65 mA down, 0.71-0.87 mA up, settled) is
+below its gain in lock, most at ss, where the check keeps 1.3 % to its row (sample 5).
+
 ## Reference buffer, filter, window comparators, bias (refbuf, lpf, vwin, bias)
 
 - **bias: CTAT trim resistor killed the reference.** A resistor Rc was put from the beta multiplier's
