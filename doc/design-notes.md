@@ -259,8 +259,8 @@ bias block; the preset takes a 35 pF filter from 0 V to 90% of vdd/2 in 0.36 µs
 commit e6b776e (the PFD before this fix; the samples are `tt_sample_1` to `tt_sample_30`, each run with
 `.option seed=N`): sample 8 prints icp_dn_lo / mid / hi = 10440 / 10438 / 10305 µA and spe_ps 25.11;
 the other 29 samples 631-756 µA and 4.08-20.97 ps. A scratch deck (sample 8's cells and seed, tt, fb
-100 ps ahead of ref every cycle) shows the race: r rises about 325 ps after the ref edge and falls
-again some 175 ps later, as soon as qu's fall raises x = nand(qu, qd); by then qbd has reached only
+100 ps ahead of ref every cycle) shows the race: r rises about 300 ps after the ref edge and falls
+again some 190 ps later, as soon as qu's fall raises x = nand(qu, qd); by then qbd has reached only
 0.38 V (its pull-up is two 1.6 µm PMOS in series, against the 0.4 µm hold device on qd) and qd is at
 0.28 V; the slave sits near 0.6 V for 200 ps and resolves to set, so dn stays high until the next
 reset: -0.73 to -1.31 pC a cycle where -0.075 pC is due. The pump plays no part: the same seed with
@@ -293,8 +293,8 @@ compare the spread, not sample by sample (spe at tt, 30 samples: mean 11.5 ps, s
    Fix: x's device in r's stack back to the old 6 µm, the rest of the stack 4 µm (the release is no
    longer timed), rh's nand 1 µm against its 5 µm load, the nand4 1 / 0.4 µm: 246 ps.
 3. *The transfer read one cycle after each step.* Symptom: with the check first written so (the
-   ±100 ps runs carried on one cycle each at 300, 600 and 1000 ps), the old PFD's good samples read
-   18.9-21.6 % (tt, samples 1-7, the bench of 37bcfc3 on a copy with the old schematic). Cause: a
+   ±100 ps runs carried on one cycle each at 300, 600 and 1000 ps; never committed), the old PFD's
+   good samples read 18.9-21.6 % (tt, samples 1-7, on a copy of the tree with the old schematic). Cause: a
    step of the offset moves the pump's dump node by Icp·Δt over its 2 pF, and the replica loop takes
    4 to 6 cycles (ss the slowest) to restore it, during which the source current lags: at +300 ps
    the first cycle carries 190 fC, the settled cycle 213 fC (tt, sample 1, scratch deck of settled
@@ -304,11 +304,11 @@ compare the spread, not sample by sample (spe at tt, 30 samples: mean 11.5 ps, s
    10 samples: 13.7-18.7 % (below). The check still reads 2-4 % short of the fully settled charge at
    ss; settling every point fully would cost about three times the cycles.
 4. *A longer overlap, to bring the pump's gain in lock nearer its large-offset current* (tried, not
-   kept). The gain in lock (icp_*_mid, 0-100 ps) is 1.17-1.35 times the pump's DC current, and falls
-   with a longer overlap. ss nominal, `signoff sim ... pfdcp --corner ss --samples 0`: as built
+   kept). The gain in lock (icp_*_mid, 0-100 ps) is 1.09-1.41 times the 0.6 mA the pump mirrors, and
+   falls with a longer overlap. ss nominal, `signoff sim ... pfdcp --corner ss --samples 0`: as built
    spe 6.2 ps, transfer 18.1 % (two-cycle reading); r's pull-up from x cut to 1.5 µm (a slower r):
    14.1 ps, 14.4 %; two inverters between x and r (about 50 ps more overlap): 10.6 ps, 14.4 %. Each
-   shifts every zero of net charge by 5-9 ps (the up and down currents differ during the overlap),
+   shifts every zero of net charge by 5-12 ps (the up and down currents differ during the overlap),
    which the static phase error row (27.3 ps at ss sample 8 as built) can't take. Not kept.
 
 **The transfer check** (bench pfdcp; Radtank benches document, "PFD and pump bench"). At vdd/2 the
@@ -317,28 +317,52 @@ four at ±1000 ps; the last cycle of each is read, half a cycle either side of i
 Q(0) and Q(±100 ps) from the settled runs that gives seven points over ±1 ns. Icp is the bench's own
 gain in lock on the offset's side (icp_up_mid_ua for Δt > 0, icp_dn_mid_ua for Δt < 0, their mean at
 0). transfer_err_pct = max |Q − Icp·Δt| / (Icp·max(|Δt|, 150 ps)) × 100: below 150 ps the error is
-taken against Icp·150 ps, whose 20 % is Icp·30 ps, the net charge at lock that the static phase
-error row (30 ps) already allows; the floor is no wider than that row. transfer_monotonic is 1 when
-Q rises at every step. On the old PFD, sample 8 reads 86.0 % and 0 (first form of the check, tt,
-samples 1-8, a copy with the old schematic); the final form's run on the old schematic is below.
+taken against Imax·150 ps (Imax the larger of the two gains), whose 20 % is Imax·30 ps, the most net
+charge at lock that the static phase error row (30 ps) allows: near 0 the check is never tighter
+than that row, and no wider (T17's extra charge, about 1.4 pC a cycle, is some 60 times the
+24 fC that the floor lets pass). transfer_monotonic is 1 when
+Q rises at every step. On the old PFD, sample 8 reads 86.0 % and 0 in the check's uncommitted first
+form (tt, samples 1-8, a copy of the tree with the old schematic); the later form's run on the old
+schematic is below.
 
-**Runs** (schematic, code 01, `-j 2` with RT_NPROC=2; the rows pfd_transfer_error ≤ 20 % and
-pfd_transfer_monotonic ≥ 1 on 6 samples a corner in CI; these runs are longer, outside CI):
+**Runs** (schematic, code 01, `-j 2` with RT_NPROC=2, at commit 2a8cdc3 unless named; CI holds the
+rows pfd_transfer_error ≤ 20 % and pfd_transfer_monotonic ≥ 1 on its 6 samples a corner; these runs
+are longer and outside CI):
 
-| run | commit | transfer_err_pct (worst sample, its offset) | monotonic | spe_ps | icp_up / dn mid (µA) |
+| run | transfer_err_pct (worst: sample, offset) | monotonic | spe_ps | icp_up / dn mid (µA) | CPU-s |
 |---|---|---|---|---|---|
-| `signoff sim signoff/radtank.toml pfdcp --corner tt --samples 30 -j 2` | 0b0b8d8 | 9.95-16.50 (26, -100 ps) | 30 of 30 | 3.89-26.74 | 757-824 / 671-732 |
-| `... --corner ss --samples 10 -j 2` | 0b0b8d8 | 13.74-18.71 (5, -1000 ps) | 10 of 10 | 8.72-27.32 | 795-845 / 698-748 |
-| `... --corner ff --samples 10 -j 2` | 0b0b8d8 | 7.75-11.29 (3, +1000 ps) | 10 of 10 | 5.35-17.30 | 741-803 / 655-716 |
-| the same tt run, samples 1-6 (CI's) | 0b0b8d8 | 10.39-14.44 | 6 of 6 | 4.22-10.96 | |
-| ss, samples 1-6 | 0b0b8d8 | 14.56-18.71 | 6 of 6 | 8.72-16.97 | |
-| ff, samples 1-6 | 0b0b8d8 | 7.96-11.29 | 6 of 6 | 5.35-17.30 | |
-| old PFD (e6b776e's schematic) with 0b0b8d8's bench, tt, 30 samples, on a copy | 0b0b8d8 | OLD30_ERR | OLD30_MONO | | |
+| `signoff sim signoff/radtank.toml pfdcp --corner tt --samples 30 -j 2` | 9.95-15.17 (17, -1000 ps) | 30 of 30 | 3.89-26.74 | 757-824 / 671-732 | 1265 |
+| `... --corner ss --samples 10 -j 2` | 13.74-18.71 (5, -1000 ps) | 10 of 10 | 8.72-27.32 | 795-845 / 698-748 | 420 |
+| `... --corner ff --samples 10 -j 2` | 7.75-11.29 (3, +1000 ps) | 10 of 10 | 5.35-17.30 | 741-803 / 655-716 | 396 |
+| the tt run's samples 1-6 (CI's) | 10.39-14.44 | 6 of 6 | 4.22-10.96 | | |
+| the ss run's samples 1-6 | 14.56-18.71 | 6 of 6 | 8.72-16.97 | | |
+| the ff run's samples 1-6 | 7.96-11.29 | 6 of 6 | 5.35-17.30 | | |
+| the old PFD (e6b776e's schematic) with 0b0b8d8's bench, tt, 30 samples, on a copy of the tree | sample 8: 85.96 (-1000 ps); the other 29: 11.20-16.86 | 30 of 30 | 4.08-25.11 | | 1103 |
 
-Nominal (`--samples 0`, 0b0b8d8): ss transfer 15.73 %, spe 6.20 ps. The worst error sits at ±1000 ps
-or ±300 ps in every sample but two (tt samples 26 and 8 at -100 and +300 ps, inside the floor
-there): the pump's charge per ps at large offsets (0.60-0.65 mA down, 0.71-0.87 mA up, settled) is
-below its gain in lock, most at ss, where the check keeps 1.3 % to its row (sample 5).
+On the old PFD the check fails sample 8 alone, by its error: its charges at -1000, -300 and -100 ps
+are -1465, -1464 and -1060 fC (against about -700, -210 and -70), which still rise by 0.8 fC from
+-1000 to -300 ps, so monotonic alone would not have caught it. Samples 1-6, the ones CI runs, never
+meet the race on the old PFD either: the check in CI guards the samples it runs, and the 30-sample
+run above is where T17 shows. The worst error sits at ±1000 or ±300 ps in every sample but one (tt
+sample 26, at 0, inside the floor): the pump's settled charge per ps (0.59-0.71 mA down, 0.68-0.91 mA
+up at ±300 ps and ±1 ns over these runs) differs from its gain in lock, which is 1.09-1.41 times the
+0.6 mA it mirrors, most at ss, where the check keeps 1.3 % to its row (sample 5). That is the pump's
+switching and its replica loop, not the PFD: under the same check the old PFD's 29 good samples read
+11.2-16.9 % at tt, the new PFD's 30 samples 9.95-15.2 %.
+
+**CPU.** CI's six samples a corner, the tree of e6b776e (old PFD, old bench) and 2a8cdc3 run side by
+side on copies of the tree (`/usr/bin/time signoff sim signoff/radtank.toml pfdcp --corner C --samples 6
+-j 1`, RT_NPROC=1, one process each): tt 203.6 → 275.9 CPU-s, ss 211.5 → 272.2, ff 218.5 → 289.1;
+632 → 837 CPU-s over the 18 samples, +3.4 CPU-minutes (+32 %), above the brief's 2.5. Nominal pairs
+(`--samples 0`) put the new PFD alone within a second of the old one a sample (tt 32.6 against
+31.5 s, ss 33.8 against 36.5, ff 33.6 against 31.9), so the added time is the transfer's fourteen
+cycles. Fewer cycles a point read the pump before it settles and miss 20 % at ss (item 3 above):
+two at 300 ps and two at 1000 ps would save about a third of it.
+
+**The loop with this PFD.** `signoff sim signoff/radtank.toml loop --corner tt` at 2a8cdc3 (558 CPU-s,
+RT_NPROC=2): settle_wander_ps 1.388, settle_offset_ps 7.286, model_error_pct 5.276, count_error 0,
+correction_ok 1, phi0_ps -345.65, vctrl 0.133-0.711 V (CI-16 at tt, before the fix, as the Radtank datasheet gives them: 1.354, 7.94);
+the run exits 1 on the project's row wake_phase alone (301.03 ps, as in CI-16; on the pending list).
 
 ## Reference buffer, filter, window comparators, bias (refbuf, lpf, vwin, bias)
 
