@@ -72,7 +72,7 @@ let nb = floor(tb/1e-12 + 0.5)
 * transfer sweep: the +-100 ps runs at vdd/2 go on to cycles 5 to 11; the last cycle at each offset
 * (7 at 300 ps, 11 at 1000 ps) is read, from half a cycle before its ref edge to half a cycle after, when
 * the pump's replica loop has followed most of the step (it takes 4 to 6 cycles to settle, at ss the
-* slowest; a cycle read too early carries less charge: Radtank design notes, "The PFD's reset race")
+* slowest; a cycle read too early carries less charge: Radtank design notes, "The PFD's reset race and the transfer check")
 let tsx = 2e-9 + 11.5*tcyc + 20e-12
 let n7 = floor((2e-9 + 6.5*tcyc)/1e-12 + 0.5)
 let n8 = floor((2e-9 + 7.5*tcyc)/1e-12 + 0.5)
