@@ -337,7 +337,7 @@ are longer and outside CI):
 | the tt run's samples 1-6 (CI's) | 10.39-14.44 | 6 of 6 | 4.22-10.96 | | |
 | the ss run's samples 1-6 | 14.56-18.71 | 6 of 6 | 8.72-16.97 | | |
 | the ff run's samples 1-6 | 7.96-11.29 | 6 of 6 | 5.35-17.30 | | |
-| the old PFD (e6b776e's schematic) with 0b0b8d8's bench, tt, 30 samples, on a copy of the tree | sample 8: 85.96 (-1000 ps); the other 29: 11.20-16.86 | 30 of 30 | 4.08-25.11 | | 1103 |
+| the old PFD (e6b776e's schematic) with this bench, tt, 30 samples, on a copy of the tree | sample 8: 85.96 (-1000 ps); the other 29: 11.20-16.86 | 30 of 30 | 4.08-25.11 | | 1158 |
 
 On the old PFD the check fails sample 8 alone, by its error: its charges at -1000, -300 and -100 ps
 are -1465, -1464 and -1060 fC (against about -700, -210 and -70), which still rise by 0.8 fC from
