@@ -201,25 +201,25 @@ built, with the issue's part that builds them.
      - high
      - The pump's standby state (cp MB1–MB8, R7, R8): a detector on ibias clamps vbp to vdd, ties dump, sp and sn to a 3/4-vdd divider that is on only in standby, and takes Cc off vbp so that it keeps vbp's operating value for the wake; the preset gate's PMOS well on vdd.
      - bench ``hold`` (bias, pump, filter, window comparators and the oscillator's varactors through the standby sequence, every corner), row hold_droop (−5..5 nA); a 100 µs run at ss, 125 °C and the 125 °C crossings outside CI
-     - @T1STATE@
+     - met on the schematic: droop_na 0.69 / 3.12 / 2.24 nA (worst of three lock points) at tt / ss / ff (signoff sim at 43561b3), in CI-19 as row hold_droop; a 100 µs run at ss, 125 °C shows no slow node (the current moves by at most 0.44 nA from 3 to 100 µs, from vwin); at ff, 125 °C 11.43 nA at 0.30 V, 6.75 nA of it the varactors (pending list, hold-ff-hot)
    * - T2
      - Locked at 246.875 MHz, a +1 % reference step the band can't reach: each slip pulls vctrl below vhi for 3 clk, which restarts the railed timer; locked stays high.
      - high
-     - @T2FIX@
-     - @T2COV@
-     - @T2STATE@
+     - Each rail's timer counts up on a clk cycle at the rail and down on a cycle off it, so a slip's short excursion does not restart it; railed for 2 µs loses lock and steps the band toward the rail.
+     - logic bench cases ref_step_246.875_up_tt and ref_step_237.5_down_tt (±1 % reference steps the locked band can't follow)
+     - met: logic bench at a044ff1 (0 failures of 32), lol rises 2.13-2.24 µs after the step and the band steps; the old controller kept locked high after +1 % at 246.875 MHz (the review's case); in CI-19
    * - T3
      - vlo and vhi both high: the controller searches again about four times in 100 µs, forever, with lol = 0.
      - medium
-     - @T3FIX@
-     - @T3COV@
-     - @T3STATE@
+     - vlo and vhi high together for 8 clk (checked after the bias wait and after a wake's wait) set cmp_fail (STAT2) and stop in state 11.
+     - logic bench cases cmp_stuck_reset_tt and cmp_stuck_locked_tt
+     - met: logic bench at a044ff1; in CI-19
    * - T4
      - SHIFT reads back the working value: writing 3 reads 0 until the next search.
      - low
-     - @T4FIX@
-     - @T4COV@
-     - @T4STATE@
+     - Every writable register reads back what was written: SHIFT the host's value (the working shift in SHIFTW), CTRL bits 2:0, WKCODE.
+     - logic bench case readback_tt (every writable register)
+     - met: logic bench at a044ff1; in CI-19
    * - T5
      - The release's first fb edge lands −86..+301 ps at tt, +360..+747 at ss, −324..+63 at ff: the chain's delay below the ILFD spreads about 700 ps over the corners.
      - high
@@ -231,7 +231,7 @@ built, with the issue's part that builds them.
      - medium
      - Relock takes the hold bench's droop at its corner, run afresh by the model bench (doubled, its sign kept), in place of 5 nA of either sign; relock from either window threshold printed as information (relock_rail_us); the logic's band check at a railed wake (T2–T4's change).
      - model bench: relock_us (row relock), relock_droop_mv, relock_rail_us; logic bench's railed-wake case
-     - @T6STATE@
+     - met in the model: relock 0.780 / 0.917 / 0.834 µs at tt / ss / ff with the measured droop (signoff sim of 24c6a33 with the parse branch's readers); from a window threshold relock_rail_us 1.089 / 1.120 / 0.918 µs (information), and the logic does a band check first at a wake with vlo or vhi set (state 12, case wake_railed_tt, logic bench at a044ff1); in CI-19
    * - T7
      - The divider's free-running table at ss is 5 % off on codes 8–15 (two decks, the tank not settled).
      - high
@@ -295,9 +295,9 @@ built, with the issue's part that builds them.
    * - T17
      - In one of 30 mismatch samples at tt, with fb 100 ps ahead, the down flip-flop sets again after its reset and dn stays high for 3.9 ns.
      - high
-     - @T17FIX@
-     - @T17COV@
-     - @T17STATE@
+     - The reset is released only once both flip-flops hold their cleared state (clrb, a NAND4 of both masters' and slaves' inverted nodes; the latch rh holds the reset until then); the set-to-reset path and the up/dn overlap (246 ps at tt) are unchanged.
+     - pfdcp's net charge against the offset over ±1 ns at vdd/2 (seven offsets): rows pfd_transfer_error (≤ 20 %) and pfd_transfer_monotonic on 6 samples a corner; 30 samples at tt and 10 at ss and ff outside CI (Radtank design notes, "The PFD's reset race and the transfer check")
+     - met in signoff sim at 2a8cdc3: tt 9.95-15.17 % (30 samples), ss 13.74-18.71 % (10), ff 7.75-11.29 % (10), every sample monotonic; the old PFD fails sample 8 at tt (85.96 %); in CI-19 on its 6 samples a corner
    * - T18
      - ``make loop`` stopped with make's error at its first missed row (wake_phase), so loop_full, vco and the plots never ran.
      - medium
