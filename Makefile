@@ -7,7 +7,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: netlists signoff check loop swaps sweeps benches model logic flow flow-png seeds layout pex layout-png clean
+.PHONY: netlists signoff check loop swaps sweeps crossings benches model logic flow flow-png seeds layout pex layout-png clean
 netlists: $(NETLISTS)
 
 build/%.spice: xschem/%.sch xschem/xschemrc
@@ -95,6 +95,12 @@ swaps: netlists
 	python3 -m benches.swaps
 
 sweeps: swaps
+
+# The model bench at the crossings of process, temperature and supply (each corner at -40 and 125 C,
+# 1.14 and 1.26 V), outside CI: relock, cold start, peaking and bandwidth at every point (Radtank
+# design review, T12 and T16). Its table: build/crossings/spec/table.md.
+crossings: netlists layout pex
+	signoff sim signoff/radtank.toml model --corner tt,ss,ff --at temp=-40,125 --at vdd=1.14,1.26 -j 6 --out build/crossings
 
 clean:
 	rm -rf build
