@@ -29,6 +29,8 @@ class Params:
     q_reset: list = field(default_factory=lambda: [0.0] * 4)   # added: q_reset[code], net charge into
                                    # vctrl that one PFD reset pulse leaves with ref and fb together, C
     pump_code: list = field(default_factory=list)   # pump code per band chosen from the fits
+    wake_err_s: list = field(default_factory=list)  # added: the release's first fb edge against the ref edge
+                                   # it answers at wake code 8, the reference at 0 and T_ILFD/2 (loop bench), s
     notes: dict = field(default_factory=dict)        # what each value was fitted from
 
     def f(self, band, vctrl):
