@@ -22,6 +22,9 @@ T_SAMPLE    = 8.1e-9       # the reference source's edge that samples the releas
                            # locked 4 ns after the kick at tt
 T_REQ       = T_SAMPLE - 2e-9   # div_rstb rises, as the logic raises it, between two ref edges
 T_ILFD      = 2 / (N * FREF)    # the ILFD's period: the release's step
+T_WPOL      = 6e-9         # the wpol design check raises wpol here: the ILFD is locked, the release
+                           # not yet sampled (an ILFD restarted with wpol high may lock in its other
+                           # state, which undoes the swap: the check's first run showed it)
 T_SETTLE1   = 0.5e-6       # run 1 after the first fb edge: the slowest corner's tail is within 10 ps
                            # of its final mean by about 0.4 us (393 ns at ff; 302 ns in the CI run at
                            # 0c5a735), so the last 20 cycles (418-500 ns) are settled
@@ -145,7 +148,10 @@ write {raw} v(refb) v(fb) v(vctrl)
 
 def whole_deck(corner, ps, starts, t_pfd, t_stop, raw, vectors, code=WAKE_CODE0, wpol=0, pump=True):
     """The whole transistor deck: spice/radtank.spice from the presets, div_rstb raised at T_REQ, the
-    chain's wake code `code` and polarity `wpol`."""
+    chain's wake code `code` and polarity `wpol` (0, 1, or "switch": raised at T_WPOL, after the ILFD
+    has locked, as the logic sets it between two trials while the oscillator runs)."""
+    wsrc = (f"pwl(0 0 {T_WPOL:.6e} 0 {T_WPOL + 20e-12:.6e} {corner.vdd})" if wpol == "switch"
+            else f"dc {corner.vdd if wpol else 0}")
     vdd = corner.vdd
     return f"""
 vdd vdd 0 dc {vdd}
@@ -154,7 +160,7 @@ rref refs ref 50
 {blocks.bitsrc('b', blocks.BAND, ps['band'], vdd)}
 {blocks.bitsrc('t', blocks.TRIM, ps['trim'], vdd)}
 {blocks.bitsrc('w', blocks.WAKE, code, vdd)}
-vwpol wpol 0 dc {vdd if wpol else 0}
+vwpol wpol 0 {wsrc}
 {controls(vdd, ps['code'], t_pfd, pump)}
 vdiv_rstb div_rstb 0 pwl(0 0 {T_REQ:.6e} 0 {T_REQ + 20e-12:.6e} {vdd})
 x1 ref outp outn clk fb2 vlo vhi band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
@@ -226,7 +232,7 @@ def pass_a(pool, corner, ps, tag, offset=0.0, code=WAKE_CODE0, wpol=0, trial=Fal
     t_stop = T_SAMPLE + offset + TREF + (3.2e-9 if trial else 1.2e-9)
     starts = ref_starts(T_SAMPLE + offset, 10**6, t_stop)
     raw = f"{tag}_a.raw"
-    vec = ["v(x1.refb)", "v(x1.fb)"] + (["v(x1.wlate)"] if trial else [])
+    vec = ["v(x1.refb)", "v(x1.fb)"] + (["v(wlate)"] if trial else [])
     _, d = pool.run(f"{tag}_a", whole_deck(corner, ps, starts, T_REQ - 1e-9 if trial else None, t_stop, raw, vec,
                                            code=code, wpol=wpol, pump=not trial), LEVELS_ALL, minutes=30)
     v = phase.read_raw(d / raw)
@@ -246,7 +252,7 @@ def pass_a(pool, corner, ps, tag, offset=0.0, code=WAKE_CODE0, wpol=0, trial=Fal
         t_read = tf[0] + 2e-9
         if v["time"][-1] < t_read:
             raise rtsim.SimError(f"{tag}_a: the run stops before wlate is read")
-        out += (int(np.interp(t_read, v["time"], v["x1.wlate"]) > vdd / 2),)
+        out += (int(np.interp(t_read, v["time"], v["wlate"]) > vdd / 2),)
     return out
 
 
@@ -310,10 +316,12 @@ def wake(pool, corner, ps, tag, both=True):
 
 def wpol_check(pool, corner, ps):
     """Design check outside CI: pass A at code 8 with wpol = 1 at offset 0 against wpol = 0 at offset
-    T_ILFD/2 (the same point of the sawtooth); then the trial's sampler at the code the calibration
-    chooses, the PFD comparing with the pump off, at both offsets (wlate against the error's sign)."""
+    T_ILFD/2 (the same point of the sawtooth), wpol raised once the ILFD runs (T_WPOL); then the
+    trial's sampler at the code the calibration chooses, the PFD comparing with the pump off, at both
+    offsets (wlate against the error's sign)."""
     runs = pool.map(lambda a: pass_a(pool, corner, ps, *a),
-                    [("chk_w0", 0.0, WAKE_CODE0, 0), ("chk_w1", T_ILFD / 2, WAKE_CODE0, 0), ("chk_p1", 0.0, WAKE_CODE0, 1)])
+                    [("chk_w0", 0.0, WAKE_CODE0, 0), ("chk_w1", T_ILFD / 2, WAKE_CODE0, 0),
+                     ("chk_p1", 0.0, WAKE_CODE0, "switch")])
     e0, e1, ep = (r[2] for r in runs)
     code, seen, flag = calibrate(e0, e1)
     trials = pool.map(lambda a: pass_a(pool, corner, ps, *a, trial=True),

@@ -1759,3 +1759,80 @@ for ten transistor cycles at each corner measuring that edge.
 - **CI-17** (a fresh clone of main at 9c150f1: the same code, with documents and the pending list
   after CI-16): rc 0, 134.4 CPU-minutes, 29.1 minutes wall, the same verdicts, and every row's
   figure the same as CI-16's.
+
+## The wake calibration's circuits (Radtank design review, T5)
+
+T5: the release's first fb edge followed the chain's delay (the bound -86..+301 ps at tt, +360..+747
+at ss, -324..+63 at ff in CI-16), which a fixed clear state centres but can't shrink. The fix is a wake
+code chosen per part by a calibration. Here are its circuits and the loop bench's part of it; the
+logic (the calibration itself) is built beside it against the ports below.
+
+### How it works
+- **Ports.** The analog top gains `wk3 wk2 wk1 wk0 wpol wlate` after div_rstb. wk (reset 8 in the
+  logic) moves the first fb edge after the release half an ILFD period a step; wpol = 1 is the trial
+  with the ILFD's polarity swapped; wlate reports the first comparison after a release.
+- **The wake code** (divider subcircuit, wdec). The first fb edge comes n = code + 13 half-ILFD periods
+  of the chain's count after the release, n = q + 4 c8 + 8 c16 + 16 c32:
+  - q (half-periods): the first CML divider's master and slave outputs are in quadrature; a CML
+    selector (cml_mux2) passes one of them to the second divider's clock, and the first divider's
+    clear state (cml_latchc: clear to 0 or 1) sets the level that output rests at;
+  - c8 (two ILFD periods): the second divider's clear state; its master's clear state follows its
+    clock's resting level, so that no latch of it moves when the release comes;
+  - c16, c32 (four and eight): the TSPC stages' clear states (tspc_div2c: q cleared to 0 or 1);
+    each stage is clocked by the previous stage's q whatever the code.
+
+  Each step is the same edges of the same devices, so the steps are equal: 129.0 to 129.1 ps at tt
+  over all 16 codes (the divider alone, scratch deck below). Code 8 is the former clear state
+  (0,1,0,1) less two half-periods, about centred at tt with the selector's delay.
+- **The polarity swap (wpol), without a device on the ILFD's output.** A crossbar at the ILFD's
+  output was not built: the ILFD swings about vdd (0.3-0.45 V a side above and below it), so a PMOS
+  pass gate would see |VGS| up to 1.71 V at 1.26 V (over the 1.65 V of the SG13G2 process
+  specification, section 2.1) and forward-bias its well by up to 0.45 V, and an NMOS pass gate
+  doesn't pass near vdd. Instead the swap is mirrored behind the clock inputs, whose devices stay
+  as they were, so the ILFD's load is unchanged (no refit):
+  - wrel's two retiming latches each have a CMOS data pair (q1) and a CML data pair (the other
+    latch), each on a static switch. wpol = 0: latch 1 (open while ckn is high) takes q1, latch 2
+    takes latch 1, the output selector takes latch 2: the release follows a rising ckp. wpol = 1:
+    latch 2 takes q1, latch 1 takes latch 2, the selector takes latch 1: the release follows a
+    rising ckn, through the same kinds of devices in the same order.
+  - The first divider is mirrored to match: the latch that moves first at the release is the other
+    one (its clear state), and the selector takes the other latch (wdec: sel = wk0 xnor wpol, and
+    the clear states with it). The chain then counts as if the ILFD's outputs were swapped, which
+    is the oscillator's phase moved by half an ILFD period.
+- **The trial's sampler** (wsamp): a TSPC D flip-flop, D = the PFD's up, clocked by the PFD's dn
+  rather than fb: dn rises a PFD flip-flop delay after fb, as up does after ref, so the PFD's own
+  clock-to-output cancels and only the flip-flop's set-up is left as the sampler's offset. Cleared
+  while prstb is low (so while div_rstb is low). A sampler clocked by fb would read "late" only for
+  fb later than about the PFD's clock-to-output plus set-up, an offset that the calibration's
+  centring (within a quarter ILFD period) can't afford.
+- **The loop bench.** Pass A runs at code 8 at both reference phases (the sawtooth's two points);
+  the calibration's rule on them chooses the code; pass A runs again at that code at both phases
+  (unless it is 8), and the rows read those runs. Runs 1, 2 and loop_full start from the chosen
+  code's first fb edge. The model's relock sweeps the wake phase over ±300 ps (the row's limit) at
+  every corner.
+
+### Design failures met
+1. **The fb/4 stage's polarity step was 98 ps long.** The first build chose the TSPC stages'
+   polarity with a CMOS selector between q and qb. Symptom (divider alone, tt, scratch deck below):
+   the step from code 9 to 10 was 227 ps against 129 for every other step. Cause: the next stage's
+   first rising clock came through q's falling edge and qb's inverter, about 98 ps slower than q's
+   rising edge (o3 rises one stage later than it falls). At the other step where a TSPC polarity
+   flips (code 1 to 2) both stages flip and the two errors cancelled. A step that long leaves a gap
+   the calibration's two points (half an ILFD period apart) can fall into: both late at one code,
+   both early at the next, and the rule turns back and forth until its 16 steps run out. Fix: a
+   TSPC stage whose clear state is chosen (tspc_div2c), the next stage always clocked by q. After
+   the fix every step is 129.0 to 129.1 ps.
+2. **Code 8 was 185 ps late at tt.** With n = code + 14 (code 8 the former clear state less one
+   half-period, from the former figures), the selector, the release's steering and the stages'
+   clear logic added about 200 ps below the ILFD: at tt, code 8 gave +121 and +250 ps and the rule
+   chose code 7 (-8.1 and +120.8 ps, bound 249.9 ps: the row met, but code 8 off centre). Fix:
+   n = code + 13; tt then chooses code 8 (runs below).
+3. **The whole transistor runs grew by about 40 %.** The new cells add about 170 devices to the
+   analog top's 447 (the decoder 62 of them, static), and every whole-deck transient pays for each
+   device at every step: pass A took 104 against 81 CPU-seconds at tt (the same deck before and
+   after, side by side by hand), the loop bench at tt 13.2 CPU-minutes against 9.4 (runs below).
+   Attempts: the release's steering by switches under its CMOS pairs instead of four NOR gates
+   (-14 devices), the decoder's exclusive-ors as transmission-gate selectors (-16), no qb in the
+   clear-state TSPC (-4). Still over: the added CPU is in the report with its figures; the decode
+   could move into the synthesised logic (the analog top then taking the stages' controls), which
+   the fixed interface leaves to the lead.
