@@ -1836,3 +1836,64 @@ logic (the calibration itself) is built beside it against the ports below.
    clear-state TSPC (-4). Still over: the added CPU is in the report with its figures; the decode
    could move into the synthesised logic (the analog top then taking the stages' controls), which
    the fixed interface leaves to the lead.
+4. **The first wpol check showed no swap.** Pass A at code 8 with wpol = 1 from the start gave
+   -21.5 ps at offset 0, the wpol = 0 run's -21.8 ps, not the offset-T_ILFD/2 run's +107.2 (tt, mode
+   wpol by hand at c4fa058). Cause: the ILFD locked in its other state in that run (its outputs half
+   an ILFD period from the wpol = 0 runs'): a divider by two has two lock states, and a restart with
+   different node voltages can pick the other one, which undoes the swap; the release and the chain
+   followed the mirrored edges exactly (release 129.9 ps after the deciding ckn edge against 130.7 ps
+   after the ckp edge with wpol = 0). On the chip the trials run while the oscillator and the ILFD keep
+   running. Fix (the check, not the circuit): wpol rises at 6 ns, once the ILFD has locked, as the
+   logic sets it between two trials. Then wpol = 1 at offset 0 gives +107.53 ps against the
+   offset-T_ILFD/2 run's +107.15 (0.38 ps apart).
+5. **The first trial sampler read "late" for fb 21 ps early, and its output was inverted.** A TSPC
+   flip-flop with D = up clocked by dn (tt, mode wpol): up rose 5 ps after dn and the flip-flop still
+   took it (stage 1's pull-down follows D after the clock rises), so its zero lay some 20 ps or more on
+   the early side; and wlate was taken from o3 through two inverters, the complement of q. Fix: an
+   arbiter of two cross-coupled NAND gates decides which of up and dn rose first; the flip-flop takes
+   the settled answer on dn delayed by four inverters, and wlate = not o3. Then fb 22.1 ps early
+   reads 0 and fb 106.8 ps late reads 1 (the trial runs at code 8, offsets 0 and T_ILFD/2). The
+   sampler's zero is then the PFD's own: up rose 262 ps after ref and dn 278 ps after fb at tt in
+   that run, so about 16 ps of it is the PFD's asymmetry, which the calibration's quarter-period
+   margin (64.5 ps) covers.
+
+### Runs
+- **Divider alone, scratch deck by hand** (tt; blocks.divider_deck: trim 8, a 0.588 V sine at
+  7.75 GHz, rstb released straight at 4 ns, each code in turn): the first fb edge after rstb for
+  codes 0 to 15 was 2219.1, 2348.1, ... 4154.5 ps, every step 129.0 to 129.1 ps (T_ILFD/2 = 129.0 ps).
+- **Loop bench, CPU before and after** (tt, by hand side by side with RT_NPROC=1: `signoff sim
+  signoff/radtank.toml loop --corner tt` on an export of e6b776e and on the first build of this
+  change): 564 against 1001 CPU-seconds. At c4fa058 with RT_NPROC=2 the bench took 13.16 CPU-minutes
+  at tt (code 8 chosen: no extra runs), 18.77 at ss (code 5: two more pass A runs) and 14.26 at ff
+  (code 10), against CI-18's 7.66 / 7.39 / 7.73 on a quieter machine (the export of e6b776e took 9.41
+  on this one).
+- **Loop bench at c4fa058** (`signoff sim signoff/radtank.toml loop --corner C`, one corner at a
+  time; every loop row met at each):
+
+  | corner | code 8: errors (ps) | code chosen (steps) | predicted at it (ps) | measured at it (ps) | bound (ps) | wake_phase |
+  |---|---|---|---|---|---|---|
+  | tt | -21.8, +107.2 | 8 (0) | -21.8, +107.2 | -21.8, +107.2 | -150.9 to +236.3 | 236.28, met |
+  | ss | +388.5, +259.5 | 5 (3) | +1.5, -127.6 | +3.3, -125.7 | -254.7 to +132.3 | 254.74, met |
+  | ff | -361.0, -231.9 | 10 (2) | -102.9, +26.2 | -102.8, +26.2 | -231.8 to +155.2 | 231.83, met |
+
+  wake_in_sweep is 0 at each (sweep ±300 ps). The other loop figures: settle_wander 1.36 / 1.38 /
+  2.37 ps, settle_offset 7.94 / 14.63 / 5.55 ps, model_error 6.24 / 17.18 / 6.13 %, count_error 0 and
+  correction_ok 1 at each corner. These runs are of c4fa058, before the sampler's fix (d8719d4): the
+  sampler sits on the PFD's outputs, which pass A holds, and adds 16 devices.
+- **wpol design check** (`RT_CORNER=tt RT_NPROC=2 python3 -m benches.loop wpol`, by hand, the tree of
+  d8719d4): code 8, wpol = 0: -21.79 ps at offset 0, +107.15 at T_ILFD/2; wpol = 1 (raised at 6 ns)
+  at offset 0: +107.53 ps, 0.38 ps from the offset-T_ILFD/2 run. Trials with the PFD comparing and
+  the pump off: fb 22.1 ps early gives wlate = 0, 106.8 ps late gives wlate = 1. 8.37 CPU-minutes.
+- **Model bench** (`signoff sim signoff/radtank.toml model --corner tt`, d8719d4): every row as before
+  but cold start: peaking 0.868 dB, relock 0.622 µs (swept over ±300 ps; 0.800 in CI-16 over the
+  former -400..+500 ps), cold start 36.43 µs (33.01 in CI-16: within its 40, the fitted divider latency
+  now 3223 ps against 3528), jitter 0.716 ps (the divider's term 0.028 ps through the new chain),
+  spur -70.71 dBc; bandwidth_high 8.25 MHz, unmet as before (pending list). 5.33 CPU-minutes.
+- **loop_full** (`signoff sim signoff/radtank.toml loop_full --corner tt`, d8719d4): code 8 chosen;
+  wander 6.28 ps, offset -1.43 ps, model error 14.29 %, power 21.35 mW (19.95 in CI-16: the first
+  divider's selector, about 1.1 mW, and the release's selector), ripple spur check -56.8 dBc.
+  24.00 CPU-minutes and 22.4 minutes wall, against 14.41 recorded in CI-18.
+- Not run: the loop bench at ss and ff at d8719d4 (the sampler's fix; runs at c4fa058 above), the
+  logic bench (the calibration's logic is built beside this), mismatch samples and crossings of the
+  wake code's steps, and a refit of tests/cases/params_*.json (the ILFD's load is unchanged; the
+  divider-alone latency in them, t_latency, is the former chain's: 3528 ps at tt against 3223 now).
