@@ -1895,5 +1895,12 @@ logic (the calibration itself) is built beside it against the ports below.
   24.00 CPU-minutes and 22.4 minutes wall, against 14.41 recorded in CI-18.
 - Not run: the loop bench at ss and ff at d8719d4 (the sampler's fix; runs at c4fa058 above), the
   logic bench (the calibration's logic is built beside this), mismatch samples and crossings of the
-  wake code's steps, and a refit of tests/cases/params_*.json (the ILFD's load is unchanged; the
-  divider-alone latency in them, t_latency, is the former chain's: 3528 ps at tt against 3223 now).
+  wake code's steps.
+- **ilfd at ss** (`signoff sim signoff/radtank.toml ilfd --corner ss`, 6571cc8): margin 2.276 %, kept
+  trim 2.276 %, free-running 3.343-4.550 GHz, CI-16's figures (its decks hold none of the new cells and
+  the ILFD's load is unchanged). **ilfd_alone at ss** (`signoff sim signoff/ilfd_core.toml ilfd_alone
+  --corner ss`): 3.558 % (the datasheet's 3.634 is CI-10's, before the release's 13 fF a side).
+- **Refit** (`python3 -m model.fit --corner C --out tests/cases/params_C.json`, C = tt, ss, ff, at
+  6571cc8): only t_latency moved (the divider alone at code 8: 3528 -> 3223 ps at tt, 3723 -> 3388 at
+  ss, 3413 -> 3129 at ff); wake_err_s then added again by scripts.wake_params from the loop runs at
+  c4fa058; `make seeds` rewrote rtl/seed_table.svh with the same tables (its header names the fits).
