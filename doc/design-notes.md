@@ -1827,8 +1827,8 @@ logic (the calibration itself) is built beside it against the ports below.
    clear logic added about 200 ps below the ILFD: at tt, code 8 gave +121 and +250 ps and the rule
    chose code 7 (-8.1 and +120.8 ps, bound 249.9 ps: the row met, but code 8 off centre). Fix:
    n = code + 13; tt then chooses code 8 (runs below).
-3. **The whole transistor runs grew by about 40 %.** The new cells add about 170 devices to the
-   analog top's 447 (the decoder 62 of them, static), and every whole-deck transient pays for each
+3. **The whole transistor runs grew by about 40 %.** The new cells add 185 MOSFETs to the analog
+   top's 447 (632 in all; the decoder 62 of them, static; the sampler 35 after its fix, item 5), and every whole-deck transient pays for each
    device at every step: pass A took 104 against 81 CPU-seconds at tt (the same deck before and
    after, side by side by hand), the loop bench at tt 13.2 CPU-minutes against 9.4 (runs below).
    Attempts: the release's steering by switches under its CMOS pairs instead of four NOR gates
@@ -1893,8 +1893,13 @@ logic (the calibration itself) is built beside it against the ports below.
   wander 6.28 ps, offset -1.43 ps, model error 14.29 %, power 21.35 mW (19.95 in CI-16: the first
   divider's selector, about 1.1 mW, and the release's selector), ripple spur check -56.8 dBc.
   24.00 CPU-minutes and 22.4 minutes wall, against 14.41 recorded in CI-18.
-- Not run: the loop bench at ss and ff at d8719d4 (the sampler's fix; runs at c4fa058 above), the
-  logic bench (the calibration's logic is built beside this), mismatch samples and crossings of the
+- **Loop bench at ss again** (`signoff sim signoff/radtank.toml loop --corner ss`, 683569b, the
+  sampler's fix in): every wake figure as at c4fa058 to the 0.01 ps (code 5, bound -254.74 to +132.34,
+  wake_phase 254.74 ps), every loop row met; 11.82 CPU-minutes, 7.76 minutes wall (18.77 at c4fa058
+  on a busier machine: the same bench varies that much here with the load).
+- **Logic bench** (`signoff sim signoff/radtank.toml logic --corner tt`, 683569b, the refitted
+  parameters with wake_err_s): 22 cases, 0 failures (the calibration's logic is built beside this).
+- Not run: the loop bench at tt and ff after the sampler's fix (runs at c4fa058 above), mismatch samples and crossings of the
   wake code's steps.
 - **ilfd at ss** (`signoff sim signoff/radtank.toml ilfd --corner ss`, 6571cc8): margin 2.276 %, kept
   trim 2.276 %, free-running 3.343-4.550 GHz, CI-16's figures (its decks hold none of the new cells and
