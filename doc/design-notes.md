@@ -2221,3 +2221,156 @@ bench); the model, flow and synthesis runs below are 6e11e99's.
   runs) and the whole difference (7.4 CPU-minutes). flow/constraint.sdc does not yet name the new
   ports (wk, wpol as analog outputs, wlate as an asynchronous input): they went through the flow
   unconstrained.
+
+## The wake calibration's circuits (Radtank design review, T5): built, then taken back out of the product
+
+The circuits below were built and measured on the branch merged at 05b2d8d (its last commit c17e531) and then reverted out of the product at d4c7bc4, because CI could not pay for their CPU this issue: the analog top grows from 447 to 632 MOSFETs, every whole-top transient costs about 40 % more (the loop bench at tt 9.41 against 13.16 CPU-minutes side by side, loop_full 24.00 against CI-18's 14.41 on a loaded machine), and CI would reach about 160 of its 150 CPU-minutes. They come back with the CPU that the lean controller frees (`git revert d4c7bc4`); the pending list's wake_phase row says so. What follows is their record as the branch wrote it (figures from signoff sim runs on that branch, not from CI).
+
+
+T5: the release's first fb edge followed the chain's delay (the bound -86..+301 ps at tt, +360..+747
+at ss, -324..+63 at ff in CI-16), which a fixed clear state centres but can't shrink. The fix is a wake
+code chosen per part by a calibration. Here are its circuits and the loop bench's part of it; the
+logic (the calibration itself) is built beside it against the ports below.
+
+#### How it works
+- **Ports.** The analog top gains `wk3 wk2 wk1 wk0 wpol wlate` after div_rstb. wk (reset 8 in the
+  logic) moves the first fb edge after the release half an ILFD period a step; wpol = 1 is the trial
+  with the ILFD's polarity swapped; wlate reports the first comparison after a release.
+- **The wake code** (divider subcircuit, wdec). The first fb edge comes n = code + 13 half-ILFD periods
+  of the chain's count after the release, n = q + 4 c8 + 8 c16 + 16 c32:
+  - q (half-periods): the first CML divider's master and slave outputs are in quadrature; a CML
+    selector (cml_mux2) passes one of them to the second divider's clock, and the first divider's
+    clear state (cml_latchc: clear to 0 or 1) sets the level that output rests at;
+  - c8 (two ILFD periods): the second divider's clear state; its master's clear state follows its
+    clock's resting level, so that no latch of it moves when the release comes;
+  - c16, c32 (four and eight): the TSPC stages' clear states (tspc_div2c: q cleared to 0 or 1);
+    each stage is clocked by the previous stage's q whatever the code.
+
+  Each step is the same edges of the same devices, so the steps are equal: 129.0 to 129.1 ps at tt
+  over all 16 codes (the divider alone, scratch deck below). Code 8 is the former clear state
+  (0,1,0,1) less two half-periods, about centred at tt with the selector's delay.
+- **The polarity swap (wpol), without a device on the ILFD's output.** A crossbar at the ILFD's
+  output was not built: the ILFD swings about vdd (0.3-0.45 V a side above and below it), so a PMOS
+  pass gate would see |VGS| up to 1.71 V at 1.26 V (over the 1.65 V of the SG13G2 process
+  specification, section 2.1) and forward-bias its well by up to 0.45 V, and an NMOS pass gate
+  doesn't pass near vdd. Instead the swap is mirrored behind the clock inputs, whose devices stay
+  as they were, so the ILFD's load is unchanged (no refit):
+  - wrel's two retiming latches each have a CMOS data pair (q1) and a CML data pair (the other
+    latch), each on a static switch. wpol = 0: latch 1 (open while ckn is high) takes q1, latch 2
+    takes latch 1, the output selector takes latch 2: the release follows a rising ckp. wpol = 1:
+    latch 2 takes q1, latch 1 takes latch 2, the selector takes latch 1: the release follows a
+    rising ckn, through the same kinds of devices in the same order.
+  - The first divider is mirrored to match: the latch that moves first at the release is the other
+    one (its clear state), and the selector takes the other latch (wdec: sel = wk0 xnor wpol, and
+    the clear states with it). The chain then counts as if the ILFD's outputs were swapped, which
+    is the oscillator's phase moved by half an ILFD period.
+- **The trial's sampler** (wsamp): a TSPC D flip-flop, D = the PFD's up, clocked by the PFD's dn
+  rather than fb: dn rises a PFD flip-flop delay after fb, as up does after ref, so the PFD's own
+  clock-to-output cancels and only the flip-flop's set-up is left as the sampler's offset. Cleared
+  while prstb is low (so while div_rstb is low). A sampler clocked by fb would read "late" only for
+  fb later than about the PFD's clock-to-output plus set-up, an offset that the calibration's
+  centring (within a quarter ILFD period) can't afford.
+- **The loop bench.** Pass A runs at code 8 at both reference phases (the sawtooth's two points);
+  the calibration's rule on them chooses the code; pass A runs again at that code at both phases
+  (unless it is 8), and the rows read those runs. Runs 1, 2 and loop_full start from the chosen
+  code's first fb edge. The model's relock sweeps the wake phase over ±300 ps (the row's limit) at
+  every corner.
+
+#### Design failures met
+1. **The fb/4 stage's polarity step was 98 ps long.** The first build chose the TSPC stages'
+   polarity with a CMOS selector between q and qb. Symptom (divider alone, tt, scratch deck below):
+   the step from code 9 to 10 was 227 ps against 129 for every other step. Cause: the next stage's
+   first rising clock came through q's falling edge and qb's inverter, about 98 ps slower than q's
+   rising edge (o3 rises one stage later than it falls). At the other step where a TSPC polarity
+   flips (code 1 to 2) both stages flip and the two errors cancelled. A step that long leaves a gap
+   the calibration's two points (half an ILFD period apart) can fall into: both late at one code,
+   both early at the next, and the rule turns back and forth until its 16 steps run out. Fix: a
+   TSPC stage whose clear state is chosen (tspc_div2c), the next stage always clocked by q. After
+   the fix every step is 129.0 to 129.1 ps.
+2. **Code 8 was 185 ps late at tt.** With n = code + 14 (code 8 the former clear state less one
+   half-period, from the former figures), the selector, the release's steering and the stages'
+   clear logic added about 200 ps below the ILFD: at tt, code 8 gave +121 and +250 ps and the rule
+   chose code 7 (-8.1 and +120.8 ps, bound 249.9 ps: the row met, but code 8 off centre). Fix:
+   n = code + 13; tt then chooses code 8 (runs below).
+3. **The whole transistor runs grew by about 40 %.** The new cells add 185 MOSFETs to the analog
+   top's 447 (632 in all; the decoder 62 of them, static; the sampler 35 after its fix, item 5), and every whole-deck transient pays for each
+   device at every step: pass A took 104 against 81 CPU-seconds at tt (the same deck before and
+   after, side by side by hand), the loop bench at tt 13.2 CPU-minutes against 9.4 (runs below).
+   Attempts: the release's steering by switches under its CMOS pairs instead of four NOR gates
+   (-14 devices), the decoder's exclusive-ors as transmission-gate selectors (-16), no qb in the
+   clear-state TSPC (-4). Still over: the added CPU is in the report with its figures; the decode
+   could move into the synthesised logic (the analog top then taking the stages' controls), which
+   the fixed interface leaves to the lead.
+4. **The first wpol check showed no swap.** Pass A at code 8 with wpol = 1 from the start gave
+   -21.5 ps at offset 0, the wpol = 0 run's -21.8 ps, not the offset-T_ILFD/2 run's +107.2 (tt, mode
+   wpol by hand at c4fa058). Cause: the ILFD locked in its other state in that run (its outputs half
+   an ILFD period from the wpol = 0 runs'): a divider by two has two lock states, and a restart with
+   different node voltages can pick the other one, which undoes the swap; the release and the chain
+   followed the mirrored edges exactly (release 129.9 ps after the deciding ckn edge against 130.7 ps
+   after the ckp edge with wpol = 0). On the chip the trials run while the oscillator and the ILFD keep
+   running. Fix (the check, not the circuit): wpol rises at 6 ns, once the ILFD has locked, as the
+   logic sets it between two trials. Then wpol = 1 at offset 0 gives +107.53 ps against the
+   offset-T_ILFD/2 run's +107.15 (0.38 ps apart).
+5. **The first trial sampler read "late" for fb 21 ps early, and its output was inverted.** A TSPC
+   flip-flop with D = up clocked by dn (tt, mode wpol): up rose 5 ps after dn and the flip-flop still
+   took it (stage 1's pull-down follows D after the clock rises), so its zero lay some 20 ps or more on
+   the early side; and wlate was taken from o3 through two inverters, the complement of q. Fix: an
+   arbiter of two cross-coupled NAND gates decides which of up and dn rose first; the flip-flop takes
+   the settled answer on dn delayed by four inverters, and wlate = not o3. Then fb 22.1 ps early
+   reads 0 and fb 106.8 ps late reads 1 (the trial runs at code 8, offsets 0 and T_ILFD/2). The
+   sampler's zero is then the PFD's own: up rose 262 ps after ref and dn 278 ps after fb at tt in
+   that run, so about 16 ps of it is the PFD's asymmetry, which the calibration's quarter-period
+   margin (64.5 ps) covers.
+
+#### Runs
+- **Divider alone, scratch deck by hand** (tt; blocks.divider_deck: trim 8, a 0.588 V sine at
+  7.75 GHz, rstb released straight at 4 ns, each code in turn): the first fb edge after rstb for
+  codes 0 to 15 was 2219.1, 2348.1, ... 4154.5 ps, every step 129.0 to 129.1 ps (T_ILFD/2 = 129.0 ps).
+- **Loop bench, CPU before and after** (tt, by hand side by side with RT_NPROC=1: `signoff sim
+  signoff/radtank.toml loop --corner tt` on an export of e6b776e and on the first build of this
+  change): 564 against 1001 CPU-seconds. At c4fa058 with RT_NPROC=2 the bench took 13.16 CPU-minutes
+  at tt (code 8 chosen: no extra runs), 18.77 at ss (code 5: two more pass A runs) and 14.26 at ff
+  (code 10), against CI-18's 7.66 / 7.39 / 7.73 on a quieter machine (the export of e6b776e took 9.41
+  on this one).
+- **Loop bench at c4fa058** (`signoff sim signoff/radtank.toml loop --corner C`, one corner at a
+  time; every loop row met at each):
+
+  | corner | code 8: errors (ps) | code chosen (steps) | predicted at it (ps) | measured at it (ps) | bound (ps) | wake_phase |
+  |---|---|---|---|---|---|---|
+  | tt | -21.8, +107.2 | 8 (0) | -21.8, +107.2 | -21.8, +107.2 | -150.9 to +236.3 | 236.28, met |
+  | ss | +388.5, +259.5 | 5 (3) | +1.5, -127.6 | +3.3, -125.7 | -254.7 to +132.3 | 254.74, met |
+  | ff | -361.0, -231.9 | 10 (2) | -102.9, +26.2 | -102.8, +26.2 | -231.8 to +155.2 | 231.83, met |
+
+  wake_in_sweep is 0 at each (sweep ±300 ps). The other loop figures: settle_wander 1.36 / 1.38 /
+  2.37 ps, settle_offset 7.94 / 14.63 / 5.55 ps, model_error 6.24 / 17.18 / 6.13 %, count_error 0 and
+  correction_ok 1 at each corner. These runs are of c4fa058, before the sampler's fix (d8719d4): the
+  sampler sits on the PFD's outputs, which pass A holds, and adds 16 devices.
+- **wpol design check** (`RT_CORNER=tt RT_NPROC=2 python3 -m benches.loop wpol`, by hand, the tree of
+  d8719d4): code 8, wpol = 0: -21.79 ps at offset 0, +107.15 at T_ILFD/2; wpol = 1 (raised at 6 ns)
+  at offset 0: +107.53 ps, 0.38 ps from the offset-T_ILFD/2 run. Trials with the PFD comparing and
+  the pump off: fb 22.1 ps early gives wlate = 0, 106.8 ps late gives wlate = 1. 8.37 CPU-minutes.
+- **Model bench** (`signoff sim signoff/radtank.toml model --corner tt`, d8719d4): every row as before
+  but cold start: peaking 0.868 dB, relock 0.622 µs (swept over ±300 ps; 0.800 in CI-16 over the
+  former -400..+500 ps), cold start 36.43 µs (33.01 in CI-16: within its 40, the fitted divider latency
+  now 3223 ps against 3528), jitter 0.716 ps (the divider's term 0.028 ps through the new chain),
+  spur -70.71 dBc; bandwidth_high 8.25 MHz, unmet as before (pending list). 5.33 CPU-minutes.
+- **loop_full** (`signoff sim signoff/radtank.toml loop_full --corner tt`, d8719d4): code 8 chosen;
+  wander 6.28 ps, offset -1.43 ps, model error 14.29 %, power 21.35 mW (19.95 in CI-16: the first
+  divider's selector, about 1.1 mW, and the release's selector), ripple spur check -56.8 dBc.
+  24.00 CPU-minutes and 22.4 minutes wall, against 14.41 recorded in CI-18.
+- **Loop bench at ss again** (`signoff sim signoff/radtank.toml loop --corner ss`, 683569b, the
+  sampler's fix in): every wake figure as at c4fa058 to the 0.01 ps (code 5, bound -254.74 to +132.34,
+  wake_phase 254.74 ps), every loop row met; 11.82 CPU-minutes, 7.76 minutes wall (18.77 at c4fa058
+  on a busier machine: the same bench varies that much here with the load).
+- **Logic bench** (`signoff sim signoff/radtank.toml logic --corner tt`, 683569b, the refitted
+  parameters with wake_err_s): 22 cases, 0 failures (the calibration's logic is built beside this).
+- Not run: the loop bench at tt and ff after the sampler's fix (runs at c4fa058 above), mismatch samples and crossings of the
+  wake code's steps.
+- **ilfd at ss** (`signoff sim signoff/radtank.toml ilfd --corner ss`, 6571cc8): margin 2.276 %, kept
+  trim 2.276 %, free-running 3.343-4.550 GHz, CI-16's figures (its decks hold none of the new cells and
+  the ILFD's load is unchanged). **ilfd_alone at ss** (`signoff sim signoff/ilfd_core.toml ilfd_alone
+  --corner ss`): 3.558 % (the datasheet's 3.634 is CI-10's, before the release's 13 fF a side).
+- **Refit** (`python3 -m model.fit --corner C --out tests/cases/params_C.json`, C = tt, ss, ff, at
+  6571cc8): only t_latency moved (the divider alone at code 8: 3528 -> 3223 ps at tt, 3723 -> 3388 at
+  ss, 3413 -> 3129 at ff); wake_err_s then added again by scripts.wake_params from the loop runs at
+  c4fa058; `make seeds` rewrote rtl/seed_table.svh with the same tables (its header names the fits).
