@@ -112,8 +112,20 @@ cmp_fail; left by RESTART, standby or reset), 12 band check at a railed wake, 13
   calibration (W_c = 80) count; then div_rstb low, pre = 0, pfd_rstb and cp_en, the divider release,
   and lock after four good 64-clk windows with vctrl inside the window. A calibration that finds no
   run raises cal_fail; three windows with fewer than W/2 fb2 edges raise div_fail; neither locks.
-- **Standby and wake**: cp_en and pfd_rstb fall first (vctrl held; hold leakage as fitted), then the
-  oscillator and divider stop. Standby after a lock is a hold: the wake waits the WAKE count of clk,
+  After the first good lock window the wake calibration runs (unless CTRL.WKOFF): with cp_en = 0
+  (vctrl held, so the oscillator stays at 32·fref), two trial releases a code, wpol 0 then 1, each
+  read from wlate; both late steps the code down, both early up, one of each ends it (WKCAL);
+  leaving 0..15 or 16 steps raises wk_fail and keeps WKCODE's code. Then the release at the chosen
+  code, cp_en, and the lock windows again. The calibration's circuits (the wake code in the chain,
+  wpol, the sampler) are not in the analog top yet (section 12): the controller's ports wk, wpol and
+  wlate are built and run against the model.
+- **Standby and wake**: cp_en and pfd_rstb fall first (vctrl held), then the bias, the oscillator and
+  the divider stop. With the bias off the pump is in its standby state: vbp clamped to vdd (the
+  source off), its dummy node (and through it sp and sn) tied to 3/4 vdd by a divider on only in
+  standby, and Cc holding vbp's operating value for the wake (Radtank design review, T1); the
+  droop of vctrl is the hold bench's (section 5, hold_droop). A wake with vlo or vhi set (vctrl
+  drooped to a rail) begins with a band check: pre, one lock window on the held band, and a full
+  search only if it counts wrong (state 12, STAT2.bchk; T6). Standby after a lock is a hold: the wake waits the WAKE count of clk,
   releases the divider and closes the loop without a search. At the release, wrel samples div_rstb
   on the next ref edge and the first fb edge answers the ref edge after that. Its error against
   that edge is the wake phase: wake_err_lo_ps to wake_err_hi_ps in section 5. The model's relock is
