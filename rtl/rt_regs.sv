@@ -52,8 +52,26 @@ module rt_regs (
   logic [3:0]   h_win0, h_win1, h_win2, h_winl;
   logic [7:0]   h_winc, h_step;
   logic [4:0]   sidx;
-  logic [127:0] h_trim, w_trim;      // band b at [4*b +: 4]
-  logic [63:0]  h_pump, w_pump;      // band b at [2*b +: 2]
+  // One copy of each seed table (Radtank architecture, section Logic, "Size"). The sequencer reads the
+  // seeds only from a search's start to the end of its band calibration (states PREP, SEARCH, BRANCH,
+  // CAL: "run" below); a host write to STRIM or SPUMP in those states is held, index and value, one
+  // slot a table, and written into the table at the next start (the load), so that a write during a
+  // search or calibration takes effect at its next start. Outside a run a write goes into the table
+  // at once. A second write to the same table while one is held:
+  //   - during a run, the newer replaces the held one (its index and value; the older write is lost,
+  //     and its entry reads the table again);
+  //   - outside a run (standby, the closed loop, a failure), the held write is written into the table
+  //     first, in the same cycle as the new one (the new one wins on the same entry).
+  // STRIM and SPUMP read the held value while one is held at SIDX, else the table (T4). The pump code
+  // of the band in use follows the table; a write outside a run reaches it at once.
+  logic [127:0] t_trim;              // band b at [4*b +: 4]
+  logic [63:0]  t_pump;              // band b at [2*b +: 2]
+  logic         ht_v, hp_v;          // a held write of the trim table, of the pump table
+  logic [4:0]   ht_i, hp_i;          // its band
+  logic [3:0]   ht_d;                // its trim code
+  logic [1:0]   hp_d;                // its pump code
+  logic         run;                 // the seeds are in use: a search or band calibration runs
+  logic         we_t, we_p;          // host writes of STRIM, SPUMP
   logic [1:0]   h_ctrl;              // CTRL bits 1:0 as last written: they act at the write, and read back (T4)
 
   // A window's log2 is held to 4..11 (16 to 2048 cycles, inside the 12-bit count).
@@ -65,7 +83,7 @@ module rt_regs (
     if (!rst_n) begin
       h_win0 <= WIN0_RESET;  h_win1 <= WIN1_RESET;  h_win2 <= WIN2_RESET;  h_winl <= WINL_RESET;
       h_winc <= WINC_RESET;  h_step <= BANK_STEP_RESET;  wake <= WAKE_WAIT_RESET;
-      sidx <= 5'd0;  h_trim <= SEED_TRIM_RESET;  h_pump <= SEED_PUMP_RESET;
+      sidx <= 5'd0;
       shift_host <= 5'd0;  shift_pend <= 1'b0;
       restart <= 1'b0;  lol_clr <= 1'b0;  h_ctrl <= 2'd0;  wkoff <= 1'b0;  wkcode <= 4'd8;
     end else begin
@@ -87,29 +105,61 @@ module rt_regs (
           A_STEP:  h_step <= reg_wdata;
           A_WAKE:  wake <= reg_wdata;
           A_SIDX:  sidx <= reg_wdata[4:0];
-          A_STRIM: h_trim[4*sidx +: 4] <= reg_wdata[3:0];
-          A_SPUMP: h_pump[2*sidx +: 2] <= reg_wdata[1:0];
           A_SHIFT: begin shift_host <= reg_wdata[4:0]; shift_pend <= 1'b1; end
           default: ;
         endcase
     end
 
-  // Working copies, loaded at the start of each search.
+  // Working copies of the windows and the bank step, loaded at the start of each search.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       win0 <= WIN0_RESET;  win1 <= WIN1_RESET;  win2 <= WIN2_RESET;  winl <= WINL_RESET;
       winc <= WINC_RESET;  step <= BANK_STEP_RESET;
-      w_trim <= SEED_TRIM_RESET;  w_pump <= SEED_PUMP_RESET;
     end else if (load) begin
       win0 <= wclamp(h_win0);  win1 <= wclamp(h_win1);  win2 <= wclamp(h_win2);
       winl <= wclamp(h_winl);
       winc <= (h_winc < 8'd16) ? 8'd16 : h_winc;
       step <= (h_step == 8'd0) ? 8'd1 : h_step;
-      w_trim <= h_trim;  w_pump <= h_pump;
     end
 
-  assign seed_trim = w_trim[4*band +: 4];
-  assign seed_pump = w_pump[2*band +: 2];
+  // ---- the seed tables and their held writes ----------------------------------------------------
+  assign run  = (state_code == 4'd2) || (state_code == 4'd3) || (state_code == 4'd4) ||
+                (state_code == 4'd5);                    // PREP, SEARCH, BRANCH, CAL (rt_seq's codes)
+  assign we_t = reg_we && (reg_addr == A_STRIM);
+  assign we_p = reg_we && (reg_addr == A_SPUMP);
+
+  // A held write is written at the start (load, on PREP's last cycle, itself in a run), or at a
+  // write to its table outside a run; a write in a run (load's cycle included) is held in its place.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      t_trim <= SEED_TRIM_RESET;  ht_v <= 1'b0;  ht_i <= 5'd0;  ht_d <= 4'd0;
+    end else begin
+      if (ht_v && (load || (we_t && !run))) begin
+        t_trim[4*ht_i +: 4] <= ht_d;
+        ht_v <= 1'b0;
+      end
+      if (we_t) begin
+        if (run) begin ht_v <= 1'b1;  ht_i <= sidx;  ht_d <= reg_wdata[3:0]; end
+        else     t_trim[4*sidx +: 4] <= reg_wdata[3:0];
+      end
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      t_pump <= SEED_PUMP_RESET;  hp_v <= 1'b0;  hp_i <= 5'd0;  hp_d <= 2'd0;
+    end else begin
+      if (hp_v && (load || (we_p && !run))) begin
+        t_pump[2*hp_i +: 2] <= hp_d;
+        hp_v <= 1'b0;
+      end
+      if (we_p) begin
+        if (run) begin hp_v <= 1'b1;  hp_i <= sidx;  hp_d <= reg_wdata[1:0]; end
+        else     t_pump[2*sidx +: 2] <= reg_wdata[1:0];
+      end
+    end
+
+  assign seed_trim = t_trim[4*band +: 4];
+  assign seed_pump = t_pump[2*band +: 2];
 
   // Every writable register reads back what was written (T4); what the sequencer works with is
   // read in the read-only registers (STATUS, BAND, TRIM, PUMP, SHIFTW, the counts).
@@ -130,8 +180,8 @@ module rt_regs (
         A_STEP:   reg_rdata <= h_step;
         A_WAKE:   reg_rdata <= wake;
         A_SIDX:   reg_rdata <= {3'd0, sidx};
-        A_STRIM:  reg_rdata <= {4'd0, h_trim[4*sidx +: 4]};
-        A_SPUMP:  reg_rdata <= {6'd0, h_pump[2*sidx +: 2]};
+        A_STRIM:  reg_rdata <= {4'd0, (ht_v && ht_i == sidx) ? ht_d : t_trim[4*sidx +: 4]};
+        A_SPUMP:  reg_rdata <= {6'd0, (hp_v && hp_i == sidx) ? hp_d : t_pump[2*sidx +: 2]};
         A_SHIFT:  reg_rdata <= {3'd0, shift_host};
         A_STAT2:  reg_rdata <= {4'd0, wlate, wk_fail, bchk, cmp_fail};
         A_WKCODE: reg_rdata <= {4'd0, wkcode};
