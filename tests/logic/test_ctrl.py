@@ -741,6 +741,90 @@ async def readback(dut, case, p, s):
     return lp
 
 
+async def held_write(dut, case, p, s):
+    """One copy of each seed table (Radtank design review, T13; T4): a STRIM or SPUMP write during a
+    search or calibration is held, reads back at once, and takes effect at the next start, not at the
+    lock that search ends in; a second write to the same table in a run replaces the held one; a
+    write outside a run first writes the held one into the table. Watched through the pump code of the
+    band the loop locks in (icp) and the trim table read back."""
+    fref = s["fref"]
+    run_states = (S["PREP"], S["SEARCH"], S["BRANCH"], S["CAL"])
+    i1, i2, i3 = s["bands"]                         # trim entries written, away from the lock band
+    q = placed_params(p, fref, s.get("target", "as_is"))   # a band's middle: each search locks in it
+    await reset(dut)
+    lp = new_loop(dut, case, q, fref, s.get("seed", 1))
+    dut.rst_n.value = 1
+    if not case.check(await lp.run(FIRST_LOCK_US, until=lambda l: l.out["locked"]) is not None, "no first lock"):
+        return lp
+    b, p0 = lp.out["band"], lp.out["icp"]
+    p1 = p0 ^ 1
+    tv = {}
+    for i in (i1, i2, i3):
+        lp.write("SIDX", i)
+        tv[i] = await lp.read("STRIM")
+    case.check(b not in tv, f"lock band {b} among the trim entries written")
+
+    async def restart_to_search(tag):
+        lp.write("CTRL", 1)
+        t = await lp.run(lp.time_us() + 5.0, until=lambda l: l.state == S["SEARCH"])
+        return case.check(t is not None, f"{tag}: no search after the restart")
+
+    async def read_at(reg, i):
+        lp.write("SIDX", i)
+        return await lp.read(reg)
+
+    # first restart: writes during its search
+    if not await restart_to_search("first restart"):
+        return lp
+    lp.write("SIDX", b)
+    lp.write("SPUMP", p1)
+    got = await lp.read("SPUMP")
+    case.check(got == p1, f"SPUMP written {p1} during the search read back {got}")
+    lp.write("SIDX", i1)
+    lp.write("STRIM", tv[i1] ^ 1)
+    lp.write("SIDX", i2)
+    lp.write("STRIM", tv[i2] ^ 1)                   # the second write in the run replaces the first
+    got1, got2 = await read_at("STRIM", i1), await read_at("STRIM", i2)
+    case.check(lp.state in run_states, f"the writes ran past the search ({STATES[lp.state]})")
+    case.check(got1 == tv[i1], f"STRIM band {i1}: the replaced held write read {got1}, not the table's {tv[i1]}")
+    case.check(got2 == tv[i2] ^ 1, f"STRIM band {i2}: the held write read {got2}, not {tv[i2] ^ 1}")
+    if not case.check(await lp.run(lp.time_us() + FIRST_LOCK_US, until=lambda l: l.out["locked"]) is not None,
+                      "no lock after the first restart"):
+        return lp
+    case.check(lp.out["band"] == b, f"the first restart locked in band {lp.out['band']}, not {b}")
+    case.check(lp.out["icp"] == p0, f"icp {lp.out['icp']} at the lock of the search the pump write came in, not {p0}")
+    got = await read_at("SPUMP", b)
+    case.check(got == p1, f"SPUMP read {got} while its write was held, not {p1}")
+
+    # outside a run: a trim write writes the held one (band i2) into the table first; a later write to
+    # band i2 then reads back as written (a write still held would read instead)
+    lp.write("SIDX", i3)
+    lp.write("STRIM", tv[i3] ^ 1)
+    lp.write("SIDX", i2)
+    lp.write("STRIM", tv[i2] ^ 2)
+    got2 = await lp.read("STRIM")
+    case.check(got2 == tv[i2] ^ 2, f"STRIM band {i2} written {tv[i2] ^ 2} while locked read back {got2}")
+    case.check(lp.out["icp"] == p0, f"icp {lp.out['icp']} moved at a trim write while locked")
+
+    # second restart: the held pump write takes effect at its start; a write in its search to band
+    # i1 leaves bands i2 and i3 as written outside the run
+    if not await restart_to_search("second restart"):
+        return lp
+    lp.write("SIDX", i1)
+    lp.write("STRIM", tv[i1] ^ 1)
+    got2, got3 = await read_at("STRIM", i2), await read_at("STRIM", i3)
+    case.check(got2 == tv[i2] ^ 2, f"STRIM band {i2} read {got2} after a write outside the run, not {tv[i2] ^ 2}")
+    case.check(got3 == tv[i3] ^ 1, f"STRIM band {i3} written outside a run read {got3}, not {tv[i3] ^ 1}")
+    t0 = lp.time_us()
+    if case.check(await lp.run(t0 + FIRST_LOCK_US, until=lambda l: l.out["locked"]) is not None,
+                  "no lock after the second restart"):
+        case.check(lp.out["band"] == b, f"the second restart locked in band {lp.out['band']}, not {b}")
+        case.check(lp.out["icp"] == p1, f"icp {lp.out['icp']} after the next start, not the held write's {p1}")
+        case.info.update(band=b, icp_before=p0, icp_after=p1, time_us=round(lp.time_us() - t0, 3),
+                         time_of="second restart to locked")
+    return lp
+
+
 async def wake_railed(dut, case, p, s):
     """T6: the filter drooped to a rail in standby, once for each of wakes (v_rail, drift_pct) in
     turn. The wake checks the band first (pre, one lock window on the held band and trim): counting
@@ -899,7 +983,7 @@ async def wkoff(dut, case, p, s):
     return lp
 
 
-KINDS = dict(wkcal_fail=wkcal_fail, wkcal_cut=wkcal_cut, wkoff=wkoff, ref_step=ref_step, cmp_stuck=cmp_stuck, readback=readback, wake_railed=wake_railed, centring=centring, band_pick=band_pick, gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
+KINDS = dict(held_write=held_write, wkcal_fail=wkcal_fail, wkcal_cut=wkcal_cut, wkoff=wkoff, ref_step=ref_step, cmp_stuck=cmp_stuck, readback=readback, wake_railed=wake_railed, centring=centring, band_pick=band_pick, gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
              stby_hold=stby_hold, railed=railed, regs=regs)
 
 
