@@ -54,24 +54,28 @@ module rt_regs (
   logic [4:0]   sidx;
   // One copy of each seed table (Radtank architecture, section Logic, "Size"). The sequencer reads the
   // seeds only from a search's start to the end of its band calibration (states PREP, SEARCH, BRANCH,
-  // CAL: "run" below); a host write to STRIM or SPUMP in those states is held, index and value, one
-  // slot a table, and written into the table at the next start (the load), so that a write during a
-  // search or calibration takes effect at its next start. Outside a run a write goes into the table
-  // at once. A second write to the same table while one is held:
-  //   - during a run, the newer replaces the held one (its index and value; the older write is lost,
-  //     and its entry reads the table again);
+  // CAL: "run" below). Every host write to STRIM or SPUMP goes first into its table's hold, one slot
+  // a table (band and value), which alone writes the table:
+  //   - a write outside a run is written into the table on the next cycle;
+  //   - a write in a run stays held, and is written into the table at the next start (load), so that
+  //     a write during a search or calibration takes effect at its next start.
+  // A second write to the same table while one is held from a run:
+  //   - in a run, the newer replaces the held one (its band and value; the older write is lost, and
+  //     its entry reads the table again);
   //   - outside a run (standby, the closed loop, a failure), the held write is written into the table
-  //     first, in the same cycle as the new one (the new one wins on the same entry).
+  //     in that cycle and the new one on the next (the new one wins on the same entry).
   // STRIM and SPUMP read the held value while one is held at SIDX, else the table (T4). The pump code
-  // of the band in use follows the table; a write outside a run reaches it at once.
+  // of the band in use follows the table: a write outside a run reaches it a cycle later.
   logic [127:0] t_trim;              // band b at [4*b +: 4]
   logic [63:0]  t_pump;              // band b at [2*b +: 2]
-  logic         ht_v, hp_v;          // a held write of the trim table, of the pump table
+  logic         ht_v, hp_v;          // a write held for the trim table, for the pump table
+  logic         ht_r, hp_r;          // it came in a run: held to the next start
   logic [4:0]   ht_i, hp_i;          // its band
   logic [3:0]   ht_d;                // its trim code
   logic [1:0]   hp_d;                // its pump code
   logic         run;                 // the seeds are in use: a search or band calibration runs
   logic         we_t, we_p;          // host writes of STRIM, SPUMP
+  logic         ht_put, hp_put;      // the held write goes into its table at this edge
   logic [1:0]   h_ctrl;              // CTRL bits 1:0 as last written: they act at the write, and read back (T4)
 
   // A window's log2 is held to 4..11 (16 to 2048 cycles, inside the 12-bit count).
@@ -128,35 +132,32 @@ module rt_regs (
   assign we_t = reg_we && (reg_addr == A_STRIM);
   assign we_p = reg_we && (reg_addr == A_SPUMP);
 
-  // A held write is written at the start (load, on PREP's last cycle, itself in a run), or at a
-  // write to its table outside a run; a write in a run (load's cycle included) is held in its place.
+  // The hold goes into its table at the start (load, on PREP's last cycle, itself in a run), on
+  // the cycle after a write outside a run, or at a new write outside a run; a new write at that edge
+  // takes its place. Each entry is written by the hold alone: enabled flip-flops, no data mux.
+  assign ht_put = ht_v && (load || !ht_r || (we_t && !run));
+  assign hp_put = hp_v && (load || !hp_r || (we_p && !run));
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      t_trim <= SEED_TRIM_RESET;  ht_v <= 1'b0;  ht_i <= 5'd0;  ht_d <= 4'd0;
+      ht_v <= 1'b0;  ht_r <= 1'b0;  ht_i <= 5'd0;  ht_d <= 4'd0;
+      hp_v <= 1'b0;  hp_r <= 1'b0;  hp_i <= 5'd0;  hp_d <= 2'd0;
     end else begin
-      if (ht_v && (load || (we_t && !run))) begin
-        t_trim[4*ht_i +: 4] <= ht_d;
-        ht_v <= 1'b0;
-      end
-      if (we_t) begin
-        if (run) begin ht_v <= 1'b1;  ht_i <= sidx;  ht_d <= reg_wdata[3:0]; end
-        else     t_trim[4*sidx +: 4] <= reg_wdata[3:0];
-      end
+      if (ht_put) ht_v <= 1'b0;
+      if (we_t) begin ht_v <= 1'b1;  ht_r <= run;  ht_i <= sidx;  ht_d <= reg_wdata[3:0]; end
+      if (hp_put) hp_v <= 1'b0;
+      if (we_p) begin hp_v <= 1'b1;  hp_r <= run;  hp_i <= sidx;  hp_d <= reg_wdata[1:0]; end
     end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      t_pump <= SEED_PUMP_RESET;  hp_v <= 1'b0;  hp_i <= 5'd0;  hp_d <= 2'd0;
-    end else begin
-      if (hp_v && (load || (we_p && !run))) begin
-        t_pump[2*hp_i +: 2] <= hp_d;
-        hp_v <= 1'b0;
+      t_trim <= SEED_TRIM_RESET;
+      t_pump <= SEED_PUMP_RESET;
+    end else
+      for (int b = 0; b < 32; b++) begin
+        if (ht_put && ht_i == 5'(b)) t_trim[4*b +: 4] <= ht_d;
+        if (hp_put && hp_i == 5'(b)) t_pump[2*b +: 2] <= hp_d;
       end
-      if (we_p) begin
-        if (run) begin hp_v <= 1'b1;  hp_i <= sidx;  hp_d <= reg_wdata[1:0]; end
-        else     t_pump[2*sidx +: 2] <= reg_wdata[1:0];
-      end
-    end
 
   assign seed_trim = t_trim[4*band +: 4];
   assign seed_pump = t_pump[2*band +: 2];
