@@ -2110,3 +2110,50 @@ bench); the model, flow and synthesis runs below are 6e11e99's.
   runs) and the whole difference (7.4 CPU-minutes). flow/constraint.sdc does not yet name the new
   ports (wk, wpol as analog outputs, wlate as an asynchronous input): they went through the flow
   unconstrained.
+
+## One copy of each seed table (rtl/rt_regs.sv; Radtank design review, T13, first step)
+
+The register block held each seed table twice: the host's copy (trim 128 bits, pump 64) and the
+working copy loaded at each search's start, 192 flip-flops, so that a write during a search took
+effect at the next start. Now each table has one copy, and one hold a table (band 5 bits, value 4 or
+2 bits, a valid and a "came in a run" bit: 12 and 10 flip-flops) keeps that rule:
+
+- The sequencer reads the seeds only in PREP, SEARCH, BRANCH and CAL (a "run"). Every STRIM or SPUMP
+  write goes into its table's hold, which alone writes the table. A write outside a run goes into
+  the table on the next cycle; a write in a run stays held and goes in at the next start (load, as
+  the working copies did).
+- A second write to the same table while one is held from a run: in a run, the newer replaces the
+  held one (the older write is lost and its entry reads the table again); outside a run, the held
+  write goes into the table at that edge and the new one on the next (the newer wins on the same
+  entry). Chosen so that a run never sees a table that changed after its start, and a write outside
+  a run never waits.
+- STRIM and SPUMP read the held value while one is held at SIDX, else the table (T4).
+- A change the old structure did not have: outside a run, a pump-code write to the band in use
+  reaches icp a cycle later (before, at the next start). The trim seeds are read in a run only, so
+  their writes outside one change nothing the loop uses until the next start, as before.
+- The section "rt_regs" above (working copies of the seed tables) describes the structure before
+  this step; the windows and the bank step keep their working copies.
+
+### Design failure met
+
+- **One copy cost more gates than two.** Symptom: the first version (commit dee33a2) wrote the table
+  from two places (a write outside a run at SIDX, the held write at its band), each with an indexed
+  part-select; Yosys's generic synthesis (`yosys -p "read_slang rtl/*.sv -I rtl --top radtank_ctrl;
+  synth -top radtank_ctrl; stat"`) gave 886 flip-flops but 8,467 cells against 1,060 and 7,333 for
+  the parent commit 479a5b8: the table's flip-flops lost their enables and sat behind shifters.
+  The flow run started on it was stopped. Cause: two variable-index writers to one vector. Fix
+  (commit cd7cfe8): every write goes through the hold, the table's only writer, one enable an entry
+  from a decoder on the hold's band and no data mux: 888 flip-flops and 7,066 cells in the same
+  synthesis.
+
+### Logic case added (tests/cases/logic_cases.json)
+
+- held_write_tt (fref 242.19 MHz, the oscillator placed so that 32 fref sits at a band's middle, so
+  every search locks in the same band): after the first lock, a restart; in its search a SPUMP write
+  to the lock band (reads back at once) and STRIM writes to bands 0 then 1 (band 0's write is
+  replaced: it reads the table, band 1 the held value); the lock that search reaches keeps the old
+  pump code; while locked, a STRIM write to band 2 puts band 1's held write into the table (read
+  back), and a write to band 1 reads back as written; a second restart takes the held pump code at
+  its start (icp changes 3 to 2 at the same band). Checked to fail on copies of rt_regs.sv with
+  writes never held, with a held pump write put in at the run's end, and with a held trim write
+  not put in at a write outside a run.
