@@ -2157,3 +2157,29 @@ effect at the next start. Now each table has one copy, and one hold a table (ban
   its start (icp changes 3 to 2 at the same band). Checked to fail on copies of rt_regs.sv with
   writes never held, with a held pump write put in at the run's end, and with a held trim write
   not put in at a write outside a run.
+
+### Runs (RTL of commit cd7cfe8; the case as at commit 0bc8000)
+
+- `signoff sim signoff/radtank.toml logic --corner tt` at commit aa11e16: failures = 0, cases = 33
+  (the 32 before and held_write_tt); the cold-start times as before (e.g. ss 237.5 MHz band
+  boundary, seeds 2 codes off, 38.48 µs). 164.2 CPU-seconds beside other helpers' runs (141.2 at
+  cd7cfe8 with a lower load); held_write_tt alone takes about 6.5 CPU-seconds.
+- `signoff sim signoff/radtank.toml reset --corner tt` at cd7cfe8: unknown_outputs = 0.
+- `signoff sim signoff/radtank.toml model --corner ss` (RT_NPROC=1) at 0bc8000: cold_start
+  37.684 µs, met (as before); 4.2 CPU-minutes.
+- The fault cal_run_edge (tests/faults/cal_run_edge.patch applies unchanged: rt_seq.sv did not move)
+  on a copy of commit 0bc8000's tree (`patch -p1`, `python3 -m benches.logic`): failures = 23 of 33;
+  161.7 CPU-seconds.
+- `/usr/bin/time -v signoff sim signoff/radtank.toml flow --corner tt` on cd7cfe8's RTL:
+  route_violations 0, setup_slack_ns 0.7106, hold_slack_ns 0.0621, 8,359 cells, 888 flip-flops
+  (sg13g2_dfrbpq_1 in the flow's synthesis), cell area 126,968 µm², core area 298,636 µm², power
+  17.0 mW at the flow's default activity; 2,138.2 s user + 48.9 s system = 36.5 CPU-minutes, 19:59
+  wall (detailed routing 1,783 CPU-seconds of it). The same bench (`python3 -m benches.flow`) on a
+  copy of the parent commit 479a5b8, run at the same time (load 2.5 to 8.8): route_violations 0,
+  setup 0.3921 ns, hold 0.0685 ns, 8,713 cells, 1,060 flip-flops, cell area 138,974 µm², 18.5 mW;
+  2,093.4 s + 49.8 s = 35.7 CPU-minutes, 19:30 wall (detailed routing 1,727 CPU-seconds).
+- **Open: the single copy does not shorten the flow.** 172 fewer flip-flops (16 %), 4 % fewer
+  cells and 9 % less cell area left the flow's CPU the same within the two runs' spread (36.5 against
+  35.7 CPU-minutes), with detailed routing most of both. The seed tables were not what costs the
+  routing time; the rest of T13 (the clock gated where nothing counts, the other large registers
+  such as the branch's 128-bit count memory) remains, and the flow stays at its budget's edge.
