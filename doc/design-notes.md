@@ -2116,7 +2116,7 @@ bench); the model, flow and synthesis runs below are 6e11e99's.
 The register block held each seed table twice: the host's copy (trim 128 bits, pump 64) and the
 working copy loaded at each search's start, 192 flip-flops, so that a write during a search took
 effect at the next start. Now each table has one copy, and one hold a table (band 5 bits, value 4 or
-2 bits, a valid and a "came in a run" bit: 12 and 10 flip-flops) keeps that rule:
+2 bits, a valid and a "came in a run" bit: 11 and 9 flip-flops) keeps that rule:
 
 - The sequencer reads the seeds only in PREP, SEARCH, BRANCH and CAL (a "run"). Every STRIM or SPUMP
   write goes into its table's hold, which alone writes the table. A write outside a run goes into
