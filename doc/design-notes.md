@@ -2374,3 +2374,76 @@ logic (the calibration itself) is built beside it against the ports below.
   6571cc8): only t_latency moved (the divider alone at code 8: 3528 -> 3223 ps at tt, 3723 -> 3388 at
   ss, 3413 -> 3129 at ff); wake_err_s then added again by scripts.wake_params from the loop runs at
   c4fa058; `make seeds` rewrote rtl/seed_table.svh with the same tables (its header names the fits).
+
+## One copy of each seed table (rtl/rt_regs.sv; Radtank design review, T13, first step)
+
+The register block held each seed table twice: the host's copy (trim 128 bits, pump 64) and the
+working copy loaded at each search's start, 192 flip-flops, so that a write during a search took
+effect at the next start. Now each table has one copy, and one hold a table (band 5 bits, value 4 or
+2 bits, a valid and a "came in a run" bit: 11 and 9 flip-flops) keeps that rule:
+
+- The sequencer reads the seeds only in PREP, SEARCH, BRANCH and CAL (a "run"). Every STRIM or SPUMP
+  write goes into its table's hold, which alone writes the table. A write outside a run goes into
+  the table on the next cycle; a write in a run stays held and goes in at the next start (load, as
+  the working copies did).
+- A second write to the same table while one is held from a run: in a run, the newer replaces the
+  held one (the older write is lost and its entry reads the table again); outside a run, the held
+  write goes into the table at that edge and the new one on the next (the newer wins on the same
+  entry). Chosen so that a run never sees a table that changed after its start, and a write outside
+  a run never waits.
+- STRIM and SPUMP read the held value while one is held at SIDX, else the table (T4).
+- A change the old structure did not have: outside a run, a pump-code write to the band in use
+  reaches icp a cycle later (before, at the next start). The trim seeds are read in a run only, so
+  their writes outside one change nothing the loop uses until the next start, as before.
+- The section "rt_regs" above (working copies of the seed tables) describes the structure before
+  this step; the windows and the bank step keep their working copies.
+
+### Design failure met
+
+- **One copy cost more gates than two.** Symptom: the first version (commit dee33a2) wrote the table
+  from two places (a write outside a run at SIDX, the held write at its band), each with an indexed
+  part-select; Yosys's generic synthesis (`yosys -p "read_slang rtl/*.sv -I rtl --top radtank_ctrl;
+  synth -top radtank_ctrl; stat"`) gave 886 flip-flops but 8,467 cells against 1,060 and 7,333 for
+  the parent commit 479a5b8: the table's flip-flops lost their enables and sat behind shifters.
+  The flow run started on it was stopped. Cause: two variable-index writers to one vector. Fix
+  (commit cd7cfe8): every write goes through the hold, the table's only writer, one enable an entry
+  from a decoder on the hold's band and no data mux: 888 flip-flops and 7,066 cells in the same
+  synthesis.
+
+### Logic case added (tests/cases/logic_cases.json)
+
+- held_write_tt (fref 242.19 MHz, the oscillator placed so that 32 fref sits at a band's middle, so
+  every search locks in the same band): after the first lock, a restart; in its search a SPUMP write
+  to the lock band (reads back at once) and STRIM writes to bands 0 then 1 (band 0's write is
+  replaced: it reads the table, band 1 the held value); the lock that search reaches keeps the old
+  pump code; while locked, a STRIM write to band 2 puts band 1's held write into the table (read
+  back), and a write to band 1 reads back as written; a second restart takes the held pump code at
+  its start (icp changes 3 to 2 at the same band). Checked to fail on copies of rt_regs.sv with
+  writes never held, with a held pump write put in at the run's end, and with a held trim write
+  not put in at a write outside a run.
+
+### Runs (RTL of commit cd7cfe8; the case as at commit 0bc8000)
+
+- `signoff sim signoff/radtank.toml logic --corner tt` at commit aa11e16: failures = 0, cases = 33
+  (the 32 before and held_write_tt); the cold-start times as before (e.g. ss 237.5 MHz band
+  boundary, seeds 2 codes off, 38.48 µs). 164.2 CPU-seconds beside other helpers' runs (141.2 at
+  cd7cfe8 with a lower load); held_write_tt alone takes about 6.5 CPU-seconds.
+- `signoff sim signoff/radtank.toml reset --corner tt` at cd7cfe8: unknown_outputs = 0.
+- `signoff sim signoff/radtank.toml model --corner ss` (RT_NPROC=1) at 0bc8000: cold_start
+  37.684 µs, met (as before); 4.2 CPU-minutes.
+- The fault cal_run_edge (tests/faults/cal_run_edge.patch applies unchanged: rt_seq.sv did not move)
+  on a copy of commit 0bc8000's tree (`patch -p1`, `python3 -m benches.logic`): failures = 23 of 33;
+  161.7 CPU-seconds.
+- `/usr/bin/time -v signoff sim signoff/radtank.toml flow --corner tt` on cd7cfe8's RTL:
+  route_violations 0, setup_slack_ns 0.7106, hold_slack_ns 0.0621, 8,359 cells, 888 flip-flops
+  (sg13g2_dfrbpq_1 in the flow's synthesis), cell area 126,968 µm², core area 298,636 µm², power
+  17.0 mW at the flow's default activity; 2,138.2 s user + 48.9 s system = 36.5 CPU-minutes, 19:59
+  wall (detailed routing 1,783 CPU-seconds of it). The same bench (`python3 -m benches.flow`) on a
+  copy of the parent commit 479a5b8, run at the same time (load 2.5 to 8.8): route_violations 0,
+  setup 0.3921 ns, hold 0.0685 ns, 8,713 cells, 1,060 flip-flops, cell area 138,974 µm², 18.5 mW;
+  2,093.4 s + 49.8 s = 35.7 CPU-minutes, 19:30 wall (detailed routing 1,727 CPU-seconds).
+- **Open: the single copy does not shorten the flow.** 172 fewer flip-flops (16 %), 4 % fewer
+  cells and 9 % less cell area left the flow's CPU the same within the two runs' spread (36.5 against
+  35.7 CPU-minutes), with detailed routing most of both. The seed tables were not what costs the
+  routing time; the rest of T13 (the clock gated where nothing counts, the other large registers
+  such as the branch's 128-bit count memory) remains, and the flow stays at its budget's edge.
