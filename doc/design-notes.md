@@ -2447,3 +2447,59 @@ effect at the next start. Now each table has one copy, and one hold a table (ban
   35.7 CPU-minutes), with detailed routing most of both. The seed tables were not what costs the
   routing time; the rest of T13 (the clock gated where nothing counts, the other large registers
   such as the branch's 128-bit count memory) remains, and the flow stays at its budget's edge.
+
+## Standby, wake and loss of lock: integration, crossings and CI (Radtank design review, T1-T18)
+
+Six branches were built side by side and merged here: parse (T12, T18), hold (T1, T6), rtl (T2-T6,
+the wake calibration's logic), pfd (T17), wake (the wake calibration's circuits) and lean (one copy
+of each seed table, a first step of T13). Decisions taken at the merge, with their reasons:
+
+- **The wake calibration's circuits were merged and then reverted** (05b2d8d, d4c7bc4). They meet
+  wake_phase on their benches, but the analog top grows from 447 to 632 MOSFETs and every whole-top
+  transient costs about 40 % more: the loop bench at tt 13.16 against 9.41 CPU-minutes side by side,
+  two more pass A runs at ss and ff, loop_full 24.00 CPU-minutes on a loaded machine. Added to this
+  issue's other benches, CI would have reached about 160 of its 150 CPU-minutes. The controller's
+  half of the calibration stays in the product and runs against the model; the circuits return with
+  the CPU that the lean controller frees. Their record is the section "The wake calibration's
+  circuits" above.
+- **The pump's fault replaces the oscillator's.** The fault vco_bank_bit3_short reran the vco bench at
+  three corners (about 10 CPU-minutes). The architecture's fault list asks for a circuit slip on the
+  pump bench, each fault on the shortest bench that catches it: cp_standby_tie_swapped (the standby
+  tie divider's resistors swapped) fails hold_droop at tt (-13.4 nA) and ss (-289.5 nA) on the hold
+  bench, about 10 s a corner (signoff sim hold on a patched copy of 41ca913; ff meets the row with it,
+  2.24 nA). A tie at the wrong voltage is the failure the hold branch met itself (a tie at vdd/2 gave
+  -29.8 nA). The oscillator bank's short is no longer a fault of the configuration; the vco bench's
+  rows still run at every corner.
+- **bandwidth_low is not in the pending list.** The issue asks for both new locked rows there, but
+  bandwidth_low is met at every corner (least 2.74 MHz at ff in CI-16, and in CI-19), and signoff
+  fails a pending row under which nothing fails ("nothing fails under the pending row ...: remove the
+  row", seen on a scratch copy with such a row for ilfd_core). bandwidth_high is listed with its figure.
+- **lean was merged though the flow's CPU did not fall** (36.5 against 35.7 CPU-minutes, run side by
+  side): its single seed-table copy is the first step of T13 and was tested (logic bench, reset test,
+  cold start at ss, the fault); the flow's cost is in its routing, not in the tables.
+
+### Crossings of process, temperature and supply (T12, T16)
+
+`make crossings` (the model bench at each corner at -40 and 125 °C, 1.14 and 1.26 V; signoff sim at
+41ca913, outside CI, 12 runs, every model row measured: the parsers of T12 held at all of them; the
+jitter estimate runs at tt only):
+
+| crossing | peaking (dB) | fc min (MHz) | fc max (MHz) | relock (µs) | cold start (µs) | spur (dBc) |
+|---|---|---|---|---|---|---|
+| tt, -40 °C, 1.14 V | 1.087 | 2.769 | 6.711 | 0.877 | 37.306 | -75.65 |
+| tt, -40 °C, 1.26 V | 1.107 | 2.706 | 6.614 | 0.741 | 31.057 | -77.20 |
+| tt, 125 °C, 1.14 V | 0.838 | 5.001 | 10.673 | 0.526 | 37.995 | -70.05 |
+| tt, 125 °C, 1.26 V | 0.824 | 4.415 | 10.607 | 0.555 | 37.987 | -71.76 |
+| ss, -40 °C, 1.14 V | 1.158 | 2.109 | 6.302 | **1.213** | 39.309 | -75.15 |
+| ss, -40 °C, 1.26 V | 1.103 | 2.247 | 6.396 | **1.289** | 38.476 | -76.01 |
+| ss, 125 °C, 1.14 V (the ss corner) | 1.072 | 4.669 | 9.671 | 0.917 | 37.684 | -70.56 |
+| ss, 125 °C, 1.26 V | 1.084 | 4.459 | 9.710 | **1.094** | **40.994** | -73.78 |
+| ff, -40 °C, 1.14 V | 1.161 | 3.140 | 7.120 | 0.611 | 31.026 | -79.42 |
+| ff, -40 °C, 1.26 V (the ff corner) | 1.289 | 2.743 | 7.283 | 0.834 | 31.843 | -80.23 |
+| ff, 125 °C, 1.14 V | 0.802 | 4.897 | 10.295 | 0.635 | 31.377 | -73.40 |
+| ff, 125 °C, 1.26 V | 0.885 | 4.319 | 10.222 | 0.607 | 31.835 | -74.94 |
+
+Peaking and bandwidth_low hold everywhere; bandwidth_high misses everywhere (the next issue, T8).
+Relock misses at three slow crossings and cold start at one: both stand in the pending list
+(relock-crossings, coldstart-crossing). At ss the relock sweeps the fixed clear state's wake phase,
+-100..+900 ps; the calibrated code's ±300 ps is what the wake circuits bring back.
