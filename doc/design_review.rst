@@ -223,9 +223,9 @@ built, with the issue's part that builds them.
    * - T5
      - The release's first fb edge lands −86..+301 ps at tt, +360..+747 at ss, −324..+63 at ff: the chain's delay below the ILFD spreads about 700 ps over the corners.
      - high
-     - @T5FIX@
-     - @T5COV@
-     - @T5STATE@
+     - A wake calibration: after the first good lock window of a cold start, with the pump off, two trial releases a code (wpol 0 and 1, the sawtooth's two points half an ILFD period apart) read by a sampler; both late steps the code down, both early up, one of each ends it (WKCAL, kept through standby). The circuits: a 4-bit wake code of half ILFD periods (the first divider's quadrature selector and every stage's clear state), wpol mirrored behind the ILFD's clock inputs (no device on the ILFD), the sampler wsamp.
+     - row wake_phase (loop bench: pass A at code 8 at both references, the rule applied, pass A at the chosen code); logic bench cases of the calibration at each corner's errors, wkcal_fail_tt (no sign change: wk_fail, the fixed code kept), wkcal_cut_ss (standby in the middle), a restart in the middle, wkoff_ff
+     - unmet in the product: the logic is built and passes on the model (logic bench at a044ff1, stand-in errors); the circuits met the row on their benches, 236.3 / 254.7 / 231.8 ps at tt / ss / ff (signoff sim loop at c4fa058 and 683569b), and were reverted out of the product for CI's CPU (d4c7bc4; Radtank design notes, "Standby, wake and loss of lock: integration"); CI-19 runs the fixed clear state (pending list, wake_phase)
    * - T6
      - vctrl at a rail after 100 µs of standby: the model's phase settles in 1.16 µs.
      - medium
@@ -271,9 +271,9 @@ built, with the issue's part that builds them.
    * - T13
      - The controller is about three times its need (8,053 cells, 996 flip-flops, 24.7 CPU-minutes of routing).
      - medium
-     - Not built here: the issue on the lean controller, part 1.
-     - —
-     - not built
+     - First step only: one copy of each seed table, a seed write in a search or calibration held and applied at the next start (1,060 to 888 flip-flops); the rest (clock gating, other wide registers, the flow within 8 CPU-minutes) is the issue on the lean controller, part 1.
+     - logic case held_write_tt; flow bench at cd7cfe8
+     - not built: 888 flip-flops and 8,359 cells, the flow 36.5 CPU-minutes against the parent's 35.7 run beside it (signoff sim, cd7cfe8)
    * - T14
      - The model and the benches import each other.
      - low
@@ -289,9 +289,9 @@ built, with the issue's part that builds them.
    * - T16
      - Relock 1.23 µs and 1.11 µs at two of five crossings of process, supply and temperature.
      - high
-     - @T16FIX@
-     - @T16COV@
-     - @T16STATE@
+     - Relock from the measured droop (T6); the model bench run at every crossing (T12) as a make target; the calibrated wake (T5) and the fast relock (the next issue) are the fixes for the slow crossings.
+     - ``make crossings``: the model bench at each corner at -40 and 125 °C and 1.14 and 1.26 V (outside CI; Radtank design notes, "Crossings of process, temperature and supply")
+     - unmet: relock 1.213 / 1.289 / 1.094 µs at ss -40 °C 1.14 V, ss -40 °C 1.26 V, ss 125 °C 1.26 V, cold start 40.99 µs at ss 125 °C 1.26 V (signoff sim at 41ca913); the other crossings meet both rows (pending list, relock-crossings and coldstart-crossing); the rows at both temperature ends in CI are the next issue's part 3
    * - T17
      - In one of 30 mismatch samples at tt, with fb 100 ps ahead, the down flip-flop sets again after its reset and dn stays high for 3.9 ns.
      - high
