@@ -108,10 +108,11 @@ kit is found at `$PDK_ROOT` (default /opt/pdk), KLayout's Python at `$PYTHON_EXE
 and OpenROAD-flow-scripts at `$FLOW_HOME` (for `make flow` and `make check`).
 
 - Main job, the loop at typical: `make loop`. It runs the two-run form, the whole transistor settle
-  and the oscillator bench, about 30 minutes. While each bench runs, every 20 s it prints each
-  ngspice run's simulated time against that run's end, as ngspice reports it. Each bench ends with
-  its figures, and each plot step with the path of the plot it made (doc/settle_tt.png,
-  doc/lock_tt.png, doc/tuning_tt.png).
+  and the oscillator bench with their plots, about 30 minutes. Every step runs whatever the rows of
+  the steps before it show. While each bench runs, every 20 s it prints each ngspice run's simulated
+  time against that run's end. At the end it prints each step's outcome and the rows met and
+  missed, and exits non-zero if a step failed or a row was missed (doc/settle_tt.png,
+  doc/lock_tt.png, doc/tuning_tt.png are its plots).
 - Tests, CI's check: `make check`. It builds every netlist from its schematic and the drawn core's
   layout and extraction, runs `signoff run` whole on each configuration in `signoff/`, then prints
   `signoff/pending`.
@@ -125,6 +126,7 @@ Other targets:
 - `make benches`: the block benches at tt.
 - `make seeds`: the seed table from `tests/cases/params_*.json`.
 - `make sweeps`: the swap sequence.
+- `make crossings`: the model bench at each corner at both temperature and both supply ends (outside CI).
 - `make layout`: the drawn divider core's GDS.
 - `make pex`: the core's extraction, each device's fingers as one instance.
 - `make layout-png`: the core's picture.
