@@ -141,18 +141,18 @@ cmp_fail; left by RESTART, standby or reset), 12 band check at a railed wake, 13
 
 ## 5. Figures
 
-Every figure in this section is from CI-16: `.ci/run` on a clean clone of commit 586be26 with an
-empty HOME. CI-17, the same check on commit 9c150f1 (the same code; documents and the pending list
-after CI-16), gave every figure the same. It ran `signoff run signoff/ilfd_core.toml` and `signoff run signoff/radtank.toml`,
-whole, with the drawn divider core's extraction and the other cells' schematics with estimated wire
-loads. The verdicts:
+Every figure in this section is from CI-19: `.ci/run` on a clean clone of commit 039d37e with an
+empty HOME and CI=true (a `make loop` ran beside its first half). It ran `signoff run
+signoff/ilfd_core.toml` and `signoff run signoff/radtank.toml`, whole, with the drawn divider core's
+extraction and the other cells' schematics with estimated wire loads. The verdicts:
 - signoff/ilfd_core.toml: SIGNOFF PASS.
-- signoff/radtank.toml: SIGNOFF OPEN, not signed off. Every locked row is met at every corner. The
-  project's own row wake_phase is unmet and stands in the pending list (section 12).
+- signoff/radtank.toml: SIGNOFF OPEN, not signed off: 30 of 32 spec items passed; bandwidth_high
+  and the project's row wake_phase are unmet and stand in the pending list (section 12). The three
+  faults were caught.
 
-The figures are read from the run folders (build/signoff/NAME/spec/BENCH/CORNER). The corners are
-the specification's: tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, res and cap wcs), ff (1.26 V, -40 °C,
-res and cap bcs). The table gives each row with its limit, bench and state.
+The figures are read from the run folder's table (build/signoff/radtank/spec/values.csv). The
+corners are the specification's: tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, res and cap wcs), ff
+(1.26 V, -40 °C, res and cap bcs). The table gives each row with its limit, bench and state.
 
 | row | limit | tt | ss | ff | bench | state |
 |---|---|---|---|---|---|---|
@@ -161,31 +161,40 @@ res and cap bcs). The table gives each row with its limit, bench and state.
 | band_overlap | ≥ 0.3333 | 0.630 | 0.571 | 0.675 | vco | met |
 | divider_margin (%) | ≥ 1 | 4.324 | 2.276 | 4.172 | ilfd | met |
 | divider_margin_kept_trim (%, project row) | ≥ 1 | 4.324 | 2.276 | 4.172 | ilfd | met |
-| divider_margin_alone (%, ilfd_core alone, drawn) | ≥ 1 | 4.767 | 3.634 | 5.876 | ilfd_alone | met (signoff/ilfd_core.toml: SIGNOFF PASS) |
-| static_phase_error (ps, 6 samples) | ≤ 30 | 4.08-10.59 | 3.96-13.89 | 5.53-14.67 | pfdcp | met |
+| divider_margin_alone (%, ilfd_core alone, drawn) | ≥ 1 | | 3.558 (least of the three corners) | | ilfd_alone | met (signoff/ilfd_core.toml: SIGNOFF PASS) |
+| static_phase_error (ps, 6 samples) | ≤ 30 | 4.80-11.11 | 8.30-16.89 | 5.40-24.83 | pfdcp | met |
+| pfd_transfer_error (%, project row, 6 samples) | ≤ 20 | 12.89-16.94 | 10.99-15.10 | 9.34-12.90 | pfdcp | met; in CI-19 the row ran at tt only (no corners were set); ss and ff from signoff sim pfdcp --corner ss,ff --samples 6 at fced037 with the rows' corners set, as CI runs them from then on |
+| pfd_transfer_monotonic (project row, 6 samples) | 1 | 1 | 1 | 1 | pfdcp | met (ss and ff as above) |
+| hold_droop (nA, project row, signed) | -5..5 | -0.126 | -0.306 | -0.098 | hold | met |
 | peaking (dB) | ≤ 1.5 | 0.868 | 1.072 | 1.289 | model | met |
-| relock (µs) | ≤ 1 | 0.800 | 0.934 | 0.851 | model | met |
-| relock_fast (µs, stretch) | ≤ 0.5 | 0.800 | 0.934 | 0.851 | model | unmet (stretch; pending list) |
-| cold_start (µs) | ≤ 40 | 33.01 | 38.49 | 30.86 | model (RTL in cocotb around the model) | met |
-| ref_spur (dBc, stretch) | ≤ -42 | -70.71 | -69.33 | -76.45 | model | met |
-| jitter (ps rms, 10 kHz-100 MHz, estimate) | ≤ 1.5 | 0.716 | | | model | met (an estimate; section 6) |
-| loop_lock (ps, run 1) | ≤ 10 | 1.354 | 1.394 | 2.394 | loop | met |
-| loop_offset (ps, run 1) | -30..30 | 7.94 | 14.64 | 5.55 | loop | met |
+| bandwidth_low (MHz) | ≥ 2.0 | 3.661 | 4.669 | 2.743 | model | met |
+| bandwidth_high (MHz) | ≤ 4.5 | 8.254 | 9.671 | 7.283 | model | unmet (pending list; the next issue) |
+| relock (µs) | ≤ 1 | 0.780 | 0.917 | 0.834 | model | met |
+| relock_fast (µs, stretch) | ≤ 0.5 | 0.780 | 0.917 | 0.834 | model | unmet (stretch; pending list) |
+| cold_start (µs) | ≤ 40 | 31.28 | 37.68 | 31.84 | model (RTL in cocotb around the model) | met |
+| ref_spur (dBc, stretch) | ≤ -42 | -72.92 | -70.56 | -80.23 | model | met |
+| jitter (ps rms, 10 kHz-100 MHz, estimate) | ≤ 1.5 | 0.728 | | | model | met (an estimate; section 6) |
+| loop_lock (ps, run 1) | ≤ 10 | 1.376 | 1.439 | 2.290 | loop | met |
+| loop_offset (ps, run 1) | -30..30 | 7.28 | 14.52 | 5.36 | loop | met |
 | loop_count (run 2) | 0 | 0 | 0 | 0 | loop | met |
 | loop_correction (run 2) | 1 | 1 | 1 | 1 | loop | met |
-| model_agreement (%, run 1) | ≤ 20 | 6.25 | 17.18 | 6.11 | loop | met |
-| wake_phase (ps, project row: first fb edge against the ref edge it answers, bound) | ≤ 300 | 301.0 | 746.7 | 324.4 | loop | unmet (pending list) |
+| model_agreement (%, run 1) | ≤ 20 | 5.01 | 12.50 | 7.39 | loop | met |
+| wake_phase (ps, project row: first fb edge against the ref edge it answers, bound) | ≤ 300 | 301.0 | 746.7 | 324.4 | loop | unmet (pending list: the calibration's circuits are out of the product) |
 | wake_in_sweep (ps, project row: the bound outside the model's relock sweep) | 0 | 0 | 0 | 0 | loop | met |
-| loop_lock_typical (ps) | ≤ 10 | 6.658 | | | loop_full | met |
-| loop_offset_typical (ps) | -30..30 | -22.39 | | | loop_full | met |
-| model_agreement_typical (%) | ≤ 20 | 17.69 | | | loop_full | met |
-| power (mW, whole transistor loop) | ≤ 40 | 19.95 | | | loop_full | met |
+| loop_lock_typical (ps) | ≤ 10 | 5.966 | | | loop_full | met |
+| loop_offset_typical (ps) | -30..30 | -24.37 | | | loop_full | met |
+| model_agreement_typical (%) | ≤ 20 | 16.80 | | | loop_full | met |
+| power (mW, whole transistor loop) | ≤ 40 | 19.96 | | | loop_full | met |
 | logic_bench (failures) | 0 | 0 | | | logic | met |
-| logic_cases | ≥ 6 | 22 | | | logic | met |
+| logic_cases | ≥ 6 | 33 | | | logic | met |
 | reset_known (unknown outputs) | 0 | 0 | | | reset | met |
 | flow_route (violations) | 0 | 0 | | | flow | met |
-| flow_setup (ns, worst of slow and fast) | ≥ 0 | 0.4289 | | | flow | met |
-| flow_hold (ns, worst of slow and fast) | ≥ 0 | 0.0635 | | | flow | met |
+| flow_setup (ns, worst of slow and fast) | ≥ 0 | 0.7106 | | | flow | met |
+| flow_hold (ns, worst of slow and fast) | ≥ 0 | 0.0621 | | | flow | met |
+
+The hold bench's droop_na in the table is the figure the run's table holds for each corner; the
+bench prints it at three lock points, and the row judges every one of them (the worst at each corner
+in the hold branch's runs: 0.69 / 3.12 / 2.24 nA, signoff sim at 43561b3).
 
 Earlier runs:
 - CI-6 and CI-7 ran the same check on the schematic core with estimated wire loads. Their figures
