@@ -182,7 +182,7 @@ Review of the built loop (T1–T18)
 
 The review of the built loop (Radtank design review, section "Review of the built loop") found T1–T18
 on main after the divider's release was built. *CI-19* is this issue's CI run (``.ci/run`` on a clean
-clone of its final code, with an empty HOME); the runs named ``signoff sim`` are designers' runs of one
+clone of commit 039d37e, with an empty HOME: ilfd_core SIGNOFF PASS, radtank SIGNOFF OPEN on bandwidth_high and wake_phase, 163.8 CPU-minutes); the runs named ``signoff sim`` are designers' runs of one
 bench at one corner, outside CI, each with its commit. Findings that later issues build stand as not
 built, with the issue's part that builds them.
 
@@ -297,7 +297,7 @@ built, with the issue's part that builds them.
      - high
      - The reset is released only once both flip-flops hold their cleared state (clrb, a NAND4 of both masters' and slaves' inverted nodes; the latch rh holds the reset until then); the set-to-reset path and the up/dn overlap (246 ps at tt) are unchanged.
      - pfdcp's net charge against the offset over ±1 ns at vdd/2 (seven offsets): rows pfd_transfer_error (≤ 20 %) and pfd_transfer_monotonic on 6 samples a corner; 30 samples at tt and 10 at ss and ff outside CI (Radtank design notes, "The PFD's reset race and the transfer check")
-     - met in signoff sim at 2a8cdc3: tt 9.95-15.17 % (30 samples), ss 13.74-18.71 % (10), ff 7.75-11.29 % (10), every sample monotonic; the old PFD fails sample 8 at tt (85.96 %); in CI-19 on its 6 samples a corner
+     - met in signoff sim at 2a8cdc3: tt 9.95-15.17 % (30 samples), ss 13.74-18.71 % (10), ff 7.75-11.29 % (10), every sample monotonic; the old PFD fails sample 8 at tt (85.96 %); in CI-19 the rows ran on tt's 6 samples only (12.89-16.94 %, monotonic: no corners were set), and at ss and ff on 6 samples in signoff sim at fced037 (10.99-15.10 % and 9.34-12.90 %), as CI runs them from 3623fed on
    * - T18
      - ``make loop`` stopped with make's error at its first missed row (wake_phase), so loop_full, vco and the plots never ran.
      - medium

@@ -28,6 +28,7 @@ Whole runs:
 | CI-16 (commit 586be26: CI-15 with the controller's fix for the cold start after a wrong-seed branch) | 142.0 CPU-minutes (8429.0 s user + 93.9 s system), within the 150 | 30.1 min (ilfd_core 124 s, radtank 1675 s) | ilfd_core PASS; radtank OPEN, rc 0: wake_phase unmet, on the pending list |
 | CI-17 (a fresh clone of main at 9c150f1: CI-16's code, documents, the pending list and the relock plot script's comment) | 134.4 CPU-minutes (7976.7 s user + 87.7 s system), within the 150 | 29.1 min (ilfd_core 157 s, radtank 1582 s) | ilfd_core PASS; radtank OPEN, rc 0: wake_phase unmet, on the pending list; every figure as CI-16's |
 | CI-18 (a fresh clone of main at 8ed6afb: CI-17's code, with documents and the pending list's own rows after it) | 145.1 CPU-minutes (8610.0 s user + 93.4 s system), within the 150 | 31.0 min (ilfd_core 131 s, radtank 1723 s) | ilfd_core PASS; radtank OPEN, rc 0: wake_phase unmet, on the pending list |
+| CI-19 (commit 039d37e: the pump's standby state and the hold bench, the PFD's reset fix and transfer check, the controller's loss of lock and wake calibration logic, one seed-table copy, figures read from files; the pump fault in place of the oscillator's; a `make loop` ran beside its first half) | 163.8 CPU-minutes (9718.7 s user + 107.4 s system): over the 150 | 37.9 min (ilfd_core 139 s, radtank 2129 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high and wake_phase unmet, on the pending list |
 
 Benches in CI-18:
 
@@ -76,3 +77,12 @@ What the run shows against the budget:
 - CI-17 ran the same code: 134.4 CPU-minutes and 29.1 minutes wall. Its loop benches' own
   records are 6.58 / 6.31 / 6.64 CPU-minutes for loop and 13.04 for loop_full. The same code varies
   by about 15 % a bench between quiet runs, as CI-13 (142.6) and CI-14 (133.6) did.
+
+- CI-19 took 163.8 CPU-minutes, over the 150, and 37.9 minutes wall. Its benches' own records: loop
+  8.76 / 8.65 / 9.07 CPU-minutes at tt / ss / ff, loop_full 16.93; the flow 34.5 (its step logs, of
+  which detailed routing 28.0, for 8,359 cells); the model bench's noise runs 1.48. Against CI-18 the
+  flow grew by about 10 with this issue's logic, the loop benches by about 6 (the PFD's and the
+  pump's new devices in every transistor run, and a `make loop` running beside the first half of the
+  run), pfdcp's transfer check added 3.4 and the hold bench with relock's droop 1.6, while the pump
+  fault (about 0.5) replaced the oscillator fault (about 10). The pending list's ci-cpu row holds
+  it; the lean controller is the lever.
