@@ -16,9 +16,9 @@ loads. The loop is checked at every corner in the specification's two-run form, 
 transistor loop settles at typical. The controller runs through the kit's stock OpenROAD flow. The
 random jitter is an estimate from the oscillator's impulse sensitivity function and .noise.
 `signoff/ilfd_core.toml` gives SIGNOFF PASS. `signoff/radtank.toml` gives SIGNOFF OPEN: it is not
-signed off, because the project's row wake_phase (the divider release's first fb edge within 300 ps
-of the ref edge it answers) is unmet. That row and the project's own open items stand in
-`signoff/pending`.
+signed off, because the locked row bandwidth_high (built in a later issue) and the project's row
+wake_phase (the divider release's first fb edge within 300 ps of the ref edge it answers) are unmet.
+Those rows and the project's own open items stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -53,41 +53,36 @@ of the ref edge it answers) is unmet. That row and the project's own open items 
 
 The figures of every row, at every corner, with the run that made each, are in the Radtank
 datasheet, section "Figures"; the review table gives each design-review finding's state.
-CI-16 is `.ci/run` on a clean clone of commit 586be26: `signoff run` whole on both configurations,
+CI-19 is `.ci/run` on a clean clone of commit 039d37e: `signoff run` whole on both configurations,
 with the drawn divider core's extraction. signoff/ilfd_core.toml gave SIGNOFF PASS and
-signoff/radtank.toml SIGNOFF OPEN (wake_phase unmet, on the pending list). Every locked row is met
-at every corner:
+signoff/radtank.toml SIGNOFF OPEN: bandwidth_high (the next issue's) and the project's row
+wake_phase are unmet, on the pending list; every other row is met at every corner:
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
 | range_low / range_high (GHz) | 7.190 / 8.396 | 7.127 / 8.456 | 7.216 / 8.264 | ≤ 7.60 / ≥ 7.90 |
 | band_overlap | 0.630 | 0.571 | 0.675 | ≥ 1/3 |
 | divider_margin (%) | 4.324 | 2.276 | 4.172 | ≥ 1 |
-| divider_margin_alone (%, the drawn core alone) | 4.767 | 3.634 | 5.876 | ≥ 1 |
-| static_phase_error (ps, worst of 6 samples) | 10.59 | 13.89 | 14.67 | ≤ 30 |
+| static_phase_error (ps, worst of 6 samples) | 11.11 | 16.89 | 24.83 | ≤ 30 |
+| pfd_transfer_error (%, worst of 6 samples, project row) | 16.94 | | | ≤ 20 |
+| hold_droop (nA, project row) | met | met | met | -5..5 |
 | peaking (dB, model) | 0.868 | 1.072 | 1.289 | ≤ 1.5 |
-| relock (µs, model) | 0.800 | 0.934 | 0.851 | ≤ 1 |
-| cold_start (µs, RTL around the model) | 33.01 | 38.49 | 30.86 | ≤ 40 |
-| loop_lock, loop_offset (ps, settling run) | 1.35, 7.94 | 1.39, 14.64 | 2.39, 5.55 | ≤ 10, ±30 |
-| loop_count, loop_correction (ten transistor cycles) | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
-| model_agreement (%, settling run) | 6.25 | 17.18 | 6.11 | ≤ 20 |
-| wake_phase (ps, project row: the release's first fb edge, bound over the reference's phase) | 301.0 | 746.7 | 324.4 | ≤ 300: unmet |
-| whole transistor loop at tt: wander, offset (ps), model (%), power (mW) | 6.66, -22.39, 17.69, 19.95 | | | ≤ 10, ±30, ≤ 20, ≤ 40 |
-| logic bench failures / cases; unknown outputs after reset | 0 / 22; 0 | | | 0 / ≥ 6; 0 |
-| jitter, 10 kHz-100 MHz (ps rms, an estimate) | 0.716 | | | ≤ 1.5 |
-| logic's flow: route violations; setup, hold slack (ns, slow and fast) | 0; 0.429, 0.064 | | | 0; ≥ 0, ≥ 0 |
+| bandwidth_low / bandwidth_high (MHz, model) | 3.66 / 8.25 | 4.67 / 9.67 | 2.74 / 7.28 | ≥ 2.0 / ≤ 4.5: high unmet |
+| relock (µs, model, from the measured droop) | 0.780 | 0.917 | 0.834 | ≤ 1 |
+| cold_start (µs, RTL around the model, with the wake calibration) | 31.28 | 37.68 | 31.84 | ≤ 40 |
+| loop_lock, loop_offset (ps, settling run) | 1.38, 7.28 | 1.44, 14.52 | 2.29, 5.36 | ≤ 10, ±30 |
+| model_agreement (%, settling run) | 5.01 | 12.50 | 7.39 | ≤ 20 |
+| wake_phase (ps, project row) | 301.0 | 746.7 | 324.4 | ≤ 300: unmet |
+| whole transistor loop at tt: wander, offset (ps), model (%), power (mW) | 5.97, -24.37, 16.80, 19.96 | | | ≤ 10, ±30, ≤ 20, ≤ 40 |
+| logic bench failures / cases; unknown outputs after reset | 0 / 33; 0 | | | 0 / ≥ 6; 0 |
+| jitter, 10 kHz-100 MHz (ps rms, an estimate) | 0.728 | | | ≤ 1.5 |
+| logic's flow: route violations; setup, hold slack (ns) | 0; 0.711, 0.062 | | | 0; ≥ 0, ≥ 0 |
 
-The drawn core is 5801.9 µm² with 181.1 fF of wiring (pex); its layout is in the datasheet.
-The stretch row relock_fast (0.5 µs) is unmet at every corner. The reference spur is -70.71 /
--69.33 / -76.45 dBc (stretch, met); the transistor loop's vctrl ripple gives -56.7 dBc at tt as a
-check. The release check (`signoff run --release` on both configurations) gave SIGNOFF PASS on
-commit af5e1b7, before the divider's release was built. It was not run again; with wake_phase open
-it would not pass. The loop runs with a loop gain of 1.0-3.5 times the architecture's nominal and a unity-gain
-frequency of 2.7-9.6 MHz over bands and corners, wider than the 3 MHz of the specification's
-description (pending list, loop-gain-range).
-
-CI-16 took 142.0 CPU-minutes and 30.1 minutes wall. CI-17, the same code on commit 9c150f1, gave
-every figure the same in 134.4 CPU-minutes and 29.1 minutes wall (Radtank CI times).
+CI-19 took 163.8 CPU-minutes, over the 150 (pending list, ci-cpu), and 37.9 minutes wall. The
+wake calibration's circuits met wake_phase on their benches and wait, out of the product, for the
+CPU that the lean controller frees. `make crossings` runs the model bench at each corner at both
+temperature and both supply ends; relock misses at three slow crossings and cold start at one
+(pending list).
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 ![Lock transient at tt](doc/lock_tt.png)
@@ -135,13 +130,9 @@ CI (`.ci/run`) installs what the project uses and runs `make check`.
 
 ## Open items
 
-`signoff/pending` lists the project's own open items, with the best figure or reason of each; the
-datasheet's section "Open items" gives them with their attempts:
-
-- the divider's release at wake: built, and its first fb edge lands further than 300 ps from the
-  ref edge it answers (row wake_phase);
-- the stretch row relock_fast at every corner;
-- the architecture's loop-gain budget;
-- the crossing case that a row can't hold (tool);
-- the flow bench's CPU, and the loop, vco and model benches' CPU a corner;
-- CI's wall time, at its edge (30.1 minutes in CI-16, 29.1 in CI-17, 31.0 in CI-18, against 30).
+`signoff/pending` lists the project's open items, with the best figure, run and attempts of each;
+the datasheet's section "Open items" gives them in a table: bandwidth_high (the next issue), the
+wake phase (the calibration's circuits out of the product for CPU), the stretch relock, the
+loop-gain budget, the crossing case a row can't hold (tool), the flow's, benches' and CI's CPU and
+wall time, the hold at ff and 125 °C, vwin's standby state, and relock and cold start at three slow
+crossings.

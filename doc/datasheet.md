@@ -411,16 +411,17 @@ commit. It was not run to confirm that.
 
 ## 12. Open items
 
-The project's pending list (signoff/pending) holds these rows, and CI prints them. The first is a
-signoff item, the project's row wake_phase; the others are the project's own.
+The project's pending list (signoff/pending) holds these rows, and CI prints them; each row there
+gives its best figure, its run and its attempts. The first two are signoff items; the others are the
+project's own.
 
-| item | state | best figure | attempts recorded |
-|---|---|---|---|
-| radtank:spec:wake_phase | the release (wrel) is built; its first fb edge lands further than 300 ps from the ref edge it answers | bound 301.0 / 746.7 / 324.4 ps at tt / ss / ff (CI-16) | the chain's clear state at 13, 11 and 12 ILFD cycles (Radtank design notes, "The divider's release at wake"); the spread between corners is the gate delay below the ILFD |
-| relock-fast-stretch | stretch row relock_fast (0.5 µs) unmet at every corner, with the wake phase swept over the release's bound; stretch rows gate nothing | 0.800 / 0.934 / 0.851 µs (CI-16) | none beyond the relock design (Radtank design notes, "Loop model") |
-| loop-gain-range | the architecture's 0.85-1.4× loop-gain budget is not held; the peaking row holds | Icp·Kvco 1.24-3.03 / 1.45-3.47 / 1.01-2.86 × nominal (CI-13 and CI-16) | the flat-Kvco split of the varactor and the pump code chosen for least peaking (Radtank design notes, "Flat Kvco") |
-| crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners; the crossing run in the design notes stands in | range_low 7.535 GHz at ss with res and cap bcs | the mend recorded in the design notes |
-| flow-cpu | the flow bench's CPU is over its share of the architecture's budget | 24.7 CPU-minutes against about 8 | area-mapped synthesis; a lower placement density; the kit's own routing tracks (Radtank design notes, "The logic through the stock flow") |
-| bench-cpu | vco and model (at tt) are over their CPU budgets a corner, and loop is at its edge; the whole run is within its 150 | vco 3.3-3.5, model about 5.2 CPU-minutes against 3 and 5 (earlier signoff sims); loop 6.3-6.6 in CI-17, 7.4-7.8 in CI-16 and CI-18, against 7 | loop_full shortened three times; none on these benches |
-| ci-wall | CI's wall time is at the architecture's 30 minutes on 8 cores | 29.1 minutes in CI-17, 30.1 in CI-16, 31.0 in CI-18 | none on the wall time itself |
-
+| item | state | best figure |
+|---|---|---|
+| radtank:spec:bandwidth_high | unmet; the next issue builds the loop at its specified 3 MHz (T8) | 8.25 / 9.67 / 7.28 MHz at tt / ss / ff against 4.5 (CI-19) |
+| radtank:spec:wake_phase | unmet in the product; the calibration's logic is in, its circuits met the row on their benches (236.3 / 254.7 / 231.8 ps) and are out of the product for CI's CPU | 301.0 / 746.7 / 324.4 ps (CI-19, the fixed clear state) |
+| relock-fast-stretch | stretch row unmet | 0.780 / 0.917 / 0.834 µs (CI-19) |
+| loop-gain-range | the architecture's loop-gain budget not held | Icp·Kvco 1.0-3.5 × nominal |
+| crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners | range_low 7.535 GHz at ss with res and cap bcs |
+| flow-cpu, bench-cpu, ci-wall, ci-cpu | over their CPU and wall budgets | the flow 34.5 CPU-minutes, the whole CI 163.8 CPU-minutes and 37.9 minutes wall (CI-19) |
+| hold-ff-hot, vwin-standby-drift | the hold at ff, 125 °C; vwin's floating tails in standby | 11.43 nA at 0.30 V (signoff sim, outside CI) |
+| relock-crossings, coldstart-crossing | relock and cold start at slow crossings outside CI | relock 1.289 µs at ss, -40 °C, 1.26 V; cold start 40.99 µs at ss, 125 °C, 1.26 V (make crossings) |
