@@ -145,6 +145,20 @@ def wake_rule(p, fref, start=8):
     return start, False
 
 
+async def lock_after(case, lp, p, fref, n_trace, within_us, want, not_seen, no_lock, time_of):
+    """Run until locked (within within_us from now); the states since trace entry n_trace must include
+    `want`; then the lock and the next wake are checked, and the time to lock recorded."""
+    t0 = lp.time_us()
+    t = await lp.run(t0 + within_us, until=lambda l: l.out["locked"])
+    after = [STATES[x[1]] for x in lp.trace[n_trace:]]
+    case.check(all(w in after for w in want), f"{not_seen} ({after[:8]})")
+    if case.check(t is not None, no_lock):
+        case.info["time_us"] = round(t - t0, 3)
+        case.info["time_of"] = time_of
+        check_lock(case, lp, p, fref)
+        await check_wake(case, lp, p, fref)
+
+
 async def check_wake(case, lp, p, fref, start=8):
     """T5: the calibrated wake code (WKCAL) is the rule's, its wake error within +-T_ILFD of 0 for
     both polarities, and the last release used it with wpol = 0."""
@@ -302,15 +316,9 @@ async def stby_search(dut, case, p, s):
                                       "pre", "locked")), f"outputs on in standby: {dict(o)}")
     n_trace = len(lp.trace)
     lp.set_pin("stby", 0)
-    t0 = lp.time_us()
-    t = await lp.run(t0 + 60, until=lambda l: l.out["locked"])
-    after = [STATES[x[1]] for x in lp.trace[n_trace:]]
-    case.check("BIAS" in after and "SEARCH" in after, "the wake after a standby in the search was no cold start")
-    if case.check(t is not None, "no lock after the wake"):
-        case.info["time_us"] = round(t - t0, 3)
-        case.info["time_of"] = "wake (a cold start) to locked"
-        check_lock(case, lp, p, fref)
-        await check_wake(case, lp, p, fref)
+    await lock_after(case, lp, p, fref, n_trace, 60, ("BIAS", "SEARCH"),
+                     "the wake after a standby in the search was no cold start", "no lock after the wake",
+                     "wake (a cold start) to locked")
     return lp
 
 
@@ -943,17 +951,10 @@ async def wkcal_cut(dut, case, p, s):
             lp.write("CTRL", 1)
             t = await lp.run(lp.time_us() + 1.0, until=lambda l: l.state != S["WKCAL"])
             case.check(t is not None and lp.state == S["PREP"], f"restart: no new search ({STATES[lp.state]})")
-    n = len(lp.trace)
-    t0 = lp.time_us()
-    t = await lp.run(t0 + FIRST_LOCK_US, until=lambda l: l.out["locked"])
-    after = [STATES[x[1]] for x in lp.trace[n:]]
-    case.check("SEARCH" in after and "WKCAL" in after, f"no new search and calibration after the cut ({after[:8]})")
     case.info["cuts"] = cuts
-    if case.check(t is not None, "no lock after the cuts"):
-        case.info["time_us"] = round(t - t0, 3)
-        case.info["time_of"] = "the last cut to locked"
-        check_lock(case, lp, p, fref)
-        await check_wake(case, lp, p, fref)
+    await lock_after(case, lp, p, fref, len(lp.trace), FIRST_LOCK_US, ("SEARCH", "WKCAL"),
+                     "no new search and calibration after the cut", "no lock after the cuts",
+                     "the last cut to locked")
     return lp
 
 
