@@ -86,3 +86,22 @@ What the run shows against the budget:
   run), pfdcp's transfer check added 3.4 and the hold bench with relock's droop 1.6, while the pump
   fault (about 0.5) replaced the oscillator fault (about 10). The pending list's ci-cpu row holds
   it; the lean controller is the lever.
+
+Benches in CI-19 (wall from each run folder's file times, first file written to last; CPU from the
+bench's own record where it keeps one, loop_run.txt and full_run.txt, the flow's step logs and the
+model bench's noise line; per-bench CPU for the other benches was not measured in CI-19):
+
+| bench | runs | wall a run (tt / ss / ff) | CPU a run |
+|---|---|---|---|
+| vco | 3 corners | 4.6 / 4.4 / 4.6 min | not measured in CI-19 |
+| ilfd | 3 corners | 4.8 / 4.7 / 5.1 min | not measured in CI-19 |
+| pfdcp | 18 (6 samples a corner) | 0.8 to 1.5 min a sample | not measured in CI-19 (the transfer check added about 3.4 CPU-minutes in all, signoff sim side by side at 2a8cdc3) |
+| hold | 3 corners | 0.2 / 0.1 / 0.1 min | about 10 s a corner (signoff sim at 43561b3) |
+| model | 3 corners | 6.1 / 4.4 / 4.3 min | noise runs at tt 1.48 min (recorded); the rest not measured in CI-19 |
+| loop | 3 corners | 7.5 / 7.4 / 7.8 min | 8.76 / 8.65 / 9.07 min (recorded) |
+| loop_full | tt | 18.0 min | 16.93 min (recorded) |
+| logic | no corner | 3.9 min | about 2.1 min (signoff sim after 852e218: 125.4 s user + 0.3 s system) |
+| reset | no corner | under 1 s | under 1 s |
+| flow | no corner | 19.8 min | 34.5 min (the flow's step logs; detailed routing 28.0) |
+| ilfd_alone (signoff/ilfd_core.toml) | 3 corners | the whole configuration 139 s | not measured in CI-19 |
+| faults | cal_run_edge (logic), cp_standby_tie_swapped (hold, 3 corners), lpf_wl_swapped (model, 3 corners); ilfd_drain_strap_missing (LVS) | 344 s for radtank's three side by side | not measured in CI-19 |
