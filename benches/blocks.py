@@ -11,6 +11,7 @@ from benches import rtsim
 BAND  = ["band4", "band3", "band2", "band1", "band0"]
 TRIM  = ["trim3", "trim2", "trim1", "trim0"]
 ICP   = ["icp1", "icp0"]
+WAKE  = ["wk3", "wk2", "wk1", "wk0"]
 NPROC = int(os.environ.get("RT_NPROC", "2"))   # ngspice runs at once in one bench, each in its own folder
 
 
@@ -74,7 +75,10 @@ vibias ibias nib 0
 rib nib 0 1k
 vinj inj 0 sin({vdd/2} {amp:.4f} {f_in:.6e})
 vrst rstb 0 pwl(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {vdd})
-xdiv inj vb trim3 trim2 trim1 trim0 en rstb fb d2p d2n vbn vdd 0 divider
+* The wake code at its reset value (8), the ILFD's polarity as in operation.
+{bitsrc('w', WAKE, 8, vdd)}
+vwpol wpol 0 dc 0
+xdiv inj vb trim3 trim2 trim1 trim0 en rstb wk3 wk2 wk1 wk0 wpol fb d2p d2n vbn vdd 0 divider
 """
 
 

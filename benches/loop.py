@@ -1,7 +1,7 @@
 # =====================================================================================================
 # loop.py: loop benches: model, two-run form, whole loop
 # =====================================================================================================
-# Usage: python3 -m benches.loop MODE   (MODE: model | loop | full)
+# Usage: python3 -m benches.loop MODE   (MODE: model | loop | full | wpol, the last a design check by hand)
 import os
 import sys
 import time
@@ -22,6 +22,9 @@ T_SAMPLE    = 8.1e-9       # the reference source's edge that samples the releas
                            # locked 4 ns after the kick at tt
 T_REQ       = T_SAMPLE - 2e-9   # div_rstb rises, as the logic raises it, between two ref edges
 T_ILFD      = 2 / (N * FREF)    # the ILFD's period: the release's step
+T_WPOL      = 6e-9         # the wpol design check raises wpol here: the ILFD is locked, the release
+                           # not yet sampled (an ILFD restarted with wpol high may lock in its other
+                           # state, which undoes the swap: the check's first run showed it)
 T_SETTLE1   = 0.5e-6       # run 1 after the first fb edge: the slowest corner's tail is within 10 ps
                            # of its final mean by about 0.4 us (393 ns at ff; 302 ns in the CI run at
                            # 0c5a735), so the last 20 cycles (418-500 ns) are settled
@@ -30,6 +33,8 @@ T_FULL      = 0.22e-6      # loop_full after the first fb edge: the typical loop
                            # (137-220 ns) are settled with half again to spare; cut from 0.26 us when
                            # the release (wrel) lengthened every transistor run by about 3.4 ns and
                            # added a second pass A a corner (Radtank CI times)
+WAKE_CODE0  = 8            # the wake code register's reset value, where the calibration starts
+WAKE_CODES  = 16           # codes 0..15; a calibration that would leave them, or take 16 steps, keeps 8
 LEVELS_ALL  = ("coils", "vco", "ilfd", "cml_div2", "divider", "radtank")
 BEHAV       = (rtsim.ROOT / "benches" / "behavioural.spice").read_text()
 
@@ -86,8 +91,9 @@ def ref_pwl(starts, vdd, tr=50e-12):
     return "vref refs 0 pwl(" + " ".join(f"{t:.6e} {x:.4g}" for t, x in pts) + ")"
 
 
-def controls(vdd, code, t_pfd):
-    """Pump code, preset off, enables; PFD reset and pump enable released at t_pfd (never if None)."""
+def controls(vdd, code, t_pfd, pump=True):
+    """Pump code, preset off, enables; PFD reset and pump enable released at t_pfd (never if None); with
+    pump False the pump stays off (cp_en = 0) while the PFD compares, as in a wake trial."""
     hold = "dc 0" if t_pfd is None else f"pwl(0 0 {t_pfd:.6e} 0 {t_pfd + 20e-12:.6e} {vdd})"
     return f"""{blocks.bitsrc('c', blocks.ICP, code, vdd)}
 vpre pre 0 dc 0
@@ -95,7 +101,7 @@ vbias_en bias_en 0 dc {vdd}
 vvco_en vco_en 0 dc {vdd}
 vdiv_en div_en 0 dc {vdd}
 vpfd_rstb pfd_rstb 0 {hold}
-vcp_en cp_en 0 {hold}"""
+vcp_en cp_en 0 {hold if pump else "dc 0"}"""
 
 
 def ic_line(prefix, v0, lpf_nodes):
@@ -140,8 +146,12 @@ write {raw} v(refb) v(fb) v(vctrl)
 """
 
 
-def whole_deck(corner, ps, starts, t_pfd, t_stop, raw, vectors):
-    """The whole transistor deck: spice/radtank.spice from the presets, div_rstb raised at T_REQ."""
+def whole_deck(corner, ps, starts, t_pfd, t_stop, raw, vectors, code=WAKE_CODE0, wpol=0, pump=True):
+    """The whole transistor deck: spice/radtank.spice from the presets, div_rstb raised at T_REQ, the
+    chain's wake code `code` and polarity `wpol` (0, 1, or "switch": raised at T_WPOL, after the ILFD
+    has locked, as the logic sets it between two trials while the oscillator runs)."""
+    wsrc = (f"pwl(0 0 {T_WPOL:.6e} 0 {T_WPOL + 20e-12:.6e} {corner.vdd})" if wpol == "switch"
+            else f"dc {corner.vdd if wpol else 0}")
     vdd = corner.vdd
     return f"""
 vdd vdd 0 dc {vdd}
@@ -149,10 +159,14 @@ vdd vdd 0 dc {vdd}
 rref refs ref 50
 {blocks.bitsrc('b', blocks.BAND, ps['band'], vdd)}
 {blocks.bitsrc('t', blocks.TRIM, ps['trim'], vdd)}
-{controls(vdd, ps['code'], t_pfd)}
+{blocks.bitsrc('w', blocks.WAKE, code, vdd)}
+vwpol wpol 0 {wsrc}
+{controls(vdd, ps['code'], t_pfd, pump)}
 vdiv_rstb div_rstb 0 pwl(0 0 {T_REQ:.6e} 0 {T_REQ + 20e-12:.6e} {vdd})
 x1 ref outp outn clk fb2 vlo vhi band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
-+ icp1 icp0 cp_en pre pfd_rstb bias_en vco_en div_en div_rstb vdd 0 radtank
++ icp1 icp0 cp_en pre pfd_rstb bias_en vco_en div_en div_rstb wk3 wk2 wk1 wk0 wpol wlate vdd 0 radtank
+* The logic's input pin on wlate
+cwl wlate 0 5f
 * The serializer's clock input: 40 fF and 20 fF of wire a side.
 cop outp 0 60f
 con outn 0 60f
@@ -209,15 +223,18 @@ def lpf_internal_nodes(cells):
 # ---------------------------------------------------------------------------------------------
 # Runs
 
-def pass_a(pool, corner, ps, tag, offset=0.0):
+def pass_a(pool, corner, ps, tag, offset=0.0, code=WAKE_CODE0, wpol=0, trial=False):
     """Pass A, PFD and pump held: the first fb edge after the release, its error against the ref edge
-    it answers (the wake phase), and the refbuf's delay; the reference `offset` later than T_SAMPLE."""
+    it answers (the wake phase), and the refbuf's delay; the reference `offset` later than T_SAMPLE, the
+    chain at wake code `code` and polarity `wpol`. With trial set the PFD compares (pump off, as in a wake
+    trial) and the sampler's wlate is read 2 ns after the first fb edge (returned fourth)."""
     vdd = corner.vdd
-    t_stop = T_SAMPLE + offset + TREF + 1.2e-9
+    t_stop = T_SAMPLE + offset + TREF + (3.2e-9 if trial else 1.2e-9)
     starts = ref_starts(T_SAMPLE + offset, 10**6, t_stop)
     raw = f"{tag}_a.raw"
-    _, d = pool.run(f"{tag}_a", whole_deck(corner, ps, starts, None, t_stop, raw,
-                                           ["v(x1.refb)", "v(x1.fb)"]), LEVELS_ALL, minutes=30)
+    vec = ["v(x1.refb)", "v(x1.fb)"] + (["v(wlate)"] if trial else [])
+    _, d = pool.run(f"{tag}_a", whole_deck(corner, ps, starts, T_REQ - 1e-9 if trial else None, t_stop, raw, vec,
+                                           code=code, wpol=wpol, pump=not trial), LEVELS_ALL, minutes=30)
     v = phase.read_raw(d / raw)
     tf = phase.rising(v["time"], v["x1.fb"], vdd / 2)
     tf = tf[tf > T_REQ]
@@ -230,23 +247,92 @@ def pass_a(pool, corner, ps, tag, offset=0.0):
     delay = float(np.median(tr[ok] - mids[k[ok]]))
     sampled = tr[tr > T_SAMPLE + offset - 0.2e-9][0]
     answered = sampled + TREF
-    return float(tf[0]), delay, float(tf[0] - answered)
+    out = (float(tf[0]), delay, float(tf[0] - answered))
+    if trial:
+        t_read = tf[0] + 2e-9
+        if v["time"][-1] < t_read:
+            raise rtsim.SimError(f"{tag}_a: the run stops before wlate is read")
+        out += (int(np.interp(t_read, v["time"], v["wlate"]) > vdd / 2),)
+    return out
 
 
-def wake(pool, corner, ps, tag):
-    """Pass A twice, the reference half an ILFD period apart: the release's error lies within one ILFD
-    period whose place the two bound (the largest less T_ILFD to the least plus T_ILFD)."""
-    (t_first, delay, e0), (_, _, e1) = pool.map(lambda off: pass_a(pool, corner, ps, f"{tag}{int(off > 0)}", off),
-                                                [0.0, T_ILFD / 2])
-    lo, hi = max(e0, e1) - T_ILFD, min(e0, e1) + T_ILFD
-    from model.bench import wake_phases
-    sweep = wake_phases(corner.name)
-    figs = {"wake_err_ps": max(abs(e0), abs(e1)) * 1e12, "wake_err_lo_ps": lo * 1e12,
-            "wake_err_hi_ps": hi * 1e12, "wake_err_bound_ps": max(abs(lo), abs(hi)) * 1e12,
-            "wake_outside_sweep_ps": max(0.0, sweep[0] - lo, hi - sweep[-1]) * 1e12}
-    print(f"wake: first fb edge {t_first*1e9:.4f} ns; errors {e0*1e12:.1f} and {e1*1e12:.1f} ps (reference "
-          f"{T_ILFD/2*1e12:.0f} ps apart); bound {lo*1e12:.1f} to {hi*1e12:.1f} ps", file=sys.stderr)
-    return t_first, delay, figs
+def calibrate(e0, e1):
+    """The wake calibration's rule (Radtank design review, T5) on the errors at code 8 at the two points of
+    the sawtooth (e0, e1), each code moving both by half an ILFD period: from 8, both late -> code - 1,
+    both early -> code + 1, one of each -> that code. A code that would leave 0..15, or 16 steps, ends it
+    with the flag set and the register's code (8) kept. Returns (code, visited codes, flag)."""
+    code, seen = WAKE_CODE0, []
+    for _ in range(WAKE_CODES):
+        seen.append(code)
+        p0, p1 = (e + (code - WAKE_CODE0) * T_ILFD / 2 for e in (e0, e1))
+        if (p0 > 0) != (p1 > 0):
+            return code, seen, 0
+        nxt = code - 1 if p0 > 0 else code + 1
+        if not 0 <= nxt < WAKE_CODES:
+            break
+        code = nxt
+    return WAKE_CODE0, seen, 1
+
+
+def wake(pool, corner, ps, tag, both=True):
+    """The release at wake with its calibration. Pass A twice at code 8, the reference half an ILFD period
+    apart: the two points of the sawtooth that the calibration's trials (wpol 0 and 1) give. The rule
+    chooses the code from them; pass A again at the chosen code (both offsets, or offset 0 alone when
+    both is False). The error lies within one ILFD period whose place the two bound (the largest less
+    T_ILFD to the least plus T_ILFD)."""
+    offsets = [0.0, T_ILFD / 2]
+    r8 = pool.map(lambda off: pass_a(pool, corner, ps, f"{tag}{int(off > 0)}", off), offsets)
+    (e0, e1) = (r8[0][2], r8[1][2])
+    code, seen, flag = calibrate(e0, e1)
+    if code == WAKE_CODE0:
+        rc = r8
+    elif both:
+        rc = pool.map(lambda off: pass_a(pool, corner, ps, f"{tag}c{int(off > 0)}", off, code=code), offsets)
+    else:
+        rc = [pass_a(pool, corner, ps, f"{tag}c0", 0.0, code=code)]
+    t_first, delay = rc[0][0], rc[0][1]
+    shift = (code - WAKE_CODE0) * T_ILFD / 2
+    figs = {"wake_code": code, "wake_cal_flag": flag, "wake_cal_steps": len(seen) - 1,
+            "wake8_e0_ps": e0 * 1e12, "wake8_e1_ps": e1 * 1e12,
+            "wake8_bound_ps": max(abs(max(e0, e1) - T_ILFD), abs(min(e0, e1) + T_ILFD)) * 1e12,
+            "wake_pred_e0_ps": (e0 + shift) * 1e12, "wake_pred_e1_ps": (e1 + shift) * 1e12,
+            "wake_e0_ps": rc[0][2] * 1e12}
+    note = f"code {code} (visited {seen}{', flagged' if flag else ''})"
+    if both:
+        c0, c1 = rc[0][2], rc[1][2]
+        lo, hi = max(c0, c1) - T_ILFD, min(c0, c1) + T_ILFD
+        from model.bench import wake_phases
+        sweep = wake_phases(corner.name)
+        figs.update({"wake_e1_ps": c1 * 1e12, "wake_err_ps": max(abs(c0), abs(c1)) * 1e12,
+                     "wake_err_lo_ps": lo * 1e12, "wake_err_hi_ps": hi * 1e12,
+                     "wake_err_bound_ps": max(abs(lo), abs(hi)) * 1e12,
+                     "wake_outside_sweep_ps": max(0.0, sweep[0] - lo, hi - sweep[-1]) * 1e12})
+        note += (f"; at that code {c0*1e12:.1f} and {c1*1e12:.1f} ps (predicted {(e0+shift)*1e12:.1f} and "
+                 f"{(e1+shift)*1e12:.1f}); bound {lo*1e12:.1f} to {hi*1e12:.1f} ps")
+    print(f"wake: at code 8 errors {e0*1e12:.1f} and {e1*1e12:.1f} ps (reference {T_ILFD/2*1e12:.0f} ps apart); "
+          f"calibrated {note}; first fb edge {t_first*1e9:.4f} ns", file=sys.stderr)
+    return t_first, delay, code, figs
+
+
+def wpol_check(pool, corner, ps):
+    """Design check outside CI: pass A at code 8 with wpol = 1 at offset 0 against wpol = 0 at offset
+    T_ILFD/2 (the same point of the sawtooth), wpol raised once the ILFD runs (T_WPOL); then the
+    trial's sampler at the code the calibration chooses, the PFD comparing with the pump off, at both
+    offsets (wlate against the error's sign)."""
+    runs = pool.map(lambda a: pass_a(pool, corner, ps, *a),
+                    [("chk_w0", 0.0, WAKE_CODE0, 0), ("chk_w1", T_ILFD / 2, WAKE_CODE0, 0),
+                     ("chk_p1", 0.0, WAKE_CODE0, "switch")])
+    e0, e1, ep = (r[2] for r in runs)
+    code, seen, flag = calibrate(e0, e1)
+    trials = pool.map(lambda a: pass_a(pool, corner, ps, *a, trial=True),
+                      [("chk_t0", 0.0, code, 0), ("chk_t1", T_ILFD / 2, code, 0)])
+    figs = {"chk_e0_ps": e0 * 1e12, "chk_e1_ps": e1 * 1e12, "chk_wpol1_e0_ps": ep * 1e12,
+            "chk_wpol_diff_ps": (ep - e1) * 1e12, "chk_code": code}
+    for k, (_, _, e, late) in enumerate(trials):
+        figs[f"chk_trial{k}_err_ps"] = e * 1e12
+        figs[f"chk_trial{k}_wlate"] = late
+        figs[f"chk_trial{k}_right"] = int(late == int(e > 0))
+    return figs
 
 
 def run1(pool, corner, p, ps, t_first, delay):
@@ -268,14 +354,14 @@ def run1(pool, corner, p, ps, t_first, delay):
     return dict(tf=tf, err=err, vc0=vc0, figs=figs, dir=corner.dir, name="run1")
 
 
-def run2(pool, corner, ps, t_first, delay):
+def run2(pool, corner, ps, t_first, delay, code=WAKE_CODE0):
     """Ten reference cycles on transistors, in lock, with a reference phase step after STEP_AT."""
     vdd = corner.vdd
     t_stop = t_first + RUN2_CYCLES * TREF + PHI_STEP + 0.3e-9
     starts = release_starts(t_first - delay - 25e-12, STEP_AT, t_stop, PHI_STEP)
     vec = ["v(x1.refb)", "v(x1.fb)", "v(x1.vctrl)", "v(x1.tp)", "v(x1.tn)"]
     raw = "run2.raw"
-    _, d = pool.run("run2", whole_deck(corner, ps, starts, T_REQ - 1e-9, t_stop, raw, vec),
+    _, d = pool.run("run2", whole_deck(corner, ps, starts, T_REQ - 1e-9, t_stop, raw, vec, code=code),
                     LEVELS_ALL, minutes=40)
     v = phase.read_raw(d / raw)
     t = v["time"]
@@ -312,17 +398,18 @@ def run2(pool, corner, ps, t_first, delay):
 def full(pool, corner, p, ps):
     """The whole transistor settle from the presets, the first fb edge PHI_SETTLE from the reference."""
     vdd = corner.vdd
-    t_first, delay, _ = pass_a(pool, corner, ps, "full")
+    t_first, delay, code, wfigs = wake(pool, corner, ps, "full", both=False)
     t_stop = t_first + T_FULL
     starts = release_starts(t_first - PHI_SETTLE - delay - 25e-12, 10**6, t_stop)
     vec = ["v(x1.refb)", "v(x1.fb)", "v(x1.vctrl)", "i(vdd)"]
     raw = "loop.raw"
-    _, d = pool.run("loop_full", whole_deck(corner, ps, starts, T_REQ - 1e-9, t_stop, raw, vec),
+    _, d = pool.run("loop_full", whole_deck(corner, ps, starts, T_REQ - 1e-9, t_stop, raw, vec, code=code),
                     LEVELS_ALL, minutes=85)
     v = phase.read_raw(d / raw)
     t = v["time"]
     tf, err = phase.phase_errors(t, v["x1.refb"], v["x1.fb"], vdd / 2, after=t_first - 1e-9)
     figs = phase.figures(tf, err, prefix="lock")
+    figs.update(wfigs)
     t0 = tf[-20] - 0.5 * TREF
     s = t >= t0
     ivdd = -v["i(vdd)"][s]
@@ -387,8 +474,8 @@ def fit(pool, corner):
 
 
 def main(mode):
-    if mode not in ("model", "loop", "full"):
-        raise SystemExit(f"usage: python3 -m benches.loop model|loop|full (not {mode!r})")
+    if mode not in ("model", "loop", "full", "wpol"):
+        raise SystemExit(f"usage: python3 -m benches.loop model|loop|full|wpol (not {mode!r})")
     started = time.time()
     made_at = commit()
     corner = rtsim.Corner()
@@ -404,13 +491,15 @@ def main(mode):
           f"(margin {ps['margin_pct']:.2f} %), pump code {ps['code']}, Kvco {ps['kvco']/1e6:.1f} MHz/V, "
           f"latency {p.t_latency*1e12:.1f} ps; fit took {time.time()-started:.0f} s", file=sys.stderr)
     figs = {}
-    if mode == "loop":
-        t_first, delay, wfigs = wake(pool, corner, ps, "run2")
+    if mode == "wpol":
+        figs.update(wpol_check(pool, corner, ps))
+    elif mode == "loop":
+        t_first, delay, code, wfigs = wake(pool, corner, ps, "run2")
         # The deck's div_rstb-to-first-edge time (through the release's sampling edge and one ref
         # period), and the divider-alone latency of the fit (rstb straight to the chain).
         figs.update(latency_deck_ps=(t_first - T_REQ) * 1e12, latency_fit_ps=p.t_latency * 1e12)
         figs.update(wfigs)
-        jobs = [lambda: run1(pool, corner, p, ps, t_first, delay), lambda: run2(pool, corner, ps, t_first, delay)]
+        jobs = [lambda: run1(pool, corner, p, ps, t_first, delay), lambda: run2(pool, corner, ps, t_first, delay, code)]
         r1, f2 = pool.map(lambda job: job(), jobs)
         figs.update(r1["figs"])
         figs.update(model_error(p, ps, r1))
@@ -427,7 +516,7 @@ def main(mode):
     sys.stdout.flush()
     tm = os.times()
     cpu = tm.user + tm.system + tm.children_user + tm.children_system
-    bench = {"loop": "loop", "full": "loop_full"}[mode]
+    bench = {"loop": "loop", "full": "loop_full", "wpol": "loop (wpol design check)"}[mode]
     verb = "sim" if ".sim." in str(corner.dir) else "run"      # signoff sim's folders are NAME.sim.BENCH
     how = (f"signoff {verb} signoff/radtank.toml, bench {bench}, corner {corner.name}" if corner.by_signoff
            else f"RT_CORNER={corner.name} python3 -m benches.loop {mode} (by hand, not a sign-off run)")

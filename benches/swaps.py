@@ -47,7 +47,8 @@ vcp_en cp_en 0 pwl(0 0 {p['t_pfd']:.6e} 0 {p['t_pfd'] + 20e-12:.6e} {vdd})
     if tr["div"]:
         lines.append(f"xosc tp tn vctrl 0 b_vco f0={p['f']:.6e} kvco={p['kvco']:.5e} v0={p['v0']:.5f} "
                      f"amp={p['swing']:.4f} cm={vdd/2}\n"
-                     "xdiv tp vb trim3 trim2 trim1 trim0 en div_rstb fb d2p d2n vbn vdd 0 divider\n"
+                     f"{blocks.bitsrc('w', blocks.WAKE, 8, vdd)}\nvwpol wpol 0 dc 0\n"
+                     "xdiv tp vb trim3 trim2 trim1 trim0 en div_rstb wk3 wk2 wk1 wk0 wpol fb d2p d2n vbn vdd 0 divider\n"
                      "xfb2 fb vdd fb2 fb2b vdd 0 tspc_div2")
     else:
         lines.append(f"xosc vctrl fb 0 b_vcofb fref={lp.FREF} n={lp.N} kvco={p['kvco']:.5e} v0={p['v0']:.5f} "

@@ -22,10 +22,11 @@ LEAK_RELOCK = 5e-9          # the architecture's hold bound, once relock's const
 # 125 C droops 36 mV at 0.30 V; Radtank design notes, "Standby hold").
 DROOP_MARGIN = 2.0
 WIN_RAIL    = 0.35          # the window comparators' thresholds, 0.35 V and vdd - 0.35 V (vwin)
-# The wake phase swept at each corner, 100 ps apart: the transistor release's bound there (loop bench,
-# wake_err_lo_ps to wake_err_hi_ps: about -140 to +250 ps at tt, +360 to +750 at ss, -380 to 0 at ff)
-# with 100 ps or more to spare each side; the row wake_in_sweep fails when a bound leaves its sweep.
-WAKE_SWEEP  = {"tt": (-400e-12, 500e-12), "ss": (-100e-12, 900e-12), "ff": (-600e-12, 300e-12)}
+# The wake phase swept at each corner, 100 ps apart: the calibrated release's bound (Radtank design
+# review, T5: the wake code chosen per part by the wake calibration) is held to the row wake_phase's
+# 300 ps either way at every corner, so the sweep is that row's limit; the row wake_in_sweep fails when
+# the loop bench's bound (wake_err_lo_ps to wake_err_hi_ps) leaves it.
+WAKE_SWEEP  = {"tt": (-300e-12, 300e-12), "ss": (-300e-12, 300e-12), "ff": (-300e-12, 300e-12)}
 RELOCK_TOL  = 10e-12
 RELOCK_RUN  = 2.0e-6        # the settling run after wake; a phase that has not settled within it counts
                             # as RELOCK_RUN, twice the relock row's 1 us

@@ -38,8 +38,9 @@ class Params:
     pump_code: list = field(default_factory=list)   # pump code per band chosen from the fits
     notes: dict = field(default_factory=dict)        # what each value was fitted from
     wake_err_s: list = None        # added: [wpol 0, wpol 1] first fb edge after a release at wake code 8
-                                   # minus the ref edge it answers, s (each code step adds half an
-                                   # ILFD period); a corner without a fit takes the stand-in
+                                   # minus the ref edge it answers, s (the loop bench's two references
+                                   # T_ILFD/2 apart; each code step adds half an ILFD period); a corner
+                                   # without a fit takes the stand-in
 
     def __post_init__(self):
         if self.wake_err_s is None:

@@ -110,6 +110,21 @@ later. The two errors of the first fb edge against the ref edge it answers bound
 over the reference's phase: it lies in one ILFD period, from the larger less T_ILFD to the smaller
 plus T_ILFD.
 
+The wake calibration (Radtank design review, T5). The chain's wake code (wk3..wk0, reset 8) moves the
+first fb edge half an ILFD period a step. Both pass A runs are made at code 8: they are the two points
+of the release's sawtooth, half an ILFD period apart, that the calibration's two trials give on the
+chip (wpol = 0 and 1; swapping the ILFD's polarity moves the oscillator's phase by half an ILFD period,
+as moving the reference does). The calibration's rule is applied to them, each code moving both errors
+by T_ILFD/2: from 8, both late gives code - 1, both early code + 1, one of each ends it at that code; a
+code that would leave 0..15, or 16 steps, ends it with the flag set and code 8 kept. Pass A then runs
+at the chosen code at both reference phases (unless it is 8), and the row's figures come from those
+two runs. Runs 1 and 2 (and loop_full, which runs the code-8 pair and the chosen code at offset 0 only)
+start from the chosen code's first fb edge.
+
+`python3 -m benches.loop wpol` (by hand, RT_CORNER=..., not in CI) is the design check of the swap:
+pass A at code 8 with wpol = 1 at offset 0 against wpol = 0 at offset T_ILFD/2, and the trial's sampler
+(wlate, wsamp) with the PFD comparing and the pump off at the chosen code at both offsets.
+
 ```text
 Figures, phase error = fb edge - reference edge at the PFD's inputs (refb):
   loop: settle_wander_ps, settle_offset_ps  peak-to-peak and mean over the last 20 reference cycles (run 1)
@@ -126,8 +141,17 @@ Figures, phase error = fb edge - reference edge at the PFD's inputs (refb):
         model_vctrl_min_v, model_vctrl_max_v  the model's vctrl extremes over its whole run
         latency_deck_ps, latency_fit_ps     div_rstb to first fb edge: the whole deck's (pass A, through
                                             wrel), the fit's (divider alone, rstb straight to the chain)
-        wake_err_ps                         the larger |error| of pass A's two runs
-        wake_err_lo_ps, wake_err_hi_ps      the bound of the release's error over the reference phase
+        wake8_e0_ps, wake8_e1_ps            the release's errors at code 8, reference at 0 and T_ILFD/2
+        wake8_bound_ps                      the bound at code 8 (as wake_err_bound_ps)
+        wake_code, wake_cal_flag            the code the calibration's rule chooses; 1 when it ended
+                                            on the flag (code 8 kept)
+        wake_cal_steps                      the steps the rule took from 8
+        wake_pred_e0_ps, wake_pred_e1_ps    the errors predicted at the chosen code (code 8's plus
+                                            half an ILFD period a step)
+        wake_e0_ps, wake_e1_ps              the errors measured at the chosen code
+        wake_err_ps                         the larger |error| of the chosen code's two runs
+        wake_err_lo_ps, wake_err_hi_ps      the bound of the release's error over the reference phase,
+                                            at the chosen code
         wake_err_bound_ps                   max(|lo|, |hi|): row wake_phase (at most 300 ps)
         wake_outside_sweep_ps               how far the bound leaves the model's relock sweep at the
                                             corner (model.bench.WAKE_SWEEP): row wake_in_sweep (0)
@@ -153,9 +177,17 @@ on to t_stop; from the step_from-th edge after t_align on, each one `step` later
 
 `pass_a`: The whole deck with the PFD and pump held, to the first fb edge after the release: that
 edge's time, the refbuf's delay (refb against the source's mid-crossing) and the edge's error against
-the ref edge one period after the sampling one. The run ends 1.2 ns after that ref edge.
+the ref edge one period after the sampling one. The run ends 1.2 ns after that ref edge. The wake code
+and wpol are arguments; with trial set the PFD compares (pump off) and wlate is read 2 ns after the
+first fb edge.
 
-`wake`: pass A at the reference's two phases, in parallel, and the wake figures.
+`calibrate`: the wake calibration's rule on the two code-8 errors, each code moving both by
+T_ILFD/2; returns the code, the codes visited and the flag.
+
+`wake`: pass A at code 8 at the reference's two phases, in parallel; the calibration's code; pass A at
+that code (both phases, or phase 0 alone for loop_full); the wake figures.
+
+`wpol_check`: the design check of the polarity swap and of the trial's sampler (mode wpol).
 
 `release_starts`: pass A's reference edges up to the sampling edge, then edges aligned as ref_starts
 aligns them.
@@ -1016,6 +1048,20 @@ params_ff.json by default; model/params.py's Params):
   (246.875 MHz / 2), at least 1;
 - the sign of the oscillator's gain (which rail calls for which band step) and the sense of the
   ILFD's trim (on which side of a run of locked codes the counts are higher).
+```
+
+### The release's code-8 errors in the fitted parameters (scripts/wake_params.py)
+
+```text
+    python3 -m scripts.wake_params [--run OUT] [tt ss ff]
+```
+
+```text
+Adds wake_err_s = [error at offset 0, error at offset T_ILFD/2] at wake code 8 (seconds) to
+tests/cases/params_<corner>.json from that corner's loop bench figures (wake8_e0_ps, wake8_e1_ps in
+build/signoff/radtank.sim.loop/spec/loop/<corner>/loop_figures.txt, or a signoff run's folder with
+--run), and a line in the file's notes naming the run (loop_run.txt). The logic bench's wake
+calibration starts from them. The rest of each file is model.fit's, unchanged.
 ```
 
 ### Plots
