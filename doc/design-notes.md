@@ -2222,9 +2222,9 @@ bench); the model, flow and synthesis runs below are 6e11e99's.
   ports (wk, wpol as analog outputs, wlate as an asynchronous input): they went through the flow
   unconstrained.
 
-## The wake calibration's circuits (Radtank design review, T5): built, then taken back out of the product
+## The wake calibration's circuits (Radtank design review, T5): built, taken back out of the product, and returned
 
-The circuits below were built and measured on the branch merged at 05b2d8d (its last commit c17e531) and then reverted out of the product at d4c7bc4, because CI could not pay for their CPU this issue: the analog top grows from 447 to 632 MOSFETs, every whole-top transient costs about 40 % more (the loop bench at tt 9.41 against 13.16 CPU-minutes side by side, loop_full 24.00 against CI-18's 14.41 on a loaded machine), and CI would reach about 160 of its 150 CPU-minutes. They come back with the CPU that the lean controller frees (`git revert d4c7bc4`); the pending list's wake_phase row says so. What follows is their record as the branch wrote it (figures from signoff sim runs on that branch, not from CI).
+(They are back in the product since commit 9eb5783, the revert of d4c7bc4; the section "The wake calibration's circuits back in the product, on the KLU solver" below has that step and its runs.) The circuits below were built and measured on the branch merged at 05b2d8d (its last commit c17e531) and then reverted out of the product at d4c7bc4, because CI could not pay for their CPU this issue: the analog top grows from 447 to 632 MOSFETs, every whole-top transient costs about 40 % more (the loop bench at tt 9.41 against 13.16 CPU-minutes side by side, loop_full 24.00 against CI-18's 14.41 on a loaded machine), and CI would reach about 160 of its 150 CPU-minutes. They come back with the CPU that the lean controller frees (`git revert d4c7bc4`); the pending list's wake_phase row says so. What follows is their record as the branch wrote it (figures from signoff sim runs on that branch, not from CI).
 
 
 T5: the release's first fb edge followed the chain's delay (the bound -86..+301 ps at tt, +360..+747
@@ -2461,7 +2461,8 @@ of each seed table, a first step of T13). Decisions taken at the merge, with the
   issue's other benches, CI would have reached about 160 of its 150 CPU-minutes. The controller's
   half of the calibration stays in the product and runs against the model; the circuits return with
   the CPU that the lean controller frees. Their record is the section "The wake calibration's
-  circuits" above.
+  circuits" above. They came back after CI-19, on the KLU solver (section "The wake calibration's
+  circuits back in the product, on the KLU solver" below).
 - **The pump's fault replaces the oscillator's.** The fault vco_bank_bit3_short reran the vco bench at
   three corners (about 10 CPU-minutes). The architecture's fault list asks for a circuit slip on the
   pump bench, each fault on the shortest bench that catches it: cp_standby_tie_swapped (the standby
@@ -2503,3 +2504,78 @@ Peaking and bandwidth_low hold everywhere; bandwidth_high misses everywhere (the
 Relock misses at three slow crossings and cold start at one: both stand in the pending list
 (relock-crossings, coldstart-crossing). At ss the relock sweeps the fixed clear state's wake phase,
 -100..+900 ps; the calibrated code's ±300 ps is what the wake circuits bring back.
+
+## The wake calibration's circuits back in the product, on the KLU solver (T5, T16)
+
+Commit 9eb5783 reverts d4c7bc4: the wake code in the chain (wdec, cml_mux2, cml_latchc,
+tspc_div2c), wpol mirrored in wrel and the trial sampler wsamp are in the analog top again, with the
+loop bench's calibration step (pass A at code 8 at both references, the rule, pass A at the chosen
+code) and the model's relock swept over ±300 ps at every corner. The circuits' own record is the
+section "The wake calibration's circuits" above, as the branch wrote it.
+
+### What pays for them: the KLU solver on the whole-top decks
+
+The first loop's record (section "Loop integration", "First loop runs too slow for CI") found no
+gain from KLU on an 8 ns piece of the first whole deck (43 s against 45 s). The deck now has 632
+MOSFETs with the wake circuits, 447 without, and the gain is larger:
+
+- pass A at tt, CI-19's own deck (447 MOSFETs), run twice side by side with and without
+  `.options klu` (by hand in a scratch folder): 37.25 against 43.40 CPU-seconds (a first pair on a
+  busier machine: 55.0 against 72.0). The first fb edge is the same to the raw file's last digit
+  (12.37975483 ns), and both runs take 5,435 steps.
+- a pfdcp sample at ff (CI-19's deck): 43.41 against 48.67 CPU-seconds; every printed figure the
+  same to six digits (the leakage 0.0663458 against 0.0663459 nA).
+- the ilfd bench's driven run (3.8 CPU-seconds) and the vco bench's deck (160 CPU-seconds) gain
+  nothing worth its change (3.95 against 3.81, 152.8 against 159.8): their decks stay as they were.
+
+So the whole-top decks (pass A, run 2, loop_full), the settling run (run 1) and the pfdcp deck use
+`.options method=trap klu`. The model bench's noise decks keep the sparse solver: KLU breaks
+`.noise` (Radtank's known facts, ngspice).
+
+### Runs with the circuits back (signoff sim, one bench at one corner at a time)
+
+| run | commit | figures | CPU-minutes |
+|---|---|---|---|
+| loop, tt | 9eb5783 with the whole deck on KLU (committed in ceaa35d) | code 8 (0 steps); bound -150.91 to +236.28 ps, wake_phase 236.28; wander 1.40 ps, offset 7.28 ps, model error 5.02 %, count error 0, correction 1 | 9.17 (6.15 min wall) |
+| loop, ss | ceaa35d | code 5 (3 steps); code 8 at +388.55 and +259.50 ps; chosen code at +3.32 and -125.73 (predicted +1.45 and -127.60); bound -254.74 to +132.34, wake_phase 254.74; wander 1.42 ps, offset 14.52 ps, model error 12.50 % | 10.83 (6.95 min wall) |
+| loop, ff | ceaa35d | code 10 (2 steps); code 8 at -360.96 and -231.87 ps; chosen code at -102.85 and +26.24; bound -231.82 to +155.22, wake_phase 231.82; wander 2.26 ps, offset 5.35 ps, model error 7.41 % | 11.93 (7.67 min wall) |
+| loop_full, tt | 9eb5783 with the whole deck on KLU | code 8; lock wander 5.31 ps, offset -2.86 ps, model error 15.03 %, power 21.37 mW, ripple spur -57.1 dBc | 20.11 (18.46 min wall) |
+| model, tt | ceaa35d | peaking 0.868 dB, relock 0.578 µs (0.780 in CI-19 over the fixed clear state's sweep), cold start 36.49 µs, jitter 0.727 ps, spur -72.92 dBc | 4.86 |
+| model, ss | ceaa35d | relock 0.421 µs (0.917 in CI-19), cold start 37.68 µs, peaking 1.072 dB | 3.69 |
+| logic, tt | ceaa35d (the refitted parameters with wake_err_s) | 0 failures of 33 cases | 2.18 |
+
+Against CI-19 (the fixed clear state, sparse solver, a `make loop` beside the run's first half):
+loop 8.76 / 8.65 / 9.07 and loop_full 16.93 CPU-minutes. The circuits on KLU cost about 5 CPU-minutes
+more over the three loop runs and 3 more in loop_full, not the 17 they cost on the sparse solver.
+
+Cold start at tt rose from 31.28 (CI-19) to 36.49 µs in one case: 246.875 MHz at a band boundary
+with the seeds 2 codes off takes the search's branch (29.89 µs before). The fitted latency moved with
+the chain (3528 to 3223 ps at tt), which moves the trim and band seeds generated from it; every other
+case at tt is within 0.02 µs of CI-19's.
+
+### Crossings with the circuits back (T12, T16)
+
+`make crossings` at ceaa35d (the model bench at each corner at -40 and 125 °C, 1.14 and 1.26 V; 12
+runs, 53.4 CPU-minutes, 11.9 minutes wall at -j 4, outside CI):
+
+| crossing | peaking (dB) | fc min (MHz) | fc max (MHz) | relock (µs) | cold start (µs) | spur (dBc) |
+|---|---|---|---|---|---|---|
+| tt, -40 °C, 1.14 V | 1.087 | 2.769 | 6.711 | 0.683 | 37.298 | -75.65 |
+| tt, -40 °C, 1.26 V | 1.107 | 2.706 | 6.614 | 0.643 | 31.040 | -77.20 |
+| tt, 125 °C, 1.14 V | 0.838 | 5.001 | 10.673 | 0.400 | 37.987 | -70.05 |
+| tt, 125 °C, 1.26 V | 0.824 | 4.415 | 10.607 | 0.438 | 37.987 | -71.76 |
+| ss, -40 °C, 1.14 V | 1.158 | 2.109 | 6.302 | 0.719 | 39.318 | -75.15 |
+| ss, -40 °C, 1.26 V | 1.103 | 2.247 | 6.396 | 0.781 | 38.484 | -76.01 |
+| ss, 125 °C, 1.14 V (the ss corner) | 1.072 | 4.669 | 9.671 | 0.421 | 37.684 | -70.56 |
+| ss, 125 °C, 1.26 V | 1.084 | 4.459 | 9.710 | 0.522 | **40.152** | -73.78 |
+| ff, -40 °C, 1.14 V | 1.161 | 3.140 | 7.120 | 0.602 | 31.026 | -79.42 |
+| ff, -40 °C, 1.26 V (the ff corner) | 1.289 | 2.743 | 7.283 | 0.619 | 31.835 | -80.23 |
+| ff, 125 °C, 1.14 V | 0.802 | 4.897 | 10.295 | 0.460 | 31.377 | -73.40 |
+| ff, 125 °C, 1.26 V | 0.885 | 4.319 | 10.222 | 0.456 | 31.835 | -74.94 |
+
+Relock now holds at every crossing (at most 0.781 µs, ss -40 °C 1.26 V, against 1.289 at 41ca913):
+the ±300 ps that the calibrated code holds replaces the fixed clear state's -100..+900 ps at ss. The
+pending row relock-crossings is closed. Cold start still misses at one crossing, 40.152 µs at ss
+125 °C 1.26 V (40.994 at 41ca913): the case 237.5 MHz, band middle, seeds 2 codes off takes the
+search's branch (31.318 µs with the seeds as generated); it stays in the pending list
+(coldstart-crossing).
