@@ -2224,7 +2224,7 @@ bench); the model, flow and synthesis runs below are 6e11e99's.
 
 ## The wake calibration's circuits (Radtank design review, T5): built, taken back out of the product, and returned
 
-(They are back in the product since commit 9eb5783, the revert of d4c7bc4; the section "The wake calibration's circuits back in the product, on the KLU solver" below has that step and its runs.) The circuits below were built and measured on the branch merged at 05b2d8d (its last commit c17e531) and then reverted out of the product at d4c7bc4, because CI could not pay for their CPU this issue: the analog top grows from 447 to 632 MOSFETs, every whole-top transient costs about 40 % more (the loop bench at tt 9.41 against 13.16 CPU-minutes side by side, loop_full 24.00 against CI-18's 14.41 on a loaded machine), and CI would reach about 160 of its 150 CPU-minutes. They come back with the CPU that the lean controller frees (`git revert d4c7bc4`); the pending list's wake_phase row says so. What follows is their record as the branch wrote it (figures from signoff sim runs on that branch, not from CI).
+(They are back in the product since commit 76c7832, the revert of d4c7bc4; the section "The wake calibration's circuits back in the product, on the KLU solver" below has that step and its runs.) The circuits below were built and measured on the branch merged at 05b2d8d (its last commit c17e531) and then reverted out of the product at d4c7bc4, because CI could not pay for their CPU this issue: the analog top grows from 447 to 632 MOSFETs, every whole-top transient costs about 40 % more (the loop bench at tt 9.41 against 13.16 CPU-minutes side by side, loop_full 24.00 against CI-18's 14.41 on a loaded machine), and CI would reach about 160 of its 150 CPU-minutes. They come back with the CPU that the lean controller frees (`git revert d4c7bc4`); the pending list's wake_phase row says so. What follows is their record as the branch wrote it (figures from signoff sim runs on that branch, not from CI).
 
 
 T5: the release's first fb edge followed the chain's delay (the bound -86..+301 ps at tt, +360..+747
@@ -2507,7 +2507,7 @@ Relock misses at three slow crossings and cold start at one: both stand in the p
 
 ## The wake calibration's circuits back in the product, on the KLU solver (T5, T16)
 
-Commit 9eb5783 reverts d4c7bc4: the wake code in the chain (wdec, cml_mux2, cml_latchc,
+Commit 76c7832 reverts d4c7bc4: the wake code in the chain (wdec, cml_mux2, cml_latchc,
 tspc_div2c), wpol mirrored in wrel and the trial sampler wsamp are in the analog top again, with the
 loop bench's calibration step (pass A at code 8 at both references, the rule, pass A at the chosen
 code) and the model's relock swept over ±300 ps at every corner. The circuits' own record is the
@@ -2534,15 +2534,18 @@ So the whole-top decks (pass A, run 2, loop_full), the settling run (run 1) and 
 
 ### Runs with the circuits back (signoff sim, one bench at one corner at a time)
 
+The runs' own records (loop_run.txt, full_run.txt) name 9eb5783 and ceaa35d: the same trees as 76c7832
+and 8d3bc64, whose commit messages were reworded before the merge.
+
 | run | commit | figures | CPU-minutes |
 |---|---|---|---|
-| loop, tt | 9eb5783 with the whole deck on KLU (committed in ceaa35d) | code 8 (0 steps); bound -150.91 to +236.28 ps, wake_phase 236.28; wander 1.40 ps, offset 7.28 ps, model error 5.02 %, count error 0, correction 1 | 9.17 (6.15 min wall) |
-| loop, ss | ceaa35d | code 5 (3 steps); code 8 at +388.55 and +259.50 ps; chosen code at +3.32 and -125.73 (predicted +1.45 and -127.60); bound -254.74 to +132.34, wake_phase 254.74; wander 1.42 ps, offset 14.52 ps, model error 12.50 % | 10.83 (6.95 min wall) |
-| loop, ff | ceaa35d | code 10 (2 steps); code 8 at -360.96 and -231.87 ps; chosen code at -102.85 and +26.24; bound -231.82 to +155.22, wake_phase 231.82; wander 2.26 ps, offset 5.35 ps, model error 7.41 % | 11.93 (7.67 min wall) |
-| loop_full, tt | 9eb5783 with the whole deck on KLU | code 8; lock wander 5.31 ps, offset -2.86 ps, model error 15.03 %, power 21.37 mW, ripple spur -57.1 dBc | 20.11 (18.46 min wall) |
-| model, tt | ceaa35d | peaking 0.868 dB, relock 0.578 µs (0.780 in CI-19 over the fixed clear state's sweep), cold start 36.49 µs, jitter 0.727 ps, spur -72.92 dBc | 4.86 |
-| model, ss | ceaa35d | relock 0.421 µs (0.917 in CI-19), cold start 37.68 µs, peaking 1.072 dB | 3.69 |
-| logic, tt | ceaa35d (the refitted parameters with wake_err_s) | 0 failures of 33 cases | 2.18 |
+| loop, tt | 76c7832 with the whole deck on KLU (committed in 8d3bc64) | code 8 (0 steps); bound -150.91 to +236.28 ps, wake_phase 236.28; wander 1.40 ps, offset 7.28 ps, model error 5.02 %, count error 0, correction 1 | 9.17 (6.15 min wall) |
+| loop, ss | 8d3bc64 | code 5 (3 steps); code 8 at +388.55 and +259.50 ps; chosen code at +3.32 and -125.73 (predicted +1.45 and -127.60); bound -254.74 to +132.34, wake_phase 254.74; wander 1.42 ps, offset 14.52 ps, model error 12.50 % | 10.83 (6.95 min wall) |
+| loop, ff | 8d3bc64 | code 10 (2 steps); code 8 at -360.96 and -231.87 ps; chosen code at -102.85 and +26.24; bound -231.82 to +155.22, wake_phase 231.82; wander 2.26 ps, offset 5.35 ps, model error 7.41 % | 11.93 (7.67 min wall) |
+| loop_full, tt | 76c7832 with the whole deck on KLU | code 8; lock wander 5.31 ps, offset -2.86 ps, model error 15.03 %, power 21.37 mW, ripple spur -57.1 dBc | 20.11 (18.46 min wall) |
+| model, tt | 8d3bc64 | peaking 0.868 dB, relock 0.578 µs (0.780 in CI-19 over the fixed clear state's sweep), cold start 36.49 µs, jitter 0.727 ps, spur -72.92 dBc | 4.86 |
+| model, ss | 8d3bc64 | relock 0.421 µs (0.917 in CI-19), cold start 37.68 µs, peaking 1.072 dB | 3.69 |
+| logic, tt | 8d3bc64 (the refitted parameters with wake_err_s) | 0 failures of 33 cases | 2.18 |
 
 Against CI-19 (the fixed clear state, sparse solver, a `make loop` beside the run's first half):
 loop 8.76 / 8.65 / 9.07 and loop_full 16.93 CPU-minutes. The circuits on KLU cost about 5 CPU-minutes
@@ -2555,7 +2558,7 @@ case at tt is within 0.02 µs of CI-19's.
 
 ### Crossings with the circuits back (T12, T16)
 
-`make crossings` at ceaa35d (the model bench at each corner at -40 and 125 °C, 1.14 and 1.26 V; 12
+`make crossings` at 8d3bc64 (the model bench at each corner at -40 and 125 °C, 1.14 and 1.26 V; 12
 runs, 53.4 CPU-minutes, 11.9 minutes wall at -j 4, outside CI):
 
 | crossing | peaking (dB) | fc min (MHz) | fc max (MHz) | relock (µs) | cold start (µs) | spur (dBc) |
