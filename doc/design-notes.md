@@ -2552,9 +2552,10 @@ loop 8.76 / 8.65 / 9.07 and loop_full 16.93 CPU-minutes. The circuits on KLU cos
 more over the three loop runs and 3 more in loop_full, not the 17 they cost on the sparse solver.
 
 Cold start at tt rose from 31.28 (CI-19) to 36.49 µs in one case: 246.875 MHz at a band boundary
-with the seeds 2 codes off takes the search's branch (29.89 µs before). The fitted latency moved with
-the chain (3528 to 3223 ps at tt), which moves the trim and band seeds generated from it; every other
-case at tt is within 0.02 µs of CI-19's.
+with the seeds 2 codes off takes the search's branch (29.89 µs before). The seed tables are CI-19's
+(rtl/seed_table.svh differs only in its header, which names the later fits); the model's fitted
+parameters moved with the chain (the divider latency 3528 to 3223 ps at tt). Why this case now takes
+the branch was not traced. Every other case at tt is within 0.02 µs of CI-19's.
 
 ### Crossings with the circuits back (T12, T16)
 
