@@ -116,9 +116,12 @@ cmp_fail; left by RESTART, standby or reset), 12 band check at a railed wake, 13
   (vctrl held, so the oscillator stays at 32·fref), two trial releases a code, wpol 0 then 1, each
   read from wlate; both late steps the code down, both early up, one of each ends it (WKCAL);
   leaving 0..15 or 16 steps raises wk_fail and keeps WKCODE's code. Then the release at the chosen
-  code, cp_en, and the lock windows again. The calibration's circuits (the wake code in the chain,
-  wpol, the sampler) are not in the analog top yet (section 12): the controller's ports wk, wpol and
-  wlate are built and run against the model.
+  code, cp_en, and the lock windows again. The calibration's circuits are in the analog top: the
+  wake code in the chain (the first CML divider's quadrature selector and every stage's clear
+  state, steps of half an ILFD period), wpol mirrored behind the ILFD's clock inputs in the release
+  and the first divider, and the trial sampler (an arbiter on the PFD's up and dn and a flip-flop
+  clocked by dn). The loop bench applies the calibration's rule to its transistor trials at each
+  corner and measures the wake phase at the code chosen (section 5, wake_phase).
 - **Standby and wake**: cp_en and pfd_rstb fall first (vctrl held), then the bias, the oscillator and
   the divider stop. With the bias off the pump is in its standby state: vbp clamped to vdd (the
   source off), its dummy node (and through it sp and sn) tied to 3/4 vdd by a divider on only in
