@@ -225,7 +225,7 @@ built, with the issue's part that builds them.
      - high
      - A wake calibration: after the first good lock window of a cold start, with the pump off, two trial releases a code (wpol 0 and 1, the sawtooth's two points half an ILFD period apart) read by a sampler; both late steps the code down, both early up, one of each ends it (WKCAL, kept through standby). The circuits: a 4-bit wake code of half ILFD periods (the first divider's quadrature selector and every stage's clear state), wpol mirrored behind the ILFD's clock inputs (no device on the ILFD), the sampler wsamp.
      - row wake_phase (loop bench: pass A at code 8 at both references, the rule applied, pass A at the chosen code); logic bench cases of the calibration at each corner's errors, wkcal_fail_tt (no sign change: wk_fail, the fixed code kept), wkcal_cut_ss (standby in the middle), a restart in the middle, wkoff_ff
-     - unmet in the product: the logic is built and passes on the model (logic bench at a044ff1, stand-in errors); the circuits met the row on their benches, 236.3 / 254.7 / 231.8 ps at tt / ss / ff (signoff sim loop at c4fa058 and 683569b), and were reverted out of the product for CI's CPU (d4c7bc4; Radtank design notes, "Standby, wake and loss of lock: integration"); CI-19 runs the fixed clear state (pending list, wake_phase)
+     - met on the designers' runs, in the product again: the circuits were reverted out for CI's CPU (d4c7bc4) and returned at 76c7832 with the whole-top decks on the KLU solver; signoff sim loop at 8d3bc64 (tt at the same tree before KLU reached run 1): codes 8 / 5 / 10, wake_phase 236.28 / 254.74 / 231.82 ps at tt / ss / ff (Radtank design notes, "The wake calibration's circuits back in the product, on the KLU solver"); CI's figure is in the datasheet's figures section
    * - T6
      - vctrl at a rail after 100 µs of standby: the model's phase settles in 1.16 µs.
      - medium
@@ -291,7 +291,7 @@ built, with the issue's part that builds them.
      - high
      - Relock from the measured droop (T6); the model bench run at every crossing (T12) as a make target; the calibrated wake (T5) and the fast relock (the next issue) are the fixes for the slow crossings.
      - ``make crossings``: the model bench at each corner at -40 and 125 °C and 1.14 and 1.26 V (outside CI; Radtank design notes, "Crossings of process, temperature and supply")
-     - unmet: relock 1.213 / 1.289 / 1.094 µs at ss -40 °C 1.14 V, ss -40 °C 1.26 V, ss 125 °C 1.26 V, cold start 40.99 µs at ss 125 °C 1.26 V (signoff sim at 41ca913); the other crossings meet both rows (pending list, relock-crossings and coldstart-crossing); the rows at both temperature ends in CI are the next issue's part 3
+     - relock met at every crossing: 0.400-0.781 µs with the calibrated wake (make crossings at 8d3bc64; at 41ca913, before the wake circuits returned, 1.213 / 1.289 / 1.094 µs at ss -40 °C 1.14 V, ss -40 °C 1.26 V, ss 125 °C 1.26 V). Cold start unmet at one crossing, 40.152 µs at ss 125 °C 1.26 V (pending list, coldstart-crossing); the rows at both temperature ends in CI are the next issue's part 3
    * - T17
      - In one of 30 mismatch samples at tt, with fb 100 ps ahead, the down flip-flop sets again after its reset and dn stays high for 3.9 ns.
      - high
