@@ -52,18 +52,6 @@ module radtank_ctrl (
   logic        lol, cal_fail, div_fail, cmp_fail, bchk;
   logic [3:0]  wkcode, wk_use;
   logic        wkoff, wk_ok, wk_fail;
-  logic [11:0] last_count;
-  logic        last_valid;
-
-  // The last window's count, for the host (COUNT registers).
-  always_ff @(posedge clk or negedge rst_s)
-    if (!rst_s) begin
-      last_count <= 12'd0;
-      last_valid <= 1'b0;
-    end else if (cnt_done) begin
-      last_count <= cnt_value;
-      last_valid <= cnt_valid;
-    end
 
   rt_regs u_regs (
     .clk(clk), .rst_n(rst_s), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
@@ -73,8 +61,8 @@ module radtank_ctrl (
     .seed_pump(seed_pump), .locked(locked), .lol(lol), .cal_fail(cal_fail), .div_fail(div_fail),
     .cmp_fail(cmp_fail), .bchk(bchk), .wlate(wlate_s), .wkcode(wkcode), .wkoff(wkoff),
     .wk_use(wk_use), .wk_ok(wk_ok), .wk_fail(wk_fail), .state_code(state_code), .trim(trim),
-    .shift(shift), .last_count(last_count),
-    .last_valid(last_valid)
+    .shift(shift), .last_count(cnt_value),   // the counter holds the last window's
+    .last_valid(cnt_valid)                  // count and flag until the next one ends
   );
 
   rt_seq u_seq (

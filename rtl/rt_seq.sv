@@ -44,13 +44,14 @@ module rt_seq (
   `include "seed_table.svh"
 
   // Waits, in clk cycles (8.1 ns at 246.875 MHz / 2, 8.42 ns at 237.5 MHz / 2).
-  localparam logic [11:0] BIAS_WAIT = 12'd16;   // bias reference settles (~130 ns) before the core
-  localparam logic [11:0] PRE_WAIT  = 12'd64;   // pre pulls vctrl to vdd/2 through r_pre (4.6 kohm)
+  // The timer holds the longest wait, wake + PRE_WAIT = 255 + 64 = 319 clk: 9 bits.
+  localparam logic [8:0]  BIAS_WAIT = 9'd16;    // bias reference settles (~130 ns) before the core
+  localparam logic [8:0]  PRE_WAIT  = 9'd64;    // pre pulls vctrl to vdd/2 through r_pre (4.6 kohm)
                                                 // into C1: 0.52 us, 3.3 time constants, leaves
                                                 // 4% of the start offset (< 0.03% of frequency)
-  localparam logic [11:0] SETTLE    = 12'd1;    // after a trim or band change, before a gate opens;
+  localparam logic [8:0]  SETTLE    = 9'd1;      // after a trim or band change, before a gate opens;
                                                 // the gate's synchroniser adds 2 fb2 periods more
-  localparam logic [11:0] DRST      = 12'd4;    // divider chain held in reset before its release
+  localparam logic [8:0]  DRST      = 9'd4;      // divider chain held in reset before its release
   localparam logic [8:0]  RAIL_T    = 9'd256;   // railed for 256 clk >= 2.07 us: loss of lock; the
                                                 // timer counts down on a cycle off the rail, so a
                                                 // slip's few clk off it do not restart it (T2)
@@ -60,8 +61,8 @@ module rt_seq (
   // codes and corners; wlate is valid 2 clk after that edge (c + 3 clk + 1.4 ns), the synchroniser's
   // first flop takes it at c + 4 (5.3 ns or more to spare at 123.4 MHz) and the sequencer reads it
   // at c + 6: WL_WAIT cycles after the state's own edge, one before c.
-  localparam logic [11:0] WL_WAIT   = 12'd6;
-  localparam logic [11:0] WK_HOLD   = DRST - 12'd1;   // a trial's hold: div_rstb low for DRST clk
+  localparam logic [8:0]  WL_WAIT   = 9'd6;
+  localparam logic [8:0]  WK_HOLD   = DRST - 9'd1;   // a trial's hold: div_rstb low for DRST clk
   localparam logic [4:0]  ACQ_MAX   = 5'd16;    // lock windows without lock before a full search
   localparam logic [4:0]  BAND0     = 5'd16;    // the search counts band 16 first
   localparam logic [4:0]  BRANCH_MIN_RUN = 5'd4;   // see the branch scan below
@@ -76,7 +77,7 @@ module rt_seq (
 
   state_t      st;
   ph_t         ph;
-  logic [11:0] tmr;
+  logic [8:0]  tmr;
   assign state_code = st;
 
   // ---- seeds: the working table entry plus the seed shift, held to 0..15 ------------------------
@@ -88,7 +89,9 @@ module rt_seq (
   assign seed_up  = (seed == 4'd15) ? seed : seed + 4'd1;
 
   function automatic logic near(input logic [11:0] a, input logic [11:0] b);
-    return ((a >= b) ? (a - b) : (b - a)) <= 12'd1;
+    logic [12:0] d;
+    d = {1'b0, a} - {1'b0, b};                   // a - b, exact in 13 bits: one subtractor
+    return (d == 13'd0) || (d == 13'd1) || (d == 13'h1fff);
   endfunction
 
   // ---- search -------------------------------------------------------------------------------------
@@ -98,21 +101,30 @@ module rt_seq (
   logic        branched;          // the branch ran in this search: calibration needs seed +- 2 only
   logic [4:0]  br_band;           // the band the branch calibrated
   logic [3:0]  br_seed;           // the seed whose count c0 the branch was entered with
-  logic [11:0] c0, c1;            // the counts at seed and seed - 1
+  logic [11:0] c0;                // the count at seed
+  logic signed [1:0] c1d;         // the count at seed - 1 less c0: -1, 0 or +1 (any other is the branch)
+  logic [11:0] c1;
+  assign c1 = c0 + 12'(c1d);
   logic [3:0]  wsel;               // the search's window, log2
   assign wsel = (k == 2'd0) ? win0 : (k == 2'd1) ? win1 : win2;
 
-  // round(eps / step), eps = (c0 - W) * 2^15 / W, by repeated subtraction (|jump| <= 31)
-  logic [23:0] dr;
+  // round(eps / step), eps = (c0 - W) * 2^15 / W, by repeated subtraction (|jump| <= 31). The
+  // dividend is held to 14 bits: from 12,127 = 4,095 + 31 * 255 + 127 up the quotient is 31 and the
+  // remaining error clamps at 4,095 whatever it is, so the cap changes no result.
+  localparam logic [13:0] DR_MAX = 14'h3fff;
+  logic [13:0] dr;
+  logic [23:0] dr_full;
   logic [4:0]  dq;
   logic        dneg;
   logic signed [12:0] e_c0;
   logic [11:0]        e_mag;
-  logic signed [24:0] rem;
-  logic signed [12:0] erem;       // remaining error at the chosen band, 2^-15 of frequency
+  logic signed [14:0] rem;
+  logic signed [12:0] erem;       // remaining error at the chosen band, 2^-15 of frequency: dr and dneg
+                                  // hold it from the search's end to the next search
   assign e_c0  = $signed({1'b0, c0}) - $signed({1'b0, (12'd1 << wsel)});
   assign e_mag = e_c0[12] ? 12'(-e_c0) : 12'(e_c0);
-  assign rem   = $signed({1'b0, dr}) - $signed({17'd0, step[7:1]});
+  assign dr_full = ({12'd0, e_mag} << (5'd15 - {1'b0, wsel})) + {17'd0, step[7:1]};
+  assign rem   = $signed({1'b0, dr}) - $signed({7'd0, step[7:1]});
 
   logic signed [5:0]  jump;
   logic signed [6:0]  band_j;
@@ -123,23 +135,42 @@ module rt_seq (
 
   // ---- calibration and the wrong-seed branch ---------------------------------------------------------
   logic [3:0]   lo, hi, cur;
-  logic [15:0]  dn, okm;          // calibration: codes counted, codes that count right
-  logic [11:0]  refc;             // the band's accepted count scaled to the calibration window
+  logic [15:0]  dn, okm;          // calibration: codes counted, codes that count right; the branch,
+                                  // which ends before any calibration starts, keeps in dn the codes
+                                  // that gave a count
+  logic [8:0]   refc;             // the band's accepted count scaled to the calibration window:
+                                  // winc +- 32 at most (|erem| <= 4095 of 2^15), so 9 bits
+  // refc = winc + round(erem * winc / 2^15). The product is formed one bit of winc a cycle, highest
+  // first, in the 8 cycles after the search's end: the calibration reads refc at the end of its first
+  // window, 16 cycles or more later (winc >= 16), so one adder serves where a multiplier stood.
+  logic signed [21:0] macc;       // erem * winc so far: |erem * winc| <= 4095 * 255 < 2^21
+  logic [3:0]   mi;               // bits of winc still to take
   logic [4:0]   si;               // scan index
   logic [3:0]   bs, crs;          // best run start, current run start
   logic [4:0]   bl, cl;           // best run length, current run length
-  logic [127:0] cm;               // branch: count of code i at [8*i +: 8], saturated at 255
-  logic [15:0]  cv;               // branch: code i gave a count
+  // The branch keeps each code's count only as its step from the code below: every rule of its scan
+  // compares a code with the code next to it or with a run whose span is 1 and which ends next to it,
+  // so no threshold lies more than 2 counts away, and a step held to -4..+3 decides each rule as the
+  // whole count would. The counts at the two ends of the codes swept so far give the next step.
+  logic [47:0]  bd;               // branch: count of code i less count of code i - 1 at [3*i +: 3],
+                                  // i = 1..15, each count saturated at 255, the step at -4..+3
+  logic [7:0]   e_lo, e_hi;       // branch: counts of codes lo and hi, saturated at 255
   logic         side;             // branch: next code above (1) or below (0)
   logic [3:0]   rs;               // branch scan: run start, span, length, its left neighbour
-  logic [7:0]   rmin, rmax, lc, pc;
+  logic signed [6:0] rmin, rmax, lc, pc;   // scan values: counts less the count of code lo, which
+                                           // lie within 15 steps of -4..+3 of it
   logic [4:0]   rlen;
   logic         lex, lv, pv;
 
+  logic [7:0]   c_sat;            // the window's count saturated at 255
+  assign c_sat = (cnt_value > 12'd255) ? 8'd255 : cnt_value[7:0];
   logic [15:0]  cal_mask;         // calibration: the codes lo..hi
   assign cal_mask = (16'hffff << lo) & (16'hffff >> (4'd15 - hi));
   logic signed [21:0] refc_p;
-  assign refc_p = erem * $signed({1'b0, winc}) + 22'sd16384;
+  assign erem   = dneg ? ((rem > 15'sd4095) ? -13'sd4095 : -13'(rem))
+                       : ((rem > 15'sd4095) ?  13'sd4095 :  13'(rem));
+  assign refc_p = macc + 22'sd16384;
+  assign refc   = 9'(12'(winc) + 12'(refc_p >>> 15));
 
   // Branch scan over the codes counted so far, lo..hi, lowest first. A run is 4 codes or more whose
   // counts agree within +-1 (span <= 1); it is bounded when the codes on both sides of it (or the
@@ -148,21 +179,33 @@ module rt_seq (
   // counts above it), or gave no count. A free-running code steps about 1.3% (1 count or more on 80
   // cycles) from the next, so 4 free-running codes never read within +-1 of each other, while a
   // locked run spans 5 codes or more (each code locks over >= +-2.5% of input plus the band's span).
-  logic [7:0] sc;                 // count and flag of code si
+  function automatic logic signed [7:0] sx(input logic signed [6:0] v);
+    return {v[6], v};
+  endfunction
+  // A step between two saturated counts, held to -4..+3.
+  function automatic logic [2:0] step3(input logic [7:0] a, input logic [7:0] b);   // a - b
+    logic signed [8:0] d;
+    d = $signed({1'b0, a}) - $signed({1'b0, b});
+    return (d > 9'sd3) ? 3'b011 : (d < -9'sd4) ? 3'b100 : d[2:0];
+  endfunction
+  logic signed [6:0] sc;          // scan value and flag of code si
   logic       sv;
-  assign sc = cm[8*si[3:0] +: 8];
-  assign sv = cv[si[3:0]];
-  logic [7:0] smin, smax;
+  logic signed [6:0] sr;          // the scan's running value: sc
+  logic [2:0] nstep;              // the step from code si to code si + 1
+  assign sc    = sr;
+  assign sv    = dn[si[3:0]];
+  assign nstep = bd[3*(si[3:0] + 4'd1) +: 3];
+  logic signed [6:0] smin, smax;
   assign smin = (sc < rmin) ? sc : rmin;
   assign smax = (sc > rmax) ? sc : rmax;
   logic s_ext, s_rmiss, s_lmiss;
-  assign s_ext   = (rlen != 5'd0) && sv && ((smax - smin) <= 8'd1);
-  assign s_rmiss = !sv || (TRIM_FALLING ? ({1'b0, sc} + 9'd1 <= {1'b0, rmin}) : (sc > rmax));
-  assign s_lmiss = !lv || (TRIM_FALLING ? (lc > rmax) : ({1'b0, lc} + 9'd1 <= {1'b0, rmin}));
+  assign s_ext   = (rlen != 5'd0) && sv && ((sx(smax) - sx(smin)) <= 8'sd1);
+  assign s_rmiss = !sv || (TRIM_FALLING ? (sx(sc) + 8'sd1 <= sx(rmin)) : (sc > rmax));
+  assign s_lmiss = !lv || (TRIM_FALLING ? (lc > rmax) : (sx(lc) + 8'sd1 <= sx(rmin)));
   logic [4:0] tl;                 // stretch of equal counts ending at the last code scanned:
-  logic [7:0] tv, tb;             //   its length and count, the count before it,
+  logic signed [6:0] tv, tb;      //   its length and count, the count before it,
   logic       tbv, tbx;           //   that count's flag, and whether that code was scanned
-  logic [7:0] smin_t, smax_t;
+  logic signed [6:0] smin_t, smax_t;
   assign smin_t = (sc < tv) ? sc : tv;
   assign smax_t = (sc > tv) ? sc : tv;
   logic [3:0] b_centre;
@@ -217,7 +260,7 @@ module rt_seq (
   // ---- the state machine ------------------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      st <= S_OFF;  ph <= P_INIT;  tmr <= 12'd0;
+      st <= S_OFF;  ph <= P_INIT;  tmr <= 9'd0;
       band <= BAND0;  trim <= 4'd0;  shift <= 5'd0;
       locked <= 1'b0;  lol <= 1'b0;  cal_fail <= 1'b0;  div_fail <= 1'b0;
       cmp_fail <= 1'b0;  bchk <= 1'b0;  both_t <= 4'd0;
@@ -225,18 +268,22 @@ module rt_seq (
       wk_steps <= 4'd0;  wk_pend <= 1'b0;  wk_ok <= 1'b0;  wk_fail <= 1'b0;
       cnt_start <= 1'b0;  cnt_len <= 12'd64;  load <= 1'b0;
       k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;  br_band <= 5'd0;  br_seed <= 4'd0;  c0 <= 12'd0;
-      dr <= 24'd0;  dq <= 5'd0;  dneg <= 1'b0;  erem <= 13'sd0;  c1 <= 12'd0;
-      lo <= 4'd0;  hi <= 4'd0;  cur <= 4'd0;  dn <= 16'd0;  okm <= 16'd0;  refc <= 12'd0;
+      dr <= 14'd0;  dq <= 5'd0;  dneg <= 1'b0;  c1d <= 2'sd0;
+      lo <= 4'd0;  hi <= 4'd0;  cur <= 4'd0;  dn <= 16'd0;  okm <= 16'd0;  macc <= 22'sd0;  mi <= 4'd0;
       si <= 5'd0;  bs <= 4'd0;  crs <= 4'd0;  bl <= 5'd0;  cl <= 5'd0;
-      cm <= 128'd0;  cv <= 16'd0;  side <= 1'b0;
-      rs <= 4'd0;  rmin <= 8'd0;  rmax <= 8'd0;  lc <= 8'd0;  pc <= 8'd0;  rlen <= 5'd0;
+      bd <= 48'd0;  e_lo <= 8'd0;  e_hi <= 8'd0;  sr <= 7'sd0;  side <= 1'b0;
+      rs <= 4'd0;  rmin <= 7'sd0;  rmax <= 7'sd0;  lc <= 7'sd0;  pc <= 7'sd0;  rlen <= 5'd0;
       lex <= 1'b0;  lv <= 1'b0;  pv <= 1'b0;  need_up <= 1'b0;  need_dn <= 1'b0;
-      tl <= 5'd0;  tv <= 8'd0;  tb <= 8'd0;  tbv <= 1'b0;  tbx <= 1'b0;
+      tl <= 5'd0;  tv <= 7'sd0;  tb <= 7'sd0;  tbv <= 1'b0;  tbx <= 1'b0;
       good <= 3'd0;  acq_n <= 5'd0;  rail_seen <= 1'b0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
       corrected <= 1'b0;  hold <= 1'b0;  nc <= 2'd0;  stby_a <= 1'b0;
     end else begin
       cnt_start <= 1'b0;
       load      <= 1'b0;
+      if (mi != 4'd0) begin                              // refc's product, one bit of winc a cycle
+        macc <= (macc <<< 1) + (winc[3'(mi - 4'd1)] ? 22'(erem) : 22'sd0);
+        mi   <= mi - 4'd1;
+      end
       if (lol_clr) lol <= 1'b0;
       if (counting && cnt_done) nc <= cnt_valid ? 2'd0 : (nc == 2'd3) ? nc : nc + 2'd1;
 
@@ -263,12 +310,12 @@ module rt_seq (
           st <= S_BIAS;  tmr <= BIAS_WAIT;
         end
         S_BIAS:
-          if (tmr != 12'd0) tmr <= tmr - 12'd1;
-          else begin st <= S_PREP;  tmr <= 12'(wake) + PRE_WAIT; end
+          if (tmr != 9'd0) tmr <= tmr - 9'd1;
+          else begin st <= S_PREP;  tmr <= 9'(wake) + PRE_WAIT; end
         S_PREP:
-          if (tmr != 12'd0) begin
-            tmr <= tmr - 12'd1;
-            if (tmr == 12'd1) begin
+          if (tmr != 9'd0) begin
+            tmr <= tmr - 9'd1;
+            if (tmr == 9'd1) begin
               // Start of a search: the host's writes take effect now (the working copies are new
               // on the search's first cycle).
               load <= 1'b1;
@@ -291,7 +338,7 @@ module rt_seq (
           case (ph)
             P_SET: begin
               trim <= (single || tri_i == 2'd0) ? seed : (tri_i == 2'd1) ? seed_dn : seed_up;
-              if (tmr != 12'd0) tmr <= tmr - 12'd1;
+              if (tmr != 9'd0) tmr <= tmr - 9'd1;
               else if (!cnt_busy) begin
                 cnt_start <= 1'b1;  cnt_len <= 12'd1 << wsel;  ph <= P_WAIT;
               end
@@ -305,28 +352,28 @@ module rt_seq (
                   if (single) ph <= P_INIT;
                   else begin                                 // the next trim set here, a cycle
                     tri_i <= 2'd1;  trim <= seed_dn;           // before P_SET: the same SETTLE
-                    ph <= P_SET;  tmr <= SETTLE - 12'd1;
+                    ph <= P_SET;  tmr <= SETTLE - 9'd1;
                   end
                 end else if (!near(cnt_value, c0) || (tri_i == 2'd2 && !near(cnt_value, c1))) begin
                   // seed +- 1 disagree: no accepted count; this band is calibrated first (R4). The
                   // three agree when each lies within 1 of each other (a span of 1): seed - 1 and
                   // seed + 1 reading 1 below and 1 above the seed's count are not the same count.
                   st <= S_BRANCH;  ph <= P_SET;  tmr <= SETTLE;  br_band <= band;  br_seed <= seed;
-                  cur <= seed;  lo <= seed;  hi <= seed;  cv <= 16'd0;  side <= 1'b1;
+                  cur <= seed;  lo <= seed;  hi <= seed;  dn <= 16'd0;  side <= 1'b1;
                 end else if (tri_i == 2'd1) begin
-                  c1 <= cnt_value;  tri_i <= 2'd2;  trim <= seed_up;  ph <= P_SET;  tmr <= SETTLE - 12'd1;
+                  c1d <= 2'(cnt_value - c0);  tri_i <= 2'd2;  trim <= seed_up;  ph <= P_SET;  tmr <= SETTLE - 9'd1;
                 end else
                   ph <= P_INIT;
               end
             P_INIT: begin                                  // accepted count c0
-              dr   <= ({12'd0, e_mag} << (5'd15 - {1'b0, wsel})) + {17'd0, step[7:1]};
+              dr   <= (dr_full > {10'd0, DR_MAX}) ? DR_MAX : dr_full[13:0];
               dneg <= e_c0[12];
               dq   <= 5'd0;
               ph   <= P_DIV;
             end
             P_DIV:
-              if (dr >= {16'd0, step} && dq != 5'd31) begin
-                dr <= dr - {16'd0, step};
+              if (dr >= {6'd0, step} && dq != 5'd31) begin
+                dr <= dr - {6'd0, step};
                 dq <= dq + 5'd1;
               end else begin
                 band   <= band_new;
@@ -335,9 +382,9 @@ module rt_seq (
                 if (k != 2'd2) begin
                   k <= k + 2'd1;  ph <= P_SET;  tmr <= SETTLE;
                 end else begin
-                  // what is left of eps at the chosen band: the reference of its calibration
-                  erem <= dneg ? ((rem > 25'sd4095) ? -13'sd4095 : -13'(rem))
-                               : ((rem > 25'sd4095) ?  13'sd4095 :  13'(rem));
+                  // what is left of eps at the chosen band sets the reference of its calibration,
+                  // the accepted count scaled to the calibration window: its product starts here
+                  macc <= 22'sd0;  mi <= 4'd8;
                   st <= S_CAL;  ph <= P_INIT;
                 end
               end
@@ -354,16 +401,24 @@ module rt_seq (
           case (ph)
             P_SET: begin
               trim <= cur;
-              if (tmr != 12'd0) tmr <= tmr - 12'd1;
+              if (tmr != 9'd0) tmr <= tmr - 9'd1;
               else if (!cnt_busy) begin
                 cnt_start <= 1'b1;  cnt_len <= {4'd0, winc};  ph <= P_WAIT;
               end
             end
             P_WAIT:
               if (cnt_done) begin
-                cm[8*cur +: 8] <= (cnt_value > 12'd255) ? 8'd255 : cnt_value[7:0];
-                cv[cur]        <= cnt_valid;
-                ph <= P_SCAN;  si <= {1'b0, lo};  rlen <= 5'd0;  lex <= 1'b0;  pv <= 1'b0;
+                // the first code sets both ends; a code above hi (below lo) gives the step to it
+                // from hi (from it to lo)
+                if (lo == hi) begin
+                  e_lo <= c_sat;  e_hi <= c_sat;
+                end else if (cur == hi) begin
+                  bd[3*cur +: 3] <= step3(c_sat, e_hi);  e_hi <= c_sat;
+                end else begin
+                  bd[3*(cur + 4'd1) +: 3] <= step3(e_lo, c_sat);  e_lo <= c_sat;
+                end
+                dn[cur] <= cnt_valid;
+                ph <= P_SCAN;  si <= {1'b0, lo};  sr <= 7'sd0;  rlen <= 5'd0;  lex <= 1'b0;  pv <= 1'b0;
                 need_up <= 1'b0;  need_dn <= 1'b0;
                 tl <= 5'd0;
               end
@@ -382,11 +437,12 @@ module rt_seq (
                 ph <= P_NEXT;
               end else if (s_ext) begin
                 rlen <= rlen + 5'd1;  rmin <= smin;  rmax <= smax;  si <= si + 5'd1;
+                sr <= sr + 7'($signed(nstep));
                 pc <= sc;  pv <= sv;
               end else begin
                 // A new run: the codes of the last stretch of equal counts join it when they lie
                 // within 1 of this code (a pulled code at the run's edge must not split the run).
-                if (sv && tl != 5'd0 && ((sc == tv + 8'd1) || (sc + 8'd1 == tv))) begin
+                if (sv && tl != 5'd0 && ((sx(sc) == sx(tv) + 8'sd1) || (sx(sc) + 8'sd1 == sx(tv)))) begin
                   rs <= 4'(si - tl);  rmin <= smin_t;  rmax <= smax_t;  rlen <= tl + 5'd1;
                   lex <= tbx;  lv <= tbv;  lc <= tb;
                 end else begin
@@ -395,6 +451,7 @@ module rt_seq (
                 end
                 if (rlen >= 5'd2 && !b_lbound && s_rmiss) need_dn <= 1'b1;
                 pc <= sc;  pv <= sv;  si <= si + 5'd1;
+                sr <= sr + 7'($signed(nstep));
               end
               // the stretch of equal counts that ends at si
               if (si <= {1'b0, hi}) begin
@@ -414,7 +471,7 @@ module rt_seq (
                 end else begin
                   cur <= hi + 4'd1;  hi <= hi + 4'd1;  trim <= hi + 4'd1;
                 end
-                side <= ~side;  ph <= P_SET;  tmr <= SETTLE - 12'd1;   // the trim set here
+                side <= ~side;  ph <= P_SET;  tmr <= SETTLE - 9'd1;   // the trim set here
               end
             default: ph <= P_SET;
           endcase
@@ -434,7 +491,6 @@ module rt_seq (
                 lo   <= (seed < (branched ? 4'd2 : 4'd4)) ? 4'd0 : seed - (branched ? 4'd2 : 4'd4);
                 hi   <= (seed > (branched ? 4'd13 : 4'd11)) ? 4'd15 : seed + (branched ? 4'd2 : 4'd4);
                 cur  <= (seed < (branched ? 4'd2 : 4'd4)) ? 4'd0 : seed - (branched ? 4'd2 : 4'd4);
-                refc <= 12'(winc) + 12'(refc_p >>> 15);
                 dn   <= 16'd0;  okm <= 16'd0;
                 ph   <= P_NEXT;
               end
@@ -445,18 +501,18 @@ module rt_seq (
                 if (cur == 4'd15) begin ph <= P_SCAN;  si <= {1'b0, lo};  cl <= 5'd0;  bl <= 5'd0; end
                 else cur <= cur + 4'd1;
               end else begin
-                trim <= cur;  ph <= P_SET;  tmr <= SETTLE - 12'd1;   // the trim is set a cycle
+                trim <= cur;  ph <= P_SET;  tmr <= SETTLE - 9'd1;   // the trim is set a cycle
                                                                       // before P_SET: SETTLE as the search's
               end
             P_SET:
-              if (tmr != 12'd0) tmr <= tmr - 12'd1;
+              if (tmr != 9'd0) tmr <= tmr - 9'd1;
               else if (!cnt_busy) begin
                 cnt_start <= 1'b1;  cnt_len <= {4'd0, winc};  ph <= P_WAIT;
               end
             P_WAIT:
               if (cnt_done) begin
                 dn[cur]  <= 1'b1;
-                okm[cur] <= cnt_valid && near(cnt_value, refc);
+                okm[cur] <= cnt_valid && near(cnt_value, {3'd0, refc});
                 // the scan once every code of lo..hi is counted (a widened sweep counts one code)
                 if (cur == 4'd15 || ((dn | (16'd1 << cur)) & cal_mask) == cal_mask) begin
                   ph <= P_SCAN;  si <= {1'b0, lo};  cl <= 5'd0;  bl <= 5'd0;
@@ -496,7 +552,7 @@ module rt_seq (
         // opens the PFD after that sampling edge, so the first fb edge answers the ref edge after it.
         // pfd_rstb and cp_en rise before, on the falling edge of clk (DR-B4, DR-L5).
         S_RELEASE:
-          if (tmr != 12'd0) tmr <= tmr - 12'd1;
+          if (tmr != 9'd0) tmr <= tmr - 9'd1;
           else begin
             st <= S_ACQUIRE;  ph <= P_SET;  good <= 3'd0;  acq_n <= 5'd0;
           end
@@ -573,7 +629,7 @@ module rt_seq (
         S_STBY: begin
           stby_a <= 1'b0;
           if (!stby && !stby_a) begin
-            if (hold) begin st <= S_WAKE;  tmr <= 12'(wake); end
+            if (hold) begin st <= S_WAKE;  tmr <= 9'(wake); end
             else begin st <= S_BIAS;  tmr <= BIAS_WAIT; end
           end
         end
@@ -582,7 +638,7 @@ module rt_seq (
         // unless the filter drooped to a rail in standby (vlo or vhi at the end of the wait): then a
         // band check first (T6), never a release into a railed filter.
         S_WAKE:
-          if (tmr != 12'd0) tmr <= tmr - 12'd1;
+          if (tmr != 9'd0) tmr <= tmr - 9'd1;
           else if (vlo || vhi) begin
             st <= S_WCHK;  ph <= P_SET;  tmr <= PRE_WAIT;  bchk <= 1'b1;
           end else begin
@@ -597,7 +653,7 @@ module rt_seq (
         S_WCHK:
           case (ph)
             P_SET:
-              if (tmr != 12'd0) tmr <= tmr - 12'd1;
+              if (tmr != 9'd0) tmr <= tmr - 9'd1;
               else if (!cnt_busy) begin
                 cnt_start <= 1'b1;  cnt_len <= 12'd1 << winl;  ph <= P_WAIT;
               end
@@ -622,10 +678,10 @@ module rt_seq (
         S_WKCAL:
           case (ph)
             P_SET:
-              if (tmr != 12'd0) tmr <= tmr - 12'd1;
+              if (tmr != 9'd0) tmr <= tmr - 9'd1;
               else begin ph <= P_WAIT;  tmr <= WL_WAIT; end
             P_WAIT:
-              if (tmr != 12'd0) tmr <= tmr - 12'd1;
+              if (tmr != 9'd0) tmr <= tmr - 9'd1;
               else if (!wpol_try) begin
                 late0 <= wlate;  wpol_try <= 1'b1;  ph <= P_SET;  tmr <= WK_HOLD;
               end else if (late0 != wlate) begin
@@ -646,7 +702,7 @@ module rt_seq (
 
       // Overrides, latest wins: restart, then three no-counts in a row, then standby.
       if (restart && st != S_STBY) begin
-        st <= S_PREP;  tmr <= 12'(wake) + PRE_WAIT;  locked <= 1'b0;
+        st <= S_PREP;  tmr <= 9'(wake) + PRE_WAIT;  locked <= 1'b0;
       end
       if (counting && cnt_done && !cnt_valid && nc == 2'd2) begin
         st <= S_FAIL;  div_fail <= 1'b1;  locked <= 1'b0;
