@@ -24,10 +24,21 @@ export FAST_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.l
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.1
 
-# Floorplan: about 8,000 cells (996 flip-flops) at 40% of the core; the core margin holds the stock
-# power rings.
+# Synthesis: the buffers that ABC adds for fanout (about 1,200) are taken out at the floorplan; the
+# placer's repair puts back those that the Liberty's fanout, slew and capacitance limits call for.
+export REMOVE_ABC_BUFFERS = 1
+
+# Floorplan: about 7,000 cells (774 flip-flops) at 40% of the core; the core margin holds the stock
+# power rings. Two empty sites each side of every cell: the detailed router then reaches each pin
+# without its neighbours' shapes, and the pin access that it and the global router run fell from
+# about 1.5 CPU-minutes each to 0.2.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
+
+# The flow's own per-stage metrics reports are not read (the bench reads its own reports).
+export SKIP_REPORT_METRICS = 1
 
 # Clock tree: Liberty's fanout limit of 8 binds the tree too (leaves of 8 at most, buffers along
 # the root). Timing is repaired after the tree by the hook, with the SDC read again on the built tree.
@@ -36,8 +47,8 @@ export CTS_BUF_DISTANCE       = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(RUN_DIR)/post_cts.tcl
 
-# Routing: tracks on the cells' grid (0.48 in x, 0.42 in y on Metal1 to Metal5) and a layer
-# adjustment of 0.3 in the global router.
+# Routing: tracks on the cells' grid (0.48 in x, 0.42 in y on Metal1 to Metal5) and the global
+# router's layer adjustments (run.sh: 0.9 on Metal2, 0.7 on Metal3, 0.3 above).
 export MAKE_TRACKS   = $(RUN_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(RUN_DIR)/fastroute.tcl
 

@@ -26,9 +26,15 @@ mkdir -p "$RUN"
   echo "make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0"
 } > "$RUN/make_tracks.tcl"
 
-# Global routing: a layer adjustment of 0.3 on the signal layers.
+# Global routing: Metal2 is also where every pin is reached from Metal1, so the global router keeps
+# only a tenth of it (and 0.3 of Metal3) and sends the vertical runs up to Metal4: with 0.3 on every
+# layer it put 96 % of the wire on Metal2 and Metal3, and the detailed router's first pass left
+# 3,216 violations there (Radtank design notes, "The lean controller").
 cat > "$RUN/fastroute.tcl" <<'TCL'
-set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_global_routing_layer_adjustment Metal2 0.9
+set_global_routing_layer_adjustment Metal3 0.7
+set_global_routing_layer_adjustment Metal4 0.3
+set_global_routing_layer_adjustment Metal5 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 TCL
 
