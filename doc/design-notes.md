@@ -2503,3 +2503,135 @@ Peaking and bandwidth_low hold everywhere; bandwidth_high misses everywhere (the
 Relock misses at three slow crossings and cold start at one: both stand in the pending list
 (relock-crossings, coldstart-crossing). At ss the relock sweeps the fixed clear state's wake phase,
 -100..+900 ps; the calibrated code's ±300 ps is what the wake circuits bring back.
+
+## The lean controller (rtl/, flow/; Radtank design review, T13)
+
+The controller was 888 flip-flops and 8,359 cells through the stock flow, whose detailed routing took
+28 of the flow bench's 34.5 CPU-minutes in CI-19 (Radtank architecture, section Logic, "Size": about
+400 flip-flops, routed in about 8 CPU-minutes). This step makes the controller smaller without
+changing what it does, and sets the flow so that the router has less to repair.
+
+### What changed in the controller (behaviour unchanged)
+
+Counted with `yosys -p "read_slang rtl/*.sv -I rtl --top radtank_ctrl; synth -top radtank_ctrl; stat"`:
+888 flip-flops and 7,066 generic cells before (commit 845da9e), 774 and 6,286 after (commit cd19ed2).
+
+- **The branch's count memory (128 bits) holds steps, not counts.** Every rule of the wrong-seed
+  branch's scan compares a code with the code next to it, or with a run whose span is 1 and which
+  ends next to it; no threshold lies more than 2 counts away. Each code's count is kept as its step
+  from the code below, held to -4..+3 (15 steps of 3 bits), with the saturated counts of the two ends
+  of the codes swept so far (8 bits each) to form the next step; the scan runs a 7-bit running value
+  from code lo. The scan's registers (run minimum and maximum, the neighbours' and the stretch's
+  values) fall from 8 to 7 bits. A step held at -4 or +3 decides each rule as the whole count would.
+- **The branch's code flags share the calibration's.** The branch ends before any calibration starts
+  and each clears the flags at its start, so "code gave a count" (branch) and "code counted"
+  (calibration) are one 16-bit register.
+- **seed - 1's count is kept as its offset from the seed's** (2 bits): it is within ±1 of it, or the
+  branch runs.
+- **The division's dividend is held to 14 bits** (24 before): from 12,127 = 4,095 + 31 × 255 + 127 up,
+  the quotient is 31 and the remaining error clamps at 4,095 whatever the dividend is.
+- **refc's product is formed one bit of winc a cycle** (a 22-bit accumulator and an adder where a
+  13 × 9 multiplier stood: about 800 generic cells), in the 8 cycles after the search's end; the
+  calibration first reads refc at the end of its first window, 16 cycles or more later. The
+  remaining error itself is no longer a register: dr and dneg hold it until the next search.
+- **The sequencer's timer is 9 bits** (the longest wait, wake + PRE_WAIT, is 319 clk).
+- **A count comparison ("within ±1") is one 13-bit subtractor** (the difference is 0, 1 or -1), not
+  two subtractors and a comparison: about 230 generic cells over its seven uses.
+- **The COUNT registers read the window counter's own count and flag**, which it holds from one
+  window's end to the next (the top's copy, 13 flip-flops, was the same value a clk later).
+
+Not changed: the seed tables (192 flip-flops: the register map's 32 trim and pump fields), the host's
+and the working copies of the windows and the bank step (the architecture's rule that a write during a
+search takes effect at its next start), the register map (no field was wider than it needs), the
+ports. No clock gate was added: the platform's configuration lists the kit's sg13g2_lgcp_1 among the
+cells the flow must not use, and the enables already present are what the flow's synthesis shares.
+
+### Where the flow's CPU went, and the settings that cut it
+
+In CI-19, pin access took 1.75 CPU-minutes (and about as much again inside global routing), then
+passes of 6.6, 6.4, 6.0 and 2.1 CPU-minutes; the first pass left 3,216 violations. The flow log of the
+same RTL's run on the branch that built the single seed-table copy (commit cd7cfe8, the same 3,216)
+breaks them down: 2,091 are spacing and shorts on Metal2. Global routing had put 96 % of the wire on
+Metal2 and Metal3 (demand 17,587 and 18,377 of 37,471; Metal4 and Metal5 1.6 % and 0.8 % used), and
+Metal2 is also the layer on which every pin is reached from Metal1. Each trial below ran `flow/run.sh` with the settings named
+(FLOW_OUT under build/, DETAILED_ROUTE_END_ITERATION=1 and SKIP_ANTENNA_REPAIR_POST_DRT=1 so that it
+stops after the first passes), beside other runs on the machine (load 3 to 12 on 8 cores, so the
+CPU figures carry about ±20 %). The global-routing layer adjustments are written "M2/M3/M4-M5".
+
+| trial | RTL (flip-flops) | settings | pin access (CPU) | first pass: CPU, violations | second pass: CPU, violations |
+|---|---|---|---|---|---|
+| CI-19 (cd7cfe8's log) | 888 | 0.3 on every layer | 1:45 (1:49) | 6:36 (6:33), 3,216 | 6:24, 1,394 |
+| t1 | 888 | 0.6/0.5/0.3 | 1:34 | 3:20, 2,017 | - |
+| t2a | 773 | 0.6/0.5/0.3 | 1:32 | 3:59, 2,088 | - |
+| t2b | 773 | 0.8/0.6/0.3 | 1:29 | 2:45, 1,580 | - |
+| t3 | 757 | 0.8/0.6/0.3, ABC's buffers removed | 1:30 | 2:20, 1,450 | 2:09, 240 |
+| t4 | 757 | t3 and one empty site beside each cell | 0:14 | 2:00, 1,300 | 1:57, 126 |
+| t5 | 774 | t3 and two empty sites | 0:12 | 1:40, 1,356 | 1:37, 123 |
+| t6 | 774 | 0.9/0.7/0.3, ABC's buffers removed, one site | 0:12 | 1:42, 1,304 | 1:40, 126 |
+| t7 | 774 | t6 with three sites, no per-stage metrics | 0:13 | 1:44, 1,334 | 1:48, 89 |
+| f1 (whole flow) | 774 | t6 with two sites, no per-stage metrics | 0:13 | 1:40, 1,290 | 1:44, 91 |
+| f2 (whole flow) | 774 | f1 with the placer not timing-driven | 0:14 | 1:39, 1,427 | 1:47, 92 |
+
+- Keeping Metal2 out of global routing halved the first pass and cut its violations by a third (t1);
+  0.8 and 0.9 on Metal2 cut them further (t2b, t6).
+- The smaller controller alone did not shorten a pass (t2a against t1, the same settings): recorded
+  as a failed attempt, below.
+- ABC adds about 1,200 buffers for fanout, which the flow kept to the end; taken out at the floorplan
+  (REMOVE_ABC_BUFFERS), the placer's repair put back 863 where the Liberty's limits call for them
+  (t3).
+- Empty sites beside each cell took pin access from 1.5 CPU-minutes to 0.2, in the detailed router and
+  again in global routing, and shortened every pass (t4, t5); a third site bought nothing (t7).
+- f1 routed clean in three passes (1,290, 91, 53, then 0 violations; 1:40, 1:44 and 0:50 CPU) with no
+  antenna net: setup +0.8022 ns (slow), hold +0.0569 ns (fast), 7,757 cells; its whole flow took
+  453.9 CPU-seconds under a load of about 10. Its timing was read by running flow/sta.tcl by hand, see
+  the failure below. Kept: f1's settings.
+- f2's second pass left the same count, but the route ended with an antenna net, whose repair ran the
+  router again (400 CPU-seconds for routing against f1's 287): not kept.
+
+### Design failures met
+
+- **The smaller controller did not shorten the routing by itself.** Symptom: t2a (773 flip-flops) took
+  3:59 CPU-minutes for the first pass against t1's 3:20 (888), the same settings, under a higher load.
+  Cause: a pass's cost was set by the crowding on Metal2 at the pins, which the logic's size moves
+  little (the same as the single seed-table copy's run recorded in "One copy of each seed table").
+  Fix: the flow settings above, with the smaller controller kept (774 against 888 flip-flops, 6,286
+  against 7,066 generic cells).
+- **A trial ran in the wrong work tree.** Symptom: trial t4's first start wrote its flow under another
+  work tree's build/ and read that tree's rtl/; seen within a minute, stopped, its folder removed.
+  Cause: a shell line `cd DIR && (...) &` puts the cd inside the background job, and the next line ran
+  from the shell's starting folder. Fix: each background job does its own cd and gets an absolute
+  FLOW_OUT; run.sh already refuses an output outside its own build/, which held, but its own
+  location was the other tree.
+- **flow/run.sh edited while three trials ran broke their timing step.** Symptom: f1, f2 and t7 ended
+  with "line 50: _parasitics: command not found" after the flow itself had finished. Cause: bash reads
+  a script as it runs it; the edit shifted the lines under the running shells. Fix: f1's timing was
+  run by hand with flow/sta.tcl (the same commands as run.sh), and no script is edited while a run uses it.
+
+### Runs (RTL of commit cd19ed2, flow settings of commit 7994980)
+
+- `signoff sim signoff/radtank.toml logic --corner tt`: failures = 0, cases = 33, every case's time
+  as before to the 0.01 µs (e.g. cold_ss_237.5_edge_seed+2 38.48 µs, cold_ss_237.5_seed+4 39.61 µs,
+  held_write_tt 28.78 µs); run on each of the three steps of cd19ed2 (the first with the count
+  memory as steps, then the shared flags, then the serial product), the same outcomes at each.
+- `signoff sim signoff/radtank.toml reset --corner tt`: unknown_outputs = 0.
+- `RT_NPROC=1 signoff sim signoff/radtank.toml model --corner ss`: cold_start 37.684 µs (limit 40), as
+  before to the nanosecond; the other rows as before (peaking 1.0721 dB, relock 0.91699 µs;
+  bandwidth_high 9.67 MHz, unmet as before, pending list). 3.8 CPU-minutes.
+- The fault cal_run_edge (tests/faults/cal_run_edge.patch, regenerated for the moved lines; its first
+  lines unchanged) on a copy of commit cd19ed2's tree (`git archive`, `patch -p1`,
+  `python3 -m benches.logic`): failures = 23 of 33, as before; 153.9 CPU-seconds.
+- `/usr/bin/time -v signoff sim signoff/radtank.toml flow --corner tt` at commit 7994980 (load 2 to 9
+  on 8 cores): route_violations 0 (the router's passes left 1,290, 91, 53, then 0; no antenna net),
+  setup_slack_ns 0.8022 (slow; fast 2.2315), hold_slack_ns 0.0569 (fast; slow 0.2096), 7,757 cells
+  (8,359 in CI-19), 777 flip-flops in the flow's synthesis (sg13g2_dfrbpq_1; 888), cell area
+  116,804 µm² (126,968), core area 268,707 µm², power 17.9 mW at the flow's default activity (17.0 in
+  CI-19, not the logic bench's activity). CPU: 461.6 s user + 27.3 s system = 8.15 CPU-minutes against
+  CI-19's 34.5; 5:03 wall. By step (user + system, the flow's own logs): synthesis 18.1 s, floorplan
+  1.9 s, placement 35.3 s, clock tree 10.0 s, global routing 42.5 s, detailed routing 315.0 s (pin
+  access 20 s, passes 1:54, 1:43 and about 0:56), fill and merge 4.5 s, final report 19.7 s; the
+  three timing sessions and the bench about 41 s.
+- `make flow-png` redrew doc/flow_layout.png from that run's 6_final.gds (Metal4 now carries the
+  vertical runs that Metal2 carried).
+- Not met: about 400 flip-flops. The controller has 774; the seed tables (192), the windows' and bank
+  step's two copies (64), the register read-back and the branch's and calibration's stores hold most
+  of them, and what remains would need the branch's algorithm itself redrawn.
