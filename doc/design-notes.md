@@ -2571,6 +2571,8 @@ CPU figures carry about ±20 %). The global-routing layer adjustments are writte
 | t7 | 774 | t6 with three sites, no per-stage metrics | 0:13 | 1:44, 1,334 | 1:48, 89 |
 | f1 (whole flow) | 774 | t6 with two sites, no per-stage metrics | 0:13 | 1:40, 1,290 | 1:44, 91 |
 | f2 (whole flow) | 774 | f1 with the placer not timing-driven | 0:14 | 1:39, 1,427 | 1:47, 92 |
+| g1 (whole flow, stopped in its third pass) | 774 | f1's (flow/ of 7994980) with PLACE_DENSITY=0.5 | 0:20 | 1:58, 1,290 | 1:46, 91 |
+| g2 (whole flow, stopped in its second pass) | 774 | f1's with CORE_UTILIZATION=50 | 0:20 | 2:15, 1,353 | - |
 
 - Keeping Metal2 out of global routing halved the first pass and cut its violations by a third (t1);
   0.8 and 0.9 on Metal2 cut them further (t2b, t6).
@@ -2587,6 +2589,9 @@ CPU figures carry about ±20 %). The global-routing layer adjustments are writte
   the failure below. Kept: f1's settings.
 - f2's second pass left the same count, but the route ended with an antenna net, whose repair ran the
   router again (400 CPU-seconds for routing against f1's 287): not kept.
+- g1 routed exactly as f1 (the same violation counts): with the empty sites the placement density
+  given on the command line changed nothing that the router saw; g2's smaller core made the first
+  pass longer. Neither kept; both stopped once their passes showed it.
 
 ### Design failures met
 
