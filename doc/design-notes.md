@@ -2635,6 +2635,9 @@ CPU figures carry about ±20 %). The global-routing layer adjustments are writte
   1.9 s, placement 35.3 s, clock tree 10.0 s, global routing 42.5 s, detailed routing 315.0 s (pin
   access 20 s, passes 1:54, 1:43 and about 0:56), fill and merge 4.5 s, final report 19.7 s; the
   three timing sessions and the bench about 41 s.
+- CPU of the logic bench (`/usr/bin/time python3 -m benches.logic`, run one after the other): 123.2 s
+  at commit 9f967ba against 131.0 s on an export of commit 845da9e; the same within this machine's
+  spread, so the logic bench's share of CI does not move.
 - `make flow-png` redrew doc/flow_layout.png from that run's 6_final.gds (Metal4 now carries the
   vertical runs that Metal2 carried).
 - Not met: about 400 flip-flops. The controller has 774; the seed tables (192), the windows' and bank
