@@ -2218,9 +2218,9 @@ bench); the model, flow and synthesis runs below are 6e11e99's.
   controller before these changes), run after it with a load of about 4: 7,900 cells, setup 0.4289
   ns, hold 0.0635 ns (CI-16's figures), 30.8 CPU-minutes, 17.2 minutes wall. The two loads differ,
   so the flow's added CPU lies between the cells' share (about +10 %, some 3 CPU-minutes on these
-  runs) and the whole difference (7.4 CPU-minutes). flow/constraint.sdc does not yet name the new
-  ports (wk, wpol as analog outputs, wlate as an asynchronous input): they went through the flow
-  unconstrained.
+  runs) and the whole difference (7.4 CPU-minutes). flow/constraint.sdc did not yet name the new
+  ports (wk, wpol as analog outputs, wlate as an asynchronous input): they went through that run
+  unconstrained. The constraints name them since the merge of this branch (28309b3).
 
 ## The wake calibration's circuits (Radtank design review, T5): built, taken back out of the product, and returned
 
