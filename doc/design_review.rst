@@ -181,8 +181,8 @@ Review of the built loop (T1–T18)
 ---------------------------------
 
 The review of the built loop (Radtank design review, section "Review of the built loop") found T1–T18
-on main after the divider's release was built. *CI-19* is this issue's CI run (``.ci/run`` on a clean
-clone of commit 039d37e, with an empty HOME: ilfd_core SIGNOFF PASS, radtank SIGNOFF OPEN on bandwidth_high and wake_phase, 163.8 CPU-minutes); the runs named ``signoff sim`` are designers' runs of one
+on main after the divider's release was built. *CI-19* is this issue's first CI run (``.ci/run`` on a clean
+clone of commit 039d37e, with an empty HOME: ilfd_core SIGNOFF PASS, radtank SIGNOFF OPEN on bandwidth_high and wake_phase, 163.8 CPU-minutes), without the wake calibration's circuits; *CI-20* is its last (a clean clone of commit 494508f, with an empty HOME: the wake calibration's circuits in the analog top, the lean controller; ilfd_core SIGNOFF PASS, radtank SIGNOFF OPEN on bandwidth_high alone, 145.1 CPU-minutes and 33.6 minutes wall); the runs named ``signoff sim`` are designers' runs of one
 bench at one corner, outside CI, each with its commit. Findings that later issues build stand as not
 built, with the issue's part that builds them.
 
@@ -201,37 +201,37 @@ built, with the issue's part that builds them.
      - high
      - The pump's standby state (cp MB1–MB8, R7, R8): a detector on ibias clamps vbp to vdd, ties dump, sp and sn to a 3/4-vdd divider that is on only in standby, and takes Cc off vbp so that it keeps vbp's operating value for the wake; the preset gate's PMOS well on vdd.
      - bench ``hold`` (bias, pump, filter, window comparators and the oscillator's varactors through the standby sequence, every corner), row hold_droop (−5..5 nA); a 100 µs run at ss, 125 °C and the 125 °C crossings outside CI
-     - met on the schematic: droop_na 0.69 / 3.12 / 2.24 nA (worst of three lock points) at tt / ss / ff (signoff sim at 43561b3), in CI-19 as row hold_droop; a 100 µs run at ss, 125 °C shows no slow node (the current moves by at most 0.44 nA from 3 to 100 µs, from vwin); at ff, 125 °C 11.43 nA at 0.30 V, 6.75 nA of it the varactors (pending list, hold-ff-hot)
+     - met on the schematic: droop_na 0.69 / 3.12 / 2.24 nA (worst of three lock points) at tt / ss / ff (signoff sim at 43561b3), in CI-19 and CI-20 as row hold_droop (the same figures); a 100 µs run at ss, 125 °C shows no slow node (the current moves by at most 0.44 nA from 3 to 100 µs, from vwin); at ff, 125 °C 11.43 nA at 0.30 V, 6.75 nA of it the varactors (pending list, hold-ff-hot)
    * - T2
      - Locked at 246.875 MHz, a +1 % reference step the band can't reach: each slip pulls vctrl below vhi for 3 clk, which restarts the railed timer; locked stays high.
      - high
      - Each rail's timer counts up on a clk cycle at the rail and down on a cycle off it, so a slip's short excursion does not restart it; railed for 2 µs loses lock and steps the band toward the rail.
      - logic bench cases ref_step_246.875_up_tt and ref_step_237.5_down_tt (±1 % reference steps the locked band can't follow)
-     - met: logic bench at a044ff1 (0 failures of 32), lol rises 2.13-2.24 µs after the step and the band steps; the old controller kept locked high after +1 % at 246.875 MHz (the review's case); in CI-19
+     - met: logic bench at a044ff1 (0 failures of 32), lol rises 2.13-2.24 µs after the step and the band steps; the old controller kept locked high after +1 % at 246.875 MHz (the review's case); in CI-19 and CI-20 (0 failures of 33)
    * - T3
      - vlo and vhi both high: the controller searches again about four times in 100 µs, forever, with lol = 0.
      - medium
      - vlo and vhi high together for 8 clk (checked after the bias wait and after a wake's wait) set cmp_fail (STAT2) and stop in state 11.
      - logic bench cases cmp_stuck_reset_tt and cmp_stuck_locked_tt
-     - met: logic bench at a044ff1; in CI-19
+     - met: logic bench at a044ff1; in CI-19 and CI-20
    * - T4
      - SHIFT reads back the working value: writing 3 reads 0 until the next search.
      - low
      - Every writable register reads back what was written: SHIFT the host's value (the working shift in SHIFTW), CTRL bits 2:0, WKCODE.
      - logic bench case readback_tt (every writable register)
-     - met: logic bench at a044ff1; in CI-19
+     - met: logic bench at a044ff1; in CI-19 and CI-20
    * - T5
      - The release's first fb edge lands −86..+301 ps at tt, +360..+747 at ss, −324..+63 at ff: the chain's delay below the ILFD spreads about 700 ps over the corners.
      - high
      - A wake calibration: after the first good lock window of a cold start, with the pump off, two trial releases a code (wpol 0 and 1, the sawtooth's two points half an ILFD period apart) read by a sampler; both late steps the code down, both early up, one of each ends it (WKCAL, kept through standby). The circuits: a 4-bit wake code of half ILFD periods (the first divider's quadrature selector and every stage's clear state), wpol mirrored behind the ILFD's clock inputs (no device on the ILFD), the sampler wsamp.
      - row wake_phase (loop bench: pass A at code 8 at both references, the rule applied, pass A at the chosen code); logic bench cases of the calibration at each corner's errors, wkcal_fail_tt (no sign change: wk_fail, the fixed code kept), wkcal_cut_ss (standby in the middle), a restart in the middle, wkoff_ff
-     - met on the designers' runs, in the product again: the circuits were reverted out for CI's CPU (d4c7bc4) and returned at 76c7832 with the whole-top decks on the KLU solver; signoff sim loop at 8d3bc64 (tt at the same tree before KLU reached run 1): codes 8 / 5 / 10, wake_phase 236.28 / 254.74 / 231.82 ps at tt / ss / ff (Radtank design notes, "The wake calibration's circuits back in the product, on the KLU solver"); CI's figure is in the datasheet's figures section
+     - met on the designers' runs, in the product again: the circuits were reverted out for CI's CPU (d4c7bc4) and returned at 76c7832 with the whole-top decks on the KLU solver; signoff sim loop at 8d3bc64 (tt at the same tree before KLU reached run 1): codes 8 / 5 / 10, wake_phase 236.28 / 254.74 / 231.82 ps at tt / ss / ff (Radtank design notes, "The wake calibration's circuits back in the product, on the KLU solver"); in CI-20 the same codes and figures, the row met at every corner (CI-19, without the circuits: 301.0 / 746.7 / 324.4 ps); cold start within 40 µs at every corner with the calibration inside it (36.49 / 37.68 / 31.84 µs in CI-20)
    * - T6
      - vctrl at a rail after 100 µs of standby: the model's phase settles in 1.16 µs.
      - medium
      - Relock takes the hold bench's droop at its corner, run afresh by the model bench (doubled, its sign kept), in place of 5 nA of either sign; relock from either window threshold printed as information (relock_rail_us); the logic's band check at a railed wake (T2–T4's change).
      - model bench: relock_us (row relock), relock_droop_mv, relock_rail_us; logic bench's railed-wake case
-     - met in the model: relock 0.780 / 0.917 / 0.834 µs at tt / ss / ff with the measured droop (signoff sim of 24c6a33 with the parse branch's readers); from a window threshold relock_rail_us 1.089 / 1.120 / 0.918 µs (information), and the logic does a band check first at a wake with vlo or vhi set (state 12, case wake_railed_tt, logic bench at a044ff1); in CI-19
+     - met in the model: relock 0.578 / 0.421 / 0.619 µs at tt / ss / ff in CI-20 with the measured droop and the calibrated wake's ±300 ps (0.780 / 0.917 / 0.834 µs in CI-19, swept over the fixed clear state's bound); from a window threshold relock_rail_us 1.081 / 1.141 / 0.918 µs in CI-20 (information), and the logic does a band check first at a wake with vlo or vhi set (state 12, case wake_railed_tt, logic bench at a044ff1); in CI-19 and CI-20
    * - T7
      - The divider's free-running table at ss is 5 % off on codes 8–15 (two decks, the tank not settled).
      - high
@@ -273,7 +273,7 @@ built, with the issue's part that builds them.
      - medium
      - First step only: one copy of each seed table, a seed write in a search or calibration held and applied at the next start (1,060 to 888 flip-flops); the rest (clock gating, other wide registers, the flow within 8 CPU-minutes) is the issue on the lean controller, part 1.
      - logic case held_write_tt; flow bench at cd7cfe8
-     - not built: 888 flip-flops and 8,359 cells, the flow 36.5 CPU-minutes against the parent's 35.7 run beside it (signoff sim, cd7cfe8)
+     - partly built, in the issue on the lean controller: 777 flip-flops and 7,757 cells, the flow 7.26 CPU-minutes routed clean with setup +0.802 ns and hold +0.057 ns in CI-20 (this issue's first step alone: 888 flip-flops, 8,359 cells, 36.5 CPU-minutes at cd7cfe8); not built: clock gating (the kit's gating cell is on the stock platform's don't-use list), the target of about 400 flip-flops, the logic's power from its own activity (pending list, lean-controller)
    * - T14
      - The model and the benches import each other.
      - low
@@ -297,7 +297,7 @@ built, with the issue's part that builds them.
      - high
      - The reset is released only once both flip-flops hold their cleared state (clrb, a NAND4 of both masters' and slaves' inverted nodes; the latch rh holds the reset until then); the set-to-reset path and the up/dn overlap (246 ps at tt) are unchanged.
      - pfdcp's net charge against the offset over ±1 ns at vdd/2 (seven offsets): rows pfd_transfer_error (≤ 20 %) and pfd_transfer_monotonic on 6 samples a corner; 30 samples at tt and 10 at ss and ff outside CI (Radtank design notes, "The PFD's reset race and the transfer check")
-     - met in signoff sim at 2a8cdc3: tt 9.95-15.17 % (30 samples), ss 13.74-18.71 % (10), ff 7.75-11.29 % (10), every sample monotonic; the old PFD fails sample 8 at tt (85.96 %); in CI-19 the rows ran on tt's 6 samples only (12.89-16.94 %, monotonic: no corners were set), and at ss and ff on 6 samples in signoff sim at fced037 (10.99-15.10 % and 9.34-12.90 %), as CI runs them from 3623fed on
+     - met in signoff sim at 2a8cdc3: tt 9.95-15.17 % (30 samples), ss 13.74-18.71 % (10), ff 7.75-11.29 % (10), every sample monotonic; the old PFD fails sample 8 at tt (85.96 %); in CI-20 the rows ran on 6 samples at every corner (12.89-16.94 / 10.99-15.10 / 9.34-12.90 %, monotonic); in CI-19 the rows ran on tt's 6 samples only (12.89-16.94 %, monotonic: no corners were set), and at ss and ff on 6 samples in signoff sim at fced037 (10.99-15.10 % and 9.34-12.90 %), as CI runs them from 3623fed on
    * - T18
      - ``make loop`` stopped with make's error at its first missed row (wake_phase), so loop_full, vco and the plots never ran.
      - medium

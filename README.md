@@ -16,9 +16,8 @@ loads. The loop is checked at every corner in the specification's two-run form, 
 transistor loop settles at typical. The controller runs through the kit's stock OpenROAD flow. The
 random jitter is an estimate from the oscillator's impulse sensitivity function and .noise.
 `signoff/ilfd_core.toml` gives SIGNOFF PASS. `signoff/radtank.toml` gives SIGNOFF OPEN: it is not
-signed off, because the locked row bandwidth_high (built in a later issue) and the project's row
-wake_phase (the divider release's first fb edge within 300 ps of the ref edge it answers) are unmet.
-Those rows and the project's own open items stand in `signoff/pending`.
+signed off, because the locked row bandwidth_high (built in a later issue) is unmet. That row and the
+project's own open items stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -53,10 +52,10 @@ Those rows and the project's own open items stand in `signoff/pending`.
 
 The figures of every row, at every corner, with the run that made each, are in the Radtank
 datasheet, section "Figures"; the review table gives each design-review finding's state.
-CI-19 is `.ci/run` on a clean clone of commit 039d37e: `signoff run` whole on both configurations,
+CI-20 is `.ci/run` on a clean clone of commit 494508f: `signoff run` whole on both configurations,
 with the drawn divider core's extraction. signoff/ilfd_core.toml gave SIGNOFF PASS and
-signoff/radtank.toml SIGNOFF OPEN: bandwidth_high (the next issue's) and the project's row
-wake_phase are unmet, on the pending list; every other row is met at every corner:
+signoff/radtank.toml SIGNOFF OPEN: bandwidth_high (the next issue's) is unmet, on the pending list;
+every other row is met at every corner:
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -64,25 +63,26 @@ wake_phase are unmet, on the pending list; every other row is met at every corne
 | band_overlap | 0.630 | 0.571 | 0.675 | ≥ 1/3 |
 | divider_margin (%) | 4.324 | 2.276 | 4.172 | ≥ 1 |
 | static_phase_error (ps, worst of 6 samples) | 11.11 | 16.89 | 24.83 | ≤ 30 |
-| pfd_transfer_error (%, worst of 6 samples, project row) | 16.94 | | | ≤ 20 |
-| hold_droop (nA, project row) | met | met | met | -5..5 |
+| pfd_transfer_error (%, worst of 6 samples, project row) | 16.94 | 15.10 | 12.90 | ≤ 20 |
+| hold_droop (nA, worst of three lock points, project row) | 0.694 | 3.121 | 2.238 | -5..5 |
 | peaking (dB, model) | 0.868 | 1.072 | 1.289 | ≤ 1.5 |
 | bandwidth_low / bandwidth_high (MHz, model) | 3.66 / 8.25 | 4.67 / 9.67 | 2.74 / 7.28 | ≥ 2.0 / ≤ 4.5: high unmet |
-| relock (µs, model, from the measured droop) | 0.780 | 0.917 | 0.834 | ≤ 1 |
-| cold_start (µs, RTL around the model, with the wake calibration) | 31.28 | 37.68 | 31.84 | ≤ 40 |
-| loop_lock, loop_offset (ps, settling run) | 1.38, 7.28 | 1.44, 14.52 | 2.29, 5.36 | ≤ 10, ±30 |
-| model_agreement (%, settling run) | 5.01 | 12.50 | 7.39 | ≤ 20 |
-| wake_phase (ps, project row) | 301.0 | 746.7 | 324.4 | ≤ 300: unmet |
-| whole transistor loop at tt: wander, offset (ps), model (%), power (mW) | 5.97, -24.37, 16.80, 19.96 | | | ≤ 10, ±30, ≤ 20, ≤ 40 |
+| relock (µs, model, from the measured droop, wake phase ±300 ps) | 0.578 | 0.421 | 0.619 | ≤ 1 |
+| cold_start (µs, RTL around the model, with the wake calibration) | 36.49 | 37.68 | 31.84 | ≤ 40 |
+| loop_lock, loop_offset (ps, settling run) | 1.48, 7.52 | 1.42, 14.52 | 2.26, 5.35 | ≤ 10, ±30 |
+| model_agreement (%, settling run) | 4.89 | 12.50 | 7.41 | ≤ 20 |
+| wake_phase (ps, project row, at the calibrated wake code 8 / 5 / 10) | 236.3 | 254.7 | 231.8 | ≤ 300 |
+| whole transistor loop at tt: wander, offset (ps), model (%), power (mW) | 5.31, -2.86, 15.03, 21.37 | | | ≤ 10, ±30, ≤ 20, ≤ 40 |
 | logic bench failures / cases; unknown outputs after reset | 0 / 33; 0 | | | 0 / ≥ 6; 0 |
-| jitter, 10 kHz-100 MHz (ps rms, an estimate) | 0.728 | | | ≤ 1.5 |
-| logic's flow: route violations; setup, hold slack (ns) | 0; 0.711, 0.062 | | | 0; ≥ 0, ≥ 0 |
+| jitter, 10 kHz-100 MHz (ps rms, an estimate) | 0.727 | | | ≤ 1.5 |
+| logic's flow: route violations; setup, hold slack (ns) | 0; 0.802, 0.057 | | | 0; ≥ 0, ≥ 0 |
 
-CI-19 took 163.8 CPU-minutes, over the 150 (pending list, ci-cpu), and 37.9 minutes wall. The
-wake calibration's circuits met wake_phase on their benches and wait, out of the product, for the
-CPU that the lean controller frees. `make crossings` runs the model bench at each corner at both
-temperature and both supply ends; relock misses at three slow crossings and cold start at one
-(pending list).
+CI-20 took 145.1 CPU-minutes, within the 150, and 33.6 minutes wall (pending list, ci-wall). The
+wake calibration picks the divider chain's clear state per part: its circuits are in the analog top,
+and the loop bench applies the calibration's rule to transistor trial releases at each corner.
+`make crossings` runs the model bench at each corner at both temperature and both supply ends
+(outside CI): relock is met at all twelve crossings (0.400-0.781 µs at commit 8d3bc64), and cold
+start misses at one, 40.152 µs at ss, 125 °C, 1.26 V (pending list, coldstart-crossing).
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 ![Lock transient at tt](doc/lock_tt.png)
@@ -132,7 +132,6 @@ CI (`.ci/run`) installs what the project uses and runs `make check`.
 
 `signoff/pending` lists the project's open items, with the best figure, run and attempts of each;
 the datasheet's section "Open items" gives them in a table: bandwidth_high (the next issue), the
-wake phase (the calibration's circuits out of the product for CPU), the stretch relock, the
-loop-gain budget, the crossing case a row can't hold (tool), the flow's, benches' and CI's CPU and
-wall time, the hold at ff and 125 °C, vwin's standby state, and relock and cold start at three slow
-crossings.
+stretch relock, the loop-gain budget, the crossing case a row can't hold (tool), the benches' CPU
+and CI's wall time, the hold at ff and 125 °C, vwin's standby state, cold start at one slow
+crossing, and the lean controller's flip-flops, clock gating and power from its own activity.

@@ -29,6 +29,7 @@ Whole runs:
 | CI-17 (a fresh clone of main at 9c150f1: CI-16's code, documents, the pending list and the relock plot script's comment) | 134.4 CPU-minutes (7976.7 s user + 87.7 s system), within the 150 | 29.1 min (ilfd_core 157 s, radtank 1582 s) | ilfd_core PASS; radtank OPEN, rc 0: wake_phase unmet, on the pending list; every figure as CI-16's |
 | CI-18 (a fresh clone of main at 8ed6afb: CI-17's code, with documents and the pending list's own rows after it) | 145.1 CPU-minutes (8610.0 s user + 93.4 s system), within the 150 | 31.0 min (ilfd_core 131 s, radtank 1723 s) | ilfd_core PASS; radtank OPEN, rc 0: wake_phase unmet, on the pending list |
 | CI-19 (commit 039d37e: the pump's standby state and the hold bench, the PFD's reset fix and transfer check, the controller's loss of lock and wake calibration logic, one seed-table copy, figures read from files; the pump fault in place of the oscillator's; a `make loop` ran beside its first half) | 163.8 CPU-minutes (9718.7 s user + 107.4 s system): over the 150 | 37.9 min (ilfd_core 139 s, radtank 2129 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high and wake_phase unmet, on the pending list |
+| CI-20 (a fresh clone of main at 494508f: the wake calibration's circuits back in the analog top, the whole-top decks on the KLU solver, the lean controller with the new flow settings; nothing else running) | 145.1 CPU-minutes (8621.7 s user + 86.7 s system), within the 150 | 33.6 min (ilfd_core 152 s, radtank 1842 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high unmet, on the pending list; wake_phase met at every corner |
 
 Benches in CI-18:
 
@@ -105,3 +106,33 @@ model bench's noise line; per-bench CPU for the other benches was not measured i
 | flow | no corner | 19.8 min | 34.5 min (the flow's step logs; detailed routing 28.0) |
 | ilfd_alone (signoff/ilfd_core.toml) | 3 corners | the whole configuration 139 s | not measured in CI-19 |
 | faults | cal_run_edge (logic), cp_standby_tie_swapped (hold, 3 corners), lpf_wl_swapped (model, 3 corners); ilfd_drain_strap_missing (LVS) | 344 s for radtank's three side by side | not measured in CI-19 |
+
+- CI-20 took 145.1 CPU-minutes, within the 150, and 33.6 minutes wall, with nothing else running.
+  Against CI-19 (163.8): the flow fell from 34.5 to 7.26 CPU-minutes (the lean controller, 7,757
+  cells, and the flow settings of the Radtank design notes, "The lean controller"; detailed routing
+  4.95), while the loop benches grew with the wake calibration's circuits in every whole-top deck
+  and its trial releases: loop 10.28 / 11.97 / 12.43 CPU-minutes at tt / ss / ff (8.76 / 8.65 /
+  9.07 in CI-19), loop_full 21.59 (16.93). At ss the calibration visits four codes (8, 7, 6, 5)
+  and at ff three, each with two trial releases, so those corners cost more than tt, which stays at
+  code 8. The KLU solver on the whole-top decks (pass A 43.40 to 37.25 CPU-seconds in a side-by-side
+  run) paid for part of it. The wall time's longest path is now loop_full, 21.2 minutes, which
+  starts after the loop benches' fits.
+
+Benches in CI-20 (wall from each run folder's file times, first file written to last; CPU from the
+bench's own record where it keeps one, loop_run.txt and full_run.txt, the flow's step logs and the
+model bench's noise line; per-bench CPU for the other benches was not measured in CI-20):
+
+| bench | runs | wall a run (tt / ss / ff) | CPU a run |
+|---|---|---|---|
+| vco | 3 corners | 4.0 / 3.8 / 3.9 min | not measured in CI-20 |
+| ilfd | 3 corners | 4.3 / 4.0 / 4.5 min | not measured in CI-20 |
+| pfdcp | 18 (6 samples a corner) | 0.7 to 1.1 min a sample | not measured in CI-20 |
+| hold | 3 corners | 0.1 / 0.1 / 0.2 min | not measured in CI-20 (about 10 s a corner, signoff sim at 43561b3) |
+| model | 3 corners | 5.3 / 4.2 / 4.0 min | noise runs at tt 1.60 min (recorded); the rest not measured in CI-20 |
+| loop | 3 corners | 8.5 / 9.1 / 9.4 min | 10.28 / 11.97 / 12.43 min (recorded) |
+| loop_full | tt | 21.2 min | 21.59 min (recorded) |
+| logic | no corner | 3.4 min | not measured in CI-20 |
+| reset | no corner | under 1 s | under 1 s |
+| flow | no corner | 5.3 min | 7.26 min (the flow's step logs: 420.7 s user + 14.7 s system; detailed routing 4.95) |
+| ilfd_alone (signoff/ilfd_core.toml) | 3 corners | the whole configuration 152 s | not measured in CI-20 |
+| faults | cal_run_edge (logic), cp_standby_tie_swapped (hold, 3 corners), lpf_wl_swapped (model, 3 corners); ilfd_drain_strap_missing (LVS) | 278 s for radtank's three side by side | not measured in CI-20 |

@@ -7,9 +7,10 @@ Radtank is a 7.8 GHz integer-N transmit clock for a 15.6 Gb/s half-rate serializ
   is used. Every other analog block is schematic transistors with estimated wire loads.
 - The controller runs through the kit's stock OpenROAD flow.
 - The random jitter is an estimate from the oscillator's impulse sensitivity function and .noise.
-- In CI-16, signoff/ilfd_core.toml gives SIGNOFF PASS. signoff/radtank.toml gives SIGNOFF OPEN: it
-  is not signed off, because the divider release's wake phase (the project's row wake_phase) is
-  unmet and stands in the pending list. Every locked row is met at every corner (section 5).
+- In CI-20, signoff/ilfd_core.toml gives SIGNOFF PASS. signoff/radtank.toml gives SIGNOFF OPEN: it
+  is not signed off, because the locked row bandwidth_high (the loop at its specified 3 MHz, built
+  in a later issue) is unmet and stands in the pending list. Every other row is met at every corner
+  (section 5), the project's row wake_phase with the wake calibration's circuits in the analog top.
 - Both configurations gave SIGNOFF PASS with --release on commit af5e1b7, before the release was
   built (section 10).
 - The project's own open items are in section 12.
@@ -144,14 +145,13 @@ cmp_fail; left by RESTART, standby or reset), 12 band check at a railed wake, 13
 
 ## 5. Figures
 
-Every figure in this section is from CI-19: `.ci/run` on a clean clone of commit 039d37e with an
-empty HOME and CI=true (a `make loop` ran beside its first half). It ran `signoff run
+Every figure in this section is from CI-20: `.ci/run` on a clean clone of commit 494508f with an
+empty HOME and CI=true, with nothing else running. It ran `signoff run
 signoff/ilfd_core.toml` and `signoff run signoff/radtank.toml`, whole, with the drawn divider core's
 extraction and the other cells' schematics with estimated wire loads. The verdicts:
 - signoff/ilfd_core.toml: SIGNOFF PASS.
-- signoff/radtank.toml: SIGNOFF OPEN, not signed off: 30 of 32 spec items passed; bandwidth_high
-  and the project's row wake_phase are unmet and stand in the pending list (section 12). The three
-  faults were caught.
+- signoff/radtank.toml: SIGNOFF OPEN, not signed off: 31 of 32 spec items passed; bandwidth_high
+  is unmet and stands in the pending list (section 12). The three faults were caught.
 
 The figures are read from the run folder's table (build/signoff/radtank/spec/values.csv). The
 corners are the specification's: tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, res and cap wcs), ff
@@ -166,38 +166,38 @@ corners are the specification's: tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, res an
 | divider_margin_kept_trim (%, project row) | ≥ 1 | 4.324 | 2.276 | 4.172 | ilfd | met |
 | divider_margin_alone (%, ilfd_core alone, drawn) | ≥ 1 | | 3.558 (least of the three corners) | | ilfd_alone | met (signoff/ilfd_core.toml: SIGNOFF PASS) |
 | static_phase_error (ps, 6 samples) | ≤ 30 | 4.80-11.11 | 8.30-16.89 | 5.40-24.83 | pfdcp | met |
-| pfd_transfer_error (%, project row, 6 samples) | ≤ 20 | 12.89-16.94 | 10.99-15.10 | 9.34-12.90 | pfdcp | met; in CI-19 the row ran at tt only (no corners were set); ss and ff from signoff sim pfdcp --corner ss,ff --samples 6 at fced037 with the rows' corners set, as CI runs them from then on |
-| pfd_transfer_monotonic (project row, 6 samples) | 1 | 1 | 1 | 1 | pfdcp | met (ss and ff as above) |
+| pfd_transfer_error (%, project row, 6 samples) | ≤ 20 | 12.89-16.94 | 10.99-15.10 | 9.34-12.90 | pfdcp | met |
+| pfd_transfer_monotonic (project row, 6 samples) | 1 | 1 | 1 | 1 | pfdcp | met |
 | hold_droop (nA, project row, signed) | -5..5 | -0.126 | -0.306 | -0.098 | hold | met |
 | peaking (dB) | ≤ 1.5 | 0.868 | 1.072 | 1.289 | model | met |
 | bandwidth_low (MHz) | ≥ 2.0 | 3.661 | 4.669 | 2.743 | model | met |
 | bandwidth_high (MHz) | ≤ 4.5 | 8.254 | 9.671 | 7.283 | model | unmet (pending list; the next issue) |
-| relock (µs) | ≤ 1 | 0.780 | 0.917 | 0.834 | model | met |
-| relock_fast (µs, stretch) | ≤ 0.5 | 0.780 | 0.917 | 0.834 | model | unmet (stretch; pending list) |
-| cold_start (µs) | ≤ 40 | 31.28 | 37.68 | 31.84 | model (RTL in cocotb around the model) | met |
+| relock (µs) | ≤ 1 | 0.578 | 0.421 | 0.619 | model | met |
+| relock_fast (µs, stretch) | ≤ 0.5 | 0.578 | 0.421 | 0.619 | model | met at ss, unmet at tt and ff (stretch; pending list) |
+| cold_start (µs) | ≤ 40 | 36.49 | 37.68 | 31.84 | model (RTL in cocotb around the model) | met |
 | ref_spur (dBc, stretch) | ≤ -42 | -72.92 | -70.56 | -80.23 | model | met |
-| jitter (ps rms, 10 kHz-100 MHz, estimate) | ≤ 1.5 | 0.728 | | | model | met (an estimate; section 6) |
-| loop_lock (ps, run 1) | ≤ 10 | 1.376 | 1.439 | 2.290 | loop | met |
-| loop_offset (ps, run 1) | -30..30 | 7.28 | 14.52 | 5.36 | loop | met |
+| jitter (ps rms, 10 kHz-100 MHz, estimate) | ≤ 1.5 | 0.727 | | | model | met (an estimate; section 6) |
+| loop_lock (ps, run 1) | ≤ 10 | 1.481 | 1.425 | 2.265 | loop | met |
+| loop_offset (ps, run 1) | -30..30 | 7.52 | 14.52 | 5.35 | loop | met |
 | loop_count (run 2) | 0 | 0 | 0 | 0 | loop | met |
 | loop_correction (run 2) | 1 | 1 | 1 | 1 | loop | met |
-| model_agreement (%, run 1) | ≤ 20 | 5.01 | 12.50 | 7.39 | loop | met |
-| wake_phase (ps, project row: first fb edge against the ref edge it answers, bound) | ≤ 300 | 301.0 | 746.7 | 324.4 | loop | unmet (pending list: the calibration's circuits are out of the product) |
+| model_agreement (%, run 1) | ≤ 20 | 4.89 | 12.50 | 7.41 | loop | met |
+| wake_phase (ps, project row: first fb edge against the ref edge it answers, bound, at the calibrated code) | ≤ 300 | 236.3 | 254.7 | 231.8 | loop | met (codes 8 / 5 / 10) |
 | wake_in_sweep (ps, project row: the bound outside the model's relock sweep) | 0 | 0 | 0 | 0 | loop | met |
-| loop_lock_typical (ps) | ≤ 10 | 5.966 | | | loop_full | met |
-| loop_offset_typical (ps) | -30..30 | -24.37 | | | loop_full | met |
-| model_agreement_typical (%) | ≤ 20 | 16.80 | | | loop_full | met |
-| power (mW, whole transistor loop) | ≤ 40 | 19.96 | | | loop_full | met |
+| loop_lock_typical (ps) | ≤ 10 | 5.310 | | | loop_full | met |
+| loop_offset_typical (ps) | -30..30 | -2.86 | | | loop_full | met |
+| model_agreement_typical (%) | ≤ 20 | 15.03 | | | loop_full | met |
+| power (mW, whole transistor loop) | ≤ 40 | 21.37 | | | loop_full | met |
 | logic_bench (failures) | 0 | 0 | | | logic | met |
 | logic_cases | ≥ 6 | 33 | | | logic | met |
 | reset_known (unknown outputs) | 0 | 0 | | | reset | met |
 | flow_route (violations) | 0 | 0 | | | flow | met |
-| flow_setup (ns, worst of slow and fast) | ≥ 0 | 0.7106 | | | flow | met |
-| flow_hold (ns, worst of slow and fast) | ≥ 0 | 0.0621 | | | flow | met |
+| flow_setup (ns, worst of slow and fast) | ≥ 0 | 0.8022 | | | flow | met |
+| flow_hold (ns, worst of slow and fast) | ≥ 0 | 0.0569 | | | flow | met |
 
 The hold bench's droop_na in the table is the figure the run's table holds for each corner; the
 bench prints it at three lock points, and the row judges every one of them (the worst at each corner
-in the hold branch's runs: 0.69 / 3.12 / 2.24 nA, signoff sim at 43561b3).
+in CI-20: 0.694 / 3.121 / 2.238 nA, as in the hold branch's runs, signoff sim at 43561b3).
 
 Earlier runs:
 - CI-6 and CI-7 ran the same check on the schematic core with estimated wire loads. Their figures
@@ -210,6 +210,20 @@ Earlier runs:
 - CI-15 (commit dcc7de8, with wrel) missed cold_start at tt (41.27 µs): a wrong-seed branch, then a
   second calibration of the same band. The controller's fix is in the design notes ("The divider's
   release at wake", item 4). CI-16 is CI-15 with that fix.
+- CI-19 (commit 039d37e) ran with the wake calibration's logic but not its circuits: wake_phase
+  301.0 / 746.7 / 324.4 ps at the fixed clear state, unmet, and relock 0.780 / 0.917 / 0.834 µs
+  with the wake phase swept over that bound. CI-20 is the first whole run with the circuits.
+
+Against CI-19, the wake calibration's circuits moved these figures:
+- wake_phase, now at each corner's calibrated code;
+- relock, whose sweep is now the calibrated bound, ±300 ps at every corner;
+- cold_start at tt, 31.28 to 36.49 µs: the calibration's trial releases are inside the cold start,
+  and one case (246.875 MHz, band boundary, seeds 2 codes off) now takes the search's branch; that
+  case was not traced further;
+- loop_full's offset (-24.37 to -2.86 ps) and power (19.96 to 21.37 mW, with the calibration's
+  circuits in the top: the wake decoder, the first divider's selector and the sampler; their share
+  was not measured apart);
+- the flow's figures, for the lean controller (section 9).
 
 Against CI-13, wrel moved these figures:
 - divider_margin and the ILFD's free-running range, through the release flip-flop's clock load on
@@ -226,18 +240,24 @@ and bias), run 2 ten reference cycles of the whole transistor deck after a 100 p
 | figure | tt | ss | ff |
 |---|---|---|---|
 | preset band, trim, pump code, vctrl0 (V) | 15, 8, 3, 0.654 | 14, 8, 3, 0.489 | 13, 10, 3, 0.559 |
-| run 1 phi0 (ps) | -345.71 | -344.02 | -348.34 |
-| run 1 settle_ns | 165.5 | 136.6 | 297.7 |
-| run 1 vctrl min..max (V) | 0.129..0.718 | 0.094..0.678 | 0.085..0.583 |
-| model vctrl min..max over run 1 (V) | 0.133..0.688 | 0.060..0.536 | 0.070..0.605 |
-| run 2 phase error after the step, at its end (ps) | -107.0, -41.2 | -107.9, -51.3 | -102.3, -50.7 |
-| run 2 vctrl change (mV) | -128.2 | -167.9 | -110.8 |
-| div_rstb to the first fb edge: whole deck through wrel; divider alone, rstb straight (ps) | 6279.7; 3528.4 | 6755.8; 3723.1 | 6151.6; 3413.1 |
-| wake phase: errors of pass A's two runs (ps) | +43.0, +171.9 | +488.6, +617.6 | -195.4, -66.4 |
-| wake phase: bound over the reference's phase (ps) | -86.2 to +301.0 | +359.5 to +746.7 | -324.4 to +62.7 |
+| run 1 phi0 (ps) | -346.08 | -343.40 | -347.54 |
+| run 1 settle_ns | 173.8 | 107.7 | 272.9 |
+| run 1 vctrl min..max (V) | 0.133..0.704 | 0.093..0.629 | 0.102..0.582 |
+| model vctrl min..max over run 1 (V) | 0.132..0.688 | 0.061..0.536 | 0.072..0.602 |
+| run 2 phase error after the step, at its end (ps) | -104.1, -22.4 | -103.3, -24.7 | -101.1, -48.3 |
+| run 2 vctrl change (mV) | -114.8 | -136.0 | -102.6 |
+| div_rstb to the first fb edge: whole deck through wrel at the calibrated code; divider alone in the fit, rstb straight (ps) | 6215.0; 3223.0 | 6270.5; 3388.3 | 6115.1; 3129.0 |
+| wake calibration: pass A's two errors at code 8 (ps) | -21.8, +107.2 | +388.5, +259.5 | -361.0, -231.9 |
+| wake calibration: codes visited, code chosen | 8; 8 | 8, 7, 6, 5; 5 | 8, 9, 10; 10 |
+| wake phase at the chosen code: pass A's two errors (ps) | -21.8, +107.2 | +3.3, -125.7 | -102.8, +26.2 |
+| wake phase: bound over the reference's phase (ps) | -150.9 to +236.3 | -254.7 to +132.3 | -231.8 to +155.2 |
 
-loop_full at tt settled in 91.2 ns from -350.54 ps, with vctrl between 0.152 and 0.753 V, and ran
-to 0.22 µs after its first fb edge.
+The two references of pass A are 129 ps apart (half an ILFD period). At each code the bench
+predicts the errors from code 8's by the code's step and then runs pass A at the chosen code; the
+prediction and the run agree within 1.9 ps at ss and 0.1 ps at ff.
+
+loop_full at tt settled in 95.3 ns from -350.25 ps, with vctrl between 0.173 and 0.724 V, at the
+calibrated code 8, and ran to 0.22 µs after its first fb edge.
 
 The model bench's other figures:
 - The unity-gain frequency over bands and the window is 3.66-8.25 MHz at tt, 4.67-9.67 at ss and
@@ -245,9 +265,12 @@ The model bench's other figures:
 - The loop gain Icp·Kvco is 1.24-3.03, 1.45-3.47 and 1.01-2.86 times the architecture's nominal
   (110 MHz/V × 0.6 mA). The architecture's 0.85-1.4× budget is not held (pending list,
   loop-gain-range); the peaking row holds.
-- Relock's restart is 0.076 µs at every corner, and its settling 0.725 / 0.858 / 0.775 µs.
-- The relock sweeps the wake phase over -400..+500 ps at tt, -100..+900 at ss and -600..+300 at ff,
-  in 100 ps steps.
+- Relock's restart is 0.076 µs at every corner, and its settling 0.502 / 0.345 / 0.543 µs at
+  tt / ss / ff, from the measured droop (-0.65 / +2.63 / +12.77 mV, twice the hold deck's).
+- The relock sweeps the wake phase over -300..+300 ps at every corner, in 100 ps steps: the
+  calibrated wake's bound (wake_phase, at most 300 ps).
+- From a window threshold (information, not a row) relock takes 1.081 / 1.141 / 0.918 µs
+  (relock_rail_us).
 
 The oscillator (bench vco, CI-16; the same figures as CI-13) spans Kvco 131-201 MHz/V at tt
 (half-window slopes). It has a mean band step of 35.7 MHz, a least tp swing of 0.589 V, 1.070 Vppd
@@ -307,15 +330,16 @@ The table gives each block's supply power at tt, with the bench and run that mea
 
 | block | power (mW) | source |
 |---|---|---|
-| whole transistor loop (row power, ≤ 40) | 19.95 | loop_full, CI-16 |
+| whole transistor loop (row power, ≤ 40) | 21.37 | loop_full, CI-20 |
 | oscillator core | 5.41 | vco, CI-16 |
 | CML output buffer into 60 fF a side | 4.65 | vco, CI-16 |
 | divider release (wrel and its cml2cmos) | about 1.1, the whole loop's rise from CI-13 (18.88 mW) to CI-16 | loop_full; not measured apart |
+| wake calibration's circuits (wdec, the selector, wsamp) | about 1.4, the whole loop's rise from CI-19 (19.96 mW) to CI-20 | loop_full; not measured apart |
 | other analog blocks | not measured apart | in the whole loop's figure |
-| controller (logic) | 18.7, an estimate at OpenSTA's default activity | flow, CI-16 (typical, 1.2 V, 25 °C) |
+| controller (logic) | 17.9, an estimate at OpenSTA's default activity, not the logic's own switching (pending list, lean-controller) | flow, CI-20 (typical, 1.2 V, 25 °C) |
 
 The power row is judged on the transistor loop, which does not hold the logic. Together the loop
-and the logic's estimate make about 38.7 mW at tt.
+and the logic's estimate make about 39.3 mW at tt.
 
 ## 8. The drawn divider core
 
@@ -363,23 +387,31 @@ layout-png`).
 The controller (rtl/) runs through the kit's stock OpenROAD-flow-scripts flow on ihp-sg13g2
 (flow/run.sh, flow/config.mk, flow/constraint.sdc). It is timed at the slow (1.08 V, 125 °C) and
 fast (1.32 V, -40 °C) corners with a 5% derate: clk at 8.1 ns (ref/2 at 246.875 MHz), and the fb2
-domain at 7.5 ns (133 MHz, its highest). The table gives the flow bench's figures in CI-16.
+domain at 7.5 ns (133 MHz, its highest). The table gives the flow bench's figures in CI-20, for
+the lean controller (777 flip-flops) with the flow settings of the Radtank design notes, "The lean
+controller" (global routing's layer adjustment, two sites of cell padding, ABC's buffers removed,
+no per-stage metric reports).
 
 | figure | value | row |
 |---|---|---|
 | route_violations | 0 | flow_route (0): met |
-| setup_slack_ns (worst of slow and fast) | 0.4289 | flow_setup (≥ 0): met |
-| hold_slack_ns (worst of slow and fast) | 0.0635 | flow_hold (≥ 0): met |
-| cells (without fill and taps) | 7,900 | |
-| cell area, core area (µm²) | 128,795; 292,670 | |
-| power at typical (mW, estimate at OpenSTA's default activity) | 18.7 | |
+| setup_slack_ns (worst of slow and fast) | 0.8022 | flow_setup (≥ 0): met |
+| hold_slack_ns (worst of slow and fast) | 0.0569 | flow_hold (≥ 0): met |
+| cells (without fill and taps) | 7,757 | |
+| cell area, core area (µm²) | 116,804; 268,707 | |
+| power at typical (mW, estimate at OpenSTA's default activity) | 17.9 | |
 
-The flow bench takes about 25 CPU-minutes against its share of the architecture's budget (pending
-list, flow-cpu).
+The flow bench took 7.26 CPU-minutes in CI-20 by the flow's own step logs (detailed routing 4.95;
+the bench's three timing sessions, about 0.7 more in the designers' run at 7994980, are not in
+those logs), within the architecture's "about 8" (34.5 in CI-19 for the controller before the lean one). The clock is
+not gated and the controller is still about twice the issue's target of 400 flip-flops (pending
+list, lean-controller).
 
 ![Routed logic](flow_layout.png)
 
-The picture is drawn by scripts/flow_png.py (`make flow-png`) from CI-13's 6_final.gds.
+The picture is drawn by scripts/flow_png.py (`make flow-png`) from the 6_final.gds of the flow
+bench at commit 7994980 (the lean controller and the same flow settings as CI-20; signoff sim,
+outside CI).
 
 ## 10. Release check
 
@@ -395,10 +427,10 @@ With --release nothing may be open, and nothing was then. The rows of the projec
 list at that time were not signoff items (wake-release, relock-fast-stretch, loop-gain-range,
 crossing-res-cap-range, flow-cpu).
 
-The release check was not run again after the divider's release (wrel) was built. Its row
-wake_phase is now a signoff item on the pending list (radtank:spec:wake_phase), and with --release
-nothing may be open. So `signoff run signoff/radtank.toml --release` would not pass on CI-16's
-commit. It was not run to confirm that.
+The release check was not run again after the divider's release (wrel) was built. The locked row
+bandwidth_high is a signoff item on the pending list (radtank:spec:bandwidth_high), and with
+--release nothing may be open. So `signoff run signoff/radtank.toml --release` would not pass on
+CI-20's commit. It was not run to confirm that.
 
 ## 11. Plots
 
@@ -415,16 +447,16 @@ commit. It was not run to confirm that.
 ## 12. Open items
 
 The project's pending list (signoff/pending) holds these rows, and CI prints them; each row there
-gives its best figure, its run and its attempts. The first two are signoff items; the others are the
+gives its best figure, its run and its attempts. The first is a signoff item; the others are the
 project's own.
 
 | item | state | best figure |
 |---|---|---|
-| radtank:spec:bandwidth_high | unmet; the next issue builds the loop at its specified 3 MHz (T8) | 8.25 / 9.67 / 7.28 MHz at tt / ss / ff against 4.5 (CI-19) |
-| radtank:spec:wake_phase | unmet in the product; the calibration's logic is in, its circuits met the row on their benches (236.3 / 254.7 / 231.8 ps) and are out of the product for CI's CPU | 301.0 / 746.7 / 324.4 ps (CI-19, the fixed clear state) |
-| relock-fast-stretch | stretch row unmet | 0.780 / 0.917 / 0.834 µs (CI-19) |
+| radtank:spec:bandwidth_high | unmet; the next issue builds the loop at its specified 3 MHz (T8) | 8.25 / 9.67 / 7.28 MHz at tt / ss / ff against 4.5 (CI-20) |
+| relock-fast-stretch | stretch row met at ss, unmet at tt and ff | 0.578 / 0.421 / 0.619 µs (CI-20) |
 | loop-gain-range | the architecture's loop-gain budget not held | Icp·Kvco 1.0-3.5 × nominal |
 | crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners | range_low 7.535 GHz at ss with res and cap bcs |
-| flow-cpu, bench-cpu, ci-wall, ci-cpu | over their CPU and wall budgets | the flow 34.5 CPU-minutes, the whole CI 163.8 CPU-minutes and 37.9 minutes wall (CI-19) |
+| bench-cpu, ci-wall | the loop bench over its CPU budget, CI over its wall aim | loop 10.28 / 11.97 / 12.43 CPU-minutes a corner against 7; 33.6 minutes wall against 30 (CI-20) |
 | hold-ff-hot, vwin-standby-drift | the hold at ff, 125 °C; vwin's floating tails in standby | 11.43 nA at 0.30 V (signoff sim, outside CI) |
-| relock-crossings, coldstart-crossing | relock and cold start at slow crossings outside CI | relock 1.289 µs at ss, -40 °C, 1.26 V; cold start 40.99 µs at ss, 125 °C, 1.26 V (make crossings) |
+| coldstart-crossing | cold start at one slow crossing outside CI | 40.152 µs at ss, 125 °C, 1.26 V (make crossings at 8d3bc64) |
+| lean-controller | the controller's size, clock gating and power from its own activity | 777 flip-flops against about 400; 17.9 mW at default activity (CI-20) |

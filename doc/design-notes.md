@@ -2723,3 +2723,30 @@ CPU figures carry about ±20 %). The global-routing layer adjustments are writte
 - Not met: about 400 flip-flops. The controller has 774; the seed tables (192), the windows' and bank
   step's two copies (64), the register read-back and the branch's and calibration's stores hold most
   of them, and what remains would need the branch's algorithm itself redrawn.
+
+## The issue's last CI: the wake circuits and the lean controller together (CI-20)
+
+CI-20 is `.ci/run` on a clean clone of commit 494508f (the wake calibration's circuits on the KLU
+solver, and the lean controller with its flow settings), with an empty HOME and nothing else
+running: ilfd_core SIGNOFF PASS; radtank SIGNOFF OPEN, 31 of 32 spec items passed, the one open
+item bandwidth_high (pending list); the three faults caught; rc 0. `/usr/bin/time`: 8621.7 s user +
+86.7 s system = 145.1 CPU-minutes, within the 150; 33.6 minutes wall (ci-wall, pending list).
+
+- The wake calibration ran on transistors at each corner as on the designers' runs: code 8 at tt
+  (pass A at code 8 gave -21.8 and +107.2 ps, one of each sign), 5 at ss (+388.5 and +259.5 at code
+  8, both late; codes 8, 7, 6, 5 visited), 10 at ff (-361.0 and -231.9, both early; 8, 9, 10);
+  wake_phase 236.28 / 254.74 / 231.82 ps, met at every corner.
+- Relock with the calibrated ±300 ps and the measured droop: 0.578 / 0.421 / 0.619 µs (0.780 /
+  0.917 / 0.834 in CI-19). relock_fast (stretch, 0.5 µs) is met at ss only.
+- Cold start 36.49 / 37.68 / 31.84 µs, within 40 at every corner; at tt the case 246.875 MHz, band
+  boundary, seeds 2 codes off gives the 36.49 (31.28 at that corner in CI-19). That case now takes
+  the search's branch; it was not traced further.
+- loop_full at tt at the calibrated code: wander 5.31 ps, offset -2.86 ps, model error 15.03 %,
+  power 21.37 mW (19.96 in CI-19, before the wake circuits; their share not measured apart).
+- The flow: 7,757 cells, route clean, setup +0.802 ns, hold +0.057 ns, 7.26 CPU-minutes by the
+  flow's own step logs (34.5 in CI-19). The pending row flow-cpu is closed.
+- CPU by bench (the benches' own records): loop 10.28 / 11.97 / 12.43 CPU-minutes at tt / ss / ff
+  (8.76 / 8.65 / 9.07 in CI-19), loop_full 21.59 (16.93). The loop bench stays over its 7 a corner
+  (pending list, bench-cpu): the calibration's trial releases add two whole-top runs a code visited.
+  The flow's 27 CPU-minutes saved paid for the loop benches' 13 more and left the run 18.7 under
+  CI-19 (which had a `make loop` running beside its first half).
