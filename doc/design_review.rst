@@ -302,5 +302,5 @@ built, with the issue's part that builds them.
      - ``make loop`` stopped with make's error at its first missed row (wake_phase), so loop_full, vco and the plots never ran.
      - medium
      - scripts/main_job.py runs every step, then prints the rows met, missed and not measured, and exits non-zero at the end if a step failed or a row was missed.
-     - a stand-in run (a stand-in signoff, 8 steps) and ``python3 -m scripts.main_job model@tt bias@tt plot:tuning`` at 39c25fb; ``make loop`` on a clean clone of 41ca913 with an empty HOME (32.0 minutes, outside CI)
-     - met: all six steps ran to the end; it reported 13 rows met and wake_phase missed, and exited non-zero at the end. One plot step (settle_tt) failed on a Python module ('packaging') that another process on the machine was reinstalling at that moment, and made its plot when run again
+     - a stand-in run (a stand-in signoff, 8 steps) and ``python3 -m scripts.main_job model@tt bias@tt plot:tuning`` at 39c25fb; ``make loop`` on a clean clone of 41ca913 with an empty HOME (32.0 minutes, outside CI), and again on a clean clone of 494508f with the wake circuits (26.1 minutes wall, 31.1 CPU-minutes, outside CI)
+     - met: all six steps ran to the end; it reported 13 rows met and wake_phase missed, and exited non-zero at the end. One plot step (settle_tt) failed on a Python module ('packaging') that another process on the machine was reinstalling at that moment, and made its plot when run again. At 494508f all six steps ran, 14 rows were met and none missed (wake_phase 236.28 ps at the calibrated code 8), and it exited 0

@@ -2750,3 +2750,10 @@ item bandwidth_high (pending list); the three faults caught; rc 0. `/usr/bin/tim
   (pending list, bench-cpu): the calibration's trial releases add two whole-top runs a code visited.
   The flow's 27 CPU-minutes saved paid for the loop benches' 13 more and left the run 18.7 under
   CI-19 (which had a `make loop` running beside its first half).
+
+The main job on the same commit: `make loop` on a clean clone of 494508f with an empty HOME, outside
+CI, after CI-20 and alone on the machine (`/usr/bin/time`: 1853.6 s user + 10.2 s system = 31.1
+CPU-minutes, 26.1 minutes wall). All six steps ran (loop@tt 6.4 minutes, loop_full@tt 17.0, vco@tt
+2.6, three plots); 14 rows met, none missed, exit 0. Its figures are CI-20's to the last digit
+(wake_phase 236.28 ps at code 8, loop_full wander 5.3096 ps, power 21.367 mW). The plots
+doc/lock_tt.png, doc/settle_tt.png and doc/tuning_tt.png are from this run.
