@@ -90,19 +90,19 @@ C {lab_pin.sym} 1180 300 0 0 {name=l42 lab=rstb}
 C {lab_pin.sym} 1220 330 0 0 {name=l43 lab=r0_x}
 C {lab_pin.sym} 1220 300 0 0 {name=l44 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=MP9b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {series pull-up of r0} 1540 240 0 0 0.2 0.2 {}
+T {series pull-up of r0; 2u as MP9a} 1540 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 270 0 0 {name=l45 lab=r0_x}
 C {lab_pin.sym} 1480 300 0 0 {name=l46 lab=c}
 C {lab_pin.sym} 1520 330 0 0 {name=l47 lab=r0}
 C {lab_pin.sym} 1520 300 0 0 {name=l48 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MN9a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pull-down of r0} 1840 240 0 0 0.2 0.2 {}
+T {pull-down of r0; 0.5u: the release edge, as cml_latch's inverter} 1840 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 270 0 0 {name=l49 lab=r0}
 C {lab_pin.sym} 1780 300 0 0 {name=l50 lab=rstb}
 C {lab_pin.sym} 1820 330 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1820 300 0 0 {name=l52 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN9b l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pull-down of r0} 40 540 0 0 0.2 0.2 {}
+T {pull-down of r0; 0.5u as MN9a} 40 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 570 0 0 {name=l53 lab=r0}
 C {lab_pin.sym} -20 600 0 0 {name=l54 lab=c}
 C {lab_pin.sym} 20 630 0 0 {name=l55 lab=vss}
@@ -114,19 +114,19 @@ C {lab_pin.sym} 280 600 0 0 {name=l58 lab=rstb}
 C {lab_pin.sym} 320 630 0 0 {name=l59 lab=r1_x}
 C {lab_pin.sym} 320 600 0 0 {name=l60 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MP10b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {series pull-up of r1} 640 540 0 0 0.2 0.2 {}
+T {series pull-up of r1; 2u as MP9a} 640 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 570 0 0 {name=l61 lab=r1_x}
 C {lab_pin.sym} 580 600 0 0 {name=l62 lab=cb}
 C {lab_pin.sym} 620 630 0 0 {name=l63 lab=r1}
 C {lab_pin.sym} 620 600 0 0 {name=l64 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MN10a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pull-down of r1} 940 540 0 0 0.2 0.2 {}
+T {pull-down of r1; 0.5u as MN9a} 940 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 570 0 0 {name=l65 lab=r1}
 C {lab_pin.sym} 880 600 0 0 {name=l66 lab=rstb}
 C {lab_pin.sym} 920 630 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 920 600 0 0 {name=l68 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MN10b l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pull-down of r1} 1240 540 0 0 0.2 0.2 {}
+T {pull-down of r1; 0.5u as MN9a} 1240 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 570 0 0 {name=l69 lab=r1}
 C {lab_pin.sym} 1180 600 0 0 {name=l70 lab=cb}
 C {lab_pin.sym} 1220 630 0 0 {name=l71 lab=vss}

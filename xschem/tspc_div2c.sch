@@ -146,7 +146,7 @@ C {lab_pin.sym} 1780 600 0 0 {name=l82 lab=rstb}
 C {lab_pin.sym} 1820 630 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 1820 600 0 0 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MP23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {not c; static} 40 840 0 0 0.2 0.2 {}
+T {not c; static, 1u/0.5u minimum inverter} 40 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 870 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} -20 900 0 0 {name=l86 lab=c}
 C {lab_pin.sym} 20 930 0 0 {name=l87 lab=cbar}
@@ -158,55 +158,55 @@ C {lab_pin.sym} 280 900 0 0 {name=l90 lab=c}
 C {lab_pin.sym} 320 930 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 320 900 0 0 {name=l92 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MP24a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {r0b = not (rst and not c): low while clearing to 0} 640 840 0 0 0.2 0.2 {}
+T {r0b = not (rst and not c): low while clearing to 0; 1u pull-ups and 1u series pull-downs, about an inverter's strength into four clear gates} 640 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 870 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 580 900 0 0 {name=l94 lab=rst}
 C {lab_pin.sym} 620 930 0 0 {name=l95 lab=r0b}
 C {lab_pin.sym} 620 900 0 0 {name=l96 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 900 0 0 {name=MP24b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pull-up of r0b} 940 840 0 0 0.2 0.2 {}
+T {pull-up of r0b; 1u as MP24a} 940 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 870 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 880 900 0 0 {name=l98 lab=cbar}
 C {lab_pin.sym} 920 930 0 0 {name=l99 lab=r0b}
 C {lab_pin.sym} 920 900 0 0 {name=l100 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MN24a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {series pull-down of r0b} 1240 840 0 0 0.2 0.2 {}
+T {series pull-down of r0b; 1u as MP24a} 1240 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 870 0 0 {name=l101 lab=r0b}
 C {lab_pin.sym} 1180 900 0 0 {name=l102 lab=rst}
 C {lab_pin.sym} 1220 930 0 0 {name=l103 lab=r0b_x}
 C {lab_pin.sym} 1220 900 0 0 {name=l104 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=MN24b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {series pull-down of r0b} 1540 840 0 0 0.2 0.2 {}
+T {series pull-down of r0b; 1u as MP24a} 1540 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 870 0 0 {name=l105 lab=r0b_x}
 C {lab_pin.sym} 1480 900 0 0 {name=l106 lab=cbar}
 C {lab_pin.sym} 1520 930 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 1520 900 0 0 {name=l108 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 900 0 0 {name=MP25a l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {r1 = rst and c: high while clearing to 1} 1840 840 0 0 0.2 0.2 {}
+T {r1 = rst and c: high while clearing to 1; 2u series pull-ups, about as strong as one 1u, against 0.5u pull-downs} 1840 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 870 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 1780 900 0 0 {name=l110 lab=rstb}
 C {lab_pin.sym} 1820 930 0 0 {name=l111 lab=r1_x}
 C {lab_pin.sym} 1820 900 0 0 {name=l112 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MP25b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {series pull-up of r1} 40 1140 0 0 0.2 0.2 {}
+T {series pull-up of r1; 2u as MP25a} 40 1140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1170 0 0 {name=l113 lab=r1_x}
 C {lab_pin.sym} -20 1200 0 0 {name=l114 lab=cbar}
 C {lab_pin.sym} 20 1230 0 0 {name=l115 lab=r1}
 C {lab_pin.sym} 20 1200 0 0 {name=l116 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MN25a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pull-down of r1} 340 1140 0 0 0.2 0.2 {}
+T {pull-down of r1; 0.5u, minimum} 340 1140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1170 0 0 {name=l117 lab=r1}
 C {lab_pin.sym} 280 1200 0 0 {name=l118 lab=rstb}
 C {lab_pin.sym} 320 1230 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 320 1200 0 0 {name=l120 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MN25b l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pull-down of r1} 640 1140 0 0 0.2 0.2 {}
+T {pull-down of r1; 0.5u, minimum} 640 1140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 1170 0 0 {name=l121 lab=r1}
 C {lab_pin.sym} 580 1200 0 0 {name=l122 lab=cbar}
 C {lab_pin.sym} 620 1230 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 620 1200 0 0 {name=l124 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=MP26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {r1b = not r1} 940 1140 0 0 0.2 0.2 {}
+T {r1b = not r1; 1u/0.5u minimum inverter} 940 1140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 1170 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 880 1200 0 0 {name=l126 lab=r1}
 C {lab_pin.sym} 920 1230 0 0 {name=l127 lab=r1b}

@@ -73,7 +73,7 @@ C {lab_pin.sym} 280 300 0 0 {name=l22 lab=ref}
 C {lab_pin.sym} 320 330 0 0 {name=l23 lab=n2}
 C {lab_pin.sym} 320 300 0 0 {name=l24 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {evaluate: n2 falls at a rising ref only while req is low} 640 240 0 0 0.2 0.2 {}
+T {evaluate: n2 falls at a rising ref only while req is low; 1u as the TSPC dividers} 640 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 270 0 0 {name=l25 lab=n2}
 C {lab_pin.sym} 580 300 0 0 {name=l26 lab=n1}
 C {lab_pin.sym} 620 330 0 0 {name=l27 lab=x2}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1180 300 0 0 {name=l34 lab=n2}
 C {lab_pin.sym} 1220 330 0 0 {name=l35 lab=o3}
 C {lab_pin.sym} 1220 300 0 0 {name=l36 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MN7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stage 3 clock switch: o3 falls at the first rising ref with n2 high} 1540 240 0 0 0.2 0.2 {}
+T {stage 3 clock switch: o3 falls at the first rising ref with n2 high; 1u as the TSPC dividers} 1540 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 270 0 0 {name=l37 lab=o3}
 C {lab_pin.sym} 1480 300 0 0 {name=l38 lab=ref}
 C {lab_pin.sym} 1520 330 0 0 {name=l39 lab=x3}
@@ -163,7 +163,7 @@ C {lab_pin.sym} 580 900 0 0 {name=l82 lab=q1}
 C {lab_pin.sym} 620 930 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 620 900 0 0 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 900 0 0 {name=MP19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {prstb = pen and q1, to the PFD's reset input and the trial's sampler (about 6 fF)} 940 840 0 0 0.2 0.2 {}
+T {prstb = pen and q1, to the PFD's reset input and the trial's sampler (about 6 fF); 1u/0.5u, one gate's load} 940 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 870 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 880 900 0 0 {name=l86 lab=pg}
 C {lab_pin.sym} 920 930 0 0 {name=l87 lab=prstb}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 1780 900 0 0 {name=l98 lab=req}
 C {lab_pin.sym} 1820 930 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 1820 900 0 0 {name=l100 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {wpolb = not wpol; static} 40 1140 0 0 0.2 0.2 {}
+T {wpolb = not wpol; static, 1u/0.5u minimum inverter} 40 1140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1170 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l102 lab=wpol}
 C {lab_pin.sym} 20 1230 0 0 {name=l103 lab=wpolb}
@@ -271,7 +271,7 @@ C {lab_pin.sym} 1780 1500 0 0 {name=l154 lab=rst}
 C {lab_pin.sym} 1820 1530 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 1820 1500 0 0 {name=l156 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MN31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {dummy of MN30, always off, so mp and mn carry equal drain loads} 40 1740 0 0 0.2 0.2 {}
+T {dummy of MN30, always off, so mp and mn carry equal drain loads; 1u as MN30} 40 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1770 0 0 {name=l157 lab=mn}
 C {lab_pin.sym} -20 1800 0 0 {name=l158 lab=vss}
 C {lab_pin.sym} 20 1830 0 0 {name=l159 lab=vss}
@@ -343,13 +343,13 @@ C {lab_pin.sym} 1180 2100 0 0 {name=l202 lab=vbn}
 C {lab_pin.sym} 1220 2130 0 0 {name=l203 lab=vss}
 C {lab_pin.sym} 1220 2100 0 0 {name=l204 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2100 0 0 {name=MN39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clear: sp low while req is low, so the chain is held} 1540 2040 0 0 0.2 0.2 {}
+T {clear: sp low while req is low, so the chain is held; 1u as MN30, it sinks the 0.18 mA tail} 1540 2040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 2070 0 0 {name=l205 lab=sp}
 C {lab_pin.sym} 1480 2100 0 0 {name=l206 lab=rst}
 C {lab_pin.sym} 1520 2130 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} 1520 2100 0 0 {name=l208 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2100 0 0 {name=MN40 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {dummy of MN39, always off} 1840 2040 0 0 0.2 0.2 {}
+T {dummy of MN39, always off; 1u as MN39} 1840 2040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 2070 0 0 {name=l209 lab=sn}
 C {lab_pin.sym} 1780 2100 0 0 {name=l210 lab=vss}
 C {lab_pin.sym} 1820 2130 0 0 {name=l211 lab=vss}

@@ -28,19 +28,19 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=up}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=x}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPA1b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pull-up of x} 340 -60 0 0 0.2 0.2 {}
+T {pull-up of x; 1u as MPA1a, the arbiter's two gates alike} 340 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=y}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=x}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNA1a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {series pull-down of x} 640 -60 0 0 0.2 0.2 {}
+T {series pull-down of x; 1u: two in series about as strong as one 1u pull-up} 640 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=x}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=up}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=x_x}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MNA1b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {series pull-down of x} 940 -60 0 0 0.2 0.2 {}
+T {series pull-down of x; 1u as MNA1a} 940 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=x_x}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=y}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
@@ -52,25 +52,25 @@ C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=dn}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=y}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPA2b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pull-up of y} 1540 -60 0 0 0.2 0.2 {}
+T {pull-up of y; 1u as MPA1b: y's gate mirrors x's} 1540 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=x}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=y}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNA2a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {series pull-down of y} 1840 -60 0 0 0.2 0.2 {}
+T {series pull-down of y; 1u as MNA1a} 1840 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=y}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=dn}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=y_x}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNA2b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {series pull-down of y} 40 240 0 0 0.2 0.2 {}
+T {series pull-down of y; 1u as MNA1a} 40 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 270 0 0 {name=l29 lab=y_x}
 C {lab_pin.sym} -20 300 0 0 {name=l30 lab=x}
 C {lab_pin.sym} 20 330 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=MPD0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {D = not x: 1 when up rose first} 340 240 0 0 0.2 0.2 {}
+T {D = not x: 1 when up rose first; 1u/0.5u, a minimum inverter: it drives one TSPC gate} 340 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 270 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 280 300 0 0 {name=l34 lab=x}
 C {lab_pin.sym} 320 330 0 0 {name=l35 lab=d}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 580 300 0 0 {name=l38 lab=x}
 C {lab_pin.sym} 620 330 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 620 300 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MPD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {dn's delay, four inverters (about 60 ps at tt): the clock comes after the arbiter and D have settled} 940 240 0 0 0.2 0.2 {}
+T {dn's delay, four inverters (about 60 ps at tt): the clock comes after the arbiter and D have settled; 1u/0.5u minimum inverters} 940 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 270 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 880 300 0 0 {name=l42 lab=dn}
 C {lab_pin.sym} 920 330 0 0 {name=l43 lab=k1}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 1180 300 0 0 {name=l46 lab=dn}
 C {lab_pin.sym} 1220 330 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1220 300 0 0 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=MPD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {dn's delay} 1540 240 0 0 0.2 0.2 {}
+T {dn's delay; 1u/0.5u as MPD1} 1540 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 270 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 1480 300 0 0 {name=l50 lab=k1}
 C {lab_pin.sym} 1520 330 0 0 {name=l51 lab=k2}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1780 300 0 0 {name=l54 lab=k1}
 C {lab_pin.sym} 1820 330 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1820 300 0 0 {name=l56 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPD3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {dn's delay} 40 540 0 0 0.2 0.2 {}
+T {dn's delay; 1u/0.5u as MPD1} 40 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 570 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=l58 lab=k2}
 C {lab_pin.sym} 20 630 0 0 {name=l59 lab=k3}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 280 600 0 0 {name=l62 lab=k2}
 C {lab_pin.sym} 320 630 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 320 600 0 0 {name=l64 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MPD4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {dn's delay: ck, the flip-flop's clock} 640 540 0 0 0.2 0.2 {}
+T {dn's delay: ck, the flip-flop's clock; 1u/0.5u as MPD1} 640 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 570 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 580 600 0 0 {name=l66 lab=k3}
 C {lab_pin.sym} 620 630 0 0 {name=l67 lab=ck}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 280 900 0 0 {name=l90 lab=d}
 C {lab_pin.sym} 320 930 0 0 {name=l91 lab=r1}
 C {lab_pin.sym} 320 900 0 0 {name=l92 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=MN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clear cut in stage 1's pull-down (off while prstb is low)} 640 840 0 0 0.2 0.2 {}
+T {clear cut in stage 1's pull-down (off while prstb is low); 1u, in series with the 1u pull-down} 640 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 870 0 0 {name=l93 lab=r1}
 C {lab_pin.sym} 580 900 0 0 {name=l94 lab=prstb}
 C {lab_pin.sym} 620 930 0 0 {name=l95 lab=vss}
@@ -208,7 +208,7 @@ C {lab_pin.sym} 580 1200 0 0 {name=l122 lab=n2}
 C {lab_pin.sym} 620 1230 0 0 {name=l123 lab=r3}
 C {lab_pin.sym} 620 1200 0 0 {name=l124 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MN12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clear cut in stage 3's pull-down} 940 1140 0 0 0.2 0.2 {}
+T {clear cut in stage 3's pull-down; 1u, in series with the 1u pull-down} 940 1140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 1170 0 0 {name=l125 lab=r3}
 C {lab_pin.sym} 880 1200 0 0 {name=l126 lab=prstb}
 C {lab_pin.sym} 920 1230 0 0 {name=l127 lab=vss}
