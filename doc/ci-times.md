@@ -112,9 +112,10 @@ model bench's noise line; per-bench CPU for the other benches was not measured i
   cells, and the flow settings of the Radtank design notes, "The lean controller"; detailed routing
   4.95), while the loop benches grew with the wake calibration's circuits in every whole-top deck
   and its trial releases: loop 10.28 / 11.97 / 12.43 CPU-minutes at tt / ss / ff (8.76 / 8.65 /
-  9.07 in CI-19), loop_full 21.59 (16.93). At ss the calibration visits four codes (8, 7, 6, 5)
-  and at ff three, each with two trial releases, so those corners cost more than tt, which stays at
-  code 8. The KLU solver on the whole-top decks (pass A 43.40 to 37.25 CPU-seconds in a side-by-side
+  9.07 in CI-19), loop_full 21.59 (16.93). Every whole-top run carries the calibration's circuits, and
+  the bench runs pass A at code 8 at both references, predicts the code the calibration's rule
+  chooses, and runs pass A again at that code where it is not 8: at ss (code 5) and ff (code 10),
+  four pass A runs against tt's two, so those corners cost more than tt. The KLU solver on the whole-top decks (pass A 43.40 to 37.25 CPU-seconds in a side-by-side
   run) paid for part of it. The wall time's longest path is now loop_full, 21.2 minutes, which
   starts after the loop benches' fits.
 

@@ -2747,7 +2747,8 @@ item bandwidth_high (pending list); the three faults caught; rc 0. `/usr/bin/tim
   flow's own step logs (34.5 in CI-19). The pending row flow-cpu is closed.
 - CPU by bench (the benches' own records): loop 10.28 / 11.97 / 12.43 CPU-minutes at tt / ss / ff
   (8.76 / 8.65 / 9.07 in CI-19), loop_full 21.59 (16.93). The loop bench stays over its 7 a corner
-  (pending list, bench-cpu): the calibration's trial releases add two whole-top runs a code visited.
+  (pending list, bench-cpu): every whole-top run carries the calibration's circuits, and at ss and ff,
+  where the chosen code is not 8, pass A runs again at that code (four runs against tt's two).
   The flow's 27 CPU-minutes saved paid for the loop benches' 13 more and left the run 18.7 under
   CI-19 (which had a `make loop` running beside its first half).
 
