@@ -6,6 +6,9 @@ from pathlib import Path
 import re
 import subprocess
 import sys
+import time
+
+from benches import record
 
 ROOT    = Path(__file__).resolve().parents[1]
 OUT     = ROOT / "build" / "flow"
@@ -73,6 +76,7 @@ def sta(corner):
 
 
 def main():
+    started, made_at = time.time(), record.commit()
     run = subprocess.run([str(ROOT / "flow" / "run.sh")], cwd=ROOT, timeout=3600)
     if run.returncode != 0:
         raise FlowError(f"flow/run.sh exited with {run.returncode}")
@@ -90,6 +94,7 @@ def main():
     print(f"cell_area_um2 = {typ['cell_area_um2']:.1f}")
     print(f"core_area_um2 = {typ['core_area_um2']:.1f}")
     print(f"power_mw = {typ['power_mw']:.4f}")
+    record.write("flow", "flow", started, made_at, record.folder("flow"))
 
 
 if __name__ == "__main__":

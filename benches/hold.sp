@@ -159,5 +159,7 @@ foreach k 0 1 2
   echo "dump_standby_v = $&x8"
 end
 print vl dmv dna > hold_droop.txt
+* The run record: this ngspice process's CPU so far, in hold_run.txt (the CI times document).
+shell sh $ROOT/benches/ngspice_cpu.sh hold
 .endc
 .end

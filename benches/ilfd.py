@@ -5,10 +5,11 @@
 import itertools
 import math
 import sys
+import time
 
 import numpy as np
 
-from benches import blocks, rtsim
+from benches import blocks, record, rtsim
 
 VWIN        = 0.30    # pump window: vctrl from 0.30 V to vdd - 0.30 V
 WC          = 80      # calibration window, count cycles (Radtank architecture)
@@ -333,6 +334,7 @@ def evaluate(bands, lr, measured, swing):
 
 
 def main():
+    started, made_at = time.time(), record.commit()
     corner = rtsim.Corner()
     pool = blocks.Pool(corner)
     for cell in ("vco_core", "cml_buf", "ilfd_core", "cml_latch", "bias"):
@@ -398,6 +400,8 @@ def main():
     print(f"ilfd_fit_err_pct = {fr_err:.4f}")
     print(f"edges_measured = {sum(measured.values())}")
     print(f"ilfd_runs = {dv.runs}")
+    record.write("ilfd", "ilfd", started, made_at, corner.dir, corner=corner.name,
+                 by_hand=f"RT_CORNER={corner.name} python3 -m benches.ilfd")
 
 
 if __name__ == "__main__":

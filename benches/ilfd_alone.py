@@ -3,8 +3,9 @@
 # =====================================================================================================
 # Usage: python3 -m benches.ilfd_alone
 import sys
+import time
 
-from benches import blocks, rtsim
+from benches import blocks, record, rtsim
 from benches.ilfd import RES, Divider, bias_point, calibrate, free_running, lock_ranges
 
 # The oscillator's least single-ended swing at tp and the tank's resistance there, at ss, the corner of
@@ -18,6 +19,7 @@ F_IN  = [7.60e9 + 50e6 * k for k in range(7)]    # 7.60 to 7.90 GHz of input
 
 
 def main():
+    started, made_at = time.time(), record.commit()
     corner = rtsim.Corner()
     if ".subckt ilfd_core " not in corner.cells:
         raise rtsim.SimError("ilfd_core is not in the netlist")
@@ -84,6 +86,8 @@ def main():
     print(f"ilfd_fit_err_pct = {fr_err:.4f}")
     print(f"edges_measured = {sum(measured.values())}")
     print(f"ilfd_runs = {dv.runs}")
+    record.write("ilfd_alone", "ilfd_alone", started, made_at, corner.dir, corner=corner.name,
+                 by_hand=f"RT_CORNER={corner.name} python3 -m benches.ilfd_alone")
 
 
 if __name__ == "__main__":

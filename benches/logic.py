@@ -7,6 +7,9 @@ import os
 from pathlib import Path
 import sys
 import tempfile
+import time
+
+from benches import record
 
 ROOT  = Path(__file__).resolve().parents[1]
 RTL   = ROOT / "rtl"
@@ -73,6 +76,7 @@ def coldstart(params, refs=REFS, targets=("middle", "boundary"), seed_offs=(0, 2
 
 
 def main():
+    started, made_at = time.time(), record.commit()
     cases = json.loads(CASES.read_text())
     for c in cases:
         c["params"] = str(ROOT / c["params"])
@@ -94,6 +98,7 @@ def main():
         failed += not r["ok"]
     print(f"failures = {failed}")
     print(f"cases = {len(out)}")
+    record.write("logic", "logic", started, made_at, record.folder("logic"))
 
 
 if __name__ == "__main__":

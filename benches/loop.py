@@ -2,13 +2,12 @@
 # loop.py: loop benches: model, two-run form, whole loop
 # =====================================================================================================
 # Usage: python3 -m benches.loop MODE   (MODE: model | loop | full | wpol, the last a design check by hand)
-import os
 import sys
 import time
 
 import numpy as np
 
-from benches import blocks, phase, rtsim
+from benches import blocks, phase, record, rtsim
 
 FREF        = 242.1875e6   # mid reference (Radtank specification: 237.5 to 246.875 MHz)
 N           = 32
@@ -479,12 +478,14 @@ def main(mode):
     if mode not in ("model", "loop", "full", "wpol"):
         raise SystemExit(f"usage: python3 -m benches.loop model|loop|full|wpol (not {mode!r})")
     started = time.time()
-    made_at = commit()
+    made_at = record.commit()
     corner = rtsim.Corner()
     pool = blocks.Pool(corner)
     if mode == "model":
         from model import bench
         bench.main(corner, pool)
+        record.write("model", "model", started, made_at, corner.dir, corner=corner.name,
+                     by_hand=f"RT_CORNER={corner.name} python3 -m benches.loop model")
         return
     p = fit(pool, corner)
     ps = presets(p)
@@ -516,27 +517,9 @@ def main(mode):
     (corner.dir / f"{mode}_figures.txt").write_text(text)
     sys.stdout.write(text)
     sys.stdout.flush()
-    tm = os.times()
-    cpu = tm.user + tm.system + tm.children_user + tm.children_system
     bench = {"loop": "loop", "full": "loop_full", "wpol": "loop (wpol design check)"}[mode]
-    verb = "sim" if ".sim." in str(corner.dir) else "run"      # signoff sim's folders are NAME.sim.BENCH
-    how = (f"signoff {verb} signoff/radtank.toml, bench {bench}, corner {corner.name}" if corner.by_signoff
-           else f"RT_CORNER={corner.name} python3 -m benches.loop {mode} (by hand, not a sign-off run)")
-    line = (f"{how}; commit {made_at}; {cpu/60:.2f} CPU-minutes (user+sys), "
-            f"{(time.time()-started)/60:.2f} min wall")
-    (corner.dir / f"{mode}_run.txt").write_text(line + "\n")
-    print(line, file=sys.stderr)
-
-
-def commit():
-    """The tree's commit, marked when the runs' sources have uncommitted changes."""
-    import subprocess
-    git = ["git", "-C", str(rtsim.ROOT)]
-    h = subprocess.run(git + ["rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(git + ["status", "--porcelain", "--untracked-files=no", "--", "benches", "model",
-                                  "spice", "xschem", "signoff", "scripts", "Makefile"],
-                           capture_output=True, text=True).stdout.strip()
-    return (h or "unknown") + (" with uncommitted changes" if dirty else "")
+    record.write(mode, bench, started, made_at, corner.dir, corner=corner.name,
+                 by_hand=f"RT_CORNER={corner.name} python3 -m benches.loop {mode}")
 
 
 if __name__ == "__main__":

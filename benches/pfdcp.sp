@@ -286,5 +286,7 @@ echo "transfer_monotonic = $&tmono"
 let qxf = qx*1e15
 echo "transfer charges a cycle (fC) at -1000 -300 -100 0 100 300 1000 ps:"
 print qxf
+* The run record: this ngspice process's CPU so far, in pfdcp_run.txt (the CI times document).
+shell sh $ROOT/benches/ngspice_cpu.sh pfdcp
 .endc
 .end

@@ -8,11 +8,15 @@ import re
 import subprocess
 import sys
 import tempfile
+import time
+
+from benches import record
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def main():
+    started, made_at = time.time(), record.commit()
     base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "reset"))
     base.mkdir(parents=True, exist_ok=True)
     wd = Path(tempfile.mkdtemp(prefix="reset_", dir=base))
@@ -33,6 +37,7 @@ def main():
         print(f"# unknown: {u}")
     print(f"# checks: {checks.group(1)}")
     print(f"unknown_outputs = {len(unknown)}")
+    record.write("reset", "reset", started, made_at, base)
 
 
 if __name__ == "__main__":

@@ -149,5 +149,7 @@ while k < 2
   destroy $dp
   let k = k + 1
 end
+* The run record: this ngspice process's CPU so far, in vco_run.txt (the CI times document).
+shell sh $ROOT/benches/ngspice_cpu.sh vco
 .endc
 .end

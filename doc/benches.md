@@ -648,6 +648,17 @@ implementation. signoff/ilfd_core.toml is the injection-locked divider core's: t
 block alone (included), its cell, its bench and its layout fault; the core is drawn by
 layout/ilfd_core.tcl (`make layout`).
 
+Every bench leaves a run record in its folder, for the CI times document: one line naming what ran
+it, its CPU (user + system) and, for the command benches, the commit and the wall time.
+- The command benches (ilfd, ilfd_alone, model, loop, loop_full, logic, reset, flow) write
+  NAME_run.txt through benches/record.py (model_run.txt, loop_run.txt, full_run.txt and so on):
+  the process's own CPU and its finished children's (the ngspice runs, Icarus, the flow).
+- The plain decks (vco, pfdcp, hold) end their .control section with
+  `shell sh $ROOT/benches/ngspice_cpu.sh NAME`, which writes NAME_run.txt with the CPU that the
+  ngspice process running the deck has used by then (from /proc). The vco bench's post-processing
+  (benches/vco_post.py) runs after ngspice and is not in it; pfdcp writes one record a mismatch
+  sample. The script prints nothing, so the deck's output holds only its figures.
+
 ## The controller's flow
 
 flow/run.sh takes the controller through the kit's stock OpenROAD-flow-scripts flow (ihp-sg13g2),

@@ -2758,3 +2758,15 @@ CPU-minutes, 26.1 minutes wall). All six steps ran (loop@tt 6.4 minutes, loop_fu
 2.6, three plots); 14 rows met, none missed, exit 0. Its figures are CI-20's to the last digit
 (wake_phase 236.28 ps at code 8, loop_full wander 5.3096 ps, power 21.367 mW). The plots
 doc/lock_tt.png, doc/settle_tt.png and doc/tuning_tt.png are from this run.
+
+### Crossings on the lean controller (T12, T16)
+
+`make crossings` on a clean clone of 3f8abc5 (the wake circuits and the lean controller; outside CI,
+alone on the machine; `/usr/bin/time`: 2872.5 s user + 27.5 s system = 48.3 CPU-minutes, 6.6 minutes
+wall with six runs at once). Every crossing's figures are those of 8d3bc64 above (before the lean
+controller) to the digits printed: relock 0.400-0.781 µs, met at all twelve; cold start 31.03-39.32
+µs at eleven crossings and 40.152 µs at ss, 125 °C, 1.26 V (pending list, coldstart-crossing);
+peaking 0.80-1.29 dB; bandwidth_low 2.109 MHz least (ss, -40 °C, 1.14 V); bandwidth_high 6.30-10.67
+MHz, missed at every crossing (the next issue). The jitter estimate ran at the four tt crossings
+(0.692-1.345 ps; the row is judged at tt alone). make exited 2 on the missed rows, as the main job's
+targets do.
