@@ -41,9 +41,9 @@ def main():
         path = CASES / f"params_{c}.json"
         p = json.loads(path.read_text())
         p["wake_err_s"] = [f["wake8_e0_ps"] * 1e-12, f["wake8_e1_ps"] * 1e-12]
+        how, made_at = run.read_text().strip().split("; ")[:2]     # the run record's command and commit
         p["notes"]["wake_err"] = ("wake_err_s added by python3 -m scripts.wake_params from the loop bench's "
-                                  "wake8_e0_ps and wake8_e1_ps: " + run.read_text().strip().split("; ")[0] + "; "
-                                  + run.read_text().strip().split("; ")[1])
+                                  f"wake8_e0_ps and wake8_e1_ps: {how}; {made_at}")
         path.write_text(json.dumps(p, indent=1))
         print(f"{c}: wake_err_s = {p['wake_err_s']}")
 
