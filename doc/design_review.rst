@@ -182,7 +182,7 @@ Review of the built loop (T1–T18)
 
 The review of the built loop (Radtank design review, section "Review of the built loop") found T1–T18
 on main after the divider's release was built. *CI-19* is this issue's first CI run (``.ci/run`` on a clean
-clone of commit 039d37e, with an empty HOME: ilfd_core SIGNOFF PASS, radtank SIGNOFF OPEN on bandwidth_high and wake_phase, 163.8 CPU-minutes), without the wake calibration's circuits; *CI-20* is its last (a clean clone of commit 494508f, with an empty HOME: the wake calibration's circuits in the analog top, the lean controller; ilfd_core SIGNOFF PASS, radtank SIGNOFF OPEN on bandwidth_high alone, 145.1 CPU-minutes and 33.6 minutes wall); the runs named ``signoff sim`` are designers' runs of one
+clone of commit 039d37e, with an empty HOME: ilfd_core SIGNOFF PASS, radtank SIGNOFF OPEN on bandwidth_high and wake_phase, 163.8 CPU-minutes), without the wake calibration's circuits; *CI-20* is its last (a clean clone of commit 494508f, with an empty HOME: the wake calibration's circuits in the analog top, the lean controller; ilfd_core SIGNOFF PASS, radtank SIGNOFF OPEN on bandwidth_high alone, 145.1 CPU-minutes and 33.6 minutes wall); *CI-21* ran the same circuits and logic with a run record from every bench (a clean clone of 76e87e4: the same verdicts and figures, 127.4 CPU-minutes, 29.9 minutes wall); the runs named ``signoff sim`` are designers' runs of one
 bench at one corner, outside CI, each with its commit. Findings that later issues build stand as not
 built, with the issue's part that builds them.
 

@@ -77,7 +77,10 @@ every other row is met at every corner:
 | jitter, 10 kHz-100 MHz (ps rms, an estimate) | 0.727 | | | ≤ 1.5 |
 | logic's flow: route violations; setup, hold slack (ns) | 0; 0.802, 0.057 | | | 0; ≥ 0, ≥ 0 |
 
-CI-20 took 145.1 CPU-minutes, within the 150, and 33.6 minutes wall (pending list, ci-wall). The
+CI-20 took 145.1 CPU-minutes, within the 150, and 33.6 minutes wall (pending list, ci-wall). CI-21,
+a clean clone of 76e87e4 (the same circuits and logic, with a run record from every bench), gave
+every figure of this table again, in 127.4 CPU-minutes and 29.9 minutes wall; each bench's CPU is in
+the Radtank CI times. The
 wake calibration picks the divider chain's clear state per part: its circuits are in the analog top,
 and the loop bench applies the calibration's rule to transistor trial releases at each corner.
 `make crossings` runs the model bench at each corner at both temperature and both supply ends

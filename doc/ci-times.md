@@ -30,6 +30,7 @@ Whole runs:
 | CI-18 (a fresh clone of main at 8ed6afb: CI-17's code, with documents and the pending list's own rows after it) | 145.1 CPU-minutes (8610.0 s user + 93.4 s system), within the 150 | 31.0 min (ilfd_core 131 s, radtank 1723 s) | ilfd_core PASS; radtank OPEN, rc 0: wake_phase unmet, on the pending list |
 | CI-19 (commit 039d37e: the pump's standby state and the hold bench, the PFD's reset fix and transfer check, the controller's loss of lock and wake calibration logic, one seed-table copy, figures read from files; the pump fault in place of the oscillator's; a `make loop` ran beside its first half) | 163.8 CPU-minutes (9718.7 s user + 107.4 s system): over the 150 | 37.9 min (ilfd_core 139 s, radtank 2129 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high and wake_phase unmet, on the pending list |
 | CI-20 (a fresh clone of main at 494508f: the wake calibration's circuits back in the analog top, the whole-top decks on the KLU solver, the lean controller with the new flow settings; nothing else running) | 145.1 CPU-minutes (8621.7 s user + 86.7 s system), within the 150 | 33.6 min (ilfd_core 152 s, radtank 1842 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high unmet, on the pending list; wake_phase met at every corner |
+| CI-21 (a fresh clone of main at 76e87e4: CI-20's circuits, logic and benches, with a run record from every bench and the leaf schematics' size notes; nothing else running) | 127.4 CPU-minutes (7568.9 s user + 74.3 s system), within the 150 | 29.9 min (ilfd_core 120 s, radtank 1669 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high unmet, on the pending list; every figure of the run's table as CI-20's |
 
 Benches in CI-18:
 
@@ -137,3 +138,37 @@ model bench's noise line; per-bench CPU for the other benches was not measured i
 | flow | no corner | 5.3 min | 7.26 min (the flow's step logs: 420.7 s user + 14.7 s system; detailed routing 4.95) |
 | ilfd_alone (signoff/ilfd_core.toml) | 3 corners | the whole configuration 152 s | not measured in CI-20 |
 | faults | cal_run_edge (logic), cp_standby_tie_swapped (hold, 3 corners), lpf_wl_swapped (model, 3 corners); ilfd_drain_strap_missing (LVS) | 278 s for radtank's three side by side | not measured in CI-20 |
+
+- CI-21 ran CI-20's circuits and logic with a run record from every bench (Radtank bench guide,
+  "Build, CI and sign-off configurations"): 127.4 CPU-minutes and 29.9 minutes wall, every figure of
+  the run's table as CI-20's. The same code took 17.7 CPU-minutes less than CI-20: the loop benches'
+  own records give 9.06 / 10.56 / 10.73 and 19.36 against 10.28 / 11.97 / 12.43 and 21.59, so the
+  spread between quiet runs here is about 12 % a bench, as CI-13 and CI-14 showed before.
+
+Benches in CI-21, each from its own run record (NAME_run.txt in its folder: the command benches' CPU
+with their children and wall time; the decks' ngspice CPU, without the vco bench's post-processing):
+
+| bench | runs | CPU a run (tt / ss / ff) | wall a run (tt / ss / ff) | CPU in all |
+|---|---|---|---|---|
+| vco | 3 corners | 2.56 / 2.51 / 2.57 min | not recorded by the deck | 7.64 min |
+| ilfd | 3 corners | 4.86 / 4.71 / 4.74 min | 3.62 / 3.36 / 3.79 min | 14.31 min |
+| pfdcp | 18 (6 samples a corner) | 0.63 to 0.68 min a sample | not recorded by the deck | 11.69 min |
+| hold | 3 corners | 0.10 / 0.09 / 0.10 min | not recorded by the deck | 0.29 min |
+| model (with its own hold deck) | 3 corners | 5.00 / 3.65 / 3.67 min | 4.87 / 3.52 / 3.63 min | 12.32 min |
+| loop | 3 corners | 9.06 / 10.56 / 10.73 min | 7.54 / 7.90 / 8.03 min | 30.35 min |
+| loop_full | tt | 19.36 min | 19.12 min | 19.36 min |
+| logic | no corner | 1.98 min | 3.03 min | 1.98 min |
+| reset | no corner | under 0.01 min | under 0.01 min | under 0.01 min |
+| flow | no corner | 6.92 min | 4.72 min | 6.92 min |
+| ilfd_alone (signoff/ilfd_core.toml) | 3 corners | 2.76 / 2.07 / 2.45 min | 1.94 / 1.43 / 1.75 min | 7.28 min |
+| fault cal_run_edge (logic) | no corner | 2.30 min | 2.30 min | 2.30 min |
+| fault cp_standby_tie_swapped (hold) | 3 corners | 0.09 / 0.09 / 0.10 min | not recorded by the deck | 0.28 min |
+| fault lpf_wl_swapped (model) | 3 corners | 4.88 / 3.64 / 3.53 min | 3.23 / 2.29 / 2.23 min | 12.05 min |
+| fault ilfd_drain_strap_missing (LVS) | no corner | not recorded (the configuration's faults check took 2 s) | 2 s | - |
+
+The benches' records add to 126.8 CPU-minutes of the run's 127.4; the rest is the build (netlists,
+the drawn core's GDS and extraction) and signoff's own checks. Against the architecture's CI budget
+(CPU-minutes): vco 2.5 a corner against 3 (met in CI-21), ilfd 4.7-4.9 against 5 (met), pfdcp 11.7
+against 20 (met), model 5.00 at tt against 5 (at it), loop 9.1-10.7 against 7 (over: pending list,
+bench-cpu), loop_full 19.4 against 27 (met), logic, reset and flow 8.9 against 12 (met), ilfd_alone
+7.3 against 10 (met), faults 14.6 against 30 (met).

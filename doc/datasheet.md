@@ -153,6 +153,9 @@ extraction and the other cells' schematics with estimated wire loads. The verdic
 - signoff/radtank.toml: SIGNOFF OPEN, not signed off: 31 of 32 spec items passed; bandwidth_high
   is unmet and stands in the pending list (section 12). The three faults were caught.
 
+CI-21 (a clean clone of commit 76e87e4: the same circuits, logic and benches, with a run record from
+every bench) gave the same verdicts and every figure of the run's table to the digits it holds.
+
 The figures are read from the run folder's table (build/signoff/radtank/spec/values.csv). The
 corners are the specification's: tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, res and cap wcs), ff
 (1.26 V, -40 °C, res and cap bcs). The table gives each row with its limit, bench and state.
@@ -456,7 +459,7 @@ project's own.
 | relock-fast-stretch | stretch row met at ss, unmet at tt and ff | 0.578 / 0.421 / 0.619 µs (CI-20) |
 | loop-gain-range | the architecture's loop-gain budget not held | Icp·Kvco 1.0-3.5 × nominal |
 | crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners | range_low 7.535 GHz at ss with res and cap bcs |
-| bench-cpu, ci-wall | the loop bench over its CPU budget, CI over its wall aim | loop 10.28 / 11.97 / 12.43 CPU-minutes a corner against 7; 33.6 minutes wall against 30 (CI-20) |
+| bench-cpu, ci-wall | the loop bench over its CPU budget; CI's wall time over its 30 minutes in one of two runs | loop 9.06 / 10.56 / 10.73 CPU-minutes a corner against 7 (CI-21); 29.9 minutes wall in CI-21, 33.6 in CI-20 |
 | hold-ff-hot, vwin-standby-drift | the hold at ff, 125 °C; vwin's floating tails in standby | 11.43 nA at 0.30 V (signoff sim, outside CI) |
 | coldstart-crossing | cold start at one slow crossing outside CI | 40.152 µs at ss, 125 °C, 1.26 V (make crossings at 8d3bc64) |
 | lean-controller | the controller's size, clock gating and power from its own activity | 777 flip-flops against about 400; 17.9 mW at default activity (CI-20) |

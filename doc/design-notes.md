@@ -2770,3 +2770,9 @@ peaking 0.80-1.29 dB; bandwidth_low 2.109 MHz least (ss, -40 °C, 1.14 V); bandw
 MHz, missed at every crossing (the next issue). The jitter estimate ran at the four tt crossings
 (0.692-1.345 ps; the row is judged at tt alone). make exited 2 on the missed rows, as the main job's
 targets do.
+
+CI-21 (a clean clone of 76e87e4, nothing else running) ran the same circuits and logic with a run
+record from every bench: rc 0, ilfd_core SIGNOFF PASS, radtank SIGNOFF OPEN on bandwidth_high alone,
+every figure of the run's table as CI-20's; 7568.9 s user + 74.3 s system = 127.4 CPU-minutes, 29.9
+minutes wall. Each bench's CPU is in the Radtank CI times; the loop bench (9.06 / 10.56 / 10.73
+CPU-minutes) is the one bench over its budget.
