@@ -225,7 +225,7 @@ built, with the issue's part that builds them.
      - high
      - A wake calibration: after the first good lock window of a cold start, with the pump off, two trial releases a code (wpol 0 and 1, the sawtooth's two points half an ILFD period apart) read by a sampler; both late steps the code down, both early up, one of each ends it (WKCAL, kept through standby). The circuits: a 4-bit wake code of half ILFD periods (the first divider's quadrature selector and every stage's clear state), wpol mirrored behind the ILFD's clock inputs (no device on the ILFD), the sampler wsamp.
      - row wake_phase (loop bench: pass A at code 8 at both references, the rule applied, pass A at the chosen code); logic bench cases of the calibration at each corner's errors, wkcal_fail_tt (no sign change: wk_fail, the fixed code kept), wkcal_cut_ss (standby in the middle), a restart in the middle, wkoff_ff
-     - met on the designers' runs, in the product again: the circuits were reverted out for CI's CPU (d4c7bc4) and returned at 76c7832 with the whole-top decks on the KLU solver; signoff sim loop at 8d3bc64 (tt at the same tree before KLU reached run 1): codes 8 / 5 / 10, wake_phase 236.28 / 254.74 / 231.82 ps at tt / ss / ff (Radtank design notes, "The wake calibration's circuits back in the product, on the KLU solver"); in CI-20 the same codes and figures, the row met at every corner (CI-19, without the circuits: 301.0 / 746.7 / 324.4 ps); cold start within 40 µs at every corner with the calibration inside it (36.49 / 37.68 / 31.84 µs in CI-20)
+     - met on the designers' runs, in the product again: the circuits were reverted out for CI's CPU (d4c7bc4) and returned at 76c7832 with the whole-top decks on the KLU solver; signoff sim loop at 8d3bc64 (tt at the same tree before KLU reached run 1): codes 8 / 5 / 10, wake_phase 236.28 / 254.74 / 231.82 ps at tt / ss / ff (Radtank design notes, "The wake calibration's circuits back in the product, on the KLU solver"); in CI-20 the same codes and figures, the row met at every corner (CI-19, without the circuits: 301.0 / 746.7 / 324.4 ps); cold start within 40 µs at every corner with the calibration inside it (36.49 / 37.68 / 31.84 µs in CI-20); the polarity swap and the trial's sampler on transistors at every corner (benches.loop wpol by hand: tt at d8719d4, ss and ff at 3004c3b; the swap within 2.2 ps of half an ILFD period, every trial's sign read right, down to fb 3 ps late at ss)
    * - T6
      - vctrl at a rail after 100 µs of standby: the model's phase settles in 1.16 µs.
      - medium

@@ -2776,3 +2776,18 @@ record from every bench: rc 0, ilfd_core SIGNOFF PASS, radtank SIGNOFF OPEN on b
 every figure of the run's table as CI-20's; 7568.9 s user + 74.3 s system = 127.4 CPU-minutes, 29.9
 minutes wall. Each bench's CPU is in the Radtank CI times; the loop bench (9.06 / 10.56 / 10.73
 CPU-minutes) is the one bench over its budget.
+
+The wake trial's sampler and the polarity swap at ss and ff (`RT_CORNER=C RT_NPROC=2 python3 -m
+benches.loop wpol`, by hand at commit 3004c3b, the two corners side by side after CI-21; at tt the same
+check ran at d8719d4, above):
+
+| corner | code 8: offset 0, T_ILFD/2 (ps) | wpol = 1 at offset 0 (ps), against offset T_ILFD/2 | code chosen | trials at that code: error (ps), wlate | CPU, wall |
+|---|---|---|---|---|---|
+| ss | +388.55, +259.50 | +261.69, 2.19 apart | 5 | +2.96 late: wlate 1; -126.09 early: wlate 0 | 6.64 CPU-minutes, 4.0 min |
+| ff | -360.96, -231.87 | -232.21, 0.34 apart | 10 | -103.14 early: wlate 0; +25.97 late: wlate 1 | 6.87 CPU-minutes, 4.2 min |
+
+At every corner now the swap of the ILFD's polarity moves the release as half an ILFD period of the
+reference does (within 2.2 ps), and the sampler reads each trial's sign right, down to fb 3 ps late
+at ss. So the loop bench's rule on pass A's two code-8 errors picks the code that the logic's trials
+on these circuits would pick, at each corner. Not run: the trials at the other codes the calibration
+passes through (7 and 6 at ss, 9 at ff), and mismatch samples of the sampler.
