@@ -31,6 +31,7 @@ Whole runs:
 | CI-19 (commit 039d37e: the pump's standby state and the hold bench, the PFD's reset fix and transfer check, the controller's loss of lock and wake calibration logic, one seed-table copy, figures read from files; the pump fault in place of the oscillator's; a `make loop` ran beside its first half) | 163.8 CPU-minutes (9718.7 s user + 107.4 s system): over the 150 | 37.9 min (ilfd_core 139 s, radtank 2129 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high and wake_phase unmet, on the pending list |
 | CI-20 (a fresh clone of main at 494508f: the wake calibration's circuits back in the analog top, the whole-top decks on the KLU solver, the lean controller with the new flow settings; nothing else running) | 145.1 CPU-minutes (8621.7 s user + 86.7 s system), within the 150 | 33.6 min (ilfd_core 152 s, radtank 1842 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high unmet, on the pending list; wake_phase met at every corner |
 | CI-21 (a fresh clone of main at 76e87e4: CI-20's circuits, logic and benches, with a run record from every bench and the leaf schematics' size notes; nothing else running) | 127.4 CPU-minutes (7568.9 s user + 74.3 s system), within the 150 | 29.9 min (ilfd_core 120 s, radtank 1669 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high unmet, on the pending list; every figure of the run's table as CI-20's |
+| CI-22 (a fresh clone of main at 1fc9bec: CI-21's circuits, logic and benches; documents and a by-hand script after it; nothing else running) | 141.8 CPU-minutes (8423.8 s user + 85.5 s system), within the 150 | 34.5 min (ilfd_core 131 s, radtank 1933 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high unmet, on the pending list; the figures of the run's table as CI-21's (the loop benches' records: 9.57 / 11.29 / 11.66 and loop_full 22.00 CPU-minutes, the flow 7.60) |
 
 Benches in CI-18:
 

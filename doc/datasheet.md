@@ -459,7 +459,7 @@ project's own.
 | relock-fast-stretch | stretch row met at ss, unmet at tt and ff | 0.578 / 0.421 / 0.619 µs (CI-20) |
 | loop-gain-range | the architecture's loop-gain budget not held | Icp·Kvco 1.0-3.5 × nominal |
 | crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners | range_low 7.535 GHz at ss with res and cap bcs |
-| bench-cpu, ci-wall | the loop bench over its CPU budget; CI's wall time over its 30 minutes in one of two runs | loop 9.06 / 10.56 / 10.73 CPU-minutes a corner against 7 (CI-21); 29.9 minutes wall in CI-21, 33.6 in CI-20 |
+| bench-cpu, ci-wall | the loop bench over its CPU budget; CI's wall time over its 30 minutes in two of three runs | loop 9.06 / 10.56 / 10.73 CPU-minutes a corner against 7 (CI-21); 29.9 minutes wall in CI-21, 33.6 in CI-20, 34.5 in CI-22 |
 | hold-ff-hot, vwin-standby-drift | the hold at ff, 125 °C; vwin's floating tails in standby | 11.43 nA at 0.30 V (signoff sim, outside CI) |
 | coldstart-crossing | cold start at one slow crossing outside CI | 40.152 µs at ss, 125 °C, 1.26 V (make crossings at 8d3bc64) |
 | lean-controller | the controller's size, clock gating and power from its own activity | 777 flip-flops against about 400; 17.9 mW at default activity (CI-20) |
