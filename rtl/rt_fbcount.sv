@@ -54,7 +54,12 @@ module rt_fbcount (
 
   assign busy = (cs != C_IDLE);
 
-  always_ff @(posedge clk or negedge rst_n)
+  // The window's registers change only while a window runs, at its start and on the cycle after
+  // its done: idle (standby, the wake's wait, the calibrations' scans) their clock is gated.
+  logic gclk;
+  rt_cg u_cg (.clk(clk), .rst_n(rst_n), .en(start || done || busy), .gclk(gclk));
+
+  always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       cs    <= C_IDLE;
       gate  <= 1'b0;

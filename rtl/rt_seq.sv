@@ -257,8 +257,20 @@ module rt_seq (
   logic win_good;
   assign win_good = cnt_valid && near(cnt_value, 12'd1 << winl) && !rail_seen && !vlo && !vhi;
 
+  // ---- clock gates ------------------------------------------------------------------------------
+  // The search's and calibrations' registers (below the state machine) change only from a search's
+  // start to its band's calibration and while refc's product runs: their clock is gated in every
+  // other state (lock, standby, wake, the wake calibration). The state machine's own registers are
+  // gated in standby once the chain is off (stby_a low) until stby falls, or a write clears lol:
+  // in that state none of them changes (Radtank architecture, section Logic, "Size").
+  logic en_dp, en_seq, gclk_dp, gclk_seq;
+  assign en_dp  = (st == S_PREP) || (st == S_SEARCH) || (st == S_BRANCH) || (st == S_CAL) || (mi != 4'd0);
+  assign en_seq = !(st == S_STBY && stby && !stby_a) || lol_clr;
+  rt_cg u_cg_dp  (.clk(clk), .rst_n(rst_n), .en(en_dp),  .gclk(gclk_dp));
+  rt_cg u_cg_seq (.clk(clk), .rst_n(rst_n), .en(en_seq), .gclk(gclk_seq));
+
   // ---- the state machine ------------------------------------------------------------------------------
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge gclk_seq or negedge rst_n)
     if (!rst_n) begin
       st <= S_OFF;  ph <= P_INIT;  tmr <= 9'd0;
       band <= BAND0;  trim <= 4'd0;  shift <= 5'd0;
@@ -267,23 +279,11 @@ module rt_seq (
       wk_start <= 4'd8;  wk_use <= 4'd8;  wk_try <= 4'd8;  wpol_try <= 1'b0;  late0 <= 1'b0;
       wk_steps <= 4'd0;  wk_pend <= 1'b0;  wk_ok <= 1'b0;  wk_fail <= 1'b0;
       cnt_start <= 1'b0;  cnt_len <= 12'd64;  load <= 1'b0;
-      k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;  br_band <= 5'd0;  br_seed <= 4'd0;  c0 <= 12'd0;
-      dr <= 14'd0;  dq <= 5'd0;  dneg <= 1'b0;  c1d <= 2'sd0;
-      lo <= 4'd0;  hi <= 4'd0;  cur <= 4'd0;  dn <= 16'd0;  okm <= 16'd0;  macc <= 22'sd0;  mi <= 4'd0;
-      si <= 5'd0;  bs <= 4'd0;  crs <= 4'd0;  bl <= 5'd0;  cl <= 5'd0;
-      bd <= 48'd0;  e_lo <= 8'd0;  e_hi <= 8'd0;  sr <= 7'sd0;  side <= 1'b0;
-      rs <= 4'd0;  rmin <= 7'sd0;  rmax <= 7'sd0;  lc <= 7'sd0;  pc <= 7'sd0;  rlen <= 5'd0;
-      lex <= 1'b0;  lv <= 1'b0;  pv <= 1'b0;  need_up <= 1'b0;  need_dn <= 1'b0;
-      tl <= 5'd0;  tv <= 7'sd0;  tb <= 7'sd0;  tbv <= 1'b0;  tbx <= 1'b0;
       good <= 3'd0;  acq_n <= 5'd0;  rail_seen <= 1'b0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
       corrected <= 1'b0;  hold <= 1'b0;  nc <= 2'd0;  stby_a <= 1'b0;
     end else begin
       cnt_start <= 1'b0;
       load      <= 1'b0;
-      if (mi != 4'd0) begin                              // refc's product, one bit of winc a cycle
-        macc <= (macc <<< 1) + (winc[3'(mi - 4'd1)] ? 22'(erem) : 22'sd0);
-        mi   <= mi - 4'd1;
-      end
       if (lol_clr) lol <= 1'b0;
       if (counting && cnt_done) nc <= cnt_valid ? 2'd0 : (nc == 2'd3) ? nc : nc + 2'd1;
 
@@ -323,7 +323,7 @@ module rt_seq (
             end
           end else begin
             st <= S_SEARCH;  ph <= P_SET;  tmr <= SETTLE;
-            band <= BAND0;  k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;
+            band <= BAND0;
             corrected <= 1'b0;  hold <= 1'b0;  cal_fail <= 1'b0;  div_fail <= 1'b0;  nc <= 2'd0;
             cmp_fail <= 1'b0;
             // the wake code: WKCODE's at this start; calibrated after the first good lock window
@@ -346,45 +346,34 @@ module rt_seq (
             P_WAIT:
               if (cnt_done) begin
                 if (!cnt_valid) begin
-                  tri_i <= 2'd0;  ph <= P_SET;  tmr <= SETTLE;          // no count: count again
+                  ph <= P_SET;  tmr <= SETTLE;          // no count: count again
                 end else if (tri_i == 2'd0) begin
-                  c0 <= cnt_value;
                   if (single) ph <= P_INIT;
                   else begin                                 // the next trim set here, a cycle
-                    tri_i <= 2'd1;  trim <= seed_dn;           // before P_SET: the same SETTLE
+                    trim <= seed_dn;           // before P_SET: the same SETTLE
                     ph <= P_SET;  tmr <= SETTLE - 9'd1;
                   end
                 end else if (!near(cnt_value, c0) || (tri_i == 2'd2 && !near(cnt_value, c1))) begin
                   // seed +- 1 disagree: no accepted count; this band is calibrated first (R4). The
                   // three agree when each lies within 1 of each other (a span of 1): seed - 1 and
                   // seed + 1 reading 1 below and 1 above the seed's count are not the same count.
-                  st <= S_BRANCH;  ph <= P_SET;  tmr <= SETTLE;  br_band <= band;  br_seed <= seed;
-                  cur <= seed;  lo <= seed;  hi <= seed;  dn <= 16'd0;  side <= 1'b1;
+                  st <= S_BRANCH;  ph <= P_SET;  tmr <= SETTLE;
                 end else if (tri_i == 2'd1) begin
-                  c1d <= 2'(cnt_value - c0);  tri_i <= 2'd2;  trim <= seed_up;  ph <= P_SET;  tmr <= SETTLE - 9'd1;
+                  trim <= seed_up;  ph <= P_SET;  tmr <= SETTLE - 9'd1;
                 end else
                   ph <= P_INIT;
               end
             P_INIT: begin                                  // accepted count c0
-              dr   <= (dr_full > {10'd0, DR_MAX}) ? DR_MAX : dr_full[13:0];
-              dneg <= e_c0[12];
-              dq   <= 5'd0;
               ph   <= P_DIV;
             end
-            P_DIV:
-              if (dr >= {6'd0, step} && dq != 5'd31) begin
-                dr <= dr - {6'd0, step};
-                dq <= dq + 5'd1;
-              end else begin
+            P_DIV:                                         // the quotient on gclk_dp
+              if (!(dr >= {6'd0, step} && dq != 5'd31)) begin
                 band   <= band_new;
-                tri_i  <= 2'd0;
-                single <= 1'b0;
                 if (k != 2'd2) begin
-                  k <= k + 2'd1;  ph <= P_SET;  tmr <= SETTLE;
+                  ph <= P_SET;  tmr <= SETTLE;
                 end else begin
                   // what is left of eps at the chosen band sets the reference of its calibration,
                   // the accepted count scaled to the calibration window: its product starts here
-                  macc <= 22'sd0;  mi <= 4'd8;
                   st <= S_CAL;  ph <= P_INIT;
                 end
               end
@@ -407,59 +396,19 @@ module rt_seq (
               end
             end
             P_WAIT:
-              if (cnt_done) begin
-                // the first code sets both ends; a code above hi (below lo) gives the step to it
-                // from hi (from it to lo)
-                if (lo == hi) begin
-                  e_lo <= c_sat;  e_hi <= c_sat;
-                end else if (cur == hi) begin
-                  bd[3*cur +: 3] <= step3(c_sat, e_hi);  e_hi <= c_sat;
-                end else begin
-                  bd[3*(cur + 4'd1) +: 3] <= step3(e_lo, c_sat);  e_lo <= c_sat;
-                end
-                dn[cur] <= cnt_valid;
-                ph <= P_SCAN;  si <= {1'b0, lo};  sr <= 7'sd0;  rlen <= 5'd0;  lex <= 1'b0;  pv <= 1'b0;
-                need_up <= 1'b0;  need_dn <= 1'b0;
-                tl <= 5'd0;
-              end
+              if (cnt_done) ph <= P_SCAN;                   // the code's count and step on gclk_dp
             P_SCAN: begin
               if (b_found) begin
                 shift    <= 5'({1'b0, b_centre} - {1'b0, seed_trim});
-                branched <= 1'b1;  single <= 1'b1;  tri_i <= 2'd0;
                 st <= S_SEARCH;  ph <= P_SET;  tmr <= SETTLE;
                 // A seed strictly inside the bounded run (both its neighbours in the run) was a
                 // locked code: its count c0, on the search's own window, is the band's count, and the
                 // jump is taken from it; otherwise the band is counted once more at the centre.
                 if ({1'b0, br_seed} > {1'b0, rs} && {1'b0, br_seed} < {1'b0, rs} + rlen - 5'd1)
                   ph <= P_INIT;
-              end else if (b_end) begin                     // no bounded run yet
-                if (rlen >= 5'd2 && b_lbound) need_up <= 1'b1;
+              end else if (b_end)                           // no bounded run yet
                 ph <= P_NEXT;
-              end else if (s_ext) begin
-                rlen <= rlen + 5'd1;  rmin <= smin;  rmax <= smax;  si <= si + 5'd1;
-                sr <= sr + 7'($signed(nstep));
-                pc <= sc;  pv <= sv;
-              end else begin
-                // A new run: the codes of the last stretch of equal counts join it when they lie
-                // within 1 of this code (a pulled code at the run's edge must not split the run).
-                if (sv && tl != 5'd0 && ((sx(sc) == sx(tv) + 8'sd1) || (sx(sc) + 8'sd1 == sx(tv)))) begin
-                  rs <= 4'(si - tl);  rmin <= smin_t;  rmax <= smax_t;  rlen <= tl + 5'd1;
-                  lex <= tbx;  lv <= tbv;  lc <= tb;
-                end else begin
-                  rs <= si[3:0];  rmin <= sc;  rmax <= sc;  rlen <= sv ? 5'd1 : 5'd0;
-                  lex <= (si != {1'b0, lo});  lv <= pv;  lc <= pc;
-                end
-                if (rlen >= 5'd2 && !b_lbound && s_rmiss) need_dn <= 1'b1;
-                pc <= sc;  pv <= sv;  si <= si + 5'd1;
-                sr <= sr + 7'($signed(nstep));
-              end
-              // the stretch of equal counts that ends at si
-              if (si <= {1'b0, hi}) begin
-                if (sv && pv && sc == pc && si != {1'b0, lo}) tl <= tl + 5'd1;
-                else begin
-                  tl <= sv ? 5'd1 : 5'd0;  tv <= sc;  tb <= pc;  tbv <= pv;  tbx <= (si != {1'b0, lo});
-                end
-              end
+              // otherwise the scan steps on (its runs and stretches on gclk_dp)
             end
             P_NEXT:
               if (hi == 4'd15 && lo == 4'd0) begin
@@ -467,11 +416,11 @@ module rt_seq (
               end else begin
                 // alternate sides, unless a run open on one side calls for that side
                 if (hi == 4'd15 || (lo != 4'd0 && (need_dn || (!need_up && !side)))) begin
-                  cur <= lo - 4'd1;  lo <= lo - 4'd1;  trim <= lo - 4'd1;
+                  trim <= lo - 4'd1;
                 end else begin
-                  cur <= hi + 4'd1;  hi <= hi + 4'd1;  trim <= hi + 4'd1;
+                  trim <= hi + 4'd1;
                 end
-                side <= ~side;  ph <= P_SET;  tmr <= SETTLE - 9'd1;   // the trim set here
+                ph <= P_SET;  tmr <= SETTLE - 9'd1;   // the trim set here
               end
             default: ph <= P_SET;
           endcase
@@ -487,19 +436,13 @@ module rt_seq (
             P_INIT:
               if (branched && band == br_band) begin
                 trim <= seed;  st <= S_RELEASE;  tmr <= DRST;
-              end else begin
-                lo   <= (seed < (branched ? 4'd2 : 4'd4)) ? 4'd0 : seed - (branched ? 4'd2 : 4'd4);
-                hi   <= (seed > (branched ? 4'd13 : 4'd11)) ? 4'd15 : seed + (branched ? 4'd2 : 4'd4);
-                cur  <= (seed < (branched ? 4'd2 : 4'd4)) ? 4'd0 : seed - (branched ? 4'd2 : 4'd4);
-                dn   <= 16'd0;  okm <= 16'd0;
+              end else
                 ph   <= P_NEXT;
-              end
             P_NEXT:
               if (cur > hi || (cur == 4'd15 && dn[15])) begin
-                ph <= P_SCAN;  si <= {1'b0, lo};  cl <= 5'd0;  bl <= 5'd0;  bs <= 4'd0;
+                ph <= P_SCAN;
               end else if (dn[cur]) begin
-                if (cur == 4'd15) begin ph <= P_SCAN;  si <= {1'b0, lo};  cl <= 5'd0;  bl <= 5'd0; end
-                else cur <= cur + 4'd1;
+                if (cur == 4'd15) ph <= P_SCAN;            // else the next code (cur on gclk_dp)
               end else begin
                 trim <= cur;  ph <= P_SET;  tmr <= SETTLE - 9'd1;   // the trim is set a cycle
                                                                       // before P_SET: SETTLE as the search's
@@ -511,35 +454,23 @@ module rt_seq (
               end
             P_WAIT:
               if (cnt_done) begin
-                dn[cur]  <= 1'b1;
-                okm[cur] <= cnt_valid && near(cnt_value, {3'd0, refc});
                 // the scan once every code of lo..hi is counted (a widened sweep counts one code)
                 if (cur == 4'd15 || ((dn | (16'd1 << cur)) & cal_mask) == cal_mask) begin
-                  ph <= P_SCAN;  si <= {1'b0, lo};  cl <= 5'd0;  bl <= 5'd0;
-                end else begin cur <= cur + 4'd1;  ph <= P_NEXT; end
+                  ph <= P_SCAN;
+                end else begin ph <= P_NEXT; end
               end
             P_SCAN:
-              if (si <= {1'b0, hi}) begin                                  // codes lo..hi
-                if (dn[si[3:0]] && okm[si[3:0]]) begin
-                  cl <= cl + 5'd1;
-                  if (cl == 5'd0) crs <= si[3:0];
-                  if (cl + 5'd1 > bl) begin
-                    bl <= cl + 5'd1;
-                    bs <= (cl == 5'd0) ? si[3:0] : crs;
-                  end
-                end else
-                  cl <= 5'd0;
-                si <= si + 5'd1;
-              end else if (bl == 5'd0) begin
+              if (si <= {1'b0, hi}) ;                      // codes lo..hi: the scan on gclk_dp
+              else if (bl == 5'd0) begin
                 if (lo != 4'd0 || hi != 4'd15) begin
-                  lo <= 4'd0;  hi <= 4'd15;  cur <= 4'd0;  ph <= P_NEXT;   // all 16 before failing
+                  ph <= P_NEXT;   // all 16 before failing
                 end else begin
                   cal_fail <= 1'b1;  st <= S_FAIL;
                 end
               end else if (bs == lo && lo != 4'd0) begin
-                lo <= lo - 4'd1;  cur <= lo - 4'd1;  ph <= P_NEXT;          // widen below
+                ph <= P_NEXT;          // widen below
               end else if (bs + 4'(bl - 5'd1) == hi && hi != 4'd15) begin
-                hi <= hi + 4'd1;  cur <= hi + 4'd1;  ph <= P_NEXT;          // widen above
+                ph <= P_NEXT;          // widen above
               end else begin
                 trim <= bs + 4'((bl - 5'd1) >> 1);                          // centre of the run
                 st <= S_RELEASE;  tmr <= DRST;
@@ -713,6 +644,180 @@ module rt_seq (
       if (stby && st != S_STBY) begin
         st <= S_STBY;  stby_a <= 1'b1;  locked <= 1'b0;
       end
+    end
+
+  // ---- the search's and calibrations' registers, on gclk_dp ------------------------------------------
+  // Their part of the state machine above: the same states, the same conditions (the comments on
+  // each state stand above).
+  always_ff @(posedge gclk_dp or negedge rst_n)
+    if (!rst_n) begin
+      k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;  br_band <= 5'd0;  br_seed <= 4'd0;  c0 <= 12'd0;
+      dr <= 14'd0;  dq <= 5'd0;  dneg <= 1'b0;  c1d <= 2'sd0;
+      lo <= 4'd0;  hi <= 4'd0;  cur <= 4'd0;  dn <= 16'd0;  okm <= 16'd0;  macc <= 22'sd0;  mi <= 4'd0;
+      si <= 5'd0;  bs <= 4'd0;  crs <= 4'd0;  bl <= 5'd0;  cl <= 5'd0;
+      bd <= 48'd0;  e_lo <= 8'd0;  e_hi <= 8'd0;  sr <= 7'sd0;  side <= 1'b0;
+      rs <= 4'd0;  rmin <= 7'sd0;  rmax <= 7'sd0;  lc <= 7'sd0;  pc <= 7'sd0;  rlen <= 5'd0;
+      lex <= 1'b0;  lv <= 1'b0;  pv <= 1'b0;  need_up <= 1'b0;  need_dn <= 1'b0;
+      tl <= 5'd0;  tv <= 7'sd0;  tb <= 7'sd0;  tbv <= 1'b0;  tbx <= 1'b0;
+    end else begin
+      if (mi != 4'd0) begin                              // refc's product, one bit of winc a cycle
+        macc <= (macc <<< 1) + (winc[3'(mi - 4'd1)] ? 22'(erem) : 22'sd0);
+        mi   <= mi - 4'd1;
+      end
+
+      case (st)
+        S_PREP:
+          if (tmr == 9'd0) begin                         // the search's start
+            k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;
+          end
+
+        S_SEARCH:
+          case (ph)
+            P_WAIT:
+              if (cnt_done) begin
+                if (!cnt_valid)
+                  tri_i <= 2'd0;                         // no count: count again
+                else if (tri_i == 2'd0) begin
+                  c0 <= cnt_value;
+                  if (!single) tri_i <= 2'd1;
+                end else if (!near(cnt_value, c0) || (tri_i == 2'd2 && !near(cnt_value, c1))) begin
+                  br_band <= band;  br_seed <= seed;     // the branch
+                  cur <= seed;  lo <= seed;  hi <= seed;  dn <= 16'd0;  side <= 1'b1;
+                end else if (tri_i == 2'd1) begin
+                  c1d <= 2'(cnt_value - c0);  tri_i <= 2'd2;
+                end
+              end
+            P_INIT: begin                                // accepted count c0
+              dr   <= (dr_full > {10'd0, DR_MAX}) ? DR_MAX : dr_full[13:0];
+              dneg <= e_c0[12];
+              dq   <= 5'd0;
+            end
+            P_DIV:
+              if (dr >= {6'd0, step} && dq != 5'd31) begin
+                dr <= dr - {6'd0, step};
+                dq <= dq + 5'd1;
+              end else begin
+                tri_i  <= 2'd0;
+                single <= 1'b0;
+                if (k != 2'd2) k <= k + 2'd1;
+                else begin macc <= 22'sd0;  mi <= 4'd8; end   // refc's product starts here
+              end
+            default: ;
+          endcase
+
+        S_BRANCH:
+          case (ph)
+            P_WAIT:
+              if (cnt_done) begin
+                // the first code sets both ends; a code above hi (below lo) gives the step to it
+                // from hi (from it to lo)
+                if (lo == hi) begin
+                  e_lo <= c_sat;  e_hi <= c_sat;
+                end else if (cur == hi) begin
+                  bd[3*cur +: 3] <= step3(c_sat, e_hi);  e_hi <= c_sat;
+                end else begin
+                  bd[3*(cur + 4'd1) +: 3] <= step3(e_lo, c_sat);  e_lo <= c_sat;
+                end
+                dn[cur] <= cnt_valid;
+                si <= {1'b0, lo};  sr <= 7'sd0;  rlen <= 5'd0;  lex <= 1'b0;  pv <= 1'b0;
+                need_up <= 1'b0;  need_dn <= 1'b0;
+                tl <= 5'd0;
+              end
+            P_SCAN: begin
+              if (b_found) begin
+                branched <= 1'b1;  single <= 1'b1;  tri_i <= 2'd0;
+              end else if (b_end) begin                   // no bounded run yet
+                if (rlen >= 5'd2 && b_lbound) need_up <= 1'b1;
+              end else if (s_ext) begin
+                rlen <= rlen + 5'd1;  rmin <= smin;  rmax <= smax;  si <= si + 5'd1;
+                sr <= sr + 7'($signed(nstep));
+                pc <= sc;  pv <= sv;
+              end else begin
+                // A new run: the codes of the last stretch of equal counts join it when they lie
+                // within 1 of this code (a pulled code at the run's edge must not split the run).
+                if (sv && tl != 5'd0 && ((sx(sc) == sx(tv) + 8'sd1) || (sx(sc) + 8'sd1 == sx(tv)))) begin
+                  rs <= 4'(si - tl);  rmin <= smin_t;  rmax <= smax_t;  rlen <= tl + 5'd1;
+                  lex <= tbx;  lv <= tbv;  lc <= tb;
+                end else begin
+                  rs <= si[3:0];  rmin <= sc;  rmax <= sc;  rlen <= sv ? 5'd1 : 5'd0;
+                  lex <= (si != {1'b0, lo});  lv <= pv;  lc <= pc;
+                end
+                if (rlen >= 5'd2 && !b_lbound && s_rmiss) need_dn <= 1'b1;
+                pc <= sc;  pv <= sv;  si <= si + 5'd1;
+                sr <= sr + 7'($signed(nstep));
+              end
+              // the stretch of equal counts that ends at si
+              if (si <= {1'b0, hi}) begin
+                if (sv && pv && sc == pc && si != {1'b0, lo}) tl <= tl + 5'd1;
+                else begin
+                  tl <= sv ? 5'd1 : 5'd0;  tv <= sc;  tb <= pc;  tbv <= pv;  tbx <= (si != {1'b0, lo});
+                end
+              end
+            end
+            P_NEXT:
+              if (!(hi == 4'd15 && lo == 4'd0)) begin
+                // alternate sides, unless a run open on one side calls for that side
+                if (hi == 4'd15 || (lo != 4'd0 && (need_dn || (!need_up && !side)))) begin
+                  cur <= lo - 4'd1;  lo <= lo - 4'd1;
+                end else begin
+                  cur <= hi + 4'd1;  hi <= hi + 4'd1;
+                end
+                side <= ~side;
+              end
+            default: ;
+          endcase
+
+        S_CAL:
+          case (ph)
+            P_INIT:
+              if (!(branched && band == br_band)) begin
+                lo   <= (seed < (branched ? 4'd2 : 4'd4)) ? 4'd0 : seed - (branched ? 4'd2 : 4'd4);
+                hi   <= (seed > (branched ? 4'd13 : 4'd11)) ? 4'd15 : seed + (branched ? 4'd2 : 4'd4);
+                cur  <= (seed < (branched ? 4'd2 : 4'd4)) ? 4'd0 : seed - (branched ? 4'd2 : 4'd4);
+                dn   <= 16'd0;  okm <= 16'd0;
+              end
+            P_NEXT:
+              if (cur > hi || (cur == 4'd15 && dn[15])) begin
+                si <= {1'b0, lo};  cl <= 5'd0;  bl <= 5'd0;  bs <= 4'd0;
+              end else if (dn[cur]) begin
+                if (cur == 4'd15) begin si <= {1'b0, lo};  cl <= 5'd0;  bl <= 5'd0; end
+                else cur <= cur + 4'd1;
+              end
+            P_WAIT:
+              if (cnt_done) begin
+                dn[cur]  <= 1'b1;
+                okm[cur] <= cnt_valid && near(cnt_value, {3'd0, refc});
+                // the scan once every code of lo..hi is counted (a widened sweep counts one code)
+                if (cur == 4'd15 || ((dn | (16'd1 << cur)) & cal_mask) == cal_mask) begin
+                  si <= {1'b0, lo};  cl <= 5'd0;  bl <= 5'd0;
+                end else cur <= cur + 4'd1;
+              end
+            P_SCAN:
+              if (si <= {1'b0, hi}) begin                // codes lo..hi
+                if (dn[si[3:0]] && okm[si[3:0]]) begin
+                  cl <= cl + 5'd1;
+                  if (cl == 5'd0) crs <= si[3:0];
+                  if (cl + 5'd1 > bl) begin
+                    bl <= cl + 5'd1;
+                    bs <= (cl == 5'd0) ? si[3:0] : crs;
+                  end
+                end else
+                  cl <= 5'd0;
+                si <= si + 5'd1;
+              end else if (bl == 5'd0) begin
+                if (lo != 4'd0 || hi != 4'd15) begin
+                  lo <= 4'd0;  hi <= 4'd15;  cur <= 4'd0;   // all 16 before failing
+                end
+              end else if (bs == lo && lo != 4'd0) begin
+                lo <= lo - 4'd1;  cur <= lo - 4'd1;        // widen below
+              end else if (bs + 4'(bl - 5'd1) == hi && hi != 4'd15) begin
+                hi <= hi + 4'd1;  cur <= hi + 4'd1;        // widen above
+              end
+            default: ;
+          endcase
+
+        default: ;
+      endcase
     end
 
   // ---- outputs to the analog top, decoded from the state and registered (no glitch reaches it) ----
