@@ -29,24 +29,29 @@ def workdir(name):
     return Path(tempfile.mkdtemp(prefix=name + "_", dir=base))
 
 
-def simulate(cases, wd):
-    """Build the RTL and run the cases in one Icarus process; returns the results in case order."""
+def simulate(cases, wd, extra_sources=(), extra_roots=(), plusargs=(), trace=False):
+    """Build the RTL and run the cases in one Icarus process; returns the results in case order.
+    extra_roots are further top modules among extra_sources (the power bench's port dump)."""
     from cocotb_tools.runner import get_runner
     runner = get_runner("icarus")
     sources = sorted(RTL.glob("*.sv"))
     if not sources or not (RTL / "seed_table.svh").exists():
         raise BenchError("rtl/*.sv or rtl/seed_table.svh missing")
-    runner.build(sources=sources, includes=[RTL], hdl_toplevel="radtank_ctrl", build_dir=wd / "sim",
-                 timescale=("1ps", "1ps"), always=True, log_file=wd / "build.log")
+    build_args = [a for r in extra_roots for a in ("-s", r)]
+    runner.build(sources=sources + list(extra_sources), includes=[RTL], hdl_toplevel="radtank_ctrl",
+                 build_dir=wd / "sim", build_args=build_args, timescale=("1ps", "1ps"), always=True,
+                 log_file=wd / "build.log")
     (wd / "cases.json").write_text(json.dumps(cases, indent=1))
     res = wd / "results.json"
     if res.exists():
         res.unlink()
     env = {"PYTHONPATH": os.pathsep.join([str(ROOT), str(TESTS)]),
            "RT_LOGIC_CASES": str(wd / "cases.json"), "RT_LOGIC_RESULTS": str(res)}
+    if trace:
+        env["RT_LOGIC_TRACE"] = "1"
     runner.test(test_module="test_ctrl", hdl_toplevel="radtank_ctrl", test_dir=TESTS,
                 build_dir=wd / "sim", extra_env=env, results_xml=str(wd / "results.xml"),
-                seed=1, log_file=wd / "sim.log")
+                seed=1, plusargs=list(plusargs), log_file=wd / "sim.log")
     if not res.exists():
         raise BenchError(f"the simulation wrote no results (see {wd / 'sim.log'})")
     out = json.loads(res.read_text())

@@ -57,7 +57,7 @@ module rt_fbcount (
   // The window's registers change only while a window runs, at its start and on the cycle after
   // its done: idle (standby, the wake's wait, the calibrations' scans) their clock is gated.
   logic gclk;
-  rt_cg u_cg (.clk(clk), .rst_n(rst_n), .en(start || done || busy), .gclk(gclk));
+  rt_cg u_cg (.clk(clk), .en(start || done || busy), .gclk(gclk));
 
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin

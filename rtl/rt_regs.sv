@@ -86,9 +86,9 @@ module rt_regs (
   // Clock gates (Radtank architecture, section Logic, "Size"): each group of registers below sees a
   // clock edge only on a cycle that can change it.
   logic gclk_h, gclk_w, gclk_hold;
-  rt_cg u_cg_h    (.clk(clk), .rst_n(rst_n), .en(reg_we || restart || lol_clr || load), .gclk(gclk_h));
-  rt_cg u_cg_w    (.clk(clk), .rst_n(rst_n), .en(load), .gclk(gclk_w));
-  rt_cg u_cg_hold (.clk(clk), .rst_n(rst_n), .en(we_t || we_p || ht_put || hp_put), .gclk(gclk_hold));
+  rt_cg u_cg_h    (.clk(clk), .en(reg_we || restart || lol_clr || load), .gclk(gclk_h));
+  rt_cg u_cg_w    (.clk(clk), .en(load), .gclk(gclk_w));
+  rt_cg u_cg_hold (.clk(clk), .en(we_t || we_p || ht_put || hp_put), .gclk(gclk_hold));
 
   // Host registers: a write, and the pulses and flags that a write sets, clear on the next edge.
   always_ff @(posedge gclk_h or negedge rst_n)
@@ -157,23 +157,16 @@ module rt_regs (
       if (we_p) begin hp_v <= 1'b1;  hp_r <= run;  hp_i <= sidx;  hp_d <= reg_wdata[1:0]; end
     end
 
-  // Each entry has its own clock gate, open on the cycle its held write goes in: an entry's
-  // flip-flops see a clock edge only when written, and take the hold's value with no data mux.
-  for (genvar b = 0; b < 32; b++) begin : g_entry
-    logic       gck_t, gck_p;
-    logic [3:0] e_trim;
-    logic [1:0] e_pump;
-    rt_cg u_cg_t (.clk(clk), .rst_n(rst_n), .en(ht_put && ht_i == 5'(b)), .gclk(gck_t));
-    rt_cg u_cg_p (.clk(clk), .rst_n(rst_n), .en(hp_put && hp_i == 5'(b)), .gclk(gck_p));
-    always_ff @(posedge gck_t or negedge rst_n)
-      if (!rst_n) e_trim <= SEED_TRIM_RESET[4*b +: 4];
-      else        e_trim <= ht_d;
-    always_ff @(posedge gck_p or negedge rst_n)
-      if (!rst_n) e_pump <= SEED_PUMP_RESET[2*b +: 2];
-      else        e_pump <= hp_d;
-    assign t_trim[4*b +: 4] = e_trim;
-    assign t_pump[2*b +: 2] = e_pump;
-  end
+  // The tables on the hold's clock: an entry is written only on a cycle that the hold's gate opens.
+  always_ff @(posedge gclk_hold or negedge rst_n)
+    if (!rst_n) begin
+      t_trim <= SEED_TRIM_RESET;
+      t_pump <= SEED_PUMP_RESET;
+    end else
+      for (int b = 0; b < 32; b++) begin
+        if (ht_put && ht_i == 5'(b)) t_trim[4*b +: 4] <= ht_d;
+        if (hp_put && hp_i == 5'(b)) t_pump[2*b +: 2] <= hp_d;
+      end
 
   assign seed_trim = t_trim[4*band +: 4];
   assign seed_pump = t_pump[2*band +: 2];

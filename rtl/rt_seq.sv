@@ -266,8 +266,8 @@ module rt_seq (
   logic en_dp, en_seq, gclk_dp, gclk_seq;
   assign en_dp  = (st == S_PREP) || (st == S_SEARCH) || (st == S_BRANCH) || (st == S_CAL) || (mi != 4'd0);
   assign en_seq = !(st == S_STBY && stby && !stby_a) || lol_clr;
-  rt_cg u_cg_dp  (.clk(clk), .rst_n(rst_n), .en(en_dp),  .gclk(gclk_dp));
-  rt_cg u_cg_seq (.clk(clk), .rst_n(rst_n), .en(en_seq), .gclk(gclk_seq));
+  rt_cg u_cg_dp  (.clk(clk), .en(en_dp),  .gclk(gclk_dp));
+  rt_cg u_cg_seq (.clk(clk), .en(en_seq), .gclk(gclk_seq));
 
   // ---- the state machine ------------------------------------------------------------------------------
   always_ff @(posedge gclk_seq or negedge rst_n)

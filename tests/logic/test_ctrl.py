@@ -7,6 +7,7 @@ import os
 import traceback
 
 import cocotb
+from cocotb.utils import get_sim_time
 
 from model.loop import Analog
 from model.params import Params
@@ -985,7 +986,42 @@ async def wkoff(dut, case, p, s):
     return lp
 
 
-KINDS = dict(held_write=held_write, wkcal_fail=wkcal_fail, wkcal_cut=wkcal_cut, wkoff=wkoff, ref_step=ref_step, cmp_stuck=cmp_stuck, readback=readback, wake_railed=wake_railed, centring=centring, band_pick=band_pick, gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
+async def power(dut, case, p, s):
+    """A cold start, a locked interval, standby and the wake, each mode's bounds in sim time (ps):
+    the logic's power bench reads the switching between them (Radtank architecture, section Logic,
+    "Size")."""
+    fref = s["fref"]
+    p = placed_params(p, fref, s.get("target", "as_is"))
+    await reset(dut)
+    lp = new_loop(dut, case, p, fref, s.get("seed", 1))
+    marks = {}
+    now = lambda: get_sim_time(unit="ps")
+    dut.rst_n.value = 1
+    marks["cold"] = [now()]
+    t = await lp.run(lp.time_us() + 60, until=lambda l: l.out["locked"])
+    if not case.check(t is not None, "no lock"):
+        return lp
+    marks["cold"].append(now())
+    marks["lock"] = [now()]
+    await lp.run(lp.time_us() + s["lock_us"])
+    marks["lock"].append(now())
+    case.check(lp.out["locked"] == 1, "locked fell in the locked interval")
+    lp.set_pin("stby", 1)
+    await lp.run(lp.time_us() + 1.0)                # the sequence into standby, then standby itself
+    marks["stby"] = [now()]
+    await lp.run(lp.time_us() + s["stby_us"])
+    marks["stby"].append(now())
+    case.check(STATES[lp.state] == "STBY", "not in standby")
+    lp.set_pin("stby", 0)
+    marks["wake"] = [now()]
+    t = await lp.run(lp.time_us() + 20, until=lambda l: l.out["locked"])
+    marks["wake"].append(now())
+    case.check(t is not None, "no lock after the wake")
+    case.info["marks_ps"] = marks
+    return lp
+
+
+KINDS = dict(power=power, held_write=held_write, wkcal_fail=wkcal_fail, wkcal_cut=wkcal_cut, wkoff=wkoff, ref_step=ref_step, cmp_stuck=cmp_stuck, readback=readback, wake_railed=wake_railed, centring=centring, band_pick=band_pick, gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
              stby_hold=stby_hold, railed=railed, regs=regs)
 
 
