@@ -7,7 +7,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: netlists signoff check loop swaps sweeps crossings benches model logic flow flow-png seeds layout pex layout-png clean
+.PHONY: netlists layers signoff check loop swaps sweeps crossings benches model logic flow flow-png seeds layout pex layout-png clean
 netlists: $(NETLISTS)
 
 build/%.spice: xschem/%.sch xschem/xschemrc
@@ -45,8 +45,16 @@ layout-png: build/layout/ilfd_core.gds
 # Every configuration in signoff/ (the locked limits files are included by them, not run alone).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The tests (CI's check): signoff run, whole, on each configuration; then the pending list.
-check: netlists layout pex
+# The layers (Radtank design review, T14): model/ holds the loop model's equations and imports nothing
+# from benches/, which holds the benches, the fit and the model bench that run them. Every model module
+# must import with benches/ unimportable, and no line of model/ may import it.
+layers:
+	@if grep -rn "from benches\|import benches" model/; then echo "layers: model/ imports benches/"; exit 1; fi
+	@python3 -c "import sys, pkgutil, importlib; sys.modules['benches'] = None; [importlib.import_module('model.' + m.name) for m in pkgutil.iter_modules(['model'])]"
+
+# The tests (CI's check): the layers, then signoff run, whole, on each configuration; then the pending
+# list.
+check: layers netlists layout pex
 	@rc=0; for c in $(CONFIGS); do \
 	  start=$$(date +%s); echo "== signoff run $$c"; \
 	  signoff run $$c || rc=1; \
@@ -86,7 +94,7 @@ flow-png:
 	$(PYTHON_EXE) -m scripts.flow_png build/flow/results/ihp-sg13g2/radtank_ctrl/base/6_final.gds doc/flow_layout.png
 
 # The seed table (rtl/seed_table.svh, generated) from the fitted parameters of the three corners in
-# tests/cases/params_*.json; those are written by hand with `python3 -m model.fit --corner C --out ...`.
+# tests/cases/params_*.json; those are written by hand with `python3 -m benches.fit --corner C --out ...`.
 seeds:
 	python3 -m scripts.seeds
 

@@ -5,8 +5,6 @@
 from pathlib import Path
 import re
 import subprocess
-import sys
-import time
 
 from benches import record
 
@@ -76,7 +74,6 @@ def sta(corner):
 
 
 def main():
-    started, made_at = time.time(), record.commit()
     run = subprocess.run([str(ROOT / "flow" / "run.sh")], cwd=ROOT, timeout=3600)
     if run.returncode != 0:
         raise FlowError(f"flow/run.sh exited with {run.returncode}")
@@ -94,12 +91,8 @@ def main():
     print(f"cell_area_um2 = {typ['cell_area_um2']:.1f}")
     print(f"core_area_um2 = {typ['core_area_um2']:.1f}")
     print(f"power_mw = {typ['power_mw']:.4f}")
-    record.write("flow", "flow", started, made_at, record.folder("flow"))
+    return dict(name="flow", bench="flow", where=record.folder("flow"))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (FlowError, subprocess.TimeoutExpired, OSError, ValueError) as e:
-        print(f"flow bench: {e}", file=sys.stderr)
-        sys.exit(1)
+    record.main(main, "flow bench", (FlowError, subprocess.TimeoutExpired, OSError, ValueError))

@@ -16,7 +16,7 @@ import sys
 
 import numpy as np
 
-from benches import blocks, rtsim
+from benches import blocks, record, rtsim
 
 DECK = (rtsim.ROOT / "benches" / "hold.sp").read_text()
 OUT  = "hold_droop.txt"
@@ -122,12 +122,13 @@ def long_run(pool, corner):
     return rows
 
 
-if __name__ == "__main__":
+def main():
+    """The long run by hand (no run record)."""
     if sys.argv[1:] != ["long"]:
         raise SystemExit("usage: python3 -m benches.hold long")
-    try:
-        c = rtsim.Corner(os.environ.get("RT_CORNER", "ss"))
-        long_run(blocks.Pool(c), c)
-    except rtsim.SimError as e:
-        print(f"hold long run failed: {e}", file=sys.stderr)
-        sys.exit(1)
+    c = rtsim.Corner(os.environ.get("RT_CORNER", "ss"))
+    long_run(blocks.Pool(c), c)
+
+
+if __name__ == "__main__":
+    record.main(main, "hold long run failed", (rtsim.SimError,), record=False)

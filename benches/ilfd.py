@@ -4,8 +4,6 @@
 # Usage: python3 -m benches.ilfd
 import itertools
 import math
-import sys
-import time
 
 import numpy as np
 
@@ -334,7 +332,6 @@ def evaluate(bands, lr, measured, swing):
 
 
 def main():
-    started, made_at = time.time(), record.commit()
     corner = rtsim.Corner()
     pool = blocks.Pool(corner)
     for cell in ("vco_core", "cml_buf", "ilfd_core", "cml_latch", "bias"):
@@ -400,13 +397,9 @@ def main():
     print(f"ilfd_fit_err_pct = {fr_err:.4f}")
     print(f"edges_measured = {sum(measured.values())}")
     print(f"ilfd_runs = {dv.runs}")
-    record.write("ilfd", "ilfd", started, made_at, corner.dir, corner=corner.name,
-                 by_hand=f"RT_CORNER={corner.name} python3 -m benches.ilfd")
+    return dict(name="ilfd", bench="ilfd", where=corner.dir, corner=corner.name,
+                by_hand=f"RT_CORNER={corner.name} python3 -m benches.ilfd")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (rtsim.SimError, KeyError, ValueError) as e:
-        print(f"ilfd bench: {e}", file=sys.stderr)
-        sys.exit(1)
+    record.main(main, "ilfd bench", (rtsim.SimError, KeyError, ValueError))

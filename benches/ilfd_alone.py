@@ -2,8 +2,6 @@
 # ilfd_alone.py: divider core alone, drawn, over the output range
 # =====================================================================================================
 # Usage: python3 -m benches.ilfd_alone
-import sys
-import time
 
 from benches import blocks, record, rtsim
 from benches.ilfd import RES, Divider, bias_point, calibrate, free_running, lock_ranges
@@ -19,7 +17,6 @@ F_IN  = [7.60e9 + 50e6 * k for k in range(7)]    # 7.60 to 7.90 GHz of input
 
 
 def main():
-    started, made_at = time.time(), record.commit()
     corner = rtsim.Corner()
     if ".subckt ilfd_core " not in corner.cells:
         raise rtsim.SimError("ilfd_core is not in the netlist")
@@ -86,13 +83,9 @@ def main():
     print(f"ilfd_fit_err_pct = {fr_err:.4f}")
     print(f"edges_measured = {sum(measured.values())}")
     print(f"ilfd_runs = {dv.runs}")
-    record.write("ilfd_alone", "ilfd_alone", started, made_at, corner.dir, corner=corner.name,
-                 by_hand=f"RT_CORNER={corner.name} python3 -m benches.ilfd_alone")
+    return dict(name="ilfd_alone", bench="ilfd_alone", where=corner.dir, corner=corner.name,
+                by_hand=f"RT_CORNER={corner.name} python3 -m benches.ilfd_alone")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (rtsim.SimError, KeyError, ValueError) as e:
-        print(f"ilfd_alone bench: {e}", file=sys.stderr)
-        sys.exit(1)
+    record.main(main, "ilfd_alone bench", (rtsim.SimError, KeyError, ValueError))

@@ -5,9 +5,7 @@
 import json
 import os
 from pathlib import Path
-import sys
 import tempfile
-import time
 
 from benches import record
 
@@ -76,7 +74,6 @@ def coldstart(params, refs=REFS, targets=("middle", "boundary"), seed_offs=(0, 2
 
 
 def main():
-    started, made_at = time.time(), record.commit()
     cases = json.loads(CASES.read_text())
     for c in cases:
         c["params"] = str(ROOT / c["params"])
@@ -98,12 +95,8 @@ def main():
         failed += not r["ok"]
     print(f"failures = {failed}")
     print(f"cases = {len(out)}")
-    record.write("logic", "logic", started, made_at, record.folder("logic"))
+    return dict(name="logic", bench="logic", where=record.folder("logic"))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, OSError, ValueError, KeyError) as e:
-        print(f"logic bench: {e}", file=sys.stderr)
-        sys.exit(1)
+    record.main(main, "logic bench", (BenchError, OSError, ValueError, KeyError))

@@ -302,7 +302,7 @@ def wake(pool, corner, ps, tag, both=True):
     if both:
         c0, c1 = rc[0][2], rc[1][2]
         lo, hi = max(c0, c1) - T_ILFD, min(c0, c1) + T_ILFD
-        from model.bench import wake_phases
+        from model.rows import wake_phases
         sweep = wake_phases(corner.name)
         figs.update({"wake_e1_ps": c1 * 1e12, "wake_err_ps": max(abs(c0), abs(c1)) * 1e12,
                      "wake_err_lo_ps": lo * 1e12, "wake_err_hi_ps": hi * 1e12,
@@ -470,23 +470,22 @@ def write_csv(path, tf, err, vc):
 
 def fit(pool, corner):
     """The corner's Params from fresh block runs (the model's fit, the parts the loop needs)."""
-    from model import fit as mfit
-    return mfit.fit_corner(pool, corner, parts="loop")
+    from benches.fit import fit_corner
+    return fit_corner(pool, corner, parts="loop")
 
 
 def main(mode):
     if mode not in ("model", "loop", "full", "wpol"):
         raise SystemExit(f"usage: python3 -m benches.loop model|loop|full|wpol (not {mode!r})")
     started = time.time()
-    made_at = record.commit()
     corner = rtsim.Corner()
     pool = blocks.Pool(corner)
+    run = dict(where=corner.dir, corner=corner.name,
+               by_hand=f"RT_CORNER={corner.name} python3 -m benches.loop {mode}")
     if mode == "model":
-        from model import bench
-        bench.main(corner, pool)
-        record.write("model", "model", started, made_at, corner.dir, corner=corner.name,
-                     by_hand=f"RT_CORNER={corner.name} python3 -m benches.loop model")
-        return
+        from benches import model_bench
+        model_bench.main(corner, pool)
+        return dict(run, name="model", bench="model")
     p = fit(pool, corner)
     ps = presets(p)
     ps["lpf_nodes"] = lpf_internal_nodes(corner.cells)
@@ -518,13 +517,9 @@ def main(mode):
     sys.stdout.write(text)
     sys.stdout.flush()
     bench = {"loop": "loop", "full": "loop_full", "wpol": "loop (wpol design check)"}[mode]
-    record.write(mode, bench, started, made_at, corner.dir, corner=corner.name,
-                 by_hand=f"RT_CORNER={corner.name} python3 -m benches.loop {mode}")
+    return dict(run, name=mode, bench=bench)
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1] if len(sys.argv) > 1 else "")
-    except (rtsim.SimError, ValueError, KeyError, StopIteration, IndexError) as e:
-        print(f"loop bench failed: {e}", file=sys.stderr)
-        sys.exit(1)
+    record.main(lambda: main(sys.argv[1] if len(sys.argv) > 1 else ""), "loop bench failed",
+                (rtsim.SimError, ValueError, KeyError, StopIteration, IndexError))

@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from benches import blocks, rtsim
+from benches import blocks, fit, rtsim
 
 STEPS  = 200                # steps a cycle for jitter (Radtank architecture, "Benches and figures")
 KICK_Q = 10e-15             # C a kick: 2 to 3 % of the tank's charge swing (about 0.4 pC a side), so
@@ -187,9 +187,8 @@ def device_totals(vecs, index, flicker):
 
 def cp_noise_run(pool, corner, code, vctrl):
     """Output current noise of the pump into vctrl (held at its lock value), single-sided A^2/Hz."""
-    from model import fit as mfit
     vdd = corner.vdd
-    body = mfit.cp_deck(vdd, code, f"dc {vdd}", "dc 0", f"dc {vdd}", "dc 0", vdd, 0)
+    body = fit.cp_deck(vdd, code, f"dc {vdd}", "dc 0", f"dc {vdd}", "dc 0", vdd, 0)
     body = body.replace(f"vvc vctrl 0 dc {vdd/2}", f"vvc vctrl 0 dc {vctrl:.5f} ac 1")
     body += f"""hout out 0 vvc 1
 .control

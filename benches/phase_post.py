@@ -2,10 +2,9 @@
 # phase_post.py: phase-error figures of the behavioural loop bench
 # =====================================================================================================
 import os
-import sys
 from pathlib import Path
 
-from benches import phase
+from benches import phase, record
 
 
 def main():
@@ -22,8 +21,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ValueError as e:
-        print(f"phase_post (bench loop_behav): {e}", file=sys.stderr)
-        sys.exit(1)
+    record.main(main, "phase_post (bench loop_behav)", (ValueError,), record=False)

@@ -3,7 +3,8 @@
 # =====================================================================================================
 # One line in NAME_run.txt: what ran the bench (signoff, or a designer by hand), the commit, the bench's
 # CPU (its own and its finished child processes', user + system) and its wall time. The CI times
-# document reads these records, and the plots name the run from them.
+# document reads these records, and the plots name the run from them. main() is every bench's tail:
+# it runs the bench, writes its record, and turns a failure into a line on stderr and exit 1.
 import os
 import subprocess
 import sys
@@ -49,3 +50,19 @@ def write(name, bench, started, made_at, where, corner=None, by_hand=None):
     (Path(where) / f"{name}_run.txt").write_text(line + "\n")
     print(line, file=sys.stderr)
     return line
+
+
+def main(run, label, errors, record=True):
+    """The tail of every bench run as `python3 -m benches.X`: note the start and the commit, call run(),
+    and write the run record where run() says (it returns write()'s name, bench, where and, for a corner
+    bench, corner and by_hand, as a dict). On one of `errors` (a tuple of exception classes) print
+    `LABEL: error` on stderr and exit 1, with no record. With record False (a run by hand that leaves no
+    record, a post script) the commit is not read and run()'s value is not used."""
+    try:
+        started, made_at = time.time(), commit() if record else None
+        where = run()
+        if record:
+            write(started=started, made_at=made_at, **where)
+    except errors as e:
+        print(f"{label}: {e}", file=sys.stderr)
+        sys.exit(1)

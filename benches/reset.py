@@ -6,9 +6,7 @@ import os
 from pathlib import Path
 import re
 import subprocess
-import sys
 import tempfile
-import time
 
 from benches import record
 
@@ -16,7 +14,6 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def main():
-    started, made_at = time.time(), record.commit()
     base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "reset"))
     base.mkdir(parents=True, exist_ok=True)
     wd = Path(tempfile.mkdtemp(prefix="reset_", dir=base))
@@ -37,12 +34,8 @@ def main():
         print(f"# unknown: {u}")
     print(f"# checks: {checks.group(1)}")
     print(f"unknown_outputs = {len(unknown)}")
-    record.write("reset", "reset", started, made_at, base)
+    return dict(name="reset", bench="reset", where=base)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (subprocess.CalledProcessError, subprocess.TimeoutExpired, OSError) as e:
-        print(f"reset bench: {e}", file=sys.stderr)
-        sys.exit(1)
+    record.main(main, "reset bench", (subprocess.CalledProcessError, subprocess.TimeoutExpired, OSError))

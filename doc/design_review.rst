@@ -156,7 +156,7 @@ datasheet's.
      - Every table stopped at the pump window, but every large transient leaves it (the ff loop failed there).
      - high
      - Oscillator and pump tables from 0 V to vdd with both pump currents; runs print ``vctrl_min_v`` and ``vctrl_max_v``.
-     - the model's fit (model/fit.py) and run 1's behavioural oscillator over 0..vdd; ``loop`` and ``loop_full`` print the vctrl extremes
+     - the model's fit (benches/fit.py) and run 1's behavioural oscillator over 0..vdd; ``loop`` and ``loop_full`` print the vctrl extremes
      - met: printed in CI-6
    * - R3
      - Ten transistor cycles can't show a wrong model: C1 halved or loop gain × 0.8 stay within 20%.
@@ -277,9 +277,9 @@ built, with the issue's part that builds them.
    * - T14
      - The model and the benches import each other.
      - low
-     - Not built here: the issue on the lean controller, part 4.
-     - —
-     - not built
+     - model/ holds the loop model's equations alone (loop, gain with the linear loop, rows, noise, params) and imports nothing from benches/; the fit and the model bench moved to benches/fit.py and benches/model_bench.py, the relock plot to scripts/relock_plot.py; every bench ends in one shared tail (benches.record.main) that writes its run record and exits 1 on failure (the issue on the lean controller, part 4).
+     - ``make layers``, the first step of ``make check``: fails when a line of model/ imports benches/ or a model module does not import with benches/ unimportable
+     - built, not yet in a CI run: make layers passed by hand; the model bench at tt (peaking 0.868 dB, bandwidth 3.66 / 8.25 MHz, relock 0.578 µs, jitter 0.727 ps, cold start 36.49 µs), the logic bench (0 / 33) and the reset test (0 unknown) gave their figures again, by hand outside signoff (Radtank design notes, "Layers: the model and the benches")
    * - T15
      - DR-O2's 100-seed histogram, DR-L2's 20 seeds at ss, DR-O5's two starts and DR-L5's fb-stopped deck were never run.
      - medium

@@ -1,11 +1,12 @@
 # =====================================================================================================
-# gain.py: pump code of each band from the loop gain
+# gain.py: the linear loop, and the pump code of each band from its gain
 # =====================================================================================================
 import math
 from pathlib import Path
 
 import numpy as np
 
+from model.loop import N
 from model.params import Params
 
 KVCO_NOM           = 110e6   # Hz/V
@@ -15,6 +16,37 @@ GAIN_MIN, GAIN_MAX = 0.85, 1.4
 VWIN               = 0.30
 NWIN               = 13      # points over the window at which the ratio is judged
 CASES              = Path(__file__).resolve().parent.parent / "tests" / "cases"
+FGRID              = np.logspace(4, 9, 1500)   # the linear loop's frequency grid, 10 kHz .. 1 GHz
+
+
+def z_filter(p, s):
+    cs = p.c1 * p.c2 / (p.c1 + p.c2)
+    return (1 + s * p.r * p.c1) / (s * (p.c1 + p.c2) * (1 + s * p.r * cs))
+
+
+def open_loop(p, icp, kvco, f):
+    s = 2j * math.pi * np.asarray(f)
+    return icp * kvco * z_filter(p, s) / (N * s)
+
+
+def peaking_and_fc(p, icp, kvco):
+    g = open_loop(p, icp, kvco, FGRID)
+    h = np.abs(g / (1 + g))
+    k = int(np.argmax(h))
+    lo, hi = FGRID[max(k - 1, 0)], FGRID[min(k + 1, len(FGRID) - 1)]
+    ff = np.linspace(lo, hi, 200)
+    gg = open_loop(p, icp, kvco, ff)
+    pk = 20 * math.log10(float(np.max(np.abs(gg / (1 + gg)))))
+    mag = np.abs(g)
+    below = np.nonzero(mag < 1)[0]
+    if len(below) == 0:                  # |G| >= 1 to the grid's top: fc at or above 1 GHz
+        return pk, float(FGRID[-1])
+    j = int(below[0])
+    if j == 0:                           # |G| < 1 from the grid's bottom: fc below 10 kHz
+        return pk, float(FGRID[0])
+    fc = float(np.exp(np.interp(0.0, [math.log(mag[j]), math.log(mag[j - 1])],
+                                [math.log(FGRID[j]), math.log(FGRID[j - 1])])))
+    return pk, fc
 
 
 def window(p):
@@ -37,7 +69,6 @@ def ratios(ps, band, code):
 
 def choose_pump_codes(params_by_corner):
     """The pump code (0..3) of each of the 32 bands for the given corners' Params."""
-    from model.bench import peaking_and_fc
     ps = list(params_by_corner.values()) if isinstance(params_by_corner, dict) else list(params_by_corner)
     mid = math.sqrt(GAIN_MIN * GAIN_MAX)
     codes = []

@@ -5,6 +5,9 @@ import math
 
 import numpy as np
 
+from model import gain
+from model.loop import N
+
 KNOT       = 4e-9
 SKIP       = 4              # cycles after a kick left out of the fit (benches.noise SPACE is 9): 7
                             # of 12 before; at 9 and 10 a space, 4 gave the least scatter of 4 to 8
@@ -108,13 +111,11 @@ def vco_phase_noise(core, c, theta, f):
 
 def shape(p, band, vctrl, fref, f, sources):
     """Each source's S_phi at the output (rad^2/Hz) over f through the fitted loop."""
-    from model import bench, gain
     icp = gain.icp(p, p.pump_code[band], vctrl)
     kv = p.kvco(band, vctrl)
-    G = bench.open_loop(p, icp, kv, f)
+    G = gain.open_loop(p, icp, kv, f)
     H2 = np.abs(G / (1 + G)) ** 2
     E2 = np.abs(1 / (1 + G)) ** 2
-    N = bench.N
     fvco = N * fref
     d = p.t_reset * fref
     out = {}

@@ -5,8 +5,8 @@
 # Adds wake_err_s = [error at offset 0, error at offset T_ILFD/2] (seconds) at wake code 8 to
 # tests/cases/params_CORNER.json, from the loop bench's figures of that corner (wake8_e0_ps,
 # wake8_e1_ps in loop_figures.txt, the run named by loop_run.txt beside it): the sawtooth's two points
-# that the logic bench's wake calibration starts from. The rest of each file is model.fit's and is left
-# as it is; its notes gain a line naming the run.
+# that the logic bench's wake calibration starts from. The rest of each file is the fit's (benches.fit)
+# and is left as it is; its notes gain a line naming the run.
 import argparse
 import json
 from pathlib import Path

@@ -1,6 +1,7 @@
 # =====================================================================================================
 # fit.py: loop model parameters fitted from block runs
 # =====================================================================================================
+# By hand: python3 -m benches.fit --corner C --out tests/cases/params_C.json (the benches call fit_corner)
 import math
 import os
 import sys
@@ -8,7 +9,8 @@ import time
 
 import numpy as np
 
-from benches import blocks, rtsim
+from benches import blocks, record, rtsim
+from model import gain
 from model.params import Params
 
 NGRID      = 49                    # vctrl grid of every table: 0 .. vdd in 48 steps (Kvco from its segments)
@@ -543,7 +545,6 @@ def fit_corner(pool, corner, parts="all"):
                t_reset=t_reset, t_latency=t_latency, t_startup=t_startup, leak=leak, r_pre=r_pre,
                q_reset=w["q_reset"],
                notes=notes)
-    from model import gain
     p.pump_code = gain.codes_for(p)
     return p
 
@@ -564,15 +565,11 @@ def main(argv):
     dirty = [ln for ln in subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                                          capture_output=True, text=True, cwd=rtsim.ROOT).stdout.splitlines()
              if not ln[3:].startswith("tests/cases/params_")]      # the fits' own outputs don't count
-    p.notes["made_by"] = (f"python3 -m model.fit --corner {a.corner} --out {a.out} (hand corner from build/ "
+    p.notes["made_by"] = (f"python3 -m benches.fit --corner {a.corner} --out {a.out} (hand corner from build/ "
                           f"netlists, the drawn ilfd_core from build/layout/ilfd_core_pex.spice), at commit {commit}{' with uncommitted changes' if dirty else ''}")
     p.save(a.out)
     print(f"{a.out}: fit took {p.notes['fit_cpu_s']} CPU-s, {p.notes['fit_wall_s']} s wall")
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except rtsim.SimError as e:
-        print(f"model fit failed: {e}", file=sys.stderr)
-        sys.exit(1)
+    record.main(lambda: main(sys.argv[1:]), "model fit failed", (rtsim.SimError,), record=False)

@@ -38,7 +38,12 @@ $SIGNOFF_HEADER, the leaf cells in $SIGNOFF_NETLIST and its own folder in $SIGNO
 build/, so that a designer can try a block without signoff; only signoff's runs are sign-off runs.
 
 Every simulation is one ngspice process with one thread, in the bench's own folder. A failed run
-raises SimError, which the bench turns into a non-zero exit.
+raises SimError, which the bench turns into a non-zero exit. Every bench run as `python3 -m
+benches.X` ends in the one shared tail, benches.record.main: it notes the start and the commit, runs
+the bench, writes the run record where the bench says (below, "Build, CI and sign-off
+configurations"), and on the bench's own errors prints `BENCH: error` on stderr and exits 1, with no
+record. The hold deck's long run, the fit by hand and the post script phase_post end in the same tail
+without a record.
 
 #### Functions (benches/rtsim.py)
 
@@ -77,11 +82,11 @@ and vco_post.py stops on any line that is not the row's count of finite numbers.
 
 Radtank loop benches: `python3 -m benches.loop MODE`, MODE model | loop | full.
 
-All three fit afresh at the corner they are given (model.fit.fit_corner, from block runs through
+All three fit afresh at the corner they are given (benches.fit.fit_corner, from block runs through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST): nothing is stored between benches.
 
 ```text
-model  the model's figures (model.bench.main).
+model  the model's figures (benches.model_bench.main).
 loop   the specification's two-run form, every corner (Radtank architecture, "Benches and figures"):
        run 1, the settling run: the oscillator and the divider chain behavioural, fitted (the chosen
          band's f(vctrl) over 0..vdd as a PWL table, integrated as the deviation from 32*fref; the
@@ -154,7 +159,7 @@ Figures, phase error = fb edge - reference edge at the PFD's inputs (refb):
                                             at the chosen code
         wake_err_bound_ps                   max(|lo|, |hi|): row wake_phase (at most 300 ps)
         wake_outside_sweep_ps               how far the bound leaves the model's relock sweep at the
-                                            corner (model.bench.WAKE_SWEEP): row wake_in_sweep (0)
+                                            corner (model.rows.WAKE_SWEEP): row wake_in_sweep (0)
   full: lock_wander_ps, lock_offset_ps, phi0_ps, settle_ns, power_mw, vctrl_min_v, vctrl_max_v,
         model_error_pct
   both: band, trim, icp_code, vctrl0_v (the presets)
@@ -636,8 +641,8 @@ kit's rc, then the project's xschem folder for its own cells (PDK_ROOT must be s
 ihp-sg13g2 whatever the shell says).
 
 CI (`.ci/run`) installs what the project uses, builds every netlist from source, then runs the
-README's test command (`make check`: signoff run on each configuration in signoff/, and the pending
-list). Python packages (numpy, matplotlib, spicelib, cocotb) come from requirements.txt; Icarus, the
+README's test command (`make check`: the layers check `make layers`, signoff run on each
+configuration in signoff/, and the pending list). Python packages (numpy, matplotlib, spicelib, cocotb) come from requirements.txt; Icarus, the
 analog tools, Magic, KLayout's Python module ($PYTHON_EXE) and OpenROAD-flow-scripts ($FLOW_HOME) are
 the machine's. SIGNOFF FAIL (or any error) fails CI; SIGNOFF OPEN passes, with every open item
 printed.
@@ -651,7 +656,8 @@ layout/ilfd_core.tcl (`make layout`).
 Every bench leaves a run record in its folder, for the CI times document: one line naming what ran
 it, its CPU (user + system) and, for the command benches, the commit and the wall time.
 - The command benches (ilfd, ilfd_alone, model, loop, loop_full, logic, reset, flow) write
-  NAME_run.txt through benches/record.py (model_run.txt, loop_run.txt, full_run.txt and so on):
+  NAME_run.txt through benches/record.py, at the end of its shared tail record.main (model_run.txt,
+  loop_run.txt, full_run.txt and so on):
   the process's own CPU and its finished children's (the ngspice runs, Icarus, the flow).
 - The plain decks (vco, pfdcp, hold) end their .control section with
   `shell sh $ROOT/benches/ngspice_cpu.sh NAME`, which writes NAME_run.txt with the CPU that the
@@ -686,15 +692,23 @@ PLATFORM_DIR.
 
 ## The loop model
 
-### Model bench (model/bench.py)
+model/ holds the loop model's equations alone: the edge-by-edge loop (model/loop.py), the linear loop
+and the pump codes (model/gain.py), the rows from a corner's parameters (model/rows.py), the jitter
+estimate's equations (model/noise.py) and the parameters (model/params.py). It imports nothing from
+benches/ (Radtank design review, T14; `make layers`, in `make check`, fails otherwise). The fit and
+the model bench, which run ngspice, are in benches/ (benches/fit.py, benches/model_bench.py) and use
+the model; the relock plot is scripts/relock_plot.py.
 
-Radtank bench `model`: the fit at this corner, then the model's rows.
+### Model bench (benches/model_bench.py)
 
-main(corner, pool) fits every parameter afresh (model.fit.fit_corner) and prints, as `name = value`:
+Radtank bench `model` (`python3 -m benches.loop model`): the fit at this corner, then the model's
+rows (model/rows.py).
+
+main(corner, pool) fits every parameter afresh (benches.fit.fit_corner) and prints, as `name = value`:
 
 ```text
   peaking_db         closed-loop peaking, worst over every band and over the pump window (13 points of
-                     0.30 V .. vdd - 0.30 V), from the linear loop
+                     0.30 V .. vdd - 0.30 V), from the linear loop (model.gain.peaking_and_fc)
                          G(s) = Icp Kvco Z(s) / (N s),   Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)),
                          Cs = C1 C2 / (C1 + C2),   H = G / (1 + G),
                      with Icp the mean of the fitted up and down currents of the band's pump code and
@@ -709,9 +723,10 @@ main(corner, pool) fits every parameter afresh (model.fit.fit_corner) and prints
                      lock point) doubled, sign kept (DROOP_MARGIN: the factor covers the deck's rate
                      against a free 100 us run and the mismatch the deck does not sample, not the
                      crossings of process and temperature), the wake phase
-                     swept in 100 ps steps over the corner's WAKE_SWEEP (tt -400 .. +500 ps, ss -100 ..
-                     +900, ff -600 .. +300: the transistor release's bound with 100 ps or more to
-                     spare), at the band and reference of the corner's
+                     swept in 100 ps steps over the corner's WAKE_SWEEP (-300 .. +300 ps at every
+                     corner: the row wake_phase's limit, which the calibrated release is held to;
+                     row wake_in_sweep fails when the loop bench's bound leaves it), at the band and
+                     reference of the corner's
                      lowest loop gain: the restart (restart_time: the controller's wake wait, set from
                      the slow corner's start-up, three clk and two reference periods) plus the
                      settling from the first fb edge until the phase error stays within 10 ps of its
@@ -748,7 +763,7 @@ main(corner, pool) fits every parameter afresh (model.fit.fit_corner) and prints
                      then not printed, and a line on stderr says so
 ```
 
-#### Reference spur and static offset (spur)
+#### Reference spur and static offset (model.rows.spur)
 
 Reference spur (dBc) in lock at vctrl v, and the static offset phi (s, fb - ref).
 
@@ -757,7 +772,7 @@ the wider; the mirror for phi < 0). Its current, up on [0, phi + t_reset], down 
 t_reset] (or the mirror), q_reset at the reset's end and the leakage, has the fundamental I1;
 V1 = I1 |Z(j w_ref)| on vctrl; the sideband is Kvco V1 / (2 fref).
 
-#### Functions (model/bench.py)
+#### Functions (model/rows.py)
 
 `restart_time`: Wake to the first fb edge, at the slowest clk (237.5 MHz / 2): the controller's wake
 wait (as the seed generator sets it from the slow corner's start-up), three clk for the stby
@@ -765,9 +780,11 @@ synchroniser and the state changes, and two reference periods (one clk) from the
 the first fb edge: wrel samples div_rstb on the next ref edge, and the first fb edge answers the ref
 edge after that.
 
-### Model fit (model/fit.py)
+### Model fit (benches/fit.py)
 
-Radtank loop model: every parameter of one corner, fitted from fresh block runs at that corner.
+Radtank loop model: every parameter of one corner, fitted from fresh block runs at that corner. The
+benches call fit_corner; by hand, `python3 -m benches.fit --corner C --out FILE` writes a corner's
+Params (tests/cases/params_C.json), its notes naming the command and the commit.
 
 fit_corner(pool, corner, parts="all") -> Params. Nothing is stored between runs; each part below is
 a short ngspice run of the transistor cells (benches.blocks.Pool: at most 2 at once):
@@ -841,7 +858,7 @@ PFD reset, ILFD free-running, latency; the ILFD's lock edges are run at the one 
 32 x 242.1875 MHz and every code takes the same fractions of twice its free-running frequency
 (marked in notes); start-up and leakage are not run (0).
 
-#### Functions (model/fit.py)
+#### Functions (benches/fit.py)
 
 `fit_oscillator`: Tables fvco[band][k] over vgrid from the sweep's results (full_bands run over
 0..vdd); also the fit's own residuals at vdd/2.
@@ -960,9 +977,14 @@ the R I step of a pulse).
 `_filter_pre`: v1, v2 after dt with vctrl tied to vdd/2 through r_pre, plus a constant current i
 (exact): x = (v2, v1), x' = A x + b, x(t) = x_inf + V exp(L t) V^-1 (x0 - x_inf).
 
-### Pump code of each band (model/gain.py)
+### The linear loop and the pump code of each band (model/gain.py)
 
-Radtank loop model: the pump code of each band, from the fitted loop gain.
+Radtank loop model: the linear loop, and the pump code of each band from the fitted loop gain.
+
+The linear loop: G(s) = Icp Kvco Z(s) / (N s) (open_loop, with the filter's Z(s) from z_filter) on
+FGRID, 1500 points of 10 kHz .. 1 GHz; peaking_and_fc gives the closed loop's peaking (the maximum of
+|G / (1 + G)|, refined on 200 points about the grid's greatest) and the unity-gain frequency (|G| = 1,
+log-linear between grid points; the grid's end where |G| does not cross 1 on it).
 
 Radtank architecture, "Loop": Icp * Kvco within 0.85 to 1.4 times its nominal, Kvco 110 MHz/V times
 Icp 0.6 mA, in every band over the whole pump window (vctrl 0.30 V to vdd - 0.30 V) at every corner.
@@ -1008,7 +1030,7 @@ S_phi(f) = S_phi'(f) / (2 pi f)^2 free-running, single-sided, rad^2/Hz; L(f) = S
 ```
 
 ```text
-Loop (the fitted loop at tt, model.bench.open_loop at the lock point of the mid reference):
+Loop (the fitted loop at tt, model.gain.open_loop at the lock point of the mid reference):
 G = Icp Kvco Z / (N s), H = G / (1 + G);
     oscillator   S_phi,vco / |1 + G|^2                                      (high pass)
     pump         S_i,eff (2 pi / Icp)^2 N^2 |H|^2, S_i,eff = d S_on + (1 - d) S_off,
@@ -1072,7 +1094,7 @@ Adds wake_err_s = [error at offset 0, error at offset T_ILFD/2] at wake code 8 (
 tests/cases/params_<corner>.json from that corner's loop bench figures (wake8_e0_ps, wake8_e1_ps in
 build/signoff/radtank.sim.loop/spec/loop/<corner>/loop_figures.txt, or a signoff run's folder with
 --run), and a line in the file's notes naming the run (loop_run.txt). The logic bench's wake
-calibration starts from them. The rest of each file is model.fit's, unchanged.
+calibration starts from them. The rest of each file is the fit's (benches.fit), unchanged.
 ```
 
 ### Plots
@@ -1095,18 +1117,18 @@ python3 -m scripts.plots [--run OUT] [--commit HASH] [PLOT ...], where OUT is a 
 settle_tt, settle_ss, settle_ff (default all). A plot whose run is missing is not made, and the script
 says so and exits non-zero.
 
-### Relock plot (model/plots.py)
+### Relock plot (scripts/relock_plot.py)
 
 Radtank loop model: the relock plot of the datasheet and design notes (by hand, not in CI).
 
 ```text
-    python3 -m model.plots --corner tt --out doc/relock_model_tt.png
+    python3 -m scripts.relock_plot --corner tt --out doc/relock_model_tt.png
 ```
 
 From the committed fit of the corner (tests/cases/params_<corner>.json): the phase error after wake
 at the corner's lowest loop gain, for every other wake phase the model bench sweeps at that corner, with
-5 nA of hold leakage over 100 us (model.bench.LEAK_RELOCK). That was model.bench.relock's droop until
-relock took the hold bench's measured droop. The plot still draws the former constant, because it
+5 nA of hold leakage over 100 us (model.rows.LEAK_RELOCK). That was relock's droop (model.rows.relock)
+until relock took the hold bench's measured droop. The plot still draws the former constant, because it
 runs no ngspice. The title names the fit's commit.
 
 ### Phase noise plot (scripts/phase_noise_plot.py)

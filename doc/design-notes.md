@@ -713,11 +713,14 @@ than a measured zero; it was not looked into. ilfd_alone CPU: 145-237 s a crossi
 ## Loop model (model/)
 
 The model is `model/loop.py` (the edge-by-edge loop and the logic bench's `Analog` plant), fitted at
-each corner by `model/fit.py` from fresh block runs, with the pump code of each band from
-`model/gain.py` and the model bench's figures from `model/bench.py`. The fitted parameters of each
-corner are written by hand, not in CI, with `python3 -m model.fit --corner C --out
-tests/cases/params_C.json` (a hand corner from the build/ netlists); their `notes` field names the
-command and the commit.
+each corner by `benches/fit.py` from fresh block runs, with the linear loop and the pump code of each
+band from `model/gain.py` and the model's rows from `model/rows.py`, which the model bench
+(`benches/model_bench.py`) prints. The fitted parameters of each corner are written by hand, not in
+CI, with `python3 -m benches.fit --corner C --out tests/cases/params_C.json` (a hand corner from the
+build/ netlists); their `notes` field names the command and the commit. Until the layers were split
+(Radtank design review, T14; section "Layers: the model and the benches" below) the fit and the model
+bench were model/fit.py and model/bench.py: the notes that name `model.fit`, `model.bench` or
+`model.plots` describe runs made with those modules, whose code moved unchanged.
 
 ### How the fit is kept short
 
@@ -782,7 +785,7 @@ excursion past the range (code 11 in every band), and the peaking row is set at 
 error of -300 ps pulls vctrl to 0.03-0.15 V, where Kvco is a few MHz/V. The fix is the oscillator's
 (the varactor's C-V step wider, or its bias moved so that the window sits on the step), outside the
 model; the model and its rows follow it, since the bench fits afresh.
-What the row needs, from the linear loop at each corner's fitted R, C1, C2 (model.bench.peaking_and_fc
+What the row needs, from the linear loop at each corner's fitted R, C1, C2 (model.gain.peaking_and_fc
 with Icp Kvco scaled from its nominal): peaking reaches 1.5 dB at about 0.59x the nominal loop gain at
 tt, 0.42x at ss and 0.82x at ff. With code 11 (755 uA at 0.30 V at ff) the last is a Kvco of at least
 about 72 MHz/V at the window's low end at ff, against the 17-25 MHz/V fitted there.
@@ -1276,7 +1279,7 @@ The wider band spans (higher Kvco) take about 0.2 % off the margin at ss.
 ### How the loop benches run
 
 `python3 -m benches.loop MODE` serves three benches. Every mode fits afresh at its corner
-(`model.fit.fit_corner`, parts "loop": oscillator tables over 0..vdd, pump, filter, PFD reset,
+(`benches.fit.fit_corner`, parts "loop": oscillator tables over 0..vdd, pump, filter, PFD reset,
 divider latency). The presets follow from the fit: the band whose vctrl at 32·fref lies nearest
 vdd/2, vctrl0 on that band's table, the trim code with the most margin in its lock range, the band's
 pump code from the fit's codes (code 3 at every corner in the runs below).
@@ -2012,7 +2015,7 @@ for the lead's list).
 The model's relock no longer assumes 5 nA of either sign. The model bench runs benches/hold.sp itself
 at its corner (benches.hold.droop, one ngspice run) and reads the droop over 100 µs at the deck's
 three lock points. It interpolates that droop at relock's lock point, doubles it and keeps its sign
-(DROOP_MARGIN in model.bench). The margin covers the deck's rate against the free 100 µs run (within
+(DROOP_MARGIN in model.rows). The margin covers the deck's rate against the free 100 µs run (within
 1 mV at ss, 125 °C) and the mismatch that the deck does not sample. It does not cover the crossings:
 ff at 125 °C droops 36 mV at 0.30 V, mostly from the varactors. As information, the bench also
 prints relock from either window threshold (0.35 V, vdd − 0.35 V), the filter drooped to where vwin

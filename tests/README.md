@@ -4,8 +4,8 @@ The tests are the benches in benches/, run by `signoff run` on each configuratio
 (`make check`).
 
 - tests/cases/: test inputs the project writes itself: the logic bench's cases (logic_cases.json),
-  and the fitted parameters of tt, ss and ff (params_*.json, written by `python3 -m model.fit`, each
-  naming the command and commit in its `notes`) from which the seed table is generated and on which
+  and the fitted parameters of tt, ss and ff (params_*.json, written by the fit, now
+  `python3 -m benches.fit`, each naming the command and commit in its `notes`) from which the seed table is generated and on which
   the logic bench runs.
 - tests/logic/: the cocotb tests and harness of the logic bench, and the reset test's bench.
 - tests/faults/: the deliberate test bugs, as patches that a [[fault]] entry applies to a copy:
