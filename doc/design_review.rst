@@ -279,7 +279,7 @@ built, with the issue's part that builds them.
      - low
      - model/ holds the loop model's equations alone (loop, gain with the linear loop, rows, noise, params) and imports nothing from benches/; the fit and the model bench moved to benches/fit.py and benches/model_bench.py, the relock plot to scripts/relock_plot.py; every bench ends in one shared tail (benches.record.main) that writes its run record and exits 1 on failure (the issue on the lean controller, part 4).
      - ``make layers``, the first step of ``make check``: fails when a line of model/ imports benches/ or a model module does not import with benches/ unimportable
-     - built, not yet in a CI run: make layers passed by hand; the model bench at tt (peaking 0.868 dB, bandwidth 3.66 / 8.25 MHz, relock 0.578 µs, jitter 0.727 ps, cold start 36.49 µs), the logic bench (0 / 33) and the reset test (0 unknown) gave their figures again, by hand outside signoff (Radtank design notes, "Layers: the model and the benches")
+     - built, not yet in a CI run: at 54edf1e, by hand outside signoff, make layers passed, and the model bench at tt (peaking 0.868 dB, bandwidth 3.66 / 8.25 MHz, relock 0.578 µs, jitter 0.727 ps, cold start 36.49 µs), the logic bench (0 / 33) and the reset test (0 unknown) gave their figures again (Radtank design notes, "Layers: the model and the benches")
    * - T15
      - DR-O2's 100-seed histogram, DR-L2's 20 seeds at ss, DR-O5's two starts and DR-L5's fb-stopped deck were never run.
      - medium

@@ -2794,3 +2794,49 @@ reference does (within 2.2 ps), and the sampler reads each trial's sign right, d
 at ss. So the loop bench's rule on pass A's two code-8 errors picks the code that the logic's trials
 on these circuits would pick, at each corner. Not run: the trials at the other codes the calibration
 passes through (7 and 6 at ss, 9 at ff), and mismatch samples of the sampler.
+
+## Layers: the model and the benches (Radtank design review, T14)
+
+The model and the benches imported each other: model/fit.py ran block decks through benches.blocks
+and benches.rtsim, model/bench.py ran benches.hold, benches.logic, benches.loop and benches.noise,
+and model/gain.py took peaking_and_fc from model/bench.py, while benches.loop ran model.bench and
+model.fit. Fix: model/ holds the equations alone and imports nothing from benches/.
+
+| was | now |
+|---|---|
+| model/fit.py, `python3 -m model.fit` | benches/fit.py, `python3 -m benches.fit` (code unchanged) |
+| model/bench.py: main, jitter_estimate (they run ngspice) | benches/model_bench.py, run by `python3 -m benches.loop model` as before |
+| model/bench.py: z_filter, open_loop, FGRID, peaking_and_fc | model/gain.py (the linear loop) |
+| model/bench.py: loop_figures, lock_points, trim_for, spur, restart_time, wake_phases, droop_100us, relock and their constants | model/rows.py |
+| model/plots.py, `python3 -m model.plots` | scripts/relock_plot.py, `python3 -m scripts.relock_plot` |
+
+`make layers`, the first step of `make check`, fails when a line of model/ names benches (grep) or a
+model module does not import with benches made unimportable (`sys.modules['benches'] = None`); both
+failures were tried once by hand (a lazy `from benches import rtsim` in model/rows.py, a top-level
+`__import__("benches")` in model/loop.py) and made it exit non-zero. The signoff configurations' bench
+commands did not change.
+
+Every bench run as `python3 -m benches.X` now ends in benches.record.main: the bench's main returns
+where its run record goes, and the helper writes it, or prints the bench's own message (`loop bench
+failed: ...`, `ilfd bench: ...` and so on, as before) and exits 1 with no record. The hold deck's long
+run, the fit by hand and phase_post use it without a record, as they had none. Tried once by hand
+against e911bff's tree: the reset bench with git and iverilog off the PATH prints the same
+`reset bench: [Errno 2] No such file or directory: 'git'` and exits 1; `python3 -m benches.loop
+bogus` the same usage line, exit 1.
+
+Runs at commit 54edf1e, by hand (not sign-off runs), one at a time:
+
+- The moved equations against e911bff's on the committed fits of tt, ss and ff (python3, no ngspice;
+  run on the tree just before the commit, whose model/ is 54edf1e's): loop_figures,
+  choose_pump_codes, spur at every lock point, wake_phases, restart_time, relock from a made-up droop
+  table, noise.shape: the same output to the last digit.
+- `python3 -m benches.reset`: unknown_outputs 0 (405 checks), 0.00 CPU-minutes.
+- `python3 -m benches.logic`: failures 0, cases 33; every case line as an earlier `signoff sim` of the
+  bench (at 60da7ee with uncommitted changes, its record in build/); 2.13 CPU-minutes.
+- `RT_CORNER=tt python3 -m benches.loop model`: peaking_db 0.86761, bandwidth_mhz_min 3.661,
+  bandwidth_mhz_max 8.2538, relock_us 0.57776, spur_dbc -72.919, jitter_ps 0.72746, coldstart_us
+  36.488 (the Radtank datasheet's tt figures); 5.43 CPU-minutes, 3.55 minutes wall. The same figures,
+  every line, as the run before the commit (uncommitted tree on e911bff, 5.17 CPU-minutes).
+
+Not run: the loop benches' loop and full modes, ilfd, ilfd_alone, the flow bench and CI; their tails
+changed the same way as those run.
