@@ -1,7 +1,9 @@
 # =====================================================================================================
 # logic.py: controller in cocotb around the loop model
 # =====================================================================================================
-# Usage: python3 -m benches.logic
+# Usage: python3 -m benches.logic            the bench (tests/cases/logic_cases.json)
+#        python3 -m benches.logic review     the gate-phase review runs (tests/cases/review_gate.json:
+#                                            Radtank design review, DR-O2 and DR-L2), by hand, outside CI
 import json
 import os
 from pathlib import Path
@@ -15,6 +17,7 @@ ROOT  = Path(__file__).resolve().parents[1]
 RTL   = ROOT / "rtl"
 TESTS = ROOT / "tests" / "logic"
 CASES = ROOT / "tests" / "cases" / "logic_cases.json"
+REVIEW = ROOT / "tests" / "cases" / "review_gate.json"
 REFS  = (237.5e6, 242.1875e6, 246.875e6)
 
 
@@ -101,8 +104,84 @@ def main():
     record.write("logic", "logic", started, made_at, record.folder("logic"))
 
 
+SWEEPS = ("branch", "search", "widened", "cal_fail", "band")   # the centring case's false sweeps
+
+
+def right_is_lock(x):
+    """A centring run's codes that counted right in its calibration are those of its sweep that lock."""
+    if "span1" not in x:
+        return False
+    (lo, hi), (a, b) = x["span1"], x["lock_run"]
+    return x["right"] == [c for c in range(lo, hi + 1) if a <= c <= b]
+
+
+def turned_back(x):
+    """The search's bands (each step's, then the chosen one) changed direction on the way."""
+    seq = x.get("search_bands", []) + ([x["band"]] if "band" in x else [])
+    moves = [b - a for a, b in zip(seq, seq[1:]) if b != a]
+    return any(m * n < 0 for m, n in zip(moves, moves[1:]))
+
+
+def review(path=REVIEW):
+    """The gate-phase review runs (Radtank design review, DR-O2 at tt, DR-L2 at ss): each case one cold
+    start to the divider's release at one gate phase. Prints a line a case, then for each finding the
+    histogram of the chosen trim less the centre of the codes that lock, the false sweeps by kind and
+    the failures; returns the count of failed cases."""
+    started, made_at = time.time(), record.commit()
+    cases = json.loads(path.read_text())["cases"]
+    for c in cases:
+        c["params"] = str(ROOT / c["params"])
+    wd = workdir("review")
+    out = simulate(cases, wd)
+    groups = {}
+    for c, r in zip(cases, out):
+        groups.setdefault(c["finding"], []).append((c, r))
+        for x in r.get("runs", []):
+            flags = [k for k in ("branch", "search_off_path", "widened_off_rule", "cal_fail", "band_short",
+                                 "off_rule") if k in x]
+            print(f"# {r['name']:<16} {'ok' if r['ok'] else 'FAILED':<6} fref {c['fref'] / 1e6:8.4f} MHz"
+                  f"  x {x['x']:+.5f}  band {x.get('band', '-'):>2} (search {x.get('search_bands', '-')})"
+                  f"  eps {x.get('eps_pct', float('nan')):+.3f} %  trim {x.get('trim', '-'):>2}"
+                  f"  lock {x.get('lock_run', '-')}  right {x.get('right', '-')}"
+                  f"  sweep {x.get('span0', '-')}->{x.get('span1', '-')}  d {x.get('d', '-')}"
+                  + (f"  [{', '.join(flags)}]" if flags else "")
+                  + (f"  {'; '.join(r['failures'])}" if r["failures"] else ""))
+    failed = 0
+    for finding, rows in groups.items():
+        runs = [x for _, r in rows for x in r.get("runs", [])]
+        corner = Path(rows[0][0]["params"]).stem.split("_")[-1]
+        hist = {}
+        for x in runs:
+            if "d" in x:
+                hist[x["d"]] = hist.get(x["d"], 0) + 1
+        sweeps = {k: sum(r.get("false_sweeps", {}).get(k, 0) for _, r in rows) for k in SWEEPS}
+        bad = sum(not r["ok"] for _, r in rows)
+        failed += bad
+        eps = [x["eps_pct"] for x in runs if "eps_pct" in x]
+        print(f"{finding} ({corner}): {len(rows)} cases, {len(runs)} runs; chosen trim - centre of the codes that lock:")
+        for d in sorted(hist):
+            print(f"  {d:+5.1f} | {'#' * hist[d]} {hist[d]}")
+        print(f"  eps at the chosen band, f(band, vdd/2) / (32 fref) - 1: {min(eps):+.3f} .. {max(eps):+.3f} %"
+              if eps else "  no run reached a band")
+        print(f"  trim not the rule's on the codes that lock: {sum('off_rule' in x for x in runs)}; sweeps "
+              f"whose codes counting right are not the codes that lock: {sum(not right_is_lock(x) for x in runs)}")
+        print(f"  searches that turned back (a step's band left again toward where it came from): "
+              f"{sum(turned_back(x) for x in runs)}")
+        print(f"{finding.lower().replace('-', '')}_false_sweeps = {sum(sweeps.values())}  "
+              f"({', '.join(f'{k} {v}' for k, v in sweeps.items())})")
+        print(f"{finding.lower().replace('-', '')}_failures = {bad}")
+    print(f"failures = {failed}")
+    print(f"cases = {len(out)}")
+    print(f"results: {wd / 'results.json'}")
+    record.write("logic_review", "logic", started, made_at, record.folder("logic"),
+                 by_hand="python3 -m benches.logic review")
+    return failed
+
+
 if __name__ == "__main__":
     try:
+        if sys.argv[1:] == ["review"]:
+            sys.exit(1 if review() else 0)
         main()
     except (BenchError, OSError, ValueError, KeyError) as e:
         print(f"logic bench: {e}", file=sys.stderr)

@@ -557,32 +557,102 @@ async def band_pick(dut, case, p, s):
     return lp
 
 
+def cal_rule(run, lo, hi):
+    """The calibration's sweep and pick (rtl/rt_seq.sv, S_CAL) on exact counts, where the codes that
+    count right are the codes that lock: from the sweep lo..hi, widen by one code below while the
+    longest run starts at lo, above while it ends at hi, to all 16 codes when none counts right; the
+    trim is the run's centre, the lower of two. Returns (lo, hi, trim)."""
+    a, b = run
+    while True:
+        ra, rb = max(a, lo), min(b, hi)
+        if ra > rb:
+            lo, hi = 0, 15
+        elif ra == lo and lo != 0:
+            lo -= 1
+        elif rb == hi and hi != 15:
+            hi += 1
+        else:
+            return lo, hi, ra + (rb - ra) // 2
+
+
 async def centring(dut, case, p, s):
-    """DR-O2: the calibrated trim against the centre of the codes that lock, no false sweep."""
-    fref, off, n = s["fref"], s.get("off", 0.003), s.get("n", 10)
+    """DR-O2, DR-L2: cold starts to the divider's release with f(band, vdd/2) = 32 fref (1 + x), one
+    gate phase a run (the model's seed): the calibrated trim against the centre of the codes that lock
+    at the chosen band's f(vdd/2), and no false sweep: no wrong-seed branch, the search's nine windows
+    (three steps, three trims each) all counted once, the calibration's sweep widened exactly as the
+    rule widens it on exact counts (cal_rule), no cal_fail, and a band that reaches 32 fref. x is
+    s["x"] (a list, one run each), or +off and -off in turn over n runs."""
+    fref = s["fref"]
+    xs = s.get("x") or [(s.get("off", 0.003) if i % 2 == 0 else -s.get("off", 0.003))
+                        for i in range(s.get("n", 10))]
     hist = {}
-    branches = 0
-    for i in range(n):
+    sweeps = dict(branch=0, search=0, widened=0, cal_fail=0, band=0)
+    runs = []
+    for i, x in enumerate(xs):
         q = placed_params(p, fref, "middle")
-        k = 1 + (off if i % 2 == 0 else -off)
-        q.fvco = [[f * k for f in row] for row in q.fvco]
+        q.fvco = [[f * (1 + x) for f in row] for row in q.fvco]
         await reset(dut)
         lp = new_loop(dut, case, q, fref, s.get("seed", 1) + i)
+        rec = dict(win=[], span0=None)
+
+        def watch(l, rec=rec):
+            if int(dut.u_cnt.done.value):
+                rec["win"].append((STATES[l.state], l.out["band"], l.out["trim"],
+                                   int(dut.u_cnt.count.value), int(dut.u_cnt.valid.value)))
+            if l.state == S["CAL"] and rec["span0"] is None and int(dut.u_seq.ph.value) != 0:
+                rec["span0"] = (int(dut.u_seq.lo.value), int(dut.u_seq.hi.value))   # after P_INIT
+        lp.hooks.append(watch)
         dut.rst_n.value = 1
-        t = await lp.run(60, until=lambda l: l.state == S["RELEASE"])
-        if not case.check(t is not None, f"run {i}: no release"):
+        t = await lp.run(60, until=lambda l: l.state in (S["RELEASE"], S["FAIL"]))
+        r = dict(x=x, seed=s.get("seed", 1) + i)
+        runs.append(r)
+        if lp.state == S["FAIL"] or int(dut.u_seq.cal_fail.value):
+            sweeps["cal_fail"] += 1
+            r["cal_fail"] = True
+        if not case.check(t is not None and lp.state == S["RELEASE"], f"run {i} (x {x:+.5f}): no release"):
             continue
         await lp.cycle()
         b, trim = lp.out["band"], lp.out["trim"]
-        run = lock_run(q, q.f(b, q.vdd / 2))
+        fb = q.f(b, q.vdd / 2)
+        run = lock_run(q, fb)
+        r.update(band=b, eps_pct=round((fb / (32 * fref) - 1) * 100, 4), trim=trim,
+                 vctrl=round(lp.plant.vctrl, 4))
         if not case.check(run is not None, f"run {i}: no code locks at band {b}"):
             continue
-        d = trim - 0.5 * (run[0] + run[1])
+        centre = 0.5 * (run[0] + run[1])
+        d = trim - centre
         hist[d] = hist.get(d, 0) + 1
+        span1 = (int(dut.u_seq.lo.value), int(dut.u_seq.hi.value))
+        okm = int(dut.u_seq.okm.value)
+        r.update(lock_run=list(run), d=d, span0=rec["span0"], span1=span1,
+                 right=[c for c in range(16) if okm >> c & 1])
         case.check(abs(d) <= 1.0, f"run {i}: trim {trim} off the centre of {run[0]}..{run[1]}")
-        branches += lp.visited("BRANCH")
-    case.check(branches == 0, f"{branches} false sweeps (wrong-seed branches)")
+        # the false sweeps
+        if lp.visited("BRANCH"):
+            sweeps["branch"] += 1
+            r["branch"] = True
+        sw = [w for w in rec["win"] if w[0] == "SEARCH"]
+        bad = [w for w in rec["win"] if w[0] in ("SEARCH", "CAL") and not w[4]]
+        r["search_bands"] = [w[1] for w in sw[::3]]
+        if len(sw) != 9 or bad:
+            sweeps["search"] += 1
+            r["search_off_path"] = f"{len(sw)} search windows, {len(bad)} without a count"
+        if not reach_ok(q, b, fref):
+            sweeps["band"] += 1
+            r["band_short"] = True
+        if rec["span0"] is not None:
+            lo, hi, want = cal_rule(run, *rec["span0"])
+            r["rule_trim"] = want
+            if span1 != (lo, hi):
+                sweeps["widened"] += 1
+                r["widened_off_rule"] = f"sweep {span1[0]}..{span1[1]}, the rule's {lo}..{hi}"
+            if trim != want:
+                r["off_rule"] = True          # recorded: the centring check is |d| <= 1 above
+    for k, v in sweeps.items():
+        case.check(v == 0, f"{v} false sweeps ({k})")
     case.info["trim_minus_centre"] = {str(k): v for k, v in sorted(hist.items())}
+    case.info["false_sweeps"] = sweeps
+    case.info["runs"] = runs
     return lp
 
 

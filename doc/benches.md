@@ -357,6 +357,17 @@ list. The bench exits non-zero when the simulation itself fails (no results, a m
 `coldstart(params, ...)` is the model bench's entry: the cold-start cases at one corner's fitted
 parameters, returning the worst cold-start time in us and the cases' times.
 
+`python3 -m benches.logic review` (by hand, outside CI; not in signoff) runs the gate-phase review
+cases of tests/cases/review_gate.json (Radtank design review, DR-O2 at tt, DR-L2 at ss; written by
+scripts/review_gate.py) through the same simulation. It prints a line a run (reference, x, the
+search's bands and the chosen one, the chosen band's error at vdd/2, trim, the codes that lock, the
+codes that counted right, the calibration's sweep before and after widening, trim less centre, and
+any flag), then for each finding the histogram of trim less centre, the range of the chosen band's
+error, how many trims differ from the rule's pick on the codes that lock, how many searches turned
+back, `dro2_false_sweeps` / `drl2_false_sweeps` (by kind) and `dro2_failures` / `drl2_failures`;
+then `failures` and `cases`. It leaves a run record, build/logic/logic_review_run.txt, and exits
+non-zero when a case failed.
+
 #### Cold starts for the model bench (coldstart)
 
 Cold starts of the controller around the model at one corner's parameters (a Params).
@@ -435,9 +446,21 @@ doubled in the window, as a gate that opens one cycle early or late would read):
 the specified range (gate phases from the seed): 32 fref must lie inside that band's tuning over the
 vwin window (0.35 V to vdd - 0.35 V); a band that can't reach it is a wrong pick (DR-O1).
 
-`centring`: DR-O2: the oscillator placed so that f(band, vdd/2) = 32 fref (1 +- off), n gate phases:
-the calibrated trim against the centre of the codes that lock at f(band, vdd/2), and no wrong-seed
-branch (no false sweep) with the seeds as generated.
+`centring`: DR-O2, DR-L2: cold starts to the divider's release with the oscillator placed so that
+f(band, vdd/2) = 32 fref (1 + x) at the band nearest 32 fref, one gate phase a run (the model's
+seed): x from the case's list `x`, or +off and -off in turn over n runs. Each run's calibrated trim
+against the centre of the codes that lock at the chosen band's f(vdd/2) (within one code), and no
+false sweep with the seeds as generated: no wrong-seed branch; the search's nine windows (three
+steps, three trims each) each counted once, with a count; the calibration's sweep widened exactly as
+the rule widens it on exact counts (`cal_rule`: the codes that count right are the codes that lock),
+no more and no less; no cal_fail; and a chosen band that reaches 32 fref inside the vwin window. The
+case also records, a run, the search's bands, the codes that counted right (the sequencer's okm),
+the sweep before and after widening and whether the trim is the rule's pick on the codes that lock.
+
+`cal_rule`: the calibration's sweep and pick (rtl/rt_seq.sv, S_CAL) on exact counts: from the
+sweep's codes, widen one code below while the longest run of codes that count right starts at its
+lower end, one above while it ends at its upper end, to all 16 when none counts right; the trim is
+the run's centre, the lower of the two middle codes of an even run.
 
 ### Reset test (benches/reset.py)
 
@@ -1059,6 +1082,19 @@ params_ff.json by default; model/params.py's Params):
   (246.875 MHz / 2), at least 1;
 - the sign of the oscillator's gain (which rail calls for which band step) and the sense of the
   ILFD's trim (on which side of a run of locked codes the counts are higher).
+```
+
+### The gate-phase review cases (scripts/review_gate.py)
+
+```text
+    python3 -m scripts.review_gate [--out tests/cases/review_gate.json]
+```
+
+```text
+Writes tests/cases/review_gate.json: the Radtank design review's DR-O2 (100 gate phases at tt) and
+DR-L2 (20 at ss) as centring cases of one run each: x evenly spread over -0.003..+0.003 (both ends
+included), the reference 237.5, 242.1875 and 246.875 MHz in turn, the model's seed fixed a case
+(1000 + i at tt, 2000 + i at ss). `python3 -m benches.logic review` runs them (outside CI).
 ```
 
 ### The release's code-8 errors in the fitted parameters (scripts/wake_params.py)

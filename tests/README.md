@@ -4,6 +4,9 @@ The tests are the benches in benches/, run by `signoff run` on each configuratio
 (`make check`).
 
 - tests/cases/: test inputs the project writes itself: the logic bench's cases (logic_cases.json),
+  the gate-phase review cases that `python3 -m benches.logic review` runs by hand, outside CI
+  (review_gate.json, written by `python3 -m scripts.review_gate`; Radtank design review, DR-O2 and
+  DR-L2),
   and the fitted parameters of tt, ss and ff (params_*.json, written by `python3 -m model.fit`, each
   naming the command and commit in its `notes`) from which the seed table is generated and on which
   the logic bench runs.
