@@ -165,6 +165,16 @@ def review(path=REVIEW):
               if eps else "  no run reached a band")
         print(f"  trim not the rule's on the codes that lock: {sum('off_rule' in x for x in runs)}; sweeps "
               f"whose codes counting right are not the codes that lock: {sum(not right_is_lock(x) for x in runs)}")
+        nxt = [n for x in runs for n in x.get("next", [])]
+        for tag, hit in (("counted right", True), ("missed", False)):
+            ds = [n[1] for n in nxt if n[2] == hit]
+            print(f"  codes next to the lock run (in the sweep) that {tag}: {len(ds)} of {len(nxt)}"
+                  + (f", their lock edges {min(ds):.3f} .. {max(ds):.3f} % from f(band, vdd/2)" if ds else ""))
+        mg = [x["margin_pct"] for x in runs if "margin_pct" in x]
+        mr = [x["rule_margin_pct"] for x in runs if "rule_margin_pct" in x]
+        if mg:
+            print(f"  the chosen trim's lock margin at 32 fref: least {min(mg):.3f} %"
+                  + (f" (the rule's pick on the codes that lock: least {min(mr):.3f} %)" if mr else ""))
         print(f"  searches that turned back (a step's band left again toward where it came from): "
               f"{sum(turned_back(x) for x in runs)}")
         print(f"{finding.lower().replace('-', '')}_false_sweeps = {sum(sweeps.values())}  "

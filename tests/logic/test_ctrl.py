@@ -575,6 +575,11 @@ def cal_rule(run, lo, hi):
             return lo, hi, ra + (rb - ra) // 2
 
 
+def edge_pct(p, code, f):
+    """How far f lies outside a trim code's lock range, % of f; negative inside (less its margin)."""
+    return max(p.lock_lo[code] - f, f - p.lock_hi[code]) / f * 100
+
+
 async def centring(dut, case, p, s):
     """DR-O2, DR-L2: cold starts to the divider's release with f(band, vdd/2) = 32 fref (1 + x), one
     gate phase a run (the model's seed): the calibrated trim against the centre of the codes that lock
@@ -625,7 +630,11 @@ async def centring(dut, case, p, s):
         span1 = (int(dut.u_seq.lo.value), int(dut.u_seq.hi.value))
         okm = int(dut.u_seq.okm.value)
         r.update(lock_run=list(run), d=d, span0=rec["span0"], span1=span1,
-                 right=[c for c in range(16) if okm >> c & 1])
+                 right=[c for c in range(16) if okm >> c & 1],
+                 margin_pct=round(-edge_pct(q, trim, 32 * fref), 3))
+        # the codes next to the run, outside their lock ranges: how far (%), and whether they counted right
+        r["next"] = [[c, round(edge_pct(q, c, fb), 3), bool(okm >> c & 1)] for c in (run[0] - 1, run[1] + 1)
+                     if 0 <= c <= 15 and span1[0] <= c <= span1[1]]
         case.check(abs(d) <= 1.0, f"run {i}: trim {trim} off the centre of {run[0]}..{run[1]}")
         # the false sweeps
         if lp.visited("BRANCH"):
@@ -643,6 +652,7 @@ async def centring(dut, case, p, s):
         if rec["span0"] is not None:
             lo, hi, want = cal_rule(run, *rec["span0"])
             r["rule_trim"] = want
+            r["rule_margin_pct"] = round(-edge_pct(q, want, 32 * fref), 3)
             if span1 != (lo, hi):
                 sweeps["widened"] += 1
                 r["widened_off_rule"] = f"sweep {span1[0]}..{span1[1]}, the rule's {lo}..{hi}"

@@ -363,8 +363,10 @@ scripts/review_gate.py) through the same simulation. It prints a line a run (ref
 search's bands and the chosen one, the chosen band's error at vdd/2, trim, the codes that lock, the
 codes that counted right, the calibration's sweep before and after widening, trim less centre, and
 any flag), then for each finding the histogram of trim less centre, the range of the chosen band's
-error, how many trims differ from the rule's pick on the codes that lock, how many searches turned
-back, `dro2_false_sweeps` / `drl2_false_sweeps` (by kind) and `dro2_failures` / `drl2_failures`;
+error, how many trims differ from the rule's pick on the codes that lock, the codes next to the lock
+run inside the sweep that counted right and that missed (with how far the chosen band's f(vdd/2)
+lies outside their lock ranges), the least lock margin of the chosen trim at 32 fref (and of the
+rule's pick), how many searches turned back, `dro2_false_sweeps` / `drl2_false_sweeps` (by kind) and `dro2_failures` / `drl2_failures`;
 then `failures` and `cases`. It leaves a run record, build/logic/logic_review_run.txt, and exits
 non-zero when a case failed.
 
@@ -455,7 +457,9 @@ steps, three trims each) each counted once, with a count; the calibration's swee
 the rule widens it on exact counts (`cal_rule`: the codes that count right are the codes that lock),
 no more and no less; no cal_fail; and a chosen band that reaches 32 fref inside the vwin window. The
 case also records, a run, the search's bands, the codes that counted right (the sequencer's okm),
-the sweep before and after widening and whether the trim is the rule's pick on the codes that lock.
+the sweep before and after widening, whether the trim is the rule's pick on the codes that lock, the
+trim's lock margin at 32 fref (`edge_pct`) and, for the codes next to the lock run, how far f(vdd/2)
+lies outside their lock ranges and whether they counted right.
 
 `cal_rule`: the calibration's sweep and pick (rtl/rt_seq.sv, S_CAL) on exact counts: from the
 sweep's codes, widen one code below while the longest run of codes that count right starts at its
