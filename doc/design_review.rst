@@ -48,8 +48,8 @@ datasheet's.
      - At vdd/2 the ratio fvco/32·fref is off by up to 0.35%, so an asynchronously gated count reads W or W+1: three counts agree about half the time, calibration's run breaks and the chosen trim shifts 1-1.5 codes (margin ≈ 0.6%).
      - serious
      - 'The same count' and 'counts right' mean within ±1 on equal windows, against the band's accepted count scaled to the window; one rule in the logic, the model and the ``ilfd`` bench.
-     - logic bench case centring_tt (target ±0.3% off, the chosen trim against the run's centre); ``ilfd`` bench applying the ±1 rule at the worst gate phase (row divider_margin)
-     - met in part: both run in CI-6; the 100-seed histogram the finding asks for is not run (the case uses fixed targets), which this table records as not done
+     - logic bench case centring_tt (target ±0.3% off, the chosen trim against the run's centre); ``ilfd`` bench applying the ±1 rule at the worst gate phase (row divider_margin); the review's run: ``python3 -m benches.logic review``, 100 gate phases at tt (tests/cases/review_gate.json from scripts/review_gate.py; by hand, outside CI)
+     - unmet (pending list, gate-phase-review): the 100-phase run at commit b57a355 (with DR-L2's: 120 cases, 3.36 CPU-minutes; f(band, vdd/2) = 32 fref (1 + x), x evenly over ±0.003, the chosen band's -0.288..+0.308 %) gave trim less the centre of the codes that lock -1.0: 22, -0.5: 60, 0: 18, all within one code (least lock margin of the chosen trim at 32 fref 5.813 %); no wrong-seed branch, no extra search window, no cal_fail, no band short; but 23 of 100 calibrations widened one code past what exact counts call for, because a code next to the lock run whose edge lies within 0.415 % of the oscillator counts right on W_c = 80 (Radtank design notes, "Gate-phase review runs"): the review's "no false sweeps" is not met. centring_tt, which now fails on any false sweep too, passes (``python3 -m benches.logic`` at b57a355, by hand: 0 failures of 33, 2.04 CPU-minutes); divider_margin met in CI-22
    * - DR-O3
      - Target 0.6% beyond the chosen band: a 64-cycle window reads W 61% of the time, so locked rises; loss of lock needs \|count − W\| ≥ 2 and never fires.
      - serious
@@ -78,8 +78,8 @@ datasheet's.
      - At 59 cycles a code reads W+1 one time in five; a 5-code run survives 31% of the time; margin ≈ 0.1%.
      - serious
      - As DR-O2, with W_c ≈ 80 cycles so that a code one step past its lock edge misses by ≥ 2 counts.
-     - ``ilfd`` bench (worst gate phase); logic bench cases at ss (band_pick_ss, cold_ss_*)
-     - met in part: as DR-O2; the 20-seed run at ss is not run
+     - ``ilfd`` bench (worst gate phase); logic bench cases at ss (band_pick_ss, cold_ss_*); the review's run: ``python3 -m benches.logic review``, 20 gate phases at ss (by hand, outside CI)
+     - met in the review's 20-phase run at commit b57a355 (run with DR-O2's: 120 cases, 3.36 CPU-minutes; the chosen band's f(vdd/2) -0.341..+0.244 % off 32 fref): trim less centre -0.5 in all 20 (the rule's own pick on the six codes that lock), no false sweep of any kind, least lock margin 2.702 %. The codes next to the lock run all lay 0.441 % or more past their lock edges there, so the mechanism that fails DR-O2 at tt was not met at ss; the run does not show that it can't be
    * - DR-L3
      - Peaking over 1.5 dB at ff (R·C −19%) and near the window ends (Kvco·Icp halves: 2.4-2.9 dB).
      - serious
@@ -283,9 +283,9 @@ built, with the issue's part that builds them.
    * - T15
      - DR-O2's 100-seed histogram, DR-L2's 20 seeds at ss, DR-O5's two starts and DR-L5's fb-stopped deck were never run.
      - medium
-     - Not built here: the issue on the lean controller, part 5; those rows above stay marked not run.
-     - —
-     - not built
+     - The issue on the lean controller, part 5: DR-O2's and DR-L2's runs built as ``python3 -m benches.logic review`` (tests/cases/review_gate.json, from scripts/review_gate.py; the centring case now fails on any false sweep), by hand, outside CI; DR-O5's two starts and DR-L5's fb-stopped deck not built here.
+     - ``python3 -m benches.logic review`` at commit b57a355 (120 cases, 3.36 CPU-minutes, 3.4 minutes wall)
+     - built in part: DR-O2's 100 phases at tt ran (unmet: 23 false widenings, row DR-O2) and DR-L2's 20 at ss ran (met, row DR-L2); DR-O5's two-start test and DR-L5's fb-stopped loop deck are not run
    * - T16
      - Relock 1.23 µs and 1.11 µs at two of five crossings of process, supply and temperature.
      - high

@@ -2791,3 +2791,66 @@ reference does (within 2.2 ps), and the sampler reads each trial's sign right, d
 at ss. So the loop bench's rule on pass A's two code-8 errors picks the code that the logic's trials
 on these circuits would pick, at each corner. Not run: the trials at the other codes the calibration
 passes through (7 and 6 at ss, 9 at ff), and mismatch samples of the sampler.
+
+## Gate-phase review runs (Radtank design review, DR-O2, DR-L2; T15)
+
+`python3 -m benches.logic review` (by hand, outside CI) runs tests/cases/review_gate.json, written by
+scripts/review_gate.py: 100 cold starts at tt (DR-O2) and 20 at ss (DR-L2) to the divider's release,
+each at its own gate phase (the model's seed), with the oscillator placed so that f(band, vdd/2) =
+32 fref (1 + x) at the band nearest 32 fref, x evenly over -0.003..+0.003, the reference 237.5,
+242.1875 and 246.875 MHz in turn. The case kind is the logic bench's `centring`, which now also
+fails on any false sweep: a wrong-seed branch, a search other than its nine counted windows, a
+calibration sweep widened otherwise than the rule widens it on exact counts, cal_fail, or a band
+that can't reach 32 fref.
+
+Run at commit b57a355 (the RTL of e911bff; `/usr/bin/time`: 201.5 s user + 0.2 s system = 3.36
+CPU-minutes, 3.4 minutes wall, one Icarus process): failures = 23 of 120, all at tt.
+
+```text
+chosen trim - centre of the codes that lock (as the run prints it)
+DR-O2 (tt), 100 gate phases:
+   -1.0 | ###################### 22
+   -0.5 | ############################################################ 60
+   +0.0 | ################## 18
+DR-L2 (ss), 20 gate phases:
+   -0.5 | #################### 20
+```
+
+| | tt (DR-O2), 100 gate phases | ss (DR-L2), 20 gate phases |
+|---|---|---|
+| chosen trim less the centre of the codes that lock at f(band, vdd/2) | -1.0: 22, -0.5: 60, 0: 18 | -0.5: 20 |
+| the chosen band's f(vdd/2) against 32 fref | -0.288 .. +0.308 % | -0.341 .. +0.244 % |
+| wrong-seed branches, extra search windows, cal_fail, bands short | 0, 0, 0, 0 | 0, 0, 0, 0 |
+| calibrations widened past what exact counts call for | 23 (one code each) | 0 |
+| codes next to the lock run that counted right | 27 of 200: lock edges 0.005-0.415 % from the oscillator | 0 of 40 (nearest edge 0.441 %) |
+| codes next to the lock run that missed | 173 of 200: 0.142-2.886 % | 40 of 40: 0.441-2.162 % |
+| least lock margin of the chosen trim at 32 fref | 5.813 % (the rule's pick on the codes that lock: 5.813 %) | 2.702 % (the same) |
+| searches that turned back on the way (no window added) | 41 | 14 |
+
+### Design failure met: a code just outside its lock range counts right
+
+The failing cases (review_tt_007, 010, 011, 016, 022, 023, 029, 038, 044, 047, 053, 059, 062, 065,
+068, 071, 073, 074, 077, 079, 085, 095, 098) each have the code next to the lock run (below it in 22,
+above it in one) counting right on W_c = 80 cycles although the model does not lock it there. Cause:
+outside its lock range an ILFD code's output runs off 2 fvco by the beat, which grows as the square
+root of how far the input lies past the lock edge; a code whose edge lies within about 0.4 % of the
+oscillator is off by under 2 counts on 80 cycles, so within the ±1 rule it reads right at some gate
+phases (0.142-0.415 % past the edge in these runs) or at every phase met (under 0.142 %). The architecture's W_c
+("a code one step past its lock edge misses by ≥ 2 counts", DR-L2) holds for a code a whole trim
+step past its edge, not for the code next to the run, which can lie anywhere from 0 to a step past.
+The run of codes that count right then holds one more code: the sweep widens by one more code (80
+clk, about 0.65 µs of calibration) and, in 22 of the 23, the trim moves half a code further from the
+centre (trim less centre -1.0 instead of -0.5). In the model that costs no divider margin: the chosen
+trim's lock margin at 32 fref is at least 5.813 % at tt over the 100 phases, as the rule's pick on
+the codes that lock is. At ss no code next to the run lay within 0.441 % of its edge in these 20
+cases, so the mechanism did not show there; the run does not show that it can't.
+
+Not fixed: the controller (rtl/) is not this change's. The remedies open to it trade calibration
+time against the 7 µs budget: a longer W_c shrinks the band of edge distances that reads right as the
+square of the window (160 cycles: to about a quarter) but doubles every calibration window; or the
+two codes at the ends of the longest run counted again on a longer window before the sweep widens or
+the centre is taken, which costs two long windows a calibration.
+
+The searches that turned back are the search's design, not a false sweep: the 128-cycle step's ±1
+count is 0.78 % of frequency, about 1.7 band steps, so its jump can overshoot by up to two bands and
+the 512-cycle final count brings the band back, with the same nine windows.
