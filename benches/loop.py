@@ -1,7 +1,8 @@
 # =====================================================================================================
 # loop.py: loop benches: model, two-run form, whole loop
 # =====================================================================================================
-# Usage: python3 -m benches.loop MODE   (MODE: model | loop | full | wpol, the last a design check by hand)
+# Usage: python3 -m benches.loop MODE   (MODE: model | loop | full | wpol | review-o5 | review-l5; the
+# last three by hand, outside CI: a design check and the design review's DR-O5 and DR-L5 runs)
 import sys
 import time
 
@@ -145,13 +146,18 @@ write {raw} v(refb) v(fb) v(vctrl)
 """
 
 
-def whole_deck(corner, ps, starts, t_pfd, t_stop, raw, vectors, code=WAKE_CODE0, wpol=0, pump=True):
+def whole_deck(corner, ps, starts, t_pfd, t_stop, raw, vectors, code=WAKE_CODE0, wpol=0, pump=True,
+               ctl=None, extra=""):
     """The whole transistor deck: spice/radtank.spice from the presets, div_rstb raised at T_REQ, the
     chain's wake code `code` and polarity `wpol` (0, 1, or "switch": raised at T_WPOL, after the ILFD
-    has locked, as the logic sets it between two trials while the oscillator runs)."""
+    has locked, as the logic sets it between two trials while the oscillator runs). `ctl`, when given,
+    replaces the controls and div_rstb (a review run's own sequence); `extra` lines are added."""
     wsrc = (f"pwl(0 0 {T_WPOL:.6e} 0 {T_WPOL + 20e-12:.6e} {corner.vdd})" if wpol == "switch"
             else f"dc {corner.vdd if wpol else 0}")
     vdd = corner.vdd
+    if ctl is None:
+        ctl = (controls(vdd, ps['code'], t_pfd, pump) + "\n"
+               + f"vdiv_rstb div_rstb 0 pwl(0 0 {T_REQ:.6e} 0 {T_REQ + 20e-12:.6e} {vdd})")
     return f"""
 vdd vdd 0 dc {vdd}
 {ref_pwl(starts, vdd)}
@@ -160,8 +166,7 @@ rref refs ref 50
 {blocks.bitsrc('t', blocks.TRIM, ps['trim'], vdd)}
 {blocks.bitsrc('w', blocks.WAKE, code, vdd)}
 vwpol wpol 0 {wsrc}
-{controls(vdd, ps['code'], t_pfd, pump)}
-vdiv_rstb div_rstb 0 pwl(0 0 {T_REQ:.6e} 0 {T_REQ + 20e-12:.6e} {vdd})
+{ctl}
 x1 ref outp outn clk fb2 vlo vhi band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
 + icp1 icp0 cp_en pre pfd_rstb bias_en vco_en div_en div_rstb wk3 wk2 wk1 wk0 wpol wlate vdd 0 radtank
 * The logic's input pin on wlate
@@ -170,7 +175,7 @@ cwl wlate 0 5f
 cop outp 0 60f
 con outn 0 60f
 ikick x1.tp 0 pulse(0 1m 0.2n 10p 10p 50p 1)
-{ic_line('x1.', ps['vctrl0'], ps['lpf_nodes'])}
+{extra}{ic_line('x1.', ps['vctrl0'], ps['lpf_nodes'])}
 * KLU as the linear solver: the same steps and values as the default sparse solver on this deck
 * (pass A at tt, fb's first edge equal to 1e-17 s) for about 15 to 25 % less CPU.
 .options method=trap klu
@@ -467,6 +472,231 @@ def write_csv(path, tf, err, vc):
 
 
 # ---------------------------------------------------------------------------------------------
+# Review runs, by hand and outside CI (Radtank design review, DR-O5, DR-L5 and T15)
+
+ILFD_KICK   = 1e-3         # review-o5: the ILFD's start state, a differential charge of +-40 fC (1 mA
+                           # for 40 ps) across its tank 0.1 ns in, before the oscillator's kick: about
+                           # 0.1 V on its ~0.37 pF, far above the imbalance that otherwise starts it, so
+                           # the sign sets the phase at which it starts
+T_CTL       = 0.6e-9       # review-l5: the controller's outputs move this long after the reference edge
+                           # that clocks them (its clock path and a flip-flop; not the flow's figure),
+                           # after the PFD's reset pulse of that edge
+N_LOCK      = 4            # review-l5: reference cycles in lock before standby
+T_STBY      = 1e-6         # review-l5: standby (every enable low, fb stopped), DR-L5's 1 us
+N_AFTER     = 10           # review-l5: fb edges after the wake's release
+C_SQ        = 0.968e-12    # one of the filter's MIM squares (lpf leaf: 25.4 um at 1.5 fF/um^2, nominal):
+                           # C1 is 35 of them, C2 one; the standby's net current is the change of the
+                           # charge C1*v(nz) + C2*v(vctrl) over the standby
+T_REDIST    = 50e-9        # review-l5: R*C2 is about 9 ns; vctrl is read 5 of them after the enables fall
+
+
+def wake_wait_clk():
+    """The controller's wake wait at reset, in clk cycles (WAKE_WAIT_RESET of the generated seed table)."""
+    text = (rtsim.ROOT / "rtl" / "seed_table.svh").read_text()
+    for ln in text.splitlines():
+        if "WAKE_WAIT_RESET" in ln and "=" in ln:
+            return int(ln.split("=")[1].split("'d")[1].strip(" ;"))
+    raise ValueError("rtl/seed_table.svh: no WAKE_WAIT_RESET")
+
+
+def ilfd_kick(sign):
+    """review-o5's start state of the ILFD: a current from d2n to d2p (sign +1) or back (-1); 0: none."""
+    return (f"* The ILFD's start state (review-o5): {'+' if sign > 0 else '-'}40 fC across its tank at 0.1 ns.\n"
+            f"ikilfd x1.d2n x1.d2p pulse(0 {sign * ILFD_KICK:g} 0.1n 5p 5p 35p 1)\n") if sign else ""
+
+
+def o5_pass(pool, corner, ps, tag, sign, code):
+    """Pass A (PFD and pump held) from the ILFD start state `sign` (0: the bench's own start, no kick):
+    the first fb edge, its error against the ref edge it answers, and the ILFD's and the oscillator's
+    phase against the sampling edge's source time (their first rising crossings after T_SAMPLE - 1 ns,
+    the ILFD's taken modulo its period), which show the state the ILFD locked in."""
+    vdd = corner.vdd
+    t_stop = T_SAMPLE + TREF + 1.2e-9
+    starts = ref_starts(T_SAMPLE, 10**6, t_stop)
+    raw = f"{tag}_a.raw"
+    vec = ["v(x1.refb)", "v(x1.fb)", "v(x1.d2p)", "v(x1.d2n)", "v(x1.tp)", "v(x1.tn)"]
+    _, d = pool.run(f"{tag}_a", whole_deck(corner, ps, starts, None, t_stop, raw, vec, code=code,
+                                           extra=ilfd_kick(sign)), LEVELS_ALL, minutes=30)
+    v = phase.read_raw(d / raw)
+    t = v["time"]
+    tf = phase.rising(t, v["x1.fb"], vdd / 2)
+    tf = tf[tf > T_REQ]
+    if len(tf) == 0:
+        raise rtsim.SimError(f"{tag}_a: no fb edge after div_rstb")
+    tr = phase.rising(t, v["x1.refb"], vdd / 2)
+    answered = tr[tr > T_SAMPLE - 0.2e-9][0] + TREF
+    t0 = T_SAMPLE - 1e-9
+    ti = phase.rising(t, v["x1.d2p"] - v["x1.d2n"], 0.0)
+    tv = phase.rising(t, v["x1.tp"] - v["x1.tn"], 0.0)
+    ti, tv = ti[ti > t0], tv[tv > t0]
+    if len(ti) < 3 or len(tv) < 3:
+        raise rtsim.SimError(f"{tag}_a: the ILFD or the oscillator is not running at {t0*1e9:.1f} ns")
+    t_ilfd, t_vco = float(np.median(np.diff(ti))), float(np.median(np.diff(tv)))
+    return {"t_first": float(tf[0]), "err": float(tf[0] - answered),
+            "ilfd_ps": float((ti[0] - T_SAMPLE) % t_ilfd) * 1e12, "vco_ps": float((tv[0] - T_SAMPLE) % t_vco) * 1e12,
+            "t_ilfd_ps": t_ilfd * 1e12}
+
+
+def o5_settle(pool, corner, p, ps, tag, sign, code, t_first, delay):
+    """loop_full's whole transistor settle from the ILFD start state `sign`, the reference placed from
+    the bench's own start (t_first, delay): a first fb edge moved by the start state shows in phi0."""
+    vdd = corner.vdd
+    t_stop = t_first + T_FULL
+    starts = release_starts(t_first - PHI_SETTLE - delay - 25e-12, 10**6, t_stop)
+    vec = ["v(x1.refb)", "v(x1.fb)", "v(x1.vctrl)"]
+    raw = f"{tag}.raw"
+    _, d = pool.run(tag, whole_deck(corner, ps, starts, T_REQ - 1e-9, t_stop, raw, vec, code=code,
+                                    extra=ilfd_kick(sign)), LEVELS_ALL, minutes=85)
+    v = phase.read_raw(d / raw)
+    t = v["time"]
+    tf, err = phase.phase_errors(t, v["x1.refb"], v["x1.fb"], vdd / 2, after=T_REQ)
+    figs = phase.figures(tf, err, prefix="lock")
+    vc0 = float(np.interp(tf[0], t, v["x1.vctrl"]))
+    write_csv(corner.dir / f"{tag}_phase.csv", tf, err, np.interp(tf, t, v["x1.vctrl"]))
+    figs.update(model_error(p, ps, dict(tf=tf, err=err, vc0=vc0, dir=corner.dir, name=tag)))
+    figs["t_first_ns"] = float(tf[0]) * 1e9
+    return figs
+
+
+def review_o5(pool, corner, p, ps):
+    """DR-O5's test: the loop deck from two ILFD start states of opposite sign. Pass A from the bench's
+    own start (the wake calibration's pair) and from each kicked start, at the chosen code; then
+    loop_full's settle from each kicked start with the reference the bench's own start places."""
+    t_first, delay, code, wfigs = wake(pool, corner, ps, "o5w", both=False)
+    figs = {"wake_code": code}
+    starts = {"s0": 0, "sp": +1, "sn": -1}
+    got = pool.map(lambda k: (k, o5_pass(pool, corner, ps, f"o5{k}", starts[k], code)), list(starts))
+    for k, r in got:
+        figs[f"{k}_first_ns"] = r["t_first"] * 1e9
+        figs[f"{k}_err_ps"] = r["err"] * 1e12
+        figs[f"{k}_ilfd_phase_ps"] = r["ilfd_ps"]
+        figs[f"{k}_vco_phase_ps"] = r["vco_ps"]
+        figs[f"{k}_ilfd_period_ps"] = r["t_ilfd_ps"]
+    pa = dict(got)
+    figs["first_edge_spread_ps"] = (max(r["t_first"] for r in pa.values()) - min(r["t_first"] for r in pa.values())) * 1e12
+    runs = pool.map(lambda k: (k, o5_settle(pool, corner, p, ps, f"o5full_{k}", starts[k], code, t_first, delay)),
+                    ["sp", "sn"])
+    for k, f in runs:
+        for name in ("phi0_ps", "model_error_pct", "lock_wander_ps", "lock_offset_ps", "settle_ns", "t_first_ns"):
+            figs[f"{k}_full_{name}"] = f[name]
+    a, b = (dict(runs)[k]["model_error_pct"] for k in ("sp", "sn"))
+    figs["model_error_diff_pct"] = abs(a - b)
+    print("review-o5: " + "; ".join(f"{k}: first fb edge {r['t_first']*1e9:.4f} ns, error {r['err']*1e12:.1f} ps, "
+                                    f"ILFD phase {r['ilfd_ps']:.1f} ps, oscillator {r['vco_ps']:.1f} ps"
+                                    for k, r in got), file=sys.stderr)
+    return figs
+
+
+def l5_controls(vdd, code, r_a, r_w, wait):
+    """The controller's outputs around a standby, as rt_seq drives them: cp_en and pfd_rstb fall on
+    the edge at r_a (clk's falling edge), bias_en, vco_en, div_en and div_rstb one reference period
+    later; at wake bias_en, vco_en and div_en rise on the edge at r_w, cp_en and pfd_rstb 2*wait + 1
+    periods later (S_ACQUIRE's first falling clk edge), div_rstb one period after that. Before r_a:
+    the bench's own release (pfd_rstb and cp_en at T_REQ - 1 ns, div_rstb at T_REQ)."""
+    def pwl(pts):
+        return "pwl(" + " ".join(f"{t:.6e} {x:.4g}" for t, x in pts) + ")"
+
+    def edge(t, a, b):
+        return [(t, a), (t + 20e-12, b)]
+    t_off1, t_off2 = r_a + T_CTL, r_a + TREF + T_CTL
+    t_on = r_w + T_CTL
+    t_cp, t_rel = r_w + (2 * wait + 1) * TREF + T_CTL, r_w + (2 * wait + 2) * TREF + T_CTL
+    ena = pwl([(0, vdd)] + edge(t_off2, vdd, 0) + edge(t_on, 0, vdd))
+    pfd = pwl([(0, 0)] + edge(T_REQ - 1e-9, 0, vdd) + edge(t_off1, vdd, 0) + edge(t_cp, 0, vdd))
+    rst = pwl([(0, 0)] + edge(T_REQ, 0, vdd) + edge(t_off2, vdd, 0) + edge(t_rel, 0, vdd))
+    return f"""{blocks.bitsrc('c', blocks.ICP, code, vdd)}
+vpre pre 0 dc 0
+vbias_en bias_en 0 {ena}
+vvco_en vco_en 0 {ena}
+vdiv_en div_en 0 {ena}
+vpfd_rstb pfd_rstb 0 {pfd}
+vcp_en cp_en 0 {pfd}
+vdiv_rstb div_rstb 0 {rst}""", dict(t_off1=t_off1, t_off2=t_off2, t_on=t_on, t_cp=t_cp, t_rel=t_rel)
+
+
+def review_l5(pool, corner, p, ps):
+    """DR-L5's test: the whole transistor loop in lock (the release as the bench places it, the first
+    fb edge on a reference edge), then standby as the controller makes it (cp_en and pfd_rstb low,
+    then every enable and div_rstb low: fb stopped) for T_STBY, then the wake at the controller's
+    reset wake wait: the oscillator (kicked, as at the deck's start), the ILFD and the bias start,
+    cp_en and pfd_rstb rise with the PFD still held by wrel, the release, N_AFTER fb edges."""
+    vdd = corner.vdd
+    t_first, delay, code, wfigs = wake(pool, corner, ps, "l5w", both=False)
+    wait = wake_wait_clk()
+    align = t_first - delay - 25e-12          # the reference source's start that meets the first fb edge
+    r_a = align + N_LOCK * TREF
+    r_w = r_a + (1 + round(T_STBY / TREF)) * TREF
+    ctl, tm = l5_controls(vdd, ps["code"], r_a, r_w, wait)
+    t_stop = r_w + (2 * wait + 4 + N_AFTER) * TREF + 0.5e-9
+    starts = release_starts(align, 10**6, t_stop)
+    extra = (f"* At wake: the oscillator's kick 0.2 ns after its enable (as at the deck's start), and 0.03 fC\n"
+             f"* across the ILFD's tank 0.1 ns after it, standing in for its noise (as the fit's start-up run).\n"
+             f"ikick2 x1.tp 0 pulse(0 1m {tm['t_on'] + 0.2e-9:.6e} 10p 10p 50p 1)\n"
+             f"ikilfd2 x1.d2n x1.d2p pulse(0 1u {tm['t_on'] + 0.1e-9:.6e} 5p 5p 30p 1)\n")
+    vec = ["v(x1.refb)", "v(x1.fb)", "v(x1.vctrl)", "v(x1.xlpf.nz)", "v(x1.up)", "v(x1.dn)", "v(x1.prstb)",
+           "v(cp_en)", "v(pfd_rstb)", "v(div_rstb)", "v(vco_en)"]
+    raw = "l5.raw"
+    _, d = pool.run("l5", whole_deck(corner, ps, starts, None, t_stop, raw, vec, code=code, ctl=ctl, extra=extra),
+                    LEVELS_ALL, minutes=240)
+    v = phase.read_raw(d / raw)
+    t = v["time"]
+    vc, vz = v["x1.vctrl"], v["x1.xlpf.nz"]
+
+    def at(x, ti):
+        return float(np.interp(ti, t, x))
+
+    def peak(x, a, b):
+        s = (t >= a) & (t <= b)
+        return float(x[s].max())
+    tf, err = phase.phase_errors(t, v["x1.refb"], v["x1.fb"], vdd / 2, after=T_REQ)
+    before = tf[tf < tm["t_off2"]]
+    after = tf > tm["t_rel"]
+    tfa, erra = tf[after], err[after]
+    if len(before) < N_LOCK or len(tfa) < N_AFTER:
+        raise ValueError(f"review-l5: {len(before)} fb edges before standby, {len(tfa)} after the wake")
+    stopped = (tm["t_off2"] + 1e-9, tm["t_cp"])     # from the chain's stop to cp_en's rise
+    fb_in_stop = int(np.count_nonzero((tf > stopped[0]) & (tf < tm["t_rel"])))
+    # vctrl: at the standby's first edge; 5 ns after every enable fell; just before cp_en rises; just
+    # before the first fb edge after the wake (the pump enabled, the PFD held); after the first
+    # comparison (1 ns after the later of that fb edge and its reference edge).
+    t_held = tm["t_off2"] + T_REDIST
+    t_first_w = float(tfa[0])
+    t_pre = min(t_first_w, t_first_w - erra[0]) - 0.3e-9    # before the first comparison's first edge
+    t_cmp = max(t_first_w, t_first_w - erra[0]) + 1e-9
+    v_a, v_h = at(vc, tm["t_off1"]), at(vc, t_held)
+    v_c, v_r, v_1 = at(vc, tm["t_cp"] - 20e-12), at(vc, t_pre), at(vc, t_cmp)
+    q = lambda ti: C_SQ * (35 * at(vz, ti) + at(vc, ti))   # noqa: E731
+    i_stby = (q(tm["t_cp"] - 20e-12) - q(t_held)) / (tm["t_cp"] - 20e-12 - t_held)
+    figs = {
+        "wake_code": code, "wake_wait_clk": wait,
+        "lock_err_last_ps": float(err[len(before) - 1]) * 1e12,
+        "fb_edges_in_standby": fb_in_stop,
+        "fb_stopped_us": (t_first_w - float(before[-1])) * 1e6,
+        "stby_up_max_v": peak(v["x1.up"], *stopped), "stby_dn_max_v": peak(v["x1.dn"], *stopped),
+        "stby_prstb_max_v": peak(v["x1.prstb"], *stopped),
+        "cp_up_max_v": peak(v["x1.up"], tm["t_cp"], t_pre),
+        "cp_dn_max_v": peak(v["x1.dn"], tm["t_cp"], t_pre),
+        "vctrl_lock_v": v_a,
+        "dv_entry_mv": (v_h - v_a) * 1e3,
+        "dv_standby_mv": (v_c - v_h) * 1e3,
+        "i_standby_na": i_stby * 1e9,
+        "dv_cp_en_mv": (v_r - v_c) * 1e3,
+        "dv_first_cmp_mv": (v_1 - v_r) * 1e3,
+        "wake_phi_ps": float(erra[0]) * 1e12,
+        "wake_err_last_ps": float(erra[N_AFTER - 1]) * 1e12,
+        "vctrl_end_v": at(vc, float(tfa[N_AFTER - 1])),
+        "t_off_ns": tm["t_off2"] * 1e9, "t_on_ns": tm["t_on"] * 1e9, "t_cp_ns": tm["t_cp"] * 1e9,
+        "t_rel_ns": tm["t_rel"] * 1e9, "t_first_wake_ns": t_first_w * 1e9,
+    }
+    write_csv(corner.dir / "l5_phase.csv", tf, err, np.interp(tf, t, vc))
+    write_trace(corner.dir / "l5_vctrl.csv", t, vc)
+    print(f"review-l5: errors before standby (ps) {np.round(err[:len(before)] * 1e12, 1).tolist()}; after the "
+          f"wake {np.round(erra[:N_AFTER] * 1e12, 1).tolist()}; vctrl at those edges "
+          f"{np.round(np.interp(tfa[:N_AFTER], t, vc), 4).tolist()}", file=sys.stderr)
+    return figs
+
+
+# ---------------------------------------------------------------------------------------------
 
 def fit(pool, corner):
     """The corner's Params from fresh block runs (the model's fit, the parts the loop needs)."""
@@ -475,11 +705,17 @@ def fit(pool, corner):
 
 
 def main(mode):
-    if mode not in ("model", "loop", "full", "wpol"):
-        raise SystemExit(f"usage: python3 -m benches.loop model|loop|full|wpol (not {mode!r})")
+    review = mode in ("review-o5", "review-l5")
+    if mode not in ("model", "loop", "full", "wpol") and not review:
+        raise SystemExit(f"usage: python3 -m benches.loop model|loop|full|wpol|review-o5|review-l5 (not {mode!r})")
     started = time.time()
     made_at = record.commit()
     corner = rtsim.Corner()
+    if review and not corner.by_signoff:
+        # a folder of its own, so that the two review runs can run side by side
+        corner.dir = corner.dir / mode
+        corner.dir.mkdir(parents=True, exist_ok=True)
+        (corner.dir / ".spiceinit").write_text(rtsim.SPICEINIT)
     pool = blocks.Pool(corner)
     if mode == "model":
         from model import bench
@@ -496,6 +732,10 @@ def main(mode):
     figs = {}
     if mode == "wpol":
         figs.update(wpol_check(pool, corner, ps))
+    elif mode == "review-o5":
+        figs.update(review_o5(pool, corner, p, ps))
+    elif mode == "review-l5":
+        figs.update(review_l5(pool, corner, p, ps))
     elif mode == "loop":
         t_first, delay, code, wfigs = wake(pool, corner, ps, "run2")
         # The deck's div_rstb-to-first-edge time (through the release's sampling edge and one ref
@@ -517,7 +757,8 @@ def main(mode):
     (corner.dir / f"{mode}_figures.txt").write_text(text)
     sys.stdout.write(text)
     sys.stdout.flush()
-    bench = {"loop": "loop", "full": "loop_full", "wpol": "loop (wpol design check)"}[mode]
+    bench = {"loop": "loop", "full": "loop_full", "wpol": "loop (wpol design check)",
+             "review-o5": "loop (DR-O5 review run)", "review-l5": "loop (DR-L5 review run)"}[mode]
     record.write(mode, bench, started, made_at, corner.dir, corner=corner.name,
                  by_hand=f"RT_CORNER={corner.name} python3 -m benches.loop {mode}")
 
