@@ -80,7 +80,8 @@ and vco_post.py stops on any line that is not the row's count of finite numbers.
 
 ### Loop benches: model, loop, loop_full (benches/loop.py)
 
-Radtank loop benches: `python3 -m benches.loop MODE`, MODE model | loop | full.
+Radtank loop benches: `python3 -m benches.loop MODE`, MODE model | loop | full (and, by hand,
+wpol, review-o5, review-l5).
 
 All three fit afresh at the corner they are given (benches.fit.fit_corner, from block runs through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST): nothing is stored between benches.
@@ -129,6 +130,43 @@ start from the chosen code's first fb edge.
 `python3 -m benches.loop wpol` (by hand, RT_CORNER=..., not in CI) is the design check of the swap:
 pass A at code 8 with wpol = 1 at offset 0 against wpol = 0 at offset T_ILFD/2, and the trial's sampler
 (wlate, wsamp) with the PFD comparing and the pump off at the chosen code at both offsets.
+
+Two review runs of the Radtank design review (T15), by hand and outside CI (not in signoff/*.toml or
+.ci/run), each in its own folder (build/hand/CORNER/review-o5, review-l5) so that both can run side by
+side; each fits afresh and runs the wake calibration's code-8 pair as loop_full does:
+
+```text
+review-o5  DR-O5's two starts. The ILFD's start state is set by a differential charge of +40 fC
+           (sp) or -40 fC (sn) across its tank 0.1 ns in, before the oscillator's kick (s0: the
+           deck's own start, no kick). Pass A from each of s0, sp, sn at the chosen code: the first
+           fb edge (sX_first_ns), its error against the ref edge it answers (sX_err_ps), and the
+           ILFD's and the oscillator's phase against the sampling edge (sX_ilfd_phase_ps, modulo the
+           ILFD period; sX_vco_phase_ps), which show the state the ILFD locked in; the spread of the
+           three first edges (first_edge_spread_ps). Then loop_full's settle (T_FULL) from sp and from
+           sn, the reference placed from s0's pass A (PHI_SETTLE), so that a first fb edge moved by
+           the start shows in phi0: sX_full_phi0_ps, sX_full_model_error_pct (the model from that
+           run's measured phi0 and vctrl, as loop_full), sX_full_lock_wander_ps, _lock_offset_ps,
+           _settle_ns; model_error_diff_pct between the two.
+review-l5  DR-L5's fb-stopped deck. The whole transistor loop in lock (released as run 2 places it,
+           the first fb edge on a reference edge) for N_LOCK cycles; then standby as rt_seq makes
+           it: cp_en and pfd_rstb fall T_CTL after a reference edge, bias_en, vco_en, div_en and
+           div_rstb one period later (fb stops); T_STBY (1 us) later the wake: the enables rise,
+           the oscillator is kicked (and 0.03 fC across the ILFD's tank stands in for its noise),
+           cp_en and pfd_rstb rise 2*wait + 1 periods later and div_rstb one period after that, with
+           wait the controller's reset wake wait (WAKE_WAIT_RESET, rtl/seed_table.svh); N_AFTER fb
+           edges after the release. Figures: fb_edges_in_standby, fb_stopped_us; stby_up_max_v,
+           stby_dn_max_v, stby_prstb_max_v (from the chain's stop to cp_en's rise); cp_up_max_v,
+           cp_dn_max_v (from cp_en's rise to the first comparison); vctrl_lock_v (at cp_en's fall),
+           dv_entry_mv (to T_REDIST after the enables fell), dv_standby_mv (from there to cp_en's
+           rise), i_standby_na (the filter's charge C1*v(nz) + C2*v(vctrl), nominal MIM, over that
+           time), dv_cp_en_mv (from cp_en's rise to just before the first comparison: the step of
+           the pump's re-enable with the PFD held), dv_first_cmp_mv (over the first comparison),
+           wake_phi_ps (the first fb edge after the wake against its ref edge), wake_err_last_ps
+           and vctrl_end_v (at the N_AFTER-th edge); the control edges' times (t_*_ns).
+```
+
+`RT_NPROC=1 RT_CORNER=tt python3 -m benches.loop review-o5` (and review-l5): with one ngspice run a
+bench, the two together keep to two runs at once.
 
 ```text
 Figures, phase error = fb edge - reference edge at the PFD's inputs (refb):
