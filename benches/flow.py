@@ -6,7 +6,7 @@ from pathlib import Path
 import re
 import subprocess
 
-from benches import record
+from benches import power, record
 
 ROOT    = Path(__file__).resolve().parents[1]
 OUT     = ROOT / "build" / "flow"
@@ -65,11 +65,6 @@ def sta(corner):
         if not m:
             raise FlowError(f"7_sta_{corner}.rpt: no {key} line")
         figures[key] = float(m.group(1))
-    if corner == "typ":
-        m = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100", text, re.M)
-        if not m:
-            raise FlowError("7_sta_typ.rpt: no 'Total' line of report_power")
-        figures["power_mw"] = float(m.group(4)) * 1e3
     return figures
 
 
@@ -79,7 +74,7 @@ def main():
         raise FlowError(f"flow/run.sh exited with {run.returncode}")
     drc = route_drc()
     ant = antennas()
-    slow, fast, typ = sta("slow"), sta("fast"), sta("typ")
+    slow, fast = sta("slow"), sta("fast")
     for c, f in (("slow", slow), ("fast", fast)):
         print(f"# {c}: setup {f['setup_slack_ns']:.3f} ns (TNS {f['setup_tns_ns']:.3f}), "
               f"hold {f['hold_slack_ns']:.3f} ns (TNS {f['hold_tns_ns']:.3f})")
@@ -87,12 +82,14 @@ def main():
     print(f"route_violations = {drc + ant}")
     print(f"setup_slack_ns = {min(slow['setup_slack_ns'], fast['setup_slack_ns']):.4f}")
     print(f"hold_slack_ns = {min(slow['hold_slack_ns'], fast['hold_slack_ns']):.4f}")
-    print(f"cells = {int(typ['cell_count'])}")
-    print(f"cell_area_um2 = {typ['cell_area_um2']:.1f}")
-    print(f"core_area_um2 = {typ['core_area_um2']:.1f}")
-    print(f"power_mw = {typ['power_mw']:.4f}")
+    print(f"cells = {int(slow['cell_count'])}")
+    print(f"cell_area_um2 = {slow['cell_area_um2']:.1f}")
+    print(f"core_area_um2 = {slow['core_area_um2']:.1f}")
+    # The logic's power by mode at typical, from its own switching on the routed netlist.
+    power.measure()
     return dict(name="flow", bench="flow", where=record.folder("flow"))
 
 
 if __name__ == "__main__":
-    record.main(main, "flow bench", (FlowError, subprocess.TimeoutExpired, OSError, ValueError))
+    record.main(main, "flow bench", (FlowError, power.PowerError, subprocess.TimeoutExpired, OSError,
+                                     ValueError))

@@ -1,7 +1,8 @@
 # =====================================================================================================
 # power.py: the logic's power by mode, from its own switching on the routed netlist
 # =====================================================================================================
-# Usage: python3 -m benches.power        (after python3 -m benches.flow: the routed design in build/flow)
+# Usage: python3 -m benches.power   (by hand, on the routed design in build/flow; the flow bench calls
+#        measure() after the flow, so CI's flow run gives these figures)
 #
 # 1. The logic bench's RTL, closed around the loop model at tt and 242.1875 MHz (the band's middle),
 #    runs a cold start, 10 us locked, 10 us of standby and the wake (test case kind "power"); its
@@ -19,7 +20,6 @@ from pathlib import Path
 import re
 import subprocess
 import sys
-import time
 
 from benches import logic, record
 
@@ -172,8 +172,8 @@ def power(wd, mode, vcd):
                 leakage_uw=leakage * 1e6, annotated=ann.get("vcd"), unannotated=ann.get("unannotated", 0))
 
 
-def main():
-    started, made_at = time.time(), record.commit()
+def measure():
+    """The four modes' power, printed as figures; the flow bench calls it after the flow."""
     wd = logic.workdir("power")
     marks, stim, n_chk = rtl_run(wd)
     vvp = build_tb(wd)
@@ -196,14 +196,16 @@ def main():
     print(f"replay_misses = {worst_miss}")
     print(f"rtl_checks = {n_chk}")
     (wd / "power.json").write_text(json.dumps(dict(marks_ps=marks, figures=figures), indent=1))
-    record.write("power", "power", started, made_at, record.folder("power"))
     if worst_miss:
         raise PowerError(f"the routed netlist's outputs differ from the RTL's at {worst_miss} clk edges")
+    return figures
+
+
+def main():
+    measure()
+    return dict(name="power", bench="power", where=record.folder("power"),
+                by_hand="python3 -m benches.power")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (PowerError, logic.BenchError, OSError, ValueError, KeyError) as e:
-        print(f"power bench: {e}", file=sys.stderr)
-        sys.exit(1)
+    record.main(main, "power bench", (PowerError, logic.BenchError, OSError, ValueError, KeyError))

@@ -54,11 +54,11 @@ MAKEVARS=(DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$OUT" FLOW_VARIANT=bas
 make -C "$FLOW_HOME" "${MAKEVARS[@]}" finish > "$OUT/make.log" 2>&1 \
   || { tail -40 "$OUT/make.log"; echo "flow/run.sh: the flow failed; see $OUT/make.log" >&2; exit 1; }
 
-# Timing on the final layout, one corner to a session (the flow's own parasitics, 6_final.spef),
-# and power and area at typical.
+# Timing on the final layout, one corner to a session (the flow's own parasitics, 6_final.spef), and
+# the area. The logic's power is the power bench's, from its own switching (benches/power.py).
 RESULTS=$OUT/results/ihp-sg13g2/radtank_ctrl/base
 REPORTS=$OUT/reports/ihp-sg13g2/radtank_ctrl/base
-for corner in slow fast typ; do
+for corner in slow fast; do
   RADTANK_CORNER=$corner RADTANK_RESULTS=$RESULTS RADTANK_REPORT=$REPORTS/7_sta_$corner.rpt \
   RADTANK_SDC=$ROOT/flow/constraint.sdc PLATFORM_DIR=$FLOW_HOME/platforms/ihp-sg13g2 \
     openroad -no_init -threads 1 -exit "$ROOT/flow/sta.tcl" > "$OUT/logs/sta_$corner.log" 2>&1 \

@@ -44,6 +44,3 @@ report_tns -min -digits 4 >> $::env(RADTANK_REPORT)
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 3 >> $::env(RADTANK_REPORT)
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 3 >> $::env(RADTANK_REPORT)
 report_check_types -max_slew -max_capacitance -max_fanout -violators >> $::env(RADTANK_REPORT)
-if {$corner eq "typ"} {
-  report_power >> $::env(RADTANK_REPORT)
-}
