@@ -90,6 +90,11 @@ logic:
 flow:
 	signoff sim signoff/radtank.toml flow --corner tt
 
+# The logic's power by mode from its own switching, on the flow's routed design (the flow bench runs
+# it too, after the flow).
+power:
+	python3 -m benches.power
+
 flow-png:
 	$(PYTHON_EXE) -m scripts.flow_png build/flow/results/ihp-sg13g2/radtank_ctrl/base/6_final.gds doc/flow_layout.png
 

@@ -7,6 +7,7 @@
 import json
 import os
 from pathlib import Path
+import sys
 import tempfile
 
 from benches import record

@@ -19,7 +19,6 @@ import os
 from pathlib import Path
 import re
 import subprocess
-import sys
 
 from benches import logic, record
 

@@ -271,9 +271,9 @@ built, with the issue's part that builds them.
    * - T13
      - The controller is about three times its need (8,053 cells, 996 flip-flops, 24.7 CPU-minutes of routing).
      - medium
-     - First step only: one copy of each seed table, a seed write in a search or calibration held and applied at the next start (1,060 to 888 flip-flops); the rest (clock gating, other wide registers, the flow within 8 CPU-minutes) is the issue on the lean controller, part 1.
-     - logic case held_write_tt; flow bench at cd7cfe8
-     - partly built, in the issue on the lean controller: 777 flip-flops and 7,757 cells, the flow 7.26 CPU-minutes routed clean with setup +0.802 ns and hold +0.057 ns in CI-20 (this issue's first step alone: 888 flip-flops, 8,359 cells, 36.5 CPU-minutes at cd7cfe8); not built: clock gating (the kit's gating cell is on the stock platform's don't-use list), the target of about 400 flip-flops, the logic's power from its own activity (pending list, lean-controller)
+     - First step: one copy of each seed table, a seed write in a search or calibration held and applied at the next start (1,060 to 888 flip-flops); then the lean controller (774 flip-flops, the flow's settings); then (the issue on the lean controller, parts 1 to 3) the clock gated by six of the kit's gating cells where nothing counts (standby, lock between its windows, the idle datapath, the host's registers and the seed tables), and the logic's power by mode from its own switching on the routed netlist (benches/power.py, called by the flow bench).
+     - logic case held_write_tt; the logic bench's 33 cases, line for line as before the gates, and the reset test; the flow bench (route, setup, hold at slow and fast) and its power figures by mode
+     - partly built: clock gated, routed clean with setup +0.672 ns and hold +0.056 ns, 7,738 cells, 8.7 CPU-minutes (flow/run.sh by hand on 85c3248's RTL); the logic's power at tt 6.88 mW in a cold start, 3.08 locked, 1.00 in standby, 3.04 in the wake (python3 -m benches.power by hand; 11.06 / 11.08 / 10.78 / 11.06 without the gates; the default-activity 17.9 mW no longer given); logic bench 0 of 33 with every case line unchanged; not met: about 400 flip-flops (777; pending list, lean-controller)
    * - T14
      - The model and the benches import each other.
      - low

@@ -125,7 +125,9 @@ Other targets:
 - `make model`: the model bench at tt.
 - `make layers`: fails when a module of `model/` imports `benches/` (a second or so).
 - `make logic`: the logic bench and reset test.
-- `make flow`: the logic through the stock OpenROAD flow, as a bench.
+- `make flow`: the logic through the stock OpenROAD flow, as a bench, with the logic's power by mode.
+- `make power`: the logic's power by mode (cold start, lock, standby, wake) from its own switching, on
+  the flow's routed design in build/flow.
 - `make flow-png`: the flow's layout picture.
 - `make benches`: the block benches at tt.
 - `make seeds`: the seed table from `tests/cases/params_*.json`.
@@ -143,4 +145,4 @@ CI (`.ci/run`) installs what the project uses and runs `make check`.
 the datasheet's section "Open items" gives them in a table: bandwidth_high (the next issue), the
 stretch relock, the loop-gain budget, the crossing case a row can't hold (tool), the benches' CPU
 and CI's wall time, the hold at ff and 125 °C, vwin's standby state, cold start at one slow
-crossing, and the lean controller's flip-flops, clock gating and power from its own activity.
+crossing, and the lean controller's flip-flops (about 400 is the target).

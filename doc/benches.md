@@ -504,6 +504,11 @@ the sweep before and after widening, whether the trim is the rule's pick on the 
 trim's lock margin at 32 fref (`edge_pct`) and, for the codes next to the lock run, how far f(vdd/2)
 lies outside their lock ranges and whether they counted right.
 
+`power`: not a check of the controller but the power bench's run (benches/power.py): a cold start
+to lock, lock_us locked, 1 µs into standby, stby_us of standby, the wake to lock; it fails if the
+loop does not lock or relock, and gives each mode's bounds in sim time (marks_ps: cold, lock, stby,
+wake). It is not among the logic bench's cases.
+
 `cal_rule`: the calibration's sweep and pick (rtl/rt_seq.sv, S_CAL) on exact counts: from the
 sweep's codes, widen one code below while the longest run of codes that count right starts at its
 lower end, one above while it ends at its upper end, to all 16 when none counts right; the trim is
@@ -548,8 +553,9 @@ flow's own parasitics, the SDC's 5% derate). It then reads the flow's reports an
   hold_slack_ns = X       worst over the slow and fast corners
 ```
 
-and, for the datasheet, the cell and core areas and the power at typical (1.2 V, 25 C, OpenSTA's
-default activity). A missing report or an unparsed line is an error: it exits non-zero.
+and, for the datasheet, the cell and core areas; then it runs the power bench's measure() on the
+routed design and prints its figures (below). A missing report or an unparsed line is an error: it
+exits non-zero. The flow's power at OpenSTA's default activity is not reported.
 
 #### Functions (benches/flow.py)
 
@@ -730,10 +736,34 @@ it, its CPU (user + system) and, for the command benches, the commit and the wal
   (benches/vco_post.py) runs after ngspice and is not in it; pfdcp writes one record a mismatch
   sample. The script prints nothing, so the deck's output holds only its figures.
 
+### Power bench (benches/power.py)
+
+The logic's power by mode at tt, from its own switching on the routed netlist. `python3 -m
+benches.power` by hand on the routed design in build/flow; the flow bench calls its measure() after
+the flow, so CI's flow run gives these figures.
+
+1. The logic bench's RTL (logic.simulate, with benches/power_dump.v as a second top) runs the case kind
+   `power` (tests/logic/test_ctrl.py): a cold start at tt and 242.1875 MHz (band middle, seed 7),
+   10 µs locked, 1 µs into standby and 10 µs of standby, the wake to lock. power_dump.v writes each
+   input port's changes ("t port value") and, 2 ps before each rising edge of clk, every output
+   ("t CHK value"); the case gives each mode's bounds in ps (marks_ps).
+2. benches/power_tb.v (Icarus, 6_final.v with the kit's cell models, zero delay) replays the ports on
+   the routed netlist, compares its outputs with the RTL's at each CHK line, and dumps every net of
+   the design over one mode's interval (+from, +to): one replay a mode.
+3. Each mode's VCD, its times shifted to start at 0, is read by OpenSTA (OpenROAD, typical Liberty,
+   6_final.odb and 6_final.spef) with a virtual clock at the simulated clk period, so that every pin's
+   activity is the replay's own; report_power gives the mode's power.
+
+Figures: power_cold_mw, power_lock_mw, power_stby_mw, power_wake_mw; replay_misses (outputs that
+differ from the RTL's, any is an error), rtl_checks (clk edges compared). A line per mode gives the
+power's parts (internal, switching, leakage), the pins annotated from the VCD and those not: any
+unannotated pin but the router's antenna diodes (left out of 6_final.v) is an error, as is a VCD
+value unknown in the stimulus, a missing file or an unparsed report.
+
 ## The controller's flow
 
 flow/run.sh takes the controller through the kit's stock OpenROAD-flow-scripts flow (ihp-sg13g2),
-then times it at the slow and fast corners and gives its power at typical on the final layout. It
+then times it at the slow and fast corners on the final layout and gives its area. It
 runs from anywhere; settings given as VAR=value are passed to ORFS's make over flow/config.mk, for
 trials. Everything it writes is under build/flow/ of the project (or under FLOW_OUT, for a trial
 beside it): ORFS's work tree (WORK_HOME, with results/, logs/, reports/, objects/), and in
@@ -750,9 +780,9 @@ synchroniser, timed at its highest frequency, 133 MHz (7.52 ns: fvco 8.5 GHz / 6
 little faster than that. Before the clock tree is built the clocks are ideal; once
 ::clock_tree_built is set (the flow's post-CTS hook and the bench's timing) they are propagated.
 
-flow/sta.tcl gives the timing, power and area of the flow's final layout at one corner (OpenSTA in
-OpenROAD), written to one report for the flow bench. Environment: RADTANK_CORNER (slow, fast or
-typ), RADTANK_RESULTS (ORFS's results folder), RADTANK_REPORT (the report), RADTANK_SDC,
+flow/sta.tcl gives the timing and area of the flow's final layout at one corner (OpenSTA in
+OpenROAD), written to one report for the flow bench. Environment: RADTANK_CORNER (slow or fast; typ
+is known to it but not run), RADTANK_RESULTS (ORFS's results folder), RADTANK_REPORT (the report), RADTANK_SDC,
 PLATFORM_DIR.
 
 ## The loop model

@@ -339,10 +339,20 @@ The table gives each block's supply power at tt, with the bench and run that mea
 | divider release (wrel and its cml2cmos) | about 1.1, the whole loop's rise from CI-13 (18.88 mW) to CI-16 | loop_full; not measured apart |
 | wake calibration's circuits (wdec, the selector, wsamp) | about 1.4, the whole loop's rise from CI-19 (19.96 mW) to CI-20 | loop_full; not measured apart |
 | other analog blocks | not measured apart | in the whole loop's figure |
-| controller (logic) | 17.9, an estimate at OpenSTA's default activity, not the logic's own switching (pending list, lean-controller) | flow, CI-20 (typical, 1.2 V, 25 °C) |
+| controller (logic), cold start | 6.88 | power bench, `python3 -m benches.power` by hand on the routed RTL of 85c3248 |
+| controller (logic), locked | 3.08 | the same run |
+| controller (logic), standby | 1.00 | the same run |
+| controller (logic), wake to lock | 3.04 | the same run |
 
-The power row is judged on the transistor loop, which does not hold the logic. Together the loop
-and the logic's estimate make about 39.3 mW at tt.
+The controller's figures are its own switching at tt (1.2 V, 25 °C): the logic bench's RTL runs a cold
+start, 10 µs locked, 10 µs of standby and the wake at 242.1875 MHz, its ports drive the routed
+netlist (zero delay: glitches within a cycle are not counted), and OpenSTA reads each mode's
+switching on the routed design with its parasitics (Radtank design notes, "Clock gating and the
+logic's power by mode"). The clock is gated: without the gates the same runs gave 11.06 / 11.08 /
+10.78 / 11.06 mW.
+
+The power row is judged on the transistor loop, which does not hold the logic. Together the loop and
+the logic make about 28.3 mW at tt in a cold start and 24.5 mW in lock.
 
 ## 8. The drawn divider core
 

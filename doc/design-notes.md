@@ -2903,3 +2903,112 @@ the centre is taken, which costs two long windows a calibration.
 The searches that turned back are the search's design, not a false sweep: the 128-cycle step's ±1
 count is 0.78 % of frequency, about 1.7 band steps, so its jump can overshoot by up to two bands and
 the 512-cycle final count brings the band back, with the same nine windows.
+
+## Clock gating and the logic's power by mode (rtl/rt_cg.sv, benches/power.py; T13)
+
+The issue on the lean controller, parts 1 to 3: the clock gated where nothing counts, the logic's
+power from its own switching, by mode, and the flow within its budget.
+
+### Where the clock is gated
+
+Six gates, each one rt_cg (a latch open while clk is low, ANDed with clk), each on a group of
+registers that moves only on cycles the enable names:
+
+| gate | registers | enable (the cycles that can change them) |
+|---|---|---|
+| rt_seq u_cg_seq | the sequencer's control (state, phase, timer, lock's windows and counters) | every cycle but standby's idle ones: not (standby, stby held, no wake pending), or a lock-loss clear |
+| rt_seq u_cg_dp | the search's and calibrations' datapath (277 flip-flops: bounds, counts, runs, the branch's memory, refc's product, the division) | search, its preparation, the branch and the calibration, and refc's 8 product cycles after a search |
+| rt_fbcount u_cg | the window counter's clk side (start, busy, done, its 13-bit result) | a start, a window under way, or its end |
+| rt_regs u_cg_h | the host's registers and their pulses | a host write, a restart, a lock-loss clear, a search's start |
+| rt_regs u_cg_w | the working copies of the windows and the bank step | a search's start (load) |
+| rt_regs u_cg_hold | the held seed writes and both seed tables (192 flip-flops) | a seed write from the host or the held write going in |
+
+Not gated: the outputs' block (band, trim, pump code and the analog controls, which must hold their
+values), the synchronisers, the negative-edge flip-flops of cp_en and pfd_rstb, and the fb2 domain
+(the counter's fb2 side runs only in a window). The RTL's gate (behavioural, outside synthesis) is
+the same latch and AND, so the logic bench runs the gated clocks. The logic bench gave every case
+line as before, character for character: `python3 -m benches.logic` by hand on the gated RTL of
+commit 85c3248 against the same at e911bff, 33 of 33 cases, the same times, codes and wake errors;
+the reset test 405 checks with no unknown output.
+
+### First attempt: a latch and an AND as two cells (commit 7ea336c)
+
+The first gates were the kit's sg13g2_dllrq_1 latch (clk on GATE_N, reset to closed) and an
+sg13g2_and2_1, with a gate on each entry of the seed tables besides (64 more, 70 in all), so that an
+entry took the hold's value with no data mux. `flow/run.sh` by hand (NUM_CORES=2): routed with no
+violation, but the worst setup slack at slow was -0.155 ns and the worst hold -0.533 ns (slow) and
+-0.309 ns (fast), and the flow took 13.3 CPU-minutes (759.9 s user, 38.2 s system; detailed routing
+9.4). Cause: the clock tree saw each latch as one more sink and each AND as the root of a tree of its
+own, and balanced them: eight 16x delay buffers stood before a table entry's latch, so it opened late
+and its output reached the AND after the AND's own clock edge (the setup check of the gate), and it
+closed late, after reg_we's shortest path had already changed the enable (the hold check, which the
+repair could not mend without breaking the setup of the same gate: 67 hold endpoints left). The
+table entries' enables, decoded from the hold's index, were also the gates' latest paths.
+
+### Fix: the kit's integrated gating cell, and the tables on the hold's gate
+
+rt_cg is now the kit's sg13g2_lgcp_1 in synthesis. The stock platform's configuration lists it among
+the cells the flow must not use, which keeps the mapper and the resizer from choosing it; an
+instance written in the RTL stays. As one cell its latch and its AND share one clock pin, so the tree
+can't pull them apart, and OpenSTA checks the enable's setup and hold against the clock edge that the
+AND passes (the Liberty's clock-gating cell). The per-entry gates are gone: the tables are on the
+hold's gate, which opens only on the cycles an entry is written, so they see the same few edges.
+`flow/run.sh` by hand on the RTL of commit 85c3248 (NUM_CORES=2): 777 flip-flops, 6 gating cells,
+7,738 cells; routed with no violation; setup +0.672 ns (slow) and +2.046 ns (fast); hold +0.209 ns
+(slow) and +0.056 ns (fast); 8.7 CPU-minutes by /usr/bin/time (490.6 s user, 29.8 s system, 5.3
+minutes wall; detailed routing 5.6), against 7.26 in CI-20 for the ungated controller. The
+flip-flop count is the same: gating removes clock edges, not registers.
+
+### The logic's power by mode (benches/power.py)
+
+The flow's power figure was OpenSTA's default activity (every input toggling at a tenth of the
+clock's rate, every register's clock pin at the clock's), 17.9 mW in CI-20: it did not read what the
+controller does. The power bench now reads the controller's own switching:
+
+1. The logic bench's RTL, closed around the loop model at tt and 242.1875 MHz (the band's middle,
+   seed 7), runs a cold start, 10 µs locked, 1 µs into standby and 10 µs of standby, then the wake
+   to lock (test case kind `power`); a second top (benches/power_dump.v) writes every input port's
+   changes and every output's value before each rising edge of clk to a stimulus file. (cocotb's
+   runner starts vvp with -none, so the RTL run can't dump a VCD itself.)
+2. The routed netlist (6_final.v with the kit's cell models, zero delay) is driven from that file
+   (benches/power_tb.v). Its outputs must equal the RTL's before every rising edge of clk (6,403 of
+   6,403), and each mode's interval is dumped, its times shifted to start at 0 (OpenSTA takes a VCD's
+   span from time 0).
+3. OpenSTA reads each interval's VCD on the routed design at typical (1.2 V, 25 °C, 6_final.spef)
+   with a virtual clock at the simulated clk period, so that no pin is a clock pin and every pin's
+   activity, the clock tree's and the registers' clock pins' included, is the replay's own (on a
+   clock pin OpenSTA would take the clock's full rate whatever the gates did). Every pin is
+   annotated from the VCD but the router's two antenna diodes, which 6_final.v leaves out; the bench
+   fails on any other unannotated pin.
+
+Runs (`python3 -m benches.power` by hand, mW at tt):
+
+| controller | cold start | lock | standby | wake |
+|---|---|---|---|---|
+| not gated (e911bff's RTL and flow) | 11.06 | 11.08 | 10.78 | 11.06 |
+| latch and AND as two cells (7ea336c) | 8.36 | 4.65 | 2.56 | 4.61 |
+| gating cells (85c3248's RTL; run at fc60325) | 6.88 | 3.08 | 1.00 | 3.04 |
+
+Without gates, the clock tree (227 16x buffers in the ungated netlist) and the registers' clock pins
+set the power in every mode, whatever the logic did: the gates took standby from 10.78 to 1.00 mW,
+so at least nine tenths of it was clock edges that changed nothing. With them, standby keeps the
+ungated tree's trunk, the output block and the synchronisers; lock adds the control block's windows
+and the counter.
+
+Not counted: glitches within a clock cycle (the replay is zero delay). A timed replay was tried with
+the flow's SDF: Icarus does not take the SDF's INTERCONNECT entries with the netlist's escaped
+instance names or the kit models' conditional and ifnone paths, so it would be timed in part only.
+The flow bench calls the power bench after the flow, so CI gives these figures (0.7 CPU-minutes);
+the flow's default-activity figure is no longer reported.
+
+### The flip-flop target (about 400)
+
+Not met: 777 flip-flops. By block, from the RTL's declarations (the mapped netlist was not counted
+by block): the seed tables 192, the search's and calibrations' datapath 277 (the registers on
+gclk_dp), the host's registers and their working copies about 100, the window counter about 54 (both
+domains), the synchronisers about 14, the sequencer's control and the outputs the rest. The tables,
+the host's registers, the counter and the synchronisers alone are about 360, which leaves about 40
+for a sequencer whose search and calibration state (the branch's memory of 15 steps, the
+calibration's 16 code flags, the runs and bounds, refc's product) is 277 today. Reaching 400 needs a different search and
+calibration (fewer windows remembered at once), not narrower registers; the pending list's
+lean-controller row holds it.
