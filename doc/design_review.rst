@@ -49,7 +49,7 @@ datasheet's.
      - serious
      - 'The same count' and 'counts right' mean within ±1 on equal windows, against the band's accepted count scaled to the window; one rule in the logic, the model and the ``ilfd`` bench.
      - logic bench case centring_tt (target ±0.3% off, the chosen trim against the run's centre); ``ilfd`` bench applying the ±1 rule at the worst gate phase (row divider_margin); the review's run: ``python3 -m benches.logic review``, 100 gate phases at tt (tests/cases/review_gate.json from scripts/review_gate.py; by hand, outside CI)
-     - unmet (pending list, gate-phase-review): the 100-phase run at commit b57a355 (with DR-L2's: 120 cases, 3.36 CPU-minutes; f(band, vdd/2) = 32 fref (1 + x), x evenly over ±0.003, the chosen band's -0.288..+0.308 %) gave trim less the centre of the codes that lock -1.0: 22, -0.5: 60, 0: 18, all within one code (least lock margin of the chosen trim at 32 fref 5.813 %); no wrong-seed branch, no extra search window, no cal_fail, no band short; but 23 of 100 calibrations widened one code past what exact counts call for, because a code next to the lock run whose edge lies within 0.415 % of the oscillator counts right on W_c = 80 (Radtank design notes, "Gate-phase review runs"): the review's "no false sweeps" is not met. centring_tt, which now fails on any false sweep too, passes (``python3 -m benches.logic`` at b57a355, by hand: 0 failures of 33, 2.04 CPU-minutes); divider_margin met in CI-22
+     - unmet (pending list, gate-phase-review): the 100-phase run at commit b57a355 (with DR-L2's: 120 cases, 3.36 CPU-minutes; f(band, vdd/2) = 32 fref (1 + x), x evenly over ±0.003, the chosen band's -0.288..+0.308 %) gave trim less the centre of the codes that lock -1.0: 22, -0.5: 60, 0: 18, all within one code (least lock margin of the chosen trim at 32 fref 5.813 %); no wrong-seed branch, no extra search window, no cal_fail, no band short; but 23 of 100 calibrations widened one code past what exact counts call for, because a code next to the lock run whose edge lies within 0.415 % of the oscillator counts right on W_c = 80 (Radtank design notes, "Gate-phase review runs"): the review's "no false sweeps" is not met. centring_tt, which now fails on any false sweep too, passes (``python3 -m benches.logic`` at b57a355, by hand: 0 failures of 33, 2.04 CPU-minutes); divider_margin met in CI-22. The same run on the gated controller (the RTL and benches of commit bfbc3ba, 3.44 CPU-minutes) gave the same histogram and the same 23; no fix attempted yet (pending list, gate-phase-review: a recount of the end codes on a longer window costs more cold-start time than ss has)
    * - DR-O3
      - Target 0.6% beyond the chosen band: a 64-cycle window reads W 61% of the time, so locked rises; loss of lock needs \|count − W\| ≥ 2 and never fires.
      - serious
@@ -67,7 +67,7 @@ datasheet's.
      - serious
      - The loop deck releases the divider as at wake; every transistor run is made twice, a first pass measuring the deck's own first fb edge and a second placing the reference from it; the model starts from the run's measured φ0 and vctrl; ``phi0_ps`` printed.
      - ``loop`` (run 1, run 2) and ``loop_full`` print ``phi0_ps``; rows model_agreement and model_agreement_typical
-     - met: φ0 within 2 ps of the −350 ps aimed at at every corner (Radtank design notes, "Loop in the two-run form"); the bench run twice with different ILFD start states is not run
+     - met: φ0 within 2 ps of the −350 ps aimed at at every corner (Radtank design notes, "Loop in the two-run form"). The two-start run (``RT_CORNER=tt python3 -m benches.loop review-o5`` at commit fc60325, by hand, 45.9 CPU-minutes): ±40 fC across the ILFD's tank before the oscillator's kick put the ILFD in its two states (phase against the sampling edge 13.1 and 142.1 ps of its 257.9 ps period), and the first fb edge moved by 129.0 ps between them (12.4454 against 12.3164 ns); loop_full's settle from each, the reference placed from the deck's own start: φ0 −221.5 and −350.4 ps, model error 14.19 and 15.45 % (1.27 points apart, both within model_agreement_typical's 20), lock wander 3.93 and 5.11 ps, offset −6.81 and −1.85 ps. The model, started from each run's measured φ0, follows both starts
    * - DR-L1
      - Cold start at 237.5 MHz: clk = 8.42 ns; the plan's windows give 97 µs, a failed three-count check adds 115 µs.
      - serious
