@@ -97,7 +97,7 @@ datasheet's.
      - serious
      - pfd.rstb held with cp_en low; wake releases the divider from a ref edge; standby is a hold only after a lock; the ref/2 divider is never reset.
      - model ``relock_us`` with the wake phase swept (row relock); logic bench cases stby_in_search_tt, stby_in_cal_tt, stby_hold_tt
-     - met: relock and logic bench in CI-6; the loop deck with fb stopped for 1 µs is not run
+     - met: relock and logic bench in CI-6. The loop deck with fb stopped for 1 µs (``RT_CORNER=tt python3 -m benches.loop review-l5`` at commit fc60325, by hand, 66.7 CPU-minutes): no fb edge in 1.057 µs of standby; the pump's UP and DN and the PFD's reset held at 0.2 mV or less while fb was stopped and at 6.6 mV or less from cp_en's rise to the first comparison; the first fb edge after the wake -60.5 ps from its ref edge, back to -3.2 ps in ten reference cycles, monotone. Found: the deck's standby droop, 4.03 nA, is about six times the hold bench's at tt (pending list, l5-standby-droop); other corners not run
    * - DR-B1
      - Cold start windows and the three-equal-count test: 43 µs for the last step, 115 µs a fallback sweep.
      - serious
@@ -273,19 +273,19 @@ built, with the issue's part that builds them.
      - medium
      - First step: one copy of each seed table, a seed write in a search or calibration held and applied at the next start (1,060 to 888 flip-flops); then the lean controller (774 flip-flops, the flow's settings); then (the issue on the lean controller, parts 1 to 3) the clock gated by six of the kit's gating cells where nothing counts (standby, lock between its windows, the idle datapath, the host's registers and the seed tables), and the logic's power by mode from its own switching on the routed netlist (benches/power.py, called by the flow bench).
      - logic case held_write_tt; the logic bench's 33 cases, line for line as before the gates, and the reset test; the flow bench (route, setup, hold at slow and fast) and its power figures by mode
-     - partly built: clock gated, routed clean with setup +0.672 ns and hold +0.056 ns, 7,738 cells, 8.7 CPU-minutes (flow/run.sh by hand on 85c3248's RTL); the logic's power at tt 6.88 mW in a cold start, 3.08 locked, 1.00 in standby, 3.04 in the wake (python3 -m benches.power by hand; 11.06 / 11.08 / 10.78 / 11.06 without the gates; the default-activity 17.9 mW no longer given); logic bench 0 of 33 with every case line unchanged; not met: about 400 flip-flops (777; pending list, lean-controller)
+     - partly built: clock gated, routed clean with setup +0.672 ns and hold +0.056 ns, 7,738 cells, the flow bench 8.19 CPU-minutes with the power bench in it (CI-23); the logic's power at tt 6.88 mW in a cold start, 3.08 locked, 1.00 in standby, 3.04 in the wake (CI-23's flow bench; 11.06 / 11.08 / 10.78 / 11.06 without the gates; the default-activity 17.9 mW no longer given); logic bench 0 of 33 with every case line unchanged; not met: about 400 flip-flops (777; pending list, lean-controller)
    * - T14
      - The model and the benches import each other.
      - low
      - model/ holds the loop model's equations alone (loop, gain with the linear loop, rows, noise, params) and imports nothing from benches/; the fit and the model bench moved to benches/fit.py and benches/model_bench.py, the relock plot to scripts/relock_plot.py; every bench ends in one shared tail (benches.record.main) that writes its run record and exits 1 on failure (the issue on the lean controller, part 4).
      - ``make layers``, the first step of ``make check``: fails when a line of model/ imports benches/ or a model module does not import with benches/ unimportable
-     - built, not yet in a CI run: at 54edf1e, by hand outside signoff, make layers passed, and the model bench at tt (peaking 0.868 dB, bandwidth 3.66 / 8.25 MHz, relock 0.578 µs, jitter 0.727 ps, cold start 36.49 µs), the logic bench (0 / 33) and the reset test (0 unknown) gave their figures again (Radtank design notes, "Layers: the model and the benches")
+     - built: make layers passed in CI-23 (a clean clone of f08b1e8), and the model bench, the logic bench (0 / 33) and the reset test (0 unknown) gave CI-22's figures again there (Radtank design notes, "Layers: the model and the benches")
    * - T15
      - DR-O2's 100-seed histogram, DR-L2's 20 seeds at ss, DR-O5's two starts and DR-L5's fb-stopped deck were never run.
      - medium
-     - The issue on the lean controller, part 5: DR-O2's and DR-L2's runs built as ``python3 -m benches.logic review`` (tests/cases/review_gate.json, from scripts/review_gate.py; the centring case now fails on any false sweep), by hand, outside CI; DR-O5's two starts and DR-L5's fb-stopped deck not built here.
-     - ``python3 -m benches.logic review`` at commit b57a355 (120 cases, 3.36 CPU-minutes, 3.4 minutes wall)
-     - built in part: DR-O2's 100 phases at tt ran (unmet: 23 false widenings, row DR-O2) and DR-L2's 20 at ss ran (met, row DR-L2); DR-O5's two-start test and DR-L5's fb-stopped loop deck are not run
+     - The issue on the lean controller, part 5: DR-O2's and DR-L2's runs built as ``python3 -m benches.logic review`` (tests/cases/review_gate.json, from scripts/review_gate.py; the centring case now fails on any false sweep); DR-O5's two starts and DR-L5's fb-stopped deck as ``python3 -m benches.loop review-o5`` and ``review-l5``; all by hand, outside CI.
+     - ``python3 -m benches.logic review`` at b57a355 and again on the gated controller (bfbc3ba's RTL, 3.44 CPU-minutes); ``RT_CORNER=tt python3 -m benches.loop review-o5`` (45.9 CPU-minutes) and ``review-l5`` (66.7) at fc60325
+     - run, all four: DR-O2 unmet (23 of 100 false widenings; pending list, gate-phase-review), DR-L2 met, DR-O5 met (first fb edge 129.0 ps apart between the ILFD's two states, model error 14.19 and 15.45 %), DR-L5 met with a find (standby droop 4.03 nA in the deck; pending list, l5-standby-droop); rows DR-O2, DR-L2, DR-O5, DR-L5 (Radtank design notes, "Gate-phase review runs" and "Loop-deck review runs")
    * - T16
      - Relock 1.23 µs and 1.11 µs at two of five crossings of process, supply and temperature.
      - high

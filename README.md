@@ -57,10 +57,10 @@ project's own open items stand in `signoff/pending`.
 
 The figures of every row, at every corner, with the run that made each, are in the Radtank
 datasheet, section "Figures"; the review table gives each design-review finding's state.
-CI-20 is `.ci/run` on a clean clone of commit 494508f: `signoff run` whole on both configurations,
+CI-23 is `.ci/run` on a clean clone of commit f08b1e8: `signoff run` whole on both configurations,
 with the drawn divider core's extraction. signoff/ilfd_core.toml gave SIGNOFF PASS and
 signoff/radtank.toml SIGNOFF OPEN: bandwidth_high (the next issue's) is unmet, on the pending list;
-every other row is met at every corner:
+every other row is met at every corner (the circuits' figures as in CI-20 to CI-22):
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -80,12 +80,12 @@ every other row is met at every corner:
 | whole transistor loop at tt: wander, offset (ps), model (%), power (mW) | 5.31, -2.86, 15.03, 21.37 | | | ≤ 10, ±30, ≤ 20, ≤ 40 |
 | logic bench failures / cases; unknown outputs after reset | 0 / 33; 0 | | | 0 / ≥ 6; 0 |
 | jitter, 10 kHz-100 MHz (ps rms, an estimate) | 0.727 | | | ≤ 1.5 |
-| logic's flow: route violations; setup, hold slack (ns) | 0; 0.802, 0.057 | | | 0; ≥ 0, ≥ 0 |
+| logic's flow: route violations; setup, hold slack (ns) | 0; 0.672, 0.056 | | | 0; ≥ 0, ≥ 0 |
+| logic's power from its own switching (mW): cold start, lock, standby | 6.88, 3.08, 1.00 | | | (no row) |
 
-CI-20 took 145.1 CPU-minutes, within the 150, and 33.6 minutes wall (pending list, ci-wall). CI-21,
-a clean clone of 76e87e4 (the same circuits and logic, with a run record from every bench), gave
-every figure of this table again, in 127.4 CPU-minutes and 29.9 minutes wall; each bench's CPU is in
-the Radtank CI times. The
+CI-23 took 135.5 CPU-minutes, within the 150, and 32.7 minutes wall (pending list, ci-wall); each
+bench's CPU is in the Radtank CI times. The controller's clock is gated where nothing counts, and its
+power comes from its own switching on the routed netlist (the flow bench runs the power bench). The
 wake calibration picks the divider chain's clear state per part: its circuits are in the analog top,
 and the loop bench applies the calibration's rule to transistor trial releases at each corner.
 `make crossings` runs the model bench at each corner at both temperature and both supply ends

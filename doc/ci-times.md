@@ -32,6 +32,7 @@ Whole runs:
 | CI-20 (a fresh clone of main at 494508f: the wake calibration's circuits back in the analog top, the whole-top decks on the KLU solver, the lean controller with the new flow settings; nothing else running) | 145.1 CPU-minutes (8621.7 s user + 86.7 s system), within the 150 | 33.6 min (ilfd_core 152 s, radtank 1842 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high unmet, on the pending list; wake_phase met at every corner |
 | CI-21 (a fresh clone of main at 76e87e4: CI-20's circuits, logic and benches, with a run record from every bench and the leaf schematics' size notes; nothing else running) | 127.4 CPU-minutes (7568.9 s user + 74.3 s system), within the 150 | 29.9 min (ilfd_core 120 s, radtank 1669 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high unmet, on the pending list; every figure of the run's table as CI-20's |
 | CI-22 (a fresh clone of main at 1fc9bec: CI-21's circuits, logic and benches; documents and a by-hand script after it; nothing else running) | 141.8 CPU-minutes (8423.8 s user + 85.5 s system), within the 150 | 34.5 min (ilfd_core 131 s, radtank 1933 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high unmet, on the pending list; the figures of the run's table as CI-21's (the loop benches' records: 9.57 / 11.29 / 11.66 and loop_full 22.00 CPU-minutes, the flow 7.60) |
+| CI-23 (a fresh clone of main at f08b1e8: the gated controller with the power bench in the flow bench, the layers of the model and the benches, the review runs' modes, the loop benches listed first; one by-hand ngspice run, review-l5, beside it throughout) | 135.5 CPU-minutes (8052.0 s user + 76.4 s system), within the 150 | 32.7 min (ilfd_core 130 s, radtank 1827 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high unmet, on the pending list; every row's figure as CI-22's but flow_setup 0.6718 and flow_hold 0.0564 ns (the gated controller) |
 
 Benches in CI-18:
 
@@ -173,3 +174,14 @@ the drawn core's GDS and extraction) and signoff's own checks. Against the archi
 against 20 (met), model 5.00 at tt against 5 (at it), loop 9.1-10.7 against 7 (over: pending list,
 bench-cpu), loop_full 19.4 against 27 (met), logic, reset and flow 8.9 against 12 (met), ilfd_alone
 7.3 against 10 (met), faults 14.6 against 30 (met).
+
+- CI-23 took 135.5 CPU-minutes and 32.7 minutes wall, with one by-hand ngspice run (the DR-L5 review
+  deck) beside it throughout. Its benches' own records: loop 9.46 / 11.05 / 11.23 CPU-minutes at tt /
+  ss / ff, loop_full 20.49, model 5.29 / 3.85 / 3.85, ilfd 5.18 / 4.97 / 4.99, vco 2.73 / 2.61 / 2.75,
+  pfdcp 0.66 to 0.73 a sample, hold 0.09 to 0.11, logic 2.05, reset under 0.01, the flow bench 8.19
+  (6.20 minutes wall, the power bench's 0.7 in it); faults cal_run_edge 2.39, lpf_wl_swapped 5.29 /
+  3.76 / 3.68, cp_standby_tie_swapped 0.10 / 0.10 / 0.11. From the run folders' file times: signoff
+  ran the deck benches first (vco, pfdcp, hold: 16:19:57 to 16:24:34), then the command benches
+  (loop_full 16:24:52 to 16:45:39), then the faults (16:45:40 to 16:50:22). Listing the loop benches
+  first in the configuration did not change that order, and the listing was put back after the run.
+  The wall's longest path is the decks, loop_full and the faults in turn (pending list, ci-wall).

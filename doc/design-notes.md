@@ -2841,6 +2841,9 @@ Runs at commit 54edf1e, by hand (not sign-off runs), one at a time:
 Not run: the loop benches' loop and full modes, ilfd, ilfd_alone, the flow bench and CI; their tails
 changed the same way as those run.
 
+CI-23 (a clean clone of f08b1e8, with this layering merged) ran every bench through its new tail and
+make layers: green, every row's figure as CI-22's but the flow's (the gated controller).
+
 ## Gate-phase review runs (Radtank design review, DR-O2, DR-L2; T15)
 
 `python3 -m benches.logic review` (by hand, outside CI) runs tests/cases/review_gate.json, written by
@@ -3001,6 +3004,11 @@ instance names or the kit models' conditional and ifnone paths, so it would be t
 The flow bench calls the power bench after the flow, so CI gives these figures (0.7 CPU-minutes);
 the flow's default-activity figure is no longer reported.
 
+In CI-23 (a clean clone of f08b1e8) the flow bench gave the by-hand run's figures again: 7,738 cells,
+routed with no violation, setup +0.6718 ns and hold +0.0564 ns, and 6.8756 / 3.0759 / 0.9976 / 3.0431 mW;
+8.19 CPU-minutes and 6.20 minutes wall with the power bench in it. The cal_run_edge fault's patch was
+made again on the gated RTL (the same deliberate change to the calibration's pick) and was caught.
+
 ### The flip-flop target (about 400)
 
 Not met: 777 flip-flops. By block, from the RTL's declarations (the mapped netlist was not counted
@@ -3012,3 +3020,67 @@ for a sequencer whose search and calibration state (the branch's memory of 15 st
 calibration's 16 code flags, the runs and bounds, refc's product) is 277 today. Reaching 400 needs a different search and
 calibration (fewer windows remembered at once), not narrower registers; the pending list's
 lean-controller row holds it.
+
+## Loop-deck review runs: DR-O5's two starts and DR-L5's stopped divider (T15)
+
+Two by-hand modes of the loop bench (benches/loop.py, review-o5 and review-l5; the Radtank bench
+guide gives their figures), outside CI, each fitting afresh at tt and running the wake calibration's
+code-8 pair as loop_full does.
+
+### DR-O5: two ILFD start states
+
+`RT_NPROC=3 RT_CORNER=tt python3 -m benches.loop review-o5` at commit fc60325 (45.9 CPU-minutes,
+22.7 minutes wall). A differential charge of +40 fC (sp) or -40 fC (sn) across the ILFD's tank
+0.1 ns in, before the oscillator's kick, sets its start; s0 is the deck's own start.
+
+| start | first fb edge (ns) | error against its ref edge (ps) | ILFD phase at the sampling edge (ps, of 257.9) | oscillator phase (ps) |
+|---|---|---|---|---|
+| s0 | 12.3166 | -20.2 | 142.3 | 39.0 |
+| sp | 12.4454 | +108.6 | 13.1 | 38.9 |
+| sn | 12.3164 | -20.4 | 142.1 | 38.9 |
+
+The ILFD locks in one of its two states (half its period apart) whatever the oscillator does, and
+the state moves the first fb edge by 129.0 ps, one of the 32 positions of the finding. loop_full's
+settle from sp and from sn, the reference placed from s0's pass A (so that sp's start shows in φ0):
+
+| start | φ0 (ps) | model error (%) | lock wander (ps) | lock offset (ps) | settle (ns) |
+|---|---|---|---|---|---|
+| sp | -221.46 | 14.19 | 3.93 | -6.81 | 82.8 |
+| sn | -350.43 | 15.45 | 5.11 | -1.85 | 99.5 |
+
+The model, started from each run's measured φ0 and vctrl, agrees with both runs within
+model_agreement_typical's 20 %, 1.27 points apart: the two-run form's measured start is what
+makes the model right, whichever state the ILFD takes. Not run: the other corners, and charges
+other than ±40 fC.
+
+### DR-L5: the whole transistor loop with fb stopped for 1 µs
+
+`RT_CORNER=tt python3 -m benches.loop review-l5` at commit fc60325 (66.7 CPU-minutes, 70.2 minutes
+wall: the deck runs 1.13 µs at the loop decks' 2.5 ps step). The loop in lock for six reference
+cycles (errors -0.3 to -13.8 ps, still settling from run 2's placement), then standby as rt_seq
+makes it (cp_en and pfd_rstb fall at 33.45 ns, the dividers' enables a period later), the wake at
+1032.7 ns (enables up, the oscillator kicked), cp_en and pfd_rstb up at 1078.1 ns (2·wait + 1
+periods, wait 5 clk), div_rstb at 1082.2 ns.
+
+| figure | value | what it shows |
+|---|---|---|
+| fb_edges_in_standby, fb_stopped_us | 0, 1.057 µs | the chain stops and stays stopped |
+| stby_up_max_v, stby_dn_max_v, stby_prstb_max_v | 0.17, 0.20, 0.20 mV | the pump's switches and the PFD's reset held off while fb is stopped: no wake into a PFD held at UP |
+| cp_up_max_v, cp_dn_max_v | 6.0, 6.6 mV | still off from cp_en's rise to the first comparison |
+| vctrl_lock_v, dv_entry_mv | 0.6301 V, +2.85 mV | the charge redistribution at standby's entry |
+| dv_standby_mv, i_standby_na | -2.76 mV, 4.03 nA | the droop over standby, as the filter's charge |
+| dv_cp_en_mv | +0.94 mV | the pump's re-enable step, PFD held |
+| wake_phi_ps, dv_first_cmp_mv | -60.5 ps, -34.3 mV | the first fb edge after the wake against its ref edge, and the first comparison's step |
+| errors after the wake | -60.5, -58.6, -52.1, -45.7, -36.3, -28.8, -19.6, -13.6, -6.6, -3.2 ps | back within 4 ps in ten reference cycles (vctrl 0.563 V at its lowest, 0.607 V at the tenth edge) |
+
+DR-L5's three parts hold on transistors: the PFD and pump stay off while fb is stopped, the wake
+releases the divider from a reference edge with the pump still held, and the loop pulls the first
+edge's -60.5 ps in with a monotone error. The wake phase is well inside the ±300 ps over which the
+model's relock row is swept.
+
+Found: the standby droop in this deck, 4.03 nA from the filter's charge, is about six times the
+hold bench's 0.694 nA at tt (CI-22) and within the architecture's 5 nA. The two are measured on
+different decks and spans (here the whole transistor top, from T_REDIST after the enables fall to
+cp_en's rise, about 1 µs, at the 2.5 ps step; the hold bench on its own deck), and the cause of the
+difference was not looked for in this issue (pending list, l5-standby-droop). Not run: the other
+corners.
