@@ -84,6 +84,18 @@ xdiv inj vb trim3 trim2 trim1 trim0 en rstb wk3 wk2 wk1 wk0 wpol fb d2p d2n vbn 
 
 OSC_LEVELS = ("coils", "vco", "ilfd")
 
+# The oscillator's loads in the loop, shared by the oscillator runs and the fit's start-up run: the
+# bias cell, cml_buf into 60 fF a side, and the ILFD on tp.
+OSC_LOADS = """xbias en vbn vb ibias vdd 0 bias
+* ibias (the pump's reference) into a diode-like 1 kohm, as the pump's input would sink it.
+vibias ibias nib 0
+rib nib 0 1k
+xvco tp tn vtune band4 band3 band2 band1 band0 en vdd 0 vco
+xbuf tp tn outp outn vbn en vdd 0 cml_buf
+cop outp 0 60f
+con outn 0 60f
+xilfd op on tp vb trim3 trim2 trim1 trim0 en vdd 0 ilfd"""
+
 
 def oscillator_deck(vdd, trim=8):
     """Oscillator with its loop loads: bias cell, cml_buf into 60 fF a side, the ILFD (trim) on tp."""
@@ -93,15 +105,7 @@ ven en 0 dc {vdd}
 vtune vtune 0 dc {vdd/2}
 {bitsrc('b', BAND, 0, vdd)}
 {bitsrc('t', TRIM, trim, vdd)}
-xbias en vbn vb ibias vdd 0 bias
-* ibias (the pump's reference) into a diode-like 1 kohm, as the pump's input would sink it.
-vibias ibias nib 0
-rib nib 0 1k
-xvco tp tn vtune band4 band3 band2 band1 band0 en vdd 0 vco
-xbuf tp tn outp outn vbn en vdd 0 cml_buf
-cop outp 0 60f
-con outn 0 60f
-xilfd op on tp vb trim3 trim2 trim1 trim0 en vdd 0 ilfd
+{OSC_LOADS}
 bd vd 0 v=v(tp)-v(tn)
 .ic v(tp)={vdd/2+0.2} v(tn)={vdd/2-0.2}
 .options method=trap

@@ -394,14 +394,7 @@ ven en 0 pwl(0 0 {t_en:.4e} 0 {t_en + 50e-12:.4e} {vdd})
 vtune vtune 0 dc {vdd/2}
 {blocks.bitsrc('b', blocks.BAND, band, vdd)}
 {blocks.bitsrc('t', blocks.TRIM, trim, vdd)}
-xbias en vbn vb ibias vdd 0 bias
-vibias ibias nib 0
-rib nib 0 1k
-xvco tp tn vtune band4 band3 band2 band1 band0 en vdd 0 vco
-xbuf tp tn outp outn vbn en vdd 0 cml_buf
-cop outp 0 60f
-con outn 0 60f
-xilfd op on tp vb trim3 trim2 trim1 trim0 en vdd 0 ilfd
+{blocks.OSC_LOADS}
 xd4 op on en d4p d4n vbn vdd 0 cml_div2
 * The ILFD's differential mode sees only common-mode injection, so a perfectly balanced simulation
 * never starts it: a charge of 0.03 fC across its tank at enable stands in for its noise (about
