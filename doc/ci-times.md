@@ -34,6 +34,7 @@ Whole runs:
 | CI-22 (a fresh clone of main at 1fc9bec: CI-21's circuits, logic and benches; documents and a by-hand script after it; nothing else running) | 141.8 CPU-minutes (8423.8 s user + 85.5 s system), within the 150 | 34.5 min (ilfd_core 131 s, radtank 1933 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high unmet, on the pending list; the figures of the run's table as CI-21's (the loop benches' records: 9.57 / 11.29 / 11.66 and loop_full 22.00 CPU-minutes, the flow 7.60) |
 | CI-23 (a fresh clone of main at f08b1e8: the gated controller with the power bench in the flow bench, the layers of the model and the benches, the review runs' modes, the loop benches listed first; one by-hand ngspice run, review-l5, beside it throughout) | 135.5 CPU-minutes (8052.0 s user + 76.4 s system), within the 150 | 32.7 min (ilfd_core 130 s, radtank 1827 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high unmet, on the pending list; every row's figure as CI-22's but flow_setup 0.6718 and flow_hold 0.0564 ns (the gated controller) |
 
+| CI-24 (a fresh clone of main at 714028d: CI-23's circuits and logic, the configuration's listing put back, the oscillator's loads written once in the benches (decks unchanged but for a comment line); nothing else running) | 185.9 CPU-minutes (11049.4 s user + 107.6 s system): over the 150 | 43.3 min (ilfd_core 150 s, radtank 2439 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high unmet, on the pending list; every figure as CI-23's (loop_full's to the digit) |
 Benches in CI-18:
 
 | bench | runs | wall a run (tt / ss / ff) | CPU a run | budget (Radtank architecture, CPU-minutes) |
@@ -185,3 +186,11 @@ bench-cpu), loop_full 19.4 against 27 (met), logic, reset and flow 8.9 against 1
   (loop_full 16:24:52 to 16:45:39), then the faults (16:45:40 to 16:50:22). Listing the loop benches
   first in the configuration did not change that order, and the listing was put back after the run.
   The wall's longest path is the decks, loop_full and the faults in turn (pending list, ci-wall).
+
+- CI-24 ran CI-23's circuits and logic with nothing beside it and took 185.9 CPU-minutes and 43.3
+  minutes wall, every figure as CI-23's. Every bench's own record grew by about the same fraction
+  (logic 2.05 to 2.70, hold 0.10 to 0.16, flow 8.19 to 11.79, loop 9.46 / 11.05 / 11.23 to 13.68 /
+  16.24 / 17.43, loop_full 20.49 to 28.91 CPU-minutes), and the logic bench alone by hand after it took
+  2.61 CPU-minutes against 2.07 on the same code earlier in the day: the machine itself ran about a
+  quarter to two fifths slower, not the code. The same code's CPU has now spanned 135.5 to 185.9
+  CPU-minutes between runs (pending list, ci-wall and bench-cpu).
