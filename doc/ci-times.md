@@ -194,3 +194,23 @@ bench-cpu), loop_full 19.4 against 27 (met), logic, reset and flow 8.9 against 1
   2.61 CPU-minutes against 2.07 on the same code earlier in the day: the machine itself ran about a
   quarter to two fifths slower, not the code. The same code's CPU has now spanned 135.5 to 185.9
   CPU-minutes between runs (pending list, ci-wall and bench-cpu).
+
+Benches in CI-24, each from its own run record (NAME_run.txt in its folder; the decks' records hold
+their ngspice CPU and no wall time). The records add to 185.0 of the run's 185.9 CPU-minutes:
+
+| bench | runs | CPU a run (minutes) | wall a run (minutes) |
+|---|---|---|---|
+| fault cal_run_edge (logic) | 1 | (no corner) 3.07 | (no corner) 3.07 |
+| fault cp_standby_tie_swapped (hold) | 3 | ff 0.19 / ss 0.16 / tt 0.13 | not recorded by the deck |
+| fault lpf_wl_swapped (model) | 3 | ff 4.62 / ss 4.96 / tt 6.44 | ff 2.95 / ss 3.06 / tt 4.22 |
+| flow | 1 | (no corner) 11.79 | (no corner) 8.25 |
+| hold | 3 | ff 0.17 / ss 0.18 / tt 0.16 | not recorded by the deck |
+| ilfd | 3 | ff 6.72 / ss 6.64 / tt 6.83 | ff 5.34 / ss 4.98 / tt 5.05 |
+| logic | 1 | (no corner) 2.70 | (no corner) 4.35 |
+| loop | 3 | ff 17.43 / ss 16.24 / tt 13.68 | ff 12.80 / ss 12.06 / tt 11.00 |
+| loop_full | 1 | tt 28.91 | tt 28.51 |
+| model | 3 | ff 5.05 / ss 5.01 / tt 7.23 | ff 4.90 / ss 5.22 / tt 6.91 |
+| pfdcp | 18 samples | 0.81 to 0.99 a sample, 16.23 in all | not recorded by the deck |
+| reset | 1 | (no corner) 0.00 | (no corner) 0.00 |
+| vco | 3 | ff 3.65 / ss 3.59 / tt 3.56 | not recorded by the deck |
+| ilfd_alone (signoff/ilfd_core.toml) | 3 | ff 3.31 / ss 2.75 / tt 3.63 | ff 2.29 / ss 1.90 / tt 2.44 |

@@ -3084,3 +3084,15 @@ different decks and spans (here the whole transistor top, from T_REDIST after th
 cp_en's rise, about 1 µs, at the 2.5 ps step; the hold bench on its own deck), and the cause of the
 difference was not looked for in this issue (pending list, l5-standby-droop). Not run: the other
 corners.
+
+### Two slips in this issue's integration
+
+- The deliberate test bug cal_run_edge stopped applying (`git apply --check`: patch does not apply at
+  rtl/rt_seq.sv:541). Cause: the gating split rt_seq's calibration into the control block and the
+  datapath block, so the patch's context lines moved. Fix: the patch made again on the gated RTL,
+  the same one-line change to the calibration's pick, with its header unchanged; the logic bench on a
+  patched copy failed its cold-start cases as before (by hand), and CI-23 and CI-24 caught it.
+- After the layers branch (shared tail) and the review branch were merged, `python3 -m benches.logic`
+  crashed with "name 'sys' is not defined". Cause: the layers branch dropped the logic bench's `import
+  sys` with its old tail, and the review branch's new entry point still used it. Fix: the import put
+  back; found on the patched copy's run before any CI.
