@@ -53,12 +53,21 @@ layers:
 	@python3 -c "import sys, pkgutil, importlib; sys.modules['benches'] = None; [importlib.import_module('model.' + m.name) for m in pkgutil.iter_modules(['model'])]"
 
 # The tests (CI's check): the layers, then signoff run, whole, on each configuration; then the pending
-# list.
+# list. The configurations run side by side (each in its own build/signoff/NAME, their logs apart and
+# printed whole as each ends): the drawn divider's configuration fits in the cores that radtank's deck
+# benches leave idle, so it no longer adds its two minutes to CI's wall time (Radtank CI times).
 check: layers netlists layout pex
-	@rc=0; for c in $(CONFIGS); do \
-	  start=$$(date +%s); echo "== signoff run $$c"; \
-	  signoff run $$c || rc=1; \
-	  echo "== $$c took $$(( $$(date +%s) - start )) s"; \
+	@rc=0; mkdir -p build/check; pids=""; \
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  ( start=$$(date +%s); signoff run $$c > build/check/$$n.log 2>&1; r=$$?; \
+	    echo "== $$c took $$(( $$(date +%s) - start )) s" >> build/check/$$n.log; exit $$r ) & \
+	  pids="$$pids $$!:$$c"; \
+	done; \
+	for pc in $$pids; do \
+	  c=$${pc#*:}; n=$$(basename $$c .toml); \
+	  wait $${pc%%:*} || rc=1; \
+	  echo "== signoff run $$c"; cat build/check/$$n.log; \
 	done; \
 	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$rc
 signoff: check

@@ -31,7 +31,8 @@ def alter_bits(prefix, names, code, vdd):
 
 
 class Pool:
-    """At most NPROC ngspice runs at once, each in its own subfolder of the corner's folder."""
+    """At most nproc ngspice runs at once, each in its own subfolder of the corner's folder; a run asked
+    for while every folder is busy waits for one (so jobs that each start runs may go side by side)."""
 
     def __init__(self, corner, nproc=NPROC):
         self.slots = []
@@ -42,18 +43,20 @@ class Pool:
             (c.dir / ".spiceinit").write_text((corner.dir / ".spiceinit").read_text())
             self.slots.append(c)
         self.free = list(range(nproc))
-        self.lock = threading.Lock()
+        self.cond = threading.Condition()
         self.nproc = nproc
 
     def run(self, name, body, levels, minutes=30):
-        with self.lock:
+        with self.cond:
+            self.cond.wait_for(lambda: self.free)
             i = self.free.pop()
         try:
             c = self.slots[i]
             return rtsim.run(c, name, body, levels=levels, minutes=minutes), c.dir
         finally:
-            with self.lock:
+            with self.cond:
                 self.free.append(i)
+                self.cond.notify()
 
     def map(self, fn, items):
         with ThreadPoolExecutor(max_workers=self.nproc) as ex:

@@ -2,6 +2,7 @@
 # model_bench.py: the model bench: the fit at its corner, then the model's rows
 # =====================================================================================================
 # Run by the loop bench's model mode: python3 -m benches.loop model
+from concurrent.futures import ThreadPoolExecutor
 import math
 import sys
 
@@ -30,7 +31,22 @@ def main(corner, pool, params=None):
     figs["loop_gain_min"] = min(a for a, _ in gt)
     figs["loop_gain_max"] = max(b for _, b in gt)
     slow = gain.committed_params().get("ss", p) if p.corner != "ss" else p
-    droop = hold.droop(pool, corner)         # the hold deck, run afresh at this corner
+    try:
+        from benches import logic            # the logic helper's bench, when it is in the tree
+        coldstart = logic.coldstart
+    except (ImportError, AttributeError) as e:
+        coldstart = None
+        print(f"model bench: coldstart_us not printed (benches.logic.coldstart is not in this tree: {e})",
+              file=sys.stderr)
+    # After the fit, three jobs side by side: the cold starts (the RTL in Icarus around the model, no
+    # ngspice), the jitter estimate's noise runs (tt) and the hold deck, the last two sharing the pool's
+    # ngspice folders. Each needs only the fitted parameters; a failure of any is the bench's.
+    with ThreadPoolExecutor(max_workers=3) as ex:
+        f_cold = ex.submit(coldstart, p) if coldstart is not None else None
+        f_jit = ex.submit(jitter_estimate, corner, pool, p) if p.corner == "tt" else None
+        droop = hold.droop(pool, corner)     # the hold deck, run afresh at this corner
+        jit = f_jit.result() if f_jit is not None else {}
+        cs = f_cold.result() if f_cold is not None else None   # {"coldstart_us": worst, "cases": [...]}
     figs["relock_us"], rl = relock(p, slow, droop)
     figs["relock_us"] *= 1e6
     figs["relock_restart_us"] = rl["restart"] * 1e6
@@ -47,17 +63,8 @@ def main(corner, pool, params=None):
     vmaxs = [r[5] for r in rl["rows"]]
     figs["relock_vctrl_min_v"] = min(vmins)
     figs["relock_vctrl_max_v"] = max(vmaxs)
-    if p.corner == "tt":
-        figs.update(jitter_estimate(corner, pool, p))
-    try:
-        from benches import logic            # the logic helper's bench, when it is in the tree
-        coldstart = logic.coldstart
-    except (ImportError, AttributeError) as e:
-        coldstart = None
-        print(f"model bench: coldstart_us not printed (benches.logic.coldstart is not in this tree: {e})",
-              file=sys.stderr)
-    if coldstart is not None:                # from here a failure is the bench's failure
-        cs = coldstart(p)                    # {"coldstart_us": worst, "cases": [...]}
+    figs.update(jit)
+    if cs is not None:
         figs["coldstart_us"] = float(cs["coldstart_us"])
         cases = cs["cases"]
         with open(corner.dir / "coldstart_cases.txt", "w") as fh:
@@ -87,10 +94,8 @@ def main(corner, pool, params=None):
 
 def jitter_estimate(corner, pool, p, fref=242.1875e6):
     """The jitter estimate at the lock point of the mid reference (model.noise); its figures."""
-    import os
-    from benches import loop as bloop, noise as bn
+    from benches import loop as bloop, noise as bn, rtsim
     from model import noise as mn
-    c0 = os.times()
     ps = bloop.presets(p, fref)
     band, v, trim = ps["band"], ps["vctrl0"], ps["trim"]
     # the kicks' transient and the divider chain's edge runs side by side (the chain is injected at
@@ -123,8 +128,8 @@ def jitter_estimate(corner, pool, p, fref=242.1875e6):
     figs["vco_free_l1mhz_dbc"] = L1m
     figs["isf_h_rms_rad_per_pc"] = rms * 1e-12
     figs["isf_h_dc_rad_per_pc"] = dc * 1e-12
-    c1 = os.times()
-    cpu = (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
+    with rtsim.RUN_CPU_LOCK:                 # the noise runs' own CPU (the hold deck and the cold
+        cpu = sum(t for n, t in rtsim.RUN_CPU.items() if n.startswith("noise_"))   # starts run beside them)
     header = [f"Radtank phase noise by source at {corner.name}, an ESTIMATE (model.noise): band {band}, "
               f"vctrl {v:.4f} V, trim {trim}, fvco {fvco/1e9:.4f} GHz, fref {fref/1e6:.4f} MHz, "
               f"Icp {lp['icp']*1e6:.1f} uA, Kvco {lp['kvco']/1e6:.1f} MHz/V, pump duty {lp['duty']:.4f}",

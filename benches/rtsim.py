@@ -5,6 +5,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -84,6 +85,10 @@ class Corner:
         return "\n".join(parts)
 
 
+RUN_CPU      = {}                 # CPU seconds (user + system) of the runs of this process, by run name
+RUN_CPU_LOCK = threading.Lock()
+
+
 def run(corner, name, body, levels=("coils",), minutes=30):
     """Write NAME.sp in the corner's folder (title, includes, body), run ngspice, return the log text.
 
@@ -94,13 +99,24 @@ def run(corner, name, body, levels=("coils",), minutes=30):
     path.write_text(deck)
     (corner.dir / f"{name}.values").unlink(missing_ok=True)      # a row of an earlier run is never read
     log = corner.dir / f"{name}.log"
-    # ngspice writes straight into the log, so that a run's progress can be read while it runs.
+    # ngspice writes straight into the log, so that a run's progress can be read while it runs. The
+    # run is reaped with wait4, which gives its own CPU (RUN_CPU: benches run several side by side, so
+    # the process's children times can't tell one run's from another's).
     with open(log, "w") as out:
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=corner.dir, stdout=out,
+                                stderr=subprocess.STDOUT)
+        late = threading.Event()
+        timer = threading.Timer(minutes * 60, lambda: (late.set(), proc.kill()))
+        timer.start()
         try:
-            proc = subprocess.run(["ngspice", "-b", path.name], cwd=corner.dir, stdout=out,
-                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise SimError(f"{name}: ngspice ran past {minutes} minutes")
+            _, status, ru = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    with RUN_CPU_LOCK:
+        RUN_CPU[name] = RUN_CPU.get(name, 0.0) + ru.ru_utime + ru.ru_stime
+    if late.is_set():
+        raise SimError(f"{name}: ngspice ran past {minutes} minutes")
     text = log.read_text(errors="replace").replace("\r", "\n")
     bad = [ln for ln in text.splitlines()
            if re.search(r"\berror\b|failed|could not find|no such|singular|timestep too small", ln, re.I)
