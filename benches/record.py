@@ -1,8 +1,9 @@
 # =====================================================================================================
 # record.py: the run record each command bench leaves in its folder
 # =====================================================================================================
-# One line in NAME_run.txt: what ran the bench (signoff, or a designer by hand), the commit, the bench's
-# CPU (its own and its finished child processes', user + system) and its wall time. The CI times
+# NAME_run.txt: a line saying what ran the bench (signoff, or a designer by hand), the commit, the bench's
+# CPU (its own and its finished child processes', user + system) and its wall time; a second line gives
+# each ngspice run's own CPU where the bench ran any through benches.rtsim. The CI times
 # document reads these records, and the plots name the run from them. main() is every bench's tail:
 # it runs the bench, writes its record, and turns a failure into a line on stderr and exit 1.
 import os
@@ -47,9 +48,22 @@ def write(name, bench, started, made_at, where, corner=None, by_hand=None):
     else:
         how = f"{by_hand or 'python3 -m benches.' + bench} (by hand, not a sign-off run)"
     line = f"{how}; commit {made_at}; {cpu/60:.2f} CPU-minutes (user+sys), {(time.time()-started)/60:.2f} min wall"
-    (Path(where) / f"{name}_run.txt").write_text(line + "\n")
+    runs = ngspice_runs()
+    (Path(where) / f"{name}_run.txt").write_text(line + "\n" + (runs + "\n" if runs else ""))
     print(line, file=sys.stderr)
     return line
+
+
+def ngspice_runs():
+    """A second line for the record: each ngspice run's own CPU in seconds (benches.rtsim.RUN_CPU), the
+    largest first; empty when the bench ran none through rtsim."""
+    rtsim = sys.modules.get("benches.rtsim")
+    if rtsim is None or not rtsim.RUN_CPU:
+        return ""
+    with rtsim.RUN_CPU_LOCK:
+        runs = sorted(rtsim.RUN_CPU.items(), key=lambda kv: -kv[1])
+    return (f"ngspice runs, {len(runs)}, CPU-s each: " + ", ".join(f"{n} {t:.1f}" for n, t in runs)
+            + f"; {sum(t for _, t in runs)/60:.2f} CPU-minutes in all")
 
 
 def main(run, label, errors, record=True):
