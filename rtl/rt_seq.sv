@@ -99,8 +99,9 @@ module rt_seq (
   logic [1:0]  tri_i;             // count at seed, seed - 1, seed + 1
   logic        single;            // after the wrong-seed branch: one count at the found centre
   logic        branched;          // the branch ran in this search: calibration needs seed +- 2 only
-  logic [4:0]  br_band;           // the band the branch calibrated
-  logic [3:0]  br_seed;           // the seed whose count c0 the branch was entered with
+  logic [4:0]  br_band;           // the band the branch calibrated (the seed whose count c0 the branch
+                                  // was entered with is seed itself: band, shift and the band's table
+                                  // entry hold still through the branch)
   logic [11:0] c0;                // the count at seed
   logic signed [1:0] c1d;         // the count at seed - 1 less c0: -1, 0 or +1 (any other is the branch)
   logic [11:0] c1;
@@ -140,37 +141,55 @@ module rt_seq (
                                   // that gave a count
   logic [8:0]   refc;             // the band's accepted count scaled to the calibration window:
                                   // winc +- 32 at most (|erem| <= 4095 of 2^15), so 9 bits
-  // refc = winc + round(erem * winc / 2^15). The product is formed one bit of winc a cycle, highest
-  // first, in the 8 cycles after the search's end: the calibration reads refc at the end of its first
-  // window, 16 cycles or more later (winc >= 16), so one adder serves where a multiplier stood.
-  logic signed [21:0] macc;       // erem * winc so far: |erem * winc| <= 4095 * 255 < 2^21
+  // refc = winc + round(erem * winc / 2^15) = winc + floor((erem * winc + 2^14) / 2^15). The product
+  // is formed one bit b_i of winc a cycle, lowest first, in the 8 cycles after the search's end, and
+  // each step halves what it holds: macc <- floor((macc + b_i * erem + r_i) / 2), r_7 = 2^7, r_i = 0
+  // below. As floor(floor(x / 2^i) / 2) = floor(x / 2^(i+1)), it ends at
+  // floor((erem * winc + 2^14) / 2^8), and refc takes 7 more halvings of it: the rounding is exact,
+  // and the accumulator holds erem's scale (14 bits) where the whole product took 22. The calibration
+  // reads refc at the end of its first window, 16 cycles or more later (winc >= 16), so one adder
+  // serves where a multiplier stood.
+  logic signed [13:0] macc;       // |macc| <= 4095 before the last step, (4095 + 4095 + 128) / 2 after
   logic [3:0]   mi;               // bits of winc still to take
   logic [4:0]   si;               // scan index
-  logic [3:0]   bs, crs;          // best run start, current run start
+  logic [3:0]   bs, crs;          // best run start, current run start (si - cl: not a register)
   logic [4:0]   bl, cl;           // best run length, current run length
+  assign crs = 4'(si[3:0] - cl[3:0]);   // read only with cl != 0, when si <= hi <= 15
   // The branch keeps each code's count only as its step from the code below: every rule of its scan
   // compares a code with the code next to it or with a run whose span is 1 and which ends next to it,
   // so no threshold lies more than 2 counts away, and a step held to -4..+3 decides each rule as the
   // whole count would. The counts at the two ends of the codes swept so far give the next step.
-  logic [47:0]  bd;               // branch: count of code i less count of code i - 1 at [3*i +: 3],
+  logic [47:3]  bd;               // branch: count of code i less count of code i - 1 at [3*i +: 3],
                                   // i = 1..15, each count saturated at 255, the step at -4..+3
+  logic [47:0]  bdz;              // bd with a zero step at code 0 (never read as one)
+  assign bdz = {bd, 3'b000};
   logic [7:0]   e_lo, e_hi;       // branch: counts of codes lo and hi, saturated at 255
-  logic         side;             // branch: next code above (1) or below (0)
+  logic         side;             // branch: next code above (1) or below (0). The sides alternate
+  assign side = !(hi[0] ^ lo[0]); // from lo = hi, above first, and each widens hi - lo by one: above
+                                  // while hi - lo is even
   logic [3:0]   rs;               // branch scan: run start, span, length, its left neighbour
   logic signed [6:0] rmin, rmax, lc, pc;   // scan values: counts less the count of code lo, which
                                            // lie within 15 steps of -4..+3 of it
-  logic [4:0]   rlen;
+  logic         rd;               // rmax - rmin: a run's span is 0 or 1, so rmax is rmin + rd
+  assign rmax = rmin + 7'(rd);
+  logic [4:0]   rlen;             // the run's codes rs..si - 1 while one stands (rv)
+  logic         rv;
+  assign rlen = rv ? 5'(si - {1'b0, rs}) : 5'd0;
+  // The run's left neighbour rs - 1 (lex: it was scanned, lv its flag, lc its value) and the code
+  // before si (pv, pc) are read only when they were scanned in this scan (rs or si above lo): their
+  // flags are dn, and code si - 1's value is si's less the step into si.
   logic         lex, lv, pv;
+  assign lex = (rs != lo);
+  assign lv  = dn[4'(rs - 4'd1)];
+  assign pv  = dn[4'(si[3:0] - 4'd1)];
 
   logic [7:0]   c_sat;            // the window's count saturated at 255
   assign c_sat = (cnt_value > 12'd255) ? 8'd255 : cnt_value[7:0];
   logic [15:0]  cal_mask;         // calibration: the codes lo..hi
   assign cal_mask = (16'hffff << lo) & (16'hffff >> (4'd15 - hi));
-  logic signed [21:0] refc_p;
   assign erem   = dneg ? ((rem > 15'sd4095) ? -13'sd4095 : -13'(rem))
                        : ((rem > 15'sd4095) ?  13'sd4095 :  13'(rem));
-  assign refc_p = macc + 22'sd16384;
-  assign refc   = 9'(12'(winc) + 12'(refc_p >>> 15));
+  assign refc   = 9'(12'(winc) + 12'(macc >>> 7));
 
   // Branch scan over the codes counted so far, lo..hi, lowest first. A run is 4 codes or more whose
   // counts agree within +-1 (span <= 1); it is bounded when the codes on both sides of it (or the
@@ -195,6 +214,7 @@ module rt_seq (
   assign sc    = sr;
   assign sv    = dn[si[3:0]];
   assign nstep = bd[3*(si[3:0] + 4'd1) +: 3];
+  assign pc    = sr - 7'($signed(bdz[3*si[3:0] +: 3]));
   logic signed [6:0] smin, smax;
   assign smin = (sc < rmin) ? sc : rmin;
   assign smax = (sc > rmax) ? sc : rmax;
@@ -202,9 +222,16 @@ module rt_seq (
   assign s_ext   = (rlen != 5'd0) && sv && ((sx(smax) - sx(smin)) <= 8'sd1);
   assign s_rmiss = !sv || (TRIM_FALLING ? (sx(sc) + 8'sd1 <= sx(rmin)) : (sc > rmax));
   assign s_lmiss = !lv || (TRIM_FALLING ? (lc > rmax) : (sx(lc) + 8'sd1 <= sx(rmin)));
-  logic [4:0] tl;                 // stretch of equal counts ending at the last code scanned:
-  logic signed [6:0] tv, tb;      //   its length and count, the count before it,
-  logic       tbv, tbx;           //   that count's flag, and whether that code was scanned
+  logic [4:0] tl;                 // stretch of equal counts ending at the last code scanned, codes
+  logic signed [6:0] tv, tb;      //   si - tl..si - 1: its length and count (code si - 1's, pc), the
+  logic       tbv, tbx;           //   count before it, that count's flag, and whether that code was
+                                  //   scanned; all but tl read only while tl != 0
+  logic [3:0] ts;                 // the stretch's first code
+  assign ts  = 4'(si - tl);
+  assign tv  = pc;
+  assign tb  = pc - 7'($signed(bdz[3*ts +: 3]));
+  assign tbv = dn[4'(ts - 4'd1)];
+  assign tbx = (ts != lo);
   logic signed [6:0] smin_t, smax_t;
   assign smin_t = (sc < tv) ? sc : tv;
   assign smax_t = (sc > tv) ? sc : tv;
@@ -404,7 +431,7 @@ module rt_seq (
                 // A seed strictly inside the bounded run (both its neighbours in the run) was a
                 // locked code: its count c0, on the search's own window, is the band's count, and the
                 // jump is taken from it; otherwise the band is counted once more at the centre.
-                if ({1'b0, br_seed} > {1'b0, rs} && {1'b0, br_seed} < {1'b0, rs} + rlen - 5'd1)
+                if ({1'b0, seed} > {1'b0, rs} && {1'b0, seed} < {1'b0, rs} + rlen - 5'd1)
                   ph <= P_INIT;
               end else if (b_end)                           // no bounded run yet
                 ph <= P_NEXT;
@@ -651,17 +678,18 @@ module rt_seq (
   // each state stand above).
   always_ff @(posedge gclk_dp or negedge rst_n)
     if (!rst_n) begin
-      k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;  br_band <= 5'd0;  br_seed <= 4'd0;  c0 <= 12'd0;
+      k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;  br_band <= 5'd0;  c0 <= 12'd0;
       dr <= 14'd0;  dq <= 5'd0;  dneg <= 1'b0;  c1d <= 2'sd0;
-      lo <= 4'd0;  hi <= 4'd0;  cur <= 4'd0;  dn <= 16'd0;  okm <= 16'd0;  macc <= 22'sd0;  mi <= 4'd0;
-      si <= 5'd0;  bs <= 4'd0;  crs <= 4'd0;  bl <= 5'd0;  cl <= 5'd0;
-      bd <= 48'd0;  e_lo <= 8'd0;  e_hi <= 8'd0;  sr <= 7'sd0;  side <= 1'b0;
-      rs <= 4'd0;  rmin <= 7'sd0;  rmax <= 7'sd0;  lc <= 7'sd0;  pc <= 7'sd0;  rlen <= 5'd0;
-      lex <= 1'b0;  lv <= 1'b0;  pv <= 1'b0;  need_up <= 1'b0;  need_dn <= 1'b0;
-      tl <= 5'd0;  tv <= 7'sd0;  tb <= 7'sd0;  tbv <= 1'b0;  tbx <= 1'b0;
+      lo <= 4'd0;  hi <= 4'd0;  cur <= 4'd0;  dn <= 16'd0;  okm <= 16'd0;  macc <= 14'sd0;  mi <= 4'd0;
+      si <= 5'd0;  bs <= 4'd0;  bl <= 5'd0;  cl <= 5'd0;
+      bd <= 45'd0;  e_lo <= 8'd0;  e_hi <= 8'd0;  sr <= 7'sd0;
+      rs <= 4'd0;  rmin <= 7'sd0;  rd <= 1'b0;  lc <= 7'sd0;  rv <= 1'b0;
+      need_up <= 1'b0;  need_dn <= 1'b0;
+      tl <= 5'd0;
     end else begin
       if (mi != 4'd0) begin                              // refc's product, one bit of winc a cycle
-        macc <= (macc <<< 1) + (winc[3'(mi - 4'd1)] ? 22'(erem) : 22'sd0);
+        macc <= 14'(($signed({macc[13], macc}) + (winc[3'(4'd8 - mi)] ? 15'(erem) : 15'sd0)
+                     + ((mi == 4'd1) ? 15'sd128 : 15'sd0)) >>> 1);
         mi   <= mi - 4'd1;
       end
 
@@ -681,8 +709,8 @@ module rt_seq (
                   c0 <= cnt_value;
                   if (!single) tri_i <= 2'd1;
                 end else if (!near(cnt_value, c0) || (tri_i == 2'd2 && !near(cnt_value, c1))) begin
-                  br_band <= band;  br_seed <= seed;     // the branch
-                  cur <= seed;  lo <= seed;  hi <= seed;  dn <= 16'd0;  side <= 1'b1;
+                  br_band <= band;                       // the branch
+                  cur <= seed;  lo <= seed;  hi <= seed;  dn <= 16'd0;
                 end else if (tri_i == 2'd1) begin
                   c1d <= 2'(cnt_value - c0);  tri_i <= 2'd2;
                 end
@@ -700,7 +728,7 @@ module rt_seq (
                 tri_i  <= 2'd0;
                 single <= 1'b0;
                 if (k != 2'd2) k <= k + 2'd1;
-                else begin macc <= 22'sd0;  mi <= 4'd8; end   // refc's product starts here
+                else begin macc <= 14'sd0;  mi <= 4'd8; end   // refc's product starts here
               end
             default: ;
           endcase
@@ -719,7 +747,7 @@ module rt_seq (
                   bd[3*(cur + 4'd1) +: 3] <= step3(e_lo, c_sat);  e_lo <= c_sat;
                 end
                 dn[cur] <= cnt_valid;
-                si <= {1'b0, lo};  sr <= 7'sd0;  rlen <= 5'd0;  lex <= 1'b0;  pv <= 1'b0;
+                si <= {1'b0, lo};  sr <= 7'sd0;  rv <= 1'b0;
                 need_up <= 1'b0;  need_dn <= 1'b0;
                 tl <= 5'd0;
               end
@@ -729,29 +757,26 @@ module rt_seq (
               end else if (b_end) begin                   // no bounded run yet
                 if (rlen >= 5'd2 && b_lbound) need_up <= 1'b1;
               end else if (s_ext) begin
-                rlen <= rlen + 5'd1;  rmin <= smin;  rmax <= smax;  si <= si + 5'd1;
+                rmin <= smin;  rd <= (smax != smin);  si <= si + 5'd1;   // the run grows with si
                 sr <= sr + 7'($signed(nstep));
-                pc <= sc;  pv <= sv;
               end else begin
                 // A new run: the codes of the last stretch of equal counts join it when they lie
                 // within 1 of this code (a pulled code at the run's edge must not split the run).
+                // Its left neighbour's flag and whether it was scanned follow from rs.
                 if (sv && tl != 5'd0 && ((sx(sc) == sx(tv) + 8'sd1) || (sx(sc) + 8'sd1 == sx(tv)))) begin
-                  rs <= 4'(si - tl);  rmin <= smin_t;  rmax <= smax_t;  rlen <= tl + 5'd1;
-                  lex <= tbx;  lv <= tbv;  lc <= tb;
+                  rs <= ts;  rmin <= smin_t;  rd <= 1'b1;  rv <= 1'b1;  lc <= tb;
                 end else begin
-                  rs <= si[3:0];  rmin <= sc;  rmax <= sc;  rlen <= sv ? 5'd1 : 5'd0;
-                  lex <= (si != {1'b0, lo});  lv <= pv;  lc <= pc;
+                  rs <= si[3:0];  rmin <= sc;  rd <= 1'b0;  rv <= sv;  lc <= pc;
                 end
                 if (rlen >= 5'd2 && !b_lbound && s_rmiss) need_dn <= 1'b1;
-                pc <= sc;  pv <= sv;  si <= si + 5'd1;
+                si <= si + 5'd1;
                 sr <= sr + 7'($signed(nstep));
               end
-              // the stretch of equal counts that ends at si
+              // the stretch of equal counts that ends at si (its count and the one before it
+              // follow from tl)
               if (si <= {1'b0, hi}) begin
                 if (sv && pv && sc == pc && si != {1'b0, lo}) tl <= tl + 5'd1;
-                else begin
-                  tl <= sv ? 5'd1 : 5'd0;  tv <= sc;  tb <= pc;  tbv <= pv;  tbx <= (si != {1'b0, lo});
-                end
+                else tl <= sv ? 5'd1 : 5'd0;
               end
             end
             P_NEXT:
@@ -762,7 +787,6 @@ module rt_seq (
                 end else begin
                   cur <= hi + 4'd1;  hi <= hi + 4'd1;
                 end
-                side <= ~side;
               end
             default: ;
           endcase
@@ -796,7 +820,6 @@ module rt_seq (
               if (si <= {1'b0, hi}) begin                // codes lo..hi
                 if (dn[si[3:0]] && okm[si[3:0]]) begin
                   cl <= cl + 5'd1;
-                  if (cl == 5'd0) crs <= si[3:0];
                   if (cl + 5'd1 > bl) begin
                     bl <= cl + 5'd1;
                     bs <= (cl == 5'd0) ? si[3:0] : crs;
