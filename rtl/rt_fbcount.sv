@@ -48,7 +48,7 @@ module rt_fbcount (
 
   typedef enum logic [1:0] {C_IDLE, C_DRAIN, C_OPEN, C_CLOSE} cstate_t;
   cstate_t     cs;
-  logic [11:0] n;
+  logic [10:0] n;                  // the window's cycles left: len - 1 <= 2047
   logic [3:0]  t;
   logic        seen, stale;
 
@@ -63,7 +63,7 @@ module rt_fbcount (
     if (!rst_n) begin
       cs    <= C_IDLE;
       gate  <= 1'b0;
-      n     <= 12'd0;
+      n     <= 11'd0;
       t     <= 4'd0;
       seen  <= 1'b0;
       stale <= 1'b0;
@@ -75,7 +75,7 @@ module rt_fbcount (
       case (cs)
         C_IDLE:
           if (start) begin
-            n <= len - 12'd1;
+            n <= 11'(len - 12'd1);
             if (ack) begin                               // a cut window's acknowledge: let it fall
               t  <= CLOSE_WAIT;
               cs <= C_DRAIN;
@@ -96,12 +96,12 @@ module rt_fbcount (
             t <= t - 4'd1;
         C_OPEN: begin
           if (ack) seen <= 1'b1;
-          if (n == 12'd0) begin
+          if (n == 11'd0) begin
             gate <= 1'b0;
             t    <= CLOSE_WAIT;
             cs   <= C_CLOSE;
           end else
-            n <= n - 12'd1;
+            n <= n - 11'd1;
         end
         C_CLOSE: begin
           if (ack) seen <= 1'b1;

@@ -9,8 +9,8 @@ module rt_regs (
   input  logic [7:0]  reg_wdata,
   output logic [7:0]  reg_rdata,
   // to the sequencer
-  output logic        restart,        // CTRL bit 0 written 1
-  output logic        lol_clr,        // CTRL bit 1 written 1
+  output logic        restart,        // CTRL bit 0 written 1 (a pulse of one clk)
+  output logic        lol_clr,        // CTRL bit 1 written 1 (a pulse of one clk)
   input  logic        load,
   output logic [3:0]  win0, win1, win2, winl,   // log2 of the windows, working
   output logic [7:0]  winc,                     // calibration window, clk cycles, working
@@ -77,6 +77,8 @@ module rt_regs (
   logic         we_t, we_p;          // host writes of STRIM, SPUMP
   logic         ht_put, hp_put;      // the held write goes into its table at this edge
   logic [1:0]   h_ctrl;              // CTRL bits 1:0 as last written: they act at the write, and read back (T4)
+  logic         ctrl_w;              // high on the cycle after a CTRL write, when restart and lol_clr are h_ctrl
+  logic [2:0]   w0, w1, w2, wl;      // working windows' log2 less 4 (each held to 4..11 at load)
 
   // A window's log2 is held to 4..11 (16 to 2048 cycles, inside the 12-bit count).
   function automatic logic [3:0] wclamp(input logic [3:0] w);
@@ -86,7 +88,7 @@ module rt_regs (
   // Clock gates (Radtank architecture, section Logic, "Size"): each group of registers below sees a
   // clock edge only on a cycle that can change it.
   logic gclk_h, gclk_w, gclk_hold;
-  rt_cg u_cg_h    (.clk(clk), .en(reg_we || restart || lol_clr || load), .gclk(gclk_h));
+  rt_cg u_cg_h    (.clk(clk), .en(reg_we || ctrl_w || load), .gclk(gclk_h));
   rt_cg u_cg_w    (.clk(clk), .en(load), .gclk(gclk_w));
   rt_cg u_cg_hold (.clk(clk), .en(we_t || we_p || ht_put || hp_put), .gclk(gclk_hold));
 
@@ -97,16 +99,14 @@ module rt_regs (
       h_winc <= WINC_RESET;  h_step <= BANK_STEP_RESET;  wake <= WAKE_WAIT_RESET;
       sidx <= 5'd0;
       shift_host <= 5'd0;  shift_pend <= 1'b0;
-      restart <= 1'b0;  lol_clr <= 1'b0;  h_ctrl <= 2'd0;  wkoff <= 1'b0;  wkcode <= 4'd8;
+      ctrl_w <= 1'b0;  h_ctrl <= 2'd0;  wkoff <= 1'b0;  wkcode <= 4'd8;
     end else begin
-      restart <= 1'b0;
-      lol_clr <= 1'b0;
+      ctrl_w <= 1'b0;
       if (load) shift_pend <= 1'b0;
       if (reg_we)
         case (reg_addr)
           A_CTRL:  begin
-                     restart <= reg_wdata[0];  lol_clr <= reg_wdata[1];  h_ctrl <= reg_wdata[1:0];
-                     wkoff <= reg_wdata[2];
+                     ctrl_w <= 1'b1;  h_ctrl <= reg_wdata[1:0];  wkoff <= reg_wdata[2];
                    end
           A_WKCODE: wkcode <= reg_wdata[3:0];
           A_WIN0:  h_win0 <= reg_wdata[3:0];
@@ -122,17 +122,27 @@ module rt_regs (
         endcase
     end
 
-  // Working copies of the windows and the bank step, loaded at the start of each search.
+  assign restart = ctrl_w && h_ctrl[0];
+  assign lol_clr = ctrl_w && h_ctrl[1];
+
+  // Working copies of the windows and the bank step, loaded at the start of each search; a window's
+  // log2 is held as its offset from 4.
   always_ff @(posedge gclk_w or negedge rst_n)
     if (!rst_n) begin
-      win0 <= WIN0_RESET;  win1 <= WIN1_RESET;  win2 <= WIN2_RESET;  winl <= WINL_RESET;
+      w0 <= 3'(WIN0_RESET - 4'd4);  w1 <= 3'(WIN1_RESET - 4'd4);  w2 <= 3'(WIN2_RESET - 4'd4);
+      wl <= 3'(WINL_RESET - 4'd4);
       winc <= WINC_RESET;  step <= BANK_STEP_RESET;
     end else if (load) begin
-      win0 <= wclamp(h_win0);  win1 <= wclamp(h_win1);  win2 <= wclamp(h_win2);
-      winl <= wclamp(h_winl);
+      w0 <= 3'(wclamp(h_win0) - 4'd4);  w1 <= 3'(wclamp(h_win1) - 4'd4);
+      w2 <= 3'(wclamp(h_win2) - 4'd4);  wl <= 3'(wclamp(h_winl) - 4'd4);
       winc <= (h_winc < 8'd16) ? 8'd16 : h_winc;
       step <= (h_step == 8'd0) ? 8'd1 : h_step;
     end
+
+  assign win0 = {1'b0, w0} + 4'd4;
+  assign win1 = {1'b0, w1} + 4'd4;
+  assign win2 = {1'b0, w2} + 4'd4;
+  assign winl = {1'b0, wl} + 4'd4;
 
   // ---- the seed tables and their held writes ----------------------------------------------------
   assign run  = (state_code == 4'd2) || (state_code == 4'd3) || (state_code == 4'd4) ||

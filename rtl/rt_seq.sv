@@ -80,6 +80,16 @@ module rt_seq (
   logic [8:0]  tmr;
   assign state_code = st;
 
+  // The counter's window: winc's (16..255), or a power of two 2^(4 + len_v[2:0]) (every window's log2
+  // is held to 4..11 at load), so 9 bits hold what cnt_len's 12 carry. Either is held from the window's
+  // start to its end: a load in between moves neither.
+  logic        len_w;             // 1: winc's window, len_v = winc; 0: 2^(4 + len_v[2:0])
+  logic [7:0]  len_v;
+  assign cnt_len = len_w ? {4'd0, len_v} : (12'd16 << len_v[2:0]);
+  function automatic logic [8:0] len_pow2(input logic [3:0] w);   // the window 2^w, w in 4..11
+    return {1'b0, 5'd0, 3'(w - 4'd4)};
+  endfunction
+
   // ---- seeds: the working table entry plus the seed shift, held to 0..15 ------------------------
   logic signed [6:0] seed_sum;
   logic [3:0]        seed, seed_dn, seed_up;
@@ -249,8 +259,8 @@ module rt_seq (
   logic need_up, need_dn;
 
   // ---- lock ---------------------------------------------------------------------------------------
-  logic [2:0]  good;              // successive good lock windows
-  logic [4:0]  acq_n;             // lock windows without lock
+  logic [1:0]  good;              // successive good lock windows before the one that locks: 0..3
+  logic [3:0]  acq_n;             // lock windows without lock: 0..ACQ_MAX - 1
   logic        rail_seen;         // vlo or vhi during the window
   logic [8:0]  rlo_t, rhi_t;      // cycles railed low, high
   logic        corrected;         // one band step since the search or the last loss of lock
@@ -305,8 +315,8 @@ module rt_seq (
       cmp_fail <= 1'b0;  bchk <= 1'b0;  both_t <= 4'd0;
       wk_start <= 4'd8;  wk_use <= 4'd8;  wk_try <= 4'd8;  wpol_try <= 1'b0;  late0 <= 1'b0;
       wk_steps <= 4'd0;  wk_pend <= 1'b0;  wk_ok <= 1'b0;  wk_fail <= 1'b0;
-      cnt_start <= 1'b0;  cnt_len <= 12'd64;  load <= 1'b0;
-      good <= 3'd0;  acq_n <= 5'd0;  rail_seen <= 1'b0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
+      cnt_start <= 1'b0;  {len_w, len_v} <= len_pow2(4'd6);  load <= 1'b0;
+      good <= 2'd0;  acq_n <= 4'd0;  rail_seen <= 1'b0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
       corrected <= 1'b0;  hold <= 1'b0;  nc <= 2'd0;  stby_a <= 1'b0;
     end else begin
       cnt_start <= 1'b0;
@@ -367,7 +377,7 @@ module rt_seq (
               trim <= (single || tri_i == 2'd0) ? seed : (tri_i == 2'd1) ? seed_dn : seed_up;
               if (tmr != 9'd0) tmr <= tmr - 9'd1;
               else if (!cnt_busy) begin
-                cnt_start <= 1'b1;  cnt_len <= 12'd1 << wsel;  ph <= P_WAIT;
+                cnt_start <= 1'b1;  {len_w, len_v} <= len_pow2(wsel);  ph <= P_WAIT;
               end
             end
             P_WAIT:
@@ -419,7 +429,7 @@ module rt_seq (
               trim <= cur;
               if (tmr != 9'd0) tmr <= tmr - 9'd1;
               else if (!cnt_busy) begin
-                cnt_start <= 1'b1;  cnt_len <= {4'd0, winc};  ph <= P_WAIT;
+                cnt_start <= 1'b1;  {len_w, len_v} <= {1'b1, winc};  ph <= P_WAIT;
               end
             end
             P_WAIT:
@@ -477,7 +487,7 @@ module rt_seq (
             P_SET:
               if (tmr != 9'd0) tmr <= tmr - 9'd1;
               else if (!cnt_busy) begin
-                cnt_start <= 1'b1;  cnt_len <= {4'd0, winc};  ph <= P_WAIT;
+                cnt_start <= 1'b1;  {len_w, len_v} <= {1'b1, winc};  ph <= P_WAIT;
               end
             P_WAIT:
               if (cnt_done) begin
@@ -512,7 +522,7 @@ module rt_seq (
         S_RELEASE:
           if (tmr != 9'd0) tmr <= tmr - 9'd1;
           else begin
-            st <= S_ACQUIRE;  ph <= P_SET;  good <= 3'd0;  acq_n <= 5'd0;
+            st <= S_ACQUIRE;  ph <= P_SET;  good <= 2'd0;  acq_n <= 4'd0;
           end
 
         // Lock: |count - W| <= 1 and vlo = vhi = 0 for 4 successive lock windows. Railed for 2 us:
@@ -521,7 +531,7 @@ module rt_seq (
           if (railed) begin
             if (!corrected && toward_ok) begin
               band <= band_rail;  corrected <= 1'b1;
-              good <= 3'd0;  acq_n <= 5'd0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
+              good <= 2'd0;  acq_n <= 4'd0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
             end else begin
               st <= S_PREP;  tmr <= PRE_WAIT;                              // full search
             end
@@ -529,14 +539,14 @@ module rt_seq (
             case (ph)
               P_SET:
                 if (!cnt_busy) begin
-                  cnt_start <= 1'b1;  cnt_len <= 12'd1 << winl;  ph <= P_WAIT;
+                  cnt_start <= 1'b1;  {len_w, len_v} <= len_pow2(winl);  ph <= P_WAIT;
                   rail_seen <= vlo || vhi;
                 end
               P_WAIT: begin
                 if (vlo || vhi) rail_seen <= 1'b1;
                 if (cnt_done) begin
                   // the next lock window opens at once (no trim or band moves between them)
-                  ph <= P_WAIT;  cnt_start <= 1'b1;  cnt_len <= 12'd1 << winl;  rail_seen <= vlo || vhi;
+                  ph <= P_WAIT;  cnt_start <= 1'b1;  {len_w, len_v} <= len_pow2(winl);  rail_seen <= vlo || vhi;
                   if (win_good && wk_pend) begin
                     cnt_start <= 1'b0;
                     // the loop's first good lock window of a cold start: it is locked, so vctrl held
@@ -544,14 +554,14 @@ module rt_seq (
                     st <= S_WKCAL;  ph <= P_SET;  tmr <= WK_HOLD;  wk_pend <= 1'b0;
                     wk_try <= wk_start;  wpol_try <= 1'b0;  wk_steps <= 4'd0;
                   end else if (win_good) begin
-                    if (good == 3'd3) begin
+                    if (good == 2'd3) begin
                       st <= S_LOCKED;  locked <= 1'b1;  hold <= 1'b1;
-                    end else good <= good + 3'd1;
+                    end else good <= good + 2'd1;
                   end else begin
-                    good <= 3'd0;
-                    if (acq_n == ACQ_MAX - 5'd1) begin
+                    good <= 2'd0;
+                    if (acq_n == 4'(ACQ_MAX - 5'd1)) begin
                       st <= S_PREP;  tmr <= PRE_WAIT;  cnt_start <= 1'b0;  // full search
-                    end else acq_n <= acq_n + 5'd1;
+                    end else acq_n <= acq_n + 4'd1;
                   end
                 end
               end
@@ -562,21 +572,21 @@ module rt_seq (
         S_LOCKED:
           if (railed) begin
             locked <= 1'b0;  lol <= 1'b1;  st <= S_ACQUIRE;  ph <= P_SET;
-            good <= 3'd0;  acq_n <= 5'd0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
+            good <= 2'd0;  acq_n <= 4'd0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
             if (toward_ok) begin band <= band_rail;  corrected <= 1'b1; end
             else corrected <= 1'b1;
           end else
             case (ph)
               P_SET:
                 if (!cnt_busy) begin
-                  cnt_start <= 1'b1;  cnt_len <= 12'd1 << winl;  ph <= P_WAIT;
+                  cnt_start <= 1'b1;  {len_w, len_v} <= len_pow2(winl);  ph <= P_WAIT;
                 end
               P_WAIT:
                 if (cnt_done) begin
                   ph <= P_SET;
                   if (!cnt_valid || !near(cnt_value, 12'd1 << winl)) begin
                     locked <= 1'b0;  lol <= 1'b1;  corrected <= 1'b0;
-                    st <= S_ACQUIRE;  good <= 3'd0;  acq_n <= 5'd0;
+                    st <= S_ACQUIRE;  good <= 2'd0;  acq_n <= 4'd0;
                   end
                 end
               default: ph <= P_SET;
@@ -600,7 +610,7 @@ module rt_seq (
           else if (vlo || vhi) begin
             st <= S_WCHK;  ph <= P_SET;  tmr <= PRE_WAIT;  bchk <= 1'b1;
           end else begin
-            st <= S_ACQUIRE;  ph <= P_SET;  good <= 3'd0;  acq_n <= 5'd0;  corrected <= 1'b0;
+            st <= S_ACQUIRE;  ph <= P_SET;  good <= 2'd0;  acq_n <= 4'd0;  corrected <= 1'b0;
             bchk <= 1'b0;
           end
 
@@ -613,7 +623,7 @@ module rt_seq (
             P_SET:
               if (tmr != 9'd0) tmr <= tmr - 9'd1;
               else if (!cnt_busy) begin
-                cnt_start <= 1'b1;  cnt_len <= 12'd1 << winl;  ph <= P_WAIT;
+                cnt_start <= 1'b1;  {len_w, len_v} <= len_pow2(winl);  ph <= P_WAIT;
               end
             P_WAIT:
               if (cnt_done) begin
