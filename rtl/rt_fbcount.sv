@@ -48,8 +48,10 @@ module rt_fbcount (
 
   typedef enum logic [1:0] {C_IDLE, C_DRAIN, C_OPEN, C_CLOSE} cstate_t;
   cstate_t     cs;
-  logic [10:0] n;                  // the window's cycles left: len - 1 <= 2047
-  logic [3:0]  t;
+  // One down-counter for the three waits, which never overlap: the drain's (up to CLOSE_WAIT), the
+  // window's (len - 1 <= 2047, loaded as the gate opens; len holds still from the start to the done)
+  // and the close's (CLOSE_WAIT).
+  logic [10:0] n;
   logic        seen, stale;
 
   assign busy = (cs != C_IDLE);
@@ -64,7 +66,6 @@ module rt_fbcount (
       cs    <= C_IDLE;
       gate  <= 1'b0;
       n     <= 11'd0;
-      t     <= 4'd0;
       seen  <= 1'b0;
       stale <= 1'b0;
       done  <= 1'b0;
@@ -75,11 +76,11 @@ module rt_fbcount (
       case (cs)
         C_IDLE:
           if (start) begin
-            n <= 11'(len - 12'd1);
             if (ack) begin                               // a cut window's acknowledge: let it fall
-              t  <= CLOSE_WAIT;
+              n  <= 11'(CLOSE_WAIT);
               cs <= C_DRAIN;
             end else begin
+              n     <= 11'(len - 12'd1);
               gate  <= 1'b1;
               stale <= 1'b0;
               seen  <= 1'b0;
@@ -87,18 +88,19 @@ module rt_fbcount (
             end
           end
         C_DRAIN:
-          if (!ack || t == 4'd0) begin
+          if (!ack || n == 11'd0) begin
+            n     <= 11'(len - 12'd1);
             gate  <= 1'b1;
             stale <= ack;
             seen  <= 1'b0;
             cs    <= C_OPEN;
           end else
-            t <= t - 4'd1;
+            n <= n - 11'd1;
         C_OPEN: begin
           if (ack) seen <= 1'b1;
           if (n == 11'd0) begin
             gate <= 1'b0;
-            t    <= CLOSE_WAIT;
+            n    <= 11'(CLOSE_WAIT);
             cs   <= C_CLOSE;
           end else
             n <= n - 11'd1;
@@ -110,13 +112,13 @@ module rt_fbcount (
             valid <= !stale && (cnt >= {1'b0, len[11:1]});
             done  <= 1'b1;
             cs    <= C_IDLE;
-          end else if (t == 4'd0) begin
+          end else if (n == 11'd0) begin
             count <= 12'd0;
             valid <= 1'b0;
             done  <= 1'b1;
             cs    <= C_IDLE;
           end else
-            t <= t - 4'd1;
+            n <= n - 11'd1;
         end
         default: cs <= C_IDLE;
       endcase
