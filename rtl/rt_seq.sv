@@ -114,6 +114,13 @@ module rt_seq (
                                   // entry hold still through the branch)
   logic [11:0] c0;                // the count at seed
   logic signed [1:0] c1d;         // the count at seed - 1 less c0: -1, 0 or +1 (any other is the branch)
+  // c0 and c1d, then the division's dividend dr (below), in one register: c0 and c1d live from the
+  // seed's count to the division's start (P_INIT, which reads c0 as it writes dr; a branch between
+  // leaves it alone), dr from there to the end of refc's product, and a band's counts begin again
+  // with the seed's, which writes c0 before it is read.
+  logic [13:0] cd;
+  assign c0  = cd[11:0];
+  assign c1d = cd[13:12];
   logic [11:0] c1;
   assign c1 = c0 + 12'(c1d);
   logic [3:0]  wsel;               // the search's window, log2
@@ -124,6 +131,7 @@ module rt_seq (
   // remaining error clamps at 4,095 whatever it is, so the cap changes no result.
   localparam logic [13:0] DR_MAX = 14'h3fff;
   logic [13:0] dr;
+  assign dr = cd;
   logic [23:0] dr_full;
   logic [4:0]  dq;
   logic        dneg;
@@ -131,7 +139,7 @@ module rt_seq (
   logic [11:0]        e_mag;
   logic signed [14:0] rem;
   logic signed [12:0] erem;       // remaining error at the chosen band, 2^-15 of frequency: dr and dneg
-                                  // hold it from the search's end to the next search
+                                  // hold it from the search's end to the next search's first count
   assign e_c0  = $signed({1'b0, c0}) - $signed({1'b0, (12'd1 << wsel)});
   assign e_mag = e_c0[12] ? 12'(-e_c0) : 12'(e_c0);
   assign dr_full = ({12'd0, e_mag} << (5'd15 - {1'b0, wsel})) + {17'd0, step[7:1]};
@@ -165,6 +173,15 @@ module rt_seq (
   logic [3:0]   bs, crs;          // best run start, current run start (si - cl: not a register)
   logic [4:0]   bl, cl;           // best run length, current run length
   assign crs = 4'(si[3:0] - cl[3:0]);   // read only with cl != 0, when si <= hi <= 15
+  // The branch and the calibration never run at once (the branch ends before any calibration
+  // starts), and each sets these before it reads them, so they share two registers as they share dn:
+  // run_s, a run's first code (rs, the branch's run; bs, the calibration's longest), and run_n, the
+  // length of the codes that end at si (tl, the branch's stretch of equal counts; cl, the
+  // calibration's current run).
+  logic [3:0]   run_s;
+  logic [4:0]   run_n;
+  assign bs = run_s;
+  assign cl = run_n;
   // The branch keeps each code's count only as its step from the code below: every rule of its scan
   // compares a code with the code next to it or with a run whose span is 1 and which ends next to it,
   // so no threshold lies more than 2 counts away, and a step held to -4..+3 decides each rule as the
@@ -178,6 +195,7 @@ module rt_seq (
   assign side = !(hi[0] ^ lo[0]); // from lo = hi, above first, and each widens hi - lo by one: above
                                   // while hi - lo is even
   logic [3:0]   rs;               // branch scan: run start, span, length, its left neighbour
+  assign rs = run_s;
   logic signed [6:0] rmin, rmax, lc, pc;   // scan values: counts less the count of code lo, which
                                            // lie within 15 steps of -4..+3 of it
   logic         rd;               // rmax - rmin: a run's span is 0 or 1, so rmax is rmin + rd
@@ -236,6 +254,7 @@ module rt_seq (
   logic signed [6:0] tv, tb;      //   si - tl..si - 1: its length and count (code si - 1's, pc), the
   logic       tbv, tbx;           //   count before it, that count's flag, and whether that code was
                                   //   scanned; all but tl read only while tl != 0
+  assign tl  = run_n;
   logic [3:0] ts;                 // the stretch's first code
   assign ts  = 4'(si - tl);
   assign tv  = pc;
@@ -688,14 +707,13 @@ module rt_seq (
   // each state stand above).
   always_ff @(posedge gclk_dp or negedge rst_n)
     if (!rst_n) begin
-      k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;  br_band <= 5'd0;  c0 <= 12'd0;
-      dr <= 14'd0;  dq <= 5'd0;  dneg <= 1'b0;  c1d <= 2'sd0;
+      k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;  br_band <= 5'd0;  cd <= 14'd0;
+      dq <= 5'd0;  dneg <= 1'b0;
       lo <= 4'd0;  hi <= 4'd0;  cur <= 4'd0;  dn <= 16'd0;  okm <= 16'd0;  macc <= 14'sd0;  mi <= 4'd0;
-      si <= 5'd0;  bs <= 4'd0;  bl <= 5'd0;  cl <= 5'd0;
+      si <= 5'd0;  run_s <= 4'd0;  bl <= 5'd0;  run_n <= 5'd0;
       bd <= 45'd0;  e_lo <= 8'd0;  e_hi <= 8'd0;  sr <= 7'sd0;
-      rs <= 4'd0;  rmin <= 7'sd0;  rd <= 1'b0;  lc <= 7'sd0;  rv <= 1'b0;
+      rmin <= 7'sd0;  rd <= 1'b0;  lc <= 7'sd0;  rv <= 1'b0;
       need_up <= 1'b0;  need_dn <= 1'b0;
-      tl <= 5'd0;
     end else begin
       if (mi != 4'd0) begin                              // refc's product, one bit of winc a cycle
         macc <= 14'(($signed({macc[13], macc}) + (winc[3'(4'd8 - mi)] ? 15'(erem) : 15'sd0)
@@ -716,23 +734,23 @@ module rt_seq (
                 if (!cnt_valid)
                   tri_i <= 2'd0;                         // no count: count again
                 else if (tri_i == 2'd0) begin
-                  c0 <= cnt_value;
+                  cd[11:0] <= cnt_value;                 // c0
                   if (!single) tri_i <= 2'd1;
                 end else if (!near(cnt_value, c0) || (tri_i == 2'd2 && !near(cnt_value, c1))) begin
                   br_band <= band;                       // the branch
                   cur <= seed;  lo <= seed;  hi <= seed;  dn <= 16'd0;
                 end else if (tri_i == 2'd1) begin
-                  c1d <= 2'(cnt_value - c0);  tri_i <= 2'd2;
+                  cd[13:12] <= 2'(cnt_value - c0);  tri_i <= 2'd2;   // c1d
                 end
               end
             P_INIT: begin                                // accepted count c0
-              dr   <= (dr_full > {10'd0, DR_MAX}) ? DR_MAX : dr_full[13:0];
+              cd   <= (dr_full > {10'd0, DR_MAX}) ? DR_MAX : dr_full[13:0];   // dr
               dneg <= e_c0[12];
               dq   <= 5'd0;
             end
             P_DIV:
               if (dr >= {6'd0, step} && dq != 5'd31) begin
-                dr <= dr - {6'd0, step};
+                cd <= dr - {6'd0, step};                 // dr
                 dq <= dq + 5'd1;
               end else begin
                 tri_i  <= 2'd0;
@@ -759,7 +777,7 @@ module rt_seq (
                 dn[cur] <= cnt_valid;
                 si <= {1'b0, lo};  sr <= 7'sd0;  rv <= 1'b0;
                 need_up <= 1'b0;  need_dn <= 1'b0;
-                tl <= 5'd0;
+                run_n <= 5'd0;                           // tl
               end
             P_SCAN: begin
               if (b_found) begin
@@ -774,9 +792,9 @@ module rt_seq (
                 // within 1 of this code (a pulled code at the run's edge must not split the run).
                 // Its left neighbour's flag and whether it was scanned follow from rs.
                 if (sv && tl != 5'd0 && ((sx(sc) == sx(tv) + 8'sd1) || (sx(sc) + 8'sd1 == sx(tv)))) begin
-                  rs <= ts;  rmin <= smin_t;  rd <= 1'b1;  rv <= 1'b1;  lc <= tb;
+                  run_s <= ts;  rmin <= smin_t;  rd <= 1'b1;  rv <= 1'b1;  lc <= tb;
                 end else begin
-                  rs <= si[3:0];  rmin <= sc;  rd <= 1'b0;  rv <= sv;  lc <= pc;
+                  run_s <= si[3:0];  rmin <= sc;  rd <= 1'b0;  rv <= sv;  lc <= pc;
                 end
                 if (rlen >= 5'd2 && !b_lbound && s_rmiss) need_dn <= 1'b1;
                 si <= si + 5'd1;
@@ -785,8 +803,8 @@ module rt_seq (
               // the stretch of equal counts that ends at si (its count and the one before it
               // follow from tl)
               if (si <= {1'b0, hi}) begin
-                if (sv && pv && sc == pc && si != {1'b0, lo}) tl <= tl + 5'd1;
-                else tl <= sv ? 5'd1 : 5'd0;
+                if (sv && pv && sc == pc && si != {1'b0, lo}) run_n <= tl + 5'd1;   // tl
+                else run_n <= sv ? 5'd1 : 5'd0;
               end
             end
             P_NEXT:
@@ -812,9 +830,9 @@ module rt_seq (
               end
             P_NEXT:
               if (cur > hi || (cur == 4'd15 && dn[15])) begin
-                si <= {1'b0, lo};  cl <= 5'd0;  bl <= 5'd0;  bs <= 4'd0;
+                si <= {1'b0, lo};  run_n <= 5'd0;  bl <= 5'd0;  run_s <= 4'd0;   // cl, bs
               end else if (dn[cur]) begin
-                if (cur == 4'd15) begin si <= {1'b0, lo};  cl <= 5'd0;  bl <= 5'd0; end
+                if (cur == 4'd15) begin si <= {1'b0, lo};  run_n <= 5'd0;  bl <= 5'd0; end
                 else cur <= cur + 4'd1;
               end
             P_WAIT:
@@ -823,19 +841,19 @@ module rt_seq (
                 okm[cur] <= cnt_valid && near(cnt_value, {3'd0, refc});
                 // the scan once every code of lo..hi is counted (a widened sweep counts one code)
                 if (cur == 4'd15 || ((dn | (16'd1 << cur)) & cal_mask) == cal_mask) begin
-                  si <= {1'b0, lo};  cl <= 5'd0;  bl <= 5'd0;
+                  si <= {1'b0, lo};  run_n <= 5'd0;  bl <= 5'd0;
                 end else cur <= cur + 4'd1;
               end
             P_SCAN:
               if (si <= {1'b0, hi}) begin                // codes lo..hi
                 if (dn[si[3:0]] && okm[si[3:0]]) begin
-                  cl <= cl + 5'd1;
+                  run_n <= cl + 5'd1;                    // cl
                   if (cl + 5'd1 > bl) begin
                     bl <= cl + 5'd1;
-                    bs <= (cl == 5'd0) ? si[3:0] : crs;
+                    run_s <= (cl == 5'd0) ? si[3:0] : crs;  // bs
                   end
                 end else
-                  cl <= 5'd0;
+                  run_n <= 5'd0;                         // cl
                 si <= si + 5'd1;
               end else if (bl == 5'd0) begin
                 if (lo != 4'd0 || hi != 4'd15) begin
