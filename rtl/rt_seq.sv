@@ -191,6 +191,13 @@ module rt_seq (
   logic [47:0]  bdz;              // bd with a zero step at code 0 (never read as one)
   assign bdz = {bd, 3'b000};
   logic [7:0]   e_lo, e_hi;       // branch: counts of codes lo and hi, saturated at 255
+  // e_lo and e_hi share one register with refc's product: the product starts at the search's end,
+  // after its last branch, and is read only in the calibration that follows; each branch sets both
+  // counts at its first code before it reads them.
+  logic [15:0]  em;
+  assign e_lo = em[7:0];
+  assign e_hi = em[15:8];
+  assign macc = em[13:0];
   logic         side;             // branch: next code above (1) or below (0). The sides alternate
   assign side = !(hi[0] ^ lo[0]); // from lo = hi, above first, and each widens hi - lo by one: above
                                   // while hi - lo is even
@@ -287,7 +294,8 @@ module rt_seq (
   logic [1:0]  nc;                // successive windows that were no count
   logic        stby_a;            // first cycle of standby: pump and PFD off, chain still on
   logic [3:0]  both_t;            // cycles with vlo and vhi high together
-  logic [3:0]  wk_start;          // WKCODE's code at the start of this search
+  logic [3:0]  wk_start;          // WKCODE's code at the start of this search: wk_use, which holds it
+  assign wk_start = wk_use;       // from then to the end of the wake calibration, the only reader
   logic [3:0]  wk_try;            // the code of the calibration's trials
   logic        wpol_try, late0;   // the trial's polarity; the wpol = 0 trial read late
   logic [3:0]  wk_steps;          // code steps taken by the calibration
@@ -332,7 +340,7 @@ module rt_seq (
       band <= BAND0;  trim <= 4'd0;  shift <= 5'd0;
       locked <= 1'b0;  lol <= 1'b0;  cal_fail <= 1'b0;  div_fail <= 1'b0;
       cmp_fail <= 1'b0;  bchk <= 1'b0;  both_t <= 4'd0;
-      wk_start <= 4'd8;  wk_use <= 4'd8;  wk_try <= 4'd8;  wpol_try <= 1'b0;  late0 <= 1'b0;
+      wk_use <= 4'd8;  wk_try <= 4'd8;  wpol_try <= 1'b0;  late0 <= 1'b0;
       wk_steps <= 4'd0;  wk_pend <= 1'b0;  wk_ok <= 1'b0;  wk_fail <= 1'b0;
       cnt_start <= 1'b0;  {len_w, len_v} <= len_pow2(4'd6);  load <= 1'b0;
       good <= 2'd0;  acq_n <= 4'd0;  rail_seen <= 1'b0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
@@ -383,7 +391,7 @@ module rt_seq (
             corrected <= 1'b0;  hold <= 1'b0;  cal_fail <= 1'b0;  div_fail <= 1'b0;  nc <= 2'd0;
             cmp_fail <= 1'b0;
             // the wake code: WKCODE's at this start; calibrated after the first good lock window
-            wk_start <= wkcode;  wk_use <= wkcode;  wk_pend <= !wkoff;  wk_ok <= 1'b0;  wk_fail <= 1'b0;
+            wk_use <= wkcode;  wk_pend <= !wkoff;  wk_ok <= 1'b0;  wk_fail <= 1'b0;
           end
 
         // Band search, error-directed: count band 16 on win0, jump by round(eps/step), count on
@@ -674,7 +682,7 @@ module rt_seq (
               end else if (late0 != wlate) begin
                 wk_use <= wk_try;  wk_ok <= 1'b1;  st <= S_RELEASE;  tmr <= DRST;
               end else if ((late0 ? (wk_try == 4'd0) : (wk_try == 4'd15)) || wk_steps == 4'd15) begin
-                wk_use <= wk_start;  wk_fail <= 1'b1;  st <= S_RELEASE;  tmr <= DRST;
+                wk_fail <= 1'b1;  st <= S_RELEASE;  tmr <= DRST;     // wk_use keeps wk_start
               end else begin
                 wk_try <= late0 ? wk_try - 4'd1 : wk_try + 4'd1;  wk_steps <= wk_steps + 4'd1;
                 wpol_try <= 1'b0;  ph <= P_SET;  tmr <= WK_HOLD;
@@ -709,14 +717,14 @@ module rt_seq (
     if (!rst_n) begin
       k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;  br_band <= 5'd0;  cd <= 14'd0;
       dq <= 5'd0;  dneg <= 1'b0;
-      lo <= 4'd0;  hi <= 4'd0;  cur <= 4'd0;  dn <= 16'd0;  okm <= 16'd0;  macc <= 14'sd0;  mi <= 4'd0;
+      lo <= 4'd0;  hi <= 4'd0;  cur <= 4'd0;  dn <= 16'd0;  okm <= 16'd0;  mi <= 4'd0;
       si <= 5'd0;  run_s <= 4'd0;  bl <= 5'd0;  run_n <= 5'd0;
-      bd <= 45'd0;  e_lo <= 8'd0;  e_hi <= 8'd0;  sr <= 7'sd0;
+      bd <= 45'd0;  em <= 16'd0;  sr <= 7'sd0;
       rmin <= 7'sd0;  rd <= 1'b0;  lc <= 7'sd0;  rv <= 1'b0;
       need_up <= 1'b0;  need_dn <= 1'b0;
     end else begin
       if (mi != 4'd0) begin                              // refc's product, one bit of winc a cycle
-        macc <= 14'(($signed({macc[13], macc}) + (winc[3'(4'd8 - mi)] ? 15'(erem) : 15'sd0)
+        em[13:0] <= 14'(($signed({macc[13], macc}) + (winc[3'(4'd8 - mi)] ? 15'(erem) : 15'sd0)
                      + ((mi == 4'd1) ? 15'sd128 : 15'sd0)) >>> 1);
         mi   <= mi - 4'd1;
       end
@@ -756,7 +764,7 @@ module rt_seq (
                 tri_i  <= 2'd0;
                 single <= 1'b0;
                 if (k != 2'd2) k <= k + 2'd1;
-                else begin macc <= 14'sd0;  mi <= 4'd8; end   // refc's product starts here
+                else begin em[13:0] <= 14'd0;  mi <= 4'd8; end   // refc's product (macc) starts here
               end
             default: ;
           endcase
@@ -768,11 +776,11 @@ module rt_seq (
                 // the first code sets both ends; a code above hi (below lo) gives the step to it
                 // from hi (from it to lo)
                 if (lo == hi) begin
-                  e_lo <= c_sat;  e_hi <= c_sat;
+                  em <= {c_sat, c_sat};                  // e_hi, e_lo
                 end else if (cur == hi) begin
-                  bd[3*cur +: 3] <= step3(c_sat, e_hi);  e_hi <= c_sat;
+                  bd[3*cur +: 3] <= step3(c_sat, e_hi);  em[15:8] <= c_sat;   // e_hi
                 end else begin
-                  bd[3*(cur + 4'd1) +: 3] <= step3(e_lo, c_sat);  e_lo <= c_sat;
+                  bd[3*(cur + 4'd1) +: 3] <= step3(e_lo, c_sat);  em[7:0] <= c_sat;   // e_lo
                 end
                 dn[cur] <= cnt_valid;
                 si <= {1'b0, lo};  sr <= 7'sd0;  rv <= 1'b0;
