@@ -2727,6 +2727,67 @@ CPU figures carry about ±20 %). The global-routing layer adjustments are writte
   step's two copies (64), the register read-back and the branch's and calibration's stores hold most
   of them, and what remains would need the branch's algorithm itself redrawn.
 
+### Fewer flip-flops, behaviour unchanged (second step, after the clock gating)
+
+Counted as the bits of the $adff and $adffe cells of a generic Yosys synthesis (`read_slang` of rtl/,
+then `proc; opt; wreduce; opt_clean; memory; opt`): 773 at commit 1f9f291, 661 at commit 2d7a9a1.
+Each cut keeps every output cycle for cycle: a value that follows from state already held became a
+wire, a register was narrowed to the values it can hold, or two registers whose lives never meet
+became one (as the branch's and the calibration's code flags already were).
+
+| cut | flip-flops |
+|---|---|
+| branch scan: code si - 1's count (sr less the step into si) and flag (dn), the stretch's count (code si - 1's) and the count before it (less the step into the stretch's first code), that code's flag and whether it was scanned; the run's left flag and whether it was scanned (from rs); rmax as rmin plus a span bit; the run's length as si - rs and a flag; the side from hi - lo | 37 |
+| the calibration's current run start as si - cl | 4 |
+| the branch's seed: seed itself (band, shift and the band's table entry hold still through the branch) | 4 |
+| bd without code 0's step, which no rule reads | 3 |
+| refc's product lowest bit first, halving each step, rounding folded in: 14 bits for 22 | 8 |
+| good to 0..3 (2 bits), acq_n to 0..15 (4 bits) | 2 |
+| the counter's window as a code: winc, or 2^(4 + c) (9 bits for 12) | 3 |
+| the working windows as their offset from 4 (3 bits each) | 4 |
+| restart and lol_clr as a CTRL-write flag and h_ctrl | 1 |
+| the counter: its window's countdown 11 bits (len <= 2048), one down-counter for the drain's, the window's and the close's waits | 5 |
+| c0 and c1d, then the division's dividend dr, in one register | 14 |
+| the branch's and the calibration's run start (rs, bs) and run length (tl, cl) in two shared registers | 9 |
+| WKCODE's code of the search's start read from wk_use, which holds it until the wake calibration ends | 4 |
+| the branch's end counts (e_lo, e_hi) and refc's product in one register | 14 |
+| total | 112 |
+
+The register map, the ports, the clock gates (the host registers' gate opens on the CTRL-write flag
+where it opened on restart or lol_clr) and the seed tables are as before; the datapath on rt_seq's
+gclk_dp holds 184 flip-flops (277 before). The flow's synthesis maps 665 flip-flops
+(sg13g2_dfrbpq_1; 777 before). Still not met: about 400 (Radtank architecture,
+section Logic, "Size"); the seed tables (192), the host's registers and their working copies, the
+branch's step memory (45) and the two 16-bit code flag sets hold most of what is left.
+
+Runs, one process at a time, at each of four steps: the RTL of commits eca1a42, bf7e8b3, 391017e
+(with e2c91cb) and 2d7a9a1, each run before a few comment lines of the first two were reworded:
+
+- `python3 -m benches.logic` at each step: failures = 0, cases = 33, every case line the same as at
+  1f9f291 character for character (times, codes, wake errors); 2.2 to 2.6 CPU-minutes each.
+- The bench's 33 cases again at each step with the power bench's port dump (benches/power_dump.v)
+  as a second top: every input change and every output before every rising edge of clk, 1,106,631
+  lines, the same byte for byte as at 1f9f291.
+- `python3 -m benches.reset` at 2d7a9a1: unknown_outputs = 0 (405 checks).
+- `python3 -m benches.logic review` at 2d7a9a1 and on an export of 1f9f291: the same 144 lines (every
+  case line, histogram and count; dro2_failures 23, drl2_failures 0 as before); the review's 120
+  cases with the port dump as above, 1,894,174 lines, the same byte for byte. 3.6 and 3.8
+  CPU-minutes.
+- The fault cal_run_edge (tests/faults/cal_run_edge.patch, its hunk moved to the line's new place,
+  its text unchanged) on exports of 2d7a9a1 and of 1f9f291 (`git archive`, `patch -p1`,
+  `python3 -m benches.logic`): failures = 22 of 33 on both, every case line the same; 2.7
+  CPU-minutes each.
+- `PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow /usr/bin/time -v python3 -m benches.flow` at commit
+  2d7a9a1 (NUM_CORES=2): route_violations 0 (the router's passes left 1,300, 86, 45, then 0; no
+  antenna net), setup_slack_ns 0.5424 (slow; fast 2.190), hold_slack_ns 0.0477 (fast; slow 0.209),
+  7,068 cells (7,738 at 85c3248), 665 flip-flops (sg13g2_dfrbpq_1) and 6 gating cells, cell area
+  104,771 µm², core area 243,656 µm². The worst setup path at slow runs from the input reg_addr[4] to
+  the trim table's entry 15 (its held write's enable), logic that this step left as it was (0.672 ns
+  on 85c3248's RTL). Power by mode at tt, the routed
+  netlist's outputs equal to the RTL's at every clk edge of each replay: cold start 4.95 mW, lock
+  2.97, standby 0.87, wake 2.94 (6.88, 3.08, 1.00, 3.04 on 85c3248's RTL). 9.81 CPU-minutes
+  (552.4 s user, 36.0 s system), 6.2 minutes wall.
+
 ## The issue's last CI: the wake circuits and the lean controller together (CI-20)
 
 CI-20 is `.ci/run` on a clean clone of commit 494508f (the wake calibration's circuits on the KLU
