@@ -80,6 +80,16 @@ module rt_seq (
   logic [8:0]  tmr;
   assign state_code = st;
 
+  // The counter's window: winc's (16..255), or a power of two 2^(4 + len_v[2:0]) (every window's log2
+  // is held to 4..11 at load), so 9 bits hold what cnt_len's 12 carry. Either is held from the window's
+  // start to its end: a load in between moves neither.
+  logic        len_w;             // 1: winc's window, len_v = winc; 0: 2^(4 + len_v[2:0])
+  logic [7:0]  len_v;
+  assign cnt_len = len_w ? {4'd0, len_v} : (12'd16 << len_v[2:0]);
+  function automatic logic [8:0] len_pow2(input logic [3:0] w);   // the window 2^w, w in 4..11
+    return {1'b0, 5'd0, 3'(w - 4'd4)};
+  endfunction
+
   // ---- seeds: the working table entry plus the seed shift, held to 0..15 ------------------------
   logic signed [6:0] seed_sum;
   logic [3:0]        seed, seed_dn, seed_up;
@@ -99,10 +109,18 @@ module rt_seq (
   logic [1:0]  tri_i;             // count at seed, seed - 1, seed + 1
   logic        single;            // after the wrong-seed branch: one count at the found centre
   logic        branched;          // the branch ran in this search: calibration needs seed +- 2 only
-  logic [4:0]  br_band;           // the band the branch calibrated
-  logic [3:0]  br_seed;           // the seed whose count c0 the branch was entered with
+  logic [4:0]  br_band;           // the band the branch calibrated (the seed whose count c0 the branch
+                                  // was entered with is seed itself: band, shift and the band's table
+                                  // entry hold still through the branch)
   logic [11:0] c0;                // the count at seed
   logic signed [1:0] c1d;         // the count at seed - 1 less c0: -1, 0 or +1 (any other is the branch)
+  // c0 and c1d, then the division's dividend dr (below), in one register: c0 and c1d live from the
+  // seed's count to the division's start (P_INIT, which reads c0 as it writes dr; a branch between
+  // leaves it alone), dr from there to the end of refc's product, and a band's counts begin again
+  // with the seed's, which writes c0 before it is read.
+  logic [13:0] cd;
+  assign c0  = cd[11:0];
+  assign c1d = cd[13:12];
   logic [11:0] c1;
   assign c1 = c0 + 12'(c1d);
   logic [3:0]  wsel;               // the search's window, log2
@@ -113,6 +131,7 @@ module rt_seq (
   // remaining error clamps at 4,095 whatever it is, so the cap changes no result.
   localparam logic [13:0] DR_MAX = 14'h3fff;
   logic [13:0] dr;
+  assign dr = cd;
   logic [23:0] dr_full;
   logic [4:0]  dq;
   logic        dneg;
@@ -120,7 +139,7 @@ module rt_seq (
   logic [11:0]        e_mag;
   logic signed [14:0] rem;
   logic signed [12:0] erem;       // remaining error at the chosen band, 2^-15 of frequency: dr and dneg
-                                  // hold it from the search's end to the next search
+                                  // hold it from the search's end to the next search's first count
   assign e_c0  = $signed({1'b0, c0}) - $signed({1'b0, (12'd1 << wsel)});
   assign e_mag = e_c0[12] ? 12'(-e_c0) : 12'(e_c0);
   assign dr_full = ({12'd0, e_mag} << (5'd15 - {1'b0, wsel})) + {17'd0, step[7:1]};
@@ -140,37 +159,72 @@ module rt_seq (
                                   // that gave a count
   logic [8:0]   refc;             // the band's accepted count scaled to the calibration window:
                                   // winc +- 32 at most (|erem| <= 4095 of 2^15), so 9 bits
-  // refc = winc + round(erem * winc / 2^15). The product is formed one bit of winc a cycle, highest
-  // first, in the 8 cycles after the search's end: the calibration reads refc at the end of its first
-  // window, 16 cycles or more later (winc >= 16), so one adder serves where a multiplier stood.
-  logic signed [21:0] macc;       // erem * winc so far: |erem * winc| <= 4095 * 255 < 2^21
+  // refc = winc + round(erem * winc / 2^15) = winc + floor((erem * winc + 2^14) / 2^15). The product
+  // is formed one bit b_i of winc a cycle, lowest first, in the 8 cycles after the search's end, and
+  // each step halves what it holds: macc <- floor((macc + b_i * erem + r_i) / 2), r_7 = 2^7, r_i = 0
+  // below. As floor(floor(x / 2^i) / 2) = floor(x / 2^(i+1)), it ends at
+  // floor((erem * winc + 2^14) / 2^8), and refc takes 7 more halvings of it: the rounding is exact,
+  // and the accumulator holds erem's scale (14 bits) where the whole product took 22. The calibration
+  // reads refc at the end of its first window, 16 cycles or more later (winc >= 16), so one adder
+  // serves where a multiplier stood.
+  logic signed [13:0] macc;       // |macc| <= 4095 before the last step, (4095 + 4095 + 128) / 2 after
   logic [3:0]   mi;               // bits of winc still to take
   logic [4:0]   si;               // scan index
-  logic [3:0]   bs, crs;          // best run start, current run start
+  logic [3:0]   bs, crs;          // best run start, current run start (si - cl: not a register)
   logic [4:0]   bl, cl;           // best run length, current run length
+  assign crs = 4'(si[3:0] - cl[3:0]);   // read only with cl != 0, when si <= hi <= 15
+  // The branch and the calibration never run at once (the branch ends before any calibration
+  // starts), and each sets these before it reads them, so they share two registers as they share dn:
+  // run_s, a run's first code (rs, the branch's run; bs, the calibration's longest), and run_n, the
+  // length of the codes that end at si (tl, the branch's stretch of equal counts; cl, the
+  // calibration's current run).
+  logic [3:0]   run_s;
+  logic [4:0]   run_n;
+  assign bs = run_s;
+  assign cl = run_n;
   // The branch keeps each code's count only as its step from the code below: every rule of its scan
   // compares a code with the code next to it or with a run whose span is 1 and which ends next to it,
   // so no threshold lies more than 2 counts away, and a step held to -4..+3 decides each rule as the
   // whole count would. The counts at the two ends of the codes swept so far give the next step.
-  logic [47:0]  bd;               // branch: count of code i less count of code i - 1 at [3*i +: 3],
+  logic [47:3]  bd;               // branch: count of code i less count of code i - 1 at [3*i +: 3],
                                   // i = 1..15, each count saturated at 255, the step at -4..+3
+  logic [47:0]  bdz;              // bd with a zero step at code 0 (never read as one)
+  assign bdz = {bd, 3'b000};
   logic [7:0]   e_lo, e_hi;       // branch: counts of codes lo and hi, saturated at 255
-  logic         side;             // branch: next code above (1) or below (0)
+  // e_lo and e_hi share one register with refc's product: the product starts at the search's end,
+  // after its last branch, and is read only in the calibration that follows; each branch sets both
+  // counts at its first code before it reads them.
+  logic [15:0]  em;
+  assign e_lo = em[7:0];
+  assign e_hi = em[15:8];
+  assign macc = em[13:0];
+  logic         side;             // branch: next code above (1) or below (0). The sides alternate
+  assign side = !(hi[0] ^ lo[0]); // from lo = hi, above first, and each widens hi - lo by one: above
+                                  // while hi - lo is even
   logic [3:0]   rs;               // branch scan: run start, span, length, its left neighbour
+  assign rs = run_s;
   logic signed [6:0] rmin, rmax, lc, pc;   // scan values: counts less the count of code lo, which
                                            // lie within 15 steps of -4..+3 of it
-  logic [4:0]   rlen;
+  logic         rd;               // rmax - rmin: a run's span is 0 or 1, so rmax is rmin + rd
+  assign rmax = rmin + 7'(rd);
+  logic [4:0]   rlen;             // the run's codes rs..si - 1 while one stands (rv)
+  logic         rv;
+  assign rlen = rv ? 5'(si - {1'b0, rs}) : 5'd0;
+  // The run's left neighbour rs - 1 (lex: it was scanned, lv its flag, lc its value) and the code
+  // before si (pv, pc) are read only when they were scanned in this scan (rs or si above lo): their
+  // flags are dn, and code si - 1's value is si's less the step into si.
   logic         lex, lv, pv;
+  assign lex = (rs != lo);
+  assign lv  = dn[4'(rs - 4'd1)];
+  assign pv  = dn[4'(si[3:0] - 4'd1)];
 
   logic [7:0]   c_sat;            // the window's count saturated at 255
   assign c_sat = (cnt_value > 12'd255) ? 8'd255 : cnt_value[7:0];
   logic [15:0]  cal_mask;         // calibration: the codes lo..hi
   assign cal_mask = (16'hffff << lo) & (16'hffff >> (4'd15 - hi));
-  logic signed [21:0] refc_p;
   assign erem   = dneg ? ((rem > 15'sd4095) ? -13'sd4095 : -13'(rem))
                        : ((rem > 15'sd4095) ?  13'sd4095 :  13'(rem));
-  assign refc_p = macc + 22'sd16384;
-  assign refc   = 9'(12'(winc) + 12'(refc_p >>> 15));
+  assign refc   = 9'(12'(winc) + 12'(macc >>> 7));
 
   // Branch scan over the codes counted so far, lo..hi, lowest first. A run is 4 codes or more whose
   // counts agree within +-1 (span <= 1); it is bounded when the codes on both sides of it (or the
@@ -195,6 +249,7 @@ module rt_seq (
   assign sc    = sr;
   assign sv    = dn[si[3:0]];
   assign nstep = bd[3*(si[3:0] + 4'd1) +: 3];
+  assign pc    = sr - 7'($signed(bdz[3*si[3:0] +: 3]));
   logic signed [6:0] smin, smax;
   assign smin = (sc < rmin) ? sc : rmin;
   assign smax = (sc > rmax) ? sc : rmax;
@@ -202,9 +257,17 @@ module rt_seq (
   assign s_ext   = (rlen != 5'd0) && sv && ((sx(smax) - sx(smin)) <= 8'sd1);
   assign s_rmiss = !sv || (TRIM_FALLING ? (sx(sc) + 8'sd1 <= sx(rmin)) : (sc > rmax));
   assign s_lmiss = !lv || (TRIM_FALLING ? (lc > rmax) : (sx(lc) + 8'sd1 <= sx(rmin)));
-  logic [4:0] tl;                 // stretch of equal counts ending at the last code scanned:
-  logic signed [6:0] tv, tb;      //   its length and count, the count before it,
-  logic       tbv, tbx;           //   that count's flag, and whether that code was scanned
+  logic [4:0] tl;                 // stretch of equal counts ending at the last code scanned, codes
+  logic signed [6:0] tv, tb;      //   si - tl..si - 1: its length and count (code si - 1's, pc), the
+  logic       tbv, tbx;           //   count before it, that count's flag, and whether that code was
+                                  //   scanned; all but tl read only while tl != 0
+  assign tl  = run_n;
+  logic [3:0] ts;                 // the stretch's first code
+  assign ts  = 4'(si - tl);
+  assign tv  = pc;
+  assign tb  = pc - 7'($signed(bdz[3*ts +: 3]));
+  assign tbv = dn[4'(ts - 4'd1)];
+  assign tbx = (ts != lo);
   logic signed [6:0] smin_t, smax_t;
   assign smin_t = (sc < tv) ? sc : tv;
   assign smax_t = (sc > tv) ? sc : tv;
@@ -222,8 +285,8 @@ module rt_seq (
   logic need_up, need_dn;
 
   // ---- lock ---------------------------------------------------------------------------------------
-  logic [2:0]  good;              // successive good lock windows
-  logic [4:0]  acq_n;             // lock windows without lock
+  logic [1:0]  good;              // successive good lock windows before the one that locks: 0..3
+  logic [3:0]  acq_n;             // lock windows without lock: 0..ACQ_MAX - 1
   logic        rail_seen;         // vlo or vhi during the window
   logic [8:0]  rlo_t, rhi_t;      // cycles railed low, high
   logic        corrected;         // one band step since the search or the last loss of lock
@@ -231,7 +294,8 @@ module rt_seq (
   logic [1:0]  nc;                // successive windows that were no count
   logic        stby_a;            // first cycle of standby: pump and PFD off, chain still on
   logic [3:0]  both_t;            // cycles with vlo and vhi high together
-  logic [3:0]  wk_start;          // WKCODE's code at the start of this search
+  logic [3:0]  wk_start;          // WKCODE's code at the start of this search: wk_use, which holds it
+  assign wk_start = wk_use;       // from then to the end of the wake calibration, the only reader
   logic [3:0]  wk_try;            // the code of the calibration's trials
   logic        wpol_try, late0;   // the trial's polarity; the wpol = 0 trial read late
   logic [3:0]  wk_steps;          // code steps taken by the calibration
@@ -276,10 +340,10 @@ module rt_seq (
       band <= BAND0;  trim <= 4'd0;  shift <= 5'd0;
       locked <= 1'b0;  lol <= 1'b0;  cal_fail <= 1'b0;  div_fail <= 1'b0;
       cmp_fail <= 1'b0;  bchk <= 1'b0;  both_t <= 4'd0;
-      wk_start <= 4'd8;  wk_use <= 4'd8;  wk_try <= 4'd8;  wpol_try <= 1'b0;  late0 <= 1'b0;
+      wk_use <= 4'd8;  wk_try <= 4'd8;  wpol_try <= 1'b0;  late0 <= 1'b0;
       wk_steps <= 4'd0;  wk_pend <= 1'b0;  wk_ok <= 1'b0;  wk_fail <= 1'b0;
-      cnt_start <= 1'b0;  cnt_len <= 12'd64;  load <= 1'b0;
-      good <= 3'd0;  acq_n <= 5'd0;  rail_seen <= 1'b0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
+      cnt_start <= 1'b0;  {len_w, len_v} <= len_pow2(4'd6);  load <= 1'b0;
+      good <= 2'd0;  acq_n <= 4'd0;  rail_seen <= 1'b0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
       corrected <= 1'b0;  hold <= 1'b0;  nc <= 2'd0;  stby_a <= 1'b0;
     end else begin
       cnt_start <= 1'b0;
@@ -327,7 +391,7 @@ module rt_seq (
             corrected <= 1'b0;  hold <= 1'b0;  cal_fail <= 1'b0;  div_fail <= 1'b0;  nc <= 2'd0;
             cmp_fail <= 1'b0;
             // the wake code: WKCODE's at this start; calibrated after the first good lock window
-            wk_start <= wkcode;  wk_use <= wkcode;  wk_pend <= !wkoff;  wk_ok <= 1'b0;  wk_fail <= 1'b0;
+            wk_use <= wkcode;  wk_pend <= !wkoff;  wk_ok <= 1'b0;  wk_fail <= 1'b0;
           end
 
         // Band search, error-directed: count band 16 on win0, jump by round(eps/step), count on
@@ -340,7 +404,7 @@ module rt_seq (
               trim <= (single || tri_i == 2'd0) ? seed : (tri_i == 2'd1) ? seed_dn : seed_up;
               if (tmr != 9'd0) tmr <= tmr - 9'd1;
               else if (!cnt_busy) begin
-                cnt_start <= 1'b1;  cnt_len <= 12'd1 << wsel;  ph <= P_WAIT;
+                cnt_start <= 1'b1;  {len_w, len_v} <= len_pow2(wsel);  ph <= P_WAIT;
               end
             end
             P_WAIT:
@@ -392,7 +456,7 @@ module rt_seq (
               trim <= cur;
               if (tmr != 9'd0) tmr <= tmr - 9'd1;
               else if (!cnt_busy) begin
-                cnt_start <= 1'b1;  cnt_len <= {4'd0, winc};  ph <= P_WAIT;
+                cnt_start <= 1'b1;  {len_w, len_v} <= {1'b1, winc};  ph <= P_WAIT;
               end
             end
             P_WAIT:
@@ -404,7 +468,7 @@ module rt_seq (
                 // A seed strictly inside the bounded run (both its neighbours in the run) was a
                 // locked code: its count c0, on the search's own window, is the band's count, and the
                 // jump is taken from it; otherwise the band is counted once more at the centre.
-                if ({1'b0, br_seed} > {1'b0, rs} && {1'b0, br_seed} < {1'b0, rs} + rlen - 5'd1)
+                if ({1'b0, seed} > {1'b0, rs} && {1'b0, seed} < {1'b0, rs} + rlen - 5'd1)
                   ph <= P_INIT;
               end else if (b_end)                           // no bounded run yet
                 ph <= P_NEXT;
@@ -450,7 +514,7 @@ module rt_seq (
             P_SET:
               if (tmr != 9'd0) tmr <= tmr - 9'd1;
               else if (!cnt_busy) begin
-                cnt_start <= 1'b1;  cnt_len <= {4'd0, winc};  ph <= P_WAIT;
+                cnt_start <= 1'b1;  {len_w, len_v} <= {1'b1, winc};  ph <= P_WAIT;
               end
             P_WAIT:
               if (cnt_done) begin
@@ -485,7 +549,7 @@ module rt_seq (
         S_RELEASE:
           if (tmr != 9'd0) tmr <= tmr - 9'd1;
           else begin
-            st <= S_ACQUIRE;  ph <= P_SET;  good <= 3'd0;  acq_n <= 5'd0;
+            st <= S_ACQUIRE;  ph <= P_SET;  good <= 2'd0;  acq_n <= 4'd0;
           end
 
         // Lock: |count - W| <= 1 and vlo = vhi = 0 for 4 successive lock windows. Railed for 2 us:
@@ -494,7 +558,7 @@ module rt_seq (
           if (railed) begin
             if (!corrected && toward_ok) begin
               band <= band_rail;  corrected <= 1'b1;
-              good <= 3'd0;  acq_n <= 5'd0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
+              good <= 2'd0;  acq_n <= 4'd0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
             end else begin
               st <= S_PREP;  tmr <= PRE_WAIT;                              // full search
             end
@@ -502,14 +566,14 @@ module rt_seq (
             case (ph)
               P_SET:
                 if (!cnt_busy) begin
-                  cnt_start <= 1'b1;  cnt_len <= 12'd1 << winl;  ph <= P_WAIT;
+                  cnt_start <= 1'b1;  {len_w, len_v} <= len_pow2(winl);  ph <= P_WAIT;
                   rail_seen <= vlo || vhi;
                 end
               P_WAIT: begin
                 if (vlo || vhi) rail_seen <= 1'b1;
                 if (cnt_done) begin
                   // the next lock window opens at once (no trim or band moves between them)
-                  ph <= P_WAIT;  cnt_start <= 1'b1;  cnt_len <= 12'd1 << winl;  rail_seen <= vlo || vhi;
+                  ph <= P_WAIT;  cnt_start <= 1'b1;  {len_w, len_v} <= len_pow2(winl);  rail_seen <= vlo || vhi;
                   if (win_good && wk_pend) begin
                     cnt_start <= 1'b0;
                     // the loop's first good lock window of a cold start: it is locked, so vctrl held
@@ -517,14 +581,14 @@ module rt_seq (
                     st <= S_WKCAL;  ph <= P_SET;  tmr <= WK_HOLD;  wk_pend <= 1'b0;
                     wk_try <= wk_start;  wpol_try <= 1'b0;  wk_steps <= 4'd0;
                   end else if (win_good) begin
-                    if (good == 3'd3) begin
+                    if (good == 2'd3) begin
                       st <= S_LOCKED;  locked <= 1'b1;  hold <= 1'b1;
-                    end else good <= good + 3'd1;
+                    end else good <= good + 2'd1;
                   end else begin
-                    good <= 3'd0;
-                    if (acq_n == ACQ_MAX - 5'd1) begin
+                    good <= 2'd0;
+                    if (acq_n == 4'(ACQ_MAX - 5'd1)) begin
                       st <= S_PREP;  tmr <= PRE_WAIT;  cnt_start <= 1'b0;  // full search
-                    end else acq_n <= acq_n + 5'd1;
+                    end else acq_n <= acq_n + 4'd1;
                   end
                 end
               end
@@ -535,21 +599,21 @@ module rt_seq (
         S_LOCKED:
           if (railed) begin
             locked <= 1'b0;  lol <= 1'b1;  st <= S_ACQUIRE;  ph <= P_SET;
-            good <= 3'd0;  acq_n <= 5'd0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
+            good <= 2'd0;  acq_n <= 4'd0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
             if (toward_ok) begin band <= band_rail;  corrected <= 1'b1; end
             else corrected <= 1'b1;
           end else
             case (ph)
               P_SET:
                 if (!cnt_busy) begin
-                  cnt_start <= 1'b1;  cnt_len <= 12'd1 << winl;  ph <= P_WAIT;
+                  cnt_start <= 1'b1;  {len_w, len_v} <= len_pow2(winl);  ph <= P_WAIT;
                 end
               P_WAIT:
                 if (cnt_done) begin
                   ph <= P_SET;
                   if (!cnt_valid || !near(cnt_value, 12'd1 << winl)) begin
                     locked <= 1'b0;  lol <= 1'b1;  corrected <= 1'b0;
-                    st <= S_ACQUIRE;  good <= 3'd0;  acq_n <= 5'd0;
+                    st <= S_ACQUIRE;  good <= 2'd0;  acq_n <= 4'd0;
                   end
                 end
               default: ph <= P_SET;
@@ -573,7 +637,7 @@ module rt_seq (
           else if (vlo || vhi) begin
             st <= S_WCHK;  ph <= P_SET;  tmr <= PRE_WAIT;  bchk <= 1'b1;
           end else begin
-            st <= S_ACQUIRE;  ph <= P_SET;  good <= 3'd0;  acq_n <= 5'd0;  corrected <= 1'b0;
+            st <= S_ACQUIRE;  ph <= P_SET;  good <= 2'd0;  acq_n <= 4'd0;  corrected <= 1'b0;
             bchk <= 1'b0;
           end
 
@@ -586,7 +650,7 @@ module rt_seq (
             P_SET:
               if (tmr != 9'd0) tmr <= tmr - 9'd1;
               else if (!cnt_busy) begin
-                cnt_start <= 1'b1;  cnt_len <= 12'd1 << winl;  ph <= P_WAIT;
+                cnt_start <= 1'b1;  {len_w, len_v} <= len_pow2(winl);  ph <= P_WAIT;
               end
             P_WAIT:
               if (cnt_done) begin
@@ -618,7 +682,7 @@ module rt_seq (
               end else if (late0 != wlate) begin
                 wk_use <= wk_try;  wk_ok <= 1'b1;  st <= S_RELEASE;  tmr <= DRST;
               end else if ((late0 ? (wk_try == 4'd0) : (wk_try == 4'd15)) || wk_steps == 4'd15) begin
-                wk_use <= wk_start;  wk_fail <= 1'b1;  st <= S_RELEASE;  tmr <= DRST;
+                wk_fail <= 1'b1;  st <= S_RELEASE;  tmr <= DRST;     // wk_use keeps wk_start
               end else begin
                 wk_try <= late0 ? wk_try - 4'd1 : wk_try + 4'd1;  wk_steps <= wk_steps + 4'd1;
                 wpol_try <= 1'b0;  ph <= P_SET;  tmr <= WK_HOLD;
@@ -651,17 +715,17 @@ module rt_seq (
   // each state stand above).
   always_ff @(posedge gclk_dp or negedge rst_n)
     if (!rst_n) begin
-      k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;  br_band <= 5'd0;  br_seed <= 4'd0;  c0 <= 12'd0;
-      dr <= 14'd0;  dq <= 5'd0;  dneg <= 1'b0;  c1d <= 2'sd0;
-      lo <= 4'd0;  hi <= 4'd0;  cur <= 4'd0;  dn <= 16'd0;  okm <= 16'd0;  macc <= 22'sd0;  mi <= 4'd0;
-      si <= 5'd0;  bs <= 4'd0;  crs <= 4'd0;  bl <= 5'd0;  cl <= 5'd0;
-      bd <= 48'd0;  e_lo <= 8'd0;  e_hi <= 8'd0;  sr <= 7'sd0;  side <= 1'b0;
-      rs <= 4'd0;  rmin <= 7'sd0;  rmax <= 7'sd0;  lc <= 7'sd0;  pc <= 7'sd0;  rlen <= 5'd0;
-      lex <= 1'b0;  lv <= 1'b0;  pv <= 1'b0;  need_up <= 1'b0;  need_dn <= 1'b0;
-      tl <= 5'd0;  tv <= 7'sd0;  tb <= 7'sd0;  tbv <= 1'b0;  tbx <= 1'b0;
+      k <= 2'd0;  tri_i <= 2'd0;  single <= 1'b0;  branched <= 1'b0;  br_band <= 5'd0;  cd <= 14'd0;
+      dq <= 5'd0;  dneg <= 1'b0;
+      lo <= 4'd0;  hi <= 4'd0;  cur <= 4'd0;  dn <= 16'd0;  okm <= 16'd0;  mi <= 4'd0;
+      si <= 5'd0;  run_s <= 4'd0;  bl <= 5'd0;  run_n <= 5'd0;
+      bd <= 45'd0;  em <= 16'd0;  sr <= 7'sd0;
+      rmin <= 7'sd0;  rd <= 1'b0;  lc <= 7'sd0;  rv <= 1'b0;
+      need_up <= 1'b0;  need_dn <= 1'b0;
     end else begin
       if (mi != 4'd0) begin                              // refc's product, one bit of winc a cycle
-        macc <= (macc <<< 1) + (winc[3'(mi - 4'd1)] ? 22'(erem) : 22'sd0);
+        em[13:0] <= 14'(($signed({macc[13], macc}) + (winc[3'(4'd8 - mi)] ? 15'(erem) : 15'sd0)
+                     + ((mi == 4'd1) ? 15'sd128 : 15'sd0)) >>> 1);
         mi   <= mi - 4'd1;
       end
 
@@ -678,29 +742,29 @@ module rt_seq (
                 if (!cnt_valid)
                   tri_i <= 2'd0;                         // no count: count again
                 else if (tri_i == 2'd0) begin
-                  c0 <= cnt_value;
+                  cd[11:0] <= cnt_value;                 // c0
                   if (!single) tri_i <= 2'd1;
                 end else if (!near(cnt_value, c0) || (tri_i == 2'd2 && !near(cnt_value, c1))) begin
-                  br_band <= band;  br_seed <= seed;     // the branch
-                  cur <= seed;  lo <= seed;  hi <= seed;  dn <= 16'd0;  side <= 1'b1;
+                  br_band <= band;                       // the branch
+                  cur <= seed;  lo <= seed;  hi <= seed;  dn <= 16'd0;
                 end else if (tri_i == 2'd1) begin
-                  c1d <= 2'(cnt_value - c0);  tri_i <= 2'd2;
+                  cd[13:12] <= 2'(cnt_value - c0);  tri_i <= 2'd2;   // c1d
                 end
               end
             P_INIT: begin                                // accepted count c0
-              dr   <= (dr_full > {10'd0, DR_MAX}) ? DR_MAX : dr_full[13:0];
+              cd   <= (dr_full > {10'd0, DR_MAX}) ? DR_MAX : dr_full[13:0];   // dr
               dneg <= e_c0[12];
               dq   <= 5'd0;
             end
             P_DIV:
               if (dr >= {6'd0, step} && dq != 5'd31) begin
-                dr <= dr - {6'd0, step};
+                cd <= dr - {6'd0, step};                 // dr
                 dq <= dq + 5'd1;
               end else begin
                 tri_i  <= 2'd0;
                 single <= 1'b0;
                 if (k != 2'd2) k <= k + 2'd1;
-                else begin macc <= 22'sd0;  mi <= 4'd8; end   // refc's product starts here
+                else begin em[13:0] <= 14'd0;  mi <= 4'd8; end   // refc's product (macc) starts here
               end
             default: ;
           endcase
@@ -712,16 +776,16 @@ module rt_seq (
                 // the first code sets both ends; a code above hi (below lo) gives the step to it
                 // from hi (from it to lo)
                 if (lo == hi) begin
-                  e_lo <= c_sat;  e_hi <= c_sat;
+                  em <= {c_sat, c_sat};                  // e_hi, e_lo
                 end else if (cur == hi) begin
-                  bd[3*cur +: 3] <= step3(c_sat, e_hi);  e_hi <= c_sat;
+                  bd[3*cur +: 3] <= step3(c_sat, e_hi);  em[15:8] <= c_sat;   // e_hi
                 end else begin
-                  bd[3*(cur + 4'd1) +: 3] <= step3(e_lo, c_sat);  e_lo <= c_sat;
+                  bd[3*(cur + 4'd1) +: 3] <= step3(e_lo, c_sat);  em[7:0] <= c_sat;   // e_lo
                 end
                 dn[cur] <= cnt_valid;
-                si <= {1'b0, lo};  sr <= 7'sd0;  rlen <= 5'd0;  lex <= 1'b0;  pv <= 1'b0;
+                si <= {1'b0, lo};  sr <= 7'sd0;  rv <= 1'b0;
                 need_up <= 1'b0;  need_dn <= 1'b0;
-                tl <= 5'd0;
+                run_n <= 5'd0;                           // tl
               end
             P_SCAN: begin
               if (b_found) begin
@@ -729,29 +793,26 @@ module rt_seq (
               end else if (b_end) begin                   // no bounded run yet
                 if (rlen >= 5'd2 && b_lbound) need_up <= 1'b1;
               end else if (s_ext) begin
-                rlen <= rlen + 5'd1;  rmin <= smin;  rmax <= smax;  si <= si + 5'd1;
+                rmin <= smin;  rd <= (smax != smin);  si <= si + 5'd1;   // the run grows with si
                 sr <= sr + 7'($signed(nstep));
-                pc <= sc;  pv <= sv;
               end else begin
                 // A new run: the codes of the last stretch of equal counts join it when they lie
                 // within 1 of this code (a pulled code at the run's edge must not split the run).
+                // Its left neighbour's flag and whether it was scanned follow from rs.
                 if (sv && tl != 5'd0 && ((sx(sc) == sx(tv) + 8'sd1) || (sx(sc) + 8'sd1 == sx(tv)))) begin
-                  rs <= 4'(si - tl);  rmin <= smin_t;  rmax <= smax_t;  rlen <= tl + 5'd1;
-                  lex <= tbx;  lv <= tbv;  lc <= tb;
+                  run_s <= ts;  rmin <= smin_t;  rd <= 1'b1;  rv <= 1'b1;  lc <= tb;
                 end else begin
-                  rs <= si[3:0];  rmin <= sc;  rmax <= sc;  rlen <= sv ? 5'd1 : 5'd0;
-                  lex <= (si != {1'b0, lo});  lv <= pv;  lc <= pc;
+                  run_s <= si[3:0];  rmin <= sc;  rd <= 1'b0;  rv <= sv;  lc <= pc;
                 end
                 if (rlen >= 5'd2 && !b_lbound && s_rmiss) need_dn <= 1'b1;
-                pc <= sc;  pv <= sv;  si <= si + 5'd1;
+                si <= si + 5'd1;
                 sr <= sr + 7'($signed(nstep));
               end
-              // the stretch of equal counts that ends at si
+              // the stretch of equal counts that ends at si (its count and the one before it
+              // follow from tl)
               if (si <= {1'b0, hi}) begin
-                if (sv && pv && sc == pc && si != {1'b0, lo}) tl <= tl + 5'd1;
-                else begin
-                  tl <= sv ? 5'd1 : 5'd0;  tv <= sc;  tb <= pc;  tbv <= pv;  tbx <= (si != {1'b0, lo});
-                end
+                if (sv && pv && sc == pc && si != {1'b0, lo}) run_n <= tl + 5'd1;   // tl
+                else run_n <= sv ? 5'd1 : 5'd0;
               end
             end
             P_NEXT:
@@ -762,7 +823,6 @@ module rt_seq (
                 end else begin
                   cur <= hi + 4'd1;  hi <= hi + 4'd1;
                 end
-                side <= ~side;
               end
             default: ;
           endcase
@@ -778,9 +838,9 @@ module rt_seq (
               end
             P_NEXT:
               if (cur > hi || (cur == 4'd15 && dn[15])) begin
-                si <= {1'b0, lo};  cl <= 5'd0;  bl <= 5'd0;  bs <= 4'd0;
+                si <= {1'b0, lo};  run_n <= 5'd0;  bl <= 5'd0;  run_s <= 4'd0;   // cl, bs
               end else if (dn[cur]) begin
-                if (cur == 4'd15) begin si <= {1'b0, lo};  cl <= 5'd0;  bl <= 5'd0; end
+                if (cur == 4'd15) begin si <= {1'b0, lo};  run_n <= 5'd0;  bl <= 5'd0; end
                 else cur <= cur + 4'd1;
               end
             P_WAIT:
@@ -789,20 +849,19 @@ module rt_seq (
                 okm[cur] <= cnt_valid && near(cnt_value, {3'd0, refc});
                 // the scan once every code of lo..hi is counted (a widened sweep counts one code)
                 if (cur == 4'd15 || ((dn | (16'd1 << cur)) & cal_mask) == cal_mask) begin
-                  si <= {1'b0, lo};  cl <= 5'd0;  bl <= 5'd0;
+                  si <= {1'b0, lo};  run_n <= 5'd0;  bl <= 5'd0;
                 end else cur <= cur + 4'd1;
               end
             P_SCAN:
               if (si <= {1'b0, hi}) begin                // codes lo..hi
                 if (dn[si[3:0]] && okm[si[3:0]]) begin
-                  cl <= cl + 5'd1;
-                  if (cl == 5'd0) crs <= si[3:0];
+                  run_n <= cl + 5'd1;                    // cl
                   if (cl + 5'd1 > bl) begin
                     bl <= cl + 5'd1;
-                    bs <= (cl == 5'd0) ? si[3:0] : crs;
+                    run_s <= (cl == 5'd0) ? si[3:0] : crs;  // bs
                   end
                 end else
-                  cl <= 5'd0;
+                  run_n <= 5'd0;                         // cl
                 si <= si + 5'd1;
               end else if (bl == 5'd0) begin
                 if (lo != 4'd0 || hi != 4'd15) begin
