@@ -248,7 +248,8 @@ module rt_seq (
   logic [2:0] nstep;              // the step from code si to code si + 1
   assign sc    = sr;
   assign sv    = dn[si[3:0]];
-  assign nstep = bd[3*(si[3:0] + 4'd1) +: 3];
+  assign nstep = (si[3:0] == 4'd15) ? 3'd0 : bd[3*(si[3:0] + 4'd1) +: 3];   // no code 16: no step (the scan
+                                                                            // reads no value past code 15)
   assign pc    = sr - 7'($signed(bdz[3*si[3:0] +: 3]));
   logic signed [6:0] smin, smax;
   assign smin = (sc < rmin) ? sc : rmin;
