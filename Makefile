@@ -54,13 +54,19 @@ layers:
 
 # The tests (CI's check): the layers, then signoff run, whole, on each configuration; then the pending
 # list. The configurations run side by side (each in its own build/signoff/NAME, their logs apart and
-# printed whole as each ends): the drawn divider's configuration fits in the cores that radtank's deck
-# benches leave idle, so it no longer adds its two minutes to CI's wall time (Radtank CI times).
+# printed whole as each ends), so that the drawn divider's configuration no longer runs before
+# radtank's and adds its two minutes to CI's wall time (Radtank CI times).
+# signoff starts a configuration's bench runs in the order of its rows, its -j at once: radtank's
+# loop_full (about 20 minutes, one ngspice run: CI's longest path) comes after the vco, ilfd, pfdcp and
+# model runs, 27 in all, so at 8 it waited about 6 minutes for a free slot (CI-25). At 32 every run up
+# to it, and a few after, start together; loop_full raises its own priority (benches/loop.py) and the
+# others share the cores it leaves.
+SIGNOFF_JOBS := 32
 check: layers netlists layout pex
 	@rc=0; mkdir -p build/check; pids=""; \
 	for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); \
-	  ( start=$$(date +%s); signoff run $$c > build/check/$$n.log 2>&1; r=$$?; \
+	  ( start=$$(date +%s); signoff run -j $(SIGNOFF_JOBS) $$c > build/check/$$n.log 2>&1; r=$$?; \
 	    echo "== $$c took $$(( $$(date +%s) - start )) s" >> build/check/$$n.log; exit $$r ) & \
 	  pids="$$pids $$!:$$c"; \
 	done; \

@@ -3,6 +3,7 @@
 # =====================================================================================================
 # Usage: python3 -m benches.loop MODE   (MODE: model | loop | full | wpol | review-o5 | review-l5; the
 # last three by hand, outside CI: a design check and the design review's DR-O5 and DR-L5 runs)
+import os
 import sys
 import time
 
@@ -704,11 +705,28 @@ def fit(pool, corner):
     return fit_corner(pool, corner, parts="loop")
 
 
+LOOP_FULL_NICE = -10        # loop_full's priority (nice): CI's longest job by far, one ngspice run of about 20
+                            # minutes, which signoff starts among the first; every other bench takes the
+                            # cores it leaves (Radtank CI times)
+
+
+def priority():
+    """loop_full before the other benches on a busy machine: its process, and the ngspice runs it starts,
+    at nice LOOP_FULL_NICE. Only root may raise a priority; elsewhere it says so and runs as it is."""
+    try:
+        os.nice(LOOP_FULL_NICE - os.nice(0))
+        print(f"loop_full: at nice {os.nice(0)}", file=sys.stderr)
+    except PermissionError:
+        print(f"loop_full: not allowed to raise its priority; at nice {os.nice(0)}", file=sys.stderr)
+
+
 def main(mode):
     review = mode in ("review-o5", "review-l5")
     if mode not in ("model", "loop", "full", "wpol") and not review:
         raise SystemExit(f"usage: python3 -m benches.loop model|loop|full|wpol|review-o5|review-l5 (not {mode!r})")
     started = time.time()
+    if mode == "full":
+        priority()
     corner = rtsim.Corner()
     if review and not corner.by_signoff:
         # a folder of its own, so that the two review runs can run side by side
