@@ -58,10 +58,13 @@ layers:
 # radtank's and adds its two minutes to CI's wall time (Radtank CI times).
 # signoff starts a configuration's bench runs in the order of its rows, its -j at once: radtank's
 # loop_full (about 20 minutes, one ngspice run: CI's longest path) comes after the vco, ilfd, pfdcp and
-# model runs, 27 in all, so at 8 it waited about 6 minutes for a free slot (CI-25). At 32 every run up
-# to it, and a few after, start together; loop_full raises its own priority (benches/loop.py) and the
-# others share the cores it leaves.
-SIGNOFF_JOBS := 32
+# model runs, 27 in all, so at 8 it waited about 6 minutes for a free slot (CI-25: 35.3 minutes wall,
+# 156.3 CPU-minutes). At 32 every run up to it, and a few after, start together; loop_full raises its
+# own priority (benches/loop.py) and the others share the cores it leaves (CI-26: 27.8 minutes wall, but
+# 174.7 CPU-minutes: about 46 processes on 8 cores cost each bench about a tenth more CPU). On a machine
+# of fewer than 8 cores the benches can't all run at once within their time-outs: there signoff's own
+# default, one run a core, stands.
+SIGNOFF_JOBS := $(shell n=$$(nproc); if [ $$n -ge 8 ]; then echo 32; else echo $$n; fi)
 check: layers netlists layout pex
 	@rc=0; mkdir -p build/check; pids=""; \
 	for c in $(CONFIGS); do \

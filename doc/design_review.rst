@@ -127,7 +127,7 @@ datasheet's.
      - serious
      - Each bench's time measured; the loop in the two-run form at every corner and the whole transistor settle at tt alone; faults on the shortest benches.
      - the Radtank CI times (CI-6 to CI-16 under /usr/bin/time)
-     - met in CI-16: 142.0 CPU-minutes against 150, 30.1 minutes wall (CI-12, on a loaded machine, took 153.4)
+     - met in CI-16: 142.0 CPU-minutes against 150, 30.1 minutes wall (CI-12, on a loaded machine, took 153.4); unmet in CI-25 and CI-26, on a machine that ran the same benches slower: 156.3 CPU-minutes and 35.3 minutes at signoff's default -j, 174.7 CPU-minutes and 27.8 minutes at -j 32 with loop_full at a higher priority (pending list, ci-wall, ci-cpu; the Radtank CI times)
    * - Case 1
      - The cold start raised div_en with div_rstb low, so fb2 was dead in every window and three zero counts agreed.
      - high: no cold start could succeed
@@ -273,7 +273,7 @@ built, with the issue's part that builds them.
      - medium
      - First step: one copy of each seed table, a seed write in a search or calibration held and applied at the next start (1,060 to 888 flip-flops); then the lean controller (774 flip-flops, the flow's settings); then (the issue on the lean controller, parts 1 to 3) the clock gated by six of the kit's gating cells where nothing counts (standby, lock between its windows, the idle datapath, the host's registers and the seed tables), and the logic's power by mode from its own switching on the routed netlist (benches/power.py, called by the flow bench).
      - logic case held_write_tt; the logic bench's 33 cases, line for line as before the gates, and the reset test; the flow bench (route, setup, hold at slow and fast) and its power figures by mode
-     - partly built: clock gated, routed clean with setup +0.672 ns and hold +0.056 ns, 7,738 cells, the flow bench 8.19 CPU-minutes with the power bench in it (CI-23); the logic's power at tt 6.88 mW in a cold start, 3.08 locked, 1.00 in standby, 3.04 in the wake (CI-23's flow bench; 11.06 / 11.08 / 10.78 / 11.06 without the gates; the default-activity 17.9 mW no longer given); logic bench 0 of 33 with every case line unchanged; not met: about 400 flip-flops (777; pending list, lean-controller)
+     - partly built: clock gated, routed clean with setup +0.672 ns and hold +0.056 ns, 7,738 cells, the flow bench 8.19 CPU-minutes with the power bench in it (CI-23); the logic's power at tt 6.88 mW in a cold start, 3.08 locked, 1.00 in standby, 3.04 in the wake (CI-23's flow bench; 11.06 / 11.08 / 10.78 / 11.06 without the gates; the default-activity 17.9 mW no longer given); logic bench 0 of 33 with every case line unchanged; then the second cut (registers that held what other state already gives, shared where their lifetimes don't overlap, narrowed to their values): 777 to 665 flip-flops, every logic-bench case line and the gate-phase review's output unchanged, the reset test 0 unknown; in CI-25 7,245 cells, setup +0.866 ns, hold +0.029 ns, the flow bench 8.45 CPU-minutes, the logic's power 4.90 / 2.93 / 0.83 / 2.90 mW; not met: about 400 flip-flops (665; pending list, lean-controller)
    * - T14
      - The model and the benches import each other.
      - low

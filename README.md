@@ -57,10 +57,10 @@ project's own open items stand in `signoff/pending`.
 
 The figures of every row, at every corner, with the run that made each, are in the Radtank
 datasheet, section "Figures"; the review table gives each design-review finding's state.
-CI-23 is `.ci/run` on a clean clone of commit f08b1e8: `signoff run` whole on both configurations,
-with the drawn divider core's extraction. signoff/ilfd_core.toml gave SIGNOFF PASS and
+CI-26 is `.ci/run` on a clean clone of commit 19b3ed1: `signoff run` whole on both configurations,
+side by side, with the drawn divider core's extraction. signoff/ilfd_core.toml gave SIGNOFF PASS and
 signoff/radtank.toml SIGNOFF OPEN: bandwidth_high (the next issue's) is unmet, on the pending list;
-every other row is met at every corner (the circuits' figures as in CI-20 to CI-22):
+every other row is met at every corner (the circuits' figures as in CI-20 to CI-25):
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -80,12 +80,14 @@ every other row is met at every corner (the circuits' figures as in CI-20 to CI-
 | whole transistor loop at tt: wander, offset (ps), model (%), power (mW) | 5.31, -2.86, 15.03, 21.37 | | | ≤ 10, ±30, ≤ 20, ≤ 40 |
 | logic bench failures / cases; unknown outputs after reset | 0 / 33; 0 | | | 0 / ≥ 6; 0 |
 | jitter, 10 kHz-100 MHz (ps rms, an estimate) | 0.727 | | | ≤ 1.5 |
-| logic's flow: route violations; setup, hold slack (ns) | 0; 0.672, 0.056 | | | 0; ≥ 0, ≥ 0 |
-| logic's power from its own switching (mW): cold start, lock, standby | 6.88, 3.08, 1.00 | | | (no row) |
+| logic's flow: route violations; setup, hold slack (ns) | 0; 0.866, 0.029 | | | 0; ≥ 0, ≥ 0 |
+| logic's power from its own switching (mW): cold start, lock, standby | 4.90, 2.93, 0.83 | | | (no row) |
 
-CI-23 took 135.5 CPU-minutes, within the 150, and 32.7 minutes wall (pending list, ci-wall); each
-bench's CPU is in the Radtank CI times. The controller's clock is gated where nothing counts, and its
-power comes from its own switching on the routed netlist (the flow bench runs the power bench). The
+CI-26 took 27.8 minutes wall, within the 30, and 174.7 CPU-minutes, over the 150; CI-25 (commit
+e86de08, the same benches at signoff's default -j) took 35.3 minutes and 156.3 CPU-minutes (pending
+list, ci-wall and ci-cpu; each bench's CPU is in the Radtank CI times). The controller (665
+flip-flops, its clock gated where nothing counts) takes its power from its own switching on the
+routed netlist (the flow bench runs the power bench). The
 wake calibration picks the divider chain's clear state per part: its circuits are in the analog top,
 and the loop bench applies the calibration's rule to transistor trial releases at each corner.
 `make crossings` runs the model bench at each corner at both temperature and both supply ends
@@ -118,7 +120,9 @@ and OpenROAD-flow-scripts at `$FLOW_HOME` (for `make flow` and `make check`).
   doc/lock_tt.png, doc/tuning_tt.png are its plots).
 - Tests, CI's check: `make check`. It checks the layers (`make layers`), builds every netlist from
   its schematic and the drawn core's layout and extraction, runs `signoff run` whole on each
-  configuration in `signoff/`, then prints `signoff/pending`.
+  configuration in `signoff/`, the configurations side by side (at -j 32 on 8 cores or more, so that
+  loop_full starts at once; signoff's default below that), then prints each one's log and
+  `signoff/pending`.
 
 Other targets:
 
@@ -144,5 +148,6 @@ CI (`.ci/run`) installs what the project uses and runs `make check`.
 `signoff/pending` lists the project's open items, with the best figure, run and attempts of each;
 the datasheet's section "Open items" gives them in a table: bandwidth_high (the next issue), the
 stretch relock, the loop-gain budget, the crossing case a row can't hold (tool), the benches' CPU
-and CI's wall time, the hold at ff and 125 °C, vwin's standby state, cold start at one slow
-crossing, and the lean controller's flip-flops (about 400 is the target).
+and CI's CPU and wall time, the hold at ff and 125 °C, vwin's standby state, cold start at one slow
+crossing, the lean controller's flip-flops (665; about 400 is the target), the drawn oscillator core
+(a later issue) and a find in the controller (nc-after-wake).

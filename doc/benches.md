@@ -713,7 +713,11 @@ ihp-sg13g2 whatever the shell says).
 
 CI (`.ci/run`) installs what the project uses, builds every netlist from source, then runs the
 README's test command (`make check`: the layers check `make layers`, signoff run on each
-configuration in signoff/, and the pending list). Python packages (numpy, matplotlib, spicelib, cocotb) come from requirements.txt; Icarus, the
+configuration in signoff/, the configurations side by side, each one's log printed as it ends, and the
+pending list). signoff starts a configuration's bench runs in the order of its rows, -j at once;
+on 8 cores or more the Makefile gives radtank -j 32, so that loop_full (the 28th run) starts with
+the first, and loop_full raises its own priority to nice -10 where it may (as root); below 8 cores
+signoff's default (one run a core) stands (Radtank CI times, CI-25 and CI-26). Python packages (numpy, matplotlib, spicelib, cocotb) come from requirements.txt; Icarus, the
 analog tools, Magic, KLayout's Python module ($PYTHON_EXE) and OpenROAD-flow-scripts ($FLOW_HOME) are
 the machine's. SIGNOFF FAIL (or any error) fails CI; SIGNOFF OPEN passes, with every open item
 printed.
@@ -729,7 +733,9 @@ it, its CPU (user + system) and, for the command benches, the commit and the wal
 - The command benches (ilfd, ilfd_alone, model, loop, loop_full, logic, reset, flow) write
   NAME_run.txt through benches/record.py, at the end of its shared tail record.main (model_run.txt,
   loop_run.txt, full_run.txt and so on):
-  the process's own CPU and its finished children's (the ngspice runs, Icarus, the flow).
+  the process's own CPU and its finished children's (the ngspice runs, Icarus, the flow). A
+  second line lists each ngspice run's own CPU, largest first (benches/rtsim.py reaps each run with
+  wait4 and keeps its CPU by run name), so a bench's cost can be read run by run.
 - The plain decks (vco, pfdcp, hold) end their .control section with
   `shell sh $ROOT/benches/ngspice_cpu.sh NAME`, which writes NAME_run.txt with the CPU that the
   ngspice process running the deck has used by then (from /proc). The vco bench's post-processing

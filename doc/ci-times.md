@@ -35,6 +35,9 @@ Whole runs:
 | CI-23 (a fresh clone of main at f08b1e8: the gated controller with the power bench in the flow bench, the layers of the model and the benches, the review runs' modes, the loop benches listed first; one by-hand ngspice run, review-l5, beside it throughout) | 135.5 CPU-minutes (8052.0 s user + 76.4 s system), within the 150 | 32.7 min (ilfd_core 130 s, radtank 1827 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high unmet, on the pending list; every row's figure as CI-22's but flow_setup 0.6718 and flow_hold 0.0564 ns (the gated controller) |
 
 | CI-24 (a fresh clone of main at 714028d: CI-23's circuits and logic, the configuration's listing put back, the oscillator's loads written once in the benches (decks unchanged but for a comment line); nothing else running) | 185.9 CPU-minutes (11049.4 s user + 107.6 s system): over the 150 | 43.3 min (ilfd_core 150 s, radtank 2439 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high unmet, on the pending list; every figure as CI-23's (loop_full's to the digit) |
+| CI-25 (a fresh clone of main at e86de08: the controller's second cut, 665 flip-flops; the configurations side by side; the model bench's cold starts, noise runs and hold deck side by side; nothing else running) | 156.3 CPU-minutes (9291.8 s user + 86.9 s system): over the 150 | 35.3 min (ilfd_core 272 s beside radtank's 2107 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high unmet, on the pending list; every row's figure as CI-23's but flow_setup 0.8664 and flow_hold 0.0289 ns (the smaller controller) |
+| CI-26 (a fresh clone of main at 19b3ed1: CI-25's circuits, logic and benches, signoff run at -j 32 and loop_full at nice -10; nothing else running) | 174.7 CPU-minutes (10390.1 s user + 92.8 s system): over the 150 | 27.8 min (ilfd_core 751 s beside radtank's 1655 s) | the same verdicts; every figure of values.csv as CI-25's |
+
 Benches in CI-18:
 
 | bench | runs | wall a run (tt / ss / ff) | CPU a run | budget (Radtank architecture, CPU-minutes) |
@@ -214,3 +217,46 @@ their ngspice CPU and no wall time). The records add to 185.0 of the run's 185.9
 | reset | 1 | (no corner) 0.00 | (no corner) 0.00 |
 | vco | 3 | ff 3.65 / ss 3.59 / tt 3.56 | not recorded by the deck |
 | ilfd_alone (signoff/ilfd_core.toml) | 3 | ff 3.31 / ss 2.75 / tt 3.63 | ff 2.29 / ss 1.90 / tt 2.44 |
+
+- CI-25 and CI-26 (this machine ran the same benches slower than in CI-23: the logic bench alone 2.18
+  CPU-minutes against 2.05, loop_full alone 23.13 against 20.49 under CI-23's load). In CI-25 the
+  run folders' file times show that signoff starts a configuration's bench runs in the order of its
+  rows (the locked limits' rows first: vco, ilfd, pfdcp, model, loop_full, loop, logic, reset,
+  flow, then the project's rows' benches, hold), its -j (by default the machine's cores) at once,
+  deck and command benches alike. loop_full, the 28th run, got a slot at 22:56:12, 6.4 minutes after
+  the run's start (22:49:48), ran 23.1 minutes, and the faults took 5.7 minutes after it: 35.3
+  minutes in all. From 23:07 loop_full ran alone on the machine. CI-26 ran signoff at -j 32, so that
+  every run up to loop_full and a few after start together, and loop_full at nice -10: loop_full
+  started 0.2 minutes into the run and ended after 24.4 minutes, the faults took 3.1 minutes, 27.8
+  minutes in all. But about 46 processes on 8 cores for the first ten minutes cost each bench about
+  a tenth more CPU (the benches' records: 147.3 CPU-minutes in CI-25, 163.5 in CI-26, besides
+  ilfd_core's configuration), 174.7 CPU-minutes against CI-25's 156.3. Neither run is within both the
+  30 minutes and the 150 CPU-minutes on this machine (pending list, ci-wall and ci-cpu). On fewer
+  than 8 cores the Makefile leaves signoff's default (one run a core), where the benches' time-outs
+  hold.
+
+Benches in CI-25 and CI-26, each from its own run record (CPU-minutes a run; the command benches'
+second record line gives each ngspice run's own CPU):
+
+| bench | runs | CPU a run, CI-25 | CPU a run, CI-26 | wall a run, CI-26 (minutes) |
+|---|---|---|---|---|
+| vco | 3 | tt 3.24 / ss 3.04 / ff 3.26 | tt 3.62 / ss 3.54 / ff 3.67 | not recorded by the deck |
+| ilfd | 3 | tt 5.96 / ss 5.69 / ff 5.80 | tt 6.57 / ss 6.38 / ff 6.46 | tt 15.16 / ss 15.01 / ff 15.61 |
+| pfdcp | 18 samples | 0.74 to 0.95, 14.95 in all | 0.97 to 1.08, 18.18 in all | not recorded by the deck |
+| model | 3 | tt 6.45 / ss 4.87 / ff 4.68 | tt 6.92 / ss 4.96 / ff 5.05 | tt 15.18 / ss 13.55 / ff 13.48 |
+| loop | 3 | tt 10.77 / ss 12.49 / ff 12.75 | tt 12.21 / ss 14.16 / ff 14.69 | tt 19.56 / ss 20.41 / ff 20.91 |
+| loop_full | tt | 23.29 (its deck 1086.1 CPU-s) | 26.50 (its deck 1253.1 CPU-s) | 24.35 |
+| logic | 1 | 2.41 | 2.67 | 12.58 |
+| reset | 1 | 0.00 | 0.00 | 0.01 |
+| flow | 1 | 8.45 | 9.91 | 12.41 |
+| hold | 3 | 0.10 to 0.14 | 0.11 to 0.13 | not recorded by the deck |
+| ilfd_alone (signoff/ilfd_core.toml) | 3 | tt 3.40 / ss 2.55 / ff 2.98 | tt 3.78 / ss 2.91 / ff 3.39 | tt 12.30 / ss 10.46 / ff 11.65 |
+| fault cal_run_edge (logic) | 1 | 2.61 | 2.61 | 2.62 |
+| fault cp_standby_tie_swapped (hold) | 3 | 0.11 | 0.11 to 0.12 | not recorded by the deck |
+| fault lpf_wl_swapped (model) | 3 | tt 5.90 / ss 4.29 / ff 4.91 | tt 5.62 / ss 4.52 / ff 4.42 | tt 3.08 / ss 2.81 / ff 2.71 |
+
+In CI-25 the loop bench's ngspice runs at ss took 12.47 CPU-minutes: run 2 234.1 s, the four pass A
+runs 296.2 s (the code-8 pair 158.2, the chosen code's pair 138.0), run 1 79.6 s, the fit's runs
+the rest; at tt, with two pass A runs, 10.75. The model bench at tt ran its cold starts, noise runs
+and hold deck side by side after the fit (3.64 minutes wall against 4.65 one after another, by hand
+at tt, every figure the same).

@@ -6,9 +6,9 @@ Radtank is a 7.8 GHz integer-N transmit clock for a 15.6 Gb/s half-rate serializ
 - ilfd_core, the divider core, is laid out in Magic and simulated from its extraction wherever it
   is used. Every other analog block is schematic transistors with estimated wire loads.
 - The controller runs through the kit's stock OpenROAD flow, its clock gated where nothing counts;
-  its power at tt is 6.88 mW in a cold start, 3.08 mW locked and 1.00 mW in standby (section 7).
+  its power at tt is 4.90 mW in a cold start, 2.93 mW locked and 0.83 mW in standby (section 7, CI-25).
 - The random jitter is an estimate from the oscillator's impulse sensitivity function and .noise.
-- In CI-20 and again in CI-23, signoff/ilfd_core.toml gives SIGNOFF PASS. signoff/radtank.toml gives SIGNOFF OPEN: it
+- In CI-20, CI-23, CI-25 and CI-26, signoff/ilfd_core.toml gives SIGNOFF PASS. signoff/radtank.toml gives SIGNOFF OPEN: it
   is not signed off, because the locked row bandwidth_high (the loop at its specified 3 MHz, built
   in a later issue) is unmet and stands in the pending list. Every other row is met at every corner
   (section 5), the project's row wake_phase with the wake calibration's circuits in the analog top.
@@ -159,7 +159,10 @@ every bench) gave the same verdicts and every figure of the run's table to the d
 CI-23 (a clean clone of commit f08b1e8: the same circuits, the clock-gated controller, the power
 bench in the flow bench) gave the same verdicts and every figure of the table again to the digits it
 holds (the table's values read against CI-23's values.csv), but flow_setup and flow_hold, which are
-CI-23's: the gated controller's layout.
+CI-23's: the gated controller's layout. CI-25 and CI-26 (clean clones of commits e86de08 and 19b3ed1:
+the same circuits, the controller's second cut to 665 flip-flops) gave the same verdicts and every
+figure of CI-23's values.csv again, but flow_setup 0.8664 ns and flow_hold 0.0289 ns (the smaller
+controller's layout).
 
 The figures are read from the run folder's table (build/signoff/radtank/spec/values.csv). The
 corners are the specification's: tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, res and cap wcs), ff
@@ -200,8 +203,8 @@ corners are the specification's: tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, res an
 | logic_cases | ≥ 6 | 33 | | | logic | met |
 | reset_known (unknown outputs) | 0 | 0 | | | reset | met |
 | flow_route (violations) | 0 | 0 | | | flow | met |
-| flow_setup (ns, worst of slow and fast; CI-23) | ≥ 0 | 0.6718 | | | flow | met |
-| flow_hold (ns, worst of slow and fast; CI-23) | ≥ 0 | 0.0564 | | | flow | met |
+| flow_setup (ns, worst of slow and fast; CI-25) | ≥ 0 | 0.8664 | | | flow | met |
+| flow_hold (ns, worst of slow and fast; CI-25) | ≥ 0 | 0.0289 | | | flow | met |
 
 The hold bench's droop_na in the table is the figure the run's table holds for each corner; the
 bench prints it at three lock points, and the row judges every one of them (the worst at each corner
@@ -344,20 +347,20 @@ The table gives each block's supply power at tt, with the bench and run that mea
 | divider release (wrel and its cml2cmos) | about 1.1, the whole loop's rise from CI-13 (18.88 mW) to CI-16 | loop_full; not measured apart |
 | wake calibration's circuits (wdec, the selector, wsamp) | about 1.4, the whole loop's rise from CI-19 (19.96 mW) to CI-20 | loop_full; not measured apart |
 | other analog blocks | not measured apart | in the whole loop's figure |
-| controller (logic), cold start | 6.88 | flow bench's power step (benches/power.py), CI-23 |
-| controller (logic), locked | 3.08 | the same run |
-| controller (logic), standby | 1.00 | the same run |
-| controller (logic), wake to lock | 3.04 | the same run |
+| controller (logic), cold start | 4.90 | flow bench's power step (benches/power.py), CI-25 |
+| controller (logic), locked | 2.93 | the same run |
+| controller (logic), standby | 0.83 | the same run |
+| controller (logic), wake to lock | 2.90 | the same run |
 
 The controller's figures are its own switching at tt (1.2 V, 25 °C): the logic bench's RTL runs a cold
 start, 10 µs locked, 10 µs of standby and the wake at 242.1875 MHz, its ports drive the routed
 netlist (zero delay: glitches within a cycle are not counted), and OpenSTA reads each mode's
 switching on the routed design with its parasitics (Radtank design notes, "Clock gating and the
 logic's power by mode"). The clock is gated: without the gates the same runs gave 11.06 / 11.08 /
-10.78 / 11.06 mW.
+10.78 / 11.06 mW (CI-23, on the controller before its second cut: 777 flip-flops).
 
 The power row is judged on the transistor loop, which does not hold the logic. Together the loop and
-the logic make about 28.3 mW at tt in a cold start and 24.5 mW in lock.
+the logic make about 26.3 mW at tt in a cold start and 24.3 mW in lock (loop_full's 21.37 mW, CI-25).
 
 ## 8. The drawn divider core
 
@@ -405,30 +408,31 @@ layout-png`).
 The controller (rtl/) runs through the kit's stock OpenROAD-flow-scripts flow on ihp-sg13g2
 (flow/run.sh, flow/config.mk, flow/constraint.sdc). It is timed at the slow (1.08 V, 125 °C) and
 fast (1.32 V, -40 °C) corners with a 5% derate: clk at 8.1 ns (ref/2 at 246.875 MHz), and the fb2
-domain at 7.5 ns (133 MHz, its highest). The table gives the flow bench's figures in CI-23, for
-the gated controller (777 flip-flops, six of the kit's clock-gating cells) with the flow settings of
+domain at 7.5 ns (133 MHz, its highest). The table gives the flow bench's figures in CI-25, for
+the gated controller (665 flip-flops, six of the kit's clock-gating cells) with the flow settings of
 the Radtank design notes, "The lean controller" (global routing's layer adjustment, two sites of cell
 padding, ABC's buffers removed, no per-stage metric reports).
 
 | figure | value | row |
 |---|---|---|
 | route_violations | 0 | flow_route (0): met |
-| setup_slack_ns (worst of slow and fast) | 0.6718 | flow_setup (≥ 0): met |
-| hold_slack_ns (worst of slow and fast) | 0.0564 | flow_hold (≥ 0): met |
-| cells (without fill and taps) | 7,738 | |
-| cell area, core area (µm²) | 117,655; 268,707 | |
-| power at tt, cold start / lock / standby / wake (mW, its own switching) | 6.88 / 3.08 / 1.00 / 3.04 | section 7 |
+| setup_slack_ns (worst of slow and fast) | 0.8664 | flow_setup (≥ 0): met |
+| hold_slack_ns (worst of slow and fast) | 0.0289 | flow_hold (≥ 0): met |
+| cells (without fill and taps) | 7,245 | |
+| cell area, core area (µm²) | 106,398; 250,278 | |
+| power at tt, cold start / lock / standby / wake (mW, its own switching) | 4.90 / 2.93 / 0.83 / 2.90 | section 7 |
 
-The flow bench took 8.19 CPU-minutes in CI-23 by its own run record (6.20 minutes wall), the power
-bench's 0.7 included, against the architecture's "about 8" (7.26 in CI-20 for the ungated
-controller, by the flow's step logs). The controller is still about twice the target of 400
-flip-flops (pending list, lean-controller).
+The flow bench took 8.45 CPU-minutes in CI-25 by its own run record (5.77 minutes wall), the power
+bench included, against the architecture's "about 8" (8.19 in CI-23 for 777 flip-flops and 7,738
+cells, on a machine that ran the same benches faster). The controller's second cut (Radtank design
+notes, "The lean controller's second step") took it from 777 to 665 flip-flops with every logic-bench
+case line unchanged; it is still about two thirds above the target of 400 flip-flops (pending list,
+lean-controller).
 
 ![Routed logic](flow_layout.png)
 
-The picture is drawn by scripts/flow_png.py (`make flow-png`) from the 6_final.gds of a by-hand
-run of flow/run.sh on the gated controller's RTL (commit 85c3248, the same RTL and flow settings as
-CI-23, whose flow gave the same figures).
+The picture is drawn by scripts/flow_png.py (`make flow-png`) from the 6_final.gds of CI-25's flow
+bench (the clean clone of commit e86de08).
 
 ## 10. Release check
 
@@ -473,9 +477,11 @@ project's own.
 | relock-fast-stretch | stretch row met at ss, unmet at tt and ff | 0.578 / 0.421 / 0.619 µs (CI-20) |
 | loop-gain-range | the architecture's loop-gain budget not held | Icp·Kvco 1.0-3.5 × nominal |
 | crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners | range_low 7.535 GHz at ss with res and cap bcs |
-| bench-cpu, ci-wall | the loop bench over its CPU budget; CI's wall time over its 30 minutes | loop 9.46 / 11.05 / 11.23 CPU-minutes a corner against 7 (CI-23); 32.7 minutes wall in CI-23 |
+| bench-cpu, ci-wall, ci-cpu | the loop bench over its CPU budget; CI's wall time and CPU not within 30 minutes and 150 CPU-minutes in one run | loop 10.77 / 12.49 / 12.75 CPU-minutes a corner against 7 (CI-25); 27.8 minutes and 174.7 CPU-minutes in CI-26, 35.3 and 156.3 in CI-25 |
 | hold-ff-hot, vwin-standby-drift | the hold at ff, 125 °C; vwin's floating tails in standby | 11.43 nA at 0.30 V (signoff sim, outside CI) |
 | coldstart-crossing | cold start at one slow crossing outside CI | 40.152 µs at ss, 125 °C, 1.26 V (make crossings at 8d3bc64) |
-| lean-controller | the controller's flip-flops | 777 against about 400 (CI-23); the clock is gated and the power comes from its own switching |
+| lean-controller | the controller's flip-flops | 665 against about 400 (CI-25; 777 in CI-23); the clock is gated and the power comes from its own switching |
 | gate-phase-review | DR-O2: 23 of 100 calibrations widened one code too many | python3 -m benches.logic review, by hand |
 | l5-standby-droop | the whole loop's standby droop in the DR-L5 deck against the hold bench's | 4.03 nA against 0.694 nA at tt (by hand) |
+| vco_core | the drawn oscillator core: its locked limits copied, not built yet | a later issue |
+| nc-after-wake | a find in the controller: no-count counter left at 3 across a wake | read, not run; fix and case not built |

@@ -1760,6 +1760,21 @@ configurations, with the flow rows and the jitter row met.
   offset -13.13 ps, model 14.48 %, power 18.88 mW, ripple 3.33 mV at fref (-57.5 dBc). Every other
   bench printed the same figures as in CI-12.
 
+### CI-25 over the wall time, and CI-26
+
+- **Symptom.** CI-25 (a clean clone of e86de08) took 35.3 minutes wall against the 30: loop_full, the
+  longest bench (23.1 minutes), started 6.4 minutes into the run and ran alone on the machine for its
+  last 12 minutes.
+- **Cause.** signoff starts a configuration's bench runs in the order of its rows, at most -j at once
+  (the machine's cores by default): radtank's locked rows put the vco, ilfd, pfdcp and model runs,
+  27 in all, before loop_full. Running the two configurations side by side (CI-25) did not move it.
+- **Fix.** `make check` runs radtank at -j 32 on 8 cores or more, and loop_full raises its priority to
+  nice -10 (benches/loop.py). CI-26 (19b3ed1): loop_full started 0.2 minutes in, the run took 27.8
+  minutes, every figure as CI-25's. **Cost:** about 46 processes on 8 cores for the first ten minutes
+  took every bench about a tenth more CPU: 174.7 CPU-minutes against CI-25's 156.3, both over the
+  150 on this machine (pending list, ci-cpu). Below 8 cores signoff's default stands, where the
+  benches' time-outs hold.
+
 ## The divider's release at wake (xschem/wrel.sch, spice/divider.spice, spice/radtank.spice)
 
 The Radtank architecture (section Logic, "Wake and divider release") asks for the whole divider chain
@@ -2788,6 +2803,15 @@ Runs, one process at a time, at each of four steps: the RTL of commits eca1a42, 
   2.97, standby 0.87, wake 2.94 (6.88, 3.08, 1.00, 3.04 on 85c3248's RTL). 9.81 CPU-minutes
   (552.4 s user, 36.0 s system), 6.2 minutes wall.
 
+After the merge, commit e86de08 stopped one out-of-range read that the step found and left: the
+branch scan's next step read `bd` past code 15 at si = 15 (X in simulation at si = 16, where nothing
+reads it; the same read stood at 1f9f291). The logic bench's 33 case lines were again those of
+1f9f291 character for character, and the reset test gave 0 unknown outputs (by hand at e86de08). In
+CI-25 (a clean clone of e86de08) the flow bench gave 7,245 cells, 665 flip-flops, routed with no
+violation, setup +0.8664 ns and hold +0.0289 ns, and 4.90 / 2.93 / 0.83 / 2.90 mW, in 8.45
+CPU-minutes. The step's other find, the no-count counter left at 3 across a wake, is on the pending
+list (nc-after-wake).
+
 ## The issue's last CI: the wake circuits and the lean controller together (CI-20)
 
 CI-20 is `.ci/run` on a clean clone of commit 494508f (the wake calibration's circuits on the KLU
@@ -2981,7 +3005,7 @@ registers that moves only on cycles the enable names:
 | gate | registers | enable (the cycles that can change them) |
 |---|---|---|
 | rt_seq u_cg_seq | the sequencer's control (state, phase, timer, lock's windows and counters) | every cycle but standby's idle ones: not (standby, stby held, no wake pending), or a lock-loss clear |
-| rt_seq u_cg_dp | the search's and calibrations' datapath (277 flip-flops: bounds, counts, runs, the branch's memory, refc's product, the division) | search, its preparation, the branch and the calibration, and refc's 8 product cycles after a search |
+| rt_seq u_cg_dp | the search's and calibrations' datapath (277 flip-flops at 85c3248, 184 after the second cut: bounds, counts, runs, the branch's memory, refc's product, the division) | search, its preparation, the branch and the calibration, and refc's 8 product cycles after a search |
 | rt_fbcount u_cg | the window counter's clk side (start, busy, done, its 13-bit result) | a start, a window under way, or its end |
 | rt_regs u_cg_h | the host's registers and their pulses | a host write, a restart, a lock-loss clear, a search's start |
 | rt_regs u_cg_w | the working copies of the windows and the bank step | a search's start (load) |
