@@ -105,14 +105,21 @@ def run(corner, name, body, levels=("coils",), minutes=30):
     with open(log, "w") as out:
         proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=corner.dir, stdout=out,
                                 stderr=subprocess.STDOUT)
-        late = threading.Event()
-        timer = threading.Timer(minutes * 60, lambda: (late.set(), proc.kill()))
+        late, gate = threading.Event(), threading.Lock()
+
+        def overrun():                     # the time-out: kill the run unless it has been reaped
+            with gate:
+                if proc.returncode is None:
+                    late.set()
+                    proc.kill()
+        timer = threading.Timer(minutes * 60, overrun)
         timer.start()
         try:
             _, status, ru = os.wait4(proc.pid, 0)
+            with gate:
+                proc.returncode = os.waitstatus_to_exitcode(status)
         finally:
             timer.cancel()
-        proc.returncode = os.waitstatus_to_exitcode(status)
     with RUN_CPU_LOCK:
         RUN_CPU[name] = RUN_CPU.get(name, 0.0) + ru.ru_utime + ru.ru_stime
     if late.is_set():

@@ -85,7 +85,7 @@ every other row is met at every corner (the circuits' figures as in CI-20 to CI-
 
 CI-26 took 27.8 minutes wall, within the 30, and 174.7 CPU-minutes, over the 150; CI-25 (commit
 e86de08, the same benches at signoff's default -j) took 35.3 minutes and 156.3 CPU-minutes (pending
-list, ci-wall and ci-cpu; each bench's CPU is in the Radtank CI times). The controller (665
+list, ci-cpu; each bench's CPU is in the Radtank CI times). The controller (665
 flip-flops, its clock gated where nothing counts) takes its power from its own switching on the
 routed netlist (the flow bench runs the power bench). The
 wake calibration picks the divider chain's clear state per part: its circuits are in the analog top,

@@ -231,7 +231,7 @@ their ngspice CPU and no wall time). The records add to 185.0 of the run's 185.9
   minutes in all. But about 46 processes on 8 cores for the first ten minutes cost each bench about
   a tenth more CPU (the benches' records: 147.3 CPU-minutes in CI-25, 163.5 in CI-26, besides
   ilfd_core's configuration), 174.7 CPU-minutes against CI-25's 156.3. Neither run is within both the
-  30 minutes and the 150 CPU-minutes on this machine (pending list, ci-wall and ci-cpu). On fewer
+  30 minutes and the 150 CPU-minutes on this machine (pending list, ci-cpu). On fewer
   than 8 cores the Makefile leaves signoff's default (one run a core), where the benches' time-outs
   hold.
 
@@ -258,5 +258,6 @@ second record line gives each ngspice run's own CPU):
 In CI-25 the loop bench's ngspice runs at ss took 12.47 CPU-minutes: run 2 234.1 s, the four pass A
 runs 296.2 s (the code-8 pair 158.2, the chosen code's pair 138.0), run 1 79.6 s, the fit's runs
 the rest; at tt, with two pass A runs, 10.75. The model bench at tt ran its cold starts, noise runs
-and hold deck side by side after the fit (3.64 minutes wall against 4.65 one after another, by hand
-at tt, every figure the same).
+and hold deck side by side after the fit (`signoff sim signoff/radtank.toml model --corner tt` by
+hand: 3.64 minutes wall on the tree committed as c643edc, against 4.65 one after another at 1f9f291,
+every figure the same).

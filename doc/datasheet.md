@@ -477,7 +477,7 @@ project's own.
 | relock-fast-stretch | stretch row met at ss, unmet at tt and ff | 0.578 / 0.421 / 0.619 µs (CI-20) |
 | loop-gain-range | the architecture's loop-gain budget not held | Icp·Kvco 1.0-3.5 × nominal |
 | crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners | range_low 7.535 GHz at ss with res and cap bcs |
-| bench-cpu, ci-wall, ci-cpu | the loop bench over its CPU budget; CI's wall time and CPU not within 30 minutes and 150 CPU-minutes in one run | loop 10.77 / 12.49 / 12.75 CPU-minutes a corner against 7 (CI-25); 27.8 minutes and 174.7 CPU-minutes in CI-26, 35.3 and 156.3 in CI-25 |
+| bench-cpu, ci-cpu | the loop bench over its CPU budget; CI's CPU over its 150 CPU-minutes (its wall within 30 minutes only at the CPU's cost) | loop 10.77 / 12.49 / 12.75 CPU-minutes a corner against 7 (CI-25); 27.8 minutes and 174.7 CPU-minutes in CI-26, 35.3 and 156.3 in CI-25 |
 | hold-ff-hot, vwin-standby-drift | the hold at ff, 125 °C; vwin's floating tails in standby | 11.43 nA at 0.30 V (signoff sim, outside CI) |
 | coldstart-crossing | cold start at one slow crossing outside CI | 40.152 µs at ss, 125 °C, 1.26 V (make crossings at 8d3bc64) |
 | lean-controller | the controller's flip-flops | 665 against about 400 (CI-25; 777 in CI-23); the clock is gated and the power comes from its own switching |
