@@ -127,7 +127,7 @@ datasheet's.
      - serious
      - Each bench's time measured; the loop in the two-run form at every corner and the whole transistor settle at tt alone; faults on the shortest benches.
      - the Radtank CI times (CI-6 to CI-16 under /usr/bin/time)
-     - met in CI-16: 142.0 CPU-minutes against 150, 30.1 minutes wall (CI-12, on a loaded machine, took 153.4); unmet in CI-25 and CI-26, on a machine that ran the same benches slower: 156.3 CPU-minutes and 35.3 minutes at signoff's default -j, 174.7 CPU-minutes and 27.8 minutes at -j 32 with loop_full at a higher priority (pending list, ci-cpu; the Radtank CI times)
+     - met in CI-16: 142.0 CPU-minutes against 150, 30.1 minutes wall (CI-12, on a loaded machine, took 153.4); unmet in CI-25 and CI-26, on a machine that ran the same benches slower: 156.3 CPU-minutes and 35.3 minutes at signoff's default -j, 174.7 CPU-minutes and 27.8 minutes at -j 32 with loop_full at a higher priority; met again in CI-27 with the same configuration: 148.6 CPU-minutes, 23.3 minutes wall (the margin is thin: pending list, bench-cpu; the Radtank CI times)
    * - Case 1
      - The cold start raised div_en with div_rstb low, so fb2 was dead in every window and three zero counts agreed.
      - high: no cold start could succeed

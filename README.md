@@ -57,10 +57,10 @@ project's own open items stand in `signoff/pending`.
 
 The figures of every row, at every corner, with the run that made each, are in the Radtank
 datasheet, section "Figures"; the review table gives each design-review finding's state.
-CI-26 is `.ci/run` on a clean clone of commit 19b3ed1: `signoff run` whole on both configurations,
+CI-27 is `.ci/run` on a clean clone of commit 960a767: `signoff run` whole on both configurations,
 side by side, with the drawn divider core's extraction. signoff/ilfd_core.toml gave SIGNOFF PASS and
 signoff/radtank.toml SIGNOFF OPEN: bandwidth_high (the next issue's) is unmet, on the pending list;
-every other row is met at every corner (the circuits' figures as in CI-20 to CI-25):
+every other row is met at every corner (the circuits' figures as in CI-20 to CI-26):
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -83,9 +83,10 @@ every other row is met at every corner (the circuits' figures as in CI-20 to CI-
 | logic's flow: route violations; setup, hold slack (ns) | 0; 0.866, 0.029 | | | 0; ≥ 0, ≥ 0 |
 | logic's power from its own switching (mW): cold start, lock, standby | 4.90, 2.93, 0.83 | | | (no row) |
 
-CI-26 took 27.8 minutes wall, within the 30, and 174.7 CPU-minutes, over the 150; CI-25 (commit
-e86de08, the same benches at signoff's default -j) took 35.3 minutes and 156.3 CPU-minutes (pending
-list, ci-cpu; each bench's CPU is in the Radtank CI times). The controller (665
+CI-27 took 23.3 minutes wall and 148.6 CPU-minutes, within the 30 and the 150. The same
+configuration took 27.8 minutes and 174.7 CPU-minutes in CI-26 on a slower machine, and CI-25
+(commit e86de08, signoff's default -j) 35.3 minutes and 156.3: the CPU budget holds with little to
+spare (pending list, bench-cpu; each bench's CPU is in the Radtank CI times). The controller (665
 flip-flops, its clock gated where nothing counts) takes its power from its own switching on the
 routed netlist (the flow bench runs the power bench). The
 wake calibration picks the divider chain's clear state per part: its circuits are in the analog top,

@@ -37,6 +37,7 @@ Whole runs:
 | CI-24 (a fresh clone of main at 714028d: CI-23's circuits and logic, the configuration's listing put back, the oscillator's loads written once in the benches (decks unchanged but for a comment line); nothing else running) | 185.9 CPU-minutes (11049.4 s user + 107.6 s system): over the 150 | 43.3 min (ilfd_core 150 s, radtank 2439 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high unmet, on the pending list; every figure as CI-23's (loop_full's to the digit) |
 | CI-25 (a fresh clone of main at e86de08: the controller's second cut, 665 flip-flops; the configurations side by side; the model bench's cold starts, noise runs and hold deck side by side; nothing else running) | 156.3 CPU-minutes (9291.8 s user + 86.9 s system): over the 150 | 35.3 min (ilfd_core 272 s beside radtank's 2107 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high unmet, on the pending list; every row's figure as CI-23's but flow_setup 0.8664 and flow_hold 0.0289 ns (the smaller controller) |
 | CI-26 (a fresh clone of main at 19b3ed1: CI-25's circuits, logic and benches, signoff run at -j 32 and loop_full at nice -10; nothing else running) | 174.7 CPU-minutes (10390.1 s user + 92.8 s system): over the 150 | 27.8 min (ilfd_core 751 s beside radtank's 1655 s) | the same verdicts; every figure of values.csv as CI-25's |
+| CI-27 (a fresh clone of main at 960a767: CI-26's benches and configuration, the time-outs of three benches raised, documents; nothing else running) | 148.6 CPU-minutes (8838.1 s user + 80.2 s system), within the 150 | 23.3 min (ilfd_core 640 s beside radtank's 1391 s) | the same verdicts; every figure of values.csv as CI-26's |
 
 Benches in CI-18:
 
@@ -231,29 +232,34 @@ their ngspice CPU and no wall time). The records add to 185.0 of the run's 185.9
   minutes in all. But about 46 processes on 8 cores for the first ten minutes cost each bench about
   a tenth more CPU (the benches' records: 147.3 CPU-minutes in CI-25, 163.5 in CI-26, besides
   ilfd_core's configuration), 174.7 CPU-minutes against CI-25's 156.3. Neither run is within both the
-  30 minutes and the 150 CPU-minutes on this machine (pending list, ci-cpu). On fewer
-  than 8 cores the Makefile leaves signoff's default (one run a core), where the benches' time-outs
-  hold.
+  30 minutes and the 150 CPU-minutes on this machine. On fewer than 8 cores the Makefile leaves
+  signoff's default (one run a core), where the benches' time-outs hold.
+- CI-27 ran CI-26's configuration later the same night, with the machine running faster (the
+  loop bench's pass A runs 62 CPU-s against CI-25's 78 to 82): 148.6 CPU-minutes and 23.3 minutes
+  wall, within both budgets, every figure as CI-26's. loop_full started with the first runs
+  (00:10:04, the run began 00:09:54) and ended at 00:30:24; the faults followed. The same code and
+  configuration spanned 148.6 to 174.7 CPU-minutes between CI-26 and CI-27: the CPU budget holds with
+  1.4 CPU-minutes to spare on a fast day only (pending list, bench-cpu).
 
 Benches in CI-25 and CI-26, each from its own run record (CPU-minutes a run; the command benches'
 second record line gives each ngspice run's own CPU):
 
-| bench | runs | CPU a run, CI-25 | CPU a run, CI-26 | wall a run, CI-26 (minutes) |
-|---|---|---|---|---|
-| vco | 3 | tt 3.24 / ss 3.04 / ff 3.26 | tt 3.62 / ss 3.54 / ff 3.67 | not recorded by the deck |
-| ilfd | 3 | tt 5.96 / ss 5.69 / ff 5.80 | tt 6.57 / ss 6.38 / ff 6.46 | tt 15.16 / ss 15.01 / ff 15.61 |
-| pfdcp | 18 samples | 0.74 to 0.95, 14.95 in all | 0.97 to 1.08, 18.18 in all | not recorded by the deck |
-| model | 3 | tt 6.45 / ss 4.87 / ff 4.68 | tt 6.92 / ss 4.96 / ff 5.05 | tt 15.18 / ss 13.55 / ff 13.48 |
-| loop | 3 | tt 10.77 / ss 12.49 / ff 12.75 | tt 12.21 / ss 14.16 / ff 14.69 | tt 19.56 / ss 20.41 / ff 20.91 |
-| loop_full | tt | 23.29 (its deck 1086.1 CPU-s) | 26.50 (its deck 1253.1 CPU-s) | 24.35 |
-| logic | 1 | 2.41 | 2.67 | 12.58 |
-| reset | 1 | 0.00 | 0.00 | 0.01 |
-| flow | 1 | 8.45 | 9.91 | 12.41 |
-| hold | 3 | 0.10 to 0.14 | 0.11 to 0.13 | not recorded by the deck |
-| ilfd_alone (signoff/ilfd_core.toml) | 3 | tt 3.40 / ss 2.55 / ff 2.98 | tt 3.78 / ss 2.91 / ff 3.39 | tt 12.30 / ss 10.46 / ff 11.65 |
-| fault cal_run_edge (logic) | 1 | 2.61 | 2.61 | 2.62 |
-| fault cp_standby_tie_swapped (hold) | 3 | 0.11 | 0.11 to 0.12 | not recorded by the deck |
-| fault lpf_wl_swapped (model) | 3 | tt 5.90 / ss 4.29 / ff 4.91 | tt 5.62 / ss 4.52 / ff 4.42 | tt 3.08 / ss 2.81 / ff 2.71 |
+| bench | runs | CPU a run, CI-25 | CPU a run, CI-26 | CPU a run, CI-27 | wall a run, CI-27 (minutes) |
+|---|---|---|---|---|---|
+| vco | 3 | tt 3.24 / ss 3.04 / ff 3.26 | tt 3.62 / ss 3.54 / ff 3.67 | tt 3.17 / ss 3.01 / ff 3.19 | not recorded by the deck |
+| ilfd | 3 | tt 5.96 / ss 5.69 / ff 5.80 | tt 6.57 / ss 6.38 / ff 6.46 | tt 5.77 / ss 5.63 / ff 5.61 | tt 12.81 / ss 12.64 / ff 13.24 |
+| pfdcp | 18 samples | 0.74 to 0.95, 14.95 in all | 0.97 to 1.08, 18.18 in all | 0.72 to 0.78, 13.64 in all | not recorded by the deck |
+| model | 3 | tt 6.45 / ss 4.87 / ff 4.68 | tt 6.92 / ss 4.96 / ff 5.05 | tt 5.99 / ss 4.38 / ff 4.33 | tt 12.68 / ss 11.55 / ff 11.36 |
+| loop | 3 | tt 10.77 / ss 12.49 / ff 12.75 | tt 12.21 / ss 14.16 / ff 14.69 | tt 10.73 / ss 12.44 / ff 13.01 | tt 16.84 / ss 17.44 / ff 18.04 |
+| loop_full | tt | 23.29 (its deck 1086.1 CPU-s) | 26.50 (its deck 1253.1 CPU-s) | 21.91 (its deck 1072.1 CPU-s) | 20.31 |
+| logic | 1 | 2.41 | 2.67 | 2.34 | 10.59 |
+| reset | 1 | 0.00 | 0.00 | 0.00 | 0.00 |
+| flow | 1 | 8.45 | 9.91 | 8.70 | 11.25 |
+| hold | 3 | 0.10 to 0.14 | 0.11 to 0.13 | 0.11 to 0.14 | not recorded by the deck |
+| ilfd_alone (signoff/ilfd_core.toml) | 3 | tt 3.40 / ss 2.55 / ff 2.98 | tt 3.78 / ss 2.91 / ff 3.39 | tt 3.25 / ss 2.39 / ff 2.89 | tt 10.48 / ss 8.48 / ff 9.69 |
+| fault cal_run_edge (logic) | 1 | 2.61 | 2.61 | 2.31 | 2.33 |
+| fault cp_standby_tie_swapped (hold) | 3 | 0.11 | 0.11 to 0.12 | 0.11 to 0.12 | not recorded by the deck |
+| fault lpf_wl_swapped (model) | 3 | tt 5.90 / ss 4.29 / ff 4.91 | tt 5.62 / ss 4.52 / ff 4.42 | tt 4.98 / ss 3.64 / ff 3.69 | tt 2.76 / ss 2.22 / ff 2.23 |
 
 In CI-25 the loop bench's ngspice runs at ss took 12.47 CPU-minutes: run 2 234.1 s, the four pass A
 runs 296.2 s (the code-8 pair 158.2, the chosen code's pair 138.0), run 1 79.6 s, the fit's runs

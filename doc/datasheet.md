@@ -8,7 +8,7 @@ Radtank is a 7.8 GHz integer-N transmit clock for a 15.6 Gb/s half-rate serializ
 - The controller runs through the kit's stock OpenROAD flow, its clock gated where nothing counts;
   its power at tt is 4.90 mW in a cold start, 2.93 mW locked and 0.83 mW in standby (section 7, CI-25).
 - The random jitter is an estimate from the oscillator's impulse sensitivity function and .noise.
-- In CI-20, CI-23, CI-25 and CI-26, signoff/ilfd_core.toml gives SIGNOFF PASS. signoff/radtank.toml gives SIGNOFF OPEN: it
+- In CI-20, CI-23 and CI-25 to CI-27, signoff/ilfd_core.toml gives SIGNOFF PASS. signoff/radtank.toml gives SIGNOFF OPEN: it
   is not signed off, because the locked row bandwidth_high (the loop at its specified 3 MHz, built
   in a later issue) is unmet and stands in the pending list. Every other row is met at every corner
   (section 5), the project's row wake_phase with the wake calibration's circuits in the analog top.
@@ -159,7 +159,7 @@ every bench) gave the same verdicts and every figure of the run's table to the d
 CI-23 (a clean clone of commit f08b1e8: the same circuits, the clock-gated controller, the power
 bench in the flow bench) gave the same verdicts and every figure of the table again to the digits it
 holds (the table's values read against CI-23's values.csv), but flow_setup and flow_hold, which are
-CI-23's: the gated controller's layout. CI-25 and CI-26 (clean clones of commits e86de08 and 19b3ed1:
+CI-23's: the gated controller's layout. CI-25, CI-26 and CI-27 (clean clones of commits e86de08, 19b3ed1 and 960a767:
 the same circuits, the controller's second cut to 665 flip-flops) gave the same verdicts and every
 figure of CI-23's values.csv again, but flow_setup 0.8664 ns and flow_hold 0.0289 ns (the smaller
 controller's layout).
@@ -477,7 +477,7 @@ project's own.
 | relock-fast-stretch | stretch row met at ss, unmet at tt and ff | 0.578 / 0.421 / 0.619 µs (CI-20) |
 | loop-gain-range | the architecture's loop-gain budget not held | Icp·Kvco 1.0-3.5 × nominal |
 | crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners | range_low 7.535 GHz at ss with res and cap bcs |
-| bench-cpu, ci-cpu | the loop bench over its CPU budget; CI's CPU over its 150 CPU-minutes (its wall within 30 minutes only at the CPU's cost) | loop 10.77 / 12.49 / 12.75 CPU-minutes a corner against 7 (CI-25); 27.8 minutes and 174.7 CPU-minutes in CI-26, 35.3 and 156.3 in CI-25 |
+| bench-cpu | the loop bench over its CPU budget; the whole CI within its 150 CPU-minutes with little to spare | loop 10.73 / 12.44 / 13.01 CPU-minutes a corner against 7 (CI-27); the whole run 148.6 CPU-minutes and 23.3 minutes in CI-27, 174.7 and 27.8 in CI-26 |
 | hold-ff-hot, vwin-standby-drift | the hold at ff, 125 °C; vwin's floating tails in standby | 11.43 nA at 0.30 V (signoff sim, outside CI) |
 | coldstart-crossing | cold start at one slow crossing outside CI | 40.152 µs at ss, 125 °C, 1.26 V (make crossings at 8d3bc64) |
 | lean-controller | the controller's flip-flops | 665 against about 400 (CI-25; 777 in CI-23); the clock is gated and the power comes from its own switching |

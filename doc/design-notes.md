@@ -1772,7 +1772,8 @@ configurations, with the flow rows and the jitter row met.
   nice -10 (benches/loop.py). CI-26 (19b3ed1): loop_full started 0.2 minutes in, the run took 27.8
   minutes, every figure as CI-25's. **Cost:** about 46 processes on 8 cores for the first ten minutes
   took every bench about a tenth more CPU: 174.7 CPU-minutes against CI-25's 156.3, both over the
-  150 on this machine (pending list, ci-cpu). Below 8 cores signoff's default stands, where the
+  150 that day. CI-27 (960a767, the same configuration, the machine running faster) took 23.3
+  minutes and 148.6 CPU-minutes, within both. Below 8 cores signoff's default stands, where the
   benches' time-outs hold.
 
 ## The divider's release at wake (xschem/wrel.sch, spice/divider.spice, spice/radtank.spice)
