@@ -20,8 +20,6 @@ BIT_BANDS  = (0, 1, 2, 4, 8, 16, 31)
 EDGE_CODES = (0, 3, 6, 9, 12, 15)  # ILFD codes whose lock edges are run
 PULL       = 0.12                  # ILFD input offset of the pulled runs, from twice free-running
 FREF_MID   = 242.1875e6
-CLOAD_ILFD = "66f"      # first CML divider (53 fF a side) and the release flip-flop's clock pairs (13 fF,
-                        # the 53 scaled by clock-device width, 8 um against 32)
 
 
 def vgrid(vdd):
@@ -113,12 +111,12 @@ def cp_probe(cells):
     return "\n".join([head.replace(".subckt cp ", ".subckt cp_probe ", 1) + " vbp"] + body + [".ends cp_probe"])
 
 
-def cp_deck(vdd, code, up, upb, dn, dnb, en, pre, cells=None):
+def cp_deck(vdd, code, up, upb, dn, dnb, en, pre, cells=None, fast=0):
     """cp with the real bias cell, vctrl held by vvc; with cells given, the probe copy."""
     probe = cells is not None
-    inst = ("xcp up upb dn dnb en pre icp1 icp0 vctrl ibias vdd 0 vbp cp_probe\n"
+    inst = ("xcp up upb dn dnb en pre icp1 icp0 fast vctrl ibias vdd 0 vbp cp_probe\n"
             "rforce vbp vbpf 1e12\nvforce vbpf 0 dc 0\n" + cp_probe(cells)) if probe else \
-        "xcp up upb dn dnb en pre icp1 icp0 vctrl ibias vdd 0 cp"
+        "xcp up upb dn dnb en pre icp1 icp0 fast vctrl ibias vdd 0 cp"
     return f"""
 vdd vdd 0 dc {vdd}
 vbias_en bias_en 0 dc {vdd}
@@ -130,49 +128,66 @@ vdn dn 0 {dn}
 vdnb dnb 0 {dnb}
 ven en 0 dc {en}
 vpre pre 0 dc {pre}
+vfast fast 0 dc {fast}
 vvc vctrl 0 dc {vdd/2}
 {inst}
 .options method=trap
 """
 
 
+PUMP_RUN  = (0, 3)      # pump codes run (normal and fast); codes 1 and 2 lie linear between, as the sink's
+                        # units do (8, 9, 10, 11): within 0.06 % of runs of their own over the window at
+                        # every corner (by hand, commit 9d5c924's fits)
+
+
 def run_pump(pool, corner):
-    """Up and down currents of every code over 0..vdd, by DC runs."""
+    """Up and down currents of every code over 0..vdd, by DC runs, in the normal setting (fast = 0, keys
+    0..3) and the fast relock setting (fast = 1, keys 4..7): codes PUMP_RUN run, the others linear
+    between them in the sink's units."""
     vdd = corner.vdd
     vs = np.linspace(0, vdd, PUMP_POINTS)
     hold = dict(up="dc 0", upb=f"dc {vdd}", dn="dc 0", dnb=f"dc {vdd}")
     body = cp_deck(vdd, 0, hold["up"], hold["upb"], hold["dn"], hold["dnb"], vdd, 0, corner.cells) + ".control\n"
-    for code in range(4):
-        body += blocks.alter_bits("c", blocks.ICP, code, vdd)
+    keys = [k for k in range(8) if k % 4 in PUMP_RUN]
+    for key in keys:
+        code = key % 4
+        body += blocks.alter_bits("c", blocks.ICP, code, vdd) + f"alter vfast dc = {vdd if key >= 4 else 0}\n"
         for j, v in enumerate(vs):
             body += (f"alter vvc dc = {v:.5f}\nop\nlet vb = v(vbp)\n"
-                     + rtsim.put("fit_cp_hold", "rb", code, j, "$&vb") + "\ndestroy all\n")
+                     + rtsim.put("fit_cp_hold", "rb", key, j, "$&vb") + "\ndestroy all\n")
     body += ".endc\n"
     _, d = pool.run("fit_cp_hold", body, ())
     vbp = {(int(c), int(j)): x for c, j, x in rtsim.values(d, "fit_cp_hold", {"rb": 3})["rb"]}
-    if sorted(vbp) != [(c, j) for c in range(4) for j in range(len(vs))]:
+    if sorted(vbp) != [(c, j) for c in keys for j in range(len(vs))]:
         raise rtsim.SimError("fit_cp_hold: vbp not found at every point")
     body = cp_deck(vdd, 0, "dc 0", f"dc {vdd}", "dc 0", f"dc {vdd}", vdd, 0, corner.cells)
     body += ".control\nalter rforce = 1e-3\n"
-    for code in range(4):
-        body += blocks.alter_bits("c", blocks.ICP, code, vdd)
+    for key in keys:
+        code = key % 4
+        body += blocks.alter_bits("c", blocks.ICP, code, vdd) + f"alter vfast dc = {vdd if key >= 4 else 0}\n"
         for j, v in enumerate(vs):
-            body += f"alter vvc dc = {v:.5f}\nalter vforce dc = {vbp[(code, j)]:.6f}\n"
+            body += f"alter vvc dc = {v:.5f}\nalter vforce dc = {vbp[(key, j)]:.6f}\n"
             body += (f"alter vup dc = {vdd}\nalter vupb dc = 0\nop\nlet iu = i(vvc)\n"
-                     + rtsim.put("fit_cp_pulse", "ru", code, j, "$&iu") + "\ndestroy all\n"
+                     + rtsim.put("fit_cp_pulse", "ru", key, j, "$&iu") + "\ndestroy all\n"
                      f"alter vup dc = 0\nalter vupb dc = {vdd}\nalter vdn dc = {vdd}\nalter vdnb dc = 0\n"
                      f"op\nlet id = -i(vvc)\n"
-                     + rtsim.put("fit_cp_pulse", "rd", code, j, "$&id") + "\ndestroy all\n"
+                     + rtsim.put("fit_cp_pulse", "rd", key, j, "$&id") + "\ndestroy all\n"
                      f"alter vdn dc = 0\nalter vdnb dc = {vdd}\n")
     body += ".endc\n"
     _, d = pool.run("fit_cp_pulse", body, ())
     got = rtsim.values(d, "fit_cp_pulse", {"ru": 3, "rd": 3})
     cur = {(tag[1], int(c), int(j)): a for tag in ("ru", "rd") for c, j, a in got[tag]}
-    if sorted(cur) != [(s, c, j) for s in "du" for c in range(4) for j in range(len(vs))]:
+    if sorted(cur) != [(s, c, j) for s in "du" for c in keys for j in range(len(vs))]:
         raise rtsim.SimError("fit_cp_pulse: pump current not found at every point")
-    iup = [np.array([cur[("u", c, j)] for j in range(len(vs))]) for c in range(4)]
-    idn = [np.array([cur[("d", c, j)] for j in range(len(vs))]) for c in range(4)]
-    return vs, iup, idn
+    lo, hi = PUMP_RUN
+    out = {}
+    for side in "ud":
+        tab = {c: np.array([cur[(side, c, j)] for j in range(len(vs))]) for c in keys}
+        for k in range(8):
+            base = 4 * (k // 4)
+            a, b = tab[base + lo], tab[base + hi]
+            out.setdefault(side, []).append(a + (b - a) * ((k % 4) - lo) / (hi - lo))
+    return vs, out["u"], out["d"]
 
 
 def run_hold(pool, corner):
@@ -202,68 +217,64 @@ let rpre = 0.1/(ip[0] - ip[1])
 # ---------------------------------------------------------------- filter
 
 def run_filter(pool, corner):
+    """R, C1, C2 of the filter from its impedance at 1 and 30 MHz (vctrl biased at vdd/2), and R with
+    fast = 1 (R || RF through the transmission gate) from a second pair: (r, c1, c2, r_fast)."""
     put = lambda key, vec: rtsim.put("fit_lpf", key, vec)   # noqa: E731
+    vdd = corner.vdd
     body = f"""
 iac 0 vctrl dc 0 ac 1
-rdc vctrl 0 1e12
-xlpf vctrl 0 lpf
+rdc vctrl vmid 1e12
+vmid vmid 0 dc {vdd/2:.5f}
+vdd vdd 0 dc {vdd}
+vfast fast 0 dc 0
+xlpf vctrl fast vdd 0 lpf
 .control
+"""
+    for tag, fast in (("", 0), ("f", vdd)):
+        body += f"""alter vfast dc = {fast}
 ac lin 1 1e6 1e6
 let zr1 = real(v(vctrl))
 let zi1 = imag(v(vctrl))
-{put("zr1", "$&zr1")}
-{put("zi1", "$&zi1")}
+{put("zr1" + tag, "$&zr1")}
+{put("zi1" + tag, "$&zi1")}
+destroy all
 ac lin 1 30e6 30e6
 let zr2 = real(v(vctrl))
 let zi2 = imag(v(vctrl))
-{put("zr2", "$&zr2")}
-{put("zi2", "$&zi2")}
-.endc
+{put("zr2" + tag, "$&zr2")}
+{put("zi2" + tag, "$&zi2")}
+destroy all
 """
+    body += ".endc\n"
     _, d = pool.run("fit_lpf", body, ())
-    r = rtsim.scalars(d, "fit_lpf", ("zr1", "zi1", "zr2", "zi2"))
-    y1 = 1 / complex(r["zr1"], r["zi1"])
-    y2 = 1 / complex(r["zr2"], r["zi2"])
+    r = rtsim.scalars(d, "fit_lpf", ("zr1", "zi1", "zr2", "zi2", "zr1f", "zi1f", "zr2f", "zi2f"))
     w1, w2 = 2 * math.pi * 1e6, 2 * math.pi * 30e6
 
-    def rdiff(c2):
-        return (1 / (y1 - 1j * w1 * c2)).real - (1 / (y2 - 1j * w2 * c2)).real
+    def solve(tag):
+        y1 = 1 / complex(r["zr1" + tag], r["zi1" + tag])
+        y2 = 1 / complex(r["zr2" + tag], r["zi2" + tag])
 
-    lo, hi = 0.0, 0.999 * y2.imag / w2          # C2 lies below the 30 MHz susceptance's capacitance
-    flo = rdiff(lo)
-    for _ in range(80):
-        mid = (lo + hi) / 2
-        if (rdiff(mid) > 0) == (flo > 0):
-            lo = mid
-        else:
-            hi = mid
-    c2 = (lo + hi) / 2
-    z1 = 1 / (y1 - 1j * w1 * c2)
-    r_ = z1.real
-    c1 = -1 / (w1 * z1.imag)
-    return r_, c1, c2
+        def rdiff(c2):
+            return (1 / (y1 - 1j * w1 * c2)).real - (1 / (y2 - 1j * w2 * c2)).real
+
+        lo, hi = 0.0, 0.999 * y2.imag / w2          # C2 lies below the 30 MHz susceptance's capacitance
+        flo = rdiff(lo)
+        for _ in range(80):
+            mid = (lo + hi) / 2
+            if (rdiff(mid) > 0) == (flo > 0):
+                lo = mid
+            else:
+                hi = mid
+        c2 = (lo + hi) / 2
+        z1 = 1 / (y1 - 1j * w1 * c2)
+        return z1.real, -1 / (w1 * z1.imag), c2
+
+    r_, c1, c2 = solve("")
+    r_fast, _, _ = solve("f")
+    return r_, c1, c2, r_fast
 
 
 # ---------------------------------------------------------------- ILFD
-
-def ilfd_deck(vdd, code, inj):
-    return f"""
-vdd vdd 0 dc {vdd}
-ven en 0 dc {vdd}
-{blocks.bitsrc('t', blocks.TRIM, code, vdd)}
-xbias en vbn vb ibias vdd 0 bias
-vibias ibias nib 0
-rib nib 0 1k
-{inj}
-xilfd op on inj vb trim3 trim2 trim1 trim0 en vdd 0 ilfd
-* The clock inputs of the first CML divider and of the release flip-flop (about 66 fF a side at 4.25 GHz).
-cl1 op 0 {CLOAD_ILFD}
-cl2 on 0 {CLOAD_ILFD}
-bd d 0 v=v(op)-v(on)
-.ic v(op)={vdd/2 + 0.05} v(on)={vdd/2 - 0.05}
-.options method=trap
-"""
-
 
 def ilfd_measure(name, tag, tstop, r1, r2):
     """Mean output frequency over rising crossings r1..r2 of op - on: row `ri TAG f` of run NAME."""
@@ -276,30 +287,65 @@ destroy all
 """
 
 
-def run_ilfd_free(pool, corner, codes):
+T_FREE      = 8e-9      # free-running run of one trim code in the one deck; its frequency over the second
+                        # half (the ilfd bench's runs of their own are 12 ns long: the check below holds
+                        # the shorter run to them)
+FREE_CHECK  = (8, 15)   # codes run again on their own, as the ilfd bench runs them
+FREE_TOL    = 0.005     # the one-deck table against those runs
+
+
+def run_ilfd_free(pool, corner, check=True):
+    """Free-running frequency of every trim code, all in one deck (Radtank design review, T7): the ILFD
+    with its real loads (the first CML divider and the release's clock pairs), vb and vbn at the bias
+    cell's operating point, the tank started at its own DC (vdd, as the ilfd bench starts it), and each
+    code counted over the second half of a 12 ns run, after its start-up. Codes 8 and 15 are run again
+    each in a run of its own, the ilfd bench's measurement (benches.ilfd.Divider.free); the table fails
+    where one differs by over 0.5 %. The loop benches' shorter fit (check False) leaves those two runs to
+    the model bench's fit at the same corner. Returns {code: f}, {code: relative difference}, the bias."""
+    from benches import ilfd as bi
     vdd = corner.vdd
-    name = f"fit_ilfd_free{codes[0]:02d}"
-    body = ilfd_deck(vdd, codes[0], f"vinj inj 0 dc {vdd/2}") + ".control\n"
-    for c in codes:
-        body += blocks.alter_bits("t", blocks.TRIM, c, vdd) + ilfd_measure(name, c, 6.5e-9, 8, 20)
+    bias = bi.bias_point(pool, corner)
+    name = "fit_ilfd_free"
+    deck = bi.ilfd_deck(corner, 0, bias, f"vth inj 0 dc {vdd/2}\n", T_FREE, name)
+    net = deck[:deck.index(".control")]
+    body = net + ".control\nset wr_singlescale\n"
+    for c in range(16):
+        body += (blocks.alter_bits("t", blocks.TRIM, c, vdd)
+                 + f"tran 2.5p {T_FREE} 0 2.5p\nwrdata {name}_{c:02d}.txt v(op)-v(on)\ndestroy all\n")
     body += ".endc\n"
-    _, d = pool.run(name, body, ("coils", "ilfd"))
-    out = {int(c): f for c, f in rtsim.values(d, name, {"ri": 2})["ri"]}
-    if sorted(out) != sorted(codes) or any(not f > 1e9 for f in out.values()):
-        raise rtsim.SimError(f"{name}: a trim code did not oscillate free-running")
-    return out
+    dv = bi.Divider(pool, corner, bias, None, None)
+    jobs = [lambda: pool.run(name, body, bi.LEVELS)] + [lambda c=c: dv.free(c) for c in (FREE_CHECK if check else ())]
+    res = pool.map(lambda j: j(), jobs)
+    _, d = res[0]
+    out = {}
+    for c in range(16):
+        tc = bi.crossings(d, f"{name}_{c:02d}")
+        tc = tc[tc > T_FREE / 2]
+        if len(tc) < 12:
+            raise rtsim.SimError(f"{name}: trim {c} does not oscillate free-running")
+        out[c] = (len(tc) - 1) / (tc[-1] - tc[0])
+    diff = {c: out[c] / r["f"] - 1 for c, r in zip(FREE_CHECK, res[1:])}
+    bad = {c: x for c, x in diff.items() if abs(x) > FREE_TOL}
+    if bad:
+        raise rtsim.SimError(f"{name}: the one-deck table differs from runs of their own by "
+                             + ", ".join(f"code {c} {x*100:+.3f} %" for c, x in bad.items())
+                             + f" (over {FREE_TOL*100:g} %)")
+    return out, diff, bias
 
 
-def run_ilfd_pull(pool, corner, code, ffree, amp):
-    """Mean output frequency with the input PULL below and above 2 ffree."""
+def run_ilfd_pull(pool, corner, code, ffree, amp, bias):
+    """Mean output frequency with the input PULL below and above 2 ffree, in the free-running table's
+    deck (real loads, bias cell's vb and vbn, the tank started at its DC)."""
+    from benches import ilfd as bi
     vdd = corner.vdd
     out = {}
     for s in (-1, +1):
         fin = 2 * ffree * (1 + s * PULL)
         name = f"fit_ilfd_pull{code:02d}{'u' if s > 0 else 'd'}"
-        body = ilfd_deck(vdd, code, f"vinj inj 0 sin({vdd/2} {amp:.4f} {fin:.6e})")
+        deck = bi.ilfd_deck(corner, code, bias, f"vinj inj 0 sin({vdd/2} {amp:.4f} {fin:.6e})\n", 14e-9, name)
+        body = deck[:deck.index(".control")] + "bd d 0 v=v(op)-v(on)\n"
         body += ".control\n" + ilfd_measure(name, s, 14e-9, 10, 38) + ".endc\n"
-        _, d = pool.run(name, body, ("coils", "ilfd"))
+        _, d = pool.run(name, body, bi.LEVELS)
         rows = rtsim.values(d, name, {"ri": 2})["ri"]
         if [int(tag) for tag, _ in rows] != [s]:
             raise rtsim.SimError(f"{name}: no output frequency")
@@ -340,9 +386,10 @@ vrst rstb 0 pwl(0 0 0.3n 0 0.35n {vdd})
 xpfd ref fb rstb up upb dn dnb vdd 0 pfd
 ven en 0 dc {vdd}
 vpre pre 0 dc 0
+vfast fast 0 dc 0
 {blocks.bitsrc('c', blocks.ICP, 0, vdd)}
 vvc vctrl 0 dc {vdd/2}
-xcp up upb dn dnb en pre icp1 icp0 vctrl ibias vdd 0 cp
+xcp up upb dn dnb en pre icp1 icp0 fast vctrl ibias vdd 0 cp
 .options method=trap
 .control
 """
@@ -450,7 +497,7 @@ def fit_corner(pool, corner, parts="all"):
         more = [(band, v) for v in vs if (band, v) not in res["osc"]]
         res["osc"].update(blocks.osc_sweep(pool, corner, more, group=(len(more) + 1) // 2))
         full = (band,)
-    small = ["free_a", "free_b", "cp", "hold", "lpf", "pfd"]
+    small = ["free", "cp", "hold", "lpf", "pfd"]
 
     def one(name):
         if name == "cp":
@@ -461,10 +508,8 @@ def fit_corner(pool, corner, parts="all"):
             return run_filter(pool, corner)
         if name == "pfd":
             return run_pfd(pool, corner)
-        if name == "free_a":
-            return run_ilfd_free(pool, corner, list(range(0, 8)))
-        if name == "free_b":
-            return run_ilfd_free(pool, corner, list(range(8, 16)))
+        if name == "free":
+            return run_ilfd_free(pool, corner, check=parts == "all")
     for name, r in zip(small, pool.map(one, small)):
         res[name] = r
 
@@ -480,25 +525,29 @@ def fit_corner(pool, corner, parts="all"):
     notes["tp_swing_min_v"] = amp
 
     vs, iu, idd = res["cp"]
-    iup = [list(pchip(vs, iu[c], g)) for c in range(4)]
-    idn = [list(pchip(vs, idd[c], g)) for c in range(4)]
+    iup = [list(pchip(vs, iu[c], g)) for c in range(8)]
+    idn = [list(pchip(vs, idd[c], g)) for c in range(8)]
     mid = len(vs) // 2
-    notes["pump"] = "DC, vbp from the hold state: " + ", ".join(
-        f"code {c} up {iu[c][mid]*1e6:.1f} / down {idd[c][mid]*1e6:.1f} uA" for c in range(4)) + " at vdd/2"
+    notes["pump"] = f"DC, vbp from the hold state, codes {PUMP_RUN} run, the others linear between: " + ", ".join(
+        f"code {c % 4}{' fast' if c >= 4 else ''} up {iu[c][mid]*1e6:.1f} / down {idd[c][mid]*1e6:.1f} uA"
+        for c in range(8)) + " at vdd/2"
     leak, r_pre = res["hold"]
-    r, c1, c2 = res["lpf"]
+    r, c1, c2, r_fast = res["lpf"]
     t_reset, w = res["pfd"]
     notes["pfd"] = (f"reset pulse {w['w_reset'][0]*1e12:.1f} ps (code 01), {w['w_reset'][1]*1e12:.1f} ps (code 11); "
                     "q_reset by code " + ", ".join(f"{q*1e15:.2f}" for q in w["q_reset"]) + " fC (00, 10 linear)")
-    free = {**res["free_a"], **res["free_b"]}
+    free, free_diff, bias = res["free"]
     ilfd_free = [free[c] for c in range(16)]
+    notes["ilfd_free"] = ("one deck, every code counted over the second half of an 8 ns run from the tank's "
+                          "DC, real loads; against 12 ns runs of their own: " + (", ".join(
+                              f"code {c} {x*100:+.3f} %" for c, x in free_diff.items()) or "not run (parts=loop)"))
 
     if parts == "all":
         codes = EDGE_CODES
     else:
         # the loop's code alone: the one whose twice free-running frequency is nearest 32 x 242.1875 MHz
         codes = (min(range(16), key=lambda c: abs(2 * ilfd_free[c] - 32 * FREF_MID)),)
-    pull = pool.map(lambda c: (c, run_ilfd_pull(pool, corner, c, ilfd_free[c], amp)), codes)
+    pull = pool.map(lambda c: (c, run_ilfd_pull(pool, corner, c, ilfd_free[c], amp, bias)), codes)
     frac_lo, frac_hi = [], []
     for c, pr in pull:
         lo, hi = adler_edges(pr)
@@ -533,12 +582,16 @@ def fit_corner(pool, corner, parts="all"):
     notes["fit_cpu_s"] = round((c1_.children_user - c0.children_user) + (c1_.children_system - c0.children_system), 1)
     notes["fit_wall_s"] = round(time.time() - t0, 1)
     p = Params(corner=corner.name, vdd=vdd, vgrid=list(g), fvco=[list(map(float, f)) for f in fvco],
-               iup=[list(map(float, x)) for x in iup], idn=[list(map(float, x)) for x in idn],
-               r=r, c1=c1, c2=c2, ilfd_free=ilfd_free, lock_lo=lock_lo, lock_hi=lock_hi,
+               iup=[list(map(float, x)) for x in iup[:4]], idn=[list(map(float, x)) for x in idn[:4]],
+               iup_fast=[list(map(float, x)) for x in iup[4:]], idn_fast=[list(map(float, x)) for x in idn[4:]],
+               r=r, c1=c1, c2=c2, r_fast=r_fast, ilfd_free=ilfd_free, lock_lo=lock_lo, lock_hi=lock_hi,
                t_reset=t_reset, t_latency=t_latency, t_startup=t_startup, leak=leak, r_pre=r_pre,
                q_reset=w["q_reset"],
                notes=notes)
-    p.pump_code = gain.codes_for(p)
+    # the rows run at the pump codes the controller sets at reset (its generated table), not at codes
+    # chosen again from this fit (Radtank design review, T24)
+    p.pump_code = gain.rtl_pump_codes()
+    p.notes["pump_code_from"] = "rtl/seed_table.svh (SEED_PUMP_RESET), the controller's reset table"
     return p
 
 

@@ -45,6 +45,8 @@ Vdd vdd 0 {vdd}
 * the logic's outputs: cp_en and pfd_rstb already low; bias_en falls at tseq; vco_en low
 Vcp cp_en 0 0
 Vpre pre 0 0
+* fast relock off in standby (the logic holds fast low outside a restart)
+Vfast fast 0 0
 Vbias bias_en 0 PWL(0 {vdd*bon} {tseq} {vdd*bon} {tseq+50p} 0)
 Vvco vco_en 0 0
 Vi1 icp1 0 0
@@ -60,8 +62,8 @@ Vb1 band1 0 0
 Vb0 band0 0 0
 
 Xbias bias_en vbn vb ibias vdd 0 bias
-Xcp up upb dn dnb cp_en pre icp1 icp0 vctrl ibias vdd 0 cp
-Xlpf vctrl 0 lpf
+Xcp up upb dn dnb cp_en pre icp1 icp0 fast vctrl ibias vdd 0 cp
+Xlpf vctrl fast vdd 0 lpf
 Xvwin vctrl bias_en vlo vhi vdd 0 vwin
 Clo vlo 0 5f
 Chi vhi 0 5f
@@ -75,7 +77,7 @@ Sh vh vctrl swc 0 swhold
 .model swhold sw vt=0.5 vh=0 ron=1m roff=1e15
 
 * C1 + C2 of the filter: a second instance, driven by 1 A ac
-Xlpfc cm 0 lpf
+Xlpfc cm fast vdd 0 lpf
 Iac 0 cm dc 0 ac 1
 Rac cm 0 1e12
 

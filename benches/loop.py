@@ -1,8 +1,9 @@
 # =====================================================================================================
 # loop.py: loop benches: model, two-run form, whole loop
 # =====================================================================================================
-# Usage: python3 -m benches.loop MODE   (MODE: model | loop | full | wpol | review-o5 | review-l5; the
-# last three by hand, outside CI: a design check and the design review's DR-O5 and DR-L5 runs)
+# Usage: python3 -m benches.loop MODE   (MODE: model | loop | full | wpol | review-o5 | review-l5 | switch |
+# full-long; the last five by hand, outside CI: a design check, the design review's DR-O5 and DR-L5 runs,
+# the fast relock's switch on the settling run, and loop_full to 1 us)
 import os
 import sys
 import time
@@ -34,6 +35,10 @@ T_FULL      = 0.22e-6      # loop_full after the first fb edge: the typical loop
                            # (137-220 ns) are settled with half again to spare; cut from 0.26 us when
                            # the release (wrel) lengthened every transistor run by about 3.4 ns and
                            # added a second pass A a corner (Radtank CI times)
+T_SWITCH    = 1.0e-6       # the switch run (by hand): run 1 to 1 us, through the fast relock's end (0.62 us)
+T_FULL_LONG = 1.0e-6       # full-long (by hand): loop_full to 1 us, against which the CI run's fitted
+                           # tail is recorded (Radtank design review, T11)
+SWITCH_SPAN = 40           # the switch's phase step: the largest move of the error over this many edges
 WAKE_CODE0  = 8            # the wake code register's reset value, where the calibration starts
 WAKE_CODES  = 16           # codes 0..15; a calibration that would leave them, or take 16 steps, keeps 8
 LEVELS_ALL  = ("coils", "vco", "ilfd", "cml_div2", "divider", "radtank")
@@ -92,17 +97,51 @@ def ref_pwl(starts, vdd, tr=50e-12):
     return "vref refs 0 pwl(" + " ".join(f"{t:.6e} {x:.4g}" for t, x in pts) + ")"
 
 
-def controls(vdd, code, t_pfd, pump=True):
+def fast_len_clk():
+    """The controller's fast relock length at reset, clk cycles (FAST_LEN_RESET of the generated table)."""
+    from model import gain
+    return gain.rtl_reset("FAST_LEN_RESET")
+
+
+def fast_hold_clk():
+    """The pump's hold at the fast relock's end, clk cycles (FAST_HOLD of the generated table)."""
+    from model import gain
+    return gain.rtl_reset("FAST_HOLD")
+
+
+def fast_source(vdd, t_on, t_off):
+    """The fast relock input as the controller drives it at a restart: raised before the pump's enable
+    (the controller raises it in the release's hold of the chain; here from the deck's start) and low
+    from t_off, FASTLEN clk after the pump's enable t_on; dc 0 when t_on is None (the loop in lock)."""
+    if t_on is None:
+        return "vfast fast 0 dc 0"
+    return f"vfast fast 0 pwl(0 {vdd} {t_off:.6e} {vdd} {t_off + 20e-12:.6e} 0)"
+
+
+def controls(vdd, code, t_pfd, pump=True, restart=False):
     """Pump code, preset off, enables; PFD reset and pump enable released at t_pfd (never if None); with
-    pump False the pump stays off (cp_en = 0) while the PFD compares, as in a wake trial."""
+    pump False the pump stays off (cp_en = 0) while the PFD compares, as in a wake trial. With restart,
+    the pump's enable starts the fast relock setting for the controller's FASTLEN, as at every restart of
+    the closed loop (Radtank architecture, section Logic); otherwise fast stays low."""
     hold = "dc 0" if t_pfd is None else f"pwl(0 0 {t_pfd:.6e} 0 {t_pfd + 20e-12:.6e} {vdd})"
+    cp = hold
+    if restart and t_pfd is not None:
+        t_off = t_pfd + 2 * fast_len_clk() * TREF
+        t_on = t_off + 2 * fast_hold_clk() * TREF
+        fsrc = fast_source(vdd, t_pfd, t_off)
+        # cp_en low over the fast setting's end (the controller's FAST_HOLD), then up again
+        cp = (f"pwl(0 0 {t_pfd:.6e} 0 {t_pfd + 20e-12:.6e} {vdd} {t_off:.6e} {vdd} {t_off + 20e-12:.6e} 0 "
+              f"{t_on:.6e} 0 {t_on + 20e-12:.6e} {vdd})")
+    else:
+        fsrc = fast_source(vdd, None, None)
     return f"""{blocks.bitsrc('c', blocks.ICP, code, vdd)}
 vpre pre 0 dc 0
+{fsrc}
 vbias_en bias_en 0 dc {vdd}
 vvco_en vco_en 0 dc {vdd}
 vdiv_en div_en 0 dc {vdd}
 vpfd_rstb pfd_rstb 0 {hold}
-vcp_en cp_en 0 {hold if pump else "dc 0"}"""
+vcp_en cp_en 0 {cp if pump else "dc 0"}"""
 
 
 def ic_line(prefix, v0, lpf_nodes):
@@ -123,14 +162,14 @@ def settle_deck(corner, p, ps, t_first, t_stop, raw, delay):
 vdd vdd 0 dc {vdd}
 {ref_pwl(starts, vdd)}
 rref refs ref 50
-{controls(vdd, ps['code'], t_first - 1e-9)}
+{controls(vdd, ps['code'], t_first - 1e-9, restart=True)}
 * Transistor blocks: reference receiver (with the ref/2 divider it drives), PFD, pump, filter,
 * window comparators, bias.
 xrefbuf ref refb vdd 0 refbuf
 xclk refb vdd clk clkb vdd 0 tspc_div2
 xpfd refb fb pfd_rstb up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb cp_en pre icp1 icp0 vctrl ibias vdd 0 cp
-xlpf vctrl 0 lpf
+xcp up upb dn dnb cp_en pre icp1 icp0 fast vctrl ibias vdd 0 cp
+xlpf vctrl fast vdd 0 lpf
 xvwin vctrl bias_en vlo vhi vdd 0 vwin
 xbias bias_en vbn vb ibias vdd 0 bias
 * Fitted oscillator, band {ps['band']}: f(vctrl) - 32*fref in MHz over 0..vdd, and the divider chain
@@ -138,7 +177,11 @@ xbias bias_en vbn vb ibias vdd 0 bias
 btune fdev 0 v=pwl(v(vctrl), {table})
 xosc fdev fb 0 b_oscdiv fref={FREF} n={N} trel={t_rel:.6e} tlat={p.t_latency:.6e} vh={vdd}
 {ic_line('', ps['vctrl0'], ps['lpf_nodes'])} v(xosc.dev)=0
-.options method=trap klu
+* The default sparse solver: with the preset .ic, KLU finds no operating point on this deck since the
+* pump's reference amplifier (MRA-MRT) is in it (gmin and source stepping fail at tt); the sparse
+* solver takes 81 CPU-s for the 0.5 us run at tt, as KLU did before (Radtank design notes, "Loop
+* integration", the design failures met)
+.options method=trap
 .tran 5p {t_stop:.6e} 0 20p
 .control
 run
@@ -148,7 +191,7 @@ write {raw} v(refb) v(fb) v(vctrl)
 
 
 def whole_deck(corner, ps, starts, t_pfd, t_stop, raw, vectors, code=WAKE_CODE0, wpol=0, pump=True,
-               ctl=None, extra=""):
+               ctl=None, extra="", restart=False):
     """The whole transistor deck: spice/radtank.spice from the presets, div_rstb raised at T_REQ, the
     chain's wake code `code` and polarity `wpol` (0, 1, or "switch": raised at T_WPOL, after the ILFD
     has locked, as the logic sets it between two trials while the oscillator runs). `ctl`, when given,
@@ -157,7 +200,7 @@ def whole_deck(corner, ps, starts, t_pfd, t_stop, raw, vectors, code=WAKE_CODE0,
             else f"dc {corner.vdd if wpol else 0}")
     vdd = corner.vdd
     if ctl is None:
-        ctl = (controls(vdd, ps['code'], t_pfd, pump) + "\n"
+        ctl = (controls(vdd, ps['code'], t_pfd, pump, restart) + "\n"
                + f"vdiv_rstb div_rstb 0 pwl(0 0 {T_REQ:.6e} 0 {T_REQ + 20e-12:.6e} {vdd})")
     return f"""
 vdd vdd 0 dc {vdd}
@@ -169,7 +212,7 @@ rref refs ref 50
 vwpol wpol 0 {wsrc}
 {ctl}
 x1 ref outp outn clk fb2 vlo vhi band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
-+ icp1 icp0 cp_en pre pfd_rstb bias_en vco_en div_en div_rstb wk3 wk2 wk1 wk0 wpol wlate vdd 0 radtank
++ icp1 icp0 fast cp_en pre pfd_rstb bias_en vco_en div_en div_rstb wk3 wk2 wk1 wk0 wpol wlate vdd 0 radtank
 * The logic's input pin on wlate
 cwl wlate 0 5f
 * The serializer's clock input: 40 fF and 20 fF of wire a side.
@@ -210,11 +253,12 @@ def ref_starts(t_align, step_from, t_stop, step=0.0):
 
 
 def lpf_internal_nodes(cells):
-    """Internal nets of the lpf leaf (the nodes between R and C1), for the preset .ic."""
+    """Internal nets of the lpf leaf's resistors and capacitors (R to C1, RF to its switch), for the preset
+    .ic; the fast switch's gate nets are left to their drivers."""
     lines = cells.splitlines()
     start = next(i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt lpf "))
     ports = set(lines[start].split()[2:])
-    nodes = set()
+    nodes, gates = set(), set()
     for ln in lines[start + 1:]:
         if ln.lower().startswith(".ends"):
             break
@@ -222,9 +266,12 @@ def lpf_internal_nodes(cells):
         if not w or w[0][0] in "*+.":
             continue
         if w[0][0].lower() == "x":
-            nets = [x for x in w[1:] if "=" not in x][:-1]
-            nodes.update(n for n in nets if n not in ports and not n.endswith("!"))
-    return sorted(nodes)
+            nets = [x for x in w[1:] if "=" not in x]
+            if nets[-1].lower().startswith("sg13_"):
+                gates.add(nets[1])
+            elif nets[-1].lower() in ("rppd", "cap_cmim", "cparasitic"):
+                nodes.update(n for n in nets[:-1] if n not in ports and not n.endswith("!") and n != "vss")
+    return sorted(nodes - gates)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -342,12 +389,12 @@ def wpol_check(pool, corner, ps):
     return figs
 
 
-def run1(pool, corner, p, ps, t_first, delay):
+def run1(pool, corner, p, ps, t_first, delay, t_run=T_SETTLE1, name="run1"):
     """The settling run; returns its edges, errors, vctrl trace and figures."""
-    t_stop = t_first + T_SETTLE1
-    raw = "run1.raw"
-    _, d = pool.run("run1", BEHAV + settle_deck(corner, p, ps, t_first, t_stop, raw, delay),
-                    ("coils",), minutes=30)
+    t_stop = t_first + t_run
+    raw = f"{name}.raw"
+    _, d = pool.run(name, BEHAV + settle_deck(corner, p, ps, t_first, t_stop, raw, delay),
+                    ("coils",), minutes=30 if t_run <= T_SETTLE1 else 90)
     v = phase.read_raw(d / raw)
     t = v["time"]
     tf, err = phase.phase_errors(t, v["refb"], v["fb"], corner.vdd / 2, after=t_first - 1e-9)
@@ -356,9 +403,45 @@ def run1(pool, corner, p, ps, t_first, delay):
     figs["vctrl_min_v"] = float(v["vctrl"][sel].min())
     figs["vctrl_max_v"] = float(v["vctrl"][sel].max())
     vc0 = float(np.interp(tf[0], t, v["vctrl"]))
-    write_csv(corner.dir / "run1_phase.csv", tf, err, np.interp(tf, t, v["vctrl"]))
-    write_trace(corner.dir / "run1_vctrl.csv", t, v["vctrl"])
-    return dict(tf=tf, err=err, vc0=vc0, figs=figs, dir=corner.dir, name="run1")
+    write_csv(corner.dir / f"{name}_phase.csv", tf, err, np.interp(tf, t, v["vctrl"]))
+    write_trace(corner.dir / f"{name}_vctrl.csv", t, v["vctrl"])
+    # the deck's fast input: from the pump's enable (1 ns before the first fb edge) for FASTLEN clk
+    return dict(tf=tf, err=err, vc0=vc0, figs=figs, dir=corner.dir, name=name, t_first=t_first,
+                fast_until=-1e-9 + 2 * fast_len_clk() * TREF)
+
+
+def switch_step(tf, err, t_sw):
+    """The fast relock's switch in a run: the error at the switch, and the phase step it makes (the largest
+    move of the error from its value at the switch over the SWITCH_SPAN edges after it), in s."""
+    tf, err = np.asarray(tf, float), np.asarray(err, float)
+    k = int(np.searchsorted(tf, t_sw))
+    if k == 0 or k + SWITCH_SPAN > len(tf):
+        raise ValueError(f"the switch at {t_sw*1e9:.1f} ns is not inside the run's edges")
+    e_sw = float(np.interp(t_sw, tf, err))
+    return e_sw, float(np.max(np.abs(err[k:k + SWITCH_SPAN] - e_sw)))
+
+
+def switch_run(pool, corner, p, ps):
+    """By hand at tt (Radtank design notes, "The loop at 3 MHz, and the fast relock"): the settling run to
+    T_SWITCH, the fast relock setting from the pump's enable for FASTLEN clk as at a restart, then the
+    3 MHz setting; the phase step at the switch against the model's over the same run."""
+    from model import loop as mloop
+    t_first, delay, code, wfigs = wake(pool, corner, ps, "sw", both=False)
+    r = run1(pool, corner, p, ps, t_first, delay, t_run=T_SWITCH, name="switch")
+    figs = dict(r["figs"])
+    figs.update(model_error(p, ps, r))
+    tf, err = r["tf"], r["err"]
+    t_sw = r["t_first"] + r["fast_until"]                     # the switch, in the run's time
+    e_run, s_run = switch_step(tf, err, t_sw)
+    tm, em, _ = mloop.settle(p, ps["band"], ps["trim"], ps["code"], FREF, float(err[0]), r["vc0"],
+                             float(tf[-1] - tf[0] + 0.5 * TREF),
+                             fast_until=float(r["fast_until"] - (tf[0] - r["t_first"])),
+                             fast_hold_clk=fast_hold_clk())
+    e_mod, s_mod = switch_step(np.asarray(tm) + tf[0], em, t_sw)
+    figs.update(switch_at_ns=(t_sw - tf[0]) * 1e9, switch_err_run_ps=e_run * 1e12, switch_err_model_ps=e_mod * 1e12,
+                switch_step_run_ps=s_run * 1e12, switch_step_model_ps=s_mod * 1e12,
+                switch_step_ratio=s_run / s_mod if s_mod > 0 else float("inf"))
+    return figs
 
 
 def run2(pool, corner, ps, t_first, delay, code=WAKE_CODE0):
@@ -402,16 +485,16 @@ def run2(pool, corner, ps, t_first, delay, code=WAKE_CODE0):
     return figs
 
 
-def full(pool, corner, p, ps):
+def full(pool, corner, p, ps, t_run=T_FULL):
     """The whole transistor settle from the presets, the first fb edge PHI_SETTLE from the reference."""
     vdd = corner.vdd
     t_first, delay, code, wfigs = wake(pool, corner, ps, "full", both=False)
-    t_stop = t_first + T_FULL
+    t_stop = t_first + t_run
     starts = release_starts(t_first - PHI_SETTLE - delay - 25e-12, 10**6, t_stop)
     vec = ["v(x1.refb)", "v(x1.fb)", "v(x1.vctrl)", "i(vdd)"]
     raw = "loop.raw"
-    _, d = pool.run("loop_full", whole_deck(corner, ps, starts, T_REQ - 1e-9, t_stop, raw, vec, code=code),
-                    LEVELS_ALL, minutes=85)
+    _, d = pool.run("loop_full", whole_deck(corner, ps, starts, T_REQ - 1e-9, t_stop, raw, vec, code=code,
+                                            restart=True), LEVELS_ALL, minutes=85 if t_run <= T_FULL else 600)
     v = phase.read_raw(d / raw)
     t = v["time"]
     tf, err = phase.phase_errors(t, v["x1.refb"], v["x1.fb"], vdd / 2, after=t_first - 1e-9)
@@ -430,7 +513,8 @@ def full(pool, corner, p, ps):
     write_trace(corner.dir / "full_vctrl.csv", t, v["x1.vctrl"])
     print(f"loop_full: first fb edge {t_first*1e9:.4f} ns, refbuf delay {delay*1e12:.1f} ps, "
           f"aimed {PHI_SETTLE*1e12:.0f} ps, measured {err[0]*1e12:.1f} ps", file=sys.stderr)
-    return dict(tf=tf, err=err, vc0=vc0, figs=figs, dir=corner.dir, name="full", latency=t_first - T_REQ)
+    return dict(tf=tf, err=err, vc0=vc0, figs=figs, dir=corner.dir, name="full", latency=t_first - T_REQ,
+                t_first=t_first, fast_until=(T_REQ - 1e-9) + 2 * fast_len_clk() * TREF - t_first)
 
 
 def ripple_spur(p, band, t, vc, ta, tb):
@@ -446,11 +530,16 @@ def ripple_spur(p, band, t, vc, ta, tb):
 
 
 def model_error(p, ps, run):
-    """max |phi_run - phi_model| / |phi0| x 100 over the run's whole response, edge by edge."""
+    """max |phi_run - phi_model| / |phi0| x 100 over the run's whole response, edge by edge; the model
+    in the fast relock setting over the same time as the run (run["fast_until"]: its end after the
+    first fb edge, or None for a run in the 3 MHz setting throughout)."""
     from model import loop as mloop
     tf, err = run["tf"], run["err"]
+    fu = run.get("fast_until")
     tm, em, vm, (vlo, vhi) = mloop.settle(p, ps["band"], ps["trim"], ps["code"], FREF, float(err[0]), run["vc0"],
-                                          float(tf[-1] - tf[0] + 0.5 * TREF), extremes=True)
+                                          float(tf[-1] - tf[0] + 0.5 * TREF), extremes=True,
+                                          fast_until=None if fu is None else float(fu - (tf[0] - run["t_first"])),
+                                          fast_hold_clk=fast_hold_clk())
     em = np.asarray(em, float)
     n = min(len(em), len(err))
     if n < len(err) - 1:
@@ -493,11 +582,8 @@ T_REDIST    = 50e-9        # review-l5: R*C2 is about 9 ns; vctrl is read 5 of t
 
 def wake_wait_clk():
     """The controller's wake wait at reset, in clk cycles (WAKE_WAIT_RESET of the generated seed table)."""
-    text = (rtsim.ROOT / "rtl" / "seed_table.svh").read_text()
-    for ln in text.splitlines():
-        if "WAKE_WAIT_RESET" in ln and "=" in ln:
-            return int(ln.split("=")[1].split("'d")[1].strip(" ;"))
-    raise ValueError("rtl/seed_table.svh: no WAKE_WAIT_RESET")
+    from model import gain
+    return gain.rtl_reset("WAKE_WAIT_RESET")
 
 
 def ilfd_kick(sign):
@@ -607,6 +693,7 @@ def l5_controls(vdd, code, r_a, r_w, wait):
     rst = pwl([(0, 0)] + edge(T_REQ, 0, vdd) + edge(t_off2, vdd, 0) + edge(t_rel, 0, vdd))
     return f"""{blocks.bitsrc('c', blocks.ICP, code, vdd)}
 vpre pre 0 dc 0
+vfast fast 0 dc 0
 vbias_en bias_en 0 {ena}
 vvco_en vco_en 0 {ena}
 vdiv_en div_en 0 {ena}
@@ -722,14 +809,15 @@ def priority():
 
 def main(mode):
     review = mode in ("review-o5", "review-l5")
-    if mode not in ("model", "loop", "full", "wpol") and not review:
-        raise SystemExit(f"usage: python3 -m benches.loop model|loop|full|wpol|review-o5|review-l5 (not {mode!r})")
+    if mode not in ("model", "loop", "full", "wpol", "switch", "full-long") and not review:
+        raise SystemExit("usage: python3 -m benches.loop model|loop|full|wpol|review-o5|review-l5|switch|full-long "
+                         f"(not {mode!r})")
     started = time.time()
-    if mode == "full":
+    if mode in ("full", "full-long"):
         priority()
     corner = rtsim.Corner()
-    if review and not corner.by_signoff:
-        # a folder of its own, so that the two review runs can run side by side
+    if (review or mode in ("switch", "full-long")) and not corner.by_signoff:
+        # a folder of its own, so that the by-hand runs can run side by side
         corner.dir = corner.dir / mode
         corner.dir.mkdir(parents=True, exist_ok=True)
         (corner.dir / ".spiceinit").write_text(rtsim.SPICEINIT)
@@ -753,6 +841,8 @@ def main(mode):
         figs.update(review_o5(pool, corner, p, ps))
     elif mode == "review-l5":
         figs.update(review_l5(pool, corner, p, ps))
+    elif mode == "switch":
+        figs.update(switch_run(pool, corner, p, ps))
     elif mode == "loop":
         t_first, delay, code, wfigs = wake(pool, corner, ps, "run2")
         # The deck's div_rstb-to-first-edge time (through the release's sampling edge and one ref
@@ -765,7 +855,7 @@ def main(mode):
         figs.update(model_error(p, ps, r1))
         figs.update(f2)
     else:
-        r = full(pool, corner, p, ps)
+        r = full(pool, corner, p, ps, T_FULL_LONG if mode == "full-long" else T_FULL)
         figs.update(latency_deck_ps=r["latency"] * 1e12, latency_fit_ps=p.t_latency * 1e12)
         figs.update(r["figs"])
         figs.update(model_error(p, ps, r))
@@ -775,7 +865,9 @@ def main(mode):
     sys.stdout.write(text)
     sys.stdout.flush()
     bench = {"loop": "loop", "full": "loop_full", "wpol": "loop (wpol design check)",
-             "review-o5": "loop (DR-O5 review run)", "review-l5": "loop (DR-L5 review run)"}[mode]
+             "review-o5": "loop (DR-O5 review run)", "review-l5": "loop (DR-L5 review run)",
+             "switch": "loop (the fast relock's switch, by hand)",
+             "full-long": "loop_full to 1 us (by hand)"}[mode]
     return dict(run, name=mode, bench=bench)
 
 

@@ -21,6 +21,12 @@ def main(corner, pool, params=None):
     figs["peaking_db"] = max(r[5] for r in rows)
     figs["bandwidth_mhz_min"] = min(r[6] for r in rows) / 1e6
     figs["bandwidth_mhz_max"] = max(r[6] for r in rows) / 1e6
+    # the fast relock setting, as information: the rows judge the 3 MHz setting (Radtank architecture,
+    # "Loop"); the wide setting's peaking and bandwidth are printed
+    fast = loop_figures(p, fast=True)
+    figs["peaking_fast_db"] = max(r[5] for r in fast)
+    figs["bandwidth_fast_mhz_min"] = min(r[6] for r in fast) / 1e6
+    figs["bandwidth_fast_mhz_max"] = max(r[6] for r in fast) / 1e6
     grid = gain.FGRID
     ends = [r for r in rows if r[6] in (grid[0], grid[-1])]
     if ends:
@@ -49,6 +55,8 @@ def main(corner, pool, params=None):
         cs = f_cold.result() if f_cold is not None else None   # {"coldstart_us": worst, "cases": [...]}
     figs["relock_us"], rl = relock(p, slow, droop)
     figs["relock_us"] *= 1e6
+    figs["relock_fast_clk"] = rl["fast_clk"]
+    figs["relock_nofast_us"] = relock(p, slow, droop, fast_clk=0)[0] * 1e6   # FASTLEN = 0, as information
     figs["relock_restart_us"] = rl["restart"] * 1e6
     figs["relock_settle_us"] = rl["settle"] * 1e6
     figs["relock_droop_mv"] = rl["dv"] * 1e3
@@ -73,9 +81,12 @@ def main(corner, pool, params=None):
                          f" {'; '.join(c.get('failures', []))}\n")
     out = corner.dir / "model_tables.txt"
     with open(out, "w") as fh:
-        fh.write(f"# corner {p.corner}: band code vctrl icp_ua kvco_mhz_v peaking_db fc_mhz\n")
+        fh.write(f"# corner {p.corner}: band code vctrl icp_ua kvco_mhz_v peaking_db fc_mhz; the pump codes "
+                 f"from {p.notes.get('pump_code_from', 'the fit')}; then the fast relock setting's (fast)\n")
         for r in rows:
             fh.write(f"{r[0]:3d} {r[1]} {r[2]:.3f} {r[3]*1e6:7.1f} {r[4]/1e6:7.1f} {r[5]:6.3f} {r[6]/1e6:6.3f}\n")
+        for r in fast:
+            fh.write(f"{r[0]:3d} {r[1]} {r[2]:.3f} {r[3]*1e6:7.1f} {r[4]/1e6:7.1f} {r[5]:6.3f} {r[6]/1e6:6.3f} fast\n")
         fh.write(f"# hold deck: vlock V, droop over 100 us mV, droop nA: "
                  + "; ".join(f"{a:.3f} {d*1e3:+.3f} {i*1e9:+.3f}" for a, d, i in droop) + "\n")
         fh.write(f"# relock at band {rl['band']}, fref {rl['fref']/1e6:.4f} MHz, vctrl {rl['vctrl']:.4f} V, droop "

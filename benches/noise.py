@@ -216,10 +216,13 @@ write cp_off.raw all
 
 def lpf_noise_run(pool, corner):
     """Open-circuit noise voltage of the filter at vctrl (its resistor), single-sided V^2/Hz."""
-    body = """
+    vdd = corner.vdd
+    body = f"""
 iac 0 vctrl dc 0 ac 1
 rdc vctrl 0 1e15
-xlpf vctrl 0 lpf
+vdd vdd 0 dc {vdd}
+vfast fast 0 dc 0
+xlpf vctrl fast vdd 0 lpf
 .control
 set filetype=ascii
 noise v(vctrl) iac dec 5 1e4 1e8 1

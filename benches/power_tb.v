@@ -14,19 +14,19 @@ module power_tb;
   wire [4:0] band;
   wire [3:0] trim, wk;
   wire [1:0] icp;
-  wire       cp_en, pre, pfd_rstb, bias_en, vco_en, div_en, div_rstb, wpol, locked;
+  wire       cp_en, pre, pfd_rstb, bias_en, vco_en, div_en, div_rstb, wpol, fast, locked;
 
   radtank_ctrl dut (
     .clk(clk), .rst_n(rst_n), .stby(stby), .fb2(fb2), .vlo(vlo), .vhi(vhi), .wlate(wlate),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .band(band), .trim(trim), .icp(icp), .cp_en(cp_en), .pre(pre), .pfd_rstb(pfd_rstb),
     .bias_en(bias_en), .vco_en(vco_en), .div_en(div_en), .div_rstb(div_rstb), .wk(wk), .wpol(wpol),
-    .locked(locked)
+    .fast(fast), .locked(locked)
   );
 
   // The outputs in the order the stimulus file's checks give them (power.py, OUTPUTS).
-  wire [31:0] outs = {band, trim, icp, cp_en, pre, pfd_rstb, bias_en, vco_en, div_en, div_rstb, wk, wpol,
-                      locked, reg_rdata};
+  wire [32:0] outs = {band, trim, icp, cp_en, pre, pfd_rstb, bias_en, vco_en, div_en, div_rstb, wk, wpol,
+                      fast, locked, reg_rdata};
 
   reg [8*512-1:0] stim, vcd, name;
   reg [63:0]      t, t_from, t_to;

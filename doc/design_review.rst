@@ -235,15 +235,15 @@ built, with the issue's part that builds them.
    * - T7
      - The divider's free-running table at ss is 5 % off on codes 8–15 (two decks, the tank not settled).
      - high
-     - Not built here: the loop at its specified 3 MHz (the next issue), part 4, builds it.
-     - —
-     - not built
+     - The fit's free-running table in one deck (benches.fit.run_ilfd_free): every code with the ilfd bench's loads (the first CML divider, the release's clock pairs) and vb, vbn at the bias cell's operating point, the tank started at its DC, counted over the second half of an 8 ns run; codes 8 and 15 again in the ilfd bench's own 12 ns runs, the fit failing where one differs by over 0.5 %; the pulled runs in the same deck; the three corners refitted and the seed table generated again (trim seeds of bands 5-31 one code lower).
+     - the fit's check in every model bench (codes 8 and 15, CI-28); by hand at ss (9d5c924): codes 7 and 8 at 3.857 and 3.770 GHz (3.869 and 4.070 before), code 15 at 3.353 GHz (3.501 before; the ilfd bench's 3.343 in the review); the logic bench's cold starts at ss with the seeds as generated and 2 codes off (rows cold_start, logic_bench)
+     - met: the one-deck table within 0.01 % of the runs of their own at tt and ss (by hand); cold start 37.63 µs at ss and every logic case met in CI-28 (Radtank design notes, "The loop at 3 MHz, and the fast relock")
    * - T8
      - The bandwidth is 1.2–3.4 times the specification's 3 MHz (the pump code chosen for the least peaking).
      - high
-     - Not built here: the next issue's part 1; row bandwidth_high stands in the pending list with its figure.
-     - rows bandwidth_low (met) and bandwidth_high (unmet) in the model bench
-     - not built
+     - The pump's sink mirrors a reference of 0.25 vdd over an rppd of the filter resistor's width (Icp·R follows neither the res corner nor the bias: it moved 1.41x between ss and ff), codes of 8-11 units (about 10 % a step), the filter at C1 42.8 pF and C2 1.94 pF, and each band's code chosen for fc within 2.0-4.5 MHz with peaking ≤ 1.5 dB at every corner, nearest 3 MHz (model.gain.choose_pump_codes); the model's rows at the codes the controller sets (its generated table); a fast relock setting (pump +12 units, R to 2/3) at each restart and band correction, ended inside a 4-clk hold of the pump.
+     - rows bandwidth_low, bandwidth_high, peaking (model bench, every corner); the fast setting's figures printed; relock with the controller's FASTLEN and FAST_HOLD; the logic cases fast_wake_tt, fast_wake_len20_ss, fast_off_ff and the band correction's check in railed_up_tt and railed_down_tt; the switch run on transistors (by hand)
+     - met in CI-28, CI-29 and CI-30 (SIGNOFF PASS in the last two): fc 2.24-4.05 / 2.17-3.72 / 2.07-4.33 MHz and peaking 1.14 / 1.00 / 1.42 dB at tt / ss / ff; relock 0.630 / 0.572 / 0.584 µs (stretch 0.5 µs unmet, pending list); the loop-gain budget 0.85-1.4x unmet (0.68-1.76x, pending list); at the crossing ss, -40 °C bandwidth_low 1.73 MHz (pending list); the switch's phase step on transistors 1.28 times the model's at c90e6b0 (pending list, switch-step); at the twelve crossings relock 0.477-0.682 µs and cold start 31.05-39.92 µs (by hand at c90e6b0)
    * - T9
      - Supply pushing is 3–7 times Kvco.
      - high
@@ -259,9 +259,9 @@ built, with the issue's part that builds them.
    * - T11
      - The whole transistor settle stops on its slow tail (settled judged against its own last 20 cycles).
      - high
-     - Not built here: the loop at its specified 3 MHz, part 5.
-     - —
-     - not built
+     - benches/phase.py fits each settling run's tail (edges from 40 % of the run) with A + B exp(-(t - ta)/tau): A is the offset, the slow mode left at the run's end and the fit's residual decide PREFIX_converged; settle_ns is judged against A.
+     - project rows loop_settled (run 1, every corner) and loop_full_settled (tt); loop_full to 1 µs by hand (``python3 -m benches.loop full-long``)
+     - built; both converged in CI-28 to CI-30 at every corner; the 1 µs run (by hand at 953a062) shows the CI length's fitted offset (+0.60 ps) off the longer run's (-8.64 ps before the switch): within the rows, but the fit at 0.22 µs misses a slow mode of about 9 ps (pending list, loop-full-tail; Radtank design notes, "The loop at 3 MHz, and the fast relock")
    * - T12
      - At a crossing (ss, −40 °C) ngspice's gmin notes split an echo line on the console; the fit's parser raised "too many values to unpack" and no model row was measured.
      - medium
@@ -291,7 +291,7 @@ built, with the issue's part that builds them.
      - high
      - Relock from the measured droop (T6); the model bench run at every crossing (T12) as a make target; the calibrated wake (T5) and the fast relock (the next issue) are the fixes for the slow crossings.
      - ``make crossings``: the model bench at each corner at -40 and 125 °C and 1.14 and 1.26 V (outside CI; Radtank design notes, "Crossings of process, temperature and supply")
-     - relock met at every crossing: 0.400-0.781 µs with the calibrated wake (make crossings at 8d3bc64; at 41ca913, before the wake circuits returned, 1.213 / 1.289 / 1.094 µs at ss -40 °C 1.14 V, ss -40 °C 1.26 V, ss 125 °C 1.26 V). Cold start unmet at one crossing, 40.152 µs at ss 125 °C 1.26 V (pending list, coldstart-crossing); the rows at both temperature ends in CI are the next issue's part 3
+     - with the loop at 3 MHz and the fast relock, the crossings run again (Radtank design notes, "The loop at 3 MHz, and the fast relock", Crossings); the rows at both temperature ends in CI not built (CPU budget; pending list, temp-end-rows). Before: relock met at every crossing: 0.400-0.781 µs with the calibrated wake (make crossings at 8d3bc64; at 41ca913, before the wake circuits returned, 1.213 / 1.289 / 1.094 µs at ss -40 °C 1.14 V, ss -40 °C 1.26 V, ss 125 °C 1.26 V). Cold start unmet at one crossing, 40.152 µs at ss 125 °C 1.26 V (pending list, coldstart-crossing); the rows at both temperature ends in CI are the next issue's part 3
    * - T17
      - In one of 30 mismatch samples at tt, with fb 100 ps ahead, the down flip-flop sets again after its reset and dn stays high for 3.9 ns.
      - high

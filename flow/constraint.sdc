@@ -37,7 +37,7 @@ set_output_delay -clock clk -min 0.0 [get_ports {reg_rdata[*] locked}]
 # dividers over on-die wires, and must have settled by the next rising edge of clk. The tightest are
 # cp_en and pfd_rstb, which move on the falling edge of clk (one ref period before the rising edge
 # that moves div_rstb): 1 ns outside covers the wire and the PFD's reset and the pump's switch.
-set analog_out [get_ports {band[*] trim[*] icp[*] cp_en pre pfd_rstb bias_en vco_en div_en div_rstb wk[*] wpol}]
+set analog_out [get_ports {band[*] trim[*] icp[*] cp_en pre pfd_rstb bias_en vco_en div_en div_rstb wk[*] wpol fast}]
 set_output_delay -clock clk -max 1.0 $analog_out
 set_output_delay -clock clk -min 0.0 $analog_out
 

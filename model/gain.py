@@ -13,29 +13,35 @@ KVCO_NOM           = 110e6   # Hz/V
 ICP_NOM            = 0.6e-3  # A
 GAIN_NOM           = KVCO_NOM * ICP_NOM
 GAIN_MIN, GAIN_MAX = 0.85, 1.4
+FC_LO, FC_HI       = 2.0e6, 4.5e6   # the bandwidth rows: fc within 2.0-4.5 MHz in every band over the window
+FC_AIM             = 3.0e6          # the specification's loop bandwidth
+PEAK_MAX           = 1.5            # the peaking row, dB
 VWIN               = 0.30
 NWIN               = 13      # points over the window at which the ratio is judged
 CASES              = Path(__file__).resolve().parent.parent / "tests" / "cases"
 FGRID              = np.logspace(4, 9, 1500)   # the linear loop's frequency grid, 10 kHz .. 1 GHz
 
 
-def z_filter(p, s):
+def z_filter(p, s, r=None):
+    r = p.r if r is None else r
     cs = p.c1 * p.c2 / (p.c1 + p.c2)
-    return (1 + s * p.r * p.c1) / (s * (p.c1 + p.c2) * (1 + s * p.r * cs))
+    return (1 + s * r * p.c1) / (s * (p.c1 + p.c2) * (1 + s * r * cs))
 
 
-def open_loop(p, icp, kvco, f):
+def open_loop(p, icp, kvco, f, r=None):
     s = 2j * math.pi * np.asarray(f)
-    return icp * kvco * z_filter(p, s) / (N * s)
+    return icp * kvco * z_filter(p, s, r) / (N * s)
 
 
-def peaking_and_fc(p, icp, kvco):
-    g = open_loop(p, icp, kvco, FGRID)
+def peaking_and_fc(p, icp, kvco, r=None):
+    """Closed-loop peaking (dB) and the open loop's unity-gain frequency (Hz); r, the filter's series
+    resistance when not the fitted R (the fast relock setting's)."""
+    g = open_loop(p, icp, kvco, FGRID, r)
     h = np.abs(g / (1 + g))
     k = int(np.argmax(h))
     lo, hi = FGRID[max(k - 1, 0)], FGRID[min(k + 1, len(FGRID) - 1)]
     ff = np.linspace(lo, hi, 200)
-    gg = open_loop(p, icp, kvco, ff)
+    gg = open_loop(p, icp, kvco, ff, r)
     pk = 20 * math.log10(float(np.max(np.abs(gg / (1 + gg)))))
     mag = np.abs(g)
     below = np.nonzero(mag < 1)[0]
@@ -53,8 +59,8 @@ def window(p):
     return np.linspace(VWIN, p.vdd - VWIN, NWIN)
 
 
-def icp(p, code, v):
-    iu, idn = p.pump(code, v)
+def icp(p, code, v, fast=False):
+    iu, idn = p.pump(code, v, fast)
     return (iu + idn) / 2
 
 
@@ -67,23 +73,43 @@ def ratios(ps, band, code):
     return [ratio(p, band, code, v) for p in ps for v in window(p)]
 
 
+def band_code_key(ps, band, code):
+    """How far a band's code misses the loop rows over the corners ps and the window: (the bandwidth's
+    excursion past 2.0-4.5 MHz in log units plus the peaking past 1.5 dB, then the distance of the
+    range's geometric centre from 3 MHz), with the least fc, greatest fc and worst peaking."""
+    pts = [peaking_and_fc(p, icp(p, code, v), p.kvco(band, v)) for p in ps for v in window(p)]
+    pk = max(a for a, _ in pts)
+    lo = min(b for _, b in pts)
+    hi = max(b for _, b in pts)
+    past = max(math.log(FC_LO / lo), 0.0) + max(math.log(hi / FC_HI), 0.0) + max(pk - PEAK_MAX, 0.0)
+    return (past, abs(math.log(math.sqrt(lo * hi) / FC_AIM))), lo, hi, pk
+
+
 def choose_pump_codes(params_by_corner):
-    """The pump code (0..3) of each of the 32 bands for the given corners' Params."""
+    """The pump code (0..3) of each of the 32 bands for the given corners' Params: the code whose unity-
+    gain frequency stays within 2.0-4.5 MHz with peaking at most 1.5 dB over the window at every corner,
+    and of those (or of the codes that miss by least) the one whose range is centred nearest 3 MHz
+    (Radtank architecture, "Loop": fc nearest 3 MHz, never the least peaking alone; design review T8)."""
     ps = list(params_by_corner.values()) if isinstance(params_by_corner, dict) else list(params_by_corner)
-    mid = math.sqrt(GAIN_MIN * GAIN_MAX)
-    codes = []
-    for band in range(32):
-        keys = []
-        for code in range(4):
-            worst = max(peaking_and_fc(p, icp(p, code, v), p.kvco(band, v))[0] for p in ps for v in window(p))
-            r = ratios(ps, band, code)
-            lo, hi = min(r), max(r)
-            past = max(math.log(GAIN_MIN / lo), 0.0) + max(math.log(hi / GAIN_MAX), 0.0)
-            centre = max(abs(math.log(lo / mid)), abs(math.log(hi / mid)))
-            keys.append((worst, past, centre, code))
-        least = min(k[0] for k in keys)
-        codes.append(min((k for k in keys if k[0] <= least + 0.05), key=lambda k: (k[1], k[2]))[3])
-    return codes
+    return [min(range(4), key=lambda c: band_code_key(ps, band, c)[0]) for band in range(32)]
+
+
+SEED_TABLE = Path(__file__).resolve().parent.parent / "rtl" / "seed_table.svh"
+
+
+def rtl_reset(name):
+    """A reset value of the controller's generated seed table (rtl/seed_table.svh), as an integer."""
+    for ln in SEED_TABLE.read_text().splitlines():
+        w = ln.split()
+        if len(w) >= 5 and w[0] == "localparam" and w[3] == name:
+            return int(ln.split("=")[1].split(";")[0].strip().split("'")[1][1:], 16 if "'h" in ln else 10)
+    raise ValueError(f"{SEED_TABLE}: no {name}")
+
+
+def rtl_pump_codes():
+    """The pump code of each band as the controller sets it at reset (SEED_PUMP_RESET)."""
+    word = rtl_reset("SEED_PUMP_RESET")
+    return [(word >> (2 * b)) & 3 for b in range(32)]
 
 
 def committed_params():
@@ -94,14 +120,6 @@ def committed_params():
         if f.exists():
             out[c] = Params.load(f)
     return out
-
-
-def codes_for(p):
-    """The pump codes a fresh fit of one corner runs with."""
-    ps = committed_params()
-    ps[p.corner] = p
-    p.notes["pump_code_from"] = "corners " + ", ".join(sorted(ps)) + f" ({p.corner} from this fit)"
-    return choose_pump_codes(ps)
 
 
 def gain_table(p, codes=None):

@@ -49,7 +49,7 @@ class Analog:
     """The analog top (spice/radtank.spice) as the logic sees it, for the logic bench."""
 
     INPUTS = ("band", "trim", "icp", "cp_en", "pre", "pfd_rstb", "bias_en", "vco_en", "div_en", "div_rstb",
-              "wk", "wpol")
+              "wk", "wpol", "fast")
 
     def __init__(self, p, fref, seed=1):
         self.p = p
@@ -111,14 +111,30 @@ class Analog:
     def _tables(self):
         p = self.p
         self._f = Table(p.vgrid, p.fvco[self.band])
-        self._iup = Table(p.vgrid, p.iup[self.icp])
-        self._idn = Table(p.vgrid, p.idn[self.icp])
+        iu, idn = (p.iup_fast, p.idn_fast) if self.fast else (p.iup, p.idn)
+        if iu is None:
+            raise ValueError(f"corner {p.corner}: fast = 1 without a fit of the pump's fast setting")
+        self._iup = Table(p.vgrid, iu[self.icp])
+        self._idn = Table(p.vgrid, idn[self.icp])
+        # the charge a reset pulse leaves scales with the pump's current (fitted in the normal setting)
+        self._q_reset = p.q_reset[self.icp] * (
+            1.0 if not self.fast else (iu[self.icp][len(p.vgrid) // 2] / p.iup[self.icp][len(p.vgrid) // 2]))
+
+    def _filter_setting(self):
+        """The filter's series resistance for the fast input: the capacitors' voltages carry over, so
+        vctrl is continuous across the switch and only the current through R changes."""
+        self.r = self.p.filter_r(bool(self.fast))
+        self.tau = self.r * self.c1 * self.c2 / self.ctot
+        self._pre = None
+        self._pre_inf = {}
 
     def _inputs(self):
         """Apply the changes of the inputs since the last call, at t_now."""
         prev, now = self._prev, {n: int(getattr(self, n)) for n in self.INPUTS}
-        if now["band"] != prev["band"] or now["icp"] != prev["icp"]:
+        if now["band"] != prev["band"] or now["icp"] != prev["icp"] or now["fast"] != prev["fast"]:
             self._tables()
+        if now["fast"] != prev["fast"] and prev["fast"] is not None:
+            self._filter_setting()
         osc_en = now["bias_en"] and now["vco_en"]
         was_en = prev["bias_en"] and prev["vco_en"]
         if osc_en and not was_en:
@@ -335,7 +351,7 @@ class Analog:
                 self.up = self.dn = False
                 self.t_reset_end = None
                 if self.cp_en and self.bias_en:      # the charge the reset pulse itself leaves
-                    self.v2 += self.p.q_reset[self.icp] / self.c2
+                    self.v2 += self._q_reset / self.c2
             if self.t_first_fb is not None and self.t >= self.t_first_fb - 1e-18:
                 self.t_first_fb = None
                 self.psi_next_fb = self.psi + ILFD_PER_FB
@@ -348,8 +364,13 @@ class Analog:
         return out
 
 
-def settle(p, band, trim, code, fref, phi0, vctrl0, t_end, t_enable=1e-9, extremes=False):
-    """The loop settling from its first fb edge phi0 (s, fb - ref) from a ref edge, vctrl0 on the filter."""
+def settle(p, band, trim, code, fref, phi0, vctrl0, t_end, t_enable=1e-9, extremes=False, fast_clk=0,
+           fast_until=None, fast_hold_clk=0):
+    """The loop settling from its first fb edge phi0 (s, fb - ref) from a ref edge, vctrl0 on the filter;
+    with fast_clk, the fast relock setting from the pump's enable for that many clk (2 ref periods each),
+    as the controller's FASTLEN runs it; fast_until, when given, ends it instead at that time after the
+    first fb edge (a transistor run's own switch time). The setting ends inside a hold of the pump
+    (cp_en low) of fast_hold_clk clk, as the controller's FAST_HOLD makes it."""
     a = Analog(p, fref, seed=0)
     a.band, a.trim, a.icp = band, trim, code
     a.bias_en = a.vco_en = a.div_en = 1
@@ -362,6 +383,8 @@ def settle(p, band, trim, code, fref, phi0, vctrl0, t_end, t_enable=1e-9, extrem
     a.advance(t_first - t_enable)
     a.pfd_rstb = a.cp_en = 1
     a.div_rstb = 1
+    a.fast = int(fast_clk > 0 or (fast_until is not None and fast_until > -t_enable))
+    t_fast_end = t_first - t_enable + 2 * fast_clk * a.tref if fast_until is None else t_first + fast_until
     a._inputs()
     a.t_first_fb = t_first
     a.k_open = k                                # the PFD pairs the ref edge at k*tref with the first fb
@@ -369,6 +392,15 @@ def settle(p, band, trim, code, fref, phi0, vctrl0, t_end, t_enable=1e-9, extrem
     a.fb_count, a.fb2_parity = 0, 0
     a.log_fb = True
     a.vrange = [vctrl0, vctrl0]
+    if a.fast and t_fast_end < t_first + t_end:
+        a.advance(t_fast_end)
+        a.fast = 0
+        if fast_hold_clk:
+            a.cp_en = 0
+            t_hold_end = t_fast_end + 2 * fast_hold_clk * a.tref
+            if t_hold_end < t_first + t_end:
+                a.advance(t_hold_end)
+                a.cp_en = 1
     a.advance(t_first + t_end)
     d = np.array(a.fb_log)
     if extremes:

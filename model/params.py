@@ -37,6 +37,9 @@ class Params:
                                    # vctrl that one PFD reset pulse leaves with ref and fb together, C
     pump_code: list = field(default_factory=list)   # pump code per band chosen from the fits
     notes: dict = field(default_factory=dict)        # what each value was fitted from
+    r_fast: float = None           # added: the filter's series resistance with fast = 1 (R || RF), ohm
+    iup_fast: list = None          # added: iup_fast[code][k], idn_fast[code][k]: the pump's currents with
+    idn_fast: list = None          # fast = 1 (the fast relock's extra segment), as iup and idn
     wake_err_s: list = None        # added: [wpol 0, wpol 1] first fb edge after a release at wake code 8
                                    # minus the ref edge it answers, s (the loop bench's two references
                                    # T_ILFD/2 apart; each code step adds half an ILFD period); a corner
@@ -58,10 +61,19 @@ class Params:
         """Oscillator gain of a band at vctrl, Hz/V."""
         return (self.f(band, vctrl + dv) - self.f(band, vctrl - dv)) / (2 * dv)
 
-    def pump(self, code, vctrl):
-        """(up, down) pump currents of a code at vctrl."""
-        return (float(np.interp(vctrl, self.vgrid, self.iup[code])),
-                float(np.interp(vctrl, self.vgrid, self.idn[code])))
+    def pump(self, code, vctrl, fast=False):
+        """(up, down) pump currents of a code at vctrl, in the fast relock setting when fast."""
+        iu, idn = (self.iup_fast, self.idn_fast) if fast else (self.iup, self.idn)
+        if iu is None:
+            raise ValueError(f"corner {self.corner}: no fit of the pump's fast setting")
+        return (float(np.interp(vctrl, self.vgrid, iu[code])),
+                float(np.interp(vctrl, self.vgrid, idn[code])))
+
+    def filter_r(self, fast=False):
+        """The filter's series resistance, in the fast relock setting when fast."""
+        if fast and self.r_fast is None:
+            raise ValueError(f"corner {self.corner}: no fit of the filter's fast setting")
+        return self.r_fast if fast else self.r
 
     def divides(self, trim, fvco):
         """True when the ILFD at this trim locks to fvco (divides right)."""

@@ -32,15 +32,17 @@ RELOCK_RUN  = 2.0e-6        # the settling run after wake; a phase that has not 
                             # as RELOCK_RUN, twice the relock row's 1 us
 
 
-def loop_figures(p):
-    """Peaking (dB) and unity-gain frequency (Hz) of every band over the window, with its pump code."""
+def loop_figures(p, fast=False):
+    """Peaking (dB) and unity-gain frequency (Hz) of every band over the window, with its pump code; with
+    fast, in the fast relock setting (the pump's extra segment and the filter's R || RF)."""
     rows = []
+    r = p.filter_r(fast)
     for b in range(32):
         code = p.pump_code[b]
         for v in gain.window(p):
-            icp = gain.icp(p, code, v)
+            icp = gain.icp(p, code, v, fast)
             kv = p.kvco(b, v)
-            pk, fc = gain.peaking_and_fc(p, icp, kv)
+            pk, fc = gain.peaking_and_fc(p, icp, kv, r)
             rows.append((b, code, float(v), icp, kv, pk, fc))
     return rows
 
@@ -115,12 +117,12 @@ def droop_100us(droop, v):
     return float(np.interp(v, [a for a, _ in pts], [d for _, d in pts])) * STANDBY / 100e-6
 
 
-def relock_sweep(p, b, fref, trim, v0, tag, rows, unsettled):
+def relock_sweep(p, b, fref, trim, v0, tag, rows, unsettled, fast_clk=0, fast_hold=0):
     """Settle from v0 at every wake phase of the corner; the worst settle time (s)."""
     worst = 0.0
     for phi in wake_phases(p.corner):
         t, err, vc, (vlo, vhi) = loop.settle(p, b, trim, p.pump_code[b], fref, float(phi), v0, RELOCK_RUN,
-                                             extremes=True)
+                                             extremes=True, fast_clk=fast_clk, fast_hold_clk=fast_hold)
         final = float(np.mean(err[-20:]))
         off = np.nonzero(np.abs(err - final) > RELOCK_TOL)[0]
         # settled at the edge after the last one off by more than RELOCK_TOL; when that edge is
@@ -140,9 +142,14 @@ def relock_sweep(p, b, fref, trim, v0, tag, rows, unsettled):
     return worst
 
 
-def relock(p, p_slow, droop):
+def relock(p, p_slow, droop, fast_clk=None):
     """Relock after STANDBY at the lock point of least loop gain, vctrl drooped by the hold deck's
-    measured droop there (times DROOP_MARGIN); and, as information, from either window threshold."""
+    measured droop there (times DROOP_MARGIN); and, as information, from either window threshold. The
+    fast relock setting runs for fast_clk clk from the pump's enable: by default the controller's reset
+    FASTLEN (FAST_LEN_RESET of the generated seed table); 0 turns it off."""
+    if fast_clk is None:
+        fast_clk = gain.rtl_reset("FAST_LEN_RESET")
+    fast_hold = gain.rtl_reset("FAST_HOLD")
     pts = lock_points(p)
     if not pts:
         raise ValueError("no band locks inside the window at any reference")
@@ -154,10 +161,10 @@ def relock(p, p_slow, droop):
     trim = trim_for(p, p.f(b, v))
     dv = DROOP_MARGIN * droop_100us(droop, v)
     rows, unsettled, rail_rows, rail_unsettled = [], [], [], []
-    worst = relock_sweep(p, b, fref, trim, v + dv, "droop", rows, unsettled)
+    worst = relock_sweep(p, b, fref, trim, v + dv, "droop", rows, unsettled, fast_clk, fast_hold)
     rail = {}
     for tag, vr in (("rail_lo", WIN_RAIL), ("rail_hi", p.vdd - WIN_RAIL)):
-        rail[tag] = relock_sweep(p, b, fref, trim, vr, tag, rail_rows, rail_unsettled)
+        rail[tag] = relock_sweep(p, b, fref, trim, vr, tag, rail_rows, rail_unsettled, fast_clk, fast_hold)
     for what, un, n in (("relock", unsettled, len(rows)), ("relock from a rail", rail_unsettled, len(rail_rows))):
         if un:
             print(f"model bench: {what} not settled within {RELOCK_RUN*1e6:g} us at band {b}, "
@@ -166,4 +173,5 @@ def relock(p, p_slow, droop):
                   + f"; each counts as the whole run, {RELOCK_RUN*1e6:g} us", file=sys.stderr)
     rs = restart_time(p, p_slow)
     return rs + worst, dict(band=b, fref=fref, vctrl=v, dv=dv, rows=rows, rail_rows=rail_rows, restart=rs,
-                            settle=worst, unsettled=unsettled, rail={k: rs + x for k, x in rail.items()})
+                            settle=worst, unsettled=unsettled, rail={k: rs + x for k, x in rail.items()},
+                            fast_clk=fast_clk)

@@ -23,6 +23,7 @@ module radtank_ctrl (
   output logic       vco_en,
   output logic       div_en,
   output logic       div_rstb,
+  output logic       fast,       // fast relock: the pump's extra current and the filter's smaller resistance
   output logic [3:0] wk,         // wake code (wrel's clear state), half ILFD periods a step, 8 the middle
   output logic       wpol,       // 1: the ILFD's polarity swapped into the release and the chain
   output logic       locked
@@ -52,6 +53,7 @@ module radtank_ctrl (
   logic        lol, cal_fail, div_fail, cmp_fail, bchk;
   logic [3:0]  wkcode, wk_use;
   logic        wkoff, wk_ok, wk_fail;
+  logic [7:0]  flen;
 
   rt_regs u_regs (
     .clk(clk), .rst_n(rst_s), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
@@ -60,20 +62,20 @@ module radtank_ctrl (
     .shift_pend(shift_pend), .shift_host(shift_host), .band(band), .seed_trim(seed_trim),
     .seed_pump(seed_pump), .locked(locked), .lol(lol), .cal_fail(cal_fail), .div_fail(div_fail),
     .cmp_fail(cmp_fail), .bchk(bchk), .wlate(wlate_s), .wkcode(wkcode), .wkoff(wkoff),
-    .wk_use(wk_use), .wk_ok(wk_ok), .wk_fail(wk_fail), .state_code(state_code), .trim(trim),
+    .wk_use(wk_use), .wk_ok(wk_ok), .wk_fail(wk_fail), .flen(flen), .state_code(state_code), .trim(trim),
     .shift(shift), .last_count(cnt_value),   // the counter holds the last window's
     .last_valid(cnt_valid)                  // count and flag until the next one ends
   );
 
   rt_seq u_seq (
     .clk(clk), .rst_n(rst_s), .stby(stby_s), .vlo(vlo_s), .vhi(vhi_s),
-    .restart(restart), .lol_clr(lol_clr), .wlate(wlate_s), .wkcode(wkcode), .wkoff(wkoff),
+    .restart(restart), .lol_clr(lol_clr), .wlate(wlate_s), .wkcode(wkcode), .wkoff(wkoff), .flen(flen),
     .cnt_start(cnt_start), .cnt_len(cnt_len), .cnt_busy(cnt_busy), .cnt_done(cnt_done),
     .cnt_valid(cnt_valid), .cnt_value(cnt_value),
     .load(load), .win0(win0), .win1(win1), .win2(win2), .winl(winl), .winc(winc), .step(step),
     .wake(wake), .shift_pend(shift_pend), .shift_host(shift_host), .seed_trim(seed_trim),
     .band(band), .trim(trim), .cp_en(cp_en), .pre(pre), .pfd_rstb(pfd_rstb), .bias_en(bias_en),
-    .vco_en(vco_en), .div_en(div_en), .div_rstb(div_rstb), .wk(wk), .wpol(wpol),
+    .vco_en(vco_en), .div_en(div_en), .div_rstb(div_rstb), .fast(fast), .wk(wk), .wpol(wpol),
     .locked(locked), .lol(lol), .cal_fail(cal_fail), .div_fail(div_fail),
     .cmp_fail(cmp_fail), .bchk(bchk), .state_code(state_code), .shift(shift),
     .wk_use(wk_use), .wk_ok(wk_ok), .wk_fail(wk_fail)

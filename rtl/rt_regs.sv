@@ -27,6 +27,7 @@ module rt_regs (
   input  logic        wlate,                    // synchronised, live
   output logic [3:0]  wkcode,                   // WKCODE
   output logic        wkoff,                    // CTRL bit 2
+  output logic [7:0]  flen,                     // FASTLEN: clk cycles of the fast relock setting
   input  logic [3:0]  wk_use,
   input  logic        wk_ok, wk_fail,
   input  logic [3:0]  state_code,
@@ -42,7 +43,7 @@ module rt_regs (
                          A_WINL = 5'h08, A_WINC = 5'h09, A_STEP = 5'h0a, A_WAKE = 5'h0b,
                          A_SIDX = 5'h0c, A_STRIM = 5'h0d, A_SPUMP = 5'h0e, A_SHIFT = 5'h0f,
                          A_CNTL = 5'h10, A_CNTH = 5'h11, A_STAT2 = 5'h14, A_SHIFTW = 5'h15,
-                         A_WKCODE = 5'h12, A_WKCAL = 5'h13;
+                         A_WKCODE = 5'h12, A_WKCAL = 5'h13, A_FAST = 5'h16;
 
   // Windows of the Radtank architecture, section Logic: 64, 128, 512 for the search, 64 for lock,
   // about 80 for calibration (a code one step past its lock edge then misses by 2 counts or more).
@@ -99,7 +100,7 @@ module rt_regs (
       h_winc <= WINC_RESET;  h_step <= BANK_STEP_RESET;  wake <= WAKE_WAIT_RESET;
       sidx <= 5'd0;
       shift_host <= 5'd0;  shift_pend <= 1'b0;
-      ctrl_w <= 1'b0;  h_ctrl <= 2'd0;  wkoff <= 1'b0;  wkcode <= 4'd8;
+      ctrl_w <= 1'b0;  h_ctrl <= 2'd0;  wkoff <= 1'b0;  wkcode <= 4'd8;  flen <= FAST_LEN_RESET;
     end else begin
       ctrl_w <= 1'b0;
       if (load) shift_pend <= 1'b0;
@@ -116,6 +117,7 @@ module rt_regs (
           A_WINC:  h_winc <= reg_wdata;
           A_STEP:  h_step <= reg_wdata;
           A_WAKE:  wake <= reg_wdata;
+          A_FAST:  flen <= reg_wdata;          // acts at the next restart or band correction
           A_SIDX:  sidx <= reg_wdata[4:0];
           A_SHIFT: begin shift_host <= reg_wdata[4:0]; shift_pend <= 1'b1; end
           default: ;
@@ -199,6 +201,7 @@ module rt_regs (
         A_WINC:   reg_rdata <= h_winc;
         A_STEP:   reg_rdata <= h_step;
         A_WAKE:   reg_rdata <= wake;
+        A_FAST:   reg_rdata <= flen;
         A_SIDX:   reg_rdata <= {3'd0, sidx};
         A_STRIM:  reg_rdata <= {4'd0, (ht_v && ht_i == sidx) ? ht_d : t_trim[4*sidx +: 4]};
         A_SPUMP:  reg_rdata <= {6'd0, (hp_v && hp_i == sidx) ? hp_d : t_pump[2*sidx +: 2]};

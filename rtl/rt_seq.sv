@@ -12,6 +12,7 @@ module rt_seq (
   input  logic        wlate,             // synchronised: the release's first fb edge came after its ref edge
   input  logic [3:0]  wkcode,            // WKCODE: the wake code the calibration starts from
   input  logic        wkoff,             // CTRL bit 2: no wake calibration, WKCODE's code is used
+  input  logic [7:0]  flen,              // FASTLEN: clk cycles of the fast relock setting (0: the mode off)
   // window counter
   output logic        cnt_start,
   output logic [11:0] cnt_len,
@@ -30,6 +31,7 @@ module rt_seq (
   output logic [4:0]  band,
   output logic [3:0]  trim,
   output logic        cp_en, pre, pfd_rstb, bias_en, vco_en, div_en, div_rstb,
+  output logic        fast,              // the pump's and filter's fast relock setting
   output logic [3:0]  wk,                  // wake code: the release's first fb edge, half ILFD periods
   output logic        wpol,              // 1: the ILFD's polarity swapped into the release (a trial)
   // status
@@ -301,6 +303,10 @@ module rt_seq (
   logic        wpol_try, late0;   // the trial's polarity; the wpol = 0 trial read late
   logic [3:0]  wk_steps;          // code steps taken by the calibration
   logic        wk_pend;           // the wake calibration is due in this cold start
+  logic [8:0]  ft;                // fast relock: clk cycles of the fast setting and the switch's hold
+                                  // still to run (FASTLEN + FAST_HOLD from a restart)
+  logic [8:0]  ft_load;           // what a restart loads: 0 with FASTLEN = 0 (the mode off)
+  assign ft_load = (flen == 8'd0) ? 9'd0 : {1'b0, flen} + {5'd0, FAST_HOLD};
 
   // Band one step toward the rail: vctrl high wants a higher frequency, and band code up lowers it.
   logic        toward_ok;
@@ -345,12 +351,22 @@ module rt_seq (
       wk_steps <= 4'd0;  wk_pend <= 1'b0;  wk_ok <= 1'b0;  wk_fail <= 1'b0;
       cnt_start <= 1'b0;  {len_w, len_v} <= len_pow2(4'd6);  load <= 1'b0;
       good <= 2'd0;  acq_n <= 4'd0;  rail_seen <= 1'b0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
-      corrected <= 1'b0;  hold <= 1'b0;  nc <= 2'd0;  stby_a <= 1'b0;
+      corrected <= 1'b0;  hold <= 1'b0;  nc <= 2'd0;  stby_a <= 1'b0;  ft <= 9'd0;
     end else begin
       cnt_start <= 1'b0;
       load      <= 1'b0;
       if (lol_clr) lol <= 1'b0;
       if (counting && cnt_done) nc <= cnt_valid ? 2'd0 : (nc == 2'd3) ? nc : nc + 2'd1;
+
+      // Fast relock (Radtank architecture, section Logic): each restart of the closed loop (the
+      // release into ACQUIRE, from a cold start's calibration, a wake or a wake's band check) and each
+      // band correction runs the pump and filter in their fast setting for FASTLEN clk, counted in
+      // ACQUIRE and LOCKED; the states below set ft at those transitions (the later assignment wins).
+      // The setting ends inside a hold of the pump (cp_en low, the PFD running) of FAST_HOLD clk: the
+      // pump's source follows its sink's step there (the replica amplifier moves vbp) while no charge
+      // reaches vctrl, and the filter's resistance changes with no current through it.
+      if (st == S_ACQUIRE || st == S_LOCKED) ft <= (ft == 9'd0) ? ft : ft - 9'd1;
+      else                                   ft <= 9'd0;
 
       // Railed timers: they run only while the loop is closed. A cycle on the rail counts up, a
       // cycle off it counts down, so a loop that slips cycles against a rail (each slip pulls vctrl
@@ -550,7 +566,7 @@ module rt_seq (
         S_RELEASE:
           if (tmr != 9'd0) tmr <= tmr - 9'd1;
           else begin
-            st <= S_ACQUIRE;  ph <= P_SET;  good <= 2'd0;  acq_n <= 4'd0;
+            st <= S_ACQUIRE;  ph <= P_SET;  good <= 2'd0;  acq_n <= 4'd0;  ft <= ft_load;
           end
 
         // Lock: |count - W| <= 1 and vlo = vhi = 0 for 4 successive lock windows. Railed for 2 us:
@@ -558,7 +574,7 @@ module rt_seq (
         S_ACQUIRE:
           if (railed) begin
             if (!corrected && toward_ok) begin
-              band <= band_rail;  corrected <= 1'b1;
+              band <= band_rail;  corrected <= 1'b1;  ft <= ft_load;
               good <= 2'd0;  acq_n <= 4'd0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
             end else begin
               st <= S_PREP;  tmr <= PRE_WAIT;                              // full search
@@ -601,7 +617,7 @@ module rt_seq (
           if (railed) begin
             locked <= 1'b0;  lol <= 1'b1;  st <= S_ACQUIRE;  ph <= P_SET;
             good <= 2'd0;  acq_n <= 4'd0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
-            if (toward_ok) begin band <= band_rail;  corrected <= 1'b1; end
+            if (toward_ok) begin band <= band_rail;  corrected <= 1'b1;  ft <= ft_load; end
             else corrected <= 1'b1;
           end else
             case (ph)
@@ -639,7 +655,7 @@ module rt_seq (
             st <= S_WCHK;  ph <= P_SET;  tmr <= PRE_WAIT;  bchk <= 1'b1;
           end else begin
             st <= S_ACQUIRE;  ph <= P_SET;  good <= 2'd0;  acq_n <= 4'd0;  corrected <= 1'b0;
-            bchk <= 1'b0;
+            bchk <= 1'b0;  ft <= ft_load;
           end
 
         // Band check at a railed wake: pre presets vctrl to vdd/2 (PRE_WAIT, as at a search), the
@@ -916,7 +932,16 @@ module rt_seq (
   // rising edge that moves div_rstb: at the release they are up before wrel's sampling edge, after
   // which wrel opens the PFD, so the PFD pairs the next ref edge with the first fb edge (DR-B4,
   // DR-L5); at standby they fall before the chain stops.
+  // fast rises before cp_en at a restart, while the pump is still off (the release's hold of the chain,
+  // or the wake wait's last FAST_HOLD clk), so that the pump's source has followed its sink's step
+  // before any charge reaches vctrl; it falls FASTLEN clk after cp_en's rise, on the same edge as
+  // cp_en, which stays low for FAST_HOLD clk (the switch's hold) before it rises again. A band
+  // correction raises it with the pump running (the loop is railed and its band has just moved).
+  logic f_on, f_hold, f_pre;
+  assign f_on   = ft > {5'd0, FAST_HOLD};
+  assign f_hold = (ft != 9'd0) && !f_on;
+  assign f_pre  = (flen != 8'd0) && ((st == S_RELEASE) || (st == S_WAKE && tmr <= {5'd0, FAST_HOLD}));
   always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) {cp_en, pfd_rstb} <= 2'b0;
-    else        {cp_en, pfd_rstb} <= {d_cp, d_pfd};
+    if (!rst_n) {cp_en, pfd_rstb, fast} <= 3'b0;
+    else        {cp_en, pfd_rstb, fast} <= {d_cp && !f_hold, d_pfd, (d_cp && f_on) || f_pre};
 endmodule

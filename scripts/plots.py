@@ -83,8 +83,37 @@ def settling(out, run, name, title, bench, corner):
     fig.savefig(out)
 
 
+def bandwidth(out):
+    """fc (least and greatest over the pump window) and the worst peaking of every band, at each corner,
+    from the model bench's model_tables.txt (the 3 MHz setting's rows; the fast setting's are marked)."""
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    for k, c in enumerate(("tt", "ss", "ff")):
+        rows = [ln.split() for ln in open(folder("model", c) / "model_tables.txt")
+                if ln.strip() and not ln.startswith("#")]
+        norm = [r for r in rows if len(r) == 7]
+        bands = sorted({int(r[0]) for r in norm})
+        fc = {b: [float(r[6]) for r in norm if int(r[0]) == b] for b in bands}
+        pk = {b: max(float(r[5]) for r in norm if int(r[0]) == b) for b in bands}
+        a1.fill_between(bands, [min(fc[b]) for b in bands], [max(fc[b]) for b in bands], alpha=0.3,
+                        color=f"C{k}", lw=0, label=f"{c}: fc over the window")
+        a2.plot(bands, [pk[b] for b in bands], "o-", ms=2, lw=0.8, color=f"C{k}", label=c)
+    a1.axhline(2.0, color="0.4", lw=0.6, ls="--")
+    a1.axhline(4.5, color="0.4", lw=0.6, ls="--", label="rows: 2.0 and 4.5 MHz")
+    a1.axhline(3.0, color="0.7", lw=0.5)
+    a1.set_ylabel("fc (MHz)")
+    a1.legend(fontsize=7, ncol=2)
+    a1.set_title("Loop bandwidth per band at the controller's pump codes (fc over the window; worst peaking)\n"
+                 + made_by("model", "tt").replace(", tt,", ", tt / ss / ff,"), fontsize=8)
+    a2.axhline(1.5, color="0.4", lw=0.6, ls="--", label="row: 1.5 dB")
+    a2.set_ylabel("peaking (dB)")
+    a2.set_xlabel("band")
+    a2.legend(fontsize=7, ncol=4)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 def main():
-    jobs = {"tuning": ("doc/tuning_tt.png", tuning)}
+    jobs = {"tuning": ("doc/tuning_tt.png", tuning), "bandwidth": ("doc/bandwidth.png", bandwidth)}
     jobs["lock"] = ("doc/lock_tt.png", lambda o: settling(
         o, folder("loop_full"), "full", "Whole transistor loop at tt, from presets (one reference cycle a point)",
         "loop_full", "tt"))

@@ -15,6 +15,19 @@ DEFAULT      = [ROOT / "tests" / "cases" / f"params_{c}.json" for c in ("tt", "s
 WINDOW       = 0.30           # pump window: 0.30 V to vdd - 0.30 V (Radtank architecture, section Loop)
 FCLK_MAX     = 246.875e6 / 2  # fastest clk: a wait in cycles is shortest there
 WAKE_MARGIN  = 1.25
+# The fast relock's length (FASTLEN at reset), clk cycles from the pump's enable at a restart or band
+# correction: 100 clk = 200 reference periods, 0.81-0.84 us. The wide setting settles the wake's phase
+# error to within 10 ps by 0.51-0.57 us at every corner (model, relock at the least-gain lock point), and
+# the switch's hold (below) moves the phase by about 4 ps: at 75 clk it came while the error was still
+# about -8.5 ps and pushed it out of the 10 ps band again (relock 0.81 us at tt and ss), from 90 clk on
+# it stays inside (relock 0.647 / 0.602 / 0.588 us at tt / ss / ff with the hold; Radtank design notes,
+# "The loop at 3 MHz, and the fast relock").
+FAST_LEN     = 100
+# The fast relock's end: the pump held (cp_en low, the PFD running) for this many clk while the setting
+# changes, so that the pump's source follows its sink's step (the replica amplifier moves vbp, Cc 4 pF)
+# with no charge into vctrl: on transistors an end with the pump running moved vctrl by 0.17 V and the
+# phase by 104 ps at tt (Radtank design notes, "The loop at 3 MHz, and the fast relock").
+FAST_HOLD    = 4
 NBAND, NTRIM = 32, 16
 
 
@@ -80,7 +93,7 @@ def generate(paths):
         made = p.notes.get("made_by") or p.notes.get("command") or ""
         lines.append(f"//   {p.corner}: {made}".rstrip())
     lines += [
-        "// Reset values of the controller's seed tables, bank step and wake wait (Radtank",
+        "// Reset values of the controller's seed tables, bank step, wake wait and fast relock length (Radtank",
         "// architecture, sections Band plan and divider trim, and Logic). Included inside rt_regs and",
         "// rt_seq.",
         "//",
@@ -95,6 +108,8 @@ def generate(paths):
         f"localparam logic [63:0]  SEED_PUMP_RESET = 64'h{pump_word:016x};   // band b at [2*b +: 2]",
         f"localparam logic [7:0]   BANK_STEP_RESET = 8'd{step_code};",
         f"localparam logic [7:0]   WAKE_WAIT_RESET = 8'd{wake};",
+        f"localparam logic [7:0]   FAST_LEN_RESET  = 8'd{FAST_LEN};   // fast relock, clk cycles",
+        f"localparam logic [3:0]   FAST_HOLD       = 4'd{FAST_HOLD};    // the pump held at its end, clk cycles",
         f"localparam logic         KVCO_RISING     = 1'b{int(rising)};  // frequency rises with vctrl",
         f"localparam logic         TRIM_FALLING    = 1'b{int(falling)};  // ILFD frequency falls as trim rises",
     ]

@@ -5,16 +5,16 @@ from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
 
 OUTPUTS = ("band", "trim", "icp", "cp_en", "pre", "pfd_rstb", "bias_en", "vco_en", "div_en",
-           "div_rstb", "wk", "wpol", "locked")
+           "div_rstb", "wk", "wpol", "fast", "locked")
 CLK_DELAY   = 20e-12                 # clk = ref/2 rises this long after its ref edge (the ref/2 divider's delay)
-NEG_OUTPUTS = ("cp_en", "pfd_rstb")  # registered on the falling edge of clk
+NEG_OUTPUTS = ("cp_en", "pfd_rstb", "fast")  # registered on the falling edge of clk
 PLANT_INPUTS = ("band", "trim", "icp", "cp_en", "pre", "pfd_rstb", "bias_en", "vco_en", "div_en",
-                "div_rstb", "wk", "wpol")
+                "div_rstb", "wk", "wpol", "fast")
 
 # Register map (Radtank register map)
 A = dict(CTRL=0x00, STATUS=0x01, BAND=0x02, TRIM=0x03, PUMP=0x04, WIN0=0x05, WIN1=0x06, WIN2=0x07,
          WINL=0x08, WINC=0x09, STEP=0x0A, WAKE=0x0B, SIDX=0x0C, STRIM=0x0D, SPUMP=0x0E, SHIFT=0x0F,
-         CNTL=0x10, CNTH=0x11, WKCODE=0x12, WKCAL=0x13, STAT2=0x14, SHIFTW=0x15)
+         CNTL=0x10, CNTH=0x11, WKCODE=0x12, WKCAL=0x13, STAT2=0x14, SHIFTW=0x15, FAST=0x16)
 
 STATES = ["OFF", "BIAS", "PREP", "SEARCH", "BRANCH", "CAL", "RELEASE", "ACQUIRE", "LOCKED", "STBY",
           "WAKE", "FAIL", "WCHK", "WKCAL"]

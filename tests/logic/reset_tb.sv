@@ -14,14 +14,14 @@ module reset_tb;
   logic [1:0] icp;
   logic       cp_en, pre, pfd_rstb, bias_en, vco_en, div_en, div_rstb, locked;
   logic [3:0] wk;
-  logic       wpol;
+  logic       wpol, fast;
 
   radtank_ctrl dut (.*);
 
   // Each output bit that is ever unknown is reported once.
-  logic [7:0] seen [14];
+  logic [7:0] seen [15];
   int checks = 0;
-  initial for (int k = 0; k < 14; k++) seen[k] = 8'd0;
+  initial for (int k = 0; k < 15; k++) seen[k] = 8'd0;
   task automatic chk(input int k, input string name, input logic [7:0] v, input int width);
     for (int i = 0; i < width; i++)
       if (v[i] !== 1'b0 && v[i] !== 1'b1 && !seen[k][i]) begin
@@ -34,7 +34,7 @@ module reset_tb;
     chk(3, "icp", icp, 2);  chk(4, "cp_en", cp_en, 1);  chk(5, "pre", pre, 1);
     chk(6, "pfd_rstb", pfd_rstb, 1);  chk(7, "bias_en", bias_en, 1);  chk(8, "vco_en", vco_en, 1);
     chk(9, "div_en", div_en, 1);  chk(10, "div_rstb", div_rstb, 1);  chk(11, "locked", locked, 1);
-    chk(12, "wk", {4'd0, wk}, 4);  chk(13, "wpol", wpol, 1);
+    chk(12, "wk", {4'd0, wk}, 4);  chk(13, "wpol", wpol, 1);  chk(14, "fast", fast, 1);
     checks++;
   endtask
 

@@ -9,12 +9,17 @@ import traceback
 import cocotb
 from cocotb.utils import get_sim_time
 
+from model.gain import rtl_reset
 from model.loop import Analog
 from model.params import Params
-from loop_harness import Loop, STATES, Unknown, lock_run, reset
+from loop_harness import Loop, PLANT_INPUTS, STATES, Unknown, lock_run, reset
 from model.loop import N
 
 S        = {n: i for i, n in enumerate(STATES)}
+
+
+FAST_LEN_RESET = rtl_reset("FAST_LEN_RESET")   # the controller's generated reset values
+FAST_HOLD      = rtl_reset("FAST_HOLD")
 COUNTING = (S["SEARCH"], S["BRANCH"], S["CAL"], S["WCHK"])
 FIRST_LOCK_US = 45          # a cold start that a case waits for: the 40 us limit and some (the
                             # cold cases judge the limit itself)
@@ -83,6 +88,11 @@ class Monitor:
             rule(not (po["div_rstb"] and o["div_rstb"] and (po["wk"], po["wpol"]) != (o["wk"], o["wpol"])),
                  "wk or wpol changed while the divider chain ran")
         rule(not (o["wpol"] and o["cp_en"]), "wpol = 1 with the pump on")
+        # the fast relock setting acts on a running pump (its extra current and the filter's smaller
+        # resistance), raised just before the pump's enable at a restart (the release, the wake wait's
+        # end): never in a search, standby or the wake calibration
+        rule(not o["fast"] or o["cp_en"] or st in (S["RELEASE"], S["WAKE"]),
+             "fast high with the pump off outside a restart")
         if st == S["WKCAL"]:
             rule(not o["cp_en"] and not o["pre"] and o["div_en"], "wake calibration with the pump on or pre")
 
@@ -100,6 +110,16 @@ def new_loop(dut, case, p, fref, seed):
     mon = Monitor(case)
     lp.hooks.append(mon)
     return lp
+
+
+async def first_lock(dut, case, p, fref, seed):
+    """Reset, the loop closed around p, and a cold start up to its first lock within 60 us: (the loop,
+    whether it locked; the case fails with "no first lock" when not)."""
+    await reset(dut)
+    lp = new_loop(dut, case, p, fref, seed)
+    dut.rst_n.value = 1
+    t = await lp.run(60, until=lambda l: l.out["locked"])
+    return lp, case.check(t is not None, "no first lock")
 
 
 def seed_writes(lp, p_table, off):
@@ -326,11 +346,8 @@ async def stby_search(dut, case, p, s):
 async def stby_hold(dut, case, p, s):
     """Standby after lock is a hold: the wake keeps band and trim and locks again."""
     fref = s["fref"]
-    await reset(dut)
-    lp = new_loop(dut, case, p, fref, s.get("seed", 1))
-    dut.rst_n.value = 1
-    t = await lp.run(60, until=lambda l: l.out["locked"])
-    if not case.check(t is not None, "no first lock"):
+    lp, ok = await first_lock(dut, case, p, fref, s.get("seed", 1))
+    if not ok:
         return lp
     band, trim = lp.out["band"], lp.out["trim"]
     await lp.run(lp.time_us() + 1.0)
@@ -375,11 +392,8 @@ async def railed(dut, case, p, s):
     """After lock the oscillator drifts beyond_pct past the band: the loop rails, the band steps."""
     fref = s["fref"]
     q = copy.deepcopy(p)
-    await reset(dut)
-    lp = new_loop(dut, case, q, fref, s.get("seed", 1))
-    dut.rst_n.value = 1
-    t = await lp.run(60, until=lambda l: l.out["locked"])
-    if not case.check(t is not None, "no first lock"):
+    lp, ok = await first_lock(dut, case, q, fref, s.get("seed", 1))
+    if not ok:
         return lp
     band = lp.out["band"]
     k = rail_drift(q, band, q.vdd, 32 * fref, s["beyond_pct"])
@@ -396,6 +410,8 @@ async def railed(dut, case, p, s):
         if l.out["locked"] and rail_t[0] > 2.5e-6:
             bad.append(l.time_us())
     lp.hooks.append(watch)
+    fast = []                                       # (band, fast) each cycle from the drift on
+    lp.hooks.append(lambda l: fast.append((l.out["band"], l.out["fast"])))
     t0 = lp.time_us()
     t_fall = await lp.run(t0 + 10, until=lambda l: not l.out["locked"])
     case.check(t_fall is not None, "locked stayed high with the loop railed")
@@ -409,6 +425,60 @@ async def railed(dut, case, p, s):
         case.check(lp.out["band"] == want, f"band {lp.out['band']} after the step, not {want}")
         st = await lp.read("STATUS")
         case.check(st & 0x02, "lol not set in STATUS")
+    # the band correction restarts the loop in the fast relock setting for FASTLEN clk (its reset value)
+    i_b = next((i for i, (b, _) in enumerate(fast) if b != band), None)
+    if case.check(i_b is not None, "no band step seen"):
+        n = sum(f for _, f in fast[i_b:])
+        flen = s.get("flen", FAST_LEN_RESET)
+        case.check(fast[i_b][1] == 1 or (i_b + 1 < len(fast) and fast[i_b + 1][1] == 1),
+                   "the band correction did not start the fast setting")
+        case.check(abs(n - flen) <= 1, f"the fast setting ran {n} clk after the band correction, not {flen}")
+        case.info["fast_clk"] = n
+    return lp
+
+
+async def fast_relock(dut, case, p, s):
+    """Fast relock (FASTLEN): after a wake from a hold, the pump's and filter's fast setting runs from the
+    pump's enable for FASTLEN clk in one stretch, then the 3 MHz setting; a write of 0 turns the mode
+    off; FASTLEN reads back what was written; the wake locks."""
+    fref = s["fref"]
+    lp, ok = await first_lock(dut, case, p, fref, s.get("seed", 1))
+    if not ok:
+        return lp
+    flen = s.get("flen", FAST_LEN_RESET)
+    if "flen" in s:
+        lp.write("FAST", flen)
+        while lp.host:
+            await lp.cycle()
+    reg = await lp.read("FAST")
+    case.check(reg == flen, f"FAST reads {reg}, not {flen}")
+    lp.set_pin("stby", 1)
+    await lp.run(lp.time_us() + s.get("stby_us", 2.0))
+    seq = []
+    lp.hooks.append(lambda l: seq.append((l.out["cp_en"], l.out["fast"])))
+    lp.set_pin("stby", 0)
+    t0 = lp.time_us()
+    t = await lp.run(t0 + 20, until=lambda l: l.out["locked"])
+    lp.hooks.pop()
+    if case.check(t is not None, "no lock after the wake"):
+        case.info["time_us"] = round(t - t0, 3)
+        case.info["time_of"] = "wake from a hold to locked (four lock windows)"
+    i_cp = next((i for i, (c, _) in enumerate(seq) if c), None)
+    on = [i for i, (_, f) in enumerate(seq) if f]
+    case.info.update(flen=flen, fast_clk=0)
+    if flen == 0:
+        case.check(not on, f"fast high for {len(on)} clk with FASTLEN = 0")
+    elif case.check(i_cp is not None and on, "no pump enable or no fast setting at the wake"):
+        case.check(1 <= i_cp - on[0] <= FAST_HOLD + 2,
+                   f"fast rose {i_cp - on[0]} clk before cp_en, not 1 to {FAST_HOLD + 2} (the wake wait's end)")
+        case.check(on == list(range(on[0], on[0] + len(on))), "the fast setting ran in more than one stretch")
+        n = on[-1] - i_cp + 1
+        case.check(abs(n - flen) <= 1, f"the fast setting ran {n} clk from cp_en's rise, not FASTLEN = {flen}")
+        case.info["fast_clk"] = n
+        # its end inside a hold of the pump: cp_en low for FAST_HOLD clk from fast's fall, then up again
+        after = [c for c, _ in seq[on[-1] + 1:on[-1] + 1 + FAST_HOLD + 1]]
+        case.check(after == [0] * FAST_HOLD + [1],
+                   f"cp_en after the fast setting {after}, not low for FAST_HOLD = {FAST_HOLD} clk and then up")
     return lp
 
 
@@ -503,11 +573,8 @@ async def gate_jitter(dut, case, p, s):
     """In lock, every lock window's count moved by one at random: locked holds (DR-O3)."""
     import random
     fref = s["fref"]
-    await reset(dut)
-    lp = new_loop(dut, case, p, fref, s.get("seed", 1))
-    dut.rst_n.value = 1
-    t = await lp.run(60, until=lambda l: l.out["locked"])
-    if not case.check(t is not None, "no first lock"):
+    lp, ok = await first_lock(dut, case, p, fref, s.get("seed", 1))
+    if not ok:
         return lp
     rng = random.Random(s.get("seed", 1))
     adv = lp.plant.advance
@@ -990,7 +1057,8 @@ async def wkcal_fail(dut, case, p, s):
         if s.get("oscillate"):
             reg = await lp.read("WKCAL")
             case.check(reg == 0x88, f"WKCAL {reg:#x} after 16 steps, not wk_fail with code 8")
-            codes = [x[-2] for x in lp.inputs]
+            k_wk = 1 + PLANT_INPUTS.index("wk")          # the inputs' record: (t, the plant's inputs...)
+            codes = [x[k_wk] for x in lp.inputs]
             steps = sum(1 for a, b in zip(codes, codes[1:]) if a != b)
             # 15 steps over 16 codes, the 16th step refused, then WKCODE's code back: 16 changes
             case.check(steps == 16, f"{steps} changes of wk, not 15 steps and the return to code 8")
@@ -1101,7 +1169,7 @@ async def power(dut, case, p, s):
     return lp
 
 
-KINDS = dict(power=power, held_write=held_write, wkcal_fail=wkcal_fail, wkcal_cut=wkcal_cut, wkoff=wkoff, ref_step=ref_step, cmp_stuck=cmp_stuck, readback=readback, wake_railed=wake_railed, centring=centring, band_pick=band_pick, gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
+KINDS = dict(fast_relock=fast_relock, power=power, held_write=held_write, wkcal_fail=wkcal_fail, wkcal_cut=wkcal_cut, wkoff=wkoff, ref_step=ref_step, cmp_stuck=cmp_stuck, readback=readback, wake_railed=wake_railed, centring=centring, band_pick=band_pick, gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
              stby_hold=stby_hold, railed=railed, regs=regs)
 
 

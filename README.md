@@ -15,14 +15,15 @@ configuration is signed off (SIGNOFF PASS). The other blocks are schematics with
 loads. The loop is checked at every corner in the specification's two-run form, and the whole
 transistor loop settles at typical. The controller runs through the kit's stock OpenROAD flow. The
 random jitter is an estimate from the oscillator's impulse sensitivity function and .noise.
-`signoff/ilfd_core.toml` gives SIGNOFF PASS. `signoff/radtank.toml` gives SIGNOFF OPEN: it is not
-signed off, because the locked row bandwidth_high (built in a later issue) is unmet. That row and the
-project's own open items stand in `signoff/pending`.
+`signoff/ilfd_core.toml` and `signoff/radtank.toml` both give SIGNOFF PASS (CI-29, CI-30): every row
+is met at every corner, the loop at its specified 3 MHz (fc 2.07-4.33 MHz over every band and the
+window) with a fast relock at each restart. Only SIGNOFF PASS is signed off; the stretch row
+relock_fast and the project's own open items stand in `signoff/pending`.
 
 ## Block diagram
 
 ```
- ref ─► refbuf ─► pfd ══up/dn══► cp ──vctrl──┬── lpf (R 9.4 k, C1 34 p, C2 0.97 p)
+ ref ─► refbuf ─► pfd ══up/dn══► cp ──vctrl──┬── lpf (R 9.4 k, C1 42.8 p, C2 1.94 p; fast: R || 2R)
  50 Ω    │         ▲ ▲ rstb                   ├── vwin ─► vlo, vhi
          │         │ │                        ▼
          │         │ │               vco_core + coil (32 bands) ─► cml_buf ─► outp/outn
@@ -32,8 +33,8 @@ project's own open items stand in `signoff/pending`.
          ├─► tspc ÷2 ─► clk = ref/2 (the controller's clock)
          └─► wrel: div_rstb sampled on a ref edge ─► prstb (the PFD's rstb, with pfd_rstb)
                    retimed on the ILFD output ─► cml2cmos ─► the chain's rstb
-      bias ─► vbn (CML tails), vb (ILFD tail), ibias (pump)
-      rtl/radtank_ctrl ─► band, trim, icp, cp_en, pre, pfd_rstb, bias_en, vco_en, div_en, div_rstb
+      bias ─► vbn (CML tails), vb (ILFD tail), ibias (pump's amplifiers; its sink from 0.25 vdd / R)
+      rtl/radtank_ctrl ─► band, trim, icp, fast, cp_en, pre, pfd_rstb, bias_en, vco_en, div_en, div_rstb
 ```
 
 - `xschem/`: leaf cells, one schematic a cell. `spice/`: the levels above (`coils`, `vco`, `ilfd`,
@@ -57,44 +58,43 @@ project's own open items stand in `signoff/pending`.
 
 The figures of every row, at every corner, with the run that made each, are in the Radtank
 datasheet, section "Figures"; the review table gives each design-review finding's state.
-CI-27 is `.ci/run` on a clean clone of commit 960a767: `signoff run` whole on both configurations,
-side by side, with the drawn divider core's extraction. signoff/ilfd_core.toml gave SIGNOFF PASS and
-signoff/radtank.toml SIGNOFF OPEN: bandwidth_high (the next issue's) is unmet, on the pending list;
-every other row is met at every corner (the circuits' figures as in CI-20 to CI-26):
+CI-30 is `.ci/run` on a clean clone of commit c90e6b0: `signoff run` whole on both configurations,
+side by side, with the drawn divider core's extraction. Both gave SIGNOFF PASS; every row is met at
+every corner:
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
 | range_low / range_high (GHz) | 7.190 / 8.396 | 7.127 / 8.456 | 7.216 / 8.264 | ≤ 7.60 / ≥ 7.90 |
 | band_overlap | 0.630 | 0.571 | 0.675 | ≥ 1/3 |
 | divider_margin (%) | 4.324 | 2.276 | 4.172 | ≥ 1 |
-| static_phase_error (ps, worst of 6 samples) | 11.11 | 16.89 | 24.83 | ≤ 30 |
-| pfd_transfer_error (%, worst of 6 samples, project row) | 16.94 | 15.10 | 12.90 | ≤ 20 |
-| hold_droop (nA, worst of three lock points, project row) | 0.694 | 3.121 | 2.238 | -5..5 |
-| peaking (dB, model) | 0.868 | 1.072 | 1.289 | ≤ 1.5 |
-| bandwidth_low / bandwidth_high (MHz, model) | 3.66 / 8.25 | 4.67 / 9.67 | 2.74 / 7.28 | ≥ 2.0 / ≤ 4.5: high unmet |
-| relock (µs, model, from the measured droop, wake phase ±300 ps) | 0.578 | 0.421 | 0.619 | ≤ 1 |
-| cold_start (µs, RTL around the model, with the wake calibration) | 36.49 | 37.68 | 31.84 | ≤ 40 |
-| loop_lock, loop_offset (ps, settling run) | 1.48, 7.52 | 1.42, 14.52 | 2.26, 5.35 | ≤ 10, ±30 |
-| model_agreement (%, settling run) | 4.89 | 12.50 | 7.41 | ≤ 20 |
-| wake_phase (ps, project row, at the calibrated wake code 8 / 5 / 10) | 236.3 | 254.7 | 231.8 | ≤ 300 |
-| whole transistor loop at tt: wander, offset (ps), model (%), power (mW) | 5.31, -2.86, 15.03, 21.37 | | | ≤ 10, ±30, ≤ 20, ≤ 40 |
-| logic bench failures / cases; unknown outputs after reset | 0 / 33; 0 | | | 0 / ≥ 6; 0 |
-| jitter, 10 kHz-100 MHz (ps rms, an estimate) | 0.727 | | | ≤ 1.5 |
-| logic's flow: route violations; setup, hold slack (ns) | 0; 0.866, 0.029 | | | 0; ≥ 0, ≥ 0 |
-| logic's power from its own switching (mW): cold start, lock, standby | 4.90, 2.93, 0.83 | | | (no row) |
+| static_phase_error (ps, worst of 6 samples) | 11.65 | 17.50 | 17.95 | ≤ 30 |
+| pfd_transfer_error (%, worst of 6 samples, project row) | 19.65 | 17.07 | 13.75 | ≤ 20 |
+| hold_droop (nA, worst of three lock points, project row; CI-31) | 0.697 | 3.769 | 2.246 | -5..5 |
+| peaking (dB, model, the 3 MHz setting) | 1.138 | 0.998 | 1.421 | ≤ 1.5 |
+| bandwidth_low / bandwidth_high (MHz, model) | 2.24 / 4.05 | 2.17 / 3.72 | 2.07 / 4.33 | ≥ 2.0 / ≤ 4.5 |
+| relock (µs, model, fast relock, from the measured droop, wake phase ±300 ps) | 0.630 | 0.577 | 0.584 | ≤ 1 (stretch 0.5: unmet) |
+| cold_start (µs, RTL around the model, with the wake calibration) | 31.07 | 37.63 | 32.50 | ≤ 40 |
+| loop_lock, loop_offset (ps, settling run, fitted tail) | 1.82, 5.69 | 1.76, 15.32 | 2.46, -3.32 | ≤ 10, ±30 |
+| model_agreement (%, settling run) | 5.69 | 10.41 | 4.68 | ≤ 20 |
+| wake_phase (ps, project row, at the calibrated wake code) | 236.8 | 251.7 | 231.5 | ≤ 300 |
+| whole transistor loop at tt: wander, offset (ps), model (%), power (mW) | 8.24, 0.40, 11.28, 21.75 | | | ≤ 10, ±30, ≤ 20, ≤ 40 |
+| logic bench failures / cases; unknown outputs after reset | 0 / 36; 0 | | | 0 / ≥ 6; 0 |
+| jitter, 10 kHz-100 MHz (ps rms, an estimate) | 0.499 | | | ≤ 1.5 |
+| logic's flow: route violations; setup, hold slack (ns) | 0; 0.803, 0.045 | | | 0; ≥ 0, ≥ 0 |
+| logic's power from its own switching (mW): cold start, lock, standby | 4.98, 3.04, 0.86 | | | (no row) |
 
-CI-27 took 23.3 minutes wall and 148.6 CPU-minutes, within the 30 and the 150. The same
-configuration took 27.8 minutes and 174.7 CPU-minutes in CI-26 on a slower machine, and CI-25
-(commit e86de08, signoff's default -j) 35.3 minutes and 156.3: the CPU budget holds with little to
-spare (pending list, bench-cpu; each bench's CPU is in the Radtank CI times). The controller (665
-flip-flops, its clock gated where nothing counts) takes its power from its own switching on the
-routed netlist (the flow bench runs the power bench). The
-wake calibration picks the divider chain's clear state per part: its circuits are in the analog top,
-and the loop bench applies the calibration's rule to transistor trial releases at each corner.
-`make crossings` runs the model bench at each corner at both temperature and both supply ends
-(outside CI): relock is met at all twelve crossings (0.400-0.781 µs at commit 8d3bc64), and cold
-start misses at one, 40.152 µs at ss, 125 °C, 1.26 V (pending list, coldstart-crossing).
+CI-30 took 27.6 minutes wall and 178.0 CPU-minutes: over the 150. CI-31 (e990820, the pump's standby tie of nref; SIGNOFF PASS on both, a fresh clone with a temporary HOME) took 33.4 minutes and 215.3 CPU-minutes, over both, every bench about a quarter slower again than in CI-30. CI-28 (commit e34a02f, the same
+benches) took 149.6 and CI-29 (80aa949) 168.3; every bench, the untouched decks too (vco, ilfd_alone),
+ran 10-20 % slower in CI-30 than in CI-28 on this machine. The CPU budget holds only on a fast machine
+(pending list, bench-cpu; each bench's CPU is in the Radtank CI times). The pump's sink mirrors a
+reference of 0.25 vdd over an rppd resistor, so that Icp·R follows neither the resistor's corner nor
+the bias, its code (8-11 units) is chosen per band for fc nearest 3 MHz, and at each restart and band
+correction the controller runs the pump and filter in a fast setting for FASTLEN clk (register 0x16)
+that ends inside a 4-clk hold of the pump. `make crossings` runs the model bench at each corner at
+both temperature and both supply ends (outside CI; Radtank design notes, "The loop at 3 MHz, and the
+fast relock").
 
+![Loop bandwidth per band](doc/bandwidth.png)
 ![Tuning curves at tt](doc/tuning_tt.png)
 ![Lock transient at tt](doc/lock_tt.png)
 ![Phase noise by source at tt, an estimate](doc/phase_noise_tt.png)
@@ -147,8 +147,9 @@ CI (`.ci/run`) installs what the project uses and runs `make check`.
 ## Open items
 
 `signoff/pending` lists the project's open items, with the best figure, run and attempts of each;
-the datasheet's section "Open items" gives them in a table: bandwidth_high (the next issue), the
-stretch relock, the loop-gain budget, the crossing case a row can't hold (tool), the benches' CPU
-and CI's CPU and wall time, the hold at ff and 125 °C, vwin's standby state, cold start at one slow
-crossing, the lean controller's flip-flops (665; about 400 is the target), the drawn oscillator core
-(a later issue) and a find in the controller (nc-after-wake).
+the datasheet's section "Open items" gives them in a table: the stretch relock, the loop-gain budget,
+the crossing case a row can't hold (tool), the benches' and CI's CPU, the hold at ff and 125 °C,
+vwin's standby state, cold start and bandwidth at slow crossings, the rows at both temperature ends
+(run outside CI), the fast relock's switch step on transistors, the lean controller's flip-flops (683;
+about 400 is the target), the drawn oscillator core (a later issue) and a find in the controller
+(nc-after-wake).

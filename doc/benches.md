@@ -81,7 +81,17 @@ and vco_post.py stops on any line that is not the row's count of finite numbers.
 ### Loop benches: model, loop, loop_full (benches/loop.py)
 
 Radtank loop benches: `python3 -m benches.loop MODE`, MODE model | loop | full (and, by hand,
-wpol, review-o5, review-l5).
+wpol, review-o5, review-l5, switch, full-long).
+
+The state the loop gives the settling runs: run 1 and loop_full start from presets with a phase
+error, as a restart of the closed loop does, so they run as the controller runs a restart: fast high
+from the deck's start (the controller raises it in the release's hold, before the pump's enable),
+falling FASTLEN clk after the pump's enable inside a FAST_HOLD-clk hold of the pump (both read from
+rtl/seed_table.svh). Run 1 (0.5 µs) and loop_full (0.22 µs) end before that switch, so their figures are
+the fast setting's; the model they are compared with runs the same setting over the same time. Run 2
+starts in lock: fast low. The switch itself is run by hand (`switch`: run 1 to 1 µs, through the
+switch, its phase step against the model's: switch_step_run_ps, switch_step_model_ps); `full-long`
+runs loop_full to 1 µs, for the record against the CI run's fitted tail (Radtank design review, T11).
 
 All three fit afresh at the corner they are given (benches.fit.fit_corner, from block runs through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST): nothing is stored between benches.
@@ -170,9 +180,10 @@ bench, the two together keep to two runs at once.
 
 ```text
 Figures, phase error = fb edge - reference edge at the PFD's inputs (refb):
-  loop: settle_wander_ps, settle_offset_ps  peak-to-peak and mean over the last 20 reference cycles (run 1)
+  loop: settle_wander_ps, settle_offset_ps  peak-to-peak over the last 20 reference cycles, and the
+                                            fitted tail's final value (run 1; benches/phase.py)
         phi0_ps, settle_ns                  first error; time from the first fb edge to the last cycle
-                                            more than 10 ps off the final mean (run 1)
+                                            more than 10 ps off the fitted final value (run 1)
         vctrl_min_v, vctrl_max_v            vctrl extremes of run 1 after the PFD starts
         model_error_pct                     max |phi_run1 - phi_model| / |phi0| x 100, edge by edge
         count_error                         max |N - 32| over the ten cycles, N = oscillator cycles
@@ -263,10 +274,16 @@ divider's output and of the reference at the PFD's inputs, paired cycle by cycle
 the nearest reference edge). Figures (PREFIX is lock for a whole transistor loop, settle for the
 settling run of the two-run form):
   PREFIX_wander_ps  peak-to-peak phase error over the last 20 reference cycles
-  PREFIX_offset_ps  mean phase error over the last 20 reference cycles
+  PREFIX_offset_ps  the final offset: A of the tail's fit A + B exp(-(t - ta)/tau) over the edges
+                    from 40 % of the run on (tau searched over 5 ns to 5 µs; Radtank design review, T11)
+  PREFIX_mean_last_ps  mean phase error over the last 20 reference cycles (information)
+  PREFIX_tail_left_ps  the slow mode left at the run's last edge, B exp(-(t_end - ta)/tau)
+  PREFIX_tail_tau_ns, PREFIX_tail_resid_ps  the fit's time constant and rms residual
+  PREFIX_converged  1 when the slow mode left lies within 10 ps and the residual within 5 ps, else 0
+                    (project rows loop_settled and loop_full_settled)
   phi0_ps           the first measured phase error
   settle_ns         time from the first fb edge to the last cycle whose error lies more than 10 ps
-                    from the final mean
+                    from the fitted final value
 ```
 
 ### Behavioural loop bench loop_behav: post script (benches/phase_post.py)
@@ -902,17 +919,22 @@ a short ngspice run of the transistor cells (benches.blocks.Pool: at most 2 at o
                 1/f^2(vdd/2) (the tank's total capacitance) and between the points by a monotone cubic.
               23 points in all. The bank step (bank_step_pct in notes) is the mean relative step
               between adjacent bands at vdd/2.
-  pump        cp with the real bias cell, by DC runs at 13 points of 0..vdd, every code (run_pump):
+  pump        cp with the real bias cell, by DC runs at 13 points of 0..vdd (run_pump), codes 0 and 3
+              in both settings (fast = 0, fast = 1), codes 1 and 2 linear between (within 0.06 %):
               vbp found in the hold state, then forced while the up or the down switch alone is on;
               the up and down tables keep the replica's mismatch.
   hold, pre   the same cp with en = 0: the current into vctrl over the window (held-node leakage,
               the largest magnitude, signed); with pre = 1 the slope gives r_pre.
-  filter      lpf alone, AC current into vctrl at 1 MHz and 30 MHz: R, C1, C2 solved exactly from
-              Y = jwC2 + 1/(R + 1/(jwC1)) (res and cap corners show).
-  ILFD        ilfd with the real bias cell, its outputs loaded by 53 fF a side (the CML divider's
-              input at 4.25 GHz, Radtank design notes, "Divider chain below the ILFD"; the divider's
-              own nonlinear load is given up for speed), injected by a sine of the oscillator's least
-              swing at tp: free-running at every code; at codes 0, 3, 6, 9, 12 and 15 the pulled output
+  filter      lpf alone, vctrl biased at vdd/2, AC current into vctrl at 1 MHz and 30 MHz: R, C1, C2
+              solved exactly from Y = jwC2 + 1/(R + 1/(jwC1)) (res and cap corners show); the same with
+              fast = 1 gives r_fast (R || RF through the switch).
+  ILFD        ilfd with the ilfd bench's loads (the first CML divider and the release's clock pairs),
+              vb and vbn at the bias cell's operating point, the tank started at its DC (vdd):
+              free-running at every code in one deck, each counted over the second half of an 8 ns
+              run, with codes 8 and 15 run again as the ilfd bench runs them (12 ns, a run each) and
+              the fit failing where one differs by over 0.5 % (design review, T7; the loop benches'
+              shorter fit leaves those two runs to the model bench's); injected by a sine of the
+              oscillator's least swing at tp, in the same deck: at codes 0, 3, 6, 9, 12 and 15 the pulled output
               frequency with the input 12 % below and above twice the free-running frequency, from
               which Adler's beat, fout = (fin - sgn sqrt((fin - fc)^2 - df^2))/2, gives both edges
               (two runs a code, no bisection); the edges of the other codes are interpolated over
@@ -1087,24 +1109,23 @@ FGRID, 1500 points of 10 kHz .. 1 GHz; peaking_and_fc gives the closed loop's pe
 |G / (1 + G)|, refined on 200 points about the grid's greatest) and the unity-gain frequency (|G| = 1,
 log-linear between grid points; the grid's end where |G| does not cross 1 on it).
 
-Radtank architecture, "Loop": Icp * Kvco within 0.85 to 1.4 times its nominal, Kvco 110 MHz/V times
-Icp 0.6 mA, in every band over the whole pump window (vctrl 0.30 V to vdd - 0.30 V) at every corner.
-Icp is the mean of the fitted up and down currents at vctrl; Kvco the fitted slope of f(band, vctrl).
-The oscillator's gain still varies 1.6 to 1.8 times over the window within a band (Radtank design
-notes, "Flat Kvco"), so with the pump's spread no code keeps every ratio inside that range. A band's
-code is therefore the one with the least worst closed-loop peaking over the window and the corners
-(the figure the range exists to bound); among codes within 0.05 dB of it, the one whose ratios lie
-least past 0.85..1.4 and nearest its middle in the log (sqrt(0.85 * 1.4) = 1.09).
+Radtank architecture, "Loop": fc = 3 MHz held within 2.0-4.5 MHz in every band over the whole pump
+window (vctrl 0.30 V to vdd - 0.30 V) at every corner, a pump code per band chosen for fc nearest 3 MHz
+(design review, T8). Icp is the mean of the fitted up and down currents at vctrl; Kvco the fitted slope
+of f(band, vctrl). With one code per band for all three corners, a band's code is the one whose fc over
+the window and the corners lies within 2.0-4.5 MHz with peaking at most 1.5 dB (band_code_key: the
+excursion past those in log units plus the peaking past 1.5 dB), and among those that miss by least,
+the one whose range is centred nearest 3 MHz in the log. The loop-gain ratios against 110 MHz/V times
+0.6 mA (gain_table) are printed as loop_gain_min and loop_gain_max.
 
 #### Functions (model/gain.py)
 
-`choose_pump_codes`: The pump code (0..3) of each of the 32 bands for the given corners' Params (a
-dict or a list): least worst peaking over the window and the corners, then least excursion past
-0.85..1.4.
+`choose_pump_codes`: the pump code (0..3) of each of the 32 bands for the given corners' Params (a
+dict or a list), by band_code_key.
 
-`codes_for`: The pump codes a fresh fit of one corner runs with: the codes chosen over the committed
-fits of the three corners (the same inputs as the seed table's generator), with this corner's fresh
-fit in place of its committed one; this corner alone when the others are not committed yet.
+`rtl_reset`, `rtl_pump_codes`: reset values of the controller's generated table (rtl/seed_table.svh):
+the model's rows run at the codes the controller sets (SEED_PUMP_RESET; design review, T24), and the
+relock at its FAST_LEN_RESET and FAST_HOLD.
 
 ### Jitter estimate (model/noise.py)
 

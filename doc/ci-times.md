@@ -38,6 +38,10 @@ Whole runs:
 | CI-25 (a fresh clone of main at e86de08: the controller's second cut, 665 flip-flops; the configurations side by side; the model bench's cold starts, noise runs and hold deck side by side; nothing else running) | 156.3 CPU-minutes (9291.8 s user + 86.9 s system): over the 150 | 35.3 min (ilfd_core 272 s beside radtank's 2107 s) | ilfd_core PASS; radtank OPEN, rc 0: bandwidth_high unmet, on the pending list; every row's figure as CI-23's but flow_setup 0.8664 and flow_hold 0.0289 ns (the smaller controller) |
 | CI-26 (a fresh clone of main at 19b3ed1: CI-25's circuits, logic and benches, signoff run at -j 32 and loop_full at nice -10; nothing else running) | 174.7 CPU-minutes (10390.1 s user + 92.8 s system): over the 150 | 27.8 min (ilfd_core 751 s beside radtank's 1655 s) | the same verdicts; every figure of values.csv as CI-25's |
 | CI-27 (a fresh clone of main at 960a767: CI-26's benches and configuration, the time-outs of three benches raised, documents; nothing else running) | 148.6 CPU-minutes (8838.1 s user + 80.2 s system), within the 150 | 23.3 min (ilfd_core 640 s beside radtank's 1391 s) | the same verdicts; every figure of values.csv as CI-26's |
+| CI-28 (a fresh clone of main at e34a02f: the loop at 3 MHz, the fast relock, the fit's one-deck divider table, the fitted tail; two by-hand 1-core ngspice runs, loop_full to 1 µs, beside it) | 149.6 CPU-minutes (8898.4 s user + 79.5 s system), within the 150 by 0.4 | 27.1 min (ilfd_core 852 s beside radtank's 1618 s) | ilfd_core PASS; radtank FAIL, rc 2: the reset test had not been given the controller's new output fast; every other row met |
+| CI-29 (a fresh clone of main at 80aa949: CI-28's code with the reset test mended; the by-hand run stopped throughout) | 168.3 CPU-minutes (10011.2 s user + 87.3 s system): over the 150 | 26.0 min (ilfd_core 692 s beside radtank's 1550 s) | both SIGNOFF PASS, rc 0 |
+| CI-30 (a fresh clone of main at c90e6b0: the filter's switch with its pmos well at vdd, refitted; the by-hand run stopped throughout) | 178.0 CPU-minutes (10589.5 s user + 91.7 s system): over the 150 | 27.6 min (ilfd_core 741 s beside radtank's 1647 s) | both SIGNOFF PASS, rc 0 |
+| CI-31 (a fresh clone of main at e990820 with a temporary HOME: the pump's nref tied to vss in standby; nothing else running) | 215.3 CPU-minutes (12812.2 s user + 105.1 s system): over the 150 | 33.4 min (ilfd_core 905 s beside radtank's 1994 s): over the 30-minute aim | both SIGNOFF PASS, rc 0; every bench's record about a quarter over CI-30's (loop_full 31.35, loop 14.61 / 16.95 / 17.50, model 8.71 / 6.68 / 6.65, flow 11.78, ilfd_alone at tt 4.51 CPU-minutes) |
 
 Benches in CI-18:
 
@@ -240,6 +244,34 @@ their ngspice CPU and no wall time). The records add to 185.0 of the run's 185.9
   (00:10:04, the run began 00:09:54) and ended at 00:30:24; the faults followed. The same code and
   configuration spanned 148.6 to 174.7 CPU-minutes between CI-26 and CI-27: the CPU budget holds with
   1.4 CPU-minutes to spare on a fast day only (pending list, bench-cpu).
+
+- CI-28 to CI-30 ran this issue's loop (the pump's reference and codes, the filter's values and fast
+  switch, the fast relock, the fit's one-deck divider table and fast tables, the fitted tail). Each
+  bench's own record (table below): against CI-27 on the same machine the loop benches and the model
+  bench cost about the same in CI-28 (the fit's added runs, the divider deck and the fast setting, paid
+  for by running two pump codes in place of four), and in CI-29 and CI-30 every bench ran 10-20 %
+  slower than in CI-28, the untouched decks too (vco 2.92 / 3.27 / 3.62 CPU-minutes at tt in CI-28 /
+  29 / 30, ilfd_alone at tt 3.09 / 3.47 / 3.73): the machine, not the code. The 150 CPU-minutes held
+  only in CI-28, with 0.4 to spare (pending list, bench-cpu).
+
+Benches in CI-28 to CI-30, each from its own run record (CPU-minutes a run; wall as the record gives it, the
+decks' records give none):
+
+| bench | runs | CI-28 | CI-29 | CI-30 | wall a run, CI-30 (minutes) |
+|---|---|---|---|---|---|
+| vco | 3 | tt 2.92 / ss 2.82 / ff 2.92 | tt 3.27 / ss 3.17 / ff 3.34 | tt 3.62 / ss 3.43 / ff 3.60 | not recorded by the deck |
+| ilfd | 3 | tt 5.38 / ss 5.22 / ff 5.23 | tt 6.07 / ss 5.90 / ff 5.87 | tt 6.75 / ss 6.43 / ff 6.34 | tt 15.26 / ss 15.01 / ff 15.54 |
+| pfdcp | 18 samples | 0.82 to 0.85 | 0.89 to 0.96 | 0.94 to 1.02 | not recorded by the deck |
+| model | 3 | tt 5.99 / ss 4.56 / ff 4.51 | tt 6.75 / ss 5.18 / ff 5.07 | tt 7.35 / ss 5.58 / ff 5.63 | tt 15.49 / ss 14.13 / ff 14.23 |
+| loop | 3 | tt 10.36 / ss 12.34 / ff 12.77 | tt 11.69 / ss 13.42 / ff 13.98 | tt 12.11 / ss 14.03 / ff 14.49 | tt 19.57 / ss 20.28 / ff 20.82 |
+| loop_full | tt | 20.74 | 23.71 | 25.23 | 23.39 |
+| logic | 1 | 2.35 | 2.66 | 2.86 | 13.02 |
+| flow | 1 | 8.87 | 9.56 | 9.94 | 12.74 |
+| hold | 3 | 0.12 | 0.15 to 0.16 | 0.15 to 0.16 | not recorded by the deck |
+| ilfd_alone (signoff/ilfd_core.toml) | 3 | tt 3.09 / ss 2.32 / ff 2.75 | tt 3.47 / ss 2.55 / ff 3.08 | tt 3.73 / ss 2.80 / ff 3.33 | tt 12.19 / ss 10.02 / ff 11.72 |
+| fault cal_run_edge (logic) | 1 | 2.63 | 3.12 | 2.98 | 3.06 |
+| fault cp_standby_tie_swapped (hold) | 3 | 0.12 to 0.13 | 0.13 to 0.16 | 0.19 to 0.21 | not recorded by the deck |
+| fault lpf_wl_swapped (model) | 3 | tt 6.22 / ss 4.36 / ff 4.53 | tt 7.33 / ss 5.27 / ff 5.23 | tt 7.26 / ss 5.36 / ff 5.39 | tt 3.94 / ss 3.27 / ff 3.21 |
 
 Benches in CI-25 and CI-26, each from its own run record (CPU-minutes a run; the command benches'
 second record line gives each ngspice run's own CPU):

@@ -6,12 +6,12 @@ Radtank is a 7.8 GHz integer-N transmit clock for a 15.6 Gb/s half-rate serializ
 - ilfd_core, the divider core, is laid out in Magic and simulated from its extraction wherever it
   is used. Every other analog block is schematic transistors with estimated wire loads.
 - The controller runs through the kit's stock OpenROAD flow, its clock gated where nothing counts;
-  its power at tt is 4.90 mW in a cold start, 2.93 mW locked and 0.83 mW in standby (section 7, CI-25).
+  its power at tt is 4.98 mW in a cold start, 3.04 mW locked and 0.86 mW in standby (section 7, CI-30).
 - The random jitter is an estimate from the oscillator's impulse sensitivity function and .noise.
-- In CI-20, CI-23 and CI-25 to CI-27, signoff/ilfd_core.toml gives SIGNOFF PASS. signoff/radtank.toml gives SIGNOFF OPEN: it
-  is not signed off, because the locked row bandwidth_high (the loop at its specified 3 MHz, built
-  in a later issue) is unmet and stands in the pending list. Every other row is met at every corner
-  (section 5), the project's row wake_phase with the wake calibration's circuits in the analog top.
+- In CI-29 and CI-30 both configurations give SIGNOFF PASS: every row is met at every corner
+  (section 5), bandwidth_low and bandwidth_high with the loop at its specified 3 MHz (fc 2.07-4.33 MHz
+  over every band, the window and the three corners). The stretch row relock_fast (0.5 µs) is unmet
+  (0.58-0.63 µs; it gates nothing), and the project's own open items stand in the pending list.
 - Both configurations gave SIGNOFF PASS with --release on commit af5e1b7, before the release was
   built (section 10).
 - The project's own open items are in section 12.
@@ -21,9 +21,13 @@ figures.
 
 ## 1. Design
 
-The loop is type II, third order: a tri-state PFD (two resettable flip-flops, a reset delay longer
-than the pump's turn-on), a replica-biased charge pump with a 2-bit current code per band, a passive filter (R 9.4 kΩ
-rppd, C1 34 pF, C2 0.97 pF MIM: zero at fc/6, pole at 6·fc), an LC oscillator on a 1 nH coil with
+The loop is type II, third order, at fc 2.0-4.5 MHz in every band (the specification's 3 MHz): a
+tri-state PFD (two resettable flip-flops, a reset delay longer than the pump's turn-on), a
+replica-biased charge pump whose sink mirrors a reference of 0.25·vdd over an rppd resistor (so that
+Icp·R follows neither the res corner nor the bias) with a 2-bit code per band of 8 to 11 units
+(396-540 µA at tt), a passive filter (R 9.4 kΩ rppd, C1 42.8 pF, C2 1.94 pF MIM: zero at 0.40 MHz,
+pole at 9 MHz), a fast relock setting (the pump +12 units and the filter's R to 2/3, about 1.5 times
+the bandwidth at the same damping, for FASTLEN clk at each restart and band correction), an LC oscillator on a 1 nH coil with
 three groups of MOS varactors at staggered gate bias and a 5-bit binary MIM bank (32 bands, code up
 lowers the frequency), and a divider chain of N = 32: an injection-locked ÷2 on its own 4.5 nH
 centre-tapped coil with a 4-bit trim, two CML ÷2, a CML-to-CMOS converter and two TSPC ÷2. The
@@ -56,8 +60,9 @@ and the controller `radtank_ctrl` (rtl/radtank_ctrl.sv) meet on the control line
 | locked | out | lock flag |
 | reg_rdata[7:0] | out | register read data, one clk after the address |
 
-Between the two halves: band[4:0], trim[3:0], icp[1:0], cp_en, pre, pfd_rstb, bias_en, vco_en,
-div_en, div_rstb, wk[3:0] and wpol from the controller; fb2, vlo, vhi and wlate to it. wk is the
+Between the two halves: band[4:0], trim[3:0], icp[1:0], fast, cp_en, pre, pfd_rstb, bias_en, vco_en,
+div_en, div_rstb, wk[3:0] and wpol from the controller; fb2, vlo, vhi and wlate to it. fast is the
+fast relock setting of the pump (cp) and the filter (lpf, whose ports are now vctrl fast vdd vss). wk is the
 wake code (each step moves the release's first fb edge half an ILFD period later; 8 the middle),
 wpol swaps the ILFD's polarity into the release and the chain for the calibration's second trial
 (0 in operation), and wlate is the trial sampler's answer (1: the first fb edge after a release
@@ -101,6 +106,7 @@ reads in SHIFTW, and the wake code in use in WKCAL.
 | 0x13 | WKCAL | R | 3:0: code, 6: wk_ok, 7: wk_fail | 8 | wake code of every release, kept through standby; wk_ok: the calibration found its code; wk_fail: it ran off the code range or out of steps, and WKCODE's code is kept |
 | 0x14 | STAT2 | R | 0: cmp_fail, 1: bchk, 2: wk_fail, 3: wlate | 0 | cmp_fail: vlo and vhi high together for 8 clk (a failed window comparator; the controller stops in state 11); bchk: the last wake began with a band check (vctrl at a rail); wlate: the synchronised sampler input, live |
 | 0x15 | SHIFTW | R | 4:0 | 0 | working seed shift, added to every trim seed (held to 0..15); set from SHIFT at a search and by the wrong-seed branch to the found centre minus the band's seed |
+| 0x16 | FAST | RW | 7:0 | 100 | FASTLEN: clk cycles of the fast relock setting from the pump's enable at each restart of the closed loop and each band correction; 0 turns the mode off. Acts at the next restart or band correction; reads back what was written |
 
 STATUS.state: 0 reset, 1 bias start, 2 start-up wait with pre = 1, 3 band search, 4 calibration
 without an accepted count (the wrong-seed branch), 5 calibration, 6 divider reset before the
@@ -141,28 +147,35 @@ cmp_fail; left by RESTART, standby or reset), 12 band check at a railed wake, 13
   Each rail's timer counts up on a clk cycle at the rail and down on a cycle off it, so a loop that
   slips cycles against a rail (vctrl pulled off it for a few clk at each slip) still reaches its
   2 µs and loses lock (Radtank design review, T2).
+- **Fast relock**: at each restart of the closed loop (the release after a cold start's calibration,
+  a wake, a wake's band check) and each band correction, the controller drives fast high: the pump
+  adds a 12-unit sink segment (its replica loop matches the source) and the filter switches RF = 2R
+  across R, so the loop runs at about 1.5 times its bandwidth with the same damping (fc 3.1-6.3 MHz
+  at tt). At a restart fast rises before the pump's enable, in the release's hold of the chain or the
+  wake wait's last 4 clk, so the pump's source has followed the sink's step before any charge reaches
+  vctrl. FASTLEN clk (register FAST, reset 100, 0.81-0.84 µs) after the pump's enable it falls, inside
+  a hold of the pump of 4 clk (cp_en low, the PFD running), and the 3 MHz setting takes over; the
+  bandwidth and peaking rows are judged in the 3 MHz setting, the fast setting's figures are printed
+  (section 5). FASTLEN = 0 turns the mode off.
 - **Comparator failure**: vlo and vhi high together for 8 clk (after the bias wait, and after a
   wake's wait) set STAT2.cmp_fail and stop in state 11, never an endless search (T3).
 
 ## 5. Figures
 
-Every figure in this section is from CI-20: `.ci/run` on a clean clone of commit 494508f with an
-empty HOME and CI=true, with nothing else running. It ran `signoff run
-signoff/ilfd_core.toml` and `signoff run signoff/radtank.toml`, whole, with the drawn divider core's
-extraction and the other cells' schematics with estimated wire loads. The verdicts:
+The rows of the table below are from CI-30: `.ci/run` on a clean clone of commit c90e6b0 with an
+empty HOME and CI=true, with one by-hand run (loop_full to 1 µs) stopped beside it throughout. It ran
+`signoff run signoff/ilfd_core.toml` and `signoff run signoff/radtank.toml`, whole, with the drawn
+divider core's extraction and the other cells' schematics with estimated wire loads. The verdicts:
 - signoff/ilfd_core.toml: SIGNOFF PASS.
-- signoff/radtank.toml: SIGNOFF OPEN, not signed off: 31 of 32 spec items passed; bandwidth_high
-  is unmet and stands in the pending list (section 12). The three faults were caught.
+- signoff/radtank.toml: SIGNOFF PASS: all 35 spec items passed (the stretch row relock_fast unmet,
+  which gates nothing; pending list), and the three faults were caught.
 
-CI-21 (a clean clone of commit 76e87e4: the same circuits, logic and benches, with a run record from
-every bench) gave the same verdicts and every figure of the run's table to the digits it holds.
-CI-23 (a clean clone of commit f08b1e8: the same circuits, the clock-gated controller, the power
-bench in the flow bench) gave the same verdicts and every figure of the table again to the digits it
-holds (the table's values read against CI-23's values.csv), but flow_setup and flow_hold, which are
-CI-23's: the gated controller's layout. CI-25, CI-26 and CI-27 (clean clones of commits e86de08, 19b3ed1 and 960a767:
-the same circuits, the controller's second cut to 665 flip-flops) gave the same verdicts and every
-figure of CI-23's values.csv again, but flow_setup 0.8664 ns and flow_hold 0.0289 ns (the smaller
-controller's layout).
+CI-31 (commit e990820, the pump's nref tied to vss in standby; on a fresh clone with a temporary HOME) gave SIGNOFF PASS on both again, every figure within 0.1 % of CI-30's but hold_droop at ss (3.769 nA) and relock at ss (0.585 µs). CI-28 (commit e34a02f) and CI-29 (commit 80aa949) ran the same circuits (the filter's fast switch
+with its PMOS well on nz there): CI-29 gave SIGNOFF PASS on both, CI-28 failed only the reset test
+(its bench not yet given the new output fast). Their figures differ from CI-30's by under 2 % but
+hold_droop at ss (2.996 nA there), loop_lock_typical (7.878 ps) and relock at ss (0.572 µs). Rows
+that this table gives from earlier runs say so; the detail table after it is CI-20's, before the loop
+at 3 MHz.
 
 The figures are read from the run folder's table (build/signoff/radtank/spec/values.csv). The
 corners are the specification's: tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, res and cap wcs), ff
@@ -176,35 +189,37 @@ corners are the specification's: tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, res an
 | divider_margin (%) | ≥ 1 | 4.324 | 2.276 | 4.172 | ilfd | met |
 | divider_margin_kept_trim (%, project row) | ≥ 1 | 4.324 | 2.276 | 4.172 | ilfd | met |
 | divider_margin_alone (%, ilfd_core alone, drawn) | ≥ 1 | | 3.558 (least of the three corners) | | ilfd_alone | met (signoff/ilfd_core.toml: SIGNOFF PASS) |
-| static_phase_error (ps, 6 samples) | ≤ 30 | 4.80-11.11 | 8.30-16.89 | 5.40-24.83 | pfdcp | met |
-| pfd_transfer_error (%, project row, 6 samples) | ≤ 20 | 12.89-16.94 | 10.99-15.10 | 9.34-12.90 | pfdcp | met |
+| static_phase_error (ps, 6 samples) | ≤ 30 | 5.18-11.65 | 3.65-17.50 | 5.45-17.95 | pfdcp | met |
+| pfd_transfer_error (%, project row, 6 samples) | ≤ 20 | 15.42-19.65 | 10.17-17.07 | 10.61-13.75 | pfdcp | met (tt within 0.35 of the limit: the pump's current at code 01 is now 9 units, 444 µA, and the switches' charge a larger share) |
 | pfd_transfer_monotonic (project row, 6 samples) | 1 | 1 | 1 | 1 | pfdcp | met |
-| hold_droop (nA, project row, signed) | -5..5 | -0.126 | -0.306 | -0.098 | hold | met |
-| peaking (dB) | ≤ 1.5 | 0.868 | 1.072 | 1.289 | model | met |
-| bandwidth_low (MHz) | ≥ 2.0 | 3.661 | 4.669 | 2.743 | model | met |
-| bandwidth_high (MHz) | ≤ 4.5 | 8.254 | 9.671 | 7.283 | model | unmet (pending list; the next issue) |
-| relock (µs) | ≤ 1 | 0.578 | 0.421 | 0.619 | model | met |
-| relock_fast (µs, stretch) | ≤ 0.5 | 0.578 | 0.421 | 0.619 | model | met at ss, unmet at tt and ff (stretch; pending list) |
-| cold_start (µs) | ≤ 40 | 36.49 | 37.68 | 31.84 | model (RTL in cocotb around the model) | met |
-| ref_spur (dBc, stretch) | ≤ -42 | -72.92 | -70.56 | -80.23 | model | met |
-| jitter (ps rms, 10 kHz-100 MHz, estimate) | ≤ 1.5 | 0.727 | | | model | met (an estimate; section 6) |
-| loop_lock (ps, run 1) | ≤ 10 | 1.481 | 1.425 | 2.265 | loop | met |
-| loop_offset (ps, run 1) | -30..30 | 7.52 | 14.52 | 5.35 | loop | met |
+| hold_droop (nA, project row, signed, over the deck's three lock points) | -5..5 | -0.130..0.697 | 0.382..3.769 | -0.105..2.246 | hold | met (CI-31, with the pump's standby tie of nref) |
+| peaking (dB, the 3 MHz setting) | ≤ 1.5 | 1.138 | 0.998 | 1.421 | model | met (fast setting, printed: 1.194 / 1.056 / 1.474) |
+| bandwidth_low (MHz) | ≥ 2.0 | 2.237 | 2.170 | 2.067 | model | met |
+| bandwidth_high (MHz) | ≤ 4.5 | 4.045 | 3.720 | 4.332 | model | met (fast setting, printed: 6.283 / 5.814 / 6.702) |
+| relock (µs) | ≤ 1 | 0.630 | 0.577 (0.585 in CI-31) | 0.584 | model | met (with the fast relock; 0.853 / 0.787 / 0.799 with FASTLEN = 0) |
+| relock_fast (µs, stretch) | ≤ 0.5 | 0.630 | 0.577 (0.585 in CI-31) | 0.584 | model | unmet (stretch; pending list) |
+| cold_start (µs) | ≤ 40 | 31.07 | 37.63 | 32.50 | model (RTL in cocotb around the model) | met |
+| ref_spur (dBc, stretch) | ≤ -42 | -83.28 | -85.00 | -86.97 | model | met |
+| jitter (ps rms, 10 kHz-100 MHz, estimate) | ≤ 1.5 | 0.499 | | | model | met (an estimate; section 6 gives CI-20's breakdown, before the loop at 3 MHz) |
+| loop_lock (ps, run 1) | ≤ 10 | 1.819 | 1.758 | 2.465 | loop | met |
+| loop_offset (ps, run 1, the fitted tail's final value) | -30..30 | 5.69 | 15.32 | -3.32 | loop | met |
 | loop_count (run 2) | 0 | 0 | 0 | 0 | loop | met |
 | loop_correction (run 2) | 1 | 1 | 1 | 1 | loop | met |
-| model_agreement (%, run 1) | ≤ 20 | 4.89 | 12.50 | 7.41 | loop | met |
-| wake_phase (ps, project row: first fb edge against the ref edge it answers, bound, at the calibrated code) | ≤ 300 | 236.3 | 254.7 | 231.8 | loop | met (codes 8 / 5 / 10) |
+| model_agreement (%, run 1) | ≤ 20 | 5.69 | 10.41 | 4.68 | loop | met |
+| wake_phase (ps, project row: first fb edge against the ref edge it answers, bound, at the calibrated code) | ≤ 300 | 236.8 | 251.7 | 231.5 | loop | met |
 | wake_in_sweep (ps, project row: the bound outside the model's relock sweep) | 0 | 0 | 0 | 0 | loop | met |
-| loop_lock_typical (ps) | ≤ 10 | 5.310 | | | loop_full | met |
-| loop_offset_typical (ps) | -30..30 | -2.86 | | | loop_full | met |
-| model_agreement_typical (%) | ≤ 20 | 15.03 | | | loop_full | met |
-| power (mW, whole transistor loop) | ≤ 40 | 21.37 | | | loop_full | met |
+| loop_settled (project row: run 1's fitted tail converged within 10 ps) | 1 | 1 | 1 | 1 | loop | met |
+| loop_full_settled (project row) | 1 | 1 | | | loop_full | met |
+| loop_lock_typical (ps) | ≤ 10 | 8.242 | | | loop_full | met |
+| loop_offset_typical (ps, the fitted tail's final value) | -30..30 | 0.40 | | | loop_full | met |
+| model_agreement_typical (%) | ≤ 20 | 11.28 | | | loop_full | met |
+| power (mW, whole transistor loop, in the fast setting) | ≤ 40 | 21.75 | | | loop_full | met |
 | logic_bench (failures) | 0 | 0 | | | logic | met |
-| logic_cases | ≥ 6 | 33 | | | logic | met |
+| logic_cases | ≥ 6 | 36 | | | logic | met |
 | reset_known (unknown outputs) | 0 | 0 | | | reset | met |
 | flow_route (violations) | 0 | 0 | | | flow | met |
-| flow_setup (ns, worst of slow and fast; CI-25) | ≥ 0 | 0.8664 | | | flow | met |
-| flow_hold (ns, worst of slow and fast; CI-25) | ≥ 0 | 0.0289 | | | flow | met |
+| flow_setup (ns, worst of slow and fast) | ≥ 0 | 0.8028 | | | flow | met |
+| flow_hold (ns, worst of slow and fast) | ≥ 0 | 0.0446 | | | flow | met |
 
 The hold bench's droop_na in the table is the figure the run's table holds for each corner; the
 bench prints it at three lock points, and the row judges every one of them (the worst at each corner
@@ -347,10 +362,10 @@ The table gives each block's supply power at tt, with the bench and run that mea
 | divider release (wrel and its cml2cmos) | about 1.1, the whole loop's rise from CI-13 (18.88 mW) to CI-16 | loop_full; not measured apart |
 | wake calibration's circuits (wdec, the selector, wsamp) | about 1.4, the whole loop's rise from CI-19 (19.96 mW) to CI-20 | loop_full; not measured apart |
 | other analog blocks | not measured apart | in the whole loop's figure |
-| controller (logic), cold start | 4.90 | flow bench's power step (benches/power.py), CI-25 |
-| controller (logic), locked | 2.93 | the same run |
-| controller (logic), standby | 0.83 | the same run |
-| controller (logic), wake to lock | 2.90 | the same run |
+| controller (logic), cold start | 4.98 | flow bench's power step (benches/power.py), CI-30 |
+| controller (logic), locked | 3.04 | the same run |
+| controller (logic), standby | 0.86 | the same run |
+| controller (logic), wake to lock | 3.02 | the same run |
 
 The controller's figures are its own switching at tt (1.2 V, 25 °C): the logic bench's RTL runs a cold
 start, 10 µs locked, 10 µs of standby and the wake at 242.1875 MHz, its ports drive the routed
@@ -360,7 +375,7 @@ logic's power by mode"). The clock is gated: without the gates the same runs gav
 10.78 / 11.06 mW (CI-23, on the controller before its second cut: 777 flip-flops).
 
 The power row is judged on the transistor loop, which does not hold the logic. Together the loop and
-the logic make about 26.3 mW at tt in a cold start and 24.3 mW in lock (loop_full's 21.37 mW, CI-25).
+the logic make about 26.7 mW at tt in a cold start and 24.8 mW in lock (loop_full's 21.75 mW in the fast setting, CI-30, with the controller's figures of the same run).
 
 ## 8. The drawn divider core
 
@@ -408,22 +423,22 @@ layout-png`).
 The controller (rtl/) runs through the kit's stock OpenROAD-flow-scripts flow on ihp-sg13g2
 (flow/run.sh, flow/config.mk, flow/constraint.sdc). It is timed at the slow (1.08 V, 125 °C) and
 fast (1.32 V, -40 °C) corners with a 5% derate: clk at 8.1 ns (ref/2 at 246.875 MHz), and the fb2
-domain at 7.5 ns (133 MHz, its highest). The table gives the flow bench's figures in CI-25, for
-the gated controller (665 flip-flops, six of the kit's clock-gating cells) with the flow settings of
+domain at 7.5 ns (133 MHz, its highest). The table gives the flow bench's figures in CI-30, for
+the gated controller (683 flip-flops: 665 and the fast relock's counter, flag and register, six of the kit's clock-gating cells) with the flow settings of
 the Radtank design notes, "The lean controller" (global routing's layer adjustment, two sites of cell
 padding, ABC's buffers removed, no per-stage metric reports).
 
 | figure | value | row |
 |---|---|---|
 | route_violations | 0 | flow_route (0): met |
-| setup_slack_ns (worst of slow and fast) | 0.8664 | flow_setup (≥ 0): met |
-| hold_slack_ns (worst of slow and fast) | 0.0289 | flow_hold (≥ 0): met |
-| cells (without fill and taps) | 7,245 | |
-| cell area, core area (µm²) | 106,398; 250,278 | |
-| power at tt, cold start / lock / standby / wake (mW, its own switching) | 4.90 / 2.93 / 0.83 / 2.90 | section 7 |
+| setup_slack_ns (worst of slow and fast) | 0.8028 | flow_setup (≥ 0): met |
+| hold_slack_ns (worst of slow and fast) | 0.0446 | flow_hold (≥ 0): met |
+| cells (without fill and taps) | 7,256 | |
+| cell area, core area (µm²) | 108,655; 257,231 | |
+| power at tt, cold start / lock / standby / wake (mW, its own switching) | 4.98 / 3.04 / 0.86 / 3.02 | section 7 |
 
-The flow bench took 8.45 CPU-minutes in CI-25 by its own run record (5.77 minutes wall), the power
-bench included, against the architecture's "about 8" (8.19 in CI-23 for 777 flip-flops and 7,738
+The flow bench took 9.94 CPU-minutes in CI-30 by its own run record (8.87 in CI-28, with the same
+controller: the machine ran every bench 10-20 % slower in CI-30), the power bench included, against the architecture's "about 8" (8.19 in CI-23 for 777 flip-flops and 7,738
 cells, on a machine that ran the same benches faster). The controller's second cut (Radtank design
 notes, "The lean controller's second step") took it from 777 to 665 flip-flops with every logic-bench
 case line unchanged; it is still about two thirds above the target of 400 flip-flops (pending list,
@@ -448,13 +463,18 @@ With --release nothing may be open, and nothing was then. The rows of the projec
 list at that time were not signoff items (wake-release, relock-fast-stretch, loop-gain-range,
 crossing-res-cap-range, flow-cpu).
 
-The release check was not run again after the divider's release (wrel) was built. The locked row
-bandwidth_high is a signoff item on the pending list (radtank:spec:bandwidth_high), and with
---release nothing may be open. So `signoff run signoff/radtank.toml --release` would not pass on
-CI-20's commit. It was not run to confirm that.
+The release check was not run again after the divider's release (wrel) was built. With the loop at
+3 MHz no signoff item stands in the pending list any more (only the project's own rows), and CI-29 and
+CI-30 gave SIGNOFF PASS; `signoff run signoff/radtank.toml --release` was not run on them.
 
 ## 11. Plots
 
+The tuning, lock, settling and bandwidth plots are drawn by scripts/plots.py from CI-30's run folder
+(`python3 -m scripts.plots --run build/signoff/radtank --commit c90e6b0 PLOT`, by hand); each names
+its run.
+
+- Loop bandwidth per band at tt, ss and ff (bench model: fc over the window and the worst peaking
+  at the controller's pump codes): ![Loop bandwidth per band](bandwidth.png)
 - Tuning curves at tt (bench vco): ![Tuning curves at tt](tuning_tt.png)
 - Lock transient of the whole transistor loop at tt (bench loop_full), with the model:
   ![Lock transient at tt](lock_tt.png)
@@ -468,19 +488,21 @@ CI-20's commit. It was not run to confirm that.
 ## 12. Open items
 
 The project's pending list (signoff/pending) holds these rows, and CI prints them; each row there
-gives its best figure, its run and its attempts. The first is a signoff item; the others are the
-project's own.
+gives its best figure, its run and its attempts. All are the project's own.
 
 | item | state | best figure |
 |---|---|---|
-| radtank:spec:bandwidth_high | unmet; the next issue builds the loop at its specified 3 MHz (T8) | 8.25 / 9.67 / 7.28 MHz at tt / ss / ff against 4.5 (CI-20) |
-| relock-fast-stretch | stretch row met at ss, unmet at tt and ff | 0.578 / 0.421 / 0.619 µs (CI-20) |
-| loop-gain-range | the architecture's loop-gain budget not held | Icp·Kvco 1.0-3.5 × nominal |
+| relock-fast-stretch | stretch row unmet at every corner | 0.630 / 0.577 / 0.584 µs with the fast relock (CI-30) |
+| loop-gain-range | the architecture's loop-gain budget not held (the bandwidth it was for is met) | Icp·Kvco 0.68-1.76 × nominal (CI-30) |
 | crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners | range_low 7.535 GHz at ss with res and cap bcs |
-| bench-cpu | the loop bench over its CPU budget; the whole CI within its 150 CPU-minutes with little to spare | loop 10.73 / 12.44 / 13.01 CPU-minutes a corner against 7 (CI-27); the whole run 148.6 CPU-minutes and 23.3 minutes in CI-27, 174.7 and 27.8 in CI-26 |
-| hold-ff-hot, vwin-standby-drift | the hold at ff, 125 °C; vwin's floating tails in standby | 11.43 nA at 0.30 V (signoff sim, outside CI) |
-| coldstart-crossing | cold start at one slow crossing outside CI | 40.152 µs at ss, 125 °C, 1.26 V (make crossings at 8d3bc64) |
-| lean-controller | the controller's flip-flops | 665 against about 400 (CI-25; 777 in CI-23); the clock is gated and the power comes from its own switching |
+| bench-cpu | the loop bench over its CPU budget; the whole CI within its 150 CPU-minutes on a fast machine only | 149.6 CPU-minutes in CI-28, 168.3 in CI-29, 178.0 in CI-30, 215.3 in CI-31 on the same benches |
+| hold-ff-hot, vwin-standby-drift | the hold at ff, 125 °C; vwin's floating tails in standby | 12.26 nA at 0.30 V (signoff sim, outside CI; 11.43 before the fast switch) |
+| hold-deck-op-cold | the hold deck's operating point at tt, -40 °C, 1.14 V (outside CI) | no value at one lock point |
+| bandwidth-crossing | bandwidth_low at the slow, cold crossings outside CI | 1.729 / 1.892 MHz at ss, -40 °C, 1.14 / 1.26 V (by hand at c90e6b0) |
+| temp-end-rows | relock and cold start at both temperature ends as CI rows: not built (CPU); run outside CI | met at all twelve crossings: relock ≤ 0.682 µs, cold start ≤ 39.92 µs |
+| switch-step | the fast relock's phase step on transistors against the model's | 1.84 against 1.44 ps, 1.28 times (at most 1.2 asked), by hand at c90e6b0 |
+| loop-full-tail | loop_full's fitted offset at 0.22 µs against the 1 µs run's | +0.60 against -8.64 ps before the switch, -13.8 ps at 1 µs (model +7.2), by hand at 953a062 |
+| lean-controller | the controller's flip-flops | 683 against about 400 (CI-30; 665 in CI-25 before the fast relock's 18, 777 in CI-23); the clock is gated and the power comes from its own switching |
 | gate-phase-review | DR-O2: 23 of 100 calibrations widened one code too many | python3 -m benches.logic review, by hand |
 | l5-standby-droop | the whole loop's standby droop in the DR-L5 deck against the hold bench's | 4.03 nA against 0.694 nA at tt (by hand) |
 | vco_core | the drawn oscillator core: its locked limits copied, not built yet | a later issue |

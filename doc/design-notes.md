@@ -232,6 +232,31 @@ Compensation: 4 pF from `vbp` through 1 kΩ to vdd (a zero near 40 MHz), 2 pF on
    `vector(1)` is a scalar, and a `let` made while a transient's plot is current goes with that plot
    at `destroy all`. Fix: results go into indexed vectors of length 2 or more, made in the const plot
    before the first run.
+8. **The switch moved the phase by 104 ps on transistors.** Symptom: the by-hand switch run (run 1 to
+   1 µs with fast falling at 0.62 µs, commit e0f1990) showed vctrl rising 0.17 V within 12 ns of the
+   switch and the phase error going to -97 ps, against the model's 0.48 ps step. Cause: the sink stepped
+   down by 12 units at once while the source still carried the fast current until the replica amplifier
+   (Cc 4 pF) moved vbp; each reset pulse (both switches on, 245 ps) then put about 0.5 mA x 245 ps into
+   vctrl. Fix: the setting ends inside a 4-clk hold of the pump (cp_en low): the source follows with no
+   charge into vctrl, and the filter's R changes with no current through it. The hold moves the phase
+   by about 4 ps in the model, so FASTLEN went from 75 to 100 clk, where that move comes inside the
+   10 ps band. Run: the switch run at 953a062 (Radtank design notes, "The loop at 3 MHz, and the fast relock").
+9. **The start of the fast setting was mismatched the same way.** Symptom: model_agreement 17.2 % at tt
+   (signoff sim loop --corner tt at e0f1990) and 35.4 % at ss (at 63f63e9), from 4.9 % and 12.5 % in
+   CI-20: the transistor run's vctrl dipped to 0.15 V against the model's 0.24 V in the first cycles.
+   Cause: fast rose with cp_en, the sink's step reaching vctrl before the source had followed. Fix: the
+   controller raises fast in the release's hold of the chain (and the wake wait's last FAST_HOLD clk),
+   before the pump's enable; the decks raise it from their start. Run: signoff sim loop --corner ss at
+   953a062, model_agreement 10.41 %; the switch run at tt, 5.48 %. A band correction still raises fast
+   with the pump running (the loop is railed and its band has just moved; not measured on transistors).
+10. **The pump's reference node floated in standby.** Symptom: the hold deck at ff, 125 °C (a crossing,
+   by hand on 92e6871's tree) read -131.4 nA at vctrl 0.96 V, and dump sat at 0.59 V where the standby
+   tie holds 3/4 vdd (0.945 V). Cause: with the bias off, MRC holds the reference's pass gate off but
+   nothing held nref: the copy device's leakage (hot, fast) lifted it, the sink's segments mirrored it,
+   and the dn switch leaked from vctrl into the pulled-down sn. Fix: MRD ties nref to vss on boff in
+   standby: 12.26 nA there (pending list, hold-ff-hot: 11.43 before the fast switch), 0.697 / 3.77 /
+   2.25 nA at tt / ss / ff (signoff sim hold at e990820's tree, by hand). The fits (at 4af9ede) hold no
+   standby figure, so they were not run again.
 
 ### Figures (first cut)
 
@@ -395,6 +420,22 @@ the run exits 1 on the project's row wake_phase alone (301.03 ps, as in CI-16; o
   other printed nothing (vwin ff, bias tt). Run one after the other, both gave their figures. Run
   `signoff sim` one at a time in a tree.
 
+### The filter's fast switch (lpf; the loop at 3 MHz)
+
+- **The filter's switch leaked into vctrl in standby.** Symptom: hold_droop 6.23 nA at ss (signoff sim
+  hold --corner ss at e0f1990; row 5 nA), largest at vctrl 0.30 V. Cause: the transmission gate's
+  PMOS half (20u) had its n-well at vdd; its source and drain junctions, reverse-biased by vdd - vctrl,
+  leak from vdd into nz and nf at 125 °C. First fix: the PMOS in its own n-well on nz (as the pump's up
+  switch sits on sp) and both halves 4u: hold 0.697 / 3.00 / 2.25 nA at tt / ss / ff (signoff sim hold
+  at 20aadfb), against 0.694 / 3.12 / 2.24 nA before the switch (CI-26's hold runs).
+- **With the well on nz the hold deck found no operating point at a crossing.** Symptom: the crossings
+  run (model bench at every point, at e0f1990) stopped at tt, -40 °C, 1.14 and 1.26 V in the hold deck
+  ("Transient op failed, timestep too small" at one lock point); signoff sim hold at tt, -40 °C, 1.14 V
+  failed the same way at 20aadfb, and passed on the filter without the switch (14bee71: 0.291 nA). By
+  hand on that deck: the same with the well on nf; either half of the gate alone converges; the well
+  at vdd converges. Fix: the PMOS's well at vdd, kept at 4u: hold 0.697 / 3.64 nA at tt / ss and 0.265
+  nA at the crossing (signoff sim hold at 590b205), 0.52 nA over the filter without the switch at ss.
+
 ## Levels above the leaves (spice/)
 
 - spice/coils.spice: Radtank coils: pi models with Q = 10, outside every drawn block (Radtank architecture, "Blocks"). Series L and R, R = 2*pi*f0*L/Q at the tank frequency f0; half the oxide capacitance at each end. Parameters: l = differential inductance, f0 = tank frequency, cox = whole oxide capacitance.
@@ -447,6 +488,13 @@ lock is about 750 µA at tt, not 600, and band 15's Kvco is 119 MHz/V).
   the settling run after the first fb edge is cut from 0.60 to 0.50 µs (the typical loop was within
   10 ps after 343 ns). The bench then took 33.7 and 23.3 minutes at tt in two CI runs, at the
   specification's 30 minutes a corner: see the Radtank CI times.
+
+- **KLU found no operating point for run 1.** Symptom: the loop bench at tt stopped at run 1's
+  operating point (gmin and source stepping failed, "singular matrix: check node xcp.stop"). Cause:
+  with the preset .ic on vctrl and nz, the KLU solver does not converge on the deck once the pump's
+  reference amplifier is in it; the sparse solver does (and KLU without the .ic). Fix: run 1 on the
+  default sparse solver, 81 CPU-s for 0.5 µs at tt, as KLU took before; the whole-top decks keep KLU.
+  Runs: signoff sim loop --corner tt at e0f1990 (stopped) and again at that tree with the sparse solver.
 
 ### The loop at every corner (CI runs)
 
@@ -774,6 +822,13 @@ bench were model/fit.py and model/bench.py: the notes that name `model.fit`, `mo
 - **ngspice control:** `ac lin 2` gave a scalar vector ("indexing a scalar"), and a `let` vector was
   gone after `destroy all` before its `echo`. Fix: one AC point a run; echo before destroy.
 
+- **The divider's free-running table 5 % off at ss (T7).** Symptom: codes 7 and 8 at 3.869 and
+  4.070 GHz (not monotonic), code 15 at 3.501 GHz against the ilfd bench's 3.343. Cause: crossings
+  8-20 counted from a start at vdd/2 with the tank at vdd, in two decks with lumped loads. Fix: one
+  deck with the ilfd bench's loads from the tank's DC, the second half of 8 ns a code, checked against
+  the ilfd bench's runs at codes 8 and 15 (within 0.5 %, else the fit fails); at ss (by hand at
+  9d5c924) 3.857, 3.770 and 3.353 GHz (Radtank design notes, "The loop at 3 MHz, and the fast relock").
+
 ### Loop gain over the window (open)
 
 The oscillator's Kvco is not flat over the pump window: band 15 runs from about 48 MHz/V at 0.30 V
@@ -863,6 +918,10 @@ signoff/radtank.toml model --corner ss`): peaking_db 12.43 (clean 1.02), relock_
 Plot: doc/relock_model_tt.png, `python3 -m model.plots --corner tt --out doc/relock_model_tt.png`
 at commit dcb79d3 from tests/cases/params_tt.json (fit at a3a2a10): the phase error and vctrl after
 wake at tt's lowest-gain lock point for wake phases -300 .. +300 ps in 100 ps steps, 5 nA of droop.
+
+- **The patch no longer applied** (the loop at 3 MHz). The filter's fast switch moved the schematic's
+  lines; the patch was made again, the same swap of R1's width and length, its header unchanged
+  (`git apply --check` on every fault patch; CI-28 to CI-30 caught the fault).
 
 ### Model bench under a wrong filter
 
@@ -1141,6 +1200,13 @@ the model afterwards.
 - **Bench, not design: a calibration that can't succeed.** A divider with zero-width lock ranges at
   0 Hz made the model's ILFD run at 0 Hz (div_fail, not cal_fail); the case now gives every code a
   zero-width lock range at its own free-running frequency, so every code runs free and counts wrong.
+
+### Design failure of the loop at 3 MHz
+
+- **A logic case read the wake code by position** (the loop at 3 MHz). Symptom: wkcal_steps_ff counted
+  32 changes of wk instead of 16 (signoff sim logic at f3ad1b3). Cause: it took
+  the wake code as the inputs' record's second-to-last field, and the new input fast came after it.
+  Fix: it reads the field by its name (PLANT_INPUTS).
 
 ### Runs of the logic (commit aa5a088, tests/cases/params_*.json of commit 4f97a88)
 
@@ -3182,3 +3248,166 @@ corners.
   crashed with "name 'sys' is not defined". Cause: the layers branch dropped the logic bench's `import
   sys` with its old tail, and the review branch's new entry point still used it. Fix: the import put
   back; found on the patched copy's run before any CI.
+## The loop at 3 MHz, and the fast relock (cp, lpf, rtl/, model/; Radtank design review, T7, T8, T11)
+
+Runs named `signoff sim signoff/radtank.toml BENCH --corner C` are single benches at one corner, not a
+sign-off; "by hand" runs are `RT_CORNER=C python3 -m benches.loop MODE`; the fits are
+`python3 -m benches.fit --corner C --out tests/cases/params_C.json`. The committed fits are those at
+423ea3a; the seed table generated from them (`python3 -m scripts.seeds`) is rtl/seed_table.svh of
+953a062. The fits of 96e49cb (an earlier set) name that commit "with uncommitted changes": the tree
+then held the seed table generated from the fits before them, which the fit reads for the pump codes
+it records.
+
+### Why the loop ran at 3.7-9.7 MHz, and what fixed it (T8)
+
+- Symptom: fc 3.66-8.25 MHz at tt, 4.67-9.67 at ss (CI-20), the row bandwidth_high (4.5 MHz) unmet
+  since its lock. Cause: each band's pump code was chosen for the least peaking (always the largest
+  current), and with one code per band, the gain Icp * Kvco * R spread 2.34-2.52x a band over the
+  window and the three corners, against the 2.25x that 2.0-4.5 MHz allows (fc rises about as gain^0.94).
+  Of that spread, 1.41x was Icp * R between ss and ff alone: R (rppd) +12 % at ss and -11 % at ff, and
+  the bias block's current (a beta multiplier, 1/(mu R^2)) up at ss and down at ff, both with Kvco's
+  own corner trend (high at ss).
+- Fix, the pump's reference: the sink now mirrors Iref = 0.25 vdd / RB (a PMOS-input OTA holds RB's
+  top at a vdd/4 divider through a pass device; RB an rppd of the filter resistor's width), so Icp * R
+  follows neither corner, and vdd (-5 % at ss, +5 % at ff) now leans against Kvco. The spread left is
+  Kvco's over the window (up to 2.06x at ff, its C-V steps shifted right by the 1.26 V biases).
+- Fix, the codes: 8, 9, 10, 11 units (about 10 % a step, 396-540 uA at tt), chosen per band by a new
+  rule (model.gain.choose_pump_codes): fc within 2.0-4.5 MHz with peaking at most 1.5 dB over the window
+  at every corner, and of those the code whose range is centred nearest 3 MHz.
+- Fix, the filter: C1 42.8 pF (zero at 0.40 MHz; peaking stays under 1.5 dB down to fc = 2.0 MHz) and
+  C2 1.94 pF (pole at 9 MHz: |G| bends at the top of the range, so fc rises slower than the gain).
+- What-if studies before the circuits (scratch scripts on the committed fits, not kept): Icp * R held
+  flat over the corners took the continuous-code fc range from 2.26-6.42 to 2.26-4.75 MHz; with C1,
+  C2 x1.25 to 2.09-4.32; the pump's vdd proportion to 2.12-4.25; codes 8-11 units left 3.1 % at the
+  tightest band (ff, band 4).
+- Not changed: the oscillator. Its Kvco still spans 1.6-2.1x over the window at one corner (Radtank
+  design notes, "Flat Kvco"), which is what leaves about 3 % of the bandwidth rows' range to spare.
+
+### The fast relock (cp input fast, lpf input fast, the controller's FASTLEN)
+
+- How it works: at every restart of the closed loop (the release into lock acquisition after a cold
+  start's calibration, a wake, or a wake's band check) and at every band correction, the controller
+  drives `fast` high: the pump adds a 12-unit sink segment (x2.1-2.5 the code's current; the replica
+  loop matches the source), and the filter puts RF = 2 R across R through a transmission gate (R to
+  2/3). The bandwidth rises about 1.5x at the same damping (fc 3.1-6.3 MHz at tt). After FASTLEN clk
+  (register 0x16, reset 100, 0.81-0.84 µs; 0 turns the mode off) it falls again inside a hold of the
+  pump of FAST_HOLD = 4 clk (cp_en low, the PFD running), and the 3 MHz setting takes over.
+- The model carries both settings (Params.iup_fast, idn_fast, r_fast, fitted from the pump's and the
+  filter's own runs; model.loop.Analog's input fast switches the tables and R, the capacitors' voltages
+  carried over) and the switch with its hold (model.loop.settle, fast_clk and fast_hold_clk); relock
+  runs with the controller's reset FASTLEN and FAST_HOLD, read from rtl/seed_table.svh.
+- FASTLEN, by the model's relock at the least-gain lock point (committed fits at 423ea3a, droop 4 mV,
+  the wake phase over ±300 ps; scratch script): 60 clk 0.833 / 0.787 / 0.728 µs at tt / ss / ff, 75 clk
+  0.809 / 0.812 / 0.588, 90 to 110 clk 0.647 / 0.602 / 0.588, 140 clk 0.651 / 0.606 / 0.588; without
+  the mode 0.898 / 0.859 / 0.799. 100 clk chosen. The stretch row relock_fast (0.5 µs) is not reached:
+  the wide setting itself needs 0.51-0.57 µs to bring a 300 ps wake error inside 10 ps (its zero's
+  tail, R_fast C1 = 0.27 µs); a wider setting needs more pump current than the source carries in the
+  window (x4 current, R/2 gave 0.70 / 0.72 / 0.46 µs in the model with the switch mid-transient).
+
+### Design failures met
+
+Each stands in its block's section: the pump's fast setting at its switch and its start (PFD and
+charge pump, "Design failures", items 8 and 9), the filter's switch in standby and at a cold crossing
+(Reference buffer, filter, window comparators, bias), run 1's solver (Loop integration), the logic
+case and the fault patch (Logic; Loop model, "The circuit fault"), the fit's divider table (Loop
+model, "Design failures met").
+
+### The divider's free-running table (T7)
+
+The fit counted crossings 8-20 of a 6.5 ns run started at vdd/2 with the tank at vdd, in two decks
+(codes 0-7, 8-15), with lumped 66 fF loads. It now runs every code in one deck, with the ilfd bench's
+own loads (the first CML divider and the release's clock pairs) and vb, vbn at the bias cell's
+operating point, the tank started at its DC (vdd), and counts the second half of an 8 ns run a code;
+codes 8 and 15 run again on their own in the ilfd bench's 12 ns runs, and the fit fails where one
+differs by over 0.5 %. The pulled runs (lock edges) use the same deck. At ss (by hand at 9d5c924):
+code 7 3.857 GHz and code 8 3.770 GHz (monotonic; 3.869 and 4.070 before), code 15 3.353 GHz (3.501
+before, against the ilfd bench's 3.343 in the design review); the one-deck table within 0.01 % of the
+runs of their own at codes 8 and 15 at tt and ss, and the 8 ns counts within 0.02 % of 12 ns ones.
+The seed table was generated again from these fits: the trim seeds of bands 5-31 moved down by one
+code (SEED_TRIM_RESET 0xcbbbbaaaa99998888777776666555544). The logic bench's cold starts at ss with
+seeds 2 codes off: 37.04 and 31.34 µs (signoff sim logic at 953a062).
+
+### Settled, judged to the end (T11)
+
+benches/phase.py fits the tail of each settling run (its edges from 40 % of the run on) with
+A + B exp(-(t - ta)/tau), tau searched over 5 ns to 5 µs: A is the final offset (settle_offset_ps,
+lock_offset_ps), B exp(-(t_end - ta)/tau) the slow mode left at the run's end, and PREFIX_converged = 1
+when that is within 10 ps and the fit's rms residual within 5 ps. The project rows loop_settled (run 1,
+every corner) and loop_full_settled (tt) fail on a run that stops on its tail. The wander stays the
+peak to peak of the last 20 edges (the locked rows' definition). On CI-26's runs (by hand): run 1 at
+tt offset 5.73 ps (the last 20 edges' mean 7.52), tail left 1.37 ps, tau 154 ns; loop_full at tt
+-4.09 ps (mean -2.86), converged. The 1 µs run of loop_full (`RT_CORNER=tt python3 -m benches.loop full-long`, commit 953a062, by
+hand, 85.7 CPU-minutes; stopped while CI-29 and CI-30 ran, 144.8 minutes wall): the same deck as CI's
+loop_full to 1 µs, the fast setting ending at 0.83 µs with its hold.
+
+| figure | fit to 0.22 µs (CI's length) | fit to 0.82 µs (before the switch) | the whole 1 µs |
+|---|---|---|---|
+| offset: the fitted final value (ps) | +0.60 | -8.64 | not converged (tau at the grid's 5 µs: the switch's step in the tail) |
+| mean of the last 20 edges (ps) | +1.53 | -8.08 | -15.73 |
+| slow mode left at the end (ps), tau (ns) | 0.02, 16.7 | 0.56, 205 | 81.7, 5000 |
+| wander, last 20 edges (ps) | 7.88 | 2.54 | 3.72 |
+| converged | 1 | 1 | 0 |
+
+The phase error at 0.22 / 0.5 / 0.8 / 0.9 / 1.0 µs: +2.8 / -5.2 / -7.5 / -13.6 / -13.8 ps (the
+model: +25.7 / +12.2 / +7.8 / +8.5 / +7.2 ps). So the CI run's fitted offset (+0.6 ps) does not agree
+with the longer run: a slow mode of about -9 ps (tau about 205 ns) is still in the fast setting's tail
+at 0.22 µs, and the fit at that length takes a faster mode (tau 17 ns) instead. Both lie inside the
+rows (offset ±30 ps, the slow mode under the 10 ps band), so loop_full_settled is not wrong, but its
+fitted figure is not the final value. After the switch the 3 MHz setting moves the phase by about
+-6 ps more toward its own static offset, about -14 ps at 1 µs, where the model ends at +7 ps: the
+model's static offset in lock differs from the transistor loop's by about 21 ps (pending list,
+loop-full-tail).
+
+
+### The switch on transistors
+
+By hand, `RT_CORNER=tt python3 -m benches.loop switch` (run 1 to 1 µs, fast raised before the pump's
+enable and falling at 824.8 ns after the first fb edge, with the 4-clk hold):
+
+| commit | phase error at the switch, run / model (ps) | largest move over the 40 edges after it, run / model (ps) | ratio | model_error_pct over 1 µs | CPU-minutes |
+|---|---|---|---|---|---|
+| e0f1990 (fast falling at 0.62 µs with the pump running, no hold) | 7.0 / 9.9 | 103.9 / 0.48 | 218 | 30.95 | 7.50 |
+| 953a062 (the hold; FASTLEN 100; the switch's pmos well on nz) | 6.04 / 7.61 | 1.75 / 1.43 | 1.22 | 5.48 | 7.13 |
+| c90e6b0 (the switch's pmos well at vdd, refitted) | 6.05 / 7.62 | 1.84 / 1.44 | 1.28 | 5.69 | 9.08 |
+
+The issue asks for a transistor step at most 1.2 times the model's: missed by 0.4 ps at c90e6b0, a
+difference under the run's own 0.83 ps peak-to-peak wander over its last 20 edges (pending list,
+switch-step).
+
+### Crossings (T16; outside CI)
+
+`signoff sim signoff/radtank.toml model --corner tt,ss,ff --at temp=-40,125 --at vdd=1.14,1.26 -j 4`
+at c90e6b0 (the make crossings target's command, into its own folder), by hand:
+
+| crossing | peaking (dB) | fc min / max (MHz) | relock (µs) | cold start (µs) |
+|---|---|---|---|---|
+| tt, -40 °C, 1.14 V | 1.193 | 2.119 / 4.004 | 0.643 | 31.06 |
+| tt, -40 °C, 1.26 V | 1.174 | 2.166 / 4.091 | 0.607 | 31.90 |
+| tt, 125 °C, 1.14 V | 1.119 | 2.245 / 3.941 | 0.535 | 31.05 |
+| tt, 125 °C, 1.26 V | 1.185 | 2.077 / 4.097 | 0.569 | 31.06 |
+| ss, -40 °C, 1.14 V | 1.204 | **1.729** / 3.840 | 0.638 | 38.48 |
+| ss, -40 °C, 1.26 V | 1.127 | **1.892** / 3.998 | 0.682 | 39.92 |
+| ss, 125 °C, 1.14 V | 0.998 | 2.169 / 3.720 | 0.577 | 37.63 |
+| ss, 125 °C, 1.26 V | 1.004 | 2.153 / 3.885 | 0.665 | 37.66 |
+| ff, -40 °C, 1.14 V | 1.325 | 2.269 / 4.167 | 0.510 | 31.84 |
+| ff, -40 °C, 1.26 V | 1.421 | 2.067 / 4.332 | 0.584 | 32.50 |
+| ff, 125 °C, 1.14 V | 1.345 | 2.161 / 4.074 | 0.510 | 31.66 |
+| ff, 125 °C, 1.26 V | 1.405 | 2.037 / 4.272 | 0.477 | 32.72 |
+
+Relock (at most 0.682 µs) and cold start (at most 39.92 µs, ss, -40 °C, 1.26 V) hold at all twelve,
+and so do peaking and bandwidth_high. The cold start that missed at ss, 125 °C, 1.26 V before
+(40.152 µs, 8d3bc64) is 37.66 µs, on the corrected divider table's seeds (its pending row removed).
+bandwidth_low misses at ss, -40 °C: its least fc lies at the window's top (band 31, code 3, vctrl
+0.84 V), where Kvco is 82 MHz/V against 99 at ss, 125 °C (pending list, bandwidth-crossing). The
+jitter estimate runs at tt only. An earlier pass at e0f1990, before the filter switch's well moved to
+vdd, stopped in the hold deck at tt, -40 °C (above); its peaking and bandwidth at the other ten agree
+with these within 0.5 %, its relock (FASTLEN 75 clk, no hold) not.
+
+### Bench cost
+
+The fit in every model and loop bench: pump codes 0 and 3 run (codes 1 and 2 linear between, within
+0.06 % of runs of their own over the window at every corner), in both settings; the one-deck divider
+table 37.6 CPU-s at tt against the two decks' 22.2 (by hand); the whole fit 200-215 CPU-s a corner
+(by hand at 423ea3a and 20aadfb). The rows at both temperature ends (issue part 3) would add the
+model bench at four to six more points, about 20-30 CPU-minutes, which CI's 150 does not hold (CI-27
+took 148.6): they are run outside CI (crossings, below) and stand in the pending list.
