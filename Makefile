@@ -58,13 +58,15 @@ layers:
 # radtank's and adds its two minutes to CI's wall time (Radtank CI times).
 # signoff starts a configuration's bench runs in the order of its rows, its -j at once: radtank's
 # loop_full (about 20 minutes, one ngspice run: CI's longest path) comes after the vco, ilfd, pfdcp and
-# model runs, 27 in all, so at 8 it waited about 6 minutes for a free slot (CI-25: 35.3 minutes wall,
-# 156.3 CPU-minutes). At 32 every run up to it, and a few after, start together; loop_full raises its
-# own priority (benches/loop.py) and the others share the cores it leaves (CI-26: 27.8 minutes wall, but
-# 174.7 CPU-minutes: about 46 processes on 8 cores cost each bench about a tenth more CPU). On a machine
-# of fewer than 8 cores the benches can't all run at once within their time-outs: there signoff's own
-# default, one run a core, stands.
-SIGNOFF_JOBS := $(shell n=$$(nproc); if [ $$n -ge 8 ]; then echo 32; else echo $$n; fi)
+# model runs, 27 in all. CI-26 to CI-31 ran signoff at -j 32 so that loop_full started at once, with
+# each command bench running two ngspice at a time (RT_NPROC=2): up to about 46 processes on 8 cores,
+# and 148.6 to 215.3 CPU-minutes on the same benches. One deck's own CPU on this machine (Radtank CI
+# times, "Processes against cores") rises by about a fifth with 8 copies at once on 8 cores, and by
+# about a third with 16: so each configuration runs one signoff run a core (-j nproc), and each
+# command bench one ngspice at a time (RT_NPROC=1; loop_full takes two for its fit and pass A, being
+# the longest path). loop_full raises its own priority (benches/loop.py).
+SIGNOFF_JOBS := $(shell nproc)
+check: export RT_NPROC = 1
 check: layers netlists layout pex
 	@rc=0; mkdir -p build/check; pids=""; \
 	for c in $(CONFIGS); do \

@@ -82,8 +82,12 @@ Iac 0 cm dc 0 ac 1
 Rac cm 0 1e12
 
 * gear: vctrl is held through a source, and trap rings in the capacitor currents there (about a
-* microampere of alternating error at every step); gear does not, and nothing here oscillates
-.options method=gear
+* microampere of alternating error at every step); gear does not, and nothing here oscillates.
+* rshunt: 1e14 ohm from every node to ground (at most 13 fA a node at vdd). Without it the transient's
+* operating point fails at tt, -40 C, 1.14 V (gmin and source stepping and the transient op all fail:
+* the standby nodes' leakage is femtoamperes there); with it that crossing runs, and 1e13 ohm gives
+* the same droop within 1 % (Radtank design notes, "Standby hold")
+.options method=gear rshunt=1e14
 
 .control
 set num_threads=1

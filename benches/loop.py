@@ -118,15 +118,16 @@ def fast_source(vdd, t_on, t_off):
     return f"vfast fast 0 pwl(0 {vdd} {t_off:.6e} {vdd} {t_off + 20e-12:.6e} 0)"
 
 
-def controls(vdd, code, t_pfd, pump=True, restart=False):
+def controls(vdd, code, t_pfd, pump=True, restart=False, fast_clk=None):
     """Pump code, preset off, enables; PFD reset and pump enable released at t_pfd (never if None); with
     pump False the pump stays off (cp_en = 0) while the PFD compares, as in a wake trial. With restart,
     the pump's enable starts the fast relock setting for the controller's FASTLEN, as at every restart of
-    the closed loop (Radtank architecture, section Logic); otherwise fast stays low."""
+    the closed loop (Radtank architecture, section Logic); otherwise fast stays low. fast_clk, when given,
+    replaces FASTLEN (the switch run's reference run keeps the fast setting past its end)."""
     hold = "dc 0" if t_pfd is None else f"pwl(0 0 {t_pfd:.6e} 0 {t_pfd + 20e-12:.6e} {vdd})"
     cp = hold
     if restart and t_pfd is not None:
-        t_off = t_pfd + 2 * fast_len_clk() * TREF
+        t_off = t_pfd + 2 * (fast_len_clk() if fast_clk is None else fast_clk) * TREF
         t_on = t_off + 2 * fast_hold_clk() * TREF
         fsrc = fast_source(vdd, t_pfd, t_off)
         # cp_en low over the fast setting's end (the controller's FAST_HOLD), then up again
@@ -148,7 +149,7 @@ def ic_line(prefix, v0, lpf_nodes):
     return ".ic " + " ".join(f"v({prefix}{n})={v0:.5f}" for n in ["vctrl"] + [f"xlpf.{m}" for m in lpf_nodes])
 
 
-def settle_deck(corner, p, ps, t_first, t_stop, raw, delay):
+def settle_deck(corner, p, ps, t_first, t_stop, raw, delay, fast_clk=None):
     """Run 1: behavioural oscillator and divider (fitted), transistor refbuf, pfd, cp, lpf, vwin, bias."""
     vdd = corner.vdd
     t_rel = t_first - p.t_latency
@@ -162,7 +163,7 @@ def settle_deck(corner, p, ps, t_first, t_stop, raw, delay):
 vdd vdd 0 dc {vdd}
 {ref_pwl(starts, vdd)}
 rref refs ref 50
-{controls(vdd, ps['code'], t_first - 1e-9, restart=True)}
+{controls(vdd, ps['code'], t_first - 1e-9, restart=True, fast_clk=fast_clk)}
 * Transistor blocks: reference receiver (with the ref/2 divider it drives), PFD, pump, filter,
 * window comparators, bias.
 xrefbuf ref refb vdd 0 refbuf
@@ -389,11 +390,11 @@ def wpol_check(pool, corner, ps):
     return figs
 
 
-def run1(pool, corner, p, ps, t_first, delay, t_run=T_SETTLE1, name="run1"):
-    """The settling run; returns its edges, errors, vctrl trace and figures."""
+def run1(pool, corner, p, ps, t_first, delay, t_run=T_SETTLE1, name="run1", fast_clk=None):
+    """The settling run; returns its edges, errors, vctrl trace and figures (fast_clk: see controls)."""
     t_stop = t_first + t_run
     raw = f"{name}.raw"
-    _, d = pool.run(name, BEHAV + settle_deck(corner, p, ps, t_first, t_stop, raw, delay),
+    _, d = pool.run(name, BEHAV + settle_deck(corner, p, ps, t_first, t_stop, raw, delay, fast_clk),
                     ("coils",), minutes=30 if t_run <= T_SETTLE1 else 90)
     v = phase.read_raw(d / raw)
     t = v["time"]
@@ -407,7 +408,7 @@ def run1(pool, corner, p, ps, t_first, delay, t_run=T_SETTLE1, name="run1"):
     write_trace(corner.dir / f"{name}_vctrl.csv", t, v["vctrl"])
     # the deck's fast input: from the pump's enable (1 ns before the first fb edge) for FASTLEN clk
     return dict(tf=tf, err=err, vc0=vc0, figs=figs, dir=corner.dir, name=name, t_first=t_first,
-                fast_until=-1e-9 + 2 * fast_len_clk() * TREF)
+                fast_until=-1e-9 + 2 * (fast_len_clk() if fast_clk is None else fast_clk) * TREF)
 
 
 def switch_step(tf, err, t_sw):
@@ -421,13 +422,30 @@ def switch_step(tf, err, t_sw):
     return e_sw, float(np.max(np.abs(err[k:k + SWITCH_SPAN] - e_sw)))
 
 
+def switch_dev(tf, err, err_ref, t_sw):
+    """The switch's own phase step against a reference run that keeps the fast setting (the same run
+    without the switch, edge for edge): the largest |err - err_ref| over the SWITCH_SPAN edges after
+    the switch, in s. The run's own wander, common to both, drops out."""
+    tf = np.asarray(tf, float)
+    n = min(len(err), len(err_ref))
+    d = np.asarray(err[:n], float) - np.asarray(err_ref[:n], float)
+    k = int(np.searchsorted(tf, t_sw))
+    if k == 0 or k + SWITCH_SPAN > n:
+        raise ValueError(f"the switch at {t_sw*1e9:.1f} ns is not inside both runs' edges")
+    return float(np.max(np.abs(d[k:k + SWITCH_SPAN])))
+
+
 def switch_run(pool, corner, p, ps):
     """By hand at tt (Radtank design notes, "The loop at 3 MHz, and the fast relock"): the settling run to
     T_SWITCH, the fast relock setting from the pump's enable for FASTLEN clk as at a restart, then the
-    3 MHz setting; the phase step at the switch against the model's over the same run."""
+    3 MHz setting; the phase step at the switch against the model's over the same run. Beside it the
+    same run with the fast setting kept to its end (the reference), so that the switch's own step is
+    read as the difference of the two, in the run and in the model alike."""
     from model import loop as mloop
     t_first, delay, code, wfigs = wake(pool, corner, ps, "sw", both=False)
-    r = run1(pool, corner, p, ps, t_first, delay, t_run=T_SWITCH, name="switch")
+    keep = int(T_SWITCH / (2 * TREF)) + 20                    # clk: the fast setting past the run's end
+    r, rr = pool.map(lambda a: run1(pool, corner, p, ps, t_first, delay, t_run=T_SWITCH, name=a[0], fast_clk=a[1]),
+                     [("switch", None), ("switch_ref", keep)])
     figs = dict(r["figs"])
     figs.update(model_error(p, ps, r))
     tf, err = r["tf"], r["err"]
@@ -438,6 +456,14 @@ def switch_run(pool, corner, p, ps):
                              fast_until=float(r["fast_until"] - (tf[0] - r["t_first"])),
                              fast_hold_clk=fast_hold_clk())
     e_mod, s_mod = switch_step(np.asarray(tm) + tf[0], em, t_sw)
+    tmr, emr, _ = mloop.settle(p, ps["band"], ps["trim"], ps["code"], FREF, float(err[0]), r["vc0"],
+                               float(tf[-1] - tf[0] + 0.5 * TREF), fast_until=T_SWITCH + 1e-6,
+                               fast_hold_clk=fast_hold_clk())
+    d_run = switch_dev(tf, err, rr["err"], t_sw)
+    d_mod = switch_dev(np.asarray(tm) + tf[0], em, emr, t_sw)
+    figs.update(switch_dev_run_ps=d_run * 1e12, switch_dev_model_ps=d_mod * 1e12,
+                switch_dev_ratio=d_run / d_mod if d_mod > 0 else float("inf"),
+                switch_ref_err0_ps=float(rr["err"][0]) * 1e12)
     figs.update(switch_at_ns=(t_sw - tf[0]) * 1e9, switch_err_run_ps=e_run * 1e12, switch_err_model_ps=e_mod * 1e12,
                 switch_step_run_ps=s_run * 1e12, switch_step_model_ps=s_mod * 1e12,
                 switch_step_ratio=s_run / s_mod if s_mod > 0 else float("inf"))
@@ -821,7 +847,9 @@ def main(mode):
         corner.dir = corner.dir / mode
         corner.dir.mkdir(parents=True, exist_ok=True)
         (corner.dir / ".spiceinit").write_text(rtsim.SPICEINIT)
-    pool = blocks.Pool(corner)
+    # loop_full, CI's longest path, takes at least two ngspice at once for its fit and pass A (CI runs
+    # the other command benches one at a time: Makefile, check)
+    pool = blocks.Pool(corner, max(blocks.NPROC, 2) if mode == "full" else blocks.NPROC)
     run = dict(where=corner.dir, corner=corner.name,
                by_hand=f"RT_CORNER={corner.name} python3 -m benches.loop {mode}")
     if mode == "model":
