@@ -131,9 +131,16 @@ sweeps: swaps
 
 # The model bench at the crossings of process, temperature and supply (each corner at -40 and 125 C,
 # 1.14 and 1.26 V), outside CI: relock, cold start, peaking and bandwidth at every point (Radtank
-# design review, T12 and T16). Its table: build/crossings/spec/table.md.
+# design review, T12 and T16), then the hold bench at the same points, each whatever the other shows
+# (a missed row fails the target at its end). Their tables:
+# build/crossings/spec/table.md and build/crossings_hold/spec/table.md. One ngspice a run, six runs at
+# once (about 44 CPU-minutes and 10 minutes wall on 8 cores at 6578c9f).
+crossings: export RT_NPROC = 1
 crossings: netlists layout pex
-	signoff sim signoff/radtank.toml model --corner tt,ss,ff --at temp=-40,125 --at vdd=1.14,1.26 -j 6 --out build/crossings
+	@rc=0; \
+	signoff sim signoff/radtank.toml model --corner tt,ss,ff --at temp=-40,125 --at vdd=1.14,1.26 -j 6 --out build/crossings || rc=1; \
+	signoff sim signoff/radtank.toml hold --corner tt,ss,ff --at temp=-40,125 --at vdd=1.14,1.26 -j 6 --out build/crossings_hold || rc=1; \
+	exit $$rc
 
 clean:
 	rm -rf build

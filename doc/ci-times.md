@@ -254,6 +254,35 @@ their ngspice CPU and no wall time). The records add to 185.0 of the run's 185.9
   29 / 30, ilfd_alone at tt 3.09 / 3.47 / 3.73): the machine, not the code. The 150 CPU-minutes held
   only in CI-28, with 0.4 to spare (pending list, bench-cpu).
 
+- CI-28 to CI-31 ran on commits of an earlier try of the same issue whose hand-in did not land
+  (e34a02f, 80aa949, c90e6b0, e990820 are not in this repository's history): their code is that of
+  commit e5f0236, which carries the try's last tree unchanged. Runs cited elsewhere at commits of that
+  try (953a062, c90e6b0, 92e6871, cb462c5, 590b205, 4af9ede and others) are runs of that tree's
+  ancestors, recorded as they were made.
+
+### Processes against cores
+
+One deck's own CPU against the number of copies running at once on this 8-core machine (pass A of
+the loop bench at ss, the whole transistor top from 0 to 13.4 ns, 5,435 steps; `/usr/bin/time` on
+each ngspice, by hand on the tree of e5f0236, nothing else running; each figure the mean of the
+copies):
+
+| copies at once | CPU-s each |
+|---|---|
+| 1 | 52.5, 56.2 (two runs) |
+| 2 | 53.6 |
+| 4 | 44.5, 57.2 (two runs) |
+| 8 | 62.4, 67.0 (two runs) |
+| 16 | 71.0 |
+
+The machine itself varies by about a tenth from one run to the next, but 8 copies cost about a fifth
+more than one, and 16 about a third more. CI-26 to CI-31 ran signoff at -j 32 with two ngspice a
+command bench (up to about 46 processes on 8 cores): the same benches took 148.6 to 215.3
+CPU-minutes, and a bench alone takes far less (the model bench at tt 4.46 CPU-minutes by `signoff
+sim` at e5f0236 against 7.35 in CI-30; the loop bench at ss 10.45 against 14.03). From this commit on
+CI runs each configuration at -j nproc and each command bench with one ngspice at a time
+(RT_NPROC=1), loop_full with two for its fit and pass A (Makefile, check).
+
 Benches in CI-28 to CI-30, each from its own run record (CPU-minutes a run; wall as the record gives it, the
 decks' records give none):
 
