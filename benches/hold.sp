@@ -83,11 +83,14 @@ Rac cm 0 1e12
 
 * gear: vctrl is held through a source, and trap rings in the capacitor currents there (about a
 * microampere of alternating error at every step); gear does not, and nothing here oscillates.
-* rshunt: 1e14 ohm from every node to ground (at most 13 fA a node at vdd). Without it the transient's
-* operating point fails at tt, -40 C, 1.14 V (gmin and source stepping and the transient op all fail:
-* the standby nodes' leakage is femtoamperes there); with it that crossing runs, and 1e13 ohm gives
-* the same droop within 1 % (Radtank design notes, "Standby hold")
-.options method=gear rshunt=1e14
+* rshunt: 1e12 ohm from every node to ground (at most 1.3 pA a node at vdd; 0.1 % of the row's 5 nA at
+* vctrl). Without it the transient's operating point fails at tt, -40 C, 1.14 V (gmin and source
+* stepping and the transient op all fail, "trouble with node xcp.sn": the standby nodes' leakage is
+* femtoamperes there). 1e14 ohm ran that crossing but left ff (-40 C) to the transient op and failed
+* there under both circuit faults; 1e12 ohm finds every operating point directly at the three corners,
+* the twelve crossings and under both faults, and moves the row's figure at ss by 0.1 % (Radtank design
+* notes, "Standby hold")
+.options method=gear rshunt=1e12
 
 .control
 set num_threads=1

@@ -90,7 +90,11 @@ falling FASTLEN clk after the pump's enable inside a FAST_HOLD-clk hold of the p
 rtl/seed_table.svh). Run 1 (0.5 µs) and loop_full (0.22 µs) end before that switch, so their figures are
 the fast setting's; the model they are compared with runs the same setting over the same time. Run 2
 starts in lock: fast low. The switch itself is run by hand (`switch`: run 1 to 1 µs, through the
-switch, its phase step against the model's: switch_step_run_ps, switch_step_model_ps); `full-long`
+switch, beside the same run with the fast setting kept past its end; the switch's own step is the
+largest difference of the two runs' errors, edge for edge, over the 40 edges after the switch,
+switch_dev_run_ps, against the model's two settling runs alike, switch_dev_model_ps, and their ratio
+switch_dev_ratio; the largest move from the error at the switch, switch_step_run_ps and
+switch_step_model_ps, is printed too, and holds the run's own settling and wander); `full-long`
 runs loop_full to 1 µs, for the record against the CI run's fitted tail (Radtank design review, T11).
 
 All three fit afresh at the corner they are given (benches.fit.fit_corner, from block runs through
