@@ -42,6 +42,7 @@ Whole runs:
 | CI-29 (a fresh clone of main at 80aa949: CI-28's code with the reset test mended; the by-hand run stopped throughout) | 168.3 CPU-minutes (10011.2 s user + 87.3 s system): over the 150 | 26.0 min (ilfd_core 692 s beside radtank's 1550 s) | both SIGNOFF PASS, rc 0 |
 | CI-30 (a fresh clone of main at c90e6b0: the filter's switch with its pmos well at vdd, refitted; the by-hand run stopped throughout) | 178.0 CPU-minutes (10589.5 s user + 91.7 s system): over the 150 | 27.6 min (ilfd_core 741 s beside radtank's 1647 s) | both SIGNOFF PASS, rc 0 |
 | CI-31 (a fresh clone of main at e990820 with a temporary HOME: the pump's nref tied to vss in standby; nothing else running) | 215.3 CPU-minutes (12812.2 s user + 105.1 s system): over the 150 | 33.4 min (ilfd_core 905 s beside radtank's 1994 s): over the 30-minute aim | both SIGNOFF PASS, rc 0; every bench's record about a quarter over CI-30's (loop_full 31.35, loop 14.61 / 16.95 / 17.50, model 8.71 / 6.68 / 6.65, flow 11.78, ilfd_alone at tt 4.51 CPU-minutes) |
+| CI-32 (a fresh clone of main at af78119 with a temporary HOME: CI-31's circuits, signoff at -j nproc and one ngspice a command bench, the hold deck's 1e14 ohm node shunt; nothing else running) | 127.6 CPU-minutes (7581.9 s user + 75.8 s system), within the 150 | 29.0 min (ilfd_core 210 s beside radtank's 1730 s) | ilfd_core PASS; radtank FAIL, rc 2: all 34 spec items passed, but two of the three faults gave no value at ff (the hold deck's operating point under the faulted pump and filter, through the 1e14 ohm shunt; Radtank design notes, "Standby hold", item 4) |
 
 Benches in CI-18:
 

@@ -496,11 +496,9 @@ gives its best figure, its run and its attempts. All are the project's own.
 | loop-gain-range | the architecture's loop-gain budget not held (the bandwidth it was for is met) | Icp·Kvco 0.68-1.76 × nominal (CI-30) |
 | crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners | range_low 7.535 GHz at ss with res and cap bcs |
 | bench-cpu | the loop bench over its CPU budget; the whole CI within its 150 CPU-minutes on a fast machine only | 149.6 CPU-minutes in CI-28, 168.3 in CI-29, 178.0 in CI-30, 215.3 in CI-31 on the same benches |
-| hold-ff-hot, vwin-standby-drift | the hold at ff, 125 °C; vwin's floating tails in standby | 12.26 nA at 0.30 V (signoff sim, outside CI; 11.43 before the fast switch) |
-| hold-deck-op-cold | the hold deck's operating point at tt, -40 °C, 1.14 V (outside CI) | no value at one lock point |
-| bandwidth-crossing | bandwidth_low at the slow, cold crossings outside CI | 1.729 / 1.892 MHz at ss, -40 °C, 1.14 / 1.26 V (by hand at c90e6b0) |
+| hold-ff-hot, vwin-standby-drift | the hold at ff, 125 °C and tt, 125 °C, 1.26 V; vwin's floating tails in standby | 12.26 nA at ff, 125 °C, 1.26 V, 0.30 V (signoff sim at every crossing, outside CI; 8.41 at ff, 125 °C, 1.14 V; 6.30 at tt, 125 °C, 1.26 V) |
+| bandwidth-crossing | bandwidth_low at the slow, cold crossings outside CI; no table of one pump code a band can hold it (analysis), a code chosen on the chip could | 1.729 / 1.892 MHz at ss, -40 °C, 1.14 / 1.26 V (make crossings) |
 | temp-end-rows | relock and cold start at both temperature ends as CI rows: not built (CPU); run outside CI | met at all twelve crossings: relock ≤ 0.682 µs, cold start ≤ 39.92 µs |
-| switch-step | the fast relock's phase step on transistors against the model's | 1.84 against 1.44 ps, 1.28 times (at most 1.2 asked), by hand at c90e6b0 |
 | loop-full-tail | loop_full's fitted offset at 0.22 µs against the 1 µs run's | +0.60 against -8.64 ps before the switch, -13.8 ps at 1 µs (model +7.2), by hand at 953a062 |
 | lean-controller | the controller's flip-flops | 683 against about 400 (CI-30; 665 in CI-25 before the fast relock's 18, 777 in CI-23); the clock is gated and the power comes from its own switching |
 | gate-phase-review | DR-O2: 23 of 100 calibrations widened one code too many | python3 -m benches.logic review, by hand |

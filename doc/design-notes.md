@@ -2005,16 +2005,23 @@ With the bias on, every one of these devices is off, and the replica loop is as 
 
 4. **No operating point at tt, -40 °C, 1.14 V (the bench, not the circuit).** Symptom: `signoff sim
    signoff/radtank.toml hold --corner tt --at temp=-40 --at vdd=1.14` at e5f0236: "Transient op
-   failed, timestep too small" at the first lock point, after gmin stepping, true gmin stepping and
-   source stepping had all failed (the ac run's operating point before it had been found only by the
-   transient op); it converged with the filter switch's pmos well at vdd (590b205) and failed again
-   with the pump's standby tie of nref. Cause: at -40 °C the standby nodes' leakage is femtoamperes,
-   and the matrix is near singular there. Fix (6578c9f): `.options rshunt=1e14`, 1e14 Ω from every
-   node to ground (at most 13 fA a node). The crossing then gives 0.292 nA (met); 1e13 Ω gives
-   0.293, 1e15 Ω fails again. At the three corners the row's figure is 3.769 nA at ss as before (to
-   0.0001 nA); the sub-nanoampere figures at tt and ff move by up to 0.035 nA (tt at vdd/2: 0.085 to
-   -0.057 nA, the vwin tails, which float in standby, now tied by the shunts; pending list,
-   vwin-standby-drift). The model bench runs the same deck's text for its relock.
+   failed, timestep too small" at the first lock point ("trouble with node xcp.sn"), after gmin
+   stepping, true gmin stepping and source stepping had all failed (the ac run's operating point
+   before it had been found only by the transient op); it converged with the filter switch's pmos
+   well at vdd (590b205) and failed again with the pump's standby tie of nref. Cause: at -40 °C the
+   standby nodes' leakage is femtoamperes, and the matrix is near singular there. First fix
+   (6578c9f): `.options rshunt=1e14` (1e14 Ω from every node to ground). It ran that crossing, but
+   CI-32 failed on it: at ff (also -40 °C) the operating point now needed ngspice's transient op,
+   which failed under both circuit faults (cp_standby_tie_swapped, and lpf_wl_swapped in the model
+   bench's hold run), so neither fault's row gave a value. The options tried on the four decks
+   (scratch copies of CI-32's ff decks and of the tt, -40 °C one): no shunt fails tt, -40 °C; 1e14
+   and 1e13 Ω fail at ff under the faults; gmin 1e-13 runs all four but leaves tt (the corner) to the
+   transient op; 1e12 Ω finds every operating point directly. Fix (ba87f8e): `rshunt=1e12`, at most
+   1.3 pA a node at vdd. With it (signoff sim hold, by hand, on worktrees of 6578c9f with the option):
+   the three corners, the twelve crossings and both faulted pumps and filters at the three corners
+   all run without the transient op; the row's figure at ss 3.764 nA (3.769 without the shunt), the
+   sub-nanoampere figures at tt and ff within 0.015 nA of their values without it, the pump's fault
+   still caught at ss (-274.4 nA). The model bench runs the same deck's text for its relock.
 
 ### Figures (commit cb462c5, the schematic; hold bench at every corner and two crossings)
 
