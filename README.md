@@ -15,7 +15,7 @@ configuration is signed off (SIGNOFF PASS). The other blocks are schematics with
 loads. The loop is checked at every corner in the specification's two-run form, and the whole
 transistor loop settles at typical. The controller runs through the kit's stock OpenROAD flow. The
 random jitter is an estimate from the oscillator's impulse sensitivity function and .noise.
-`signoff/ilfd_core.toml` and `signoff/radtank.toml` both give SIGNOFF PASS (CI-29, CI-30): every row
+`signoff/ilfd_core.toml` and `signoff/radtank.toml` both give SIGNOFF PASS (CI-33): every row
 is met at every corner, the loop at its specified 3 MHz (fc 2.07-4.33 MHz over every band and the
 window) with a fast relock at each restart. Only SIGNOFF PASS is signed off; the stretch row
 relock_fast and the project's own open items stand in `signoff/pending`.
@@ -58,9 +58,9 @@ relock_fast and the project's own open items stand in `signoff/pending`.
 
 The figures of every row, at every corner, with the run that made each, are in the Radtank
 datasheet, section "Figures"; the review table gives each design-review finding's state.
-CI-30 is `.ci/run` on a clean clone of commit c90e6b0: `signoff run` whole on both configurations,
-side by side, with the drawn divider core's extraction. Both gave SIGNOFF PASS; every row is met at
-every corner:
+CI-33 is `.ci/run` on a clean clone of commit 95c986d with an empty HOME: `signoff run` whole on both
+configurations, side by side, with the drawn divider core's extraction. Both gave SIGNOFF PASS; every
+row is met at every corner:
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -69,10 +69,10 @@ every corner:
 | divider_margin (%) | 4.324 | 2.276 | 4.172 | ≥ 1 |
 | static_phase_error (ps, worst of 6 samples) | 11.65 | 17.50 | 17.95 | ≤ 30 |
 | pfd_transfer_error (%, worst of 6 samples, project row) | 19.65 | 17.07 | 13.75 | ≤ 20 |
-| hold_droop (nA, worst of three lock points, project row; CI-31) | 0.697 | 3.769 | 2.246 | -5..5 |
+| hold_droop (nA, worst of three lock points, project row) | 0.693 | 3.764 | 2.242 | -5..5 |
 | peaking (dB, model, the 3 MHz setting) | 1.138 | 0.998 | 1.421 | ≤ 1.5 |
 | bandwidth_low / bandwidth_high (MHz, model) | 2.24 / 4.05 | 2.17 / 3.72 | 2.07 / 4.33 | ≥ 2.0 / ≤ 4.5 |
-| relock (µs, model, fast relock, from the measured droop, wake phase ±300 ps) | 0.630 | 0.577 | 0.584 | ≤ 1 (stretch 0.5: unmet) |
+| relock (µs, model, fast relock, from the measured droop, wake phase ±300 ps) | 0.630 | 0.585 | 0.584 | ≤ 1 (stretch 0.5: unmet) |
 | cold_start (µs, RTL around the model, with the wake calibration) | 31.07 | 37.63 | 32.50 | ≤ 40 |
 | loop_lock, loop_offset (ps, settling run, fitted tail) | 1.82, 5.69 | 1.76, 15.32 | 2.46, -3.32 | ≤ 10, ±30 |
 | model_agreement (%, settling run) | 5.69 | 10.41 | 4.68 | ≤ 20 |
@@ -83,16 +83,18 @@ every corner:
 | logic's flow: route violations; setup, hold slack (ns) | 0; 0.803, 0.045 | | | 0; ≥ 0, ≥ 0 |
 | logic's power from its own switching (mW): cold start, lock, standby | 4.98, 3.04, 0.86 | | | (no row) |
 
-CI-30 took 27.6 minutes wall and 178.0 CPU-minutes: over the 150. CI-31 (e990820, the pump's standby tie of nref; SIGNOFF PASS on both, a fresh clone with a temporary HOME) took 33.4 minutes and 215.3 CPU-minutes, over both, every bench about a quarter slower again than in CI-30. CI-28 (commit e34a02f, the same
-benches) took 149.6 and CI-29 (80aa949) 168.3; every bench, the untouched decks too (vco, ilfd_alone),
-ran 10-20 % slower in CI-30 than in CI-28 on this machine. The CPU budget holds only on a fast machine
-(pending list, bench-cpu; each bench's CPU is in the Radtank CI times). The pump's sink mirrors a
+CI-33 took 25.2 minutes wall and 108.0 CPU-minutes, within both budgets (CI-28 to CI-31 took 149.6
+to 215.3 CPU-minutes on the same benches, with up to about 46 processes on 8 cores; CI now runs one
+signoff run a core and one ngspice a command bench: Radtank CI times, "Processes against cores").
+The loop bench alone is still over its 7 CPU-minutes a corner (7.47 / 8.54 / 9.04; pending list,
+bench-cpu). The pump's sink mirrors a
 reference of 0.25 vdd over an rppd resistor, so that Icp·R follows neither the resistor's corner nor
 the bias, its code (8-11 units) is chosen per band for fc nearest 3 MHz, and at each restart and band
 correction the controller runs the pump and filter in a fast setting for FASTLEN clk (register 0x16)
-that ends inside a 4-clk hold of the pump. `make crossings` runs the model bench at each corner at
-both temperature and both supply ends (outside CI; Radtank design notes, "The loop at 3 MHz, and the
-fast relock").
+that ends inside a 4-clk hold of the pump. `make crossings` runs the model and hold benches at each
+corner at both temperature and both supply ends (outside CI; at ba87f8e relock 0.485-0.682 µs and
+cold start 31.05-39.92 µs at all twelve points; bandwidth_low misses at ss, -40 °C, 1.729 MHz, and the
+hold at ff and tt, 125 °C: Radtank design notes, "The loop at 3 MHz, and the fast relock").
 
 ![Loop bandwidth per band](doc/bandwidth.png)
 ![Tuning curves at tt](doc/tuning_tt.png)
@@ -137,7 +139,7 @@ Other targets:
 - `make benches`: the block benches at tt.
 - `make seeds`: the seed table from `tests/cases/params_*.json`.
 - `make sweeps`: the swap sequence.
-- `make crossings`: the model bench at each corner at both temperature and both supply ends (outside CI).
+- `make crossings`: the model and hold benches at each corner at both temperature and both supply ends (outside CI).
 - `make layout`: the drawn divider core's GDS.
 - `make pex`: the core's extraction, each device's fingers as one instance.
 - `make layout-png`: the core's picture.
@@ -149,7 +151,7 @@ CI (`.ci/run`) installs what the project uses and runs `make check`.
 `signoff/pending` lists the project's open items, with the best figure, run and attempts of each;
 the datasheet's section "Open items" gives them in a table: the stretch relock, the loop-gain budget,
 the crossing case a row can't hold (tool), the benches' and CI's CPU, the hold at ff and 125 °C,
-vwin's standby state, cold start and bandwidth at slow crossings, the rows at both temperature ends
-(run outside CI), the fast relock's switch step on transistors, the lean controller's flip-flops (683;
+vwin's standby state, bandwidth at the slow, cold crossings, the rows at both temperature ends
+(run outside CI), loop_full's fitted tail, the lean controller's flip-flops (683;
 about 400 is the target), the drawn oscillator core (a later issue) and a find in the controller
 (nc-after-wake).

@@ -6,9 +6,9 @@ Radtank is a 7.8 GHz integer-N transmit clock for a 15.6 Gb/s half-rate serializ
 - ilfd_core, the divider core, is laid out in Magic and simulated from its extraction wherever it
   is used. Every other analog block is schematic transistors with estimated wire loads.
 - The controller runs through the kit's stock OpenROAD flow, its clock gated where nothing counts;
-  its power at tt is 4.98 mW in a cold start, 3.04 mW locked and 0.86 mW in standby (section 7, CI-30).
+  its power at tt is 4.98 mW in a cold start, 3.04 mW locked and 0.86 mW in standby (section 7, CI-33).
 - The random jitter is an estimate from the oscillator's impulse sensitivity function and .noise.
-- In CI-29 and CI-30 both configurations give SIGNOFF PASS: every row is met at every corner
+- In CI-33 both configurations give SIGNOFF PASS: every row is met at every corner
   (section 5), bandwidth_low and bandwidth_high with the loop at its specified 3 MHz (fc 2.07-4.33 MHz
   over every band, the window and the three corners). The stretch row relock_fast (0.5 µs) is unmet
   (0.58-0.63 µs; it gates nothing), and the project's own open items stand in the pending list.
@@ -162,20 +162,21 @@ cmp_fail; left by RESTART, standby or reset), 12 band check at a railed wake, 13
 
 ## 5. Figures
 
-The rows of the table below are from CI-30: `.ci/run` on a clean clone of commit c90e6b0 with an
-empty HOME and CI=true, with one by-hand run (loop_full to 1 µs) stopped beside it throughout. It ran
-`signoff run signoff/ilfd_core.toml` and `signoff run signoff/radtank.toml`, whole, with the drawn
-divider core's extraction and the other cells' schematics with estimated wire loads. The verdicts:
+The rows of the table below are from CI-33: `.ci/run` on a clean clone of commit 95c986d with an
+empty HOME and CI=true, nothing else running (108.0 CPU-minutes, 25.2 minutes wall). It ran `signoff
+run signoff/ilfd_core.toml` and `signoff run signoff/radtank.toml`, whole, side by side, with the
+drawn divider core's extraction and the other cells' schematics with estimated wire loads. The
+verdicts:
 - signoff/ilfd_core.toml: SIGNOFF PASS.
-- signoff/radtank.toml: SIGNOFF PASS: all 35 spec items passed (the stretch row relock_fast unmet,
+- signoff/radtank.toml: SIGNOFF PASS: all 34 spec items passed (the stretch row relock_fast unmet,
   which gates nothing; pending list), and the three faults were caught.
 
-CI-31 (commit e990820, the pump's nref tied to vss in standby; on a fresh clone with a temporary HOME) gave SIGNOFF PASS on both again, every figure within 0.1 % of CI-30's but hold_droop at ss (3.769 nA) and relock at ss (0.585 µs). CI-28 (commit e34a02f) and CI-29 (commit 80aa949) ran the same circuits (the filter's fast switch
-with its PMOS well on nz there): CI-29 gave SIGNOFF PASS on both, CI-28 failed only the reset test
-(its bench not yet given the new output fast). Their figures differ from CI-30's by under 2 % but
-hold_droop at ss (2.996 nA there), loop_lock_typical (7.878 ps) and relock at ss (0.572 µs). Rows
-that this table gives from earlier runs say so; the detail table after it is CI-20's, before the loop
-at 3 MHz.
+Every figure of CI-33's table equals CI-31's (commit e990820 of an earlier try of the same work, whose
+tree is that of e5f0236) but hold_droop, which the hold deck's node shunt (1e12 Ω, Radtank design
+notes, "Standby hold") moved by 0.004 to 0.014 nA. CI-30 (c90e6b0, before the pump's standby tie of
+nref) differs from CI-31 only in hold_droop at ss (3.769 there) and relock at ss (0.577 µs). Rows that
+this table gives from earlier runs say so; the detail table after it is CI-20's, before the loop at 3
+MHz.
 
 The figures are read from the run folder's table (build/signoff/radtank/spec/values.csv). The
 corners are the specification's: tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, res and cap wcs), ff
@@ -192,12 +193,12 @@ corners are the specification's: tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, res an
 | static_phase_error (ps, 6 samples) | ≤ 30 | 5.18-11.65 | 3.65-17.50 | 5.45-17.95 | pfdcp | met |
 | pfd_transfer_error (%, project row, 6 samples) | ≤ 20 | 15.42-19.65 | 10.17-17.07 | 10.61-13.75 | pfdcp | met (tt within 0.35 of the limit: the pump's current at code 01 is now 9 units, 444 µA, and the switches' charge a larger share) |
 | pfd_transfer_monotonic (project row, 6 samples) | 1 | 1 | 1 | 1 | pfdcp | met |
-| hold_droop (nA, project row, signed, over the deck's three lock points) | -5..5 | -0.130..0.697 | 0.382..3.769 | -0.105..2.246 | hold | met (CI-31, with the pump's standby tie of nref) |
+| hold_droop (nA, project row, signed, over the deck's three lock points) | -5..5 | -0.142..0.693 | 0.369..3.764 | -0.119..2.242 | hold | met (at ff and tt, 125 °C, 1.26 V and ff, 125 °C, 1.14 V, outside CI, 12.26 / 6.29 / 8.41 nA: pending list, hold-ff-hot) |
 | peaking (dB, the 3 MHz setting) | ≤ 1.5 | 1.138 | 0.998 | 1.421 | model | met (fast setting, printed: 1.194 / 1.056 / 1.474) |
 | bandwidth_low (MHz) | ≥ 2.0 | 2.237 | 2.170 | 2.067 | model | met |
 | bandwidth_high (MHz) | ≤ 4.5 | 4.045 | 3.720 | 4.332 | model | met (fast setting, printed: 6.283 / 5.814 / 6.702) |
-| relock (µs) | ≤ 1 | 0.630 | 0.577 (0.585 in CI-31) | 0.584 | model | met (with the fast relock; 0.853 / 0.787 / 0.799 with FASTLEN = 0) |
-| relock_fast (µs, stretch) | ≤ 0.5 | 0.630 | 0.577 (0.585 in CI-31) | 0.584 | model | unmet (stretch; pending list) |
+| relock (µs) | ≤ 1 | 0.630 | 0.585 | 0.584 | model | met (with the fast relock; at the twelve crossings 0.485-0.682, make crossings at ba87f8e) |
+| relock_fast (µs, stretch) | ≤ 0.5 | 0.630 | 0.585 | 0.584 | model | unmet (stretch; pending list) |
 | cold_start (µs) | ≤ 40 | 31.07 | 37.63 | 32.50 | model (RTL in cocotb around the model) | met |
 | ref_spur (dBc, stretch) | ≤ -42 | -83.28 | -85.00 | -86.97 | model | met |
 | jitter (ps rms, 10 kHz-100 MHz, estimate) | ≤ 1.5 | 0.499 | | | model | met (an estimate; section 6 gives CI-20's breakdown, before the loop at 3 MHz) |
@@ -423,7 +424,7 @@ layout-png`).
 The controller (rtl/) runs through the kit's stock OpenROAD-flow-scripts flow on ihp-sg13g2
 (flow/run.sh, flow/config.mk, flow/constraint.sdc). It is timed at the slow (1.08 V, 125 °C) and
 fast (1.32 V, -40 °C) corners with a 5% derate: clk at 8.1 ns (ref/2 at 246.875 MHz), and the fb2
-domain at 7.5 ns (133 MHz, its highest). The table gives the flow bench's figures in CI-30, for
+domain at 7.5 ns (133 MHz, its highest). The table gives the flow bench's figures in CI-33 (the same as CI-30's), for
 the gated controller (683 flip-flops: 665 and the fast relock's counter, flag and register, six of the kit's clock-gating cells) with the flow settings of
 the Radtank design notes, "The lean controller" (global routing's layer adjustment, two sites of cell
 padding, ABC's buffers removed, no per-stage metric reports).
@@ -437,8 +438,8 @@ padding, ABC's buffers removed, no per-stage metric reports).
 | cell area, core area (µm²) | 108,655; 257,231 | |
 | power at tt, cold start / lock / standby / wake (mW, its own switching) | 4.98 / 3.04 / 0.86 / 3.02 | section 7 |
 
-The flow bench took 9.94 CPU-minutes in CI-30 by its own run record (8.87 in CI-28, with the same
-controller: the machine ran every bench 10-20 % slower in CI-30), the power bench included, against the architecture's "about 8" (8.19 in CI-23 for 777 flip-flops and 7,738
+The flow bench took 6.46 CPU-minutes in CI-33 by its own run record (9.94 in CI-30 with the same
+controller, when signoff ran about 46 processes on 8 cores), the power bench included, against the architecture's "about 8" (8.19 in CI-23 for 777 flip-flops and 7,738
 cells, on a machine that ran the same benches faster). The controller's second cut (Radtank design
 notes, "The lean controller's second step") took it from 777 to 665 flip-flops with every logic-bench
 case line unchanged; it is still about two thirds above the target of 400 flip-flops (pending list,
@@ -464,8 +465,9 @@ list at that time were not signoff items (wake-release, relock-fast-stretch, loo
 crossing-res-cap-range, flow-cpu).
 
 The release check was not run again after the divider's release (wrel) was built. With the loop at
-3 MHz no signoff item stands in the pending list any more (only the project's own rows), and CI-29 and
-CI-30 gave SIGNOFF PASS; `signoff run signoff/radtank.toml --release` was not run on them.
+3 MHz no signoff item stands in the pending list any more (only the project's own rows), and CI-29,
+CI-30, CI-31 and CI-33 gave SIGNOFF PASS; `signoff run signoff/radtank.toml --release` was not run on
+them.
 
 ## 11. Plots
 
@@ -495,10 +497,10 @@ gives its best figure, its run and its attempts. All are the project's own.
 | relock-fast-stretch | stretch row unmet at every corner | 0.630 / 0.577 / 0.584 µs with the fast relock (CI-30) |
 | loop-gain-range | the architecture's loop-gain budget not held (the bandwidth it was for is met) | Icp·Kvco 0.68-1.76 × nominal (CI-30) |
 | crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners | range_low 7.535 GHz at ss with res and cap bcs |
-| bench-cpu | the loop bench over its CPU budget; the whole CI within its 150 CPU-minutes on a fast machine only | 149.6 CPU-minutes in CI-28, 168.3 in CI-29, 178.0 in CI-30, 215.3 in CI-31 on the same benches |
+| bench-cpu | the loop bench over its 7 CPU-minutes a corner (the whole CI within its 150: 108.0 CPU-minutes in CI-33) | 7.47 / 8.54 / 9.04 CPU-minutes at tt / ss / ff in CI-33 |
 | hold-ff-hot, vwin-standby-drift | the hold at ff, 125 °C and tt, 125 °C, 1.26 V; vwin's floating tails in standby | 12.26 nA at ff, 125 °C, 1.26 V, 0.30 V (signoff sim at every crossing, outside CI; 8.41 at ff, 125 °C, 1.14 V; 6.30 at tt, 125 °C, 1.26 V) |
 | bandwidth-crossing | bandwidth_low at the slow, cold crossings outside CI; no table of one pump code a band can hold it (analysis), a code chosen on the chip could | 1.729 / 1.892 MHz at ss, -40 °C, 1.14 / 1.26 V (make crossings) |
-| temp-end-rows | relock and cold start at both temperature ends as CI rows: not built (CPU); run outside CI | met at all twelve crossings: relock ≤ 0.682 µs, cold start ≤ 39.92 µs |
+| temp-end-rows | relock and cold start at both temperature ends as CI rows: not built (CPU); run outside CI | met at all twelve crossings (make crossings at ba87f8e): relock ≤ 0.682 µs, cold start ≤ 39.92 µs |
 | loop-full-tail | loop_full's fitted offset at 0.22 µs against the 1 µs run's | +0.60 against -8.64 ps before the switch, -13.8 ps at 1 µs (model +7.2), by hand at 953a062 |
 | lean-controller | the controller's flip-flops | 683 against about 400 (CI-30; 665 in CI-25 before the fast relock's 18, 777 in CI-23); the clock is gated and the power comes from its own switching |
 | gate-phase-review | DR-O2: 23 of 100 calibrations widened one code too many | python3 -m benches.logic review, by hand |

@@ -3409,9 +3409,10 @@ segment turning off.
 
 ### Crossings (T16; outside CI)
 
-`RT_NPROC=1 signoff sim signoff/radtank.toml model --corner tt,ss,ff --at temp=-40,125 --at vdd=1.14,1.26
--j 6` at 6578c9f (the make crossings target's command, into its own folder), by hand, 43.8 CPU-minutes
-by the twelve runs' records:
+`make crossings` at ba87f8e (`RT_NPROC=1 signoff sim signoff/radtank.toml model --corner tt,ss,ff --at
+temp=-40,125 --at vdd=1.14,1.26 -j 6`, then the hold bench at the same points), by hand, 46.4
+CPU-minutes by the model bench's twelve run records. The same command at 6578c9f (the hold deck's 1e14
+ohm shunt) gave the same figures but relock 0.510 µs at ff, -40 °C, 1.14 V:
 
 | crossing | peaking (dB) | fc min / max (MHz) | relock (µs) | cold start (µs) |
 |---|---|---|---|---|
@@ -3423,7 +3424,7 @@ by the twelve runs' records:
 | ss, -40 °C, 1.26 V | 1.127 | **1.892** / 3.998 | 0.682 | 39.92 |
 | ss, 125 °C, 1.14 V | 0.998 | 2.169 / 3.720 | 0.585 | 37.62 |
 | ss, 125 °C, 1.26 V | 1.004 | 2.153 / 3.885 | 0.673 | 37.66 |
-| ff, -40 °C, 1.14 V | 1.325 | 2.268 / 4.167 | 0.510 | 31.84 |
+| ff, -40 °C, 1.14 V | 1.325 | 2.268 / 4.167 | 0.514 | 31.84 |
 | ff, -40 °C, 1.26 V | 1.421 | 2.067 / 4.332 | 0.584 | 32.50 |
 | ff, 125 °C, 1.14 V | 1.345 | 2.161 / 4.074 | 0.501 | 31.66 |
 | ff, 125 °C, 1.26 V | 1.405 | 2.037 / 4.272 | 0.485 | 32.72 |
@@ -3434,9 +3435,9 @@ that the issue asks for (part 3) hold at each process corner, and at both supply
 run at c90e6b0 only relock moved, by at most 0.013 µs (the pump's standby tie of nref and the hold
 deck's node shunts change the droop that relock starts from); the tt, -40 °C, 1.14 V point, whose
 hold deck found no operating point at e990820, runs (Standby hold, "Design failures", item 4).
-The hold bench at the same twelve (`signoff sim signoff/radtank.toml hold`, same commit): within 5 nA
-at nine, over it at ff, 125 °C (12.26 / 8.41 nA at 1.26 / 1.14 V) and tt, 125 °C, 1.26 V (6.30 nA),
-each at vctrl 0.30 V (pending list, hold-ff-hot).
+The hold bench at the same twelve (the target's second command, same commit): within 5 nA at nine,
+over it at ff, 125 °C (12.26 / 8.41 nA at 1.26 / 1.14 V) and tt, 125 °C, 1.26 V (6.29 nA), each at
+vctrl 0.30 V (pending list, hold-ff-hot).
 
 bandwidth_low misses at ss, -40 °C: its least fc lies at the window's top (band 31, code 3, vctrl
 0.84 V), where Kvco is 82 MHz/V against 99 at ss, 125 °C (the varactors' C-V steps move with
