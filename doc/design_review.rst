@@ -243,7 +243,7 @@ built, with the issue's part that builds them.
      - high
      - The pump's sink mirrors a reference of 0.25 vdd over an rppd of the filter resistor's width (Icp·R follows neither the res corner nor the bias: it moved 1.41x between ss and ff), codes of 8-11 units (about 10 % a step), the filter at C1 42.8 pF and C2 1.94 pF, and each band's code chosen for fc within 2.0-4.5 MHz with peaking ≤ 1.5 dB at every corner, nearest 3 MHz (model.gain.choose_pump_codes); the model's rows at the codes the controller sets (its generated table); a fast relock setting (pump +12 units, R to 2/3) at each restart and band correction, ended inside a 4-clk hold of the pump.
      - rows bandwidth_low, bandwidth_high, peaking (model bench, every corner); the fast setting's figures printed; relock with the controller's FASTLEN and FAST_HOLD; the logic cases fast_wake_tt, fast_wake_len20_ss, fast_off_ff and the band correction's check in railed_up_tt and railed_down_tt; the switch run on transistors (by hand)
-     - met in CI-28, CI-29 and CI-30 (SIGNOFF PASS in the last two): fc 2.24-4.05 / 2.17-3.72 / 2.07-4.33 MHz and peaking 1.14 / 1.00 / 1.42 dB at tt / ss / ff; relock 0.630 / 0.572 / 0.584 µs (stretch 0.5 µs unmet, pending list); the loop-gain budget 0.85-1.4x unmet (0.68-1.76x, pending list); at the crossing ss, -40 °C bandwidth_low 1.73 MHz: no table of one pump code a band can hold it (analysis; pending list, bandwidth-crossing); the switch's own phase step on transistors, against the same run with the fast setting kept, 1.198 times the model's (by hand at 6578c9f; the move from the error at the switch, which holds the run's own settling and wander, 1.28 times); at the twelve crossings relock 0.485-0.682 µs and cold start 31.05-39.92 µs (make crossings at ba87f8e)
+     - met in CI-28 to CI-31, CI-33 and CI-34 (SIGNOFF PASS from CI-29 on, but CI-32, which failed its faults on the hold deck's shunt): fc 2.24-4.05 / 2.17-3.72 / 2.07-4.33 MHz and peaking 1.14 / 1.00 / 1.42 dB at tt / ss / ff; relock 0.630 / 0.572 / 0.584 µs (stretch 0.5 µs unmet, pending list); the loop-gain budget 0.85-1.4x unmet (0.68-1.76x, pending list); at the crossing ss, -40 °C bandwidth_low 1.73 MHz: no table of one pump code a band can hold it (analysis; pending list, bandwidth-crossing); the switch's own phase step on transistors, against the same run with the fast setting kept, 1.198 times the model's (by hand at 6578c9f; the move from the error at the switch, which holds the run's own settling and wander, 1.28 times); at the twelve crossings relock 0.485-0.682 µs and cold start 31.05-39.92 µs (make crossings at ba87f8e)
    * - T9
      - Supply pushing is 3–7 times Kvco.
      - high
@@ -291,7 +291,7 @@ built, with the issue's part that builds them.
      - high
      - Relock from the measured droop (T6); the model bench run at every crossing (T12) as a make target; the calibrated wake (T5) and the fast relock (the next issue) are the fixes for the slow crossings.
      - ``make crossings``: the model bench at each corner at -40 and 125 °C and 1.14 and 1.26 V (outside CI; Radtank design notes, "Crossings of process, temperature and supply")
-     - with the loop at 3 MHz and the fast relock, the crossings run again (make crossings at ba87f8e, the model and hold benches; Radtank design notes, "The loop at 3 MHz, and the fast relock", Crossings): relock 0.485-0.682 µs and cold start 31.05-39.92 µs at all twelve, so both hold at both temperature ends of each process corner and at both supply ends; the rows at both temperature ends in CI not built (CPU budget; pending list, temp-end-rows); the hold deck's operating point at tt, -40 °C, 1.14 V found (its node shunt). Before: relock met at every crossing: 0.400-0.781 µs with the calibrated wake (make crossings at 8d3bc64; at 41ca913, before the wake circuits returned, 1.213 / 1.289 / 1.094 µs at ss -40 °C 1.14 V, ss -40 °C 1.26 V, ss 125 °C 1.26 V). Cold start unmet at one crossing, 40.152 µs at ss 125 °C 1.26 V (pending list, coldstart-crossing); the rows at both temperature ends in CI are the next issue's part 3
+     - with the loop at 3 MHz and the fast relock, the crossings run again (make crossings at ba87f8e, the model and hold benches; Radtank design notes, "The loop at 3 MHz, and the fast relock", Crossings): relock 0.485-0.682 µs and cold start 31.05-39.92 µs at all twelve, so both hold at both temperature ends of each process corner and at both supply ends; the rows at both temperature ends built and met in CI-34 (relock at most 0.638 µs, cold start at most 38.48 µs), then taken out of CI for its CPU (157.9 CPU-minutes with them; pending list, temp-end-rows); the hold deck's operating point at tt, -40 °C, 1.14 V found (its node shunt). Before: relock met at every crossing: 0.400-0.781 µs with the calibrated wake (make crossings at 8d3bc64; at 41ca913, before the wake circuits returned, 1.213 / 1.289 / 1.094 µs at ss -40 °C 1.14 V, ss -40 °C 1.26 V, ss 125 °C 1.26 V). Cold start unmet at one crossing, 40.152 µs at ss 125 °C 1.26 V (pending list, coldstart-crossing); the rows at both temperature ends in CI are the next issue's part 3
    * - T17
      - In one of 30 mismatch samples at tt, with fb 100 ps ahead, the down flip-flop sets again after its reset and dn stays high for 3.9 ns.
      - high

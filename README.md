@@ -93,7 +93,8 @@ the bias, its code (8-11 units) is chosen per band for fc nearest 3 MHz, and at 
 correction the controller runs the pump and filter in a fast setting for FASTLEN clk (register 0x16)
 that ends inside a 4-clk hold of the pump. `make crossings` runs the model and hold benches at each
 corner at both temperature and both supply ends (outside CI; at ba87f8e relock 0.485-0.682 µs and
-cold start 31.05-39.92 µs at all twelve points; bandwidth_low misses at ss, -40 °C, 1.729 MHz, and the
+cold start 31.05-39.92 µs at all twelve points, and as CI rows at each corner's other temperature end
+in CI-34, met, before they went out of CI for its CPU; bandwidth_low misses at ss, -40 °C, 1.729 MHz, and the
 hold at ff and tt, 125 °C: Radtank design notes, "The loop at 3 MHz, and the fast relock").
 
 ![Loop bandwidth per band](doc/bandwidth.png)

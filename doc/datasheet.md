@@ -197,7 +197,7 @@ corners are the specification's: tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, res an
 | peaking (dB, the 3 MHz setting) | ≤ 1.5 | 1.138 | 0.998 | 1.421 | model | met (fast setting, printed: 1.194 / 1.056 / 1.474) |
 | bandwidth_low (MHz) | ≥ 2.0 | 2.237 | 2.170 | 2.067 | model | met |
 | bandwidth_high (MHz) | ≤ 4.5 | 4.045 | 3.720 | 4.332 | model | met (fast setting, printed: 6.283 / 5.814 / 6.702) |
-| relock (µs) | ≤ 1 | 0.630 | 0.585 | 0.584 | model | met (with the fast relock; at the twelve crossings 0.485-0.682, make crossings at ba87f8e) |
+| relock (µs) | ≤ 1 | 0.630 | 0.585 | 0.584 | model | met (with the fast relock; at each corner's other temperature end 0.629 / 0.638 / 0.485 at tt -40 °C and 125 °C 0.543, ss -40 °C, ff 125 °C in CI-34; at the twelve crossings 0.485-0.682, make crossings at ba87f8e) |
 | relock_fast (µs, stretch) | ≤ 0.5 | 0.630 | 0.585 | 0.584 | model | unmet (stretch; pending list) |
 | cold_start (µs) | ≤ 40 | 31.07 | 37.63 | 32.50 | model (RTL in cocotb around the model) | met |
 | ref_spur (dBc, stretch) | ≤ -42 | -83.28 | -85.00 | -86.97 | model | met |
@@ -500,7 +500,7 @@ gives its best figure, its run and its attempts. All are the project's own.
 | bench-cpu | the loop bench over its 7 CPU-minutes a corner (the whole CI within its 150: 108.0 CPU-minutes in CI-33) | 7.47 / 8.54 / 9.04 CPU-minutes at tt / ss / ff in CI-33 |
 | hold-ff-hot, vwin-standby-drift | the hold at ff, 125 °C and tt, 125 °C, 1.26 V; vwin's floating tails in standby | 12.26 nA at ff, 125 °C, 1.26 V, 0.30 V (signoff sim at every crossing, outside CI; 8.41 at ff, 125 °C, 1.14 V; 6.30 at tt, 125 °C, 1.26 V) |
 | bandwidth-crossing | bandwidth_low at the slow, cold crossings outside CI; no table of one pump code a band can hold it (analysis), a code chosen on the chip could | 1.729 / 1.892 MHz at ss, -40 °C, 1.14 / 1.26 V (make crossings) |
-| temp-end-rows | relock and cold start at both temperature ends as CI rows: not built (CPU); run outside CI | met at all twelve crossings (make crossings at ba87f8e): relock ≤ 0.682 µs, cold start ≤ 39.92 µs |
+| temp-end-rows | relock and cold start at both temperature ends as CI rows: built, met in CI-34, taken out of CI for its CPU (157.9 CPU-minutes with them); run outside CI | CI-34: relock ≤ 0.638 µs, cold start ≤ 38.48 µs at the four ends; make crossings at ba87f8e: relock ≤ 0.682 µs, cold start ≤ 39.92 µs at all twelve crossings |
 | loop-full-tail | loop_full's fitted offset at 0.22 µs against the 1 µs run's | +0.60 against -8.64 ps before the switch, -13.8 ps at 1 µs (model +7.2), by hand at 953a062 |
 | lean-controller | the controller's flip-flops | 683 against about 400 (CI-30; 665 in CI-25 before the fast relock's 18, 777 in CI-23); the clock is gated and the power comes from its own switching |
 | gate-phase-review | DR-O2: 23 of 100 calibrations widened one code too many | python3 -m benches.logic review, by hand |

@@ -3460,6 +3460,16 @@ flatter at the slow, cold end. Neither is built in this issue (pending list, ban
 The fit in every model and loop bench: pump codes 0 and 3 run (codes 1 and 2 linear between, within
 0.06 % of runs of their own over the window at every corner), in both settings; the one-deck divider
 table 37.6 CPU-s at tt against the two decks' 22.2 (by hand); the whole fit 200-215 CPU-s a corner
-(by hand at 423ea3a and 20aadfb). The rows at both temperature ends (issue part 3) would add the
-model bench at four to six more points, about 20-30 CPU-minutes, which CI's 150 does not hold (CI-27
-took 148.6): they are run outside CI (crossings, below) and stand in the pending list.
+(by hand at 423ea3a and 20aadfb).
+
+The rows at both temperature ends (issue part 3): once CI ran one signoff run a core (CI-33, 108.0
+CPU-minutes), they were built as four project rows on the model bench, relock_cold and
+cold_start_cold at -40 °C (tt and ss; ff runs at -40 °C already), relock_hot and cold_start_hot at
+125 °C (tt and ff; ss runs at 125 °C already), each at the corner's own supply. CI-34 (a clean clone
+of 466d144) met all four: relock 0.629 / 0.638 µs and cold start 31.05 / 38.48 µs at tt / ss, -40 °C;
+relock 0.543 / 0.485 µs and cold start 31.04 / 32.72 µs at tt / ff, 125 °C. But it took 157.9
+CPU-minutes and 33.9 minutes wall: the four runs cost 17.8 CPU-minutes by their records, and every
+bench ran slower than in CI-33 (the first ones, vco and ilfd, by 13-15 % before the model runs began;
+the loop benches and loop_full, beside the four runs, by about 40 %). So the rows were taken out again
+(the configuration is CI-33's) and stand in the pending list (temp-end-rows); the same ends, and both
+supply ends, are run outside CI by make crossings (above).
