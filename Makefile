@@ -134,7 +134,7 @@ sweeps: swaps
 # design review, T12 and T16), then the hold bench at the same points, each whatever the other shows
 # (a missed row fails the target at its end). Their tables:
 # build/crossings/spec/table.md and build/crossings_hold/spec/table.md. One ngspice a run, six runs at
-# once (about 44 CPU-minutes and 10 minutes wall on 8 cores at 6578c9f).
+# once (46.4 CPU-minutes by the model runs' records and about 8 minutes wall on 8 cores at ba87f8e).
 crossings: export RT_NPROC = 1
 crossings: netlists layout pex
 	@rc=0; \

@@ -411,13 +411,19 @@ def run1(pool, corner, p, ps, t_first, delay, t_run=T_SETTLE1, name="run1", fast
                 fast_until=-1e-9 + 2 * (fast_len_clk() if fast_clk is None else fast_clk) * TREF)
 
 
+def after_switch(tf, t_sw, n):
+    """The first of the SWITCH_SPAN edges after the switch at t_sw, within the first n edges of tf."""
+    k = int(np.searchsorted(np.asarray(tf, float), t_sw))
+    if k == 0 or k + SWITCH_SPAN > n:
+        raise ValueError(f"the switch at {t_sw*1e9:.1f} ns is not inside the run's edges")
+    return k
+
+
 def switch_step(tf, err, t_sw):
     """The fast relock's switch in a run: the error at the switch, and the phase step it makes (the largest
     move of the error from its value at the switch over the SWITCH_SPAN edges after it), in s."""
     tf, err = np.asarray(tf, float), np.asarray(err, float)
-    k = int(np.searchsorted(tf, t_sw))
-    if k == 0 or k + SWITCH_SPAN > len(tf):
-        raise ValueError(f"the switch at {t_sw*1e9:.1f} ns is not inside the run's edges")
+    k = after_switch(tf, t_sw, len(tf))
     e_sw = float(np.interp(t_sw, tf, err))
     return e_sw, float(np.max(np.abs(err[k:k + SWITCH_SPAN] - e_sw)))
 
@@ -426,12 +432,9 @@ def switch_dev(tf, err, err_ref, t_sw):
     """The switch's own phase step against a reference run that keeps the fast setting (the same run
     without the switch, edge for edge): the largest |err - err_ref| over the SWITCH_SPAN edges after
     the switch, in s. The run's own wander, common to both, drops out."""
-    tf = np.asarray(tf, float)
     n = min(len(err), len(err_ref))
     d = np.asarray(err[:n], float) - np.asarray(err_ref[:n], float)
-    k = int(np.searchsorted(tf, t_sw))
-    if k == 0 or k + SWITCH_SPAN > n:
-        raise ValueError(f"the switch at {t_sw*1e9:.1f} ns is not inside both runs' edges")
+    k = after_switch(tf, t_sw, n)
     return float(np.max(np.abs(d[k:k + SWITCH_SPAN])))
 
 
