@@ -15,7 +15,7 @@ configuration is signed off (SIGNOFF PASS). The other blocks are schematics with
 loads. The loop is checked at every corner in the specification's two-run form, and the whole
 transistor loop settles at typical. The controller runs through the kit's stock OpenROAD flow. The
 random jitter is an estimate from the oscillator's impulse sensitivity function and .noise.
-`signoff/ilfd_core.toml` and `signoff/radtank.toml` both give SIGNOFF PASS (CI-33): every row
+`signoff/ilfd_core.toml` and `signoff/radtank.toml` both give SIGNOFF PASS (CI-33, CI-35): every row
 is met at every corner, the loop at its specified 3 MHz (fc 2.07-4.33 MHz over every band and the
 window) with a fast relock at each restart. Only SIGNOFF PASS is signed off; the stretch row
 relock_fast and the project's own open items stand in `signoff/pending`.
@@ -87,7 +87,8 @@ CI-33 took 25.2 minutes wall and 108.0 CPU-minutes, within both budgets (CI-28 t
 to 215.3 CPU-minutes on the same benches, with up to about 46 processes on 8 cores; CI now runs one
 signoff run a core and one ngspice a command bench: Radtank CI times, "Processes against cores").
 The loop bench alone is still over its 7 CPU-minutes a corner (7.47 / 8.54 / 9.04; pending list,
-bench-cpu). The pump's sink mirrors a
+bench-cpu). CI-35, on a clean clone of the tree as handed in (55504a4), gave SIGNOFF PASS on both
+with every figure as CI-33's, in 124.1 CPU-minutes and 28.9 minutes wall. The pump's sink mirrors a
 reference of 0.25 vdd over an rppd resistor, so that Icp·R follows neither the resistor's corner nor
 the bias, its code (8-11 units) is chosen per band for fc nearest 3 MHz, and at each restart and band
 correction the controller runs the pump and filter in a fast setting for FASTLEN clk (register 0x16)

@@ -8,7 +8,7 @@ Radtank is a 7.8 GHz integer-N transmit clock for a 15.6 Gb/s half-rate serializ
 - The controller runs through the kit's stock OpenROAD flow, its clock gated where nothing counts;
   its power at tt is 4.98 mW in a cold start, 3.04 mW locked and 0.86 mW in standby (section 7, CI-33).
 - The random jitter is an estimate from the oscillator's impulse sensitivity function and .noise.
-- In CI-33 both configurations give SIGNOFF PASS: every row is met at every corner
+- In CI-33 and CI-35 both configurations give SIGNOFF PASS: every row is met at every corner
   (section 5), bandwidth_low and bandwidth_high with the loop at its specified 3 MHz (fc 2.07-4.33 MHz
   over every band, the window and the three corners). The stretch row relock_fast (0.5 µs) is unmet
   (0.58-0.63 µs; it gates nothing), and the project's own open items stand in the pending list.
@@ -171,7 +171,8 @@ verdicts:
 - signoff/radtank.toml: SIGNOFF PASS: all 34 spec items passed (the stretch row relock_fast unmet,
   which gates nothing; pending list), and the three faults were caught.
 
-Every figure of CI-33's table equals CI-31's (commit e990820 of an earlier try of the same work, whose
+CI-35 (a clean clone of 55504a4, the tree as handed in: 124.1 CPU-minutes, 28.9 minutes wall) gave
+SIGNOFF PASS on both with every figure of CI-33's table. Every figure of CI-33's table equals CI-31's (commit e990820 of an earlier try of the same work, whose
 tree is that of e5f0236) but hold_droop, which the hold deck's node shunt (1e12 Ω, Radtank design
 notes, "Standby hold") moved by 0.004 to 0.014 nA. CI-30 (c90e6b0, before the pump's standby tie of
 nref) differs from CI-31 only in hold_droop at ss (3.769 there) and relock at ss (0.577 µs). Rows that
