@@ -3455,6 +3455,42 @@ one band at one point the spread is at most 1.91x (ss, -40 °C, 1.14 V): a pump 
 chip, from a measured loop gain (a bandwidth calibration), would hold both rows, and so would a Kvco
 flatter at the slow, cold end. Neither is built in this issue (pending list, bandwidth-crossing).
 
+**Attempt 2 (the filter's values; scratch what-if on the same fits, not kept).** The committed fits
+of the three corners and the twelve crossings' fits of `make crossings` at ba87f8e, each band's code
+from the controller's reset table, and a continuous current multiplier m a band (a code as fine as
+wanted), scanned 0.80-1.40 in 0.5 % steps for the least miss past 2.0-4.5 MHz and 1.5 dB at all
+fifteen points. As built, band 31 misses by 0.6 % (fc 2.00-4.52 MHz at best); C1 x1.25 by 0.8 %;
+R x0.9 with C1 x1.2 by 1.3 %; C1 x0.8 holds fc only past 4.5 MHz with peaking at 1.50 dB; C2 x1.5
+and x2 raise peaking past the row (1.52-2.01 dB) before fc is held. No filter holds it: the zero and
+the pole that would compress fc against the gain take the phase margin that the peaking row needs.
+
+**Attempt 3 (the pump's reference; `python3 -m scripts.bw_whatif W BANDS`, by hand on the same
+fits).** The spread that no fixed code holds lies between ss, -40 C, 1.14 V (the least fc) and
+ff, -40 C, 1.26 V (the greatest), and the pump's reference, 0.25 vdd / RB, adds 10.5 % to it (its
+current follows vdd). The script scales each point's pump current as a reference
+Vref = (1 - w) vdd / 4 + w 0.3 V Vgs / Vgs(tt, 27 C) would, Vgs a diode-connected NMOS (4u / 1u at
+10 uA: 0.421 V at ss, -40 C against 0.334 V at ff, -40 C, and 0.352 V at tt; ngspice op, by hand),
+which leans against Kvco's fall at the slow, cold end and takes half the supply's share out. The
+range of m over which a band holds fc 2.0-4.5 MHz and peaking 1.5 dB at all fifteen points:
+
+| w | band 0 | band 5 | band 16 | band 31 | every band |
+|---|---|---|---|---|---|
+| 0 (as built) | | | | none | band 31 none |
+| 0.25 | 1.00-1.12 | 0.95-1.07 | 0.99-1.10 | 1.11-1.19 | 7.2-12.6 % wide (all 32 bands, a scratch run of the same computation) |
+| 0.5 | 1.08-1.10 | 1.03-1.07 | 1.06-1.12 | 1.14-1.21 | 1.9-6.1 % wide (these four) |
+| 1 | none | none | none | none | |
+
+(A supply-independent reference without the Vgs share, in a scratch variant: windows 2.7-10.7 % wide,
+band 31's 1.120-1.150.) At w = 0.25 every band has a window; with today's codes of 8-11 units the
+windows, in units, run from 8.0-8.96 (band 0) to 12.2-13.1 (band 31), so the four codes hold every
+band only with the whole reference raised by about 1.11-1.12 (0.5 % to spare at bands 0 and 31), or
+with the code steps spread (about 8.5, 9.6, 10.9, 12.4 units). This is the fix the study points to:
+the pump's reference divider with a diode-connected NMOS's share (w about 0.25), its gain or the
+code steps set so each band's code sits mid-window, and the pump codes chosen over the crossings'
+fits as well as the corners'. Not built in this stop: the circuit, the refits at every corner, the
+seed table, the crossings and a CI run take more than the time that was left; the figures above are
+a what-if on the fits, not a run of such a circuit.
+
 ### Bench cost
 
 The fit in every model and loop bench: pump codes 0 and 3 run (codes 1 and 2 linear between, within
