@@ -46,6 +46,7 @@ Whole runs:
 | CI-33 (a fresh clone of main at 95c986d with a temporary HOME: CI-32's code with the hold deck's node shunt at 1e12 ohm; nothing else running) | 108.0 CPU-minutes (6416.4 s user + 64.0 s system), within the 150 | 25.2 min (ilfd_core 194 s beside radtank's 1507 s), within the 30-minute aim | both SIGNOFF PASS, rc 0: 34 of 34 spec items, 3 of 3 faults; every figure of values.csv as CI-31's but hold_droop (0.693 / 3.764 / 2.242 nA at tt / ss / ff, the node shunt) |
 | CI-34 (a fresh clone of main at 466d144 with a temporary HOME: CI-33's code with four more model runs, the rows relock and cold start at both temperature ends of each process corner; nothing else running) | 157.9 CPU-minutes (9374.7 s user + 101.0 s system): over the 150 | 33.9 min (ilfd_core 239 s beside radtank's 2027 s): over the 30-minute aim | both SIGNOFF PASS, rc 0: 38 of 38 spec items, 3 of 3 faults; every figure as CI-33's; the four rows taken out again after it (pending list, temp-end-rows) |
 | CI-35 (a fresh clone of main at 55504a4 with a temporary HOME: CI-33's configuration and benches, the switch run's shared edge index and documents; nothing else running) | 124.1 CPU-minutes (7363.0 s user + 81.2 s system), within the 150 | 28.9 min (ilfd_core 210 s beside radtank's 1726 s), within the 30-minute aim | both SIGNOFF PASS, rc 0: 34 of 34 spec items, 3 of 3 faults; every figure of values.csv as CI-33's |
+| CI-36 (a fresh clone of main at 70815a5 with a temporary HOME: CI-35's circuits, benches and configuration; the bandwidth study's script (scripts/bw_whatif.py, which CI does not run) and documents; nothing else running) | 122.3 CPU-minutes (7256.1 s user + 79.4 s system), within the 150 | 29.3 min (ilfd_core 200 s beside radtank's 1748 s), within the 30-minute aim | both SIGNOFF PASS, rc 0: 34 of 34 spec items, 3 of 3 faults; values.csv not compared figure by figure with CI-35's |
 
 Benches in CI-18:
 
