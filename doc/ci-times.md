@@ -288,7 +288,7 @@ sim` at e5f0236 against 7.35 in CI-30; the loop bench at ss 10.45 against 14.03)
 CI runs each configuration at -j nproc and each command bench with one ngspice at a time
 (RT_NPROC=1), loop_full with two for its fit and pass A (Makefile, check).
 
-Benches in CI-32 and CI-33, each from its own run record (CPU-minutes a run; wall as the record gives
+Benches in CI-32 to CI-36, each from its own run record (CPU-minutes a run; wall as the record gives
 it, the decks' records give none), against the Radtank architecture's budget. signoff at -j 8, one
 ngspice at a time in each command bench but loop_full (two). In CI-33 (the run folders' file times)
 signoff started at 07:51:53, loop_full got its slot at 07:56:23 (4.5 minutes in) and ended at
@@ -300,18 +300,18 @@ in CI-33, the first ones too (vco 2.61 against 2.27 at tt, ilfd 4.74 against 4.1
 runs began), the loop benches and loop_full most (about 40 %). With the machine as it ran CI-34 the
 added 17.8 CPU-minutes left no margin in the 150, so the rows went out of CI again.
 
-| bench | runs | CI-32 | CI-33 | CI-34 | CI-35 | budget (CPU-minutes) |
-|---|---|---|---|---|---|---|
-| vco | 3 | not read | tt 2.27 / ss 2.21 / ff 2.27 | tt 2.61 / ss 2.54 / ff 2.62 | tt 2.48 / ss 2.41 / ff 2.51 | 3 a corner: met |
-| ilfd | 3 | tt 4.58 / ss 4.49 / ff 4.71 (in the records' order) | tt 4.15 / ss 4.03 / ff 4.08 | tt 4.74 / ss 4.61 / ff 4.63 | tt 4.46 / ss 4.35 / ff 4.27 | 5 a corner: met |
-| pfdcp | 18 samples | 0.69 to 0.74 | 0.57 to 0.65, 11.3 in all | 0.68 to 0.74, 12.7 in all | 0.57 to 0.74, 11.9 in all | 20: met |
-| model | 3 | 3.72 to 5.23 | tt 4.04 / ss 3.08 / ff 3.02 | tt 5.17 / ss 3.92 / ff 3.86; tt -40 °C 5.21, ss -40 °C 4.05, tt 125 °C 4.98, ff 125 °C 3.60 | tt 4.79 / ss 3.59 / ff 3.51 | 5 a corner: met in CI-33, tt over by 0.17 in CI-34 |
-| loop | 3 | 8.78 to 10.82 | tt 7.47 / ss 8.54 / ff 9.04 | tt 10.53 / ss 12.38 / ff 12.88 | tt 8.87 / ss 10.59 / ff 10.94 | 7 a corner: over by 0.5 to 2.0 in CI-33, 3.5 to 5.9 in CI-34, 1.9 to 3.9 in CI-35 (pending list, bench-cpu) |
-| loop_full | tt | 18.91 | 16.16 (14.81 min wall) | 22.72 (21.32 min wall) | 18.90 (17.32 min wall) | 27: met |
-| logic, reset, flow | 1 each | 1.65, 0.00, 7.54 | 1.27, 0.00, 6.46 | 1.80, 0.00, 9.59 | 1.63, 0.00, 8.19 | 12: met |
-| hold | 3 | 0.09 to 0.63 (the 1e14 shunt: the transient op at ff) | 0.08 each | 0.10 to 0.11 | 0.10 to 0.11 | (the hold bench's budget is not set) |
-| ilfd_alone (signoff/ilfd_core.toml) | 3 | 1.93 to 2.59 | tt 2.34 / ss 1.71 / ff 2.08 (the configuration 194 s wall) | tt 2.70 / ss 2.02 / ff 2.37 | tt 2.55 / ss 1.88 / ff 2.24 | 10: met |
-| faults: cal_run_edge (logic), cp_standby_tie_swapped (hold), lpf_wl_swapped (model) | 1, 3, 3 | not read | 1.59; 0.09 to 0.10; tt 4.03 / ss 3.10 / ff 2.80 (11.8 in all) | 1.96; 0.10 to 0.11; tt 4.91 / ss 3.72 / ff 3.55 | 1.59; 0.08 to 0.10; tt 4.56 / ss 3.45 / ff 3.24 | 30: met |
+| bench | runs | CI-32 | CI-33 | CI-34 | CI-35 | CI-36 | budget (CPU-minutes) |
+|---|---|---|---|---|---|---|---|
+| vco | 3 | not read | tt 2.27 / ss 2.21 / ff 2.27 | tt 2.61 / ss 2.54 / ff 2.62 | tt 2.48 / ss 2.41 / ff 2.51 | tt 2.27 / ss 2.23 / ff 2.35 | 3 a corner: met |
+| ilfd | 3 | tt 4.58 / ss 4.49 / ff 4.71 (in the records' order) | tt 4.15 / ss 4.03 / ff 4.08 | tt 4.74 / ss 4.61 / ff 4.63 | tt 4.46 / ss 4.35 / ff 4.27 | tt 4.32 / ss 4.14 / ff 4.17 | 5 a corner: met |
+| pfdcp | 18 samples | 0.69 to 0.74 | 0.57 to 0.65, 11.3 in all | 0.68 to 0.74, 12.7 in all | 0.57 to 0.74, 11.9 in all | 0.60 to 0.67, 11.5 in all | 20: met |
+| model | 3 | 3.72 to 5.23 | tt 4.04 / ss 3.08 / ff 3.02 | tt 5.17 / ss 3.92 / ff 3.86; tt -40 °C 5.21, ss -40 °C 4.05, tt 125 °C 4.98, ff 125 °C 3.60 | tt 4.79 / ss 3.59 / ff 3.51 | tt 4.72 / ss 3.50 / ff 3.46 | 5 a corner: met in CI-33, tt over by 0.17 in CI-34 |
+| loop | 3 | 8.78 to 10.82 | tt 7.47 / ss 8.54 / ff 9.04 | tt 10.53 / ss 12.38 / ff 12.88 | tt 8.87 / ss 10.59 / ff 10.94 | tt 8.69 / ss 10.38 / ff 10.94 | 7 a corner: over by 0.5 to 2.0 in CI-33, 3.5 to 5.9 in CI-34, 1.9 to 3.9 in CI-35, 1.7 to 3.9 in CI-36 (pending list, bench-cpu) |
+| loop_full | tt | 18.91 | 16.16 (14.81 min wall) | 22.72 (21.32 min wall) | 18.90 (17.32 min wall) | 19.44 (17.83 min wall) | 27: met |
+| logic, reset, flow | 1 each | 1.65, 0.00, 7.54 | 1.27, 0.00, 6.46 | 1.80, 0.00, 9.59 | 1.63, 0.00, 8.19 | 1.47, 0.00, 7.69 | 12: met |
+| hold | 3 | 0.09 to 0.63 (the 1e14 shunt: the transient op at ff) | 0.08 each | 0.10 to 0.11 | 0.10 to 0.11 | 0.09 to 0.11 | (the hold bench's budget is not set) |
+| ilfd_alone (signoff/ilfd_core.toml) | 3 | 1.93 to 2.59 | tt 2.34 / ss 1.71 / ff 2.08 (the configuration 194 s wall) | tt 2.70 / ss 2.02 / ff 2.37 | tt 2.55 / ss 1.88 / ff 2.24 | tt 2.41 / ss 1.78 / ff 2.11 | 10: met |
+| faults: cal_run_edge (logic), cp_standby_tie_swapped (hold), lpf_wl_swapped (model) | 1, 3, 3 | not read | 1.59; 0.09 to 0.10; tt 4.03 / ss 3.10 / ff 2.80 (11.8 in all) | 1.96; 0.10 to 0.11; tt 4.91 / ss 3.72 / ff 3.55 | 1.59; 0.08 to 0.10; tt 4.56 / ss 3.45 / ff 3.24 | 1.70; 0.08 to 0.09; tt 4.77 / ss 3.59 / ff 3.27 (11.6 in all) | 30: met |
 
 Benches in CI-28 to CI-30, each from its own run record (CPU-minutes a run; wall as the record gives it, the
 decks' records give none):

@@ -500,7 +500,7 @@ gives its best figure, its run and its attempts. All are the project's own.
 | crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners | range_low 7.535 GHz at ss with res and cap bcs |
 | bench-cpu | the loop bench over its 7 CPU-minutes a corner (the whole CI within its 150: 108.0 CPU-minutes in CI-33) | 7.47 / 8.54 / 9.04 CPU-minutes at tt / ss / ff in CI-33 |
 | hold-ff-hot, vwin-standby-drift | the hold at ff, 125 °C and tt, 125 °C, 1.26 V; vwin's floating tails in standby | 12.26 nA at ff, 125 °C, 1.26 V, 0.30 V (signoff sim at every crossing, outside CI; 8.41 at ff, 125 °C, 1.14 V; 6.30 at tt, 125 °C, 1.26 V) |
-| bandwidth-crossing | bandwidth_low at the slow, cold crossings outside CI; no table of one pump code a band can hold it (analysis), nor the filter's values (what-if); a pump reference with a share of an NMOS's Vgs in place of vdd / 4 would (what-if, scripts.bw_whatif), not built yet | 1.729 / 1.892 MHz at ss, -40 °C, 1.14 / 1.26 V (make crossings) |
+| bandwidth-crossing | bandwidth_low at the slow, cold crossings outside CI; no table of one pump code a band can hold it (analysis), nor the filter's values (what-if); a pump reference with a share of an NMOS's Vgs in place of vdd / 4, with a pump code of three bits, would (what-if, scripts.bw_whatif), not built yet | 1.729 / 1.892 MHz at ss, -40 °C, 1.14 / 1.26 V (make crossings) |
 | temp-end-rows | relock and cold start at both temperature ends as CI rows: built, met in CI-34, taken out of CI for its CPU (157.9 CPU-minutes with them); run outside CI | CI-34: relock ≤ 0.638 µs, cold start ≤ 38.48 µs at the four ends; make crossings at ba87f8e: relock ≤ 0.682 µs, cold start ≤ 39.92 µs at all twelve crossings |
 | loop-full-tail | loop_full's fitted offset at 0.22 µs against the 1 µs run's | +0.60 against -8.64 ps before the switch, -13.8 ps at 1 µs (model +7.2), by hand at 953a062 |
 | lean-controller | the controller's flip-flops | 683 against about 400 (CI-30; 665 in CI-25 before the fast relock's 18, 777 in CI-23); the clock is gated and the power comes from its own switching |

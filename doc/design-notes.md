@@ -3476,18 +3476,23 @@ range of m over which a band holds fc 2.0-4.5 MHz and peaking 1.5 dB at all fift
 | w | band 0 | band 5 | band 16 | band 31 | every band |
 |---|---|---|---|---|---|
 | 0 (as built) | | | | none | band 31 none |
-| 0.25 | 1.00-1.12 | 0.95-1.07 | 0.99-1.10 | 1.11-1.19 | 7.2-12.6 % wide (all 32 bands, a scratch run of the same computation) |
+| 0.25 | 1.00-1.12 | 0.95-1.07 | 0.99-1.10 | 1.11-1.19 | 7.2-12.6 % wide (all 32 bands; the script, by hand at 614bb4b) |
 | 0.5 | 1.08-1.10 | 1.03-1.07 | 1.06-1.12 | 1.14-1.21 | 1.9-6.1 % wide (these four) |
 | 1 | none | none | none | none | |
 
-(A supply-independent reference without the Vgs share, in a scratch variant: windows 2.7-10.7 % wide,
-band 31's 1.120-1.150.) At w = 0.25 every band has a window; with today's codes of 8-11 units the
-windows, in units, run from 8.0-8.96 (band 0) to 12.2-13.1 (band 31), so the four codes hold every
-band only with the whole reference raised by about 1.11-1.12 (0.5 % to spare at bands 0 and 31), or
-with the code steps spread (about 8.5, 9.6, 10.9, 12.4 units). This is the fix the study points to:
-the pump's reference divider with a diode-connected NMOS's share (w about 0.25), its gain or the
-code steps set so each band's code sits mid-window, and the pump codes chosen over the crossings'
-fits as well as the corners'. Not built in this stop: the circuit, the refits at every corner, the
+(A supply-independent reference without the Vgs share, in a scratch variant: windows 2.7-10.7 % wide
+over the thirteen bands run, band 31's 1.120-1.150.) At w = 0.25 every band has a window (all 32
+bands by the committed script, on its 1 % grid). In pump units (code k = 8 + k units today) the
+windows climb about 1.2 % a band, from 8.0-8.96 (band 0) to 12.2-13.1 (band 31), and no set of four
+levels holds them all: today's 8-11 units under any common reference gain miss one or two bands
+(gain 1.10: bands 7 and 31; 1.11: band 24; 1.115 and 1.12: bands 17 and 25; 1.125: bands 0 and 26),
+the spaced set 8.5, 9.6, 10.9, 12.4 misses bands 23-26, no geometric set of four does, and taking each
+level at the middle of the longest run of windows it can hold needs five (8.94, 9.99, 11.05, 12.05,
+12.65 units for bands 0-8, 9-16, 17-23, 24-30, 31; from the script's windows, by hand).
+This is the fix the study points to:
+the pump's reference divider with a diode-connected NMOS's share (w about 0.25), a pump code of
+three bits (the finer steps the issue names) so that each band's code sits mid-window, and the pump
+codes chosen over the crossings' fits as well as the corners'. Not built in this stop: the circuit, the refits at every corner, the
 seed table, the crossings and a CI run take more than the time that was left; the figures above are
 a what-if on the fits, not a run of such a circuit.
 
