@@ -30,7 +30,7 @@ aout [qu qub qd qdb] [up upb dn dnb] dacb
 .ends b_pfd
 
 * Charge pump: icp into vctrl while up is high, out while dn is high (en = 1, pre = 0 assumed).
-.subckt b_cp up upb dn dnb en pre icp1 icp0 fast vctrl ibias vdd vss icp=0.6m vh=1.2
+.subckt b_cp up upb dn dnb en pre icp2 icp1 icp0 fast vctrl ibias vdd vss icp=0.6m vh=1.2
 gcp vss vctrl cur={icp/vh*(v(up,vss)-v(dn,vss))}
 rib ibias vss 10k
 .ends b_cp

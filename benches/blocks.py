@@ -10,7 +10,7 @@ from benches import rtsim
 
 BAND  = ["band4", "band3", "band2", "band1", "band0"]
 TRIM  = ["trim3", "trim2", "trim1", "trim0"]
-ICP   = ["icp1", "icp0"]
+ICP   = ["icp2", "icp1", "icp0"]
 WAKE  = ["wk3", "wk2", "wk1", "wk0"]
 NPROC = int(os.environ.get("RT_NPROC", "2"))   # ngspice runs at once in one bench, each in its own folder
 

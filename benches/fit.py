@@ -11,7 +11,7 @@ import numpy as np
 
 from benches import blocks, record, rtsim
 from model import gain
-from model.params import Params
+from model.params import NCODE, Params
 
 NGRID      = 49                    # vctrl grid of every table: 0 .. vdd in 48 steps (Kvco from its segments)
 VWIN       = 0.30                  # pump window ends: 0.30 V and vdd - 0.30 V
@@ -114,9 +114,9 @@ def cp_probe(cells):
 def cp_deck(vdd, code, up, upb, dn, dnb, en, pre, cells=None, fast=0):
     """cp with the real bias cell, vctrl held by vvc; with cells given, the probe copy."""
     probe = cells is not None
-    inst = ("xcp up upb dn dnb en pre icp1 icp0 fast vctrl ibias vdd 0 vbp cp_probe\n"
+    inst = ("xcp up upb dn dnb en pre icp2 icp1 icp0 fast vctrl ibias vdd 0 vbp cp_probe\n"
             "rforce vbp vbpf 1e12\nvforce vbpf 0 dc 0\n" + cp_probe(cells)) if probe else \
-        "xcp up upb dn dnb en pre icp1 icp0 fast vctrl ibias vdd 0 cp"
+        "xcp up upb dn dnb en pre icp2 icp1 icp0 fast vctrl ibias vdd 0 cp"
     return f"""
 vdd vdd 0 dc {vdd}
 vbias_en bias_en 0 dc {vdd}
@@ -135,23 +135,24 @@ vvc vctrl 0 dc {vdd/2}
 """
 
 
-PUMP_RUN  = (0, 3)      # pump codes run (normal and fast); codes 1 and 2 lie linear between, as the sink's
-                        # units do (8, 9, 10, 11): within 0.06 % of runs of their own over the window at
-                        # every corner (by hand, commit 9d5c924's fits)
+PUMP_RUN  = (0, NCODE - 1)   # pump codes run (normal and fast); codes 1-6 lie linear between, as the sink's
+                             # units do (8.25 + 0.625 k, one finger a step): the 2-bit pump's codes between its
+                             # ends were within 0.06 % of runs of their own over the window at every corner (by
+                             # hand, commit 9d5c924's fits)
 
 
 def run_pump(pool, corner):
     """Up and down currents of every code over 0..vdd, by DC runs, in the normal setting (fast = 0, keys
-    0..3) and the fast relock setting (fast = 1, keys 4..7): codes PUMP_RUN run, the others linear
-    between them in the sink's units."""
+    0..NCODE-1) and the fast relock setting (fast = 1, keys NCODE..2 NCODE-1): codes PUMP_RUN run, the
+    others linear between them in the sink's units."""
     vdd = corner.vdd
     vs = np.linspace(0, vdd, PUMP_POINTS)
     hold = dict(up="dc 0", upb=f"dc {vdd}", dn="dc 0", dnb=f"dc {vdd}")
     body = cp_deck(vdd, 0, hold["up"], hold["upb"], hold["dn"], hold["dnb"], vdd, 0, corner.cells) + ".control\n"
-    keys = [k for k in range(8) if k % 4 in PUMP_RUN]
+    keys = [k for k in range(2 * NCODE) if k % NCODE in PUMP_RUN]
     for key in keys:
-        code = key % 4
-        body += blocks.alter_bits("c", blocks.ICP, code, vdd) + f"alter vfast dc = {vdd if key >= 4 else 0}\n"
+        code = key % NCODE
+        body += blocks.alter_bits("c", blocks.ICP, code, vdd) + f"alter vfast dc = {vdd if key >= NCODE else 0}\n"
         for j, v in enumerate(vs):
             body += (f"alter vvc dc = {v:.5f}\nop\nlet vb = v(vbp)\n"
                      + rtsim.put("fit_cp_hold", "rb", key, j, "$&vb") + "\ndestroy all\n")
@@ -163,8 +164,8 @@ def run_pump(pool, corner):
     body = cp_deck(vdd, 0, "dc 0", f"dc {vdd}", "dc 0", f"dc {vdd}", vdd, 0, corner.cells)
     body += ".control\nalter rforce = 1e-3\n"
     for key in keys:
-        code = key % 4
-        body += blocks.alter_bits("c", blocks.ICP, code, vdd) + f"alter vfast dc = {vdd if key >= 4 else 0}\n"
+        code = key % NCODE
+        body += blocks.alter_bits("c", blocks.ICP, code, vdd) + f"alter vfast dc = {vdd if key >= NCODE else 0}\n"
         for j, v in enumerate(vs):
             body += f"alter vvc dc = {v:.5f}\nalter vforce dc = {vbp[(key, j)]:.6f}\n"
             body += (f"alter vup dc = {vdd}\nalter vupb dc = 0\nop\nlet iu = i(vvc)\n"
@@ -183,10 +184,10 @@ def run_pump(pool, corner):
     out = {}
     for side in "ud":
         tab = {c: np.array([cur[(side, c, j)] for j in range(len(vs))]) for c in keys}
-        for k in range(8):
-            base = 4 * (k // 4)
+        for k in range(2 * NCODE):
+            base = NCODE * (k // NCODE)
             a, b = tab[base + lo], tab[base + hi]
-            out.setdefault(side, []).append(a + (b - a) * ((k % 4) - lo) / (hi - lo))
+            out.setdefault(side, []).append(a + (b - a) * ((k % NCODE) - lo) / (hi - lo))
     return vs, out["u"], out["d"]
 
 
@@ -367,7 +368,7 @@ def adler_edges(pull):
 
 # ---------------------------------------------------------------- PFD reset, latency, start-up
 
-PFD_CODES = (1, 3)               # pump codes whose reset charge is run (0 and 2 linear between)
+PFD_CODES = (1, NCODE - 1)       # pump codes whose reset charge is run (the others linear, as the current)
 
 
 def run_pfd(pool, corner):
@@ -389,7 +390,7 @@ vpre pre 0 dc 0
 vfast fast 0 dc 0
 {blocks.bitsrc('c', blocks.ICP, 0, vdd)}
 vvc vctrl 0 dc {vdd/2}
-xcp up upb dn dnb en pre icp1 icp0 fast vctrl ibias vdd 0 cp
+xcp up upb dn dnb en pre icp2 icp1 icp0 fast vctrl ibias vdd 0 cp
 .options method=trap
 .control
 """
@@ -409,8 +410,8 @@ destroy all
     got = {int(c): (w, q) for c, w, q in rtsim.values(d, "fit_pfd", {"rq": 3})["rq"]}
     if sorted(got) != list(PFD_CODES):
         raise rtsim.SimError("fit_pfd: a reset pulse or its charge was not measured")
-    q1, q3 = got[1][1], got[3][1]
-    q_reset = [q1 - (q3 - q1) / 2, q1, (q1 + q3) / 2, q3]
+    (ca, qa), (cb, qb) = ((c, got[c][1]) for c in PFD_CODES)
+    q_reset = [qa + (qb - qa) * (c - ca) / (cb - ca) for c in range(NCODE)]
     return got[1][0], dict(w_reset=[got[c][0] for c in PFD_CODES], q_reset=q_reset)
 
 
@@ -525,17 +526,18 @@ def fit_corner(pool, corner, parts="all"):
     notes["tp_swing_min_v"] = amp
 
     vs, iu, idd = res["cp"]
-    iup = [list(pchip(vs, iu[c], g)) for c in range(8)]
-    idn = [list(pchip(vs, idd[c], g)) for c in range(8)]
+    iup = [list(pchip(vs, iu[c], g)) for c in range(2 * NCODE)]
+    idn = [list(pchip(vs, idd[c], g)) for c in range(2 * NCODE)]
     mid = len(vs) // 2
     notes["pump"] = f"DC, vbp from the hold state, codes {PUMP_RUN} run, the others linear between: " + ", ".join(
-        f"code {c % 4}{' fast' if c >= 4 else ''} up {iu[c][mid]*1e6:.1f} / down {idd[c][mid]*1e6:.1f} uA"
-        for c in range(8)) + " at vdd/2"
+        f"code {c % NCODE}{' fast' if c >= NCODE else ''} up {iu[c][mid]*1e6:.1f} / down {idd[c][mid]*1e6:.1f} uA"
+        for c in range(2 * NCODE)) + " at vdd/2"
     leak, r_pre = res["hold"]
     r, c1, c2, r_fast = res["lpf"]
     t_reset, w = res["pfd"]
-    notes["pfd"] = (f"reset pulse {w['w_reset'][0]*1e12:.1f} ps (code 01), {w['w_reset'][1]*1e12:.1f} ps (code 11); "
-                    "q_reset by code " + ", ".join(f"{q*1e15:.2f}" for q in w["q_reset"]) + " fC (00, 10 linear)")
+    notes["pfd"] = (f"reset pulse {w['w_reset'][0]*1e12:.1f} ps (code {PFD_CODES[0]}), {w['w_reset'][1]*1e12:.1f} ps "
+                    f"(code {PFD_CODES[1]}); q_reset by code " + ", ".join(f"{q*1e15:.2f}" for q in w["q_reset"])
+                    + f" fC (codes other than {PFD_CODES} linear)")
     free, free_diff, bias = res["free"]
     ilfd_free = [free[c] for c in range(16)]
     notes["ilfd_free"] = ("one deck, every code counted over the second half of an 8 ns run from the tank's "
@@ -582,8 +584,8 @@ def fit_corner(pool, corner, parts="all"):
     notes["fit_cpu_s"] = round((c1_.children_user - c0.children_user) + (c1_.children_system - c0.children_system), 1)
     notes["fit_wall_s"] = round(time.time() - t0, 1)
     p = Params(corner=corner.name, vdd=vdd, vgrid=list(g), fvco=[list(map(float, f)) for f in fvco],
-               iup=[list(map(float, x)) for x in iup[:4]], idn=[list(map(float, x)) for x in idn[:4]],
-               iup_fast=[list(map(float, x)) for x in iup[4:]], idn_fast=[list(map(float, x)) for x in idn[4:]],
+               iup=[list(map(float, x)) for x in iup[:NCODE]], idn=[list(map(float, x)) for x in idn[:NCODE]],
+               iup_fast=[list(map(float, x)) for x in iup[NCODE:]], idn_fast=[list(map(float, x)) for x in idn[NCODE:]],
                r=r, c1=c1, c2=c2, r_fast=r_fast, ilfd_free=ilfd_free, lock_lo=lock_lo, lock_hi=lock_hi,
                t_reset=t_reset, t_latency=t_latency, t_startup=t_startup, leak=leak, r_pre=r_pre,
                q_reset=w["q_reset"],
@@ -602,8 +604,17 @@ def main(argv):
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--out", required=True)
     ap.add_argument("--parts", default="all")
+    ap.add_argument("--temp", type=float, help="a crossing: this temperature (C) at the corner's process, res and cap")
+    ap.add_argument("--vdd", type=float, help="a crossing: this supply (V)")
     a = ap.parse_args(argv)
-    corner = rtsim.Corner(a.corner)
+    name, at = a.corner, ""
+    if a.temp is not None or a.vdd is not None:
+        c = dict(rtsim.CORNERS[a.corner])
+        c.update({k: v for k, v in (("temp", a.temp), ("vdd", a.vdd)) if v is not None})
+        name = f"{a.corner}_{c['temp']:g}_{c['vdd']:g}"
+        at = "".join(f" --{k} {v:g}" for k, v in (("temp", a.temp), ("vdd", a.vdd)) if v is not None)
+        rtsim.CORNERS[name] = c
+    corner = rtsim.Corner(name)
     pool = blocks.Pool(corner)
     p = fit_corner(pool, corner, a.parts)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
@@ -611,7 +622,7 @@ def main(argv):
     dirty = [ln for ln in subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                                          capture_output=True, text=True, cwd=rtsim.ROOT).stdout.splitlines()
              if not ln[3:].startswith("tests/cases/params_")]      # the fits' own outputs don't count
-    p.notes["made_by"] = (f"python3 -m benches.fit --corner {a.corner} --out {a.out} (hand corner from build/ "
+    p.notes["made_by"] = (f"python3 -m benches.fit --corner {a.corner}{at} --out {a.out} (hand corner from build/ "
                           f"netlists, the drawn ilfd_core from build/layout/ilfd_core_pex.spice), at commit {commit}{' with uncommitted changes' if dirty else ''}")
     p.save(a.out)
     print(f"{a.out}: fit took {p.notes['fit_cpu_s']} CPU-s, {p.notes['fit_wall_s']} s wall")

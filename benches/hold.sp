@@ -49,6 +49,7 @@ Vpre pre 0 0
 Vfast fast 0 0
 Vbias bias_en 0 PWL(0 {vdd*bon} {tseq} {vdd*bon} {tseq+50p} 0)
 Vvco vco_en 0 0
+Vi2 icp2 0 0
 Vi1 icp1 0 0
 Vi0 icp0 0 {vdd}
 Vup up 0 0
@@ -62,7 +63,7 @@ Vb1 band1 0 0
 Vb0 band0 0 0
 
 Xbias bias_en vbn vb ibias vdd 0 bias
-Xcp up upb dn dnb cp_en pre icp1 icp0 fast vctrl ibias vdd 0 cp
+Xcp up upb dn dnb cp_en pre icp2 icp1 icp0 fast vctrl ibias vdd 0 cp
 Xlpf vctrl fast vdd 0 lpf
 Xvwin vctrl bias_en vlo vhi vdd 0 vwin
 Clo vlo 0 5f

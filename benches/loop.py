@@ -169,7 +169,7 @@ rref refs ref 50
 xrefbuf ref refb vdd 0 refbuf
 xclk refb vdd clk clkb vdd 0 tspc_div2
 xpfd refb fb pfd_rstb up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb cp_en pre icp1 icp0 fast vctrl ibias vdd 0 cp
+xcp up upb dn dnb cp_en pre icp2 icp1 icp0 fast vctrl ibias vdd 0 cp
 xlpf vctrl fast vdd 0 lpf
 xvwin vctrl bias_en vlo vhi vdd 0 vwin
 xbias bias_en vbn vb ibias vdd 0 bias
@@ -213,7 +213,7 @@ rref refs ref 50
 vwpol wpol 0 {wsrc}
 {ctl}
 x1 ref outp outn clk fb2 vlo vhi band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
-+ icp1 icp0 fast cp_en pre pfd_rstb bias_en vco_en div_en div_rstb wk3 wk2 wk1 wk0 wpol wlate vdd 0 radtank
++ icp2 icp1 icp0 fast cp_en pre pfd_rstb bias_en vco_en div_en div_rstb wk3 wk2 wk1 wk0 wpol wlate vdd 0 radtank
 * The logic's input pin on wlate
 cwl wlate 0 5f
 * The serializer's clock input: 40 fF and 20 fF of wire a side.

@@ -22,7 +22,7 @@ cref ref 0 20f
 vdd vdd 0 {vdd}
 xosc vctrl fb 0 b_vcofb fref={fref} n={nd} kvco={kvco} v0={v0} t0={1.025n+phi0} vh={vdd}
 xpfd ref fb vdd up upb dn dnb vdd 0 b_pfd vh={vdd}
-xcp up upb dn dnb vdd 0 0 0 vctrl nib vdd 0 b_cp icp={icp} vh={vdd}
+xcp up upb dn dnb vdd 0 0 0 0 0 vctrl nib vdd 0 b_cp icp={icp} vh={vdd}
 xlpf vctrl 0 b_lpf rz={rz} c1={c1} c2={c2}
 .ic v(xosc.dev)=0 v(vctrl)={v0} v(xlpf.vz)={v0}
 

@@ -51,13 +51,14 @@ Vrst rstb 0 PWL(0 0 0.5n 0 0.55n {vdd})
 Ven en 0 {vdd*enp}
 Vpre pre 0 0
 Vfast fast 0 0
+Vi2 icp2 0 0
 Vi1 icp1 0 0
 Vi0 icp0 0 {vdd}
 Ib vdd ibias 50u
 Vvc vctrl 0 {vc}
 
 Xpfd ref fb rstb up upb dn dnb vdd vss pfd
-Xcp up upb dn dnb en pre icp1 icp0 fast vctrl ibias vdd vss cp
+Xcp up upb dn dnb en pre icp2 icp1 icp0 fast vctrl ibias vdd vss cp
 
 * KLU as the linear solver (no .noise here): the same figures as the sparse solver to six digits
 * (a sample at ff) for about 10 % less CPU.

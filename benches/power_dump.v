@@ -11,7 +11,7 @@
 module rt_port_dump;
   reg [8*512-1:0] file;
   integer fd = 0;
-  wire [32:0] outs = {radtank_ctrl.band, radtank_ctrl.trim, radtank_ctrl.icp, radtank_ctrl.cp_en,
+  wire [33:0] outs = {radtank_ctrl.band, radtank_ctrl.trim, radtank_ctrl.icp, radtank_ctrl.cp_en,
                       radtank_ctrl.pre, radtank_ctrl.pfd_rstb, radtank_ctrl.bias_en, radtank_ctrl.vco_en,
                       radtank_ctrl.div_en, radtank_ctrl.div_rstb, radtank_ctrl.wk, radtank_ctrl.wpol,
                       radtank_ctrl.fast, radtank_ctrl.locked, radtank_ctrl.reg_rdata};

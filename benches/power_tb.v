@@ -13,7 +13,7 @@ module power_tb;
   wire [7:0] reg_rdata;
   wire [4:0] band;
   wire [3:0] trim, wk;
-  wire [1:0] icp;
+  wire [2:0] icp;
   wire       cp_en, pre, pfd_rstb, bias_en, vco_en, div_en, div_rstb, wpol, fast, locked;
 
   radtank_ctrl dut (
@@ -25,7 +25,7 @@ module power_tb;
   );
 
   // The outputs in the order the stimulus file's checks give them (power.py, OUTPUTS).
-  wire [32:0] outs = {band, trim, icp, cp_en, pre, pfd_rstb, bias_en, vco_en, div_en, div_rstb, wk, wpol,
+  wire [33:0] outs = {band, trim, icp, cp_en, pre, pfd_rstb, bias_en, vco_en, div_en, div_rstb, wk, wpol,
                       fast, locked, reg_rdata};
 
   reg [8*512-1:0] stim, vcd, name;

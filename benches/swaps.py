@@ -36,8 +36,8 @@ vpfd_rstb pfd_rstb 0 pwl(0 0 {p['t_pfd']:.6e} 0 {p['t_pfd'] + 20e-12:.6e} {vdd})
 vcp_en cp_en 0 pwl(0 0 {p['t_pfd']:.6e} 0 {p['t_pfd'] + 20e-12:.6e} {vdd})
 """]
     lines.append("xlpf vctrl fast vdd 0 lpf\nxvwin vctrl en vlo vhi vdd 0 vwin" if tr["lpf"] else "xlpf vctrl 0 b_lpf")
-    lines.append("xcp up upb dn dnb cp_en pre icp1 icp0 fast vctrl ibias vdd 0 cp" if tr["cp"] else
-                 f"xcp up upb dn dnb cp_en pre icp1 icp0 fast vctrl ibias vdd 0 b_cp vh={vdd}")
+    lines.append("xcp up upb dn dnb cp_en pre icp2 icp1 icp0 fast vctrl ibias vdd 0 cp" if tr["cp"] else
+                 f"xcp up upb dn dnb cp_en pre icp2 icp1 icp0 fast vctrl ibias vdd 0 b_cp vh={vdd}")
     if tr["cp"] or tr["div"]:
         lines.append("xbias en vbn vb ibias vdd 0 bias")
     if tr["pfd"]:

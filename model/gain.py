@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from model.loop import N
-from model.params import Params
+from model.params import NCODE, Params
 
 KVCO_NOM           = 110e6   # Hz/V
 ICP_NOM            = 0.6e-3  # A
@@ -86,12 +86,12 @@ def band_code_key(ps, band, code):
 
 
 def choose_pump_codes(params_by_corner):
-    """The pump code (0..3) of each of the 32 bands for the given corners' Params: the code whose unity-
+    """The pump code (0..NCODE-1) of each of the 32 bands for the given corners' Params: the code whose unity-
     gain frequency stays within 2.0-4.5 MHz with peaking at most 1.5 dB over the window at every corner,
     and of those (or of the codes that miss by least) the one whose range is centred nearest 3 MHz
     (Radtank architecture, "Loop": fc nearest 3 MHz, never the least peaking alone; design review T8)."""
     ps = list(params_by_corner.values()) if isinstance(params_by_corner, dict) else list(params_by_corner)
-    return [min(range(4), key=lambda c: band_code_key(ps, band, c)[0]) for band in range(32)]
+    return [min(range(NCODE), key=lambda c: band_code_key(ps, band, c)[0]) for band in range(32)]
 
 
 SEED_TABLE = Path(__file__).resolve().parent.parent / "rtl" / "seed_table.svh"
@@ -107,9 +107,10 @@ def rtl_reset(name):
 
 
 def rtl_pump_codes():
-    """The pump code of each band as the controller sets it at reset (SEED_PUMP_RESET)."""
+    """The pump code (3 bits, 0..7) of each band as the controller sets it at reset (SEED_PUMP_RESET,
+    band b at [3*b +: 3])."""
     word = rtl_reset("SEED_PUMP_RESET")
-    return [(word >> (2 * b)) & 3 for b in range(32)]
+    return [(word >> (3 * b)) & 7 for b in range(32)]
 
 
 def committed_params():

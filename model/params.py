@@ -6,6 +6,8 @@ import json
 
 import numpy as np
 
+NCODE = 8   # pump codes: 3 bits (icp2 icp1 icp0), code k = 8.25 + 0.625 k units of the pump's reference
+
 # Stand-ins for wake_err_s until the divider's release is fitted from transistor runs at each corner:
 # the two release errors (first fb edge minus the ref edge it answers, s; wpol = 0 and 1) that CI-16's
 # loop bench measured at the old fixed clear state, which is the wake code 8's. Used only when a
@@ -20,7 +22,7 @@ class Params:
     vdd: float                     # supply, V
     vgrid: list                    # vctrl grid of every table, 0 .. vdd, rising
     fvco: list                     # fvco[band][k]: oscillator frequency at vgrid[k], bands 0..31
-    iup: list                      # iup[code][k]: pump up current into vctrl at vgrid[k], codes 0..3
+    iup: list                      # iup[code][k]: pump up current into vctrl at vgrid[k], codes 0..NCODE-1
     idn: list                      # idn[code][k]: pump down current out of vctrl at vgrid[k]
     r: float                       # filter series resistor, ohm
     c1: float                      # filter series capacitor, F
@@ -33,7 +35,7 @@ class Params:
     t_startup: float               # oscillator and ILFD start-up from enable, s
     leak: float                    # held-node leakage with cp_en = 0, A (positive charges vctrl)
     r_pre: float = 3e3             # added: pre = 1 ties vctrl to vdd/2 through this resistance, ohm
-    q_reset: list = field(default_factory=lambda: [0.0] * 4)   # added: q_reset[code], net charge into
+    q_reset: list = field(default_factory=lambda: [0.0] * NCODE)   # added: q_reset[code], net charge into
                                    # vctrl that one PFD reset pulse leaves with ref and fb together, C
     pump_code: list = field(default_factory=list)   # pump code per band chosen from the fits
     notes: dict = field(default_factory=dict)        # what each value was fitted from

@@ -15,7 +15,7 @@ module radtank_ctrl (
   output logic [7:0] reg_rdata,
   output logic [4:0] band,
   output logic [3:0] trim,
-  output logic [1:0] icp,
+  output logic [2:0] icp,        // pump code: icp2 icp1 icp0, 8 levels
   output logic       cp_en,
   output logic       pre,
   output logic       pfd_rstb,
@@ -49,7 +49,7 @@ module radtank_ctrl (
   logic [3:0]  win0, win1, win2, winl, seed_trim, state_code;
   logic [7:0]  winc, step, wake;
   logic [4:0]  shift_host, shift;
-  logic [1:0]  seed_pump;
+  logic [2:0]  seed_pump;
   logic        lol, cal_fail, div_fail, cmp_fail, bchk;
   logic [3:0]  wkcode, wk_use;
   logic        wkoff, wk_ok, wk_fail;
@@ -83,6 +83,6 @@ module radtank_ctrl (
 
   // The pump code of the current band, registered like every other output.
   always_ff @(posedge clk or negedge rst_s)
-    if (!rst_s) icp <= 2'd0;
+    if (!rst_s) icp <= 3'd0;
     else        icp <= seed_pump;
 endmodule

@@ -20,7 +20,7 @@ module rt_regs (
   output logic [4:0]  shift_host,
   input  logic [4:0]  band,
   output logic [3:0]  seed_trim,                // working seed of band
-  output logic [1:0]  seed_pump,                // working pump code of band
+  output logic [2:0]  seed_pump,                // working pump code of band
   // status
   input  logic        locked, lol, cal_fail, div_fail,
   input  logic        cmp_fail, bchk,
@@ -68,12 +68,12 @@ module rt_regs (
   // STRIM and SPUMP read the held value while one is held at SIDX, else the table (T4). The pump code
   // of the band in use follows the table: a write outside a run reaches it a cycle later.
   logic [127:0] t_trim;              // band b at [4*b +: 4]
-  logic [63:0]  t_pump;              // band b at [2*b +: 2]
+  logic [95:0]  t_pump;              // band b at [3*b +: 3]
   logic         ht_v, hp_v;          // a write held for the trim table, for the pump table
   logic         ht_r, hp_r;          // it came in a run: held to the next start
   logic [4:0]   ht_i, hp_i;          // its band
   logic [3:0]   ht_d;                // its trim code
-  logic [1:0]   hp_d;                // its pump code
+  logic [2:0]   hp_d;                // its pump code
   logic         run;                 // the seeds are in use: a search or band calibration runs
   logic         we_t, we_p;          // host writes of STRIM, SPUMP
   logic         ht_put, hp_put;      // the held write goes into its table at this edge
@@ -161,12 +161,12 @@ module rt_regs (
   always_ff @(posedge gclk_hold or negedge rst_n)
     if (!rst_n) begin
       ht_v <= 1'b0;  ht_r <= 1'b0;  ht_i <= 5'd0;  ht_d <= 4'd0;
-      hp_v <= 1'b0;  hp_r <= 1'b0;  hp_i <= 5'd0;  hp_d <= 2'd0;
+      hp_v <= 1'b0;  hp_r <= 1'b0;  hp_i <= 5'd0;  hp_d <= 3'd0;
     end else begin
       if (ht_put) ht_v <= 1'b0;
       if (we_t) begin ht_v <= 1'b1;  ht_r <= run;  ht_i <= sidx;  ht_d <= reg_wdata[3:0]; end
       if (hp_put) hp_v <= 1'b0;
-      if (we_p) begin hp_v <= 1'b1;  hp_r <= run;  hp_i <= sidx;  hp_d <= reg_wdata[1:0]; end
+      if (we_p) begin hp_v <= 1'b1;  hp_r <= run;  hp_i <= sidx;  hp_d <= reg_wdata[2:0]; end
     end
 
   // The tables on the hold's clock: an entry is written only on a cycle that the hold's gate opens.
@@ -177,11 +177,11 @@ module rt_regs (
     end else
       for (int b = 0; b < 32; b++) begin
         if (ht_put && ht_i == 5'(b)) t_trim[4*b +: 4] <= ht_d;
-        if (hp_put && hp_i == 5'(b)) t_pump[2*b +: 2] <= hp_d;
+        if (hp_put && hp_i == 5'(b)) t_pump[3*b +: 3] <= hp_d;
       end
 
   assign seed_trim = t_trim[4*band +: 4];
-  assign seed_pump = t_pump[2*band +: 2];
+  assign seed_pump = t_pump[3*band +: 3];
 
   // Every writable register reads back what was written (T4); what the sequencer works with is
   // read in the read-only registers (STATUS, BAND, TRIM, PUMP, SHIFTW, the counts).
@@ -193,7 +193,7 @@ module rt_regs (
         A_STATUS: reg_rdata <= {state_code, div_fail, cal_fail, lol, locked};
         A_BAND:   reg_rdata <= {3'd0, band};
         A_TRIM:   reg_rdata <= {4'd0, trim};
-        A_PUMP:   reg_rdata <= {6'd0, seed_pump};
+        A_PUMP:   reg_rdata <= {5'd0, seed_pump};
         A_WIN0:   reg_rdata <= {4'd0, h_win0};
         A_WIN1:   reg_rdata <= {4'd0, h_win1};
         A_WIN2:   reg_rdata <= {4'd0, h_win2};
@@ -204,7 +204,7 @@ module rt_regs (
         A_FAST:   reg_rdata <= flen;
         A_SIDX:   reg_rdata <= {3'd0, sidx};
         A_STRIM:  reg_rdata <= {4'd0, (ht_v && ht_i == sidx) ? ht_d : t_trim[4*sidx +: 4]};
-        A_SPUMP:  reg_rdata <= {6'd0, (hp_v && hp_i == sidx) ? hp_d : t_pump[2*sidx +: 2]};
+        A_SPUMP:  reg_rdata <= {5'd0, (hp_v && hp_i == sidx) ? hp_d : t_pump[3*sidx +: 3]};
         A_SHIFT:  reg_rdata <= {3'd0, shift_host};
         A_STAT2:  reg_rdata <= {4'd0, wlate, wk_fail, bchk, cmp_fail};
         A_WKCODE: reg_rdata <= {4'd0, wkcode};

@@ -3,13 +3,13 @@
 * =====================================================================================================
 * needs: spice/coils.spice, spice/vco.spice, spice/ilfd.spice, spice/cml_div2.spice, spice/divider.spice
 .subckt radtank ref outp outn clk fb2 vlo vhi band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
-+ icp1 icp0 fast cp_en pre pfd_rstb bias_en vco_en div_en div_rstb wk3 wk2 wk1 wk0 wpol wlate vdd vss
++ icp2 icp1 icp0 fast cp_en pre pfd_rstb bias_en vco_en div_en div_rstb wk3 wk2 wk1 wk0 wpol wlate vdd vss
 * Reference receiver; ref/2 is the logic's clock (its divider is never reset, DR-L5).
 xrefbuf ref refb vdd vss refbuf
 xclk refb vdd clk clkb vdd vss tspc_div2
 * Phase detector, pump, filter and the window comparators on vctrl.
 xpfd refb fb prstb up upb dn dnb vdd vss pfd
-xcp up upb dn dnb cp_en pre icp1 icp0 fast vctrl ibias vdd vss cp
+xcp up upb dn dnb cp_en pre icp2 icp1 icp0 fast vctrl ibias vdd vss cp
 xlpf vctrl fast vdd vss lpf
 xvwin vctrl bias_en vlo vhi vdd vss vwin
 * Bias for the CML tails (vbn), the ILFD tail (vb) and the pump (ibias).

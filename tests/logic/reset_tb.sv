@@ -11,7 +11,7 @@ module reset_tb;
   logic [7:0] reg_rdata;
   logic [4:0] band;
   logic [3:0] trim;
-  logic [1:0] icp;
+  logic [2:0] icp;
   logic       cp_en, pre, pfd_rstb, bias_en, vco_en, div_en, div_rstb, locked;
   logic [3:0] wk;
   logic       wpol, fast;
@@ -31,7 +31,7 @@ module reset_tb;
   endtask
   task automatic check();
     chk(0, "reg_rdata", reg_rdata, 8);  chk(1, "band", band, 5);  chk(2, "trim", trim, 4);
-    chk(3, "icp", icp, 2);  chk(4, "cp_en", cp_en, 1);  chk(5, "pre", pre, 1);
+    chk(3, "icp", icp, 3);  chk(4, "cp_en", cp_en, 1);  chk(5, "pre", pre, 1);
     chk(6, "pfd_rstb", pfd_rstb, 1);  chk(7, "bias_en", bias_en, 1);  chk(8, "vco_en", vco_en, 1);
     chk(9, "div_en", div_en, 1);  chk(10, "div_rstb", div_rstb, 1);  chk(11, "locked", locked, 1);
     chk(12, "wk", {4'd0, wk}, 4);  chk(13, "wpol", wpol, 1);  chk(14, "fast", fast, 1);

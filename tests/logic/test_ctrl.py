@@ -862,18 +862,19 @@ async def readback(dut, case, p, s):
             got = await lp.read(r)
             if got != pat & m:
                 bad.append(f"{r} wrote {pat & m:#x} read {got:#x}")
-    # the seed tables: every band, two patterns
+    # the seed tables: every band, two patterns (each pump code 0..7 four times a pattern); the pump
+    # code written with bits 7:3 set, which the write ignores: it reads back bits 2:0
     for pat in (0x5, 0xA):
         for b in range(32):
             lp.write("SIDX", b)
             lp.write("STRIM", (pat + b) & 0xF)
-            lp.write("SPUMP", (pat + b) & 0x3)
+            lp.write("SPUMP", 0xF8 | (pat + b))
         for b in range(32):
             lp.write("SIDX", b)
             t = await lp.read("STRIM")
             u = await lp.read("SPUMP")
-            if t != (pat + b) & 0xF or u != (pat + b) & 0x3:
-                bad.append(f"seed band {b} wrote {(pat + b) & 0xF}/{(pat + b) & 3} read {t}/{u}")
+            if t != (pat + b) & 0xF or u != (pat + b) & 0x7:
+                bad.append(f"seed band {b} wrote {(pat + b) & 0xF}/{(0xF8 | (pat + b)) & 0xFF:#x} read {t}/{u}")
     case.check(not bad, "read back wrong: " + "; ".join(bad[:6]))
     # back to the reset values (the seeds from a fresh reset), then a cold start
     await reset(dut)
@@ -902,7 +903,8 @@ async def held_write(dut, case, p, s):
     search or calibration is held, reads back at once, and takes effect at the next start, not at the
     lock that search ends in; a second write to the same table in a run replaces the held one; a
     write outside a run first writes the held one into the table. Watched through the pump code of the
-    band the loop locks in (icp) and the trim table read back."""
+    band the loop locks in (icp, and PUMP) and the trim table read back; the pump write flips the code's
+    bit 2."""
     fref = s["fref"]
     run_states = (S["PREP"], S["SEARCH"], S["BRANCH"], S["CAL"])
     i1, i2, i3 = s["bands"]                         # trim entries written, away from the lock band
@@ -913,7 +915,9 @@ async def held_write(dut, case, p, s):
     if not case.check(await lp.run(FIRST_LOCK_US, until=lambda l: l.out["locked"]) is not None, "no first lock"):
         return lp
     b, p0 = lp.out["band"], lp.out["icp"]
-    p1 = p0 ^ 1
+    p1 = p0 ^ 4                                     # the 3-bit code's top bit
+    got = await lp.read("PUMP")
+    case.check(got == p0, f"PUMP read {got} at the first lock, icp {p0}")
     tv = {}
     for i in (i1, i2, i3):
         lp.write("SIDX", i)
@@ -979,6 +983,8 @@ async def held_write(dut, case, p, s):
         case.check(lp.out["icp"] == p1, f"icp {lp.out['icp']} after the next start, not the held write's {p1}")
         case.info.update(band=b, icp_before=p0, icp_after=p1, time_us=round(lp.time_us() - t0, 3),
                          time_of="second restart to locked")
+        got = await lp.read("PUMP")
+        case.check(got == p1, f"PUMP read {got} after the next start, not the held write's {p1}")
     return lp
 
 

@@ -1052,7 +1052,7 @@ clk = ref/2 rises at the even ones (t = 2k / fref), which the bench should use f
 
 ```text
 Inputs (ints 0/1 or codes), set by the bench at clk edges, then read by advance():
-    band (0..31), trim (0..15), icp (pump code 0..3), cp_en, pre, pfd_rstb,
+    band (0..31), trim (0..15), icp (pump code 0..7), cp_en, pre, pfd_rstb,
     bias_en, vco_en, div_en, div_rstb.
 A change is taken to happen at the time advance() is entered (t_now).
 ```
@@ -1124,7 +1124,7 @@ the one whose range is centred nearest 3 MHz in the log. The loop-gain ratios ag
 
 #### Functions (model/gain.py)
 
-`choose_pump_codes`: the pump code (0..3) of each of the 32 bands for the given corners' Params (a
+`choose_pump_codes`: the pump code (0..7) of each of the 32 bands for the given corners' Params (a
 dict or a list), by band_code_key.
 
 `rtl_reset`, `rtl_pump_codes`: reset values of the controller's generated table (rtl/seed_table.svh):
@@ -1192,6 +1192,7 @@ Radtank seed tables: writes rtl/seed_table.svh, the reset values of the controll
 
 ```text
     python3 -m scripts.seeds [--out rtl/seed_table.svh] [params_tt.json params_ss.json params_ff.json]
+                             [--pump-extra FIT.json ...]
 ```
 
 ```text
@@ -1200,7 +1201,10 @@ params_ff.json by default; model/params.py's Params):
 - the trim seed of each band: the code whose lock range best centres that band over the three
   corners, i.e. the code with the greatest least margin, over the corners, between the band's span
   over the pump window (vctrl 0.30 V to vdd - 0.30 V) and the code's lock range;
-- the pump code of each band: model.gain.choose_pump_codes over the three corners;
+- the pump code of each band (3 bits, 0..7): model.gain.choose_pump_codes over the three corners
+  and the fits given with --pump-extra, together (e.g. the crossings' fits that `make crossings`
+  leaves, build/crossings/spec/model/*/coldstart_*/params_*.json; a quoted pattern is expanded);
+  every fit used must have 8 pump codes. The header names every fit used;
 - the bank step: the mean relative step between adjacent bands at vdd/2 over the corners, in units
   of 2^-15 (the search jumps round(eps / step) bands);
 - the wake wait: the oscillator and ILFD start-up at ss with 25% margin, in cycles of the fastest clk

@@ -60,7 +60,7 @@ and the controller `radtank_ctrl` (rtl/radtank_ctrl.sv) meet on the control line
 | locked | out | lock flag |
 | reg_rdata[7:0] | out | register read data, one clk after the address |
 
-Between the two halves: band[4:0], trim[3:0], icp[1:0], fast, cp_en, pre, pfd_rstb, bias_en, vco_en,
+Between the two halves: band[4:0], trim[3:0], icp[2:0], fast, cp_en, pre, pfd_rstb, bias_en, vco_en,
 div_en, div_rstb, wk[3:0] and wpol from the controller; fb2, vlo, vhi and wlate to it. fast is the
 fast relock setting of the pump (cp) and the filter (lpf, whose ports are now vctrl fast vdd vss). wk is the
 wake code (each step moves the release's first fb edge half an ILFD period later; 8 the middle),
@@ -88,7 +88,7 @@ reads in SHIFTW, and the wake code in use in WKCAL.
 | 0x01 | STATUS | R | 0: locked, 1: lol, 2: cal_fail, 3: div_fail, 7:4: state | 0 | lol: lock was lost since the last clear (sticky). cal_fail: calibration found no run (set until the next search). div_fail: three windows in a row without a count (fewer than W/2 edges of fb2). state: see below. |
 | 0x02 | BAND | R | 4:0 | 16 | band code driven to the oscillator (code up lowers frequency) |
 | 0x03 | TRIM | R | 3:0 | 0 | ILFD trim code driven |
-| 0x04 | PUMP | R | 1:0 | table | pump code of the current band (icp1, icp0) |
+| 0x04 | PUMP | R | 2:0 | table | pump code of the current band (icp2, icp1, icp0) |
 | 0x05 | WIN0 | RW | 3:0 | 6 | log2 of the first search window (64 cycles of clk); held to 4..11 |
 | 0x06 | WIN1 | RW | 3:0 | 7 | log2 of the second search window (128) |
 | 0x07 | WIN2 | RW | 3:0 | 9 | log2 of the final search window (512) |
@@ -98,7 +98,7 @@ reads in SHIFTW, and the wake code in use in WKCAL.
 | 0x0B | WAKE | RW | 7:0 | table | wake wait, cycles of clk from vco_en to the divider release (R1: from the oscillator and ILFD start-up at ss) |
 | 0x0C | SIDX | RW | 4:0 | 0 | band index of the seed table entry that STRIM and SPUMP reach |
 | 0x0D | STRIM | RW | 3:0 | table | trim seed of band SIDX |
-| 0x0E | SPUMP | RW | 1:0 | table | pump code of band SIDX |
+| 0x0E | SPUMP | RW | 2:0 | table | pump code of band SIDX |
 | 0x0F | SHIFT | RW | 4:0 | 0 | the host's seed shift, two's complement (-16..15), taken at the next search; reads back what was written |
 | 0x10 | CNTL | R | 7:0 | 0 | last window's count, bits 7:0 |
 | 0x11 | CNTH | R | 7: valid, 3:0 | 0 | last window's count, bits 11:8; valid = 0 when the window was no count |
