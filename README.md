@@ -33,7 +33,7 @@ relock_fast and the project's own open items stand in `signoff/pending`.
          ├─► tspc ÷2 ─► clk = ref/2 (the controller's clock)
          └─► wrel: div_rstb sampled on a ref edge ─► prstb (the PFD's rstb, with pfd_rstb)
                    retimed on the ILFD output ─► cml2cmos ─► the chain's rstb
-      bias ─► vbn (CML tails), vb (ILFD tail), ibias (pump's amplifiers; its sink from 0.25 vdd / R)
+      bias ─► vbn (CML tails), vb (ILFD tail), ibias (pump's amplifiers; its sink from (0.18 vdd + 0.24 Vgs) / R)
       rtl/radtank_ctrl ─► band, trim, icp, fast, cp_en, pre, pfd_rstb, bias_en, vco_en, div_en, div_rstb
 ```
 

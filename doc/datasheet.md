@@ -23,9 +23,10 @@ figures.
 
 The loop is type II, third order, at fc 2.0-4.5 MHz in every band (the specification's 3 MHz): a
 tri-state PFD (two resettable flip-flops, a reset delay longer than the pump's turn-on), a
-replica-biased charge pump whose sink mirrors a reference of 0.25·vdd over an rppd resistor (so that
-Icp·R follows neither the res corner nor the bias) with a 2-bit code per band of 8 to 11 units
-(396-540 µA at tt), a passive filter (R 9.4 kΩ rppd, C1 42.8 pF, C2 1.94 pF MIM: zero at 0.40 MHz,
+replica-biased charge pump whose sink mirrors a reference of 0.18·vdd + 0.24·Vgs (Vgs a
+diode-connected NMOS's) over an rppd resistor (so that Icp·R follows neither the res corner nor the
+bias, and leans against Kvco's fall at the slow, cold end) with a 3-bit code per band of
+8.25 + 0.625·k units (k = 0..7; 410-624 µA at tt at vdd/2), a passive filter (R 9.4 kΩ rppd, C1 42.8 pF, C2 1.94 pF MIM: zero at 0.40 MHz,
 pole at 9 MHz), a fast relock setting (the pump +12 units and the filter's R to 2/3, about 1.5 times
 the bandwidth at the same damping, for FASTLEN clk at each restart and band correction), an LC oscillator on a 1 nH coil with
 three groups of MOS varactors at staggered gate bias and a 5-bit binary MIM bank (32 bands, code up

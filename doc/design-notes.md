@@ -3272,11 +3272,12 @@ corners.
 
 Runs named `signoff sim signoff/radtank.toml BENCH --corner C` are single benches at one corner, not a
 sign-off; "by hand" runs are `RT_CORNER=C python3 -m benches.loop MODE`; the fits are
-`python3 -m benches.fit --corner C --out tests/cases/params_C.json`. The committed fits are those at
-423ea3a; the seed table generated from them (`python3 -m scripts.seeds`) is rtl/seed_table.svh of
-953a062. The fits of 96e49cb (an earlier set) name that commit "with uncommitted changes": the tree
-then held the seed table generated from the fits before them, which the fit reads for the pump codes
-it records.
+`python3 -m benches.fit --corner C --out tests/cases/params_C.json`. The committed fits of the three
+corners are those made at 2382b90 (committed in 504dd82), the twelve crossings' fits
+(tests/cases/crossings/) those made at 4210517 (`python3 -m benches.fit --corner C --temp T --vdd V`,
+committed in 2382b90); the seed table generated from all fifteen (`python3 -m scripts.seeds
+--pump-extra 'tests/cases/crossings/*.json'`) is rtl/seed_table.svh of 504dd82. Sections below that
+name earlier commits (423ea3a, 953a062, 96e49cb) describe the 2-bit pump of before.
 
 ### Why the loop ran at 3.7-9.7 MHz, and what fixed it (T8)
 
@@ -3287,13 +3288,15 @@ it records.
   Of that spread, 1.41x was Icp * R between ss and ff alone: R (rppd) +12 % at ss and -11 % at ff, and
   the bias block's current (a beta multiplier, 1/(mu R^2)) up at ss and down at ff, both with Kvco's
   own corner trend (high at ss).
-- Fix, the pump's reference: the sink now mirrors Iref = 0.25 vdd / RB (a PMOS-input OTA holds RB's
-  top at a vdd/4 divider through a pass device; RB an rppd of the filter resistor's width), so Icp * R
-  follows neither corner, and vdd (-5 % at ss, +5 % at ff) now leans against Kvco. The spread left is
-  Kvco's over the window (up to 2.06x at ff, its C-V steps shifted right by the 1.26 V biases).
-- Fix, the codes: 8, 9, 10, 11 units (about 10 % a step, 396-540 uA at tt), chosen per band by a new
-  rule (model.gain.choose_pump_codes): fc within 2.0-4.5 MHz with peaking at most 1.5 dB over the window
-  at every corner, and of those the code whose range is centred nearest 3 MHz.
+- Fix, the pump's reference: the sink now mirrors Iref = vx / RB (a PMOS-input OTA holds RB's top at
+  vx through a pass device; RB an rppd of the filter resistor's width), so Icp * R follows neither
+  corner. First vx was a vdd/4 divider; it is now vx = 0.18 vdd + 0.24 Vgs, Vgs a diode-connected
+  NMOS's (the crossings' fix, Attempt 4 below). The spread left is Kvco's over the window (up to
+  2.06x at ff, its C-V steps shifted right by the 1.26 V biases).
+- Fix, the codes: first 8, 9, 10, 11 units (2 bits, about 10 % a step); now 3 bits, 8.25 + 0.625 k
+  units (k = 0..7, 5-8 % a step, 410-624 uA at tt at vdd/2), chosen per band by the rule
+  model.gain.choose_pump_codes: fc within 2.0-4.5 MHz with peaking at most 1.5 dB over the window at
+  every point given, and of those the code whose range is centred nearest 3 MHz.
 - Fix, the filter: C1 42.8 pF (zero at 0.40 MHz; peaking stays under 1.5 dB down to fc = 2.0 MHz) and
   C2 1.94 pF (pole at 9 MHz: |G| bends at the top of the range, so fc rises slower than the gain).
 - What-if studies before the circuits (scratch scripts on the committed fits, not kept): Icp * R held
@@ -3492,9 +3495,61 @@ level at the middle of the longest run of windows it can hold needs five (8.94, 
 This is the fix the study points to:
 the pump's reference divider with a diode-connected NMOS's share (w about 0.25), a pump code of
 three bits (the finer steps the issue names) so that each band's code sits mid-window, and the pump
-codes chosen over the crossings' fits as well as the corners'. Not built in this stop: the circuit, the refits at every corner, the
-seed table, the crossings and a CI run take more than the time that was left; the figures above are
-a what-if on the fits, not a run of such a circuit.
+codes chosen over the crossings' fits as well as the corners'. The figures above are a what-if on
+the fits, not a run of such a circuit; the circuit is Attempt 4.
+
+**Attempt 4 (built: 4210517, fits at 2382b90 and 504dd82).** The circuit of Attempt 3, in cp:
+
+- vx, the top of RB that the reference's OTA holds, is a resistor network between vdd, ground and a
+  diode-connected NMOS (MVG, 4u / 1u, fed 10 uA at tt by RVG 85 kohm from vdd): RX1 125 kohm from
+  vdd, RX2 38.8 kohm to ground, RX3 90 kohm from MVG's gate, so vx = 0.18 vdd + 0.24 Vgs (0.30 V at
+  tt, as vdd/4 was; 22.5 kohm seen from vx, as the divider's). The vdd share falls from 0.25 to 0.18
+  and a quarter of vx follows Vgs, which is high at the slow, cold end, where Kvco is low. Iref
+  (ngspice op, by hand) against the vdd/4 reference: x1.064 at ss, -40 C, 1.14 V, x0.978 at ff,
+  -40 C, 1.26 V, x0.9998 at tt.
+- The code is three bits (icp2 icp1 icp0; the port order `up upb dn dnb en pre icp2 icp1 icp0 fast
+  vctrl ibias vdd vss`): a base segment of 8.25 units and segments of 0.625, 1.25 and 2.5 units
+  (2.5u fingers of the 4u / 0.5u unit), so code k is 8.25 + 0.625 k units, 5.2-7.6 % a step. At tt at
+  vdd/2 code 0 is 409.7 uA and code 7 624.2 uA (972-1177 uA with fast), at ss 337.6-513.6 uA, at ff
+  496.3-756.3 uA (the fits' DC runs, by hand).
+- The fit runs pump codes 0 and 7 and takes 1-6 on the line between, in both settings, and takes
+  --temp and --vdd, so a crossing has a fit of its own; the controller's pump table is 96 bits
+  (SPUMP, PUMP 3 bits); scripts.seeds --pump-extra chooses each band's code over the fits given
+  besides the three corners'.
+- Fits of the twelve crossings at 4210517 (tests/cases/crossings/, 185 CPU-s each, by hand), the
+  three corners refitted at 2382b90, and the pump codes chosen by model.gain.choose_pump_codes over
+  all fifteen: 0 0 0 1 1 1 1 1 2 2 2 2 2 3 3 3 3 4 4 4 4 4 5 5 5 5 6 6 6 6 7 7 for bands 0-31 (every
+  code in use; rtl/seed_table.svh of 504dd82). The rule judges fc and peaking on the model's loop at
+  the pump's DC current (its fitted up and down tables); the gain in lock (the pump's switching state
+  at its pulse widths) is not what the codes were chosen on (the issue on the gain in lock).
+
+`make crossings` at 504dd82 (by hand, outside CI, alone on the machine; `/usr/bin/time`: 4871.2 s
+user + 44.1 s system = 81.9 CPU-minutes, 13.8 minutes wall, the model bench at six points at once,
+5.5-8.1 CPU-minutes a point by its run records, then the hold bench):
+
+| crossing | peaking (dB) | fc min / max (MHz) | fast setting: peaking (dB) | relock (µs) | cold start (µs) | Icp·Kvco (x nominal) |
+|---|---|---|---|---|---|---|
+| tt, -40 °C, 1.14 V | 1.102 | 2.359 / 4.180 | 1.182 | 0.622 | 31.06 | 0.82-1.57 |
+| tt, -40 °C, 1.26 V | 1.094 | 2.383 / 4.208 | 1.167 | 0.599 | 31.90 | 0.83-1.59 |
+| tt, 125 °C, 1.14 V | 1.061 | 2.413 / 3.942 | 1.143 | 0.518 | 31.05 | 0.82-1.43 |
+| tt, 125 °C, 1.26 V | 1.132 | 2.209 / 4.065 | 1.217 | 0.556 | 31.06 | 0.75-1.49 |
+| ss, -40 °C, 1.14 V | 1.069 | 2.034 / 4.111 | 1.114 | 0.614 | 38.48 | 0.65-1.46 |
+| ss, -40 °C, 1.26 V | 1.021 | 2.167 / 4.194 | 1.087 | 0.670 | 39.92 | 0.69-1.50 |
+| ss, 125 °C, 1.14 V | 0.937 | 2.373 / 3.799 | 1.008 | 0.572 | 37.63 | 0.75-1.29 |
+| ss, 125 °C, 1.26 V | 0.939 | 2.366 / 3.922 | 1.016 | 0.550 | 37.66 | 0.75-1.35 |
+| ff, -40 °C, 1.14 V | 1.271 | 2.402 / 4.359 | 1.309 | 0.505 | 31.84 | 0.92-1.77 |
+| ff, -40 °C, 1.26 V | 1.379 | 2.150 / 4.455 | 1.423 | 0.584 | 32.68 | 0.81-1.82 |
+| ff, 125 °C, 1.14 V | 1.323 | 2.211 / 4.104 | 1.392 | 0.505 | 31.66 | 0.82-1.62 |
+| ff, 125 °C, 1.26 V | 1.377 | 2.095 / 4.310 | 1.452 | 0.485 | 32.72 | 0.77-1.71 |
+
+bandwidth_low, bandwidth_high and peaking now hold at all twelve crossings (fc 2.034-4.455 MHz,
+peaking at most 1.379 dB), and relock (at most 0.670 µs) and cold start (at most 39.92 µs, at ss,
+-40 °C, 1.26 V, 0.08 µs inside the row as before) still do. The margins are thin at the two ends
+that set the spread: 1.7 % at ss, -40 °C, 1.14 V (2.034 MHz) and 1.0 % at ff, -40 °C, 1.26 V
+(4.455 MHz), as the what-if's windows of 7-13 % a band over fifteen points leave. The hold bench at
+the same points: 12.22 / 8.35 nA at ff, 125 °C, 1.26 / 1.14 V and 6.28 nA at tt, 125 °C, 1.26 V, the
+nine others within 4.84 nA (as at ba87f8e: the pump's reference is not in the hold's leakage; pending
+list, hold-ff-hot). relock_fast (the stretch row) is met only at ff, 125 °C, 1.26 V (0.485 µs).
 
 ### Bench cost
 
