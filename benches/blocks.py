@@ -6,6 +6,8 @@ import copy
 import os
 import threading
 
+import numpy as np
+
 from benches import rtsim
 
 BAND  = ["band4", "band3", "band2", "band1", "band0"]
@@ -154,4 +156,80 @@ def osc_sweep(pool, corner, points, group=24, trim=8):
     out = {}
     for part in pool.map(one, range(len(groups))):
         out.update(part)
+    return out
+
+
+# ---------------------------------------------------------------- the PFD and pump as the top feeds them
+
+def pfd_top_deck(vdd, ref_edges, tref, t_d16, code, vc, wr="pfd_top.txt"):
+    """The PFD and pump with the inputs and loads the top gives them (spice/radtank.spice): ref from a 50 ohm
+    source with 50 ps edges through refbuf, refb loaded by the logic's ref/2 stage (xclk) and by the release
+    sampler's three input gates (wrel's MP3, MN5 and MN7, drawn here alone: the whole sampler, held released,
+    cost a third of the run's time, and without it refb's edge moves 0.9 ps and the charge against the offset
+    0.4 fC, by hand at tt); fb from the divider's last TSPC stage (xd32) through its output buffer (xfbbuf, as
+    in the divider), the stage clocked by d16 as the stage before gives it (a square wave at 2 fref from t_d16 with 75 ps rising and 64 ps falling edges, the tt edges of
+    xd16's output linearised: its 20-80 % times 45 and 38 ps; with xd16 itself in the deck the charge against
+    the offset moves by 0.7 fC, by hand at tt) and loaded by fb/2 (xfb2) and the wake sampler (xws); the real
+    bias cell; vctrl held at vc by vvc. ref_edges: the rising edges of ref (s), each high for half a period;
+    the PFD and wsamp leave reset half a period before the first. Writes refb, fb and i(vvc) (positive into
+    vctrl) to wr."""
+    t_open = ref_edges[0] - tref / 2      # the PFD and the sampler leave reset half a period before ref's
+    if t_open < 0.5e-9:                   # first edge: no fb edge reaches the pump before that comparison
+        raise ValueError("pfd_top_deck: the first ref edge comes too early to open the PFD before it")
+    pts = ["0 0"]
+    for t in ref_edges:
+        pts += [f"{t:.6e} 0", f"{t + 50e-12:.6e} {vdd}", f"{t + tref / 2:.6e} {vdd}", f"{t + tref / 2 + 50e-12:.6e} 0"]
+    lines = [" ".join(pts[i:i + 8]) for i in range(0, len(pts), 8)]
+    src = "vref refs 0 pwl(" + "\n+ ".join(lines) + ")"
+    return f"""
+vdd vdd 0 dc {vdd}
+vbias_en bias_en 0 dc {vdd}
+xbias bias_en vbn vb ibias vdd 0 bias
+{src}
+rref refs ref 50
+xrefbuf ref refb vdd 0 refbuf
+xclk refb vdd clk clkb vdd 0 tspc_div2
+xrelp3 vdd refb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xreln5 0 refb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xreln7 0 refb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+vdrst drst 0 pwl(0 0 0.2n 0 0.25n {vdd})
+vd16 d16 0 pulse(0 {vdd} {t_d16:.6e} 75p 64p {tref / 4 - 69.5e-12:.6e} {tref / 2:.6e})
+xd32 d16 drst 0 fbr vdd 0 tspc_div2c
+xfbbuf fbr fb vdd 0 refbuf
+xfb2 fb vdd fb2 fb2b vdd 0 tspc_div2
+vrst rstb 0 pwl(0 0 {t_open:.6e} 0 {t_open + 50e-12:.6e} {vdd})
+xpfd refb fb rstb up upb dn dnb vdd 0 pfd
+xws up dn rstb wlate vdd 0 wsamp
+ven en 0 dc {vdd}
+vpre pre 0 dc 0
+vfast fast 0 dc 0
+{bitsrc('c', ICP, code, vdd)}
+vvc vctrl 0 dc {vc:.5f}
+xcp up upb dn dnb en pre icp2 icp1 icp0 fast vctrl ibias vdd 0 cp
+.options method=trap klu
+.control
+set num_threads=1
+set wr_singlescale
+tran 1p {ref_edges[-1] + tref:.6e} 0 20p
+wrdata {wr} v(refb) v(fb) i(vvc)
+.endc
+"""
+
+
+def pfd_cycles(data, vdd, tref, n):
+    """From pfd_top_deck's trace: each of the first n refb rising edges after the first, with the fb - refb
+    offset there (s) and the net charge into vctrl (C) from half a period before it to half a period after."""
+    t, r, f, i = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+
+    def rising(v):
+        k = np.where((v[:-1] < vdd / 2) & (v[1:] >= vdd / 2))[0]
+        return t[k] + (vdd / 2 - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    tr, tf = rising(r), rising(f)
+    q = np.concatenate([[0.0], np.cumsum((i[1:] + i[:-1]) / 2 * np.diff(t))])
+    out = []
+    for a in tr[:n]:
+        if a - tref / 2 < t[0] or a + tref / 2 > t[-1] or not len(tf):
+            break
+        b = tf[np.argmin(abs(tf - a))]
+        out.append((float(a), float(b - a), float(np.interp(a + tref / 2, t, q) - np.interp(a - tref / 2, t, q))))
     return out

@@ -415,6 +415,140 @@ destroy all
     return got[1][0], dict(w_reset=[got[c][0] for c in PFD_CODES], q_reset=q_reset)
 
 
+# The PFD and pump's gain in lock (Radtank design review, T33): the net charge one settled cycle leaves in
+# vctrl against the phase offset (fb - ref at the PFD's inputs), the PFD fed as in the top (blocks.pfd_top_deck).
+# A run holds vctrl and the code and sets the offset cycle by cycle: GAIN_LEAD cycles at 0 ps not read (the
+# PFD's first comparisons after its reset, while the pump's replica loop leaves its DC state), then each near
+# offset, rising, for two cycles, both read (refb's edges alternate by 2 ps with the logic's ref/2 stage on
+# it, and the pair holds one of each; the second cycle after a 20-40 ps step differs from the first by up to
+# 4 fC beyond its offset's share, by hand at tt, so the pair's mean is taken), then, at vdd/2, the far
+# offsets, GAIN_FAR_N cycles each with all but the first read (the replica loop rings for a few cycles after a
+# long pulse: their mean is within 6 % of six cycles', by hand at tt). At vdd/2 both end codes run, the codes
+# between linear in the sink's units as the DC currents (code 4 within 0.2 fC of its own run at tt, by hand);
+# at the window's ends GAIN_END_CODE runs and the other codes take its table scaled by their DC current
+# there (the slope over the DC current is 1.41 / 1.43 / 1.43 at codes 0 / 4 / 7 at vdd/2, by hand at tt); the
+# far offsets run at the last code and vdd/2, and elsewhere carry on from the near table's end scaled by the
+# DC current on that side.
+GAIN_NEAR  = (-60e-12, -20e-12, 0.0, 20e-12, 60e-12)
+GAIN_FAR   = (300e-12, 1000e-12, -300e-12, -1000e-12)
+GAIN_FAR_N = 3
+GAIN_LEAD  = 2             # cycles at 0 ps not read at a run's start (the first after the PFD's reset read
+                           # within 1.5 fC of the eighth, by hand at tt)
+GAIN_CODES = (0, NCODE - 1)          # at vdd/2
+GAIN_END_CODE = NCODE // 2           # at the window's ends
+GAIN_T0    = 3e-9 + 0.5 / FREF_MID   # the first reference edge before its shift (fb - refb within half a period)
+GAIN_TD16  = 1e-9          # d16's first rising edge
+
+
+def gain_offset(pool, corner, tref):
+    """fb - refb (s) with ref's edges unshifted (at GAIN_T0 + k tref), from cycles 1-2 of a short run."""
+    vdd = corner.vdd
+    edges = [GAIN_T0 + k * tref for k in range(3)]
+    _, d = pool.run("fit_gain_cal", blocks.pfd_top_deck(vdd, edges, tref, GAIN_TD16, 0, vdd / 2), ())
+    cyc = blocks.pfd_cycles(rtsim.wrdata(d / "pfd_top.txt", "fit_gain_cal", 4), vdd, tref, 3)
+    if len(cyc) < 3:
+        raise rtsim.SimError("fit_gain_cal: fewer than three reference edges in the run")
+    o = float(np.mean([o for _, o, _ in cyc[1:]]))
+    return o - tref * round(o / tref)
+
+
+def gain_run(pool, corner, tref, base, code, vc, far):
+    """One run at a code and vctrl: [(offset s, charge C)] of the near offsets, and of the far ones with far."""
+    vdd = corner.vdd
+    plan = [(0.0, False)] * GAIN_LEAD + [(x, True) for x in GAIN_NEAR for _ in range(2)]
+    if far:
+        plan += [(x, k > 0) for x in GAIN_FAR for k in range(GAIN_FAR_N)]
+    edges = [GAIN_T0 + k * tref + base - x for k, (x, _) in enumerate(plan)]
+    name = f"fit_gain_{code}_{int(round(vc * 1000))}"
+    _, d = pool.run(name, blocks.pfd_top_deck(vdd, edges, tref, GAIN_TD16, code, vc), ())
+    cyc = blocks.pfd_cycles(rtsim.wrdata(d / "pfd_top.txt", name, 4), vdd, tref, len(plan))
+    if len(cyc) < len(plan):
+        raise rtsim.SimError(f"{name}: {len(cyc)} of {len(plan)} cycles found")
+    got = {}
+    for (x, read), (_, o, q) in zip(plan, cyc):
+        if read:
+            if abs(o - x) > 10e-12:
+                raise rtsim.SimError(f"{name}: offset {o*1e12:.1f} ps where {x*1e12:.0f} ps was set")
+            got.setdefault(x, []).append((o, q))
+    return [(float(np.mean([o for o, _ in got[x]])), float(np.mean([q for _, q in got[x]])))
+            for x in sorted(got)]
+
+
+def slope_ratio(x, q, dc):
+    """The table's slope over -20..+20 ps over the mean DC current."""
+    x, q = np.array(x), np.array(q)
+    a, b = int(np.argmin(abs(x + 20e-12))), int(np.argmin(abs(x - 20e-12)))
+    return float((q[b] - q[a]) / (x[b] - x[a])) / (sum(dc) / 2)
+
+
+def run_gain(pool, corner, plan):
+    """The charge runs of plan, a list of (code, vctrl, far): {"base", "vs", "runs": {(code, j): table},
+    "far": (code, j)}, vs the vctrl points in rising order."""
+    tref = 1 / FREF_MID
+    base = gain_offset(pool, corner, tref)
+    vs = sorted({v for _, v, _ in plan})
+    jobs = [(c, vs.index(v), f) for c, v, f in plan]
+    far = [(c, j) for c, j, f in jobs if f]
+    if len(far) != 1:
+        raise ValueError("run_gain: the plan must hold one run with the far offsets")
+    out = pool.map(lambda cjf: gain_run(pool, corner, tref, base, cjf[0], vs[cjf[1]], cjf[2]), jobs)
+    return dict(base=base, vs=vs, runs={(c, j): r for (c, j, _), r in zip(jobs, out)}, far=far[0])
+
+
+def gain_plan(corner, parts, loop_code):
+    """The charge runs a fit makes: both end codes at vdd/2 (the last with the far offsets) and GAIN_END_CODE
+    at the window's ends; with parts=loop, the loop's code at vdd/2 alone."""
+    vdd = corner.vdd
+    if parts != "all":
+        return [(loop_code, vdd / 2, True)]
+    return ([(GAIN_CODES[0], vdd / 2, False), (GAIN_CODES[1], vdd / 2, True)]
+            + [(GAIN_END_CODE, v, False) for v in (VWIN, vdd - VWIN)])
+
+
+def gain_tables(g, pump):
+    """The table of every code 0..NCODE-1 at the run's vctrl points from run_gain's runs. Near lock: at a point
+    where two codes ran, linear in the code between them; where one ran, its table scaled by the DC current.
+    Past the near offsets: the far run's charge beyond its own near end, scaled by the DC current on that
+    side. pump(code, v) gives the DC (up, down) currents. Returns gain_x[code][j], gain_q[code][j]."""
+    vs, runs = g["vs"], g["runs"]
+    cfar, jm = g["far"]
+    nn = len(GAIN_NEAR)
+
+    def near_of(c, j):
+        return sorted(r for r in runs[(c, j)] if abs(r[0]) < 0.2e-9)
+
+    def near(code, j):
+        cs = sorted(c for c, jj in runs if jj == j)
+        if len(cs) == 1:
+            c = cs[0]
+            k = sum(pump(code, vs[j])) / sum(pump(c, vs[j]))
+            return [(x, q * k) for x, q in near_of(c, j)]
+        a, b = cs[0], cs[-1]
+        w = (code - a) / (b - a)
+        return [(xa + w * (xb - xa), qa + w * (qb - qa)) for (xa, qa), (xb, qb) in zip(near_of(a, j), near_of(b, j))]
+    far_run = sorted(r for r in runs[(cfar, jm)] if abs(r[0]) >= 0.2e-9)
+    far_near = near_of(cfar, jm)
+    gx, gq = [], []
+    for code in range(NCODE):
+        gx.append([])
+        gq.append([])
+        for j, v in enumerate(vs):
+            pts = near(code, j)
+            if len(pts) != nn:
+                raise rtsim.SimError(f"fit_gain: {len(pts)} near points at code {code}, {v:.3f} V")
+            up = pump(code, v)[0] / pump(cfar, vs[jm])[0]
+            dn = pump(code, v)[1] / pump(cfar, vs[jm])[1]
+            for x, q in far_run:
+                if x > 0:
+                    pts.append((x, pts[nn - 1][1] + (q - far_near[-1][1]) * up))
+                else:
+                    pts.append((x, pts[0][1] + (q - far_near[0][1]) * dn))
+            pts.sort()
+            gx[-1].append([float(x) for x, _ in pts])
+            gq[-1].append([float(q) for _, q in pts])
+    return gx, gq
+
+
 def run_latency(pool, corner, trim, fin, amp):
     vdd = corner.vdd
     t_rel = 4e-9
@@ -498,7 +632,9 @@ def fit_corner(pool, corner, parts="all"):
         more = [(band, v) for v in vs if (band, v) not in res["osc"]]
         res["osc"].update(blocks.osc_sweep(pool, corner, more, group=(len(more) + 1) // 2))
         full = (band,)
-    small = ["free", "cp", "hold", "lpf", "pfd"]
+    # parts=loop: the loop's code alone, at vdd/2 alone (the loop bench locks near it), held over the window
+    gplan = gain_plan(corner, parts, gain.rtl_pump_codes()[band] if parts != "all" else None)
+    small = ["gain", "free", "cp", "hold", "lpf", "pfd"]
 
     def one(name):
         if name == "cp":
@@ -509,6 +645,8 @@ def fit_corner(pool, corner, parts="all"):
             return run_filter(pool, corner)
         if name == "pfd":
             return run_pfd(pool, corner)
+        if name == "gain":
+            return run_gain(pool, corner, gplan)
         if name == "free":
             return run_ilfd_free(pool, corner, check=parts == "all")
     for name, r in zip(small, pool.map(one, small)):
@@ -532,6 +670,19 @@ def fit_corner(pool, corner, parts="all"):
     notes["pump"] = f"DC, vbp from the hold state, codes {PUMP_RUN} run, the others linear between: " + ", ".join(
         f"code {c % NCODE}{' fast' if c >= NCODE else ''} up {iu[c][mid]*1e6:.1f} / down {idd[c][mid]*1e6:.1f} uA"
         for c in range(2 * NCODE)) + " at vdd/2"
+    def dc_pump(code, v):
+        return float(np.interp(v, g, iup[code])), float(np.interp(v, g, idn[code]))
+    gx, gq = gain_tables(res["gain"], dc_pump)
+    gr = res["gain"]
+    notes["gain"] = (f"charge a settled cycle against fb - ref, the PFD fed as in the top; fb - refb "
+                     f"{gr['base']*1e12:.1f} ps with ref unshifted; runs (code, vctrl) "
+                     + ", ".join(f"({c}, {gr['vs'][j]:.3f} V)" for c, j in sorted(gr["runs"]))
+                     + f", far offsets at code {gr['far'][0]} and {gr['vs'][gr['far'][1]]:.3f} V; "
+                     "slope near lock / DC current: "
+                     + ", ".join(f"code {c} {gr['vs'][j]:.3f} V {slope_ratio(gx[c][j], gq[c][j], dc_pump(c, gr['vs'][j])):.3f}"
+                                 for c, j in sorted(gr["runs"]))
+                     + ("" if parts == "all" else "; parts=loop: the loop's code alone, other codes scaled "
+                        "by the DC current, vdd/2 alone held over vctrl"))
     leak, r_pre = res["hold"]
     r, c1, c2, r_fast = res["lpf"]
     t_reset, w = res["pfd"]
@@ -589,6 +740,7 @@ def fit_corner(pool, corner, parts="all"):
                r=r, c1=c1, c2=c2, r_fast=r_fast, ilfd_free=ilfd_free, lock_lo=lock_lo, lock_hi=lock_hi,
                t_reset=t_reset, t_latency=t_latency, t_startup=t_startup, leak=leak, r_pre=r_pre,
                q_reset=w["q_reset"],
+               gain_v=[float(v) for v in res["gain"]["vs"]], gain_x=gx, gain_q=gq,
                notes=notes)
     # the rows run at the pump codes the controller sets at reset (its generated table), not at codes
     # chosen again from this fit (Radtank design review, T24)
@@ -621,7 +773,8 @@ def main(argv):
                             cwd=rtsim.ROOT).stdout.strip()
     dirty = [ln for ln in subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                                          capture_output=True, text=True, cwd=rtsim.ROOT).stdout.splitlines()
-             if not ln[3:].startswith("tests/cases/params_")]      # the fits' own outputs don't count
+             if not ln[3:].startswith(("tests/cases/params_", "tests/cases/crossings/params_"))]
+             # the fits' own outputs don't count
     p.notes["made_by"] = (f"python3 -m benches.fit --corner {a.corner}{at} --out {a.out} (hand corner from build/ "
                           f"netlists, the drawn ilfd_core from build/layout/ilfd_core_pex.spice), at commit {commit}{' with uncommitted changes' if dirty else ''}")
     p.save(a.out)

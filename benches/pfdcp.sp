@@ -1,212 +1,266 @@
-* pfdcp: pfd + cp, static phase error, pump currents and the PFD's transfer over the pump window
+* pfdcp: pfd + cp fed as in the top, static phase error, the gain in lock and the charge transfer
 * =====================================================================================================
-* pfdcp.sp: static phase error, pump currents, hold leakage and the charge transfer against the offset
+* pfdcp.sp: static phase error, the pump's gain in lock, hold leakage and the charge transfer against
+* the offset, the PFD fed as the top feeds it (Radtank design review, T34)
 * =====================================================================================================
-* Stand-in for the bias block: an ideal 50 uA into ibias (the bias block sources 50 uA; the pump sinks it).
+* ref comes from a 50 ohm source with 50 ps edges through refbuf, whose output carries the logic's ref/2
+* stage (xclk) and the release sampler's three input gates (wrel's MP3, MN5 and MN7: the whole sampler,
+* held released, cost a third of the run, and without it refb's edge moves 0.9 ps, by hand at tt); fb comes
+* from the divider's last TSPC stage (xd32) through its output buffer (xfbbuf, the refbuf cell, as in
+* the divider), the stage clocked by d16 as the stage before gives it (75 / 64 ps
+* rising / falling edges, xd16's at tt linearised; with xd16 itself the charge against the offset moves
+* 0.7 fC, by hand at tt), and carries fb/2 (xfb2) and the wake sampler (xws); the bias cell feeds the
+* pump. fb runs at its own phase; the offset of a cycle (fb - ref at the PFD's inputs) is set by moving
+* ref's edge, after a short run that finds fb - refb with ref unshifted (base).
+*
+* A run at one vctrl point: cycles 0-1 at 0 ps not read (the PFD's first comparisons after its reset),
+* then pairs of cycles at -20, 0 and +20 ps (both of a pair read: refb's edges alternate by about 2 ps
+* with the ref/2 stage on them, and the second cycle after a step still moves by up to 4 fC beyond its
+* offset's share, so the pair's mean is taken). At vdd/2 the run goes on: pairs at +100 and -100 ps,
+* then 300, 1000, -300 and -1000 ps three cycles each, the last two read (the pump's replica loop rings
+* for a few cycles after a long pulse; Radtank design notes, "The PFD's reset race and the transfer
+* check"). A cycle's charge is the net integral of the pump's current into vctrl from half a period
+* before its ref edge to half a period after.
 
 .param tref = {1/240e6}
+.param th = {tref/2}
 .param vsel = 1
 .param vc = {vsel == 0 ? 0.3 : (vsel == 1 ? vdd/2 : vdd - 0.3)}
-.param toff = 0
 .param enp = 1
-* Transfer sweep (Radtank design review, T17): with tsw = 1, fb leaves toff after cycle 4 for sx*300 ps
-* (cycles 5-7), then sx*1000 ps (cycles 8-11), sx the sign of toff (the runs at +-100 ps).
-.param tsw = 0
-.param sx = {toff < 0 ? -1 : 1}
-.param p1 = {tsw == 1 ? sx*300e-12 : toff}
-.param p2 = {tsw == 1 ? sx*1000e-12 : toff}
-* fb edges: cycle k rises from 2 ns + k*tref + its offset, 50 ps edges, high for tref/2 (as ref)
-.param th = {tref/2}
-.param c0 = {2n + toff}
-.param c1 = {2n + tref + toff}
-.param c2 = {2n + 2*tref + toff}
-.param c3 = {2n + 3*tref + toff}
-.param c4 = {2n + 4*tref + toff}
-.param c5 = {2n + 5*tref + p1}
-.param c6 = {2n + 6*tref + p1}
-.param c7 = {2n + 7*tref + p1}
-.param c8 = {2n + 8*tref + p2}
-.param c9 = {2n + 9*tref + p2}
-.param c10 = {2n + 10*tref + p2}
-.param c11 = {2n + 11*tref + p2}
+* base: fb - refb with ref unshifted; cal = 1 for the run that finds it (every offset 0)
+.param base = 0
+.param cal = 0
+.param sh = {1 - cal}
+.param t0 = {3n + th}
+.param r0 = {t0 + base}
+.param r1 = {t0 + 1*tref + base}
+.param r2 = {t0 + 2*tref + base + sh*20p}
+.param r3 = {t0 + 3*tref + base + sh*20p}
+.param r4 = {t0 + 4*tref + base}
+.param r5 = {t0 + 5*tref + base}
+.param r6 = {t0 + 6*tref + base - sh*20p}
+.param r7 = {t0 + 7*tref + base - sh*20p}
+.param r8 = {t0 + 8*tref + base - sh*100p}
+.param r9 = {t0 + 9*tref + base - sh*100p}
+.param r10 = {t0 + 10*tref + base + sh*100p}
+.param r11 = {t0 + 11*tref + base + sh*100p}
+.param r12 = {t0 + 12*tref + base - sh*300p}
+.param r13 = {t0 + 13*tref + base - sh*300p}
+.param r14 = {t0 + 14*tref + base - sh*300p}
+.param r15 = {t0 + 15*tref + base - sh*1000p}
+.param r16 = {t0 + 16*tref + base - sh*1000p}
+.param r17 = {t0 + 17*tref + base - sh*1000p}
+.param r18 = {t0 + 18*tref + base + sh*300p}
+.param r19 = {t0 + 19*tref + base + sh*300p}
+.param r20 = {t0 + 20*tref + base + sh*300p}
+.param r21 = {t0 + 21*tref + base + sh*1000p}
+.param r22 = {t0 + 22*tref + base + sh*1000p}
+.param r23 = {t0 + 23*tref + base + sh*1000p}
+* the PFD and the sampler leave reset half a period before ref's first edge
+.param topen = {r0 - th}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vref ref 0 PULSE(0 {vdd} 2n 50p 50p {tref/2-50p} {tref})
-Vfb fb 0 PWL(0 0
-+ {c0} 0 {c0+50p} {vdd} {c0+th} {vdd} {c0+th+50p} 0
-+ {c1} 0 {c1+50p} {vdd} {c1+th} {vdd} {c1+th+50p} 0
-+ {c2} 0 {c2+50p} {vdd} {c2+th} {vdd} {c2+th+50p} 0
-+ {c3} 0 {c3+50p} {vdd} {c3+th} {vdd} {c3+th+50p} 0
-+ {c4} 0 {c4+50p} {vdd} {c4+th} {vdd} {c4+th+50p} 0
-+ {c5} 0 {c5+50p} {vdd} {c5+th} {vdd} {c5+th+50p} 0
-+ {c6} 0 {c6+50p} {vdd} {c6+th} {vdd} {c6+th+50p} 0
-+ {c7} 0 {c7+50p} {vdd} {c7+th} {vdd} {c7+th+50p} 0
-+ {c8} 0 {c8+50p} {vdd} {c8+th} {vdd} {c8+th+50p} 0
-+ {c9} 0 {c9+50p} {vdd} {c9+th} {vdd} {c9+th+50p} 0
-+ {c10} 0 {c10+50p} {vdd} {c10+th} {vdd} {c10+th+50p} 0
-+ {c11} 0 {c11+50p} {vdd} {c11+th} {vdd} {c11+th+50p} 0)
-* rstb low for the first 0.5 ns: both flops start cleared (and the operating point is the hold state)
-Vrst rstb 0 PWL(0 0 0.5n 0 0.55n {vdd})
+Vh vh 0 {vdd/2}
+Vref refs 0 PWL(0 0
++ {r0} 0 {r0+50p} {vdd} {r0+th} {vdd} {r0+th+50p} 0
++ {r1} 0 {r1+50p} {vdd} {r1+th} {vdd} {r1+th+50p} 0
++ {r2} 0 {r2+50p} {vdd} {r2+th} {vdd} {r2+th+50p} 0
++ {r3} 0 {r3+50p} {vdd} {r3+th} {vdd} {r3+th+50p} 0
++ {r4} 0 {r4+50p} {vdd} {r4+th} {vdd} {r4+th+50p} 0
++ {r5} 0 {r5+50p} {vdd} {r5+th} {vdd} {r5+th+50p} 0
++ {r6} 0 {r6+50p} {vdd} {r6+th} {vdd} {r6+th+50p} 0
++ {r7} 0 {r7+50p} {vdd} {r7+th} {vdd} {r7+th+50p} 0
++ {r8} 0 {r8+50p} {vdd} {r8+th} {vdd} {r8+th+50p} 0
++ {r9} 0 {r9+50p} {vdd} {r9+th} {vdd} {r9+th+50p} 0
++ {r10} 0 {r10+50p} {vdd} {r10+th} {vdd} {r10+th+50p} 0
++ {r11} 0 {r11+50p} {vdd} {r11+th} {vdd} {r11+th+50p} 0
++ {r12} 0 {r12+50p} {vdd} {r12+th} {vdd} {r12+th+50p} 0
++ {r13} 0 {r13+50p} {vdd} {r13+th} {vdd} {r13+th+50p} 0
++ {r14} 0 {r14+50p} {vdd} {r14+th} {vdd} {r14+th+50p} 0
++ {r15} 0 {r15+50p} {vdd} {r15+th} {vdd} {r15+th+50p} 0
++ {r16} 0 {r16+50p} {vdd} {r16+th} {vdd} {r16+th+50p} 0
++ {r17} 0 {r17+50p} {vdd} {r17+th} {vdd} {r17+th+50p} 0
++ {r18} 0 {r18+50p} {vdd} {r18+th} {vdd} {r18+th+50p} 0
++ {r19} 0 {r19+50p} {vdd} {r19+th} {vdd} {r19+th+50p} 0
++ {r20} 0 {r20+50p} {vdd} {r20+th} {vdd} {r20+th+50p} 0
++ {r21} 0 {r21+50p} {vdd} {r21+th} {vdd} {r21+th+50p} 0
++ {r22} 0 {r22+50p} {vdd} {r22+th} {vdd} {r22+th+50p} 0
++ {r23} 0 {r23+50p} {vdd} {r23+th} {vdd} {r23+th+50p} 0)
+* the reference source's 50 ohm, the receiver, and refb's loads in the top
+Rref refs ref 50
+Xrefbuf ref refb vdd vss refbuf
+Xclk refb vdd clk clkb vdd vss tspc_div2
+* the release sampler's three input gates (wrel's MP3, MN5, MN7) alone, as refb's load from it
+Xrelp3 vdd refb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xreln5 vss refb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+Xreln7 vss refb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* fb from the divider's last stage and its output buffer, clocked by d16 with the edges of the stage
+* before (tt), and fb's loads in the top
+Vdrst drst 0 PWL(0 0 0.2n 0 0.25n {vdd})
+Vd16 d16 0 PULSE(0 {vdd} 1n 75p 64p {tref/4-69.5p} {tref/2})
+Xd32 d16 drst vss fbr vdd vss tspc_div2c
+Xfbbuf fbr fb vdd vss refbuf
+Xfb2 fb vdd fb2 fb2b vdd vss tspc_div2
+Vrst rstb 0 PWL(0 0 {topen} 0 {topen+50p} {vdd})
+Xpfd refb fb rstb up upb dn dnb vdd vss pfd
+Xws up dn rstb wlate vdd vss wsamp
 Ven en 0 {vdd*enp}
 Vpre pre 0 0
 Vfast fast 0 0
 Vi2 icp2 0 0
 Vi1 icp1 0 0
 Vi0 icp0 0 {vdd}
-Ib vdd ibias 50u
+Vben bias_en 0 {vdd}
+Xbias bias_en vbn vb ibias vdd vss bias
 Vvc vctrl 0 {vc}
-
-Xpfd ref fb rstb up upb dn dnb vdd vss pfd
 Xcp up upb dn dnb en pre icp2 icp1 icp0 fast vctrl ibias vdd vss cp
 
-* KLU as the linear solver (no .noise here): the same figures as the sparse solver to six digits
-* (a sample at ff) for about 10 % less CPU.
+* KLU as the linear solver (no .noise here).
 .options method=trap klu
 
 .control
 set num_threads=1
-* one cycle is 4.1667 ns; edges start at 2 ns; the charge window is cycles 3 to 5, each from 0.5 ns before the ref edge
 let tcyc = 1/240e6
-let tstop = 2e-9 + 5*tcyc
-let ta = 2e-9 + 3*tcyc - 0.5e-9
-let tb = 2e-9 + 5*tcyc - 0.5e-9
-let na = floor(ta/1e-12 + 0.5)
-let nb = floor(tb/1e-12 + 0.5)
-* transfer sweep: the +-100 ps runs at vdd/2 go on to cycles 5 to 11; the last cycle at each offset
-* (7 at 300 ps, 11 at 1000 ps) is read, from half a cycle before its ref edge to half a cycle after, when
-* the pump's replica loop has followed most of the step (it takes 4 to 6 cycles to settle, at ss the
-* slowest; a cycle read too early carries less charge: Radtank design notes, "The PFD's reset race and the transfer check")
-let tsx = 2e-9 + 11.5*tcyc + 20e-12
-let n7 = floor((2e-9 + 6.5*tcyc)/1e-12 + 0.5)
-let n8 = floor((2e-9 + 7.5*tcyc)/1e-12 + 0.5)
-let n11 = floor((2e-9 + 10.5*tcyc)/1e-12 + 0.5)
-let n12 = floor((2e-9 + 11.5*tcyc)/1e-12 + 0.5)
-let dt = 100e-12
+let hc = tcyc/2
+let bad = 0
+let b0 = 0
+* the cycles' nominal offsets (s), 0..23 (cycles 0-1 are not read)
+let onom = 0*vector(24)
+let onom[2] = -20e-12
+let onom[3] = -20e-12
+let onom[6] = 20e-12
+let onom[7] = 20e-12
+let onom[8] = 100e-12
+let onom[9] = 100e-12
+let onom[10] = -100e-12
+let onom[11] = -100e-12
+let onom[12] = 300e-12
+let onom[13] = 300e-12
+let onom[14] = 300e-12
+let onom[15] = 1000e-12
+let onom[16] = 1000e-12
+let onom[17] = 1000e-12
+let onom[18] = -300e-12
+let onom[19] = -300e-12
+let onom[20] = -300e-12
+let onom[21] = -1000e-12
+let onom[22] = -1000e-12
+let onom[23] = -1000e-12
+
+* --- base: fb - refb over cycles 1-2 with ref unshifted
+alterparam cal = 1
+alterparam base = 0
+reset
+let tcal = 3e-9 + 3.5*tcyc
+tran 1p $&tcal 0 20p
+let vhalf = v(vh)[0]
+meas tran ta when v(refb)=$&vhalf rise=2 > /dev/null
+let tx = ta - hc
+meas tran fa when v(fb)=$&vhalf rise=1 from=$&tx > /dev/null
+meas tran tb when v(refb)=$&vhalf rise=3 > /dev/null
+let tx = tb - hc
+meas tran fbb when v(fb)=$&vhalf rise=1 from=$&tx > /dev/null
+let b0 = ((fa - ta) + (fbb - tb))/2
+let b0 = b0 - tcyc*floor(b0/tcyc + 0.5)
+destroy all
+alterparam cal = 0
+alterparam base = $&b0
+
+* --- the three vctrl points: offsets and charges of every read cycle
+let oc = vector(72)
+let qc = vector(72)
+let leak = 0*vector(2)
+foreach k 0 1 2
+  alterparam vsel = $k
+  alterparam enp = 1
+  let kv = $k
+  let nc = 8
+  if kv = 1
+    let nc = 24
+  end
+  let tstop = 3e-9 + (nc + 1.5)*tcyc
+  reset
+  tran 1p $&tstop 0 20p
+  let tend = time[length(time)-1]
+  if tend < tstop - 1e-12
+    echo "pfdcp error: the transient stopped early at window point $k"
+    quit 1
+  end
+  let vhalf = v(vh)[0]
+  let j = 2
+  while j < nc
+    let jj = j + 1
+    meas tran tr when v(refb)=$&vhalf rise=$&jj > /dev/null
+    let ta = tr - hc
+    let tb = tr + hc
+    meas tran tf when v(fb)=$&vhalf rise=1 from=$&ta > /dev/null
+    meas tran qq integ i(vvc) from=$&ta to=$&tb > /dev/null
+    let ix = 24*kv + j
+    let oc[ix] = tf - tr
+    let qc[ix] = qq
+    if abs(tf - tr - onom[j]) > 10e-12
+      let bad = 1
+    end
+    let j = j + 1
+  end
+  destroy all
+end
+if bad > 0
+  echo "pfdcp error: a cycle's offset is more than 10 ps from the one set"
+  quit 1
+end
+
+* --- near lock at each vctrl point: pair means at -20, 0, +20 ps, the zero-charge offset between them
+* (the static phase error; past the ends, the end segment carried on) and the slopes on either side
 let spe = 0
 let icpmin = 1
 let iu = vector(3)
 let id = vector(3)
 let t0s = vector(3)
-let bad = vector(2)
-let qr = vector(2)
-* the transfer: charge a cycle at -1000, -300, -100, 0, 100, 300, 1000 ps
-let qx = vector(7)
-let ox = vector(7)
-let ox[0] = -1000e-12
-let ox[1] = -300e-12
-let ox[2] = -100e-12
-let ox[3] = 0
-let ox[4] = 100e-12
-let ox[5] = 300e-12
-let ox[6] = 1000e-12
+let zx = vector(3)
+let zq = vector(3)
 foreach k 0 1 2
-  alterparam vsel = $k
-  alterparam enp = 1
   let kv = $k
-  * q at 0, +dt, -dt, then the estimate
-  let qv = vector(3)
-  let j = 0
-  foreach t 0 100e-12 -100e-12
-    alterparam toff = $t
-    let tv = $t
-    let ext = 0
-    if kv = 1
-      if tv <> 0
-        let ext = 1
-      end
-    end
-    if ext > 0
-      alterparam tsw = 1
-      let trun = tsx
-    else
-      alterparam tsw = 0
-      let trun = tstop
-    end
-    reset
-    tran 1p $&trun 0 20p
-    let tend = time[length(time)-1]
-    if tend < trun - 1e-12
-      let bad[0] = 1
-    end
-    linearize i(vvc)
-    let qq = integ(i(vvc))
-    let qv[j] = (qq[nb] - qq[na])/2
-    if ext > 0
-      if tv > 0
-        let qx[4] = qv[j]
-        let qx[5] = qq[n8] - qq[n7]
-        let qx[6] = qq[n12] - qq[n11]
-      else
-        let qx[2] = qv[j]
-        let qx[1] = qq[n8] - qq[n7]
-        let qx[0] = qq[n12] - qq[n11]
-      end
-    end
-    if kv = 1
-      if tv = 0
-        let qx[3] = qv[j]
-      end
-    end
-    let j = j + 1
-    destroy all
+  let m = 0
+  while m < 3
+    let ix = 24*kv + 2 + 2*m
+    let zx[m] = (oc[ix] + oc[ix+1])/2
+    let zq[m] = (qc[ix] + qc[ix+1])/2
+    let m = m + 1
   end
-  alterparam tsw = 0
-  let iup = (qv[1] - qv[0])/dt
-  let idn = (qv[0] - qv[2])/dt
-  if iup < 1e-5
-    let bad[0] = 1
+  * the segment holding the zero: the first whose upper end is not below 0, else the last
+  let s = 1
+  if zq[1] >= 0
+    let s = 0
   end
-  if idn < 1e-5
-    let bad[0] = 1
-  end
-  if bad[0] > 0
-    echo "pfdcp error: a transient failed or a pump current is missing at window point $k"
+  let tz = zx[s] - zq[s]*(zx[s+1] - zx[s])/(zq[s+1] - zq[s])
+  let t0s[kv] = tz
+  let iu[kv] = (zq[2] - zq[1])/(zx[2] - zx[1])
+  let id[kv] = (zq[1] - zq[0])/(zx[1] - zx[0])
+  if iu[kv] < 1e-5
+    echo "pfdcp error: no up gain near lock at window point $k"
     quit 1
   end
-  if qv[0] > 0
-    let te = -qv[0]/idn
-  else
-    let te = -qv[0]/iup
-  end
-  alterparam toff = $&te
-  reset
-  tran 1p $&tstop 0 20p
-  let tend = time[length(time)-1]
-  if tend < tstop - 1e-12
-    echo "pfdcp error: the refining transient failed at window point $k"
+  if id[kv] < 1e-5
+    echo "pfdcp error: no down gain near lock at window point $k"
     quit 1
   end
-  linearize i(vvc)
-  let qq = integ(i(vvc))
-  let qr[0] = (qq[nb] - qq[na])/2
-  destroy all
-  let q1 = qr[0]
-  if abs(q1 - qv[0]) > 1e-18
-    let tz = te - q1*te/(q1 - qv[0])
-  else
-    let tz = te
-  end
-  let t0s[$k] = tz
-  let iu[$k] = iup
-  let id[$k] = idn
   if abs(tz) > spe
     let spe = abs(tz)
   end
-  if iup < icpmin
-    let icpmin = iup
+  if iu[kv] < icpmin
+    let icpmin = iu[kv]
   end
-  if idn < icpmin
-    let icpmin = idn
+  if id[kv] < icpmin
+    let icpmin = id[kv]
   end
 end
 
 * hold: en = 0, the pump's current into the held vctrl
-let leak = vector(2)
 foreach k 0 1 2
   alterparam vsel = $k
   alterparam enp = 0
-  alterparam toff = 0
   reset
   op
   if abs(i(vvc)) > leak[0]
@@ -215,25 +269,41 @@ foreach k 0 1 2
   destroy all
 end
 
-* transfer (T17): each cycle's charge against Icp*dt, Icp the pump's current on that side at vdd/2 (up for
-* ref leading, down for fb leading, the gains in lock above). Below 150 ps the error is taken against
-* Imax*150 ps, Imax the larger of the two: 20 % of it is Imax*30 ps, the most net charge at lock that the
-* static phase error row (30 ps) allows, so near 0 the check is never tighter than that row.
+* transfer (T17) at vdd/2: each offset's charge against Icp*dt, Icp the pump's gain in lock on the
+* offset's side over 0..100 ps. Below 150 ps the error is taken against Imax*150 ps, Imax the larger of
+* the two: 20 % of it is Imax*30 ps, the most net charge at lock that the static phase error row (30 ps)
+* allows, so near 0 the check is never tighter than that row.
+let qx = vector(7)
+let ox = vector(7)
+let b = 24
+let ox[0] = (oc[b+22] + oc[b+23])/2
+let qx[0] = (qc[b+22] + qc[b+23])/2
+let ox[1] = (oc[b+19] + oc[b+20])/2
+let qx[1] = (qc[b+19] + qc[b+20])/2
+let ox[2] = (oc[b+10] + oc[b+11])/2
+let qx[2] = (qc[b+10] + qc[b+11])/2
+let ox[3] = (oc[b+4] + oc[b+5])/2
+let qx[3] = (qc[b+4] + qc[b+5])/2
+let ox[4] = (oc[b+8] + oc[b+9])/2
+let qx[4] = (qc[b+8] + qc[b+9])/2
+let ox[5] = (oc[b+13] + oc[b+14])/2
+let qx[5] = (qc[b+13] + qc[b+14])/2
+let ox[6] = (oc[b+16] + oc[b+17])/2
+let qx[6] = (qc[b+16] + qc[b+17])/2
+let iu1 = (qx[4] - qx[3])/(ox[4] - ox[3])
+let id1 = (qx[3] - qx[2])/(ox[3] - ox[2])
 let terr = 0
 let tworst = 0
 let tmono = 1
-let imax = iu[1]
-if id[1] > imax
-  let imax = id[1]
+let imax = iu1
+if id1 > imax
+  let imax = id1
 end
 let ix = 0
 while ix < 7
-  let ic = (iu[1] + id[1])/2
-  if ox[ix] > 0
-    let ic = iu[1]
-  end
+  let ic = iu1
   if ox[ix] < 0
-    let ic = id[1]
+    let ic = id1
   end
   let den = ic*abs(ox[ix])
   if abs(ox[ix]) < 150e-12
@@ -253,6 +323,7 @@ while ix < 7
 end
 
 let spe_ps = spe*1e12
+let base_ps = b0*1e12
 let t_lo_ps = t0s[0]*1e12
 let t_mid_ps = t0s[1]*1e12
 let t_hi_ps = t0s[2]*1e12
@@ -266,8 +337,11 @@ let i_lo = (up_lo + dn_lo)/2
 let i_mid = (up_mid + dn_mid)/2
 let i_hi = (up_hi + dn_hi)/2
 let i_min = icpmin*1e6
+let up100 = iu1*1e6
+let dn100 = id1*1e6
 let leak_na = leak[0]*1e9
 echo "spe_ps = $&spe_ps"
+echo "base_ps = $&base_ps"
 echo "zero_lo_ps = $&t_lo_ps"
 echo "zero_mid_ps = $&t_mid_ps"
 echo "zero_hi_ps = $&t_hi_ps"
@@ -281,13 +355,17 @@ echo "icp_lo_ua = $&i_lo"
 echo "icp_mid_ua = $&i_mid"
 echo "icp_hi_ua = $&i_hi"
 echo "icp_min_ua = $&i_min"
+echo "icp_up_100_ua = $&up100"
+echo "icp_dn_100_ua = $&dn100"
 echo "leak_na = $&leak_na"
 echo "transfer_err_pct = $&terr"
 echo "transfer_worst_ps = $&tworst"
 echo "transfer_monotonic = $&tmono"
 let qxf = qx*1e15
-echo "transfer charges a cycle (fC) at -1000 -300 -100 0 100 300 1000 ps:"
+let oxp = ox*1e12
+echo "transfer charges a cycle (fC) at the offsets (ps) below:"
 print qxf
+print oxp
 * The run record: this ngspice process's CPU so far, in pfdcp_run.txt (the CI times document).
 shell sh $ROOT/benches/ngspice_cpu.sh pfdcp
 .endc

@@ -60,8 +60,41 @@ def window(p):
 
 
 def icp(p, code, v, fast=False):
+    """The Icp the linear loop takes: the PFD and pump's gain in lock (the charge table's slope near lock,
+    Params.icp_lock); for a fit without a table, the mean of the DC up and down currents (icp_source
+    says which)."""
+    if p.gain_q is not None:
+        return p.icp_lock(code, v, fast)
+    return icp_dc(p, code, v, fast)
+
+
+def icp_dc(p, code, v, fast=False):
+    """The mean of the pump's DC up and down currents (switches held on), as information."""
     iu, idn = p.pump(code, v, fast)
     return (iu + idn) / 2
+
+
+def icp_source(p):
+    return ("the gain in lock (the charge table's slope over -20..+20 ps)" if p.gain_q is not None
+            else "the pump's DC current (no charge table in this fit)")
+
+
+def f_3db(p, icp, kvco, fref, r=None):
+    """The closed loop's -3 dB frequency (Hz), reference phase to output phase, with the PFD's sampling
+    delay (half a reference period: exp(-s T/2) in the open loop)."""
+    s = 2j * math.pi * FGRID
+    g = open_loop(p, icp, kvco, FGRID, r) * np.exp(-s / (2 * fref))
+    h = np.abs(g / (1 + g))
+    h0 = h[0]
+    below = np.nonzero(h < h0 / math.sqrt(2))[0]
+    if len(below) == 0:
+        return float(FGRID[-1])
+    j = int(below[0])
+    if j == 0:
+        return float(FGRID[0])
+    y = [math.log(h[j - 1] / h0), math.log(h[j] / h0)]
+    return float(np.exp(np.interp(math.log(1 / math.sqrt(2)), y[::-1],
+                                  [math.log(FGRID[j]), math.log(FGRID[j - 1])])))
 
 
 def ratio(p, band, code, v):

@@ -73,6 +73,8 @@ class Analog:
         self.psi = 0.0                          # ILFD output phase, cycles
         self.up = self.dn = False               # PFD flops
         self.t_reset_end = None                 # end of the PFD's reset pulse
+        self.t_up = self.t_dn = None            # when up and dn went high in this comparison
+        self.q_pump = 0.0                       # the pump's charge into vctrl since the comparison began
         self.t_osc_on = None                    # oscillator running from this time
         self.t_first_fb = None                  # scheduled first fb edge after a release
         self.psi_next_fb = None                 # psi of the next fb edge once running
@@ -116,7 +118,8 @@ class Analog:
             raise ValueError(f"corner {p.corner}: fast = 1 without a fit of the pump's fast setting")
         self._iup = Table(p.vgrid, iu[self.icp])
         self._idn = Table(p.vgrid, idn[self.icp])
-        # the charge a reset pulse leaves scales with the pump's current (fitted in the normal setting)
+        # the charge a reset pulse leaves scales with the pump's current (fitted in the normal setting); a
+        # fit with a charge table takes the table instead (_reset_end)
         self._q_reset = p.q_reset[self.icp] * (
             1.0 if not self.fast else (iu[self.icp][len(p.vgrid) // 2] / p.iup[self.icp][len(p.vgrid) // 2]))
 
@@ -221,8 +224,9 @@ class Analog:
     def locked_ilfd(self):
         return ilfd_rate(self.p, self.trim, self.fvco)[1]
 
-    def pump_current(self):
-        """Current into vctrl at the present state (A), and whether a pump switch is on."""
+    def pump_current(self, switched=False):
+        """Current into vctrl at the present state (A), and whether a pump switch is on; with switched, the
+        switched pump's part alone."""
         i = 0.0
         on = False
         if self.cp_en and self.bias_en and self.pfd_rstb and (self.up or self.dn):
@@ -232,6 +236,8 @@ class Analog:
             if self.dn:
                 i -= self._idn(v)
             on = True
+        if switched:
+            return i
         i += self.p.leak if self.cp_en else self.hold_leak
         return i, on
 
@@ -260,7 +266,9 @@ class Analog:
 
     def _step(self, dt):
         """Advance filter and phases by dt (no event inside); returns psi's increment."""
-        i, _ = self.pump_current()
+        i, on = self.pump_current()
+        if on:
+            self.q_pump += self.pump_current(switched=True) * dt
         t0, va = self.t, self.v2
         fa = self.fvco_at(va, t0)
         adv = self._filter_pre if self.pre else self._filter
@@ -286,6 +294,9 @@ class Analog:
         self.last_ref = t
         self.k_ref += 1
         if self.pfd_rstb:
+            if not self.up:
+                self._begin()
+                self.t_up = t
             self.up = True
             self._both()
 
@@ -301,12 +312,31 @@ class Analog:
             out.append(t)
         self.fb_count += 1
         if self.pfd_rstb and self.k_open is not None:
+            if not self.dn:
+                self._begin()
+                self.t_dn = t
             self.dn = True
             self._both()
 
     def _both(self):
         if self.up and self.dn and self.t_reset_end is None:
             self.t_reset_end = self.t + self.p.t_reset
+
+    def _begin(self):
+        """The first of a comparison's two edges: the pump's charge is counted from here."""
+        if not (self.up or self.dn):
+            self.q_pump = 0.0
+            self.t_up = self.t_dn = None
+
+    def _reset_end(self):
+        """The reset pulse ends: the comparison's charge as the fit's table has it for its offset (fb - ref),
+        less what the model's DC currents put in during it; without a table, the reset pulse's own charge."""
+        if self.p.gain_q is not None and self.t_up is not None and self.t_dn is not None:
+            q = self.p.charge(self.icp, self.t_dn - self.t_up, self.v2, bool(self.fast)) - self.q_pump
+        else:
+            q = self._q_reset
+        self.v2 += q / self.c2
+        self.q_pump = 0.0
 
     def advance(self, t_end):
         """Integrate to t_end (s); the fb2 rising-edge times in (t_now, t_end]."""
@@ -334,12 +364,12 @@ class Analog:
             dt = t_next - self.t
             if dt > 0:
                 psi0 = self.psi
-                state = (self.t, self.v1, self.v2)
+                state = (self.t, self.v1, self.v2, self.q_pump)
                 dpsi, _ = self._step(dt)
                 if self.psi_next_fb is not None and psi0 + dpsi >= self.psi_next_fb:
                     # fb edge inside the step: redo the step up to the crossing (rate nearly constant)
                     frac = (self.psi_next_fb - psi0) / dpsi
-                    self.t, self.v1, self.v2 = state
+                    self.t, self.v1, self.v2, self.q_pump = state
                     dpsi2, _ = self._step(dt * frac)
                     self.psi = self.psi_next_fb
                     self.psi_next_fb += ILFD_PER_FB
@@ -348,10 +378,10 @@ class Analog:
                 self.psi = psi0 + dpsi
             # events at self.t
             if self.t_reset_end is not None and self.t >= self.t_reset_end - 1e-18:
+                if self.cp_en and self.bias_en:      # the comparison's charge past the model's currents
+                    self._reset_end()
                 self.up = self.dn = False
                 self.t_reset_end = None
-                if self.cp_en and self.bias_en:      # the charge the reset pulse itself leaves
-                    self.v2 += self._q_reset / self.c2
             if self.t_first_fb is not None and self.t >= self.t_first_fb - 1e-18:
                 self.t_first_fb = None
                 self.psi_next_fb = self.psi + ILFD_PER_FB

@@ -6,6 +6,7 @@ import json
 
 import numpy as np
 
+LOCK_SPAN = 20e-12   # the slope near lock: the charge table's secant between -20 and +20 ps
 NCODE = 8   # pump codes: 3 bits (icp2 icp1 icp0), code k = 8.25 + 0.625 k units of the pump's reference
 
 # Stand-ins for wake_err_s until the divider's release is fitted from transistor runs at each corner:
@@ -46,6 +47,11 @@ class Params:
                                    # minus the ref edge it answers, s (the loop bench's two references
                                    # T_ILFD/2 apart; each code step adds half an ILFD period); a corner
                                    # without a fit takes the stand-in
+    gain_v: list = None            # added: the vctrl points of the charge table, V (the window's ends, vdd/2)
+    gain_x: list = None            # added: gain_x[code][j]: phase offsets (fb - ref at the PFD's inputs, s) of
+    gain_q: list = None            # the table at gain_v[j]; gain_q[code][j]: the net charge into vctrl (C) one
+                                   # settled PFD cycle leaves there, the PFD fed as in the top (benches.fit,
+                                   # run_gain); a fit without them takes the DC currents and q_reset
 
     def __post_init__(self):
         if self.wake_err_s is None:
@@ -70,6 +76,64 @@ class Params:
             raise ValueError(f"corner {self.corner}: no fit of the pump's fast setting")
         return (float(np.interp(vctrl, self.vgrid, iu[code])),
                 float(np.interp(vctrl, self.vgrid, idn[code])))
+
+    # ------------------------------------------------------------ the PFD and pump in lock
+    def _fast_ratio(self, code, v):
+        """The pump's current in the fast relock setting over the normal one at vctrl v (DC, mean of up
+        and down): the charge table is fitted in the normal setting and scales by it."""
+        a, b = self.pump(code, v, True), self.pump(code, v)
+        return (a[0] + a[1]) / (b[0] + b[1])
+
+    def _v_weights(self, v):
+        """(index, weight) pairs of the charge table's vctrl points for v: linear between them, held past
+        the end points."""
+        vs = self.gain_v
+        if v <= vs[0]:
+            return ((0, 1.0),)
+        if v >= vs[-1]:
+            return ((len(vs) - 1, 1.0),)
+        j = max(k for k in range(len(vs) - 1) if vs[k] <= v)
+        a = (v - vs[j]) / (vs[j + 1] - vs[j])
+        return ((j, 1 - a), (j + 1, a))
+
+    def _table_at(self, code, v):
+        """The charge table (offsets, charges) at vctrl v: its points weighted between the vctrl points."""
+        w = self._v_weights(v)
+        x = sum(a * np.array(self.gain_x[code][j]) for j, a in w)
+        q = sum(a * np.array(self.gain_q[code][j]) for j, a in w)
+        return x, q
+
+    def charge(self, code, dt, v, fast=False):
+        """Net charge into vctrl (C) that one settled PFD cycle leaves at the phase offset dt (fb - ref, s)
+        and vctrl v: the fitted table, linear between its offsets; past its ends the pump's DC current on
+        that side carries it on (a longer pulse adds that current's charge)."""
+        x, q = self._table_at(code, v)
+        iu, idn = self.pump(code, v)
+        if dt > x[-1]:
+            out = q[-1] + iu * (dt - x[-1])
+        elif dt < x[0]:
+            out = q[0] + idn * (dt - x[0])
+        else:
+            out = float(np.interp(dt, x, q))
+        return float(out) * (self._fast_ratio(code, v) if fast else 1.0)
+
+    def icp_lock(self, code, v, fast=False):
+        """The PFD and pump's gain in lock (A): the charge table's slope between its points nearest -20 and
+        +20 ps at vctrl v (the slope near lock): charge a cycle per second of offset, the Icp of the linear
+        loop."""
+        x, q = self._table_at(code, v)
+        a = int(np.argmin(abs(x + LOCK_SPAN)))
+        b = int(np.argmin(abs(x - LOCK_SPAN)))
+        return float((q[b] - q[a]) / (x[b] - x[a])) * (self._fast_ratio(code, v) if fast else 1.0)
+
+    def offset_for(self, code, v, q_need):
+        """The phase offset (s) at which one cycle leaves q_need (C) at vctrl v: the static offset in lock
+        for q_need = -(leakage x the reference period)."""
+        x, q = self._table_at(code, v)
+        if not np.all(np.diff(q) > 0):
+            raise ValueError(f"corner {self.corner}: the charge table does not rise with the offset at code "
+                             f"{code}, {v:.3f} V")
+        return float(np.interp(q_need, q, x))
 
     def filter_r(self, fast=False):
         """The filter's series resistance, in the fast relock setting when fast."""

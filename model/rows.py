@@ -73,10 +73,17 @@ def spur(p, band, fref, v):
     """Reference spur (dBc) in lock at vctrl v, and the static offset phi (s, fb - ref)."""
     code = p.pump_code[band]
     iu, idn = p.pump(code, v)
-    tr, T, q, leak = p.t_reset, 1 / fref, p.q_reset[code], p.leak
-    phi = (idn * tr - q - leak * T) / iu - tr
-    if phi < 0:
-        phi = -((iu * tr + q + leak * T) / idn - tr)
+    tr, T, leak = p.t_reset, 1 / fref, p.leak
+    if p.gain_q is not None:
+        # the offset at which a cycle's charge (the fit's table) cancels the leakage's; the pulses carry the
+        # DC currents and the rest of the table's charge comes at the reset pulse's end
+        phi = p.offset_for(code, v, -leak * T)
+        q = p.charge(code, phi, v) - (iu * (max(phi, 0.0) + tr) - idn * (max(-phi, 0.0) + tr))
+    else:
+        q = p.q_reset[code]
+        phi = (idn * tr - q - leak * T) / iu - tr
+        if phi < 0:
+            phi = -((iu * tr + q + leak * T) / idn - tr)
     if phi >= 0:
         up_on, dn_on, t_end = (0.0, phi + tr), (phi, phi + tr), phi + tr
     else:

@@ -2,6 +2,11 @@
 * divider.spice: divider chain, ILFD to fb, N = 32
 * =====================================================================================================
 * needs: spice/coils.spice, spice/ilfd.spice, spice/cml_div2.spice
+* fb leaves through the reference's receiver cell (refbuf, 2.5u/1u then 7.5u/3u inverters), so that the
+* PFD's two inputs have the same driver and nearly the same load: from the fb/2 stage's own 2u/1u
+* output, fb's edge was 68 ps (20-80 %) against refb's far faster one, and the PFD's zero-charge offset
+* moved by -16 to -27 ps (Radtank design review, T34); with the buffer, 8 ps at most over the window at
+* tt and ss in the pfdcp deck (by hand, no mismatch).
 * The wake code (Radtank design review, T5). wk3..wk0 place the first fb rising edge after the release
 * n = code + 13 half-ILFD periods of the chain's count on: each LSB half an ILFD period later; code 8
 * is the former fixed clear state (0,1,0,1) less two half-periods, about centred at tt with the
@@ -27,5 +32,6 @@ xd8 d4p d4n rstb a8 b8 d8p d8n vbn vdd vss cml_div2c
 * d8 crossed into the cml2cmos: d8 = not d8p
 xc2c d8n d8p d8 vdd vss cml2cmos
 xd16 d8 rstb c16 d16 vdd vss tspc_div2c
-xd32 d16 rstb c32 fb vdd vss tspc_div2c
+xd32 d16 rstb c32 fbr vdd vss tspc_div2c
+xfbbuf fbr fb vdd vss refbuf
 .ends divider
