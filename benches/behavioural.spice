@@ -35,8 +35,9 @@ gcp vss vctrl cur={icp/vh*(v(up,vss)-v(dn,vss))}
 rib ibias vss 10k
 .ends b_cp
 
-* Loop filter with ideal parts: R in series with C1, C2 in parallel.
-.subckt b_lpf vctrl vss rz=9.4k c1=34p c2=0.97p
+* Loop filter with ideal parts: R in series with C1, C2 in parallel (defaults: the lpf leaf's values at tt,
+* 7.33 kOhm, 77.7 pF, 2.92 pF).
+.subckt b_lpf vctrl vss rz=7.33k c1=77.7p c2=2.92p
 r1 vctrl vz {rz}
 cc1 vz vss {c1}
 cc2 vctrl vss {c2}

@@ -84,14 +84,16 @@ Rac cm 0 1e12
 
 * gear: vctrl is held through a source, and trap rings in the capacitor currents there (about a
 * microampere of alternating error at every step); gear does not, and nothing here oscillates.
-* rshunt: 1e12 ohm from every node to ground (at most 1.3 pA a node at vdd; 0.1 % of the row's 5 nA at
+* rshunt: 5e11 ohm from every node to ground (at most 2.5 pA a node at vdd; 0.05 % of the row's 5 nA at
 * vctrl). Without it the transient's operating point fails at tt, -40 C, 1.14 V (gmin and source
 * stepping and the transient op all fail, "trouble with node xcp.sn": the standby nodes' leakage is
 * femtoamperes there). 1e14 ohm ran that crossing but left ff (-40 C) to the transient op and failed
-* there under both circuit faults; 1e12 ohm finds every operating point directly at the three corners,
-* the twelve crossings and under both faults, and moves the row's figure at ss by 0.1 % (Radtank design
-* notes, "Standby hold")
-.options method=gear rshunt=1e12
+* there under both circuit faults; 1e12 ohm ran every point until the filter was scaled to the gain in
+* lock (R 7.33 k, C1 77.7 p), then failed the transient op at ff (-40 C, 1.26 V), and 2e12 at ff, -40 C,
+* 1.14 V; 5e11 ohm finds every operating point at the three corners, the twelve crossings and under both
+* circuit faults, and moves the row's figure at ss by 0.2 % against 2e12 (Radtank design notes,
+* "Standby hold"; "The loop's gain in lock")
+.options method=gear rshunt=5e11
 
 .control
 set num_threads=1

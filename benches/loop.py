@@ -38,6 +38,8 @@ T_FULL      = 0.22e-6      # loop_full after the first fb edge: the typical loop
 T_SWITCH    = 1.0e-6       # the switch run (by hand): run 1 to 1 us, through the fast relock's end (0.62 us)
 T_FULL_LONG = 1.0e-6       # full-long (by hand): loop_full to 1 us, against which the CI run's fitted
                            # tail is recorded (Radtank design review, T11)
+PHI_SMALL   = -30e-12      # the small-step run (by hand): a step inside the PFD and pump's linear range
+T_SMALL     = 1.0e-6       # the small-step run: about six of the 3 MHz loop's time constants
 SWITCH_SPAN = 40           # the switch's phase step: the largest move of the error over this many edges
 WAKE_CODE0  = 8            # the wake code register's reset value, where the calibration starts
 WAKE_CODES  = 16           # codes 0..15; a calibration that would leave them, or take 16 steps, keeps 8
@@ -149,8 +151,9 @@ def ic_line(prefix, v0, lpf_nodes):
     return ".ic " + " ".join(f"v({prefix}{n})={v0:.5f}" for n in ["vctrl"] + [f"xlpf.{m}" for m in lpf_nodes])
 
 
-def settle_deck(corner, p, ps, t_first, t_stop, raw, delay, fast_clk=None):
-    """Run 1: behavioural oscillator and divider (fitted), transistor refbuf, pfd, cp, lpf, vwin, bias."""
+def settle_deck(corner, p, ps, t_first, t_stop, raw, delay, fast_clk=None, phi=PHI_SETTLE, restart=True):
+    """Run 1: behavioural oscillator and divider (fitted), transistor refbuf, pfd, cp, lpf, vwin, bias; the
+    first fb edge phi from its reference edge; without restart, the 3 MHz setting throughout."""
     vdd = corner.vdd
     t_rel = t_first - p.t_latency
     # band table: MHz from 32*fref, held flat past 0 and vdd
@@ -158,12 +161,12 @@ def settle_deck(corner, p, ps, t_first, t_stop, raw, delay, fast_clk=None):
     v = np.asarray(p.vgrid, float)
     tab = [(v[0] - 1.0, f[0])] + list(zip(v, f)) + [(v[-1] + 1.0, f[-1])]
     table = ", ".join(f"{a:.4f},{b:.5f}" for a, b in tab)
-    starts = ref_starts(t_first - PHI_SETTLE - delay - 25e-12, 10**6, t_stop)
+    starts = ref_starts(t_first - phi - delay - 25e-12, 10**6, t_stop)
     return f"""
 vdd vdd 0 dc {vdd}
 {ref_pwl(starts, vdd)}
 rref refs ref 50
-{controls(vdd, ps['code'], t_first - 1e-9, restart=True, fast_clk=fast_clk)}
+{controls(vdd, ps['code'], t_first - 1e-9, restart=restart, fast_clk=fast_clk)}
 * Transistor blocks: reference receiver (with the ref/2 divider it drives), PFD, pump, filter,
 * window comparators, bias.
 xrefbuf ref refb vdd 0 refbuf
@@ -251,6 +254,21 @@ def ref_starts(t_align, step_from, t_stop, step=0.0):
             return out
         out.append(t)
         j += 1
+
+
+def lpf_squares(cells):
+    """(C1, C2) of the lpf leaf in MIM squares: the m of its capacitors on nz and on vctrl."""
+    out = {}
+    inside = False
+    for ln in cells.splitlines():
+        w = ln.split()
+        if w and w[0].lower() == ".subckt":
+            inside = len(w) > 1 and w[1].lower() == "lpf"
+        elif inside and len(w) > 3 and w[-1].startswith("m=") and "cap_cmim" in w and w[2] == "vss":
+            out[w[1]] = int(w[-1][2:])
+    if set(out) != {"nz", "vctrl"}:
+        raise ValueError(f"lpf: C1 and C2 not found as cap_cmim on nz and vctrl ({out})")
+    return out["nz"], out["vctrl"]
 
 
 def lpf_internal_nodes(cells):
@@ -390,11 +408,13 @@ def wpol_check(pool, corner, ps):
     return figs
 
 
-def run1(pool, corner, p, ps, t_first, delay, t_run=T_SETTLE1, name="run1", fast_clk=None):
-    """The settling run; returns its edges, errors, vctrl trace and figures (fast_clk: see controls)."""
+def run1(pool, corner, p, ps, t_first, delay, t_run=T_SETTLE1, name="run1", fast_clk=None, phi=PHI_SETTLE,
+         restart=True):
+    """The settling run; returns its edges, errors, vctrl trace and figures (fast_clk: see controls; phi
+    and restart: see settle_deck)."""
     t_stop = t_first + t_run
     raw = f"{name}.raw"
-    _, d = pool.run(name, BEHAV + settle_deck(corner, p, ps, t_first, t_stop, raw, delay, fast_clk),
+    _, d = pool.run(name, BEHAV + settle_deck(corner, p, ps, t_first, t_stop, raw, delay, fast_clk, phi, restart),
                     ("coils",), minutes=30 if t_run <= T_SETTLE1 else 90)
     v = phase.read_raw(d / raw)
     t = v["time"]
@@ -408,7 +428,8 @@ def run1(pool, corner, p, ps, t_first, delay, t_run=T_SETTLE1, name="run1", fast
     write_trace(corner.dir / f"{name}_vctrl.csv", t, v["vctrl"])
     # the deck's fast input: from the pump's enable (1 ns before the first fb edge) for FASTLEN clk
     return dict(tf=tf, err=err, vc0=vc0, figs=figs, dir=corner.dir, name=name, t_first=t_first,
-                fast_until=-1e-9 + 2 * (fast_len_clk() if fast_clk is None else fast_clk) * TREF)
+                fast_until=(-1e-9 + 2 * (fast_len_clk() if fast_clk is None else fast_clk) * TREF) if restart
+                else None)
 
 
 def after_switch(tf, t_sw, n):
@@ -473,7 +494,28 @@ def switch_run(pool, corner, p, ps):
     return figs
 
 
-def run2(pool, corner, ps, t_first, delay, code=WAKE_CODE0):
+def small_step(pool, corner, p, ps):
+    """By hand at tt (Radtank design review, T33): the settling run's deck in the 3 MHz setting throughout,
+    from the preset lock point with the first fb edge PHI_SMALL from its reference edge (a step inside
+    the PFD and pump's linear range), to T_SMALL; against the model on the gain in lock from the run's
+    first edge and vctrl. The step is the first edge's error less the run's settled mean (its last 20
+    edges); the model's error is taken over that step and over the first edge's error."""
+    t_first, delay, code, wfigs = wake(pool, corner, ps, "step", both=False)
+    r = run1(pool, corner, p, ps, t_first, delay, t_run=T_SMALL, name="step", phi=PHI_SMALL, restart=False)
+    err = np.asarray(r["err"], float)
+    me = model_error(p, ps, r)
+    tm, em = np.loadtxt(r["dir"] / "step_model.csv", delimiter=",", skiprows=1, usecols=(0, 1), unpack=True)
+    n = min(len(em), len(err))
+    settled = float(np.mean(err[n - 20:n]))
+    step = float(err[0]) - settled
+    dev = float(np.max(np.abs(err[:n] - em[:n])))
+    return {"step_phi0_ps": float(err[0]) * 1e12, "step_settled_ps": settled * 1e12,
+            "step_model_settled_ps": float(np.mean(em[n - 20:n])) * 1e12, "step_ps": step * 1e12,
+            "step_dev_ps": dev * 1e12, "step_model_error_pct": dev / abs(step) * 100,
+            "step_model_error_phi0_pct": me["model_error_pct"]}
+
+
+def run2(pool, corner, ps, t_first, delay, code=WAKE_CODE0, p=None):
     """Ten reference cycles on transistors, in lock, with a reference phase step after STEP_AT."""
     vdd = corner.vdd
     t_stop = t_first + RUN2_CYCLES * TREF + PHI_STEP + 0.3e-9
@@ -509,6 +551,15 @@ def run2(pool, corner, ps, t_first, delay, code=WAKE_CODE0):
         "run2_vctrl_min_v": float(v["x1.vctrl"][sel].min()),
         "run2_vctrl_max_v": float(v["x1.vctrl"][sel].max()),
     }
+    if p is not None:
+        # the model from the step's edge (its error and vctrl there) over the run's last edges, on the gain
+        # in lock (Radtank design review, T33); as information
+        from model import loop as mloop
+        tm, em, _ = mloop.settle(p, ps["band"], ps["trim"], ps["code"], FREF, float(e_step), float(vc[STEP_AT]),
+                                 float(tf[-1] - tf[STEP_AT] + 0.5 * TREF))
+        m = min(len(em), len(err) - STEP_AT)
+        dev = float(np.max(np.abs(np.asarray(err[STEP_AT:STEP_AT + m]) - np.asarray(em[:m]))))
+        figs.update(run2_model_dev_ps=dev * 1e12, run2_model_error_pct=dev / abs(e_step) * 100)
     print(f"run 2: counts {counts}; errors (ps) {np.round(err * 1e12, 1).tolist()}; "
           f"vctrl (V) {np.round(vc, 4).tolist()}; refbuf delay {delay*1e12:.1f} ps", file=sys.stderr)
     return figs
@@ -604,8 +655,8 @@ N_LOCK      = 4            # review-l5: reference cycles in lock before standby
 T_STBY      = 1e-6         # review-l5: standby (every enable low, fb stopped), DR-L5's 1 us
 N_AFTER     = 10           # review-l5: fb edges after the wake's release
 C_SQ        = 0.968e-12    # one of the filter's MIM squares (lpf leaf: 25.4 um at 1.5 fF/um^2, nominal):
-                           # C1 is 35 of them, C2 one; the standby's net current is the change of the
-                           # charge C1*v(nz) + C2*v(vctrl) over the standby
+                           # C1 and C2 are lpf_squares() of them; the standby's net current is the change
+                           # of the charge C1*v(nz) + C2*v(vctrl) over the standby
 T_REDIST    = 50e-9        # review-l5: R*C2 is about 9 ns; vctrl is read 5 of them after the enables fall
 
 
@@ -782,7 +833,8 @@ def review_l5(pool, corner, p, ps):
     t_cmp = max(t_first_w, t_first_w - erra[0]) + 1e-9
     v_a, v_h = at(vc, tm["t_off1"]), at(vc, t_held)
     v_c, v_r, v_1 = at(vc, tm["t_cp"] - 20e-12), at(vc, t_pre), at(vc, t_cmp)
-    q = lambda ti: C_SQ * (35 * at(vz, ti) + at(vc, ti))   # noqa: E731
+    n1, n2 = lpf_squares(corner.cells)
+    q = lambda ti: C_SQ * (n1 * at(vz, ti) + n2 * at(vc, ti))   # noqa: E731
     i_stby = (q(tm["t_cp"] - 20e-12) - q(t_held)) / (tm["t_cp"] - 20e-12 - t_held)
     figs = {
         "wake_code": code, "wake_wait_clk": wait,
@@ -838,14 +890,14 @@ def priority():
 
 def main(mode):
     review = mode in ("review-o5", "review-l5")
-    if mode not in ("model", "loop", "full", "wpol", "switch", "full-long") and not review:
-        raise SystemExit("usage: python3 -m benches.loop model|loop|full|wpol|review-o5|review-l5|switch|full-long "
+    if mode not in ("model", "loop", "full", "wpol", "switch", "full-long", "step") and not review:
+        raise SystemExit("usage: python3 -m benches.loop model|loop|full|wpol|review-o5|review-l5|switch|full-long|step "
                          f"(not {mode!r})")
     started = time.time()
     if mode in ("full", "full-long"):
         priority()
     corner = rtsim.Corner()
-    if (review or mode in ("switch", "full-long")) and not corner.by_signoff:
+    if (review or mode in ("switch", "full-long", "step")) and not corner.by_signoff:
         # a folder of its own, so that the by-hand runs can run side by side
         corner.dir = corner.dir / mode
         corner.dir.mkdir(parents=True, exist_ok=True)
@@ -874,13 +926,15 @@ def main(mode):
         figs.update(review_l5(pool, corner, p, ps))
     elif mode == "switch":
         figs.update(switch_run(pool, corner, p, ps))
+    elif mode == "step":
+        figs.update(small_step(pool, corner, p, ps))
     elif mode == "loop":
         t_first, delay, code, wfigs = wake(pool, corner, ps, "run2")
         # The deck's div_rstb-to-first-edge time (through the release's sampling edge and one ref
         # period), and the divider-alone latency of the fit (rstb straight to the chain).
         figs.update(latency_deck_ps=(t_first - T_REQ) * 1e12, latency_fit_ps=p.t_latency * 1e12)
         figs.update(wfigs)
-        jobs = [lambda: run1(pool, corner, p, ps, t_first, delay), lambda: run2(pool, corner, ps, t_first, delay, code)]
+        jobs = [lambda: run1(pool, corner, p, ps, t_first, delay), lambda: run2(pool, corner, ps, t_first, delay, code, p)]
         r1, f2 = pool.map(lambda job: job(), jobs)
         figs.update(r1["figs"])
         figs.update(model_error(p, ps, r1))
@@ -898,6 +952,7 @@ def main(mode):
     bench = {"loop": "loop", "full": "loop_full", "wpol": "loop (wpol design check)",
              "review-o5": "loop (DR-O5 review run)", "review-l5": "loop (DR-L5 review run)",
              "switch": "loop (the fast relock's switch, by hand)",
+             "step": "loop (the small phase step in the 3 MHz setting, by hand)",
              "full-long": "loop_full to 1 us (by hand)"}[mode]
     return dict(run, name=mode, bench=bench)
 

@@ -17,10 +17,18 @@ def main(corner, pool, params=None):
     """Fit at the corner (unless params are given), print the model's figures; returns (figures, params)."""
     p = params or fit.fit_corner(pool, corner, "all")
     rows = loop_figures(p)
+    print(f"model bench: peaking, fc and the -3 dB frequency on Icp = {gain.icp_source(p)}; relock, cold start, "
+          "the static offset and the spur on the edge-by-edge loop with "
+          + ("the charge table itself" if p.gain_q is not None else "the DC currents and the reset pulse's charge"),
+          file=sys.stderr)
     figs = {}
     figs["peaking_db"] = max(r[5] for r in rows)
     figs["bandwidth_mhz_min"] = min(r[6] for r in rows) / 1e6
     figs["bandwidth_mhz_max"] = max(r[6] for r in rows) / 1e6
+    # the closed loop's -3 dB frequency beside fc (T39), as information: the rows judge fc
+    figs["bandwidth_3db_mhz_min"] = min(r[7] for r in rows) / 1e6
+    figs["bandwidth_3db_mhz_max"] = max(r[7] for r in rows) / 1e6
+    figs["peaking_delay_db"] = max(r[8] for r in rows)
     # the fast relock setting, as information: the rows judge the 3 MHz setting (Radtank architecture,
     # "Loop"); the wide setting's peaking and bandwidth are printed
     fast = loop_figures(p, fast=True)
@@ -81,12 +89,16 @@ def main(corner, pool, params=None):
                          f" {'; '.join(c.get('failures', []))}\n")
     out = corner.dir / "model_tables.txt"
     with open(out, "w") as fh:
-        fh.write(f"# corner {p.corner}: band code vctrl icp_ua kvco_mhz_v peaking_db fc_mhz; the pump codes "
-                 f"from {p.notes.get('pump_code_from', 'the fit')}; then the fast relock setting's (fast)\n")
+        fh.write(f"# corner {p.corner}: band code vctrl icp_ua kvco_mhz_v peaking_db fc_mhz f3db_mhz "
+                 f"peaking_delay_db; fc the open loop's unity-gain frequency (the bandwidth rows), f3db and "
+                 f"peaking_delay the closed loop's -3 dB frequency and peaking with the PFD's sampling delay; Icp {gain.icp_source(p)}; the pump codes from "
+                 f"{p.notes.get('pump_code_from', 'the fit')}; then the fast relock setting's (fast)\n")
         for r in rows:
-            fh.write(f"{r[0]:3d} {r[1]} {r[2]:.3f} {r[3]*1e6:7.1f} {r[4]/1e6:7.1f} {r[5]:6.3f} {r[6]/1e6:6.3f}\n")
+            fh.write(f"{r[0]:3d} {r[1]} {r[2]:.3f} {r[3]*1e6:7.1f} {r[4]/1e6:7.1f} {r[5]:6.3f} {r[6]/1e6:6.3f} "
+                     f"{r[7]/1e6:6.3f} {r[8]:6.3f}\n")
         for r in fast:
-            fh.write(f"{r[0]:3d} {r[1]} {r[2]:.3f} {r[3]*1e6:7.1f} {r[4]/1e6:7.1f} {r[5]:6.3f} {r[6]/1e6:6.3f} fast\n")
+            fh.write(f"{r[0]:3d} {r[1]} {r[2]:.3f} {r[3]*1e6:7.1f} {r[4]/1e6:7.1f} {r[5]:6.3f} {r[6]/1e6:6.3f} "
+                     f"{r[7]/1e6:6.3f} {r[8]:6.3f} fast\n")
         fh.write(f"# hold deck: vlock V, droop over 100 us mV, droop nA: "
                  + "; ".join(f"{a:.3f} {d*1e3:+.3f} {i*1e9:+.3f}" for a, d, i in droop) + "\n")
         fh.write(f"# relock at band {rl['band']}, fref {rl['fref']/1e6:.4f} MHz, vctrl {rl['vctrl']:.4f} V, droop "

@@ -79,22 +79,23 @@ def icp_source(p):
             else "the pump's DC current (no charge table in this fit)")
 
 
-def f_3db(p, icp, kvco, fref, r=None):
-    """The closed loop's -3 dB frequency (Hz), reference phase to output phase, with the PFD's sampling
-    delay (half a reference period: exp(-s T/2) in the open loop)."""
+def closed_loop(p, icp, kvco, fref, r=None):
+    """The closed loop from reference phase to output phase with the PFD's sampling delay (half a reference
+    period: exp(-s T/2) in the open loop): its -3 dB frequency (Hz) and its peaking (dB)."""
     s = 2j * math.pi * FGRID
     g = open_loop(p, icp, kvco, FGRID, r) * np.exp(-s / (2 * fref))
     h = np.abs(g / (1 + g))
     h0 = h[0]
+    pk = 20 * math.log10(float(np.max(h)) / h0)
     below = np.nonzero(h < h0 / math.sqrt(2))[0]
     if len(below) == 0:
-        return float(FGRID[-1])
+        return float(FGRID[-1]), pk
     j = int(below[0])
     if j == 0:
-        return float(FGRID[0])
+        return float(FGRID[0]), pk
     y = [math.log(h[j - 1] / h0), math.log(h[j] / h0)]
-    return float(np.exp(np.interp(math.log(1 / math.sqrt(2)), y[::-1],
-                                  [math.log(FGRID[j]), math.log(FGRID[j - 1])])))
+    f3 = float(np.exp(np.interp(math.log(1 / math.sqrt(2)), y[::-1], [math.log(FGRID[j]), math.log(FGRID[j - 1])])))
+    return f3, pk
 
 
 def ratio(p, band, code, v):

@@ -33,8 +33,11 @@ RELOCK_RUN  = 2.0e-6        # the settling run after wake; a phase that has not 
 
 
 def loop_figures(p, fast=False):
-    """Peaking (dB) and unity-gain frequency (Hz) of every band over the window, with its pump code; with
-    fast, in the fast relock setting (the pump's extra segment and the filter's R || RF)."""
+    """Peaking (dB), the open loop's unity-gain frequency fc (Hz, which the bandwidth rows judge), and the
+    closed loop's -3 dB frequency (Hz) and peaking (dB) from reference phase to output phase with the PFD's
+    sampling delay at the middle reference (Radtank design review, T39), of every band over the window,
+    with its pump code and the Icp that gain.icp gives (the gain in lock where the fit has a charge table:
+    gain.icp_source); with fast, in the fast relock setting (the pump's extra segment and R || RF)."""
     rows = []
     r = p.filter_r(fast)
     for b in range(32):
@@ -43,7 +46,7 @@ def loop_figures(p, fast=False):
             icp = gain.icp(p, code, v, fast)
             kv = p.kvco(b, v)
             pk, fc = gain.peaking_and_fc(p, icp, kv, r)
-            rows.append((b, code, float(v), icp, kv, pk, fc))
+            rows.append((b, code, float(v), icp, kv, pk, fc) + gain.closed_loop(p, icp, kv, FREFS[1], r))
     return rows
 
 

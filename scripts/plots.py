@@ -90,7 +90,7 @@ def bandwidth(out):
     for k, c in enumerate(("tt", "ss", "ff")):
         rows = [ln.split() for ln in open(folder("model", c) / "model_tables.txt")
                 if ln.strip() and not ln.startswith("#")]
-        norm = [r for r in rows if len(r) == 7]
+        norm = [r for r in rows if r[-1] != "fast"]
         bands = sorted({int(r[0]) for r in norm})
         fc = {b: [float(r[6]) for r in norm if int(r[0]) == b] for b in bands}
         pk = {b: max(float(r[5]) for r in norm if int(r[0]) == b) for b in bands}

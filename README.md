@@ -23,12 +23,12 @@ relock_fast and the project's own open items stand in `signoff/pending`.
 ## Block diagram
 
 ```
- ref ─► refbuf ─► pfd ══up/dn══► cp ──vctrl──┬── lpf (R 9.4 k, C1 42.8 p, C2 1.94 p; fast: R || 2R)
+ ref ─► refbuf ─► pfd ══up/dn══► cp ──vctrl──┬── lpf (R 7.33 k, C1 77.7 p, C2 2.92 p; fast: R || 2R)
  50 Ω    │         ▲ ▲ rstb                   ├── vwin ─► vlo, vhi
          │         │ │                        ▼
          │         │ │               vco_core + coil (32 bands) ─► cml_buf ─► outp/outn
          │         │ │                        │ tp drives the ILFD's tail
-         │         │ fb ◄ tspc ÷2 ◄ tspc ÷2 ◄ cml2cmos ◄ cml ÷2 ◄ cml ÷2 ◄ ilfd_core + coil (÷2, trim)
+         │         │ fb ◄ refbuf ◄ tspc ÷2 ◄ tspc ÷2 ◄ cml2cmos ◄ cml ÷2 ◄ cml ÷2 ◄ ilfd_core + coil (÷2, trim)
          │         │      └─► tspc ÷2 ─► fb2 (to the controller's counter)
          ├─► tspc ÷2 ─► clk = ref/2 (the controller's clock)
          └─► wrel: div_rstb sampled on a ref edge ─► prstb (the PFD's rstb, with pfd_rstb)

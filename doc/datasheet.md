@@ -26,12 +26,15 @@ tri-state PFD (two resettable flip-flops, a reset delay longer than the pump's t
 replica-biased charge pump whose sink mirrors a reference of 0.18·vdd + 0.24·Vgs (Vgs a
 diode-connected NMOS's) over an rppd resistor (so that Icp·R follows neither the res corner nor the
 bias, and leans against Kvco's fall at the slow, cold end) with a 3-bit code per band of
-8.25 + 0.625·k units (k = 0..7; 410-624 µA at tt at vdd/2), a passive filter (R 9.4 kΩ rppd, C1 42.8 pF, C2 1.94 pF MIM: zero at 0.40 MHz,
-pole at 9 MHz), a fast relock setting (the pump +12 units and the filter's R to 2/3, about 1.5 times
+8.25 + 0.625·k units (k = 0..7; 410-624 µA DC at tt at vdd/2; the PFD and pump's gain in lock, the net
+charge a settled cycle leaves per picosecond of offset near lock, is 1.3-1.5 times the DC current, and
+every loop figure takes that gain: Radtank design notes, "The loop's gain in lock"), a passive filter
+(R 7.33 kΩ rppd, C1 77.7 pF, C2 2.92 pF MIM: zero at 0.28 MHz, pole at 7.7 MHz), a fast relock setting (the pump +12 units and the filter's R to 2/3, about 1.5 times
 the bandwidth at the same damping, for FASTLEN clk at each restart and band correction), an LC oscillator on a 1 nH coil with
 three groups of MOS varactors at staggered gate bias and a 5-bit binary MIM bank (32 bands, code up
 lowers the frequency), and a divider chain of N = 32: an injection-locked ÷2 on its own 4.5 nH
-centre-tapped coil with a 4-bit trim, two CML ÷2, a CML-to-CMOS converter and two TSPC ÷2. The
+centre-tapped coil with a 4-bit trim, two CML ÷2, a CML-to-CMOS converter and two TSPC ÷2, fb leaving
+through a copy of the reference's receiver so that the PFD's two inputs have the same driver. The
 reference's ÷2 clocks the controller, and fb/2 its 12-bit counter. The divider's release (wrel)
 samples div_rstb on a ref edge, opens the PFD after that edge and retimes the release on the ILFD
 output; the chain's clear state takes its latency off the first cycle, so the first fb edge answers

@@ -3569,3 +3569,65 @@ bench ran slower than in CI-33 (the first ones, vco and ilfd, by 13-15 % before 
 the loop benches and loop_full, beside the four runs, by about 40 %). So the rows were taken out again
 (the configuration is CI-33's) and stand in the pending list (temp-end-rows); the same ends, and both
 supply ends, are run outside CI by make crossings (above).
+
+## The loop's gain in lock (benches/fit.py, pfdcp, lpf, divider; Radtank design review, T33, T34, T39)
+
+The model's Icp was the pump's DC current with its switches held on. A settled PFD cycle puts more charge
+into vctrl for each picosecond of offset than that current does: 1.38-1.51 times at tt and ss and 1.26-1.39
+times at ff, near lock (the fits' slope over -20..+20 ps against the DC current, at ef908f4). The bandwidth
+rows were met on a gain the loop doesn't have.
+
+### What the fit measures now
+
+`benches.blocks.pfd_top_deck` feeds the PFD as the top does: ref from the 50 Ω source through refbuf, with
+the logic's ref/2 stage and the release sampler's input gates on refb; fb from the divider's last TSPC stage
+and its output buffer, with fb/2 on fb; the wake sampler on up and dn; the bias cell; vctrl held. Each run
+sets the offset cycle by cycle (two lead cycles, then pairs at -60, -20, 0, +20 and +60 ps, both of a pair
+read; at vdd/2 also 300, 1000, -300 and -1000 ps, three cycles each, the last two read) and takes the net
+charge of each cycle. Both end codes run at vdd/2, the middle code at the window's ends (the other codes
+scaled by their DC current there), the far offsets at the last code (`fit.run_gain`, `fit.gain_tables`).
+The model's linear loop (peaking, fc, the -3 dB frequency) takes the table's slope over -20..+20 ps
+(`Params.icp_lock`); its edge-by-edge loop adds, at each reset's end, the table's charge for that cycle's
+offset less what its DC currents put in (`Analog._reset_end`), so that small and large offsets are both
+right; the spur's static offset is the table's zero of charge less the leakage's (`Params.offset_for`).
+
+Two stand-ins keep the deck's cost down, each checked against the whole circuit by hand at tt: the release
+sampler (wrel) held released cost a third of the run, and its three input gates alone move refb's edge by
+0.9 ps and the charge against the offset by 0.4 fC; d16 from a source with xd16's edges (75 / 64 ps,
+linearised from its 45 / 38 ps 20-80 % times) in place of xd16 clocked from d8 moves the charge by 0.7 fC.
+The whole deck cost 2.0 CPU-s a cycle, the lean one 1.45 (beside CI-37 on the machine). A longer time step
+was tried and not kept: tmax 50 ps in place of 20 ps saved 28 % and moved the charge near +20 ps by 5 fC.
+
+### Design failure met: the PFD's inputs had different edges (T34)
+
+Fed as in the top, the zero-charge offset was -15 to -27 ps at tt and -19 to -34 ps at ss over the window
+(pfdcp by hand, no mismatch): over the static phase error row's 30 ps at ss before any mismatch. fb came
+from the fb/2 TSPC stage's 2u/1u output inverter, 68 ps (20-80 %) with the PFD and fb/2 on it, against
+refb's 34 ps from refbuf's 7.5u/3u stage: the flip-flop on the slow edge fires late against its 50 %
+point, so the loop must bring fb early. Fix: fb leaves the divider through a refbuf cell (spice/divider.spice,
+xfbbuf), so both PFD inputs have the same driver and nearly the same load; fb's edge is now 32 ps against
+refb's 34 (tt; 43 against 44 at ss). The zero-charge offset is +4.1 / +2.6 / -8.1 ps at tt and +7.7 / +4.5
+/ -4.8 ps at ss (middle / low / high window point), and the transfer error 7.7 % and 10.7 % (24.7 % and
+16.1 % before). The buffer adds its delay to the chain's latency, which the fit's latency run measures.
+
+### The bandwidth on the gain in lock (T33)
+
+On the gain in lock the old filter put fc at 3.29-5.45 MHz at tt at the controller's codes, and no code
+held 2.0-4.5 MHz over the three corners in 18 of 32 bands (21 before the fb buffer; model.gain's rule with
+the codes free, by hand on fits of the old filter). Three ways were tried, in the model on those fits (the
+first two on the fits before the fb buffer) and on the pump bench:
+
+- Attempt 1, the pump's unit smaller (its reference resistor RB x 1.59, Iref x 0.63): with the codes chosen
+  again the three corners fit (fc 2.30-3.92 MHz at tt, a what-if on Icp alone), but the zero-charge offset
+  is fixed charge over a smaller current: pfdcp gave a static phase error of 40.4 ps at tt and 54.7 ps at
+  ss (27 and 34 ps at the present unit, before the fb buffer). Not kept.
+- Attempt 2, the filter scaled as a whole (R x a, C1 and C2 x 1/a^2, the same shape at fc x a): the
+  peaking stays where it was (1.56 dB at ss at the top of a band's gain) and the gain's spread over the
+  window and the corners, 2.1-2.3 times within a band, is as wide as the rows' 2.0-4.5 MHz: no a left
+  every band inside (31 misses at a = 0.7, 2 at 0.8).
+- Attempt 3, kept: R x 0.78, C1 x 1.82 (77.7 pF: the zero at 0.28 MHz, peaking under 1.5 dB down to
+  2 MHz) and C2 x 1.5 (2.92 pF: the pole at 7.7 MHz, where it bends |G| at the top of a band's gain, so
+  that fc rises slower than the gain above about 3 MHz). Over the three corners' fits with the fb buffer
+  every band has a code with fc 2.07-4.36 MHz and peaking at most 1.14 dB (every other window point, by
+  hand). The pole sits at about 2.6 fc rather than the first cut's 6 fc: the rows judge the peaking, and
+  the lower pole is what narrows the range of fc. RF keeps R || RF at 2/3 R for the fast relock.
