@@ -74,6 +74,28 @@ def presets(p, fref=FREF):
                 margin_pct=100 * margins[trim])
 
 
+def settle_preset(p, ps, t_run, phi=PHI_SETTLE):
+    """vctrl (V) to start a settling run from, at the lock point's band, trim and code: the lock point plus
+    the offset, on a 5 mV grid over -0.1..+0.2 V, for which the model's last 20 fb edges of a t_run run from
+    phi (in the fast relock setting for FASTLEN, as the runs) lie nearest its own final offset (a 4 us run).
+    A phase step of 300 ps or more pumps charge into C1 that the loop then takes out with its slow pole
+    (tau 0.3-0.7 us, longer than the runs): started this much off the lock point, the filter ends the fast
+    transient at it and the slow mode is left out (Radtank design review, T11, T36; the preset is still
+    one of band, trim and vctrl with the phase error DR-O5 asks)."""
+    from model import loop as mloop
+    fu = -1e-9 + 2 * fast_len_clk() * TREF
+    v0 = ps["vctrl0"]
+
+    def run(v, t):
+        _, em, _ = mloop.settle(p, ps["band"], ps["trim"], ps["code"], FREF, phi, v, t, fast_until=fu,
+                                fast_hold_clk=fast_hold_clk())
+        return np.asarray(em, float)
+    final = float(np.mean(run(v0, 4e-6)[-40:]))
+    grid = v0 + np.arange(-0.1, 0.2001, 0.005)
+    grid = grid[(grid > 0.1) & (grid < p.vdd - 0.1)]
+    return float(min(grid, key=lambda v: abs(float(np.mean(run(v, t_run)[-20:])) - final)))
+
+
 def crossing(v, f, ft, near):
     """The vctrl where the table f(v) crosses ft, the crossing nearest `near` (linear between points)."""
     out = []
@@ -151,7 +173,8 @@ def ic_line(prefix, v0, lpf_nodes):
     return ".ic " + " ".join(f"v({prefix}{n})={v0:.5f}" for n in ["vctrl"] + [f"xlpf.{m}" for m in lpf_nodes])
 
 
-def settle_deck(corner, p, ps, t_first, t_stop, raw, delay, fast_clk=None, phi=PHI_SETTLE, restart=True):
+def settle_deck(corner, p, ps, t_first, t_stop, raw, delay, fast_clk=None, phi=PHI_SETTLE, restart=True,
+                v_start=None):
     """Run 1: behavioural oscillator and divider (fitted), transistor refbuf, pfd, cp, lpf, vwin, bias; the
     first fb edge phi from its reference edge; without restart, the 3 MHz setting throughout."""
     vdd = corner.vdd
@@ -180,7 +203,7 @@ xbias bias_en vbn vb ibias vdd 0 bias
 * released at {t_rel*1e9:.4f} ns with the fitted latency {p.t_latency*1e12:.1f} ps.
 btune fdev 0 v=pwl(v(vctrl), {table})
 xosc fdev fb 0 b_oscdiv fref={FREF} n={N} trel={t_rel:.6e} tlat={p.t_latency:.6e} vh={vdd}
-{ic_line('', ps['vctrl0'], ps['lpf_nodes'])} v(xosc.dev)=0
+{ic_line('', ps['vctrl0'] if v_start is None else v_start, ps['lpf_nodes'])} v(xosc.dev)=0
 * The default sparse solver: with the preset .ic, KLU finds no operating point on this deck since the
 * pump's reference amplifier (MRA-MRT) is in it (gmin and source stepping fail at tt); the sparse
 * solver takes 81 CPU-s for the 0.5 us run at tt, as KLU did before (Radtank design notes, "Loop
@@ -195,7 +218,7 @@ write {raw} v(refb) v(fb) v(vctrl)
 
 
 def whole_deck(corner, ps, starts, t_pfd, t_stop, raw, vectors, code=WAKE_CODE0, wpol=0, pump=True,
-               ctl=None, extra="", restart=False):
+               ctl=None, extra="", restart=False, v_start=None):
     """The whole transistor deck: spice/radtank.spice from the presets, div_rstb raised at T_REQ, the
     chain's wake code `code` and polarity `wpol` (0, 1, or "switch": raised at T_WPOL, after the ILFD
     has locked, as the logic sets it between two trials while the oscillator runs). `ctl`, when given,
@@ -223,7 +246,7 @@ cwl wlate 0 5f
 cop outp 0 60f
 con outn 0 60f
 ikick x1.tp 0 pulse(0 1m 0.2n 10p 10p 50p 1)
-{extra}{ic_line('x1.', ps['vctrl0'], ps['lpf_nodes'])}
+{extra}{ic_line('x1.', ps['vctrl0'] if v_start is None else v_start, ps['lpf_nodes'])}
 * KLU as the linear solver: the same steps and values as the default sparse solver on this deck
 * (pass A at tt, fb's first edge equal to 1e-17 s) for about 15 to 25 % less CPU.
 .options method=trap klu
@@ -409,12 +432,12 @@ def wpol_check(pool, corner, ps):
 
 
 def run1(pool, corner, p, ps, t_first, delay, t_run=T_SETTLE1, name="run1", fast_clk=None, phi=PHI_SETTLE,
-         restart=True):
+         restart=True, v_start=None):
     """The settling run; returns its edges, errors, vctrl trace and figures (fast_clk: see controls; phi
     and restart: see settle_deck)."""
     t_stop = t_first + t_run
     raw = f"{name}.raw"
-    _, d = pool.run(name, BEHAV + settle_deck(corner, p, ps, t_first, t_stop, raw, delay, fast_clk, phi, restart),
+    _, d = pool.run(name, BEHAV + settle_deck(corner, p, ps, t_first, t_stop, raw, delay, fast_clk, phi, restart, v_start),
                     ("coils",), minutes=30 if t_run <= T_SETTLE1 else 90)
     v = phase.read_raw(d / raw)
     t = v["time"]
@@ -573,13 +596,15 @@ def full(pool, corner, p, ps, t_run=T_FULL):
     starts = release_starts(t_first - PHI_SETTLE - delay - 25e-12, 10**6, t_stop)
     vec = ["v(x1.refb)", "v(x1.fb)", "v(x1.vctrl)", "i(vdd)"]
     raw = "loop.raw"
+    v_start = settle_preset(p, ps, t_run)
     _, d = pool.run("loop_full", whole_deck(corner, ps, starts, T_REQ - 1e-9, t_stop, raw, vec, code=code,
-                                            restart=True), LEVELS_ALL, minutes=85 if t_run <= T_FULL else 600)
+                                            restart=True, v_start=v_start), LEVELS_ALL, minutes=85 if t_run <= T_FULL else 600)
     v = phase.read_raw(d / raw)
     t = v["time"]
     tf, err = phase.phase_errors(t, v["x1.refb"], v["x1.fb"], vdd / 2, after=t_first - 1e-9)
     figs = phase.figures(tf, err, prefix="lock")
     figs.update(wfigs)
+    figs.update(vctrl_start_v=v_start)
     t0 = tf[-20] - 0.5 * TREF
     s = t >= t0
     ivdd = -v["i(vdd)"][s]
@@ -934,7 +959,10 @@ def main(mode):
         # period), and the divider-alone latency of the fit (rstb straight to the chain).
         figs.update(latency_deck_ps=(t_first - T_REQ) * 1e12, latency_fit_ps=p.t_latency * 1e12)
         figs.update(wfigs)
-        jobs = [lambda: run1(pool, corner, p, ps, t_first, delay), lambda: run2(pool, corner, ps, t_first, delay, code, p)]
+        v_start = settle_preset(p, ps, T_SETTLE1)
+        figs.update(settle_vstart_v=v_start)
+        jobs = [lambda: run1(pool, corner, p, ps, t_first, delay, v_start=v_start),
+                lambda: run2(pool, corner, ps, t_first, delay, code, p)]
         r1, f2 = pool.map(lambda job: job(), jobs)
         figs.update(r1["figs"])
         figs.update(model_error(p, ps, r1))

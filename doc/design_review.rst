@@ -304,3 +304,21 @@ built, with the issue's part that builds them.
      - scripts/main_job.py runs every step, then prints the rows met, missed and not measured, and exits non-zero at the end if a step failed or a row was missed.
      - a stand-in run (a stand-in signoff, 8 steps) and ``python3 -m scripts.main_job model@tt bias@tt plot:tuning`` at 39c25fb; ``make loop`` on a clean clone of 41ca913 with an empty HOME (32.0 minutes, outside CI), and again on a clean clone of 494508f with the wake circuits (26.1 minutes wall, 31.1 CPU-minutes, outside CI)
      - met: all six steps ran to the end; it reported 13 rows met and wake_phase missed, and exited non-zero at the end. One plot step (settle_tt) failed on a Python module ('packaging') that another process on the machine was reinstalling at that moment, and made its plot when run again. At 494508f all six steps ran, 14 rows were met and none missed (wake_phase 236.28 ps at the calibrated code 8), and it exited 0
+   * - T33
+     - The bandwidth rows use the pump's DC current, not the PFD and pump's gain in lock (code 2 at tt: 492 µA DC against 0.70 fC/ps near lock); on the gain in lock 21 of 32 bands miss 2.0-4.5 MHz at every code.
+     - high
+     - The fit measures the net charge of settled cycles against the offset (pairs at ±20 and ±60 ps and 0, and ±300 ps and ±1 ns at vdd/2; both end codes at vdd/2, the middle code at the window's ends) with the PFD fed as in the top; the linear loop takes the slope over -20..+20 ps, the edge-by-edge loop the table itself. The pump's unit was not cut (a smaller reference current raised the static phase error to 40-55 ps); the filter was scaled to the gain in lock (R 7.33 kΩ, C1 77.7 pF, C2 2.92 pF) and the codes chosen again over the fifteen fits (codes 0-6).
+     - rows bandwidth_low, bandwidth_high and peaking (model bench, every corner, on the gain in lock); the small-step transistor run against the model (``benches.loop step``, by hand); run 2 against the model (information, every loop bench); ``make crossings``
+     - CI38_T33
+   * - T34
+     - The PFD's decks drive it with ideal 50 ps ramps; fed as in the top, the zero-charge offset moves by -16 to -23 ps.
+     - high
+     - The fit's charge runs and pfdcp feed ref through refbuf from the 50 Ω source, with the logic's ref/2 stage and the release sampler's input gates on refb, and fb through the divider's last TSPC stage with fb/2 and the wake sampler; the first runs found the cause of the offset, fb's 68 ps edge from the TSPC's output inverter against refb's 34 ps, and fb now leaves the divider through a refbuf cell (fb's edge 32 ps).
+     - rows static_phase_error, pfd_transfer_error and pfd_transfer_monotonic on the new decks at every corner (6 samples); 30 / 10 / 10 samples outside CI; the model's static offset against loop_full's
+     - CI38_T34
+   * - T39
+     - The bandwidth figure is the open loop's unity-gain frequency; the closed loop's -3 dB frequency is 1.5-1.6 times higher, and the datasheet gave stale lines.
+     - low
+     - No row changes: the model bench prints the closed loop's -3 dB frequency and its peaking with the PFD's sampling delay (exp(-sT/2)) beside fc for every band (model_tables.txt) and as figures; the datasheet states fc's definition and gives the run's figures.
+     - model bench figures bandwidth_3db_mhz_min, bandwidth_3db_mhz_max, peaking_delay_db (every corner)
+     - CI38_T39

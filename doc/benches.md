@@ -611,26 +611,31 @@ off_ok (1 when en = 0 holds vlo = vhi = 0 with vctrl at 0 and at vdd).
 ### PFD and pump bench (benches/pfdcp.sp)
 
 ```text
-Plain deck: signoff supplies the models, .temp, {vdd} and the cells pfd and cp. vctrl is held by a
-source at three points, 0.30 V, vdd/2 and vdd - 0.30 V. ref and fb run at 240 MHz with 50 ps edges;
-fb is offset by toff (toff > 0: fb late, ref leads, up wider). The net pump charge per cycle Q(toff)
-is the integral of the source's current over two settled cycles, halved. fb is a PWL source whose
-cycle k rises at 2 ns + k*tref + its offset; with every offset at toff it is the PULSE source it
-replaced (the same figures at tt).
-Per window point: Q at toff = 0, +100 ps and -100 ps gives the up and down currents as the slopes
-dQ/dtoff on either side (the pump's gain in lock); the zero of Q is first taken from Q(0) and the
-slope on its side, then refined by one run at that estimate and a secant through Q(0).
-  spe_ps      largest |toff of zero net charge| over the three points (static phase error, untrimmed)
-  icp_*_ua    up and down currents at the low end (lo), vdd/2 (mid) and the high end (hi), code 01;
+Plain deck: signoff supplies the models, .temp, {vdd} and the cells. The PFD is fed as the top feeds it
+(Radtank design review, T34): ref from a 50 ohm source with 50 ps edges at 240 MHz through refbuf, refb
+loaded by the logic's ref/2 stage and the release sampler's three input gates; fb from the divider's last
+TSPC stage clocked by d16 (a source with xd16's edges) through its output buffer (a refbuf cell, as in
+the divider), loaded by fb/2; the wake sampler on up and dn; the bias cell; vctrl held by a source at
+0.30 V, vdd/2 and vdd - 0.30 V, code 1. A short run finds fb - refb with ref unshifted (base); each
+run then sets a cycle's offset (fb - ref at the PFD's inputs) by moving ref's edge: two lead cycles at
+0, then pairs at -20, 0 and +20 ps, both of a pair read; at vdd/2 also pairs at +100 and -100 ps and
+300, 1000, -300 and -1000 ps three cycles each, the last two read. A cycle's charge is the net integral
+of the source's current from half a period before its ref edge to half a period after; a cycle whose
+offset is over 10 ps from the one set voids the deck.
+Per window point: the pair means at -20, 0 and +20 ps give the zero of Q (between the two points that
+hold it, or the end segment carried on) and the up and down gains near lock as the slopes on either
+side.
+  spe_ps      largest |offset of zero net charge| over the three points (static phase error, untrimmed)
+  base_ps     fb - refb with ref unshifted
+  zero_*_ps   the zero at each point
+  icp_*_ua    up and down gains near lock at the low end (lo), vdd/2 (mid) and the high end (hi), code 1;
               icp_lo_ua, icp_mid_ua, icp_hi_ua are the means of up and down; icp_min_ua the least of the six
+  icp_up_100_ua, icp_dn_100_ua  the slopes over 0..+100 and 0..-100 ps at vdd/2 (the transfer's Icp)
   leak_na     largest |vctrl current| with en = 0 over the three points (hold)
-Transfer (Radtank design review, T17), at vdd/2 only: the +100 ps and -100 ps runs go on after their
-window, fb held three cycles at 300 ps, then four at 1000 ps (with the sign of the run); the last cycle
-at each is read, from half a cycle before its ref edge to half a cycle after, once the pump's replica
-loop has mostly followed the step. With Q(0) and Q(+-100 ps) from the settled runs, that is Q at
--1000, -300, -100, 0, 100, 300 and 1000 ps.
-  transfer_err_pct    worst |Q - Icp*dt| / (Icp*|dt|) x 100 over the seven offsets; Icp is icp_up_mid_ua
-                      for dt > 0, icp_dn_mid_ua for dt < 0, their mean at 0. Below 150 ps the error is
+Transfer (Radtank design review, T17), at vdd/2 only: Q at -1000, -300, -100, 0, 100, 300 and 1000 ps
+(pair means).
+  transfer_err_pct    worst |Q - Icp*dt| / (Icp*|dt|) x 100 over the seven offsets; Icp is icp_up_100_ua
+                      for dt > 0, icp_dn_100_ua for dt < 0. Below 150 ps the error is
                       taken against Imax*150 ps (Imax the larger of the two): 20 % of it is Imax*30 ps,
                       the most net charge at lock that the static phase error row (30 ps) allows, so
                       near 0 the check is never tighter than that row
@@ -889,10 +894,12 @@ main(corner, pool) fits every parameter afresh (benches.fit.fit_corner) and prin
 
 Reference spur (dBc) in lock at vctrl v, and the static offset phi (s, fb - ref).
 
-One cycle's charge is zero: iup (phi + t_reset) - idn t_reset + q_reset + leak T = 0 (phi >= 0, up
-the wider; the mirror for phi < 0). Its current, up on [0, phi + t_reset], down on [phi, phi +
-t_reset] (or the mirror), q_reset at the reset's end and the leakage, has the fundamental I1;
-V1 = I1 |Z(j w_ref)| on vctrl; the sideband is Kvco V1 / (2 fref).
+With the fit's charge table (Params.gain_q): phi is the offset at which the table's charge a cycle
+cancels the leakage's, -leak T (Params.offset_for); the cycle's current is the DC up and down currents
+over their pulses (up on [0, phi + t_reset], down on [phi, phi + t_reset], or the mirror) and the rest of
+the table's charge at the reset's end. Without a table: iup (phi + t_reset) - idn t_reset + q_reset +
+leak T = 0 (phi >= 0, up the wider; the mirror for phi < 0), q_reset at the reset's end. Its fundamental
+I1 gives V1 = I1 |Z(j w_ref)| on vctrl; the sideband is Kvco V1 / (2 fref).
 
 #### Functions (model/rows.py)
 
@@ -946,7 +953,15 @@ a short ngspice run of the transistor cells (benches.blocks.Pool: at most 2 at o
               Adler's law at large injection, and the lock hysteresis (the beat is that of a divider
               that is not locked, so the edges are acquisition edges, not hold edges).
   PFD         pfd driving the real cp (vctrl at vdd/2), ref and fb together, codes 01 and 11: the
-              reset pulse t_reset and the net charge q_reset of a settled cycle (run_pfd).
+              reset pulse t_reset and the net charge q_reset of a settled cycle (run_pfd); the model
+              takes q_reset only from a fit without a charge table.
+  gain        the PFD and pump's gain in lock (run_gain, Radtank design review, T33 and T34): the PFD
+              fed as in the top (blocks.pfd_top_deck), vctrl held; the net charge of settled cycles
+              against the offset, pairs at -60, -20, 0, +20 and +60 ps after two lead cycles, and at
+              vdd/2 on the last code 300, 1000, -300 and -1000 ps (three cycles each, the last two
+              read); both end codes at vdd/2 and the middle code at the window's ends, the other
+              codes linear in the code or scaled by their DC current (gain_tables); with
+              parts="loop", the loop's code at vdd/2 alone.
   latency     spice/divider.spice injected by a sine at 32 x 242.1875 MHz of the oscillator's swing,
               div_rstb released 4 ns in: release to the first fb rising edge.
   start-up    oscillator (with its loads) and ILFD with its CML divider, every enable raised at 1 ns
@@ -1036,9 +1051,11 @@ over the exact v2(t). Events are the reference's rising edges, fb's rising edges
 next multiple of 16 ILFD cycles: /2 /2 /4 below the ILFD) and the end of the PFD's reset pulse.
 
 PFD: tri-state. A ref edge sets UP, an fb edge sets DN; when both are set they clear together
-t_reset later (both pump switches on for t_reset), and the pump leaves the net charge q_reset[code]
-on C2 (v2 += q_reset / C2: the switches' charge and the up and down paths' skew, which set the
-static phase offset). pfd_rstb = 0 clears and holds both.
+t_reset later (both pump switches on for t_reset). At the reset's end the pump's charge for the
+comparison is made that of the fit's charge table at its offset (fb - ref) and vctrl: v2 gets the
+table's charge less what the DC currents put in over the pulses (Analog._reset_end), so that the
+loop's gain in lock and its static offset are the table's at small and large offsets alike. A fit
+without a table leaves the net charge q_reset[code] on C2 instead. pfd_rstb = 0 clears and holds both.
 
 #### The logic bench's analog top (model.loop.Analog)
 

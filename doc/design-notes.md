@@ -3631,3 +3631,51 @@ first two on the fits before the fb buffer) and on the pump bench:
   every band has a code with fc 2.07-4.36 MHz and peaking at most 1.14 dB (every other window point, by
   hand). The pole sits at about 2.6 fc rather than the first cut's 6 fc: the rows judge the peaking, and
   the lower pole is what narrows the range of fc. RF keeps R || RF at 2/3 R for the fast relock.
+
+### Codes, fits and the rows on the new filter
+
+The fifteen fits (the three corners and the twelve crossings, `python3 -m benches.fit`, at ef908f4) were
+made again and the seed table's pump codes chosen over all of them (`python3 -m scripts.seeds
+--pump-extra`): codes 0-6 over the bands, where the DC-current choice had used 0-1 and 7 at the ends. On
+those fits, at the controller's codes, every band over the window gives fc 2.51-4.27 / 2.44-4.11 /
+2.02-4.40 MHz and peaking 0.78 / 1.14 / 1.08 dB at tt / ss / ff; at the crossings 2.16-4.54 MHz and at
+most 1.36 dB, with one miss: fc reaches 4.543 MHz at ss, -40 °C, 1.14 V (the seed table's rule, by hand
+on the fits; `make crossings` below). The model bench by `signoff sim` at 89eaf1a (tt and ss, with the model
+bench's new printed figures not yet committed) and at 26555be (ff), by hand: relock 0.655 / 0.547 / 0.617 µs, cold start 31.07 / 37.63 / 32.37 µs,
+spur -87.9 / -82.9 / -85.3 dBc, the static offset -4.6..+5.4 / +3.9..+8.7 / -11.4..-1.1 ps over the lock
+points, jitter 0.360 ps at tt. The closed loop's -3 dB frequency is 4.01-7.25 MHz at tt (1.6-1.7 times
+fc, the zero and pole of this filter lift it) and 3.01-7.46 MHz at ff; with the PFD's sampling delay the
+closed loop peaks 1.04 dB at tt and 1.10 dB at ff (0.78 and 1.08 without it).
+
+### The transistor loop against the model on the gain in lock
+
+`RT_CORNER=tt python3 -m benches.loop step` (by hand at 89eaf1a with the step mode not yet committed,
+11.08 CPU-minutes): the settling run's deck in the 3 MHz setting throughout, from the preset lock point
+(band 15, code 2, 0.654 V) with the first fb edge -26.96 ps from its reference edge, to 1 µs. The run
+settles at +5.39 ps and the model, started from the run's first edge and vctrl on the gain in lock, at
++5.09 ps; the largest difference over the whole response is 1.69 ps, 5.2 % of the 32.35 ps step (6.3 % of
+the first edge's error). Run 2's ten cycles (the whole transistor deck, a 100 ps reference step) are
+compared with the model from the step's edge in every loop bench (run2_model_error_pct, information).
+
+### Design failure met: the hold deck's operating point with the new filter
+
+The hold deck's transient operating point failed at ff (-40 °C, 1.26 V) with the filter scaled ("trouble
+with node xcp.sn", the pump's standby node at femtoamperes of leakage), with the node shunt at 1e12 ohm
+that had run every point before; the filter's values only moved the solver's path. 2e12 ohm ran the three
+corners but failed at ff, -40 °C, 1.14 V; a nodeset on xcp.sn and dump, other optran steps, gmin and
+source-stepping counts failed too. 5e11 ohm runs the three corners, the twelve crossings and the deck
+under both circuit faults (the pump's tie fault still caught, -287.5 nA at ss), and moves hold_droop at ss
+from 3.7646 to 3.7583 nA (signoff sim hold, by hand).
+
+### The static phase error over 30 samples, and the transfer at ss
+
+On the top-fed deck, CI's six samples meet static_phase_error at every corner, but over 30 samples at tt
+three exceed 30 ps (49.2, 41.8 and 30.9 ps at samples 12, 19 and 24), each at the window's high point,
+where the down gain near lock is 0.35-0.65 of the up gain, so a mismatch charge moves the zero further on
+the early side (`signoff sim signoff/radtank.toml pfdcp --corner tt --samples 30 -j 3` at 89eaf1a, the
+deck as committed at ef908f4, 1.33 CPU-minutes a sample beside other runs; ss and ff at 26555be). ss and ff over 10 samples: 8.47-21.29 and
+1.39-25.55 ps. pfd_transfer_error reads 7.42-17.21 % (tt, 30), 7.54-24.58 % (ss, 10) and 11.42-17.75 %
+(ff, 10): ss sample 1, one of CI's six, misses by its -300 ps point, where the pump's down current in a
+long pulse exceeds its gain over 0..-100 ps. Both are the pump's switching (its pulsed current against
+its DC and its gain near lock, most at the window's high end); both stand in the pending list with
+these figures, no fix attempted yet.
