@@ -91,7 +91,9 @@ def main():
     for r in out:
         t = f"{r['time_us']:.2f} us" if "time_us" in r else "-"
         extra = ", ".join(f"{k} {r[k]}" for k in ("wrong_picks", "windows_moved", "trim_minus_centre",
-                                                    "wake_code", "wake_err_ps")
+                                                    "wake_code", "wake_err_ps", "onsets", "window_clk",
+                                                    "on_done", "misses", "windows_after_wake",
+                                                    "windows_after_wake_2")
                           if k in r)
         for x in r.get("steps", []):
             extra += (", " if extra else "") + (f"{x['step_pct']:+.2f} %: lol {x['lol_after_us']} us, band "

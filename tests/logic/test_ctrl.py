@@ -21,6 +21,8 @@ S        = {n: i for i, n in enumerate(STATES)}
 FAST_LEN_RESET = rtl_reset("FAST_LEN_RESET")   # the controller's generated reset values
 FAST_HOLD      = rtl_reset("FAST_HOLD")
 COUNTING = (S["SEARCH"], S["BRANCH"], S["CAL"], S["WCHK"])
+STALL_CLK = 256             # a closed loop's counter idle this long is a stall (Radtank design review,
+                            # T30): four lock windows at WINL's reset; a new window opens within a cycle
 FIRST_LOCK_US = 45          # a cold start that a case waits for: the 40 us limit and some (the
                             # cold cases judge the limit itself)
 
@@ -63,6 +65,7 @@ class Monitor:
         self.prev = None
         self.prev_out = None
         self.seen = set()
+        self.idle = 0                                 # clk cycles of a closed loop with its counter idle
 
     def __call__(self, lp):
         o, st, po = lp.out, self.prev, self.prev_out  # outputs are registered from the previous cycle's state
@@ -95,6 +98,11 @@ class Monitor:
              "fast high with the pump off outside a restart")
         if st == S["WKCAL"]:
             rule(not o["cp_en"] and not o["pre"] and o["div_en"], "wake calibration with the pump on or pre")
+        # a closed loop (acquisition, lock) always has a lock window running or opening: its counter
+        # idle for STALL_CLK clk is a stall, with locked low and no flag (T30)
+        closed = lp.state in (S["ACQUIRE"], S["LOCKED"])
+        self.idle = self.idle + 1 if closed and not int(lp.dut.u_cnt.busy.value) else 0
+        rule(self.idle <= STALL_CLK, f"a stall: the counter idle for {STALL_CLK} clk in a closed loop")
 
 
 def drift(plant, k):
@@ -109,6 +117,7 @@ def new_loop(dut, case, p, fref, seed):
     lp = Loop(dut, plant, fref)
     mon = Monitor(case)
     lp.hooks.append(mon)
+    lp.monitor = mon
     return lp
 
 
@@ -1175,7 +1184,233 @@ async def power(dut, case, p, s):
     return lp
 
 
-KINDS = dict(fast_relock=fast_relock, power=power, held_write=held_write, wkcal_fail=wkcal_fail, wkcal_cut=wkcal_cut, wkoff=wkoff, ref_step=ref_step, cmp_stuck=cmp_stuck, readback=readback, wake_railed=wake_railed, centring=centring, band_pick=band_pick, gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
+async def rail_onset(dut, case, p, s):
+    """T30: wakes from a hold after a drift that the held band can't follow (the target beyond_pct
+    past its reach, above and below in turn), the rail's onset swept one clk at a time: the comparator
+    on the rail's side reads low from the wake until onset clk after cp_en's rise, high from there
+    until the band steps (a hook on the comparators, as the stuck comparators' case), the model's own
+    after. The rail timer then reaches its limit at every phase of a lock window in turn, the window's
+    done among them. Each wake must step the band toward the rail and then lock, or report (the
+    failure state); a stall (the counter idle in the closed loop) or no lock within limit_us is a
+    miss, after which a restart brings the loop back to lock for the next onset."""
+    fref = s["fref"]
+    q = copy.deepcopy(placed_params(p, fref, s.get("target", "middle")))
+    lp, ok = await first_lock(dut, case, q, fref, s.get("seed", 1))
+    if not ok:
+        return lp
+    seq, mon = dut.u_seq, lp.monitor
+    rec = dict(k=0, done=[], fire=None)
+
+    def watch(l):
+        # the cycle whose edge the rail branch acts on: the acquisition, railed, and whether the
+        # window's done is on the same cycle
+        rec["k"] += 1
+        if l.state == S["ACQUIRE"] and rec["fire"] is None:
+            if int(seq.cnt_done.value):
+                rec["done"].append(rec["k"])
+            if int(seq.railed.value):
+                rec["fire"] = rec["k"]
+    lp.hooks.append(watch)
+    first, n = s["onsets"]
+    beyond = s.get("beyond_pct", 0.2)
+    limit = s.get("limit_us", 30.0)
+    points, misses, wrong_band = [], [], []
+    for i in range(n):
+        d = first + i
+        up = i % 2 == 0                             # above: vctrl falls to its low rail, band code up
+        band = lp.out["band"]
+        lp.set_pin("stby", 1)
+        await lp.run(lp.time_us() + s.get("stby_us", 0.1))
+        drift(lp.plant, rail_drift(lp.plant.p, band, q.vdd, 32 * fref, beyond if up else -beyond))
+        lp.plant.stuck = (0, 0)
+        lp.set_pin("stby", 0)
+        if not case.check(await lp.run(lp.time_us() + 3, until=lambda l: l.out["cp_en"]) is not None,
+                          f"onset {d}: no pump enable at the wake"):
+            break
+        rec.update(done=[], fire=None)
+        for _ in range(d):
+            await lp.cycle()
+        lp.plant.stuck = (1, 0) if up else (0, 1)
+        t = await lp.run(lp.time_us() + 4, until=lambda l: l.out["band"] != band)
+        lp.plant.stuck = None
+        pt = dict(onset=d)
+        if t is None or rec["fire"] is None:
+            pt["outcome"] = "no band step"
+        else:
+            ds = [k for k in rec["done"] if k <= rec["fire"]]
+            pt["phase"] = rec["fire"] - ds[-1] if ds else None     # clk from the last done: 0 on it
+            if len(ds) >= 2:
+                pt["period"] = ds[-1] - ds[-2]
+            want = band + (1 if up else -1)
+            if lp.out["band"] != want:
+                wrong_band.append(d)
+            t_fire = lp.time_us()
+            t = await lp.run(t_fire + limit, until=lambda l: l.out["locked"] or l.state == S["FAIL"]
+                             or mon.idle > STALL_CLK)
+            if mon.idle > STALL_CLK:
+                pt["outcome"] = "stall"
+            elif t is None:
+                pt["outcome"] = "no lock"
+            else:
+                pt["outcome"] = "locked" if lp.out["locked"] else "failure state"
+                pt["relock_us"] = round(t - t_fire, 3)
+        points.append(pt)
+        if pt["outcome"] != "locked":
+            misses.append(pt)
+            # back to lock for the next onset: a restart (a new search), past any stall
+            mon.idle = 0
+            lp.plant.stuck = None
+            lp.write("CTRL", 1)
+            if not case.check(await lp.run(lp.time_us() + FIRST_LOCK_US, until=lambda l: l.out["locked"])
+                              is not None, f"onset {d}: no lock after the restart"):
+                break
+    lp.hooks.remove(watch)
+    case.check(not misses, f"{len(misses)} of {len(points)} onsets neither locked nor reported: "
+               + ", ".join(f"onset {m['onset']} (phase {m.get('phase')}): {m['outcome']}" for m in misses[:4]))
+    case.check(not wrong_band, f"the band stepped away from the rail at onsets {wrong_band[:4]}")
+    # the sweep covers a whole lock window: every phase of the rail's firing against the window's done
+    periods = {x["period"] for x in points if "period" in x}
+    phases = {x.get("phase") for x in points}
+    if case.check(len(periods) == 1, f"lock windows of {sorted(periods)} clk: no single period"):
+        per = periods.pop()
+        miss = sorted(set(range(per)) - phases)
+        case.check(not miss, f"the sweep misses phases {miss[:6]} of the {per} clk lock window")
+        case.info["window_clk"] = per
+    case.info["onsets"] = len(points)
+    case.info["on_done"] = sum(x.get("phase") == 0 for x in points)
+    case.info["misses"] = len(misses)
+    relock = [x["relock_us"] for x in points if "relock_us" in x]
+    if relock:
+        case.info["time_us"] = max(relock)
+        case.info["time_of"] = "the rail timer's limit to locked, the longest onset"
+    case.info["points"] = points
+    return lp
+
+
+async def restart_stby(dut, case, p, s):
+    """T31: locked, then each of actions in turn, and standby at_clk clk into the search's preset (PREP),
+    its wake after stby_us: "restart", a write meant for the next search (WINL, the lock window) and
+    CTRL.RESTART; "failed_correction", the comparator on the low rail held high (a hook, as the stuck
+    comparators' case) until the band correction has failed and a full search starts. The wake must be
+    a cold start, a full search that locks, and the write meant for it must take effect there."""
+    fref = s["fref"]
+    lp, ok = await first_lock(dut, case, p, fref, s.get("seed", 1))
+    if not ok:
+        return lp
+    winl = s.get("winl", 7)
+    times = []
+    for action in s["actions"]:
+        band = lp.out["band"]
+        if action == "restart":
+            lp.write("WINL", winl)
+            lp.write("CTRL", 1)
+            t = await lp.run(lp.time_us() + 2, until=lambda l: l.state == S["PREP"])
+        else:
+            lp.plant.stuck = (1, 0)
+            t = await lp.run(lp.time_us() + 8, until=lambda l: l.state == S["PREP"])
+            case.check(lp.out["band"] != band, f"{action}: no band correction before the search")
+            lp.plant.stuck = None
+        if not case.check(t is not None, f"{action}: no search's preset (PREP)"):
+            return lp
+        for _ in range(s["at_clk"]):
+            await lp.cycle()
+        case.check(lp.state == S["PREP"], f"{action}: standby not in PREP ({STATES[lp.state]})")
+        case.info.setdefault("hold_at_stby", []).append(int(dut.u_seq.hold.value))
+        lp.set_pin("stby", 1)
+        await lp.run(lp.time_us() + s.get("stby_us", 1.0))
+        case.check(lp.state == S["STBY"], f"{action}: not in standby")
+        n_t, n_w = len(lp.trace), len(lp.windows)
+        lp.set_pin("stby", 0)
+        t0 = lp.time_us()
+        t = await lp.run(t0 + FIRST_LOCK_US, until=lambda l: l.out["locked"])
+        after = [STATES[x[1]] for x in lp.trace[n_t:]]
+        case.check("SEARCH" in after and "WAKE" not in after,
+                   f"{action}: the wake after standby in PREP was no cold start ({after[:6]})")
+        if case.check(t is not None, f"{action}: no lock after the wake"):
+            times.append(round(t - t0, 3))
+            check_lock(case, lp, p, fref)
+            if action == "restart":
+                lw = {w[2] for w in lp.windows[n_w:] if w[1] in (S["ACQUIRE"], S["LOCKED"])}
+                case.check(lw == {1 << winl}, f"{action}: lock windows of {sorted(lw)} clk after the wake, "
+                           f"not the WINL write's {1 << winl}")
+    if times:
+        case.info["time_us"] = max(times)
+        case.info["time_of"] = "the wake (a cold start) to locked, the longer of the actions"
+    return lp
+
+
+async def nc_wake(dut, case, p, s):
+    """T32: the no-count count starts again at a wake. Part 1: locked, the divider dead (no fb2) until
+    div_fail, standby, and a wake on the dead divider: the failure state and div_fail again within
+    limit_us of the wake, after three windows without a count, with no band correction on the dead
+    divider. Part 2: locked again (the divider back, a restart), the divider dead for two lock windows
+    (no div_fail yet), standby, and a wake on the dead divider: no div_fail before the third window
+    without a count after the wake."""
+    fref = s["fref"]
+    lp, ok = await first_lock(dut, case, p, fref, s.get("seed", 1))
+    if not ok:
+        return lp
+    dead = [False]
+    adv = lp.plant.advance
+
+    def advance(t_end):
+        edges = adv(t_end)
+        return [] if dead[0] else edges
+    lp.plant.advance = advance
+    used = (S["SEARCH"], S["BRANCH"], S["CAL"], S["ACQUIRE"], S["LOCKED"], S["WCHK"])
+
+    async def wake_dead():
+        """Standby, then a wake on the dead divider up to the failure state: (clk time from the wake to
+        it in us or None, the windows without a count before it, the bands of the acquisition, the band
+        held at standby)."""
+        band = lp.out["band"]
+        lp.set_pin("stby", 1)
+        await lp.run(lp.time_us() + s.get("stby_us", 1.0))
+        n_t, n_w = len(lp.trace), len(lp.windows)
+        lp.set_pin("stby", 0)
+        t0 = lp.time_us()
+        t = await lp.run(t0 + s.get("run_us", 15.0), until=lambda l: l.state == S["FAIL"])
+        nocount = sum(1 for w in lp.windows[n_w:] if w[1] in used and not w[4])
+        acq = {x[2] for x in lp.trace[n_t:] if x[1] == S["ACQUIRE"]}
+        return (None if t is None else round(t - t0, 3)), nocount, acq, band
+
+    # part 1: div_fail in lock, standby, a wake on the dead divider
+    dead[0] = True
+    t = await lp.run(lp.time_us() + 5, until=lambda l: l.state == S["FAIL"])
+    if not case.check(t is not None and int(dut.u_seq.div_fail.value), "part 1: no div_fail in lock"):
+        return lp
+    dt, nocount, acq, band = await wake_dead()
+    limit = s.get("limit_us", 4.0)
+    case.info["fail_after_wake_us"] = dt
+    case.info["windows_after_wake"] = nocount
+    if case.check(dt is not None, "part 1: no failure state after the wake on a dead divider"):
+        case.check(dt <= limit, f"part 1: the failure state {dt:.2f} us after the wake, over {limit} us")
+        case.check(await lp.read("STATUS") & 0x08, "part 1: div_fail not set in STATUS")
+    case.check(nocount == 3, f"part 1: {nocount} windows without a count after the wake before div_fail, not 3")
+    case.check(acq <= {band}, f"part 1: the band moved in the acquisition on a dead divider ({sorted(acq)})")
+    # part 2: two windows without a count in lock (no div_fail), standby, a wake on the dead divider
+    dead[0] = False
+    lp.write("CTRL", 1)
+    if not case.check(await lp.run(lp.time_us() + FIRST_LOCK_US, until=lambda l: l.out["locked"]) is not None,
+                      "part 2: no lock after the restart"):
+        return lp
+    dead[0] = True
+    n_w = len(lp.windows)
+    t = await lp.run(lp.time_us() + 5, until=lambda l: sum(not w[4] for w in l.windows[n_w:]) >= 2)
+    case.check(t is not None and lp.state != S["FAIL"], "part 2: not two windows without a count before div_fail")
+    dt2, nocount2, _, _ = await wake_dead()
+    case.info["windows_after_wake_2"] = nocount2
+    if case.check(dt2 is not None, "part 2: no failure state after the wake on a dead divider"):
+        case.check(nocount2 >= 3, f"part 2: div_fail after {nocount2} windows without a count from the wake, "
+                   "not 3 or more (the count carried over standby)")
+    if dt is not None:
+        case.info["time_us"] = dt
+        case.info["time_of"] = "part 1: the wake on a dead divider to div_fail"
+    return lp
+
+
+KINDS = dict(rail_onset=rail_onset, restart_stby=restart_stby, nc_wake=nc_wake,
+             fast_relock=fast_relock, power=power, held_write=held_write, wkcal_fail=wkcal_fail, wkcal_cut=wkcal_cut, wkoff=wkoff, ref_step=ref_step, cmp_stuck=cmp_stuck, readback=readback, wake_railed=wake_railed, centring=centring, band_pick=band_pick, gate_jitter=gate_jitter, cold=cold, calfail=calfail, deadiv=deadiv, reset_mid=reset_mid, stby_search=stby_search,
              stby_hold=stby_hold, railed=railed, regs=regs)
 
 
