@@ -293,7 +293,10 @@ module rt_seq (
   logic        rail_seen;         // vlo or vhi during the window
   logic [8:0]  rlo_t, rhi_t;      // cycles railed low, high
   logic        corrected;         // one band step since the search or the last loss of lock
-  logic        hold;              // locked since the last search: standby is a hold
+  logic        hold;              // locked since the last search: standby is a hold. Cleared on
+                                  // every entry to PREP and to the failed state, so that a standby
+                                  // in a search's preset (a restart, a failed correction) or in a
+                                  // failure wakes to a cold start (Radtank design review, T31)
   logic [1:0]  nc;                // successive windows that were no count
   logic        stby_a;            // first cycle of standby: pump and PFD off, chain still on
   logic [3:0]  both_t;            // cycles with vlo and vhi high together
@@ -392,7 +395,7 @@ module rt_seq (
         end
         S_BIAS:
           if (tmr != 9'd0) tmr <= tmr - 9'd1;
-          else begin st <= S_PREP;  tmr <= 9'(wake) + PRE_WAIT; end
+          else begin st <= S_PREP;  tmr <= 9'(wake) + PRE_WAIT;  hold <= 1'b0; end
         S_PREP:
           if (tmr != 9'd0) begin
             tmr <= tmr - 9'd1;
@@ -493,7 +496,7 @@ module rt_seq (
             end
             P_NEXT:
               if (hi == 4'd15 && lo == 4'd0) begin
-                cal_fail <= 1'b1;  st <= S_FAIL;           // all 16 codes and no run
+                cal_fail <= 1'b1;  st <= S_FAIL;  hold <= 1'b0;   // all 16 codes and no run
               end else begin
                 // alternate sides, unless a run open on one side calls for that side
                 if (hi == 4'd15 || (lo != 4'd0 && (need_dn || (!need_up && !side)))) begin
@@ -546,7 +549,7 @@ module rt_seq (
                 if (lo != 4'd0 || hi != 4'd15) begin
                   ph <= P_NEXT;   // all 16 before failing
                 end else begin
-                  cal_fail <= 1'b1;  st <= S_FAIL;
+                  cal_fail <= 1'b1;  st <= S_FAIL;  hold <= 1'b0;
                 end
               end else if (bs == lo && lo != 4'd0) begin
                 ph <= P_NEXT;          // widen below
@@ -570,14 +573,17 @@ module rt_seq (
           end
 
         // Lock: |count - W| <= 1 and vlo = vhi = 0 for 4 successive lock windows. Railed for 2 us:
-        // one band step toward the rail (the trim kept), then a full search if that fails.
+        // one band step toward the rail (the trim kept), then a full search if that fails. The band
+        // step starts a new lock window (as LOCKED's rail path does): the rail branch takes the cycle
+        // of a window's done, if the two meet, and without it no window opens again (T30); a window
+        // still running then ends, unread, before the new one opens.
         S_ACQUIRE:
           if (railed) begin
             if (!corrected && toward_ok) begin
-              band <= band_rail;  corrected <= 1'b1;  ft <= ft_load;
+              band <= band_rail;  corrected <= 1'b1;  ft <= ft_load;  ph <= P_SET;
               good <= 2'd0;  acq_n <= 4'd0;  rlo_t <= 9'd0;  rhi_t <= 9'd0;
             end else begin
-              st <= S_PREP;  tmr <= PRE_WAIT;                              // full search
+              st <= S_PREP;  tmr <= PRE_WAIT;  hold <= 1'b0;              // full search
             end
           end else
             case (ph)
@@ -604,7 +610,7 @@ module rt_seq (
                   end else begin
                     good <= 2'd0;
                     if (acq_n == 4'(ACQ_MAX - 5'd1)) begin
-                      st <= S_PREP;  tmr <= PRE_WAIT;  cnt_start <= 1'b0;  // full search
+                      st <= S_PREP;  tmr <= PRE_WAIT;  hold <= 1'b0;  cnt_start <= 1'b0;  // full search
                     end else acq_n <= acq_n + 4'd1;
                   end
                 end
@@ -637,10 +643,13 @@ module rt_seq (
             endcase
 
         // Standby: cp_en = 0 and pfd_rstb = 0 first (vctrl held), then the chain and the bias off.
-        // A hold only if locked since the last search; otherwise the wake is a cold start.
+        // A hold only if locked since the last search; otherwise the wake is a cold start. The wake
+        // counts its windows without a count from none: a count carried over standby (three after a
+        // div_fail) would keep the next three from raising div_fail again (T32).
         S_STBY: begin
           stby_a <= 1'b0;
           if (!stby && !stby_a) begin
+            nc <= 2'd0;
             if (hold) begin st <= S_WAKE;  tmr <= 9'(wake); end
             else begin st <= S_BIAS;  tmr <= BIAS_WAIT; end
           end
@@ -714,13 +723,13 @@ module rt_seq (
 
       // Overrides, latest wins: restart, then three no-counts in a row, then standby.
       if (restart && st != S_STBY) begin
-        st <= S_PREP;  tmr <= 9'(wake) + PRE_WAIT;  locked <= 1'b0;
+        st <= S_PREP;  tmr <= 9'(wake) + PRE_WAIT;  locked <= 1'b0;  hold <= 1'b0;
       end
       if (counting && cnt_done && !cnt_valid && nc == 2'd2) begin
-        st <= S_FAIL;  div_fail <= 1'b1;  locked <= 1'b0;
+        st <= S_FAIL;  div_fail <= 1'b1;  locked <= 1'b0;  hold <= 1'b0;
       end
       if (both_t == CMP_T && st != S_FAIL) begin
-        st <= S_FAIL;  cmp_fail <= 1'b1;  locked <= 1'b0;
+        st <= S_FAIL;  cmp_fail <= 1'b1;  locked <= 1'b0;  hold <= 1'b0;
       end
       if (stby && st != S_STBY) begin
         st <= S_STBY;  stby_a <= 1'b1;  locked <= 1'b0;
