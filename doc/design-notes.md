@@ -3631,3 +3631,72 @@ first two on the fits before the fb buffer) and on the pump bench:
   every band has a code with fc 2.07-4.36 MHz and peaking at most 1.14 dB (every other window point, by
   hand). The pole sits at about 2.6 fc rather than the first cut's 6 fc: the rows judge the peaking, and
   the lower pole is what narrows the range of fc. RF keeps R || RF at 2/3 R for the fast relock.
+
+## The controller's stalls (T30-T32)
+
+Three ways the controller could stall or lose a restart, found by the Radtank design review (section
+"Review of the loop at 3 MHz and the fast relock", T30-T32), each mended in the sequencer with no flip-flop
+added (a generic Yosys synthesis of rtl/, by hand, not the kit's flow: the same flip-flops by kind before
+and after, 6,512 generic cells against 6,591; the flow bench was not run). Each has a logic case.
+
+- **T30, a band correction in acquisition stalled the loop.** In ACQUIRE the rail branch takes priority
+  over the lock window's done. When the rail timer reached its limit on the very cycle of a window's done,
+  the band stepped and the fast setting ran, but nothing opened the next window: the counter sat idle,
+  locked stayed low and no flag rose. Fix: the correction branch sets the window's phase to P_SET, as
+  LOCKED's rail path already did, so every branch that moves the band or the pump opens a new window (a
+  window still running ends, unread, first). Case rail_onset_tt: 70 wakes from a hold after a drift that
+  the held band can't follow (the target 0.2 % past its reach, above and below in turn). The comparator on
+  the rail's side is held low from the wake until the onset, 29 to 98 clk after cp_en's rise, then high
+  until the band steps, and after that reads the model's own value. This is a hook on the comparators,
+  like the one in the stuck-comparator case. The rail timer's limit thus lands on each of the 70 phases of
+  the 70-clk lock window once, the window's done among them. Every wake must step the band toward the
+  rail, then lock or reach the failed state. A stall or no lock within 30 us is a miss. The monitor of
+  every case now also reports a closed loop whose counter sits idle for 256 clk.
+- **T31, a RESTART or a failed correction left hold set through PREP.** Standby in the preset of the
+  search woke with hold set: the controller went to WAKE and locked on the old band with no search. The
+  restart was lost, and so was every write meant for that search. Cause: hold was cleared only at the
+  search's first cycle (and at a band check's failure). Fix: hold is cleared on every entry to PREP (the
+  restart, ACQUIRE's two full searches, the bias wait's end) and to the failed state (div_fail, cmp_fail,
+  cal_fail). Case restart_stby_tt locks, then runs two actions, each followed by standby 31 clk into PREP.
+  The first writes WINL = 7 and CTRL.RESTART. The second holds vlo high until the band correction has
+  failed and a full search starts. Each wake must be a full search that locks, and after the first the
+  lock windows must be WINL's 128 clk.
+- **T32, the no-count count survived standby (the pending row nc-after-wake, now closed).** A div_fail in
+  lock leaves nc at 3. After standby and a wake on a dead divider, the count never reached the trigger
+  value (2) again, and div_fail came only after the acquisition's 16 windows and a full search. Two windows
+  without a count before standby would instead fail the wake's first window. Fix: nc is cleared when
+  standby ends (a wake's start). Case nc_wake_tt has two parts. Part 1: div_fail in lock, standby, and a
+  wake on a dead divider (the harness drops every fb2 edge, as in the dead-divider case). The failed state
+  must return within 4 us after three windows without a count, with no band move in acquisition. With
+  T31's fix this wake is a cold start, so part 1 passes through a search. Part 2 covers the wake from a
+  hold on its own: two windows without a count in lock (no div_fail yet), then standby and a wake on the
+  dead divider. No div_fail may come before the wake's third window without a count. In this model the
+  plant's loop keeps running when fb2 is dropped, so vctrl does not rail. The review's band step on a dead
+  divider is therefore not reproduced here; the check against it stands but is not exercised.
+
+The runs, by hand, with one simulation at a time and a CI job running on the machine:
+
+- `python3 -m benches.logic` at commit a773765 (the cases on the unchanged RTL): failures = 3, cases = 39,
+  every other case ok:
+  - `rail_onset_tt FAILED ... (onsets 70, window_clk 70, on_done 1, misses 1)  a stall: the counter idle
+    for 256 clk in a closed loop at 235.751 us; 1 of 70 onsets neither locked nor reported: onset 67
+    (phase 0): stall`
+  - `restart_stby_tt FAILED ... restart: the wake after standby in PREP was no cold start (['WAKE',
+    'ACQUIRE', 'LOCKED']); restart: lock windows of [64] clk after the wake, not the WINL write's 128;
+    failed_correction: the wake after standby in PREP was no cold start (['WAKE', 'ACQUIRE', 'ACQUIRE',
+    'LOCKED'])`
+  - `nc_wake_tt FAILED 13.54 us ... (windows_after_wake 19, windows_after_wake_2 1)  part 1: the failure
+    state 13.54 us after the wake, over 4.0 us; part 1: 19 windows without a count after the wake before
+    div_fail, not 3; part 2: div_fail after 1 windows without a count from the wake, not 3 or more (the
+    count carried over standby)`
+- `python3 -m benches.logic` at commit 633aec8 (the fix): failures = 0, cases = 39. rail_onset_tt: 70 of
+  70 onsets locked, one on the window's done, relock at most 2.94 us after the rail timer's limit.
+  restart_stby_tt: a full search at each wake, locked 33.06 us after the wake at most. nc_wake_tt: div_fail
+  2.83 us after the wake, three windows without a count in each part. The 36 earlier cases print the same
+  lines as at fe0f570.
+
+Cost: the bench took 3.75 CPU-minutes at 633aec8 against 2.80 for the 36 earlier cases at fe0f570, both by
+hand on the same machine: about 57 CPU-s more, in CI's logic bench and again in its cal_run_edge fault run.
+The new cases run 416 us (rail_onset_tt), 102 us (restart_stby_tt) and 70 us (nc_wake_tt) of the bench's
+2,549 us of simulated time. Most of the cost is rail_onset_tt's 70 wakes, each with 256 clk on the rail
+and a relock. A coarser sweep would cost less, but it would no longer show every phase of the window.
