@@ -8,10 +8,13 @@ Radtank is a 7.8 GHz integer-N transmit clock for a 15.6 Gb/s half-rate serializ
 - The controller runs through the kit's stock OpenROAD flow, its clock gated where nothing counts;
   its power at tt is 4.98 mW in a cold start, 3.04 mW locked and 0.86 mW in standby (section 7, CI-33).
 - The random jitter is an estimate from the oscillator's impulse sensitivity function and .noise.
-- In CI-33 and CI-35 both configurations give SIGNOFF PASS: every row is met at every corner
-  (section 5), bandwidth_low and bandwidth_high with the loop at its specified 3 MHz (fc 2.07-4.33 MHz
-  over every band, the window and the three corners). The stretch row relock_fast (0.5 µs) is unmet
-  (0.58-0.63 µs; it gates nothing), and the project's own open items stand in the pending list.
+- In CI-38 (commit fe0f570) the drawn core's configuration gives SIGNOFF PASS; radtank's rows are met at
+  every corner (section 5) but the project's row pfd_transfer_error at ss (pending list) and the loop
+  bench's settling rows, which the commit after it reruns (section 5). bandwidth_low and bandwidth_high
+  hold the loop at its specified 3 MHz on the PFD and pump's gain in lock (fc, the open loop's unity-gain
+  frequency, 2.02-4.40 MHz over every band, the window and the three corners). The stretch row
+  relock_fast (0.5 µs) is unmet (0.55-0.65 µs; it gates nothing), and the project's own open items stand
+  in the pending list.
 - Both configurations gave SIGNOFF PASS with --release on commit af5e1b7, before the release was
   built (section 10).
 - The project's own open items are in section 12.
@@ -154,8 +157,8 @@ cmp_fail; left by RESTART, standby or reset), 12 band check at a railed wake, 13
 - **Fast relock**: at each restart of the closed loop (the release after a cold start's calibration,
   a wake, a wake's band check) and each band correction, the controller drives fast high: the pump
   adds a 12-unit sink segment (its replica loop matches the source) and the filter switches RF = 2R
-  across R, so the loop runs at about 1.5 times its bandwidth with the same damping (fc 3.1-6.3 MHz
-  at tt). At a restart fast rises before the pump's enable, in the release's hold of the chain or the
+  across R, so the loop runs at about 1.5 times its bandwidth with the same damping (fc 3.45-6.76 MHz
+  at tt, CI-38). At a restart fast rises before the pump's enable, in the release's hold of the chain or the
   wake wait's last 4 clk, so the pump's source has followed the sink's step before any charge reaches
   vctrl. FASTLEN clk (register FAST, reset 100, 0.81-0.84 µs) after the pump's enable it falls, inside
   a hold of the pump of 4 clk (cp_en low, the PFD running), and the 3 MHz setting takes over; the
@@ -195,18 +198,18 @@ corners are the specification's: tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, res an
 | divider_margin (%) | ≥ 1 | 4.324 | 2.276 | 4.172 | ilfd | met |
 | divider_margin_kept_trim (%, project row) | ≥ 1 | 4.324 | 2.276 | 4.172 | ilfd | met |
 | divider_margin_alone (%, ilfd_core alone, drawn) | ≥ 1 | | 3.558 (least of the three corners) | | ilfd_alone | met (signoff/ilfd_core.toml: SIGNOFF PASS) |
-| static_phase_error (ps, 6 samples) | ≤ 30 | 5.18-11.65 | 3.65-17.50 | 5.45-17.95 | pfdcp | met |
-| pfd_transfer_error (%, project row, 6 samples) | ≤ 20 | 15.42-19.65 | 10.17-17.07 | 10.61-13.75 | pfdcp | met (tt within 0.35 of the limit: the pump's current at code 01 is now 9 units, 444 µA, and the switches' charge a larger share) |
+| static_phase_error (ps, 6 samples) | ≤ 30 | 8.32-13.07 | 9.49-20.48 | 1.39-23.04 | pfdcp | met (the PFD fed as in the top; over 30 samples at tt 3 of 30 over 30 ps, outside CI: pending list, spe-30-samples) |
+| pfd_transfer_error (%, project row, 6 samples) | ≤ 20 | 9.09-12.75 | 11.18-24.58 | 12.97-17.75 | pfdcp | unmet at ss sample 1 (its -300 ps point; pending list) |
 | pfd_transfer_monotonic (project row, 6 samples) | 1 | 1 | 1 | 1 | pfdcp | met |
-| hold_droop (nA, project row, signed, over the deck's three lock points) | -5..5 | -0.142..0.693 | 0.369..3.764 | -0.119..2.242 | hold | met (at ff and tt, 125 °C, 1.26 V and ff, 125 °C, 1.14 V, outside CI, 12.26 / 6.29 / 8.41 nA: pending list, hold-ff-hot) |
-| peaking (dB, the 3 MHz setting) | ≤ 1.5 | 1.138 | 0.998 | 1.421 | model | met (fast setting, printed: 1.194 / 1.056 / 1.474) |
-| bandwidth_low (MHz) | ≥ 2.0 | 2.237 | 2.170 | 2.067 | model | met |
-| bandwidth_high (MHz) | ≤ 4.5 | 4.045 | 3.720 | 4.332 | model | met (fast setting, printed: 6.283 / 5.814 / 6.702) |
-| relock (µs) | ≤ 1 | 0.630 | 0.585 | 0.584 | model | met (with the fast relock; at each corner's other temperature end 0.629 / 0.638 / 0.485 at tt -40 °C and 125 °C 0.543, ss -40 °C, ff 125 °C in CI-34; at the twelve crossings 0.485-0.682, make crossings at ba87f8e) |
-| relock_fast (µs, stretch) | ≤ 0.5 | 0.630 | 0.585 | 0.584 | model | unmet (stretch; pending list) |
-| cold_start (µs) | ≤ 40 | 31.07 | 37.63 | 32.50 | model (RTL in cocotb around the model) | met |
-| ref_spur (dBc, stretch) | ≤ -42 | -83.28 | -85.00 | -86.97 | model | met |
-| jitter (ps rms, 10 kHz-100 MHz, estimate) | ≤ 1.5 | 0.499 | | | model | met (an estimate; section 6 gives CI-20's breakdown, before the loop at 3 MHz) |
+| hold_droop (nA, project row, signed, over the deck's three lock points) | -5..5 | -0.156..0.689 | 0.356..3.758 | -0.134..2.238 | hold | met (the node shunt at 5e11 ohm; at ff and tt, 125 °C outside CI over 5 nA: pending list, hold-ff-hot) |
+| peaking (dB, the 3 MHz setting, on the gain in lock) | ≤ 1.5 | 0.777 | 1.139 | 1.078 | model | met (with the PFD's sampling delay, printed: 1.041 / 1.505 / 1.101; fast setting, printed: 0.907 / 1.322 / 1.107) |
+| bandwidth_low (MHz, fc, the open loop's unity-gain frequency, on the gain in lock) | ≥ 2.0 | 2.510 | 2.442 | 2.019 | model | met (the closed loop's -3 dB frequency, printed: 4.01 / 3.99 / 3.01 MHz least) |
+| bandwidth_high (MHz, fc, on the gain in lock) | ≤ 4.5 | 4.270 | 4.105 | 4.400 | model | met (the -3 dB frequency, printed: 7.25 / 6.93 / 7.46 MHz greatest; fast setting fc 3.45-6.76 / 3.31-6.46 / 2.88-6.98) |
+| relock (µs) | ≤ 1 | 0.655 | 0.547 | 0.617 | model | met (with the fast relock; FASTLEN = 0: 0.861 / 0.690 / 0.877) |
+| relock_fast (µs, stretch) | ≤ 0.5 | 0.655 | 0.547 | 0.617 | model | unmet (stretch; pending list) |
+| cold_start (µs) | ≤ 40 | 31.07 | 37.63 | 32.37 | model (RTL in cocotb around the model) | met |
+| ref_spur (dBc, stretch) | ≤ -42 | -87.95 | -82.89 | -85.32 | model | met |
+| jitter (ps rms, 10 kHz-100 MHz, estimate) | ≤ 1.5 | 0.360 | | | model | met (an estimate; section 6 gives CI-20's breakdown, before the loop at 3 MHz) |
 | loop_lock (ps, run 1) | ≤ 10 | 1.819 | 1.758 | 2.465 | loop | met |
 | loop_offset (ps, run 1, the fitted tail's final value) | -30..30 | 5.69 | 15.32 | -3.32 | loop | met |
 | loop_count (run 2) | 0 | 0 | 0 | 0 | loop | met |
@@ -292,17 +295,26 @@ loop_full at tt settled in 95.3 ns from -350.25 ps, with vctrl between 0.173 and
 calibrated code 8, and ran to 0.22 µs after its first fb edge.
 
 The model bench's other figures:
-- The unity-gain frequency over bands and the window is 3.66-8.25 MHz at tt, 4.67-9.67 at ss and
-  2.74-7.28 at ff. The loop runs wider than the specification's 3 MHz description.
-- The loop gain Icp·Kvco is 1.24-3.03, 1.45-3.47 and 1.01-2.86 times the architecture's nominal
-  (110 MHz/V × 0.6 mA). The architecture's 0.85-1.4× budget is not held (pending list,
-  loop-gain-range); the peaking row holds.
-- Relock's restart is 0.076 µs at every corner, and its settling 0.502 / 0.345 / 0.543 µs at
-  tt / ss / ff, from the measured droop (-0.65 / +2.63 / +12.77 mV, twice the hold deck's).
+- The bandwidth rows judge fc, the open loop's unity-gain frequency (the architecture's definition), on
+  the PFD and pump's gain in lock (the fit's charge table, its slope over -20..+20 ps): 2.51-4.27 MHz at
+  tt, 2.44-4.11 at ss and 2.02-4.40 at ff over every band and the window (CI-38). The closed loop's
+  -3 dB frequency from reference phase to output phase, which serial-link clock specifications call the
+  PLL bandwidth, is 4.01-7.25, 3.99-6.93 and 3.01-7.46 MHz, and with the PFD's sampling delay
+  (exp(-sT/2)) the closed loop peaks 1.04 / 1.51 / 1.10 dB (information; the peaking row, without the
+  delay, 0.78 / 1.14 / 1.08 dB). Each band's figures are in the model bench's model_tables.txt.
+- The loop gain Icp·Kvco (Icp the gain in lock) is 1.13-2.11, 1.00-1.89 and 0.98-2.34 times the
+  architecture's nominal (110 MHz/V × 0.6 mA, on the first cut's 9.4 kΩ; the filter's R is now 7.33 kΩ).
+  The architecture's 0.85-1.4× budget is not held (pending list, loop-gain-range); the bandwidth and
+  peaking rows hold.
+- Relock's restart is 0.076 µs at every corner, and its settling 0.579 / 0.471 / 0.541 µs at
+  tt / ss / ff, from the measured droop (-0.36 / +2.38 / +5.78 mV, twice the hold deck's), on the
+  edge-by-edge loop with the charge table.
 - The relock sweeps the wake phase over -300..+300 ps at every corner, in 100 ps steps: the
   calibrated wake's bound (wake_phase, at most 300 ps).
-- From a window threshold (information, not a row) relock takes 1.081 / 1.141 / 0.918 µs
+- From a window threshold (information, not a row) relock takes 1.506 / 1.609 / 1.339 µs
   (relock_rail_us).
+- The static offset in lock over the lock points (the charge table's zero less the leakage's) is
+  -4.6..+5.4 / +3.9..+8.7 / -11.4..-1.1 ps.
 
 The oscillator (bench vco, CI-16; the same figures as CI-13) spans Kvco 131-201 MHz/V at tt
 (half-window slopes). It has a mean band step of 35.7 MHz, a least tp swing of 0.589 V, 1.070 Vppd
