@@ -309,16 +309,34 @@ built, with the issue's part that builds them.
      - high
      - The fit measures the net charge of settled cycles against the offset (pairs at ±20 and ±60 ps and 0, and ±300 ps and ±1 ns at vdd/2; both end codes at vdd/2, the middle code at the window's ends) with the PFD fed as in the top; the linear loop takes the slope over -20..+20 ps, the edge-by-edge loop the table itself. The pump's unit was not cut (a smaller reference current raised the static phase error to 40-55 ps); the filter was scaled to the gain in lock (R 7.33 kΩ, C1 77.7 pF, C2 2.92 pF) and the codes chosen again over the fifteen fits (codes 0-6).
      - rows bandwidth_low, bandwidth_high and peaking (model bench, every corner, on the gain in lock); the small-step transistor run against the model (``benches.loop step``, by hand); run 2 against the model (information, every loop bench); ``make crossings``
-     - CI38_T33
+     - met at the three corners: fc 2.51-4.27 / 2.44-4.11 / 2.02-4.40 MHz, peaking 0.78 / 1.14 / 1.08 dB on the gain in lock (CI-38, CI-39); the small step on transistors within 5.2 % of the step of the model (by hand at 89eaf1a); run 2 within 5.3-12.8 % of its step (CI-38, information); at the twelve crossings bandwidth_high misses at ss, -40 °C, 1.14 V, 4.543 MHz (make crossings at 0356f9f; pending list, bandwidth-crossing)
    * - T34
      - The PFD's decks drive it with ideal 50 ps ramps; fed as in the top, the zero-charge offset moves by -16 to -23 ps.
      - high
      - The fit's charge runs and pfdcp feed ref through refbuf from the 50 Ω source, with the logic's ref/2 stage and the release sampler's input gates on refb, and fb through the divider's last TSPC stage with fb/2 and the wake sampler; the first runs found the cause of the offset, fb's 68 ps edge from the TSPC's output inverter against refb's 34 ps, and fb now leaves the divider through a refbuf cell (fb's edge 32 ps).
      - rows static_phase_error, pfd_transfer_error and pfd_transfer_monotonic on the new decks at every corner (6 samples); 30 / 10 / 10 samples outside CI; the model's static offset against loop_full's
-     - CI38_T34
+     - met in CI on six samples: static_phase_error 8.32-13.07 / 9.49-20.48 / 1.39-23.04 ps (CI-38); pfd_transfer_error unmet at ss sample 1, 24.58 % (pending list); over 30 samples at tt three samples exceed 30 ps (49.2 ps worst; pending list, spe-30-samples), ss and ff over 10 within 21.3 and 25.6 ps; the model's static offset +2.97 ps against loop_full's -0.60 ps at its lock point, 3.6 ps apart (by hand at 0356f9f)
    * - T39
      - The bandwidth figure is the open loop's unity-gain frequency; the closed loop's -3 dB frequency is 1.5-1.6 times higher, and the datasheet gave stale lines.
      - low
      - No row changes: the model bench prints the closed loop's -3 dB frequency and its peaking with the PFD's sampling delay (exp(-sT/2)) beside fc for every band (model_tables.txt) and as figures; the datasheet states fc's definition and gives the run's figures.
      - model bench figures bandwidth_3db_mhz_min, bandwidth_3db_mhz_max, peaking_delay_db (every corner)
-     - CI38_T39
+     - met: printed in CI-38 (the -3 dB frequency 4.01-7.25 / 3.99-6.93 / 3.01-7.46 MHz; with the delay the closed loop peaks 1.04 / 1.51 / 1.10 dB, information); the datasheet's stale lines replaced
+   * - T30
+     - A band correction in ACQUIRE on the cycle of a lock window's done starts no new window: the controller hangs with locked = 0 and no flag (2 of 91 rail onsets).
+     - high
+     - The correction branch starts a new lock window, as LOCKED's rail path does (rtl/rt_seq.sv).
+     - logic case rail_onset_tt: the rail's onset swept over all 70 phases of a lock window after a wake with drift; a stall check in every case (the counter idle for 256 clk in a closed loop fails it)
+     - met: the case fails on the old RTL (onset 67 stalls) and passes on the new (logic bench, 39 cases, no failure; by hand at 633aec8)
+   * - T31
+     - A RESTART or a failed correction leaves hold set through PREP; standby then wakes to the old band with no search and RESTART is lost.
+     - medium
+     - hold is cleared on every entry to PREP and to the failed state.
+     - logic case restart_stby_tt (a RESTART with a WINL write, and a failed correction, each followed by standby in PREP)
+     - met: fails on the old RTL (a wake with no search, WINL's write lost), passes on the new (by hand at 633aec8)
+   * - T32
+     - The no-count counter survives standby, so a wake on a dead divider does not raise div_fail again in time.
+     - low
+     - nc is cleared at the wake's start.
+     - logic case nc_wake_tt (div_fail in lock, standby, a wake on a dead divider; and two no-count windows before standby)
+     - met: fails on the old RTL (div_fail 13.54 µs after the wake), passes on the new (2.83 µs, three windows); the pending row nc-after-wake closed

@@ -90,6 +90,8 @@ def bandwidth(out):
     for k, c in enumerate(("tt", "ss", "ff")):
         rows = [ln.split() for ln in open(folder("model", c) / "model_tables.txt")
                 if ln.strip() and not ln.startswith("#")]
+        # the band table's rows (band, code, vctrl, ...); the relock rows after them start with a tag
+        rows = [r for r in rows if r[0].isdigit()]
         norm = [r for r in rows if r[-1] != "fast"]
         bands = sorted({int(r[0]) for r in norm})
         fc = {b: [float(r[6]) for r in norm if int(r[0]) == b] for b in bands}

@@ -152,8 +152,9 @@ CI (`.ci/run`) installs what the project uses and runs `make check`.
 
 `signoff/pending` lists the project's open items, with the best figure, run and attempts of each;
 the datasheet's section "Open items" gives them in a table: the stretch relock, the loop-gain budget,
-the crossing case a row can't hold (tool), the benches' and CI's CPU, the hold at ff and 125 °C,
-vwin's standby state, bandwidth at the slow, cold crossings, the rows at both temperature ends
-(run outside CI), loop_full's fitted tail, the lean controller's flip-flops (683;
-about 400 is the target), the drawn oscillator core (a later issue) and a find in the controller
-(nc-after-wake).
+the crossing case a row can't hold (tool), the benches' and CI's CPU (over the 150), the hold at ff
+and 125 °C, vwin's standby state, bandwidth_high at one slow, cold crossing, the rows at both
+temperature ends (run outside CI), the jitter estimate at tt and 125 °C, loop_full's fitted tail, the
+PFD and pump's transfer at ss and their static phase error over 30 samples, the lean controller's
+flip-flops (about 400 is the target), the gate-phase review, the DR-L5 standby droop and the drawn
+oscillator core (a later issue).

@@ -507,20 +507,22 @@ its run.
 ## 12. Open items
 
 The project's pending list (signoff/pending) holds these rows, and CI prints them; each row there
-gives its best figure, its run and its attempts. All are the project's own.
+gives its best figure, its run and its attempts. All are the project's own but one, radtank:spec:pfd_transfer_error, a row of the configuration.
 
 | item | state | best figure |
 |---|---|---|
-| relock-fast-stretch | stretch row unmet at every corner | 0.630 / 0.577 / 0.584 µs with the fast relock (CI-30) |
-| loop-gain-range | the architecture's loop-gain budget not held (the bandwidth it was for is met) | Icp·Kvco 0.68-1.76 × nominal (CI-30) |
+| relock-fast-stretch | stretch row unmet at every corner | 0.655 / 0.547 / 0.617 µs with the fast relock (CI-38) |
+| loop-gain-range | the architecture's loop-gain budget not held (the bandwidth it was for is met) | Icp·Kvco 0.98-2.34 × nominal on the gain in lock (CI-38) |
 | crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners | range_low 7.535 GHz at ss with res and cap bcs |
-| bench-cpu | the loop bench over its 7 CPU-minutes a corner (the whole CI within its 150: 108.0 CPU-minutes in CI-33) | 7.47 / 8.54 / 9.04 CPU-minutes at tt / ss / ff in CI-33 |
-| hold-ff-hot, vwin-standby-drift | the hold at ff, 125 °C and tt, 125 °C, 1.26 V; vwin's floating tails in standby | 12.26 nA at ff, 125 °C, 1.26 V, 0.30 V (signoff sim at every crossing, outside CI; 8.41 at ff, 125 °C, 1.14 V; 6.30 at tt, 125 °C, 1.26 V) |
-| bandwidth-crossing | bandwidth_low at the slow, cold crossings outside CI; no table of one pump code a band can hold it (analysis), nor the filter's values (what-if); a pump reference with a share of an NMOS's Vgs in place of vdd / 4, with a pump code of three bits, would (what-if, scripts.bw_whatif), not built yet | 1.729 / 1.892 MHz at ss, -40 °C, 1.14 / 1.26 V (make crossings) |
-| temp-end-rows | relock and cold start at both temperature ends as CI rows: built, met in CI-34, taken out of CI for its CPU (157.9 CPU-minutes with them); run outside CI | CI-34: relock ≤ 0.638 µs, cold start ≤ 38.48 µs at the four ends; make crossings at ba87f8e: relock ≤ 0.682 µs, cold start ≤ 39.92 µs at all twelve crossings |
-| loop-full-tail | loop_full's fitted offset at 0.22 µs against the 1 µs run's | +0.60 against -8.64 ps before the switch, -13.8 ps at 1 µs (model +7.2), by hand at 953a062 |
-| lean-controller | the controller's flip-flops | 683 against about 400 (CI-30; 665 in CI-25 before the fast relock's 18, 777 in CI-23); the clock is gated and the power comes from its own switching |
+| bench-cpu | the loop bench over its 7 CPU-minutes a corner, pfdcp and the model bench over theirs, the whole CI over its 150 | CI-38: 216.7 CPU-minutes, 50.2 minutes wall on 8 cores; loop 16.80-17.03 a corner |
+| hold-ff-hot, vwin-standby-drift | the hold at ff, 125 °C and tt, 125 °C, 1.26 V; vwin's floating tails in standby | 12.21 nA at ff, 125 °C, 1.26 V, 0.30 V (make crossings at 0356f9f; 8.34 at ff, 125 °C, 1.14 V; 6.28 at tt, 125 °C, 1.26 V) |
+| bandwidth-crossing | bandwidth_high at one crossing outside CI | 4.543 MHz at ss, -40 °C, 1.14 V (make crossings at 0356f9f) |
+| temp-end-rows | relock and cold start at both temperature ends as CI rows: built, met in CI-34, out of CI for its CPU; run outside CI | make crossings at 0356f9f: relock ≤ 0.963 µs, cold start ≤ 39.92 µs at all twelve crossings |
+| jitter-hot | the jitter estimate at tt, 125 °C (the row is judged at tt, 27 °C) | 1.887 / 1.796 ps at 1.14 / 1.26 V (make crossings at 0356f9f) |
+| loop-full-tail | loop_full's fitted offset at 0.22 µs against a longer run's | -0.60 ps at 0.22 µs against the model's +2.97 ps (0356f9f, by hand); the 1 µs run not repeated |
+| radtank:spec:pfd_transfer_error | the transfer row at ss on the top-fed PFD | 24.58 % at ss sample 1 (CI-38) |
+| spe-30-samples | static phase error over 30 samples at tt, outside CI | 3 of 30 over 30 ps, worst 49.2 ps (by hand at 89eaf1a) |
+| lean-controller | the controller's flip-flops | about 680 against about 400; the clock is gated and the power comes from its own switching |
 | gate-phase-review | DR-O2: 23 of 100 calibrations widened one code too many | python3 -m benches.logic review, by hand |
 | l5-standby-droop | the whole loop's standby droop in the DR-L5 deck against the hold bench's | 4.03 nA against 0.694 nA at tt (by hand) |
 | vco_core | the drawn oscillator core: its locked limits copied, not built yet | a later issue |
-| nc-after-wake | a find in the controller: no-count counter left at 3 across a wake | read, not run; fix and case not built |
