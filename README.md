@@ -15,10 +15,12 @@ configuration is signed off (SIGNOFF PASS). The other blocks are schematics with
 loads. The loop is checked at every corner in the specification's two-run form, and the whole
 transistor loop settles at typical. The controller runs through the kit's stock OpenROAD flow. The
 random jitter is an estimate from the oscillator's impulse sensitivity function and .noise.
-`signoff/ilfd_core.toml` and `signoff/radtank.toml` both give SIGNOFF PASS (CI-33, CI-35): every row
-is met at every corner, the loop at its specified 3 MHz (fc 2.07-4.33 MHz over every band and the
-window) with a fast relock at each restart. Only SIGNOFF PASS is signed off; the stretch row
-relock_fast and the project's own open items stand in `signoff/pending`.
+`signoff/ilfd_core.toml` gives SIGNOFF PASS and `signoff/radtank.toml` SIGNOFF OPEN (CI-39): every
+row of the specification is met at every corner, the loop at its specified 3 MHz on the PFD and pump's
+gain in lock (fc 2.02-4.40 MHz over every band, the window and the three corners) with a fast relock
+at each restart; the project's row pfd_transfer_error misses at ss (24.58 % in one mismatch sample).
+Only SIGNOFF PASS is signed off; that row, the stretch row relock_fast and the project's own open items
+stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -58,45 +60,40 @@ relock_fast and the project's own open items stand in `signoff/pending`.
 
 The figures of every row, at every corner, with the run that made each, are in the Radtank
 datasheet, section "Figures"; the review table gives each design-review finding's state.
-CI-33 is `.ci/run` on a clean clone of commit 95c986d with an empty HOME: `signoff run` whole on both
-configurations, side by side, with the drawn divider core's extraction. Both gave SIGNOFF PASS; every
-row is met at every corner:
+CI-39 is `.ci/run` on a clean clone of commit 1a030fc with an empty HOME: `signoff run` whole on both
+configurations, side by side, with the drawn divider core's extraction. ilfd_core gave SIGNOFF PASS,
+radtank SIGNOFF OPEN (rc 0): every row but pfd_transfer_error at ss is met at every corner:
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
 | range_low / range_high (GHz) | 7.190 / 8.396 | 7.127 / 8.456 | 7.216 / 8.264 | ≤ 7.60 / ≥ 7.90 |
 | band_overlap | 0.630 | 0.571 | 0.675 | ≥ 1/3 |
 | divider_margin (%) | 4.324 | 2.276 | 4.172 | ≥ 1 |
-| static_phase_error (ps, worst of 6 samples) | 11.65 | 17.50 | 17.95 | ≤ 30 |
-| pfd_transfer_error (%, worst of 6 samples, project row) | 19.65 | 17.07 | 13.75 | ≤ 20 |
-| hold_droop (nA, worst of three lock points, project row) | 0.693 | 3.764 | 2.242 | -5..5 |
-| peaking (dB, model, the 3 MHz setting) | 1.138 | 0.998 | 1.421 | ≤ 1.5 |
-| bandwidth_low / bandwidth_high (MHz, model) | 2.24 / 4.05 | 2.17 / 3.72 | 2.07 / 4.33 | ≥ 2.0 / ≤ 4.5 |
-| relock (µs, model, fast relock, from the measured droop, wake phase ±300 ps) | 0.630 | 0.585 | 0.584 | ≤ 1 (stretch 0.5: unmet) |
-| cold_start (µs, RTL around the model, with the wake calibration) | 31.07 | 37.63 | 32.50 | ≤ 40 |
-| loop_lock, loop_offset (ps, settling run, fitted tail) | 1.82, 5.69 | 1.76, 15.32 | 2.46, -3.32 | ≤ 10, ±30 |
-| model_agreement (%, settling run) | 5.69 | 10.41 | 4.68 | ≤ 20 |
-| wake_phase (ps, project row, at the calibrated wake code) | 236.8 | 251.7 | 231.5 | ≤ 300 |
-| whole transistor loop at tt: wander, offset (ps), model (%), power (mW) | 8.24, 0.40, 11.28, 21.75 | | | ≤ 10, ±30, ≤ 20, ≤ 40 |
-| logic bench failures / cases; unknown outputs after reset | 0 / 36; 0 | | | 0 / ≥ 6; 0 |
-| jitter, 10 kHz-100 MHz (ps rms, an estimate) | 0.499 | | | ≤ 1.5 |
-| logic's flow: route violations; setup, hold slack (ns) | 0; 0.803, 0.045 | | | 0; ≥ 0, ≥ 0 |
-| logic's power from its own switching (mW): cold start, lock, standby | 4.98, 3.04, 0.86 | | | (no row) |
+| static_phase_error (ps, worst of 6 samples, the PFD fed as in the top) | 13.07 | 20.48 | 23.04 | ≤ 30 |
+| pfd_transfer_error (%, worst of 6 samples, project row) | 12.75 | 24.58 (unmet, pending) | 17.75 | ≤ 20 |
+| hold_droop (nA, worst of three lock points, project row) | 0.689 | 3.758 | 2.238 | -5..5 |
+| peaking (dB, model, the 3 MHz setting, gain in lock) | 0.777 | 1.139 | 1.078 | ≤ 1.5 |
+| bandwidth_low / bandwidth_high (MHz, model, fc on the gain in lock) | 2.51 / 4.27 | 2.44 / 4.11 | 2.02 / 4.40 | ≥ 2.0 / ≤ 4.5 |
+| relock (µs, model, fast relock, from the measured droop, wake phase ±300 ps) | 0.655 | 0.547 | 0.617 | ≤ 1 (stretch 0.5: unmet) |
+| cold_start (µs, RTL around the model, with the wake calibration) | 31.07 | 37.63 | 32.37 | ≤ 40 |
+| loop_lock, loop_offset (ps, settling run, fitted tail) | 0.55, 4.75 | 0.67, 11.30 | 0.47, 1.38 | ≤ 10, ±30 |
+| model_agreement (%, settling run) | 6.23 | 6.85 | 6.03 | ≤ 20 |
+| wake_phase (ps, project row, at the calibrated wake code) | 218.7 | 210.9 | 199.4 | ≤ 300 |
+| whole transistor loop at tt: wander, offset (ps), model (%), power (mW) | 9.59, -0.60, 13.30, 21.74 | | | ≤ 10, ±30, ≤ 20, ≤ 40 |
+| logic bench failures / cases; unknown outputs after reset | 0 / 39; 0 | | | 0 / ≥ 6; 0 |
+| jitter, 10 kHz-100 MHz (ps rms, an estimate) | 0.360 | | | ≤ 1.5 |
+| logic's flow: route violations; setup, hold slack (ns) | 0; 0.635, 0.035 | | | 0; ≥ 0, ≥ 0 |
 
-CI-33 took 25.2 minutes wall and 108.0 CPU-minutes, within both budgets (CI-28 to CI-31 took 149.6
-to 215.3 CPU-minutes on the same benches, with up to about 46 processes on 8 cores; CI now runs one
-signoff run a core and one ngspice a command bench: Radtank CI times, "Processes against cores").
-The loop bench alone is still over its 7 CPU-minutes a corner (7.47 / 8.54 / 9.04; pending list,
-bench-cpu). CI-35, on a clean clone of the tree as handed in (55504a4), gave SIGNOFF PASS on both
-with every figure as CI-33's, in 124.1 CPU-minutes and 28.9 minutes wall. The pump's sink mirrors a
-reference of 0.25 vdd over an rppd resistor, so that Icp·R follows neither the resistor's corner nor
-the bias, its code (8-11 units) is chosen per band for fc nearest 3 MHz, and at each restart and band
-correction the controller runs the pump and filter in a fast setting for FASTLEN clk (register 0x16)
-that ends inside a 4-clk hold of the pump. `make crossings` runs the model and hold benches at each
-corner at both temperature and both supply ends (outside CI; at ba87f8e relock 0.485-0.682 µs and
-cold start 31.05-39.92 µs at all twelve points, and as CI rows at each corner's other temperature end
-in CI-34, met, before they went out of CI for its CPU; bandwidth_low misses at ss, -40 °C, 1.729 MHz, and the
-hold at ff and tt, 125 °C: Radtank design notes, "The loop at 3 MHz, and the fast relock").
+CI-39 took 51.0 minutes wall and 225.9 CPU-minutes on 8 cores, over the 150 (pending list, bench-cpu:
+the loop bench 18.8-19.1 a corner, loop_full 32.6, pfdcp 24.5, the model bench 7.3-9.4). The loop's
+Icp is the PFD and pump's gain in lock (the fit's charge table with the PFD fed by refbuf and the
+divider's last stage, fb leaving the divider through its own buffer), the filter is scaled to it
+(R 7.33 kΩ, C1 77.7 pF, C2 2.92 pF) and each band's 3-bit pump code is chosen over fifteen fits;
+at each restart and band correction the controller runs the pump and filter in a fast setting for
+FASTLEN clk (register 0x16). `make crossings` runs the model and hold benches at each corner at both
+temperature and both supply ends (outside CI; at 0356f9f relock 0.505-0.963 µs and cold start
+31.05-39.92 µs at all twelve points; bandwidth_high misses at ss, -40 °C, 1.14 V, 4.543 MHz, and the
+hold at ff and tt, 125 °C: Radtank design notes, "The loop's gain in lock").
 
 ![Loop bandwidth per band](doc/bandwidth.png)
 ![Tuning curves at tt](doc/tuning_tt.png)

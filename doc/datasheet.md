@@ -8,183 +8,15 @@ Radtank is a 7.8 GHz integer-N transmit clock for a 15.6 Gb/s half-rate serializ
 - The controller runs through the kit's stock OpenROAD flow, its clock gated where nothing counts;
   its power at tt is 4.98 mW in a cold start, 3.04 mW locked and 0.86 mW in standby (section 7, CI-33).
 - The random jitter is an estimate from the oscillator's impulse sensitivity function and .noise.
-- In CI-38 (commit fe0f570) the drawn core's configuration gives SIGNOFF PASS; radtank's rows are met at
-  every corner (section 5) but the project's row pfd_transfer_error at ss (pending list) and the loop
-  bench's settling rows, which the commit after it reruns (section 5). bandwidth_low and bandwidth_high
-  hold the loop at its specified 3 MHz on the PFD and pump's gain in lock (fc, the open loop's unity-gain
-  frequency, 2.02-4.40 MHz over every band, the window and the three corners). The stretch row
-  relock_fast (0.5 µs) is unmet (0.55-0.65 µs; it gates nothing), and the project's own open items stand
-  in the pending list.
-- Both configurations gave SIGNOFF PASS with --release on commit af5e1b7, before the release was
-  built (section 10).
-- The project's own open items are in section 12.
-
-The block datasheets of the oscillator and of the injection-locked divider give each block's own
-figures.
-
-## 1. Design
-
-The loop is type II, third order, at fc 2.0-4.5 MHz in every band (the specification's 3 MHz): a
-tri-state PFD (two resettable flip-flops, a reset delay longer than the pump's turn-on), a
-replica-biased charge pump whose sink mirrors a reference of 0.18·vdd + 0.24·Vgs (Vgs a
-diode-connected NMOS's) over an rppd resistor (so that Icp·R follows neither the res corner nor the
-bias, and leans against Kvco's fall at the slow, cold end) with a 3-bit code per band of
-8.25 + 0.625·k units (k = 0..7; 410-624 µA DC at tt at vdd/2; the PFD and pump's gain in lock, the net
-charge a settled cycle leaves per picosecond of offset near lock, is 1.3-1.5 times the DC current, and
-every loop figure takes that gain: Radtank design notes, "The loop's gain in lock"), a passive filter
-(R 7.33 kΩ rppd, C1 77.7 pF, C2 2.92 pF MIM: zero at 0.28 MHz, pole at 7.7 MHz), a fast relock setting (the pump +12 units and the filter's R to 2/3, about 1.5 times
-the bandwidth at the same damping, for FASTLEN clk at each restart and band correction), an LC oscillator on a 1 nH coil with
-three groups of MOS varactors at staggered gate bias and a 5-bit binary MIM bank (32 bands, code up
-lowers the frequency), and a divider chain of N = 32: an injection-locked ÷2 on its own 4.5 nH
-centre-tapped coil with a 4-bit trim, two CML ÷2, a CML-to-CMOS converter and two TSPC ÷2, fb leaving
-through a copy of the reference's receiver so that the PFD's two inputs have the same driver. The
-reference's ÷2 clocks the controller, and fb/2 its 12-bit counter. The divider's release (wrel)
-samples div_rstb on a ref edge, opens the PFD after that edge and retimes the release on the ILFD
-output; the chain's clear state takes its latency off the first cycle, so the first fb edge answers
-the next ref edge. Window comparators (vwin) on
-vctrl at 0.35 V and vdd - 0.35 V tell the controller a railed loop.
-
-The controller (rtl/, SystemVerilog) starts the blocks in order, finds the band by an
-error-directed count search, checks each count at the band's seed trim and its two neighbours,
-calibrates the divider's trim to the centre of the run of codes that count right (with a branch of
-its own when the seed is wrong), closes the loop, watches lock and loss of lock, and holds the band,
-trim and filter voltage through standby. Its seed tables (trim and pump code per band), bank step
-and wake wait reset to values generated from the fitted parameters of the three corners.
-
-## 2. Ports
-
-The IP's ports are those of the Radtank architecture; the analog top `radtank` (spice/radtank.spice)
-and the controller `radtank_ctrl` (rtl/radtank_ctrl.sv) meet on the control lines.
-
-| port | dir | meaning |
-|---|---|---|
-| ref | in | reference, 237.5-246.875 MHz, square, from a 50 Ω source with 50 ps edges |
-| rst_n | in | active-low asynchronous reset, synchronised on release |
-| stby | in | 1: standby (hold band, trim and vctrl); 0: wake |
-| reg_we, reg_addr[4:0], reg_wdata[7:0] | in | register write port, synchronous to clk |
-| outp, outn | out | 7.60-7.90 GHz differential CML into the serializer's 60 fF a side |
-| clk | out | ref/2, the controller's clock, also given to the register host |
-| locked | out | lock flag |
-| reg_rdata[7:0] | out | register read data, one clk after the address |
-
-Between the two halves: band[4:0], trim[3:0], icp[2:0], fast, cp_en, pre, pfd_rstb, bias_en, vco_en,
-div_en, div_rstb, wk[3:0] and wpol from the controller; fb2, vlo, vhi and wlate to it. fast is the
-fast relock setting of the pump (cp) and the filter (lpf, whose ports are now vctrl fast vdd vss). wk is the
-wake code (each step moves the release's first fb edge half an ILFD period later; 8 the middle),
-wpol swaps the ILFD's polarity into the release and the chain for the calibration's second trial
-(0 in operation), and wlate is the trial sampler's answer (1: the first fb edge after a release
-came after the ref edge it answers).
-
-## 3. Registers
-The controller's registers (rtl/rt_regs.sv), written and read synchronously to `clk` (= ref/2, which
-the IP also gives the register host): a write is `reg_we` = 1 with `reg_addr[4:0]` and
-`reg_wdata[7:0]` at a rising edge of `clk`; `reg_rdata[7:0]` is registered, valid one cycle after
-the address. Addresses not listed read 0 and ignore writes. Reset values of the seed tables, the
-bank step and the wake wait come from the generated rtl/seed_table.svh (scripts/seeds.py, from the
-fitted parameters of tt, ss and ff).
-
-Writes to WIN0, WIN1, WIN2, WINL, WINC, STEP, the seed tables, SHIFT and WKCODE take effect at the
-start of the next search, so a write during a search or calibration never changes the one running.
-WAKE is read when a wake or a cold start begins. Every writable register reads back what was
-written (Radtank design review, T4): the working seed shift, which the wrong-seed branch also sets,
-reads in SHIFTW, and the wake code in use in WKCAL.
-
-| addr | name | access | bits | reset | meaning |
-|---|---|---|---|---|---|
-| 0x00 | CTRL | RW | 0: RESTART, 1: LOL_CLR, 2: WKOFF | 0 | RESTART = 1: a new cold search (outside standby); LOL_CLR = 1: clears STATUS.lol; both act at the write. WKOFF = 1: no wake calibration, WKCODE's code at every release, from the next search. Reads back bits 2:0 as last written. |
-| 0x01 | STATUS | R | 0: locked, 1: lol, 2: cal_fail, 3: div_fail, 7:4: state | 0 | lol: lock was lost since the last clear (sticky). cal_fail: calibration found no run (set until the next search). div_fail: three windows in a row without a count (fewer than W/2 edges of fb2). state: see below. |
-| 0x02 | BAND | R | 4:0 | 16 | band code driven to the oscillator (code up lowers frequency) |
-| 0x03 | TRIM | R | 3:0 | 0 | ILFD trim code driven |
-| 0x04 | PUMP | R | 2:0 | table | pump code of the current band (icp2, icp1, icp0) |
-| 0x05 | WIN0 | RW | 3:0 | 6 | log2 of the first search window (64 cycles of clk); held to 4..11 |
-| 0x06 | WIN1 | RW | 3:0 | 7 | log2 of the second search window (128) |
-| 0x07 | WIN2 | RW | 3:0 | 9 | log2 of the final search window (512) |
-| 0x08 | WINL | RW | 3:0 | 6 | log2 of the lock window (64) |
-| 0x09 | WINC | RW | 7:0 | 80 | calibration window W_c, cycles of clk (at least 16) |
-| 0x0A | STEP | RW | 7:0 | table | bank step, relative frequency step between adjacent bands, in units of 2^-15 (at least 1) |
-| 0x0B | WAKE | RW | 7:0 | table | wake wait, cycles of clk from vco_en to the divider release (R1: from the oscillator and ILFD start-up at ss) |
-| 0x0C | SIDX | RW | 4:0 | 0 | band index of the seed table entry that STRIM and SPUMP reach |
-| 0x0D | STRIM | RW | 3:0 | table | trim seed of band SIDX |
-| 0x0E | SPUMP | RW | 2:0 | table | pump code of band SIDX |
-| 0x0F | SHIFT | RW | 4:0 | 0 | the host's seed shift, two's complement (-16..15), taken at the next search; reads back what was written |
-| 0x10 | CNTL | R | 7:0 | 0 | last window's count, bits 7:0 |
-| 0x11 | CNTH | R | 7: valid, 3:0 | 0 | last window's count, bits 11:8; valid = 0 when the window was no count |
-| 0x12 | WKCODE | RW | 3:0 | 8 | wake code the calibration starts from, and the code kept when it fails or with WKOFF; taken at the next search |
-| 0x13 | WKCAL | R | 3:0: code, 6: wk_ok, 7: wk_fail | 8 | wake code of every release, kept through standby; wk_ok: the calibration found its code; wk_fail: it ran off the code range or out of steps, and WKCODE's code is kept |
-| 0x14 | STAT2 | R | 0: cmp_fail, 1: bchk, 2: wk_fail, 3: wlate | 0 | cmp_fail: vlo and vhi high together for 8 clk (a failed window comparator; the controller stops in state 11); bchk: the last wake began with a band check (vctrl at a rail); wlate: the synchronised sampler input, live |
-| 0x15 | SHIFTW | R | 4:0 | 0 | working seed shift, added to every trim seed (held to 0..15); set from SHIFT at a search and by the wrong-seed branch to the found centre minus the band's seed |
-| 0x16 | FAST | RW | 7:0 | 100 | FASTLEN: clk cycles of the fast relock setting from the pump's enable at each restart of the closed loop and each band correction; 0 turns the mode off. Acts at the next restart or band correction; reads back what was written |
-
-STATUS.state: 0 reset, 1 bias start, 2 start-up wait with pre = 1, 3 band search, 4 calibration
-without an accepted count (the wrong-seed branch), 5 calibration, 6 divider reset before the
-release, 7 lock acquisition, 8 locked, 9 standby, 10 wake wait, 11 failed (cal_fail, div_fail or
-cmp_fail; left by RESTART, standby or reset), 12 band check at a railed wake, 13 wake calibration.
-
-## 4. Operating modes
-
-- **Cold start** (reset or RESTART): bias_en, then vco_en and div_en with div_rstb high so that fb2
-  counts; pre = 1 holds vctrl at vdd/2 while the search (windows 64, 128 and 512 clk) and the
-  calibration (W_c = 80) count; then div_rstb low, pre = 0, pfd_rstb and cp_en, the divider release,
-  and lock after four good 64-clk windows with vctrl inside the window. A calibration that finds no
-  run raises cal_fail; three windows with fewer than W/2 fb2 edges raise div_fail; neither locks.
-  After the first good lock window the wake calibration runs (unless CTRL.WKOFF): with cp_en = 0
-  (vctrl held, so the oscillator stays at 32·fref), two trial releases a code, wpol 0 then 1, each
-  read from wlate; both late steps the code down, both early up, one of each ends it (WKCAL);
-  leaving 0..15 or 16 steps raises wk_fail and keeps WKCODE's code. Then the release at the chosen
-  code, cp_en, and the lock windows again. The calibration's circuits are in the analog top: the
-  wake code in the chain (the first CML divider's quadrature selector and every stage's clear
-  state, steps of half an ILFD period), wpol mirrored behind the ILFD's clock inputs in the release
-  and the first divider, and the trial sampler (an arbiter on the PFD's up and dn and a flip-flop
-  clocked by dn). The loop bench applies the calibration's rule to its transistor trials at each
-  corner and measures the wake phase at the code chosen (section 5, wake_phase).
-- **Standby and wake**: cp_en and pfd_rstb fall first (vctrl held), then the bias, the oscillator and
-  the divider stop. With the bias off the pump is in its standby state: vbp clamped to vdd (the
-  source off), its dummy node (and through it sp and sn) tied to 3/4 vdd by a divider on only in
-  standby, and Cc holding vbp's operating value for the wake (Radtank design review, T1); the
-  droop of vctrl is the hold bench's (section 5, hold_droop). A wake with vlo or vhi set (vctrl
-  drooped to a rail) begins with a band check: pre, one lock window on the held band, and a full
-  search only if it counts wrong (state 12, STAT2.bchk; T6). Standby after a lock is a hold: the wake waits the WAKE count of clk,
-  releases the divider and closes the loop without a search. At the release, wrel samples div_rstb
-  on the next ref edge and the first fb edge answers the ref edge after that. Its error against
-  that edge is the wake phase: wake_err_lo_ps to wake_err_hi_ps in section 5. The model's relock is
-  swept over it at each corner. Standby before any lock wakes as a cold
-  start.
-- **Loss of lock**: vctrl railed for 2 µs, or a lock window off by two counts or more: lol is set,
-  the band steps one toward the rail keeping its trim, and a full search follows if that fails.
-  Each rail's timer counts up on a clk cycle at the rail and down on a cycle off it, so a loop that
-  slips cycles against a rail (vctrl pulled off it for a few clk at each slip) still reaches its
-  2 µs and loses lock (Radtank design review, T2).
-- **Fast relock**: at each restart of the closed loop (the release after a cold start's calibration,
-  a wake, a wake's band check) and each band correction, the controller drives fast high: the pump
-  adds a 12-unit sink segment (its replica loop matches the source) and the filter switches RF = 2R
-  across R, so the loop runs at about 1.5 times its bandwidth with the same damping (fc 3.45-6.76 MHz
-  at tt, CI-38). At a restart fast rises before the pump's enable, in the release's hold of the chain or the
-  wake wait's last 4 clk, so the pump's source has followed the sink's step before any charge reaches
-  vctrl. FASTLEN clk (register FAST, reset 100, 0.81-0.84 µs) after the pump's enable it falls, inside
-  a hold of the pump of 4 clk (cp_en low, the PFD running), and the 3 MHz setting takes over; the
-  bandwidth and peaking rows are judged in the 3 MHz setting, the fast setting's figures are printed
-  (section 5). FASTLEN = 0 turns the mode off.
-- **Comparator failure**: vlo and vhi high together for 8 clk (after the bias wait, and after a
-  wake's wait) set STAT2.cmp_fail and stop in state 11, never an endless search (T3).
-
-## 5. Figures
-
-The rows of the table below are from CI-33: `.ci/run` on a clean clone of commit 95c986d with an
-empty HOME and CI=true, nothing else running (108.0 CPU-minutes, 25.2 minutes wall). It ran `signoff
-run signoff/ilfd_core.toml` and `signoff run signoff/radtank.toml`, whole, side by side, with the
-drawn divider core's extraction and the other cells' schematics with estimated wire loads. The
-verdicts:
-- signoff/ilfd_core.toml: SIGNOFF PASS.
-- signoff/radtank.toml: SIGNOFF PASS: all 34 spec items passed (the stretch row relock_fast unmet,
-  which gates nothing; pending list), and the three faults were caught.
-
-CI-35 (a clean clone of 55504a4, the tree as handed in: 124.1 CPU-minutes, 28.9 minutes wall) gave
-SIGNOFF PASS on both with every figure of CI-33's table. Every figure of CI-33's table equals CI-31's (commit e990820 of an earlier try of the same work, whose
-tree is that of e5f0236) but hold_droop, which the hold deck's node shunt (1e12 Ω, Radtank design
-notes, "Standby hold") moved by 0.004 to 0.014 nA. CI-30 (c90e6b0, before the pump's standby tie of
-nref) differs from CI-31 only in hold_droop at ss (3.769 there) and relock at ss (0.577 µs). Rows that
-this table gives from earlier runs say so; the detail table after it is CI-20's, before the loop at 3
-MHz.
+- In CI-39 (a clean clone of commit 1a030fc) the drawn core's configuration gives SIGNOFF PASS and
+  radtank SIGNOFF OPEN: every row of the specification is met at every corner (section 5), and the
+  project's row pfd_transfer_error misses at ss (24.58 %, one mismatch sample; pending list).
+  bandwidth_low and bandwidth_high hold the loop at its specified 3 MHz on the PFD and pump's gain in
+  lock (fc, the open loop's unity-gain frequency, 2.02-4.40 MHz over every band, the window and the
+  three corners). The stretch row relock_fast (0.5 µs) is unmet (0.55-0.65 µs; it gates nothing), and
+  the project's own open items stand in the pending list. The figures below are CI-39's (the same as
+  CI-38's, commit fe0f570, for every bench but the loop benches, whose settling runs now start where the
+  model leaves the slow pole's mode out).
 
 The figures are read from the run folder's table (build/signoff/radtank/spec/values.csv). The
 corners are the specification's: tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, res and cap wcs), ff
@@ -210,25 +42,25 @@ corners are the specification's: tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, res an
 | cold_start (µs) | ≤ 40 | 31.07 | 37.63 | 32.37 | model (RTL in cocotb around the model) | met |
 | ref_spur (dBc, stretch) | ≤ -42 | -87.95 | -82.89 | -85.32 | model | met |
 | jitter (ps rms, 10 kHz-100 MHz, estimate) | ≤ 1.5 | 0.360 | | | model | met (an estimate; section 6 gives CI-20's breakdown, before the loop at 3 MHz) |
-| loop_lock (ps, run 1) | ≤ 10 | 1.819 | 1.758 | 2.465 | loop | met |
-| loop_offset (ps, run 1, the fitted tail's final value) | -30..30 | 5.69 | 15.32 | -3.32 | loop | met |
+| loop_lock (ps, run 1) | ≤ 10 | 0.550 | 0.675 | 0.472 | loop | met |
+| loop_offset (ps, run 1, the fitted tail's final value) | -30..30 | 4.75 | 11.30 | 1.38 | loop | met (run 1 from the model's settle preset: Radtank design notes, "The loop's gain in lock") |
 | loop_count (run 2) | 0 | 0 | 0 | 0 | loop | met |
 | loop_correction (run 2) | 1 | 1 | 1 | 1 | loop | met |
-| model_agreement (%, run 1) | ≤ 20 | 5.69 | 10.41 | 4.68 | loop | met |
-| wake_phase (ps, project row: first fb edge against the ref edge it answers, bound, at the calibrated code) | ≤ 300 | 236.8 | 251.7 | 231.5 | loop | met |
+| model_agreement (%, run 1) | ≤ 20 | 6.23 | 6.85 | 6.03 | loop | met |
+| wake_phase (ps, project row: first fb edge against the ref edge it answers, bound, at the calibrated code) | ≤ 300 | 218.7 | 210.9 | 199.4 | loop | met |
 | wake_in_sweep (ps, project row: the bound outside the model's relock sweep) | 0 | 0 | 0 | 0 | loop | met |
 | loop_settled (project row: run 1's fitted tail converged within 10 ps) | 1 | 1 | 1 | 1 | loop | met |
 | loop_full_settled (project row) | 1 | 1 | | | loop_full | met |
-| loop_lock_typical (ps) | ≤ 10 | 8.242 | | | loop_full | met |
-| loop_offset_typical (ps, the fitted tail's final value) | -30..30 | 0.40 | | | loop_full | met |
-| model_agreement_typical (%) | ≤ 20 | 11.28 | | | loop_full | met |
-| power (mW, whole transistor loop, in the fast setting) | ≤ 40 | 21.75 | | | loop_full | met |
+| loop_lock_typical (ps) | ≤ 10 | 9.591 | | | loop_full | met |
+| loop_offset_typical (ps, the fitted tail's final value) | -30..30 | -0.60 | | | loop_full | met |
+| model_agreement_typical (%) | ≤ 20 | 13.30 | | | loop_full | met |
+| power (mW, whole transistor loop, in the fast setting) | ≤ 40 | 21.74 | | | loop_full | met |
 | logic_bench (failures) | 0 | 0 | | | logic | met |
-| logic_cases | ≥ 6 | 36 | | | logic | met |
+| logic_cases | ≥ 6 | 39 | | | logic | met |
 | reset_known (unknown outputs) | 0 | 0 | | | reset | met |
 | flow_route (violations) | 0 | 0 | | | flow | met |
-| flow_setup (ns, worst of slow and fast) | ≥ 0 | 0.8028 | | | flow | met |
-| flow_hold (ns, worst of slow and fast) | ≥ 0 | 0.0446 | | | flow | met |
+| flow_setup (ns, worst of slow and fast) | ≥ 0 | 0.6346 | | | flow | met |
+| flow_hold (ns, worst of slow and fast) | ≥ 0 | 0.0346 | | | flow | met |
 
 The hold bench's droop_na in the table is the figure the run's table holds for each corner; the
 bench prints it at three lock points, and the row judges every one of them (the worst at each corner
