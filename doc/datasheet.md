@@ -346,7 +346,7 @@ gives its best figure, its run and its attempts. All are the project's own but o
 | relock-fast-stretch | stretch row unmet at every corner | 0.655 / 0.547 / 0.617 µs with the fast relock (CI-38) |
 | loop-gain-range | the architecture's loop-gain budget not held (the bandwidth it was for is met) | Icp·Kvco 0.98-2.34 × nominal on the gain in lock (CI-38) |
 | crossing-res-cap-range | tool: a row's `at` can't set the res and cap corners | range_low 7.535 GHz at ss with res and cap bcs |
-| bench-cpu | the loop bench over its 7 CPU-minutes a corner, pfdcp and the model bench over theirs, the whole CI over its 150 | CI-38: 216.7 CPU-minutes, 50.2 minutes wall on 8 cores; loop 16.80-17.03 a corner |
+| bench-cpu | the loop bench over its 7 CPU-minutes a corner, pfdcp and the model bench over theirs, the whole CI over its 150 | CI-39: 225.9 CPU-minutes, 51.0 minutes wall on 8 cores; loop 18.8-19.1 a corner (CI-38: 216.7) |
 | hold-ff-hot, vwin-standby-drift | the hold at ff, 125 °C and tt, 125 °C, 1.26 V; vwin's floating tails in standby | 12.21 nA at ff, 125 °C, 1.26 V, 0.30 V (make crossings at 0356f9f; 8.34 at ff, 125 °C, 1.14 V; 6.28 at tt, 125 °C, 1.26 V) |
 | bandwidth-crossing | bandwidth_high at one crossing outside CI | 4.543 MHz at ss, -40 °C, 1.14 V (make crossings at 0356f9f) |
 | temp-end-rows | relock and cold start at both temperature ends as CI rows: built, met in CI-34, out of CI for its CPU; run outside CI | make crossings at 0356f9f: relock ≤ 0.963 µs, cold start ≤ 39.92 µs at all twelve crossings |
