@@ -47,7 +47,7 @@ Whole runs:
 | CI-34 (a fresh clone of main at 466d144 with a temporary HOME: CI-33's code with four more model runs, the rows relock and cold start at both temperature ends of each process corner; nothing else running) | 157.9 CPU-minutes (9374.7 s user + 101.0 s system): over the 150 | 33.9 min (ilfd_core 239 s beside radtank's 2027 s): over the 30-minute aim | both SIGNOFF PASS, rc 0: 38 of 38 spec items, 3 of 3 faults; every figure as CI-33's; the four rows taken out again after it (pending list, temp-end-rows) |
 | CI-35 (a fresh clone of main at 55504a4 with a temporary HOME: CI-33's configuration and benches, the switch run's shared edge index and documents; nothing else running) | 124.1 CPU-minutes (7363.0 s user + 81.2 s system), within the 150 | 28.9 min (ilfd_core 210 s beside radtank's 1726 s), within the 30-minute aim | both SIGNOFF PASS, rc 0: 34 of 34 spec items, 3 of 3 faults; every figure of values.csv as CI-33's |
 | CI-36 (a fresh clone of main at 70815a5 with a temporary HOME: CI-35's circuits, benches and configuration; the bandwidth study's script (scripts/bw_whatif.py, which CI does not run) and documents; nothing else running) | 122.3 CPU-minutes (7256.1 s user + 79.4 s system), within the 150 | 29.3 min (ilfd_core 200 s beside radtank's 1748 s), within the 30-minute aim | both SIGNOFF PASS, rc 0: 34 of 34 spec items, 3 of 3 faults; values.csv not compared figure by figure with CI-35's |
-| CI-37 (a fresh clone of main at 4ce641f with a temporary HOME: the loop at 3 MHz's crossings, documents; by-hand fits and pfdcp runs of the next issue ran beside it for most of its length, up to 12 more ngspice at once on the 8 cores, so its times measure the load, not the run: the model bench's own record 7.88 / 5.92 / 5.93 CPU-minutes at tt / ss / ff against CI-36's 4.72 / 3.50 / 3.46) | 182.9 CPU-minutes (10882.6 s user + 89.2 s system): over the 150, loaded | 49.0 min (ilfd_core 347 s, radtank 2929 s), loaded | both SIGNOFF PASS, rc 0: 34 of 34 spec items, 3 of 3 faults; fc 2.45-4.13 / 2.37-3.80 / 2.15-4.46 MHz, peaking 1.06 / 0.94 / 1.38 dB, relock 0.622 / 0.572 / 0.584 us, cold start 31.07 / 37.63 / 32.68 us at tt / ss / ff (the model bench's printed figures) |
+| CI-37 (a fresh clone of main at 4ce641f with a temporary HOME: the loop at 3 MHz's crossings, documents; by-hand fits and pfdcp runs of the next issue ran beside it for most of its length, up to 12 more ngspice at once on the 8 cores: the model bench's own record 7.88 / 5.92 / 5.93 CPU-minutes at tt / ss / ff against CI-36's 4.72 / 3.50 / 3.46, the loop bench 16.46 / 15.70 / 13.37 and loop_full 28.00; CI-38 and CI-39, run without that load, read within about 15 % of these on the same benches, so the load is not the main part of its excess over the 150) | 182.9 CPU-minutes (10882.6 s user + 89.2 s system): over the 150 | 49.0 min (ilfd_core 347 s, radtank 2929 s) | both SIGNOFF PASS, rc 0: 34 of 34 spec items, 3 of 3 faults; fc 2.45-4.13 / 2.37-3.80 / 2.15-4.46 MHz, peaking 1.06 / 0.94 / 1.38 dB, relock 0.622 / 0.572 / 0.584 us, cold start 31.07 / 37.63 / 32.68 us at tt / ss / ff (the model bench's printed figures) |
 | CI-38 (a fresh clone of main at fe0f570 with a temporary HOME: the loop's gain in lock, the fb buffer, the filter scaled, the top-fed PFD decks, the fits' charge runs; one 1-core logic simulation by hand beside it) | 216.7 CPU-minutes (12895.1 s user + 105.1 s system): over the 150 | 50.2 min (ilfd_core 340 s, radtank 3001 s) | ilfd_core PASS; radtank FAIL, rc 2: loop_settled 0 at every corner, loop_offset -298.9 ps at ff and loop_lock_typical 10.51 ps (the slow pole outlasts the settling runs: Radtank design notes, "The loop's gain in lock"), and pfd_transfer_error 24.58 % at ss (pending list); by bench: loop 17.03 / 17.01 / 16.80, loop_full 30.16, pfdcp 27.4 (18 samples), model 9.35 / 7.64 / 7.56, logic 3.06 CPU-minutes |
 | CI-39 (a fresh clone of main at 1a030fc with a temporary HOME: CI-38's code with the settling runs started where the model leaves the slow pole's mode out, the controller's stall fixes and three logic cases; nothing else running) | 225.9 CPU-minutes (13383.4 s user + 112.6 s system): over the 150 | 51.0 min (ilfd_core 304 s, radtank 3050 s) | ilfd_core PASS; radtank OPEN, rc 0: every row met but pfd_transfer_error at ss (24.58 %, pending list); by bench: loop 18.78 / 19.09 / 18.94, loop_full 32.59, pfdcp 24.53 (18 samples), model 9.36 / 7.75 / 7.34, logic 3.79 CPU-minutes |
 
