@@ -58,15 +58,19 @@ set XL [expr {-0.5 - $W16}]
 set XR 0.5
 set YB 0.0
 set YT 3.6
+# M2 bars over each half, 0.72 wide: source y+0.45..1.17, drain y+1.43..2.15. Bars wider than 0.39 um
+# side by side over more than 1 um need 0.24 um (rule M2.e): 0.26 apart; each Via1 row keeps 0.03 um
+# of M2 on the facing side and 0.07 on the outer (M2.c 0.005; the endcap is along the bar)
+set SB0 0.45 ; set SB1 1.17 ; set DB0 1.43 ; set DB1 2.15
 proc half {name x y side} {
-    global fet W16
+    global fet W16 DB0 DB1
     place $name sg13_lv_nmos $x $y w 2.0 nf 16 {*}$fet
     for {set k 0} {$k <= 16} {incr k} {
         set c [sx $x $k]
         if {$k % 2 == 0} { vs $c [expr {$y+0.62}] [expr {$y+1.04}] } \
         else            { vs $c [expr {$y+1.56}] [expr {$y+1.98}] }
     }
-    r metal2 $x [expr {$y+1.41}] [expr {$x+$W16}] [expr {$y+2.13}] ;# drain bar
+    r metal2 $x [expr {$y+$DB0}] [expr {$x+$W16}] [expr {$y+$DB1}] ;# drain bar
     # gate fed at the outer end
     if {$side < 0} {
         r metal1 [expr {$x-1.05}] [expr {$y+0.07}] [expr {$x+0.3}] [expr {$y+0.23}]
@@ -82,7 +86,7 @@ half xb2 $XL $YB -1
 half xa2 $XR $YB  1
 # source bars, joined across the axis
 foreach y [list $YB $YT] {
-    r metal2 $XL [expr {$y+0.47}] [expr {$XR+$W16}] [expr {$y+1.19}]
+    r metal2 $XL [expr {$y+$SB0}] [expr {$XR+$W16}] [expr {$y+$SB1}]
     v 2 0 [expr {$y+0.83}]
 }
 # M3 tracks beside the quad: op at -10 and +11.2, on at -11.2 and +10
@@ -91,15 +95,15 @@ r metal3 -11.5 -1.0 -10.9 8.8
 r metal3  9.7 -1.0 10.3 8.8
 r metal3 10.9 -2.2 11.5 7.6
 # A1: drain op (-10), gate on (-11.2); B2: drain on (-11.2), gate op (-10)
-r metal2 -10.3 [expr {$YT+1.41}] [expr {$XL+0.1}] [expr {$YT+2.13}] ; v 2 -10.0 [expr {$YT+1.77}]
+r metal2 -10.3 [expr {$YT+$DB0}] [expr {$XL+0.1}] [expr {$YT+$DB1}] ; v 2 -10.0 [expr {$YT+1.77}]
 r metal2 -11.5 $YT [expr {$XL-0.6}] [expr {$YT+0.3}]                ; v 2 -11.2 [expr {$YT+0.15}]
-r metal2 -11.5 [expr {$YB+1.41}] [expr {$XL+0.1}] [expr {$YB+2.13}] ; v 2 -11.2 [expr {$YB+1.77}]
+r metal2 -11.5 [expr {$YB+$DB0}] [expr {$XL+0.1}] [expr {$YB+$DB1}] ; v 2 -11.2 [expr {$YB+1.77}]
 r metal2 -10.3 $YB [expr {$XL-0.6}] [expr {$YB+0.3}]                ; v 2 -10.0 [expr {$YB+0.15}]
 # B1: drain on (+10), gate op (+11.2); A2: drain op (+11.2), gate on (+10)
 set xre [expr {$XR+$W16}]
-r metal2 [expr {$xre-0.1}] [expr {$YT+1.41}] 10.3 [expr {$YT+2.13}] ; v 2 10.0 [expr {$YT+1.77}]
+r metal2 [expr {$xre-0.1}] [expr {$YT+$DB0}] 10.3 [expr {$YT+$DB1}] ; v 2 10.0 [expr {$YT+1.77}]
 r metal2 [expr {$xre+0.6}] $YT 11.5 [expr {$YT+0.3}]                ; v 2 11.2 [expr {$YT+0.15}]
-r metal2 [expr {$xre-0.1}] [expr {$YB+1.41}] 11.5 [expr {$YB+2.13}] ; v 2 11.2 [expr {$YB+1.77}]
+r metal2 [expr {$xre-0.1}] [expr {$YB+$DB0}] 11.5 [expr {$YB+$DB1}] ; v 2 11.2 [expr {$YB+1.77}]
 r metal2 [expr {$xre+0.6}] $YB 10.3 [expr {$YB+0.3}]                ; v 2 10.0 [expr {$YB+0.15}]
 # crossings: above, op on M4 and on on M5; below, on on M4 and op on M5 (equal op and on routes)
 r metal4 -13.9 7.0 11.5 7.6

@@ -1023,8 +1023,15 @@ try. In order:
   0.51 um wide, not the 0.26 um of the 0.3 um devices, and the narrower extension left notches.
   Fix: gate extensions as wide as the widest pad.
 - **Via spacing.** V1.b (0.22 um): the two cuts of a strip sat 0.36 um apart (0.17 um between
-  cuts). Fix: cuts 0.42 um apart, with the source and drain bars moved to keep 0.22 um between
-  them.
+  cuts). Fix: cuts 0.42 um apart, with the source and drain bars moved apart.
+- **Wide Metal2 bars side by side.** M2.e (0.24 um between Metal2 lines where one is wider than
+  0.39 um and they run side by side over more than 1 um): each half's source and drain bars, both
+  0.72 um wide, ran 0.22 um apart over 8.46 um, four runs at x = -4.73 and +4.73 um, y = 1.3 and
+  4.9 um. The kit's deck as `signoff run --only drc` runs it executes M2.e and marks nothing here,
+  and so does the kit's run_drc.py run by hand (deep and flat); a KLayout space check of the merged
+  Metal2 (0.24 um, projection over 1 um, one side wider than 0.39 um) shows the four runs. Fix: the
+  bars 0.26 um apart (source y+0.45..1.17, drain y+1.43..2.15 um of each half), each Via1 row with
+  0.03 um of Metal2 on the side facing the other bar and 0.07 um on the outer side.
 - **Metal2 spacing.** M2.b: MD's g route ran 0.05 um from MP's vbs pad. Fix: the g route moved.
   vbs and the vss link to the ring go on Metal3 where they cross Metal2 routes.
 
