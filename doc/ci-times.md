@@ -50,6 +50,7 @@ Whole runs:
 | CI-37 (a fresh clone of main at 4ce641f with a temporary HOME: the loop at 3 MHz's crossings, documents; by-hand fits and pfdcp runs of the next issue ran beside it for most of its length, up to 12 more ngspice at once on the 8 cores: the model bench's own record 7.88 / 5.92 / 5.93 CPU-minutes at tt / ss / ff against CI-36's 4.72 / 3.50 / 3.46, the loop bench 16.46 / 15.70 / 13.37 and loop_full 28.00; CI-38 and CI-39, run without that load, read within about 15 % of these on the same benches, so the load is not the main part of its excess over the 150) | 182.9 CPU-minutes (10882.6 s user + 89.2 s system): over the 150 | 49.0 min (ilfd_core 347 s, radtank 2929 s) | both SIGNOFF PASS, rc 0: 34 of 34 spec items, 3 of 3 faults; fc 2.45-4.13 / 2.37-3.80 / 2.15-4.46 MHz, peaking 1.06 / 0.94 / 1.38 dB, relock 0.622 / 0.572 / 0.584 us, cold start 31.07 / 37.63 / 32.68 us at tt / ss / ff (the model bench's printed figures) |
 | CI-38 (a fresh clone of main at fe0f570 with a temporary HOME: the loop's gain in lock, the fb buffer, the filter scaled, the top-fed PFD decks, the fits' charge runs; one 1-core logic simulation by hand beside it) | 216.7 CPU-minutes (12895.1 s user + 105.1 s system): over the 150 | 50.2 min (ilfd_core 340 s, radtank 3001 s) | ilfd_core PASS; radtank FAIL, rc 2: loop_settled 0 at every corner, loop_offset -298.9 ps at ff and loop_lock_typical 10.51 ps (the slow pole outlasts the settling runs: Radtank design notes, "The loop's gain in lock"), and pfd_transfer_error 24.58 % at ss (pending list); by bench: loop 17.03 / 17.01 / 16.80, loop_full 30.16, pfdcp 27.4 (18 samples), model 9.35 / 7.64 / 7.56, logic 3.06 CPU-minutes |
 | CI-39 (a fresh clone of main at 1a030fc with a temporary HOME: CI-38's code with the settling runs started where the model leaves the slow pole's mode out, the controller's stall fixes and three logic cases; nothing else running) | 225.9 CPU-minutes (13383.4 s user + 112.6 s system): over the 150 | 51.0 min (ilfd_core 304 s, radtank 3050 s) | ilfd_core PASS; radtank OPEN, rc 0: every row met but pfd_transfer_error at ss (24.58 %, pending list); by bench: loop 18.78 / 19.09 / 18.94, loop_full 32.59, pfdcp 24.53 (18 samples), model 9.36 / 7.75 / 7.34, logic 3.79 CPU-minutes |
+| CI-40 (a fresh clone of main at 47aaaab with a temporary HOME and no copy of shared/ beside it, so signoff's lock check read N/A (`signoff lock` in the work tree: LOCK PASS): CI-39's code with the divider core's Metal2 source and drain bars 0.26 um apart; nothing else running) | 270.9 CPU-minutes (16120.5 s user + 130.9 s system): over the 150 | 62.1 min (ilfd_core 372 s, radtank 3698 s) | ilfd_core PASS; radtank OPEN, rc 0: every row met but pfd_transfer_error at ss (24.58 %, pending list); by bench: loop 22.32 / 21.98 / 22.68, loop_full 39.33, pfdcp 32.86 (18 samples), model 10.92 / 8.96 / 8.81, logic 4.65, flow 13.18 CPU-minutes; every bench read 17-34 % above CI-39, pfdcp (34 %) too, which simulates no part of the divider core; the cause was not looked into |
 
 Benches in CI-18:
 

@@ -232,17 +232,19 @@ the logic make about 26.7 mW at tt in a cold start and 24.8 mW in lock (loop_ful
 ilfd_core (the pair, tail, bias, enable devices, tank resistor, fixed capacitors and the 4-bit trim
 bank with its switches) is drawn by layout/ilfd_core.tcl in Magic with the kit's device generators.
 The floorplan and the failures met on the way are in the Radtank design notes, "The drawn divider
-core". Its configuration, signoff/ilfd_core.toml, gave SIGNOFF PASS in CI-13 and CI-16. drc, lvs, pex,
+core". Its configuration, signoff/ilfd_core.toml, gave SIGNOFF PASS in CI-13, CI-16 and CI-40 (commit 47aaaab, the
+source and drain bars 0.26 um apart for the kit rule M2.e). drc, lvs, pex,
 divider_margin_alone at every corner, and the layout fault all passed; the fault leaves out a drain
 strap of the pair and is caught by lvs.
 
-The layout's own figures, from CI-13:
+The layout's own figures: the area from `signoff run signoff/ilfd_core.toml --only drc,lvs,pex` and
+the wiring from `make pex` (its capacitors summed by net), both by hand at commit 47aaaab:
 
 | figure | value |
 |---|---|
 | area (ilfd_core.area_um2, the cell's box) | 5801.9 µm² (92.1 × 66.4 µm) |
-| wiring capacitance (ilfd_core.wiring_fF, pex) | 181.1 fF |
-| wiring on op, on | 53.3 fF, 52.6 fF (op-vss 19.5, op-s 16.3, op-on 6.4) |
+| wiring capacitance (pex) | 179.8 fF |
+| wiring on op, on | 52.7 fF, 52.0 fF (op-vss 19.5, op-s 15.7, op-on 6.4) |
 | devices (LVS) | 19 devices, 11 ports; 111 MOS fingers in Magic's extraction |
 
 The benches simulate the drawn core's extraction with each device's fingers as one instance

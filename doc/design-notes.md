@@ -1040,11 +1040,12 @@ the fingers.
 
 ### Extraction, and the fingers simulated as one device
 
-`signoff run signoff/ilfd_core.toml --only drc,lvs,pex` on the drawn core:
+`signoff run signoff/ilfd_core.toml --only drc,lvs,pex` and `make pex` on the drawn core, by hand
+at commit 47aaaab (the wiring is the extraction's capacitors summed by net):
 
 - Area: 5801.9 um2 (the cell's box, 92.1 x 66.4 um with the trim labels and the bias row).
-- Wiring: 181.1 fF in all. By net: op 53.3 fF and on 52.6 fF; s 37.5; x3 18.0 and y3 16.5.
-- Largest pairs: op-vss 19.5 and on-vss 19.5; op-s 16.3 and on-s 16.5; op-on 6.4; x3-y3 5.6 fF.
+- Wiring: 179.8 fF in all. By net: op 52.7 fF and on 52.0 fF; s 36.3; x3 18.0 and y3 16.5.
+- Largest pairs: op-vss 19.5 and on-vss 19.5; op-s 15.7 and on-s 15.8; op-on 6.4; x3-y3 5.6 fF.
 
 Magic writes one instance for every finger: 111 MOS instances for 19 devices. In a first
 `signoff sim` on that netlist the divider benches took twice the schematic's time:
