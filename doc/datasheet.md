@@ -268,7 +268,7 @@ With the release's flip-flop on the ILFD and the seed tables fitted again (CI-16
 ![Layout of ilfd_core](layout_ilfd_core.png)
 
 The picture is made by scripts/layout_png.py from the GDS that `make layout` writes (`make
-layout-png`).
+layout-png`, by hand at 47aaaab).
 
 ## 9. The logic through the stock flow
 

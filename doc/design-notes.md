@@ -1027,11 +1027,13 @@ try. In order:
 - **Wide Metal2 bars side by side.** M2.e (0.24 um between Metal2 lines where one is wider than
   0.39 um and they run side by side over more than 1 um): each half's source and drain bars, both
   0.72 um wide, ran 0.22 um apart over 8.46 um, four runs at x = -4.73 and +4.73 um, y = 1.3 and
-  4.9 um. The kit's deck as `signoff run --only drc` runs it executes M2.e and marks nothing here,
-  and so does the kit's run_drc.py run by hand (deep and flat); a KLayout space check of the merged
-  Metal2 (0.24 um, projection over 1 um, one side wider than 0.39 um) shows the four runs. Fix: the
-  bars 0.26 um apart (source y+0.45..1.17, drain y+1.43..2.15 um of each half), each Via1 row with
-  0.03 um of Metal2 on the side facing the other bar and 0.07 um on the outer side.
+  4.9 um. The kit's deck, as `signoff run signoff/ilfd_core.toml --only drc` runs it, executes M2.e
+  and marks none of them, and so does the kit's run_drc.py (deep and flat), both by hand on the
+  layout of 16cff8a; a KLayout space check of the merged Metal2 (0.24 um, projection over 1 um, one
+  side wider than 0.39 um), by hand, shows the four. Fix: the bars 0.26 um apart (source
+  y+0.45..1.17, drain y+1.43..2.15 um of each half), each Via1 row with 0.03 um of Metal2 on the side
+  facing the other bar and 0.07 um on the outer side. At 47aaaab the space check finds none (by
+  hand), and CI-40 gave ilfd_core SIGNOFF PASS with the layout fault caught by lvs.
 - **Metal2 spacing.** M2.b: MD's g route ran 0.05 um from MP's vbs pad. Fix: the g route moved.
   vbs and the vss link to the ring go on Metal3 where they cross Metal2 routes.
 
@@ -3713,6 +3715,13 @@ relock 0.505-0.963 µs (0.963 µs at ss, -40 °C, 1.26 V), cold start 31.05-39.9
 -79.7 dBc, jitter 0.33-0.40 ps at tt, -40 °C and 1.80-1.89 ps at tt, 125 °C (jitter-hot). The hold bench:
 12.21 / 8.34 / 6.28 nA at ff, 125 °C, 1.26 / 1.14 V and tt, 125 °C, 1.26 V (hold-ff-hot), the nine others
 within 4.84 nA.
+
+Again at 2fd4541 (the divider core's Metal2 bars 0.26 um apart; by hand, alone on the machine,
+119.5 CPU-minutes and 20.3 minutes wall under `/usr/bin/time`): the same rows miss at the same points.
+fc 2.019-4.543 MHz (4.5427 at ss, -40 °C, 1.14 V), peaking at most 1.356 dB, relock 0.505-0.967 µs
+(0.967 µs at ss, -40 °C, 1.26 V), cold start 30.45-39.93 µs, spur at most -79.7 dBc, jitter 0.33-0.40 ps
+at tt, -40 °C and 1.80-1.89 ps at tt, 125 °C; hold 12.21 / 8.34 / 6.28 nA at ff, 125 °C, 1.26 / 1.14 V and
+tt, 125 °C, 1.26 V, the nine others within 4.84 nA.
 
 ## The controller's stalls (T30-T32)
 
