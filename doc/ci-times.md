@@ -4,7 +4,7 @@ Each run below is `.ci/run` on a clean clone with an empty HOME and a copy of sh
 under `/usr/bin/time -v`, on this 8-core machine, with signoff running the benches side by side. The
 whole run's CPU and wall come from `/usr/bin/time`.
 
-The first bench table is from CI-40, the last whole run; the second from CI-18. In CI-18 each bench's wall
+The first bench table is from CI-41, the last whole run; the second from CI-18. In CI-18 each bench's wall
 time is read from its run folder's file times (first file written to last). CPU (user + system)
 comes from the bench's own record where it keeps one: loop_run.txt and full_run.txt for the loop
 benches, and the model bench's line for its noise runs. Otherwise it comes from a `signoff sim` of
@@ -51,31 +51,34 @@ Whole runs:
 | CI-38 (a fresh clone of main at fe0f570 with a temporary HOME: the loop's gain in lock, the fb buffer, the filter scaled, the top-fed PFD decks, the fits' charge runs; one 1-core logic simulation by hand beside it) | 216.7 CPU-minutes (12895.1 s user + 105.1 s system): over the 150 | 50.2 min (ilfd_core 340 s, radtank 3001 s) | ilfd_core PASS; radtank FAIL, rc 2: loop_settled 0 at every corner, loop_offset -298.9 ps at ff and loop_lock_typical 10.51 ps (the slow pole outlasts the settling runs: Radtank design notes, "The loop's gain in lock"), and pfd_transfer_error 24.58 % at ss (pending list); by bench: loop 17.03 / 17.01 / 16.80, loop_full 30.16, pfdcp 27.4 (18 samples), model 9.35 / 7.64 / 7.56, logic 3.06 CPU-minutes |
 | CI-39 (a fresh clone of main at 1a030fc with a temporary HOME: CI-38's code with the settling runs started where the model leaves the slow pole's mode out, the controller's stall fixes and three logic cases; nothing else running) | 225.9 CPU-minutes (13383.4 s user + 112.6 s system): over the 150 | 51.0 min (ilfd_core 304 s, radtank 3050 s) | ilfd_core PASS; radtank OPEN, rc 0: every row met but pfd_transfer_error at ss (24.58 %, pending list); by bench: loop 18.78 / 19.09 / 18.94, loop_full 32.59, pfdcp 24.53 (18 samples), model 9.36 / 7.75 / 7.34, logic 3.79 CPU-minutes |
 | CI-40 (a fresh clone of main at 47aaaab with a temporary HOME and no copy of shared/ beside it, so signoff's lock check read N/A (`signoff lock` in the work tree: LOCK PASS): CI-39's code with the divider core's Metal2 source and drain bars 0.26 um apart; nothing else running) | 270.9 CPU-minutes (16120.5 s user + 130.9 s system): over the 150 | 62.1 min (ilfd_core 372 s, radtank 3698 s) | ilfd_core PASS; radtank OPEN, rc 0: every row met but pfd_transfer_error at ss (24.58 %, pending list); by bench: loop 22.32 / 21.98 / 22.68, loop_full 39.33, pfdcp 32.86 (18 samples), model 10.92 / 8.96 / 8.81, logic 4.65, flow 13.18 CPU-minutes; every bench read 15-34 % above CI-39, pfdcp (34 %) too, which simulates no part of the divider core; the cause was not looked into |
+| CI-41 (a fresh clone of main at 1159f65 with a temporary HOME and no copy of shared/ beside it, so signoff's lock check read N/A: CI-40's code with documents changed; nothing else running) | 255.2 CPU-minutes (15184.7 s user + 128.6 s system): over the 150 | 59.6 min (ilfd_core 358 s, radtank 3560 s) | ilfd_core PASS; radtank OPEN, rc 0: the specification table identical to CI-40's (pfd_transfer_error 24.58 % at ss, pending list); by bench: loop 19.86 / 19.06 / 20.45, loop_full 37.36, pfdcp 29.38 (18 samples), model 10.96 / 8.85 / 8.94, logic 4.50, flow 13.01 CPU-minutes |
 
-Benches in CI-40 (commit 47aaaab), each from its own record in the run's folders: the command
+Benches in CI-41 (commit 1159f65), each from its own record in the run's folders: the command
 benches' records give CPU and wall; the decks' records (vco, pfdcp, hold) give CPU, and their wall is
 read from their run folder's file times (first file written to last):
 
 | bench | runs | CPU (user + system), CPU-minutes | wall, minutes |
 |---|---|---|---|
-| loop | tt / ss / ff | 22.32 / 21.98 / 22.68 | 23.11 / 22.67 / 23.27 |
-| loop_full (0.22 µs) | tt | 39.33 | 35.54 |
-| model | tt / ss / ff | 10.92 / 8.96 / 8.81 | 10.96 / 9.63 / 9.42 |
-| ilfd | tt / ss / ff | 8.10 / 7.73 / 7.60 | 9.53 / 9.60 / 9.28 |
-| vco | tt / ss / ff | 4.09 / 4.09 / 4.22 | 5.49 / 5.35 / 5.64 |
-| pfdcp | 18 (6 mismatch samples a corner) | 32.86 in all, 1.56-2.03 a sample | 1.65-2.52 a sample |
-| hold | tt / ss / ff | 0.19 / 0.22 / 0.20 | 0.21 / 0.24 / 0.22 |
-| logic | no corner | 4.65 | 4.97 |
+| loop | tt / ss / ff | 19.86 / 19.06 / 20.45 | 20.61 / 19.75 / 21.13 |
+| loop_full (0.22 µs) | tt | 37.36 | 33.97 |
+| model | tt / ss / ff | 10.96 / 8.85 / 8.94 | 10.95 / 9.42 / 9.59 |
+| ilfd | tt / ss / ff | 7.46 / 7.28 / 7.39 | 8.95 / 8.77 / 8.67 |
+| vco | tt / ss / ff | 4.13 / 3.86 / 4.15 | 5.42 / 5.02 / 5.82 |
+| pfdcp | 18 (6 mismatch samples a corner) | 29.38 in all, 1.42-1.92 a sample | 1.42-2.77 a sample |
+| hold | tt / ss / ff | 0.16 / 0.16 / 0.18 | 0.19 / 0.19 / 0.19 |
+| logic | no corner | 4.50 | 4.79 |
 | reset | no corner | 0.01 | under 0.01 |
-| flow | no corner | 13.18 | 8.82 |
-| ilfd_alone (signoff/ilfd_core.toml) | tt / ss / ff | 4.34 / 3.37 / 3.75 | 6.07 / 4.50 / 5.05 |
-| fault cal_run_edge (logic) | no corner | 7.74 | 7.74 |
-| fault lpf_wl_swapped (model) | tt / ss / ff | 10.52 / 7.95 / 8.84, with its hold runs 0.57 | 9.74 / 7.69 / 8.67 |
-| fault cp_standby_tie_swapped (hold) | tt / ss / ff | 0.21 / 0.14 / 0.17 | not read |
-| fault ilfd_drain_strap_missing (LVS) | one | not recorded | 5 s (signoff's line) |
+| flow | no corner | 13.01 | 8.84 |
+| ilfd_alone (signoff/ilfd_core.toml) | tt / ss / ff | 4.22 / 3.19 / 3.56 | 5.82 / 4.37 / 5.09 |
+| fault cal_run_edge (logic) | no corner | 8.18 | 8.18 |
+| fault lpf_wl_swapped (model) | tt / ss / ff | 10.31 / 8.42 / 8.24, with its hold runs 0.56 | 9.68 / 8.24 / 8.06 |
+| fault cp_standby_tie_swapped (hold) | tt / ss / ff | 0.20 / 0.14 / 0.22 | 0.20 / 0.14 / 0.22 |
+| fault ilfd_drain_strap_missing (LVS) | one | not recorded | 6 s (signoff's line) |
 
-These add up to about 270 of the run's 270.9 CPU-minutes; the rest is the build (netlists, layout,
-pex) and the install.
+These add up to about 254 of the run's 255.2 CPU-minutes; the rest is the build (netlists, layout,
+pex) and the install. CI-40 ran the same circuits, benches and configurations (commit 47aaaab; CI-41 adds
+documents only) and read 0-15 % higher bench by bench (its row above), so the runs here vary by that
+much from one to the next on this machine.
 
 Benches in CI-18:
 
